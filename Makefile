@@ -1,0 +1,60 @@
+# Ledvern make targets
+
+PYTHON ?= python3
+CORNER ?= tt
+LEAVES := ldv_bias ldv_inbuf ldv_stage ldv_dac ldv_tapbuf ldv_outbuf ldv_vdtc ldv_pfd \
+          ldv_cp ldv_int2 ldv_cmp ldv_des4 ldv_sampler ldv_pi
+LEAF_BENCHES := $(addprefix bench-,$(LEAVES)) bench-detector bench-cosim_smoke
+RTL := rtl/ledvern_sync.sv rtl/ledvern_reset_sync.sv rtl/ledvern_regs.sv rtl/ledvern_interp.sv \
+       rtl/ledvern_logic.sv
+VVP := build/logic/ledvern_cosim.vvp build/logic/ledvern_cosim_vcd.vvp
+
+.PHONY: all deps logic loop line test unit leaves signoff plots $(LEAF_BENCHES) clean
+
+all: loop
+
+# Install the Python packages the scripts import
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy matplotlib cocotb pytest
+
+# Build the logic for d_cosim
+logic: $(VVP)
+
+# The wrapper goes first so that rtl/ takes its timescale
+build/logic/ledvern_cosim.vvp: benches/cosim/ledvern_cosim.sv $(RTL)
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+build/logic/ledvern_cosim_vcd.vvp: benches/cosim/ledvern_cosim.sv $(RTL)
+	mkdir -p build/logic
+	iverilog -g2012 -DDUMP_VCD -o $@ $^
+
+# Run the closed loop at a corner and draw the lock transient
+loop: deps logic
+	$(PYTHON) benches/loop.py --corner $(CORNER)
+	$(PYTHON) scripts/plot_lock.py build/loop/$(CORNER) doc/plots/lock_transient.png
+
+# Run the line bench at a corner and draw the tuning curves
+line: deps
+	$(PYTHON) benches/line.py --corner $(CORNER)
+	$(PYTHON) scripts/plot_tuning.py build/line/$(CORNER) doc/plots/tuning_$(CORNER).png
+
+# Run one leaf bench, e.g. make bench-ldv_stage
+$(LEAF_BENCHES): bench-%: logic
+	$(PYTHON) -m ledvern.spice benches/$*.sp --corner $(CORNER)
+
+leaves: $(LEAF_BENCHES)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# Run everything that CI tests
+test: deps logic
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory -j8 leaves
+
+signoff: logic
+	signoff run signoff/ledvern.toml
+
+clean:
+	rm -rf build

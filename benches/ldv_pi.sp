@@ -1,0 +1,233 @@
+ldv_pi testbench: 32 interpolated phases at 2 GHz
+* kit cells: INVxp33_ASAP7_75t_R
+
+.option method=trap noinit
+
+* Supplies
+Vdd vdd 0 {vdd}
+Vpi vdd_pi 0 {vdd}
+
+* Bias stand-in for ldv_bias
+* Eight unit stacks in parallel give the same vbn as one, with a stiffer node.
+Ibias vdd vbn 20u
+Nbias1 vbn vbn vbn_mid 0 nmos_rvt l=20n nfin=16
+Nbias2 vbn_mid vbn 0 0 nmos_rvt l=20n nfin=16
+
+* Start near the bias point
+* The runs skip the operating point to save time, so vbn, the summing nodes and the converter tail start close to their settled values.
+.ic v(vbn)=0.365 v(xpi.sum_p)={vdd-0.06} v(xpi.sum_n)={vdd-0.06} v(xpi.conv_tail)=0.2
+
+* Taps 62.5 ps apart
+* Each tap inverter also drives 1 fF, a stand-in for the second interpolator and the output buffer on the same tap buffer.
+Vtap0 tap0_b 0 pulse({vdd} 0 0p 15p 15p 235p 500p)
+Vtap1 tap1_b 0 pulse({vdd} 0 62.5p 15p 15p 235p 500p)
+Vtap2 tap2_b 0 pulse({vdd} 0 125p 15p 15p 235p 500p)
+Vtap3 tap3_b 0 pulse({vdd} 0 187.5p 15p 15p 235p 500p)
+Vtap4 tap4_b 0 pulse({vdd} 0 250p 15p 15p 235p 500p)
+Vtap5 tap5_b 0 pulse({vdd} 0 312.5p 15p 15p 235p 500p)
+Vtap6 tap6_b 0 pulse({vdd} 0 375p 15p 15p 235p 500p)
+Vtap7 tap7_b 0 pulse({vdd} 0 437.5p 15p 15p 235p 500p)
+Xtap0 0 vdd tap0_b tap0 INVxp33_ASAP7_75t_R
+Xtap1 0 vdd tap1_b tap1 INVxp33_ASAP7_75t_R
+Xtap2 0 vdd tap2_b tap2 INVxp33_ASAP7_75t_R
+Xtap3 0 vdd tap3_b tap3 INVxp33_ASAP7_75t_R
+Xtap4 0 vdd tap4_b tap4 INVxp33_ASAP7_75t_R
+Xtap5 0 vdd tap5_b tap5 INVxp33_ASAP7_75t_R
+Xtap6 0 vdd tap6_b tap6 INVxp33_ASAP7_75t_R
+Xtap7 0 vdd tap7_b tap7 INVxp33_ASAP7_75t_R
+Ctap0 tap0 0 1f
+Ctap1 tap1 0 1f
+Ctap2 tap2 0 1f
+Ctap3 tap3 0 1f
+Ctap4 tap4 0 1f
+Ctap5 tap5 0 1f
+Ctap6 tap6 0 1f
+Ctap7 tap7 0 1f
+
+* Code inputs, each source holds the complement of its bit
+* The codes are static within a run, so small transistor inverters drive them instead of kit cells to keep the deck light.
+.subckt code_driver vdd vss in out
+Nlow out in vss vss nmos_rvt l=20n nfin=1
+Nhigh out in vdd vdd pmos_rvt l=20n nfin=1
+.ends code_driver
+Ves0 es0_b 0 {vdd}
+Ves1 es1_b 0 {vdd}
+Vos0 os0_b 0 {vdd}
+Vos1 os1_b 0 {vdd}
+Vw0 w0_b 0 {vdd}
+Vw1 w1_b 0 {vdd}
+Vw2 w2_b 0 {vdd}
+Vw3 w3_b 0 {vdd}
+Ven en_b 0 0
+Xes0 vdd 0 es0_b es0 code_driver
+Xes1 vdd 0 es1_b es1 code_driver
+Xos0 vdd 0 os0_b os0 code_driver
+Xos1 vdd 0 os1_b os1 code_driver
+Xw0 vdd 0 w0_b w0 code_driver
+Xw1 vdd 0 w1_b w1 code_driver
+Xw2 vdd 0 w2_b w2 code_driver
+Xw3 vdd 0 w3_b w3 code_driver
+Xen vdd 0 en_b en code_driver
+
+* Interpolator into its output buffer and 5 fF
+Xpi vdd_pi 0 tap0 tap2 tap4 tap6 tap1 tap3 tap5 tap7 es0 es1 os0 os1 w0 w1 w2 w3 vbn pi_out ldv_pi
+Xout vdd 0 pi_out en pia ldv_outbuf
+Cpia pia 0 5f
+
+.control
+set num_threads=1
+
+* Keep loop state in the constant plot so that every run sees it
+let vsup = 0
+let vh = 0
+let vlo = 0
+let vhi = 0
+let phase_ps = 0
+let code = 0
+let k = 0
+let w = 0
+let ones = 0
+let es = 0
+let os = 0
+let bit = 0
+let tperiod = 500e-12
+let phase = vector(32)
+let phase_cell = vector(32)
+let power = 0
+let power_max = 0
+let latency = 0
+let edge_rise = 0
+
+op
+let vsup = v(vdd)
+let vh = vsup/2
+let vlo = vsup*0.2
+let vhi = vsup*0.8
+
+* Sweep interval k and weight w
+while k lt 8
+  let w = 0
+  while w lt 4
+    * Pick the taps and the number of units on the odd side
+    if k % 2 = 0
+      let es = k/2
+      let os = k/2
+      let ones = w
+    else
+      let os = (k - 1)/2
+      let es = ((k + 1) % 8)/2
+      let ones = 4 - w
+    end
+
+    * Set the select and weight inputs
+    let bit = es % 2
+    alter ves0 = vsup*(1 - bit)
+    let bit = floor(es/2)
+    alter ves1 = vsup*(1 - bit)
+    let bit = os % 2
+    alter vos0 = vsup*(1 - bit)
+    let bit = floor(os/2)
+    alter vos1 = vsup*(1 - bit)
+    let bit = ones gt 0
+    alter vw0 = vsup*(1 - bit)
+    let bit = ones gt 1
+    alter vw1 = vsup*(1 - bit)
+    let bit = ones gt 2
+    alter vw2 = vsup*(1 - bit)
+    let bit = ones gt 3
+    alter vw3 = vsup*(1 - bit)
+
+    tran 0.5p 1.8n 0 2p uic
+
+    * Time the output against tap 0
+    * Output edges are taken from 250 ps after the reference, so even the wrapped codes come from settled tap edges.
+    meas tran tref when v(tap0)=$&vh rise=3
+    let tfrom = tref + 250e-12
+    meas tran tout when v(pia)=$&vh rise=1 td=$&tfrom
+    meas tran tcell when v(pi_out)=$&vh rise=1 td=$&tfrom
+    let tend = tref + tperiod
+    meas tran ipi avg i(vpi) from=$&tref to=$&tend
+    let phase[code] = tout - tref
+    let phase_cell[code] = tcell - tref
+    let power = -ipi*vsup
+    if power gt power_max
+      let power_max = power
+    end
+    if code = 0
+      meas tran tap_lo when v(tap0)=$&vlo rise=3
+      meas tran tap_hi when v(tap0)=$&vhi rise=3
+      let edge_rise = tap_hi - tap_lo
+    end
+    let phase_ps = phase[code]*1e12
+    echo "code $&code k $&k w $&w phase_ps $&phase_ps"
+
+    let code = code + 1
+    let w = w + 1
+  end
+  let k = k + 1
+end
+
+* Unwrap and step through the phases
+let step = vector(32)
+let step_cell = vector(32)
+let err_max = 0
+let err_cell = 0
+let step_min = 1
+let step_ps = 0
+let index = 1
+while index lt 32
+  while phase[index] lt phase[index - 1] - tperiod/2
+    let phase[index] = phase[index] + tperiod
+  end
+  while phase_cell[index] lt phase_cell[index - 1] - tperiod/2
+    let phase_cell[index] = phase_cell[index] + tperiod
+  end
+  let index = index + 1
+end
+let index = 0
+while index lt 32
+  if index lt 31
+    let step[index] = phase[index + 1] - phase[index]
+    let step_cell[index] = phase_cell[index + 1] - phase_cell[index]
+  else
+    let step[index] = phase[0] + tperiod - phase[index]
+    let step_cell[index] = phase_cell[0] + tperiod - phase_cell[index]
+  end
+  if abs(step[index] - tperiod/32) gt err_max
+    let err_max = abs(step[index] - tperiod/32)
+  end
+  if abs(step_cell[index] - tperiod/32) gt err_cell
+    let err_cell = abs(step_cell[index] - tperiod/32)
+  end
+  let step_ps = step[index]*1e12
+  echo "step $&index $&step_ps ps"
+  if step[index] lt step_min
+    let step_min = step[index]
+  end
+  let index = index + 1
+end
+
+* Report
+let spacing_err_ps = err_max*1e12
+let spacing_err_cell_ps = err_cell*1e12
+let step_min_ps = step_min*1e12
+let step_max_ps = vecmax(step)*1e12
+let latency = phase[0]
+while latency gt tperiod
+  let latency = latency - tperiod
+end
+let latency_ps = latency*1e12
+let power_uw = power_max*1e6
+let tap_edge_ps = edge_rise*1e12
+echo "spacing_err_ps = $&spacing_err_ps"
+echo "spacing_err_cell_ps = $&spacing_err_cell_ps"
+echo "step_min_ps = $&step_min_ps"
+echo "step_max_ps = $&step_max_ps"
+echo "latency_ps = $&latency_ps"
+echo "power_uw = $&power_uw"
+echo "tap_edge_ps = $&tap_edge_ps"
+if step_min le 0
+  echo "FAIL: phases are not monotonic (smallest step $&step_min_ps ps)"
+end
+.endc
+.end

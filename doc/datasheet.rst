@@ -1,0 +1,148 @@
+Ledvern datasheet
+=================
+
+Ledvern is a multiphase delay-locked loop for the ASAP7 predictive kit. It
+locks a line of eight current-starved stages to one period of a 1.6 to 2.4 GHz
+oscillator clock and gives a time-to-digital converter eight taps T/8 apart and
+two interpolated clocks of 32 phases each. A Vernier delta-sigma time detector
+compares tap 8 with the next edge of tap 0, and logic at a quarter of the input
+rate tunes the line through a 4-bit band and an 8-bit fine current DAC.
+
+This is a pre-layout design. Every figure below names the run that made it and
+whether it comes from the schematic or a model. Nothing is drawn, so no area is
+reported.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_in
+     - input
+     - oscillator clock, 1.6 to 2.4 GHz, CMOS levels, 45 to 55% duty
+   * - iref
+     - input
+     - 10 uA reference current into the bias mirror
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - stby
+     - input
+     - standby request; clk_in must run for 16 more cycles after stby rises
+   * - pclk, reg_we, reg_addr[2:0], reg_wdata[7:0], reg_rdata[7:0]
+     - register port
+     - synchronous register access on pclk
+   * - ph[7:0]
+     - output
+     - taps 0 to 7, T/8 apart, 5 fF each
+   * - pia, pib
+     - output
+     - interpolated clocks, 32 phases each, 5 fF each
+   * - lock, calfail
+     - output
+     - lock flag and calibration failure
+   * - vdd, vss
+     - supply
+     - 0.7 V, 5% either way
+
+Start-up
+--------
+
+1. Hold rst_n low while vdd, iref and clk_in come up.
+2. Release rst_n. The logic clock clk4 runs from clk_in divided by four, and
+   the register port leaves reset three pclk cycles later. Write no register
+   before then.
+3. The sequencer waits 16 clk4 cycles for the bias, searches the band with the
+   DAC at mid code, acquires with bang-bang steps and shifts to the tracking
+   gear. lock rises after the lock count of unsaturated tracking updates inside
+   the window.
+4. To start from known codes instead, write band (0), DAC (1) and control (7)
+   with go, preset and, if wanted, start_tracking set. The words are handed
+   over in address order, so control is applied after the codes.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Entered by
+     - Behaviour
+   * - reset
+     - rst_n low
+     - outputs gated, detector held in reset, codes at band 8 and DAC 128
+   * - band search
+     - end of the bias settle with go set
+     - 4-bit successive approximation, sampler pattern first, nearest-band step at the end
+   * - acquisition
+     - end of the search, or leaving standby
+     - decimation by 4, bang-bang steps of 2 DAC codes a clk4 cycle
+   * - tracking
+     - enough sign reversals in acquisition, or a preset start
+     - sinc2 decimation by 16, proportional correction; a saturated word steps the DAC and clears the integrators
+   * - locked
+     - lock count of unsaturated updates inside the window
+     - as tracking, with lock high
+   * - standby
+     - stby high
+     - outputs gated, lock cleared, band and DAC codes kept
+   * - calibration failure
+     - an end band with the decision still pointing outward
+     - calfail high, loop stopped until control is written
+
+Registers
+---------
+
+Every register is 8 bits wide. A written word is kept on the pclk side with its
+own pending flag and handed over whole to the clk4 side, one word at a time,
+lowest address first. Writes made while clk_in is stopped take effect once it
+runs again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Fields
+     - Reset
+   * - 0
+     - band
+     - [3:0] preset band
+     - 0x08
+   * - 1
+     - dac
+     - [7:0] preset DAC code
+     - 0x80
+   * - 2
+     - pia
+     - [4:0] target code, interval [4:2], weight [1:0]
+     - 0x00
+   * - 3
+     - pib
+     - [4:0] target code
+     - 0x00
+   * - 4
+     - lock count
+     - [7:0] unsaturated updates in the window that set lock
+     - 0x10
+   * - 5
+     - gear
+     - [2:0] tracking shift, [4:3] log2 of the acquisition step, [7:5] sign reversals before tracking
+     - 0x8D
+   * - 6
+     - status (read only)
+     - [0] lock, [1] calfail, [2] tracking gear, [3] write pending, [6:4] state
+     - –
+   * - 7
+     - control
+     - [0] go, [1] preset, [2] start_tracking, [7:3] band step in units of 4 DAC codes
+     - 0xC1
+
+The band step field sets how far the DAC moves back when it reaches an end and
+the band steps by one, so that a locked code near an end keeps its place. Every
+write of control must restate it.

@@ -1,0 +1,161 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it.
+Each finding below was worked as a concrete case, then fixed in the plan. The
+last column names the test or run that covers the finding now, or says plainly
+that nothing covers it yet.
+
+Findings on the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - ss, band 0, DAC at full current: starving stacks of two 1-fin devices
+       carry 8 to 11 uA, so the shortest D is 705 to 734 ps and 2.4 GHz is out
+       of reach.
+     - fatal
+     - Starving stacks sized from the fastest band at ss with the full tap
+       load and 30% DAC headroom (about 23 ps an inverter).
+     - ``line`` bench at ss: ``line.d_min_ps`` and the range_high row.
+   * - DR2
+     - ss, 1.6 GHz: with 11 uW in the line its thermal jitter is 1.5 to
+       2.7 ps, over the 1 ps row.
+     - fatal
+     - Line sized from kT/P, about 0.25 mW, with tens of fins a stack.
+     - Not yet covered: the jitter estimate of the ``blocks`` bench is not
+       built. The line's power at 2 GHz is printed by the ``loop`` bench.
+   * - DR3
+     - tt, 2 GHz: the DAC spans 1.2 band steps, so an input between two bands
+       never locks and the overlap is 16.7% of a band.
+     - fatal
+     - 8-bit DAC spanning at least two band steps; the search ends with a
+       nearest-band step; a DAC at an end steps the band with the outputs
+       gated.
+     - ``line`` bench: the band_overlap row at every corner. The sweep of the
+       input over two band steps (model and logic bench) is not yet built.
+   * - DR4
+     - ss, 2 GHz: three sampler clocks on tap 1 make interval 0 to 1 85 ps
+       against 58.5 ps; tap 8 lacks the next-stage load.
+     - fatal
+     - One equal tap buffer per tap and a dummy stage on tap 8.
+     - Built in the top level. The ``interp`` bench that prints every tap
+       interval is not yet built.
+   * - DR5
+     - ss: tap 0 came from the input buffer with an 8 ps edge against 46 to
+       55 ps on the other taps, so the loop settled with tap 8 about 10 ps
+       early.
+     - serious
+     - Tap 0 comes from a starved stage 0 on the same bias and band.
+     - ``line`` bench prints ``tap0_rise_ps`` and ``tap8_rise_ps``; ``loop``
+       bench prints the static phase error at the tap nodes and after the tap
+       buffers.
+   * - DR6
+     - ff, 1.6 GHz, band 0: a PFD armed at T/2 misses tap 8, pairs the wrong
+       edges and drives the DAC to its top.
+     - fatal
+     - PFD re-armed on the rising edge of tap 4; every gear obeys the sampler
+       pattern first.
+     - Built in ``ldv_pfd`` and the logic. The detector bench at ff and ss and
+       the harmonic rows of the model and logic bench are not yet built.
+   * - DR7
+     - ss: a DTC select that swaps while falling edges are in flight puts a
+       runt on an armed PFD input.
+     - serious
+     - The select is latched on tap 6, when both DTC inputs are low.
+     - Built in ``ldv_vdtc``. The sweep that counts PFD pulses at ff and ss
+       is not yet built.
+   * - DR8
+     - After standby with a 20 ps drift a saturated detector reads as inside
+       the window, so lock stays high 20 ps off.
+     - serious
+     - Lock window under tau_v/2, saturated updates never count, two
+       saturated updates or standby clear lock, clk_in runs 16 cycles after
+       stby.
+     - Built in the logic. The cocotb cases are not yet built.
+   * - DR9
+     - A DAC write from 63 to 64 through per-bit synchronizers can reach the
+       line as 0 or 127 for a cycle.
+     - serious
+     - Each word is held on the pclk side and handed over whole.
+     - Built in the logic; the ``loop`` bench writes its presets through the
+       port. The cocotb case with random per-bit delay is not yet built.
+   * - DR10
+     - pia and pib had no gate, so cutting the interpolator tails or a band
+       change left a 40 ps pulse.
+     - serious
+     - pia and pib pass through ``ldv_outbuf`` gated on their own clock.
+     - Built in the top level; the ``ldv_outbuf`` bench counts pulses while
+       the enable moves. The stby and band toggling at 16 phases is not yet
+       built.
+   * - DR11
+     - The closed transistor loop needed about 700 cycles from presets, 35 to
+       40 minutes a corner.
+     - serious
+     - Tracking gear from presets with a 10 ps error and a lock count of 8;
+       a 20-cycle slice is timed first.
+     - ``loop`` bench prints ``projected_minutes`` and its own minutes
+       (lock_typical, lock_corners).
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - Interpolator weights change on clk4 at a fixed time in the period, so
+       some code always has its output edge then. A step from w = 1 to w = 2
+       2 ps after the sum crossed upward makes it fall back and cross again,
+       a runt or double edge.
+     - serious
+     - Retime each interpolator's weights and selects on its own output,
+       delayed until both selected taps are steady and equal.
+     - Not built. Listed in the pending list (interp_glitch).
+   * - DR13
+     - 1.6 GHz, locked DAC 5 codes from its long-delay end, then a supply
+       change asks for 20 ps more: a band step that re-centres the DAC
+       removes about 90 ps and leaves a 64 ps error, so relock takes about
+       124 ns.
+     - serious
+     - At a band step the DAC moves back by the codes of one band step (the
+       band step field of control) instead of re-centring.
+     - Built in the logic; the logic loop check steps the band at a DAC end.
+       The model's relock run from codes near both DAC ends is not built.
+   * - DR14
+     - Two register writes while clk4 is stopped flip the single handover
+       toggle twice, so neither word loads; the same with two writes faster
+       than the synchronizer.
+     - serious
+     - Every word keeps its own pending flag on the pclk side and is handed
+       over one at a time with a request and an acknowledge.
+     - The logic loop check (tests/logic) writes four words with clk4
+       stopped and reads them back after it resumes; the loop bench writes
+       four words in a row.
+   * - DR15
+     - The output gate's enable arrives from clk4 at a fixed delay while the
+       ten gates run on clocks spread over the period, so at some input
+       frequency a gate latch closes as its enable changes and can pass a
+       shortened pulse.
+     - serious
+     - A two-stage synchronizer on each buffer's own clock before the gate
+       latch.
+     - The ``ldv_outbuf`` bench counts pulses and their least width while
+       the enable moves. A sweep of the enable's arrival in steps down to 1 fs
+       across the latch's closing edge, run once outside CI, showed pulses of
+       0.2 to 0.3 T with the plain latch at tt and ss and none with the
+       synchronizer.

@@ -1,0 +1,61 @@
+* Weighted clocked comparator
+.subckt ldv_cmp vdd vss v1p v1n v2p v2n clk dout doutb
+
+* sum both integrators in the 2:1 feed-forward ratio
+N1 xp v1p tail vss nmos_lvt l=20n nfin=4 $ weight a1, twice the fins of a2
+N2 xp v2p tail vss nmos_lvt l=20n nfin=2 $ weight a2
+N3 xn v1n tail vss nmos_lvt l=20n nfin=4
+N4 xn v2n tail vss nmos_lvt l=20n nfin=2
+N5 tail clk vss vss nmos_rvt l=20n nfin=8 $ wide tail and latch for a decision near 50 ps at ss
+
+* regenerate
+N6 oa ob xp vss nmos_rvt l=20n nfin=3
+N7 ob oa xn vss nmos_rvt l=20n nfin=3
+N8 oa ob vdd vdd pmos_rvt l=20n nfin=3
+N9 ob oa vdd vdd pmos_rvt l=20n nfin=3
+
+* precharge while clk is low
+N10 oa clk vdd vdd pmos_rvt l=20n nfin=1
+N11 ob clk vdd vdd pmos_rvt l=20n nfin=1
+N12 xp clk vdd vdd pmos_rvt l=20n nfin=1
+N13 xn clk vdd vdd pmos_rvt l=20n nfin=1
+
+* buffer the decision nodes
+* The hold latch loads the decision nodes through these inverters. Loaded directly, its state
+* made a few millivolts of hysteresis at the inputs.
+N14 sa oa vdd vdd pmos_rvt l=20n nfin=1
+N15 sa oa vss vss nmos_rvt l=20n nfin=1
+N16 sb ob vdd vdd pmos_rvt l=20n nfin=1
+N17 sb ob vss vss nmos_rvt l=20n nfin=1
+
+* latch the decision, set by oa and sa, cleared by ob and sb
+* Each side is pulled by one device in either direction, so both decisions reach dout equally
+* fast. The unit keeper only holds the result through the precharge.
+N18 hq oa vdd vdd pmos_rvt l=20n nfin=2
+N19 hq sb vss vss nmos_rvt l=20n nfin=2
+N20 hqb ob vdd vdd pmos_rvt l=20n nfin=2
+N21 hqb sa vss vss nmos_rvt l=20n nfin=2
+N22 hq hqb vdd vdd pmos_rvt l=20n nfin=1
+N23 hq hqb vss vss nmos_rvt l=20n nfin=1
+N24 hqb hq vdd vdd pmos_rvt l=20n nfin=1
+N25 hqb hq vss vss nmos_rvt l=20n nfin=1
+
+* drive dout and doutb
+N26 dout hqb vdd vdd pmos_rvt l=20n nfin=3 $ DTC select flop and deserializer, about 1.5 fF
+N27 dout hqb vss vss nmos_rvt l=20n nfin=3
+N28 doutb hq vdd vdd pmos_rvt l=20n nfin=3 $ same size as dout, so both latch nodes see one load
+N29 doutb hq vss vss nmos_rvt l=20n nfin=3
+
+* add wire loads
+Cw_xp xp vss {0.15e-15*wire_scale}
+Cw_xn xn vss {0.15e-15*wire_scale}
+Cw_tail tail vss {0.15e-15*wire_scale}
+Cw_oa oa vss {0.15e-15*wire_scale}
+Cw_ob ob vss {0.15e-15*wire_scale}
+Cw_hq hq vss {0.15e-15*wire_scale}
+Cw_hqb hqb vss {0.15e-15*wire_scale}
+Cw_sa sa vss {0.15e-15*wire_scale}
+Cw_sb sb vss {0.15e-15*wire_scale}
+Cw_dout dout vss {0.15e-15*wire_scale}
+Cw_doutb doutb vss {0.15e-15*wire_scale}
+.ends ldv_cmp

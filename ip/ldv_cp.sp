@@ -1,0 +1,72 @@
+* Differential charge pump
+.subckt ldv_cp vdd vss up upb dn dnb vbn vbp rst v1p v1n
+
+* make a common-mode reference near vdd/2
+N1 vref vref rp vdd pmos_rvt l=20n nfin=2 $ diode stacks of equal strength, about 1.5 uA
+N2 rp vref vdd vdd pmos_rvt l=20n nfin=2
+N3 vref vref rn vss nmos_rvt l=20n nfin=2
+N4 rn vref vss vss nmos_rvt l=20n nfin=2
+
+* sense the common mode
+* The pair steers 5 uA. Its vref half feeds the diode that sets vcp, so a high common mode raises
+* vcp and cuts the pump sources until they match the vbn sinks. The sources take vcp rather than
+* vbp, which is left unconnected here.
+N5 ct vbn ctm vss nmos_rvt l=20n nfin=4 $ two-unit tail
+N6 ctm vbn vss vss nmos_rvt l=20n nfin=4
+N7 vdd v1p ct vss nmos_lvt l=20n nfin=1 $ lvt for headroom at a 0.35 V input
+N8 vdd v1n ct vss nmos_lvt l=20n nfin=1
+N9 vcp vref ct vss nmos_lvt l=20n nfin=2
+N10 vcp vcp cpm vdd pmos_rvt l=20n nfin=2 $ unit diode, 2.5 uA in balance
+N11 cpm vcp vdd vdd pmos_rvt l=20n nfin=2
+Ccm vcp vss {5e-15*cap_scale} $ slows the common-mode loop well below the pulse rate
+
+* source into v1p and sink from v1n on up
+N12 su1 vcp vdd vdd pmos_rvt l=20n nfin=8 $ four units, 10 uA
+N13 su2 vcp su1 vdd pmos_rvt l=20n nfin=8
+N14 v1p upb su2 vdd pmos_rvt l=20n nfin=2
+N15 v1n up ku2 vss nmos_rvt l=20n nfin=2
+N16 ku2 vbn ku1 vss nmos_rvt l=20n nfin=8 $ four units, 10 uA
+N17 ku1 vbn vss vss nmos_rvt l=20n nfin=8
+
+* source into v1n and sink from v1p on dn
+N18 sd1 vcp vdd vdd pmos_rvt l=20n nfin=8
+N19 sd2 vcp sd1 vdd pmos_rvt l=20n nfin=8
+N20 v1n dnb sd2 vdd pmos_rvt l=20n nfin=2
+N21 v1p dn kd2 vss nmos_rvt l=20n nfin=2
+N22 kd2 vbn kd1 vss nmos_rvt l=20n nfin=8
+N23 kd1 vbn vss vss nmos_rvt l=20n nfin=8
+
+* integrate on the first capacitors
+* 10 uA on each side into 10 fF moves v1p - v1n by 2 mV for each picosecond of pulse difference.
+C1p v1p vss {10e-15*cap_scale}
+C1n v1n vss {10e-15*cap_scale}
+
+* reset to vref
+* Reset ties both integrator nodes to vref, so the common mode starts where the feedback holds it.
+N24 rstb rst vdd vdd pmos_rvt l=20n nfin=1
+N25 rstb rst vss vss nmos_rvt l=20n nfin=1
+N26 v1p rst vref vss nmos_rvt l=20n nfin=2
+N27 v1p rstb vref vdd pmos_rvt l=20n nfin=2
+N28 v1n rst vref vss nmos_rvt l=20n nfin=2
+N29 v1n rstb vref vdd pmos_rvt l=20n nfin=2
+
+* add wire loads
+Cw_vref vref vss {0.15e-15*wire_scale}
+Cw_rp rp vss {0.15e-15*wire_scale}
+Cw_rn rn vss {0.15e-15*wire_scale}
+Cw_ct ct vss {0.15e-15*wire_scale}
+Cw_ctm ctm vss {0.15e-15*wire_scale}
+Cw_vcp vcp vss {0.15e-15*wire_scale}
+Cw_cpm cpm vss {0.15e-15*wire_scale}
+Cw_su1 su1 vss {0.15e-15*wire_scale}
+Cw_su2 su2 vss {0.15e-15*wire_scale}
+Cw_ku1 ku1 vss {0.15e-15*wire_scale}
+Cw_ku2 ku2 vss {0.15e-15*wire_scale}
+Cw_sd1 sd1 vss {0.15e-15*wire_scale}
+Cw_sd2 sd2 vss {0.15e-15*wire_scale}
+Cw_kd1 kd1 vss {0.15e-15*wire_scale}
+Cw_kd2 kd2 vss {0.15e-15*wire_scale}
+Cw_rstb rstb vss {0.15e-15*wire_scale}
+Cw_v1p v1p vss {0.15e-15*wire_scale}
+Cw_v1n v1n vss {0.15e-15*wire_scale}
+.ends ldv_cp

@@ -1,0 +1,137 @@
+* PFD with delayed reset and arming
+.subckt ldv_pfd vdd vss x0 x8 arm up upb dn dnb
+
+* capture en on x0 (up flop)
+* Unit fins except the clock inverters and the NOR pull-ups, which set the clock to output delay.
+N1 uckb x0 vdd vdd pmos_rvt l=20n nfin=2
+N2 uckb x0 vss vss nmos_rvt l=20n nfin=2
+N3 en uckb um1 vss nmos_rvt l=20n nfin=1
+N4 en x0 um1 vdd pmos_rvt l=20n nfin=1
+N5 um2 um1 vdd vdd pmos_rvt l=20n nfin=1
+N6 um2 rstb vdd vdd pmos_rvt l=20n nfin=1
+N7 um2 um1 umn vss nmos_rvt l=20n nfin=1
+N8 umn rstb vss vss nmos_rvt l=20n nfin=1
+N9 um3 um2 vdd vdd pmos_rvt l=20n nfin=1
+N10 um3 um2 vss vss nmos_rvt l=20n nfin=1
+N11 um3 x0 um1 vss nmos_rvt l=20n nfin=1
+N12 um3 uckb um1 vdd pmos_rvt l=20n nfin=1
+N13 um2 x0 us1 vss nmos_rvt l=20n nfin=1
+N14 um2 uckb us1 vdd pmos_rvt l=20n nfin=1
+N15 usp us1 vdd vdd pmos_rvt l=20n nfin=2
+N16 qu rst usp vdd pmos_rvt l=20n nfin=2
+N17 qu us1 vss vss nmos_rvt l=20n nfin=1
+N18 qu rst vss vss nmos_rvt l=20n nfin=1
+N19 us3 qu vdd vdd pmos_rvt l=20n nfin=1
+N20 us3 qu vss vss nmos_rvt l=20n nfin=1
+N21 us3 uckb us1 vss nmos_rvt l=20n nfin=1
+N22 us3 x0 us1 vdd pmos_rvt l=20n nfin=1
+
+* capture en on x8 (down flop)
+N23 dckb x8 vdd vdd pmos_rvt l=20n nfin=2
+N24 dckb x8 vss vss nmos_rvt l=20n nfin=2
+N25 en dckb dm1 vss nmos_rvt l=20n nfin=1
+N26 en x8 dm1 vdd pmos_rvt l=20n nfin=1
+N27 dm2 dm1 vdd vdd pmos_rvt l=20n nfin=1
+N28 dm2 rstb vdd vdd pmos_rvt l=20n nfin=1
+N29 dm2 dm1 dmn vss nmos_rvt l=20n nfin=1
+N30 dmn rstb vss vss nmos_rvt l=20n nfin=1
+N31 dm3 dm2 vdd vdd pmos_rvt l=20n nfin=1
+N32 dm3 dm2 vss vss nmos_rvt l=20n nfin=1
+N33 dm3 x8 dm1 vss nmos_rvt l=20n nfin=1
+N34 dm3 dckb dm1 vdd pmos_rvt l=20n nfin=1
+N35 dm2 x8 ds1 vss nmos_rvt l=20n nfin=1
+N36 dm2 dckb ds1 vdd pmos_rvt l=20n nfin=1
+N37 dsp ds1 vdd vdd pmos_rvt l=20n nfin=2
+N38 qd rst dsp vdd pmos_rvt l=20n nfin=2
+N39 qd ds1 vss vss nmos_rvt l=20n nfin=1
+N40 qd rst vss vss nmos_rvt l=20n nfin=1
+N41 ds3 qd vdd vdd pmos_rvt l=20n nfin=1
+N42 ds3 qd vss vss nmos_rvt l=20n nfin=1
+N43 ds3 dckb ds1 vss nmos_rvt l=20n nfin=1
+N44 ds3 x8 ds1 vdd pmos_rvt l=20n nfin=1
+
+* set the arm flop on arm and clear it with the others
+N45 ackb arm vdd vdd pmos_rvt l=20n nfin=2
+N46 ackb arm vss vss nmos_rvt l=20n nfin=2
+N47 vdd ackb am1 vss nmos_rvt l=20n nfin=1
+N48 vdd arm am1 vdd pmos_rvt l=20n nfin=1
+N49 am2 am1 vdd vdd pmos_rvt l=20n nfin=1
+N50 am2 rstb vdd vdd pmos_rvt l=20n nfin=1
+N51 am2 am1 amn vss nmos_rvt l=20n nfin=1
+N52 amn rstb vss vss nmos_rvt l=20n nfin=1
+N53 am3 am2 vdd vdd pmos_rvt l=20n nfin=1
+N54 am3 am2 vss vss nmos_rvt l=20n nfin=1
+N55 am3 arm am1 vss nmos_rvt l=20n nfin=1
+N56 am3 ackb am1 vdd pmos_rvt l=20n nfin=1
+N57 am2 arm as1 vss nmos_rvt l=20n nfin=1
+N58 am2 ackb as1 vdd pmos_rvt l=20n nfin=1
+N59 asp as1 vdd vdd pmos_rvt l=20n nfin=2
+N60 en rst asp vdd pmos_rvt l=20n nfin=2
+N61 en as1 vss vss nmos_rvt l=20n nfin=1
+N62 en rst vss vss nmos_rvt l=20n nfin=1
+N63 as3 en vdd vdd pmos_rvt l=20n nfin=1
+N64 as3 en vss vss nmos_rvt l=20n nfin=1
+N65 as3 ackb as1 vss nmos_rvt l=20n nfin=1
+N66 as3 arm as1 vdd pmos_rvt l=20n nfin=1
+* drive the pump switches, nfin=2 for four gates each
+N67 upb qu vdd vdd pmos_rvt l=20n nfin=2
+N68 upb qu vss vss nmos_rvt l=20n nfin=2
+N69 up upb vdd vdd pmos_rvt l=20n nfin=2
+N70 up upb vss vss nmos_rvt l=20n nfin=2
+N71 dnb qd vdd vdd pmos_rvt l=20n nfin=2
+N72 dnb qd vss vss nmos_rvt l=20n nfin=2
+N73 dn dnb vdd vdd pmos_rvt l=20n nfin=2
+N74 dn dnb vss vss nmos_rvt l=20n nfin=2
+
+* reset when both are up
+* The reset is taken from the flop outputs ahead of the switch drivers, so the shortest pulse is
+* the NAND, one inverter and the NOR, near 35 ps at tt.
+N75 rstb qu vdd vdd pmos_rvt l=20n nfin=2 $ drives three NAND gates and the rst inverter
+N76 rstb qd vdd vdd pmos_rvt l=20n nfin=2
+N77 rstb qu bn vss nmos_rvt l=20n nfin=2
+N78 bn qd vss vss nmos_rvt l=20n nfin=2
+N79 rst rstb vdd vdd pmos_rvt l=20n nfin=2 $ drives three NOR gates
+N80 rst rstb vss vss nmos_rvt l=20n nfin=2
+
+* clear the masters directly
+* The master still holds the captured one while the clock is high, and a short reset can end
+* before its loop flips, which sets the flop again. The up and down master nodes are pulled low directly.
+N81 um1 rst vss vss nmos_rvt l=20n nfin=1
+N82 dm1 rst vss vss nmos_rvt l=20n nfin=1
+
+* add wire loads
+Cw_uckb uckb vss {0.15e-15*wire_scale}
+Cw_um1 um1 vss {0.15e-15*wire_scale}
+Cw_um2 um2 vss {0.15e-15*wire_scale}
+Cw_umn umn vss {0.15e-15*wire_scale}
+Cw_um3 um3 vss {0.15e-15*wire_scale}
+Cw_us1 us1 vss {0.15e-15*wire_scale}
+Cw_usp usp vss {0.15e-15*wire_scale}
+Cw_qu qu vss {0.15e-15*wire_scale}
+Cw_us3 us3 vss {0.15e-15*wire_scale}
+Cw_dckb dckb vss {0.15e-15*wire_scale}
+Cw_dm1 dm1 vss {0.15e-15*wire_scale}
+Cw_dm2 dm2 vss {0.15e-15*wire_scale}
+Cw_dmn dmn vss {0.15e-15*wire_scale}
+Cw_dm3 dm3 vss {0.15e-15*wire_scale}
+Cw_ds1 ds1 vss {0.15e-15*wire_scale}
+Cw_dsp dsp vss {0.15e-15*wire_scale}
+Cw_qd qd vss {0.15e-15*wire_scale}
+Cw_ds3 ds3 vss {0.15e-15*wire_scale}
+Cw_ackb ackb vss {0.15e-15*wire_scale}
+Cw_am1 am1 vss {0.15e-15*wire_scale}
+Cw_am2 am2 vss {0.15e-15*wire_scale}
+Cw_amn amn vss {0.15e-15*wire_scale}
+Cw_am3 am3 vss {0.15e-15*wire_scale}
+Cw_as1 as1 vss {0.15e-15*wire_scale}
+Cw_asp asp vss {0.15e-15*wire_scale}
+Cw_en en vss {0.15e-15*wire_scale}
+Cw_as3 as3 vss {0.15e-15*wire_scale}
+Cw_upb upb vss {0.15e-15*wire_scale}
+Cw_up up vss {0.15e-15*wire_scale}
+Cw_dnb dnb vss {0.15e-15*wire_scale}
+Cw_dn dn vss {0.15e-15*wire_scale}
+Cw_bn bn vss {0.15e-15*wire_scale}
+Cw_rstb rstb vss {0.15e-15*wire_scale}
+Cw_rst rst vss {0.15e-15*wire_scale}
+.ends ldv_pfd

@@ -1,0 +1,111 @@
+* Vernier DTC
+.subckt ldv_vdtc vdd vss t0 t8 bit lclk x0 x8
+
+* invert the select clock
+* Unit fins in the flop, because it switches once a cycle near 0.75 T while both DTC inputs are
+* low. The master input gate and inverter have two fins to shorten the setup for a late bit.
+N1 lclkb lclk vdd vdd pmos_rvt l=20n nfin=1
+N2 lclkb lclk vss vss nmos_rvt l=20n nfin=1
+
+* sample the bit while lclk is low
+N3 bit lclkb m1 vss nmos_rvt l=20n nfin=2
+N4 bit lclk m1 vdd pmos_rvt l=20n nfin=2
+N5 m2 m1 vdd vdd pmos_rvt l=20n nfin=2
+N6 m2 m1 vss vss nmos_rvt l=20n nfin=2
+N7 m3 m2 vdd vdd pmos_rvt l=20n nfin=1
+N8 m3 m2 vss vss nmos_rvt l=20n nfin=1
+N9 m3 lclk m1 vss nmos_rvt l=20n nfin=1
+N10 m3 lclkb m1 vdd pmos_rvt l=20n nfin=1
+
+* pass it to the select on the rising lclk
+N11 m2 lclk s1 vss nmos_rvt l=20n nfin=1
+N12 m2 lclkb s1 vdd pmos_rvt l=20n nfin=1
+N13 sq s1 vdd vdd pmos_rvt l=20n nfin=1
+N14 sq s1 vss vss nmos_rvt l=20n nfin=1
+N15 s3 sq vdd vdd pmos_rvt l=20n nfin=1
+N16 s3 sq vss vss nmos_rvt l=20n nfin=1
+N17 s3 lclkb s1 vss nmos_rvt l=20n nfin=1
+N18 s3 lclk s1 vdd pmos_rvt l=20n nfin=1
+
+* drive q and sb, eight gates each
+N19 sb sq vdd vdd pmos_rvt l=20n nfin=2
+N20 sb sq vss vss nmos_rvt l=20n nfin=2
+N21 q sb vdd vdd pmos_rvt l=20n nfin=2
+N22 q sb vss vss nmos_rvt l=20n nfin=2
+
+* buffer t0 and t8 with equal loads
+N23 i0 t0 vdd vdd pmos_rvt l=20n nfin=2
+N24 i0 t0 vss vss nmos_rvt l=20n nfin=2
+N25 i8 t8 vdd vdd pmos_rvt l=20n nfin=2
+N26 i8 t8 vss vss nmos_rvt l=20n nfin=2
+
+* steer t0 into the long element when q is high, else t8
+* Transmission gates rather than tristate inverters, because the idle tristate stack leaves a
+* node with no DC path that stops the ff operating point.
+N27 i0 q ma vss nmos_rvt l=20n nfin=2
+N28 i0 sb ma vdd pmos_rvt l=20n nfin=2
+N29 i8 sb ma vss nmos_rvt l=20n nfin=2
+N30 i8 q ma vdd pmos_rvt l=20n nfin=2
+
+* steer t8 into the short element when q is high, else t0
+N31 i8 q mb vss nmos_rvt l=20n nfin=2
+N32 i8 sb mb vdd pmos_rvt l=20n nfin=2
+N33 i0 sb mb vss nmos_rvt l=20n nfin=2
+N34 i0 q mb vdd pmos_rvt l=20n nfin=2
+
+* delay each edge in identical inverters
+N35 ea ma vdd vdd pmos_rvt l=20n nfin=2
+N36 ea ma vss vss nmos_rvt l=20n nfin=2
+N37 eb mb vdd vdd pmos_rvt l=20n nfin=2
+N38 eb mb vss vss nmos_rvt l=20n nfin=2
+
+* add the Vernier step
+* The long element differs from the short one by this capacitor alone. It sets tau_v near 4 ps at
+* tt, and the step follows gate delay over the corners (2.5 ps ff, 6.9 ps ss).
+Cva ea vss {0.4e-15*cap_scale}
+
+* return the long element to x0 when q is high
+N39 ea q n0 vss nmos_rvt l=20n nfin=2
+N40 ea sb n0 vdd pmos_rvt l=20n nfin=2
+N41 eb sb n0 vss nmos_rvt l=20n nfin=2
+N42 eb q n0 vdd pmos_rvt l=20n nfin=2
+
+* return the short element to x8 when q is high
+N43 eb q n8 vss nmos_rvt l=20n nfin=2
+N44 eb sb n8 vdd pmos_rvt l=20n nfin=2
+N45 ea sb n8 vss nmos_rvt l=20n nfin=2
+N46 ea q n8 vdd pmos_rvt l=20n nfin=2
+
+* drive the PFD clocks
+N47 o0 n0 vdd vdd pmos_rvt l=20n nfin=2
+N48 o0 n0 vss vss nmos_rvt l=20n nfin=2
+N49 x0 o0 vdd vdd pmos_rvt l=20n nfin=2
+N50 x0 o0 vss vss nmos_rvt l=20n nfin=2
+N51 o8 n8 vdd vdd pmos_rvt l=20n nfin=2
+N52 o8 n8 vss vss nmos_rvt l=20n nfin=2
+N53 x8 o8 vdd vdd pmos_rvt l=20n nfin=2
+N54 x8 o8 vss vss nmos_rvt l=20n nfin=2
+
+* add wire loads
+Cw_lclkb lclkb vss {0.15e-15*wire_scale}
+Cw_m1 m1 vss {0.15e-15*wire_scale}
+Cw_m2 m2 vss {0.15e-15*wire_scale}
+Cw_m3 m3 vss {0.15e-15*wire_scale}
+Cw_s1 s1 vss {0.15e-15*wire_scale}
+Cw_sq sq vss {0.15e-15*wire_scale}
+Cw_s3 s3 vss {0.15e-15*wire_scale}
+Cw_sb sb vss {0.15e-15*wire_scale}
+Cw_q q vss {0.15e-15*wire_scale}
+Cw_i0 i0 vss {0.15e-15*wire_scale}
+Cw_i8 i8 vss {0.15e-15*wire_scale}
+Cw_ma ma vss {0.15e-15*wire_scale}
+Cw_mb mb vss {0.15e-15*wire_scale}
+Cw_ea ea vss {0.15e-15*wire_scale}
+Cw_eb eb vss {0.15e-15*wire_scale}
+Cw_n0 n0 vss {0.15e-15*wire_scale}
+Cw_n8 n8 vss {0.15e-15*wire_scale}
+Cw_o0 o0 vss {0.15e-15*wire_scale}
+Cw_o8 o8 vss {0.15e-15*wire_scale}
+Cw_x0 x0 vss {0.15e-15*wire_scale}
+Cw_x8 x8 vss {0.15e-15*wire_scale}
+.ends ldv_vdtc

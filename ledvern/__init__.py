@@ -1,0 +1,1 @@
+"""Ledvern scripts: deck runner, measurements and the loop benches."""

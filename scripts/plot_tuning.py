@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""Draw the band tuning ranges of a line bench run"""
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: plot_tuning.py RUN_FOLDER OUTPUT.png")
+    folder, output = Path(sys.argv[1]), Path(sys.argv[2])
+    table = folder / "line_delays.csv"
+    print(f"reading {table}")
+    rows = list(csv.DictReader(table.open()))
+    if not rows:
+        raise SystemExit(f"{table} holds no rows")
+    delays = {(int(row["band"]), int(row["dac"])): float(row["delay_ps"]) for row in rows}
+    bands = sorted({band for band, _ in delays})
+
+    # draw each band as the frequency span between its DAC ends
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for band in bands:
+        low = 1e6 / delays[(band, 0)]
+        high = 1e6 / delays[(band, 255)]
+        axes.plot([band, band], [low, high], color="tab:blue", linewidth=4)
+    axes.axhspan(1600, 2400, color="tab:green", alpha=0.15, label="1.6 to 2.4 GHz")
+    axes.set_xlabel("band")
+    axes.set_ylabel("locked input frequency (MHz)")
+    axes.set_title(f"Line tuning ranges, {folder.name} (schematic)", fontsize=9)
+    axes.legend(fontsize=8, loc="upper right")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output)
+    print(f"wrote {output}")
+
+
+if __name__ == "__main__":
+    main()

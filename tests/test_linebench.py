@@ -1,0 +1,33 @@
+"""Line delay measurement tests"""
+import numpy as np
+import pytest
+
+from ledvern import linebench, measure
+
+
+def taps(stage_delay, start=0.55e-9, stop=1.75e-9, step=0.5e-12):
+    time = np.arange(0.0, stop, step)
+    data = {"time": time}
+    for index, name in enumerate(linebench.TAPS):
+        edge = start + index * stage_delay
+        data[name] = 0.7 * np.clip((time - edge) / 20e-12 + 0.5, 0.0, 1.0)
+    return data
+
+
+def test_line_delay_of_known_taps():
+    assert linebench.line_delay(taps(50e-12), 0.35) == pytest.approx(400e-12, abs=0.05e-12)
+    assert linebench.line_delay(taps(100e-12), 0.35) == pytest.approx(800e-12, abs=0.05e-12)
+
+
+def test_line_delay_fails_on_a_missing_edge():
+    data = taps(50e-12)
+    data["tap5"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError):
+        linebench.line_delay(data, 0.35)
+
+
+def test_line_delay_ignores_edges_before_the_window():
+    data = taps(50e-12)
+    early = (data["time"] > 0.1e-9) & (data["time"] < 0.15e-9)
+    data["tap8"] = np.where(early, 0.7, data["tap8"])
+    assert linebench.line_delay(data, 0.35) == pytest.approx(400e-12, abs=0.05e-12)
