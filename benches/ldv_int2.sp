@@ -32,7 +32,7 @@ Xint vdd 0 v1p v1n vbn vbp rst v2p v2n ldv_int2
 Xcmp vdd 0 v1p v1n v2p v2n clk_cmp dout doutb ldv_cmp
 Cdes dout 0 1f
 
-.tran 0.5p 3.1n 0 4p
+.tran 0.5p 3.1n 0 2p
 
 .control
 * measure the gain per 2 GHz cycle for both signs of v1

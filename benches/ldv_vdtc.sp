@@ -4,9 +4,9 @@ Vernier DTC into the PFD, step and path match
 .param per=500p dt=2p
 .option klu
 
-* start the PFD cleared
+* start the PFD and the select flop cleared
 * Without this hint the ff operating point can wander into the reset loop and fail.
-.nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.en)=0
+.nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.en)=0 v(xdtc.m1)=0 v(xdtc.sq)=0
 
 * set the supplies
 Vdd vdd 0 {vdd}

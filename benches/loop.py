@@ -163,7 +163,7 @@ def loop_body(run, period, band, preset, stop_time, max_step, saved=SAVED):
 def main():
     parser = bench.arguments(__doc__)
     parser.add_argument("--max-step-scale", type=float, default=1.0)
-    parser.add_argument("--max-cycles", type=int, default=420)
+    parser.add_argument("--max-cycles", type=int, default=520)
     parser.add_argument("--budget", type=float, default=30.0,
                         help="minutes a corner other than the nominal typical one may take")
     parser.add_argument("--save", default="", help="comma-separated extra nodes to write")

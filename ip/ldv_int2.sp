@@ -19,8 +19,8 @@ N11 ln1 vcp vdd vdd pmos_rvt l=20n nfin=2
 N12 v2n vcp ln1 vdd pmos_rvt l=20n nfin=2
 
 * integrate on the second capacitors
-* gm over 40 fF integrates v1 with a gain near 0.67 a cycle at 2 GHz tt, which puts the
-* second-order loop coefficient a2 k / a1 near 0.33.
+* gm over 40 fF integrates v1 with a gain near 0.64 a cycle at 2 GHz tt, which puts the
+* second-order loop coefficient a2 k / a1 near 0.32.
 C2p v2p vss {40e-15*cap_scale}
 C2n v2n vss {40e-15*cap_scale}
 
