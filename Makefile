@@ -32,12 +32,12 @@ build/logic/ledvern_cosim_vcd.vvp: benches/cosim/ledvern_cosim.sv $(RTL)
 # Run the closed loop at a corner and draw the lock transient
 loop: deps logic
 	$(PYTHON) benches/loop.py --corner $(CORNER)
-	$(PYTHON) scripts/plot_lock.py build/loop/$(CORNER) doc/plots/lock_transient.png
+	$(PYTHON) scripts/plot_lock.py build/loop/$(CORNER) doc/plots/lock_transient.png "loop bench at $(CORNER)"
 
 # Run the line bench at a corner and draw the tuning curves
 line: deps
 	$(PYTHON) benches/line.py --corner $(CORNER)
-	$(PYTHON) scripts/plot_tuning.py build/line/$(CORNER) doc/plots/tuning_$(CORNER).png
+	$(PYTHON) scripts/plot_tuning.py build/line/$(CORNER) doc/plots/tuning_$(CORNER).png "line bench at $(CORNER)"
 
 # Run one leaf bench, e.g. make bench-ldv_stage
 $(LEAF_BENCHES): bench-%: logic

@@ -37,6 +37,8 @@ SAVED = (["xtop.aux0", "xtop.aux8", "xtop.tap0", "xtop.tap8", "ph0", "dummy_out"
          + [f"dsm{bit}" for bit in range(4)] + ["s2", "s4", "s6"])
 
 RAMP = 1e-9
+# Steps of 4 ps and more stop the detector with a time step too small
+MAX_STEP = 3e-12
 RESET_END = 3e-9
 PCLK_PERIOD = 1e-9
 PCLK_STOP = 100e-9
@@ -174,7 +176,7 @@ def main():
     saved = SAVED + [node for node in args.save.split(",") if node]
     vdd = run.params["vdd"]
     period = 1e-6 / run.params["lock_mhz"]
-    max_step = period / 100 * args.max_step_scale
+    max_step = min(period / 170, MAX_STEP) * args.max_step_scale
     if not VVP.exists():
         raise SystemExit(f"{VVP} is missing: run make logic first")
     print(f"loop bench at {run.settings['name']}, {run.params['lock_mhz']:.0f} MHz", flush=True)

@@ -66,47 +66,45 @@ power-up: the supplies ramp from zero over 1 ns and the transient starts from
 zero with no operating point. The bias then needs about 10 ns to come up,
 which the 16-cycle bias settle of the sequencer covers.
 
-Bias convergence at large time steps
-------------------------------------
+Convergence at large time steps
+-------------------------------
 
 With a maximum step of 5 ps or more the open-line deck stopped with a time step
 too small at the bias reference node, while the same deck without the bias ran.
-The bias alone ran at 5 ps. The line bench keeps a 2 ps maximum step. The loop
-deck, which starts at power-up, runs at T/100 (5 ps at 2 GHz); 6.5 ps failed.
+The bias alone ran at 5 ps. The whole loop deck at 5 ps stopped the same way
+6 ns into the run once the final detector cells were in, and the detector bench
+at ff fails from 4 ps up. The line bench keeps a 2 ps maximum step, and the
+loop deck runs at T/170, never more than 3 ps.
 
-Runt pulses from the output gate latch
+DTC multiplexers without a DC path
+----------------------------------
+
+The first DTC used tri-state multiplexers. An idle stack left a node with no DC
+path, and the operating point at ff failed. The four multiplexers are now
+transmission gates, which also make the two paths the same circuit apart from
+the long element's capacitor.
+
+PFD flop set again after a short reset
 --------------------------------------
 
-An enable that changed within a fraction of a picosecond of the rising clock
-left the output gate latch metastable, and it resolved while the clock was
-high. A sweep of the enable's arrival found pulses of 0.2 to 0.3 T at tt and
-ss. Each output buffer now passes the enable through two flip-flops on its own
-clock before the gate latch, which adds 24 devices a buffer and 1.5 to 2.5
-periods of enable latency. No runt was found with the synchronizer in the same
-sweeps.
+With a short reset pulse a PFD flop could set again from its master. The
+masters are now pulled low directly by the reset as well as the slaves.
 
-Tap buffer auxiliary load moved the output edge
------------------------------------------------
+Comparator hysteresis and slow falling decisions
+------------------------------------------------
 
-A single auxiliary inverter on the tap buffer moved the output edge by 0.83 to
-0.98 ps between the lightest and heaviest auxiliary loads. The auxiliary path
-is now a chain of three inverters off the input stage, and the output moves by
-less than 0.001 ps.
+Loading the StrongARM decision nodes directly with the hold latch gave a few mV
+of hysteresis, and a NOR hold latch made falling decisions take 120 ps at ss,
+too close to the tap 6 select edge. Inverters now buffer the decision nodes,
+and each side of the hold latch is driven by one device in each direction, so
+both decisions are equally fast.
 
-Band switch slowed one edge
----------------------------
+Vernier step follows the gate delay (open)
+------------------------------------------
 
-A plain NMOS switch in series with each band capacitor passed only part of the
-swing, so the falling edge saw more charge than the rising one and was about
-30 ps slower a stage, which distorted the duty cycle along the line. Each band
-switch is now a transmission gate with its own inverter, and a 1-fin keeper
-grounds an unused capacitor so that no node floats at the operating point.
-
-Deserializer operating point at cold corners
---------------------------------------------
-
-At 0 and -40 C the operating point of the first deserializer returned NaN. A
-node between two series devices that are both off had no defined voltage. The
-deserializer was redrawn without such stacks: the reset uses single pull-ups
-and the enables use pass gates with a pull-down, so every node is always
-driven. It now converges at ff -40 C, ss -40 C, tt and ss 125 C.
+The Vernier step of the DTC is 4.2 ps at tt but 2.5 ps at ff and 6.9 ps at ss
+(DTC bench), because its two elements are plain inverters that differ by
+0.4 fF. The detector's linear range and the lock window scale with it. Holding
+the step near 4 ps at every corner needs elements starved from a bias current,
+which adds a bias port to ``ldv_vdtc``. This is not done yet and is listed as
+pending.

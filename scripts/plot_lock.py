@@ -10,9 +10,10 @@ import matplotlib.pyplot as plt
 
 
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_lock.py RUN_FOLDER OUTPUT.png")
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plot_lock.py RUN_FOLDER OUTPUT.png [LABEL]")
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
+    label = sys.argv[3] if len(sys.argv) == 4 else folder.name
     table = folder / "lock_transient.csv"
     print(f"reading {table}")
     rows = list(csv.DictReader(table.open()))
@@ -28,7 +29,7 @@ def main():
     top.plot(time, error, linewidth=0.8)
     top.axhline(0, color="black", linewidth=0.5)
     top.set_ylabel("tap 8 error (ps)")
-    top.set_title(f"Closed-loop lock transient, {folder.name} (schematic)", fontsize=9)
+    top.set_title(f"Closed-loop lock transient, {label} (schematic)", fontsize=9)
     top.grid(alpha=0.3)
     bottom.step(time, code, where="post", label="DAC code")
     right = bottom.twinx()

@@ -10,9 +10,10 @@ import matplotlib.pyplot as plt
 
 
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_tuning.py RUN_FOLDER OUTPUT.png")
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plot_tuning.py RUN_FOLDER OUTPUT.png [LABEL]")
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
+    label = sys.argv[3] if len(sys.argv) == 4 else folder.name
     table = folder / "line_delays.csv"
     print(f"reading {table}")
     rows = list(csv.DictReader(table.open()))
@@ -30,7 +31,7 @@ def main():
     axes.axhspan(1600, 2400, color="tab:green", alpha=0.15, label="1.6 to 2.4 GHz")
     axes.set_xlabel("band")
     axes.set_ylabel("locked input frequency (MHz)")
-    axes.set_title(f"Line tuning ranges, {folder.name} (schematic)", fontsize=9)
+    axes.set_title(f"Line tuning ranges, {label} (schematic)", fontsize=9)
     axes.legend(fontsize=8, loc="upper right")
     axes.grid(alpha=0.3)
     figure.tight_layout()
