@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Draw the band tuning ranges of a line bench run"""
-import csv
 import sys
 from pathlib import Path
 
@@ -8,17 +7,12 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ledvern import plotting  # noqa: E402
+
 
 def main():
-    if len(sys.argv) not in (3, 4):
-        raise SystemExit("usage: plot_tuning.py RUN_FOLDER OUTPUT.png [LABEL]")
-    folder, output = Path(sys.argv[1]), Path(sys.argv[2])
-    label = sys.argv[3] if len(sys.argv) == 4 else folder.name
-    table = folder / "line_delays.csv"
-    print(f"reading {table}")
-    rows = list(csv.DictReader(table.open()))
-    if not rows:
-        raise SystemExit(f"{table} holds no rows")
+    rows, output, label = plotting.run_table("line_delays.csv", "plot_tuning.py")
     delays = {(int(row["band"]), int(row["dac"])): float(row["delay_ps"]) for row in rows}
     bands = sorted({band for band, _ in delays})
 
@@ -35,7 +29,6 @@ def main():
     axes.legend(fontsize=8, loc="upper right")
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output)
     print(f"wrote {output}")
 
