@@ -103,7 +103,11 @@ Findings on the first plan
      - Tracking gear from presets with a 10 ps error and a lock count of 8;
        a 20-cycle slice is timed first.
      - ``loop`` bench prints ``projected_minutes`` and its own minutes
-       (lock_typical, lock_corners).
+       (lock_typical, lock_corners). The tt run took 108 minutes here, not
+       15: the deck holds about 1,570 devices, a time point costs about three
+       times the planned figure, and the detector needs steps of 3 ps or less.
+       Corners other than the nominal tt stop after the slice when they
+       project over 30 minutes; the two-run form is not built.
 
 Findings of the second review
 -----------------------------
@@ -125,7 +129,8 @@ Findings of the second review
      - serious
      - Retime each interpolator's weights and selects on its own output,
        delayed until both selected taps are steady and equal.
-     - Not built. Listed in the pending list (interp_glitch).
+     - Not built and not yet shown by simulation. Listed in the pending
+       list (interp_glitch).
    * - DR13
      - 1.6 GHz, locked DAC 5 codes from its long-delay end, then a supply
        change asks for 20 ps more: a band step that re-centres the DAC

@@ -108,3 +108,11 @@ The Vernier step of the DTC is 4.2 ps at tt but 2.5 ps at ff and 6.9 ps at ss
 the step near 4 ps at every corner needs elements starved from a bias current,
 which adds a bias port to ``ldv_vdtc``. This is not done yet and is listed as
 pending.
+
+Closed loop at ff stops on the time step (open)
+-----------------------------------------------
+
+At ff (-40 C) the closed-loop slice stops with a time step too small about
+11 ns after power-up, at the 3 ps maximum step, where tt and ss run. The
+detector bench at ff shows the same limit from 4 ps up. The cause is not found
+yet, and the loop row at ff stays pending.

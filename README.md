@@ -30,7 +30,34 @@ the band, filters the decimated bit stream and drives the fine current DAC.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (no layout exists), 2026-12-20. The closed-loop run is
+`make loop` at tt (`build/loop/tt`); the line runs are the `line` bench at each
+corner; the leaf figures come from the leaf benches at tt.
+
+| Row of the specification | Limit | tt | ss | ff | Source and run |
+|---|---|---|---|---|---|
+| lowest frequency covered | at most 1600 MHz | 1193 MHz | 1127 MHz | 1207 MHz | schematic, `line` bench |
+| highest frequency covered | at least 2400 MHz | 3956 MHz | 3217 MHz | 4366 MHz | schematic, `line` bench |
+| least band overlap | at least 20% | 75.0% | 67.4% | 78.2% | schematic, `line` bench |
+| closed loop reaches and holds lock | locked | locked 150 ns after the last register write, held 64 cycles | not run | not run | schematic, `loop` bench (ss: over its 30-minute budget; ff: time step too small) |
+| static phase error of tap 8 | at most 5 ps | 0.77 ps | not run | not run | schematic, `loop` bench, mean over the 64-cycle hold |
+| power at 2 GHz | at most 2 mW | 0.66 mW | | | schematic transistors (0.44 mW) plus a Liberty estimate of the logic (0.21 mW), `loop` bench |
+| interpolated phase spacing error at 2 GHz | at most 4 ps (ss, with mismatch) | 2.35 ps | 1.04 ps | | schematic, `ldv_pi` bench without mismatch; the mismatch bench is not built |
+| Vernier step (stretch, 3 to 5 ps) | | 4.17 ps | 6.86 ps | 2.49 ps | schematic, `ldv_vdtc` bench |
+
+Other figures of the plan:
+
+| Figure | Plan | tt | ss | ff | Source and run |
+|---|---|---|---|---|---|
+| longest line delay D | under 1000 ps | 838 ps | 888 ps | 828 ps | schematic, `line` bench |
+| shortest line delay D | 375 ps or less | 253 ps | 311 ps | 229 ps | schematic, `line` bench |
+| DAC step at band 8 | 0.3 to 0.7 ps | 0.715 ps | 0.618 ps | 0.797 ps | schematic, `line` bench (mean over the code range) |
+| tap 0 / tap 8 rise, 20 to 80% | equal | 22.6 / 22.9 ps | 30.0 / 30.2 ps | 19.8 / 20.3 ps | schematic, `line` bench |
+| settling from the preset error | | 71 ns to within 1 ps of the final error | | | schematic, `loop` bench |
+| loop bench run time | 30 minutes | 108 minutes, run beside other benches (the 20-cycle slice projected 95 minutes for 520 cycles) | | | `loop` bench |
+
+With every wire load doubled, the `line` bench at tt gives 1118 to 3816 MHz and
+70.0% overlap.
 
 Rows that are not met, and every part of the specification that is not built
 yet, are listed with their reasons in `signoff/pending`, which CI prints.
@@ -62,8 +89,9 @@ CI (`.ci/run`) installs what it uses, runs `make test`, then
 | `make loop CORNER=tt` | the closed loop on transistors with the logic through d_cosim |
 | `make signoff` | the whole sign-off configuration |
 
-The closed loop starts from preset codes written through the register port,
-10 ps late, in the tracking gear with a lock count of 8. It first times a short
+The closed loop starts at power-up from preset codes written through the
+register port, about 10 ps late in the open line (13.5 ps in the loaded closed
+loop), in the tracking gear with a lock count of 8. It first times a short
 slice and prints the projected minutes, then runs until lock has been held for
 64 input cycles. Every leaf is a hand-written SPICE subcircuit under `ip/`, with
 the reason for each size beside the device. The files under `ip/hier/` only
