@@ -1,4 +1,4 @@
-Weighted comparator into the deserializer stand-in, weight ratio and delay
+Weighted comparator into the deserializer, weight ratio and delay
 * kit cells: INVx2_ASAP7_75t_R
 
 .param per=500p
@@ -16,9 +16,9 @@ Vn2 v2n 0 pwl(0 {vdd/2} 100p {vdd/2} 16.1n {vdd/2+8m})
 Vc sc 0 pulse({vdd} 0 {100p+per/2} 15p 15p {per/2-15p} {per})
 Xc 0 vdrv sc clk INVx2_ASAP7_75t_R
 
-* load the comparator like ldv_des4
+* comparator into the deserializer, clocked alike
 Xcmp vdd 0 v1p v1n v2p v2n clk dout doutb ldv_cmp
-Cdes dout 0 1f
+Xdes vdd 0 clk dout vdd dsm0 dsm1 dsm2 dsm3 clk4 ldv_des4
 
 .tran 0.5p 16.6n 0 4p
 

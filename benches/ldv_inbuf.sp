@@ -1,7 +1,7 @@
 ldv_inbuf testbench
 * kit cells: INVx2_ASAP7_75t_R
-* Stage 0 input stand-in: a 2/2-fin inverter and 1 fF. clk_cmp stand-in: 2 fF for
-* the comparator and deserializer clock inputs.
+* out drives stage 0 of the line, biased by the DAC at mid code. clk_cmp drives the
+* comparator and the deserializer clocks.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -14,12 +14,17 @@ Xdrv vss vdd clksrc clk_in INVx2_ASAP7_75t_R
 
 Xbuf vddb vss clk_in out clk_cmp ldv_inbuf
 
-* loads
-N1 stage out vss vss nmos_rvt l=20n nfin=2
-N2 stage out vdd vdd pmos_rvt l=20n nfin=2
-Cout out vss 1f
-Cstage stage vss 1f
-Ccmp clk_cmp vss 2f
+* stage 0 with its bias
+Iref vdd iref 10u
+Xbias vdd vss iref vbn vbp ldv_bias
+Vcode_high code_high 0 {vdd}
+Xdac vdd vss vbn vss vss vss vss vss vss vss code_high vsn vsp ldv_dac
+Xstage0 vdd vss out tap0 vsn vsp code_high vss vss vss ldv_stage
+Ctap0 tap0 vss 1f
+
+* comparator and deserializer clocks
+Xcmp vdd vss vss vss vss vss clk_cmp dout doutb ldv_cmp
+Xdes vdd vss clk_cmp dout vdd dsm0 dsm1 dsm2 dsm3 clk4 ldv_des4
 
 .option method=trap
 * Add a 100 pS shunt on every node, because the operating point with kit cells fails
