@@ -1,7 +1,7 @@
 ldv_tapbuf testbench
 * kit cells: INVx2_ASAP7_75t_R
 * Two tap buffers see the same tap edge. One aux drives only its wire, the other
-* a 3 fF stand-in for three sampler clock inputs, and out must not move between them.
+* the clocks of the three samplers on tap 1, and out must not move between them.
 * The tap stand-in is a kit inverter slowed by 10 fF to the edge rate of a starved stage.
 * Each out drives a real ldv_outbuf plus 1.5 fF standing in for two interpolator inputs.
 
@@ -21,7 +21,9 @@ Ctaph taph vss 10f
 * light and heavy aux load
 Xbufl vddl vss tapl outl auxl ldv_tapbuf
 Xbufh vddh vss taph outh auxh ldv_tapbuf
-Cauxh auxh vss 3f
+Xs2 vdd vss auxh vss s2 ldv_sampler
+Xs4 vdd vss auxh vss s4 ldv_sampler
+Xs6 vdd vss auxh vss s6 ldv_sampler
 
 * out loads
 Xobl vdd vss outl vdd phl ldv_outbuf
