@@ -78,7 +78,9 @@ make test     # installs the Python packages, builds the logic, runs the tests a
 ```
 
 CI (`.ci/run`) installs what it uses, runs `make test`, then
-`signoff run signoff/ledvern.toml` whole, and prints `signoff/pending`.
+`signoff run signoff/ledvern.toml` whole, and prints `signoff/pending`. A whole
+CI run took 109 minutes on an 8-core machine, almost all of it the closed loop
+at tt, so it is well over the 30-minute aim.
 
 ## Benches
 
