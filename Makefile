@@ -9,7 +9,7 @@ RTL := rtl/ledvern_sync.sv rtl/ledvern_reset_sync.sv rtl/ledvern_regs.sv rtl/led
        rtl/ledvern_logic.sv
 VVP := build/logic/ledvern_cosim.vvp build/logic/ledvern_cosim_vcd.vvp
 
-.PHONY: all deps logic loop line test unit leaves signoff plots $(LEAF_BENCHES) clean
+.PHONY: all deps logic loop loop-full line test unit leaves signoff plots $(LEAF_BENCHES) clean
 
 all: loop
 
@@ -33,6 +33,10 @@ build/logic/ledvern_cosim_vcd.vvp: benches/cosim/ledvern_cosim.sv $(RTL)
 loop: deps logic
 	$(PYTHON) benches/loop.py --corner $(CORNER)
 	$(PYTHON) scripts/plot_lock.py build/loop/$(CORNER) doc/plots/lock_transient.png "loop bench at $(CORNER)"
+
+# Run the whole transistor loop at a corner, outside CI
+loop-full: deps logic
+	$(PYTHON) benches/loop.py --corner $(CORNER) --full --out build/loop-full/$(CORNER)
 
 # Run the line bench at a corner and draw the tuning curves
 line: deps

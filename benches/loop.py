@@ -168,6 +168,8 @@ def main():
     parser.add_argument("--max-cycles", type=int, default=520)
     parser.add_argument("--budget", type=float, default=30.0,
                         help="minutes a corner other than the nominal typical one may take")
+    parser.add_argument("--full", action="store_true",
+                        help="run the whole transistor loop at any corner, whatever its projection")
     parser.add_argument("--save", default="", help="comma-separated extra nodes to write")
     parser.add_argument("--report-only", action="store_true",
                         help="measure the waveforms of an earlier run in the run folder")
@@ -208,7 +210,7 @@ def main():
     # The typical corner always runs whole, because its lock row needs the
     # transistor loop. Elsewhere a run over budget stops here and fails.
     nominal = run.settings["name"] == "tt" and run.params.get("wire_scale", 1.0) == 1.0
-    if not nominal and projected > args.budget:
+    if not (nominal or args.full) and projected > args.budget:
         print(f"FAIL: not run: projected {projected:.0f} min is over the {args.budget:.0f}-minute "
               "budget at this corner, and the two-run form is not built")
         return 1
