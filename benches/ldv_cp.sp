@@ -1,22 +1,17 @@
 Charge pump into the integrators, gain and offset
-* kit cells: INVx2_ASAP7_75t_R
+* kit cells: INVx2_ASAP7_75t_R INVx1_ASAP7_75t_R
 
-.param per=500p wu=40p wd=30p
+.param per=500p wu=40p wd=30p tstop=4.1n
 .option klu
 
 * set the supplies
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
-* stand in for ldv_bias
-Ibn vdrv vbn 2.5u
-Nb1 vbn vbn bm1 0 nmos_rvt l=20n nfin=2
-Nb2 bm1 vbn 0 0 nmos_rvt l=20n nfin=2
-Cbn vbn 0 100f
-Ibp vbp 0 2.5u
-Nb3 vbp vbp bm2 vdrv pmos_rvt l=20n nfin=2
-Nb4 bm2 vbp vdrv vdrv pmos_rvt l=20n nfin=2
-Cbp vbp 0 100f
+* bias from the reference
+Iref vdd iref 10u
+Ciref iref 0 50f
+Xbias vdd 0 iref vbn vbp ldv_bias
 
 * start both pump pulses on one edge, widths wu and wd
 Vu su 0 pulse({vdd} 0 100p 15p 15p {wu-15p} {per})
@@ -36,9 +31,24 @@ Xr 0 vdrv sr rst INVx2_ASAP7_75t_R
 Xcp vdd 0 up upb dn dnb vbn vbp rst v1p v1n ldv_cp
 Xint vdd 0 v1p v1n vbn vbp rst v2p v2n ldv_int2
 Xcmp vdd 0 v1p v1n v2p v2n clk_cmp dout doutb ldv_cmp
-Cdes dout 0 1f
 
-.tran 0.5p 4.1n 0 2p
+* load dout with the DTC select flop and the deserializer
+* The select flop is held transparent, the larger of its two loads on dout.
+Xsel vdd 0 0 0 dout 0 vbn vbp selx0 selx8 ldv_vdtc
+Vrb srb 0 dc 0
+Xrb 0 vdrv srb rstb INVx2_ASAP7_75t_R
+Xdes vdd 0 clk_cmp dout rstb dsm0 dsm1 dsm2 dsm3 clk4 ldv_des4
+
+* load the deserializer with the logic inputs
+* An INVx1 input is the same 3-fin gate pair as the D pin of the kit DFFHQNx1. The flop
+* itself stopped the deserializer bench's operating point in reset.
+Xf0 0 vdrv dsm0 fq0 INVx1_ASAP7_75t_R
+Xf1 0 vdrv dsm1 fq1 INVx1_ASAP7_75t_R
+Xf2 0 vdrv dsm2 fq2 INVx1_ASAP7_75t_R
+Xf3 0 vdrv dsm3 fq3 INVx1_ASAP7_75t_R
+Xf4 0 vdrv clk4 fq4 INVx1_ASAP7_75t_R
+
+.tran 0.5p {tstop} 0 2p
 
 .control
 * measure the v1 step per cycle for up 10 ps wider, equal, and down 10 ps wider
@@ -48,12 +58,18 @@ let widths = vector(3)
 let widths[0] = 30e-12
 let widths[1] = 40e-12
 let widths[2] = 50e-12
+let ok = 1
 let i = 0
 while i < 3
   let wdv = widths[i]
   alterparam wd = $&wdv
   reset
   run
+  let last = time[length(time)-1]
+  if abs(last - 4.1e-9) > 1e-12
+    echo "FAIL: transient stopped at $&last s"
+    let ok = 0
+  end
   meas tran dap find v(v1p) at=1.05n
   meas tran dan find v(v1n) at=1.05n
   let da = dap - dan
@@ -82,12 +98,16 @@ echo "v1_common_mode = $&cm"
 * check the results
 if gain <= 0
   echo "FAIL: a wider up pulse does not raise v1p - v1n"
+  let ok = 0
 end
 if abs(offset) > 1
   echo "FAIL: pump offset over 1 ps"
+  let ok = 0
 end
 if cm < 0.25 | cm > 0.45
   echo "FAIL: common mode outside 0.25 to 0.45 V"
+  let ok = 0
 end
+echo "checks_passed = $&ok"
 .endc
 .end

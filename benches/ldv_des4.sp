@@ -49,12 +49,14 @@ Xdin vss vdrv din_src din INVx1_ASAP7_75t_R
 
 Xdut vdd vss clk din rstb d0 d1 d2 d3 clk4 ldv_des4
 
-* Logic bridge stand-in, about 1 fF on each output
-Cl_d0 d0 vss 1f
-Cl_d1 d1 vss 1f
-Cl_d2 d2 vss 1f
-Cl_d3 d3 vss 1f
-Cl_clk4 clk4 vss 1f
+* Logic inputs on the words and on clk4, on the driver rail
+* An INVx1 input is the same 3-fin gate pair as the D pin of the kit DFFHQNx1. The flop
+* itself stopped the operating point in reset.
+Xf0 vss vdrv d0 fq0 INVx1_ASAP7_75t_R
+Xf1 vss vdrv d1 fq1 INVx1_ASAP7_75t_R
+Xf2 vss vdrv d2 fq2 INVx1_ASAP7_75t_R
+Xf3 vss vdrv d3 fq3 INVx1_ASAP7_75t_R
+Xf4 vss vdrv clk4 fq4 INVx1_ASAP7_75t_R
 
 .option method=trap
 .control
@@ -75,14 +77,24 @@ foreach mhz 2400 1600 2000
   let tstop = 200e-12 + ncycle*tclk_s
   echo "running ldv_des4 at $mhz MHz for $&ncycle cycles"
   tran 3p $&tstop 0 3p
+  let last = time[length(time)-1]
+  if abs(last - tstop) > 1e-12
+    echo "FAIL: transient stopped at $&last s at $mhz MHz"
+    let ok = 0
+  end
 
   let vh = v(vdd)[0]/2
   let t4 = 4*tclk_s
   let trst = 200e-12 + 1.3*tclk_s
 
   * Check that clk4 is held low in reset and starts on the next clk fall
+  let c4_rise1 = 0
   meas tran c4_rst max v(clk4) from=50p to=$&trst
-  meas tran c4_rise1 when v(clk4)=$&vh rise=1
+  meas tran c4_rise1 when v(clk4)=$&vh rise=1 from=$&trst
+  if c4_rise1 < trst
+    echo "FAIL: clk4 never rose after reset at $mhz MHz"
+    let ok = 0
+  end
   let first_ps = (c4_rise1 - trst)*1e12
   echo "f{$mhz}_clk4_first_ps = $&first_ps"
   if c4_rst > 0.4*vh
@@ -96,9 +108,16 @@ foreach mhz 2400 1600 2000
 
   * Check the clk4 period and duty
   let last_edge = ngroup + 1
+  let c4_first = 0
+  let c4_last = 0
+  let c4_fall = 0
   meas tran c4_first when v(clk4)=$&vh rise=2
   meas tran c4_last when v(clk4)=$&vh rise=$&last_edge
   meas tran c4_fall when v(clk4)=$&vh fall=2
+  if c4_first <= c4_rise1 | c4_last <= c4_first | c4_fall <= c4_first
+    echo "FAIL: fewer clk4 edges than $&last_edge at $mhz MHz"
+    let ok = 0
+  end
   let ratio = (c4_last - c4_first)/(ngroup - 1)/tclk_s
   let duty = (c4_fall - c4_first)/t4*100
   echo "f{$mhz}_clk4_ratio = $&ratio"
@@ -138,7 +157,12 @@ foreach mhz 2400 1600 2000
     let group = 0
     while group < ngroup
       let edge = group + 2
+      let tk = 0
       meas tran tk when v(clk4)=$&vh rise=$&edge
+      if tk <= c4_rise1
+        echo "FAIL: clk4 edge $&edge missing at $mhz MHz"
+        let ok = 0
+      end
       let lastb = vecmax(tt*chg*pos(tk - tt))
       let firsta = vecmin(tt + (1 - chg*pos(tt - tk)))
       if (tk - lastb)/t4 < before
@@ -186,6 +210,9 @@ foreach mhz 2400 1600 2000
       let ok = 0
     end
   end
+end
+if ok < 1
+  echo "FAIL: see the lines above"
 end
 echo "checks_passed = $&ok"
 .endc

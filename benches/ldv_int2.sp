@@ -1,79 +1,129 @@
-Second integrator into the comparator, gain and sign
-* kit cells: INVx2_ASAP7_75t_R
+Second integrator between the pump and the comparator, gain and sign
+* kit cells: INVx2_ASAP7_75t_R INVx1_ASAP7_75t_R
 
-.param per=500p vd1=5m
+.param per=500p wu=40p wd=40p tstop=3.4n
 .option klu
 
 * set the supplies
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
-* stand in for ldv_bias
-Ibn vdrv vbn 2.5u
-Nb1 vbn vbn bm1 0 nmos_rvt l=20n nfin=2
-Nb2 bm1 vbn 0 0 nmos_rvt l=20n nfin=2
-Cbn vbn 0 100f
-Ibp vbp 0 2.5u
-Nb3 vbp vbp bm2 vdrv pmos_rvt l=20n nfin=2
-Nb4 bm2 vbp vdrv vdrv pmos_rvt l=20n nfin=2
-Cbp vbp 0 100f
+* bias from the reference
+Iref vdd iref 10u
+Ciref iref 0 50f
+Xbias vdd 0 iref vbn vbp ldv_bias
 
-* hold the first integrator at vdd/2 with a difference of vd1
-* The first integrator holds its charge between pulses, so a steady input stands in for it.
-Vp v1p 0 {vdd/2+vd1/2}
-Vn v1n 0 {vdd/2-vd1/2}
+* drive the pump with pulses of widths wu and wd, so v1 steps once a cycle
+Vu su 0 pulse({vdd} 0 100p 15p 15p {wu-15p} {per})
+Vub sub 0 pulse(0 {vdd} 100p 15p 15p {wu-15p} {per})
+Vd sd 0 pulse({vdd} 0 100p 15p 15p {wd-15p} {per})
+Vdb sdb 0 pulse(0 {vdd} 100p 15p 15p {wd-15p} {per})
 Vc sc 0 pulse({vdd} 0 {100p+per/2} 15p 15p {per/2-15p} {per})
 Vr sr 0 pwl(0 0 1n 0 1.015n {vdd})
+Xu 0 vdrv su up INVx2_ASAP7_75t_R
+Xub 0 vdrv sub upb INVx2_ASAP7_75t_R
+Xd 0 vdrv sd dn INVx2_ASAP7_75t_R
+Xdb 0 vdrv sdb dnb INVx2_ASAP7_75t_R
 Xc 0 vdrv sc clk_cmp INVx2_ASAP7_75t_R
 Xr 0 vdrv sr rst INVx2_ASAP7_75t_R
 
-* load the integrator with the comparator
+* integrator between the pump and the comparator
+Xcp vdd 0 up upb dn dnb vbn vbp rst v1p v1n ldv_cp
 Xint vdd 0 v1p v1n vbn vbp rst v2p v2n ldv_int2
 Xcmp vdd 0 v1p v1n v2p v2n clk_cmp dout doutb ldv_cmp
-Cdes dout 0 1f
 
-.tran 0.5p 3.1n 0 2p
+* load dout with the DTC select flop and the deserializer
+* The select flop is held transparent, the larger of its two loads on dout.
+Xsel vdd 0 0 0 dout 0 vbn vbp selx0 selx8 ldv_vdtc
+Vrb srb 0 dc 0
+Xrb 0 vdrv srb rstb INVx2_ASAP7_75t_R
+Xdes vdd 0 clk_cmp dout rstb dsm0 dsm1 dsm2 dsm3 clk4 ldv_des4
+
+* load the deserializer with the logic inputs
+* An INVx1 input is the same 3-fin gate pair as the D pin of the kit DFFHQNx1. The flop
+* itself stopped the deserializer bench's operating point in reset.
+Xf0 0 vdrv dsm0 fq0 INVx1_ASAP7_75t_R
+Xf1 0 vdrv dsm1 fq1 INVx1_ASAP7_75t_R
+Xf2 0 vdrv dsm2 fq2 INVx1_ASAP7_75t_R
+Xf3 0 vdrv dsm3 fq3 INVx1_ASAP7_75t_R
+Xf4 0 vdrv clk4 fq4 INVx1_ASAP7_75t_R
+
+.tran 0.5p {tstop} 0 2p
 
 .control
-* measure the gain per 2 GHz cycle for both signs of v1
+let ok = 1
 let gains = vector(2)
 let resets = vector(2)
+let steps = vector(2)
 let i = 0
-foreach v1 5m -5m
-  alterparam vd1 = $v1
+
+* run an up pulse 3 ps wider, then a down pulse 3 ps wider
+foreach width 37p 43p
+  alterparam wd = $width
   reset
   run
+  let last = time[length(time)-1]
+  if abs(last - 3.4e-9) > 1e-12
+    echo "FAIL: transient stopped at $&last s"
+    let ok = 0
+  end
+
+  * read both integrators at the middle of cycles 2 to 6
+  * v1 holds its value from one pump pulse to the next, so the mean of two samples is the
+  * mean of v1 over the cycle between them.
+  let v1s = vector(5)
+  let v2s = vector(5)
+  let k = 0
+  while k < 5
+    let ts = 100e-12 + (k + 2)*500e-12 + 250e-12
+    meas tran ap find v(v1p) at=$&ts
+    meas tran an find v(v1n) at=$&ts
+    meas tran bp find v(v2p) at=$&ts
+    meas tran bn find v(v2n) at=$&ts
+    let v1s[k] = ap - an
+    let v2s[k] = bp - bn
+    let k = k + 1
+  end
+  let area = (v1s[0] + v1s[4])/2 + v1s[1] + v1s[2] + v1s[3]
+  let gains[i] = (v2s[4] - v2s[0])/area
+
+  * take what the reset leaves on v2
   meas tran r0p find v(v2p) at=0.95n
   meas tran r0n find v(v2n) at=0.95n
-  let r0 = r0p - r0n
-  meas tran gap find v(v2p) at=1.5n
-  meas tran gan find v(v2n) at=1.5n
-  let ga = gap - gan
-  meas tran gbp find v(v2p) at=3n
-  meas tran gbn find v(v2n) at=3n
-  let gb = gbp - gbn
-  let gains[i] = (gb - ga)/3/(v(v1p)[0] - v(v1n)[0])
-  let resets[i] = r0
+  let resets[i] = r0p - r0n
+  let steps[i] = (v1s[4] - v1s[0])/4*1000
   let i = i + 1
 end
+
+* print the figures
 let gpos = gains[0]
 let gneg = gains[1]
 let rmax = vecmax(abs(resets))*1000
+let v1up = steps[0]
+let v1down = steps[1]
+echo "v1_step_up3_mv = $&v1up"
+echo "v1_step_down3_mv = $&v1down"
 echo "gain_per_cycle_pos = $&gpos"
 echo "gain_per_cycle_neg = $&gneg"
 echo "reset_residue_mv = $&rmax"
 
 * check the results
+if v1up < 1 | v1down > -1
+  echo "FAIL: the pump does not step v1 with the sign of the pulse difference"
+  let ok = 0
+end
 if gpos <= 0 | gneg <= 0
   echo "FAIL: a positive v1 does not raise v2p - v2n"
+  let ok = 0
 end
 if abs(gpos - gneg) > 0.2*gpos
   echo "FAIL: gain differs by sign by over 20 percent"
+  let ok = 0
 end
-* v1 stays 5 mV apart through the reset here, which the pump reset never allows, so a few
-* millivolts remain across the switches.
 if rmax > 5
   echo "FAIL: reset leaves over 5 mV"
+  let ok = 0
 end
+echo "checks_passed = $&ok"
 .endc
 .end

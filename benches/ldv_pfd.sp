@@ -1,7 +1,7 @@
 PFD into the charge pump, pulse widths and arming
 * kit cells: INVx2_ASAP7_75t_R
 
-.param per=500p
+.param per=500p tstop=3.1n
 .option klu
 
 * start the PFD cleared
@@ -12,15 +12,10 @@ PFD into the charge pump, pulse widths and arming
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
-* stand in for ldv_bias
-Ibn vdrv vbn 2.5u
-Nb1 vbn vbn bm1 0 nmos_rvt l=20n nfin=2
-Nb2 bm1 vbn 0 0 nmos_rvt l=20n nfin=2
-Cbn vbn 0 100f
-Ibp vbp 0 2.5u
-Nb3 vbp vbp bm2 vdrv pmos_rvt l=20n nfin=2
-Nb4 bm2 vbp vdrv vdrv pmos_rvt l=20n nfin=2
-Cbp vbp 0 100f
+* bias the pump from the reference
+Iref vdd iref 10u
+Ciref iref 0 50f
+Xbias vdd 0 iref vbn vbp ldv_bias
 
 * put x8 10 ps after x0 in cycle 2, with it in cycle 3, and 10 ps before it in cycle 4
 * Cycle 5 has an extra x0 edge 150 ps after the first, before arm, which must be ignored.
@@ -48,30 +43,51 @@ Xr 0 vdrv sr rst INVx2_ASAP7_75t_R
 Xpfd vdd 0 x0 x8 arm up upb dn dnb ldv_pfd
 Xcp vdd 0 up upb dn dnb vbn vbp rst v1p v1n ldv_cp
 
-.tran 0.5p 3.1n 0 2p
+.tran 0.5p {tstop} 0 2p
 
 .control
 run
+let ok = 1
 let vh = v(vdd)[0]/2
 
+* check that the run reached its end
+let last = time[length(time)-1]
+if abs(last - 3.1e-9) > 1e-12
+  echo "FAIL: transient stopped at $&last s"
+  let ok = 0
+end
+
 * measure pulse widths in cycles 2 to 4
-meas tran u1r when v(up)=$&vh rise=1 from=1050p
-meas tran u1f when v(up)=$&vh fall=1 from=1050p
-meas tran d1r when v(dn)=$&vh rise=1 from=1050p
-meas tran d1f when v(dn)=$&vh fall=1 from=1050p
-meas tran u2r when v(up)=$&vh rise=1 from=1550p
-meas tran u2f when v(up)=$&vh fall=1 from=1550p
-meas tran d2r when v(dn)=$&vh rise=1 from=1550p
-meas tran d2f when v(dn)=$&vh fall=1 from=1550p
-meas tran u3r when v(up)=$&vh rise=1 from=2050p
-meas tran u3f when v(up)=$&vh fall=1 from=2050p
-meas tran d3r when v(dn)=$&vh rise=1 from=2050p
-meas tran d3f when v(dn)=$&vh fall=1 from=2050p
-let diff1 = (u1f - u1r - d1f + d1r)*1e12
-let diff2 = (u2f - u2r - d2f + d2r)*1e12
-let diff3 = (u3f - u3r - d3f + d3r)*1e12
-let minpulse = (u2f - u2r)*1e12
-let pulse_end = (u2f - 1600e-12)*1e12
+* Each edge is looked for in its own cycle, and a value outside it means the measure failed.
+let widths = vector(3)
+let ends = vector(3)
+let k = 0
+while k < 3
+  let t1 = 1050e-12 + k*500e-12
+  let t2 = t1 + 400e-12
+  let ur = 0
+  let uf = 0
+  let dr = 0
+  let df = 0
+  meas tran ur when v(up)=$&vh rise=1 from=$&t1 to=$&t2
+  meas tran uf when v(up)=$&vh fall=1 from=$&t1 to=$&t2
+  meas tran dr when v(dn)=$&vh rise=1 from=$&t1 to=$&t2
+  meas tran df when v(dn)=$&vh fall=1 from=$&t1 to=$&t2
+  if ur < t1 | uf < ur | dr < t1 | df < dr
+    echo "FAIL: no full up and down pulse in cycle $&k"
+    let ok = 0
+  end
+  let widths[k] = (uf - ur - df + dr)*1e12
+  let ends[k] = uf
+  if k = 1
+    let minpulse = (uf - ur)*1e12
+  end
+  let k = k + 1
+end
+let diff1 = widths[0]
+let diff2 = widths[1]
+let diff3 = widths[2]
+let pulse_end = (ends[1] - 1600e-12)*1e12
 echo "width_diff_plus10_ps = $&diff1"
 echo "width_diff_zero_ps = $&diff2"
 echo "width_diff_minus10_ps = $&diff3"
@@ -79,24 +95,36 @@ echo "min_pulse_ps = $&minpulse"
 echo "pulse_end_after_input_ps = $&pulse_end"
 
 * expect one up pulse only in cycle 5
+let upmax = 0
+let u4r = 0
+let d4r = 0
 meas tran upmax max v(up) from=2730p to=2950p
-meas tran u4r when v(up)=$&vh rise=1 from=2550p
-meas tran d4r when v(dn)=$&vh rise=1 from=2550p
+meas tran u4r when v(up)=$&vh rise=1 from=2550p to=3050p
+meas tran d4r when v(dn)=$&vh rise=1 from=2550p to=3050p
+if u4r < 2550e-12 | d4r < 2550e-12
+  echo "FAIL: no up and down edge in cycle 5"
+  let ok = 0
+end
 let pair = (d4r - u4r)*1e12
 echo "extra_edge_pair_ps = $&pair"
 
 * check the results
 if abs(diff1 - 10) > 1 | abs(diff3 + 10) > 1 | abs(diff2) > 1
   echo "FAIL: width difference does not follow the edge difference"
+  let ok = 0
 end
 if minpulse < 15 | minpulse > 60
   echo "FAIL: shortest pulse outside 15 to 60 ps"
+  let ok = 0
 end
 if upmax > vh
   echo "FAIL: extra x0 edge before arm made an up pulse"
+  let ok = 0
 end
 if abs(pair - 20) > 2
-  echo "FAIL: cycle 4 pulses not paired with the first edges"
+  echo "FAIL: cycle 5 pulses not paired with the first edges"
+  let ok = 0
 end
+echo "checks_passed = $&ok"
 .endc
 .end

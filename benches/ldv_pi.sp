@@ -1,54 +1,77 @@
 ldv_pi testbench: 32 interpolated phases at 2 GHz
-* kit cells: INVxp33_ASAP7_75t_R
+* kit cells: INVx1_ASAP7_75t_R
 
 .option method=trap noinit
 
 * Supplies
 Vdd vdd 0 {vdd}
 Vpi vdd_pi 0 {vdd}
+Iref vdd iref 10u
 
-* Bias stand-in for ldv_bias
-* Eight unit stacks in parallel give the same vbn as one, with a stiffer node.
-Ibias vdd vbn 20u
-Nbias1 vbn vbn vbn_mid 0 nmos_rvt l=20n nfin=16
-Nbias2 vbn_mid vbn 0 0 nmos_rvt l=20n nfin=16
+* Bias from the real bias leaf
+Xbias vdd 0 iref vbn vbp ldv_bias
+Cw_iref iref 0 {0.15e-15*wire_scale}
 
-* Start near the bias point
-* The runs skip the operating point to save time, so vbn, the summing nodes and the converter tail start close to their settled values.
-.ic v(vbn)=0.365 v(xpi.sum_p)={vdd-0.06} v(xpi.sum_n)={vdd-0.06} v(xpi.conv_tail)=0.2
+* Start at the bias point
+* The runs skip the operating point to save time. One operating point at the start
+* gives the bias nodes, the summing nodes and the converter tail their start values.
+.param vbn_start=0.365 vbp_start=0.33 iref_start=0.4 n1_start=0.1 n3_start=0.1
+.param p5_start=0.6 p7_start=0.6 n9_start=0.1 sum_start=0.64 tail_start=0.2
+.ic v(vdd)={vdd} v(vdd_pi)={vdd} v(vbn)={vbn_start} v(vbp)={vbp_start} v(iref)={iref_start}
+.ic v(xbias.n1)={n1_start} v(xbias.n3)={n3_start} v(xbias.p5)={p5_start}
+.ic v(xbias.p7)={p7_start} v(xbias.n9)={n9_start}
+.ic v(xpi.sum_p)={sum_start} v(xpi.sum_n)={sum_start} v(xpi.conv_tail)={tail_start}
 
-* Taps 62.5 ps apart
-* Each tap inverter also drives 1 fF, a stand-in for the second interpolator and the output buffer on the same tap buffer.
-Vtap0 tap0_b 0 pulse({vdd} 0 0p 15p 15p 235p 500p)
-Vtap1 tap1_b 0 pulse({vdd} 0 62.5p 15p 15p 235p 500p)
-Vtap2 tap2_b 0 pulse({vdd} 0 125p 15p 15p 235p 500p)
-Vtap3 tap3_b 0 pulse({vdd} 0 187.5p 15p 15p 235p 500p)
-Vtap4 tap4_b 0 pulse({vdd} 0 250p 15p 15p 235p 500p)
-Vtap5 tap5_b 0 pulse({vdd} 0 312.5p 15p 15p 235p 500p)
-Vtap6 tap6_b 0 pulse({vdd} 0 375p 15p 15p 235p 500p)
-Vtap7 tap7_b 0 pulse({vdd} 0 437.5p 15p 15p 235p 500p)
-Xtap0 0 vdd tap0_b tap0 INVxp33_ASAP7_75t_R
-Xtap1 0 vdd tap1_b tap1 INVxp33_ASAP7_75t_R
-Xtap2 0 vdd tap2_b tap2 INVxp33_ASAP7_75t_R
-Xtap3 0 vdd tap3_b tap3 INVxp33_ASAP7_75t_R
-Xtap4 0 vdd tap4_b tap4 INVxp33_ASAP7_75t_R
-Xtap5 0 vdd tap5_b tap5 INVxp33_ASAP7_75t_R
-Xtap6 0 vdd tap6_b tap6 INVxp33_ASAP7_75t_R
-Xtap7 0 vdd tap7_b tap7 INVxp33_ASAP7_75t_R
-Ctap0 tap0 0 1f
-Ctap1 tap1 0 1f
-Ctap2 tap2 0 1f
-Ctap3 tap3 0 1f
-Ctap4 tap4 0 1f
-Ctap5 tap5 0 1f
-Ctap6 tap6 0 1f
-Ctap7 tap7 0 1f
+* Taps 62.5 ps apart through tap buffers
+* Each tap buffer out also drives the second interpolator and an output buffer clock.
+* They are 0.6 fF here, the charge that the two pins draw on an edge at tt, because
+* eight more output buffers and a second interpolator would triple the run time.
+Vtap0 tap0_s 0 pulse({vdd} 0 0p 15p 15p 235p 500p)
+Vtap1 tap1_s 0 pulse({vdd} 0 62.5p 15p 15p 235p 500p)
+Vtap2 tap2_s 0 pulse({vdd} 0 125p 15p 15p 235p 500p)
+Vtap3 tap3_s 0 pulse({vdd} 0 187.5p 15p 15p 235p 500p)
+Vtap4 tap4_s 0 pulse({vdd} 0 250p 15p 15p 235p 500p)
+Vtap5 tap5_s 0 pulse({vdd} 0 312.5p 15p 15p 235p 500p)
+Vtap6 tap6_s 0 pulse({vdd} 0 375p 15p 15p 235p 500p)
+Vtap7 tap7_s 0 pulse({vdd} 0 437.5p 15p 15p 235p 500p)
+Xline0 0 vdd tap0_s line0 INVx1_ASAP7_75t_R
+Xline1 0 vdd tap1_s line1 INVx1_ASAP7_75t_R
+Xline2 0 vdd tap2_s line2 INVx1_ASAP7_75t_R
+Xline3 0 vdd tap3_s line3 INVx1_ASAP7_75t_R
+Xline4 0 vdd tap4_s line4 INVx1_ASAP7_75t_R
+Xline5 0 vdd tap5_s line5 INVx1_ASAP7_75t_R
+Xline6 0 vdd tap6_s line6 INVx1_ASAP7_75t_R
+Xline7 0 vdd tap7_s line7 INVx1_ASAP7_75t_R
+Xtb0 vdd 0 line0 tap0 aux0 ldv_tapbuf
+Xtb1 vdd 0 line1 tap1 aux1 ldv_tapbuf
+Xtb2 vdd 0 line2 tap2 aux2 ldv_tapbuf
+Xtb3 vdd 0 line3 tap3 aux3 ldv_tapbuf
+Xtb4 vdd 0 line4 tap4 aux4 ldv_tapbuf
+Xtb5 vdd 0 line5 tap5 aux5 ldv_tapbuf
+Xtb6 vdd 0 line6 tap6 aux6 ldv_tapbuf
+Xtb7 vdd 0 line7 tap7 aux7 ldv_tapbuf
+Ctap0 tap0 0 0.6f
+Ctap1 tap1 0 0.6f
+Ctap2 tap2 0 0.6f
+Ctap3 tap3 0 0.6f
+Ctap4 tap4 0 0.6f
+Ctap5 tap5 0 0.6f
+Ctap6 tap6 0 0.6f
+Ctap7 tap7 0 0.6f
+Cw_line0 line0 0 {0.15e-15*wire_scale}
+Cw_line1 line1 0 {0.15e-15*wire_scale}
+Cw_line2 line2 0 {0.15e-15*wire_scale}
+Cw_line3 line3 0 {0.15e-15*wire_scale}
+Cw_line4 line4 0 {0.15e-15*wire_scale}
+Cw_line5 line5 0 {0.15e-15*wire_scale}
+Cw_line6 line6 0 {0.15e-15*wire_scale}
+Cw_line7 line7 0 {0.15e-15*wire_scale}
 
 * Code inputs, each source holds the complement of its bit
 * The codes are static within a run, so small transistor inverters drive them instead of kit cells to keep the deck light.
 .subckt code_driver vdd vss in out
-Nlow out in vss vss nmos_rvt l=20n nfin=1
-Nhigh out in vdd vdd pmos_rvt l=20n nfin=1
+Nlow out in vss vss nmos_rvt l=20n nfin=1 $ one fin holds a static bit
+Nhigh out in vdd vdd pmos_rvt l=20n nfin=1 $ one fin holds a static bit
 .ends code_driver
 Ves0 es0_b 0 {vdd}
 Ves1 es1_b 0 {vdd}
@@ -97,12 +120,47 @@ let power = 0
 let power_max = 0
 let latency = 0
 let edge_rise = 0
+let measured = 0
+let vbn_op = 0
+let start = 0
+let last = 0
+let tstop = 0
+let vbn_end = 0
 
-op
-let vsup = v(vdd)
+* Take the supply from its source, so a failed operating point cannot zero the codes
+let vsup = @vdd[dc]
 let vh = vsup/2
 let vlo = vsup*0.2
 let vhi = vsup*0.8
+
+* Find the bias point once and start every run from it
+op
+let vbn_op = v(vbn)
+if vbn_op lt 0.15*vsup or vbn_op gt 0.85*vsup
+  echo "FAIL: bias operating point not found (vbn $&vbn_op V)"
+end
+let start = v(vbn)
+alterparam vbn_start = $&start
+let start = v(vbp)
+alterparam vbp_start = $&start
+let start = v(iref)
+alterparam iref_start = $&start
+let start = v(xbias.n1)
+alterparam n1_start = $&start
+let start = v(xbias.n3)
+alterparam n3_start = $&start
+let start = v(xbias.p5)
+alterparam p5_start = $&start
+let start = v(xbias.p7)
+alterparam p7_start = $&start
+let start = v(xbias.n9)
+alterparam n9_start = $&start
+let start = v(xpi.sum_p)
+alterparam sum_start = $&start
+let start = v(xpi.conv_tail)
+alterparam tail_start = $&start
+reset
+echo "vbn_v = $&vbn_op"
 
 * Sweep interval k and weight w
 while k lt 8
@@ -139,14 +197,34 @@ while k lt 8
 
     tran 0.5p 1.8n 0 2p uic
 
+    * Check the run reached its end and the bias held
+    let last = length(time) - 1
+    let tstop = time[$&last]
+    if tstop lt 1.8e-9 - 1e-15
+      echo "FAIL: code $&code transient stopped at $&tstop s"
+    end
+    let vbn_end = v(vbn)[$&last]
+    if abs(vbn_end - vbn_op) gt 0.01
+      echo "FAIL: code $&code vbn moved to $&vbn_end V"
+    end
+
     * Time the output against tap 0
     * Output edges are taken from 250 ps after the reference, so even the wrapped codes come from settled tap edges.
+    let tref = 0
+    let tout = 0
+    let tcell = 0
+    let ipi = 0
     meas tran tref when v(tap0)=$&vh rise=3
     let tfrom = tref + 250e-12
     meas tran tout when v(pia)=$&vh rise=1 td=$&tfrom
     meas tran tcell when v(pi_out)=$&vh rise=1 td=$&tfrom
     let tend = tref + tperiod
     meas tran ipi avg i(vpi) from=$&tref to=$&tend
+    if tref gt 0 and tout gt tfrom and tcell gt tfrom and ipi lt 0
+      let measured = measured + 1
+    else
+      echo "FAIL: code $&code not measured"
+    end
     let phase[code] = tout - tref
     let phase_cell[code] = tcell - tref
     let power = -ipi*vsup
@@ -154,9 +232,14 @@ while k lt 8
       let power_max = power
     end
     if code = 0
+      let tap_lo = 0
+      let tap_hi = 0
       meas tran tap_lo when v(tap0)=$&vlo rise=3
       meas tran tap_hi when v(tap0)=$&vhi rise=3
       let edge_rise = tap_hi - tap_lo
+      if tap_lo le 0 or edge_rise le 0
+        echo "FAIL: tap 0 edge not measured"
+      end
     end
     let phase_ps = phase[code]*1e12
     echo "code $&code k $&k w $&w phase_ps $&phase_ps"
@@ -165,6 +248,11 @@ while k lt 8
     let w = w + 1
   end
   let k = k + 1
+end
+
+* Every code must have been read
+if measured ne 32
+  echo "FAIL: $&measured of 32 codes measured"
 end
 
 * Unwrap and step through the phases

@@ -1,31 +1,46 @@
 ldv_stage testbench
-* kit cells: INVx2_ASAP7_75t_R
-* Stage 1 is timed from a real stage edge. Stage 0 shapes the kit inverter edge, and
-* stage 2 with a tap buffer on every tap is the real next load.
-* The tap buffer outputs carry stand-in loads: 3 fF on out for the output buffer and
-* two interpolator inputs, 1 fF on aux.
+* kit cells: INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R
+* Stage 1 is timed between two real stages, with a tap buffer on every tap. The DAC
+* at code 128 biases the stages from the real bias leaf, and kit inverters drive every
+* code and band bit at the corner's supply, as the logic does.
+* The tap buffer outputs carry 0.7 fF on out, the charge that an output buffer clock
+* and two interpolator inputs draw on an edge at tt, and 1 fF on aux. Stage 1 sees
+* them only through the tap buffer input.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref vdd iref 10u
 
-* bias and DAC at mid code
+* bias and DAC at code 128
+* Each source holds the complement of its bit.
 Xbias vdd vss iref vbn vbp ldv_bias
-Vd0 d0 0 0
-Vd1 d1 0 0
-Vd2 d2 0 0
-Vd3 d3 0 0
-Vd4 d4 0 0
-Vd5 d5 0 0
-Vd6 d6 0 0
-Vd7 d7 0 {vdd}
+Vd0 d0_b 0 {vdd}
+Vd1 d1_b 0 {vdd}
+Vd2 d2_b 0 {vdd}
+Vd3 d3_b 0 {vdd}
+Vd4 d4_b 0 {vdd}
+Vd5 d5_b 0 {vdd}
+Vd6 d6_b 0 {vdd}
+Vd7 d7_b 0 0
+Xd0 vss vdd d0_b d0 INVx1_ASAP7_75t_R
+Xd1 vss vdd d1_b d1 INVx1_ASAP7_75t_R
+Xd2 vss vdd d2_b d2 INVx1_ASAP7_75t_R
+Xd3 vss vdd d3_b d3 INVx1_ASAP7_75t_R
+Xd4 vss vdd d4_b d4 INVx1_ASAP7_75t_R
+Xd5 vss vdd d5_b d5 INVx1_ASAP7_75t_R
+Xd6 vss vdd d6_b d6 INVx1_ASAP7_75t_R
+Xd7 vss vdd d7_b d7 INVx1_ASAP7_75t_R
 Xdac vdd vss vbn d0 d1 d2 d3 d4 d5 d6 d7 vsn vsp ldv_dac
 
-* band word
-Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 0
-Vb3 b3 0 0
+* band word, band 0 first
+Vb0 b0_b 0 {vdd}
+Vb1 b1_b 0 {vdd}
+Vb2 b2_b 0 {vdd}
+Vb3 b3_b 0 {vdd}
+Xb0 vss vdd b0_b b0 INVx1_ASAP7_75t_R
+Xb1 vss vdd b1_b b1 INVx1_ASAP7_75t_R
+Xb2 vss vdd b2_b b2 INVx1_ASAP7_75t_R
+Xb3 vss vdd b3_b b3 INVx1_ASAP7_75t_R
 
 * 2 GHz clock through a kit inverter
 Vclk src 0 pulse(0 {vdd} 100p 15p 15p 235p 500p)
@@ -38,25 +53,62 @@ Xs2 vdd vss tap1 tap2 vsn vsp b0 b1 b2 b3 ldv_stage
 Xt0 vdd vss tap0 o0 a0 ldv_tapbuf
 Xt1 vdd vss tap1 o1 a1 ldv_tapbuf
 Xt2 vdd vss tap2 o2 a2 ldv_tapbuf
-Co0 o0 vss 3f
-Co1 o1 vss 3f
-Co2 o2 vss 3f
+Co0 o0 vss 0.7f
+Co1 o1 vss 0.7f
+Co2 o2 vss 0.7f
 Ca0 a0 vss 1f
 Ca1 a1 vss 1f
 Ca2 a2 vss 1f
 
+* wire load on the nets that kit cells and the reference drive
+Cw_iref iref vss {0.15e-15*wire_scale}
+Cw_clk clk vss {0.15e-15*wire_scale}
+Cw_d0 d0 vss {0.15e-15*wire_scale}
+Cw_d1 d1 vss {0.15e-15*wire_scale}
+Cw_d2 d2 vss {0.15e-15*wire_scale}
+Cw_d3 d3 vss {0.15e-15*wire_scale}
+Cw_d4 d4 vss {0.15e-15*wire_scale}
+Cw_d5 d5 vss {0.15e-15*wire_scale}
+Cw_d6 d6 vss {0.15e-15*wire_scale}
+Cw_d7 d7 vss {0.15e-15*wire_scale}
+Cw_b0 b0 vss {0.15e-15*wire_scale}
+Cw_b1 b1 vss {0.15e-15*wire_scale}
+Cw_b2 b2 vss {0.15e-15*wire_scale}
+Cw_b3 b3 vss {0.15e-15*wire_scale}
+
 .option method=trap
-.tran 0.5p 1.6n 0 1p
 
 .control
 set num_threads=1
+let tstop = 1.6e-9
+
 * band 0
-run
+tran 0.5p 1.6n 0 1p
 let vh = v(vdd)[0]/2
+let last = length(time) - 1
+let tend = time[$&last]
+if tend lt tstop - 1e-15
+  echo "FAIL: band 0 transient stopped at $&tend s"
+end
+
+* count tap 1 edges, three of each are needed
+let above = v(tap1) gt vh
+let lastm = last - 1
+let earlier = above[0,$&lastm]
+let later = above[1,$&last]
+let rises = mean(later gt earlier)*last
+let falls = mean(later lt earlier)*last
+if rises lt 3 or falls lt 3
+  echo "FAIL: band 0 gave $&rises rising and $&falls falling tap 1 edges"
+end
+
+* time stage 1 on the second edges
+let r0 = 0
+let f0 = 0
 meas tran r0 trig v(tap0) val=$&vh rise=2 targ v(tap1) val=$&vh rise=2
 meas tran f0 trig v(tap0) val=$&vh fall=2 targ v(tap1) val=$&vh fall=2
-if r0 = 0 or f0 = 0
-  echo "FAIL: band 0 edge missing"
+if r0 le 0 or f0 le 0
+  echo "FAIL: band 0 stage delay not measured"
 end
 
 * keep band 0 figures across the next run
@@ -68,16 +120,35 @@ let band0_fall_ps = tran1.f0*1e12
 setplot tran1
 
 * band 15
-alter vb0 dc=0.7
-alter vb1 dc=0.7
-alter vb2 dc=0.7
-alter vb3 dc=0.7
-run
+alter vb0 dc=0
+alter vb1 dc=0
+alter vb2 dc=0
+alter vb3 dc=0
+tran 0.5p 1.6n 0 1p
 let vh = v(vdd)[0]/2
+let last = length(time) - 1
+let tend = time[$&last]
+if tend lt tstop - 1e-15
+  echo "FAIL: band 15 transient stopped at $&tend s"
+end
+let above = v(tap1) gt vh
+let lastm = last - 1
+let earlier = above[0,$&lastm]
+let later = above[1,$&last]
+let rises = mean(later gt earlier)*last
+let falls = mean(later lt earlier)*last
+if rises lt 3 or falls lt 3
+  echo "FAIL: band 15 gave $&rises rising and $&falls falling tap 1 edges"
+end
+if v(b0)[0] lt 0.9*v(vdd)[0] or v(b3)[0] lt 0.9*v(vdd)[0]
+  echo "FAIL: band bits not at the supply"
+end
+let r15 = 0
+let f15 = 0
 meas tran r15 trig v(tap0) val=$&vh rise=2 targ v(tap1) val=$&vh rise=2
 meas tran f15 trig v(tap0) val=$&vh fall=2 targ v(tap1) val=$&vh fall=2
-if r15 = 0 or f15 = 0
-  echo "FAIL: band 15 edge missing"
+if r15 le 0 or f15 le 0
+  echo "FAIL: band 15 stage delay not measured"
 end
 let band15_rise_ps = r15*1e12
 let band15_fall_ps = f15*1e12

@@ -1,7 +1,7 @@
 Vernier DTC into the PFD, step and path match
 * kit cells: INVx2_ASAP7_75t_R
 
-.param per=500p dt=2p
+.param per=500p dt=2p tstop=2.7n
 .option klu
 
 * start the PFD and the select flop cleared
@@ -12,15 +12,10 @@ Vernier DTC into the PFD, step and path match
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
-* stand in for ldv_bias
-Ibn vdrv vbn 2.5u
-Nb1 vbn vbn bm1 0 nmos_rvt l=20n nfin=2
-Nb2 bm1 vbn 0 0 nmos_rvt l=20n nfin=2
-Cbn vbn 0 100f
-Ibp vbp 0 2.5u
-Nb3 vbp vbp bm2 vdrv pmos_rvt l=20n nfin=2
-Nb4 bm2 vbp vdrv vdrv pmos_rvt l=20n nfin=2
-Cbp vbp 0 100f
+* bias the elements and the pump from the reference
+Iref vdd iref 10u
+Ciref iref 0 50f
+Xbias vdd 0 iref vbn vbp ldv_bias
 
 * drive the taps, and a bit that goes high between the second and third select edges
 V0 s0 0 pulse({vdd} 0 100p 15p 15p {per/2-15p} {per})
@@ -37,41 +32,97 @@ Xb 0 vdrv sb bit INVx2_ASAP7_75t_R
 Xr 0 vdrv sr rst INVx2_ASAP7_75t_R
 
 * load the DTC with the PFD and pump
-Xdtc vdd 0 t0 t8 bit t6 x0 x8 ldv_vdtc
+Xdtc vdd 0 t0 t8 bit t6 vbn vbp x0 x8 ldv_vdtc
 Xpfd vdd 0 x0 x8 t4 up upb dn dnb ldv_pfd
 Xcp vdd 0 up upb dn dnb vbn vbp rst v1p v1n ldv_cp
 
-.tran 0.5p 2.2n 0 2p
+.tran 0.5p {tstop} 0 2p
 
 .control
 run
+let ok = 1
 let vh = v(vdd)[0]/2
 
-* measure edges with the bit low (cycle 1) and high (cycle 3)
-meas tran a0 when v(x0)=$&vh rise=2
-meas tran a8 when v(x8)=$&vh rise=2
-meas tran b0 when v(x0)=$&vh rise=4
-meas tran b8 when v(x8)=$&vh rise=4
-meas tran in0 when v(t0)=$&vh rise=2
-meas tran nx0 when v(x0)=$&vh rise=5
-let low = (a8 - a0)*1e12
-let high = (b8 - b0)*1e12
+* check that the run reached its end
+let last = time[length(time)-1]
+if abs(last - 2.7e-9) > 1e-12
+  echo "FAIL: transient stopped at $&last s"
+  let ok = 0
+end
+
+* take the rising x0 and x8 edges of cycles 1 to 4
+* The bit is low in cycles 1 and 2 and high in cycles 3 and 4. Each edge is looked for in its
+* own cycle, and a value outside that cycle means the measure failed.
+let edge0 = vector(4)
+let edge8 = vector(4)
+let k = 0
+while k < 4
+  let t1 = 550e-12 + k*500e-12
+  let t2 = t1 + 500e-12
+  let e0 = 0
+  let e8 = 0
+  meas tran e0 when v(x0)=$&vh rise=1 from=$&t1 to=$&t2
+  meas tran e8 when v(x8)=$&vh rise=1 from=$&t1 to=$&t2
+  if e0 < t1 | e8 < t1
+    echo "FAIL: no x0 or x8 edge in cycle $&k"
+    let ok = 0
+  end
+  let edge0[k] = e0
+  let edge8[k] = e8
+  let k = k + 1
+end
+let t0e = 0
+meas tran t0e when v(t0)=$&vh rise=1 from=550p to=1050p
+if t0e < 550e-12
+  echo "FAIL: no t0 edge in cycle 0"
+  let ok = 0
+end
+
+* measure the restored x0 edge, 10 to 90 percent
+let vlo = v(vdd)[0]*0.1
+let vhi = v(vdd)[0]*0.9
+let r1 = 0
+let r2 = 0
+meas tran r1 when v(x0)=$&vlo rise=1 from=550p to=1050p
+meas tran r2 when v(x0)=$&vhi rise=1 from=550p to=1050p
+if r1 < 550e-12 | r2 < r1
+  echo "FAIL: no full x0 edge in cycle 0"
+  let ok = 0
+end
+let rise = (r2 - r1)*1e12
+
+* form the step and the path mismatch
+let skew = (edge8 - edge0)*1e12
+let low = (skew[0] + skew[1])/2
+let high = (skew[2] + skew[3])/2
+let repeat = abs(skew[0] - skew[1]) + abs(skew[2] - skew[3])
 let tauv = (low - high)/2
 let mismatch = (low + high)/2 - 2
-let latency = (a0 - in0)*1e12
+let latency = (edge0[0] - t0e)*1e12
 echo "skew_bit_low_ps = $&low"
 echo "skew_bit_high_ps = $&high"
-echo "tau_v_ps = $&tauv"
+echo "vernier_step_ps = $&tauv"
 echo "path_mismatch_ps = $&mismatch"
 echo "latency_ps = $&latency"
+echo "x0_rise_ps = $&rise"
 
 * check the results
-* The step tracks gate delay, so the 3 to 5 ps target holds at tt and the check takes the corners.
-if tauv < 2 | tauv > 8
-  echo "FAIL: tau_v outside 2 to 8 ps"
+if tauv < 3 | tauv > 5
+  echo "FAIL: vernier step outside 3 to 5 ps"
+  let ok = 0
 end
 if abs(mismatch) > 0.5
   echo "FAIL: path mismatch over 0.5 ps"
+  let ok = 0
 end
+if rise > 20
+  echo "FAIL: x0 rises slower than 20 ps"
+  let ok = 0
+end
+if repeat > 0.1
+  echo "FAIL: skew differs by over 0.1 ps between cycles with one select"
+  let ok = 0
+end
+echo "checks_passed = $&ok"
 .endc
 .end

@@ -132,11 +132,11 @@ runs again.
      - 0x10
    * - 5
      - gear
-     - [2:0] tracking shift, [4:3] log2 of the acquisition step, [7:5] sign reversals before tracking
-     - 0x8D
+     - [2:0] tracking gain in 1/1024 DAC code a sinc2 count, [4:3] log2 of the acquisition step, [7:5] sign reversals before tracking
+     - 0x8E
    * - 6
      - status (read only)
-     - [0] lock, [1] calfail, [2] tracking gear, [3] write pending, [6:4] state
+     - [0] lock, [1] calfail, [2] tracking gear, [3] write pending, [6:4] state (0 idle, 1 bias settle, 2 band search, 3 band change, 4 acquisition, 5 tracking, 6 standby, 7 calibration failure)
      - –
    * - 7
      - control
@@ -146,3 +146,17 @@ runs again.
 The band step field sets how far the DAC moves back when it reaches an end and
 the band steps by one, so that a locked code near an end keeps its place. Every
 write of control must restate it.
+
+The tracking gear moves the DAC by the decimated error times the gain over
+1024, and carries the remainder to the next update. One sinc2 count is
+tau_v / 128, so an update corrects K = gain k_dac / (8 tau_v) of the error,
+where k_dac is the DAC step in ps a code. Keep K at or below 0.3 at the largest
+k_dac and the smallest tau_v. The reset gain of 6 gives K = 0.25 at 1.0 ps a
+code (1.6 GHz) and tau_v = 3 ps, and 0.07 at 0.46 ps a code (2.4 GHz) and
+tau_v = 5 ps.
+
+The acquisition step is also the step of a saturated tracking update, so it
+must stay below tau_v at the largest k_dac. The reset step of 2 codes is 2 ps
+at 1.0 ps a code. A balanced acquisition word (two ones in four) counts as a
+sign reversal, so a loop that starts at zero error still moves on to
+tracking.

@@ -9,13 +9,13 @@ N4 xn v2n tail vss nmos_lvt l=20n nfin=2
 N5 tail clk vss vss nmos_rvt l=20n nfin=8 $ wide tail and latch for a decision near 50 ps at ss
 
 * regenerate
-N6 oa ob xp vss nmos_rvt l=20n nfin=3
+N6 oa ob xp vss nmos_rvt l=20n nfin=3 $ regenerates within the 50 ps decision at ss with the eight-fin tail
 N7 ob oa xn vss nmos_rvt l=20n nfin=3
-N8 oa ob vdd vdd pmos_rvt l=20n nfin=3
+N8 oa ob vdd vdd pmos_rvt l=20n nfin=3 $ matches the NMOS pair, so oa and ob swing fully
 N9 ob oa vdd vdd pmos_rvt l=20n nfin=3
 
 * precharge while clk is low
-N10 oa clk vdd vdd pmos_rvt l=20n nfin=1
+N10 oa clk vdd vdd pmos_rvt l=20n nfin=1 $ unit, precharge has half a period
 N11 ob clk vdd vdd pmos_rvt l=20n nfin=1
 N12 xp clk vdd vdd pmos_rvt l=20n nfin=1
 N13 xn clk vdd vdd pmos_rvt l=20n nfin=1
@@ -23,7 +23,7 @@ N13 xn clk vdd vdd pmos_rvt l=20n nfin=1
 * buffer the decision nodes
 * The hold latch loads the decision nodes through these inverters. Loaded directly, its state
 * made a few millivolts of hysteresis at the inputs.
-N14 sa oa vdd vdd pmos_rvt l=20n nfin=1
+N14 sa oa vdd vdd pmos_rvt l=20n nfin=1 $ unit, light load on the decision node
 N15 sa oa vss vss nmos_rvt l=20n nfin=1
 N16 sb ob vdd vdd pmos_rvt l=20n nfin=1
 N17 sb ob vss vss nmos_rvt l=20n nfin=1
@@ -31,11 +31,11 @@ N17 sb ob vss vss nmos_rvt l=20n nfin=1
 * latch the decision, set by oa and sa, cleared by ob and sb
 * Each side is pulled by one device in either direction, so both decisions reach dout equally
 * fast. The unit keeper only holds the result through the precharge.
-N18 hq oa vdd vdd pmos_rvt l=20n nfin=2
+N18 hq oa vdd vdd pmos_rvt l=20n nfin=2 $ two fins overpower the unit keeper
 N19 hq sb vss vss nmos_rvt l=20n nfin=2
 N20 hqb ob vdd vdd pmos_rvt l=20n nfin=2
 N21 hqb sa vss vss nmos_rvt l=20n nfin=2
-N22 hq hqb vdd vdd pmos_rvt l=20n nfin=1
+N22 hq hqb vdd vdd pmos_rvt l=20n nfin=1 $ unit keeper
 N23 hq hqb vss vss nmos_rvt l=20n nfin=1
 N24 hqb hq vdd vdd pmos_rvt l=20n nfin=1
 N25 hqb hq vss vss nmos_rvt l=20n nfin=1

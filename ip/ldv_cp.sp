@@ -23,8 +23,8 @@ Ccm vcp vss {5e-15*cap_scale} $ slows the common-mode loop well below the pulse 
 * source into v1p and sink from v1n on up
 N12 su1 vcp vdd vdd pmos_rvt l=20n nfin=8 $ four units, 10 uA
 N13 su2 vcp su1 vdd pmos_rvt l=20n nfin=8
-N14 v1p upb su2 vdd pmos_rvt l=20n nfin=2
-N15 v1n up ku2 vss nmos_rvt l=20n nfin=2
+N14 v1p upb su2 vdd pmos_rvt l=20n nfin=2 $ small switch for little charge injection, still well above 10 uA
+N15 v1n up ku2 vss nmos_rvt l=20n nfin=2 $ same as the source switch
 N16 ku2 vbn ku1 vss nmos_rvt l=20n nfin=8 $ four units, 10 uA
 N17 ku1 vbn vss vss nmos_rvt l=20n nfin=8
 
@@ -43,9 +43,9 @@ C1n v1n vss {10e-15*cap_scale}
 
 * reset to vref
 * Reset ties both integrator nodes to vref, so the common mode starts where the feedback holds it.
-N24 rstb rst vdd vdd pmos_rvt l=20n nfin=1
+N24 rstb rst vdd vdd pmos_rvt l=20n nfin=1 $ unit, drives two switch gates
 N25 rstb rst vss vss nmos_rvt l=20n nfin=1
-N26 v1p rst vref vss nmos_rvt l=20n nfin=2
+N26 v1p rst vref vss nmos_rvt l=20n nfin=2 $ settles 10 fF to vref in far less than one clk4 cycle of reset
 N27 v1p rstb vref vdd pmos_rvt l=20n nfin=2
 N28 v1n rst vref vss nmos_rvt l=20n nfin=2
 N29 v1n rstb vref vdd pmos_rvt l=20n nfin=2

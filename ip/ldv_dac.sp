@@ -3,56 +3,56 @@
 
 * base current, 18 units of vbn
 N1 vsp vbn bx vss nmos_rvt l=20n nfin=36 $ 45 uA, sets the slowest delay of each band
-N2 bx vbn vss vss nmos_rvt l=20n nfin=36
+N2 bx vbn vss vss nmos_rvt l=20n nfin=36 $ stacked with N1 for flicker
 
 * LSB bias, one unit divided by 24
 * The binary cells run at vbl, where a two-fin stack carries 2.5 uA / 24, so the
 * whole DAC stays monotonic without cells below one fin.
-N3 pl vbn lx vss nmos_rvt l=20n nfin=2
-N4 lx vbn vss vss nmos_rvt l=20n nfin=2
-N5 plx pl vdd vdd pmos_rvt l=20n nfin=2
-N6 pl pl plx vdd pmos_rvt l=20n nfin=2
-N7 pmx pl vdd vdd pmos_rvt l=20n nfin=2
-N8 vbl pl pmx vdd pmos_rvt l=20n nfin=2
+N3 pl vbn lx vss nmos_rvt l=20n nfin=2 $ one vbn unit, 2.5 uA
+N4 lx vbn vss vss nmos_rvt l=20n nfin=2 $ stacked with N3
+N5 plx pl vdd vdd pmos_rvt l=20n nfin=2 $ diode for the LSB mirror, one unit
+N6 pl pl plx vdd pmos_rvt l=20n nfin=2 $ stacked with N5
+N7 pmx pl vdd vdd pmos_rvt l=20n nfin=2 $ mirrors the unit to vbl
+N8 vbl pl pmx vdd pmos_rvt l=20n nfin=2 $ stacked with N7
 N9 vbl vbl vblx vss nmos_rvt l=20n nfin=48 $ 24 units
-N10 vblx vbl vss vss nmos_rvt l=20n nfin=48
+N10 vblx vbl vss vss nmos_rvt l=20n nfin=48 $ stacked with N9
 
 * binary cells, switched into the PMOS replica
 N11 vsp d0 c0 vss nmos_rvt l=20n nfin=2 $ switch, never the limit at 0.1 uA
 N12 c0 vbl x0 vss nmos_rvt l=20n nfin=2 $ one LSB, 2.5 uA / 24
-N13 x0 vbl vss vss nmos_rvt l=20n nfin=2
-N14 vsp d1 c1 vss nmos_rvt l=20n nfin=2
-N15 c1 vbl x1 vss nmos_rvt l=20n nfin=4
-N16 x1 vbl vss vss nmos_rvt l=20n nfin=4
-N17 vsp d2 c2 vss nmos_rvt l=20n nfin=2
-N18 c2 vbl x2 vss nmos_rvt l=20n nfin=8
-N19 x2 vbl vss vss nmos_rvt l=20n nfin=8
-N20 vsp d3 c3 vss nmos_rvt l=20n nfin=2
-N21 c3 vbl x3 vss nmos_rvt l=20n nfin=16
-N22 x3 vbl vss vss nmos_rvt l=20n nfin=16
-N23 vsp d4 c4 vss nmos_rvt l=20n nfin=2
-N24 c4 vbl x4 vss nmos_rvt l=20n nfin=32
-N25 x4 vbl vss vss nmos_rvt l=20n nfin=32
-N26 vsp d5 c5 vss nmos_rvt l=20n nfin=4
-N27 c5 vbl x5 vss nmos_rvt l=20n nfin=64
-N28 x5 vbl vss vss nmos_rvt l=20n nfin=64
-N29 vsp d6 c6 vss nmos_rvt l=20n nfin=4
-N30 c6 vbl x6 vss nmos_rvt l=20n nfin=128
-N31 x6 vbl vss vss nmos_rvt l=20n nfin=128
+N13 x0 vbl vss vss nmos_rvt l=20n nfin=2 $ stacked with N12
+N14 vsp d1 c1 vss nmos_rvt l=20n nfin=2 $ switch, never the limit at 0.2 uA
+N15 c1 vbl x1 vss nmos_rvt l=20n nfin=4 $ two LSBs
+N16 x1 vbl vss vss nmos_rvt l=20n nfin=4 $ stacked with N15
+N17 vsp d2 c2 vss nmos_rvt l=20n nfin=2 $ switch, never the limit at 0.4 uA
+N18 c2 vbl x2 vss nmos_rvt l=20n nfin=8 $ four LSBs
+N19 x2 vbl vss vss nmos_rvt l=20n nfin=8 $ stacked with N18
+N20 vsp d3 c3 vss nmos_rvt l=20n nfin=2 $ switch, never the limit at 0.8 uA
+N21 c3 vbl x3 vss nmos_rvt l=20n nfin=16 $ eight LSBs
+N22 x3 vbl vss vss nmos_rvt l=20n nfin=16 $ stacked with N21
+N23 vsp d4 c4 vss nmos_rvt l=20n nfin=2 $ switch, never the limit at 1.7 uA
+N24 c4 vbl x4 vss nmos_rvt l=20n nfin=32 $ 16 LSBs
+N25 x4 vbl vss vss nmos_rvt l=20n nfin=32 $ stacked with N24
+N26 vsp d5 c5 vss nmos_rvt l=20n nfin=4 $ switch, widened for the cell drain headroom
+N27 c5 vbl x5 vss nmos_rvt l=20n nfin=64 $ 32 LSBs
+N28 x5 vbl vss vss nmos_rvt l=20n nfin=64 $ stacked with N27
+N29 vsp d6 c6 vss nmos_rvt l=20n nfin=4 $ switch, widened for the cell drain headroom
+N30 c6 vbl x6 vss nmos_rvt l=20n nfin=128 $ 64 LSBs
+N31 x6 vbl vss vss nmos_rvt l=20n nfin=128 $ stacked with N30
 N32 vsp d7 c7 vss nmos_rvt l=20n nfin=8 $ upper switches widened to keep the cell drain headroom
-N33 c7 vbl x7 vss nmos_rvt l=20n nfin=256
-N34 x7 vbl vss vss nmos_rvt l=20n nfin=256
+N33 c7 vbl x7 vss nmos_rvt l=20n nfin=256 $ 128 LSBs
+N34 x7 vbl vss vss nmos_rvt l=20n nfin=256 $ stacked with N33
 
 * PMOS replica diode
 * Replicas have 32 fins a device, matched 1:1 to the first inverter stacks of every stage.
-N35 rpx vsp vdd vdd pmos_rvt l=20n nfin=32
-N36 vsp vsp rpx vdd pmos_rvt l=20n nfin=32
+N35 rpx vsp vdd vdd pmos_rvt l=20n nfin=32 $ 1:1 with the stage PMOS stacks
+N36 vsp vsp rpx vdd pmos_rvt l=20n nfin=32 $ stacked with N35
 
 * mirror into the NMOS replica diode
-N37 mpx vsp vdd vdd pmos_rvt l=20n nfin=32
-N38 vsn vsp mpx vdd pmos_rvt l=20n nfin=32
-N39 vsn vsn rnx vss nmos_rvt l=20n nfin=32
-N40 rnx vsn vss vss nmos_rvt l=20n nfin=32
+N37 mpx vsp vdd vdd pmos_rvt l=20n nfin=32 $ copies the replica current 1:1
+N38 vsn vsp mpx vdd pmos_rvt l=20n nfin=32 $ stacked with N37
+N39 vsn vsn rnx vss nmos_rvt l=20n nfin=32 $ 1:1 with the stage NMOS stacks
+N40 rnx vsn vss vss nmos_rvt l=20n nfin=32 $ stacked with N39
 
 * bias decoupling
 * Stage edges couple into vsn and vsp through the stack gates. 100 fF holds the

@@ -36,9 +36,9 @@ N19 cpm vcp vdd vdd pmos_rvt l=20n nfin=2
 
 * reset to vref
 * Reset ties both integrator nodes to vref, so the common mode starts where the feedback holds it.
-N20 rstb rst vdd vdd pmos_rvt l=20n nfin=1
+N20 rstb rst vdd vdd pmos_rvt l=20n nfin=1 $ unit, drives two switch gates
 N21 rstb rst vss vss nmos_rvt l=20n nfin=1
-N22 v2p rst vref vss nmos_rvt l=20n nfin=2
+N22 v2p rst vref vss nmos_rvt l=20n nfin=2 $ settles 40 fF to vref well within one clk4 cycle of reset
 N23 v2p rstb vref vdd pmos_rvt l=20n nfin=2
 N24 v2n rst vref vss nmos_rvt l=20n nfin=2
 N25 v2n rstb vref vdd pmos_rvt l=20n nfin=2

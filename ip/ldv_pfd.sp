@@ -3,31 +3,31 @@
 
 * capture en on x0 (up flop)
 * Unit fins except the clock inverters and the NOR pull-ups, which set the clock to output delay.
-N1 uckb x0 vdd vdd pmos_rvt l=20n nfin=2
+N1 uckb x0 vdd vdd pmos_rvt l=20n nfin=2 $ sharp uckb into four pass gates, sets the capture delay
 N2 uckb x0 vss vss nmos_rvt l=20n nfin=2
-N3 en uckb um1 vss nmos_rvt l=20n nfin=1
+N3 en uckb um1 vss nmos_rvt l=20n nfin=1 $ unit pass gate, en feeds both flops
 N4 en x0 um1 vdd pmos_rvt l=20n nfin=1
-N5 um2 um1 vdd vdd pmos_rvt l=20n nfin=1
+N5 um2 um1 vdd vdd pmos_rvt l=20n nfin=1 $ unit NAND, drives one pass gate and the keeper
 N6 um2 rstb vdd vdd pmos_rvt l=20n nfin=1
 N7 um2 um1 umn vss nmos_rvt l=20n nfin=1
 N8 umn rstb vss vss nmos_rvt l=20n nfin=1
-N9 um3 um2 vdd vdd pmos_rvt l=20n nfin=1
+N9 um3 um2 vdd vdd pmos_rvt l=20n nfin=1 $ unit keeper, overridden by the pass gate
 N10 um3 um2 vss vss nmos_rvt l=20n nfin=1
 N11 um3 x0 um1 vss nmos_rvt l=20n nfin=1
 N12 um3 uckb um1 vdd pmos_rvt l=20n nfin=1
-N13 um2 x0 us1 vss nmos_rvt l=20n nfin=1
+N13 um2 x0 us1 vss nmos_rvt l=20n nfin=1 $ unit, drives the NOR gates alone
 N14 um2 uckb us1 vdd pmos_rvt l=20n nfin=1
-N15 usp us1 vdd vdd pmos_rvt l=20n nfin=2
+N15 usp us1 vdd vdd pmos_rvt l=20n nfin=2 $ two in series pull up as fast as one pulls down
 N16 qu rst usp vdd pmos_rvt l=20n nfin=2
-N17 qu us1 vss vss nmos_rvt l=20n nfin=1
+N17 qu us1 vss vss nmos_rvt l=20n nfin=1 $ unit, qu drives the NAND, the keeper and a two-fin driver
 N18 qu rst vss vss nmos_rvt l=20n nfin=1
-N19 us3 qu vdd vdd pmos_rvt l=20n nfin=1
+N19 us3 qu vdd vdd pmos_rvt l=20n nfin=1 $ unit keeper
 N20 us3 qu vss vss nmos_rvt l=20n nfin=1
 N21 us3 uckb us1 vss nmos_rvt l=20n nfin=1
 N22 us3 x0 us1 vdd pmos_rvt l=20n nfin=1
 
 * capture en on x8 (down flop)
-N23 dckb x8 vdd vdd pmos_rvt l=20n nfin=2
+N23 dckb x8 vdd vdd pmos_rvt l=20n nfin=2 $ same as the up flop, so both edges see one delay
 N24 dckb x8 vss vss nmos_rvt l=20n nfin=2
 N25 en dckb dm1 vss nmos_rvt l=20n nfin=1
 N26 en x8 dm1 vdd pmos_rvt l=20n nfin=1
@@ -51,9 +51,9 @@ N43 ds3 dckb ds1 vss nmos_rvt l=20n nfin=1
 N44 ds3 x8 ds1 vdd pmos_rvt l=20n nfin=1
 
 * set the arm flop on arm and clear it with the others
-N45 ackb arm vdd vdd pmos_rvt l=20n nfin=2
+N45 ackb arm vdd vdd pmos_rvt l=20n nfin=2 $ same clock inverter as the up and down flops
 N46 ackb arm vss vss nmos_rvt l=20n nfin=2
-N47 vdd ackb am1 vss nmos_rvt l=20n nfin=1
+N47 vdd ackb am1 vss nmos_rvt l=20n nfin=1 $ unit flop, arm has a quarter period to settle
 N48 vdd arm am1 vdd pmos_rvt l=20n nfin=1
 N49 am2 am1 vdd vdd pmos_rvt l=20n nfin=1
 N50 am2 rstb vdd vdd pmos_rvt l=20n nfin=1
@@ -65,7 +65,7 @@ N55 am3 arm am1 vss nmos_rvt l=20n nfin=1
 N56 am3 ackb am1 vdd pmos_rvt l=20n nfin=1
 N57 am2 arm as1 vss nmos_rvt l=20n nfin=1
 N58 am2 ackb as1 vdd pmos_rvt l=20n nfin=1
-N59 asp as1 vdd vdd pmos_rvt l=20n nfin=2
+N59 asp as1 vdd vdd pmos_rvt l=20n nfin=2 $ two in series, en drives both master gates
 N60 en rst asp vdd pmos_rvt l=20n nfin=2
 N61 en as1 vss vss nmos_rvt l=20n nfin=1
 N62 en rst vss vss nmos_rvt l=20n nfin=1
@@ -73,8 +73,8 @@ N63 as3 en vdd vdd pmos_rvt l=20n nfin=1
 N64 as3 en vss vss nmos_rvt l=20n nfin=1
 N65 as3 ackb as1 vss nmos_rvt l=20n nfin=1
 N66 as3 arm as1 vdd pmos_rvt l=20n nfin=1
-* drive the pump switches, nfin=2 for four gates each
-N67 upb qu vdd vdd pmos_rvt l=20n nfin=2
+* drive the pump switches
+N67 upb qu vdd vdd pmos_rvt l=20n nfin=2 $ four pump switch gates each
 N68 upb qu vss vss nmos_rvt l=20n nfin=2
 N69 up upb vdd vdd pmos_rvt l=20n nfin=2
 N70 up upb vss vss nmos_rvt l=20n nfin=2
@@ -96,7 +96,7 @@ N80 rst rstb vss vss nmos_rvt l=20n nfin=2
 * clear the masters directly
 * The master still holds the captured one while the clock is high, and a short reset can end
 * before its loop flips, which sets the flop again. The up and down master nodes are pulled low directly.
-N81 um1 rst vss vss nmos_rvt l=20n nfin=1
+N81 um1 rst vss vss nmos_rvt l=20n nfin=1 $ unit, only has to beat the unit master keeper
 N82 dm1 rst vss vss nmos_rvt l=20n nfin=1
 
 * add wire loads

@@ -10,25 +10,25 @@ Ntail tail clk vss vss nmos_rvt l=20n nfin=4 $ fast regeneration
 Nin_d xd d tail vss nmos_rvt l=20n nfin=2 $ small load on the tap buffer
 Nin_r xr vdd tail vss nmos_rvt l=20n nfin=1 $ half of the d side sets the threshold
 Nlat_nd sd sr xd vss nmos_rvt l=20n nfin=2 $ regeneration gain
-Nlat_nr sr sd xr vss nmos_rvt l=20n nfin=2
+Nlat_nr sr sd xr vss nmos_rvt l=20n nfin=2 $ matches Nlat_nd
 Nlat_pd sd sr vdd vdd pmos_rvt l=20n nfin=1 $ only restores the winning side
-Nlat_pr sr sd vdd vdd pmos_rvt l=20n nfin=1
+Nlat_pr sr sd vdd vdd pmos_rvt l=20n nfin=1 $ matches Nlat_pd
 
 * Precharge while clk is low
-Npre_sd sd clk vdd vdd pmos_rvt l=20n nfin=1
-Npre_sr sr clk vdd vdd pmos_rvt l=20n nfin=1
+Npre_sd sd clk vdd vdd pmos_rvt l=20n nfin=1 $ precharge in half a period, smallest device
+Npre_sr sr clk vdd vdd pmos_rvt l=20n nfin=1 $ matches Npre_sd
 Npre_xd xd clk vdd vdd pmos_rvt l=20n nfin=1 $ clears the memory of the last decision
-Npre_xr xr clk vdd vdd pmos_rvt l=20n nfin=1
+Npre_xr xr clk vdd vdd pmos_rvt l=20n nfin=1 $ matches Npre_xd
 
 * Set-reset latch, holds q through precharge, minimum devices
-Nsr_qan q sd qa vss nmos_rvt l=20n nfin=1
-Nsr_qbn qa qb vss vss nmos_rvt l=20n nfin=1
-Nsr_qap q sd vdd vdd pmos_rvt l=20n nfin=1
-Nsr_qbp q qb vdd vdd pmos_rvt l=20n nfin=1
-Nsr_ban qb sr qba vss nmos_rvt l=20n nfin=1
-Nsr_bbn qba q vss vss nmos_rvt l=20n nfin=1
-Nsr_bap qb sr vdd vdd pmos_rvt l=20n nfin=1
-Nsr_bbp qb q vdd vdd pmos_rvt l=20n nfin=1
+Nsr_qan q sd qa vss nmos_rvt l=20n nfin=1 $ latch only holds q, minimum
+Nsr_qbn qa qb vss vss nmos_rvt l=20n nfin=1 $ latch only holds q, minimum
+Nsr_qap q sd vdd vdd pmos_rvt l=20n nfin=1 $ latch only holds q, minimum
+Nsr_qbp q qb vdd vdd pmos_rvt l=20n nfin=1 $ latch only holds q, minimum
+Nsr_ban qb sr qba vss nmos_rvt l=20n nfin=1 $ latch only holds q, minimum
+Nsr_bbn qba q vss vss nmos_rvt l=20n nfin=1 $ latch only holds q, minimum
+Nsr_bap qb sr vdd vdd pmos_rvt l=20n nfin=1 $ latch only holds q, minimum
+Nsr_bbp qb q vdd vdd pmos_rvt l=20n nfin=1 $ latch only holds q, minimum
 
 * Wire load
 Cw_tail tail vss {0.15e-15*wire_scale}

@@ -4,19 +4,19 @@
 * first inverter, starved on both edges
 * Stacks carry the replica current 1:1 and have 32 fins so that they stay saturated at ss with the DAC at full scale.
 N1 pu1 vsp vdd vdd pmos_rvt l=20n nfin=32 $ 1:1 with the DAC replica
-N2 ps1 vsp pu1 vdd pmos_rvt l=20n nfin=32
+N2 ps1 vsp pu1 vdd pmos_rvt l=20n nfin=32 $ stacked with N1 for flicker
 N3 mid in ps1 vdd pmos_slvt l=20n nfin=4 $ small stage input, slvt so the stack sets the current
-N4 mid in ns1 vss nmos_slvt l=20n nfin=4
+N4 mid in ns1 vss nmos_slvt l=20n nfin=4 $ matches N3
 N5 ns1 vsn nl1 vss nmos_rvt l=20n nfin=32 $ 1:1 with the DAC replica
-N6 nl1 vsn vss vss nmos_rvt l=20n nfin=32
+N6 nl1 vsn vss vss nmos_rvt l=20n nfin=32 $ stacked with N5 for flicker
 
 * second inverter, starved on both edges
 N7 pu2 vsp vdd vdd pmos_rvt l=20n nfin=64 $ twice the replica current for the tap load
-N8 ps2 vsp pu2 vdd pmos_rvt l=20n nfin=64
+N8 ps2 vsp pu2 vdd pmos_rvt l=20n nfin=64 $ stacked with N7 for flicker
 N9 out mid ps2 vdd pmos_slvt l=20n nfin=8 $ well above the starving current
-N10 out mid ns2 vss nmos_slvt l=20n nfin=8
+N10 out mid ns2 vss nmos_slvt l=20n nfin=8 $ matches N9
 N11 ns2 vsn nl2 vss nmos_rvt l=20n nfin=64 $ twice the replica current for the tap load
-N12 nl2 vsn vss vss nmos_rvt l=20n nfin=64
+N12 nl2 vsn vss vss nmos_rvt l=20n nfin=64 $ stacked with N11 for flicker
 
 * fixed node loads
 * These set the line power near 0.25 mW with the DAC, which the thermal jitter budget needs.
@@ -26,32 +26,32 @@ Cout out vss {3e-15*cap_scale}
 * band capacitor bank, weights 1 2 4 8
 * A transmission gate passes the full swing, so rising and falling edges see the
 * same charge. The keeper grounds an unused capacitor so that no node floats.
-N13 bb0 b0 vss vss nmos_rvt l=20n nfin=2
-N14 bb0 b0 vdd vdd pmos_rvt l=20n nfin=2
+N13 bb0 b0 vss vss nmos_rvt l=20n nfin=2 $ static bit inverter for the PMOS switch
+N14 bb0 b0 vdd vdd pmos_rvt l=20n nfin=2 $ static bit inverter for the PMOS switch
 N15 mid b0 k0 vss nmos_lvt l=20n nfin=1 $ switch scaled with its capacitor
-N16 mid bb0 k0 vdd pmos_lvt l=20n nfin=1
+N16 mid bb0 k0 vdd pmos_lvt l=20n nfin=1 $ same fins as N15, equal charge on both edges
 N17 k0 bb0 vss vss nmos_rvt l=20n nfin=1 $ keeper
 Ck0 k0 vss {0.31e-15*cap_scale} $ unit, band step near 4 ps a stage
 
-N18 bb1 b1 vss vss nmos_rvt l=20n nfin=2
-N19 bb1 b1 vdd vdd pmos_rvt l=20n nfin=2
-N20 mid b1 k1 vss nmos_lvt l=20n nfin=2
-N21 mid bb1 k1 vdd pmos_lvt l=20n nfin=2
-N22 k1 bb1 vss vss nmos_rvt l=20n nfin=1
+N18 bb1 b1 vss vss nmos_rvt l=20n nfin=2 $ static bit inverter for the PMOS switch
+N19 bb1 b1 vdd vdd pmos_rvt l=20n nfin=2 $ static bit inverter for the PMOS switch
+N20 mid b1 k1 vss nmos_lvt l=20n nfin=2 $ switch scaled with its capacitor
+N21 mid bb1 k1 vdd pmos_lvt l=20n nfin=2 $ same fins as N20
+N22 k1 bb1 vss vss nmos_rvt l=20n nfin=1 $ keeper
 Ck1 k1 vss {0.62e-15*cap_scale}
 
-N23 bb2 b2 vss vss nmos_rvt l=20n nfin=2
-N24 bb2 b2 vdd vdd pmos_rvt l=20n nfin=2
-N25 mid b2 k2 vss nmos_lvt l=20n nfin=4
-N26 mid bb2 k2 vdd pmos_lvt l=20n nfin=4
-N27 k2 bb2 vss vss nmos_rvt l=20n nfin=1
+N23 bb2 b2 vss vss nmos_rvt l=20n nfin=2 $ static bit inverter for the PMOS switch
+N24 bb2 b2 vdd vdd pmos_rvt l=20n nfin=2 $ static bit inverter for the PMOS switch
+N25 mid b2 k2 vss nmos_lvt l=20n nfin=4 $ switch scaled with its capacitor
+N26 mid bb2 k2 vdd pmos_lvt l=20n nfin=4 $ same fins as N25
+N27 k2 bb2 vss vss nmos_rvt l=20n nfin=1 $ keeper
 Ck2 k2 vss {1.24e-15*cap_scale}
 
-N28 bb3 b3 vss vss nmos_rvt l=20n nfin=2
-N29 bb3 b3 vdd vdd pmos_rvt l=20n nfin=2
-N30 mid b3 k3 vss nmos_lvt l=20n nfin=8
-N31 mid bb3 k3 vdd pmos_lvt l=20n nfin=8
-N32 k3 bb3 vss vss nmos_rvt l=20n nfin=1
+N28 bb3 b3 vss vss nmos_rvt l=20n nfin=2 $ static bit inverter for the PMOS switch
+N29 bb3 b3 vdd vdd pmos_rvt l=20n nfin=2 $ static bit inverter for the PMOS switch
+N30 mid b3 k3 vss nmos_lvt l=20n nfin=8 $ switch scaled with its capacitor
+N31 mid bb3 k3 vdd pmos_lvt l=20n nfin=8 $ same fins as N30
+N32 k3 bb3 vss vss nmos_rvt l=20n nfin=1 $ keeper
 Ck3 k3 vss {2.48e-15*cap_scale}
 
 * wire load

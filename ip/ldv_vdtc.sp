@@ -1,5 +1,5 @@
 * Vernier DTC
-.subckt ldv_vdtc vdd vss t0 t8 bit lclk x0 x8
+.subckt ldv_vdtc vdd vss t0 t8 bit lclk vbn vbp x0 x8
 
 * invert the select clock
 * Unit fins in the flop, because it switches once a cycle near 0.75 T while both DTC inputs are
@@ -34,7 +34,7 @@ N21 q sb vdd vdd pmos_rvt l=20n nfin=2
 N22 q sb vss vss nmos_rvt l=20n nfin=2
 
 * buffer t0 and t8 with equal loads
-N23 i0 t0 vdd vdd pmos_rvt l=20n nfin=2
+N23 i0 t0 vdd vdd pmos_rvt l=20n nfin=2 $ light load on the tap buffer, drives two transmission gates
 N24 i0 t0 vss vss nmos_rvt l=20n nfin=2
 N25 i8 t8 vdd vdd pmos_rvt l=20n nfin=2
 N26 i8 t8 vss vss nmos_rvt l=20n nfin=2
@@ -42,7 +42,7 @@ N26 i8 t8 vss vss nmos_rvt l=20n nfin=2
 * steer t0 into the long element when q is high, else t8
 * Transmission gates rather than tristate inverters, because the idle tristate stack leaves a
 * node with no DC path that stops the ff operating point.
-N27 i0 q ma vss nmos_rvt l=20n nfin=2
+N27 i0 q ma vss nmos_rvt l=20n nfin=2 $ two fins pass a sharp edge into the element switch
 N28 i0 sb ma vdd pmos_rvt l=20n nfin=2
 N29 i8 sb ma vss nmos_rvt l=20n nfin=2
 N30 i8 q ma vdd pmos_rvt l=20n nfin=2
@@ -53,38 +53,47 @@ N32 i8 sb mb vdd pmos_rvt l=20n nfin=2
 N33 i0 sb mb vss nmos_rvt l=20n nfin=2
 N34 i0 q mb vdd pmos_rvt l=20n nfin=2
 
-* delay each edge in identical inverters
-N35 ea ma vdd vdd pmos_rvt l=20n nfin=2
-N36 ea ma vss vss nmos_rvt l=20n nfin=2
-N37 eb mb vdd vdd pmos_rvt l=20n nfin=2
-N38 eb mb vss vss nmos_rvt l=20n nfin=2
+* delay each edge in identical starved inverters
+* The ramp on ea and eb is set by a bias current, not by gate strength, so the step
+* tau_v = Cva Vm / I tracks the capacitor and the supply rather than the gate delay.
+N35 pa1 vbp vdd vdd pmos_rvt l=20n nfin=16 $ eight units, 20 uA, stacked for flicker
+N36 pa2 vbp pa1 vdd pmos_rvt l=20n nfin=16
+N37 ea ma pa2 vdd pmos_rvt l=20n nfin=4 $ switch well above 20 uA at ss, so the stack sets the ramp
+N38 ea ma na2 vss nmos_rvt l=20n nfin=4
+N39 na2 vbn na1 vss nmos_rvt l=20n nfin=16 $ starves the falling edge alike, so both edges leave early
+N40 na1 vbn vss vss nmos_rvt l=20n nfin=16
+N41 pb1 vbp vdd vdd pmos_rvt l=20n nfin=16
+N42 pb2 vbp pb1 vdd pmos_rvt l=20n nfin=16
+N43 eb mb pb2 vdd pmos_rvt l=20n nfin=4
+N44 eb mb nb2 vss nmos_rvt l=20n nfin=4
+N45 nb2 vbn nb1 vss nmos_rvt l=20n nfin=16
+N46 nb1 vbn vss vss nmos_rvt l=20n nfin=16
 
 * add the Vernier step
-* The long element differs from the short one by this capacitor alone. It sets tau_v near 4 ps at
-* tt, and the step follows gate delay over the corners (2.5 ps ff, 6.9 ps ss).
-Cva ea vss {0.4e-15*cap_scale}
+* The long element differs from the short one by this capacitor alone.
+Cva ea vss {0.155e-15*cap_scale}
 
 * return the long element to x0 when q is high
-N39 ea q n0 vss nmos_rvt l=20n nfin=2
-N40 ea sb n0 vdd pmos_rvt l=20n nfin=2
-N41 eb sb n0 vss nmos_rvt l=20n nfin=2
-N42 eb q n0 vdd pmos_rvt l=20n nfin=2
+N47 ea q n0 vss nmos_rvt l=20n nfin=2 $ same gates as the input side, so q and sb see equal loads
+N48 ea sb n0 vdd pmos_rvt l=20n nfin=2
+N49 eb sb n0 vss nmos_rvt l=20n nfin=2
+N50 eb q n0 vdd pmos_rvt l=20n nfin=2
 
 * return the short element to x8 when q is high
-N43 eb q n8 vss nmos_rvt l=20n nfin=2
-N44 eb sb n8 vdd pmos_rvt l=20n nfin=2
-N45 ea sb n8 vss nmos_rvt l=20n nfin=2
-N46 ea q n8 vdd pmos_rvt l=20n nfin=2
+N51 eb q n8 vss nmos_rvt l=20n nfin=2
+N52 eb sb n8 vdd pmos_rvt l=20n nfin=2
+N53 ea sb n8 vss nmos_rvt l=20n nfin=2
+N54 ea q n8 vdd pmos_rvt l=20n nfin=2
 
-* drive the PFD clocks
-N47 o0 n0 vdd vdd pmos_rvt l=20n nfin=2
-N48 o0 n0 vss vss nmos_rvt l=20n nfin=2
-N49 x0 o0 vdd vdd pmos_rvt l=20n nfin=2
-N50 x0 o0 vss vss nmos_rvt l=20n nfin=2
-N51 o8 n8 vdd vdd pmos_rvt l=20n nfin=2
-N52 o8 n8 vss vss nmos_rvt l=20n nfin=2
-N53 x8 o8 vdd vdd pmos_rvt l=20n nfin=2
-N54 x8 o8 vss vss nmos_rvt l=20n nfin=2
+* restore the edges and drive the PFD clocks
+N55 o0 n0 vdd vdd pmos_rvt l=20n nfin=2 $ squares the starved ramp
+N56 o0 n0 vss vss nmos_rvt l=20n nfin=2
+N57 x0 o0 vdd vdd pmos_rvt l=20n nfin=2 $ PFD clock inverter and master gate, under 1 fF
+N58 x0 o0 vss vss nmos_rvt l=20n nfin=2
+N59 o8 n8 vdd vdd pmos_rvt l=20n nfin=2
+N60 o8 n8 vss vss nmos_rvt l=20n nfin=2
+N61 x8 o8 vdd vdd pmos_rvt l=20n nfin=2
+N62 x8 o8 vss vss nmos_rvt l=20n nfin=2
 
 * add wire loads
 Cw_lclkb lclkb vss {0.15e-15*wire_scale}
@@ -100,6 +109,14 @@ Cw_i0 i0 vss {0.15e-15*wire_scale}
 Cw_i8 i8 vss {0.15e-15*wire_scale}
 Cw_ma ma vss {0.15e-15*wire_scale}
 Cw_mb mb vss {0.15e-15*wire_scale}
+Cw_pa1 pa1 vss {0.15e-15*wire_scale}
+Cw_pa2 pa2 vss {0.15e-15*wire_scale}
+Cw_na1 na1 vss {0.15e-15*wire_scale}
+Cw_na2 na2 vss {0.15e-15*wire_scale}
+Cw_pb1 pb1 vss {0.15e-15*wire_scale}
+Cw_pb2 pb2 vss {0.15e-15*wire_scale}
+Cw_nb1 nb1 vss {0.15e-15*wire_scale}
+Cw_nb2 nb2 vss {0.15e-15*wire_scale}
 Cw_ea ea vss {0.15e-15*wire_scale}
 Cw_eb eb vss {0.15e-15*wire_scale}
 Cw_n0 n0 vss {0.15e-15*wire_scale}

@@ -13,8 +13,11 @@ class LogicError(RuntimeError):
     pass
 
 
-def run_testbench(testbench, folder, timeout=300):
-    """Compile a testbench with the RTL in Icarus and return its output."""
+def run_testbench(testbench, folder, timeout=300, arguments=()):
+    """Compile a testbench with the RTL in Icarus and return its output.
+
+    arguments are passed to vvp after the image (plusargs such as +cycles=N).
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / (Path(testbench).stem + ".vvp")
@@ -24,8 +27,8 @@ def run_testbench(testbench, folder, timeout=300):
     if compiled.returncode != 0:
         raise LogicError(f"iverilog failed: {compiled.stderr.strip()}")
     try:
-        result = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
+        result = subprocess.run(["vvp", "-n", str(image)] + list(arguments), cwd=folder,
+                                capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as exc:
         raise LogicError(f"{testbench} timed out after {timeout} s") from exc
     if result.returncode != 0:

@@ -3,10 +3,10 @@
 EDGE = 15e-12
 
 
-def pwl(events, high, edge=EDGE):
-    """PWL text from (time, level) steps, each step a ramp of one edge time."""
-    points = [(0.0, 0.0)]
-    level = 0.0
+def pwl(events, high, edge=EDGE, initial=False):
+    """PWL text from (time, level) steps, each step a ramp of one edge time, from the initial level."""
+    level = high if initial else 0.0
+    points = [(0.0, level)]
     for time, value in sorted(events):
         value = high if value else 0.0
         if value == level:

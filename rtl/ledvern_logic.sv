@@ -26,6 +26,7 @@ module ledvern_logic (
     output logic       det_rst,
     output logic       lock,
     output logic       calfail,
+    output logic       tail_en,
     output logic [7:0] reg_rdata
 );
 
@@ -76,7 +77,7 @@ module ledvern_logic (
     logic [4:0] pia_code;
     logic [4:0] pib_code;
     logic [7:0] lock_count;
-    logic [2:0] track_shift;
+    logic [2:0] track_gain;
     logic [1:0] acq_step_log2;
     logic [2:0] reversals;
     logic       go;
@@ -112,7 +113,7 @@ module ledvern_logic (
         .clk4(clk4), .rst4_n(rst4_n), .status(status),
         .band_preset(band_preset), .dac_preset(dac_preset),
         .pia_code(pia_code), .pib_code(pib_code),
-        .lock_count(lock_count), .track_shift(track_shift),
+        .lock_count(lock_count), .track_gain(track_gain),
         .acq_step_log2(acq_step_log2), .reversals(reversals),
         .go(go), .preset(preset), .start_tracking(start_tracking),
         .band_step(band_step), .restart(restart)
@@ -130,11 +131,12 @@ module ledvern_logic (
     logic [8:0]  sinc_out;
     logic        recent_saturated;
     logic        newest_one;
-    logic [7:0]  saturated_step;
     logic [8:0]  error_size;
     logic        error_negative;
     logic        in_window;
-    logic [7:0]  correction;
+    logic signed [9:0]  error;
+    logic signed [11:0] correction_sum;
+    logic [9:0]  correction_residue;
 
     // (s2, s4, s6) = 000 line too short, 01x or 1xx too long, 001 detector decides
     assign pattern_fast = !s2_sync && !s4_sync && !s6_sync;
@@ -159,15 +161,18 @@ module ledvern_logic (
     assign sinc_out  = sinc2(history_now);
     assign newest_one       = history_now[0];
     assign recent_saturated = (history_now[15:0] == 16'h0000) || (history_now[15:0] == 16'hffff);
-    // A saturated word means the error is beyond tau_v, so the step is twice the
-    // full-scale proportional step, about tau_v at the nominal DAC gain
-    assign saturated_step   = 8'(10'd256 >> track_shift);
 
-    // Shift the error magnitude so that the correction rounds toward zero
-    assign error_negative = sinc_out < 9'(DAC_MID);
-    assign error_size     = error_negative ? 9'(DAC_MID) - sinc_out : sinc_out - 9'(DAC_MID);
+    // Scale the tracking correction. The sinc2 sum spans 2 tau_v in 256 counts,
+    // and the DAC moves by error * track_gain / 1024 codes with the remainder
+    // carried to the next update. A count of a 16-bit word is 16 sinc2 counts,
+    // so g = track_gain / 64 codes a count and K = N g k_dac / (2 tau_v)
+    // = track_gain k_dac / (8 tau_v). Gain 6 gives K = 0.25 at the worst case of
+    // 1.0 ps a code and tau_v = 3 ps, and 0.07 at 0.46 ps and 5 ps. A step is
+    // never more than one code, because 128 * 7 < 1024.
+    assign error          = $signed({1'b0, sinc_out}) - 10'sd128;
+    assign error_negative = error < 0;
+    assign error_size     = error_negative ? 9'(-error) : 9'(error);
     assign in_window      = error_size < 9'd64;
-    assign correction     = 8'(error_size >> track_shift);
 
     // ------------------------------------------------------------------
     // Sequencer and loop filter
@@ -178,6 +183,7 @@ module ledvern_logic (
     logic [7:0] dac_q,            dac_d;
     logic       gate_q,           gate_d;
     logic       det_rst_q,        det_rst_d;
+    logic       tail_en_q,        tail_en_d;
     logic       lock_q,           lock_d;
     logic       calfail_q,        calfail_d;
     logic       codes_valid,      codes_valid_d;
@@ -195,6 +201,8 @@ module ledvern_logic (
     logic [1:0] track_phase,      track_phase_d;
     logic [7:0] lock_progress,    lock_progress_d;
     logic       saturated_before, saturated_before_d;
+    logic [9:0] residue,          residue_d;
+    logic       trial_end,        trial_end_d;
     logic [3:0] fill;
 
     logic       do_start;
@@ -209,10 +217,15 @@ module ledvern_logic (
     logic       move_down;
     logic [7:0] move_size;
     logic       more_delay;
+    logic       less_delay;
+    logic       outward;
     logic [7:0] acq_step;
     logic [3:0] final_band;
 
     assign acq_step = 8'd1 << acq_step_log2;
+    assign correction_sum = 12'(error) * $signed({1'b0, track_gain})
+                            + $signed({2'b00, residue});
+    assign correction_residue = correction_sum[9:0];
 
     always_comb begin
         // Hold by default
@@ -237,6 +250,8 @@ module ledvern_logic (
         track_phase_d      = track_phase;
         lock_progress_d    = lock_progress;
         saturated_before_d = saturated_before;
+        residue_d          = residue;
+        trial_end_d        = trial_end;
         stby_flag_clear    = 1'b0;
 
         do_start   = 1'b0;
@@ -251,6 +266,8 @@ module ledvern_logic (
         move_down  = 1'b0;
         move_size  = 8'd0;
         more_delay = 1'b0;
+        less_delay = 1'b0;
+        outward    = 1'b0;
         final_band = band_q;
 
         // Pick the action of this cycle
@@ -310,6 +327,8 @@ module ledvern_logic (
                             if (count == 5'(TRIAL_READ_CYCLES - 1)) begin
                                 more_delay = pattern_fast ||
                                     (pattern_lock && trial_ones_d < 5'(TRIAL_READ_CYCLES * 2));
+                                less_delay = pattern_slow ||
+                                    (pattern_lock && trial_ones_d > 5'(TRIAL_READ_CYCLES * 2));
                                 trial_phase_d = TRIAL_RESET;
                                 count_d       = '0;
                                 if (!trial_nearest) begin
@@ -323,13 +342,24 @@ module ledvern_logic (
                                         trial_nearest_d = 1'b1;
                                         dac_d           = DAC_MID - (band_step >> 1);
                                     end
+                                end else if (!trial_end && ((band_q == 4'd15 && more_delay)
+                                                            || (band_q == 4'd0 && less_delay))) begin
+                                    // Try the end band at its DAC end before giving up
+                                    trial_end_d = 1'b1;
+                                    dac_d       = (band_q == 4'd0) ? 8'd255 : 8'd0;
                                 end else begin
+                                    outward = trial_end && (band_q == 4'd0 ? less_delay : more_delay);
+
                                     // Still too fast there, so the band above is nearer
                                     if (more_delay && band_q != 4'd15) final_band = band_q + 4'd1;
-                                    do_change     = 1'b1;
-                                    change_band_d = final_band;
-                                    change_dac_d  = DAC_MID;
-                                    change_next_d = search_next;
+                                    if (outward) begin
+                                        do_fail = 1'b1;
+                                    end else begin
+                                        do_change     = 1'b1;
+                                        change_band_d = final_band;
+                                        change_dac_d  = DAC_MID;
+                                        change_next_d = search_next;
+                                    end
                                 end
                             end
                         end
@@ -363,12 +393,17 @@ module ledvern_logic (
                         move_up   = pattern_slow || (pattern_lock && ones > 3'd2);
                         move_down = pattern_fast || (pattern_lock && ones < 3'd2);
 
-                        // Count sign reversals
+                        // Count sign reversals. A balanced word counts as one, so a
+                        // loop that starts at zero error still leaves, but not in the
+                        // first two words after a detector reset, which the
+                        // deserializer filled during it.
                         if (move_up || move_down) begin
                             last_direction_d = {move_down, move_up};
                             if (last_direction != 2'b00 && last_direction != {move_down, move_up}
                                     && reversal_count != 3'd7)
                                 reversal_count_d = reversal_count + 3'd1;
+                        end else if (fill >= 4'd2 && reversal_count != 3'd7) begin
+                            reversal_count_d = reversal_count + 3'd1;
                         end
                         if (reversal_count_d >= reversals) do_track = 1'b1;
                     end
@@ -398,8 +433,18 @@ module ledvern_logic (
                             flush              = 1'b1;
                             lock_progress_d    = '0;
                             saturated_before_d = 1'b1;
-                            if (saturated_before) lock_d = 1'b0;
-                            move_size = saturated_step;
+                            residue_d          = 10'd512;
+
+                            // Hand a second one in a row back to the acquisition
+                            // gear, which steps every cycle
+                            if (saturated_before) begin
+                                lock_d     = 1'b0;
+                                do_acquire = 1'b1;
+                            end
+
+                            // Take the acquisition step, 2 ps at 1.0 ps a code, so
+                            // the DAC never jumps the linear range of tau_v >= 3 ps
+                            move_size = acq_step;
                             move_up   = newest_one;
                             move_down = !newest_one;
                         end else if (track_phase == 2'd3 && fill == 4'(FILL_CYCLES)) begin
@@ -414,9 +459,10 @@ module ledvern_logic (
                             end
 
                             // Correct in proportion to the decimated error
-                            move_size = correction;
-                            move_up   = !error_negative && correction != 8'd0;
-                            move_down = error_negative && correction != 8'd0;
+                            residue_d = correction_residue;
+                            move_size = 8'd1;
+                            move_up   = correction_sum > 12'sd1023;
+                            move_down = correction_sum < 12'sd0;
                         end
                     end
                 end
@@ -479,6 +525,7 @@ module ledvern_logic (
             track_phase_d      = '0;
             lock_progress_d    = '0;
             saturated_before_d = 1'b0;
+            residue_d          = 10'd512;
             codes_valid_d      = 1'b1;
         end
         if (do_acquire) begin
@@ -498,6 +545,7 @@ module ledvern_logic (
             dac_d           = dac_q;
             trial_bit_d     = 2'd3;
             trial_nearest_d = 1'b0;
+            trial_end_d     = 1'b0;
             trial_phase_d   = TRIAL_ENTER;
             codes_valid_d   = 1'b0;
         end
@@ -519,6 +567,12 @@ module ledvern_logic (
             det_rst_d = (trial_phase_d == TRIAL_RESET) || (trial_phase_d == TRIAL_ENTER);
         else
             det_rst_d = ((state_d != ST_ACQUIRE) && (state_d != ST_TRACK)) || flush;
+
+        // Switch the tails off while standby is held. They come back on for the
+        // wake count, so the line and the detector settle before acquisition.
+        // The bias settle and a calibration failure wait with them off too.
+        tail_en_d = !(stby_sync && (state_d == ST_STANDBY || state_d == ST_SETTLE
+                                    || state_d == ST_FAIL));
     end
 
     always_ff @(posedge clk4 or negedge rst4_n) begin
@@ -529,6 +583,7 @@ module ledvern_logic (
             dac_q            <= DAC_MID;
             gate_q           <= 1'b0;
             det_rst_q        <= 1'b1;
+            tail_en_q        <= 1'b0;
             lock_q           <= 1'b0;
             calfail_q        <= 1'b0;
             codes_valid      <= 1'b0;
@@ -546,6 +601,8 @@ module ledvern_logic (
             track_phase      <= '0;
             lock_progress    <= '0;
             saturated_before <= 1'b0;
+            residue          <= 10'd512;
+            trial_end        <= 1'b0;
         end else begin
             state            <= state_d;
             count            <= count_d;
@@ -553,6 +610,7 @@ module ledvern_logic (
             dac_q            <= dac_d;
             gate_q           <= gate_d;
             det_rst_q        <= det_rst_d;
+            tail_en_q        <= tail_en_d;
             lock_q           <= lock_d;
             calfail_q        <= calfail_d;
             codes_valid      <= codes_valid_d;
@@ -570,6 +628,8 @@ module ledvern_logic (
             track_phase      <= track_phase_d;
             lock_progress    <= lock_progress_d;
             saturated_before <= saturated_before_d;
+            residue          <= residue_d;
+            trial_end        <= trial_end_d;
         end
     end
 
@@ -605,6 +665,7 @@ module ledvern_logic (
     assign pia_en  = ph_en;
     assign pib_en  = ph_en;
     assign det_rst = det_rst_q;
+    assign tail_en = tail_en_q;
     assign lock    = lock_q && !stby_flag;
     assign calfail = calfail_q;
 

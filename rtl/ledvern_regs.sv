@@ -18,7 +18,7 @@ module ledvern_regs (
     output logic [4:0] pia_code,
     output logic [4:0] pib_code,
     output logic [7:0] lock_count,
-    output logic [2:0] track_shift,
+    output logic [2:0] track_gain,
     output logic [1:0] acq_step_log2,
     output logic [2:0] reversals,
     output logic       go,
@@ -36,7 +36,7 @@ module ledvern_regs (
             3'd0:    reset_word = 8'h08;  // band 8
             3'd1:    reset_word = 8'h80;  // DAC 128
             3'd4:    reset_word = 8'h10;  // lock count 16
-            3'd5:    reset_word = 8'h8d;  // reversals 4, step 2, shift 5
+            3'd5:    reset_word = 8'h8e;  // reversals 4, step 2, gain 6
             3'd7:    reset_word = 8'hc1;  // band step 96, go
             default: reset_word = 8'h00;
         endcase
@@ -181,7 +181,7 @@ module ledvern_regs (
     assign pia_code       = config_word[2][4:0];
     assign pib_code       = config_word[3][4:0];
     assign lock_count     = config_word[4];
-    assign track_shift    = config_word[5][2:0];
+    assign track_gain     = config_word[5][2:0];
     assign acq_step_log2  = config_word[5][4:3];
     assign reversals      = config_word[5][7:5];
     assign go             = config_word[7][0];

@@ -56,8 +56,8 @@ def _extend(value, width):
     return pad * (width - len(value)) + value
 
 
-def count_toggles(path, clock="clk4", clocks=CLOCKS):
-    """Toggle count of every signal bit of a VCD except the clocks."""
+def count_toggles(path, clock="clk4", clocks=CLOCKS, start=0.0):
+    """Toggle count of every signal bit of a VCD except the clocks, from start (s) on."""
     path = Path(path)
     if not path.is_file():
         raise PowerError(f"no VCD at {path}")
@@ -127,6 +127,8 @@ def count_toggles(path, clock="clk4", clocks=CLOCKS):
         value = _extend(value.lower(), widths[code])
         old = values.get(code)
         values[code] = value
+        if time * scale < start:
+            continue
         if code in code_clock:
             if old == "0" and value == "1":
                 rising[code_clock[code]].append(time)
@@ -536,6 +538,8 @@ def estimate(module, cells, units, activity):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Liberty power estimate of the loop logic")
     parser.add_argument("vcd", help="VCD of the run, dumped by the co-simulation wrapper")
+    parser.add_argument("--start", type=float, default=0.0,
+                        help="time in seconds from which toggles and clock edges count")
     parser.add_argument("--build", default=str(ROOT / "build" / "logic" / "power"),
                         help="folder for the Liberty copies and the netlist")
     args = parser.parse_args(argv)
@@ -543,7 +547,7 @@ def main(argv=None):
 
     try:
         print(f"counting toggles in {args.vcd}", flush=True)
-        activity = count_toggles(args.vcd)
+        activity = count_toggles(args.vcd, start=args.start)
         print(f"  {activity.toggles} toggles on {activity.bits} bits over "
               f"{activity.cycles} clk4 cycles", flush=True)
 

@@ -31,3 +31,42 @@ def test_line_delay_ignores_edges_before_the_window():
     early = (data["time"] > 0.1e-9) & (data["time"] < 0.15e-9)
     data["tap8"] = np.where(early, 0.7, data["tap8"])
     assert linebench.line_delay(data, 0.35) == pytest.approx(400e-12, abs=0.05e-12)
+
+
+def test_line_delay_sums_unequal_stages():
+    data = taps(50e-12)
+    time = data["time"]
+    edges = 0.55e-9 + np.cumsum([0, 40, 45, 50, 55, 60, 65, 70, 75]) * 1e-12
+    for name, edge in zip(linebench.TAPS, edges):
+        data[name] = 0.7 * np.clip((time - edge) / 20e-12 + 0.5, 0.0, 1.0)
+    assert linebench.line_delay(data, 0.35) == pytest.approx(460e-12, abs=0.05e-12)
+
+
+def test_line_delay_starts_at_the_first_tap0_edge_in_the_window():
+    # tap 0 pulses at 0.45 ns and again at 0.55 ns, tap 8 follows the first pulse
+    data = taps(50e-12)
+    time = data["time"]
+    data["tap0"] = np.where(time < 0.5e-9, 0.7 * np.clip((time - 0.45e-9) / 20e-12 + 0.5, 0, 1),
+                            data["tap0"])
+    for index, name in enumerate(linebench.TAPS[1:], 1):
+        edge = 0.45e-9 + index * 50e-12
+        data[name] = 0.7 * np.clip((time - edge) / 20e-12 + 0.5, 0.0, 1.0)
+    assert linebench.line_delay(data, 0.35) == pytest.approx(400e-12, abs=0.05e-12)
+
+
+def test_line_delay_fails_on_a_reversed_line():
+    data = taps(50e-12)
+    data["tap0"], data["tap8"] = data["tap8"], data["tap0"]
+    with pytest.raises(measure.MeasureError):
+        linebench.line_delay(data, 0.35)
+
+
+def test_line_delay_fails_on_a_missing_waveform():
+    data = taps(50e-12)
+    del data["tap3"]
+    with pytest.raises(measure.MeasureError):
+        linebench.line_delay(data, 0.35)
+    data = taps(50e-12)
+    del data["time"]
+    with pytest.raises(measure.MeasureError):
+        linebench.line_delay(data, 0.35)

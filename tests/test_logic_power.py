@@ -27,6 +27,17 @@ def test_toggles_of_the_hand_written_vcd():
     assert activity.clock_hz["pclk"] == pytest.approx(1 / 300e-12)
 
 
+def test_toggles_from_a_start_time():
+    activity = logic_power.count_toggles(CASES / "toggles.vcd", start=250e-12)
+
+    # from 250 ps: a toggles 3 times, b 3 bit toggles, c once; clk4 rises at 300, 500, 700
+    assert activity.toggles == 7
+    assert activity.cycles == 3
+    assert activity.alpha == pytest.approx(7 / 12)
+    assert activity.clock_hz["clk4"] == pytest.approx(2 / 400e-12)
+    assert activity.clock_hz["pclk"] == 0.0
+
+
 def test_missing_vcd_raises(tmp_path):
     with pytest.raises(logic_power.PowerError):
         logic_power.count_toggles(tmp_path / "none.vcd")

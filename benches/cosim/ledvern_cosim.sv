@@ -7,11 +7,11 @@
 //                     reg_addr[2:0], reg_wdata[7:0]
 //   bus_codes [27:0]  band[3:0], dac[7:0], pia_es[1:0], pia_os[1:0], pia_w[3:0],
 //                     pib_es[1:0], pib_os[1:0], pib_w[3:0]
-//   bus_flags [13:0]  ph_en, pia_en, pib_en, det_rst, lock, calfail, reg_rdata[7:0]
+//   bus_flags [14:0]  tail_en, ph_en, pia_en, pib_en, det_rst, lock, calfail, reg_rdata[7:0]
 module ledvern_cosim (
     input  logic [22:0] bus_in,
     output logic [27:0] bus_codes,
-    output logic [13:0] bus_flags
+    output logic [14:0] bus_flags
 );
 
     logic [3:0] band;
@@ -22,6 +22,7 @@ module ledvern_cosim (
     logic [1:0] pib_es;
     logic [1:0] pib_os;
     logic [3:0] pib_w;
+    logic       tail_en;
     logic       ph_en;
     logic       pia_en;
     logic       pib_en;
@@ -30,29 +31,72 @@ module ledvern_cosim (
     logic       calfail;
     logic [7:0] reg_rdata;
 
+    // Start-up of the two-run benches
+    // Built with START_STATE, START_BAND and START_DAC defined, the logic runs
+    // its reset, register handover, bias settle and code change on a 100 GHz
+    // clock of the bench's own while the input clock is still stopped, and
+    // that clock stops once the logic has entered that state with that band
+    // and DAC code. The deserializer's clk4 takes over at its next falling
+    // edge, so the logic sees no extra rising edge. Until the logic gets
+    // there, the analog deck sees the start codes and the detector held in
+    // reset, so its operating point is already the one of the start codes.
+    // Otherwise the logic runs on clk4 from the start.
+`ifdef START_STATE
+    localparam int StartState = `START_STATE;
+    localparam int StartBand  = `START_BAND;
+    localparam int StartDac   = `START_DAC;
+`else
+    localparam int StartState = -1;
+    localparam int StartBand  = -1;
+    localparam int StartDac   = -1;
+`endif
+    logic fast_clock = 1'b0;
+    logic fast_done  = 1'b0;
+    logic on_clk4    = (StartState < 0);
+    initial if (StartState < 0) fast_done = 1'b1;
+    logic clk4_logic;
+
+    always #5 if (StartState >= 0 && !fast_done && bus_in[21]) fast_clock = ~fast_clock;
+
+    always @(dut.state or dut.band or dut.dac)
+        if (dut.state == 3'(StartState) && dut.band == 4'(StartBand) && dut.dac == 8'(StartDac))
+            fast_done = 1'b1;
+
+    always @(negedge bus_in[22]) if (fast_done) on_clk4 <= 1'b1;
+
+    assign clk4_logic = on_clk4 ? bus_in[22] : fast_clock;
+
     ledvern_logic dut (
-        .clk4(bus_in[22]), .rst_n(bus_in[21]), .stby(bus_in[20]), .dsm(bus_in[19:16]),
+        .clk4(clk4_logic), .rst_n(bus_in[21]), .stby(bus_in[20]), .dsm(bus_in[19:16]),
         .s2(bus_in[15]), .s4(bus_in[14]), .s6(bus_in[13]),
         .pclk(bus_in[12]), .reg_we(bus_in[11]), .reg_addr(bus_in[10:8]),
         .reg_wdata(bus_in[7:0]),
         .band(band), .dac(dac),
         .pia_es(pia_es), .pia_os(pia_os), .pia_w(pia_w),
         .pib_es(pib_es), .pib_os(pib_os), .pib_w(pib_w),
-        .ph_en(ph_en), .pia_en(pia_en), .pib_en(pib_en),
+        .tail_en(tail_en), .ph_en(ph_en), .pia_en(pia_en), .pib_en(pib_en),
         .det_rst(det_rst), .lock(lock), .calfail(calfail),
         .reg_rdata(reg_rdata)
     );
 
-    assign bus_codes = {band, dac, pia_es, pia_os, pia_w, pib_es, pib_os, pib_w};
-    assign bus_flags = {ph_en, pia_en, pib_en, det_rst, lock, calfail, reg_rdata};
+    logic [3:0] band_out;
+    logic [7:0] dac_out;
+    logic       det_rst_out;
+
+    assign band_out    = fast_done ? band : 4'(StartBand);
+    assign dac_out     = fast_done ? dac : 8'(StartDac);
+    assign det_rst_out = fast_done ? det_rst : 1'b1;
+    assign bus_codes = {band_out, dac_out, pia_es, pia_os, pia_w, pib_es, pib_os, pib_w};
+    assign bus_flags = {tail_en, ph_en, pia_en, pib_en, det_rst_out, lock, calfail, reg_rdata};
 
 `ifdef DUMP_VCD
     // Dump the logic for the power estimate (+vcd=FILE names the file)
-    string vcd_file;
-
     initial begin
-        if (!$value$plusargs("vcd=%s", vcd_file)) vcd_file = "ledvern_logic.vcd";
-        $dumpfile(vcd_file);
+`ifdef VCD_FILE
+        $dumpfile(`VCD_FILE);
+`else
+        $dumpfile("ledvern_logic.vcd");
+`endif
         $dumpvars(0, dut);
     end
 `endif

@@ -13,7 +13,7 @@ module ledvern_logic_loop_tb;
     logic [7:0] dac;
     logic [1:0] pia_es, pia_os, pib_es, pib_os;
     logic [3:0] pia_w, pib_w;
-    logic ph_en, pia_en, pib_en, det_rst, lock, calfail;
+    logic ph_en, pia_en, pib_en, det_rst, lock, calfail, tail_en;
     logic [7:0] reg_rdata;
 
     ledvern_logic dut (.*);
@@ -100,6 +100,17 @@ module ledvern_logic_loop_tb;
         end
     endtask
 
+    task automatic hold_lock(input string name, input integer cycles);
+        integer dropped;
+        dropped = 0;
+        repeat (cycles) begin
+            @(posedge clk4);
+            if (!lock) dropped++;
+        end
+        $display("%s: lock low for %0d of %0d clk4 cycles", name, dropped, cycles);
+        if (dropped != 0) begin $display("FAIL: %s", name); failures++; end
+    endtask
+
     initial begin
         #3000 rst_n = 1;
 
@@ -172,6 +183,35 @@ module ledvern_logic_loop_tb;
         period_ps = 300.0; write_register(7, 8'hc1);
         repeat (10) @(posedge clk4);
         wait_lock("input above range", 1500, 1);
+
+        // Preset at zero error starting in acquisition, then a wake with no drift
+        period_ps = 500.0;
+        write_register(0, 8'd1);
+        write_register(1, 8'd51);
+        write_register(4, 8'd16);
+        write_register(7, 8'hc3);
+        repeat (30) @(posedge clk4);
+        wait_lock("preset at zero error", 300, 0);
+        repeat (100) @(posedge clk4);
+        @(posedge clk4) #100 stby = 1;
+        repeat (40) @(posedge clk4);
+        if (tail_en || ph_en) begin $display("FAIL: tails or outputs on in standby"); failures++; end
+        #100 stby = 0;
+        wait_lock("wake with no drift", 200, 0);
+
+        // Largest tracking gain (1.0 ps a code, tau_v 3 ps at 1.6 GHz) must lock and hold
+        kd = 1.0; tau_v = 3.0; period_ps = 625.0;
+        write_register(7, 8'hc1);
+        repeat (10) @(posedge clk4);
+        wait_lock("ff gains cold 1.6 GHz", 600, 0);
+        hold_lock("ff gains hold", 400);
+
+        // Smallest tracking gain (0.46 ps a code, tau_v 5 ps at 2.4 GHz)
+        kd = 0.46; tau_v = 5.0; period_ps = 416.7;
+        write_register(7, 8'hc1);
+        repeat (10) @(posedge clk4);
+        wait_lock("ss gains cold 2.4 GHz", 600, 0);
+        hold_lock("ss gains hold", 400);
 
         $display("%0d failures", failures);
         $finish;

@@ -10,8 +10,8 @@ module ledvern_logic_reset_tb;
     logic [3:0] band, pia_w, pib_w;
     logic [7:0] dac, reg_rdata;
     logic [1:0] pia_es, pia_os, pib_es, pib_os;
-    logic ph_en, pia_en, pib_en, det_rst, lock, calfail;
-    logic [52:0] outputs;
+    logic ph_en, pia_en, pib_en, det_rst, lock, calfail, tail_en;
+    logic [53:0] outputs;
     integer unknown;
 
     ledvern_logic dut (.*);
@@ -20,7 +20,7 @@ module ledvern_logic_reset_tb;
     always #385 pclk = ~pclk;
 
     assign outputs = {band, dac, pia_es, pia_os, pia_w, pib_es, pib_os, pib_w,
-                      ph_en, pia_en, pib_en, det_rst, lock, calfail, reg_rdata};
+                      ph_en, pia_en, pib_en, det_rst, lock, calfail, tail_en, reg_rdata};
 
     // Count unknown output bits one at a time, for every read address. Each bit
     // is compared alone because a reduction over a concatenation is unreliable
@@ -31,7 +31,7 @@ module ledvern_logic_reset_tb;
         for (int address = 0; address < 8; address++) begin
             reg_addr = 3'(address);
             #10;
-            for (int bit_index = 0; bit_index < 53; bit_index++)
+            for (int bit_index = 0; bit_index < 54; bit_index++)
                 if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz) found++;
         end
         $display("%s: %0d unknown output bits", when, found);

@@ -1,0 +1,70 @@
+"""Behavioural line and loads of the settling run"""
+import math
+
+from .measure import MeasureError
+
+# Ramp of each behavioural stage, normalized to 0..1 V on 1 pF
+RAMP_CAP = 1e-12
+RAMP_SWING = 0.5
+# Width of the input threshold and of the rail clamp, in volts
+THRESHOLD_WIDTH = 0.02
+CLAMP_WIDTH = 0.01
+# tanh(x) goes from -0.6 to 0.6 over 2 atanh(0.6) = 1.386 of x
+TANH_20_80 = 2 * math.atanh(0.6)
+
+
+def code_expression(bits, vdd):
+    """B-source expression for the unsigned value of logic bits, LSB first."""
+    return " + ".join(f"{1 << index}*(v({bit}) > {vdd / 2:.4f} ? 1 : 0)"
+                      for index, bit in enumerate(bits))
+
+
+def line_subckt(fit, vdd, name="ldv_line_model"):
+    """Subcircuit of a line whose delay D (tap 0 to tap 8) follows the fit.
+
+    fit holds the band, D in seconds as a polynomial in the DAC code (lowest power
+    first), the first-order lag of D behind a code step, and the 20 to 80% rise and
+    fall times of tap 0 and tap 8. Each stage is a ramp of RAMP_SWING volts at a
+    current that takes D/8, so the stage delay is D/8 from input crossing to output
+    crossing. Edge times are interpolated from tap 0 to tap 8.
+    """
+    coefficients = fit["d_coefficients"]
+    if not coefficients or fit["lag_s"] <= 0:
+        raise MeasureError("the line fit holds no delay polynomial or no positive lag")
+    ports = (["vdd", "in"] + [f"d{bit}" for bit in range(8)] + [f"b{bit}" for bit in range(4)]
+             + [f"tap{index}" for index in range(9)])
+    # Horner form, because 0^0 gives nan in a B-source
+    target_ns = f"({coefficients[-1] * 1e9:.9e})"
+    for value in reversed(coefficients[:-1]):
+        target_ns = f"(({value * 1e9:.9e}) + v(code)*{target_ns})"
+    start_ns = fit["d_start_s"] * 1e9
+    lines = [
+        f".subckt {name} " + " ".join(ports),
+        "* DAC code and D target, in ns as volts",
+        f"bcode code 0 v = {code_expression([f'd{bit}' for bit in range(8)], vdd)}",
+        f"btarget target 0 v = {target_ns}",
+        "* lag of D behind a code step",
+        "rlag target delay 1k",
+        f"clag delay 0 {fit['lag_s'] / 1e3:.6e} ic={start_ns:.6f}",
+    ]
+    # The floor keeps the expressions finite while the operating point is searched
+    delay = "max(v(delay), 0.05)"
+    current = f"{RAMP_CAP * RAMP_SWING * 8:.6e}/({delay}*1e-9)"
+    for index in range(9):
+        source = "in" if index == 0 else f"tap{index - 1}"
+        share = index / 8
+        rise = fit["rise0_s"] + share * (fit["rise8_s"] - fit["rise0_s"])
+        fall = fit["fall0_s"] + share * (fit["fall8_s"] - fit["fall0_s"])
+        sense = f"tanh((v({source}) - v(vdd)/2)/{THRESHOLD_WIDTH})"
+        # width of the output tanh that gives the fitted edge at this ramp rate
+        width = (f"((1+{sense})*{rise:.6e} + (1-{sense})*{fall:.6e})/2"
+                 f"*{RAMP_SWING * 8:.6e}/({TANH_20_80:.6f}*{delay}*1e-9)")
+        lines += [
+            f"* stage {index}",
+            f"bramp{index} 0 ramp{index} i = {current}*((1+{sense})/2*tanh((1-v(ramp{index}))/{CLAMP_WIDTH})"
+            f" - (1-{sense})/2*tanh(v(ramp{index})/{CLAMP_WIDTH}))",
+            f"cramp{index} ramp{index} 0 {RAMP_CAP:.1e} ic=0",
+            f"btap{index} tap{index} 0 v = v(vdd)/2*(1 + tanh((v(ramp{index}) - 0.5)/({width})))",
+        ]
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,552 @@
+"""Cycle model of the loop logic"""
+
+# Sequencer states, also the status code
+IDLE, SETTLE, SEARCH, CHANGE, ACQUIRE, TRACK, STANDBY, FAIL = range(8)
+STATE_NAMES = ("idle", "settle", "search", "change", "acquire", "track", "standby", "fail")
+
+# Band search trial phases
+TRIAL_RESET, TRIAL_WAIT, TRIAL_READ, TRIAL_ENTER = range(4)
+
+# Durations in clk4 cycles
+SETTLE_CYCLES = 16
+ENTER_CYCLES = 2
+TRIAL_RESET_CYCLES = 2
+TRIAL_WAIT_CYCLES = 10
+TRIAL_READ_CYCLES = 4
+CHANGE_APPLY = 2
+CHANGE_CYCLES = 6
+WAKE_CYCLES = 4
+FILL_CYCLES = 8
+
+DAC_MID = 128
+ADDRESS_CONTROL = 7
+ADDRESS_STATUS = 6
+HANDOVER_EDGES = 3
+
+RESET_WORDS = {0: 0x08, 1: 0x80, 2: 0x00, 3: 0x00, 4: 0x10, 5: 0x8E, 6: 0x00, 7: 0xC1}
+GAIN_SCALE = 1024
+RESIDUE_HALF = GAIN_SCALE // 2
+
+
+def tracking_codes_per_count(registers=None):
+    """DAC codes a sinc2 count (tau_v / 128) of the tracking gear."""
+    word = (registers or {}).get(5, RESET_WORDS[5])
+    return (word & 7) / GAIN_SCALE
+
+
+def acquisition_step(registers=None):
+    """DAC codes of an acquisition step, also the step of a saturated tracking update."""
+    word = (registers or {}).get(5, RESET_WORDS[5])
+    return 1 << (word >> 3 & 3)
+
+
+def sinc2(bits):
+    """Weight the last 32 detector bits 1, 2 .. 16 .. 1, 0 (bit 0 is the newest)."""
+    total = 0
+    for index in range(32):
+        if bits >> index & 1:
+            total += index + 1 if index < 16 else 31 - index
+    return total
+
+
+class Synchronizer:
+    """Two flops, so a level sampled at one edge is seen after the next."""
+
+    def __init__(self):
+        self.meta = 0
+        self.q = 0
+
+    def clock(self, value):
+        self.q, self.meta = self.meta, int(bool(value))
+
+
+class Interpolator:
+    """Code stepper of one interpolator, as ledvern_interp."""
+
+    def __init__(self):
+        self.code = 0
+        self.even_select = 0
+        self.odd_select = 0
+        self.weight = 0
+
+    @staticmethod
+    def thermometer(count):
+        return (1 << min(count, 4)) - 1
+
+    def clock(self, target):
+        pair = self.code >> 3
+        odd_interval = self.code >> 2 & 1
+        step = self.code & 3
+        odd_wanted = pair
+        if not odd_interval:
+            even_wanted = pair
+            weight_wanted = self.thermometer(step)
+        else:
+            even_wanted = (pair + 1) & 3
+            weight_wanted = self.thermometer(4 - step)
+        distance = (target - self.code) & 31
+
+        if self.even_select != even_wanted:
+            if self.weight == 0b1111:
+                self.even_select = even_wanted
+            else:
+                self.weight = weight_wanted
+        elif self.odd_select != odd_wanted:
+            if self.weight == 0:
+                self.odd_select = odd_wanted
+            else:
+                self.weight = weight_wanted
+        elif self.weight != weight_wanted:
+            self.weight = weight_wanted
+        elif distance != 0:
+            self.code = (self.code + (1 if distance <= 16 else -1)) & 31
+
+
+class Logic:
+    """The loop logic of ledvern_logic, one clk4 cycle a step.
+
+    Logic(registers) is the logic on the first clk4 edge after its reset
+    synchronizer has released the clk4 domain. The registers hold their reset
+    values, overridden by registers, a dict {address: byte} that stands for
+    words loaded before that edge.
+
+    write(address, value) is a write through the register port between two
+    clk4 edges. pclk is taken to be fast enough (at least four pclk cycles in
+    a clk4 cycle) that the word is launched before the next clk4 edge, so the
+    hand-over loads it on the third clk4 edge after the call, when the request
+    toggle has passed its two-flop synchronizer. A word written while another
+    is in flight waits, and waiting words go lowest address first. A control
+    word restarts the sequencer on the edge after it is loaded.
+
+    step(dsm, s2, s4, s6, stby) is one clk4 rising edge. dsm is the
+    deserializer word as an int, with bit 0 the oldest detector decision and
+    bit 3 the newest. s2, s4, s6 and stby are the levels at the edge before the
+    logic's synchronizers, so the sequencer acts on them two edges later. stby
+    also gates ph_en and lock at once, as the RTL's asynchronous standby flag
+    does. standby_pulse() is a stby pulse while clk4 is stopped.
+
+    After each step these attributes hold the outputs: band, dac, lock,
+    calfail, det_rst, ph_en, state (the status code), tail_en, and the
+    interpolator codes pia and pib (even select, odd select, weight).
+
+    The tracking gear moves the DAC by error * gain / 1024 codes an update,
+    where error is the sinc2 sum less 128 (one count is tau_v / 128) and gain
+    is bits [2:0] of the gear register, and carries the remainder to the next
+    update. A saturated update moves it by the acquisition step, and a second
+    one in a row returns the loop to acquisition.
+    """
+
+    def __init__(self, registers=None):
+        self.config = dict(RESET_WORDS)
+        for address, value in (registers or {}).items():
+            if not 0 <= address <= 7 or address == ADDRESS_STATUS:
+                raise ValueError(f"no writable register at address {address}")
+            self.config[address] = value & 0xFF
+        self.pending = {}
+        self.in_flight = None
+        self.restart = 0
+
+        self.s2 = Synchronizer()
+        self.s4 = Synchronizer()
+        self.s6 = Synchronizer()
+        self.stby = Synchronizer()
+        self.stby_flag_sync = Synchronizer()
+        self.stby_flag = 0
+
+        self.state = SETTLE
+        self.count = 0
+        self.band = 8
+        self.dac = DAC_MID
+        self.gate = 0
+        self.det_rst = 1
+        self.tail_en_q = 0
+        self.lock_q = 0
+        self.calfail = 0
+        self.codes_valid = 0
+        self.restart_pending = 0
+        self.change_band = 8
+        self.change_dac = DAC_MID
+        self.change_next = ACQUIRE
+        self.search_next = ACQUIRE
+        self.trial_bit = 3
+        self.trial_nearest = 0
+        self.trial_phase = TRIAL_RESET
+        self.trial_ones = 0
+        self.last_direction = 0
+        self.reversal_count = 0
+        self.track_phase = 0
+        self.lock_progress = 0
+        self.saturated_before = 0
+        self.residue = RESIDUE_HALF
+        self.trial_end = 0
+        self.history = 0
+        self.fill = 0
+
+        self.interp_a = Interpolator()
+        self.interp_b = Interpolator()
+        self.cycle = 0
+        self._outputs()
+
+    # Register fields
+    @property
+    def band_preset(self):
+        return self.config[0] & 15
+
+    @property
+    def dac_preset(self):
+        return self.config[1]
+
+    @property
+    def lock_count(self):
+        return self.config[4]
+
+    @property
+    def track_gain(self):
+        return self.config[5] & 7
+
+    @property
+    def acq_step(self):
+        return 1 << (self.config[5] >> 3 & 3)
+
+    @property
+    def reversals(self):
+        return self.config[5] >> 5
+
+    @property
+    def go(self):
+        return self.config[7] & 1
+
+    @property
+    def preset(self):
+        return self.config[7] >> 1 & 1
+
+    @property
+    def start_tracking(self):
+        return self.config[7] >> 2 & 1
+
+    @property
+    def band_step(self):
+        return (self.config[7] >> 3) << 2
+
+    def write(self, address, value):
+        """Write one register through the port (see the class docstring)."""
+        if not 0 <= address <= 7:
+            raise ValueError(f"no register at address {address}")
+        if address != ADDRESS_STATUS:
+            self.pending[address] = value & 0xFF
+
+    def standby_pulse(self):
+        """A stby pulse that falls again before the next clk4 edge."""
+        self.stby_flag = 1
+        self._outputs()
+
+    def _launch(self):
+        if self.in_flight is None and self.pending:
+            address = min(self.pending)
+            self.in_flight = [address, self.pending.pop(address), HANDOVER_EDGES]
+
+    def step(self, dsm, s2, s4, s6, stby=0):
+        """One clk4 edge with these inputs; the outputs are updated."""
+        if not 0 <= dsm <= 15:
+            raise ValueError(f"dsm {dsm} is not a 4-bit word")
+        self._launch()
+        stby = int(bool(stby))
+        flag_before = self.stby_flag | stby
+
+        # Newest bit at the bottom, dsm bit 3 is the newest of a word
+        word = (dsm & 1) << 3 | (dsm >> 1 & 1) << 2 | (dsm >> 2 & 1) << 1 | (dsm >> 3 & 1)
+        history_now = (self.history << 4 | word) & 0xFFFFFFFF
+        ones = bin(dsm).count("1")
+        following, flag_clear = self._sequence(history_now, ones)
+
+        # Clock every flop
+        self.s2.clock(s2)
+        self.s4.clock(s4)
+        self.s6.clock(s6)
+        self.stby.clock(stby)
+        self.stby_flag_sync.clock(flag_before)
+        if stby:
+            self.stby_flag = 1
+        elif flag_clear:
+            self.stby_flag = 0
+        else:
+            self.stby_flag = flag_before
+
+        self.interp_a.clock(self.config[2] & 31)
+        self.interp_b.clock(self.config[3] & 31)
+
+        if self.det_rst:
+            self.fill = 0
+        elif self.fill != FILL_CYCLES:
+            self.fill += 1
+        self.history = history_now
+
+        for name, value in following.items():
+            setattr(self, name, value)
+
+        self.restart = 0
+        if self.in_flight is not None:
+            self.in_flight[2] -= 1
+            if self.in_flight[2] == 0:
+                address, value, _ = self.in_flight
+                self.config[address] = value
+                self.restart = int(address == ADDRESS_CONTROL)
+                self.in_flight = None
+
+        self.cycle += 1
+        self._outputs()
+
+    def _outputs(self):
+        self.ph_en = int(self.gate and not self.stby_flag)
+        self.lock = int(self.lock_q and not self.stby_flag)
+        self.tail_en = self.tail_en_q
+        self.pia = (self.interp_a.even_select, self.interp_a.odd_select, self.interp_a.weight)
+        self.pib = (self.interp_b.even_select, self.interp_b.odd_select, self.interp_b.weight)
+
+    def _sequence(self, history_now, ones):
+        """Next values of the sequencer flops, as the RTL's always_comb."""
+        s2, s4, s6 = self.s2.q, self.s4.q, self.s6.q
+        pattern_fast = not s2 and not s4 and not s6
+        pattern_slow = bool(s2 or s4)
+        pattern_lock = not s2 and not s4 and bool(s6)
+
+        sinc_out = sinc2(history_now)
+        newest_one = history_now & 1
+        recent = history_now & 0xFFFF
+        recent_saturated = recent in (0, 0xFFFF)
+        error = sinc_out - DAC_MID
+        in_window = abs(error) < 64
+        correction_sum = error * self.track_gain + self.residue
+
+        state, count, band, dac = self.state, self.count, self.band, self.dac
+        n = dict(
+            state=state, count=count, band=band, dac=dac, lock_q=self.lock_q,
+            calfail=self.calfail, codes_valid=self.codes_valid,
+            restart_pending=int(self.restart_pending or self.restart),
+            change_band=self.change_band, change_dac=self.change_dac,
+            change_next=self.change_next, search_next=self.search_next,
+            trial_bit=self.trial_bit, trial_nearest=self.trial_nearest,
+            trial_phase=self.trial_phase, trial_ones=self.trial_ones,
+            last_direction=self.last_direction, reversal_count=self.reversal_count,
+            track_phase=self.track_phase, lock_progress=self.lock_progress,
+            saturated_before=self.saturated_before, residue=self.residue,
+            trial_end=self.trial_end)
+        flag_clear = False
+        do_start = do_search = do_change = do_acquire = do_track = False
+        do_fail = do_standby = flush = move_up = move_down = False
+        move_size = 0
+
+        # Pick the action of this cycle
+        if state == SETTLE:
+            n["count"] = (count + 1) & 31
+            if count == SETTLE_CYCLES - 1:
+                if self.stby_flag_sync.q:
+                    do_standby = True
+                else:
+                    do_start = True
+        elif state == FAIL:
+            if n["restart_pending"]:
+                do_start = True
+        elif state == STANDBY:
+            if self.stby.q:
+                n["count"] = 0
+            else:
+                flag_clear = True
+                n["count"] = (count + 1) & 31
+                if count == WAKE_CYCLES - 1:
+                    if not self.go:
+                        n["state"] = IDLE
+                    elif self.codes_valid and not n["restart_pending"]:
+                        do_acquire = True
+                    else:
+                        do_start = True
+        elif self.stby_flag_sync.q:
+            do_standby = True
+        elif n["restart_pending"]:
+            do_start = True
+        elif state == SEARCH:
+            n["count"] = (count + 1) & 31
+            phase = self.trial_phase
+            if phase == TRIAL_ENTER:
+                if count == ENTER_CYCLES - 1:
+                    n.update(band=0b1000, dac=DAC_MID, trial_phase=TRIAL_RESET, count=0)
+            elif phase == TRIAL_RESET:
+                if count == TRIAL_RESET_CYCLES - 1:
+                    n.update(trial_phase=TRIAL_WAIT, count=0)
+            elif phase == TRIAL_WAIT:
+                if count == TRIAL_WAIT_CYCLES - 1:
+                    n.update(trial_phase=TRIAL_READ, count=0, trial_ones=0)
+            else:
+                n["trial_ones"] = (self.trial_ones + ones) & 31
+                if count == TRIAL_READ_CYCLES - 1:
+                    more_delay = pattern_fast or (
+                        pattern_lock and n["trial_ones"] < TRIAL_READ_CYCLES * 2)
+                    less_delay = pattern_slow or (
+                        pattern_lock and n["trial_ones"] > TRIAL_READ_CYCLES * 2)
+                    n.update(trial_phase=TRIAL_RESET, count=0)
+                    if not self.trial_nearest:
+                        # Keep or clear the trial bit, then try the next
+                        if not more_delay:
+                            n["band"] = band & ~(1 << self.trial_bit) & 15
+                        if self.trial_bit != 0:
+                            n["band"] |= 1 << (self.trial_bit - 1)
+                            n["trial_bit"] = self.trial_bit - 1
+                        else:
+                            n["trial_nearest"] = 1
+                            n["dac"] = (DAC_MID - (self.band_step >> 1)) & 0xFF
+                    elif not self.trial_end and ((band == 15 and more_delay)
+                                                 or (band == 0 and less_delay)):
+                        # Try the end band at its DAC end before giving up
+                        n.update(trial_end=1, dac=255 if band == 0 else 0)
+                    else:
+                        outward = self.trial_end and (less_delay if band == 0 else more_delay)
+                        final_band = band
+                        if more_delay and band != 15:
+                            final_band = band + 1
+                        if outward:
+                            do_fail = True
+                        else:
+                            do_change = True
+                            n.update(change_band=final_band, change_dac=DAC_MID,
+                                     change_next=self.search_next)
+        elif state == CHANGE:
+            n["count"] = (count + 1) & 31
+            if count == CHANGE_APPLY:
+                n.update(band=self.change_band, dac=self.change_dac)
+            if count == CHANGE_CYCLES - 1:
+                if self.change_next == TRACK:
+                    do_track = True
+                elif self.change_next == ACQUIRE:
+                    do_acquire = True
+                else:
+                    n["state"] = IDLE
+        elif state == ACQUIRE:
+            if pattern_slow and band != 0:
+                do_search = True
+                n["search_next"] = ACQUIRE
+            else:
+                # Bang-bang on one word
+                move_size = self.acq_step
+                move_up = pattern_slow or (pattern_lock and ones > 2)
+                move_down = pattern_fast or (pattern_lock and ones < 2)
+                if move_up or move_down:
+                    direction = int(move_down) << 1 | int(move_up)
+                    n["last_direction"] = direction
+                    if (self.last_direction != 0 and self.last_direction != direction
+                            and self.reversal_count != 7):
+                        n["reversal_count"] = self.reversal_count + 1
+                elif self.fill >= 2 and self.reversal_count != 7:
+                    # A balanced word counts as a reversal
+                    n["reversal_count"] = self.reversal_count + 1
+                if n["reversal_count"] >= self.reversals:
+                    do_track = True
+        elif state == TRACK:
+            if pattern_slow and band != 0:
+                do_search = True
+                n["search_next"] = ACQUIRE
+            elif not pattern_lock:
+                move_size = self.acq_step
+                move_up = pattern_slow
+                move_down = pattern_fast
+                do_acquire = True
+            else:
+                n["track_phase"] = (self.track_phase + 1) & 3
+                if (self.track_phase == 3 and self.fill >= FILL_CYCLES // 2 + 2
+                        and recent_saturated):
+                    # Step off a saturated word and clear the integrators
+                    flush = True
+                    n.update(lock_progress=0, saturated_before=1, residue=RESIDUE_HALF)
+                    if self.saturated_before:
+                        n["lock_q"] = 0
+                        do_acquire = True
+                    move_size = self.acq_step
+                    move_up = bool(newest_one)
+                    move_down = not newest_one
+                elif self.track_phase == 3 and self.fill == FILL_CYCLES:
+                    n["saturated_before"] = 0
+                    if in_window:
+                        if self.lock_progress != 255:
+                            n["lock_progress"] = self.lock_progress + 1
+                        if n["lock_progress"] >= self.lock_count:
+                            n["lock_q"] = 1
+                    else:
+                        n["lock_progress"] = 0
+                    # Carry the remainder of error * gain / 1024 codes
+                    n["residue"] = correction_sum % GAIN_SCALE
+                    move_size = 1
+                    move_up = correction_sum >= GAIN_SCALE
+                    move_down = correction_sum < 0
+
+        # Move the DAC, or step the band at a DAC end
+        if move_up:
+            if dac == 255:
+                if band == 0:
+                    do_fail = True
+                else:
+                    do_change = True
+                    n.update(change_band=band - 1, change_dac=255 - self.band_step,
+                             change_next=ACQUIRE)
+            else:
+                n["dac"] = 255 if 255 - dac < move_size else dac + move_size
+        if move_down:
+            if dac == 0:
+                if band == 15:
+                    do_fail = True
+                else:
+                    do_change = True
+                    n.update(change_band=band + 1, change_dac=self.band_step,
+                             change_next=ACQUIRE)
+            else:
+                n["dac"] = 0 if dac < move_size else dac - move_size
+
+        # Start from the control fields
+        if do_start:
+            n.update(restart_pending=0, calfail=0, codes_valid=0)
+            if self.preset:
+                do_change = True
+                if not self.go:
+                    following = IDLE
+                else:
+                    following = TRACK if self.start_tracking else ACQUIRE
+                n.update(change_band=self.band_preset, change_dac=self.dac_preset,
+                         change_next=following)
+            elif self.go:
+                do_search = True
+                n["search_next"] = TRACK if self.start_tracking else ACQUIRE
+            else:
+                n["state"] = IDLE
+
+        # Apply the transition, later ones take priority
+        if do_track:
+            n.update(state=TRACK, track_phase=0, lock_progress=0, saturated_before=0,
+                     residue=RESIDUE_HALF, codes_valid=1)
+        if do_acquire:
+            n.update(state=ACQUIRE, last_direction=0, reversal_count=0, codes_valid=1)
+        if do_change:
+            n.update(state=CHANGE, count=0)
+        if do_search:
+            n.update(state=SEARCH, count=0, band=band, dac=dac, trial_bit=3,
+                     trial_nearest=0, trial_end=0, trial_phase=TRIAL_ENTER, codes_valid=0)
+        if do_fail:
+            n.update(state=FAIL, calfail=1)
+        if do_standby:
+            n.update(state=STANDBY, count=0)
+
+        # Lock lives only inside one tracking run
+        if n["state"] != TRACK or state != TRACK:
+            n["lock_q"] = 0
+
+        # Register the gates from the next state
+        n["gate"] = int(n["state"] in (ACQUIRE, TRACK, IDLE))
+        if n["state"] == SEARCH:
+            n["det_rst"] = int(n["trial_phase"] in (TRIAL_RESET, TRIAL_ENTER))
+        else:
+            n["det_rst"] = int(n["state"] not in (ACQUIRE, TRACK) or flush)
+
+        # Tails off while standby is held
+        n["tail_en_q"] = int(not (self.stby.q and n["state"] in (STANDBY, SETTLE, FAIL)))
+
+        for name in ("calfail", "codes_valid", "restart_pending", "trial_nearest",
+                     "trial_end", "saturated_before", "lock_q"):
+            n[name] = int(n[name])
+        return n, flag_clear

@@ -1,0 +1,128 @@
+"""Block parameters at one corner"""
+import dataclasses
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class ParamsError(ValueError):
+    pass
+
+
+@dataclass
+class BlockParams:
+    """Block figures measured at one corner, in SI units (seconds, volts, kelvin, hertz).
+
+    line_points holds (band, code, D) rows from the line bench, where D runs
+    from tap 0 to tap 8. The settled delays of the DAC code-step case belong
+    among them, so the loop sees the stepped gain. dac_gain is that step's
+    magnitude in seconds a code (D falls as the code rises) and dac_lag the
+    first-order time constant of D behind the step. supply_sensitivity and
+    temperature_sensitivity are relative changes of D per volt and per kelvin.
+    detector_offset is input-referred, and integrator_saturation gives the
+    clip levels of integrators 1 and 2 in seconds of integrated time
+    difference. sampler_offset is the time by which a tap sampled high must
+    lead the rising edge of tap 1 beyond its ideal crossing.
+    """
+
+    corner: str
+    vdd: float
+    temperature: float
+    line_points: list
+    dac_gain: float
+    dac_lag: float
+    supply_sensitivity: float
+    temperature_sensitivity: float
+    tau_v: float
+    detector_offset: float
+    integrator_saturation: list
+    sampler_offset: float
+    input_frequency: list
+
+    def __post_init__(self):
+        self.line_points = [tuple(row) for row in self.line_points]
+        self.integrator_saturation = list(self.integrator_saturation)
+        self.input_frequency = list(self.input_frequency)
+        self.check()
+
+    def check(self):
+        """Raise on a value that the model cannot use."""
+        if not isinstance(self.corner, str) or not self.corner:
+            raise ParamsError("corner must be a name")
+        numbers = {
+            "vdd": self.vdd, "temperature": self.temperature, "dac_gain": self.dac_gain,
+            "dac_lag": self.dac_lag, "supply_sensitivity": self.supply_sensitivity,
+            "temperature_sensitivity": self.temperature_sensitivity, "tau_v": self.tau_v,
+            "detector_offset": self.detector_offset, "sampler_offset": self.sampler_offset,
+        }
+        for name, value in numbers.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ParamsError(f"{name} must be a finite number, not {value!r}")
+        for name in ("vdd", "dac_gain", "tau_v"):
+            if numbers[name] <= 0:
+                raise ParamsError(f"{name} must be positive")
+        if self.dac_lag < 0:
+            raise ParamsError("dac_lag must not be negative")
+
+        # Check the line points
+        if len(self.line_points) < 2:
+            raise ParamsError("line_points needs two or more rows")
+        for row in self.line_points:
+            if len(row) != 3:
+                raise ParamsError(f"line point {row!r} is not (band, code, D)")
+            band, code, delay = row
+            if int(band) != band or not 0 <= band <= 15:
+                raise ParamsError(f"band {band!r} is not 0 to 15")
+            if int(code) != code or not 0 <= code <= 255:
+                raise ParamsError(f"code {code!r} is not 0 to 255")
+            if not (isinstance(delay, (int, float)) and math.isfinite(delay) and delay > 0):
+                raise ParamsError(f"delay {delay!r} must be positive")
+
+        # Check the pairs
+        if len(self.integrator_saturation) != 2 or not all(
+                isinstance(v, (int, float)) and math.isfinite(v) and v > 0
+                for v in self.integrator_saturation):
+            raise ParamsError("integrator_saturation must be two positive levels")
+        if len(self.input_frequency) != 2 or not all(
+                isinstance(v, (int, float)) and math.isfinite(v) and v > 0
+                for v in self.input_frequency):
+            raise ParamsError("input_frequency must be two positive frequencies")
+        if self.input_frequency[0] >= self.input_frequency[1]:
+            raise ParamsError("input_frequency must be (lowest, highest)")
+
+    def to_dict(self):
+        data = dataclasses.asdict(self)
+        data["line_points"] = [list(row) for row in self.line_points]
+        return data
+
+    @classmethod
+    def from_dict(cls, data):
+        if not isinstance(data, dict):
+            raise ParamsError("parameters must be a JSON object")
+        names = {field.name for field in dataclasses.fields(cls)}
+        missing = sorted(names - data.keys())
+        unknown = sorted(data.keys() - names)
+        if missing:
+            raise ParamsError(f"missing keys: {', '.join(missing)}")
+        if unknown:
+            raise ParamsError(f"unknown keys: {', '.join(unknown)}")
+        return cls(**data)
+
+    def replace(self, **changes):
+        return dataclasses.replace(self, **changes)
+
+
+def save(params, path):
+    Path(path).write_text(json.dumps(params.to_dict(), indent=1) + "\n")
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ParamsError(f"{path} is missing")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ParamsError(f"{path}: {error}") from None
+    return BlockParams.from_dict(data)

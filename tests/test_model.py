@@ -1,0 +1,575 @@
+"""Phase-domain model tests"""
+import json
+import math
+
+import numpy as np
+import pytest
+
+from model import compare, deserializer, detector, gain, line, noise, params, samplers
+from model.detector import Detector
+from model.line import Line, LineState
+
+try:
+    from model import figures, loop
+    from model.logic import Logic
+    LOGIC = None
+except ImportError as error:
+    LOGIC = f"the logic model is not there yet ({error})"
+
+needs_logic = pytest.mark.skipif(LOGIC is not None, reason=LOGIC or "")
+
+PS = 1e-12
+TAU_V = 4 * PS
+
+
+def plausible_points(gain_scale=1.0, curve=2e-17):
+    """Made-up line: D at mid code from 420 to 630 ps over the bands, 0.5 to 0.75 ps a code."""
+    points = []
+    for band in range(16):
+        step = (0.5 + 0.25 * band / 15) * PS * gain_scale
+        middle = (420 + 14 * band) * PS
+        for code in (0, 64, 128, 192, 255):
+            points.append((band, code, middle - step * (code - 128) + curve * (code - 128) ** 2))
+    return points
+
+
+def plausible(**changes):
+    values = dict(corner="tt", vdd=0.7, temperature=25.0, line_points=plausible_points(),
+                  dac_gain=0.6 * PS, dac_lag=1e-9, supply_sensitivity=-1.2,
+                  temperature_sensitivity=1.0e-3, tau_v=TAU_V, detector_offset=0.0,
+                  integrator_saturation=[4 * TAU_V, 16 * TAU_V], sampler_offset=0.0,
+                  input_frequency=[1.6e9, 2.4e9])
+    values.update(changes)
+    return params.BlockParams(**values)
+
+
+# Parameters
+
+def test_params_round_trip(tmp_path):
+    original = plausible()
+    path = tmp_path / "tt.json"
+    params.save(original, path)
+    assert params.load(path) == original
+
+
+@pytest.mark.parametrize("change", ["drop", "add"])
+def test_params_missing_or_unknown_key(tmp_path, change):
+    data = plausible().to_dict()
+    if change == "drop":
+        del data["tau_v"]
+    else:
+        data["tau_w"] = 4e-12
+    path = tmp_path / "bad.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(params.ParamsError, match="tau_v" if change == "drop" else "tau_w"):
+        params.load(path)
+
+
+def test_params_garbled_or_absent(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text('{"corner": "tt", ')
+    with pytest.raises(params.ParamsError):
+        params.load(path)
+    with pytest.raises(params.ParamsError):
+        params.load(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("change", [dict(tau_v=-4e-12), dict(dac_gain=float("nan")),
+                                    dict(line_points=[(0, 0, 500e-12)]),
+                                    dict(line_points=[(16, 0, 5e-10), (16, 255, 4e-10)]),
+                                    dict(input_frequency=[2.4e9, 1.6e9]),
+                                    dict(integrator_saturation=[1e-11])])
+def test_params_bad_value(change):
+    with pytest.raises(params.ParamsError):
+        plausible(**change)
+
+
+# Line
+
+def test_line_linear_band():
+    points = [(3, 0, 600 * PS), (3, 255, 600 * PS - 255 * 0.5 * PS)]
+    model = Line(plausible(line_points=points))
+    assert model.delay(3, 100.0) / PS == pytest.approx(550.0, abs=1e-6)
+    assert model.dac_gain(3, 10.0) / PS == pytest.approx(0.5, abs=1e-9)
+    assert model.codes_for(3, 550 * PS) == pytest.approx(100.0, abs=1e-6)
+
+
+def test_line_quadratic_band():
+    model = Line(plausible())
+    code = 40.0
+    want = (420 + 14 * 5) - (0.5 + 0.25 * 5 / 15) * (code - 128) + 2e-5 * (code - 128) ** 2
+    assert model.delay(5, code) / PS == pytest.approx(want, abs=1e-6)
+    assert model.delay(5, np.array([code]))[0] / PS == pytest.approx(want, abs=1e-6)
+    slope = (0.5 + 0.25 * 5 / 15) - 2 * 2e-5 * (code - 128)
+    assert model.dac_gain(5, code) / PS == pytest.approx(slope, abs=1e-6)
+
+
+def test_line_outside_measured():
+    points = [(3, 0, 600 * PS), (3, 255, 480 * PS)]
+    model = Line(plausible(line_points=points))
+    with pytest.raises(line.LineError, match="band 4"):
+        model.delay(4, 10.0)
+    with pytest.raises(line.LineError):
+        model.delay(3, 256.0)
+    with pytest.raises(line.LineError):
+        model.codes_for(3, 700 * PS)
+    with pytest.raises(line.LineError, match="one measured code"):
+        Line(plausible(line_points=[(3, 0, 600 * PS), (3, 0, 601 * PS)]))
+
+
+def test_line_shifts_and_lag():
+    model = Line(plausible())
+    base = model.delay(8, 128.0)
+    # a 2% supply drop at -1.2 / V lengthens D by 1.68%
+    assert model.shifted(base, supply_change=-0.014) / base == pytest.approx(1.0168, abs=1e-9)
+    assert model.shifted(base, temperature_change=10.0) / base == pytest.approx(1.01, abs=1e-9)
+    assert model.lag_weight(1e-9) == pytest.approx(1 - math.exp(-1), abs=1e-12)
+
+    state = LineState(model, 8, 128, 1e-9)
+    state.step(8, 129)
+    assert state.code == pytest.approx(128 + 1 - math.exp(-1), abs=1e-12)
+    state.move(drift=20 * PS)
+    assert (state.delay() - model.delay(8, state.code)) / PS == pytest.approx(20.0, abs=1e-6)
+
+
+# Detector
+
+@pytest.mark.parametrize("ratio", [-0.9, -0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75, 0.9])
+def test_detector_density_linear(ratio):
+    unit = Detector(TAU_V, 0.0, (4 * TAU_V, 16 * TAU_V))
+    bits = unit.run(np.full(4096, ratio * TAU_V))
+    # ones come more often when tap 8 is late
+    assert detector.density(bits[64:]) == pytest.approx((1 + ratio) / 2, abs=0.005)
+
+
+@pytest.mark.parametrize("ratio, want", [(1.25, 1), (-1.25, 0), (2.0, 1), (-3.0, 0)])
+def test_detector_saturates(ratio, want):
+    unit = Detector(TAU_V, 0.0, (4 * TAU_V, 16 * TAU_V))
+    bits = unit.run(np.full(512, ratio * TAU_V))
+    assert np.all(bits[64:] == want)
+    assert abs(unit.first) == pytest.approx(4 * TAU_V)
+    assert abs(unit.second) == pytest.approx(16 * TAU_V)
+
+
+def test_detector_offset_and_reset():
+    unit = Detector(TAU_V, 1 * PS, (4 * TAU_V, 16 * TAU_V))
+    assert detector.density(unit.run(np.zeros(4096))[64:]) == pytest.approx(0.625, abs=0.005)
+    unit.run(np.full(64, 2 * TAU_V))
+    unit.step(0.0, reset=True)
+    assert unit.first == 0.0 and unit.second == 0.0
+    bits = unit.run(np.zeros(8), reset=np.ones(8, dtype=bool))
+    assert bits.sum() == 4
+
+
+def test_detector_shapes_in_second_order():
+    # a sinc2 over 16 bits reads a small dT within a few counts of 256
+    unit = Detector(TAU_V, 0.0, (4 * TAU_V, 16 * TAU_V))
+    bits = unit.run(np.full(2048, 0.3 * TAU_V))[64:]
+    weights = gain.sinc2_weights()
+    words = [np.dot(weights, bits[i:i + 32][::-1]) for i in range(0, bits.size - 32, 16)]
+    assert np.abs(np.array(words) - 256 * 0.65).max() < 6
+
+
+def test_paired_difference():
+    period = 500 * PS
+    assert detector.paired_difference(510 * PS, period) / PS == pytest.approx(10.0, abs=1e-6)
+    assert detector.paired_difference(450 * PS, period) / PS == pytest.approx(-50.0, abs=1e-6)
+    assert detector.paired_difference(990 * PS, period) / PS == pytest.approx(490.0, abs=1e-6)
+    # past 2T the pairing aliases, and 3T reads as lock
+    assert detector.paired_difference(1010 * PS, period) / PS == pytest.approx(-490.0, abs=1e-6)
+    assert detector.paired_difference(1503 * PS, period) / PS == pytest.approx(3.0, abs=1e-6)
+    with pytest.raises(detector.DetectorError):
+        detector.paired_difference(0.0, period)
+
+
+def test_detector_garbled():
+    unit = Detector(TAU_V)
+    with pytest.raises(detector.DetectorError):
+        unit.run([0.0, float("nan")])
+    with pytest.raises(detector.DetectorError):
+        detector.density([])
+    with pytest.raises(detector.DetectorError):
+        Detector(0.0)
+
+
+# Deserializer
+
+def test_deserializer_packing():
+    assert deserializer.pack([1, 0, 0, 0]) == 1
+    assert deserializer.pack([0, 0, 0, 1]) == 8
+    assert deserializer.unpack(0b0110) == [0, 1, 1, 0]
+    with pytest.raises(deserializer.DeserializerError):
+        deserializer.pack([1, 0, 2, 0])
+    with pytest.raises(deserializer.DeserializerError):
+        deserializer.pack([1, 0, 0])
+    with pytest.raises(deserializer.DeserializerError):
+        deserializer.unpack(16)
+
+
+def test_deserializer_latency():
+    unit = deserializer.Deserializer(latency=1, fill=5)
+    assert unit.push([1, 1, 0, 0]) == 5
+    assert unit.push([0, 0, 0, 0]) == 3
+
+
+@needs_logic
+def test_deserializer_matches_logic():
+    # the logic keeps its newest bit at history bit 0
+    logic = Logic()
+    logic.step(deserializer.pack([0, 0, 0, 1]), 0, 0, 1)
+    assert logic.history & 0xF == 0b0001
+    logic.step(deserializer.pack([1, 0, 0, 0]), 0, 0, 1)
+    assert logic.history & 0xF == 0b1000
+
+
+# Samplers
+
+def test_samplers_follow_the_rule():
+    period = 500 * PS
+    for ratio in np.arange(0.30, 2.60, 0.005):
+        s2, s4, s6 = samplers.pattern(ratio * period, period)
+        assert s2 == 0
+        assert ((s2, s4, s6) == (0, 0, 0)) == (ratio < 0.8)
+        assert (s4 == 1) == (ratio > 4 / 3)
+        assert ((s2, s4, s6) == (0, 0, 1)) == (0.8 < ratio < 4 / 3)
+    assert samplers.pattern(2 * period, period) == (0, 1, 0)
+    assert samplers.pattern(4.2 * period, period)[0] == 1
+
+
+def test_samplers_offset():
+    period = 500 * PS
+    assert samplers.pattern(395 * PS, period) == (0, 0, 0)
+    # the falling edge of tap 6 must come 5 ps after the clock, so 0.8 T moves by 8 ps
+    assert samplers.pattern(395 * PS, period, offset=5 * PS) == (0, 0, 1)
+    assert samplers.pattern(389 * PS, period, offset=5 * PS) == (0, 0, 0)
+    assert samplers.decision(0, 0, 1) == "detector"
+    assert samplers.decision(0, 1, 0) == "long"
+    assert samplers.decision(0, 0, 0) == "short"
+
+
+def test_samplers_garbled():
+    with pytest.raises(samplers.SamplerError):
+        samplers.pattern(0.0, 500 * PS)
+    with pytest.raises(samplers.SamplerError):
+        samplers.pattern(float("nan"), 500 * PS)
+
+
+# Gain and bandwidth
+
+def test_loop_gain_known():
+    # tracking: sinc2 sums to 256, shift 5; acquisition: four bits, two codes a count
+    assert gain.loop_gain(256, 1 / 32, 0.5 * PS, TAU_V) == pytest.approx(0.5, abs=1e-12)
+    assert gain.loop_gain(4, 2, 0.7 * PS, TAU_V) == pytest.approx(0.7, abs=1e-12)
+    with pytest.raises(gain.GainError):
+        gain.loop_gain(16, 1, 0.5 * PS, 0.0)
+
+
+@pytest.mark.parametrize("k", [0.05, 0.1, 0.3, 0.5, 0.8])
+def test_bandwidth_first_order(k):
+    step = gain.step_response(k, [1.0], 1, updates=1500)
+    assert gain.bandwidth(gain.impulse_response(step)) == pytest.approx(
+        gain.first_order_bandwidth(k), abs=1e-9)
+
+
+def test_bandwidth_first_order_values():
+    # e[n+1] = (1 - K) e[n]: cos w = (1 + (1 - K)^2 - 2 K^2) / (2 (1 - K))
+    assert gain.first_order_bandwidth(0.3) == pytest.approx(0.05738, abs=1e-5)
+    assert gain.first_order_bandwidth(0.5) == pytest.approx(0.11503, abs=1e-5)
+
+
+def test_bandwidth_delay_and_lag_widen():
+    plain = gain.first_order_bandwidth(0.3)
+    delayed = gain.bandwidth(gain.impulse_response(gain.step_response(0.3, [1.0], 1, latency=1)))
+    lagging = gain.bandwidth(gain.impulse_response(
+        gain.step_response(0.3, [1.0], 1, lag_weight=0.5)))
+    assert delayed > plain and lagging > plain
+
+    # a slow tracking gear sits near its first-order value
+    ratio, k = gain.gear_bandwidth("tracking", 0.1 * PS, TAU_V, 500 * PS, 0.0)
+    assert k == pytest.approx(256 * 6 / 1024 * 0.1 / 8, abs=1e-12)
+    assert ratio == pytest.approx(gain.first_order_bandwidth(k), rel=0.1)
+
+
+def test_gear_reads_the_register_as_the_logic_does():
+    # tracking moves error * gain / 1024 codes, gain in bits [2:0]; acquisition 1 << bits [4:3]
+    assert gain.gear("tracking")[2] == pytest.approx(6 / 1024, abs=1e-15)
+    assert gain.gear("tracking", {5: 0x8B})[2] == pytest.approx(3 / 1024, abs=1e-15)
+    assert gain.gear("acquisition")[2] == 2.0
+    assert gain.gear("acquisition", {5: 0x98})[2] == 8.0
+    assert gain.gear("tracking")[1] == 16 and gain.gear("acquisition")[1] == 4
+
+    # reset gain 6 at 1 ps a code and tau_v 3 ps corrects a quarter of the error
+    weights, _, codes = gain.gear("tracking")
+    assert gain.loop_gain(weights.sum(), codes, 1.0 * PS, 3 * PS) == pytest.approx(0.25, abs=1e-12)
+
+    # doubling the gain field doubles K
+    low = gain.gear_bandwidth("tracking", 0.5 * PS, TAU_V, 500 * PS, 0.0, {5: 0x8A})[1]
+    high = gain.gear_bandwidth("tracking", 0.5 * PS, TAU_V, 500 * PS, 0.0, {5: 0x8C})[1]
+    assert high / low == pytest.approx(2.0, abs=1e-12)
+    with pytest.raises(gain.GainError):
+        gain.gear("tracking", {5: 0x88})
+
+
+def test_bandwidth_fails_when_it_cannot():
+    with pytest.raises(gain.GainError, match="not settled"):
+        gain.bandwidth(gain.impulse_response(gain.step_response(2.5, [1.0], 1, updates=200)))
+    with pytest.raises(gain.GainError):
+        gain.bandwidth([])
+    with pytest.raises(gain.GainError, match="DC gain"):
+        gain.bandwidth([0.5, 0.2, 0.0, 0.0, 0.0, 0.0])
+    with pytest.raises(gain.GainError):
+        gain.gear("cruise")
+
+
+# Step comparison
+
+def test_compare_known_answer():
+    times = [0.0, 1.0, 2.0]
+    assert compare.step_error_pct(times, [10, 5, 2.5], times, [10, 6, 2.5], 10) == pytest.approx(10.0)
+
+
+def test_compare_both_orders():
+    first = ([0, 1, 2, 3], [8, 4, 2, 1])
+    second = ([0, 2, 4], [8, 3, 0])
+    # second at 1, 2, 3 is 5.5, 3, 1.5, so the largest gap is 1.5 of 8
+    assert compare.step_error_pct(*first, *second, 8) == pytest.approx(18.75)
+    assert compare.step_error_pct(*second, *first, 8) == pytest.approx(18.75)
+    assert compare.step_error_pct(*first, *second, -8) == pytest.approx(18.75)
+
+
+@pytest.mark.parametrize("case", [
+    ([0, 1, 2], [1, 2], [0, 1, 2], [1, 2, 3], 1),
+    ([], [], [0, 1], [1, 2], 1),
+    ([0, 1], [1, 2], [0, 1], [1, 2], 0),
+    ([0, 1], [1, float("nan")], [0, 1], [1, 2], 1),
+    ([0, 1], [1, 2], [5, 6], [1, 2], 1),
+    ([1, 0], [1, 2], [0, 1], [1, 2], 1),
+])
+def test_compare_garbled(case):
+    with pytest.raises(compare.CompareError):
+        compare.step_error_pct(*case)
+
+
+# Noise
+
+def test_noise_needs_a_source():
+    with pytest.raises(noise.NoiseError, match="no noise source"):
+        noise.rms_jitter({})
+
+
+def test_noise_white_known_answer():
+    density = 1e-33
+    flat = (lambda f: np.full_like(f, density), lambda f: np.ones_like(f))
+    total, each = noise.rms_jitter({"line": flat})
+    assert total == pytest.approx(math.sqrt(density * (1e9 - 1e4)), rel=1e-3)
+    both, _ = noise.rms_jitter({"line": flat, "bias": flat})
+    assert both == pytest.approx(math.sqrt(2) * total, rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.rms_jitter({"line": (lambda f: -np.ones_like(f), lambda f: np.ones_like(f))})
+
+
+# Closed loop
+
+def exact_step(model, band, code, step):
+    """Period that puts a preset code exactly step late."""
+    return model.delay(band, float(code)) - step
+
+
+@needs_logic
+def test_cold_lock_at_2ghz():
+    result = loop.cold_lock(plausible(), 500 * PS, band_step=24)
+    assert result.time < 1.5e-6
+    assert abs(result.error) < TAU_V / 2
+
+
+@needs_logic
+@pytest.mark.parametrize("period", [300 * PS, 800 * PS])
+def test_cold_lock_out_of_range_fails(period):
+    with pytest.raises(loop.LoopError, match="calibration failure"):
+        loop.cold_lock(plausible(), period, band_step=24)
+
+
+@needs_logic
+@pytest.mark.parametrize("sign", [1, -1])
+def test_phase_step_settles(sign):
+    model_params = plausible()
+    period = exact_step(Line(model_params), 6, 120, sign * 2 * TAU_V)
+    response = loop.phase_step(model_params, period, 6, 120, updates=24, band_step=24)
+    assert response.step / PS == pytest.approx(sign * 8.0, abs=0.05)
+    assert np.all(np.abs(response.errors[-8:]) < 1.5 * PS)
+    # the first move reduces the error
+    moved = response.errors[np.abs(response.errors - response.step) > 0.1 * PS][0]
+    assert abs(moved) < abs(response.step)
+
+
+@needs_logic
+def test_phase_step_gain_error_shows():
+    # the same step of 2 tau_v with the DAC gain doubled and halved
+    runs = {}
+    for scale in (0.5, 1.0, 2.0):
+        model_params = plausible(line_points=plausible_points(scale))
+        period = exact_step(Line(model_params), 6, 120, 2 * TAU_V)
+        runs[scale] = loop.phase_step(model_params, period, 6, 120, updates=24, band_step=24)
+    nominal = runs[1.0]
+    for scale in (0.5, 2.0):
+        other = runs[scale]
+        assert other.step == pytest.approx(nominal.step, abs=0.05 * PS)
+        assert compare.step_error_pct(nominal.times, nominal.errors,
+                                      other.times, other.errors, nominal.step) > 20
+
+
+@needs_logic
+def test_phase_noise_hook():
+    model_params = plausible()
+    period = exact_step(Line(model_params), 6, 120, 0.0)
+    quiet = loop.phase_step(model_params, period, 6, 120, updates=40, band_step=24)
+    offset = np.full(40 * 16 + 400, 2 * PS)
+    noisy = loop.phase_step(model_params, period, 6, 120, updates=40, band_step=24,
+                            phase_noise=offset)
+    # the detector reads 2 ps late, so the loop settles 2 ps early
+    shift = np.mean(noisy.errors[-16:]) - np.mean(quiet.errors[-16:])
+    assert shift / PS == pytest.approx(-2.0, abs=1.0)
+    with pytest.raises(loop.LoopError, match="ran out"):
+        loop.phase_step(model_params, period, 6, 120, updates=40, band_step=24,
+                        phase_noise=offset[:100])
+
+
+@needs_logic
+def test_relock_after_supply_step():
+    model_params = plausible()
+    model = Line(model_params)
+    period = model.delay(6, 120.0)
+    quick = loop.relock(model_params, period, 6, 120, band_step=24)
+    slow = loop.relock(model_params, period, 6, 120, band_step=24, supply_change=-0.014)
+    drift = loop.relock(model_params, period, 6, 120, band_step=24, drift=20 * PS)
+    assert quick.time < slow.time < 100e-9
+    assert slow.time < drift.time
+    assert abs(drift.error) < 5 * PS
+
+
+@needs_logic
+def test_relock_near_dac_end_steps_band():
+    model_params = plausible()
+    period = Line(model_params).delay(6, 8.0)
+    result = loop.relock(model_params, period, 6, 8, band_step=24, supply_change=0.014)
+    assert result.band == 7
+    assert result.time < 100e-9
+
+
+@needs_logic
+def test_preset_run_and_harmonic_rule():
+    period = 1 / 2.4e9
+    run = loop.preset_run(plausible(), period, 15, 0, band_step=24)
+    assert run.lock and not run.harmonic
+    assert loop.PresetRun(True, False, period / 3, 0, 0, period).harmonic
+    assert loop.PresetRun(True, False, -period / 3, 0, 0, period).harmonic
+    assert not loop.PresetRun(True, False, period / 5, 0, 0, period).harmonic
+    assert not loop.PresetRun(False, False, period / 3, 0, 0, period).harmonic
+
+
+@needs_logic
+def test_preset_run_finds_harmonic_lock():
+    # band 15 made to reach 3T at 2.4 GHz, where the samplers read 0,0,1 again
+    period = 1 / 2.4e9
+    points = [row for row in plausible_points() if row[0] != 15]
+    points += [(15, code, 3 * period + 0.6 * PS * (128 - code)) for code in (0, 255)]
+    run = loop.preset_run(plausible(line_points=points), period, 15, 140, band_step=24)
+    assert run.lock and run.harmonic
+    assert run.error / period == pytest.approx(2.0, abs=0.01)
+
+
+@needs_logic
+def test_control_word():
+    assert loop.control_word(1, 1, 1, 96) == 0xC7
+    assert loop.control_word(1, 0, 0, 96) == 0xC1
+    with pytest.raises(loop.LoopError):
+        loop.control_word(1, 0, 0, 26)
+
+
+# Figures
+
+@needs_logic
+def test_worst_both_orders():
+    assert figures.worst([1.0, 3.0], "case") == 3.0
+    assert figures.worst([3.0, 1.0], "case") == 3.0
+    with pytest.raises(figures.FigureError):
+        figures.worst([], "case")
+    with pytest.raises(figures.FigureError):
+        figures.worst([1.0, float("nan")], "case")
+
+
+@needs_logic
+def test_figure_helpers():
+    points = [(band, code, (420 + 14 * band) * PS - 0.5 * PS * (code - 128))
+              for band in range(16) for code in (0, 255)]
+    model_params = plausible(line_points=points, dac_gain=0.4 * PS)
+    model = Line(model_params)
+    assert figures.band_step_codes(model) == 28
+    assert figures.largest_dac_gain(model_params, model) / PS == pytest.approx(0.5, abs=1e-9)
+    higher = model_params.replace(dac_gain=0.9 * PS)
+    assert figures.largest_dac_gain(higher, model) / PS == pytest.approx(0.9, abs=1e-9)
+    assert figures.gear_settings({5: 0x8D}) == (pytest.approx(5 / 1024, abs=1e-15), 2)
+    assert figures.gear_settings({5: 0b001_00_110}) == (pytest.approx(6 / 1024, abs=1e-15), 1)
+    with pytest.raises(figures.FigureError):
+        figures.band_step_codes(Line(plausible(line_points=points[:2] + points[6:8])))
+
+
+@needs_logic
+def test_figure_sweeps():
+    model_params = plausible()
+    model = Line(model_params)
+    assert figures.nearest_band(model, 500 * PS, 128) == 6
+    assert figures.nearest_band(model, 496 * PS, 128) == 5
+
+    # 33 inputs over the range, then 504 to 532 ps in 1 ps steps (bands 6 to 8 at mid code)
+    periods = figures.cold_lock_inputs(model_params, model)
+    assert periods.size == 33 + 29
+    assert periods[0] == pytest.approx(1 / 2.4e9, abs=1e-18)
+    assert periods[32] == pytest.approx(1 / 1.6e9, abs=1e-18)
+    assert np.diff(periods[33:]) / PS == pytest.approx(np.ones(28), abs=1e-6)
+    assert periods[33] / PS == pytest.approx(504.0, abs=1e-6)
+
+    cases = figures.relock_cases(model_params, model)
+    assert len(cases) == 6
+    assert {code for _, _, code in cases} == {8, 247}
+    for period, band, code in cases:
+        assert model.delay(band, float(code)) == pytest.approx(period, abs=1e-18)
+
+    ratios = figures.bandwidth_ratios(model_params)
+    assert len(ratios) == 6
+    assert figures.bandwidth_ratio(model_params) == max(ratios.values())
+
+    # an input range that no band reaches
+    with pytest.raises(figures.FigureError):
+        figures.relock_cases(plausible(input_frequency=[5e9, 6e9]), model)
+
+
+@needs_logic
+def test_figures_end_to_end():
+    values = figures.all_figures(plausible(), report=lambda name, value, seconds: print(
+        f"{name} = {value} ({seconds:.1f} s)"))
+    assert values["vernier_step_ps"] == pytest.approx(4.0, abs=1e-9)
+    assert values["cold_lock_ns"] < 1500
+    assert values["relock_ns"] < 100
+    assert values["harmonic_locks"] == 0
+    assert 0 < values["bandwidth_ratio"] < 0.5
+
+
+@needs_logic
+def test_figures_report_what_failed(monkeypatch):
+    def broken(params, registers=None, line=None):
+        raise gain.GainError("the closed loop has not settled: it is unstable")
+
+    monkeypatch.setattr(figures, "FIGURES", {"bandwidth_ratio": broken,
+                                             "vernier_step_ps": figures.vernier_step_ps})
+    reported = {}
+    with pytest.raises(figures.FigureError, match="bandwidth_ratio"):
+        figures.all_figures(plausible(), report=lambda name, value, seconds: reported.update(
+            {name: value}))
+    assert reported == {"bandwidth_ratio": None, "vernier_step_ps": pytest.approx(4.0, abs=1e-9)}
+
+
+def test_unstable_gear_raises():
+    # tau_v of 1 ps makes the acquisition gear's linearized loop unstable
+    with pytest.raises(gain.GainError, match="not settled"):
+        gain.gear_bandwidth("acquisition", 0.75 * PS, 1 * PS, 500 * PS, 1e-9)

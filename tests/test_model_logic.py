@@ -1,0 +1,229 @@
+"""Python logic model against the RTL, code for code"""
+import random
+
+import pytest
+
+from ledvern import logicsim
+from ledvern.spice import ROOT
+from model import logic as logic_model
+
+TESTBENCH = ROOT / "tests" / "logic" / "ledvern_logic_replay_tb.sv"
+COMPARED = ("band", "dac", "lock", "calfail", "state", "det_rst", "ph_en", "tail_en",
+            "pia", "pib")
+
+# Line seen by the stimulus: D = D0 + band * BAND_PS - dac * DAC_PS
+D0 = 477.5
+BAND_PS = 48.0
+DAC_PS = 0.5
+TAU_V = 4.0
+
+
+class Stimulus:
+    """Detector and samplers around the model's codes, with seeded noise."""
+
+    def __init__(self, seed):
+        self.random = random.Random(seed)
+        self.accumulator = 0.5
+        self.period = 500.0
+        self.corrupt = 0.0
+        self.noise = False
+        self.noise_density = 0.5
+        self.cycle = 0
+
+    def inputs(self, logic):
+        delay = D0 + logic.band * BAND_PS - logic.dac * DAC_PS
+        error = delay - self.period
+        density = 0.5 if logic.det_rst else min(1.0, max(0.0, 0.5 * (1 + error / TAU_V)))
+        dsm = 0
+        for bit in range(4):
+            self.accumulator += density + self.random.gauss(0.0, 0.05)
+            if self.accumulator >= 1.0:
+                dsm |= 1 << bit
+                self.accumulator -= 1.0
+        s6 = 0.8 * self.period < delay <= 1.6 * self.period
+        s4 = 4 * self.period / 3 < delay <= 8 * self.period / 3
+        s2 = delay > 4 * self.period
+        samplers = [int(s2), int(s4), int(s6)]
+        if self.noise:
+            # Hold a density for about an update, mostly near the lock window's edges
+            if self.cycle % 5 == 0:
+                edge = 0.25 + self.random.uniform(-0.04, 0.04)
+                self.noise_density = self.random.choice(
+                    [0.5 - edge, 0.5 + edge, self.random.random()])
+            dsm = sum(1 << bit for bit in range(4) if self.random.random() < self.noise_density)
+        self.cycle += 1
+        if self.random.random() < self.corrupt:
+            dsm = self.random.randrange(16)
+        if self.random.random() < self.corrupt:
+            samplers = [self.random.randrange(2) for _ in range(3)]
+        return dsm, samplers
+
+
+def scenario(seed, cycles, events, registers=None):
+    """Run the model closed around the stimulus and record every cycle."""
+    logic = logic_model.Logic(registers)
+    stimulus = Stimulus(seed)
+    chooser = random.Random(seed + 1)
+    words, expected = [], []
+    stby = 0
+    for cycle in range(cycles):
+        write, pulse = None, False
+        for action in events.get(cycle, ()):
+            kind = action[0]
+            if kind == "period":
+                stimulus.period = action[1]
+            elif kind == "write":
+                write = action[1:]
+            elif kind == "stby":
+                stby = action[1]
+            elif kind == "pulse":
+                pulse = True
+            elif kind == "corrupt":
+                stimulus.corrupt = action[1]
+            elif kind == "noise":
+                stimulus.noise = action[1]
+        if stimulus.corrupt > 0.0:
+            if write is None and chooser.random() < 0.01:
+                write = (chooser.choice([0, 1, 2, 3, 4, 5, 7]), chooser.randrange(256))
+            if chooser.random() < 0.01:
+                stby = 1 - stby
+            pulse = pulse or chooser.random() < 0.005
+
+        if write is not None:
+            logic.write(*write)
+        if pulse:
+            logic.standby_pulse()
+        dsm, (s2, s4, s6) = stimulus.inputs(logic)
+        logic.step(dsm, s2, s4, s6, stby)
+
+        word = dsm | s2 << 4 | s4 << 5 | s6 << 6 | stby << 7 | int(pulse) << 20
+        if write is not None:
+            word |= 1 << 8 | write[0] << 9 | write[1] << 12
+        words.append(word)
+        expected.append(tuple(getattr(logic, name) for name in COMPARED))
+    return words, expected
+
+
+def replay(tmp_path, words, registers=None):
+    """Run the same inputs through the RTL and read its outputs a cycle."""
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "stimulus.mem").write_text("".join(f"{word:08x}\n" for word in words))
+    registers = registers or {}
+    preload = [1 << 8 | registers[address] if address in registers else 0
+               for address in range(8)]
+    (tmp_path / "preload.mem").write_text("".join(f"{word:03x}\n" for word in preload))
+    text = logicsim.run_testbench(TESTBENCH, tmp_path, arguments=[f"+cycles={len(words)}"])
+    if "replay done" not in text:
+        raise logicsim.LogicError("replay ended early:\n" + text[-2000:])
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("C "):
+            values = [int(field) for field in line.split()[1:]]
+            cycle, flat = values[0], values[1:]
+            if cycle != len(rows):
+                raise logicsim.LogicError(f"cycle {cycle} out of order")
+            rows.append(tuple(flat[:8]) + (tuple(flat[8:11]), tuple(flat[11:14])))
+    if len(rows) != len(words):
+        raise logicsim.LogicError(f"read {len(rows)} cycles of {len(words)}")
+    return rows
+
+
+def mismatches(expected, actual):
+    found = []
+    for cycle, (model_row, rtl_row) in enumerate(zip(expected, actual)):
+        for name, model_value, rtl_value in zip(COMPARED, model_row, rtl_row):
+            if model_value != rtl_value:
+                found.append(f"cycle {cycle}: {name} model {model_value} RTL {rtl_value}")
+    return found
+
+
+def compare(tmp_path, seed, cycles, events, registers=None):
+    words, expected = scenario(seed, cycles, events, registers)
+    print(f"replaying {cycles} cycles in Icarus")
+    actual = replay(tmp_path, words, registers)
+    found = mismatches(expected, actual)
+    print(f"{len(found)} mismatches")
+    assert not found, "\n".join(found[:20])
+    return expected
+
+
+def events_of(*timed):
+    events = {}
+    for cycle, action in timed:
+        events.setdefault(cycle, []).append(action)
+    return events
+
+
+MODE_EVENTS = events_of(
+    (700, ("period", 416.7)),
+    (1400, ("write", 0, 3)), (1401, ("write", 1, 140)), (1402, ("write", 4, 8)),
+    (1403, ("write", 7, 0xC7)), (1400, ("period", 500.0)),
+    (2100, ("stby", 1)), (2160, ("period", 490.0)), (2200, ("stby", 0)),
+    (2500, ("pulse",)),
+    (2700, ("write", 0, 5)), (2701, ("write", 1, 250)), (2702, ("write", 7, 0xC3)),
+    (2700, ("period", 582.5)),
+    (3300, ("write", 5, 0x4B)), (3301, ("write", 7, 0xC1)), (3300, ("period", 520.0)),
+    (3500, ("write", 2, 30)), (3500, ("write", 3, 9)),
+    (4000, ("period", 1400.0)), (4001, ("write", 7, 0xC1)),
+    (4500, ("stby", 1)), (4560, ("stby", 0)),
+    (4800, ("period", 300.0)), (4801, ("write", 7, 0xC1)),
+    (5600, ("period", 500.0)), (5601, ("write", 7, 0xC1)),
+    (6400, ("corrupt", 0.2)),
+    (9000, ("corrupt", 0.0)), (9000, ("stby", 0)), (9000, ("period", 500.0)),
+    (9001, ("write", 0, 1)), (9002, ("write", 1, 51)), (9003, ("write", 4, 2)),
+    (9004, ("write", 7, 0xC7)), (9100, ("noise", True)))
+
+
+def test_model_follows_rtl_through_the_modes(tmp_path):
+    expected = compare(tmp_path, 11, 12000, MODE_EVENTS)
+
+    # Check the run reached the modes it was meant to
+    states = {row[COMPARED.index("state")] for row in expected}
+    assert {logic_model.SEARCH, logic_model.CHANGE, logic_model.ACQUIRE, logic_model.TRACK,
+            logic_model.STANDBY, logic_model.FAIL} <= states
+    assert any(row[COMPARED.index("lock")] for row in expected)
+
+
+def test_model_follows_rtl_from_preset_registers(tmp_path):
+    registers = {0: 3, 1: 140, 4: 8, 7: 0xC7}
+    events = events_of((0, ("stby", 1)), (30, ("stby", 0)), (300, ("corrupt", 0.3)))
+    compare(tmp_path, 5, 1200, events, registers)
+
+
+def test_mismatch_is_reported():
+    expected = [(1, 2, 0, 0, 5, 0, 1, 1, (0, 0, 0), (0, 0, 0))]
+    actual = [(1, 3, 0, 0, 5, 0, 1, 1, (0, 0, 0), (0, 0, 0))]
+    assert mismatches(expected, actual) == ["cycle 0: dac model 2 RTL 3"]
+    assert mismatches(expected, expected) == []
+
+
+def test_replay_of_missing_cycles_fails(tmp_path):
+    with pytest.raises(logicsim.LogicError):
+        replay(tmp_path, [])
+
+
+def test_model_rejects_garbled_input():
+    logic = logic_model.Logic()
+    with pytest.raises(ValueError):
+        logic.step(16, 0, 0, 1)
+    with pytest.raises(ValueError):
+        logic.write(8, 0)
+    with pytest.raises(ValueError):
+        logic_model.Logic({6: 1})
+
+
+def test_model_gear_settings_and_bit_order():
+    assert logic_model.tracking_codes_per_count() == pytest.approx(6 / 1024, abs=1e-9)
+    assert logic_model.tracking_codes_per_count({5: 0x8B}) == pytest.approx(3 / 1024, abs=1e-9)
+    assert logic_model.acquisition_step() == 2
+    assert logic_model.acquisition_step({5: 0x98}) == 8
+    assert logic_model.sinc2(0xFFFFFFFF) == 256
+    assert logic_model.sinc2(1 << 15) == 16
+    assert logic_model.sinc2(1 << 16) == 15
+
+    # dsm bit 3 is the newest decision and lands at the bottom of the history
+    logic = logic_model.Logic()
+    logic.step(0b1000, 0, 0, 1)
+    assert logic.history == 1
+    logic.step(0b0001, 0, 0, 1)
+    assert logic.history == 0b10000 | 0b1000
