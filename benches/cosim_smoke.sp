@@ -42,9 +42,9 @@ alogic [clk4 rst_n stby dsm3 dsm2 dsm1 dsm0 s2 s4 s6 pclk we addr2 addr1 addr0
 
 * Bridges out of the logic
 aout [band3 band2 band1 band0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+ ph_en det_rst lock calfail rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0]
++ tail_en ph_en det_rst lock calfail rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0]
 + [v_band3 v_band2 v_band1 v_band0 v_dac7 v_dac6 v_dac5 v_dac4 v_dac3 v_dac2 v_dac1 v_dac0
-+ v_ph_en v_det_rst v_lock v_calfail v_rd7 v_rd6 v_rd5 v_rd4 v_rd3 v_rd2 v_rd1 v_rd0] tovolt
++ v_tail_en v_ph_en v_det_rst v_lock v_calfail v_rd7 v_rd6 v_rd5 v_rd4 v_rd3 v_rd2 v_rd1 v_rd0] tovolt
 .model tovolt dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
 
 .tran 5p 320n 0 5p
@@ -53,6 +53,13 @@ aout [band3 band2 band1 band0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 set num_threads=1
 run
 
+* Check the run reached its end
+let last = length(time) - 1
+let tend = time[$&last]
+if tend lt 320e-9 - 1e-15
+  echo "FAIL: transient stopped at $&tend s"
+end
+
 * Decode the words
 let vh = v(a_high)[0]/2
 let band_word = 8*(v(v_band3) gt vh) + 4*(v(v_band2) gt vh) + 2*(v(v_band1) gt vh) + (v(v_band0) gt vh)
@@ -60,37 +67,62 @@ let dac_word = 128*(v(v_dac7) gt vh) + 64*(v(v_dac6) gt vh) + 32*(v(v_dac5) gt v
 let read_word = 128*(v(v_rd7) gt vh) + 64*(v(v_rd6) gt vh) + 32*(v(v_rd5) gt vh) + 16*(v(v_rd4) gt vh) + 8*(v(v_rd3) gt vh) + 4*(v(v_rd2) gt vh) + 2*(v(v_rd1) gt vh) + (v(v_rd0) gt vh)
 let lock_bit = v(v_lock) gt vh
 let enable_bit = v(v_ph_en) gt vh
+let tail_bit = v(v_tail_en) gt vh
 let calfail_bit = v(v_calfail) gt vh
 
-* Sample the preset codes, lock and enable before the detector word changes
+* Sample the preset codes, lock and enables before the detector word changes
+* A failed find keeps the value it had, so each starts at -1 and is checked.
+let band_preset = -1
+let dac_preset = -1
+let lock_preset = -1
+let enable_preset = -1
+let tail_preset = -1
+let dac_ones = -1
+let lock_ones = -1
+let status_word = -1
+let band_end = -1
+let calfail_end = -1
 meas tran band_preset find band_word at=180n
 meas tran dac_preset find dac_word at=180n
 meas tran lock_preset find lock_bit at=180n
 meas tran enable_preset find enable_bit at=180n
-meas tran dac_ones find dac_word at=310n
-meas tran lock_ones find lock_bit at=310n
-meas tran status_word find read_word at=310n
-meas tran calfail_end find calfail_bit at=310n
+meas tran tail_preset find tail_bit at=180n
+
+* Sample after two saturated updates, back in acquisition, and after the DAC end
+* The ones walk the DAC up by two codes a cycle to 255 near 281 ns, where the band
+* steps down by one.
+meas tran dac_ones find dac_word at=270n
+meas tran lock_ones find lock_bit at=270n
+meas tran status_word find read_word at=270n
+meas tran band_end find band_word at=315n
+meas tran calfail_end find calfail_bit at=315n
+let found = (band_preset ge 0) + (dac_preset ge 0) + (lock_preset ge 0) + (enable_preset ge 0)
+let found = found + (tail_preset ge 0) + (dac_ones ge 0) + (lock_ones ge 0) + (status_word ge 0)
+let found = found + (band_end ge 0) + (calfail_end ge 0)
+if found ne 10
+  echo "FAIL: $&found of 10 samples read"
+  quit 1
+end
 
 * Report
-let band_preset_code = band_preset
-let dac_preset_code = dac_preset
 let dac_rise_codes = dac_ones - dac_preset
-echo "band_preset_code = $&band_preset_code"
-echo "dac_preset_code = $&dac_preset_code"
+echo "band_preset_code = $&band_preset"
+echo "dac_preset_code = $&dac_preset"
 echo "lock_before_ones = $&lock_preset"
 echo "enable_before_ones = $&enable_preset"
+echo "tail_enable_before_ones = $&tail_preset"
 echo "dac_after_ones_code = $&dac_ones"
 echo "dac_rise_codes = $&dac_rise_codes"
 echo "lock_after_ones = $&lock_ones"
 echo "status_word = $&status_word"
+echo "band_after_dac_end = $&band_end"
 echo "calfail_end = $&calfail_end"
 
 * Check
-if band_preset_code ne 5
+if band_preset ne 5
   echo "FAIL: band is not the written preset 5"
 end
-if dac_preset_code ne 200
+if dac_preset ne 200
   echo "FAIL: DAC is not the written preset 200"
 end
 if lock_preset ne 1
@@ -99,14 +131,20 @@ end
 if enable_preset ne 1
   echo "FAIL: outputs gated in tracking"
 end
+if tail_preset ne 1
+  echo "FAIL: tails switched off outside standby"
+end
 if dac_rise_codes le 0
   echo "FAIL: a detector stream of ones did not raise the DAC code"
 end
 if lock_ones ne 0
   echo "FAIL: lock held through saturated updates"
 end
-if status_word ne 84
-  echo "FAIL: status is not tracking without lock (0x54)"
+if status_word ne 64
+  echo "FAIL: status is not acquisition without lock (0x40)"
+end
+if band_end ne 4
+  echo "FAIL: the band did not step down by one at the DAC end"
 end
 if calfail_end ne 0
   echo "FAIL: calibration failure raised"

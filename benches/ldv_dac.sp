@@ -120,8 +120,8 @@ let above = v(tap1) gt vh
 let lastm = last - 1
 let earlier = above[0,$&lastm]
 let later = above[1,$&last]
-let rises = mean(later gt earlier)*last
-let falls = mean(later lt earlier)*last
+let rises = floor(mean(later gt earlier)*last + 0.5)
+let falls = floor(mean(later lt earlier)*last + 0.5)
 if rises lt 2 or falls lt 2
   echo "FAIL: code 0 gave $&rises rising and $&falls falling tap 1 edges"
 end
@@ -149,8 +149,8 @@ let above = v(tap1) gt vh
 let lastm = last - 1
 let earlier = above[0,$&lastm]
 let later = above[1,$&last]
-let rises = mean(later gt earlier)*last
-let falls = mean(later lt earlier)*last
+let rises = floor(mean(later gt earlier)*last + 0.5)
+let falls = floor(mean(later lt earlier)*last + 0.5)
 if rises lt 2 or falls lt 2
   echo "FAIL: code 128 gave $&rises rising and $&falls falling tap 1 edges"
 end
@@ -187,8 +187,8 @@ let above = v(tap1) gt vh
 let lastm = last - 1
 let earlier = above[0,$&lastm]
 let later = above[1,$&last]
-let rises = mean(later gt earlier)*last
-let falls = mean(later lt earlier)*last
+let rises = floor(mean(later gt earlier)*last + 0.5)
+let falls = floor(mean(later lt earlier)*last + 0.5)
 if rises lt 2 or falls lt 2
   echo "FAIL: code 255 gave $&rises rising and $&falls falling tap 1 edges"
 end
@@ -211,30 +211,34 @@ let delay_c0_ps = const.delay_c0_ps
 let vsn_c128_v = const.vsn_c128_v
 let vsp_c128_v = const.vsp_c128_v
 let delay_c128_ps = const.delay_c128_ps
-echo "vsn_c0_v = $&vsn_c0_v"
-echo "vsn_c128_v = $&vsn_c128_v"
-echo "vsn_c255_v = $&vsn_c255_v"
-echo "vsp_c0_v = $&vsp_c0_v"
-echo "vsp_c128_v = $&vsp_c128_v"
-echo "vsp_c255_v = $&vsp_c255_v"
-echo "delay_c0_ps = $&delay_c0_ps"
-echo "delay_c128_ps = $&delay_c128_ps"
-echo "delay_c255_ps = $&delay_c255_ps"
-let range_pct = 100*(delay_c0_ps - delay_c255_ps)/delay_c0_ps
-echo "range_pct = $&range_pct"
+if delay_c0_ps le 0 or delay_c128_ps le 0 or delay_c255_ps le 0
+  echo "FAIL: a stage delay is missing, no figures reported"
+else
+  echo "vsn_c0_v = $&vsn_c0_v"
+  echo "vsn_c128_v = $&vsn_c128_v"
+  echo "vsn_c255_v = $&vsn_c255_v"
+  echo "vsp_c0_v = $&vsp_c0_v"
+  echo "vsp_c128_v = $&vsp_c128_v"
+  echo "vsp_c255_v = $&vsp_c255_v"
+  echo "delay_c0_ps = $&delay_c0_ps"
+  echo "delay_c128_ps = $&delay_c128_ps"
+  echo "delay_c255_ps = $&delay_c255_ps"
+  let range_pct = 100*(delay_c0_ps - delay_c255_ps)/delay_c0_ps
+  echo "range_pct = $&range_pct"
 
-* checks
-if vsn_c128_v <= vsn_c0_v or vsn_c255_v <= vsn_c128_v
-  echo "FAIL: vsn does not rise with the code"
-end
-if vsp_c128_v >= vsp_c0_v or vsp_c255_v >= vsp_c128_v
-  echo "FAIL: vsp does not fall with the code"
-end
-if delay_c128_ps >= delay_c0_ps or delay_c255_ps >= delay_c128_ps
-  echo "FAIL: the delay does not fall as the code rises"
-end
-if range_pct < 15 or range_pct > 40
-  echo "FAIL: DAC range outside 15 to 40% of the stage delay"
+  * checks
+  if vsn_c128_v <= vsn_c0_v or vsn_c255_v <= vsn_c128_v
+    echo "FAIL: vsn does not rise with the code"
+  end
+  if vsp_c128_v >= vsp_c0_v or vsp_c255_v >= vsp_c128_v
+    echo "FAIL: vsp does not fall with the code"
+  end
+  if delay_c128_ps >= delay_c0_ps or delay_c255_ps >= delay_c128_ps
+    echo "FAIL: the delay does not fall as the code rises"
+  end
+  if range_pct < 15 or range_pct > 40
+    echo "FAIL: DAC range outside 15 to 40% of the stage delay"
+  end
 end
 .endc
 .end

@@ -1,66 +1,122 @@
 * ldv_des4 bench, pattern capture at 2.4, 1.6 and 2 GHz
-* kit cells: INVx2_ASAP7_75t_R INVx1_ASAP7_75t_R
+* kit cells: INVx2_ASAP7_75t_R INVx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R
 
 .param tclk=416.667p
 .param tstart=200p
 .param trst={tstart+1.3*tclk}
+.param vcm={vdd/2}
+.param vbit=10m
 
-* Supplies, the drivers on their own rail so that the power is the cell alone
+* Supplies, the drivers and the other blocks on their own rail so that the power is the cell alone
 Vdut vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 Vss vss 0 0
 
-* Clock (clk_cmp) through a kit inverter, rising at tstart + k*tclk
-Vclk clk_src 0 pulse({vdd} 0 {tstart-7.5p} 15p 15p {tclk/2-15p} {tclk})
-Xclk vss vdrv clk_src clk INVx2_ASAP7_75t_R
+* Input clock through a kit inverter into the input buffer
+* clk_cmp has the polarity of clk_src and rises about one buffer delay after tstart + k*tclk.
+* The line output carries only its wire. ldv_inbuf takes clk_cmp two stages away from
+* the node that drives stage 0, so the stage load barely moves clk_cmp, and leaving
+* out stage 0 and its DAC cut the run time by about a third.
+Vclk clk_src 0 pulse(0 {vdd} {tstart-7.5p} 15p 15p {tclk/2-15p} {tclk})
+Xclk vss vdrv clk_src clk_in INVx2_ASAP7_75t_R
+Xinbuf vdrv vss clk_in line_in clk ldv_inbuf
+
+* Bias for the select flop
+Iref vdrv iref 10u
+Xbias vdrv vss iref vbn vbp ldv_bias
 
 * Reset released mid-cycle, away from any clock edge
 Vrst rst_src 0 pwl(0 {vdd} {trst} {vdd} {trst+15p} 0)
 Xrst vss vdrv rst_src rstb INVx1_ASAP7_75t_R
 
-* Comparator stand-in, bit k appears 40 ps after clk rising edge k
-Vdin din_src 0 pwl(
-+ 0 {vdd} {tstart+0*tclk+40p} {vdd} {tstart+0*tclk+55p} 0
-+ {tstart+2*tclk+40p} 0 {tstart+2*tclk+55p} {vdd}
-+ {tstart+3*tclk+40p} {vdd} {tstart+3*tclk+55p} 0
-+ {tstart+7*tclk+40p} 0 {tstart+7*tclk+55p} {vdd}
-+ {tstart+8*tclk+40p} {vdd} {tstart+8*tclk+55p} 0
-+ {tstart+10*tclk+40p} 0 {tstart+10*tclk+55p} {vdd}
-+ {tstart+13*tclk+40p} {vdd} {tstart+13*tclk+55p} 0
-+ {tstart+15*tclk+40p} 0 {tstart+15*tclk+55p} {vdd}
-+ {tstart+16*tclk+40p} {vdd} {tstart+16*tclk+55p} 0
-+ {tstart+17*tclk+40p} 0 {tstart+17*tclk+55p} {vdd}
-+ {tstart+19*tclk+40p} {vdd} {tstart+19*tclk+55p} 0
-+ {tstart+20*tclk+40p} 0 {tstart+20*tclk+55p} {vdd}
-+ {tstart+21*tclk+40p} {vdd} {tstart+21*tclk+55p} 0
-+ {tstart+24*tclk+40p} 0 {tstart+24*tclk+55p} {vdd}
-+ {tstart+25*tclk+40p} {vdd} {tstart+25*tclk+55p} 0
-+ {tstart+28*tclk+40p} 0 {tstart+28*tclk+55p} {vdd}
-+ {tstart+30*tclk+40p} {vdd} {tstart+30*tclk+55p} 0
-+ {tstart+32*tclk+40p} 0 {tstart+32*tclk+55p} {vdd}
-+ {tstart+34*tclk+40p} {vdd} {tstart+34*tclk+55p} 0
-+ {tstart+35*tclk+40p} 0 {tstart+35*tclk+55p} {vdd}
-+ {tstart+36*tclk+40p} {vdd} {tstart+36*tclk+55p} 0
-+ {tstart+37*tclk+40p} 0 {tstart+37*tclk+55p} {vdd}
-+ {tstart+38*tclk+40p} {vdd} {tstart+38*tclk+55p} 0
-+ {tstart+39*tclk+40p} 0 {tstart+39*tclk+55p} {vdd}
-+ {tstart+40*tclk+40p} {vdd} {tstart+40*tclk+55p} 0)
-Xdin vss vdrv din_src din INVx1_ASAP7_75t_R
+* Comparator inputs carry bit k from 0.7 tclk after clock edge k - 1
+* The integrator outputs move slowly against a clock period, so sources stand in for them.
+Vv1p v1p 0 pwl(
++ 0 {vcm+vbit}
++ {tstart+1.7*tclk} {vcm+vbit} {tstart+1.7*tclk+15p} {vcm-vbit}
++ {tstart+2.7*tclk} {vcm-vbit} {tstart+2.7*tclk+15p} {vcm+vbit}
++ {tstart+6.7*tclk} {vcm+vbit} {tstart+6.7*tclk+15p} {vcm-vbit}
++ {tstart+7.7*tclk} {vcm-vbit} {tstart+7.7*tclk+15p} {vcm+vbit}
++ {tstart+9.7*tclk} {vcm+vbit} {tstart+9.7*tclk+15p} {vcm-vbit}
++ {tstart+12.7*tclk} {vcm-vbit} {tstart+12.7*tclk+15p} {vcm+vbit}
++ {tstart+14.7*tclk} {vcm+vbit} {tstart+14.7*tclk+15p} {vcm-vbit}
++ {tstart+15.7*tclk} {vcm-vbit} {tstart+15.7*tclk+15p} {vcm+vbit}
++ {tstart+16.7*tclk} {vcm+vbit} {tstart+16.7*tclk+15p} {vcm-vbit}
++ {tstart+18.7*tclk} {vcm-vbit} {tstart+18.7*tclk+15p} {vcm+vbit}
++ {tstart+19.7*tclk} {vcm+vbit} {tstart+19.7*tclk+15p} {vcm-vbit}
++ {tstart+20.7*tclk} {vcm-vbit} {tstart+20.7*tclk+15p} {vcm+vbit}
++ {tstart+23.7*tclk} {vcm+vbit} {tstart+23.7*tclk+15p} {vcm-vbit}
++ {tstart+24.7*tclk} {vcm-vbit} {tstart+24.7*tclk+15p} {vcm+vbit}
++ {tstart+27.7*tclk} {vcm+vbit} {tstart+27.7*tclk+15p} {vcm-vbit}
++ {tstart+29.7*tclk} {vcm-vbit} {tstart+29.7*tclk+15p} {vcm+vbit}
++ {tstart+31.7*tclk} {vcm+vbit} {tstart+31.7*tclk+15p} {vcm-vbit}
++ {tstart+33.7*tclk} {vcm-vbit} {tstart+33.7*tclk+15p} {vcm+vbit}
++ {tstart+34.7*tclk} {vcm+vbit} {tstart+34.7*tclk+15p} {vcm-vbit}
++ {tstart+35.7*tclk} {vcm-vbit} {tstart+35.7*tclk+15p} {vcm+vbit}
++ {tstart+36.7*tclk} {vcm+vbit} {tstart+36.7*tclk+15p} {vcm-vbit}
++ {tstart+37.7*tclk} {vcm-vbit} {tstart+37.7*tclk+15p} {vcm+vbit}
++ {tstart+38.7*tclk} {vcm+vbit} {tstart+38.7*tclk+15p} {vcm-vbit}
++ {tstart+39.7*tclk} {vcm-vbit} {tstart+39.7*tclk+15p} {vcm+vbit})
+Vv1n v1n 0 pwl(
++ 0 {vcm-vbit}
++ {tstart+1.7*tclk} {vcm-vbit} {tstart+1.7*tclk+15p} {vcm+vbit}
++ {tstart+2.7*tclk} {vcm+vbit} {tstart+2.7*tclk+15p} {vcm-vbit}
++ {tstart+6.7*tclk} {vcm-vbit} {tstart+6.7*tclk+15p} {vcm+vbit}
++ {tstart+7.7*tclk} {vcm+vbit} {tstart+7.7*tclk+15p} {vcm-vbit}
++ {tstart+9.7*tclk} {vcm-vbit} {tstart+9.7*tclk+15p} {vcm+vbit}
++ {tstart+12.7*tclk} {vcm+vbit} {tstart+12.7*tclk+15p} {vcm-vbit}
++ {tstart+14.7*tclk} {vcm-vbit} {tstart+14.7*tclk+15p} {vcm+vbit}
++ {tstart+15.7*tclk} {vcm+vbit} {tstart+15.7*tclk+15p} {vcm-vbit}
++ {tstart+16.7*tclk} {vcm-vbit} {tstart+16.7*tclk+15p} {vcm+vbit}
++ {tstart+18.7*tclk} {vcm+vbit} {tstart+18.7*tclk+15p} {vcm-vbit}
++ {tstart+19.7*tclk} {vcm-vbit} {tstart+19.7*tclk+15p} {vcm+vbit}
++ {tstart+20.7*tclk} {vcm+vbit} {tstart+20.7*tclk+15p} {vcm-vbit}
++ {tstart+23.7*tclk} {vcm-vbit} {tstart+23.7*tclk+15p} {vcm+vbit}
++ {tstart+24.7*tclk} {vcm+vbit} {tstart+24.7*tclk+15p} {vcm-vbit}
++ {tstart+27.7*tclk} {vcm-vbit} {tstart+27.7*tclk+15p} {vcm+vbit}
++ {tstart+29.7*tclk} {vcm+vbit} {tstart+29.7*tclk+15p} {vcm-vbit}
++ {tstart+31.7*tclk} {vcm-vbit} {tstart+31.7*tclk+15p} {vcm+vbit}
++ {tstart+33.7*tclk} {vcm+vbit} {tstart+33.7*tclk+15p} {vcm-vbit}
++ {tstart+34.7*tclk} {vcm-vbit} {tstart+34.7*tclk+15p} {vcm+vbit}
++ {tstart+35.7*tclk} {vcm+vbit} {tstart+35.7*tclk+15p} {vcm-vbit}
++ {tstart+36.7*tclk} {vcm-vbit} {tstart+36.7*tclk+15p} {vcm+vbit}
++ {tstart+37.7*tclk} {vcm+vbit} {tstart+37.7*tclk+15p} {vcm-vbit}
++ {tstart+38.7*tclk} {vcm-vbit} {tstart+38.7*tclk+15p} {vcm+vbit}
++ {tstart+39.7*tclk} {vcm+vbit} {tstart+39.7*tclk+15p} {vcm-vbit})
+Vv2p v2p 0 {vcm}
+Vv2n v2n 0 {vcm}
 
-Xdut vdd vss clk din rstb d0 d1 d2 d3 clk4 ldv_des4
+* Comparator into the select flop and the cell, as in the detector
+* The select flop is held transparent, the larger of its two loads on dout.
+Xcmp vdrv vss v1p v1n v2p v2n clk dout doutb ldv_cmp
+Xsel vdrv vss vss vss dout vss vbn vbp selx0 selx8 ldv_vdtc
 
-* Logic inputs on the words and on clk4, on the driver rail
-* An INVx1 input is the same 3-fin gate pair as the D pin of the kit DFFHQNx1. The flop
-* itself stopped the operating point in reset.
-Xf0 vss vdrv d0 fq0 INVx1_ASAP7_75t_R
-Xf1 vss vdrv d1 fq1 INVx1_ASAP7_75t_R
-Xf2 vss vdrv d2 fq2 INVx1_ASAP7_75t_R
-Xf3 vss vdrv d3 fq3 INVx1_ASAP7_75t_R
-Xf4 vss vdrv clk4 fq4 INVx1_ASAP7_75t_R
+Xdut vdd vss clk dout rstb d0 d1 d2 d3 clk4 ldv_des4
+
+* Logic inputs, a kit flop on each word bit, clocked by clk4
+Xf0 vss vdrv clk4 d0 fq0 DFFHQNx1_ASAP7_75t_R
+Xf1 vss vdrv clk4 d1 fq1 DFFHQNx1_ASAP7_75t_R
+Xf2 vss vdrv clk4 d2 fq2 DFFHQNx1_ASAP7_75t_R
+Xf3 vss vdrv clk4 d3 fq3 DFFHQNx1_ASAP7_75t_R
+
+* Wire load on the nets that kit cells and the reference drive
+Cw_iref iref vss {0.15e-15*wire_scale}
+Cw_clk_in clk_in vss {0.15e-15*wire_scale}
+Cw_rstb rstb vss {0.15e-15*wire_scale}
+Cw_line_in line_in vss {0.15e-15*wire_scale}
+Cw_doutb doutb vss {0.15e-15*wire_scale}
+Cw_fq0 fq0 vss {0.15e-15*wire_scale}
+Cw_fq1 fq1 vss {0.15e-15*wire_scale}
+Cw_fq2 fq2 vss {0.15e-15*wire_scale}
+Cw_fq3 fq3 vss {0.15e-15*wire_scale}
 
 .option method=trap
+* Add a 100 pS shunt on every node, because the operating point with kit cells fails
+* at ff (-40 C) without it. On 1 fF that is a 10 us time constant.
+.option rshunt=1e10
+
 .control
-* Bits 0 to 43 as driven on din
+* Bits 0 to 43 as set at the comparator inputs
 compose pattern values 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1
 let ok = 1
 
@@ -89,14 +145,16 @@ foreach mhz 2400 1600 2000
 
   * Check that clk4 is held low in reset and starts on the next clk fall
   let c4_rise1 = 0
+  let c4_rst = 2*vh
   meas tran c4_rst max v(clk4) from=50p to=$&trst
   meas tran c4_rise1 when v(clk4)=$&vh rise=1 from=$&trst
+  let first_ps = (c4_rise1 - trst)*1e12
   if c4_rise1 < trst
     echo "FAIL: clk4 never rose after reset at $mhz MHz"
     let ok = 0
+  else
+    echo "f{$mhz}_clk4_first_ps = $&first_ps"
   end
-  let first_ps = (c4_rise1 - trst)*1e12
-  echo "f{$mhz}_clk4_first_ps = $&first_ps"
   if c4_rst > 0.4*vh
     echo "FAIL: clk4 not held low in reset at $mhz MHz"
     let ok = 0
@@ -114,14 +172,15 @@ foreach mhz 2400 1600 2000
   meas tran c4_first when v(clk4)=$&vh rise=2
   meas tran c4_last when v(clk4)=$&vh rise=$&last_edge
   meas tran c4_fall when v(clk4)=$&vh fall=2
+  let ratio = (c4_last - c4_first)/(ngroup - 1)/tclk_s
+  let duty = (c4_fall - c4_first)/t4*100
   if c4_first <= c4_rise1 | c4_last <= c4_first | c4_fall <= c4_first
     echo "FAIL: fewer clk4 edges than $&last_edge at $mhz MHz"
     let ok = 0
+  else
+    echo "f{$mhz}_clk4_ratio = $&ratio"
+    echo "f{$mhz}_clk4_duty_pct = $&duty"
   end
-  let ratio = (c4_last - c4_first)/(ngroup - 1)/tclk_s
-  let duty = (c4_fall - c4_first)/t4*100
-  echo "f{$mhz}_clk4_ratio = $&ratio"
-  echo "f{$mhz}_clk4_duty_pct = $&duty"
   if abs(ratio - 4) > 0.01
     echo "FAIL: clk4 is not clk/4 at $mhz MHz"
     let ok = 0
@@ -134,9 +193,15 @@ foreach mhz 2400 1600 2000
   * Measure the cell supply power after reset
   let tp0 = c4_first
   let tp1 = c4_last
+  let idut = 0
   meas tran idut avg i(Vdut) from=$&tp0 to=$&tp1
-  let power_uw = -idut*2*vh*1e6
-  echo "f{$mhz}_power_uw = $&power_uw"
+  if idut ge 0
+    echo "FAIL: cell supply current not measured at $mhz MHz"
+    let ok = 0
+  else
+    let power_uw = -idut*2*vh*1e6
+    echo "f{$mhz}_power_uw = $&power_uw"
+  end
 
   if $mhz < 2000 or $mhz > 2000
     * Mark every crossing of the outputs, glitches included
@@ -154,6 +219,7 @@ foreach mhz 2400 1600 2000
     let rec = vector(nbit)
     let before = 1
     let after = 1
+    let bits_read = 0
     let group = 0
     while group < ngroup
       let edge = group + 2
@@ -173,12 +239,20 @@ foreach mhz 2400 1600 2000
       end
       let slot = 0
       foreach out d0 d1 d2 d3
+        let bit = -1
         meas tran bit find v($out) at=$&tk
+        if bit gt -0.5
+          let bits_read = bits_read + 1
+        end
         let idx = 4*group + slot
         let rec[idx] = pos(bit - vh)
         let slot = slot + 1
       end
       let group = group + 1
+    end
+    if bits_read ne nbit
+      echo "FAIL: $&bits_read of $&nbit bits read at $mhz MHz"
+      let ok = 0
     end
     echo "f{$mhz}_stable_before_t4 = $&before"
     echo "f{$mhz}_stable_after_t4 = $&after"

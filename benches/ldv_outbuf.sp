@@ -112,15 +112,16 @@ while k le count_mid
 end
 if widths ne count_mid or widths eq 0
   echo "FAIL: $&widths of $&count_mid pulse widths measured"
-end
-let wmin_ps = wmin*1e12
-let wmax_ps = wmax*1e12
-let wmin_t = wmin/tper
-echo "min_width_ps = $&wmin_ps"
-echo "max_width_ps = $&wmax_ps"
-echo "min_width_per_t = $&wmin_t"
-if wmin_t lt 0.4
-  echo "FAIL: pulse narrower than 0.4 T"
+else
+  let wmin_ps = wmin*1e12
+  let wmax_ps = wmax*1e12
+  let wmin_t = wmin/tper
+  echo "min_width_ps = $&wmin_ps"
+  echo "max_width_ps = $&wmax_ps"
+  echo "min_width_per_t = $&wmin_t"
+  if wmin_t lt 0.4
+    echo "FAIL: pulse narrower than 0.4 T"
+  end
 end
 
 * clock to output delay and edges
@@ -130,22 +131,23 @@ let tr20 = 0
 let tr80 = 0
 let tf80 = 0
 let tf20 = 0
-meas tran tclk when v(clk)=$&vh rise=1 from=2625p
-meas tran tout when v(out)=$&vh rise=1 from=2625p
-let delay_ps = (tout - tclk)*1e12
-echo "clk_to_out_ps = $&delay_ps"
 let v20 = 0.2*v(vdd)[0]
 let v80 = 0.8*v(vdd)[0]
+meas tran tclk when v(clk)=$&vh rise=1 from=2625p
+meas tran tout when v(out)=$&vh rise=1 from=2625p
 meas tran tr20 when v(out)=$&v20 rise=1 from=2625p
 meas tran tr80 when v(out)=$&v80 rise=1 from=2625p
 meas tran tf80 when v(out)=$&v80 fall=1 from=2625p
 meas tran tf20 when v(out)=$&v20 fall=1 from=2625p
-let rise_ps = (tr80 - tr20)*1e12
-let fall_ps = (tf20 - tf80)*1e12
-echo "rise_20_80_ps = $&rise_ps"
-echo "fall_80_20_ps = $&fall_ps"
 if tclk le 0 or tout le tclk or tr20 le 0 or tr80 le tr20 or tf80 le tr80 or tf20 le tf80
   echo "FAIL: clock to output or edge times not measured"
+else
+  let delay_ps = (tout - tclk)*1e12
+  echo "clk_to_out_ps = $&delay_ps"
+  let rise_ps = (tr80 - tr20)*1e12
+  let fall_ps = (tf20 - tf80)*1e12
+  echo "rise_20_80_ps = $&rise_ps"
+  echo "fall_80_20_ps = $&fall_ps"
 end
 
 * energy a cycle, scaled to 2 GHz
@@ -153,12 +155,13 @@ let qon = 0
 let qoff = 0
 meas tran qon integ i(Vddb) from=2604.2p to=3437.5p
 meas tran qoff integ i(Vddb) from=3854.2p to=4687.5p
-let power_on_uw = -qon/2*v(vdd)[0]*2e9*1e6
-let power_off_uw = -qoff/2*v(vdd)[0]*2e9*1e6
-echo "power_enabled_2ghz_uw = $&power_on_uw"
-echo "power_gated_2ghz_uw = $&power_off_uw"
 if qon ge 0 or qoff ge 0
   echo "FAIL: supply charge not measured"
+else
+  let power_on_uw = -qon/2*v(vdd)[0]*2e9*1e6
+  let power_off_uw = -qoff/2*v(vdd)[0]*2e9*1e6
+  echo "power_enabled_2ghz_uw = $&power_on_uw"
+  echo "power_gated_2ghz_uw = $&power_off_uw"
 end
 .endc
 .end

@@ -134,10 +134,12 @@ let vlo = vsup*0.2
 let vhi = vsup*0.8
 
 * Find the bias point once and start every run from it
+* Stop here if it fails, because every run starts from it.
 op
 let vbn_op = v(vbn)
 if vbn_op lt 0.15*vsup or vbn_op gt 0.85*vsup
   echo "FAIL: bias operating point not found (vbn $&vbn_op V)"
+  quit 1
 end
 let start = v(vbn)
 alterparam vbn_start = $&start
@@ -253,6 +255,7 @@ end
 * Every code must have been read
 if measured ne 32
   echo "FAIL: $&measured of 32 codes measured"
+  quit 1
 end
 
 * Unwrap and step through the phases
@@ -313,7 +316,9 @@ echo "step_min_ps = $&step_min_ps"
 echo "step_max_ps = $&step_max_ps"
 echo "latency_ps = $&latency_ps"
 echo "power_uw = $&power_uw"
-echo "tap_edge_ps = $&tap_edge_ps"
+if edge_rise gt 0
+  echo "tap_edge_ps = $&tap_edge_ps"
+end
 if step_min le 0
   echo "FAIL: phases are not monotonic (smallest step $&step_min_ps ps)"
 end

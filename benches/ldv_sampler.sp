@@ -104,7 +104,7 @@ foreach mhz 2400 2000
   let above = v(clkb) gt vh
   let earlier = above[0,$&lastm]
   let later = above[1,$&last]
-  let clock_edges = mean(later gt earlier)*last
+  let clock_edges = floor(mean(later gt earlier)*last + 0.5)
   if clock_edges lt ncycle
     echo "FAIL: $&clock_edges clock edges at $mhz MHz, $&ncycle needed"
     let ok = 0
@@ -132,13 +132,14 @@ foreach mhz 2400 2000
   if tca le 0 or tc le 0 or t3 le 0 or t4 le 0 or t5 le 0
     echo "FAIL: near-edge skew not measured at $mhz MHz"
     let ok = 0
+  else
+    let skew_rise_ps = (tca - t3)*1e12
+    let skew_fall_ps = (tc - t4)*1e12
+    let skew_mid_ps = (tc - t5)*1e12
+    echo "f{$mhz}_d_rise_before_clk_ps = $&skew_rise_ps"
+    echo "f{$mhz}_d_fall_before_clk_ps = $&skew_fall_ps"
+    echo "f{$mhz}_d_mid_before_clk_ps = $&skew_mid_ps"
   end
-  let skew_rise_ps = (tca - t3)*1e12
-  let skew_fall_ps = (tc - t4)*1e12
-  let skew_mid_ps = (tc - t5)*1e12
-  echo "f{$mhz}_d_rise_before_clk_ps = $&skew_rise_ps"
-  echo "f{$mhz}_d_fall_before_clk_ps = $&skew_fall_ps"
-  echo "f{$mhz}_d_mid_before_clk_ps = $&skew_mid_ps"
 
   * Clock to q of the first decision
   let tc1 = 0
@@ -150,11 +151,12 @@ foreach mhz 2400 2000
   if tc1 le 0 or tq1 le tc1 or tq3 le tc1
     echo "FAIL: clock to q not measured at $mhz MHz"
     let ok = 0
+  else
+    let clk_q_ps = (tq1 - tc1)*1e12
+    let clk_q_edge_ps = (tq3 - tc1)*1e12
+    echo "f{$mhz}_clk_to_q_ps = $&clk_q_ps"
+    echo "f{$mhz}_clk_to_q_near_edge_ps = $&clk_q_edge_ps"
   end
-  let clk_q_ps = (tq1 - tc1)*1e12
-  let clk_q_edge_ps = (tq3 - tc1)*1e12
-  echo "f{$mhz}_clk_to_q_ps = $&clk_q_ps"
-  echo "f{$mhz}_clk_to_q_near_edge_ps = $&clk_q_edge_ps"
 
   * Check each q from the second clock edge to the end
   let tc2 = 0
@@ -198,7 +200,7 @@ foreach mhz 2400 2000
     meas tran te when v(clkb)=$&vh rise=$&edge
     let tlook = te + tclk_s/2
     meas tran q5v find v(q5) at=$&tlook
-    if te gt 0 and q5v ge 0
+    if te gt 0 and q5v gt -0.5
       let samples = samples + 1
       let dist = vh - abs(q5v - vh)
       if dist > worst
@@ -210,9 +212,10 @@ foreach mhz 2400 2000
   if samples lt ncycle - 1
     echo "FAIL: $&samples mid-edge samples read at $mhz MHz"
     let ok = 0
+  else
+    let mid_off_rail_mv = worst*1e3
+    echo "f{$mhz}_mid_edge_off_rail_mv = $&mid_off_rail_mv"
   end
-  let mid_off_rail_mv = worst*1e3
-  echo "f{$mhz}_mid_edge_off_rail_mv = $&mid_off_rail_mv"
   if worst > 0.1*vh
     echo "FAIL: mid-edge sample unresolved half a cycle later at $mhz MHz"
     let ok = 0
@@ -228,9 +231,10 @@ foreach mhz 2400 2000
   if tp1 le tp0 or idut ge 0
     echo "FAIL: sampler supply current not measured at $mhz MHz"
     let ok = 0
+  else
+    let power_uw = -idut*2*vh*1e6/5
+    echo "f{$mhz}_power_each_uw = $&power_uw"
   end
-  let power_uw = -idut*2*vh*1e6/5
-  echo "f{$mhz}_power_each_uw = $&power_uw"
 end
 echo "checks_passed = $&ok"
 .endc

@@ -96,8 +96,8 @@ let above = v(tap1) gt vh
 let lastm = last - 1
 let earlier = above[0,$&lastm]
 let later = above[1,$&last]
-let rises = mean(later gt earlier)*last
-let falls = mean(later lt earlier)*last
+let rises = floor(mean(later gt earlier)*last + 0.5)
+let falls = floor(mean(later lt earlier)*last + 0.5)
 if rises lt 3 or falls lt 3
   echo "FAIL: band 0 gave $&rises rising and $&falls falling tap 1 edges"
 end
@@ -135,8 +135,8 @@ let above = v(tap1) gt vh
 let lastm = last - 1
 let earlier = above[0,$&lastm]
 let later = above[1,$&last]
-let rises = mean(later gt earlier)*last
-let falls = mean(later lt earlier)*last
+let rises = floor(mean(later gt earlier)*last + 0.5)
+let falls = floor(mean(later lt earlier)*last + 0.5)
 if rises lt 3 or falls lt 3
   echo "FAIL: band 15 gave $&rises rising and $&falls falling tap 1 edges"
 end
@@ -158,24 +158,28 @@ let band0_rise_ps = const.band0_rise_ps
 let band0_fall_ps = const.band0_fall_ps
 
 * report
-echo "vsn_v = $&vsn_v"
-echo "vsp_v = $&vsp_v"
-echo "band0_rise_ps = $&band0_rise_ps"
-echo "band0_fall_ps = $&band0_fall_ps"
-echo "band15_rise_ps = $&band15_rise_ps"
-echo "band15_fall_ps = $&band15_fall_ps"
+if band0_rise_ps le 0 or band0_fall_ps le 0 or band15_rise_ps le 0 or band15_fall_ps le 0
+  echo "FAIL: a stage delay is missing, no figures reported"
+else
+  echo "vsn_v = $&vsn_v"
+  echo "vsp_v = $&vsp_v"
+  echo "band0_rise_ps = $&band0_rise_ps"
+  echo "band0_fall_ps = $&band0_fall_ps"
+  echo "band15_rise_ps = $&band15_rise_ps"
+  echo "band15_fall_ps = $&band15_fall_ps"
 
-* checks
-if band15_rise_ps < 1.8*band0_rise_ps
-  echo "FAIL: the band bank does not stretch the delay"
-end
-if band0_rise_ps < 20 or band0_rise_ps > 60
-  echo "FAIL: band 0 stage delay outside 20 to 60 ps"
-end
-let skew0 = abs(band0_rise_ps - band0_fall_ps)/band0_rise_ps
-let skew15 = abs(band15_rise_ps - band15_fall_ps)/band15_rise_ps
-if skew0 > 0.15 or skew15 > 0.15
-  echo "FAIL: rising and falling delays differ by over 15%"
+  * checks
+  if band15_rise_ps < 1.8*band0_rise_ps
+    echo "FAIL: the band bank does not stretch the delay"
+  end
+  if band0_rise_ps < 20 or band0_rise_ps > 60
+    echo "FAIL: band 0 stage delay outside 20 to 60 ps"
+  end
+  let skew0 = abs(band0_rise_ps - band0_fall_ps)/band0_rise_ps
+  let skew15 = abs(band15_rise_ps - band15_fall_ps)/band15_rise_ps
+  if skew0 > 0.15 or skew15 > 0.15
+    echo "FAIL: rising and falling delays differ by over 15%"
+  end
 end
 .endc
 .end

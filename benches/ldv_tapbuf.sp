@@ -3,8 +3,8 @@ ldv_tapbuf testbench
 * Two tap buffers, each on tap 1 of its own three-stage line, see the same edge. One
 * aux drives only its wire, the other the clocks of the three samplers on tap 1, and
 * out must not move between them. Each tap also drives the next stage, as in the line.
-* Each out drives a real ldv_outbuf plus 0.25 fF, the charge that two interpolator
-* inputs draw on an edge at tt.
+* Each out drives a real ldv_outbuf and the inputs of two interpolators, one selected
+* and one not.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -53,8 +53,10 @@ Ven en_b 0 0
 Xen vss vdd en_b en INVx1_ASAP7_75t_R
 Xobl vdd vss outl en phl ldv_outbuf
 Xobh vdd vss outh en phh ldv_outbuf
-Cpil outl vss 0.25f
-Cpih outh vss 0.25f
+Xpia vdd vss outl vss vss vss outh vss vss vss vss vss vss vss vss vss vdd vdd vbn pia
++ ldv_pi
+Xpib vdd vss vss outl vss vss vss outh vss vss vss vss vss vss vss vss vdd vdd vbn pib
++ ldv_pi
 Cphl phl vss 5f
 Cphh phh vss 5f
 
@@ -66,6 +68,8 @@ Cw_code_high code_high vss {0.15e-15*wire_scale}
 Cw_en en vss {0.15e-15*wire_scale}
 Cw_phl phl vss {0.15e-15*wire_scale}
 Cw_phh phh vss {0.15e-15*wire_scale}
+Cw_pia pia vss {0.15e-15*wire_scale}
+Cw_pib pib vss {0.15e-15*wire_scale}
 
 .option method=trap
 * Add a 100 pS shunt on every node, because the operating point with kit cells fails
@@ -112,7 +116,7 @@ meas tran tp2 when v(tapl)=$&vh rise=3
 let tper = tp2 - tp1
 if tp1 le 0 or tper le 0
   echo "FAIL: tap period not measured"
-  let tper = 1
+  quit 1
 end
 let freq_mhz = 1e-6/tper
 echo "clock_mhz = $&freq_mhz"
@@ -128,17 +132,18 @@ meas tran dlf trig v(tapl) val=$&vh fall=3 targ v(outl) val=$&vh fall=3
 meas tran dhf trig v(taph) val=$&vh fall=3 targ v(outh) val=$&vh fall=3
 if dlr le 0 or dhr le 0 or dlf le 0 or dhf le 0
   echo "FAIL: out delay not measured"
-end
-let rise_ps = dlr*1e12
-let fall_ps = dlf*1e12
-let shift_rise_ps = (dhr - dlr)*1e12
-let shift_fall_ps = (dhf - dlf)*1e12
-echo "out_delay_rise_ps = $&rise_ps"
-echo "out_delay_fall_ps = $&fall_ps"
-echo "aux_shift_rise_ps = $&shift_rise_ps"
-echo "aux_shift_fall_ps = $&shift_fall_ps"
-if abs(shift_rise_ps) gt 0.25 or abs(shift_fall_ps) gt 0.25
-  echo "FAIL: aux load moves out by more than 0.25 ps"
+else
+  let rise_ps = dlr*1e12
+  let fall_ps = dlf*1e12
+  let shift_rise_ps = (dhr - dlr)*1e12
+  let shift_fall_ps = (dhf - dlf)*1e12
+  echo "out_delay_rise_ps = $&rise_ps"
+  echo "out_delay_fall_ps = $&fall_ps"
+  echo "aux_shift_rise_ps = $&shift_rise_ps"
+  echo "aux_shift_fall_ps = $&shift_fall_ps"
+  if abs(shift_rise_ps) gt 0.25 or abs(shift_fall_ps) gt 0.25
+    echo "FAIL: aux load moves out by more than 0.25 ps"
+  end
 end
 
 * aux timing with the heavy load
@@ -146,9 +151,10 @@ let dar = 0
 meas tran dar trig v(taph) val=$&vh rise=3 targ v(auxh) val=$&vh rise=3
 if dar le 0
   echo "FAIL: aux delay not measured"
+else
+  let aux_ps = dar*1e12
+  echo "aux_delay_heavy_ps = $&aux_ps"
 end
-let aux_ps = dar*1e12
-echo "aux_delay_heavy_ps = $&aux_ps"
 
 * edges at out, heavy case
 let r20 = 0
@@ -169,17 +175,18 @@ meas tran t20 when v(taph)=$&v20 rise=3
 meas tran t80 when v(taph)=$&v80 rise=3
 if r20 le 0 or r80 le r20 or f80 le 0 or f20 le f80 or a20 le 0 or a80 le a20 or t20 le 0 or t80 le t20
   echo "FAIL: an edge rate not measured"
-end
-let out_rise_ps = (r80 - r20)*1e12
-let out_fall_ps = (f20 - f80)*1e12
-echo "out_rise_20_80_ps = $&out_rise_ps"
-echo "out_fall_80_20_ps = $&out_fall_ps"
-let aux_rise_ps = (a80 - a20)*1e12
-echo "aux_rise_20_80_ps = $&aux_rise_ps"
-let tap_rise_ps = (t80 - t20)*1e12
-echo "tap_rise_20_80_ps = $&tap_rise_ps"
-if out_rise_ps gt 0.15*tper*1e12 or out_fall_ps gt 0.15*tper*1e12
-  echo "FAIL: out edge slower than 0.15 T"
+else
+  let out_rise_ps = (r80 - r20)*1e12
+  let out_fall_ps = (f20 - f80)*1e12
+  echo "out_rise_20_80_ps = $&out_rise_ps"
+  echo "out_fall_80_20_ps = $&out_fall_ps"
+  let aux_rise_ps = (a80 - a20)*1e12
+  echo "aux_rise_20_80_ps = $&aux_rise_ps"
+  let tap_rise_ps = (t80 - t20)*1e12
+  echo "tap_rise_20_80_ps = $&tap_rise_ps"
+  if out_rise_ps gt 0.15*tper*1e12 or out_fall_ps gt 0.15*tper*1e12
+    echo "FAIL: out edge slower than 0.15 T"
+  end
 end
 
 * power of one buffer over one period, heavy and light aux
@@ -189,10 +196,11 @@ meas tran qh integ i(Vddh) from=$&tp1 to=$&tp2
 meas tran ql integ i(Vddl) from=$&tp1 to=$&tp2
 if qh ge 0 or ql ge 0
   echo "FAIL: supply charge not measured"
+else
+  let power_uw = -qh*v(vdd)[0]/tper*1e6
+  echo "power_heavy_uw = $&power_uw"
+  let power_uw = -ql*v(vdd)[0]/tper*1e6
+  echo "power_light_uw = $&power_uw"
 end
-let power_uw = -qh*v(vdd)[0]/tper*1e6
-echo "power_heavy_uw = $&power_uw"
-let power_uw = -ql*v(vdd)[0]/tper*1e6
-echo "power_light_uw = $&power_uw"
 .endc
 .end

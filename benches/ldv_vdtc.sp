@@ -17,17 +17,29 @@ Iref vdd iref 10u
 Ciref iref 0 50f
 Xbias vdd 0 iref vbn vbp ldv_bias
 
-* drive the taps, and a bit that goes high between the second and third select edges
+* drive the taps through their buffers, and a bit that goes high between the second and
+* third select edges
+* Kit inverters stand in for the line stages ahead of the tap buffers, and one INVx2 input
+* on each buffer output for the output buffer and interpolator inputs.
+Vtap vtap 0 {vdd}
 V0 s0 0 pulse({vdd} 0 100p 15p 15p {per/2-15p} {per})
 V8 s8 0 pulse({vdd} 0 {100p+dt} 15p 15p {per/2-15p} {per})
 V4 s4 0 pulse({vdd} 0 {100p+per/2} 15p 15p {per/2-15p} {per})
 V6 s6 0 pulse({vdd} 0 {100p+per*3/4} 15p 15p {per/2-15p} {per})
 Vb sb 0 pwl(0 {vdd} 1.2n {vdd} 1.215n 0)
 Vr sr 0 dc 0
-X0 0 vdrv s0 t0 INVx2_ASAP7_75t_R
-X8 0 vdrv s8 t8 INVx2_ASAP7_75t_R
-X4 0 vdrv s4 t4 INVx2_ASAP7_75t_R
-X6 0 vdrv s6 t6 INVx2_ASAP7_75t_R
+X0 0 vdrv s0 tap0 INVx2_ASAP7_75t_R
+X8 0 vdrv s8 tap8 INVx2_ASAP7_75t_R
+X4 0 vdrv s4 tap4 INVx2_ASAP7_75t_R
+X6 0 vdrv s6 tap6 INVx2_ASAP7_75t_R
+Xtb0 vtap 0 tap0 out0 t0 ldv_tapbuf
+Xtb8 vtap 0 tap8 out8 t8 ldv_tapbuf
+Xtb4 vtap 0 tap4 out4 t4 ldv_tapbuf
+Xtb6 vtap 0 tap6 out6 t6 ldv_tapbuf
+Xo0 0 vdrv out0 o0 INVx2_ASAP7_75t_R
+Xo8 0 vdrv out8 o8 INVx2_ASAP7_75t_R
+Xo4 0 vdrv out4 o4 INVx2_ASAP7_75t_R
+Xo6 0 vdrv out6 o6 INVx2_ASAP7_75t_R
 Xb 0 vdrv sb bit INVx2_ASAP7_75t_R
 Xr 0 vdrv sr rst INVx2_ASAP7_75t_R
 

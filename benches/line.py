@@ -6,7 +6,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ledvern import bench, measure, spice
-from ledvern.linebench import BANDS, DAC_ENDS, EDGE_AFTER, NOMINAL, STOP, TAPS, deck_body, line_delay, out_loads
+from ledvern.linebench import (BANDS, DAC_ENDS, EDGE_AFTER, NOMINAL, TAPS, check_run_end, deck_body,
+                               line_delay, out_loads)
 
 CELLS = ["ldv_bias", "ldv_inbuf", "ldv_stage", "ldv_dac", "ldv_tapbuf", "ldv_outbuf", "ldv_pi"]
 
@@ -25,7 +26,7 @@ def main():
     delays = {}
     for band, code in points:
         data = measure.read_wrdata(run.folder / f"band{band}_dac{code}.txt", TAPS)
-        measure.check_final_time(data["time"], STOP, rel=1e-3)
+        check_run_end(data, vdd / 2)
         delays[(band, code)] = line_delay(data, vdd / 2)
         print(f"band {band:2d} dac {code:3d}: D = {delays[(band, code)] * 1e12:7.1f} ps", flush=True)
 

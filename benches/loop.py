@@ -20,9 +20,13 @@ on a fast clock of the bench's own while the analog deck is static (see the
 co-simulation wrapper), so the input clock starts only once the codes are in.
 
 loop.model_error_pct compares the phase-domain model with the settling run on the
-same phase step: the tap 8 error at every tracking update of both, from the first
-update to the end of the shorter record, as 100 * max |e_model - e_run| / |e_0|,
-where e_0 is the settling run's error at its first update.
+same phase step. The model starts from the same band and preset code in the same
+gear, with the line measured here (points, DAC gain and lag) and the blocks measured
+here. The tap 8 error of each, one value an input cycle from the first cycle at the
+preset codes, is averaged over windows of 16 cycles (one tracking update), which
+removes the acquisition gear's one-code dither. The figure is
+100 * max |e_model - e_run| / |e_0| over the windows both records hold, where e_0 is
+the settling run's mean error over its first four cycles.
 """
 import math
 import subprocess
@@ -34,7 +38,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from ledvern import behavioural, bench, linefit, measure, spice, stimulus
+from ledvern import behavioural, bench, linefit, measure, modelcompare, spice, stimulus
 from ledvern.linebench import deck_body as line_deck, line_delay, out_loads, TAPS
 
 LOGIC_INPUTS = (["clk4", "rst_n", "stby"] + [f"dsm{bit}" for bit in (3, 2, 1, 0)]
@@ -69,7 +73,7 @@ MAX_STEP = 3e-12
 HOLD_CYCLES = 64
 SLICE_CYCLES = 24
 TRANSISTOR_CYCLES = 10
-LOCK_COUNT = 8
+LOCK_COUNT = 4
 STATE_ACQUIRE, STATE_TRACK = 4, 5
 CONTROL = {STATE_TRACK: 0xC7, STATE_ACQUIRE: 0xC3}
 PRESET_TAU = 2.5
@@ -196,10 +200,14 @@ def control_lines(stop_time, max_step, saved, hold=None):
     return lines
 
 
-def tap_buffer_lines(loads):
-    """Tap buffers, samplers, detector and deserializer as in the top level."""
+# Taps 3, 5 and 7 feed only the output buffers, which the fitted line delay already holds
+FEEDBACK_TAPS = (0, 1, 2, 4, 6, 8)
+
+
+def tap_buffer_lines(loads, taps=range(9)):
+    """Tap buffers with their output loads, and the samplers, as in the top level."""
     lines = []
-    for index in range(9):
+    for index in taps:
         lines.append(f"xtb{index} vdd 0 tap{index} out{index} aux{index} ldv_tapbuf")
         lines.append(f"cout{index} out{index} 0 {loads[index]:.4e}")
     lines += [
@@ -340,21 +348,23 @@ def start_voltages(fit, code, prefix=""):
     codes = sorted(int(key) for key in fit["bias"])
     values = {node: float(np.interp(code, codes, [fit["bias"][key][node] for key in sorted(fit["bias"], key=int)]))
               for node in ("vbn", "vbp", "iref", "xline.vsn", "xline.vsp")}
-    nodes = ["vbn", "vbp", "iref"] + (["xline.vsn", "xline.vsp"] if prefix else [])
-    return ".ic " + " ".join(f"v({prefix}{node})={values[node]:.5f}" for node in nodes)
+    nodes = ["vbn", "vbp"] + (["xline.vsn", "xline.vsp"] if prefix else [])
+    return (".ic " + " ".join(f"v({prefix}{node})={values[node]:.5f}" for node in nodes)
+            + f" v(iref)={values['iref']:.5f}")
 
 
 def settling_deck(run, name, period, fit, loads, preset, stop, max_step, hold):
     vdd = run.params["vdd"]
     start_ns = linefit.evaluate(fit["d_coefficients"], preset)
     model = dict(fit, d_start_s=start_ns)
-    lines = stimulus_lines(vdd, period, fit["band"], preset, STATE_TRACK, stop)
+    lines = stimulus_lines(vdd, period, fit["band"], preset, STATE_ACQUIRE, stop)
     lines += feedback_lines(run)
-    lines.append(behavioural.line_subckt(model, vdd).rstrip())
-    lines.append("xline vdd line_in " + " ".join(CODE_NODES) + " " + " ".join(TAPS) + " ldv_line_model")
+    lines.append(behavioural.line_subckt(model, vdd, taps=FEEDBACK_TAPS).rstrip())
+    lines.append("xline vdd line_in " + " ".join(CODE_NODES) + " "
+                 + " ".join(f"tap{index}" for index in FEEDBACK_TAPS) + " ldv_line_model")
     lines.append(start_voltages(fit, preset))
-    lines += tap_buffer_lines(loads)
-    lines += logic_lines(vdd, build_logic(run.folder, name, STATE_TRACK, fit["band"], preset))
+    lines += tap_buffer_lines(loads, FEEDBACK_TAPS)
+    lines += logic_lines(vdd, build_logic(run.folder, name, STATE_ACQUIRE, fit["band"], preset))
     lines += control_lines(stop, max_step, SAVED, hold)
     return "\n".join(lines) + "\n"
 
@@ -370,8 +380,8 @@ def transistor_deck(run, name, period, fit, code, stop, max_step, saved, state=S
         "xtop vdd 0 clk_in iref " + " ".join(OUTPUTS) + " " + " ".join(TOP_LOGIC) + " ledvern_top",
         start_voltages(fit, code, "xtop."),
     ]
-    for name in OUTPUTS:
-        lines.append(f"cload_{name} {name} 0 5f")
+    for output in OUTPUTS:
+        lines.append(f"cload_{output} {output} 0 5f")
     lines += logic_lines(vdd, build_logic(run.folder, name, state, band, code))
     lines += control_lines(stop, max_step, saved, hold)
     return "\n".join(lines) + "\n"
@@ -578,6 +588,25 @@ def transistor_cycles(run, period, fit, settled, tau_v, max_step):
         cases.append({"sign": sign, "code": code, "ones": ones, "moved": moved, "passed": passed,
                       "data": data, "minutes": minutes})
     return cases
+
+
+def model_comparison(params, period, band, preset, settled, tracking=False,
+                     lock_count=LOCK_COUNT, label="settling run"):
+    """loop.model_error_pct of the model against a run from the same preset (see the docstring)."""
+    run_times = settled["times"] - CLOCK_START
+    times, errors, lock_cycle = modelcompare.model_errors(params, period, band, preset, run_times[-1],
+                                                          tracking, lock_count)
+    error_pct, (run_centres, run_means, model_centres, model_means, step) = \
+        modelcompare.model_error_pct(run_times, settled["errors"], times, errors, period)
+    print(f"model: step {step * 1e12:+.2f} ps from DAC {preset}; lock after "
+          + (f"{lock_cycle * period * 1e9:.1f} ns" if lock_cycle else "no lock in the span")
+          + f", {label} after {(settled['t_lock'] - CLOCK_START) * 1e9:.1f} ns", flush=True)
+    for centre, mean in zip(model_centres, model_means):
+        index = int(np.argmin(np.abs(run_centres - centre)))
+        if abs(run_centres[index] - centre) < period:
+            print(f"  {centre * 1e9:6.1f} ns: {label} {run_means[index] * 1e12:+7.2f} ps, "
+                  f"model {mean * 1e12:+7.2f} ps")
+    return error_pct
 
 
 def report_power(run, period, cases, settled):

@@ -67,33 +67,100 @@ Start-up
 Modes
 -----
 
+The sequencer state can be read in the status register. Every output of the
+logic is registered on clk4, except ph_en, pia_en, pib_en and lock, which stby
+also clears at once, so they fall even while clk4 is stopped. A band or DAC
+code changes only while ph_en is low, apart from the DAC steps of the two
+gears.
+
 .. list-table::
    :header-rows: 1
 
-   * - Mode
+   * - Mode (status code)
      - Entered by
-     - Behaviour
+     - band and dac
+     - ph_en, pia_en, pib_en
+     - det_rst
+     - tail_en
+     - lock, calfail
    * - reset
      - rst_n low
-     - outputs gated, detector held in reset, codes at band 8 and DAC 128
-   * - band search
-     - end of the bias settle with go set
-     - 4-bit successive approximation, sampler pattern first, nearest-band step at the end
-   * - acquisition
-     - end of the search, or leaving standby
-     - decimation by 4, bang-bang steps of 2 DAC codes a clk4 cycle
-   * - tracking
-     - enough sign reversals in acquisition, or a preset start
-     - sinc2 decimation by 16, proportional correction; a saturated word steps the DAC and clears the integrators
-   * - locked
-     - lock count of unsaturated updates inside the window
-     - as tracking, with lock high
-   * - standby
+     - band 8, DAC 128
+     - low
+     - high
+     - low
+     - low, low
+   * - bias settle (1)
+     - rst_n released, 16 clk4 cycles
+     - held
+     - low
+     - high
+     - high, low while stby is held
+     - low, low
+   * - band search (2)
+     - end of the bias settle with go set, a control write, or a sampler pattern of a long line
+     - 4-bit successive approximation from band 8 with the DAC at 128, then a nearest-band trial with half a band step of extra delay, and at an end band a trial at the DAC end
+     - low
+     - high for 2 cycles before each trial
+     - high
+     - low, low
+   * - band change (3)
+     - end of the search, a preset, or the DAC at an end
+     - new codes applied on the third cycle of six
+     - low
+     - high
+     - high
+     - low, low
+   * - acquisition (4)
+     - band change, or leaving standby with kept codes
+     - DAC moves by the acquisition step every clk4 cycle on a word of more or fewer than two ones
+     - high
+     - low
+     - high
+     - low, low
+   * - tracking (5)
+     - the reversal count in acquisition, or a preset with start_tracking
+     - DAC moves at most one code every fourth clk4 cycle, or by the acquisition step on a saturated word
+     - high
+     - high for one cycle after a saturated word, which clears the integrators
+     - high
+     - low, low
+   * - locked (5)
+     - the lock count of unsaturated updates inside the window
+     - as tracking
+     - high
+     - as tracking
+     - high
+     - high, low
+   * - idle (0)
+     - a control write with go clear
+     - held
+     - high
+     - high
+     - high
+     - low, low
+   * - standby (6)
      - stby high
-     - outputs gated, lock cleared, band and DAC codes kept
-   * - calibration failure
+     - held
+     - low at once
+     - high
+     - low within three clk4 cycles of stby, high again for the four-cycle wake count after stby falls
+     - low at once, calfail held
+   * - calibration failure (7)
      - an end band with the decision still pointing outward
-     - calfail high, loop stopped until control is written
+     - held at the end band and DAC end
+     - low
+     - high
+     - high, low while stby is held
+     - low, high until control is written
+
+Two saturated tracking updates in a row, or a sampler pattern other than
+0,0,1, return the loop to acquisition and clear lock. A sampler pattern of a
+long line starts a new band search from acquisition or tracking. Leaving
+standby resumes acquisition from the kept codes, or restarts the search if
+the codes were never settled, and a control word written during standby
+takes effect on waking. clk_in must run for 16 input cycles after stby rises,
+so that clk4 takes the standby state before it stops.
 
 Registers
 ---------
@@ -132,7 +199,7 @@ runs again.
      - 0x10
    * - 5
      - gear
-     - [2:0] tracking gain in 1/1024 DAC code a sinc2 count, [4:3] log2 of the acquisition step, [7:5] sign reversals before tracking
+     - [2:0] tracking gain in 1/1024 DAC code a sinc2 count, [4:3] log2 of the acquisition step, [7:5] sign reversals before tracking (0 holds the acquisition gear)
      - 0x8E
    * - 6
      - status (read only)

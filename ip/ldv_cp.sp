@@ -3,38 +3,38 @@
 
 * make a common-mode reference near vdd/2
 N1 vref vref rp vdd pmos_rvt l=20n nfin=2 $ diode stacks of equal strength, about 1.5 uA
-N2 rp vref vdd vdd pmos_rvt l=20n nfin=2
-N3 vref vref rn vss nmos_rvt l=20n nfin=2
-N4 rn vref vss vss nmos_rvt l=20n nfin=2
+N2 rp vref vdd vdd pmos_rvt l=20n nfin=2 $ stacked with N1
+N3 vref vref rn vss nmos_rvt l=20n nfin=2 $ same fins as the PMOS diodes, so vref sits near vdd/2
+N4 rn vref vss vss nmos_rvt l=20n nfin=2 $ stacked with N3
 
 * sense the common mode
 * The pair steers 5 uA. Its vref half feeds the diode that sets vcp, so a high common mode raises
 * vcp and cuts the pump sources until they match the vbn sinks. The sources take vcp rather than
 * vbp, which is left unconnected here.
 N5 ct vbn ctm vss nmos_rvt l=20n nfin=4 $ two-unit tail
-N6 ctm vbn vss vss nmos_rvt l=20n nfin=4
+N6 ctm vbn vss vss nmos_rvt l=20n nfin=4 $ stacked with N5 for flicker
 N7 vdd v1p ct vss nmos_lvt l=20n nfin=1 $ lvt for headroom at a 0.35 V input
-N8 vdd v1n ct vss nmos_lvt l=20n nfin=1
-N9 vcp vref ct vss nmos_lvt l=20n nfin=2
+N8 vdd v1n ct vss nmos_lvt l=20n nfin=1 $ matches N7
+N9 vcp vref ct vss nmos_lvt l=20n nfin=2 $ the two one-fin sense devices in parallel, so balance sits at vref
 N10 vcp vcp cpm vdd pmos_rvt l=20n nfin=2 $ unit diode, 2.5 uA in balance
-N11 cpm vcp vdd vdd pmos_rvt l=20n nfin=2
+N11 cpm vcp vdd vdd pmos_rvt l=20n nfin=2 $ stacked with N10
 Ccm vcp vss {5e-15*cap_scale} $ slows the common-mode loop well below the pulse rate
 
 * source into v1p and sink from v1n on up
 N12 su1 vcp vdd vdd pmos_rvt l=20n nfin=8 $ four units, 10 uA
-N13 su2 vcp su1 vdd pmos_rvt l=20n nfin=8
+N13 su2 vcp su1 vdd pmos_rvt l=20n nfin=8 $ stacked with N12 for flicker
 N14 v1p upb su2 vdd pmos_rvt l=20n nfin=2 $ small switch for little charge injection, still well above 10 uA
 N15 v1n up ku2 vss nmos_rvt l=20n nfin=2 $ same as the source switch
 N16 ku2 vbn ku1 vss nmos_rvt l=20n nfin=8 $ four units, 10 uA
-N17 ku1 vbn vss vss nmos_rvt l=20n nfin=8
+N17 ku1 vbn vss vss nmos_rvt l=20n nfin=8 $ stacked with N16 for flicker
 
 * source into v1n and sink from v1p on dn
-N18 sd1 vcp vdd vdd pmos_rvt l=20n nfin=8
-N19 sd2 vcp sd1 vdd pmos_rvt l=20n nfin=8
-N20 v1n dnb sd2 vdd pmos_rvt l=20n nfin=2
-N21 v1p dn kd2 vss nmos_rvt l=20n nfin=2
-N22 kd2 vbn kd1 vss nmos_rvt l=20n nfin=8
-N23 kd1 vbn vss vss nmos_rvt l=20n nfin=8
+N18 sd1 vcp vdd vdd pmos_rvt l=20n nfin=8 $ same as N12, so up and dn source alike
+N19 sd2 vcp sd1 vdd pmos_rvt l=20n nfin=8 $ stacked with N18 for flicker
+N20 v1n dnb sd2 vdd pmos_rvt l=20n nfin=2 $ same as N14
+N21 v1p dn kd2 vss nmos_rvt l=20n nfin=2 $ same as N15
+N22 kd2 vbn kd1 vss nmos_rvt l=20n nfin=8 $ same as N16
+N23 kd1 vbn vss vss nmos_rvt l=20n nfin=8 $ stacked with N22 for flicker
 
 * integrate on the first capacitors
 * 10 uA on each side into 10 fF moves v1p - v1n by 2 mV for each picosecond of pulse difference.
@@ -44,11 +44,11 @@ C1n v1n vss {10e-15*cap_scale}
 * reset to vref
 * Reset ties both integrator nodes to vref, so the common mode starts where the feedback holds it.
 N24 rstb rst vdd vdd pmos_rvt l=20n nfin=1 $ unit, drives two switch gates
-N25 rstb rst vss vss nmos_rvt l=20n nfin=1
+N25 rstb rst vss vss nmos_rvt l=20n nfin=1 $ matches N24
 N26 v1p rst vref vss nmos_rvt l=20n nfin=2 $ settles 10 fF to vref in far less than one clk4 cycle of reset
-N27 v1p rstb vref vdd pmos_rvt l=20n nfin=2
-N28 v1n rst vref vss nmos_rvt l=20n nfin=2
-N29 v1n rstb vref vdd pmos_rvt l=20n nfin=2
+N27 v1p rstb vref vdd pmos_rvt l=20n nfin=2 $ matches N26
+N28 v1n rst vref vss nmos_rvt l=20n nfin=2 $ same as N26
+N29 v1n rstb vref vdd pmos_rvt l=20n nfin=2 $ same as N26
 
 * add wire loads
 Cw_vref vref vss {0.15e-15*wire_scale}

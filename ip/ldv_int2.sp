@@ -3,20 +3,20 @@
 
 * make a common-mode reference near vdd/2
 N1 vref vref rp vdd pmos_rvt l=20n nfin=2 $ same diode pair as the pump, so both integrators sit alike
-N2 rp vref vdd vdd pmos_rvt l=20n nfin=2
-N3 vref vref rn vss nmos_rvt l=20n nfin=2
-N4 rn vref vss vss nmos_rvt l=20n nfin=2
+N2 rp vref vdd vdd pmos_rvt l=20n nfin=2 $ stacked with N1
+N3 vref vref rn vss nmos_rvt l=20n nfin=2 $ same fins as the PMOS diodes, so vref sits near vdd/2
+N4 rn vref vss vss nmos_rvt l=20n nfin=2 $ stacked with N3
 
 * convert v1 to current
 * v1p drives the v2n side, so a positive v1 raises v2p - v2n.
 N5 gt vbn gtm vss nmos_rvt l=20n nfin=4 $ two-unit tail, 5 uA
-N6 gtm vbn vss vss nmos_rvt l=20n nfin=4
+N6 gtm vbn vss vss nmos_rvt l=20n nfin=4 $ stacked with N5 for flicker
 N7 v2n v1p gt vss nmos_lvt l=20n nfin=2 $ lvt for headroom at a 0.35 V input
-N8 v2p v1n gt vss nmos_lvt l=20n nfin=2
+N8 v2p v1n gt vss nmos_lvt l=20n nfin=2 $ matches N7
 N9 lp1 vcp vdd vdd pmos_rvt l=20n nfin=2 $ unit loads, half the tail each
-N10 v2p vcp lp1 vdd pmos_rvt l=20n nfin=2
-N11 ln1 vcp vdd vdd pmos_rvt l=20n nfin=2
-N12 v2n vcp ln1 vdd pmos_rvt l=20n nfin=2
+N10 v2p vcp lp1 vdd pmos_rvt l=20n nfin=2 $ stacked with N9
+N11 ln1 vcp vdd vdd pmos_rvt l=20n nfin=2 $ same as N9
+N12 v2n vcp ln1 vdd pmos_rvt l=20n nfin=2 $ stacked with N11
 
 * integrate on the second capacitors
 * gm over 40 fF integrates v1 with a gain near 0.64 a cycle at 2 GHz tt, which puts the
@@ -27,21 +27,21 @@ C2n v2n vss {40e-15*cap_scale}
 * hold the output common mode
 * The loads take vcp from this loop rather than vbp, which is left unconnected here.
 N13 ct vbn ctm vss nmos_rvt l=20n nfin=4 $ two-unit tail
-N14 ctm vbn vss vss nmos_rvt l=20n nfin=4
-N15 vdd v2p ct vss nmos_lvt l=20n nfin=1
-N16 vdd v2n ct vss nmos_lvt l=20n nfin=1
-N17 vcp vref ct vss nmos_lvt l=20n nfin=2
+N14 ctm vbn vss vss nmos_rvt l=20n nfin=4 $ stacked with N13 for flicker
+N15 vdd v2p ct vss nmos_lvt l=20n nfin=1 $ unit sense, light load on v2p
+N16 vdd v2n ct vss nmos_lvt l=20n nfin=1 $ matches N15
+N17 vcp vref ct vss nmos_lvt l=20n nfin=2 $ the two one-fin sense devices in parallel, so balance sits at vref
 N18 vcp vcp cpm vdd pmos_rvt l=20n nfin=2 $ unit diode mirrored by the loads
-N19 cpm vcp vdd vdd pmos_rvt l=20n nfin=2
+N19 cpm vcp vdd vdd pmos_rvt l=20n nfin=2 $ stacked with N18
 
 * reset to vref
 * Reset ties both integrator nodes to vref, so the common mode starts where the feedback holds it.
 N20 rstb rst vdd vdd pmos_rvt l=20n nfin=1 $ unit, drives two switch gates
-N21 rstb rst vss vss nmos_rvt l=20n nfin=1
+N21 rstb rst vss vss nmos_rvt l=20n nfin=1 $ matches N20
 N22 v2p rst vref vss nmos_rvt l=20n nfin=2 $ settles 40 fF to vref well within one clk4 cycle of reset
-N23 v2p rstb vref vdd pmos_rvt l=20n nfin=2
-N24 v2n rst vref vss nmos_rvt l=20n nfin=2
-N25 v2n rstb vref vdd pmos_rvt l=20n nfin=2
+N23 v2p rstb vref vdd pmos_rvt l=20n nfin=2 $ matches N22
+N24 v2n rst vref vss nmos_rvt l=20n nfin=2 $ same as N22
+N25 v2n rstb vref vdd pmos_rvt l=20n nfin=2 $ same as N22
 
 * add wire loads
 Cw_vref vref vss {0.15e-15*wire_scale}

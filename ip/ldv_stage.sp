@@ -30,28 +30,28 @@ N13 bb0 b0 vss vss nmos_rvt l=20n nfin=2 $ static bit inverter for the PMOS swit
 N14 bb0 b0 vdd vdd pmos_rvt l=20n nfin=2 $ static bit inverter for the PMOS switch
 N15 mid b0 k0 vss nmos_lvt l=20n nfin=1 $ switch scaled with its capacitor
 N16 mid bb0 k0 vdd pmos_lvt l=20n nfin=1 $ same fins as N15, equal charge on both edges
-N17 k0 bb0 vss vss nmos_rvt l=20n nfin=1 $ keeper
+N17 k0 bb0 vss vss nmos_rvt l=20n nfin=1 $ one fin, only holds an unused capacitor at ground
 Ck0 k0 vss {0.31e-15*cap_scale} $ unit, band step near 4 ps a stage
 
 N18 bb1 b1 vss vss nmos_rvt l=20n nfin=2 $ static bit inverter for the PMOS switch
 N19 bb1 b1 vdd vdd pmos_rvt l=20n nfin=2 $ static bit inverter for the PMOS switch
 N20 mid b1 k1 vss nmos_lvt l=20n nfin=2 $ switch scaled with its capacitor
 N21 mid bb1 k1 vdd pmos_lvt l=20n nfin=2 $ same fins as N20
-N22 k1 bb1 vss vss nmos_rvt l=20n nfin=1 $ keeper
+N22 k1 bb1 vss vss nmos_rvt l=20n nfin=1 $ one fin, only holds an unused capacitor at ground
 Ck1 k1 vss {0.62e-15*cap_scale}
 
 N23 bb2 b2 vss vss nmos_rvt l=20n nfin=2 $ static bit inverter for the PMOS switch
 N24 bb2 b2 vdd vdd pmos_rvt l=20n nfin=2 $ static bit inverter for the PMOS switch
 N25 mid b2 k2 vss nmos_lvt l=20n nfin=4 $ switch scaled with its capacitor
 N26 mid bb2 k2 vdd pmos_lvt l=20n nfin=4 $ same fins as N25
-N27 k2 bb2 vss vss nmos_rvt l=20n nfin=1 $ keeper
+N27 k2 bb2 vss vss nmos_rvt l=20n nfin=1 $ one fin, only holds an unused capacitor at ground
 Ck2 k2 vss {1.24e-15*cap_scale}
 
 N28 bb3 b3 vss vss nmos_rvt l=20n nfin=2 $ static bit inverter for the PMOS switch
 N29 bb3 b3 vdd vdd pmos_rvt l=20n nfin=2 $ static bit inverter for the PMOS switch
 N30 mid b3 k3 vss nmos_lvt l=20n nfin=8 $ switch scaled with its capacitor
 N31 mid bb3 k3 vdd pmos_lvt l=20n nfin=8 $ same fins as N30
-N32 k3 bb3 vss vss nmos_rvt l=20n nfin=1 $ keeper
+N32 k3 bb3 vss vss nmos_rvt l=20n nfin=1 $ one fin, only holds an unused capacitor at ground
 Ck3 k3 vss {2.48e-15*cap_scale}
 
 * wire load

@@ -19,39 +19,54 @@ def code_expression(bits, vdd):
                       for index, bit in enumerate(bits))
 
 
-def line_subckt(fit, vdd, name="ldv_line_model"):
+def line_subckt(fit, vdd, name="ldv_line_model", taps=range(9)):
     """Subcircuit of a line whose delay D (tap 0 to tap 8) follows the fit.
 
     fit holds the band, D in seconds as a polynomial in the DAC code (lowest power
     first), the first-order lag of D behind a code step, and the 20 to 80% rise and
-    fall times of tap 0 and tap 8. Each stage is a ramp of RAMP_SWING volts at a
-    current that takes D/8, so the stage delay is D/8 from input crossing to output
-    crossing. Edge times are interpolated from tap 0 to tap 8.
+    fall times of tap 0 and tap 8. An optional kick is the share of a code step that
+    D takes at once, the rest following through the lag (0 when absent). Each stage
+    is a ramp of RAMP_SWING volts at a current that takes D/8, so the stage delay is
+    D/8 from input crossing to output crossing. Edge times are interpolated from tap
+    0 to tap 8. Only the listed taps are ports and the others stay inside,
+    because one ramp that stood for two stages would not finish within half a
+    period at the top of the range.
     """
+    taps = sorted(set(taps))
+    if not taps or taps[0] != 0 or taps[-1] != 8:
+        raise MeasureError(f"taps {taps} must run from 0 to 8")
     coefficients = fit["d_coefficients"]
     if not coefficients or fit["lag_s"] <= 0:
         raise MeasureError("the line fit holds no delay polynomial or no positive lag")
     ports = (["vdd", "in"] + [f"d{bit}" for bit in range(8)] + [f"b{bit}" for bit in range(4)]
-             + [f"tap{index}" for index in range(9)])
+             + [f"tap{index}" for index in taps])
     # Horner form, because 0^0 gives nan in a B-source
     target_ns = f"({coefficients[-1] * 1e9:.9e})"
     for value in reversed(coefficients[:-1]):
         target_ns = f"(({value * 1e9:.9e}) + v(code)*{target_ns})"
     start_ns = fit["d_start_s"] * 1e9
+    kick = float(fit.get("kick", 0.0))
+    if not 0.0 <= kick <= 3.0:
+        raise MeasureError(f"kick {kick} lies outside 0 to 3")
     lines = [
         f".subckt {name} " + " ".join(ports),
         "* DAC code and D target, in ns as volts",
         f"bcode code 0 v = {code_expression([f'd{bit}' for bit in range(8)], vdd)}",
         f"btarget target 0 v = {target_ns}",
         "* lag of D behind a code step",
-        "rlag target delay 1k",
-        f"clag delay 0 {fit['lag_s'] / 1e3:.6e} ic={start_ns:.6f}",
+        "rlag target lagged 1k",
+        f"clag lagged 0 {fit['lag_s'] / 1e3:.6e} ic={start_ns:.6f}",
+        f"bdelay delay 0 v = {kick:.6f}*v(target) + {1.0 - kick:.6f}*v(lagged)",
     ]
     # The floor keeps the expressions finite while the operating point is searched
     delay = "max(v(delay), 0.05)"
     current = f"{RAMP_CAP * RAMP_SWING * 8:.6e}/({delay}*1e-9)"
+
+    def node(index):
+        return f"tap{index}" if index in taps else f"hidden{index}"
+
     for index in range(9):
-        source = "in" if index == 0 else f"tap{index - 1}"
+        source = "in" if index == 0 else node(index - 1)
         share = index / 8
         rise = fit["rise0_s"] + share * (fit["rise8_s"] - fit["rise0_s"])
         fall = fit["fall0_s"] + share * (fit["fall8_s"] - fit["fall0_s"])
@@ -64,7 +79,7 @@ def line_subckt(fit, vdd, name="ldv_line_model"):
             f"bramp{index} 0 ramp{index} i = {current}*((1+{sense})/2*tanh((1-v(ramp{index}))/{CLAMP_WIDTH})"
             f" - (1-{sense})/2*tanh(v(ramp{index})/{CLAMP_WIDTH}))",
             f"cramp{index} ramp{index} 0 {RAMP_CAP:.1e} ic=0",
-            f"btap{index} tap{index} 0 v = v(vdd)/2*(1 + tanh((v(ramp{index}) - 0.5)/({width})))",
+            f"b{node(index)} {node(index)} 0 v = v(vdd)/2*(1 + tanh((v(ramp{index}) - 0.5)/({width})))",
         ]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"

@@ -8,6 +8,10 @@ NOMINAL = (8, 128)
 # The source falls at 100 ps, so tap 0 rises near 150 ps and tap 8 by 1.1 ns
 EDGE_AFTER = 0.1e-9
 STOP = 1.25e-9
+# Each run stops once tap 8 has risen to STOP_LEVEL of vdd, which halves the
+# simulated time of a short band and keeps the whole tap 8 edge for its rate
+STOP_AFTER = 0.2e-9
+STOP_LEVEL = 0.95
 
 
 def deck_body(run, settings_list, loads=None):
@@ -39,11 +43,23 @@ def deck_body(run, settings_list, loads=None):
             lines.append(f"alter vd{bit} = {vdd if code >> bit & 1 else 0}")
         for bit in range(4):
             lines.append(f"alter vb{bit} = {vdd if band >> bit & 1 else 0}")
+        lines.append(f"stop when time > {STOP_AFTER:.3e} when v(tap8) > {STOP_LEVEL * vdd:.4f}")
         lines.append(f"tran 1p {STOP:.4e} 0 2p")
         lines.append(f"wrdata band{band}_dac{code}.txt " + " ".join(f"v({tap})" for tap in TAPS))
+        lines.append("delete all")
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def check_run_end(data, level):
+    """A run ends past its tap 8 crossing or at STOP; any other end is an abort."""
+    for name in ("time", "tap8"):
+        if name not in data or len(data[name]) < 2:
+            raise measure.MeasureError(f"no waveform of {name}")
+    if data["tap8"][-1] > level and data["time"][-1] > STOP_AFTER:
+        return
+    measure.check_final_time(data["time"], STOP, rel=1e-3)
 
 
 def line_delay(data, level, after=EDGE_AFTER):

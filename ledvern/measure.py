@@ -306,3 +306,30 @@ def settle_time(times, errors, start, tolerance, tail=16):
     if settled < start:
         raise MeasureError("the error settled before the start time, so its settling is not seen")
     return float(settled - start)
+
+
+def window_means(times, values, start, window, least=2):
+    """Mean of values in consecutive windows of length window from start on.
+
+    Returns (window centres, means) for every window that holds at least least
+    values; a window that holds fewer ends the record.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise MeasureError("times and values must be equal 1-D sequences")
+    if not (window > 0 and np.all(np.isfinite(values)) and np.all(np.isfinite(times))):
+        raise MeasureError("window must be positive and every value finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("times must increase")
+    centres, means = [], []
+    edge = start
+    while True:
+        inside = (times >= edge) & (times < edge + window)
+        if np.count_nonzero(inside) < least:
+            break
+        centres.append(edge + window / 2)
+        means.append(float(values[inside].mean()))
+        edge += window
+    check_count(means, 2, "windows")
+    return np.array(centres), np.array(means)

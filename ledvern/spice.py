@@ -163,8 +163,8 @@ def run(deck, log=None, timeout=None):
         raise SimError(f"{deck}: ngspice timed out after {timeout} s") from exc
     text = result.stdout + result.stderr
     log.write_text(text)
-    bad = [line for line in text.splitlines() if ERROR_PATTERNS.search(line)
-           and "warning" not in line.lower()]
+    bad = [line for line in text.splitlines() if (ERROR_PATTERNS.search(line)
+           and "warning" not in line.lower()) or line.startswith("FAIL")]
     if result.returncode != 0 or bad:
         raise SimError(f"{deck}: ngspice failed (exit {result.returncode}): "
                        + "; ".join(bad[:5]))

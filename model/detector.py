@@ -45,12 +45,15 @@ class Detector:
         self.tau_v = float(tau_v)
         self.offset = float(offset)
         self.saturation = tuple(float(level) for level in saturation)
+        if len(weights) != 2 or not all(w > 0 for w in weights):
+            raise DetectorError("weights must be two positive numbers")
         self.weights = tuple(float(w) for w in weights)
         self.reset()
 
     @classmethod
     def from_params(cls, params):
-        return cls(params.tau_v, params.detector_offset, params.integrator_saturation)
+        return cls(params.tau_v, params.detector_offset, params.integrator_saturation,
+                   getattr(params, "detector_weights", WEIGHTS))
 
     def reset(self):
         self.first = 0.0

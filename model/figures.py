@@ -156,7 +156,9 @@ def bandwidth_ratios(params, registers=None, line=None):
     for name in ("acquisition", "tracking"):
         for period in input_periods(params):
             ratios[name, period] = gain.gear_bandwidth(name, dac_gain, params.tau_v, period,
-                                                       params.dac_lag, registers)[0]
+                                                       params.dac_lag, registers,
+                                                       kick=params.dac_kick,
+                                                       detector_weights=params.detector_weights)[0]
     return ratios
 
 

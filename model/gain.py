@@ -1,4 +1,14 @@
-"""Loop gain and bandwidth"""
+"""Loop gain and bandwidth
+
+The tracking gear is proportional, so its bandwidth is that of the linearized
+loop. The acquisition gear steps on the sign of a word, so its small-signal gain
+is a describing-function gain: the detector's own dither linearizes the sign
+(dither_gain), and once the linearized loop is unstable the gear limit-cycles
+until that gain has fallen to the stability edge. Its bandwidth is therefore
+measured on the nonlinear gear itself (bang_bang_bandwidth): the model's
+detector, word, sign decision, step, lag and kick in closed loop, with a small
+input phase modulation whose closed-loop gain is read at each frequency.
+"""
 import math
 
 import numpy as np
@@ -38,8 +48,9 @@ def gear(name, registers=None):
     and the acquisition gear moves its step.
     """
     if name == "acquisition":
-        # Bang-bang on a word, linearized about a balanced word: one count
-        # away from two ones moves the DAC by one step.
+        # Bang-bang on a word, linearized with its describing-function gain at the
+        # detector's own dither (see dither_gain): one count away from two ones
+        # moves the DAC by one step.
         return np.ones(4), 4, float(acquisition_step(registers))
     if name == "tracking":
         codes = tracking_codes_per_count(registers)
@@ -49,14 +60,36 @@ def gear(name, registers=None):
     raise GainError(f"no gear named {name!r}")
 
 
-def step_response(gain, weights, cycles_per_update, latency=0, lag_weight=1.0, updates=2000):
+def dither_gain(tau_v, error, bits=4, words=4000):
+    """Mean sign of a bang-bang word (ones less half the word) per second of constant error.
+
+    The detector's second-order shaping leaves each word within one count of its
+    mean, so this dither linearizes the gear's sign decision: a small error e
+    gives an unbalanced word in a share N e / (2 tau_v) of the words, and the gear
+    moves as a proportional one of one step a count (N / (2 tau_v) a second).
+    Beyond about 0.3 tau_v the words saturate and the gain falls.
+    """
+    from .detector import Detector
+
+    if not (tau_v > 0 and 0 < error < tau_v and bits > 0 and words > 10):
+        raise GainError("the error must lie inside the linear range and the run must be long")
+    moves = []
+    for sign in (1, -1):
+        detector = Detector(tau_v)
+        ones = detector.run(np.full(bits * words, sign * error)).reshape(words, bits).sum(axis=1)[10:]
+        moves.append(float(np.mean(np.sign(2 * ones - bits))))
+    return (moves[0] - moves[1]) / (2 * error)
+
+
+def step_response(gain, weights, cycles_per_update, latency=0, lag_weight=1.0, updates=2000, kick=0.0):
     """D at each update instant after a unit step of the wanted delay (linearized loop).
 
     The loop is run once an input cycle. The detector is taken as its mean
     density, linear in the error with no delay. Each update moves the DAC
     target against the weighted mean error of the bits it reads, by gain times
-    that error. Those bits end latency input cycles before the update, and D
-    covers lag_weight of the remaining DAC step each cycle.
+    that error. Those bits end latency input cycles before the update. D takes
+    kick of a DAC step at once and the rest at lag_weight of what remains each
+    cycle.
     """
     weights = np.asarray(weights, dtype=float)
     if weights.ndim != 1 or weights.size == 0 or weights.sum() <= 0:
@@ -67,11 +100,12 @@ def step_response(gain, weights, cycles_per_update, latency=0, lag_weight=1.0, u
     span = weights.size + latency
     cycles = updates * cycles_per_update
     errors = np.zeros(cycles + span)
-    delay = 0.0
+    lagged = 0.0
     target = 0.0
     samples = np.empty(updates)
     for n in range(cycles):
-        delay += lag_weight * (target - delay)
+        lagged += lag_weight * (target - lagged)
+        delay = kick * target + (1.0 - kick) * lagged
         if abs(delay) > 1e6:
             raise GainError("the closed loop has not settled: it is unstable")
         errors[span + n] = delay - 1.0
@@ -81,6 +115,81 @@ def step_response(gain, weights, cycles_per_update, latency=0, lag_weight=1.0, u
             target -= gain * float(np.dot(weights, seen))
             samples[n // cycles_per_update] = delay
     return samples
+
+
+MODULATION_RATIOS = (0.01, 0.02, 0.04, 0.06, 0.08, 0.10, 0.12, 0.15, 0.18, 0.22, 0.27, 0.33, 0.40, 0.48)
+
+
+def bang_bang_response(ratio, dac_gain, tau_v, period, dac_lag, step_codes, amplitude,
+                       words=3000, seed=0, kick=0.0, weights=(1.0, 1.0), latency_words=1):
+    """Closed-loop gain of the acquisition gear to an input phase modulation.
+
+    The wanted delay moves as amplitude sin(2 pi ratio n / 4) over input cycles n,
+    so ratio is the modulation frequency as a share of the word rate. The run
+    starts at a random error inside the linear range, and the first fifth of it is
+    left out. Returns the complex gain from the wanted delay to D.
+    """
+    from .detector import Detector
+
+    if not (0 < ratio < 0.5 and dac_gain > 0 and tau_v > 0 and period > 0 and step_codes > 0
+            and amplitude > 0 and words >= 100):
+        raise GainError("bad settings for the bang-bang run")
+    generator = np.random.default_rng(seed)
+    detector = Detector(tau_v, weights=weights)
+    lag_weight = 1.0 if dac_lag == 0 else 1.0 - math.exp(-period / dac_lag)
+    phase = generator.uniform(0.0, 2.0 * math.pi)
+    start = generator.uniform(-0.5, 0.5) * tau_v
+    target = lagged = 0.0
+    pending = [2] * latency_words
+    cycles = 4 * words
+    index = np.arange(cycles)
+    wanted = amplitude * np.sin(2.0 * math.pi * ratio * index / 4 + phase)
+    delays = np.empty(cycles)
+    for word in range(words):
+        ones = 0
+        for bit in range(4):
+            n = 4 * word + bit
+            lagged += lag_weight * (target - lagged)
+            delays[n] = start - dac_gain * (kick * target + (1.0 - kick) * lagged)
+            ones += detector.step(delays[n] - wanted[n])
+        pending.append(ones)
+        seen = pending.pop(0)
+        # Late by more than half a word's ones asks for more current
+        if seen > 2:
+            target += step_codes
+        elif seen < 2:
+            target -= step_codes
+    keep = slice(cycles // 5, cycles)
+    carrier = np.exp(-2j * math.pi * ratio * index[keep] / 4)
+    output = np.mean((delays[keep] - delays[keep].mean()) * carrier)
+    source = np.mean(wanted[keep] * carrier)
+    return output / source
+
+
+def bang_bang_bandwidth(dac_gain, tau_v, period, dac_lag, step_codes, kick=0.0, weights=(1.0, 1.0),
+                        amplitude=None, seeds=2, words=3000):
+    """-3 dB frequency of the acquisition gear over its word rate, from bang_bang_response.
+
+    The gain is averaged over seeds at each of MODULATION_RATIOS, and the
+    bandwidth is where it last falls through 1/sqrt(2), interpolated linearly.
+    The modulation is tau_v / 8 unless given, small beside the detector's dither.
+    """
+    amplitude = tau_v / 8 if amplitude is None else amplitude
+    gains = []
+    for ratio in MODULATION_RATIOS:
+        values = [abs(bang_bang_response(ratio, dac_gain, tau_v, period, dac_lag, step_codes,
+                                         amplitude, words, seed, kick, weights)) for seed in range(seeds)]
+        gains.append(float(np.mean(values)))
+    above = [index for index, value in enumerate(gains) if value >= HALF_POWER]
+    if not above:
+        raise GainError("the acquisition gear does not follow even the slowest modulation")
+    last = above[-1]
+    if last == len(gains) - 1:
+        raise GainError("the acquisition gear stays above -3 dB up to half its word rate "
+                        "(it limit-cycles, so it has no small-signal bandwidth)")
+    low, high = MODULATION_RATIOS[last], MODULATION_RATIOS[last + 1]
+    share = (gains[last] - HALF_POWER) / (gains[last] - gains[last + 1])
+    return low + share * (high - low), gains
 
 
 def impulse_response(step):
@@ -135,15 +244,25 @@ def first_order_bandwidth(gain):
     return math.acos(min(cosine, 1.0)) / (2.0 * math.pi)
 
 
-def gear_bandwidth(name, dac_gain, tau_v, period, dac_lag, registers=None, latency_words=1):
-    """Bandwidth of a gear over its update rate, and its K, from the linearized loop."""
+def gear_bandwidth(name, dac_gain, tau_v, period, dac_lag, registers=None, latency_words=1, kick=0.0,
+                   detector_weights=(1.0, 1.0)):
+    """Bandwidth of a gear over its update rate, and its linearized K.
+
+    The acquisition gear is run as the nonlinear gear (bang_bang_bandwidth), the
+    tracking gear as its linearized loop.
+    """
     weights, cycles_per_update, codes_per_count = gear(name, registers)
     gain = loop_gain(weights.sum(), codes_per_count, dac_gain, tau_v)
+    if name == "acquisition":
+        ratio, _ = bang_bang_bandwidth(dac_gain, tau_v, period, dac_lag, codes_per_count, kick,
+                                       detector_weights)
+        return ratio, gain
     lag_weight = 1.0 if dac_lag == 0 else 1.0 - math.exp(-period / dac_lag)
 
     # Lengthen the run for a slow loop
     for updates in (500, 2000, 8000):
-        step = step_response(gain, weights, cycles_per_update, 4 * latency_words, lag_weight, updates)
+        step = step_response(gain, weights, cycles_per_update, 4 * latency_words, lag_weight, updates,
+                             kick)
         try:
             return bandwidth(impulse_response(step)), gain
         except GainError as error:

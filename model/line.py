@@ -88,12 +88,18 @@ class Line:
 
 
 class LineState:
-    """A line in a running loop: the DAC code seen by D lags the logic's code."""
+    """A line in a running loop: the DAC code seen by D follows the logic's code.
+
+    D takes dac_kick of a code step at once and the rest through the first-order
+    lag, so the code seen is kick * code + (1 - kick) * lagged, held inside the DAC.
+    """
 
     def __init__(self, line, band, code, period):
         self.line = line
         self.band = int(band)
+        self.lagged = float(code)
         self.code = float(code)
+        self.kick = float(getattr(line.params, "dac_kick", 0.0))
         self.weight = line.lag_weight(period)
         self.drift = 0.0
         self.supply_change = 0.0
@@ -102,7 +108,9 @@ class LineState:
     def step(self, band, code):
         """Advance one input cycle towards the logic's band and code, and return D."""
         self.band = int(band)
-        self.code += self.weight * (code - self.code)
+        self.lagged += self.weight * (code - self.lagged)
+        seen = self.kick * code + (1.0 - self.kick) * self.lagged
+        self.code = min(max(seen, 0.0), CODES - 1.0)
         return self.delay()
 
     def move(self, drift=0.0, supply_change=0.0, temperature_change=0.0):

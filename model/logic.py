@@ -133,7 +133,8 @@ class Logic:
     where error is the sinc2 sum less 128 (one count is tau_v / 128) and gain
     is bits [2:0] of the gear register, and carries the remainder to the next
     update. A saturated update moves it by the acquisition step, and a second
-    one in a row returns the loop to acquisition.
+    one in a row returns the loop to acquisition. A reversal count of zero in
+    the gear register holds the acquisition gear.
     """
 
     def __init__(self, registers=None):
@@ -438,7 +439,8 @@ class Logic:
                 elif self.fill >= 2 and self.reversal_count != 7:
                     # A balanced word counts as a reversal
                     n["reversal_count"] = self.reversal_count + 1
-                if n["reversal_count"] >= self.reversals:
+                # A reversal count of zero holds the acquisition gear
+                if self.reversals and n["reversal_count"] >= self.reversals:
                     do_track = True
         elif state == TRACK:
             if pattern_slow and band != 0:

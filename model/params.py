@@ -17,13 +17,17 @@ class BlockParams:
     line_points holds (band, code, D) rows from the line bench, where D runs
     from tap 0 to tap 8. The settled delays of the DAC code-step case belong
     among them, so the loop sees the stepped gain. dac_gain is that step's
-    magnitude in seconds a code (D falls as the code rises) and dac_lag the
-    first-order time constant of D behind the step. supply_sensitivity and
-    temperature_sensitivity are relative changes of D per volt and per kelvin.
+    magnitude in seconds a code (D falls as the code rises). D takes dac_kick of
+    a code step at once (over 1 where it overshoots) and the rest with the time
+    constant dac_lag; a kick of 0 is a plain first-order lag. supply_sensitivity
+    and temperature_sensitivity are relative changes of D per volt and per
+    kelvin.
     detector_offset is input-referred, and integrator_saturation gives the
     clip levels of integrators 1 and 2 in seconds of integrated time
-    difference. sampler_offset is the time by which a tap sampled high must
-    lead the rising edge of tap 1 beyond its ideal crossing.
+    difference, and detector_weights the comparator's weights of the two.
+    sampler_offset is the time by which a tap sampled high must lead the rising
+    edge of tap 1 beyond its ideal crossing. source names the run that measured
+    the figures and the command that makes them again.
     """
 
     corner: str
@@ -39,11 +43,15 @@ class BlockParams:
     integrator_saturation: list
     sampler_offset: float
     input_frequency: list
+    dac_kick: float = 0.0
+    detector_weights: list = (1.0, 1.0)
+    source: dict = None
 
     def __post_init__(self):
         self.line_points = [tuple(row) for row in self.line_points]
         self.integrator_saturation = list(self.integrator_saturation)
         self.input_frequency = list(self.input_frequency)
+        self.detector_weights = list(self.detector_weights)
         self.check()
 
     def check(self):
@@ -55,6 +63,7 @@ class BlockParams:
             "dac_lag": self.dac_lag, "supply_sensitivity": self.supply_sensitivity,
             "temperature_sensitivity": self.temperature_sensitivity, "tau_v": self.tau_v,
             "detector_offset": self.detector_offset, "sampler_offset": self.sampler_offset,
+            "dac_kick": self.dac_kick,
         }
         for name, value in numbers.items():
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -64,6 +73,14 @@ class BlockParams:
                 raise ParamsError(f"{name} must be positive")
         if self.dac_lag < 0:
             raise ParamsError("dac_lag must not be negative")
+        if not 0 <= self.dac_kick <= 3:
+            raise ParamsError("dac_kick must lie between 0 and 3")
+        if len(self.detector_weights) != 2 or not all(
+                isinstance(v, (int, float)) and math.isfinite(v) and v > 0
+                for v in self.detector_weights):
+            raise ParamsError("detector_weights must be two positive weights")
+        if self.source is not None and not isinstance(self.source, dict):
+            raise ParamsError("source must be a table of strings")
 
         # Check the line points
         if len(self.line_points) < 2:
@@ -101,7 +118,9 @@ class BlockParams:
         if not isinstance(data, dict):
             raise ParamsError("parameters must be a JSON object")
         names = {field.name for field in dataclasses.fields(cls)}
-        missing = sorted(names - data.keys())
+        optional = {field.name for field in dataclasses.fields(cls)
+                    if field.default is not dataclasses.MISSING}
+        missing = sorted(names - optional - data.keys())
         unknown = sorted(data.keys() - names)
         if missing:
             raise ParamsError(f"missing keys: {', '.join(missing)}")

@@ -405,7 +405,8 @@ module ledvern_logic (
                         end else if (fill >= 4'd2 && reversal_count != 3'd7) begin
                             reversal_count_d = reversal_count + 3'd1;
                         end
-                        if (reversal_count_d >= reversals) do_track = 1'b1;
+                        // A reversal count of zero holds the acquisition gear
+                        if (reversals != 3'd0 && reversal_count_d >= reversals) do_track = 1'b1;
                     end
                 end
 

@@ -70,3 +70,24 @@ def test_line_delay_fails_on_a_missing_waveform():
     del data["time"]
     with pytest.raises(measure.MeasureError):
         linebench.line_delay(data, 0.35)
+
+
+def test_run_end_past_the_tap8_edge_passes():
+    # tap 8 crosses near 0.83 ns and the record stops at 0.9 ns, before STOP
+    data = taps(35e-12, start=0.55e-9, stop=0.9e-9)
+    linebench.check_run_end(data, 0.35)
+    assert linebench.line_delay(data, 0.35) == pytest.approx(8 * 35e-12, abs=0.05e-12)
+
+
+def test_run_end_before_the_tap8_edge_fails():
+    # an abort at 0.7 ns, before tap 8 rises and before STOP
+    data = taps(35e-12, start=0.55e-9, stop=0.7e-9)
+    with pytest.raises(measure.MeasureError):
+        linebench.check_run_end(data, 0.35)
+
+
+def test_run_end_without_tap8_fails():
+    data = taps(35e-12)
+    del data["tap8"]
+    with pytest.raises(measure.MeasureError):
+        linebench.check_run_end(data, 0.35)

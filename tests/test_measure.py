@@ -475,3 +475,29 @@ def test_pwl_ramps_between_levels():
     values = [float(item) for item in text.split()]
     assert values[0::2] == pytest.approx([0, 1e-9, 1.015e-9, 2e-9, 2.015e-9])
     assert values[1::2] == pytest.approx([0, 0, 0.7, 0.7, 0])
+
+
+def test_window_means_average_each_window():
+    # a dither of +-1 ps about a ramp: each 4-sample window averages the dither away
+    times = np.arange(16) * 1e-9
+    values = np.array([10, 8, 10, 8, 6, 4, 6, 4, 2, 0, 2, 0, 3, 1, 3, 1]) * PS
+    centres, means = measure.window_means(times, values, 0.0, 4e-9)
+    assert centres == pytest.approx([2e-9, 6e-9, 10e-9, 14e-9], abs=1e-15)
+    assert means / PS == pytest.approx([9, 5, 1, 2], abs=0.01)
+
+
+def test_window_means_stop_at_a_short_window():
+    times = np.arange(9) * 1e-9
+    values = np.arange(9) * PS
+    centres, means = measure.window_means(times, values, 0.0, 4e-9)
+    assert len(means) == 2
+    assert means / PS == pytest.approx([1.5, 5.5], abs=0.01)
+
+
+def test_window_means_fail_on_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.window_means([0, 2e-9, 1e-9], [1, 2, 3], 0.0, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_means([0, 1e-9, 2e-9], [1, np.nan, 3], 0.0, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_means([0, 1e-9], [1, 2], 0.0, 4e-9)

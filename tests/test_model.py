@@ -257,7 +257,7 @@ def test_samplers_garbled():
 # Gain and bandwidth
 
 def test_loop_gain_known():
-    # tracking: sinc2 sums to 256, shift 5; acquisition: four bits, two codes a count
+    # tracking: sinc2 sums to 256 at 1/32 code a count; acquisition: four bits, two codes a count
     assert gain.loop_gain(256, 1 / 32, 0.5 * PS, TAU_V) == pytest.approx(0.5, abs=1e-12)
     assert gain.loop_gain(4, 2, 0.7 * PS, TAU_V) == pytest.approx(0.7, abs=1e-12)
     with pytest.raises(gain.GainError):
@@ -570,6 +570,90 @@ def test_figures_report_what_failed(monkeypatch):
 
 
 def test_unstable_gear_raises():
-    # tau_v of 1 ps makes the acquisition gear's linearized loop unstable
+    # tau_v of 0.1 ps makes the tracking gear's linearized loop unstable
     with pytest.raises(gain.GainError, match="not settled"):
-        gain.gear_bandwidth("acquisition", 0.75 * PS, 1 * PS, 500 * PS, 1e-9)
+        gain.gear_bandwidth("tracking", 0.75 * PS, 0.1 * PS, 500 * PS, 1e-9)
+
+
+# DAC kick and the acquisition gear's linearization
+
+def test_params_optional_kick_and_source(tmp_path):
+    data = plausible().to_dict()
+    del data["dac_kick"], data["source"]
+    path = tmp_path / "old.json"
+    path.write_text(json.dumps(data))
+    assert params.load(path).dac_kick == 0.0
+    kicked = plausible(dac_kick=1.2, source={"bench": "blocks", "corner": "tt"})
+    params.save(kicked, tmp_path / "new.json")
+    assert params.load(tmp_path / "new.json") == kicked
+    with pytest.raises(params.ParamsError):
+        plausible(dac_kick=-0.5)
+    with pytest.raises(params.ParamsError):
+        plausible(source="blocks")
+
+
+@pytest.mark.parametrize("kick", [0.0, 0.5, 1.25])
+def test_line_state_kick(kick):
+    model = Line(plausible(dac_kick=kick, dac_lag=1e-9))
+    state = LineState(model, 6, 100.0, 500 * PS)
+    weight = 1 - math.exp(-0.5)
+    state.step(6, 120.0)
+    # the code seen takes the kick at once and the lagged share of the rest
+    assert state.code == pytest.approx(100 + 20 * (kick + (1 - kick) * weight), abs=1e-9)
+    for _ in range(60):
+        state.step(6, 120.0)
+    assert state.code == pytest.approx(120.0, abs=1e-6)
+
+
+def test_line_state_kick_held_inside_the_dac():
+    state = LineState(Line(plausible(dac_kick=2.0, dac_lag=1e-9)), 6, 250.0, 500 * PS)
+    state.step(6, 255.0)
+    assert state.code == 255.0
+
+
+def test_step_response_kick_overshoots():
+    plain = gain.step_response(0.3, [1.0], 1, lag_weight=0.3, updates=200)
+    kicked = gain.step_response(0.3, [1.0], 1, lag_weight=0.3, updates=200, kick=1.3)
+    assert plain[-1] == pytest.approx(1.0, abs=1e-6) and kicked[-1] == pytest.approx(1.0, abs=1e-6)
+    assert kicked[1] > plain[1]
+
+
+@pytest.mark.parametrize("share", [0.05, 0.2])
+def test_dither_gain_matches_the_acquisition_linearization(share):
+    # one count of a four-bit word is tau_v / 2, and one count moves one step
+    assert gain.dither_gain(TAU_V, share * TAU_V) * TAU_V / 2 == pytest.approx(1.0, abs=0.02)
+
+
+def test_dither_gain_compresses_and_rejects():
+    assert gain.dither_gain(TAU_V, 0.45 * TAU_V) * TAU_V / 2 < 0.9
+    with pytest.raises(gain.GainError):
+        gain.dither_gain(TAU_V, 1.5 * TAU_V)
+
+
+def test_bang_bang_bandwidth_agrees_with_a_stable_linearization():
+    # one code at 0.7 ps and tau_v 4 ps: K = 0.35, well inside the stable range
+    weights, _, codes = gain.gear("acquisition", {5: 0x86})
+    assert codes == 1.0
+    steps = gain.step_response(gain.loop_gain(4, 1, 0.7 * PS, 4 * PS), weights, 4, 4, 1.0, 500)
+    linear = gain.bandwidth(gain.impulse_response(steps))
+    simulated, gains = gain.bang_bang_bandwidth(0.7 * PS, 4 * PS, 500 * PS, 0.0, 1)
+    assert simulated == pytest.approx(linear, rel=0.25)
+    assert gains[0] == pytest.approx(1.0, abs=0.05)
+
+
+def test_bang_bang_bandwidth_follows_the_step():
+    small = gain.bang_bang_bandwidth(0.7 * PS, 4 * PS, 500 * PS, 0.0, 0.5)[0]
+    large = gain.bang_bang_bandwidth(0.7 * PS, 4 * PS, 500 * PS, 0.0, 2)[0]
+    assert small < 0.1 < large
+    # at the largest gains one code still has a bandwidth, and the reset step of
+    # 2 codes limit-cycles so hard that it has none
+    assert 0.1 < gain.bang_bang_bandwidth(1.0 * PS, 3 * PS, 625 * PS, 0.0, 1)[0] < 0.5
+    with pytest.raises(gain.GainError, match="limit-cycles"):
+        gain.bang_bang_bandwidth(1.0 * PS, 3 * PS, 625 * PS, 0.0, 2)
+
+
+def test_bang_bang_response_garbled():
+    with pytest.raises(gain.GainError):
+        gain.bang_bang_response(0.6, 0.7 * PS, 4 * PS, 500 * PS, 0.0, 1, 0.5 * PS)
+    with pytest.raises(gain.GainError):
+        gain.bang_bang_response(0.1, 0.7 * PS, 4 * PS, 500 * PS, 0.0, 1, 0.5 * PS, words=10)

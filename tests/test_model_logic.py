@@ -227,3 +227,16 @@ def test_model_gear_settings_and_bit_order():
     assert logic.history == 1
     logic.step(0b0001, 0, 0, 1)
     assert logic.history == 0b10000 | 0b1000
+
+
+def test_zero_reversals_hold_the_acquisition_gear(tmp_path):
+    # Preset at zero error, where every word is balanced
+    registers = {0: 1, 1: 51, 7: 0xC3}
+    held = compare(tmp_path / "held", 3, 600, {}, {**registers, 5: 0x0E})
+    states = [row[COMPARED.index("state")] for row in held]
+    assert states[-1] == logic_model.ACQUIRE
+    assert logic_model.TRACK not in states
+
+    # The reset count of four reversals moves on to tracking
+    leaves = compare(tmp_path / "leaves", 3, 600, {}, registers)
+    assert leaves[-1][COMPARED.index("state")] == logic_model.TRACK

@@ -6,6 +6,7 @@ import os
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -39,7 +40,27 @@ def main():
                         default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_bench")))
     parser.add_argument("--fault", help="patch in benches/logic to apply to a copy of the RTL")
     parser.add_argument("--cases", help="comma-separated case groups to run (default all)")
+    parser.add_argument("--params", type=Path, default=ROOT / "tests" / "cases",
+                        help="folder of model_params_<corner>.json from the blocks bench")
     args = parser.parse_args()
+    start = time.monotonic()
+
+    # Read the model parameters of every corner before building
+    sys.path.insert(0, str(ROOT))
+    sys.path.insert(0, str(HERE))
+    from logic_cases import CASES, corner_params
+    from model.params import ParamsError
+    try:
+        corners = corner_params(args.params)
+    except ParamsError as error:
+        sys.exit(f"FAIL: model parameters: {error}. The blocks bench writes "
+                 f"model_params_<corner>.json for tt, ss and ff into {args.params}.")
+    for name, params in corners.items():
+        print(f"{name}: tau_v {params.tau_v * 1e12:.2f} ps, DAC step {params.dac_gain * 1e12:.3f} ps, "
+              f"{len(params.line_points)} line points", flush=True)
+        source = getattr(params, "source", None)
+        if source:
+            print(f"{name}: from {source}", flush=True)
 
     from cocotb_tools.runner import get_runner
 
@@ -54,7 +75,7 @@ def main():
     runner.build(sources=rtl_sources(folder, args.fault), hdl_toplevel="ledvern_logic",
                  build_dir=folder / "sim", always=True, timescale=("1ps", "1ps"),
                  log_file=folder / "build.log")
-    environment = {"LOGIC_BENCH_RESULTS": str(results)}
+    environment = {"LOGIC_BENCH_RESULTS": str(results), "LOGIC_BENCH_PARAMS": str(args.params.resolve())}
     if args.cases:
         environment["LOGIC_BENCH_CASES"] = args.cases
     print("running the cases", flush=True)
@@ -66,8 +87,13 @@ def main():
     if not results.is_file():
         sys.exit(f"FAIL: the cases wrote no results (see {folder / 'test.log'})")
     summary = json.loads(results.read_text())
+    wanted = [case.__name__ for case in CASES]
+    if args.cases:
+        wanted = [name for name in wanted if name in args.cases.split(",") or name == "monitor_cases"]
+    missing = [name for name in wanted if name not in summary["groups"]]
     for failure in summary["failures"]:
         print(f"failed: {failure}")
+    print(f"minutes = {(time.monotonic() - start) / 60:.2f}")
     print(f"cases = {summary['cases']}")
     print(f"failures = {len(summary['failures'])}")
     print(f"calfail_cases = {summary['calfail_cases']}")
@@ -75,6 +101,8 @@ def main():
     print(f"reset_unknown_outputs = {summary['reset_unknown_outputs']}")
     if summary["cases"] == 0:
         sys.exit("FAIL: no case ran")
+    if missing:
+        sys.exit(f"FAIL: case groups that never reported: {', '.join(missing)}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,599 @@
+"""Block measurements for the phase-domain model"""
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import linefit, measure
+from .linebench import TAPS
+
+EDGE = 15e-12
+# Input capacitance of the output buffer and both interpolator inputs on each tap
+# buffer's out node (taps 0 to 7) and of the dummy buffer on tap 8, as the line
+# bench's charge measurement gives them at tt. They are fixed here, because that
+# run alone would take much of this bench's time.
+OUT_LOADS = [0.67e-15] * 8 + [0.45e-15]
+# Over the longest D, so a band changes only once every edge has left tap 8
+SLOW_GAP = 1.2e-9
+# Tap 0 follows its input edge through ldv_inbuf and stage 0 within this time
+TAP0_WINDOW = 0.3e-9
+CHANGE_LEAD = 40e-12
+# Edges at the loop's period before and after the code step and the supply step,
+# and the wait before a DAC end is read
+BEFORE_EDGES = 4
+STEP_EDGES = 8
+SUPPLY_EDGES = 4
+SETTLE = 2e-9
+# The step's edges span about 3.5 ns, which can show no slower lag
+LONGEST_LAG = 2e-9
+BANK_BANDS = (0, 1, 2, 4, 15)
+MID_CODE = 128
+STEP_CODES = 16
+END_CODES = (0, 255)
+SUPPLY_STEP = 0.02
+TEMPERATURE_STEP = 10.0
+MAX_STEP = 2e-12
+CODE_NODES = [f"d{bit}" for bit in range(8)] + [f"b{bit}" for bit in range(4)]
+
+
+@dataclass
+class Edge:
+    """One rising input edge of the line run and the settings it travels under.
+
+    A change of settings for this edge lands lead before it.
+    """
+    time: float
+    band: int
+    code: int
+    supply: float
+    role: str
+    lead: float = CHANGE_LEAD
+
+
+def pwl_text(points):
+    return " ".join(f"{time:.7e} {value:.6g}" for time, value in points)
+
+
+def steps_pwl(changes, initial, edge=EDGE):
+    """PWL points of a level that ramps to each (time, value) in one edge time."""
+    points = [(0.0, initial)]
+    level = initial
+    for time, value in changes:
+        if value == level:
+            continue
+        if time <= points[-1][0]:
+            raise measure.MeasureError("level changes overlap")
+        points += [(time, level), (time + edge, value)]
+        level = value
+    return points
+
+
+def clock_pwl(rises, high, vdd, edge=EDGE, inverted=True):
+    """PWL of a clock source with rising edges at `rises`, each held high for `high`.
+
+    The source feeds a kit inverter, so by default it falls where the clock should rise.
+    """
+    top, bottom = (0.0, vdd) if inverted else (vdd, 0.0)
+    points = [(0.0, bottom)]
+    for rise in rises:
+        if rise - edge / 2 <= points[-1][0]:
+            raise measure.MeasureError("clock edges overlap")
+        points += [(rise - edge / 2, bottom), (rise + edge / 2, top),
+                   (rise + high - edge / 2, top), (rise + high + edge / 2, bottom)]
+    return points
+
+
+# Line
+
+def line_plan(period, start=0.3e-9):
+    """Input edges of the line run, with the band, code and supply each travels under.
+
+    Each bank point is one edge alone in the line, read at mid code. At band 8 the
+    input then runs at the loop's period, so the DAC bias sees the edges it sees in
+    the loop, for a code step of STEP_CODES, which gives the DAC gain and its lag,
+    and a supply step of SUPPLY_STEP. Each DAC end is set SETTLE before it is read
+    at bands 0, 8 and 15.
+    """
+    step = MID_CODE + STEP_CODES
+    low, high = END_CODES
+
+    def point(band, code, role, lead=CHANGE_LEAD):
+        return [(band, code, 1.0, role, SLOW_GAP + lead - CHANGE_LEAD, lead)]
+
+    groups = [point(band, MID_CODE, "bank") for band in BANK_BANDS]
+    groups += [
+        [(8, MID_CODE, 1.0, "before", SLOW_GAP if index == 0 else period, CHANGE_LEAD)
+         for index in range(BEFORE_EDGES)],
+        [(8, step, 1.0, "step", period, CHANGE_LEAD)] * STEP_EDGES,
+        [(8, step, 1.0 - SUPPLY_STEP, "supply", period, CHANGE_LEAD)] * SUPPLY_EDGES,
+        point(0, low, "end", SETTLE), point(8, low, "end"), point(15, low, "end"),
+        point(15, high, "end", SETTLE), point(8, high, "end"), point(0, high, "end"),
+    ]
+    edges = []
+    time = start
+    for group in groups:
+        for band, code, supply, role, gap, lead in group:
+            if edges:
+                time += gap
+            edges.append(Edge(time, band, code, supply, role, lead))
+    return edges
+
+
+def clean_edges(edges, delays):
+    """Whether each edge crossed the line with no change of band, code or supply under way."""
+    changes = [edge.time - edge.lead for before, edge in zip(edges, edges[1:])
+               if (edge.band, edge.code, edge.supply) != (before.band, before.code, before.supply)]
+    return [not any(edge.time < change < start + delay for change in changes)
+            for edge, (start, delay) in zip(edges, delays)]
+
+
+def line_deck_body(hier, vdd, edges, stop, high, temperatures=(), max_step=MAX_STEP):
+    """Open line from ldv_inbuf with its tap buffers, codes and supply following the plan.
+
+    The input is high for `high` after each rising edge (half the loop's period).
+    Each change of band, code or supply lands its edge's lead before the first edge
+    that travels under it. Every listed temperature repeats the first edge alone from its
+    own operating point, for the temperature sensitivity.
+    """
+    rises = [edge.time for edge in edges]
+    lines = [
+        f"vdd vdd 0 pwl({pwl_text(steps_pwl([(e.time - e.lead - 50e-12, vdd * e.supply) for e in edges], vdd, 50e-12))})",
+        "vbench vbench 0 {vdd}",
+        "iref vbench iref 10u",
+        "* pin capacitance of the reference input",
+        "ciref iref 0 50f",
+        "xbias vdd 0 iref vbn vbp ldv_bias",
+        "* input through a kit inverter from a source with 15 ps edges",
+        f"vsrc src 0 pwl({pwl_text(clock_pwl(rises, high, vdd))})",
+        "xdrive 0 vbench src clk_in INVx2_ASAP7_75t_R",
+        "xinbuf vdd 0 clk_in line_in clk_cmp ldv_inbuf",
+        f".include {hier / 'ldv_line.sp'}",
+        "xline vdd 0 line_in vbn " + " ".join(CODE_NODES) + " " + " ".join(TAPS) + " ldv_line",
+    ]
+    for index in range(9):
+        lines.append(f"xtb{index} vdd 0 tap{index} out{index} aux{index} ldv_tapbuf")
+        lines.append(f"cout{index} out{index} 0 {OUT_LOADS[index]:.4e}")
+
+    # Drive each code bit from a kit inverter, so it switches with a real edge at vdd
+    for name in CODE_NODES:
+        bit = int(name[1:])
+        field = (lambda e: e.code) if name[0] == "d" else (lambda e: e.band)
+        levels = [(e.time - e.lead, 0.0 if field(e) >> bit & 1 else vdd) for e in edges]
+        lines.append(f"v{name} n{name} 0 pwl({pwl_text(steps_pwl(levels[1:], levels[0][1]))})")
+        lines.append(f"x{name} 0 vbench n{name} {name} INVx2_ASAP7_75t_R")
+
+    saved = TAPS + ["xline.vsn", "xline.vsp"]
+    lines += [".options method=trap", ".control", "set num_threads=1",
+              f"tran 1p {stop:.6e} 0 {max_step:.3e}",
+              "wrdata line_run.txt " + " ".join(f"v({name})" for name in saved),
+              "let final_time = time[length(time)-1]",
+              'echo "final_time = $&final_time"']
+    first_stop = edges[0].time + 1.2e-9
+    for index, temperature in enumerate(temperatures):
+        lines += ["destroy all", f"option temp={temperature}",
+                  f"tran 1p {first_stop:.6e} 0 {max_step:.3e}",
+                  f"wrdata line_temp{index}.txt " + " ".join(f"v({name})" for name in TAPS),
+                  "let final_time = time[length(time)-1]",
+                  'echo "final_time = $&final_time"']
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", saved
+
+
+def edge_delays(data, level, edges):
+    """D of every planned edge, each chained from its own tap 0 edge to tap 8."""
+    taps = [data[tap] for tap in TAPS]
+    starts, delays = linefit.cycle_delays(data["time"], taps, level, edges[0].time - TAP0_WINDOW)
+    measure.check_count(delays, len(edges), "line edges")
+    found = []
+    for edge in edges:
+        # tap 0 trails the input edge by the input buffer and stage 0
+        after = starts[(starts > edge.time) & (starts < edge.time + TAP0_WINDOW)]
+        if after.size != 1:
+            raise measure.MeasureError(f"no single tap 0 edge after the input edge at {edge.time:.3e} s")
+        index = int(np.nonzero(starts == after[0])[0][0])
+        found.append((float(starts[index]), float(delays[index])))
+    return found
+
+
+def check_gaps(edges, delays):
+    """Raise when an edge was still in the line at a change of band."""
+    for index in range(1, len(edges)):
+        if edges[index].band != edges[index - 1].band:
+            start, delay = delays[index - 1]
+            if start + delay > edges[index].time - edges[index].lead:
+                raise measure.MeasureError(f"the band {edges[index - 1].band} edge left tap 8 after "
+                                           f"the change to band {edges[index].band}")
+
+
+def fit_step(times, delays, before, floor=0.3e-12):
+    """(final D, kick, lag) of D after a code step at time zero.
+
+    The response is taken as D(t) = final + (before - final) (1 - kick) exp(-t / lag),
+    so kick is the share of the step taken at once (over 1 when it overshoots) and lag
+    the time constant of the rest. times are the middle of each edge's travel. Where
+    no sample after the first strays from the last two by more than floor, or 5% of
+    the step, D has followed at once: kick 1 and lag 0.
+    """
+    times = np.asarray(times, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if times.ndim != 1 or times.shape != delays.shape or times.size < 4:
+        raise measure.MeasureError("the step needs four or more edges after it")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(delays))) or np.any(times <= 0):
+        raise measure.MeasureError("step samples must be finite and after the step")
+    settled = float(np.mean(delays[-2:]))
+    size = before - settled
+    if abs(size) < floor:
+        raise measure.MeasureError("the code step did not move D")
+    if np.abs(delays - settled).max() <= max(floor, 0.05 * abs(size)):
+        return settled, 1.0, 0.0
+
+    # Search the lag, with the final value and the tail linear at each
+    best = None
+    for lag in np.geomspace(times.min() / 3, LONGEST_LAG, 400):
+        basis = np.column_stack((np.ones_like(times), np.exp(-times / lag)))
+        solution, *_ = np.linalg.lstsq(basis, delays, rcond=None)
+        residual = float(np.sum((basis @ solution - delays) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, lag, solution)
+    _, lag, (final, tail) = best
+    kick = 1.0 - tail / (before - final)
+    if -0.05 < kick < 0.0:
+        kick = 0.0
+    if not 0.0 <= kick <= 3.0:
+        raise measure.MeasureError(f"the code step fits no lag (kick {kick:.2f})")
+    return float(final), float(kick), float(lag)
+
+
+def bank_shares(points):
+    """Share of the band 0 to 15 rise that each band adds at MID_CODE, from its bits."""
+    needed = [(band, MID_CODE) for band in (0, 1, 2, 4, 8)]
+    missing = [key for key in needed if key not in points]
+    if missing:
+        raise measure.MeasureError(f"bank points missing: {missing}")
+    bits = [points[(1 << bit, MID_CODE)] - points[(0, MID_CODE)] for bit in range(4)]
+    if any(value <= 0 for value in bits):
+        raise measure.MeasureError("the bank does not add delay with every bit")
+    return [sum(bits[bit] for bit in range(4) if band >> bit & 1) / sum(bits) for band in range(16)]
+
+
+def bank_points(points):
+    """D at codes 0, MID_CODE and 255 of every band, from the measured points.
+
+    points maps (band, code) to D and holds bands 0, 8 and 15 at those three codes
+    and bands 1, 2 and 4 at MID_CODE. Each band's share of the bank comes from its
+    bits at MID_CODE, and at every code D is the quadratic in that share through
+    bands 0, 8 and 15. Measured points are kept as they are.
+    """
+    codes = (END_CODES[0], MID_CODE, END_CODES[1])
+    needed = [(band, code) for band in (0, 8, 15) for code in codes]
+    missing = [key for key in needed if key not in points]
+    if missing:
+        raise measure.MeasureError(f"bank points missing: {missing}")
+    shares = bank_shares(points)
+    rows = []
+    for code in codes:
+        known = [points[(band, code)] for band in (0, 8, 15)]
+        if not known[0] < known[1] < known[2]:
+            raise measure.MeasureError(f"D does not rise over bands 0, 8 and 15 at DAC {code}")
+        curve = np.polynomial.Polynomial.fit([0.0, shares[8], 1.0], known, 2).convert()
+        for band in range(16):
+            value = points.get((band, code), curve(shares[band]))
+            rows.append((band, code, float(value)))
+    return sorted(rows)
+
+
+def bank_superposition(points):
+    """Measured D of band 15 at MID_CODE less band 0 plus each bit's own rise."""
+    rises = [points[(1 << bit, MID_CODE)] - points[(0, MID_CODE)] for bit in range(4)]
+    return points[(15, MID_CODE)] - points[(0, MID_CODE)] - sum(rises)
+
+
+def relative_change(before, after, change):
+    """Relative change of D per unit of change."""
+    if not (before > 0 and after > 0) or change == 0:
+        raise measure.MeasureError("sensitivity needs two positive delays and a non-zero change")
+    return (after / before - 1.0) / change
+
+
+# Detector
+
+def detector_plan(tau):
+    """dT of every cycle after the reset: inside the linear range, then saturated."""
+    return [0.0] * 5 + [tau / 2] * 5 + [-tau / 2] * 5 + [2 * tau] * 3 + [-2 * tau] * 4
+
+
+def detector_deck_body(hier, vdd, period, differences, reset_cycles=3, first=100e-12):
+    """Detector from its tap buffers, clk_cmp from ldv_inbuf, tap 8 late by dT each cycle."""
+    cycles = reset_cycles + len(differences)
+    latency = period / 8 + 12e-12
+    tap0 = [first + latency + k * period for k in range(cycles + 1)]
+    shifts = [0.0] * reset_cycles + list(differences) + [0.0]
+    tap8 = [edge + shift for edge, shift in zip(tap0, shifts)]
+    high = period / 2
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "vbench vbench 0 {vdd}",
+        "iref vbench iref 10u",
+        "ciref iref 0 50f",
+        "xbias vdd 0 iref vbn vbp ldv_bias",
+        "* clk_in from a kit inverter into the input buffer, which makes clk_cmp",
+        f"vclk sclk 0 pwl({pwl_text(clock_pwl([first + k * period for k in range(cycles + 1)], high, vdd))})",
+        "xclk 0 vbench sclk clk_in INVx2_ASAP7_75t_R",
+        "xinbuf vdd 0 clk_in line_in clk_cmp ldv_inbuf",
+        "* a kit inverter input stands in for stage 0",
+        "xline 0 vbench line_in line_load INVx1_ASAP7_75t_R",
+        "* taps from kit inverters, tap 8 late by dT in each cycle",
+        f"v0 s0 0 pwl({pwl_text(clock_pwl(tap0, high, vdd))})",
+        f"v8 s8 0 pwl({pwl_text(clock_pwl(tap8, high, vdd))})",
+        f"v4 s4 0 pwl({pwl_text(clock_pwl([t + period / 2 for t in tap0], high, vdd))})",
+        f"v6 s6 0 pwl({pwl_text(clock_pwl([t + 3 * period / 4 for t in tap0], high, vdd))})",
+    ]
+    for tap in (0, 8, 4, 6):
+        lines += [f"x{tap} 0 vbench s{tap} tap{tap} INVx2_ASAP7_75t_R",
+                  f"xtb{tap} vdd 0 tap{tap} out{tap} t{tap} ldv_tapbuf",
+                  f"cout{tap} out{tap} 0 {OUT_LOADS[tap]:.4e}"]
+    release = first + (reset_cycles - 0.4) * period
+    lines += [
+        "* release the detector reset mid-cycle",
+        f"vr sr 0 pwl({pwl_text(steps_pwl([(release, vdd)], 0.0))})",
+        "xr 0 vbench sr rst INVx2_ASAP7_75t_R",
+        "vrb srb 0 0",
+        "xrb 0 vbench srb rstb INVx2_ASAP7_75t_R",
+        f".include {hier / 'ldv_detector.sp'}",
+        "xdet vdd 0 t0 t8 t4 t6 clk_cmp vbn vbp rst dout doutb ldv_detector",
+        "* deserializer with kit inverter inputs standing in for the logic's flops",
+        "xdes vdd 0 clk_cmp dout rstb dsm0 dsm1 dsm2 dsm3 clk4 ldv_des4",
+    ]
+    for index, name in enumerate(["dsm0", "dsm1", "dsm2", "dsm3", "clk4"]):
+        lines.append(f"xf{index} 0 vbench {name} fq{index} INVx1_ASAP7_75t_R")
+    stop = first + (cycles + 0.9) * period
+    saved = ["clk_cmp", "dout", "xdet.v1p", "xdet.v1n", "xdet.v2p", "xdet.v2n"]
+    lines += [
+        "* start the PFD cleared",
+        ".nodeset v(xdet.xpfd.qu)=0 v(xdet.xpfd.qd)=0 v(xdet.xpfd.en)=0",
+        ".options method=trap",
+        ".option klu",
+        ".control", "set num_threads=1",
+        f"tran 0.5p {stop:.6e} 0 3p",
+        "wrdata detector_run.txt " + " ".join(f"v({name})" for name in saved),
+        "let final_time = time[length(time)-1]",
+        'echo "final_time = $&final_time"',
+        "quit", ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n", saved, stop, tap0[reset_cycles:reset_cycles + len(differences)]
+
+
+def detector_samples(data, level, period, tap0_edges):
+    """Integrator states and the bit at the comparator clock of each cycle.
+
+    Returns arrays (v1, v2, bits) with one entry a cycle, v1 and v2 differential.
+    The comparator clock of a cycle is its first rising clk_cmp edge after tap 0.
+    """
+    for name in ("time", "clk_cmp", "dout", "xdet.v1p", "xdet.v1n", "xdet.v2p", "xdet.v2n"):
+        if name not in data:
+            raise measure.MeasureError(f"no waveform of {name}")
+    time = data["time"]
+    clocks = measure.crossings(time, data["clk_cmp"], level, rising=True)
+    v1, v2, bits = [], [], []
+    for edge in tap0_edges:
+        inside = clocks[(clocks > edge) & (clocks < edge + period)]
+        if inside.size != 1:
+            raise measure.MeasureError(f"{inside.size} comparator clocks in the cycle at {edge:.3e} s")
+        clock = inside[0]
+        v1.append(float(np.interp(clock, time, data["xdet.v1p"] - data["xdet.v1n"])))
+        v2.append(float(np.interp(clock, time, data["xdet.v2p"] - data["xdet.v2n"])))
+        late = clock + 0.7 * period
+        if late > time[-1]:
+            raise measure.MeasureError("the run ended before the last decision was read")
+        bits.append(int(np.interp(late, time, data["dout"]) > level))
+    return np.array(v1), np.array(v2), np.array(bits, dtype=int)
+
+
+@dataclass
+class DetectorFit:
+    tau: float
+    offset: float
+    gain1: float
+    gain2: float
+    saturation: tuple
+    ratio: float = 1.0
+
+    @property
+    def weights(self):
+        """Comparator weights of the two integrators in the model's units."""
+        return (1.0, self.ratio * self.gain2)
+
+
+def comparator_ratio(v1, v2, bits, misses=0.1):
+    """Weight r of integrator 2 against integrator 1 that the comparator's bits follow.
+
+    Each bit is taken as the sign of v1 + r v2. The answer is the middle of the range
+    of r that reads every bit right, or the value that misreads fewest where no r
+    reads them all; more than a share `misses` of misread bits fails.
+    """
+    v1, v2, bits = (np.asarray(a, dtype=float) for a in (v1, v2, bits))
+    if not (v1.size == v2.size == bits.size) or v1.size < 4:
+        raise measure.MeasureError("one bit and two integrator states are needed each cycle")
+    bounds = sorted({0.0} | {float(-a / b) for a, b in zip(v1, v2) if b != 0 and -a / b > 0})
+    candidates = bounds + [2 * bounds[-1] + 1.0]
+    middles = [0.5 * (low + high) for low, high in zip(candidates, candidates[1:])]
+    wrong = [int(np.sum((v1 + r * v2 > 0) != (bits == 1))) for r in middles]
+    fewest = min(wrong)
+    if fewest > misses * bits.size:
+        raise measure.MeasureError(f"no weight reads the comparator's bits: {fewest} of {bits.size} misread")
+    good = [r for r, count in zip(middles, wrong) if count == fewest]
+    first = candidates[middles.index(good[0])]
+    last = candidates[middles.index(good[-1]) + 1]
+    if last == candidates[-1]:
+        raise measure.MeasureError("the bits set no upper limit on the weight of integrator 2")
+    return 0.5 * (first + last), fewest
+
+
+def fit_detector(differences, v1, v2, bits, linear):
+    """Step, offset, integrator gains and clip levels from the integrator states.
+
+    In cycle n the pump adds gain1 (dT[n] + offset - tau (2 bit[n-1] - 1)) to
+    integrator 1, and integrator 2 adds gain2 times integrator 1. Only the cycles
+    flagged in linear (inside the linear range, integrators off their rails) enter
+    the fits. The clip levels are the largest integrator states over the run,
+    referred to the input: seconds of integrated time difference, as the model
+    counts them. The run may not reach the rails, so they are lower limits. The
+    comparator's weight of integrator 2 comes from the bits (comparator_ratio).
+    """
+    differences = np.asarray(differences, dtype=float)
+    v1, v2, bits = (np.asarray(a, dtype=float) for a in (v1, v2, bits))
+    linear = np.asarray(linear, dtype=bool)
+    size = differences.size
+    if not (v1.size == v2.size == bits.size == linear.size == size) or size < 4:
+        raise measure.MeasureError("one dT, two integrator states and a bit are needed each cycle")
+    if not (np.all(np.isfinite(v1)) and np.all(np.isfinite(v2))):
+        raise measure.MeasureError("integrator states must be finite")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise measure.MeasureError("bits must be 0 or 1")
+
+    # Pump step against dT and the last bit
+    rows = [n for n in range(1, size) if linear[n] and linear[n - 1]]
+    if len(rows) < 6:
+        raise measure.MeasureError(f"{len(rows)} linear cycles, six or more are needed")
+    signs = 2 * bits - 1
+    basis = np.column_stack((differences[rows], signs[[n - 1 for n in rows]], np.ones(len(rows))))
+    if np.linalg.matrix_rank(basis) < 3:
+        raise measure.MeasureError("dT and the bits do not vary enough to separate step and offset")
+    increments = v1[rows] - v1[[n - 1 for n in rows]]
+    (gain1, swing, shift), *_ = np.linalg.lstsq(basis, increments, rcond=None)
+    if gain1 == 0:
+        raise measure.MeasureError("integrator 1 does not follow dT")
+    tau = -swing / gain1
+    if tau <= 0:
+        raise measure.MeasureError(f"the fed-back bit moves integrator 1 the wrong way (step {tau * 1e12:.2f} ps)")
+
+    # Second integrator against the first
+    basis2 = np.column_stack((v1[rows], np.ones(len(rows))))
+    (gain2, _), *_ = np.linalg.lstsq(basis2, v2[rows] - v2[[n - 1 for n in rows]], rcond=None)
+    if gain2 == 0:
+        raise measure.MeasureError("integrator 2 does not follow integrator 1")
+    saturation = (float(np.abs(v1).max() / abs(gain1)), float(np.abs(v2).max() / abs(gain1 * gain2)))
+    polarity = 1.0 if gain1 > 0 else -1.0
+    ratio, _ = comparator_ratio(polarity * v1, polarity * v2, bits)
+    return DetectorFit(float(tau), float(shift / gain1), float(gain1), float(gain2), saturation, ratio)
+
+
+def segment_densities(differences, bits):
+    """Share of ones for each run of equal dT, in order: [(dT, density, count)]."""
+    differences = list(differences)
+    bits = list(bits)
+    if len(differences) != len(bits) or not bits:
+        raise measure.MeasureError("one bit is needed for each dT")
+    segments = []
+    start = 0
+    for index in range(1, len(bits) + 1):
+        if index == len(bits) or differences[index] != differences[start]:
+            chunk = bits[start:index]
+            segments.append((differences[start], sum(chunk) / len(chunk), len(chunk)))
+            start = index
+    return segments
+
+
+# Samplers
+
+def sampler_skews():
+    """Times by which the data tap leads the clock tap in each cycle, in seconds.
+
+    The clock's tap buffer drives three sampler clocks, so its aux output trails a
+    data tap's by several ps and the thresholds sit below zero.
+    """
+    return [s * 1e-12 for s in range(-21, 10, 3)]
+
+
+def sampler_deck_body(vdd, period, skews):
+    """Three samplers on one tap 1 buffer; data rising and falling by skew before the clock.
+
+    The third sampler reads a steady low tap and only loads the clock, as in the IP.
+    """
+    first = period + 100e-12
+    clocks = [first + k * period for k in range(len(skews) + 1)]
+    rises = [clock - skew for clock, skew in zip(clocks, skews)] + [clocks[-1] + period / 4]
+    falls = [clock - skew - period / 2 for clock, skew in zip(clocks, skews)] + [clocks[-1] - period / 4]
+    high = period / 2
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "vbench vbench 0 {vdd}",
+        f"vc sc 0 pwl({pwl_text(clock_pwl(clocks, high, vdd))})",
+        f"vr sr 0 pwl({pwl_text(clock_pwl(rises, high, vdd))})",
+        f"vf sf 0 pwl({pwl_text(clock_pwl(falls, high, vdd))})",
+        "vq sq 0 {vdd}",
+    ]
+    for name in ("c", "r", "f", "q"):
+        lines += [f"x{name} 0 vbench s{name} tap_{name} INVx2_ASAP7_75t_R",
+                  f"xtb{name} vdd 0 tap_{name} out_{name} aux_{name} ldv_tapbuf",
+                  f"cout{name} out_{name} 0 {OUT_LOADS[0]:.4e}"]
+    lines += [
+        "xsr vdd 0 aux_c aux_r qr ldv_sampler",
+        "xsf vdd 0 aux_c aux_f qf ldv_sampler",
+        "xsq vdd 0 aux_c aux_q qq ldv_sampler",
+        "* kit inverter inputs stand in for the logic's synchronizers",
+        "xlr 0 vbench qr lr INVx1_ASAP7_75t_R",
+        "xlf 0 vbench qf lf INVx1_ASAP7_75t_R",
+        "xlq 0 vbench qq lq INVx1_ASAP7_75t_R",
+        "* start each latch on the wrong value",
+        ".ic v(qr)={vdd} v(qf)=0",
+    ]
+    stop = clocks[-1] + 0.3 * period
+    saved = ["tap_c", "tap_r", "tap_f", "qr", "qf"]
+    lines += [".options method=trap", ".option rshunt=1e10", ".control", "set num_threads=1",
+              f"tran 1p {stop:.6e} 0 2p",
+              "wrdata sampler_run.txt " + " ".join(f"v({name})" for name in saved),
+              "let final_time = time[length(time)-1]",
+              'echo "final_time = $&final_time"',
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", saved, stop, clocks[:len(skews)]
+
+
+def sampled_levels(data, level, period, clocks, name):
+    """Level of a sampler output read just before each next clock, one a cycle."""
+    time = data["time"]
+    values = []
+    for clock in clocks:
+        moment = clock + 0.8 * period
+        if moment > time[-1]:
+            raise measure.MeasureError("the run ended before the last sample was read")
+        values.append(int(np.interp(moment, time, data[name]) > level))
+    return values
+
+
+def tap_skews(data, level, clocks, clock_name, data_name, rising):
+    """Measured lead of each data edge on its clock edge, at the tap nodes."""
+    time = data["time"]
+    clock_edges = measure.crossings(time, data[clock_name], level, rising=True)
+    data_edges = measure.crossings(time, data[data_name], level, rising=rising)
+    leads = []
+    for clock in clocks:
+        near = clock_edges[np.abs(clock_edges - clock) < 100e-12]
+        if near.size != 1:
+            raise measure.MeasureError(f"no single clock tap edge near {clock:.3e} s")
+        earlier = data_edges[(data_edges < near[0] + 60e-12) & (data_edges > near[0] - 200e-12)]
+        if earlier.size != 1:
+            raise measure.MeasureError(f"no single data tap edge near {clock:.3e} s")
+        leads.append(float(near[0] - earlier[0]))
+    return leads
+
+
+def threshold_lead(leads, levels, high_when_leading=True):
+    """Lead at which a sampler's reading changes, midway between the cases either side.
+
+    levels are the readings at each lead. With high_when_leading, a lead above the
+    threshold reads 1 and a lead below it reads 0; otherwise the reverse. Exactly one
+    change is allowed.
+    """
+    pairs = sorted(zip(leads, levels))
+    if len(pairs) < 2:
+        raise measure.MeasureError("two or more cases are needed")
+    values = [value for _, value in pairs]
+    if any(value not in (0, 1) for value in values):
+        raise measure.MeasureError("readings must be 0 or 1")
+    wanted = [0, 1] if high_when_leading else [1, 0]
+    changes = [index for index in range(1, len(values)) if values[index] != values[index - 1]]
+    if len(changes) != 1 or [values[0], values[-1]] != wanted:
+        raise measure.MeasureError(f"readings {values} against leads do not change once from {wanted[0]} to {wanted[1]}")
+    index = changes[0]
+    return 0.5 * (pairs[index - 1][0] + pairs[index][0])

@@ -1,0 +1,34 @@
+#!/usr/bin/env python3
+"""Model parameters from the blocks bench"""
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run the blocks bench at each corner and keep "
+                                                 "its model parameters in tests/cases")
+    parser.add_argument("corners", nargs="+", choices=["tt", "ss", "ff"])
+    args = parser.parse_args(argv)
+    failed = []
+    for corner in args.corners:
+        target = CASES / f"model_params_{corner}.json"
+        print(f"blocks bench at {corner} for {target.relative_to(ROOT)}", flush=True)
+
+        # Measure the blocks without the model runs
+        command = [sys.executable, str(ROOT / "benches" / "blocks.py"), "--corner", corner,
+                   "--skip-model", "--params-out", str(target)]
+        result = subprocess.run(command, cwd=ROOT)
+        if result.returncode != 0:
+            print(f"FAIL: the blocks bench failed at {corner}, so {target.name} was left as it was",
+                  flush=True)
+            failed.append(corner)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

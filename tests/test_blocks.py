@@ -1,0 +1,374 @@
+"""Block bench measurement tests"""
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ledvern import blocks, measure
+from ledvern.linebench import TAPS
+from model.detector import Detector
+
+PS = 1e-12
+
+
+def ramp_taps(starts, delays, rise=20 * PS, stop=None, step=0.5 * PS):
+    """Tap waveforms: each rising edge k of tap i at starts[k] + i delays[k] / 8, high 200 ps."""
+    stop = stop or max(starts) + 2e-9
+    time = np.arange(0.0, stop, step)
+    data = {"time": time}
+    for index, tap in enumerate(TAPS):
+        value = np.zeros_like(time)
+        for start, delay in zip(starts, delays):
+            edge = start + index * delay / 8
+            rising = np.clip((time - edge) / rise + 0.5, 0, 1)
+            falling = np.clip((time - edge - 200 * PS) / rise + 0.5, 0, 1)
+            value += 0.7 * (rising - falling)
+        data[tap] = value
+    return data
+
+
+# Waveform sources
+
+def test_steps_pwl():
+    points = blocks.steps_pwl([(1e-9, 0.7), (1e-9 + 1e-12, 0.7), (2e-9, 0.0)], 0.0, edge=10 * PS)
+    assert points == [(0.0, 0.0), (1e-9, 0.0), (1e-9 + 10 * PS, 0.7), (2e-9, 0.7), (2e-9 + 10 * PS, 0.0)]
+    with pytest.raises(measure.MeasureError):
+        blocks.steps_pwl([(1e-9, 0.7), (0.5e-9, 0.0)], 0.0)
+
+
+def test_clock_pwl_inverted_for_a_kit_inverter():
+    points = blocks.clock_pwl([1e-9], 0.25e-9, 0.7)
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    # the source falls where the clock rises
+    assert points[1] == (pytest.approx(1e-9 - 7.5 * PS, abs=1e-18), 0.7)
+    assert points[2] == (pytest.approx(1e-9 + 7.5 * PS, abs=1e-18), 0.0)
+    assert blocks.clock_pwl([1e-9], 0.25e-9, 0.7, inverted=False)[2][1] == 0.7
+    with pytest.raises(measure.MeasureError):
+        blocks.clock_pwl([1e-9, 1.005e-9], 0.25e-9, 0.7)
+
+
+# Line plan and edges
+
+def test_line_plan_covers_what_the_bank_rule_needs():
+    edges = blocks.line_plan(417 * PS)
+    times = [edge.time for edge in edges]
+    assert np.all(np.diff(times) >= 417 * PS - 1e-15)
+    read = {(edge.band, edge.code) for edge in edges if edge.role in ("bank", "end", "before")}
+    assert {(band, 128) for band in (0, 1, 2, 4, 8, 15)} <= read
+    assert {(band, code) for band in (0, 8, 15) for code in (0, 255)} <= read
+    # a band change lands a slow gap after the last edge, and a DAC end waits to settle
+    for before, edge in zip(edges, edges[1:]):
+        if edge.band != before.band:
+            assert edge.time - edge.lead - before.time >= blocks.SLOW_GAP - blocks.CHANGE_LEAD - 1e-15
+        if edge.code != before.code and edge.role == "end":
+            assert edge.lead == blocks.SETTLE
+    assert [edge.supply for edge in edges if edge.role == "supply"] == [0.98] * blocks.SUPPLY_EDGES
+    # the code step runs at the loop's period at band 8
+    periodic = [edge for edge in edges if edge.role in ("before", "step", "supply")]
+    assert {edge.band for edge in periodic} == {8}
+    assert np.diff([edge.time for edge in periodic]) / PS == pytest.approx([417.0] * (len(periodic) - 1), abs=1e-6)
+    assert [edge.code for edge in periodic].count(144) == blocks.STEP_EDGES + blocks.SUPPLY_EDGES
+
+
+def test_edge_delays_known_answer():
+    edges = [blocks.Edge(1e-9, 0, 128, 1.0, "bank"), blocks.Edge(2.05e-9, 15, 128, 1.0, "bank")]
+    data = ramp_taps([1.1e-9, 2.15e-9], [400 * PS, 800 * PS])
+    found = blocks.edge_delays(data, 0.35, edges)
+    assert found[0][1] / PS == pytest.approx(400.0, abs=0.05)
+    assert found[1][1] / PS == pytest.approx(800.0, abs=0.05)
+    assert found[1][0] / PS == pytest.approx(2150.0, abs=0.05)
+    # the 800 ps edge is still in the line at a change 900 ps after it
+    late = [blocks.Edge(1e-9, 0, 128, 1.0, "bank"), blocks.Edge(1.98e-9, 15, 128, 1.0, "bank")]
+    blocks.check_gaps(edges, found)
+    with pytest.raises(measure.MeasureError, match="left tap 8"):
+        blocks.check_gaps(late, [(1.1e-9, 900 * PS), (2.1e-9, 800 * PS)])
+
+
+def test_edge_delays_missing_edge_fails():
+    edges = [blocks.Edge(1e-9, 0, 128, 1.0, "bank"), blocks.Edge(2.05e-9, 15, 128, 1.0, "bank")]
+    data = ramp_taps([1.1e-9], [400 * PS])
+    with pytest.raises(measure.MeasureError):
+        blocks.edge_delays(data, 0.35, edges)
+
+
+# Code step
+
+@pytest.mark.parametrize("kick", [0.0, 0.6, 1.2])
+def test_fit_step_known_answer(kick):
+    before, final, lag = 520 * PS, 510 * PS, 400 * PS
+    times = np.array([0.3, 0.8, 1.3, 1.8, 2.3]) * 1e-9
+    delays = final + (before - final) * (1 - kick) * np.exp(-times / lag)
+    got_final, got_kick, got_lag = blocks.fit_step(times, delays, before)
+    assert got_final / PS == pytest.approx(510.0, abs=0.01)
+    assert got_kick == pytest.approx(kick, abs=0.02)
+    if kick != 1.0:
+        assert got_lag / PS == pytest.approx(400.0, abs=10.0)
+
+
+def test_fit_step_immediate():
+    times = np.array([0.3, 0.7, 1.1, 1.5, 1.9]) * 1e-9
+    delays = np.array([519.8, 519.6, 519.7, 519.6, 519.7]) * PS
+    final, kick, lag = blocks.fit_step(times, delays, 525 * PS)
+    assert (kick, lag) == (1.0, 0.0)
+    assert final / PS == pytest.approx(519.65, abs=0.01)
+
+
+def test_fit_step_without_a_lag_fails():
+    # D swings back and forth around its end value, which no lag gives
+    times = np.array([0.3, 0.7, 1.1, 1.5, 1.9, 2.3]) * 1e-9
+    delays = np.array([500, 530, 500, 530, 515, 515]) * PS
+    with pytest.raises(measure.MeasureError, match="fits no lag"):
+        blocks.fit_step(times, delays, 520 * PS)
+
+
+def test_clean_edges():
+    edges = [blocks.Edge(1e-9, 8, 128, 1.0, "before"), blocks.Edge(1.4e-9, 8, 128, 1.0, "before"),
+             blocks.Edge(1.8e-9, 8, 144, 1.0, "step"), blocks.Edge(2.2e-9, 8, 144, 1.0, "step")]
+    delays = [(edge.time + 80 * PS, 520 * PS) for edge in edges]
+    # the change lands at 1.76 ns, while the second edge is in the line
+    assert blocks.clean_edges(edges, delays) == [True, False, True, True]
+    short = [(edge.time + 80 * PS, 250 * PS) for edge in edges]
+    assert blocks.clean_edges(edges, short) == [True, True, True, True]
+
+
+def test_fit_step_rejects_bad_input():
+    with pytest.raises(measure.MeasureError):
+        blocks.fit_step([1e-10, 2e-10, 3e-10], [1e-10] * 3, 2e-10)
+    with pytest.raises(measure.MeasureError):
+        blocks.fit_step([1e-10, 2e-10, 3e-10, float("nan")], [1e-10] * 4, 2e-10)
+    with pytest.raises(measure.MeasureError, match="did not move"):
+        blocks.fit_step([1e-10, 2e-10, 3e-10, 4e-10], [2e-10] * 4, 2e-10)
+
+
+# Bank rule
+
+def separable(band, code):
+    """D = (300 + 20 cap) ps / (1 + code / 255), with binary bank capacitors."""
+    return (300 + 20 * band) * PS / (1 + code / 255)
+
+
+def measured_points(rule=separable):
+    keys = [(band, code) for band in (0, 8, 15) for code in (0, 128, 255)]
+    keys += [(1, 128), (2, 128), (4, 128)]
+    return {key: rule(*key) for key in keys}
+
+
+def test_bank_points_known_answer():
+    rows = blocks.bank_points(measured_points())
+    assert len(rows) == 48
+    for band, code, value in rows:
+        assert value / PS == pytest.approx(separable(band, code) / PS, abs=1e-6)
+    assert abs(blocks.bank_superposition(measured_points())) / PS < 1e-9
+
+
+def test_bank_points_uneven_bits_follow_their_shares():
+    # bit 3 adds 9 units and the others 1, 2, 4: band 7 sits 7/16 of the way
+    def rule(band, code):
+        cap = (band & 7) + 9 * (band >> 3)
+        return (300 + 20 * cap) * PS / (1 + code / 255)
+    rows = {(band, code): value for band, code, value in blocks.bank_points(measured_points(rule))}
+    assert rows[(7, 0)] / PS == pytest.approx(300 + 20 * 7, abs=1e-6)
+    assert rows[(9, 255)] / PS == pytest.approx((300 + 20 * 10) / 2, abs=1e-6)
+    assert rows[(3, 128)] / PS == pytest.approx(rule(3, 128) / PS, abs=1e-6)
+
+
+def test_bank_points_bend_through_band_8():
+    # D rises as the square of the bank capacitance: band 8 pins the bend
+    def rule(band, code):
+        return (300 + 0.5 * band ** 2) * PS
+    points = measured_points(rule)
+    rows = {(band, code): value for band, code, value in blocks.bank_points(points)}
+    share = 3 / 7
+    expected = 300 + (rule(8, 0) / PS - 300) / (8 / 15) * share  # the plain line misses the bend
+    assert abs(rows[(3, 0)] / PS - expected) > 1.0
+    assert rows[(8, 255)] == points[(8, 255)]
+    assert blocks.bank_superposition(points) / PS == pytest.approx(112.5 - 0.5 * (1 + 4 + 16 + 64), abs=1e-6)
+
+
+def test_bank_points_missing_or_backwards_fails():
+    points = measured_points()
+    del points[(4, 128)]
+    with pytest.raises(measure.MeasureError, match="missing"):
+        blocks.bank_points(points)
+    points = measured_points()
+    points[(2, 128)] = points[(0, 128)] - PS
+    with pytest.raises(measure.MeasureError, match="every bit"):
+        blocks.bank_points(points)
+    points = measured_points()
+    points[(8, 255)] = points[(15, 255)] + PS
+    with pytest.raises(measure.MeasureError, match="does not rise"):
+        blocks.bank_points(points)
+
+
+def test_relative_change():
+    assert blocks.relative_change(500 * PS, 505 * PS, 10.0) == pytest.approx(1e-3, abs=1e-12)
+    assert blocks.relative_change(500 * PS, 510 * PS, -0.014) == pytest.approx(-2 / 1.4, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        blocks.relative_change(0.0, 510 * PS, 1.0)
+    with pytest.raises(measure.MeasureError):
+        blocks.relative_change(500 * PS, 510 * PS, 0.0)
+
+
+# Detector
+
+def ideal_integrators(differences, tau, offset, gain1=-2e10, gain2=0.3):
+    """Integrator states at each comparator clock of an ideal detector with these figures."""
+    model = Detector(tau, offset)
+    v1 = v2 = 0.0
+    states1, states2, bits = [], [], []
+    last = 0
+    for difference in differences:
+        pulse = difference + offset - tau * (2 * last - 1)
+        v1 += gain1 * pulse
+        v2 += gain2 * v1
+        bit = model.step(difference)
+        states1.append(v1)
+        states2.append(v2)
+        bits.append(bit)
+        last = bit
+    return np.array(states1), np.array(states2), np.array(bits)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.7 * PS, -1.3 * PS])
+def test_fit_detector_known_answer(offset):
+    tau = 4 * PS
+    differences = blocks.detector_plan(tau)[:18]
+    v1, v2, bits = ideal_integrators(differences, tau, offset)
+    fit = blocks.fit_detector(differences, v1, v2, bits, [True] * len(differences))
+    assert fit.tau / PS == pytest.approx(4.0, abs=0.01)
+    assert fit.offset / PS == pytest.approx(offset / PS, abs=0.01)
+    assert fit.gain2 == pytest.approx(0.3, abs=1e-6)
+    assert fit.saturation[0] == pytest.approx(np.abs(v1).max() / 2e10, rel=1e-9)
+
+
+def test_fit_detector_weights_from_a_long_run():
+    # the ideal detector weighs both integrators alike, which a long run pins down
+    tau = 4 * PS
+    differences = list(np.random.default_rng(5).uniform(-0.6, 0.6, 300) * tau)
+    v1, v2, bits = ideal_integrators(differences, tau, 0.3 * PS)
+    fit = blocks.fit_detector(differences, v1, v2, bits, [True] * len(differences))
+    assert fit.weights[1] == pytest.approx(1.0, abs=0.1)
+
+
+def test_fit_detector_wrong_bit_sense_fails():
+    tau = 4 * PS
+    differences = blocks.detector_plan(tau)[:18]
+    v1, v2, bits = ideal_integrators(differences, tau, 0.0)
+    with pytest.raises(measure.MeasureError, match="wrong way"):
+        blocks.fit_detector(differences, v1, v2, 1 - bits, [True] * len(differences))
+
+
+def test_fit_detector_garbled_fails():
+    differences = [0.0] * 10
+    with pytest.raises(measure.MeasureError):
+        blocks.fit_detector(differences, [0.0] * 9, [0.0] * 10, [0] * 10, [True] * 10)
+    with pytest.raises(measure.MeasureError):
+        blocks.fit_detector(differences, [0.0] * 10, [0.0] * 10, [2] * 10, [True] * 10)
+    with pytest.raises(measure.MeasureError, match="linear cycles"):
+        blocks.fit_detector(differences, [0.0] * 10, [0.0] * 10, [0] * 10, [False] * 10)
+
+
+def test_segment_densities():
+    assert blocks.segment_densities([0, 0, 1, 1, 1], [1, 0, 1, 1, 0]) == [(0, 0.5, 2), (1, 2 / 3, 3)]
+    with pytest.raises(measure.MeasureError):
+        blocks.segment_densities([0, 0], [1])
+
+
+def test_detector_samples_reads_each_cycle():
+    period = 500 * PS
+    time = np.arange(0.0, 3e-9, 1 * PS)
+    tap0 = [0.2e-9, 0.7e-9, 1.2e-9]
+    clock = np.zeros_like(time)
+    dout = np.zeros_like(time)
+    for index, edge in enumerate(tap0):
+        clock[(time > edge + 200 * PS) & (time < edge + 450 * PS)] = 0.7
+        if index == 1:
+            dout[(time > edge + 250 * PS) & (time < edge + 700 * PS)] = 0.7
+    data = {"time": time, "clk_cmp": clock, "dout": dout, "xdet.v1p": time * 1e8,
+            "xdet.v1n": np.zeros_like(time), "xdet.v2p": np.zeros_like(time), "xdet.v2n": time * 1e8}
+    v1, v2, bits = blocks.detector_samples(data, 0.35, period, tap0)
+    assert list(bits) == [0, 1, 0]
+    assert v1 == pytest.approx(-v2, abs=1e-12)
+    assert v1[1] - v1[0] == pytest.approx(0.05, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        blocks.detector_samples(data, 0.35, period, tap0 + [2.9e-9])
+    del data["dout"]
+    with pytest.raises(measure.MeasureError, match="dout"):
+        blocks.detector_samples(data, 0.35, period, tap0)
+
+
+# Samplers
+
+def test_threshold_lead_both_senses():
+    leads = [-6 * PS, -3 * PS, 0.0, 3 * PS, 6 * PS]
+    assert blocks.threshold_lead(leads, [0, 0, 0, 1, 1]) / PS == pytest.approx(1.5, abs=1e-9)
+    # unsorted leads give the same answer
+    assert blocks.threshold_lead(leads[::-1], [1, 1, 0, 0, 0]) / PS == pytest.approx(1.5, abs=1e-9)
+    assert blocks.threshold_lead(leads, [1, 1, 0, 0, 0], high_when_leading=False) / PS == \
+        pytest.approx(-1.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("levels", [[0, 1, 0, 1, 1], [1, 1, 1, 1, 1], [1, 1, 0, 0, 0], [0, 0, 2, 1, 1]])
+def test_threshold_lead_bad_readings_fail(levels):
+    with pytest.raises(measure.MeasureError):
+        blocks.threshold_lead([-6 * PS, -3 * PS, 0.0, 3 * PS, 6 * PS], levels)
+
+
+def test_sampled_levels_and_tap_skews():
+    period = 400 * PS
+    time = np.arange(0.0, 2e-9, 0.5 * PS)
+    clocks = [0.4e-9, 0.8e-9]
+
+    def square(rises):
+        value = np.zeros_like(time)
+        for rise in rises:
+            value += 0.7 * (np.clip((time - rise) / (10 * PS) + 0.5, 0, 1)
+                            - np.clip((time - rise - period / 2) / (10 * PS) + 0.5, 0, 1))
+        return value
+    data = {"time": time, "tap_c": square(clocks), "tap_r": square([c - 5 * PS for c in clocks]),
+            "qr": np.where(time > 0.5e-9, 0.7, 0.0)}
+    assert blocks.sampled_levels(data, 0.35, period, clocks, "qr") == [1, 1]
+    leads = blocks.tap_skews(data, 0.35, clocks, "tap_c", "tap_r", True)
+    assert np.array(leads) / PS == pytest.approx([5.0, 5.0], abs=0.05)
+    with pytest.raises(measure.MeasureError):
+        blocks.sampled_levels(data, 0.35, period, clocks + [1.9e-9], "qr")
+
+
+def test_decks_name_every_saved_node(tmp_path):
+    hier = Path("ip/hier")
+    body, saved = blocks.line_deck_body(hier, 0.7, blocks.line_plan(500 * PS), 32e-9, 250 * PS, [35.0])
+    assert "option temp=35.0" in body and "ldv_line" in body
+    assert all(f"v({name})" in body for name in saved)
+    body, saved, stop, tap0 = blocks.detector_deck_body(hier, 0.7, 500 * PS, [0.0, 2 * PS])
+    assert len(tap0) == 2 and stop > tap0[-1] + 500 * PS
+    assert all(f"v({name})" in body for name in saved)
+    body, saved, stop, clocks = blocks.sampler_deck_body(0.7, 500 * PS, blocks.sampler_skews())
+    assert len(clocks) == len(blocks.sampler_skews())
+    assert math.isclose(stop, clocks[-1] + 650 * PS, abs_tol=1e-15)
+
+
+def test_comparator_ratio_known_answer():
+    rng = np.random.default_rng(3)
+    v1 = rng.normal(0, 5e-3, 60)
+    v2 = rng.normal(0, 20e-3, 60)
+    bits = (v1 + 0.4 * v2 > 0).astype(int)
+    ratio, misses = blocks.comparator_ratio(v1, v2, bits)
+    assert misses == 0
+    assert ratio == pytest.approx(0.4, abs=0.05)
+    # a factor of 2 either way misreads bits
+    assert np.sum((v1 + 0.8 * v2 > 0) != bits) > 0 and np.sum((v1 + 0.2 * v2 > 0) != bits) > 0
+
+
+def test_comparator_ratio_fails_on_noise_or_no_limit():
+    rng = np.random.default_rng(4)
+    v1 = rng.normal(0, 5e-3, 60)
+    v2 = rng.normal(0, 20e-3, 60)
+    with pytest.raises(measure.MeasureError, match="misread"):
+        blocks.comparator_ratio(v1, v2, rng.integers(0, 2, 60))
+    # every bit follows v2 alone, so no upper limit
+    with pytest.raises(measure.MeasureError, match="upper limit"):
+        blocks.comparator_ratio([1e-3, -1e-3, 1e-3, -1e-3], [1.0, 1.0, -1.0, -1.0], [1, 1, 0, 0])
+    with pytest.raises(measure.MeasureError):
+        blocks.comparator_ratio([0.0] * 3, [0.0] * 3, [0] * 3)
