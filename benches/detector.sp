@@ -86,11 +86,12 @@ Xf4 0 vdrv clk4 fq4 INVx1_ASAP7_75t_R
 .control
 set noaskquit
 let ok = 1
+let measured = 1
 let first = 5
 let npoint = 7
 let dts = vector(7)
 let counts = vector(7)
-let dens = vector(14)
+let dens = vector(14)*0
 let lead = vector(2)
 let pw = vector(2)
 let widest = vector(2)
@@ -141,6 +142,7 @@ foreach duty 0.45 0.55
     if abs(last - tstop) > 1e-12
       echo "FAIL: transient stopped at $&last s (duty $duty, dT $&dtv)"
       let ok = 0
+      let measured = 0
     end
 
     * sample dout late in each cycle, after the decision on the clk_cmp edge
@@ -160,7 +162,9 @@ foreach duty 0.45 0.55
       if tc > t1
         meas tran bit find v(dout) at=$&ts
       end
-      if bit >= 0
+
+      * A low dout can sit a little below 0 V, so only the -1 V preset marks a bit not read.
+      if bit > -0.5
         let got = got + 1
         let now = 0
         if bit > vh
@@ -213,6 +217,7 @@ foreach duty 0.45 0.55
     if got < ncount
       echo "FAIL: read $&got of $&ncount bits at duty $duty, dT $&dps ps"
       let ok = 0
+      let measured = 0
     end
 
     * time clk_cmp against the x0 edge and take the detector power at dT = 0
@@ -240,76 +245,86 @@ foreach duty 0.45 0.55
 end
 
 * print the figures of each duty
+* A point with a short run or missing bits has no density, so no figure is printed.
 let fghz = 1e-9/per
 echo "input_ghz = $&fghz"
-let j = 0
-foreach tag 45 55
-  let b = j*npoint
-  let dm8 = dens[b]
-  let dm4 = dens[b+1]
-  let dm2 = dens[b+2]
-  let d0 = dens[b+3]
-  let dp2 = dens[b+4]
-  let dp4 = dens[b+5]
-  let dp8 = dens[b+6]
-  echo "duty{$tag}_density_m8 = $&dm8"
-  echo "duty{$tag}_density_m4 = $&dm4"
-  echo "duty{$tag}_density_m2 = $&dm2"
-  echo "duty{$tag}_density_0 = $&d0"
-  echo "duty{$tag}_density_p2 = $&dp2"
-  echo "duty{$tag}_density_p4 = $&dp4"
-  echo "duty{$tag}_density_p8 = $&dp8"
+if measured = 0
+  echo "FAIL: densities not printed, a run stopped early or read too few bits"
+  let ok = 0
+else
+  let j = 0
+  foreach tag 45 55
+    let b = j*npoint
+    let dm8 = dens[b]
+    let dm4 = dens[b+1]
+    let dm2 = dens[b+2]
+    let d0 = dens[b+3]
+    let dp2 = dens[b+4]
+    let dp4 = dens[b+5]
+    let dp8 = dens[b+6]
+    echo "duty{$tag}_density_m8 = $&dm8"
+    echo "duty{$tag}_density_m4 = $&dm4"
+    echo "duty{$tag}_density_m2 = $&dm2"
+    echo "duty{$tag}_density_0 = $&d0"
+    echo "duty{$tag}_density_p2 = $&dp2"
+    echo "duty{$tag}_density_p4 = $&dp4"
+    echo "duty{$tag}_density_p8 = $&dp8"
 
-  * fit the linear points
-  let slope = (dp2 - dm2)/4
-  if slope > 0
-    let tauv = 1/(2*slope)
-    let mean = (dm2 + d0 + dp2)/3
-    let offset = (0.5 - mean)/slope
-    echo "duty{$tag}_slope_per_ps = $&slope"
-    echo "duty{$tag}_tau_v_ps = $&tauv"
-    echo "duty{$tag}_offset_ps = $&offset"
-  else
-    echo "FAIL: density does not rise with dT at duty $tag percent"
-    let ok = 0
-  end
-  let cl = lead[j]
-  let pj = pw[j]
-  let wp = widest[j]*1e12
-  let sm = setup[j]*1e12
-  echo "duty{$tag}_clk_cmp_after_x0_ps = $&cl"
-  echo "duty{$tag}_widest_pfd_pulse_ps = $&wp"
-  echo "duty{$tag}_decision_before_select_ps = $&sm"
-  echo "duty{$tag}_power_mw = $&pj"
+    * fit the linear points
+    let slope = (dp2 - dm2)/4
+    if slope > 0
+      let tauv = 1/(2*slope)
+      let mean = (dm2 + d0 + dp2)/3
+      let offset = (0.5 - mean)/slope
+      echo "duty{$tag}_slope_per_ps = $&slope"
+      echo "duty{$tag}_tau_v_ps = $&tauv"
+      echo "duty{$tag}_offset_ps = $&offset"
+    else
+      echo "FAIL: density does not rise with dT at duty $tag percent"
+      let ok = 0
+    end
+    let cl = lead[j]
+    let pj = pw[j]
+    let wp = widest[j]*1e12
+    let sm = setup[j]*1e12
+    echo "duty{$tag}_clk_cmp_after_x0_ps = $&cl"
+    echo "duty{$tag}_widest_pfd_pulse_ps = $&wp"
+    echo "duty{$tag}_decision_before_select_ps = $&sm"
+    echo "duty{$tag}_power_mw = $&pj"
 
-  * check the results
-  if dm8 > dm4 | dm4 > dm2 | dm2 > d0 | d0 > dp2 | dp2 > dp4 | dp4 > dp8
-    echo "FAIL: density not monotonic in dT at duty $tag percent"
-    let ok = 0
-  end
-  if dp8 < 0.95 | dm8 > 0.05
-    echo "FAIL: stream does not saturate at 8 ps at duty $tag percent"
-    let ok = 0
-  end
-  if abs(d0 - 0.5) > 0.15
-    echo "FAIL: density at dT = 0 far from one half at duty $tag percent"
-    let ok = 0
-  end
+    * check the results
+    if dm8 > dm4 | dm4 > dm2 | dm2 > d0 | d0 > dp2 | dp2 > dp4 | dp4 > dp8
+      echo "FAIL: density not monotonic in dT at duty $tag percent"
+      let ok = 0
+    end
+    if dp8 < 0.95 | dm8 > 0.05
+      echo "FAIL: stream does not saturate at 8 ps at duty $tag percent"
+      let ok = 0
+    end
+    if abs(d0 - 0.5) > 0.15
+      echo "FAIL: density at dT = 0 far from one half at duty $tag percent"
+      let ok = 0
+    end
 
-  * A runt on an armed PFD input gives a pulse of a large part of the period.
-  if wp > 70
-    echo "FAIL: PFD pulse over 70 ps at duty $tag percent"
-    let ok = 0
+    * A runt on an armed PFD input gives a pulse of a large part of the period.
+    if wp > 70
+      echo "FAIL: PFD pulse over 70 ps at duty $tag percent"
+      let ok = 0
+    end
+    if sm < 20
+      echo "FAIL: decision under 20 ps before the select clock at duty $tag percent"
+      let ok = 0
+    end
+    if sm > 1e6
+      echo "FAIL: no changed decision was timed at duty $tag percent"
+      let ok = 0
+    end
+    if pj > 0.25 | pj <= 0
+      echo "FAIL: detector power outside 0 to 0.25 mW at duty $tag percent"
+      let ok = 0
+    end
+    let j = j + 1
   end
-  if sm < 20
-    echo "FAIL: decision under 20 ps before the select clock at duty $tag percent"
-    let ok = 0
-  end
-  if pj > 0.25 | pj <= 0
-    echo "FAIL: detector power outside 0 to 0.25 mW at duty $tag percent"
-    let ok = 0
-  end
-  let j = j + 1
 end
 echo "checks_passed = $&ok"
 .endc

@@ -335,7 +335,7 @@ def fit_line(run, period, band, guess, loads):
     lock_code = linefit.code_for_delay(coefficients, period, codes[0], codes[-1])
     gain = -(linefit.evaluate(coefficients, lock_code + 0.5) - linefit.evaluate(coefficients, lock_code - 0.5))
     print(f"line fit took {(clock.time() - started) / 60:.1f} min", flush=True)
-    return {"band": band, "codes": codes, "points": points, "d_coefficients": coefficients,
+    return {"band": band, "vdd": vdd, "codes": codes, "points": points, "d_coefficients": coefficients,
             "lag_s": lag, "lock_code": lock_code, "gain_s": gain, "bias": bias, **rates}
 
 
@@ -349,7 +349,9 @@ def start_voltages(fit, code, prefix=""):
     values = {node: float(np.interp(code, codes, [fit["bias"][key][node] for key in sorted(fit["bias"], key=int)]))
               for node in ("vbn", "vbp", "iref", "xline.vsn", "xline.vsp")}
     nodes = ["vbn", "vbp"] + (["xline.vsn", "xline.vsp"] if prefix else [])
-    return (".ic " + " ".join(f"v({prefix}{node})={values[node]:.5f}" for node in nodes)
+    # The supplies start at their level too, or the bias decoupling to vdd kicks vbp and vsp
+    return (f".ic v(vdd)={fit['vdd']:.4f} v(vbench)={fit['vdd']:.4f} "
+            + " ".join(f"v({prefix}{node})={values[node]:.5f}" for node in nodes)
             + f" v(iref)={values['iref']:.5f}")
 
 

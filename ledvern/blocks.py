@@ -1,13 +1,18 @@
 """Block measurements for the phase-domain model"""
-import math
+import time as clock
 from dataclasses import dataclass
 
 import numpy as np
 
-from . import linefit, measure
+from model.detector import Detector
+from model.params import BlockParams
+
+from . import linefit, measure, spice
 from .linebench import TAPS
 
 EDGE = 15e-12
+PS = 1e-12
+INPUT_FREQUENCY = (1.6e9, 2.4e9)
 # Input capacitance of the output buffer and both interpolator inputs on each tap
 # buffer's out node (taps 0 to 7) and of the dummy buffer on tap 8, as the line
 # bench's charge measurement gives them at tt. They are fixed here, because that
@@ -136,8 +141,9 @@ def line_deck_body(hier, vdd, edges, stop, high, temperatures=(), max_step=MAX_S
     own operating point, for the temperature sensitivity.
     """
     rises = [edge.time for edge in edges]
+    supply = steps_pwl([(e.time - e.lead - 50e-12, vdd * e.supply) for e in edges], vdd, 50e-12)
     lines = [
-        f"vdd vdd 0 pwl({pwl_text(steps_pwl([(e.time - e.lead - 50e-12, vdd * e.supply) for e in edges], vdd, 50e-12))})",
+        f"vdd vdd 0 pwl({pwl_text(supply)})",
         "vbench vbench 0 {vdd}",
         "iref vbench iref 10u",
         "* pin capacitance of the reference input",
@@ -597,3 +603,180 @@ def threshold_lead(leads, levels, high_when_leading=True):
         raise measure.MeasureError(f"readings {values} against leads do not change once from {wanted[0]} to {wanted[1]}")
     index = changes[0]
     return 0.5 * (pairs[index - 1][0] + pairs[index][0])
+
+
+# Bench runs
+
+def finals(log, count, stops, what):
+    """Final time of each transient in a log, each checked against its stop time."""
+    values = [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("final_time")]
+    measure.check_count(values, count, f"{what} transients")
+    for value, stop in zip(values, stops):
+        if value < stop * (1 - 1e-4):
+            raise measure.MeasureError(f"{what}: a transient ended at {value:.4e} s of {stop:.4e} s")
+
+
+def measure_line(run, period):
+    """D at the planned band and code points, the code step, and both sensitivities."""
+    vdd = run.params["vdd"]
+    edges = line_plan(period)
+    stop = edges[-1].time + SLOW_GAP
+    temperature = run.settings["temp"] + TEMPERATURE_STEP
+    body, saved = line_deck_body(run.hier, vdd, edges, stop, period / 2, [temperature])
+    deck = run.deck("line", body, "Line points, code step and supply step",
+                    kit_cells=["INVx2_ASAP7_75t_R"])
+    started = clock.time()
+    log = spice.run(deck)
+    finals(log, 2, [stop, edges[0].time + 1.2e-9], "line")
+    data = measure.read_wrdata(run.folder / "line_run.txt", saved)
+    measure.check_final_time(data["time"], stop, rel=1e-6)
+    delays = edge_delays(data, vdd / 2, edges)
+    check_gaps(edges, delays)
+    for edge, (start, delay), good in zip(edges, delays, clean_edges(edges, delays)):
+        print(f"  line edge at {edge.time * 1e9:6.2f} ns: band {edge.band:2d} dac {edge.code:3d} "
+              f"supply {edge.supply:.2f}: D = {delay * 1e12:7.2f} ps ({edge.role}"
+              f"{'' if good else ', crossed a change'})", flush=True)
+
+    clean = clean_edges(edges, delays)
+
+    def role(name):
+        return [(edge, start, delay) for edge, (start, delay), good in zip(edges, delays, clean)
+                if edge.role == name and good]
+
+    # Bank points at mid code and both DAC ends, each an edge alone in the line
+    points = {(edge.band, edge.code): delay for edge, _, delay in role("bank") + role("end")}
+    alone, *periodic = role("before")
+    points[(8, MID_CODE)] = alone[2]
+    measure.check_count(periodic, 2, "edges at the loop's period before the code step")
+    before = float(np.mean([delay for _, _, delay in periodic]))
+    rows = bank_points(points)
+    print(f"  bank: band 15 less the sum of its bits' rises {bank_superposition(points) * 1e12:+.2f} ps "
+          f"at dac {MID_CODE}", flush=True)
+
+    # Code step at band 8, leaving out the first edge, which crosses the line while the
+    # DAC's fast part still moves
+    stepped = role("step")
+    measure.check_count(stepped, 5, "step edges clear of the supply step")
+    step_time = next(edge.time - edge.lead for edge in edges if edge.role == "step")
+    final, kick, lag = fit_step([start + delay / 2 - step_time for _, start, delay in stepped[1:]],
+                                       [delay for _, _, delay in stepped[1:]], before)
+    gain = (before - final) / STEP_CODES
+    if gain <= 0:
+        raise measure.MeasureError(f"D rose with the code ({gain * 1e12:.3f} ps a code)")
+    rows.append((8, MID_CODE + STEP_CODES, final - before + alone[2]))
+    print(f"  code step {MID_CODE} to {MID_CODE + STEP_CODES} at band 8: "
+          f"{gain * 1e12:.3f} ps a code, kick {kick:.3f}, lag {lag * 1e12:.1f} ps", flush=True)
+
+    # Supply step after the code step
+    settled = float(np.mean([delay for _, _, delay in stepped[-2:]]))
+    lowered = role("supply")
+    measure.check_count(lowered, 2, "edges after the supply step")
+    lowered = float(np.mean([delay for _, _, delay in lowered[-2:]]))
+    supply = relative_change(settled, lowered, -SUPPLY_STEP * vdd)
+
+    # Temperature step on the first edge, from its own operating point
+    hot = measure.read_wrdata(run.folder / "line_temp0.txt", TAPS)
+    hot_delay = edge_delays(hot, vdd / 2, edges[:1])[0][1]
+    heat = relative_change(delays[0][1], hot_delay, TEMPERATURE_STEP)
+    print(f"  D changes by {supply * 100:+.1f}% a volt of supply ({(lowered - settled) * 1e12:+.2f} ps at "
+          f"band 8) and {heat * 1e6:+.0f} ppm a kelvin ({(hot_delay - delays[0][1]) * 1e12:+.2f} ps "
+          f"over {TEMPERATURE_STEP:.0f} K at band 0)", flush=True)
+    print(f"  line run took {(clock.time() - started) / 60:.1f} min", flush=True)
+    return dict(rows=rows, gain=gain, kick=kick, lag=lag, supply=supply, heat=heat)
+
+
+def measure_dtc(run):
+    """The DTC step from the DTC leaf deck, through the bench's header and leaf netlist."""
+    started = clock.time()
+    text = (spice.ROOT / "benches" / "ldv_vdtc.sp").read_text()
+    deck = spice.prepare(text, run.folder / "dtc", header_path=run.header, netlist_path=run.netlist)
+    log = spice.run(deck)
+    broken = [line for line in log.splitlines()
+              if line.startswith("FAIL") and ("stopped" in line or "no " in line)]
+    if broken:
+        raise measure.MeasureError(f"DTC run: {broken[0]}")
+    found = spice.figures(log)
+    if "vernier_step_ps" not in found:
+        raise measure.MeasureError("the DTC run printed no vernier_step_ps")
+    step = found["vernier_step_ps"] * PS
+    if not 0 < step < 50 * PS:
+        raise measure.MeasureError(f"implausible DTC step {step / PS:.2f} ps")
+    print(f"  DTC step {step / PS:.3f} ps, path mismatch {found.get('path_mismatch_ps', float('nan')):+.3f} ps "
+          f"({(clock.time() - started) / 60:.1f} min)", flush=True)
+    return step
+
+
+def measure_detector(run, period, tau):
+    """Step, offset and clip levels of the detector from its integrators, and its bit density."""
+    vdd = run.params["vdd"]
+    started = clock.time()
+    differences = detector_plan(tau)
+    body, saved, stop, tap0 = detector_deck_body(run.hier, vdd, period, differences)
+    deck = run.deck("detector", body, "Detector against dT", kit_cells=["INVx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
+    log = spice.run(deck)
+    finals(log, 1, [stop], "detector")
+    data = measure.read_wrdata(run.folder / "detector_run.txt", saved)
+    measure.check_final_time(data["time"], stop, rel=1e-6)
+    v1, v2, bits = detector_samples(data, vdd / 2, period, tap0)
+    linear = np.abs(np.asarray(differences)) < tau
+    fit = fit_detector(differences, v1, v2, bits, linear)
+
+    # Bit density against dT, beside the model's at the fitted figures
+    model = Detector(fit.tau, fit.offset, fit.saturation, fit.weights)
+    predicted = model.run(differences)
+    measured = segment_densities(differences, bits)
+    expected = segment_densities(differences, predicted)
+    for (difference, density, count), (_, wanted, _) in zip(measured, expected):
+        print(f"  detector at dT {difference / PS:+6.2f} ps: {density:.3f} ones over {count} bits "
+              f"(model {wanted:.3f})", flush=True)
+    # The last two bits of each saturated run must agree with the sign of dT
+    for index, difference in enumerate(differences):
+        following = differences[index + 1] if index + 1 < len(differences) else None
+        if abs(difference) > fit.tau and following != difference:
+            if list(bits[index - 1:index + 1]) != [int(difference > 0)] * 2:
+                raise measure.MeasureError(f"the detector is not saturated at dT {difference / PS:+.2f} ps")
+    print(f"  detector: step {fit.tau / PS:.3f} ps, offset {fit.offset / PS:+.3f} ps, "
+          f"clip levels at least {fit.saturation[0] / PS:.1f} and {fit.saturation[1] / PS:.1f} ps, "
+          f"comparator weights 1 and {fit.weights[1]:.3f} "
+          f"({(clock.time() - started) / 60:.1f} min)", flush=True)
+    return fit
+
+
+def measure_samplers(run, period):
+    """Lead that a rising or falling tap needs on tap 1 to be read as its new level."""
+    vdd = run.params["vdd"]
+    started = clock.time()
+    skews = sampler_skews()
+    body, saved, stop, clocks = sampler_deck_body(vdd, period, skews)
+    deck = run.deck("samplers", body, "Samplers against the tap 1 clock",
+                    kit_cells=["INVx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
+    log = spice.run(deck)
+    finals(log, 1, [stop], "sampler")
+    data = measure.read_wrdata(run.folder / "sampler_run.txt", saved)
+    measure.check_final_time(data["time"], stop, rel=1e-6)
+    rising = sampled_levels(data, vdd / 2, period, clocks, "qr")
+    falling = sampled_levels(data, vdd / 2, period, clocks, "qf")
+    rise_leads = tap_skews(data, vdd / 2, clocks, "tap_c", "tap_r", True)
+    fall_leads = tap_skews(data, vdd / 2, clocks, "tap_c", "tap_f", False)
+    rise = threshold_lead(rise_leads, rising, high_when_leading=True)
+    fall = threshold_lead(fall_leads, falling, high_when_leading=False)
+    print(f"  samplers: a rising tap reads high from {rise / PS:+.2f} ps before tap 1, a falling "
+          f"tap reads low from {fall / PS:+.2f} ps ({(clock.time() - started) / 60:.1f} min)", flush=True)
+    return 0.5 * (rise + fall)
+
+
+def measure_params(run, source=None):
+    """Every block measurement at the run's corner, as model parameters, and the DTC step."""
+    period = 1e-6 / run.params["lock_mhz"]
+    line = measure_line(run, period)
+    dtc = measure_dtc(run)
+    detector = measure_detector(run, period, dtc)
+    sampler = measure_samplers(run, period)
+    params = BlockParams(
+        corner=run.settings["name"], vdd=run.params["vdd"], temperature=float(run.settings["temp"]),
+        line_points=line["rows"], dac_gain=line["gain"], dac_lag=line["lag"], dac_kick=line["kick"],
+        supply_sensitivity=line["supply"], temperature_sensitivity=line["heat"], tau_v=detector.tau,
+        detector_offset=detector.offset, integrator_saturation=list(detector.saturation),
+        detector_weights=list(detector.weights), sampler_offset=sampler,
+        input_frequency=list(INPUT_FREQUENCY), source=source)
+    return params, dtc

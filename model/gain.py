@@ -121,9 +121,12 @@ MODULATION_RATIOS = (0.01, 0.02, 0.04, 0.06, 0.08, 0.10, 0.12, 0.15, 0.18, 0.22,
 
 
 def bang_bang_response(ratio, dac_gain, tau_v, period, dac_lag, step_codes, amplitude,
-                       words=3000, seed=0, kick=0.0, weights=(1.0, 1.0), latency_words=1):
+                       words=3000, seed=0, kick=0.0, weights=(1.0, 1.0), latency_words=1,
+                       saturated_codes=None):
     """Closed-loop gain of the acquisition gear to an input phase modulation.
 
+    A word of all ones or all zeros moves saturated_codes where given, and every
+    other unbalanced word step_codes (a fraction stands for a carried remainder).
     The wanted delay moves as amplitude sin(2 pi ratio n / 4) over input cycles n,
     so ratio is the modulation frequency as a share of the word rate. The run
     starts at a random error inside the linear range, and the first fifth of it is
@@ -154,11 +157,12 @@ def bang_bang_response(ratio, dac_gain, tau_v, period, dac_lag, step_codes, ampl
             ones += detector.step(delays[n] - wanted[n])
         pending.append(ones)
         seen = pending.pop(0)
+        size = saturated_codes if saturated_codes and seen in (0, 4) else step_codes
         # Late by more than half a word's ones asks for more current
         if seen > 2:
-            target += step_codes
+            target += size
         elif seen < 2:
-            target -= step_codes
+            target -= size
     keep = slice(cycles // 5, cycles)
     carrier = np.exp(-2j * math.pi * ratio * index[keep] / 4)
     output = np.mean((delays[keep] - delays[keep].mean()) * carrier)
@@ -167,7 +171,7 @@ def bang_bang_response(ratio, dac_gain, tau_v, period, dac_lag, step_codes, ampl
 
 
 def bang_bang_bandwidth(dac_gain, tau_v, period, dac_lag, step_codes, kick=0.0, weights=(1.0, 1.0),
-                        amplitude=None, seeds=2, words=3000):
+                        amplitude=None, seeds=2, words=3000, saturated_codes=None):
     """-3 dB frequency of the acquisition gear over its word rate, from bang_bang_response.
 
     The gain is averaged over seeds at each of MODULATION_RATIOS, and the
@@ -178,7 +182,8 @@ def bang_bang_bandwidth(dac_gain, tau_v, period, dac_lag, step_codes, kick=0.0, 
     gains = []
     for ratio in MODULATION_RATIOS:
         values = [abs(bang_bang_response(ratio, dac_gain, tau_v, period, dac_lag, step_codes,
-                                         amplitude, words, seed, kick, weights)) for seed in range(seeds)]
+                                         amplitude, words, seed, kick, weights,
+                                         saturated_codes=saturated_codes)) for seed in range(seeds)]
         gains.append(float(np.mean(values)))
     above = [index for index, value in enumerate(gains) if value >= HALF_POWER]
     if not above:

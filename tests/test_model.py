@@ -657,3 +657,10 @@ def test_bang_bang_response_garbled():
         gain.bang_bang_response(0.6, 0.7 * PS, 4 * PS, 500 * PS, 0.0, 1, 0.5 * PS)
     with pytest.raises(gain.GainError):
         gain.bang_bang_response(0.1, 0.7 * PS, 4 * PS, 500 * PS, 0.0, 1, 0.5 * PS, words=10)
+
+
+def test_bang_bang_half_code_with_a_full_saturated_step():
+    # half a code on one or three ones keeps the bandwidth low, whatever a saturated word moves
+    both = gain.bang_bang_bandwidth(1.0 * PS, 3.8 * PS, 625 * PS, 0.0, 0.5, saturated_codes=2)[0]
+    alone = gain.bang_bang_bandwidth(1.0 * PS, 3.8 * PS, 625 * PS, 0.0, 0.5)[0]
+    assert both < 0.1 and both == pytest.approx(alone, abs=0.02)
