@@ -92,8 +92,8 @@ let npoint = 7
 let dts = vector(7)
 let counts = vector(7)
 let dens = vector(14)*0
-let lead = vector(2)
-let pw = vector(2)
+let lead = vector(2)*0
+let pw = vector(2)*0
 let widest = vector(2)
 let setup = vector(2)
 let dts[0] = -8e-12

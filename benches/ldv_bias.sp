@@ -175,8 +175,9 @@ let vbn_dc = v(vbn)[2]
 let vbp_dc = v(vbp)[2]
 
 * start-up under the consumers
-* The step is held to 1 ps because the fast edges at ff drive a longer step's Newton
-* iteration to NaN, which ngspice then reports as a time step too small.
+* The step is held to 1 ps. The kit's BSIM-CMG build has no Newton limiting, so a longer
+* step across a fast edge at ff can throw an iterate into the runaway of the gate tunnelling
+* current, and ngspice then stops with a time step too small at whichever node comes first.
 echo "running 24 ns start-up with the consumers"
 let tstop = tstop_cs
 let tper = tper_cs

@@ -113,7 +113,7 @@ gears.
      - low, low
    * - acquisition (4)
      - band change, or leaving standby with kept codes
-     - DAC moves by the acquisition step every clk4 cycle on a word of more or fewer than two ones
+     - DAC moves by the acquisition step on a word of no or four ones, and by one code on the second word of one or three ones in the same direction
      - high
      - low
      - high
@@ -199,7 +199,7 @@ runs again.
      - 0x10
    * - 5
      - gear
-     - [2:0] tracking gain in 1/1024 DAC code a sinc2 count, [4:3] log2 of the acquisition step, [7:5] sign reversals before tracking (0 holds the acquisition gear)
+     - [2:0] tracking gain in 1/1024 DAC code a sinc2 count, [4:3] log2 of the acquisition step on a word of no or four ones, [7:5] sign reversals before tracking (0 holds the acquisition gear)
      - 0x8E
    * - 6
      - status (read only)
@@ -222,8 +222,16 @@ k_dac and the smallest tau_v. The reset gain of 6 gives K = 0.25 at 1.0 ps a
 code (1.6 GHz) and tau_v = 3 ps, and 0.07 at 0.46 ps a code (2.4 GHz) and
 tau_v = 5 ps.
 
-The acquisition step is also the step of a saturated tracking update, so it
-must stay below tau_v at the largest k_dac. The reset step of 2 codes is 2 ps
-at 1.0 ps a code. A balanced acquisition word (two ones in four) counts as a
-sign reversal, so a loop that starts at zero error still moves on to
-tracking.
+The acquisition gear moves half a code on a word of one or three ones. It
+keeps a remainder for each direction and moves one code on the second such
+word in the same direction. A balanced word (two ones in four) or a word of
+the other sign clears the remainder. This keeps the gear's bandwidth under a
+tenth of the clk4 rate, where a step of 2 codes on these words would put it
+near a quarter at 1.0 ps a code.
+
+A word of no or four ones moves the DAC by the acquisition step, which sets
+how fast the loop slews during cold lock and relock. The acquisition step is
+also the step of a saturated tracking update, so it must stay below tau_v at
+the largest k_dac. The reset step of 2 codes is 2 ps at 1.0 ps a code. A
+balanced acquisition word counts as a sign reversal, so a loop that starts at
+zero error still moves on to tracking.

@@ -14,7 +14,7 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
-from .logic import acquisition_step, tracking_codes_per_count
+from .logic import HALF_STEP, acquisition_step, tracking_codes_per_count
 
 HALF_POWER = 1.0 / math.sqrt(2.0)
 
@@ -45,13 +45,14 @@ def gear(name, registers=None):
 
     The codes a count are the logic's own reading of the gear register: the
     tracking gear moves error * gain / 1024 codes (the remainder is carried),
-    and the acquisition gear moves its step.
+    and the acquisition gear moves half a code on a word of one or three ones.
+    Its step on a word of no or four ones is acquisition_step.
     """
     if name == "acquisition":
         # Bang-bang on a word, linearized with its describing-function gain at the
         # detector's own dither (see dither_gain): one count away from two ones
-        # moves the DAC by one step.
-        return np.ones(4), 4, float(acquisition_step(registers))
+        # moves the DAC by half a code on average.
+        return np.ones(4), 4, HALF_STEP
     if name == "tracking":
         codes = tracking_codes_per_count(registers)
         if codes <= 0:
@@ -260,7 +261,8 @@ def gear_bandwidth(name, dac_gain, tau_v, period, dac_lag, registers=None, laten
     gain = loop_gain(weights.sum(), codes_per_count, dac_gain, tau_v)
     if name == "acquisition":
         ratio, _ = bang_bang_bandwidth(dac_gain, tau_v, period, dac_lag, codes_per_count, kick,
-                                       detector_weights)
+                                       detector_weights,
+                                       saturated_codes=acquisition_step(registers))
         return ratio, gain
     lag_weight = 1.0 if dac_lag == 0 else 1.0 - math.exp(-period / dac_lag)
 

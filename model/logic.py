@@ -35,9 +35,13 @@ def tracking_codes_per_count(registers=None):
 
 
 def acquisition_step(registers=None):
-    """DAC codes of an acquisition step, also the step of a saturated tracking update."""
+    """DAC codes of an acquisition step on a word of no or four ones, also the step of a saturated tracking update."""
     word = (registers or {}).get(5, RESET_WORDS[5])
     return 1 << (word >> 3 & 3)
+
+
+# Mean DAC codes of an acquisition word of one or three ones
+HALF_STEP = 0.5
 
 
 def sinc2(bits):
@@ -135,6 +139,11 @@ class Logic:
     update. A saturated update moves it by the acquisition step, and a second
     one in a row returns the loop to acquisition. A reversal count of zero in
     the gear register holds the acquisition gear.
+
+    The acquisition gear moves by its step on a word of no or four ones (or a
+    sampler pattern off lock) and by half a code on a word of one or three
+    ones: a remainder is kept for each direction, the second such word in a
+    direction moves one code, and a balanced word or a reversal clears it.
     """
 
     def __init__(self, registers=None):
@@ -175,6 +184,8 @@ class Logic:
         self.trial_ones = 0
         self.last_direction = 0
         self.reversal_count = 0
+        self.half_up = 0
+        self.half_down = 0
         self.track_phase = 0
         self.lock_progress = 0
         self.saturated_before = 0
@@ -329,6 +340,7 @@ class Logic:
             trial_bit=self.trial_bit, trial_nearest=self.trial_nearest,
             trial_phase=self.trial_phase, trial_ones=self.trial_ones,
             last_direction=self.last_direction, reversal_count=self.reversal_count,
+            half_up=self.half_up, half_down=self.half_down,
             track_phase=self.track_phase, lock_progress=self.lock_progress,
             saturated_before=self.saturated_before, residue=self.residue,
             trial_end=self.trial_end)
@@ -426,12 +438,26 @@ class Logic:
                 do_search = True
                 n["search_next"] = ACQUIRE
             else:
-                # Bang-bang on one word
-                move_size = self.acq_step
-                move_up = pattern_slow or (pattern_lock and ones > 2)
-                move_down = pattern_fast or (pattern_lock and ones < 2)
-                if move_up or move_down:
-                    direction = int(move_down) << 1 | int(move_up)
+                # Bang-bang on one word, half a code on a word of one or three ones
+                word_up = pattern_slow or (pattern_lock and ones > 2)
+                word_down = pattern_fast or (pattern_lock and ones < 2)
+                half_word = pattern_lock and ones in (1, 3)
+                move_size = 1 if half_word else self.acq_step
+                move_up = word_up and (not half_word or bool(self.half_up))
+                move_down = word_down and (not half_word or bool(self.half_down))
+                if half_word and word_up:
+                    n["half_up"] = 1 - self.half_up
+                if half_word and word_down:
+                    n["half_down"] = 1 - self.half_down
+
+                # Clear the remainders on a reversal or a balanced word
+                if not word_up:
+                    n["half_up"] = 0
+                if not word_down:
+                    n["half_down"] = 0
+
+                if word_up or word_down:
+                    direction = int(word_down) << 1 | int(word_up)
                     n["last_direction"] = direction
                     if (self.last_direction != 0 and self.last_direction != direction
                             and self.reversal_count != 7):
@@ -523,7 +549,8 @@ class Logic:
             n.update(state=TRACK, track_phase=0, lock_progress=0, saturated_before=0,
                      residue=RESIDUE_HALF, codes_valid=1)
         if do_acquire:
-            n.update(state=ACQUIRE, last_direction=0, reversal_count=0, codes_valid=1)
+            n.update(state=ACQUIRE, last_direction=0, reversal_count=0, half_up=0, half_down=0,
+                     codes_valid=1)
         if do_change:
             n.update(state=CHANGE, count=0)
         if do_search:

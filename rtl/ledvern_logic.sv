@@ -198,6 +198,8 @@ module ledvern_logic (
     logic [4:0] trial_ones,       trial_ones_d;
     logic [1:0] last_direction,   last_direction_d;
     logic [2:0] reversal_count,   reversal_count_d;
+    logic       half_up,          half_up_d;
+    logic       half_down,        half_down_d;
     logic [1:0] track_phase,      track_phase_d;
     logic [7:0] lock_progress,    lock_progress_d;
     logic       saturated_before, saturated_before_d;
@@ -215,6 +217,9 @@ module ledvern_logic (
     logic       flush;
     logic       move_up;
     logic       move_down;
+    logic       word_up;
+    logic       word_down;
+    logic       half_word;
     logic [7:0] move_size;
     logic       more_delay;
     logic       less_delay;
@@ -247,6 +252,8 @@ module ledvern_logic (
         trial_ones_d       = trial_ones;
         last_direction_d   = last_direction;
         reversal_count_d   = reversal_count;
+        half_up_d          = half_up;
+        half_down_d        = half_down;
         track_phase_d      = track_phase;
         lock_progress_d    = lock_progress;
         saturated_before_d = saturated_before;
@@ -264,6 +271,9 @@ module ledvern_logic (
         flush      = 1'b0;
         move_up    = 1'b0;
         move_down  = 1'b0;
+        word_up    = 1'b0;
+        word_down  = 1'b0;
+        half_word  = 1'b0;
         move_size  = 8'd0;
         more_delay = 1'b0;
         less_delay = 1'b0;
@@ -389,17 +399,31 @@ module ledvern_logic (
                         search_next_d = ST_ACQUIRE;
                     end else begin
                         // Bang-bang on one word of four bits
-                        move_size = acq_step;
-                        move_up   = pattern_slow || (pattern_lock && ones > 3'd2);
-                        move_down = pattern_fast || (pattern_lock && ones < 3'd2);
+                        word_up   = pattern_slow || (pattern_lock && ones > 3'd2);
+                        word_down = pattern_fast || (pattern_lock && ones < 3'd2);
+                        half_word = pattern_lock && (ones == 3'd1 || ones == 3'd3);
+
+                        // A word of one or three ones is worth half a code, so the
+                        // first in a direction is kept as a remainder and the second
+                        // moves one code. The full step of two codes puts the gear's
+                        // bandwidth at a quarter of the clk4 rate at 1 ps a code.
+                        move_size = half_word ? 8'd1 : acq_step;
+                        move_up   = word_up && (!half_word || half_up);
+                        move_down = word_down && (!half_word || half_down);
+                        if (half_word && word_up)   half_up_d   = !half_up;
+                        if (half_word && word_down) half_down_d = !half_down;
+
+                        // Clear the remainders on a reversal or a balanced word
+                        if (!word_up)   half_up_d   = 1'b0;
+                        if (!word_down) half_down_d = 1'b0;
 
                         // Count sign reversals. A balanced word counts as one, so a
                         // loop that starts at zero error still leaves, but not in the
                         // first two words after a detector reset, which the
                         // deserializer filled during it.
-                        if (move_up || move_down) begin
-                            last_direction_d = {move_down, move_up};
-                            if (last_direction != 2'b00 && last_direction != {move_down, move_up}
+                        if (word_up || word_down) begin
+                            last_direction_d = {word_down, word_up};
+                            if (last_direction != 2'b00 && last_direction != {word_down, word_up}
                                     && reversal_count != 3'd7)
                                 reversal_count_d = reversal_count + 3'd1;
                         end else if (fill >= 4'd2 && reversal_count != 3'd7) begin
@@ -533,6 +557,8 @@ module ledvern_logic (
             state_d          = ST_ACQUIRE;
             last_direction_d = '0;
             reversal_count_d = '0;
+            half_up_d        = 1'b0;
+            half_down_d      = 1'b0;
             codes_valid_d    = 1'b1;
         end
         if (do_change) begin
@@ -599,6 +625,8 @@ module ledvern_logic (
             trial_ones       <= '0;
             last_direction   <= '0;
             reversal_count   <= '0;
+            half_up          <= 1'b0;
+            half_down        <= 1'b0;
             track_phase      <= '0;
             lock_progress    <= '0;
             saturated_before <= 1'b0;
@@ -626,6 +654,8 @@ module ledvern_logic (
             trial_ones       <= trial_ones_d;
             last_direction   <= last_direction_d;
             reversal_count   <= reversal_count_d;
+            half_up          <= half_up_d;
+            half_down        <= half_down_d;
             track_phase      <= track_phase_d;
             lock_progress    <= lock_progress_d;
             saturated_before <= saturated_before_d;

@@ -152,3 +152,17 @@ def test_fault_patch_applies_to_the_rtl(tmp_path):
     assert len(sources) == len(bench.RTL)
     with pytest.raises(SystemExit):
         bench.rtl_sources(tmp_path, "no_such_fault")
+
+
+def test_acquisition_model_response_takes_the_half_code(tmp_path):
+    _, cases = bench_modules()
+    params_files(tmp_path)
+    params = cases.corner_params(tmp_path)["tt"]
+    registers = {5: cases.gear_word(reversals=0)}
+    tau_v = 4e-12
+
+    # Half a code at 1.0 ps a code is well under -3 dB at a tenth of the word rate
+    fast = cases.acquisition_model_response(registers, 1.0e-12, tau_v, 500e-12, params, 0.1, tau_v / 4)
+    slow = cases.acquisition_model_response(registers, 1.0e-12, tau_v, 500e-12, params, 0.01, tau_v / 4)
+    print(f"|H| {fast:.3f} at 0.1, {slow:.3f} at 0.01")
+    assert fast < cases.HALF_POWER < slow

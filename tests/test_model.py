@@ -291,11 +291,12 @@ def test_bandwidth_delay_and_lag_widen():
 
 
 def test_gear_reads_the_register_as_the_logic_does():
-    # tracking moves error * gain / 1024 codes, gain in bits [2:0]; acquisition 1 << bits [4:3]
+    # tracking moves error * gain / 1024 codes, gain in bits [2:0]; acquisition half a code
+    # on one or three ones whatever its step of 1 << bits [4:3] on no or four ones
     assert gain.gear("tracking")[2] == pytest.approx(6 / 1024, abs=1e-15)
     assert gain.gear("tracking", {5: 0x8B})[2] == pytest.approx(3 / 1024, abs=1e-15)
-    assert gain.gear("acquisition")[2] == 2.0
-    assert gain.gear("acquisition", {5: 0x98})[2] == 8.0
+    assert gain.gear("acquisition")[2] == 0.5
+    assert gain.gear("acquisition", {5: 0x98})[2] == 0.5
     assert gain.gear("tracking")[1] == 16 and gain.gear("acquisition")[1] == 4
 
     # reset gain 6 at 1 ps a code and tau_v 3 ps corrects a quarter of the error
@@ -632,8 +633,7 @@ def test_dither_gain_compresses_and_rejects():
 
 def test_bang_bang_bandwidth_agrees_with_a_stable_linearization():
     # one code at 0.7 ps and tau_v 4 ps: K = 0.35, well inside the stable range
-    weights, _, codes = gain.gear("acquisition", {5: 0x86})
-    assert codes == 1.0
+    weights, _, _ = gain.gear("acquisition")
     steps = gain.step_response(gain.loop_gain(4, 1, 0.7 * PS, 4 * PS), weights, 4, 4, 1.0, 500)
     linear = gain.bandwidth(gain.impulse_response(steps))
     simulated, gains = gain.bang_bang_bandwidth(0.7 * PS, 4 * PS, 500 * PS, 0.0, 1)
@@ -657,6 +657,15 @@ def test_bang_bang_response_garbled():
         gain.bang_bang_response(0.6, 0.7 * PS, 4 * PS, 500 * PS, 0.0, 1, 0.5 * PS)
     with pytest.raises(gain.GainError):
         gain.bang_bang_response(0.1, 0.7 * PS, 4 * PS, 500 * PS, 0.0, 1, 0.5 * PS, words=10)
+
+
+def test_acquisition_gear_bandwidth_takes_the_half_code():
+    # 1.0 ps a code and tau_v 3.8 ps: 2 codes on every unbalanced word would be near 0.26
+    ratio, k = gain.gear_bandwidth("acquisition", 1.0 * PS, 3.8 * PS, 625 * PS, 0.0)
+    assert k == pytest.approx(4 * 0.5 * 1.0 / (2 * 3.8), abs=1e-12)
+    expected = gain.bang_bang_bandwidth(1.0 * PS, 3.8 * PS, 625 * PS, 0.0, 0.5, saturated_codes=2)[0]
+    assert ratio == pytest.approx(expected, abs=1e-12)
+    assert ratio < 0.1
 
 
 def test_bang_bang_half_code_with_a_full_saturated_step():

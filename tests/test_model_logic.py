@@ -240,3 +240,60 @@ def test_zero_reversals_hold_the_acquisition_gear(tmp_path):
     # The reset count of four reversals moves on to tracking
     leaves = compare(tmp_path / "leaves", 3, 600, {}, registers)
     assert leaves[-1][COMPARED.index("state")] == logic_model.TRACK
+
+
+WORDS = {0: 0b0000, 1: 0b0100, 2: 0b0101, 3: 0b1101, 4: 0b1111}
+
+
+def held_acquisition(registers=None):
+    """The model preset to band 8, DAC 100, held in acquisition at balanced words."""
+    logic = logic_model.Logic({0: 8, 1: 100, 5: 0x0E, 7: 0xC3, **(registers or {})})
+    for _ in range(40):
+        logic.step(WORDS[2], 0, 0, 1)
+        if logic.state == logic_model.ACQUIRE:
+            return logic
+    raise AssertionError("the preset never reached acquisition")
+
+
+def moves(logic, ones):
+    """DAC move on each word of the given counts of ones."""
+    found = []
+    for count in ones:
+        before = logic.dac
+        logic.step(WORDS[count], 0, 0, 1)
+        found.append(logic.dac - before)
+    return found
+
+
+def test_acquisition_moves_half_a_code_on_one_or_three_ones():
+    # The second word of three ones in a row moves one code, at the second clk4 edge
+    logic = held_acquisition()
+    assert logic.dac == 100
+    assert moves(logic, [3, 3, 3, 3]) == [0, 1, 0, 1]
+    assert moves(logic, [1, 1, 1, 1]) == [0, -1, 0, -1]
+
+    # A balanced word or a reversal clears the remainder
+    assert moves(held_acquisition(), [3, 2, 3, 1, 3, 3]) == [0, 0, 0, 0, 0, 1]
+    assert moves(held_acquisition(), [1, 3, 1, 3]) == [0, 0, 0, 0]
+
+    # No or four ones take the gear's step and keep the remainder of that direction
+    assert moves(held_acquisition(), [3, 4, 3, 0, 1]) == [0, 2, 1, -2, 0]
+    assert moves(held_acquisition({5: 0x16}), [4, 0, 1, 1]) == [4, -4, 0, -1]
+
+
+def test_acquisition_half_step_matches_rtl(tmp_path):
+    registers = {0: 8, 1: 100, 5: 0x0E, 7: 0xC3}
+    sequence = [(2, 1)] * 40
+    sequence += [(count, 1) for count in (3, 3, 3, 3, 2, 3, 1, 1, 1, 3, 4, 3, 0, 1, 1, 2)]
+    sequence += [(3, 0)] * 3 + [(3, 1)] * 6 + [(1, 1), (3, 1), (4, 1), (1, 1), (1, 1), (0, 1)]
+    logic = logic_model.Logic(registers)
+    words, expected = [], []
+    for count, s6 in sequence:
+        logic.step(WORDS[count], 0, 0, s6)
+        words.append(WORDS[count] | s6 << 6)
+        expected.append(tuple(getattr(logic, name) for name in COMPARED))
+    print(f"replaying {len(words)} scripted acquisition words in Icarus")
+    found = mismatches(expected, replay(tmp_path, words, registers))
+    assert not found, "\n".join(found[:20])
+    codes = {row[COMPARED.index("dac")] for row in expected}
+    assert len(codes) > 4

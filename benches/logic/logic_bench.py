@@ -42,12 +42,15 @@ def main():
     parser.add_argument("--cases", help="comma-separated case groups to run (default all)")
     parser.add_argument("--params", type=Path, default=ROOT / "tests" / "cases",
                         help="folder of model_params_<corner>.json from the blocks bench")
+    parser.add_argument("--corners", default="tt,ss,ff",
+                        help="comma-separated corners to read (development runs only, sign-off needs all)")
     args = parser.parse_args()
     start = time.monotonic()
 
     # Read the model parameters of every corner before building
     sys.path.insert(0, str(ROOT))
     sys.path.insert(0, str(HERE))
+    os.environ["LOGIC_BENCH_CORNERS"] = args.corners
     from logic_cases import CASES, corner_params
     from model.params import ParamsError
     try:
@@ -75,7 +78,8 @@ def main():
     runner.build(sources=rtl_sources(folder, args.fault), hdl_toplevel="ledvern_logic",
                  build_dir=folder / "sim", always=True, timescale=("1ps", "1ps"),
                  log_file=folder / "build.log")
-    environment = {"LOGIC_BENCH_RESULTS": str(results), "LOGIC_BENCH_PARAMS": str(args.params.resolve())}
+    environment = {"LOGIC_BENCH_RESULTS": str(results), "LOGIC_BENCH_PARAMS": str(args.params.resolve()),
+                   "LOGIC_BENCH_CORNERS": args.corners}
     if args.cases:
         environment["LOGIC_BENCH_CASES"] = args.cases
     print("running the cases", flush=True)
@@ -103,6 +107,8 @@ def main():
         sys.exit("FAIL: no case ran")
     if missing:
         sys.exit(f"FAIL: case groups that never reported: {', '.join(missing)}")
+    if args.corners != "tt,ss,ff":
+        sys.exit(f"FAIL: corners {args.corners} only, so the figures stand for no sign-off")
 
 
 if __name__ == "__main__":
