@@ -31,6 +31,14 @@ def main():
     parser.add_argument("--skip-model", action="store_true", help="stop after the block measurements")
     args = parser.parse_args()
     run = bench.Run(args, "blocks", CELLS)
+    _, _, failures = measure_and_model(run, args.params_out, args.skip_model)
+    print(f"blocks bench took {run.minutes():.1f} minutes")
+    return 1 if failures else 0
+
+
+def measure_and_model(run, params_out=None, skip_model=False):
+    """The block measurements at the run's corner and the model's figures; returns
+    (parameters, DTC step, failures). The loop bench calls this first."""
     vdd = run.params["vdd"]
     print(f"blocks bench at {run.settings['name']} ({vdd} V, {run.settings['temp']} C, "
           f"wire_scale {run.params.get('wire_scale', 1.0)})", flush=True)
@@ -42,11 +50,11 @@ def main():
     params, dtc = blocks.measure_params(run, source)
     measured = run.minutes()
     save(params, run.folder / "model_params.json")
-    if args.params_out:
-        save(params, args.params_out)
+    if params_out:
+        save(params, params_out)
     print(f"block measurements took {measured:.1f} minutes", flush=True)
-    if args.skip_model:
-        return 0
+    if skip_model:
+        return params, dtc, []
 
     # Run the model at the corner
     values, failures = {}, []
@@ -79,8 +87,7 @@ def main():
           "the DTC step measured on transistors")
     for failure in failures:
         print(f"FAIL: {failure}")
-    print(f"blocks bench took {run.minutes():.1f} minutes")
-    return 1 if failures else 0
+    return params, dtc, failures
 
 
 if __name__ == "__main__":

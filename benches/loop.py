@@ -1,45 +1,56 @@
 #!/usr/bin/env python3
 """Closed loop in two runs, with the logic through d_cosim
 
+The bench first makes every measurement of the blocks bench at the corner and runs
+the model on them (the same code, so the loop prints the blocks figures too).
+
 The settling run keeps the feedback path on transistors (input buffer, bias, tap
-buffers, samplers, detector and deserializer) with the logic through d_cosim. The
-line is behavioural, fitted to the transistor line that this bench measures first
-at the corner: D at the codes the run visits, its DAC gain, the lag of the DAC bias
-behind a code step, and the tap 0 and tap 8 edges. The output buffers and the
-interpolators only load the tap buffers, so they are capacitors of their measured
-input charge. The run starts from preset codes about 2.5 tau_v late and runs until
-lock has been held for 64 cycles; the static phase error is the mean over that hold.
+buffers 0, 1, 2, 4, 6 and 8, samplers, detector and deserializer) with the logic
+through d_cosim. The line is behavioural, fitted to the transistor line measured
+above: D at the band's measured codes, the lag and kick of D behind the code step,
+and the tap 0 and tap 8 edges at the loop's period. Taps 3, 5 and 7 and the output
+buffers and interpolators only load the line and the tap buffers, so the fitted
+line holds their load and the tap buffer outputs carry its measured charge. The run
+starts in the acquisition gear from a preset code PRESET_TAU tau_v late and runs
+until lock has been held for 64 cycles; the static phase error is the mean over
+that hold.
 
 The transistor cycles are the whole transistor deck alone, started in the
 acquisition gear at the settled code offset by +tau_v/2 and by -tau_v/2 of line
-delay, for ten input cycles. Each case must show a count of ones on the right side
-of half and a DAC update of the right sign.
+delay. Each case must show a count of ones on the right side of half and a DAC
+update of the right sign. At tau_v/2 the detector gives words of one or three
+ones, on which the acquisition gear moves half a code, so the first update needs
+two fresh words. The deserializer's first word still holds the bits of the
+detector reset, so the cases run 16 input cycles rather than ten.
 
-In both runs the logic's reset, register handover, bias settle and code change run
-on a fast clock of the bench's own while the analog deck is static (see the
-co-simulation wrapper), so the input clock starts only once the codes are in.
+In both runs the logic's reset, register handover and code change run on a fast
+clock of the bench's own while the analog deck is static (see the co-simulation
+wrapper), and the bias and DAC replica nodes start at their measured voltages, so
+the input clock starts once the codes are in.
 
 loop.model_error_pct compares the phase-domain model with the settling run on the
 same phase step. The model starts from the same band and preset code in the same
-gear, with the line measured here (points, DAC gain and lag) and the blocks measured
-here. The tap 8 error of each, one value an input cycle from the first cycle at the
-preset codes, is averaged over windows of 16 cycles (one tracking update), which
-removes the acquisition gear's one-code dither. The figure is
+gear, with the parameters measured above (line points, DAC gain, lag and kick,
+detector, samplers). The tap 8 error of each, one value an input cycle from the
+first cycle at the preset codes, is averaged over windows of 16 cycles (one
+tracking update), which removes the acquisition gear's dither. The figure is
 100 * max |e_model - e_run| / |e_0| over the windows both records hold, where e_0 is
 the settling run's mean error over its first four cycles.
 """
-import math
 import subprocess
 import sys
 import time as clock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
-from ledvern import behavioural, bench, linefit, measure, modelcompare, spice, stimulus
-from ledvern.linebench import deck_body as line_deck, line_delay, out_loads, TAPS
+import blocks as blocks_bench
+from ledvern import behavioural, bench, blocks, measure, modelcompare, spice, stimulus
+from ledvern.linebench import TAPS
+from model.line import Line
 
 LOGIC_INPUTS = (["clk4", "rst_n", "stby"] + [f"dsm{bit}" for bit in (3, 2, 1, 0)]
                 + ["s2", "s4", "s6", "pclk", "reg_we"] + [f"reg_addr{bit}" for bit in (2, 1, 0)]
@@ -70,54 +81,13 @@ PCLK_PERIOD = 50e-12
 CLOCK_START = 2.5e-9
 # Steps of 4 ps and more stop the detector with a time step too small
 MAX_STEP = 3e-12
+MAX_CYCLES = 400
 HOLD_CYCLES = 64
-SLICE_CYCLES = 24
-TRANSISTOR_CYCLES = 10
+TRANSISTOR_CYCLES = 16
 LOCK_COUNT = 4
 STATE_ACQUIRE, STATE_TRACK = 4, 5
 CONTROL = {STATE_TRACK: 0xC7, STATE_ACQUIRE: 0xC3}
 PRESET_TAU = 2.5
-FIT_OFFSETS = (-40, -20, 0, 16)
-FIT_START = 0.1e-9
-FIT_CYCLES = 4
-FIT_STEP = 2
-FIT_LAG_CYCLES = 8
-
-
-def search_band(run, period, tau_v):
-    """Band whose DAC range holds D = T with room for the preset, by open-loop runs."""
-    folder = run.folder / "presets"
-    folder.mkdir(exist_ok=True)
-    spice.spiceinit(folder)
-    (run.folder / "kit_cells.sp").write_text(spice.kit_cell("INVx2_ASAP7_75t_R"))
-    cache = {}
-
-    def delay(band, code):
-        if (band, code) not in cache:
-            deck = folder / f"b{band}_d{code}.sp"
-            includes = (f".include {run.header}\n.include {run.netlist}\n"
-                        f".include {run.folder / 'kit_cells.sp'}\n")
-            deck.write_text("Preset search\n" + includes + line_deck(run, [(band, code)]))
-            spice.run(deck)
-            data = measure.read_wrdata(folder / f"band{band}_dac{code}.txt", TAPS)
-            cache[(band, code)] = line_delay(data, run.params["vdd"] / 2)
-            print(f"  band {band:2d} dac {code:3d}: D = {cache[(band, code)] * 1e12:.1f} ps",
-                  flush=True)
-        return cache[(band, code)]
-
-    low, high = 0, 15
-    while low < high:
-        band = (low + high + 1) // 2
-        if delay(band, 128) <= period:
-            low = band
-        else:
-            high = band - 1
-    band = low
-    if delay(band, 0) < period + 2 * PRESET_TAU * tau_v and band < 15:
-        band += 1
-    points = [(code, delay(band, code)) for code in (0, 128, 255)]
-    guess = linefit.code_for_delay(linefit.fit_polynomial(points), period, 0, 255)
-    return band, int(round(guess))
 
 
 def build_logic(folder, name, start_state, band, code):
@@ -228,115 +198,49 @@ def feedback_lines(run):
     ]
 
 
-def fit_line(run, period, band, guess, loads):
-    """Transistor line at the corner and input frequency; returns the fit of D and its lag.
+def choose_band(line, period, tau_v):
+    """Band whose DAC holds D = T nearest mid code with room for the preset, its lock code and preset."""
+    best = None
+    for band in line.bands:
+        longest, shortest = line.delay(band, 0.0), line.delay(band, 255.0)
+        if not shortest < period + PRESET_TAU * tau_v < longest or not shortest < period:
+            continue
+        codes = np.arange(256, dtype=float)
+        delays = line.delay(band, codes)
+        lock = float(np.interp(-period, -delays, codes))
+        preset = int(np.floor(np.interp(-(period + PRESET_TAU * tau_v), -delays, codes)))
+        if best is None or abs(lock - 128) < abs(best[1] - 128):
+            best = (band, lock, preset)
+    if best is None:
+        raise measure.MeasureError(f"no band holds D = T = {period * 1e12:.1f} ps with room for the preset")
+    return best
 
-    Each code starts from its operating point and runs FIT_CYCLES input cycles, D being
-    the mean over the last two. A code step from the lowest to the lock code FIT_STEP
-    cycles in gives the lag of the DAC's replica biases behind a code change.
+
+def line_fit(run, params, line, band, lock_code, period):
+    """The behavioural line's fit: the model's D at the band, DAC lag and kick, edges and bias.
+
+    Everything comes from the block measurements of this run: D from the line points,
+    the lag and kick from the code step, and the tap edges and bias voltages from the
+    line run at band 8 with the input at the loop's period.
     """
     vdd = run.params["vdd"]
-    codes = sorted({min(255, max(0, guess + offset)) for offset in FIT_OFFSETS})
-    stop = FIT_START + FIT_CYCLES * period
-    step_stop = FIT_START + (FIT_STEP + FIT_LAG_CYCLES) * period
-    step_time = FIT_START + (FIT_STEP - 0.5) * period
-    lines = [
-        "vdd vdd 0 {vdd}",
-        "iref vdd iref 10u",
-        "ciref iref 0 50f",
-        f"vsrc src 0 pulse({{vdd}} 0 {FIT_START:.6e} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})",
-        "xdrive 0 vdd src clk_in INVx2_ASAP7_75t_R",
-        "xbias vdd 0 iref vbn vbp ldv_bias",
-        "xinbuf vdd 0 clk_in line_in clk_cmp ldv_inbuf",
-        f".include {run.hier / 'ldv_line.sp'}",
-        "xline vdd 0 line_in vbn " + " ".join(CODE_NODES) + " " + " ".join(TAPS) + " ldv_line",
-    ] + tap_buffer_lines(loads)
-    lines += [
-        "* code bits from a kit inverter each, so they switch with a real edge at vdd",
-    ]
-    for bit in range(8):
-        lines.append(f"vd{bit} nd{bit} 0 pwl(0 0 1 0)")
-        lines.append(f"xd{bit} 0 vdd nd{bit} d{bit} INVx2_ASAP7_75t_R")
-    for bit in range(4):
-        lines.append(f"xb{bit} 0 vdd nb{bit} b{bit} INVx2_ASAP7_75t_R")
-        lines.append(f"vb{bit} nb{bit} 0 dc {0 if band >> bit & 1 else vdd}")
     saved = TAPS + ["xline.vsn", "xline.vsp", "vbn", "vbp", "iref"]
-    lines += [".options method=trap", ".control", "set num_threads=1"]
-    for code in codes:
-        for bit in range(8):
-            level = 0 if code >> bit & 1 else vdd
-            lines.append(f"alter @vd{bit}[pwl] = [ 0 {level} 1 {level} ]")
-        lines += [
-            f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
-            f"wrdata linefit_{code}.txt " + " ".join(f"v({name})" for name in saved),
-            "let final_time = time[length(time)-1]",
-            'echo "final_time = $&final_time"',
-            "destroy all",
-        ]
-    # step from the lowest code to the lock code, every bit at once
-    low, high = codes[0], int(round(guess))
-    for bit in range(8):
-        before = 0 if low >> bit & 1 else vdd
-        after = 0 if high >> bit & 1 else vdd
-        lines.append(f"alter @vd{bit}[pwl] = [ 0 {before} {step_time - 10e-12:.6e} {before} "
-                     f"{step_time + 10e-12:.6e} {after} ]")
-    lines += [
-        f"tran 1p {step_stop:.6e} 0 {MAX_STEP:.3e}",
-        "wrdata linefit_step.txt " + " ".join(f"v({name})" for name in saved),
-        "let final_time = time[length(time)-1]",
-        'echo "final_time = $&final_time"',
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    body = "\n".join(lines) + "\n"
-    deck = run.deck("linefit", body, "Line fit at the corner", kit_cells=["INVx2_ASAP7_75t_R"])
-    started = clock.time()
-    log = spice.run(deck)
-    finals = [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("final_time")]
-    measure.check_count(finals, len(codes) + 1, "line fit runs")
-    for final, wanted in zip(finals, [stop] * len(codes) + [step_stop]):
-        if final < wanted * 0.999:
-            raise measure.MeasureError(f"a line fit run ended at {final:.3e} s of {wanted:.3e} s")
-
-    points = []
-    bias = {}
-    for code in codes:
-        data = measure.read_wrdata(run.folder / f"linefit_{code}.txt", saved)
-        bias[code] = {node: float(data[node][0]) for node in ("vbn", "vbp", "iref", "xline.vsn", "xline.vsp")}
-        starts, delays = linefit.cycle_delays(data["time"], [data[tap] for tap in TAPS], vdd / 2,
-                                              FIT_START)
-        measure.check_count(delays, 3, f"cycles at DAC {code}")
-        points.append((code, float(np.mean(delays[1:3]))))
-    coefficients = linefit.fit_polynomial(points)
-    for code, value in points:
-        print(f"  line fit: band {band} dac {code:3d}: D = {value * 1e12:.2f} ps "
-              f"(polynomial {linefit.evaluate(coefficients, code) * 1e12:.2f} ps)", flush=True)
-
-    # lag of both replica biases behind the code step
-    data = measure.read_wrdata(run.folder / "linefit_step.txt", saved)
-    time = data["time"]
-    lags = []
-    for node in ("xline.vsn", "xline.vsp"):
-        value = data[node]
-        before = float(np.interp(step_time - 0.5 * period, time, value))
-        after = float(np.interp(step_stop, time, value))
-        lags.append(linefit.fit_lag(time, value, step_time, before, after))
-    lag = max(lags)
-    print(f"  line fit: lag of vsn {lags[0] * 1e12:.1f} ps, vsp {lags[1] * 1e12:.1f} ps", flush=True)
-
-    data = measure.read_wrdata(run.folder / f"linefit_{codes[-1]}.txt", saved)
-    window = data["time"] > FIT_START + period
+    data = measure.read_wrdata(run.folder / "line_run.txt", saved)
+    edges = [edge for edge in blocks.line_plan(period) if edge.role in ("before", "step")]
+    measure.check_count(edges, 4, "line edges at the loop's period")
+    window = (data["time"] > edges[0].time) & (data["time"] < edges[-1].time + period)
+    time = data["time"][window]
     rates = {}
     for tap in ("tap0", "tap8"):
         for rising, name in ((True, "rise"), (False, "fall")):
-            rates[f"{name}{tap[3:]}_s"] = measure.edge_rate(data["time"][window], data[tap][window],
-                                                            0.0, vdd, rising)
-    lock_code = linefit.code_for_delay(coefficients, period, codes[0], codes[-1])
-    gain = -(linefit.evaluate(coefficients, lock_code + 0.5) - linefit.evaluate(coefficients, lock_code - 0.5))
-    print(f"line fit took {(clock.time() - started) / 60:.1f} min", flush=True)
-    return {"band": band, "vdd": vdd, "codes": codes, "points": points, "d_coefficients": coefficients,
-            "lag_s": lag, "lock_code": lock_code, "gain_s": gain, "bias": bias, **rates}
+            rates[f"{name}{tap[3:]}_s"] = measure.edge_rate(time, data[tap][window], 0.0, vdd, rising)
+    bias = {node: float(data[node][0]) for node in ("vbn", "vbp", "iref")}
+    bias.update({node: float(np.mean(data[node][window])) for node in ("xline.vsn", "xline.vsp")})
+    coefficients = list(line.coefficients[band])
+    gain = line.delay(band, lock_code - 0.5) - line.delay(band, lock_code + 0.5)
+    return {"band": band, "vdd": vdd, "d_coefficients": coefficients, "lag_s": params.dac_lag,
+            "kick": params.dac_kick, "lock_code": lock_code, "gain_s": gain,
+            "bias": {int(round(lock_code)): bias}, "release_s": CLOCK_START - 0.5e-9, **rates}
 
 
 def start_voltages(fit, code, prefix=""):
@@ -357,8 +261,7 @@ def start_voltages(fit, code, prefix=""):
 
 def settling_deck(run, name, period, fit, loads, preset, stop, max_step, hold):
     vdd = run.params["vdd"]
-    start_ns = linefit.evaluate(fit["d_coefficients"], preset)
-    model = dict(fit, d_start_s=start_ns)
+    model = dict(fit, d_start_s=sum(c * preset ** k for k, c in enumerate(fit["d_coefficients"])))
     lines = stimulus_lines(vdd, period, fit["band"], preset, STATE_ACQUIRE, stop)
     lines += feedback_lines(run)
     lines.append(behavioural.line_subckt(model, vdd, taps=FEEDBACK_TAPS).rstrip())
@@ -410,94 +313,85 @@ def band_of(data, index, vdd):
     return sum(int(data[f"b{bit}"][index] > vdd / 2) << bit for bit in range(4))
 
 
-def update_errors(data, period, vdd, start):
-    """Tap 8 error at the tap buffers for every input cycle after start, with its time."""
-    time = data["time"]
-    edges0 = measure.crossings(time, data["aux0"], vdd / 2)
-    edges8 = measure.crossings(time, data["aux8"], vdd / 2)
-    edges8 = edges8[edges8 > start]
-    errors = measure.pair_errors(edges8, edges0, period)
-    times = np.array([edge for edge in edges8
-                      if np.min(np.abs(edges0 - edge)) < period / 2])
-    return times, errors
-
-
 def main():
     parser = bench.arguments(__doc__)
     parser.add_argument("--max-step-scale", type=float, default=1.0)
-    parser.add_argument("--max-cycles", type=int, default=600)
-    parser.add_argument("--tau-v", type=float, default=4e-12, help="Vernier step in s")
+    parser.add_argument("--max-cycles", type=int, default=MAX_CYCLES)
     parser.add_argument("--full", action="store_true",
                         help="run the whole transistor deck from the preset instead of the two runs")
-    parser.add_argument("--stop-after", choices=["fit", "slice", "settling"], default=None)
+    parser.add_argument("--stop-after", choices=["blocks", "settling"], default=None)
     args = parser.parse_args()
     run = bench.Run(args, "loop")
     vdd = run.params["vdd"]
     period = 1e-6 / run.params["lock_mhz"]
     max_step = min(period / 170, MAX_STEP) * args.max_step_scale
-    tau_v = args.tau_v
-    print(f"loop bench at {run.settings['name']}, {run.params['lock_mhz']:.0f} MHz", flush=True)
+    print(f"loop bench at {run.settings['name']}, {run.params['lock_mhz']:.0f} MHz, "
+          f"maximum step {max_step * 1e12:.2f} ps", flush=True)
 
-    # find the band and fit the transistor line around D = T
-    band, guess = search_band(run, period, tau_v)
-    print(f"band {band}, D = T near DAC {guess}", flush=True)
-    loads = out_loads(run)
-    fit = fit_line(run, period, band, guess, loads)
-    preset_delay = period + PRESET_TAU * tau_v
-    preset = int(math.floor(linefit.code_for_delay(fit["d_coefficients"], preset_delay, 0, 255)))
-    print(f"line fit: D = T at DAC {fit['lock_code']:.2f}, {fit['gain_s'] * 1e12:.3f} ps a code, "
-          f"lag {fit['lag_s'] * 1e12:.1f} ps; preset DAC {preset}, "
-          f"{(linefit.evaluate(fit['d_coefficients'], preset) - period) * 1e12:.1f} ps late", flush=True)
-    if args.stop_after == "fit":
-        return 0
+    # measure the blocks and run the model, as the blocks bench
+    params, dtc, failures = blocks_bench.measure_and_model(run)
+    print(f"block measurements and model took {run.minutes():.1f} minutes", flush=True)
+    if args.stop_after == "blocks":
+        return 1 if failures else 0
+
+    # pick the band and preset on the measured line
+    line = Line(params)
+    band, lock_code, preset = choose_band(line, period, params.tau_v)
+    fit = line_fit(run, params, line, band, lock_code, period)
+    fit["d_start_s"] = line.delay(band, float(preset))
+    print(f"band {band}: D = T at DAC {lock_code:.1f}, {fit['gain_s'] * 1e12:.3f} ps a code there; "
+          f"preset DAC {preset}, {(fit['d_start_s'] - period) * 1e12:.1f} ps late "
+          f"({PRESET_TAU} tau_v asked); DAC lag {params.dac_lag * 1e9:.2f} ns, kick {params.dac_kick:.2f}",
+          flush=True)
     if args.full:
-        return full_loop(run, period, fit, preset, max_step, args.max_cycles)
-
-    # time a slice of the settling run
-    slice_stop = CLOCK_START + SLICE_CYCLES * period
-    body = settling_deck(run, "slice", period, fit, loads, preset, slice_stop, max_step, None)
-    final, minutes = run_deck(run, "slice", body, "Settling run slice", slice_stop)
-    per_cycle = minutes * 60 / SLICE_CYCLES
-    print(f"settling run cost: {per_cycle:.2f} s a cycle over a {SLICE_CYCLES}-cycle slice "
-          f"(with {CLOCK_START * 1e9:.0f} ns of start-up)", flush=True)
-    print(f"settling_seconds_per_cycle = {per_cycle:.3f}")
-    projected = per_cycle * args.max_cycles / 60
-    print(f"settling run projected at {projected:.1f} min for {args.max_cycles} cycles", flush=True)
-    if args.stop_after == "slice":
-        return 0
+        return full_loop(run, period, fit, params, preset, max_step, args.max_cycles)
 
     # settle until lock has been held
     stop = CLOCK_START + args.max_cycles * period
-    body = settling_deck(run, "settling", period, fit, loads, preset, stop, max_step,
+    body = settling_deck(run, "settling", period, fit, blocks.OUT_LOADS, preset, stop, max_step,
                          (vdd / 2, HOLD_CYCLES * period))
     final, minutes = run_deck(run, "settling", body, "Settling run", stop)
-    print(f"settling run took {minutes:.1f} min", flush=True)
+    cycles = (final - CLOCK_START) / period
+    print(f"settling run took {minutes:.1f} min for {cycles:.0f} input cycles, "
+          f"{minutes * 60 / cycles:.2f} s a cycle", flush=True)
+    print(f"settling_seconds_per_cycle = {minutes * 60 / cycles:.3f}")
     data = measure.read_wrdata(run.folder / "settling.txt", SAVED + ["ivdd"])
     settled = report_settling(data, run, period, fit, preset, final)
+    if settled["locked"]:
+        error_pct = model_comparison(params, period, band, preset, settled)
+        print(f"model_error_pct = {error_pct:.2f}")
+        print("model_error_pct compares the model with the settling run on the same phase step")
+    else:
+        print("FAIL: no model comparison, because the settling run did not hold lock")
     if args.stop_after == "settling":
         return 0
 
     # transistor cycles at the settled code plus and minus tau_v/2
-    cases = transistor_cycles(run, period, fit, settled, tau_v, max_step)
-    power = report_power(run, period, cases, settled)
+    cases = transistor_cycles(run, period, fit, settled, params.tau_v, max_step)
+    report_power(run, period, cases, settled)
     locked = int(settled["locked"] and all(case["passed"] for case in cases))
     print(f"locked = {locked}")
     print("locked is 1 only when the settling run held lock and both transistor cases passed")
     print(f"loop bench took {run.minutes():.1f} minutes")
-    return 0
+    return 1 if failures else 0
 
 
-def full_loop(run, period, fit, preset, max_step, max_cycles):
-    """Whole transistor deck from the preset codes until lock has been held."""
+def full_loop(run, period, fit, params, preset, max_step, max_cycles):
+    """Whole transistor deck from the preset codes until lock has been held, and the model's comparison."""
     vdd = run.params["vdd"]
     stop = CLOCK_START + max_cycles * period
     saved = ["xtop.aux0", "xtop.aux8", "xtop.tap0", "xtop.tap8", "lock"] + CODE_NODES
-    body = transistor_deck(run, "full", period, fit, preset, stop, max_step, saved, STATE_TRACK,
+    body = transistor_deck(run, "full", period, fit, preset, stop, max_step, saved, STATE_ACQUIRE,
                            (vdd / 2, HOLD_CYCLES * period))
     final, minutes = run_deck(run, "full", body, "Whole transistor loop", stop)
     print(f"whole transistor loop took {minutes:.1f} min", flush=True)
     data = measure.read_wrdata(run.folder / "full.txt", saved + ["ivdd"])
     settled = report_settling(data, run, period, fit, preset, final, prefix="xtop.")
+    if settled["locked"]:
+        error_pct = model_comparison(params, period, fit["band"], preset, settled,
+                                     label="whole transistor loop")
+        print(f"model_error_pct = {error_pct:.2f}")
+        print("model_error_pct here compares the model with the whole transistor loop")
     print(f"locked = {int(settled['locked'])}")
     print("locked is the whole transistor loop's, from the preset codes")
     return 0
@@ -507,7 +401,8 @@ def report_settling(data, run, period, fit, preset, final, prefix=""):
     """Lock, static phase error and settling of a run from preset codes (prefix names the tap nodes' instance)."""
     vdd = run.params["vdd"]
     time = data["time"]
-    measure.check_final_time(time, final, rel=1e-6)
+    # ngspice echoes the final time to five digits
+    measure.check_final_time(time, final, rel=1e-4)
     bands = {band_of(data, index, vdd) for index in np.nonzero(time > CLOCK_START)[0]}
     if bands != {fit["band"]}:
         raise measure.MeasureError(f"the settling run left the fitted band: {sorted(bands)}")
@@ -553,7 +448,7 @@ def report_settling(data, run, period, fit, preset, final, prefix=""):
 
 
 def transistor_cycles(run, period, fit, settled, tau_v, max_step):
-    """Whole transistor deck for ten cycles at the settled code offset by plus and minus tau_v/2."""
+    """Whole transistor deck at the settled code offset by plus and minus tau_v/2."""
     vdd = run.params["vdd"]
     offset = max(1, int(round(tau_v / 2 / fit["gain_s"])))
     stop = CLOCK_START + (TRANSISTOR_CYCLES + 1) * period

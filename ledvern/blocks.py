@@ -168,7 +168,7 @@ def line_deck_body(hier, vdd, edges, stop, high, temperatures=(), max_step=MAX_S
         lines.append(f"v{name} n{name} 0 pwl({pwl_text(steps_pwl(levels[1:], levels[0][1]))})")
         lines.append(f"x{name} 0 vbench n{name} {name} INVx2_ASAP7_75t_R")
 
-    saved = TAPS + ["xline.vsn", "xline.vsp"]
+    saved = TAPS + ["xline.vsn", "xline.vsp", "vbn", "vbp", "iref"]
     lines += [".options method=trap", ".control", "set num_threads=1",
               f"tran 1p {stop:.6e} 0 {max_step:.3e}",
               "wrdata line_run.txt " + " ".join(f"v({name})" for name in saved),

@@ -108,8 +108,9 @@ def kit_cell(name):
 
 
 def spiceinit(folder):
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\n" f"osdi {pdk_root() / 'asap7/models/osdi/bsimcmg.osdi'}\n")
+    # LEDVERN_OSDI names a model build with Newton limiting (scripts/clamped_model.py)
+    model = os.environ.get("LEDVERN_OSDI") or pdk_root() / "asap7/models/osdi/bsimcmg.osdi"
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {model}\n")
 
 
 def prepare(deck_text, folder, settings=None, header_path=None, netlist_path=None,
