@@ -8,14 +8,23 @@ LEAF_BENCHES := $(addprefix bench-,$(LEAVES)) bench-detector bench-cosim_smoke
 RTL := rtl/ledvern_sync.sv rtl/ledvern_reset_sync.sv rtl/ledvern_regs.sv rtl/ledvern_interp.sv \
        rtl/ledvern_logic.sv
 VVP := build/logic/ledvern_cosim.vvp build/logic/ledvern_cosim_vcd.vvp
+# The kit's BSIM-CMG rebuilt with Newton limiting; every simulation loads it
+MODEL := build/model/bsimcmg.osdi
+export LEDVERN_OSDI := $(CURDIR)/$(MODEL)
 
-.PHONY: all deps logic loop loop-full line test unit leaves signoff plots $(LEAF_BENCHES) clean
+.PHONY: all deps model logic loop loop-full line test unit leaves signoff plots $(LEAF_BENCHES) clean
 
 all: loop
 
 # Install the Python packages the scripts import
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy matplotlib cocotb pytest
+
+# Build the step-clamped model outside the sources
+model: $(MODEL)
+
+$(MODEL): scripts/clamped_model.py
+	$(PYTHON) scripts/clamped_model.py build/model
 
 # Build the logic for d_cosim
 logic: $(VVP)
@@ -30,21 +39,21 @@ build/logic/ledvern_cosim_vcd.vvp: benches/cosim/ledvern_cosim.sv $(RTL)
 	iverilog -g2012 -DDUMP_VCD -o $@ $^
 
 # Run the closed loop at a corner and draw the lock transient
-loop: deps logic
+loop: deps logic $(MODEL)
 	$(PYTHON) benches/loop.py --corner $(CORNER)
 	$(PYTHON) scripts/plot_lock.py build/loop/$(CORNER) doc/plots/lock_transient.png "loop bench at $(CORNER)"
 
 # Run the whole transistor loop at a corner, outside CI
-loop-full: deps logic
+loop-full: deps logic $(MODEL)
 	$(PYTHON) benches/loop.py --corner $(CORNER) --full --out build/loop-full/$(CORNER)
 
 # Run the line bench at a corner and draw the tuning curves
-line: deps
+line: deps $(MODEL)
 	$(PYTHON) benches/line.py --corner $(CORNER)
 	$(PYTHON) scripts/plot_tuning.py build/line/$(CORNER) doc/plots/tuning_$(CORNER).png "line bench at $(CORNER)"
 
 # Run one leaf bench, e.g. make bench-ldv_stage
-$(LEAF_BENCHES): bench-%: logic
+$(LEAF_BENCHES): bench-%: logic $(MODEL)
 	$(PYTHON) -m ledvern.spice benches/$*.sp --corner $(CORNER)
 
 leaves: $(LEAF_BENCHES)
@@ -53,11 +62,11 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Run everything that CI tests
-test: deps logic
+test: deps logic $(MODEL)
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory -j8 leaves
 
-signoff: logic
+signoff: logic $(MODEL)
 	signoff run signoff/ledvern.toml
 
 clean:

@@ -79,8 +79,9 @@ WRITES_START = 0.4e-9
 PCLK_PERIOD = 50e-12
 # The logic's start-up on its fast clock is over by about 1.5 ns
 CLOCK_START = 2.5e-9
-# Steps of 4 ps and more stop the detector with a time step too small
-MAX_STEP = 3e-12
+# About 80 points a cycle at most, and no more than the step-clamped model build allows
+MAX_STEP = 6e-12
+STEPS_PER_CYCLE = 80
 MAX_CYCLES = 400
 HOLD_CYCLES = 64
 TRANSISTOR_CYCLES = 16
@@ -324,7 +325,7 @@ def main():
     run = bench.Run(args, "loop")
     vdd = run.params["vdd"]
     period = 1e-6 / run.params["lock_mhz"]
-    max_step = min(period / 170, MAX_STEP) * args.max_step_scale
+    max_step = min(period / STEPS_PER_CYCLE, MAX_STEP) * args.max_step_scale
     print(f"loop bench at {run.settings['name']}, {run.params['lock_mhz']:.0f} MHz, "
           f"maximum step {max_step * 1e12:.2f} ps", flush=True)
 

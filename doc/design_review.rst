@@ -40,8 +40,9 @@ Findings on the first plan
      - 8-bit DAC spanning at least two band steps; the search ends with a
        nearest-band step; a DAC at an end steps the band with the outputs
        gated.
-     - ``line`` bench: the band_overlap row at every corner. The sweep of the
-       input over two band steps (model and logic bench) is not yet built.
+     - ``line`` bench: the band_overlap row at every corner. The ``blocks``
+       bench's cold-lock sweep steps the input 1 ps in D across two band
+       steps (model).
    * - DR4
      - ss, 2 GHz: three sampler clocks on tap 1 make interval 0 to 1 85 ps
        against 58.5 ps; tap 8 lacks the next-stage load.
@@ -64,8 +65,9 @@ Findings on the first plan
      - fatal
      - PFD re-armed on the rising edge of tap 4; every gear obeys the sampler
        pattern first.
-     - Built in ``ldv_pfd`` and the logic. The detector bench at ff and ss and
-       the harmonic rows of the model and logic bench are not yet built.
+     - Built in ``ldv_pfd`` and the logic. The detector bench runs at ff and
+       ss, and the harmonic_model and harmonic_logic rows preset every band at
+       the DAC's ends and middle.
    * - DR7
      - ss: a DTC select that swaps while falling edges are in flight puts a
        runt on an armed PFD input.
@@ -80,14 +82,17 @@ Findings on the first plan
      - Lock window under tau_v/2, saturated updates never count, two
        saturated updates or standby clear lock, clk_in runs 16 cycles after
        stby.
-     - Built in the logic. The cocotb cases are not yet built.
+     - Built in the logic. The logic bench's wake cases (with and without
+       drift) and its lock-window case, which fails with the window forced
+       open.
    * - DR9
      - A DAC write from 63 to 64 through per-bit synchronizers can reach the
        line as 0 or 127 for a cycle.
      - serious
      - Each word is held on the pclk side and handed over whole.
      - Built in the logic; the ``loop`` bench writes its presets through the
-       port. The cocotb case with random per-bit delay is not yet built.
+       port, and the logic bench writes with random per-bit delays and an
+       unrelated pclk.
    * - DR10
      - pia and pib had no gate, so cutting the interpolator tails or a band
        change left a 40 ps pulse.
@@ -139,8 +144,9 @@ Findings of the second review
      - serious
      - At a band step the DAC moves back by the codes of one band step (the
        band step field of control) instead of re-centring.
-     - Built in the logic; the logic loop check steps the band at a DAC end.
-       The model's relock run from codes near both DAC ends is not built.
+     - Built in the logic; the logic loop check steps the band at a DAC end,
+       and the ``blocks`` bench's relock runs start from codes near both DAC
+       ends (relock row, model).
    * - DR14
      - Two register writes while clk4 is stopped flip the single handover
        toggle twice, so neither word loads; the same with two writes faster
@@ -164,3 +170,114 @@ Findings of the second review
        across the latch's closing edge, run once outside CI, showed pulses of
        0.2 to 0.3 T with the plain latch at tt and ss and none with the
        synchronizer.
+
+Findings of the review of the first loop
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR16
+     - CI took 109 of its 120 minutes on the transistor loop at tt; at ss it
+       was projected at 115 to 165 minutes and at ff it stopped on the time
+       step.
+     - fatal
+     - The two-run form at every corner, the whole transistor loop as a make
+       target run once a corner.
+     - ``loop`` bench at tt, ss and ff (lock_typical, lock_corners,
+       static_phase). ``.ci/run`` prints each bench's minutes. Whole loops in
+       the run record.
+   * - DR17
+     - At -40 C transients stopped with a time step too small at vbn or
+       iref, and every larger deck failed at steps of 4 ps or more.
+     - fatal
+     - The kit's compiled BSIM-CMG has no Newton limiting. The project
+       rebuilds it with a 0.3 V step clamp and loads that build everywhere.
+     - Every leaf bench and the detector bench at ff; the design failure
+       note "Time step too small at -40 C".
+   * - DR18
+     - Threshold mismatch of the PFD flops and pump gives up to 4.3 ps of
+       input-referred offset at ss.
+     - serious
+     - Chop from the DTC inputs to the first integrator.
+     - Not built. The static_phase_mismatch row is listed as pending.
+   * - DR19
+     - At ff the DTC step was 2.5 ps while the saturated tracking step could
+       be 6.4 ps, so lock never set.
+     - serious
+     - DTC elements starved from the bias; saturated step below tau_v at the
+       largest DAC step.
+     - vernier_step row at every corner (``blocks`` bench); the logic
+       bench's case with the ff gains.
+   * - DR20
+     - The tracking gain at reset settings was near 0.15 of the update rate
+       and the plan's rule undercounted K by two.
+     - serious
+     - K at most 0.3 where it is largest.
+     - loop_bandwidth row (``blocks`` bench, model); the logic bench's gear
+       response cases.
+   * - DR21
+     - A loop that starts at zero error stayed in acquisition for 1,500
+       clk4 cycles.
+     - serious
+     - A balanced word counts as a reversal.
+     - Logic bench cases: preset at zero error, wake with no drift.
+   * - DR22
+     - The line bench printed f_low_mhz = -1 when 2 GHz was not covered.
+     - serious
+     - A figure that cannot be measured fails the bench.
+     - ``tests/test_measure.py`` (uncovered centre raises); the line bench
+       exits non-zero.
+   * - DR23
+     - Measurement tests passed 13 of 48 planted bugs (tolerances in seconds,
+       worst picks, signs).
+     - serious
+     - Tolerances in ps, worst picks and signs in ``ledvern.measure`` with
+       tests in both orders, power at or below zero fails.
+     - ``tests/test_measure.py``.
+   * - DR24
+     - Transistor cycles in the tracking gear hold no update, and the static
+       error read at the settled code carries the fit error.
+     - serious
+     - Transistor cycles in the acquisition gear at plus and minus tau_v/2;
+       static phase error averaged over the settling run's hold.
+     - ``loop`` bench. The cases run 16 input cycles, because the half-code
+       acquisition step needs two fresh words for its first update.
+   * - DR25
+     - Model and behavioural line fitted to the same static data cannot show
+       a DAC gain or lag error.
+     - serious
+     - DAC gain, lag and kick from a transistor code step in the same bench,
+       into both; the model compared once a corner with the whole loop.
+     - model_agreement row; the whole loops in the run record.
+   * - DR26
+     - A retiming latch on pia passes a change inside a crossing.
+     - serious
+     - Flip-flop on the rising edge of pia, then about 100 ps of delay.
+     - Not built. The interp_glitch row is listed as pending.
+   * - DR27
+     - Benches reported success on a broken run.
+     - serious
+     - Every bench checks its final time point and what it read.
+     - Leaf benches, ``line``, ``blocks`` and ``loop`` benches.
+   * - DR28
+     - Leaf benches stood ideal parts in for the next stage, and the
+       detector bench fired clk_cmp at exactly T/2.
+     - serious
+     - Real previous and next stages, code bits at vdd, clk_cmp through
+       ``ldv_inbuf`` at 45% and 55% duty.
+     - Leaf benches and the detector bench.
+   * - DR29
+     - The CPU budget counted three loop runs where six operating points
+       run, and a settling run with 1,300 transistors cost 45 to 76 minutes.
+     - serious
+     - Only the feedback path on transistors, per-cycle cost printed, budget
+       per operating point.
+     - ``loop`` bench prints its seconds a cycle; ``.ci/run`` prints each
+       bench's minutes.

@@ -99,20 +99,85 @@ too close to the tap 6 select edge. Inverters now buffer the decision nodes,
 and each side of the hold latch is driven by one device in each direction, so
 both decisions are equally fast.
 
-Vernier step follows the gate delay (open)
-------------------------------------------
+Vernier step follows the gate delay
+-----------------------------------
 
-The Vernier step of the DTC is 4.2 ps at tt but 2.5 ps at ff and 6.9 ps at ss
-(DTC bench), because its two elements are plain inverters that differ by
-0.4 fF. The detector's linear range and the lock window scale with it. Holding
-the step near 4 ps at every corner needs elements starved from a bias current,
-which adds a bias port to ``ldv_vdtc``. This is not done yet and is listed as
-pending.
+The Vernier step of the DTC was 4.2 ps at tt but 2.5 ps at ff and 6.9 ps at ss
+(DTC bench), because its two elements were plain inverters that differ by
+0.4 fF. The elements are now starved from vbn and vbp, so the step follows the
+bias current rather than the gate delay: 3.97 ps at tt, 4.29 ps at ss and
+3.55 ps at ff (DTC bench driven through ``ldv_tapbuf``).
 
-Closed loop at ff stops on the time step (open)
------------------------------------------------
+Time step too small at -40 C
+----------------------------
 
-At ff (-40 C) the closed-loop slice stops with a time step too small about
-11 ns after power-up, at the 3 ps maximum step, where tt and ss run. The
-detector bench at ff shows the same limit from 4 ps up. The cause is not found
-yet, and the loop row at ff stays pending.
+At ff (-40 C) transients stopped with a time step too small "at vbn" or "at
+iref", and the ``ldv_pi`` operating point failed. The named node is only the
+first unknown of the matrix. The cause is the kit's compiled BSIM-CMG, whose
+Verilog-A has no Newton limiting: across a fast edge a Newton update overshoots
+to hundreds of volts, the gate tunnelling current reaches 1e36 A, and ngspice
+never recovers. Eight devices of ``ldv_inbuf`` driven by an ideal pulse show it
+at ff with a 4 ps step. Solver options (KLU, gear, itl4, rshunt, cshunt, the
+tolerances) do not help. ``scripts/clamped_model.py`` rebuilds the kit's
+Verilog-A with a 0.3 V per-iteration clamp on Vgs and Vds, which changes only
+the Newton iterates. With it the detector deck runs at 8 ps at ff and tt, where
+the kit's build stops at 4 ps (ff) and 6 ps (tt), and ``ldv_pi`` and the line
+decks find their operating points at ff. Every simulation of the project loads
+that build.
+
+Acquisition gear over a tenth of its update rate
+------------------------------------------------
+
+The acquisition gear stepped 2 codes on every unbalanced word. Inside the
+detector's linear range the dither turns that sign decision into a linear
+gain of about 1.1 at tt, a bandwidth of 0.27 of the clk4 rate (blocks bench at
+tt and ss, model). A one-code step still gave 0.26 at the largest DAC gain. A
+word of one or three ones now moves half a code (a remainder bit for each
+direction), while words of no or four ones keep the 2-code slew, so cold lock
+is unchanged. The model gives 0.078 at tt and 0.045 at ss. Relock at ss slowed
+from 55 to 96 ns, inside its 100 ns row. The first update from a start at
+tau_v/2 now needs two fresh words, so the transistor cycles of the loop bench
+run 16 input cycles.
+
+Register words torn in the logic bench
+--------------------------------------
+
+About 2% of the cocotb bench's register writes carried a wrong word (0x47 for
+7 after 64), because two data bits written in the same simulator instant lost
+one change. Each bit now has its own scheduled change. The control word was
+also written before the register port had left reset, so the band step was
+lost; the bench now waits for the reset synchronizer.
+
+DAC overshoot after a code step
+-------------------------------
+
+A first-order lag fitted to a code step missed an overshoot of about 20% one
+cycle after the step (blocks bench at tt, step 128 to 144 at band 8), so the
+behavioural line and the model moved too gently. Both now take a kick, the
+share of the step that D takes at once, beside the lag.
+
+Line delay depends on the edges before it
+-----------------------------------------
+
+At ss, band 15 code 0 gave 875 ps for an edge alone in the line but 732 ps for
+an edge one period behind another. The DAC bias is kicked by every line edge.
+The blocks bench reads each band and DAC end on an edge alone and the DAC step
+at the loop's period.
+
+Settling run started with kicked bias nodes
+-------------------------------------------
+
+The whole transistor deck started with uic from the bias voltages, but vdd was
+not among the initial conditions, so it stepped from 0 V at the first time
+point and the 100 fF and 200 fF decoupling to vdd kicked vsp to 0.96 V. The
+line stayed stuck for about 10 ns (the first whole-loop run at ss lost its
+first 12 ns this way). The initial conditions now hold vdd and the reference
+node as well.
+
+Behavioural stage that stood for two
+------------------------------------
+
+A behavioural stage with half the ramp current, standing for two stages
+between fed-back taps, did not finish its ramp within half a period at 2 GHz,
+so it crossed early and D read 40 to 70 ps short. The behavioural line keeps all
+nine stages and leaves the unused taps inside.

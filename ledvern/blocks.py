@@ -37,7 +37,8 @@ STEP_CODES = 16
 END_CODES = (0, 255)
 SUPPLY_STEP = 0.02
 TEMPERATURE_STEP = 10.0
-MAX_STEP = 2e-12
+# The step-clamped model build allows 6 ps; edges still set their own steps
+MAX_STEP = 6e-12
 CODE_NODES = [f"d{bit}" for bit in range(8)] + [f"b{bit}" for bit in range(4)]
 
 
@@ -233,9 +234,11 @@ def fit_step(times, delays, before, floor=0.3e-12):
     if np.abs(delays - settled).max() <= max(floor, 0.05 * abs(size)):
         return settled, 1.0, 0.0
 
-    # Search the lag, with the final value and the tail linear at each
+    # Search the lag, with the final value and the tail linear at each. A lag shorter
+    # than the first sample would extrapolate a kick of several steps back to the code
+    # change that no edge shows (ff overshoots by 20% and settles within two cycles).
     best = None
-    for lag in np.geomspace(times.min() / 3, LONGEST_LAG, 400):
+    for lag in np.geomspace(times.min(), LONGEST_LAG, 400):
         basis = np.column_stack((np.ones_like(times), np.exp(-times / lag)))
         solution, *_ = np.linalg.lstsq(basis, delays, rcond=None)
         residual = float(np.sum((basis @ solution - delays) ** 2))
@@ -360,7 +363,7 @@ def detector_deck_body(hier, vdd, period, differences, reset_cycles=3, first=100
         ".options method=trap",
         ".option klu",
         ".control", "set num_threads=1",
-        f"tran 0.5p {stop:.6e} 0 3p",
+        f"tran 0.5p {stop:.6e} 0 {MAX_STEP:.3e}",
         "wrdata detector_run.txt " + " ".join(f"v({name})" for name in saved),
         "let final_time = time[length(time)-1]",
         'echo "final_time = $&final_time"',

@@ -12,6 +12,8 @@ STOP = 1.25e-9
 # simulated time of a short band and keeps the whole tap 8 edge for its rate
 STOP_AFTER = 0.2e-9
 STOP_LEVEL = 0.95
+# The step-clamped model build allows 6 ps; edges still set their own steps
+MAX_STEP = 6e-12
 
 
 def deck_body(run, settings_list, loads=None):
@@ -44,7 +46,7 @@ def deck_body(run, settings_list, loads=None):
         for bit in range(4):
             lines.append(f"alter vb{bit} = {vdd if band >> bit & 1 else 0}")
         lines.append(f"stop when time > {STOP_AFTER:.3e} when v(tap8) > {STOP_LEVEL * vdd:.4f}")
-        lines.append(f"tran 1p {STOP:.4e} 0 2p")
+        lines.append(f"tran 1p {STOP:.4e} 0 {MAX_STEP:.3e}")
         lines.append(f"wrdata band{band}_dac{code}.txt " + " ".join(f"v({tap})" for tap in TAPS))
         lines.append("delete all")
         lines.append("destroy all")

@@ -109,7 +109,9 @@ def kit_cell(name):
 
 def spiceinit(folder):
     # LEDVERN_OSDI names a model build with Newton limiting (scripts/clamped_model.py)
-    model = os.environ.get("LEDVERN_OSDI") or pdk_root() / "asap7/models/osdi/bsimcmg.osdi"
+    model = Path(os.environ.get("LEDVERN_OSDI") or pdk_root() / "asap7/models/osdi/bsimcmg.osdi")
+    if not model.is_file():
+        raise SimError(f"the model build {model} is missing (make model)")
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {model}\n")
 
 
