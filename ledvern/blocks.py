@@ -39,6 +39,7 @@ SUPPLY_STEP = 0.02
 TEMPERATURE_STEP = 10.0
 # The step-clamped model build allows 6 ps; edges still set their own steps
 MAX_STEP = 6e-12
+DETECTOR_STEP = 3e-12
 CODE_NODES = [f"d{bit}" for bit in range(8)] + [f"b{bit}" for bit in range(4)]
 
 
@@ -363,7 +364,8 @@ def detector_deck_body(hier, vdd, period, differences, reset_cycles=3, first=100
         ".options method=trap",
         ".option klu",
         ".control", "set num_threads=1",
-        f"tran 0.5p {stop:.6e} 0 {MAX_STEP:.3e}",
+        # The PFD pulses of a few ps need the short step, whatever the model build allows
+        f"tran 0.5p {stop:.6e} 0 {DETECTOR_STEP:.3e}",
         "wrdata detector_run.txt " + " ".join(f"v({name})" for name in saved),
         "let final_time = time[length(time)-1]",
         'echo "final_time = $&final_time"',
