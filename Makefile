@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 LEAVES := ldv_bias ldv_inbuf ldv_stage ldv_dac ldv_tapbuf ldv_outbuf ldv_vdtc ldv_pfd \
           ldv_cp ldv_int2 ldv_cmp ldv_des4 ldv_sampler ldv_pi
-LEAF_BENCHES := $(addprefix bench-,$(LEAVES)) bench-detector bench-cosim_smoke
+LEAF_BENCHES := $(addprefix bench-,$(LEAVES)) bench-cosim_smoke
 RTL := rtl/ledvern_sync.sv rtl/ledvern_reset_sync.sv rtl/ledvern_regs.sv rtl/ledvern_interp.sv \
        rtl/ledvern_logic.sv
 VVP := build/logic/ledvern_cosim.vvp build/logic/ledvern_cosim_vcd.vvp
@@ -12,7 +12,7 @@ VVP := build/logic/ledvern_cosim.vvp build/logic/ledvern_cosim_vcd.vvp
 MODEL := build/model/bsimcmg.osdi
 export LEDVERN_OSDI := $(CURDIR)/$(MODEL)
 
-.PHONY: all deps model logic loop loop-full line test unit leaves signoff plots $(LEAF_BENCHES) clean
+.PHONY: all deps model logic detector loop loop-full line test unit leaves signoff plots $(LEAF_BENCHES) clean
 
 all: loop
 
@@ -57,6 +57,10 @@ $(LEAF_BENCHES): bench-%: logic $(MODEL)
 	$(PYTHON) -m ledvern.spice benches/$*.sp --corner $(CORNER)
 
 leaves: $(LEAF_BENCHES)
+
+# The detector with its real neighbours takes 30 to 40 minutes, so it runs outside CI
+detector: logic $(MODEL)
+	$(PYTHON) -m ledvern.spice benches/detector.sp --corner $(CORNER)
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -199,10 +199,10 @@ def feedback_lines(run):
     ]
 
 
-def choose_band(line, period, tau_v):
+def choose_band(line, period, tau_v, bands=None):
     """Band whose DAC holds D = T nearest mid code with room for the preset, its lock code and preset."""
     best = None
-    for band in line.bands:
+    for band in bands or line.bands:
         longest, shortest = line.delay(band, 0.0), line.delay(band, 255.0)
         if not shortest < period + PRESET_TAU * tau_v < longest or not shortest < period:
             continue
@@ -335,9 +335,13 @@ def main():
     if args.stop_after == "blocks":
         return 1 if failures else 0
 
-    # pick the band and preset on the measured line
+    # pick the band and preset on the measured line, then measure that band near lock
+    band, lock_code, preset = choose_band(Line(params), period, params.tau_v)
+    codes = sorted({max(0, preset - 4), int(round(lock_code)), min(255, int(round(lock_code)) + 16)})
+    local = blocks.measure_band(run, period, band, codes)
+    params = params.replace(line_points=[row for row in params.line_points if row[0] != band] + local)
     line = Line(params)
-    band, lock_code, preset = choose_band(line, period, params.tau_v)
+    band, lock_code, preset = choose_band(line, period, params.tau_v, [band])
     fit = line_fit(run, params, line, band, lock_code, period)
     fit["d_start_s"] = line.delay(band, float(preset))
     print(f"band {band}: D = T at DAC {lock_code:.1f}, {fit['gain_s'] * 1e12:.3f} ps a code there; "

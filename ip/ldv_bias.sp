@@ -7,17 +7,17 @@ N2 n1 iref vss vss nmos_rvt l=20n nfin=8 $ stacked like every consumer, for flic
 
 * PMOS diode, sets vbp
 N3 vbp iref n3 vss nmos_rvt l=20n nfin=16 $ eight units, 20 uA keeps vbp stiff
-N4 n3 iref vss vss nmos_rvt l=20n nfin=16
+N4 n3 iref vss vss nmos_rvt l=20n nfin=16 $ stacked with N3
 N5 p5 vbp vdd vdd pmos_rvt l=20n nfin=16 $ eight units at 20 uA, so vbp is the unit gate voltage
-N6 vbp vbp p5 vdd pmos_rvt l=20n nfin=16
+N6 vbp vbp p5 vdd pmos_rvt l=20n nfin=16 $ stacked with N5
 
 * NMOS diode, sets vbn
 * vbn gets its own diode rather than the iref node, so the outside source and its
 * pin capacitance never load the consumers' gates.
 N7 p7 vbp vdd vdd pmos_rvt l=20n nfin=16 $ eight units, 20 uA
-N8 vbn vbp p7 vdd pmos_rvt l=20n nfin=16
+N8 vbn vbp p7 vdd pmos_rvt l=20n nfin=16 $ stacked with N7
 N9 vbn vbn n9 vss nmos_rvt l=20n nfin=16 $ eight units at 20 uA, so vbn is the unit gate voltage
-N10 n9 vbn vss vss nmos_rvt l=20n nfin=16
+N10 n9 vbn vss vss nmos_rvt l=20n nfin=16 $ stacked with N9
 
 * decoupling
 C1 vbn vss {200e-15*cap_scale} $ holds vbn against gate kickback of tens of switched units

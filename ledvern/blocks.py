@@ -621,6 +621,51 @@ def finals(log, count, stops, what):
             raise measure.MeasureError(f"{what}: a transient ended at {value:.4e} s of {stop:.4e} s")
 
 
+def band_plan(period, band, codes, per_code=4, start=0.3e-9):
+    """Input edges at the loop's period through one band, per_code edges at each code.
+
+    Each code is set SETTLE before its first edge, so the DAC has followed.
+    """
+    if per_code < 3 or len(set(codes)) != len(codes) or not codes:
+        raise measure.MeasureError("a band plan needs distinct codes and three or more edges a code")
+    edges = []
+    time = start
+    for code in codes:
+        for index in range(per_code):
+            if edges:
+                time += SETTLE if index == 0 else period
+            edges.append(Edge(time, band, int(code), 1.0, f"code{code}", SETTLE if index == 0 else CHANGE_LEAD))
+    return edges
+
+
+def band_delays(edges, delays):
+    """(code, D) of each code of a band plan, D the mean over its last two edges."""
+    measure.check_count(delays, len(edges), "band edges")
+    rows = []
+    for role in dict.fromkeys(edge.role for edge in edges):
+        picked = [delay for edge, (_, delay) in zip(edges, delays) if edge.role == role]
+        rows.append((int(role[4:]), float(np.mean(picked[-2:]))))
+    return rows
+
+
+def measure_band(run, period, band, codes):
+    """D at the loop's period at a few codes of one band, as (band, code, D) rows."""
+    vdd = run.params["vdd"]
+    edges = band_plan(period, band, codes)
+    stop = edges[-1].time + SLOW_GAP
+    body, saved = line_deck_body(run.hier, vdd, edges, stop, period / 2)
+    deck = run.deck("band", body.replace("line_run.txt", "band_run.txt"), "Line at the lock band",
+                    kit_cells=["INVx2_ASAP7_75t_R"])
+    log = spice.run(deck)
+    finals(log, 1, [stop], "band")
+    data = measure.read_wrdata(run.folder / "band_run.txt", saved)
+    measure.check_final_time(data["time"], stop, rel=1e-6)
+    rows = band_delays(edges, edge_delays(data, vdd / 2, edges))
+    for code, delay in rows:
+        print(f"  band {band} dac {code:3d} at the loop's period: D = {delay * 1e12:7.2f} ps", flush=True)
+    return [(band, code, delay) for code, delay in rows]
+
+
 def measure_line(run, period):
     """D at the planned band and code points, the code step, and both sensitivities."""
     vdd = run.params["vdd"]
@@ -777,10 +822,14 @@ def measure_params(run, source=None):
     dtc = measure_dtc(run)
     detector = measure_detector(run, period, dtc)
     sampler = measure_samplers(run, period)
+    # tau_v is the DTC deck's step. The detector deck reads five bits a point, which fixes
+    # its offset and weights but scatters its own slope from 4.0 to 6.4 ps between runs.
+    print(f"  tau_v {dtc * 1e12:.3f} ps from the DTC deck (the detector deck's slope gives "
+          f"{detector.tau * 1e12:.3f} ps)", flush=True)
     params = BlockParams(
         corner=run.settings["name"], vdd=run.params["vdd"], temperature=float(run.settings["temp"]),
         line_points=line["rows"], dac_gain=line["gain"], dac_lag=line["lag"], dac_kick=line["kick"],
-        supply_sensitivity=line["supply"], temperature_sensitivity=line["heat"], tau_v=detector.tau,
+        supply_sensitivity=line["supply"], temperature_sensitivity=line["heat"], tau_v=dtc,
         detector_offset=detector.offset, integrator_saturation=list(detector.saturation),
         detector_weights=list(detector.weights), sampler_offset=sampler,
         input_frequency=list(INPUT_FREQUENCY), source=source)

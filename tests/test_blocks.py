@@ -372,3 +372,23 @@ def test_comparator_ratio_fails_on_noise_or_no_limit():
         blocks.comparator_ratio([1e-3, -1e-3, 1e-3, -1e-3], [1.0, 1.0, -1.0, -1.0], [1, 1, 0, 0])
     with pytest.raises(measure.MeasureError):
         blocks.comparator_ratio([0.0] * 3, [0.0] * 3, [0] * 3)
+
+
+def test_band_plan_settles_each_code_then_runs_at_the_period():
+    edges = blocks.band_plan(500e-12, 9, [100, 118, 134])
+    assert [edge.code for edge in edges] == [100] * 4 + [118] * 4 + [134] * 4
+    gaps = np.diff([edge.time for edge in edges])
+    assert gaps[0] == pytest.approx(500e-12, abs=1e-15)
+    assert gaps[3] == pytest.approx(blocks.SETTLE, abs=1e-15)
+    with pytest.raises(measure.MeasureError):
+        blocks.band_plan(500e-12, 9, [100, 100])
+
+
+def test_band_delays_take_the_last_two_edges_of_each_code():
+    edges = blocks.band_plan(500e-12, 9, [100, 118])
+    delays = [(0.0, d * 1e-12) for d in (520, 512, 510, 511, 505, 501, 499, 500)]
+    rows = blocks.band_delays(edges, delays)
+    assert rows[0][0] == 100 and rows[0][1] == pytest.approx(510.5e-12, abs=0.01e-12)
+    assert rows[1][0] == 118 and rows[1][1] == pytest.approx(499.5e-12, abs=0.01e-12)
+    with pytest.raises(measure.MeasureError):
+        blocks.band_delays(edges, delays[:-1])

@@ -58,15 +58,7 @@ def test_every_internal_net_carries_wire_load(path):
     assert not missing, f"{path.stem}: no wire load on {missing}"
 
 
-# Leaves whose devices do not all carry a sizing reason yet
-UNEXPLAINED = {"ldv_bias", "ldv_cmp"}
-
-
-@pytest.mark.parametrize(
-    "path",
-    [pytest.param(path, marks=pytest.mark.xfail(reason="sizes not yet explained"))
-     if path.stem in UNEXPLAINED else path for path in LEAF_FILES],
-    ids=lambda path: path.stem)
+@pytest.mark.parametrize("path", LEAF_FILES, ids=lambda path: path.stem)
 def test_every_device_gives_its_sizing_reason(path):
     unexplained = []
     for raw in path.read_text().splitlines():
