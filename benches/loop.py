@@ -11,9 +11,12 @@ above: D at the band's measured codes, the lag and kick of D behind the code ste
 and the tap 0 and tap 8 edges at the loop's period. Taps 3, 5 and 7 and the output
 buffers and interpolators only load the line and the tap buffers, so the fitted
 line holds their load and the tap buffer outputs carry its measured charge. The run
-starts in the acquisition gear from a preset code PRESET_TAU tau_v late and runs
+starts in the acquisition gear from a preset code PRESET_TAU tau_v late, with a
+lock count of one written to the lock register (its reset value is 16), and runs
 until lock has been held for 64 cycles; the static phase error is the mean over
-that hold.
+that hold. At doubled wire loads the bench stops after the blocks measurements,
+because the closed loop there feeds only stretch rows and CI holds the two runs
+at one wire load.
 
 The transistor cycles are the whole transistor deck alone, started in the
 acquisition gear at the settled code offset by +tau_v/2 and by -tau_v/2 of line
@@ -38,6 +41,7 @@ tracking update), which removes the acquisition gear's dither. The figure is
 the settling run's mean error over its first four cycles.
 """
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 import time as clock
 from pathlib import Path
@@ -85,10 +89,10 @@ STEPS_PER_CYCLE = 80
 MAX_CYCLES = 400
 HOLD_CYCLES = 64
 TRANSISTOR_CYCLES = 16
-LOCK_COUNT = 4
+LOCK_COUNT = 1
 STATE_ACQUIRE, STATE_TRACK = 4, 5
 CONTROL = {STATE_TRACK: 0xC7, STATE_ACQUIRE: 0xC3}
-PRESET_TAU = 2.5
+PRESET_TAU = 2.0
 
 
 def build_logic(folder, name, start_state, band, code):
@@ -140,7 +144,7 @@ def stimulus_lines(vdd, period, band, code, start_state, stop_time):
     return lines
 
 
-def control_lines(stop_time, max_step, saved, hold=None):
+def control_lines(stop_time, max_step, saved, hold=None, output="run.txt"):
     lines = [
         ".options method=trap",
         ".control",
@@ -161,7 +165,7 @@ def control_lines(stop_time, max_step, saved, hold=None):
             "end",
         ]
     lines += [
-        "wrdata run.txt " + " ".join(f"v({name})" for name in saved) + " i(vdd)",
+        f"wrdata {output} " + " ".join(f"v({name})" for name in saved) + " i(vdd)",
         "let final_time = time[length(time)-1]",
         'echo "final_time = $&final_time"',
         "quit",
@@ -271,7 +275,7 @@ def settling_deck(run, name, period, fit, loads, preset, stop, max_step, hold):
     lines.append(start_voltages(fit, preset))
     lines += tap_buffer_lines(loads, FEEDBACK_TAPS)
     lines += logic_lines(vdd, build_logic(run.folder, name, STATE_ACQUIRE, fit["band"], preset))
-    lines += control_lines(stop, max_step, SAVED, hold)
+    lines += control_lines(stop, max_step, SAVED, hold, f"{name}.txt")
     return "\n".join(lines) + "\n"
 
 
@@ -289,21 +293,23 @@ def transistor_deck(run, name, period, fit, code, stop, max_step, saved, state=S
     for output in OUTPUTS:
         lines.append(f"cload_{output} {output} 0 5f")
     lines += logic_lines(vdd, build_logic(run.folder, name, state, band, code))
-    lines += control_lines(stop, max_step, saved, hold)
+    lines += control_lines(stop, max_step, saved, hold, f"{name}.txt")
     return "\n".join(lines) + "\n"
 
 
-def run_deck(run, name, body, title, stop):
-    deck = run.deck(name, body, title, kit_cells=["INVx2_ASAP7_75t_R"])
+def run_spice(deck):
+    """Run a written deck; returns its final time and minutes."""
     started = clock.time()
     log = spice.run(deck)
     minutes = (clock.time() - started) / 60
     final = spice.figures(log).get("final_time")
     if final is None:
-        raise measure.MeasureError(f"{name}: the run printed no final time")
-    (run.folder / f"{name}.txt").unlink(missing_ok=True)
-    (run.folder / "run.txt").rename(run.folder / f"{name}.txt")
+        raise measure.MeasureError(f"{deck.name}: the run printed no final time")
     return final, minutes
+
+
+def run_deck(run, name, body, title):
+    return run_spice(run.deck(name, body, title, kit_cells=["INVx2_ASAP7_75t_R"]))
 
 
 def code_of(data, index, vdd):
@@ -334,6 +340,12 @@ def main():
     print(f"block measurements and model took {run.minutes():.1f} minutes", flush=True)
     if args.stop_after == "blocks":
         return 1 if failures else 0
+    if run.params.get("wire_scale", 1.0) != 1.0 and not args.full:
+        # The closed loop at doubled wire loads feeds only stretch rows, and the CI budget
+        # holds the two runs at one wire load, so it stops here and says so
+        print(f"FAIL: the settling run and the transistor cycles are not run at wire_scale "
+              f"{run.params['wire_scale']}, so static_phase_error_ps and power_mw are not measured here")
+        return 1
 
     # pick the band and preset on the measured line, then measure that band near lock
     band, lock_code, preset = choose_band(Line(params), period, params.tau_v)
@@ -355,7 +367,7 @@ def main():
     stop = CLOCK_START + args.max_cycles * period
     body = settling_deck(run, "settling", period, fit, blocks.OUT_LOADS, preset, stop, max_step,
                          (vdd / 2, HOLD_CYCLES * period))
-    final, minutes = run_deck(run, "settling", body, "Settling run", stop)
+    final, minutes = run_deck(run, "settling", body, "Settling run")
     cycles = (final - CLOCK_START) / period
     print(f"settling run took {minutes:.1f} min for {cycles:.0f} input cycles, "
           f"{minutes * 60 / cycles:.2f} s a cycle", flush=True)
@@ -388,7 +400,7 @@ def full_loop(run, period, fit, params, preset, max_step, max_cycles):
     saved = ["xtop.aux0", "xtop.aux8", "xtop.tap0", "xtop.tap8", "lock"] + CODE_NODES
     body = transistor_deck(run, "full", period, fit, preset, stop, max_step, saved, STATE_ACQUIRE,
                            (vdd / 2, HOLD_CYCLES * period))
-    final, minutes = run_deck(run, "full", body, "Whole transistor loop", stop)
+    final, minutes = run_deck(run, "full", body, "Whole transistor loop")
     print(f"whole transistor loop took {minutes:.1f} min", flush=True)
     data = measure.read_wrdata(run.folder / "full.txt", saved + ["ivdd"])
     settled = report_settling(data, run, period, fit, preset, final, prefix="xtop.")
@@ -458,7 +470,8 @@ def transistor_cycles(run, period, fit, settled, tau_v, max_step):
     offset = max(1, int(round(tau_v / 2 / fit["gain_s"])))
     stop = CLOCK_START + (TRANSISTOR_CYCLES + 1) * period
     saved = ["xtop.aux0", "xtop.aux8", "xtop.dout", "clk4", "lock"] + CODE_NODES + ["xtop.clk_cmp"]
-    cases = []
+    # build both cases, then run them side by side, one thread each
+    decks = []
     for sign in (+1, -1):
         # tap 8 late (D above T) wants more DAC current, so ones above half and the DAC up
         code = settled["code"] - sign * offset
@@ -466,7 +479,12 @@ def transistor_cycles(run, period, fit, settled, tau_v, max_step):
             raise measure.MeasureError(f"DAC {code} of the transistor case lies outside the DAC")
         name = f"cycles_{'late' if sign > 0 else 'early'}"
         body = transistor_deck(run, name, period, fit, code, stop, max_step, saved)
-        final, minutes = run_deck(run, name, body, "Transistor cycles", stop)
+        decks.append((sign, code, name, run.deck(name, body, "Transistor cycles",
+                                                 kit_cells=["INVx2_ASAP7_75t_R"])))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda case: run_spice(case[3]), decks))
+    cases = []
+    for (sign, code, name, _), (final, minutes) in zip(decks, results):
         data = measure.read_wrdata(run.folder / f"{name}.txt", saved + ["ivdd"])
         measure.check_final_time(data["time"], stop, rel=1e-3)
         time = data["time"]
