@@ -221,6 +221,44 @@ def choose_band(line, period, tau_v, bands=None):
     return best
 
 
+def local_line(run, params, period, band, lock_code, preset, passes=4):
+    """Measure the band near lock at the loop's period until the codes bracket lock and preset.
+
+    D at the loop's period differs from the single edges of the blocks measurements by a
+    few percent, so the band's rows are replaced by the local ones, and the band moves on
+    when the lock code runs off the DAC's end. Returns the parameters, line, band, lock
+    code and preset.
+    """
+    for attempt in range(passes):
+        codes = sorted({max(0, preset - 4), min(255, int(round(lock_code))),
+                        min(255, int(round(lock_code)) + 16)})
+        if len(codes) < 3:
+            codes = sorted({0, 32, 64} if lock_code < 128 else {191, 223, 255})
+        local = blocks.measure_band(run, period, band, codes)
+        rows = [row for row in params.line_points if row[0] != band] + local
+        params = params.replace(line_points=rows)
+        line = Line(params)
+        # solve on the local quadratic over the DAC, which only steers the next pass
+        span = np.arange(256, dtype=float)
+        delays = np.minimum.accumulate(line.delay(band, span))
+        if delays.min() > period:
+            band, lock_code = band - 1, 128.0
+        elif delays.max() < period + PRESET_TAU * params.tau_v:
+            band, lock_code = band + 1, 128.0
+        else:
+            lock_code = float(np.interp(-period, -delays, span))
+            preset = int(np.floor(np.interp(-(period + PRESET_TAU * params.tau_v), -delays, span)))
+            if codes[0] <= preset + 4 and lock_code <= codes[-1] and codes[0] <= lock_code:
+                print(f"  band {band}: the measured codes bracket lock ({lock_code:.1f}) and preset "
+                      f"({preset})", flush=True)
+                return params, line, band, lock_code, preset
+            continue
+        if not 0 <= band <= 15:
+            break
+        preset = int(lock_code) - 16
+    raise measure.MeasureError(f"the band measurement did not bracket lock in {passes} passes")
+
+
 def line_fit(run, params, line, band, lock_code, period):
     """The behavioural line's fit: the model's D at the band, DAC lag and kick, edges and bias.
 
@@ -349,11 +387,7 @@ def main():
 
     # pick the band and preset on the measured line, then measure that band near lock
     band, lock_code, preset = choose_band(Line(params), period, params.tau_v)
-    codes = sorted({max(0, preset - 4), int(round(lock_code)), min(255, int(round(lock_code)) + 16)})
-    local = blocks.measure_band(run, period, band, codes)
-    params = params.replace(line_points=[row for row in params.line_points if row[0] != band] + local)
-    line = Line(params)
-    band, lock_code, preset = choose_band(line, period, params.tau_v, [band])
+    params, line, band, lock_code, preset = local_line(run, params, period, band, lock_code, preset)
     fit = line_fit(run, params, line, band, lock_code, period)
     fit["d_start_s"] = line.delay(band, float(preset))
     print(f"band {band}: D = T at DAC {lock_code:.1f}, {fit['gain_s'] * 1e12:.3f} ps a code there; "
@@ -481,8 +515,20 @@ def transistor_cycles(run, period, fit, settled, tau_v, max_step):
         body = transistor_deck(run, name, period, fit, code, stop, max_step, saved)
         decks.append((sign, code, name, run.deck(name, body, "Transistor cycles",
                                                  kit_cells=["INVx2_ASAP7_75t_R"])))
+    def attempt(case):
+        # A bridge output can stop the start-up on a time step too small; the case is then
+        # run once more at 80% of the step, and the log says so
+        try:
+            return run_spice(case[3])
+        except spice.SimError as error:
+            print(f"transistor cycles, {case[2]}: {str(error)[-160:]}; run again at "
+                  f"{0.8 * max_step * 1e12:.2f} ps", flush=True)
+            body = transistor_deck(run, case[2], period, fit, case[1], stop, 0.8 * max_step, saved)
+            return run_spice(run.deck(case[2], body, "Transistor cycles, second try",
+                                      kit_cells=["INVx2_ASAP7_75t_R"]))
+
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda case: run_spice(case[3]), decks))
+        results = list(pool.map(attempt, decks))
     cases = []
     for (sign, code, name, _), (final, minutes) in zip(decks, results):
         data = measure.read_wrdata(run.folder / f"{name}.txt", saved + ["ivdd"])

@@ -26,3 +26,110 @@ cycles, and compares the model with it on the same phase step (the figure of
      - Settling
      - Minutes
      - Comparison with the model and notes
+   * - tt
+     - 1d8a63c (run on the sources it records), kit build
+     - locked, 150 ns after the last register write
+     - 0.77 ps
+     - 71 ns to within 1 ps
+     - 108
+     - The first closed loop, started in the tracking gear with a lock count of
+       8. No model existed then.
+   * - ss
+     - f7a7f9a, kit build, 2.45 ps step
+     - locked, 119.7 ns after the input clock started
+     - +0.24 ps at the tap buffers, +0.16 ps at the tap nodes
+     - 65 ns
+     - 85
+     - Started in the tracking gear from DAC 54 (band 2), lock count 8. The
+       initial conditions lacked vdd, so the bias was kicked and the line ran
+       irregularly for the first 12 ns. The logic of that commit still
+       stepped 2 codes on every unbalanced acquisition word, so the model of
+       the current logic does not describe it; compared from the first
+       regular edge the model locks in 108.3 ns against 109.2 ns, and the
+       trajectory figure is 31.7%, most of it from those first 30 ns.
+   * - ff
+     - bf22ace, kit build, 3 ps step
+     - not run to lock
+     - 
+     - 
+     - 
+     - Stopped with a time step too small about 11 ns in, the fault traced
+       to the kit's model build (doc/failures.rst, "Time step too small at
+       -40 C").
+
+Largest maximum step of the detector deck
+-----------------------------------------
+
+The detector deck (``ldv_bias``, ``ldv_inbuf``, four ``ldv_tapbuf``, the
+detector and ``ldv_des4``, dT = 0, 12 ns) was run once at each step with the
+kit's model build and with the build that ``scripts/clamped_model.py`` makes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - ff, kit build
+     - tt, kit build
+     - ff, clamped build
+     - tt, clamped build
+   * - 3 ps
+     - runs, 116 s
+     - 
+     - 
+     - 
+   * - 4 ps
+     - stops at 1.11 ns
+     - runs, 110 s
+     - 
+     - 
+   * - 6 ps
+     - stops at 0.21 ns
+     - stops at 0.46 ns
+     - runs, 104 s
+     - runs, 98 s
+   * - 8 ps
+     - stops at 0.04 ns
+     - stops at 0.45 ns
+     - runs, 79 s
+     - runs, 93 s
+
+At ff and 3 ps the kit and clamped builds give the same tap edges within
+0.01 ps until 4.2 ns, where one comparator decision at dT = 0 goes the other
+way.
+
+Detector bench
+--------------
+
+``make detector CORNER=<corner>`` (commit 4736c47, kit build), bit density
+against dT at 45% and 55% input duty, clk_cmp through ``ldv_inbuf``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Slope, 45% / 55% duty
+     - tau_v from the slope
+     - Offset
+     - Widest PFD pulse
+     - Minutes
+   * - ss, 2.4 GHz
+     - 0.117 / 0.117 a ps
+     - 4.27 ps
+     - 0.00 / -0.09 ps
+     - 52 ps
+     - 29
+   * - tt, 2 GHz
+     - 0.141 / 0.125 a ps
+     - 3.56 / 4.00 ps
+     - +0.22 / +0.25 ps
+     - 39 ps
+     - 42
+   * - ff models at 25 C
+     - 0.156 / 0.164 a ps
+     - 3.20 / 3.05 ps
+     - -0.07 / 0.00 ps
+     - 32 ps
+     - 41
+
+The run at ff and -40 C with the kit build stopped with a time step too small
+in 4 of 14 transients. With 32 bits a point the slope is good to about 7%.

@@ -30,37 +30,39 @@ the band, filters the decimated bit stream and drives the fine current DAC.
 
 ## Results
 
-Figures from the schematic (no layout exists), 2026-12-20. The closed-loop run is
-`make loop` at tt (`build/loop/tt`); the line runs are the `line` bench at each
-corner; the leaf figures come from the leaf benches at tt.
+Nothing is drawn, so every figure comes from the schematic or from the
+phase-domain model fitted to it. Each figure names the bench and commit of the
+run that made it; the full list of CI's figures is `build/signoff/ledvern/spec/table.md`
+after `signoff run`. Rows that are not built, and rows not yet met, are listed
+with their reasons in `signoff/pending`, which CI prints.
 
 | Row of the specification | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| lowest frequency covered | at most 1600 MHz | 1193 MHz | 1127 MHz | 1207 MHz | schematic, `line` bench |
-| highest frequency covered | at least 2400 MHz | 3956 MHz | 3217 MHz | 4366 MHz | schematic, `line` bench |
-| least band overlap | at least 20% | 75.0% | 67.4% | 78.2% | schematic, `line` bench |
-| closed loop reaches and holds lock | locked | locked 150 ns after the last register write, held 64 cycles | not run | not run | schematic, `loop` bench (ss: over its 30-minute budget; ff: time step too small) |
-| static phase error of tap 8 | at most 5 ps | 0.77 ps | not run | not run | schematic, `loop` bench, mean over the 64-cycle hold |
-| power at 2 GHz | at most 2 mW | 0.66 mW | | | schematic transistors (0.44 mW) plus a Liberty estimate of the logic (0.21 mW), `loop` bench |
-| interpolated phase spacing error at 2 GHz | at most 4 ps (ss, with mismatch) | 2.35 ps | 1.04 ps | | schematic, `ldv_pi` bench without mismatch; the mismatch bench is not built |
-| Vernier step (stretch, 3 to 5 ps) | | 4.17 ps | 6.86 ps | 2.49 ps | schematic, `ldv_vdtc` bench |
+| lowest frequency covered | at most 1600 MHz | 1193 MHz | 1068 MHz | 1207 MHz | schematic, `line` bench (ss: commit da86ad5; tt and ff: commit 1d8a63c, before the early stop and the rebuilt model) |
+| highest frequency covered | at least 2400 MHz | 3956 MHz | 3023 MHz | 4366 MHz | as above |
+| least band overlap | at least 20% | 75.0% | 67.8% | 78.2% | as above |
+| cold lock, worst input | at most 1500 ns | 475 ns | 478 ns | see `signoff/pending` | model fitted by the `blocks` measurements of the `loop` bench, commit da86ad5 |
+| relock from standby | at most 100 ns | 11.4 ns | 123.6 ns (missed) | | as above |
+| harmonic locks from presets | none | 0 | 0 | | as above |
+| loop bandwidth over the update rate | at most 0.1 | 0.076 | 0.038 | | as above |
+| Vernier step (stretch, 3 to 5 ps) | | 3.98 ps | 4.30 ps | 3.55 ps | schematic, DTC deck of the `blocks` measurements, commit da86ad5 |
+| logic bench failures | none | 1 (listed miss `harmonic_presets_ss`) | | | `logic` bench, commit 4736c47 with the ff parameters of da86ad5 |
+| calibration failure cases | at least 1 | 6 | | | as above |
+| unknown logic outputs after reset | none | 0 | | | as above |
+| harmonic locks in the logic bench | none | 0 | | | as above |
+| closed loop locks (two runs) | locked | not within the bench's 25 minutes | | | `loop` bench, see `doc/runs.rst` |
+| whole transistor loop | locked | locked (first loop) | locked, +0.24 ps static error | | `make loop-full`, see `doc/runs.rst` |
 
-Other figures of the plan:
+Rows with no figure here (jitter, interpolated spacing, interpolator glitches,
+mismatch, the logic's flow) are not built yet and are listed in
+`signoff/pending`.
 
-| Figure | Plan | tt | ss | ff | Source and run |
-|---|---|---|---|---|---|
-| longest line delay D | under 1000 ps | 838 ps | 888 ps | 828 ps | schematic, `line` bench |
-| shortest line delay D | 375 ps or less | 253 ps | 311 ps | 229 ps | schematic, `line` bench |
-| DAC step at band 8 | 0.3 to 0.7 ps | 0.715 ps | 0.618 ps | 0.797 ps | schematic, `line` bench (mean over the code range) |
-| tap 0 / tap 8 rise, 20 to 80% | equal | 22.6 / 22.9 ps | 30.0 / 30.2 ps | 19.8 / 20.3 ps | schematic, `line` bench |
-| settling from the preset error | | 71 ns to within 1 ps of the final error | | | schematic, `loop` bench |
-| loop bench run time | 30 minutes | 108 minutes, run beside other benches (the 20-cycle slice projected 95 minutes for 520 cycles) | | | `loop` bench |
-
-With every wire load doubled, the `line` bench at tt gives 1118 to 3816 MHz and
-70.0% overlap.
-
-Rows that are not met, and every part of the specification that is not built
-yet, are listed with their reasons in `signoff/pending`, which CI prints.
+Every simulation loads the kit's BSIM-CMG rebuilt with Newton limiting
+(`scripts/clamped_model.py`, `make model`). The kit's compiled model has none,
+so a fast edge at -40 C sends a Newton iterate to hundreds of volts and ngspice
+stops with a time step too small. The limiting changes only the iterates, never
+a converged solution; sign-off's own set-up names the kit's build, and the
+command benches load the rebuilt one in its place.
 
 ## Getting started
 
@@ -77,33 +79,40 @@ make loop     # installs the Python packages, builds the logic, runs the closed 
 make test     # installs the Python packages, builds the logic, runs the tests and every leaf bench
 ```
 
-CI (`.ci/run`) installs what it uses, runs `make test`, then
-`signoff run signoff/ledvern.toml` whole, and prints `signoff/pending`. A whole
-CI run took 109 minutes on an 8-core machine, almost all of it the closed loop
-at tt, so it is well over the 30-minute aim.
+CI (`.ci/run`) installs what it uses, builds the model, runs `make test`, then
+`signoff run signoff/ledvern.toml` whole, prints `signoff/pending` and each
+bench's minutes.
 
 ## Benches
 
 | Target | What it runs |
 |---|---|
-| `make bench-ldv_stage` (one per leaf, also `bench-detector`, `bench-cosim_smoke`) | a plain ngspice deck at `CORNER` (default tt) that shows one leaf working into its real next stage |
+| `make bench-ldv_stage` (one per leaf, also `bench-cosim_smoke`) | a plain ngspice deck at `CORNER` (default tt) that shows one leaf working between its real neighbours |
+| `make detector CORNER=ss` | the detector between its real neighbours, clk_cmp through the input buffer at 45% and 55% duty (30 to 40 minutes, outside CI) |
 | `make line CORNER=ss` | the band tuning curves at the DAC's ends, with `doc/plots/tuning_ss.png` |
-| `make loop CORNER=tt` | the closed loop on transistors with the logic through d_cosim |
+| `python3 benches/blocks.py --corner ss` | the line, DTC, detector and sampler measurements, and the model's cold lock, relock, harmonic presets and gear bandwidths |
+| `make loop CORNER=tt` | the blocks measurements, then the settling run and the transistor cycles, and the model's comparison |
+| `make loop-full CORNER=ss` | the whole transistor loop from the preset codes until lock is held (one to two hours, outside CI) |
+| `python3 benches/logic/logic_bench.py` | the logic in Icarus under cocotb, closed around the model |
 | `make signoff` | the whole sign-off configuration |
 
-The closed loop starts at power-up from preset codes written through the
-register port, about 10 ps late in the open line (13.5 ps in the loaded closed
-loop), in the tracking gear with a lock count of 8. It first times a short
-slice and prints the projected minutes, then runs until lock has been held for
-64 input cycles. Every leaf is a hand-written SPICE subcircuit under `ip/`, with
-the reason for each size beside the device. The files under `ip/hier/` only
-instantiate leaves. The logic is SystemVerilog under `rtl/`.
+The settling run keeps the feedback path on transistors (input buffer, bias,
+the tap buffers of taps 0, 1, 2, 4, 6 and 8, samplers, detector and
+deserializer) with the logic through d_cosim, and a behavioural line fitted to
+the transistor line the same bench measures: D near the lock code at the
+loop's period, the DAC's lag and kick behind a code step, and the tap edges. It
+starts in the acquisition gear at least twice tau_v late and runs until lock
+has been held for 64 input cycles. The transistor cycles then run the whole
+transistor deck from the settled code plus and minus tau_v/2, and each must
+count its ones on the right side of half and move the DAC the right way. The
+records of long runs are in `doc/runs.rst`.
 
 ## Documents
 
 - `doc/datasheet.rst`: ports, start-up, modes and registers.
 - `doc/design_review.rst`: the review of the plan and what covers each finding.
 - `doc/failures.rst`: design failures met while building, with cause and fix.
+- `doc/runs.rst`: runs too long for CI, with their commands and results.
 
 The detector follows "A Vernier-type delta-sigma time-to-digital converter"
 (conference paper, in Japanese), sections 2 and 3. Background on TDC figures is
