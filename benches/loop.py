@@ -542,8 +542,15 @@ def transistor_cycles(run, period, fit, settled, tau_v, max_step):
         bits = bits[:TRANSISTOR_CYCLES]
         measure.check_count(bits, TRANSISTOR_CYCLES, "comparator decisions")
         ones = sum(bits)
+        # the first DAC update after the input clock starts, in the band the case began in
         final_code = code_of(data, len(time) - 1, vdd)
-        moved = final_code - code
+        bands = {band_of(data, index, vdd) for index in np.nonzero(time > CLOCK_START)[0]}
+        later = [code_of(data, index, vdd) for index in np.nonzero(time > CLOCK_START)[0]]
+        changed = [value for value in later if value != code]
+        moved = (changed[0] - code) if changed and bands == {fit["band"]} else 0
+        if bands != {fit["band"]}:
+            print(f"transistor cycles, {name}: the band left {fit['band']} ({sorted(bands)}), "
+                  "so the case has no DAC update", flush=True)
         right_count = ones > TRANSISTOR_CYCLES / 2 if sign > 0 else ones < TRANSISTOR_CYCLES / 2
         right_move = moved * sign > 0
         passed = right_count and right_move

@@ -181,3 +181,53 @@ A behavioural stage with half the ramp current, standing for two stages
 between fed-back taps, did not finish its ramp within half a period at 2 GHz,
 so it crossed early and D read 40 to 70 ps short. The behavioural line keeps all
 nine stages and leaves the unused taps inside.
+
+Loop bench over its time limit (open)
+-------------------------------------
+
+The two-run loop bench does not finish inside the 25 minutes a bench run may
+take here. Three attempts were made. The settling run with the whole feedback
+path on transistors and the kit's model build cost 6 to 8 s an input cycle at a
+3 ps maximum step (about 270 time points a cycle, half of them held to the
+maximum step), and a run from 2.5 tau_v with a lock count of 4 needed about 300
+cycles. Dropping the tap buffers of taps 3, 5 and 7 and raising the step to 6 ps
+with the rebuilt model brought it to about 150 points a cycle, but the cost of a
+point under a full machine stayed near 40 ms. A lock count of one, a preset at
+twice tau_v and the two transistor cases side by side leave about 150 settling
+cycles, so the bench still needs about 30 minutes: 5 for the blocks
+measurements, 2 to 4 for the lock band, about 18 for the settling run and 5 for
+the transistor cycles. The hold of 64 cycles and the tracking gear's 32-bit
+refill set most of the settling cycles, and the detector and deserializer set
+most of the cost of a point.
+
+Line delay at the loop's period differs from single edges
+---------------------------------------------------------
+
+At the loop's period D near lock differs from the blocks bench's single-edge
+points by 3 to 5% (16 ps longer at tt band 9, 20 ps shorter at ff band 14), and
+neighbouring codes scatter by up to 9 ps at ff, because every edge kicks the DAC
+bias and D now spans a period. The loop bench therefore measures the lock band at
+the loop's period, moving its codes or the band until they bracket lock and the
+preset, and fits the behavioural line to those points alone.
+
+Settling run reads early at its start (open)
+--------------------------------------------
+
+From a preset 8 ps late at tt and ss the settling run first stepped the DAC 8
+codes the wrong way, growing the error to 19 ps over 12 ns, then turned and
+locked (loop bench, commit 67a00e5). The words of its first 16 to 20 cycles read
+as early. The model, whose detector starts with cleared integrators, moves the
+right way at once, so the model comparison fails by about 150%. The cause is not
+found; the start state of the integrators under the bench's initial conditions is
+the first suspect.
+
+Transistor cases away from the behavioural line (open)
+------------------------------------------------------
+
+At ss both transistor cases, started 3 codes (tau_v/2) either side of the settling
+run's code, read 12 ones in 16 and the logic went back to the band search. The
+whole transistor line at the settled code is more than tau_v/2 from the behavioural
+line fitted to three codes at the loop's period, which scatter by several ps
+between neighbouring codes. Reading a case's last DAC code also counted that band
+search as an update of the right sign; the bench now takes the first update and
+fails a case whose band moved.

@@ -57,6 +57,58 @@ cycles, and compares the model with it on the same phase step (the figure of
        to the kit's model build (doc/failures.rst, "Time step too small at
        -40 C").
 
+Two-run loop bench
+------------------
+
+``python3 benches/loop.py --corner <corner>`` with the rebuilt model, at the
+sources of commit 67a00e5 (the transistor cases still counted the last DAC code
+rather than the first update; the bench now reads the first update and fails a
+case whose band moved). The machine ran eight to ten simulations at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Figure
+     - tt, 2 GHz
+     - ss, 2.4 GHz
+   * - Blocks measurements and model
+     - 6.6 min
+     - 5.8 min
+   * - Lock band at the loop's period
+     - band 8, D = T at DAC 102.1 (0.58 ps a code), three passes
+     - band 2, D = T at DAC 77.9 (0.67 ps a code), three passes
+   * - Settling run
+     - 191 cycles in 24.5 min (7.7 s a cycle); preset DAC 91, 8.3 ps late;
+       lock 63.3 ns after the input clock and held 64 cycles at DAC 105
+     - 223 cycles in 26.4 min (7.1 s a cycle); preset DAC 67, 8.6 ps late;
+       lock 66.3 ns after the input clock and held 64 cycles at DAC 86 to 87
+   * - Static phase error (settling run, mean over the hold)
+     - +0.14 ps at the tap buffers, +0.13 ps at the tap nodes
+     - -1.40 ps at the tap buffers, -1.49 ps at the tap nodes
+   * - Model comparison
+     - 156%: the settling run first moves the DAC 8 codes the wrong way (the
+       error grows from +10 to +19 ps over 12 ns) while the model moves at once;
+       the model locks after 40 ns
+     - 149%, the same first 12 ns; the model locks after 30 ns
+   * - Transistor cycles
+     - the late case stopped with a time step too small at 2.30 ns (the bench
+       now runs such a case again at 80% of the step)
+     - 12 ones in 16 decisions in both cases, and the logic went back to the
+       band search (DAC 128): the whole transistor line sits more than tau_v/2
+       from the behavioural line at the settled code
+   * - Power (ss)
+     - 
+     - 0.38 mW transistors plus 0.21 mW logic estimate (not the power row's
+       corner)
+   * - Whole bench
+     - 
+     - 39.7 min
+
+The wrong first moves of the settling run are open. The logic takes the
+detector's first words as early for 16 to 20 cycles from the preset; the model
+of the detector starts from cleared integrators and does not.
+
 Largest maximum step of the detector deck
 -----------------------------------------
 

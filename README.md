@@ -50,7 +50,8 @@ with their reasons in `signoff/pending`, which CI prints.
 | calibration failure cases | at least 1 | 6 | | | as above |
 | unknown logic outputs after reset | none | 0 | | | as above |
 | harmonic locks in the logic bench | none | 0 | | | as above |
-| closed loop locks (two runs) | locked | not within the bench's 25 minutes | | | `loop` bench, see `doc/runs.rst` |
+| closed loop locks (two runs) | locked | settling run locked; late transistor case stopped on the time step | settling run locked; both transistor cases read late | | schematic, `loop` bench outside sign-off, commit 67a00e5 (40 minutes, over the bench's 25-minute limit in sign-off), see `doc/runs.rst` |
+| static phase error of tap 8 | at most 5 ps | +0.14 ps | -1.40 ps | | schematic, settling run of the same runs, mean over the 64-cycle hold |
 | whole transistor loop | locked | locked (first loop) | locked, +0.24 ps static error | | `make loop-full`, see `doc/runs.rst` |
 
 Rows with no figure here (jitter, interpolated spacing, interpolator glitches,
