@@ -134,7 +134,10 @@ gain of about 1.1 at tt, a bandwidth of 0.27 of the clk4 rate (blocks bench at
 tt and ss, model). A one-code step still gave 0.26 at the largest DAC gain. A
 word of one or three ones now moves half a code (a remainder bit for each
 direction), while words of no or four ones keep the 2-code slew, so cold lock
-is unchanged. The model gives 0.078 at tt and 0.045 at ss. Relock at ss slowed
+is unchanged. The model gives 0.078 at tt and 0.045 at ss, but 0.23 at ff, where
+the largest DAC gain (1.25 ps a code at band 15) over the smallest tau_v (3.55
+ps) still gives a linearized K of 0.35, so the loop_bandwidth row stays open at
+ff. Relock at ss slowed
 from 55 to 96 ns, inside its 100 ns row. The first update from a start at
 tau_v/2 now needs two fresh words, so the transistor cycles of the loop bench
 run 16 input cycles.
@@ -231,3 +234,13 @@ line fitted to three codes at the loop's period, which scatter by several ps
 between neighbouring codes. Reading a case's last DAC code also counted that band
 search as an update of the right sign; the bench now takes the first update and
 fails a case whose band moved.
+
+Static phase error carries the last acquisition code (open)
+-----------------------------------------------------------
+
+Halving the settling run's maximum step at tt moved its static phase error from
++0.14 to -0.46 ps, over the 0.5 ps allowed for a step check. The two runs left
+acquisition 2 DAC codes apart and held there: at an error of 0.5 ps the
+tracking gear's remainder reaches a whole code only about once in 11 updates,
+longer than the 64-cycle hold. Both figures are well inside the 5 ps row, but the
+figure is set by the code acquisition ends on, not by the tracking gear.

@@ -109,6 +109,19 @@ The wrong first moves of the settling run are open. The logic takes the
 detector's first words as early for 16 to 20 cycles from the preset; the model
 of the detector starts from cleared integrators and does not.
 
+Maximum step halved
+-------------------
+
+The tt settling run was repeated with the maximum step halved
+(``python3 benches/loop.py --corner tt --max-step-scale 0.5 --stop-after
+settling``, same sources and preset). It locked 61.3 ns after the input clock
+(63.3 ns at the full step) and held at DAC 107 (105 at the full step). The static
+phase error was -0.46 ps at the tap buffers against +0.14 ps, a move of 0.60 ps,
+over the 0.5 ps the check asks. The two runs left acquisition 2 codes apart, and
+in the tracking gear an error of 0.5 ps moves the DAC about once in 11 updates,
+longer than the 64-cycle hold, so the figure carries the code where acquisition
+ended. The halved run took 29.1 minutes for 187 cycles (9.4 s a cycle).
+
 Largest maximum step of the detector deck
 -----------------------------------------
 
