@@ -47,6 +47,18 @@ cycles, and compares the model with it on the same phase step (the figure of
        the current logic does not describe it; compared from the first
        regular edge the model locks in 108.3 ns against 109.2 ns, and the
        trajectory figure is 31.7%, most of it from those first 30 ns.
+   * - ss
+     - e65534f, kit build, 2.45 ps step
+     - not locked in 400 cycles (169 ns)
+     - 
+     - 
+     - 115
+     - Started in the acquisition gear from DAC 122 at band 3, which the
+       single-edge line put 11 ps late. At 8.8 ns the logic went back to the
+       band search, and five more times after that (bands 8, 4, 2, 3, 2, 3):
+       the sampler pattern read slow in the whole transistor deck, as in the
+       transistor cycles at ss. The bench's report stopped on the band check, so
+       these figures were read from its record. No model comparison.
    * - ff
      - bf22ace, kit build, 3 ps step
      - not run to lock
