@@ -254,3 +254,11 @@ cycles at ss fell back to the search the same way. The sampler pattern read slow
 near lock in the whole deck, which the settling run, with its behavioural line,
 does not show. The first whole loop at ss (commit f7a7f9a, started in the
 tracking gear) locked. The cause is not found.
+
+Doubled wire loads at ss (open)
+-------------------------------
+
+With every wire load doubled at ss, the line bench stopped on a point whose tap 8
+edge came after the run's 1.25 ns end, and the blocks bench's detector fit found
+no two positive comparator weights (sign-off run of commit 59cb524). Both feed
+stretch rows only.

@@ -82,7 +82,10 @@ make test     # installs the Python packages, builds the logic, runs the tests a
 
 CI (`.ci/run`) installs what it uses, builds the model, runs `make test`, then
 `signoff run signoff/ledvern.toml` whole, prints `signoff/pending` and each
-bench's minutes.
+bench's minutes. On a clean clone of commit 59cb524 it took 50 minutes on this
+8-core machine (25 for `make test`, most of it the `ldv_bias` bench at a 1 ps
+step, and 25 for sign-off, held by the loop bench's 25-minute limit) and ended
+SIGNOFF OPEN, over the 45 minutes aimed at.
 
 ## Benches
 
