@@ -60,6 +60,16 @@ cycles, and compares the model with it on the same phase step (the figure of
        transistor cycles at ss. The bench's report stopped on the band check, so
        these figures were read from its record. No model comparison.
    * - ff
+     - 569f317, rebuilt model, 6 ps step
+     - stopped unfinished
+     - 
+     - 
+     - 
+     - Started in the acquisition gear from DAC 118 at band 14, placed 17 ps
+       late by the single-edge line. The whole deck ran for 2 hours 15 minutes
+       of CPU without reaching its stop condition and was stopped so that CI
+       could run alone; the run kept no record.
+   * - ff
      - bf22ace, kit build, 3 ps step
      - not run to lock
      - 
