@@ -61,14 +61,16 @@ cycles, and compares the model with it on the same phase step (the figure of
        these figures were read from its record. No model comparison.
    * - ff
      - 569f317, rebuilt model, 6 ps step
-     - stopped unfinished
+     - not locked in 400 cycles (252 ns)
      - 
      - 
-     - 
+     - 135
      - Started in the acquisition gear from DAC 118 at band 14, placed 17 ps
-       late by the single-edge line. The whole deck ran for 2 hours 15 minutes
-       of CPU without reaching its stop condition and was stopped so that CI
-       could run alone; the run kept no record.
+       late by the single-edge line. At 11.4 ns the logic went back to the
+       band search and searched through bands 8, 12, 14 and 15 before acquiring
+       again at band 14, DAC 80, without lock by the end. The bench's report
+       stopped on the band check, so these figures were read from its record.
+       No model comparison.
    * - ff
      - bf22ace, kit build, 3 ps step
      - not run to lock
