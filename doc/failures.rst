@@ -245,12 +245,13 @@ tracking gear's remainder reaches a whole code only about once in 11 updates,
 longer than the 64-cycle hold. Both figures are well inside the 5 ps row, but the
 figure is set by the code acquisition ends on, not by the tracking gear.
 
-Band search restarts in the whole transistor deck at ss (open)
---------------------------------------------------------------
+Band search restarts in the whole transistor deck (open)
+-------------------------------------------------------
 
 In the whole transistor loop at ss (2.4 GHz, commit e65534f) the logic went back
 to the band search six times in 169 ns and never locked, and the transistor
-cycles at ss fell back to the search the same way. The sampler pattern read slow
+cycles at ss fell back to the search the same way. At ff (commit 569f317) the
+whole loop went back to the search at 11 ns and had not locked after 252 ns. The sampler pattern read slow
 near lock in the whole deck, which the settling run, with its behavioural line,
 does not show. The first whole loop at ss (commit f7a7f9a, started in the
 tracking gear) locked. The cause is not found.
