@@ -55,6 +55,7 @@ import blocks as blocks_bench
 from ledvern import behavioural, bench, blocks, measure, modelcompare, spice, stimulus
 from ledvern.linebench import TAPS
 from model.line import Line
+from model.logic import ACQUIRE as STATE_ACQUIRE, TRACK as STATE_TRACK
 
 LOGIC_INPUTS = (["clk4", "rst_n", "stby"] + [f"dsm{bit}" for bit in (3, 2, 1, 0)]
                 + ["s2", "s4", "s6", "pclk", "reg_we"] + [f"reg_addr{bit}" for bit in (2, 1, 0)]
@@ -74,7 +75,7 @@ TOP_LOGIC = ([f"b{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(8)]
              + ["ph_en", "pia_en", "pib_en", "det_rst", "rst_n"]
              + [f"dsm{bit}" for bit in range(4)] + ["clk4", "s2", "s4", "s6"])
 OUTPUTS = [f"ph{index}" for index in range(8)] + ["pia", "pib", "dummy_out"]
-CODE_NODES = [f"d{bit}" for bit in range(8)] + [f"b{bit}" for bit in range(4)]
+CODE_NODES = blocks.CODE_NODES
 SAVED = (["aux0", "aux8", "tap0", "tap8", "lock", "clk4", "det_rst", "dsm0", "dsm1", "dsm2",
           "dsm3", "s2", "s4", "s6"] + CODE_NODES)
 
@@ -90,7 +91,6 @@ MAX_CYCLES = 400
 HOLD_CYCLES = 64
 TRANSISTOR_CYCLES = 16
 LOCK_COUNT = 1
-STATE_ACQUIRE, STATE_TRACK = 4, 5
 CONTROL = {STATE_TRACK: 0xC7, STATE_ACQUIRE: 0xC3}
 PRESET_TAU = 2.0
 
@@ -144,7 +144,7 @@ def stimulus_lines(vdd, period, band, code, start_state, stop_time):
     return lines
 
 
-def control_lines(stop_time, max_step, saved, hold=None, output="run.txt"):
+def control_lines(stop_time, max_step, saved, hold, output):
     lines = [
         ".options method=trap",
         ".control",
