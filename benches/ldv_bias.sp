@@ -175,13 +175,14 @@ let vbn_dc = v(vbn)[2]
 let vbp_dc = v(vbp)[2]
 
 * start-up under the consumers
-* The step is held to 1 ps. The kit's BSIM-CMG build has no Newton limiting, so a longer
-* step across a fast edge at ff can throw an iterate into the runaway of the gate tunnelling
-* current, and ngspice then stops with a time step too small at whichever node comes first.
+* The step is held to 6 ps, as in the line and loop benches. With the kit's BSIM-CMG as
+* built, which has no Newton limiting, a step over 4 ps across a fast edge at ff threw an
+* iterate into the runaway of the gate tunnelling current; the simulations load the model
+* rebuilt with a step clamp, so the step no longer has to be held to 1 ps.
 echo "running 24 ns start-up with the consumers"
 let tstop = tstop_cs
 let tper = tper_cs
-tran 1p $&tstop 0 1p
+tran 1p $&tstop 0 6p
 let tstop = tstop_cs
 let tper = tper_cs
 let n = length(time)
@@ -196,7 +197,7 @@ if abs(tend - tstop) gt 1e-15
   echo "FAIL: the transient stopped at $&tend s"
   quit 1
 end
-if nwin lt 4*tper/1p
+if nwin lt 4*tper/6p
   echo "FAIL: only $&nwin time points in the last four periods"
   quit 1
 end

@@ -14,9 +14,9 @@ line holds their load and the tap buffer outputs carry its measured charge. The 
 starts in the acquisition gear from a preset code PRESET_TAU tau_v late, with a
 lock count of one written to the lock register (its reset value is 16), and runs
 until lock has been held for 64 cycles; the static phase error is the mean over
-that hold. At doubled wire loads the bench stops after the blocks measurements,
-because the closed loop there feeds only stretch rows and CI holds the two runs
-at one wire load.
+that hold. At doubled wire loads the bench stops before it simulates anything and
+exits non-zero, because the closed loop there feeds only stretch rows and CI holds
+the two runs at one wire load; the blocks bench measures the blocks there.
 
 The transistor cycles are the whole transistor deck alone, started in the
 acquisition gear at the settled code offset by +tau_v/2 and by -tau_v/2 of line
@@ -24,7 +24,10 @@ delay. Each case must show a count of ones on the right side of half and a DAC
 update of the right sign. At tau_v/2 the detector gives words of one or three
 ones, on which the acquisition gear moves half a code, so the first update needs
 two fresh words. The deserializer's first word still holds the bits of the
-detector reset, so the cases run 16 input cycles rather than ten.
+detector reset, so the cases run 16 input cycles rather than ten. To save time they
+start beside the settling run, at the code where the band measured at the loop's period
+gives D = T, and count only if the settling run holds that code over its hold; otherwise
+they run again at the code it held.
 
 In both runs the logic's reset, register handover and code change run on a fast
 clock of the bench's own while the analog deck is static (see the co-simulation
@@ -373,17 +376,19 @@ def main():
     print(f"loop bench at {run.settings['name']}, {run.params['lock_mhz']:.0f} MHz, "
           f"maximum step {max_step * 1e12:.2f} ps", flush=True)
 
+    if run.params.get("wire_scale", 1.0) != 1.0 and not args.full and args.stop_after != "blocks":
+        # The closed loop at doubled wire loads feeds only stretch rows, and the CI budget
+        # holds the two runs at one wire load, so it stops before any simulation and says so
+        # (the blocks bench measures the blocks at this wire load)
+        print(f"FAIL: the settling run and the transistor cycles are not run at wire_scale "
+              f"{run.params['wire_scale']}, so static_phase_error_ps and power_mw are not measured here")
+        return 1
+
     # measure the blocks and run the model, as the blocks bench
     params, dtc, failures = blocks_bench.measure_and_model(run)
     print(f"block measurements and model took {run.minutes():.1f} minutes", flush=True)
     if args.stop_after == "blocks":
         return 1 if failures else 0
-    if run.params.get("wire_scale", 1.0) != 1.0 and not args.full:
-        # The closed loop at doubled wire loads feeds only stretch rows, and the CI budget
-        # holds the two runs at one wire load, so it stops here and says so
-        print(f"FAIL: the settling run and the transistor cycles are not run at wire_scale "
-              f"{run.params['wire_scale']}, so static_phase_error_ps and power_mw are not measured here")
-        return 1
 
     # pick the band and preset on the measured line, then measure that band near lock
     band, lock_code, preset = choose_band(Line(params), period, params.tau_v)
@@ -396,6 +401,16 @@ def main():
           flush=True)
     if args.full:
         return full_loop(run, period, fit, params, preset, max_step, args.max_cycles)
+
+    # The transistor cycles start beside the settling run, at the code where the measured
+    # band gives D = T; they count only if the settling run holds that code, and run again
+    # at the settled code otherwise
+    predicted = int(round(lock_code))
+    background = ThreadPoolExecutor(max_workers=1)
+    early_cases = None
+    if args.stop_after != "settling":
+        early_cases = background.submit(transistor_cycles, run, period, fit, predicted,
+                                        params.tau_v, max_step)
 
     # settle until lock has been held
     stop = CLOCK_START + args.max_cycles * period
@@ -415,10 +430,24 @@ def main():
     else:
         print("FAIL: no model comparison, because the settling run did not hold lock")
     if args.stop_after == "settling":
+        background.shutdown()
         return 0
 
     # transistor cycles at the settled code plus and minus tau_v/2
-    cases = transistor_cycles(run, period, fit, settled, params.tau_v, max_step)
+    cases, notes = early_cases.result()
+    background.shutdown()
+    if settled["locked"] and settled["code"] != predicted:
+        print(f"transistor cycles: the settling run held DAC {settled['code']}, not DAC {predicted} "
+              f"where the cases began beside it, so they run again at DAC {settled['code']}", flush=True)
+        cases, notes = transistor_cycles(run, period, fit, settled["code"], params.tau_v, max_step)
+    elif settled["locked"]:
+        notes.insert(0, f"transistor cycles: run beside the settling run at DAC {predicted}, "
+                        "the code that it held")
+    else:
+        notes.insert(0, f"transistor cycles: at DAC {predicted}, where the measured band gives D = T, "
+                        "because the settling run held no code")
+    for note in notes:
+        print(note, flush=True)
     report_power(run, period, cases, settled)
     locked = int(settled["locked"] and all(case["passed"] for case in cases))
     print(f"locked = {locked}")
@@ -498,8 +527,13 @@ def report_settling(data, run, period, fit, preset, final, prefix=""):
     return result
 
 
-def transistor_cycles(run, period, fit, settled, tau_v, max_step):
-    """Whole transistor deck at the settled code offset by plus and minus tau_v/2."""
+def transistor_cycles(run, period, fit, centre, tau_v, max_step):
+    """Whole transistor deck at the code centre offset by plus and minus tau_v/2.
+
+    Returns the cases and the lines of their report, which the caller prints, because the
+    cases may run beside the settling run.
+    """
+    notes = []
     vdd = run.params["vdd"]
     offset = max(1, int(round(tau_v / 2 / fit["gain_s"])))
     stop = CLOCK_START + (TRANSISTOR_CYCLES + 1) * period
@@ -508,10 +542,10 @@ def transistor_cycles(run, period, fit, settled, tau_v, max_step):
     decks = []
     for sign in (+1, -1):
         # tap 8 late (D above T) wants more DAC current, so ones above half and the DAC up
-        code = settled["code"] - sign * offset
+        code = centre - sign * offset
         if not 0 <= code <= 255:
             raise measure.MeasureError(f"DAC {code} of the transistor case lies outside the DAC")
-        name = f"cycles_{'late' if sign > 0 else 'early'}"
+        name = f"cycles_{'late' if sign > 0 else 'early'}_{centre}"
         body = transistor_deck(run, name, period, fit, code, stop, max_step, saved)
         decks.append((sign, code, name, run.deck(name, body, "Transistor cycles",
                                                  kit_cells=["INVx2_ASAP7_75t_R"])))
@@ -521,8 +555,8 @@ def transistor_cycles(run, period, fit, settled, tau_v, max_step):
         try:
             return run_spice(case[3])
         except spice.SimError as error:
-            print(f"transistor cycles, {case[2]}: {str(error)[-160:]}; run again at "
-                  f"{0.8 * max_step * 1e12:.2f} ps", flush=True)
+            notes.append(f"transistor cycles, {case[2]}: {str(error)[-160:]}; run again at "
+                         f"{0.8 * max_step * 1e12:.2f} ps")
             body = transistor_deck(run, case[2], period, fit, case[1], stop, 0.8 * max_step, saved)
             return run_spice(run.deck(case[2], body, "Transistor cycles, second try",
                                       kit_cells=["INVx2_ASAP7_75t_R"]))
@@ -549,18 +583,18 @@ def transistor_cycles(run, period, fit, settled, tau_v, max_step):
         changed = [value for value in later if value != code]
         moved = (changed[0] - code) if changed and bands == {fit["band"]} else 0
         if bands != {fit["band"]}:
-            print(f"transistor cycles, {name}: the band left {fit['band']} ({sorted(bands)}), "
-                  "so the case has no DAC update", flush=True)
+            notes.append(f"transistor cycles, {name}: the band left {fit['band']} ({sorted(bands)}), "
+                         "so the case has no DAC update")
         right_count = ones > TRANSISTOR_CYCLES / 2 if sign > 0 else ones < TRANSISTOR_CYCLES / 2
         right_move = moved * sign > 0
         passed = right_count and right_move
         label = "late by tau_v/2" if sign > 0 else "early by tau_v/2"
-        print(f"transistor cycles, {label} (DAC {code}): {ones} ones in {TRANSISTOR_CYCLES} "
-              f"decisions, DAC {code} to {final_code}; {'pass' if passed else 'FAIL'} "
-              f"({minutes:.1f} min)", flush=True)
+        notes.append(f"transistor cycles, {label} (DAC {code}): {ones} ones in {TRANSISTOR_CYCLES} "
+                     f"decisions, DAC {code} to {final_code}; {'pass' if passed else 'FAIL'} "
+                     f"({minutes:.1f} min)")
         cases.append({"sign": sign, "code": code, "ones": ones, "moved": moved, "passed": passed,
                       "data": data, "minutes": minutes})
-    return cases
+    return cases, notes
 
 
 def model_comparison(params, period, band, preset, settled, tracking=False,

@@ -67,7 +67,8 @@ class Run:
         deck = self.folder / f"{name}.sp"
         includes = [f".include {self.header}", f".include {self.netlist}"]
         if kit_cells:
-            kit = self.folder / "kit_cells.sp"
+            # one file a deck, because decks of one run may be written side by side
+            kit = self.folder / f"{name}_kit_cells.sp"
             kit.write_text("".join(spice.kit_cell(cell) for cell in kit_cells))
             includes.append(f".include {kit}")
         first, _, rest = text.partition("\n")

@@ -1,5 +1,6 @@
 """Block measurements for the phase-domain model"""
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -818,10 +819,16 @@ def measure_samplers(run, period):
 def measure_params(run, source=None):
     """Every block measurement at the run's corner, as model parameters, and the DTC step."""
     period = 1e-6 / run.params["lock_mhz"]
-    line = measure_line(run, period)
-    dtc = measure_dtc(run)
-    detector = measure_detector(run, period, dtc)
-    sampler = measure_samplers(run, period)
+    # Three independent simulations side by side, one ngspice thread each: the line, the
+    # DTC and then the detector (whose plan steps in tau_v), and the samplers
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        line_job = pool.submit(measure_line, run, period)
+        detector_job = pool.submit(lambda: (lambda tau: (tau, measure_detector(run, period, tau)))(
+            measure_dtc(run)))
+        sampler_job = pool.submit(measure_samplers, run, period)
+        line = line_job.result()
+        dtc, detector = detector_job.result()
+        sampler = sampler_job.result()
     # tau_v is the DTC deck's step. The detector deck reads five bits a point, which fixes
     # its offset and weights but scatters its own slope from 4.0 to 6.4 ps between runs.
     print(f"  tau_v {dtc * 1e12:.3f} ps from the DTC deck (the detector deck's slope gives "

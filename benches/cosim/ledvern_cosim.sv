@@ -37,10 +37,14 @@ module ledvern_cosim (
     // clock of the bench's own while the input clock is still stopped, and
     // that clock stops once the logic has entered that state with that band
     // and DAC code. The deserializer's clk4 takes over at its next falling
-    // edge, so the logic sees no extra rising edge. Until the logic gets
-    // there, the analog deck sees the start codes and the detector held in
-    // reset, so its operating point is already the one of the start codes.
-    // Otherwise the logic runs on clk4 from the start.
+    // edge, so the logic sees no extra rising edge. Until clk4 takes over,
+    // the analog deck sees the start codes and the detector held in reset, so
+    // its operating point is already the one of the start codes, and the
+    // detector leaves reset on a clk4 edge with the input clock running, as in
+    // the product. Released before the input clock ran, it integrated the
+    // down pulse that the line's settling edge on tap 8 had left set in the
+    // PFD, and read early for its first 16 cycles. Otherwise the logic runs on
+    // clk4 from the start.
 `ifdef START_STATE
     localparam int StartState = `START_STATE;
     localparam int StartBand  = `START_BAND;
@@ -85,7 +89,7 @@ module ledvern_cosim (
 
     assign band_out    = fast_done ? band : 4'(StartBand);
     assign dac_out     = fast_done ? dac : 8'(StartDac);
-    assign det_rst_out = fast_done ? det_rst : 1'b1;
+    assign det_rst_out = on_clk4 ? det_rst : 1'b1;
     assign bus_codes = {band_out, dac_out, pia_es, pia_os, pia_w, pib_es, pib_os, pib_w};
     assign bus_flags = {tail_en, ph_en, pia_en, pib_en, det_rst_out, lock, calfail, reg_rdata};
 
