@@ -38,10 +38,11 @@ loop.model_error_pct compares the phase-domain model with the settling run on th
 same phase step. The model starts from the same band and preset code in the same
 gear, with the parameters measured above (line points, DAC gain, lag and kick,
 detector, samplers). The tap 8 error of each, one value an input cycle from the
-first cycle at the preset codes, is averaged over windows of 16 cycles (one
-tracking update), which removes the acquisition gear's dither. The figure is
-100 * max |e_model - e_run| / |e_0| over the windows both records hold, where e_0 is
-the settling run's mean error over its first four cycles.
+cycle where its detector leaves reset (the codes hold their preset until then), is
+averaged over windows of 16 cycles (one tracking update), which removes the
+acquisition gear's dither. The figure is 100 * max |e_model - e_run| / |e_0| over
+the windows both records hold, where e_0 is the settling run's mean error over its
+first four cycles from that point.
 """
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -224,42 +225,56 @@ def choose_band(line, period, tau_v, bands=None):
     return best
 
 
-def local_line(run, params, period, band, lock_code, preset, passes=4):
+def local_line(run, params, period, band, lock_code, preset, passes=3):
     """Measure the band near lock at the loop's period until the codes bracket lock and preset.
 
     D at the loop's period differs from the single edges of the blocks measurements by a
-    few percent, so the band's rows are replaced by the local ones, and the band moves on
-    when the lock code runs off the DAC's end. Returns the parameters, line, band, lock
-    code and preset.
+    few percent, so each measured band's rows are replaced by the local ones. The first
+    pass measures the chosen band and both neighbours side by side, and later passes move
+    the codes or the band until they bracket lock and preset. Returns the parameters,
+    line, band, lock code and preset.
     """
-    for attempt in range(passes):
-        codes = sorted({max(0, preset - 4), min(255, int(round(lock_code))),
-                        min(255, int(round(lock_code)) + 16)})
-        if len(codes) < 3:
-            codes = sorted({0, 32, 64} if lock_code < 128 else {191, 223, 255})
-        local = blocks.measure_band(run, period, band, codes)
-        rows = [row for row in params.line_points if row[0] != band] + local
-        params = params.replace(line_points=rows)
+    single = Line(params)
+    plans = {}
+    for candidate in (band - 1, band, band + 1):
+        if 0 <= candidate <= 15:
+            found = (lock_code, preset) if candidate == band else \
+                blocks.lock_and_preset(single, candidate, period, PRESET_TAU * params.tau_v)
+            plans[candidate] = blocks.band_codes(found)
+    with ThreadPoolExecutor(max_workers=len(plans)) as pool:
+        jobs = {candidate: pool.submit(blocks.measure_band, run, period, candidate, codes,
+                                       f"band{candidate}")
+                for candidate, codes in plans.items()}
+        measured = {candidate: job.result() for candidate, job in jobs.items()}
+
+    for attempt in range(passes + 1):
+        rows = [row for row in params.line_points if row[0] not in measured]
+        params = params.replace(line_points=rows + [row for local in measured.values() for row in local])
         line = Line(params)
-        # solve on the local quadratic over the DAC, which only steers the next pass
-        span = np.arange(256, dtype=float)
-        delays = np.minimum.accumulate(line.delay(band, span))
-        if delays.min() > period:
-            band, lock_code = band - 1, 128.0
-        elif delays.max() < period + PRESET_TAU * params.tau_v:
-            band, lock_code = band + 1, 128.0
-        else:
-            lock_code = float(np.interp(-period, -delays, span))
-            preset = int(np.floor(np.interp(-(period + PRESET_TAU * params.tau_v), -delays, span)))
-            if codes[0] <= preset + 4 and lock_code <= codes[-1] and codes[0] <= lock_code:
-                print(f"  band {band}: the measured codes bracket lock ({lock_code:.1f}) and preset "
-                      f"({preset})", flush=True)
-                return params, line, band, lock_code, preset
-            continue
+        bracketing = []
+        for candidate, local in measured.items():
+            codes = [code for _, code, _ in local]
+            found = blocks.lock_and_preset(line, candidate, period, PRESET_TAU * params.tau_v)
+            if isinstance(found, tuple) and codes[0] <= found[1] + 4 and codes[0] <= found[0] <= codes[-1]:
+                bracketing.append((abs(found[0] - 128), candidate, found))
+        if bracketing:
+            _, band, (lock_code, preset) = min(bracketing)
+            print(f"  band {band}: the measured codes bracket lock ({lock_code:.1f}) and preset "
+                  f"({preset})", flush=True)
+            return params, line, band, lock_code, preset
+        if attempt == passes:
+            break
+        # move the codes on the band, or move to the band that the measured one points at
+        found = blocks.lock_and_preset(line, band, period, PRESET_TAU * params.tau_v)
+        if found == "lower":
+            band -= 1
+        elif found == "higher":
+            band += 1
         if not 0 <= band <= 15:
             break
-        preset = int(lock_code) - 16
-    raise measure.MeasureError(f"the band measurement did not bracket lock in {passes} passes")
+        found = blocks.lock_and_preset(line, band, period, PRESET_TAU * params.tau_v)
+        measured[band] = blocks.measure_band(run, period, band, blocks.band_codes(found), f"band{band}_{attempt}")
+    raise measure.MeasureError(f"the band measurement did not bracket lock in {passes + 1} passes")
 
 
 def line_fit(run, params, line, band, lock_code, period):
@@ -460,7 +475,7 @@ def full_loop(run, period, fit, params, preset, max_step, max_cycles):
     """Whole transistor deck from the preset codes until lock has been held, and the model's comparison."""
     vdd = run.params["vdd"]
     stop = CLOCK_START + max_cycles * period
-    saved = ["xtop.aux0", "xtop.aux8", "xtop.tap0", "xtop.tap8", "lock"] + CODE_NODES
+    saved = ["xtop.aux0", "xtop.aux8", "xtop.tap0", "xtop.tap8", "lock", "det_rst"] + CODE_NODES
     body = transistor_deck(run, "full", period, fit, preset, stop, max_step, saved, STATE_ACQUIRE,
                            (vdd / 2, HOLD_CYCLES * period))
     final, minutes = run_deck(run, "full", body, "Whole transistor loop")
@@ -486,6 +501,10 @@ def report_settling(data, run, period, fit, preset, final, prefix=""):
     bands = {band_of(data, index, vdd) for index in np.nonzero(time > CLOCK_START)[0]}
     if bands != {fit["band"]}:
         raise measure.MeasureError(f"the settling run left the fitted band: {sorted(bands)}")
+    releases = measure.crossings(time, data["det_rst"], vdd / 2, rising=False)
+    releases = releases[releases > CLOCK_START]
+    if not releases.size:
+        raise measure.MeasureError("the detector did not leave reset after the input clock started")
     lock_edges = measure.crossings(time, data["lock"], vdd / 2, rising=True)
     locked = False
     if lock_edges.size:
@@ -503,7 +522,8 @@ def report_settling(data, run, period, fit, preset, final, prefix=""):
         for edge, error, code in zip(times, errors, codes):
             index = min(np.searchsorted(time, edge), len(time) - 1)
             table.write(f"{edge * 1e9:.4f},{error * 1e12:.3f},{code},{int(data['lock'][index] > vdd / 2)}\n")
-    result = {"locked": locked, "times": times, "errors": errors, "codes": codes}
+    result = {"locked": locked, "times": times, "errors": errors, "codes": codes,
+              "release": float(releases[0])}
     if not locked:
         print("FAIL: the settling run did not reach and hold lock, so it gives no static phase error")
         return result
@@ -600,11 +620,16 @@ def transistor_cycles(run, period, fit, centre, tau_v, max_step):
 def model_comparison(params, period, band, preset, settled, tracking=False,
                      lock_count=LOCK_COUNT, label="settling run"):
     """loop.model_error_pct of the model against a run from the same preset (see the docstring)."""
-    run_times = settled["times"] - CLOCK_START
+    # both records start where the detector leaves reset; the codes do not move before it
+    kept = settled["times"] >= settled["release"]
+    run_times = settled["times"][kept] - settled["release"]
+    run_errors = np.asarray(settled["errors"])[kept]
     times, errors, lock_cycle = modelcompare.model_errors(params, period, band, preset, run_times[-1],
                                                           tracking, lock_count)
     error_pct, (run_centres, run_means, model_centres, model_means, step) = \
-        modelcompare.model_error_pct(run_times, settled["errors"], times, errors, period)
+        modelcompare.model_error_pct(run_times, run_errors, times, errors, period)
+    print(f"model: aligned with the {label} where its detector left reset, "
+          f"{(settled['release'] - CLOCK_START) * 1e9:.2f} ns after the input clock started", flush=True)
     print(f"model: step {step * 1e12:+.2f} ps from DAC {preset}; lock after "
           + (f"{lock_cycle * period * 1e9:.1f} ns" if lock_cycle else "no lock in the span")
           + f", {label} after {(settled['t_lock'] - CLOCK_START) * 1e9:.1f} ns", flush=True)

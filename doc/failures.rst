@@ -213,16 +213,21 @@ bias and D now spans a period. The loop bench therefore measures the lock band a
 the loop's period, moving its codes or the band until they bracket lock and the
 preset, and fits the behavioural line to those points alone.
 
-Settling run reads early at its start (open)
---------------------------------------------
+Settling run reads early at its start
+-------------------------------------
 
 From a preset 8 ps late at tt and ss the settling run first stepped the DAC 8
 codes the wrong way, growing the error to 19 ps over 12 ns, then turned and
-locked (loop bench, commit 67a00e5). The words of its first 16 to 20 cycles read
-as early. The model, whose detector starts with cleared integrators, moves the
-right way at once, so the model comparison fails by about 150%. The cause is not
-found; the start state of the integrators under the bench's initial conditions is
-the first suspect.
+locked (loop bench, commit 67a00e5). The words of its first 16 cycles read early.
+The co-simulation wrapper released the detector reset on the bench's fast
+start-up clock, 0.3 ns before the input clock started. The line's settling edge
+on tap 8 had set the PFD's down flop with no tap 0 edge to follow, so the first
+integrator took a down pulse of about 300 ps as soon as it left reset and ran to
+-0.55 V, and the second integrator followed (settling deck cut at 12.5 ns, tt,
+integrator nodes saved). The wrapper now holds the detector in reset until clk4
+takes over from the fast clock, so the detector leaves reset on a clk4 edge with
+the input clock running, as it does in the product. The same cut deck then reads
+late from its first word.
 
 Transistor cases away from the behavioural line (open)
 ------------------------------------------------------

@@ -649,17 +649,47 @@ def band_delays(edges, delays):
     return rows
 
 
-def measure_band(run, period, band, codes):
+def lock_and_preset(line, band, period, margin):
+    """(lock code, preset) on a band, the preset the last code at least margin late.
+
+    Returns "lower" when every code of the band is slower than the period and "higher"
+    when no code is margin late. D is taken as falling with the code.
+    """
+    span = np.arange(256, dtype=float)
+    delays = np.minimum.accumulate(line.delay(band, span))
+    if delays.min() > period:
+        return "lower"
+    if delays.max() < period + margin:
+        return "higher"
+    lock_code = float(np.interp(-period, -delays, span))
+    preset = int(np.floor(np.interp(-(period + margin), -delays, span)))
+    return lock_code, preset
+
+
+def band_codes(found):
+    """Codes to measure on a band: below the preset, at lock and above it, or the DAC's slow end."""
+    if found == "lower":
+        return [191, 223, 255]
+    if found == "higher":
+        return [0, 32, 64]
+    lock_code, preset = found
+    codes = sorted({max(0, preset - 4), min(255, int(round(lock_code))), min(255, int(round(lock_code)) + 16)})
+    if len(codes) < 3:
+        codes = [0, 32, 64] if lock_code < 128 else [191, 223, 255]
+    return codes
+
+
+def measure_band(run, period, band, codes, name="band"):
     """D at the loop's period at a few codes of one band, as (band, code, D) rows."""
     vdd = run.params["vdd"]
     edges = band_plan(period, band, codes)
     stop = edges[-1].time + SLOW_GAP
     body, saved = line_deck_body(run.hier, vdd, edges, stop, period / 2)
-    deck = run.deck("band", body.replace("line_run.txt", "band_run.txt"), "Line at the lock band",
+    deck = run.deck(name, body.replace("line_run.txt", f"{name}_run.txt"), "Line at the lock band",
                     kit_cells=["INVx2_ASAP7_75t_R"])
     log = spice.run(deck)
-    finals(log, 1, [stop], "band")
-    data = measure.read_wrdata(run.folder / "band_run.txt", saved)
+    finals(log, 1, [stop], name)
+    data = measure.read_wrdata(run.folder / f"{name}_run.txt", saved)
     measure.check_final_time(data["time"], stop, rel=1e-6)
     rows = band_delays(edges, edge_delays(data, vdd / 2, edges))
     for code, delay in rows:

@@ -5,9 +5,10 @@ TAPS = [f"tap{index}" for index in range(9)]
 BANDS = range(16)
 DAC_ENDS = (0, 255)
 NOMINAL = (8, 128)
-# The source falls at 100 ps, so tap 0 rises near 150 ps and tap 8 by 1.1 ns
+# The source falls at 100 ps, so tap 0 rises near 150 ps and tap 8 by 1.3 ns at
+# band 15, DAC 0, ss with doubled wire loads; the next rising input comes at 1.7 ns
 EDGE_AFTER = 0.1e-9
-STOP = 1.25e-9
+STOP = 1.6e-9
 # Each run stops once tap 8 has risen to STOP_LEVEL of vdd, which halves the
 # simulated time of a short band and keeps the whole tap 8 edge for its rate
 STOP_AFTER = 0.2e-9

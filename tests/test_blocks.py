@@ -392,3 +392,34 @@ def test_band_delays_take_the_last_two_edges_of_each_code():
     assert rows[1][0] == 118 and rows[1][1] == pytest.approx(499.5e-12, abs=0.01e-12)
     with pytest.raises(measure.MeasureError):
         blocks.band_delays(edges, delays[:-1])
+
+
+class SlopedLine:
+    """D falling 1 ps a code from a start that grows 100 ps a band."""
+
+    def delay(self, band, codes):
+        return (400e-12 + 100e-12 * band) - 1e-12 * np.asarray(codes, dtype=float)
+
+
+def test_lock_and_preset_on_a_known_line():
+    # band 2: D = 600 ps - code ps, so D = 500 ps at 100 and 508 ps at 92
+    lock_code, preset = blocks.lock_and_preset(SlopedLine(), 2, 500e-12, 8e-12)
+    assert lock_code == pytest.approx(100.0, abs=0.01)
+    assert preset == 92
+    # a preset 8.5 ps late falls between codes and takes the later one's floor
+    assert blocks.lock_and_preset(SlopedLine(), 2, 500e-12, 8.5e-12)[1] == 91
+
+
+def test_lock_and_preset_points_at_the_next_band():
+    # band 5 is 645 ps at its fastest code, band 0 at most 400 ps
+    assert blocks.lock_and_preset(SlopedLine(), 5, 500e-12, 8e-12) == "lower"
+    assert blocks.lock_and_preset(SlopedLine(), 0, 500e-12, 8e-12) == "higher"
+
+
+def test_band_codes_bracket_preset_and_lock():
+    assert blocks.band_codes((100.4, 92)) == [88, 100, 116]
+    assert blocks.band_codes("lower") == [191, 223, 255]
+    assert blocks.band_codes("higher") == [0, 32, 64]
+    # near the DAC's end the codes still span three distinct values
+    assert blocks.band_codes((250.0, 246)) == [242, 250, 255]
+    assert len(set(blocks.band_codes((254.6, 253)))) == 3
