@@ -10,8 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 
 from ledvern import bench, blocks, measure, spice
-from model import figures, gain
-from model.line import Line
+from model import figures
 from model.params import save
 
 CELLS = ["ldv_bias", "ldv_inbuf", "ldv_stage", "ldv_dac", "ldv_tapbuf", "ldv_vdtc", "ldv_pfd",
@@ -72,11 +71,8 @@ def measure_and_model(run, params_out=None, skip_model=False):
         except (ValueError, RuntimeError) as error:
             failures.append(f"{name}: {error}")
         print(f"  model {name} took {(clock.time() - started) / 60:.1f} min", flush=True)
-    largest = figures.largest_dac_gain(params, Line(params))
-    for name in ("acquisition", "tracking"):
-        weights, _, codes = gain.gear(name)
-        print(f"  {name} gear: linearized K = {gain.loop_gain(weights.sum(), codes, largest, params.tau_v):.3f} "
-              f"at the largest DAC gain, {largest / PS:.3f} ps a code", flush=True)
+    for text in figures.gear_gain_lines(params):
+        print(f"  {text}", flush=True)
 
     formats = {"cold_lock_ns": "{:.1f}", "relock_ns": "{:.2f}", "harmonic_locks": "{:d}",
                "bandwidth_ratio": "{:.4f}"}

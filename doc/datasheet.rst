@@ -113,7 +113,7 @@ gears.
      - low, low
    * - acquisition (4)
      - band change, or leaving standby with kept codes
-     - DAC moves by the acquisition step on a word of no or four ones, and by one code on the second word of one or three ones in the same direction
+     - DAC moves by the acquisition step on a word of no or four ones, and by a quarter code (bands 8 to 15) or half a code (bands 0 to 7) on a word of one or three ones
      - high
      - low
      - high
@@ -154,9 +154,12 @@ gears.
      - high, low while stby is held
      - low, high until control is written
 
-Two saturated tracking updates in a row, or a sampler pattern other than
-0,0,1, return the loop to acquisition and clear lock. A sampler pattern of a
-long line starts a new band search from acquisition or tracking. Leaving
+Two saturated tracking updates in a row, a sampler pattern of a long line, or
+a pattern of a short line (0,0,0) while the last 16 detector bits are all early
+return the loop to acquisition and clear lock. Otherwise a short-line pattern is
+left to the detector, because at a tap duty near 40% it can read short up to
+7 ps past lock. A sampler pattern of a long line starts a new band search from
+acquisition or tracking. Leaving
 standby resumes acquisition from the kept codes, or restarts the search if
 the codes were never settled, and a control word written during standby
 takes effect on waking. clk_in must run for 16 input cycles after stby rises,
@@ -214,6 +217,14 @@ The band step field sets how far the DAC moves back when it reaches an end and
 the band steps by one, so that a locked code near an end keeps its place. Every
 write of control must restate it.
 
+At a DAC end only a coarse decision steps the band: a word of no or four ones, a
+saturated tracking update, or a tracking update outside the lock window. An
+acquisition word of one or three ones that points past the end counts as
+balanced, and a tracking update inside the window holds the DAC. A loop whose
+lock point lies just past an end therefore locks there with less than tau_v/2 of
+error, rather than taking the band step, which is set at mid code and can land
+10 ps or more away at an end.
+
 The tracking gear moves the DAC by the decimated error times the gain over
 1024, and carries the remainder to the next update. One sinc2 count is
 tau_v / 128, so an update corrects K = gain k_dac / (8 tau_v) of the error,
@@ -222,12 +233,13 @@ k_dac and the smallest tau_v. The reset gain of 6 gives K = 0.25 at 1.0 ps a
 code (1.6 GHz) and tau_v = 3 ps, and 0.07 at 0.46 ps a code (2.4 GHz) and
 tau_v = 5 ps.
 
-The acquisition gear moves half a code on a word of one or three ones. It
-keeps a remainder for each direction and moves one code on the second such
-word in the same direction. A balanced word (two ones in four) or a word of
-the other sign clears the remainder. This keeps the gear's bandwidth under a
-tenth of the clk4 rate, where a step of 2 codes on these words would put it
-near a quarter at 1.0 ps a code.
+The acquisition gear moves a quarter code on a word of one or three ones in
+bands 8 to 15 and half a code in bands 0 to 7. It counts quarter codes for each
+direction and moves one code when the count reaches four. A balanced word or a
+word of the other sign clears the count, except in the first two words after a
+detector reset, and each acquisition run starts both counts at half a code. This
+keeps the gear's bandwidth under a tenth of the clk4 rate at every corner. Half
+a code everywhere put it at 0.23 at ff, where bands 8 to 15 reach 1.25 ps a code.
 
 A word of no or four ones moves the DAC by the acquisition step, which sets
 how fast the loop slews during cold lock and relock. The acquisition step is

@@ -63,8 +63,9 @@ Findings on the first plan
      - ff, 1.6 GHz, band 0: a PFD armed at T/2 misses tap 8, pairs the wrong
        edges and drives the DAC to its top.
      - fatal
-     - PFD re-armed on the rising edge of tap 4; every gear obeys the sampler
-       pattern first.
+     - PFD re-armed on the rising edge of tap 4; every gear obeys a long-line
+       sampler pattern first, and a short-line pattern defers to the detector
+       (Design failures, Short-line pattern at 40% duty).
      - Built in ``ldv_pfd`` and the logic. The detector bench runs at ff and
        ss, and the harmonic_model and harmonic_logic rows preset every band at
        the DAC's ends and middle.

@@ -131,16 +131,44 @@ Acquisition gear over a tenth of its update rate
 The acquisition gear stepped 2 codes on every unbalanced word. Inside the
 detector's linear range the dither turns that sign decision into a linear
 gain of about 1.1 at tt, a bandwidth of 0.27 of the clk4 rate (blocks bench at
-tt and ss, model). A one-code step still gave 0.26 at the largest DAC gain. A
-word of one or three ones now moves half a code (a remainder bit for each
-direction), while words of no or four ones keep the 2-code slew, so cold lock
-is unchanged. The model gives 0.078 at tt and 0.045 at ss, but 0.23 at ff, where
-the largest DAC gain (1.25 ps a code at band 15) over the smallest tau_v (3.55
-ps) still gives a linearized K of 0.35, so the loop_bandwidth row stays open at
-ff. Relock at ss slowed
-from 55 to 96 ns, inside its 100 ns row. The first update from a start at
-tau_v/2 now needs two fresh words, so the transistor cycles of the loop bench
-run 16 input cycles.
+tt and ss, model). A one-code step still gave 0.26 at the largest DAC gain, and
+half a code gave 0.23 at ff, where 1.25 ps a code (bands 10 to 15 near the
+bottom of the DAC at 1.6 GHz) over a tau_v of 3.55 ps makes a linearized K of
+0.35. A word of one or three ones now moves a quarter code in bands 8 to 15 and
+half a code in bands 0 to 7, counted in quarters for each direction, while words
+of no or four ones keep the 2-code slew. The model on the committed parameter
+files gives 0.062 at tt, 0.043 at ss and 0.065 at ff, where the tracking gear is
+now the larger. Each acquisition run starts its counts at half a code, so the
+first update from a start at tau_v/2 still comes with the second fresh word and
+the transistor cycles of the loop bench keep their 16 input cycles.
+
+Relock stepped the band inside the lock window
+----------------------------------------------
+
+Relock at ss took 96 ns, and 124 ns with the parameters of a later blocks run
+(model). After the wake the error was 3.6 ps (4.3 ps), inside the 5 ps
+tolerance, and the gear walked the DAC to its end, where the tracking gear's
+carried remainder asked for one more code and stepped the band. The band step is
+set at mid code, so at a DAC end the new band was 10 to 12 ps away. A move inside
+the detector's linear range now never passes a DAC end. In acquisition a word of
+one or three ones that points past the end is read as balanced, and in tracking
+an update inside the lock window is dropped there. Words of no or four ones,
+saturated updates and updates outside the window still step the band. Relock at
+ss is now 42 ns (34 ns with the later parameters, model). A loop whose lock point
+lies just past a DAC end locks at the end with less than tau_v/2 of error.
+
+Short-line pattern at 40% duty
+------------------------------
+
+At ss with the taps high for 40% of a period, tap 6 reads high at the rising
+edge of tap 1 only when tap 8 is at least 3.7 ps late at 2.0 GHz, or 6.9 ps at
+2.4 GHz. Near lock the samplers read a short line, the acquisition gear stepped
+down on it while the detector asked for up, and presets at bands 0 and 1 with
+the DAC at its top never locked (logic bench case harmonic_presets_ss, and the
+model with the same duty). A short-line pattern now defers to the detector,
+whose sign is right for any D between 0 and 2T. In tracking it returns the loop
+to acquisition only once the last 16 detector bits are all early. A long-line
+pattern keeps its priority in every gear, and the band search is unchanged.
 
 Register words torn in the logic bench
 --------------------------------------

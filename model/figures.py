@@ -7,7 +7,7 @@ import numpy as np
 
 from . import gain, loop
 from .line import CODES, Line, LineError
-from .logic import acquisition_step, tracking_codes_per_count
+from .logic import acquisition_fraction, acquisition_step, tracking_codes_per_count
 from .params import load
 
 PS = 1e-12
@@ -131,12 +131,15 @@ def gear_settings(registers=None):
     return tracking_codes_per_count(registers), acquisition_step(registers)
 
 
-def largest_dac_gain(params, line):
-    """Largest DAC gain of the measured step and of every band that reaches the input range."""
+def largest_dac_gain(params, line, bands=None):
+    """Largest DAC gain of the measured step and of every band that reaches the input range,
+    or of those among the given bands."""
     shortest, _, longest = input_periods(params)
     codes = np.arange(CODES, dtype=float)
     gains = [params.dac_gain]
     for band in line.bands:
+        if bands is not None and band not in bands:
+            continue
         delays = line.delay(band, codes)
         reach = (delays >= shortest) & (delays <= longest)
         if reach.any():
@@ -144,22 +147,72 @@ def largest_dac_gain(params, line):
     return worst(gains, "DAC gain")
 
 
+def acquisition_groups(line):
+    """Measured bands grouped by the fraction of a code of an acquisition word, smallest first."""
+    groups = {}
+    for band in line.bands:
+        groups.setdefault(acquisition_fraction(band), []).append(band)
+    return [tuple(groups[fraction]) for fraction in sorted(groups)]
+
+
 def bandwidth_ratios(params, registers=None, line=None):
     """Bandwidth over update rate of each gear at the lowest, middle and highest input.
 
-    Every case takes the largest DAC gain, and the lag in input cycles
-    changes with the period.
+    The tracking gear takes the largest DAC gain. The acquisition gear takes
+    the worst of its band groups, each at the largest DAC gain of its own
+    bands. The measured DAC step counts in every group, and the lag in input
+    cycles changes with the period.
     """
     line = line or Line(params)
-    dac_gain = largest_dac_gain(params, line)
+    settings = dict(kick=params.dac_kick, detector_weights=params.detector_weights)
+    tracking_gain = largest_dac_gain(params, line)
     ratios = {}
-    for name in ("acquisition", "tracking"):
-        for period in input_periods(params):
-            ratios[name, period] = gain.gear_bandwidth(name, dac_gain, params.tau_v, period,
-                                                       params.dac_lag, registers,
-                                                       kick=params.dac_kick,
-                                                       detector_weights=params.detector_weights)[0]
+    for period in input_periods(params):
+        values = [gain.gear_bandwidth("acquisition", largest_dac_gain(params, line, bands), params.tau_v,
+                                      period, params.dac_lag, registers, band=bands[0], **settings)[0]
+                  for bands in acquisition_groups(line)]
+        ratios["acquisition", period] = worst(values, "acquisition bandwidth")
+    for period in input_periods(params):
+        ratios["tracking", period] = gain.gear_bandwidth("tracking", tracking_gain, params.tau_v, period,
+                                                         params.dac_lag, registers, **settings)[0]
     return ratios
+
+
+def gear_gains(params, registers=None, line=None):
+    """Linearized K of each gear where it is largest, and the saturated tracking step.
+
+    K = N g k_dac / (2 tau_v) at the largest DAC gain of the bands that share a
+    gear setting. Returns a dict: acquisition holds (bands, codes a count, DAC
+    gain, K) for each band group, tracking holds (DAC gain, K), and
+    saturated_step is the acquisition step in seconds at the largest DAC gain.
+    """
+    line = line or Line(params)
+    acquisition = []
+    for bands in acquisition_groups(line):
+        weights, _, codes = gain.gear("acquisition", registers, bands[0])
+        dac_gain = largest_dac_gain(params, line, bands)
+        acquisition.append((bands, codes, dac_gain,
+                            gain.loop_gain(weights.sum(), codes, dac_gain, params.tau_v)))
+    weights, _, codes = gain.gear("tracking", registers)
+    dac_gain = largest_dac_gain(params, line)
+    return dict(acquisition=acquisition,
+                tracking=(dac_gain, gain.loop_gain(weights.sum(), codes, dac_gain, params.tau_v)),
+                saturated_step=acquisition_step(registers) * dac_gain)
+
+
+def gear_gain_lines(params, registers=None, line=None):
+    """gear_gains as lines of text."""
+    gains = gear_gains(params, registers, line)
+    lines = [f"acquisition gear, bands {bands[0]} to {bands[-1]} ({codes:g} code a word of one or "
+             f"three ones): linearized K = {k:.3f} at {dac_gain / PS:.3f} ps a code"
+             for bands, codes, dac_gain, k in gains["acquisition"]]
+    dac_gain, k = gains["tracking"]
+    lines.append(f"tracking gear: linearized K = {k:.3f} at the largest DAC gain, {dac_gain / PS:.3f} ps "
+                 f"a code (at most 0.3)")
+    lines.append(f"saturated tracking step: {acquisition_step(registers)} codes, "
+                 f"{gains['saturated_step'] / PS:.2f} ps at the largest DAC gain, against tau_v "
+                 f"{params.tau_v / PS:.2f} ps")
+    return lines
 
 
 def bandwidth_ratio(params, registers=None, line=None):
@@ -210,6 +263,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     params = load(args.params)
     print(f"model figures at {params.corner}", file=sys.stderr, flush=True)
+    for text in gear_gain_lines(params):
+        print(f"  {text}", file=sys.stderr, flush=True)
 
     def report(name, value, seconds):
         if value is None:

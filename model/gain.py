@@ -14,7 +14,7 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
-from .logic import HALF_STEP, acquisition_step, tracking_codes_per_count
+from .logic import QUARTERS_LOW_BANDS, acquisition_fraction, acquisition_step, tracking_codes_per_count
 
 HALF_POWER = 1.0 / math.sqrt(2.0)
 
@@ -40,19 +40,21 @@ def sinc2_weights():
     return np.array([i + 1 if i < 16 else 31 - i for i in range(32)], dtype=float)
 
 
-def gear(name, registers=None):
+def gear(name, registers=None, band=None):
     """Weights (newest first), input cycles an update and DAC codes a count of a gear.
 
     The codes a count are the logic's own reading of the gear register: the
     tracking gear moves error * gain / 1024 codes (the remainder is carried),
-    and the acquisition gear moves half a code on a word of one or three ones.
-    Its step on a word of no or four ones is acquisition_step.
+    and the acquisition gear moves a quarter or half a code on a word of one
+    or three ones, by band (the larger where no band is given). Its step on a
+    word of no or four ones is acquisition_step.
     """
     if name == "acquisition":
         # Bang-bang on a word, linearized with its describing-function gain at the
         # detector's own dither (see dither_gain): one count away from two ones
-        # moves the DAC by half a code on average.
-        return np.ones(4), 4, HALF_STEP
+        # moves the DAC by the band's fraction of a code on average.
+        fraction = QUARTERS_LOW_BANDS / 4 if band is None else acquisition_fraction(band)
+        return np.ones(4), 4, fraction
     if name == "tracking":
         codes = tracking_codes_per_count(registers)
         if codes <= 0:
@@ -251,13 +253,13 @@ def first_order_bandwidth(gain):
 
 
 def gear_bandwidth(name, dac_gain, tau_v, period, dac_lag, registers=None, latency_words=1, kick=0.0,
-                   detector_weights=(1.0, 1.0)):
+                   detector_weights=(1.0, 1.0), band=None):
     """Bandwidth of a gear over its update rate, and its linearized K.
 
-    The acquisition gear is run as the nonlinear gear (bang_bang_bandwidth), the
-    tracking gear as its linearized loop.
+    The acquisition gear is run as the nonlinear gear (bang_bang_bandwidth) with
+    the fraction of a code of the band, the tracking gear as its linearized loop.
     """
-    weights, cycles_per_update, codes_per_count = gear(name, registers)
+    weights, cycles_per_update, codes_per_count = gear(name, registers, band)
     gain = loop_gain(weights.sum(), codes_per_count, dac_gain, tau_v)
     if name == "acquisition":
         ratio, _ = bang_bang_bandwidth(dac_gain, tau_v, period, dac_lag, codes_per_count, kick,

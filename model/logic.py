@@ -40,8 +40,29 @@ def acquisition_step(registers=None):
     return 1 << (word >> 3 & 3)
 
 
-# Mean DAC codes of an acquisition word of one or three ones
-HALF_STEP = 0.5
+# Quarter codes that an acquisition word of one or three ones is worth
+QUARTERS_LOW_BANDS = 2
+QUARTERS_HIGH_BANDS = 1
+HIGH_BANDS = 8
+
+# Quarter codes that both counts hold when an acquisition run starts
+ENTRY_QUARTERS = 2
+
+
+def acquisition_quarters(band):
+    """Quarter codes of an acquisition word of one or three ones in a band.
+
+    Bands 8 to 15 hold the longest delays, where a DAC code moves D most, so a
+    word there is worth a quarter code and elsewhere half a code.
+    """
+    if not 0 <= band <= 15:
+        raise ValueError(f"band {band} is not 0 to 15")
+    return QUARTERS_HIGH_BANDS if band >= HIGH_BANDS else QUARTERS_LOW_BANDS
+
+
+def acquisition_fraction(band):
+    """Mean DAC codes of an acquisition word of one or three ones in a band."""
+    return acquisition_quarters(band) / 4
 
 
 def sinc2(bits):
@@ -141,9 +162,16 @@ class Logic:
     the gear register holds the acquisition gear.
 
     The acquisition gear moves by its step on a word of no or four ones (or a
-    sampler pattern off lock) and by half a code on a word of one or three
-    ones: a remainder is kept for each direction, the second such word in a
-    direction moves one code, and a balanced word or a reversal clears it.
+    long-line sampler pattern) and by a fraction of a code on a word of one or
+    three ones (acquisition_quarters): a count of quarter codes is kept for
+    each direction, the DAC moves one code when it reaches four, and a reversal
+    or a balanced word clears it. Both counts start a run at half a code, and
+    the two words that the deserializer filled during a detector reset do not
+    clear them. A short-line pattern defers to the detector,
+    which reads the same sign from 0 to 2T. A move in the detector's linear
+    range (a word of one or three ones, or a tracking update inside the lock
+    window) never passes a DAC end: the acquisition gear reads such a word as
+    balanced, and the tracking gear drops the move.
     """
 
     def __init__(self, registers=None):
@@ -184,8 +212,8 @@ class Logic:
         self.trial_ones = 0
         self.last_direction = 0
         self.reversal_count = 0
-        self.half_up = 0
-        self.half_down = 0
+        self.quarters_up = 0
+        self.quarters_down = 0
         self.track_phase = 0
         self.lock_progress = 0
         self.saturated_before = 0
@@ -340,7 +368,7 @@ class Logic:
             trial_bit=self.trial_bit, trial_nearest=self.trial_nearest,
             trial_phase=self.trial_phase, trial_ones=self.trial_ones,
             last_direction=self.last_direction, reversal_count=self.reversal_count,
-            half_up=self.half_up, half_down=self.half_down,
+            quarters_up=self.quarters_up, quarters_down=self.quarters_down,
             track_phase=self.track_phase, lock_progress=self.lock_progress,
             saturated_before=self.saturated_before, residue=self.residue,
             trial_end=self.trial_end)
@@ -438,23 +466,34 @@ class Logic:
                 do_search = True
                 n["search_next"] = ACQUIRE
             else:
-                # Bang-bang on one word, half a code on a word of one or three ones
-                word_up = pattern_slow or (pattern_lock and ones > 2)
-                word_down = pattern_fast or (pattern_lock and ones < 2)
-                half_word = pattern_lock and ones in (1, 3)
-                move_size = 1 if half_word else self.acq_step
-                move_up = word_up and (not half_word or bool(self.half_up))
-                move_down = word_down and (not half_word or bool(self.half_down))
-                if half_word and word_up:
-                    n["half_up"] = 1 - self.half_up
-                if half_word and word_down:
-                    n["half_down"] = 1 - self.half_down
+                # Bang-bang on one word, a fraction of a code on a word of one or three ones
+                detector = not pattern_slow
+                fine_word = detector and ones in (1, 3)
+                word_up = pattern_slow or (detector and ones > 2)
+                word_down = detector and ones < 2
 
-                # Clear the remainders on a reversal or a balanced word
-                if not word_up:
-                    n["half_up"] = 0
-                if not word_down:
-                    n["half_down"] = 0
+                # Read a fine word past a DAC end as balanced
+                if fine_word and ((word_up and dac == 255) or (word_down and dac == 0)):
+                    word_up = word_down = False
+
+                # Count quarter codes for each direction
+                quarters = acquisition_quarters(band)
+                up_total = self.quarters_up + quarters
+                down_total = self.quarters_down + quarters
+                move_size = 1 if fine_word else self.acq_step
+                move_up = word_up and (not fine_word or up_total >= 4)
+                move_down = word_down and (not fine_word or down_total >= 4)
+                if fine_word and word_up:
+                    n["quarters_up"] = up_total & 3
+                if fine_word and word_down:
+                    n["quarters_down"] = down_total & 3
+
+                # Clear the remainders on a reversal or a fresh balanced word
+                fresh = self.fill >= 2
+                if not word_up and (word_down or fresh):
+                    n["quarters_up"] = 0
+                if not word_down and (word_up or fresh):
+                    n["quarters_down"] = 0
 
                 if word_up or word_down:
                     direction = int(word_down) << 1 | int(word_up)
@@ -472,10 +511,11 @@ class Logic:
             if pattern_slow and band != 0:
                 do_search = True
                 n["search_next"] = ACQUIRE
-            elif not pattern_lock:
+            elif pattern_slow or (pattern_fast and recent == 0):
+                # A short-line pattern counts only with the last 16 bits all early
                 move_size = self.acq_step
                 move_up = pattern_slow
-                move_down = pattern_fast
+                move_down = not pattern_slow
                 do_acquire = True
             else:
                 n["track_phase"] = (self.track_phase + 1) & 3
@@ -504,6 +544,10 @@ class Logic:
                     move_size = 1
                     move_up = correction_sum >= GAIN_SCALE
                     move_down = correction_sum < 0
+
+                    # Hold at a DAC end while the error is inside the window
+                    if in_window and ((move_up and dac == 255) or (move_down and dac == 0)):
+                        move_up = move_down = False
 
         # Move the DAC, or step the band at a DAC end
         if move_up:
@@ -549,7 +593,8 @@ class Logic:
             n.update(state=TRACK, track_phase=0, lock_progress=0, saturated_before=0,
                      residue=RESIDUE_HALF, codes_valid=1)
         if do_acquire:
-            n.update(state=ACQUIRE, last_direction=0, reversal_count=0, half_up=0, half_down=0,
+            n.update(state=ACQUIRE, last_direction=0, reversal_count=0,
+                     quarters_up=ENTRY_QUARTERS, quarters_down=ENTRY_QUARTERS,
                      codes_valid=1)
         if do_change:
             n.update(state=CHANGE, count=0)

@@ -198,8 +198,8 @@ module ledvern_logic (
     logic [4:0] trial_ones,       trial_ones_d;
     logic [1:0] last_direction,   last_direction_d;
     logic [2:0] reversal_count,   reversal_count_d;
-    logic       half_up,          half_up_d;
-    logic       half_down,        half_down_d;
+    logic [1:0] quarters_up,      quarters_up_d;
+    logic [1:0] quarters_down,    quarters_down_d;
     logic [1:0] track_phase,      track_phase_d;
     logic [7:0] lock_progress,    lock_progress_d;
     logic       saturated_before, saturated_before_d;
@@ -219,7 +219,10 @@ module ledvern_logic (
     logic       move_down;
     logic       word_up;
     logic       word_down;
-    logic       half_word;
+    logic       fine_word;
+    logic [2:0] word_quarters;
+    logic [2:0] up_total;
+    logic [2:0] down_total;
     logic [7:0] move_size;
     logic       more_delay;
     logic       less_delay;
@@ -228,6 +231,9 @@ module ledvern_logic (
     logic [3:0] final_band;
 
     assign acq_step = 8'd1 << acq_step_log2;
+
+    // Bands 8 to 15 hold the longest delays, where a code moves D most
+    assign word_quarters = band_q[3] ? 3'd1 : 3'd2;
     assign correction_sum = 12'(error) * $signed({1'b0, track_gain})
                             + $signed({2'b00, residue});
     assign correction_residue = correction_sum[9:0];
@@ -252,8 +258,8 @@ module ledvern_logic (
         trial_ones_d       = trial_ones;
         last_direction_d   = last_direction;
         reversal_count_d   = reversal_count;
-        half_up_d          = half_up;
-        half_down_d        = half_down;
+        quarters_up_d      = quarters_up;
+        quarters_down_d    = quarters_down;
         track_phase_d      = track_phase;
         lock_progress_d    = lock_progress;
         saturated_before_d = saturated_before;
@@ -273,7 +279,9 @@ module ledvern_logic (
         move_down  = 1'b0;
         word_up    = 1'b0;
         word_down  = 1'b0;
-        half_word  = 1'b0;
+        fine_word  = 1'b0;
+        up_total   = 3'd0;
+        down_total = 3'd0;
         move_size  = 8'd0;
         more_delay = 1'b0;
         less_delay = 1'b0;
@@ -398,24 +406,37 @@ module ledvern_logic (
                         do_search     = 1'b1;
                         search_next_d = ST_ACQUIRE;
                     end else begin
-                        // Bang-bang on one word of four bits
-                        word_up   = pattern_slow || (pattern_lock && ones > 3'd2);
-                        word_down = pattern_fast || (pattern_lock && ones < 3'd2);
-                        half_word = pattern_lock && (ones == 3'd1 || ones == 3'd3);
+                        // Bang-bang on one word of four bits. A short-line pattern
+                        // defers to the detector, which has the right sign for any
+                        // 0 < D < 2T. At 40% duty tap 6 has fallen before tap 1
+                        // samples it, so the pattern reads short up to 7 ps late.
+                        fine_word = !pattern_slow && (ones == 3'd1 || ones == 3'd3);
+                        word_up   = pattern_slow || ones > 3'd2;
+                        word_down = !pattern_slow && ones < 3'd2;
 
-                        // A word of one or three ones is worth half a code, so the
-                        // first in a direction is kept as a remainder and the second
-                        // moves one code. The full step of two codes puts the gear's
-                        // bandwidth at a quarter of the clk4 rate at 1 ps a code.
-                        move_size = half_word ? 8'd1 : acq_step;
-                        move_up   = word_up && (!half_word || half_up);
-                        move_down = word_down && (!half_word || half_down);
-                        if (half_word && word_up)   half_up_d   = !half_up;
-                        if (half_word && word_down) half_down_d = !half_down;
+                        // Read a fine word that points past a DAC end as balanced, so
+                        // an error inside the linear range never steps the band
+                        if (fine_word && ((word_up && dac_q == 8'd255)
+                                          || (word_down && dac_q == 8'd0))) begin
+                            word_up   = 1'b0;
+                            word_down = 1'b0;
+                        end
 
-                        // Clear the remainders on a reversal or a balanced word
-                        if (!word_up)   half_up_d   = 1'b0;
-                        if (!word_down) half_down_d = 1'b0;
+                        // A word of one or three ones is worth a quarter or half a
+                        // code, counted in quarters for each direction. Half a code
+                        // everywhere put the gear's bandwidth at 0.23 of the clk4
+                        // rate at 1.25 ps a code (bands 8 to 15 at ff).
+                        up_total   = 3'(quarters_up) + word_quarters;
+                        down_total = 3'(quarters_down) + word_quarters;
+                        move_size  = fine_word ? 8'd1 : acq_step;
+                        move_up    = word_up && (!fine_word || up_total[2]);
+                        move_down  = word_down && (!fine_word || down_total[2]);
+                        if (fine_word && word_up)   quarters_up_d   = up_total[1:0];
+                        if (fine_word && word_down) quarters_down_d = down_total[1:0];
+
+                        // Clear the remainders on a reversal or a fresh balanced word
+                        if (!word_up && (word_down || fill >= 4'd2))   quarters_up_d   = 2'd0;
+                        if (!word_down && (word_up || fill >= 4'd2))   quarters_down_d = 2'd0;
 
                         // Count sign reversals. A balanced word counts as one, so a
                         // loop that starts at zero error still leaves, but not in the
@@ -438,10 +459,12 @@ module ledvern_logic (
                     if (pattern_slow && band_q != 4'd0) begin
                         do_search     = 1'b1;
                         search_next_d = ST_ACQUIRE;
-                    end else if (!pattern_lock) begin
+                    end else if (pattern_slow || (pattern_fast && history_now[15:0] == 16'h0000)) begin
+                        // A short-line pattern counts only with the detector's
+                        // last 16 bits all early
                         move_size  = acq_step;
                         move_up    = pattern_slow;
-                        move_down  = pattern_fast;
+                        move_down  = !pattern_slow;
                         do_acquire = 1'b1;
                     end else begin
                         track_phase_d = track_phase + 2'd1;
@@ -488,6 +511,13 @@ module ledvern_logic (
                             move_size = 8'd1;
                             move_up   = correction_sum > 12'sd1023;
                             move_down = correction_sum < 12'sd0;
+
+                            // Hold at a DAC end while the error is inside the window
+                            if (in_window && ((move_up && dac_q == 8'd255)
+                                              || (move_down && dac_q == 8'd0))) begin
+                                move_up   = 1'b0;
+                                move_down = 1'b0;
+                            end
                         end
                     end
                 end
@@ -557,8 +587,10 @@ module ledvern_logic (
             state_d          = ST_ACQUIRE;
             last_direction_d = '0;
             reversal_count_d = '0;
-            half_up_d        = 1'b0;
-            half_down_d      = 1'b0;
+            // Start at half a code, so the first move after a wake or a band
+            // change comes as soon as with half-code steps
+            quarters_up_d    = 2'd2;
+            quarters_down_d  = 2'd2;
             codes_valid_d    = 1'b1;
         end
         if (do_change) begin
@@ -625,8 +657,8 @@ module ledvern_logic (
             trial_ones       <= '0;
             last_direction   <= '0;
             reversal_count   <= '0;
-            half_up          <= 1'b0;
-            half_down        <= 1'b0;
+            quarters_up      <= 2'd0;
+            quarters_down    <= 2'd0;
             track_phase      <= '0;
             lock_progress    <= '0;
             saturated_before <= 1'b0;
@@ -654,8 +686,8 @@ module ledvern_logic (
             trial_ones       <= trial_ones_d;
             last_direction   <= last_direction_d;
             reversal_count   <= reversal_count_d;
-            half_up          <= half_up_d;
-            half_down        <= half_down_d;
+            quarters_up      <= quarters_up_d;
+            quarters_down    <= quarters_down_d;
             track_phase      <= track_phase_d;
             lock_progress    <= lock_progress_d;
             saturated_before <= saturated_before_d;

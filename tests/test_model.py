@@ -297,6 +297,8 @@ def test_gear_reads_the_register_as_the_logic_does():
     assert gain.gear("tracking", {5: 0x8B})[2] == pytest.approx(3 / 1024, abs=1e-15)
     assert gain.gear("acquisition")[2] == 0.5
     assert gain.gear("acquisition", {5: 0x98})[2] == 0.5
+    assert gain.gear("acquisition", band=7)[2] == 0.5
+    assert gain.gear("acquisition", {5: 0x98}, band=8)[2] == 0.25
     assert gain.gear("tracking")[1] == 16 and gain.gear("acquisition")[1] == 4
 
     # reset gain 6 at 1 ps a code and tau_v 3 ps corrects a quarter of the error
@@ -510,9 +512,41 @@ def test_figure_helpers():
     higher = model_params.replace(dac_gain=0.9 * PS)
     assert figures.largest_dac_gain(higher, model) / PS == pytest.approx(0.9, abs=1e-9)
     assert figures.gear_settings({5: 0x8D}) == (pytest.approx(5 / 1024, abs=1e-15), 2)
+
+    # Bands restrict the largest gain; the measured step counts in every group
+    assert figures.largest_dac_gain(model_params, model, (3, 4)) / PS == pytest.approx(0.5, abs=1e-9)
+    assert figures.largest_dac_gain(higher, model, (3, 4)) / PS == pytest.approx(0.9, abs=1e-9)
+    assert figures.acquisition_groups(model) == [tuple(range(8, 16)), tuple(range(8))]
     assert figures.gear_settings({5: 0b001_00_110}) == (pytest.approx(6 / 1024, abs=1e-15), 1)
     with pytest.raises(figures.FigureError):
         figures.band_step_codes(Line(plausible(line_points=points[:2] + points[6:8])))
+
+
+def gear_gain_line(lower, upper):
+    """Line with 0.5 ps a code everywhere but the given gains in bands 0 to 7 and 8 to 15."""
+    return [(band, code, (420 + 14 * band) * PS - (lower if band < 8 else upper) * PS * (code - 128))
+            for band in range(16) for code in (0, 255)]
+
+
+@needs_logic
+def test_gear_gains_take_each_group_at_its_largest_gain():
+    # Input range 1.6 to 2.4 GHz covers every band of this line somewhere
+    for lower, upper in ((0.9, 0.6), (0.6, 0.9)):
+        model_params = plausible(line_points=gear_gain_line(lower, upper), dac_gain=0.3 * PS)
+        gains = figures.gear_gains(model_params)
+        (high_bands, quarter, high_gain, high_k), (low_bands, half, low_gain, low_k) = gains["acquisition"]
+        assert (high_bands[0], quarter, low_bands[-1], half) == (8, 0.25, 7, 0.5)
+        assert high_gain / PS == pytest.approx(upper, abs=1e-6)
+        assert low_gain / PS == pytest.approx(lower, abs=1e-6)
+        assert low_k == pytest.approx(4 * 0.5 * lower / (2 * 4.0), abs=1e-6)
+        assert high_k == pytest.approx(4 * 0.25 * upper / (2 * 4.0), abs=1e-6)
+
+        # Tracking: 256 counts of 6 / 1024 codes at the largest gain, and a 2-code saturated step
+        largest = max(lower, upper)
+        assert gains["tracking"][1] == pytest.approx(256 * 6 / 1024 * largest / 8.0, abs=1e-6)
+        assert gains["saturated_step"] / PS == pytest.approx(2 * largest, abs=1e-6)
+    lines = figures.gear_gain_lines(model_params)
+    assert len(lines) == 4 and "K = 0.150 at 0.600 ps" in lines[1] and "1.80 ps" in lines[3]
 
 
 @needs_logic
@@ -666,6 +700,15 @@ def test_acquisition_gear_bandwidth_takes_the_half_code():
     expected = gain.bang_bang_bandwidth(1.0 * PS, 3.8 * PS, 625 * PS, 0.0, 0.5, saturated_codes=2)[0]
     assert ratio == pytest.approx(expected, abs=1e-12)
     assert ratio < 0.1
+
+
+def test_acquisition_gear_bandwidth_takes_a_quarter_code_in_the_upper_bands():
+    # 1.25 ps a code and tau_v 3.55 ps: half a code is over a tenth, a quarter under it
+    half, k_half = gain.gear_bandwidth("acquisition", 1.25 * PS, 3.55 * PS, 625 * PS, 0.0, band=7)
+    quarter, k_quarter = gain.gear_bandwidth("acquisition", 1.25 * PS, 3.55 * PS, 625 * PS, 0.0, band=12)
+    assert k_half == pytest.approx(2 * k_quarter, abs=1e-12)
+    assert k_quarter == pytest.approx(4 * 0.25 * 1.25 / (2 * 3.55), abs=1e-12)
+    assert quarter < 0.1 < half
 
 
 def test_bang_bang_half_code_with_a_full_saturated_step():

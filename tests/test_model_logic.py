@@ -245,9 +245,9 @@ def test_zero_reversals_hold_the_acquisition_gear(tmp_path):
 WORDS = {0: 0b0000, 1: 0b0100, 2: 0b0101, 3: 0b1101, 4: 0b1111}
 
 
-def held_acquisition(registers=None):
-    """The model preset to band 8, DAC 100, held in acquisition at balanced words."""
-    logic = logic_model.Logic({0: 8, 1: 100, 5: 0x0E, 7: 0xC3, **(registers or {})})
+def entered_acquisition(registers=None, band=8, code=100):
+    """The model preset to a band and DAC code, on its first edge in acquisition."""
+    logic = logic_model.Logic({0: band, 1: code, 5: 0x0E, 7: 0xC3, **(registers or {})})
     for _ in range(40):
         logic.step(WORDS[2], 0, 0, 1)
         if logic.state == logic_model.ACQUIRE:
@@ -255,45 +255,158 @@ def held_acquisition(registers=None):
     raise AssertionError("the preset never reached acquisition")
 
 
-def moves(logic, ones):
+def held_acquisition(registers=None, band=8, code=100):
+    """The same, after four balanced words, which clear the counts that a run starts with."""
+    logic = entered_acquisition(registers, band, code)
+    for _ in range(4):
+        logic.step(WORDS[2], 0, 0, 1)
+    assert logic.quarters_up == logic.quarters_down == 0
+    return logic
+
+
+def moves(logic, ones, s6=1):
     """DAC move on each word of the given counts of ones."""
     found = []
     for count in ones:
         before = logic.dac
-        logic.step(WORDS[count], 0, 0, 1)
+        logic.step(WORDS[count], 0, 0, s6)
         found.append(logic.dac - before)
     return found
 
 
-def test_acquisition_moves_half_a_code_on_one_or_three_ones():
-    # The second word of three ones in a row moves one code, at the second clk4 edge
-    logic = held_acquisition()
-    assert logic.dac == 100
-    assert moves(logic, [3, 3, 3, 3]) == [0, 1, 0, 1]
-    assert moves(logic, [1, 1, 1, 1]) == [0, -1, 0, -1]
+def test_acquisition_word_is_worth_a_quarter_code_in_the_upper_bands():
+    assert [logic_model.acquisition_quarters(band) for band in (0, 7, 8, 15)] == [2, 2, 1, 1]
+    assert logic_model.acquisition_fraction(9) == 0.25
+    with pytest.raises(ValueError):
+        logic_model.acquisition_quarters(16)
+
+
+def test_acquisition_moves_a_fraction_of_a_code_on_one_or_three_ones():
+    # Half a code in bands 0 to 7, so the second word of three ones moves one code
+    assert moves(held_acquisition(band=7), [3, 3, 3, 3]) == [0, 1, 0, 1]
+    assert moves(held_acquisition(band=7), [1, 1, 1, 1]) == [0, -1, 0, -1]
+
+    # A quarter code in bands 8 to 15
+    assert moves(held_acquisition(band=8), [3] * 8) == [0, 0, 0, 1, 0, 0, 0, 1]
+    assert moves(held_acquisition(band=15), [1] * 4) == [0, 0, 0, -1]
 
     # A balanced word or a reversal clears the remainder
-    assert moves(held_acquisition(), [3, 2, 3, 1, 3, 3]) == [0, 0, 0, 0, 0, 1]
-    assert moves(held_acquisition(), [1, 3, 1, 3]) == [0, 0, 0, 0]
+    assert moves(held_acquisition(band=7), [3, 2, 3, 1, 3, 3]) == [0, 0, 0, 0, 0, 1]
+    assert moves(held_acquisition(band=8), [3, 3, 3, 2, 3, 3, 3, 3]) == [0] * 7 + [1]
+    assert moves(held_acquisition(band=7), [1, 3, 1, 3]) == [0, 0, 0, 0]
 
     # No or four ones take the gear's step and keep the remainder of that direction
-    assert moves(held_acquisition(), [3, 4, 3, 0, 1]) == [0, 2, 1, -2, 0]
-    assert moves(held_acquisition({5: 0x16}), [4, 0, 1, 1]) == [4, -4, 0, -1]
+    assert moves(held_acquisition(band=7), [3, 4, 3, 0, 1]) == [0, 2, 1, -2, 0]
+    assert moves(held_acquisition(band=8), [3, 3, 3, 4, 3]) == [0, 0, 0, 2, 1]
+    assert moves(held_acquisition({5: 0x16}, band=7), [4, 0, 1, 1]) == [4, -4, 0, -1]
 
 
-def test_acquisition_half_step_matches_rtl(tmp_path):
-    registers = {0: 8, 1: 100, 5: 0x0E, 7: 0xC3}
-    sequence = [(2, 1)] * 40
-    sequence += [(count, 1) for count in (3, 3, 3, 3, 2, 3, 1, 1, 1, 3, 4, 3, 0, 1, 1, 2)]
-    sequence += [(3, 0)] * 3 + [(3, 1)] * 6 + [(1, 1), (3, 1), (4, 1), (1, 1), (1, 1), (0, 1)]
+def test_acquisition_run_starts_at_half_a_code():
+    # The two words filled during the detector reset keep the counts
+    assert moves(entered_acquisition(band=8), [2, 2, 1, 1, 1, 1, 1, 1]) == [0, 0, 0, -1, 0, 0, 0, -1]
+    assert moves(entered_acquisition(band=7), [2, 2, 3, 3, 3]) == [0, 0, 1, 0, 1]
+
+    # A fresh balanced word clears them
+    assert moves(entered_acquisition(band=8), [2, 2, 2, 3, 3, 3, 3]) == [0, 0, 0, 0, 0, 0, 1]
+
+
+def test_fine_words_never_step_the_band_at_a_dac_end():
+    # A word of three ones at the top holds, a word of four ones steps the band
+    logic = held_acquisition(band=7, code=255)
+    assert moves(logic, [3, 3, 3, 3]) == [0, 0, 0, 0]
+    assert logic.band == 7 and logic.state == logic_model.ACQUIRE
+    logic.step(WORDS[4], 0, 0, 1)
+    assert logic.state == logic_model.CHANGE
+
+    # The same at the bottom with one and no ones
+    logic = held_acquisition(band=7, code=0)
+    assert moves(logic, [1, 1, 1, 1]) == [0, 0, 0, 0]
+    assert logic.state == logic_model.ACQUIRE
+    logic.step(WORDS[0], 0, 0, 1)
+    assert logic.state == logic_model.CHANGE
+
+    # With the reset gear the held words count as balanced and hand over to tracking
+    logic = logic_model.Logic({0: 7, 1: 255, 7: 0xC3})
+    for _ in range(40):
+        logic.step(WORDS[3], 0, 0, 1)
+        if logic.state == logic_model.TRACK:
+            break
+    assert logic.state == logic_model.TRACK and logic.band == 7 and logic.dac == 255
+
+
+def tracking_at_top(words):
+    """The model preset in tracking at band 7, DAC 255, fed the given words in turn."""
+    logic = logic_model.Logic({0: 7, 1: 255, 4: 4, 7: 0xC7})
+    tracked = locked = False
+    for index in range(300):
+        logic.step(words[index % len(words)], 0, 0, 1)
+        tracked = tracked or logic.state == logic_model.TRACK
+        locked = locked or bool(logic.lock)
+        if tracked and logic.state == logic_model.CHANGE:
+            break
+    return logic, locked
+
+
+def test_tracking_holds_a_dac_end_inside_the_window():
+    # Words of three and two ones put the sinc2 error at +32, inside the window of 64
+    logic, locked = tracking_at_top([WORDS[3], WORDS[2]])
+    assert logic.state == logic_model.TRACK and logic.band == 7 and logic.dac == 255 and locked
+
+    # Words of three ones put it at +64, outside, so the band steps
+    logic, _ = tracking_at_top([WORDS[3]])
+    assert logic.state == logic_model.CHANGE and logic.band == 7
+    assert logic.change_band == 6
+
+
+def test_short_pattern_defers_to_the_detector():
+    # In acquisition, words of three ones move up under a short-line pattern
+    logic = held_acquisition(band=7)
+    assert sum(moves(logic, [3] * 8, s6=0)) == 4
+    assert logic.state == logic_model.ACQUIRE
+
+    # In tracking, balanced words keep the gear under a short-line pattern
+    logic = logic_model.Logic({0: 8, 1: 100, 7: 0xC7})
+    for _ in range(60):
+        logic.step(WORDS[2], 0, 0, 0)
+    assert logic.state == logic_model.TRACK
+
+    # Sixteen early bits in a row hand over to acquisition with a step down
+    states = []
+    for _ in range(6):
+        logic.step(WORDS[0], 0, 0, 0)
+        states.append(logic.state)
+    assert states[:3] == [logic_model.TRACK] * 3 and logic.state == logic_model.ACQUIRE
+
+
+SCRIPTS = {
+    "upper band": ({0: 8, 1: 100, 5: 0x0E, 7: 0xC3},
+                   [(2, 1)] * 40 + [(count, 1) for count in (3, 3, 3, 3, 2, 3, 1, 1, 1, 3, 4, 3, 0, 1, 1, 2)]
+                   + [(3, 0)] * 3 + [(3, 1)] * 6 + [(1, 1), (3, 1), (4, 1), (1, 1), (1, 1), (0, 1)]),
+    "lower band": ({0: 7, 1: 100, 5: 0x0E, 7: 0xC3},
+                   [(2, 1)] * 40 + [(count, 1) for count in (3, 3, 3, 3, 2, 3, 1, 1, 1, 3, 4, 3, 0, 1, 1, 2)]
+                   + [(3, 0)] * 6 + [(1, 0)] * 4 + [(0, 0)] * 3),
+    "entry": ({0: 8, 1: 100, 5: 0x0E, 7: 0xC3},
+              [(2, 1)] * 20 + [(count, 1) for count in (2, 1, 2, 1, 1, 3, 1, 1, 2, 2, 3, 3, 3, 1)]
+              + [(2, 1)] * 4 + [(1, 1)] * 5 + [(0, 0), (2, 0)] * 3),
+    "top end": ({0: 7, 1: 253, 7: 0xC3},
+                [(2, 1)] * 12 + [(3, 1)] * 40 + [(4, 1)] * 3 + [(2, 1)] * 20),
+    "bottom end": ({0: 7, 1: 2, 4: 4, 7: 0xC7},
+                   [(2, 1)] * 12 + [(1, 1), (2, 1)] * 80 + [(1, 1)] * 40 + [(2, 1)] * 10
+                   + [(2, 0)] * 40 + [(0, 0)] * 8),
+}
+
+
+@pytest.mark.parametrize("name", SCRIPTS)
+def test_acquisition_rules_match_rtl(tmp_path, name):
+    registers, sequence = SCRIPTS[name]
     logic = logic_model.Logic(registers)
     words, expected = [], []
     for count, s6 in sequence:
         logic.step(WORDS[count], 0, 0, s6)
         words.append(WORDS[count] | s6 << 6)
         expected.append(tuple(getattr(logic, name) for name in COMPARED))
-    print(f"replaying {len(words)} scripted acquisition words in Icarus")
+    print(f"replaying {len(words)} scripted words ({name}) in Icarus")
     found = mismatches(expected, replay(tmp_path, words, registers))
     assert not found, "\n".join(found[:20])
     codes = {row[COMPARED.index("dac")] for row in expected}
-    assert len(codes) > 4
+    assert len(codes) > 3

@@ -77,9 +77,9 @@ def model_response(name, registers, dac_gain, tau_v, period, params, ratio):
     return abs(response), k
 
 
-def acquisition_model_response(registers, dac_gain, tau_v, period, params, ratio, amplitude, seeds=2):
-    """Closed-loop gain of the acquisition gear as model/gain.py runs it for its bandwidth figure."""
-    _, _, codes = loop_gain.gear("acquisition", registers)
+def acquisition_model_response(registers, dac_gain, tau_v, period, params, ratio, amplitude, band, seeds=2):
+    """Closed-loop gain of the acquisition gear in a band, as the model runs it for its bandwidth figure."""
+    _, _, codes = loop_gain.gear("acquisition", registers, band)
     values = [abs(loop_gain.bang_bang_response(
         ratio, dac_gain, tau_v, period, params.dac_lag, codes, amplitude, seed=seed,
         kick=getattr(params, "dac_kick", 0.0), weights=params.detector_weights,
@@ -679,7 +679,7 @@ async def gear_response(bench, gear, registers, ratio, periods):
     expected, k = model_response(gear, registers, k_dac, bench.tau_v, bench.period, bench.params, ratio)
     if gear == "acquisition":
         expected = acquisition_model_response(registers, k_dac, bench.tau_v, bench.period, bench.params,
-                                              ratio, amplitude)
+                                              ratio, amplitude, band)
     return abs(measured / drive), expected, k
 
 
@@ -691,7 +691,8 @@ async def response_cases(bench, results, monitors):
     1/sqrt(2) at a tenth of the update rate puts the bandwidth below it.
     The tracking gear is compared with its linearized loop. The acquisition
     gear is compared with the bang-bang run behind the model's bandwidth
-    figure, which carries half a code on every word of one or three ones.
+    figure, which carries the band's quarter or half code on every word of
+    one or three ones.
     The logic clears that remainder on a balanced word, so near zero error it
     moves less than the model, and only a gain above the model's fails.
     """
