@@ -12,7 +12,10 @@ and the tap 0 and tap 8 edges at the loop's period. Taps 3, 5 and 7 and the outp
 buffers and interpolators only load the line and the tap buffers, so the fitted
 line holds their load and the tap buffer outputs carry its measured charge. The run
 starts in the acquisition gear from a preset code PRESET_TAU tau_v late, with a
-lock count of one written to the lock register (its reset value is 16), and runs
+lock count of one written to the lock register (its reset value is 16) and two sign
+reversals before tracking written to the gear register (its reset value holds four).
+Before it, the behavioural line alone is run at the measured codes, and its
+polynomial is corrected so that the line realizes the measured D. It runs
 until lock has been held for 64 cycles; the static phase error is the mean over
 that hold. At doubled wire loads the bench stops before it simulates anything and
 exits non-zero, because the closed loop there feeds only stretch rows and CI holds
@@ -57,7 +60,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np
 
 import blocks as blocks_bench
-from ledvern import behavioural, bench, blocks, measure, modelcompare, spice, stimulus
+from ledvern import behavioural, bench, blocks, linefit, measure, modelcompare, spice, stimulus
 from ledvern.linebench import TAPS
 from model.line import Line
 from model.logic import ACQUIRE as STATE_ACQUIRE, TRACK as STATE_TRACK
@@ -91,11 +94,21 @@ PCLK_PERIOD = 50e-12
 CLOCK_START = 2.5e-9
 # About 80 points a cycle at most, and no more than the step-clamped model build allows
 MAX_STEP = 6e-12
+# The behavioural line alone: cycles a code, the first ones left out while the lag settles
+CALIBRATION_START = 0.2e-9
+CALIBRATION_CYCLES = 10
+CALIBRATION_SKIP = 3
+# The ramp stages' sense switches within about a picosecond, so a coarse step scatters
+# their D by several ps; alone, the line is cheap to run at a fine step
+CALIBRATION_STEP = 0.5e-12
 STEPS_PER_CYCLE = 80
 MAX_CYCLES = 400
 HOLD_CYCLES = 64
 TRANSISTOR_CYCLES = 16
 LOCK_COUNT = 1
+# Gear word of the settling run: two sign reversals before tracking instead of the
+# reset value's four, with the reset's acquisition step and tracking gain
+SETTLING_GEAR = 0x4E
 CONTROL = {STATE_TRACK: 0xC7, STATE_ACQUIRE: 0xC3}
 PRESET_TAU = 2.0
 
@@ -127,7 +140,7 @@ def logic_lines(vdd, vvp):
     ]
 
 
-def stimulus_lines(vdd, period, band, code, start_state, stop_time):
+def stimulus_lines(vdd, period, band, code, start_state, stop_time, gear=None):
     """Supplies, reference, input clock from CLOCK_START, reset and register writes."""
     lines = [
         "vdd vdd 0 {vdd}",
@@ -139,7 +152,8 @@ def stimulus_lines(vdd, period, band, code, start_state, stop_time):
         f"vsrc src 0 pulse(0 {{vdd}} {CLOCK_START:.6e} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})",
         "xdrive 0 vbench src clk_in INVx2_ASAP7_75t_R",
     ]
-    writes = [(0, band), (1, code), (4, LOCK_COUNT), (7, CONTROL[start_state])]
+    writes = [(0, band), (1, code), (4, LOCK_COUNT)] + ([(5, gear)] if gear is not None else []) \
+        + [(7, CONTROL[start_state])]
     events, writes_end = stimulus.register_writes(writes, WRITES_START, PCLK_PERIOD)
     events["pclk"] = stimulus.clock_events(RESET_END + PCLK_PERIOD / 2, CLOCK_START, PCLK_PERIOD)
     events["rst_n"] = [(RESET_END, 1)]
@@ -160,9 +174,14 @@ def control_lines(stop_time, max_step, saved, hold, output):
         lines.append(f"stop when v(lock) > {hold[0]:.4f}")
     lines.append(f"tran 1p {stop_time:.6e} 0 {max_step:.3e} uic")
     if hold is not None:
+        stem = output.rsplit(".", 1)[0]
+        code = " + ".join(f"{1 << bit}*(v(d{bit})[last] gt {hold[0]:.4f})" for bit in range(8))
         lines += [
             "let stopped = time[length(time)-1]",
             f"if stopped < {stop_time * 0.999:.6e}",
+            "  let last = length(time) - 1",
+            f"  let code_now = {code}",
+            f'  echo "lock_code = $&code_now" > {stem}_lock.txt',
             f"  let hold_end = stopped + {hold[1]:.6e}",
             "  delete all",
             "  stop when time > $&hold_end",
@@ -305,6 +324,76 @@ def line_fit(run, params, line, band, lock_code, period):
             "bias": {int(round(lock_code)): bias}, "release_s": CLOCK_START - 0.5e-9, **rates}
 
 
+def fit_delay(fit, code):
+    """D of the fit's polynomial at a code."""
+    return sum(c * code ** k for k, c in enumerate(fit["d_coefficients"]))
+
+
+def behavioural_delays(run, fit, period, codes, name):
+    """D of the behavioural line alone, run at the loop's period at each code, one run a code."""
+    vdd = run.params["vdd"]
+    stop = CALIBRATION_START + CALIBRATION_CYCLES * period
+
+    def one(code):
+        model = dict(fit, d_start_s=fit_delay(fit, code), release_s=0.0)
+        lines = [
+            "vdd vdd 0 {vdd}",
+            f"vin in 0 pulse(0 {{vdd}} {CALIBRATION_START:.6e} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})",
+        ]
+        lines += [f"vd{bit} d{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(8)]
+        lines += [f"vb{bit} b{bit} 0 {vdd if fit['band'] >> bit & 1 else 0}" for bit in range(4)]
+        lines.append(behavioural.line_subckt(model, vdd).rstrip())
+        lines.append("xline vdd in " + " ".join(CODE_NODES) + " " + " ".join(TAPS) + " ldv_line_model")
+        lines += [
+            ".options method=trap",
+            ".control",
+            "set num_threads=1",
+            f"tran 1p {stop:.6e} 0 {CALIBRATION_STEP:.3e} uic",
+            f"wrdata {name}_{code}.txt " + " ".join(f"v({tap})" for tap in TAPS),
+            "let final_time = time[length(time)-1]",
+            'echo "final_time = $&final_time"',
+            "quit",
+            ".endc",
+            ".end",
+        ]
+        final, _ = run_spice(run.deck(f"{name}_{code}", "\n".join(lines) + "\n", "Behavioural line alone"))
+        data = measure.read_wrdata(run.folder / f"{name}_{code}.txt", TAPS)
+        measure.check_final_time(data["time"], stop, rel=1e-4)
+        _, delays = linefit.cycle_delays(data["time"], [data[tap] for tap in TAPS], vdd / 2,
+                                         CALIBRATION_START + CALIBRATION_SKIP * period)
+        measure.check_count(delays, CALIBRATION_CYCLES - CALIBRATION_SKIP - 2, "behavioural line cycles")
+        return float(np.mean(delays))
+
+    with ThreadPoolExecutor(max_workers=len(codes)) as pool:
+        return list(pool.map(one, codes))
+
+
+def calibrate_fit(run, fit, period, codes, rounds=1):
+    """The fit with its polynomial corrected so that the behavioural line realizes it.
+
+    The ramp stages realize D about 1.6 ps longer than the polynomial (tt, band 8), which
+    put the settling run's lock 3 codes from the measured line's. The residual at each
+    measured code against the measured polynomial, taken as a straight line in the code,
+    is taken off the behavioural line's polynomial, and the line is run again. Returns the
+    corrected fit and the last residuals.
+    """
+    codes = [int(code) for code in codes]
+    wanted = fit
+    for attempt in range(rounds + 1):
+        realized = behavioural_delays(run, fit, period, codes, f"calibration{attempt}")
+        residuals = [delay - fit_delay(wanted, code) for delay, code in zip(realized, codes)]
+        print(f"  behavioural line, pass {attempt}: D less the fit "
+              + ", ".join(f"{residual * 1e12:+.2f} ps at DAC {code}" for code, residual in zip(codes, residuals)),
+              flush=True)
+        if attempt == rounds:
+            return fit, residuals
+        slope, offset = np.polyfit(codes, residuals, 1)
+        coefficients = list(fit["d_coefficients"]) + [0.0] * max(0, 2 - len(fit["d_coefficients"]))
+        coefficients[0] -= offset
+        coefficients[1] -= slope
+        fit = dict(fit, d_coefficients=coefficients)
+
+
 def start_voltages(fit, code, prefix=""):
     """.ic line with the bias and, for a transistor line, the DAC's replica nodes at a code.
 
@@ -324,7 +413,7 @@ def start_voltages(fit, code, prefix=""):
 def settling_deck(run, name, period, fit, loads, preset, stop, max_step, hold):
     vdd = run.params["vdd"]
     model = dict(fit, d_start_s=sum(c * preset ** k for k, c in enumerate(fit["d_coefficients"])))
-    lines = stimulus_lines(vdd, period, fit["band"], preset, STATE_ACQUIRE, stop)
+    lines = stimulus_lines(vdd, period, fit["band"], preset, STATE_ACQUIRE, stop, SETTLING_GEAR)
     lines += feedback_lines(run)
     lines.append(behavioural.line_subckt(model, vdd, taps=FEEDBACK_TAPS).rstrip())
     lines.append("xline vdd line_in " + " ".join(CODE_NODES) + " "
@@ -411,6 +500,8 @@ def main():
     params, line, band, lock_code, preset = local_line(run, params, period, band, lock_code, preset)
     fit = line_fit(run, params, line, band, lock_code, period)
     fit["d_start_s"] = line.delay(band, float(preset))
+    fit, _ = calibrate_fit(run, fit, period, sorted(code for row_band, code, _ in params.line_points
+                                                    if row_band == band))
     print(f"band {band}: D = T at DAC {lock_code:.1f}, {fit['gain_s'] * 1e12:.3f} ps a code there; "
           f"preset DAC {preset}, {(fit['d_start_s'] - period) * 1e12:.1f} ps late "
           f"({PRESET_TAU} tau_v asked); DAC lag {params.dac_lag * 1e9:.2f} ns, kick {params.dac_kick:.2f}",
@@ -418,21 +509,31 @@ def main():
     if args.full:
         return full_loop(run, period, fit, params, preset, max_step, args.max_cycles)
 
-    # The transistor cycles start beside the settling run, at the code where the measured
-    # band gives D = T; they count only if the settling run holds that code, and run again
-    # at the settled code otherwise
-    predicted = int(round(lock_code))
-    background = ThreadPoolExecutor(max_workers=1)
-    early_cases = None
-    if args.stop_after != "settling":
-        early_cases = background.submit(transistor_cycles, run, period, fit, predicted,
-                                        params.tau_v, max_step)
-
-    # settle until lock has been held
+    # The transistor cycles start beside the settling run once it has locked, at the code
+    # it holds then; they count only if that is the code it holds over the hold, and run
+    # again at that code otherwise
     stop = CLOCK_START + args.max_cycles * period
     body = settling_deck(run, "settling", period, fit, blocks.OUT_LOADS, preset, stop, max_step,
                          (vdd / 2, HOLD_CYCLES * period))
-    final, minutes = run_deck(run, "settling", body, "Settling run")
+    lock_file = run.folder / "settling_lock.txt"
+    lock_file.unlink(missing_ok=True)
+    background = ThreadPoolExecutor(max_workers=2)
+    settling_job = background.submit(run_deck, run, "settling", body, "Settling run")
+    early_cases, centre = None, None
+    while True:
+        finished = settling_job.done()
+        if early_cases is None and args.stop_after != "settling" and lock_file.is_file():
+            found = spice.figures(lock_file.read_text())
+            if "lock_code" in found:
+                centre = int(round(found["lock_code"]))
+                print(f"settling run locked at DAC {centre}; the transistor cycles start beside its hold",
+                      flush=True)
+                early_cases = background.submit(transistor_cycles, run, period, fit, centre,
+                                                params.tau_v, max_step)
+        if finished:
+            break
+        clock.sleep(5)
+    final, minutes = settling_job.result()
     cycles = (final - CLOCK_START) / period
     print(f"settling run took {minutes:.1f} min for {cycles:.0f} input cycles, "
           f"{minutes * 60 / cycles:.2f} s a cycle", flush=True)
@@ -450,18 +551,22 @@ def main():
         return 0
 
     # transistor cycles at the settled code plus and minus tau_v/2
-    cases, notes = early_cases.result()
+    cases, notes = early_cases.result() if early_cases is not None else (None, [])
     background.shutdown()
-    if settled["locked"] and settled["code"] != predicted:
-        print(f"transistor cycles: the settling run held DAC {settled['code']}, not DAC {predicted} "
-              f"where the cases began beside it, so they run again at DAC {settled['code']}", flush=True)
+    if not settled["locked"]:
+        centre = int(round(lock_code)) if centre is None else centre
+        if cases is None:
+            cases, notes = transistor_cycles(run, period, fit, centre, params.tau_v, max_step)
+        notes.insert(0, f"transistor cycles: at DAC {centre}, because the settling run held no code")
+    elif cases is None or settled["code"] != centre:
+        if cases is not None:
+            print(f"transistor cycles: the settling run held DAC {settled['code']} over its hold, not "
+                  f"DAC {centre} where the cases began, so they run again at DAC {settled['code']}",
+                  flush=True)
         cases, notes = transistor_cycles(run, period, fit, settled["code"], params.tau_v, max_step)
-    elif settled["locked"]:
-        notes.insert(0, f"transistor cycles: run beside the settling run at DAC {predicted}, "
-                        "the code that it held")
     else:
-        notes.insert(0, f"transistor cycles: at DAC {predicted}, where the measured band gives D = T, "
-                        "because the settling run held no code")
+        notes.insert(0, f"transistor cycles: run beside the settling run's hold at DAC {centre}, "
+                        "the code that it held")
     for note in notes:
         print(note, flush=True)
     report_power(run, period, cases, settled)
@@ -485,7 +590,7 @@ def full_loop(run, period, fit, params, preset, max_step, max_cycles):
     settled = report_settling(data, run, period, fit, preset, final, prefix="xtop.")
     if settled["locked"]:
         error_pct = model_comparison(params, period, fit["band"], preset, settled,
-                                     label="whole transistor loop")
+                                     label="whole transistor loop", gear=None)
         print(f"model_error_pct = {error_pct:.2f}")
         print("model_error_pct here compares the model with the whole transistor loop")
     print(f"locked = {int(settled['locked'])}")
@@ -619,14 +724,14 @@ def transistor_cycles(run, period, fit, centre, tau_v, max_step):
 
 
 def model_comparison(params, period, band, preset, settled, tracking=False,
-                     lock_count=LOCK_COUNT, label="settling run"):
+                     lock_count=LOCK_COUNT, label="settling run", gear=SETTLING_GEAR):
     """loop.model_error_pct of the model against a run from the same preset (see the docstring)."""
     # both records start where the detector leaves reset; the codes do not move before it
     kept = settled["times"] >= settled["release"]
     run_times = settled["times"][kept] - settled["release"]
     run_errors = np.asarray(settled["errors"])[kept]
     times, errors, lock_cycle = modelcompare.model_errors(params, period, band, preset, run_times[-1],
-                                                          tracking, lock_count)
+                                                          tracking, lock_count, gear)
     error_pct, (run_centres, run_means, model_centres, model_means, step) = \
         modelcompare.model_error_pct(run_times, run_errors, times, errors, period)
     print(f"model: aligned with the {label} where its detector left reset, "

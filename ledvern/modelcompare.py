@@ -11,12 +11,16 @@ from .measure import MeasureError, window_means
 WINDOW_CYCLES = 16
 
 
-def model_errors(params, period, band, preset, span, tracking=False, lock_count=4):
+def model_errors(params, period, band, preset, span, tracking=False, lock_count=4, gear=None):
     """The model's D - T every input cycle from its first clk4 cycle at the preset codes.
 
-    Returns (times from that cycle, errors, input cycles to lock or None).
+    gear is a gear register word, or None for its reset value. Returns (times from that
+    cycle, errors, input cycles to lock or None).
     """
-    registers = preset_registers(band, preset, tracking, registers={4: lock_count})
+    written = {4: lock_count}
+    if gear is not None:
+        written[5] = gear
+    registers = preset_registers(band, preset, tracking, registers=written)
     loop = Loop(params, period, registers)
     wanted = TRACK if tracking else ACQUIRE
     while loop.logic.state != wanted:
