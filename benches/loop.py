@@ -28,15 +28,18 @@ update of the right sign. At tau_v/2 the detector gives words of one or three
 ones, on which the acquisition gear moves a quarter or half a code by band, and each
 acquisition run starts its counts at half a code, so the first update still needs
 two fresh words. The deserializer's first word still holds the bits of the
-detector reset, so the cases run 16 input cycles rather than ten. To save time they
-start beside the settling run, at the code where the band measured at the loop's period
-gives D = T, and count only if the settling run holds that code over its hold; otherwise
-they run again at the code it held.
+detector reset, so the cases count 16 decisions from the detector's release rather
+than ten. To save time they start beside the settling run's hold, at the code where
+it locked, and count only if the settling run holds that code over its hold;
+otherwise they run again at the code it held.
 
 In both runs the logic's reset, register handover and code change run on a fast
-clock of the bench's own while the analog deck is static (see the co-simulation
-wrapper), and the bias and DAC replica nodes start at their measured voltages, so
-the input clock starts once the codes are in.
+clock of the bench's own (see the co-simulation wrapper) while the analog deck sees
+the start codes and the detector held in reset. The input clock runs from the start
+and the bias and DAC replica nodes start at the levels that the band's run at the
+loop's period measured at that code, so the line is in its switching steady state
+when the detector leaves reset on a clk4 edge. Every record is read from that
+release.
 
 loop.model_error_pct compares the phase-domain model with the settling run on the
 same phase step. The model starts from the same band and preset code in the same
@@ -90,8 +93,13 @@ SAVED = (["aux0", "aux8", "tap0", "tap8", "lock", "clk4", "det_rst", "dsm0", "ds
 RESET_END = 0.2e-9
 WRITES_START = 0.4e-9
 PCLK_PERIOD = 50e-12
-# The logic's start-up on its fast clock is over by about 1.5 ns
-CLOCK_START = 2.5e-9
+# pclk cycles after the last write, for its handover to the clk4 side
+PCLK_HANDOVER = 20
+# The input clock runs from the start, so the line and its DAC replica are switching when
+# the detector leaves reset on the first clk4 edge after the logic's start-up on its fast
+# clock (over by about 1.5 ns), which comes by RELEASE_BY
+CLOCK_START = 0.3e-9
+RELEASE_BY = 4.5e-9
 # About 80 points a cycle at most, and no more than the step-clamped model build allows
 MAX_STEP = 6e-12
 # The behavioural line alone: cycles a code, the first ones left out while the lag settles
@@ -155,7 +163,10 @@ def stimulus_lines(vdd, period, band, code, start_state, stop_time, gear=None):
     writes = [(0, band), (1, code), (4, LOCK_COUNT)] + ([(5, gear)] if gear is not None else []) \
         + [(7, CONTROL[start_state])]
     events, writes_end = stimulus.register_writes(writes, WRITES_START, PCLK_PERIOD)
-    events["pclk"] = stimulus.clock_events(RESET_END + PCLK_PERIOD / 2, CLOCK_START, PCLK_PERIOD)
+    # pclk stops once the writes have been handed over, because the transistor deck stopped
+    # on a time step too small just after a pclk edge late in the start-up
+    events["pclk"] = stimulus.clock_events(RESET_END + PCLK_PERIOD / 2,
+                                           writes_end + PCLK_HANDOVER * PCLK_PERIOD, PCLK_PERIOD)
     events["rst_n"] = [(RESET_END, 1)]
     events["stby"] = []
     for name, steps in events.items():
@@ -252,7 +263,7 @@ def local_line(run, params, period, band, lock_code, preset, passes=3):
     few percent, so each measured band's rows are replaced by the local ones. The first
     pass measures the chosen band and both neighbours side by side, and later passes move
     the codes or the band until they bracket lock and preset. Returns the parameters,
-    line, band, lock code and preset.
+    line, band, lock code, preset and the band's bias and DAC replica levels at each code.
     """
     single = Line(params)
     plans = {}
@@ -265,44 +276,46 @@ def local_line(run, params, period, band, lock_code, preset, passes=3):
         jobs = {candidate: pool.submit(blocks.measure_band, run, period, candidate, codes,
                                        f"band{candidate}")
                 for candidate, codes in plans.items()}
-        measured = {candidate: job.result() for candidate, job in jobs.items()}
+        results = {candidate: job.result() for candidate, job in jobs.items()}
+    measured = {candidate: rows for candidate, (rows, _) in results.items()}
+    levels = {candidate: found for candidate, (_, found) in results.items()}
 
     for attempt in range(passes + 1):
         rows = [row for row in params.line_points if row[0] not in measured]
         params = params.replace(line_points=rows + [row for local in measured.values() for row in local])
         line = Line(params)
-        bracketing = []
-        for candidate, local in measured.items():
-            codes = [code for _, code, _ in local]
-            found = blocks.lock_and_preset(line, candidate, period, PRESET_TAU * params.tau_v)
-            if isinstance(found, tuple) and codes[0] <= found[1] + 4 and codes[0] <= found[0] <= codes[-1]:
-                bracketing.append((abs(found[0] - 128), candidate, found))
-        if bracketing:
-            _, band, (lock_code, preset) = min(bracketing)
-            print(f"  band {band}: the measured codes bracket lock ({lock_code:.1f}) and preset "
-                  f"({preset})", flush=True)
-            return params, line, band, lock_code, preset
-        if attempt == passes:
+        # the measured band whose lock lies nearest mid code, as in the band choice
+        found = {candidate: blocks.lock_and_preset(line, candidate, period, PRESET_TAU * params.tau_v)
+                 for candidate in measured}
+        holding = sorted((abs(value[0] - 128), candidate) for candidate, value in found.items()
+                         if isinstance(value, tuple))
+        if holding:
+            band = holding[0][1]
+            lock_code, preset = found[band]
+            codes = [code for _, code, _ in measured[band]]
+            if codes[0] <= preset + 4 and codes[0] <= lock_code <= codes[-1]:
+                print(f"  band {band}: the measured codes bracket lock ({lock_code:.1f}) and preset "
+                      f"({preset})", flush=True)
+                return params, line, band, lock_code, preset, levels[band]
+        elif found[band] in ("lower", "higher"):
+            # move to the band that the measured one points at
+            band += -1 if found[band] == "lower" else 1
+        if attempt == passes or not 0 <= band <= 15:
             break
-        # move the codes on the band, or move to the band that the measured one points at
-        found = blocks.lock_and_preset(line, band, period, PRESET_TAU * params.tau_v)
-        if found == "lower":
-            band -= 1
-        elif found == "higher":
-            band += 1
-        if not 0 <= band <= 15:
-            break
-        found = blocks.lock_and_preset(line, band, period, PRESET_TAU * params.tau_v)
-        measured[band] = blocks.measure_band(run, period, band, blocks.band_codes(found), f"band{band}_{attempt}")
+        # measure that band again, at the codes its local line gives
+        target = blocks.lock_and_preset(line, band, period, PRESET_TAU * params.tau_v)
+        measured[band], levels[band] = blocks.measure_band(run, period, band, blocks.band_codes(target),
+                                                           f"band{band}_{attempt}")
     raise measure.MeasureError(f"the band measurement did not bracket lock in {passes + 1} passes")
 
 
-def line_fit(run, params, line, band, lock_code, period):
+def line_fit(run, params, line, band, lock_code, period, levels):
     """The behavioural line's fit: the model's D at the band, DAC lag and kick, edges and bias.
 
-    Everything comes from the block measurements of this run: D from the line points,
-    the lag and kick from the code step, and the tap edges and bias voltages from the
-    line run at band 8 with the input at the loop's period.
+    Everything comes from the measurements of this run: D from the line points, the lag
+    and kick from the code step, the tap edges from the line run at band 8 with the input
+    at the loop's period, and the bias and DAC replica levels at each code from the band's
+    own run at the loop's period (levels).
     """
     vdd = run.params["vdd"]
     saved = TAPS + ["xline.vsn", "xline.vsp", "vbn", "vbp", "iref"]
@@ -315,13 +328,11 @@ def line_fit(run, params, line, band, lock_code, period):
     for tap in ("tap0", "tap8"):
         for rising, name in ((True, "rise"), (False, "fall")):
             rates[f"{name}{tap[3:]}_s"] = measure.edge_rate(time, data[tap][window], 0.0, vdd, rising)
-    bias = {node: float(data[node][0]) for node in ("vbn", "vbp", "iref")}
-    bias.update({node: float(np.mean(data[node][window])) for node in ("xline.vsn", "xline.vsp")})
     coefficients = list(line.coefficients[band])
     gain = line.delay(band, lock_code - 0.5) - line.delay(band, lock_code + 0.5)
     return {"band": band, "vdd": vdd, "d_coefficients": coefficients, "lag_s": params.dac_lag,
             "kick": params.dac_kick, "lock_code": lock_code, "gain_s": gain,
-            "bias": {int(round(lock_code)): bias}, "release_s": CLOCK_START - 0.5e-9, **rates}
+            "bias": {int(code): dict(found) for code, found in levels.items()}, **rates}
 
 
 def fit_delay(fit, code):
@@ -497,8 +508,8 @@ def main():
 
     # pick the band and preset on the measured line, then measure that band near lock
     band, lock_code, preset = choose_band(Line(params), period, params.tau_v)
-    params, line, band, lock_code, preset = local_line(run, params, period, band, lock_code, preset)
-    fit = line_fit(run, params, line, band, lock_code, period)
+    params, line, band, lock_code, preset, levels = local_line(run, params, period, band, lock_code, preset)
+    fit = line_fit(run, params, line, band, lock_code, period, levels)
     fit["d_start_s"] = line.delay(band, float(preset))
     fit, _ = calibrate_fit(run, fit, period, sorted(code for row_band, code, _ in params.line_points
                                                     if row_band == band))
@@ -598,6 +609,14 @@ def full_loop(run, period, fit, params, preset, max_step, max_cycles):
     return 0
 
 
+def detector_release(time, det_rst, vdd):
+    """Time at which the detector leaves reset: the first fall of det_rst, by RELEASE_BY."""
+    falls = measure.crossings(time, det_rst, vdd / 2, rising=False)
+    if not falls.size or falls[0] > RELEASE_BY:
+        raise measure.MeasureError(f"the detector did not leave reset by {RELEASE_BY * 1e9:.1f} ns")
+    return float(falls[0])
+
+
 def report_settling(data, run, period, fit, preset, final, prefix=""):
     """Lock, static phase error and settling of a run from preset codes (prefix names the tap nodes' instance)."""
     vdd = run.params["vdd"]
@@ -607,10 +626,7 @@ def report_settling(data, run, period, fit, preset, final, prefix=""):
     bands = {band_of(data, index, vdd) for index in np.nonzero(time > CLOCK_START)[0]}
     if bands != {fit["band"]}:
         raise measure.MeasureError(f"the settling run left the fitted band: {sorted(bands)}")
-    releases = measure.crossings(time, data["det_rst"], vdd / 2, rising=False)
-    releases = releases[releases > CLOCK_START]
-    if not releases.size:
-        raise measure.MeasureError("the detector did not leave reset after the input clock started")
+    release = detector_release(time, data["det_rst"], vdd)
     lock_edges = measure.crossings(time, data["lock"], vdd / 2, rising=True)
     locked = False
     if lock_edges.size:
@@ -620,7 +636,7 @@ def report_settling(data, run, period, fit, preset, final, prefix=""):
         locked = bool(time[-1] >= hold_end * 0.999 and np.all(data["lock"][window] > vdd / 2))
     print(f"settling run: lock {'reached and held' if locked else 'not held'} "
           f"for {HOLD_CYCLES} cycles", flush=True)
-    times, errors = measure.phase_errors(data, vdd / 2, period, CLOCK_START, time[-1],
+    times, errors = measure.phase_errors(data, vdd / 2, period, release, time[-1],
                                          nodes=(prefix + "aux8", prefix + "aux0"))
     codes = [code_of(data, min(np.searchsorted(time, edge), len(time) - 1), vdd) for edge in times]
     with open(run.folder / "lock_transient.csv", "w") as table:
@@ -629,7 +645,7 @@ def report_settling(data, run, period, fit, preset, final, prefix=""):
             index = min(np.searchsorted(time, edge), len(time) - 1)
             table.write(f"{edge * 1e9:.4f},{error * 1e12:.3f},{code},{int(data['lock'][index] > vdd / 2)}\n")
     result = {"locked": locked, "times": times, "errors": errors, "codes": codes,
-              "release": float(releases[0])}
+              "release": release}
     if not locked:
         print("FAIL: the settling run did not reach and hold lock, so it gives no static phase error")
         return result
@@ -640,14 +656,15 @@ def report_settling(data, run, period, fit, preset, final, prefix=""):
                                   nodes=(prefix + "tap8", prefix + "tap0"), least=HOLD_CYCLES - 2)
     hold_codes = [code for edge, code in zip(times, codes) if start <= edge <= stop]
     settled_code = int(round(float(np.mean(hold_codes))))
-    settle = measure.settle_time(times, errors, CLOCK_START, 1e-12)
+    settle = measure.settle_time(times, errors, release, 1e-12)
     print(f"static_phase_error_ps = {abs(error) * 1e12:.3f}")
     print(f"settling run: static phase error {error * 1e12:+.3f} ps at the tap buffers, "
           f"{raw * 1e12:+.3f} ps at the tap nodes (tap 8 late is positive), "
           f"mean over the {HOLD_CYCLES}-cycle hold")
     print(f"settle_ns = {settle * 1e9:.2f}")
-    print(f"settling run: lock {(t_lock - CLOCK_START) * 1e9:.1f} ns after the input clock "
-          f"started, from DAC {preset}; DAC {settled_code} over the hold "
+    print(f"settling run: lock {(t_lock - release) * 1e9:.1f} ns after the detector left reset "
+          f"({(release - CLOCK_START) * 1e9:.2f} ns after the input clock started), from DAC "
+          f"{preset}; DAC {settled_code} over the hold "
           f"({min(hold_codes)} to {max(hold_codes)})", flush=True)
     result.update(error=error, t_lock=t_lock, code=settled_code, hold=(start, stop))
     return result
@@ -662,8 +679,9 @@ def transistor_cycles(run, period, fit, centre, tau_v, max_step):
     notes = []
     vdd = run.params["vdd"]
     offset = max(1, int(round(tau_v / 2 / fit["gain_s"])))
-    stop = CLOCK_START + (TRANSISTOR_CYCLES + 1) * period
-    saved = ["xtop.aux0", "xtop.aux8", "xtop.dout", "clk4", "lock"] + CODE_NODES + ["xtop.clk_cmp"]
+    stop = RELEASE_BY + (TRANSISTOR_CYCLES + 1) * period
+    saved = (["xtop.aux0", "xtop.aux8", "xtop.dout", "clk4", "lock", "det_rst"] + CODE_NODES
+             + ["xtop.clk_cmp"])
     # build both cases, then run them side by side, one thread each
     decks = []
     for sign in (+1, -1):
@@ -694,18 +712,19 @@ def transistor_cycles(run, period, fit, centre, tau_v, max_step):
         data = measure.read_wrdata(run.folder / f"{name}.txt", saved + ["ivdd"])
         measure.check_final_time(data["time"], stop, rel=1e-3)
         time = data["time"]
+        release = detector_release(time, data["det_rst"], vdd)
         clock_edges = measure.crossings(time, data["xtop.clk_cmp"], vdd / 2, rising=True)
-        clock_edges = clock_edges[clock_edges > CLOCK_START]
+        clock_edges = clock_edges[clock_edges > release]
         # the decision of each cycle is read just before the next comparator clock
         samples = clock_edges[1:] - 10e-12
         bits = [int(np.interp(moment, time, data["xtop.dout"]) > vdd / 2) for moment in samples]
         bits = bits[:TRANSISTOR_CYCLES]
-        measure.check_count(bits, TRANSISTOR_CYCLES, "comparator decisions")
+        measure.check_count(bits, TRANSISTOR_CYCLES, "comparator decisions after the detector's release")
         ones = sum(bits)
-        # the first DAC update after the input clock starts, in the band the case began in
+        # the first DAC update after the detector leaves reset, in the band the case began in
         final_code = code_of(data, len(time) - 1, vdd)
-        bands = {band_of(data, index, vdd) for index in np.nonzero(time > CLOCK_START)[0]}
-        later = [code_of(data, index, vdd) for index in np.nonzero(time > CLOCK_START)[0]]
+        bands = {band_of(data, index, vdd) for index in np.nonzero(time > release)[0]}
+        later = [code_of(data, index, vdd) for index in np.nonzero(time > release)[0]]
         changed = [value for value in later if value != code]
         moved = (changed[0] - code) if changed and bands == {fit["band"]} else 0
         if bands != {fit["band"]}:
@@ -719,7 +738,7 @@ def transistor_cycles(run, period, fit, centre, tau_v, max_step):
                      f"decisions, DAC {code} to {final_code}; {'pass' if passed else 'FAIL'} "
                      f"({minutes:.1f} min)")
         cases.append({"sign": sign, "code": code, "ones": ones, "moved": moved, "passed": passed,
-                      "data": data, "minutes": minutes})
+                      "data": data, "minutes": minutes, "release": release})
     return cases, notes
 
 
@@ -734,11 +753,10 @@ def model_comparison(params, period, band, preset, settled, tracking=False,
                                                           tracking, lock_count, gear)
     error_pct, (run_centres, run_means, model_centres, model_means, step) = \
         modelcompare.model_error_pct(run_times, run_errors, times, errors, period)
-    print(f"model: aligned with the {label} where its detector left reset, "
-          f"{(settled['release'] - CLOCK_START) * 1e9:.2f} ns after the input clock started", flush=True)
+    print(f"model: aligned with the {label} where its detector left reset", flush=True)
     print(f"model: step {step * 1e12:+.2f} ps from DAC {preset}; lock after "
           + (f"{lock_cycle * period * 1e9:.1f} ns" if lock_cycle else "no lock in the span")
-          + f", {label} after {(settled['t_lock'] - CLOCK_START) * 1e9:.1f} ns", flush=True)
+          + f", {label} after {(settled['t_lock'] - settled['release']) * 1e9:.1f} ns", flush=True)
     for centre, mean in zip(model_centres, model_means):
         index = int(np.argmin(np.abs(run_centres - centre)))
         if abs(run_centres[index] - centre) < period:
@@ -753,7 +771,7 @@ def report_power(run, period, cases, settled):
     powers = []
     for case in cases:
         time = case["data"]["time"]
-        start = CLOCK_START + 2 * period
+        start = case["release"] + 2 * period
         powers.append(measure.supply_power(time, case["data"]["ivdd"], vdd, start, time[-1]))
     analog = float(np.mean(powers))
     print(f"power_analog_mw = {analog * 1e3:.4f}")

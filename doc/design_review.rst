@@ -250,8 +250,9 @@ Findings of the review of the first loop
      - serious
      - Transistor cycles in the acquisition gear at plus and minus tau_v/2;
        static phase error averaged over the settling run's hold.
-     - ``loop`` bench. The cases run 16 input cycles, because the half-code
-       acquisition step needs two fresh words for its first update.
+     - ``loop`` bench. The cases run 16 input cycles, because an acquisition
+       run starts its quarter-code counts at half a code and so needs two fresh
+       words for its first update.
    * - DR25
      - Model and behavioural line fitted to the same static data cannot show
        a DAC gain or lag error.
@@ -283,4 +284,6 @@ Findings of the review of the first loop
      - Only the feedback path on transistors, per-cycle cost printed, budget
        per operating point.
      - ``loop`` bench prints its seconds a cycle; ``.ci/run`` prints each
-       bench's minutes.
+       bench's minutes. The block measurements run side by side, the
+       transistor cycles run beside the settling run's hold, and the loop
+       bench stops at once at doubled wire loads.

@@ -257,16 +257,31 @@ takes over from the fast clock, so the detector leaves reset on a clk4 edge with
 the input clock running, as it does in the product. The same cut deck then reads
 late from its first word.
 
-Transistor cases away from the behavioural line (open)
-------------------------------------------------------
+Transistor cases away from the behavioural line
+-----------------------------------------------
 
 At ss both transistor cases, started 3 codes (tau_v/2) either side of the settling
-run's code, read 12 ones in 16 and the logic went back to the band search. The
-whole transistor line at the settled code is more than tau_v/2 from the behavioural
-line fitted to three codes at the loop's period, which scatter by several ps
-between neighbouring codes. Reading a case's last DAC code also counted that band
-search as an update of the right sign; the bench now takes the first update and
-fails a case whose band moved.
+run's code, read 12 ones in 16 and the logic went back to the band search
+(commit 67a00e5). Reading a case's last DAC code also counted that band search as
+an update of the right sign; the bench now takes the first update and fails a case
+whose band moved. The behavioural line realized D 1.6 to 3.3 ps longer than the
+polynomial fitted to the measured band (the line alone at a 0.5 ps step, tt band 8
+and ss band 2), which put the settling run's lock 2 to 7 codes from the measured
+line's, and the cases that far from where the transistor line locks. The bench
+now runs the behavioural line alone at the measured codes before the settling
+run and takes the residual off its polynomial; the residual after one correction
+is under 0.05 ps, and the tt settling run then held the code where the measured
+band gives D = T (loop bench, tt, commit ec4658d).
+
+Transistor cases stopped before the input clock
+-----------------------------------------------
+
+Both transistor cases at tt stopped on a time step too small at 2.40 ns, in the
+quiet time between the register writes and the input clock, and again at 2.29 ns
+when run at 80% of the step (loop bench, tt, commit ec4658d). An earlier case
+stopped at 2.30 ns. Each stop came just after a breakpoint of pclk, which the
+bench kept running until the input clock started. pclk now stops 20 cycles after
+the last write, once the writes have been handed over to the clk4 side.
 
 Static phase error carries the last acquisition code (open)
 -----------------------------------------------------------

@@ -30,6 +30,11 @@ BEFORE_EDGES = 4
 STEP_EDGES = 8
 SUPPLY_EDGES = 4
 SETTLE = 2e-9
+# A band at the loop's period: time for the DAC replica to settle under switching after
+# a code change, then edges averaged
+BAND_SETTLE = 5e-9
+BAND_AVERAGE = 4
+BIAS_NODES = ("vbn", "vbp", "iref", "xline.vsn", "xline.vsp")
 # The step's edges span about 3.5 ns, which can show no slower lag
 LONGEST_LAG = 2e-9
 BANK_BANDS = (0, 1, 2, 4, 15)
@@ -622,31 +627,45 @@ def finals(log, count, stops, what):
             raise measure.MeasureError(f"{what}: a transient ended at {value:.4e} s of {stop:.4e} s")
 
 
-def band_plan(period, band, codes, per_code=4, start=0.3e-9):
-    """Input edges at the loop's period through one band, per_code edges at each code.
+def band_plan(period, band, codes, settle=BAND_SETTLE, average=BAND_AVERAGE, start=0.3e-9):
+    """Input edges at the loop's period without a break, through one band at each code in turn.
 
-    Each code is set SETTLE before its first edge, so the DAC has followed.
+    Each code holds for the edges that cover settle and then average more. The line never
+    rests, so its DAC replica stays at its level under switching, which differs from the
+    level at rest by tens of mV at ss and takes several DAC lags to reach.
     """
-    if per_code < 3 or len(set(codes)) != len(codes) or not codes:
-        raise measure.MeasureError("a band plan needs distinct codes and three or more edges a code")
+    if average < 2 or len(set(codes)) != len(codes) or not codes:
+        raise measure.MeasureError("a band plan needs distinct codes and two or more averaged edges")
+    per_code = int(np.ceil(settle / period)) + average
     edges = []
-    time = start
-    for code in codes:
-        for index in range(per_code):
-            if edges:
-                time += SETTLE if index == 0 else period
-            edges.append(Edge(time, band, int(code), 1.0, f"code{code}", SETTLE if index == 0 else CHANGE_LEAD))
+    for index, code in enumerate(codes):
+        for count in range(per_code):
+            time = start + (index * per_code + count) * period
+            edges.append(Edge(time, band, int(code), 1.0, f"code{code}", CHANGE_LEAD))
     return edges
 
 
-def band_delays(edges, delays):
-    """(code, D) of each code of a band plan, D the mean over its last two edges."""
+def band_delays(edges, delays, average=BAND_AVERAGE):
+    """(code, D) of each code of a band plan, D the mean over its last `average` edges."""
     measure.check_count(delays, len(edges), "band edges")
     rows = []
     for role in dict.fromkeys(edge.role for edge in edges):
         picked = [delay for edge, (_, delay) in zip(edges, delays) if edge.role == role]
-        rows.append((int(role[4:]), float(np.mean(picked[-2:]))))
+        measure.check_count(picked, average, f"edges at {role}")
+        rows.append((int(role[4:]), float(np.mean(picked[-average:]))))
     return rows
+
+
+def band_levels(data, edges, nodes, period, average=BAND_AVERAGE):
+    """{code: {node: mean}} of each node over the last `average` periods of each code."""
+    time = data["time"]
+    levels = {}
+    for role in dict.fromkeys(edge.role for edge in edges):
+        times = [edge.time for edge in edges if edge.role == role]
+        window = (time >= times[-average]) & (time < times[-1] + period)
+        measure.check_count(int(np.sum(window)), 2 * average, f"points over {role}")
+        levels[int(role[4:])] = {node: float(np.mean(data[node][window])) for node in nodes}
+    return levels
 
 
 def lock_and_preset(line, band, period, margin):
@@ -680,7 +699,8 @@ def band_codes(found):
 
 
 def measure_band(run, period, band, codes, name="band"):
-    """D at the loop's period at a few codes of one band, as (band, code, D) rows."""
+    """D at the loop's period at a few codes of one band, as (band, code, D) rows, and the
+    bias and DAC replica levels at each code ({code: {node: volts}})."""
     vdd = run.params["vdd"]
     edges = band_plan(period, band, codes)
     stop = edges[-1].time + SLOW_GAP
@@ -692,9 +712,10 @@ def measure_band(run, period, band, codes, name="band"):
     data = measure.read_wrdata(run.folder / f"{name}_run.txt", saved)
     measure.check_final_time(data["time"], stop, rel=1e-6)
     rows = band_delays(edges, edge_delays(data, vdd / 2, edges))
+    levels = band_levels(data, edges, BIAS_NODES, period)
     for code, delay in rows:
         print(f"  band {band} dac {code:3d} at the loop's period: D = {delay * 1e12:7.2f} ps", flush=True)
-    return [(band, code, delay) for code, delay in rows]
+    return [(band, code, delay) for code, delay in rows], levels
 
 
 def measure_line(run, period):

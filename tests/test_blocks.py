@@ -374,24 +374,41 @@ def test_comparator_ratio_fails_on_noise_or_no_limit():
         blocks.comparator_ratio([0.0] * 3, [0.0] * 3, [0] * 3)
 
 
-def test_band_plan_settles_each_code_then_runs_at_the_period():
-    edges = blocks.band_plan(500e-12, 9, [100, 118, 134])
-    assert [edge.code for edge in edges] == [100] * 4 + [118] * 4 + [134] * 4
+def test_band_plan_runs_without_a_break_and_holds_each_code():
+    edges = blocks.band_plan(500e-12, 9, [100, 118, 134], settle=2e-9, average=4)
+    # 2 ns is four periods, then four averaged edges a code
+    assert [edge.code for edge in edges] == [100] * 8 + [118] * 8 + [134] * 8
     gaps = np.diff([edge.time for edge in edges])
-    assert gaps[0] == pytest.approx(500e-12, abs=1e-15)
-    assert gaps[3] == pytest.approx(blocks.SETTLE, abs=1e-15)
+    assert np.allclose(gaps, 500e-12, rtol=0, atol=1e-15)
+    # a settle that is not a whole number of periods rounds up
+    assert len(blocks.band_plan(417e-12, 2, [50], settle=2e-9, average=4)) == 5 + 4
     with pytest.raises(measure.MeasureError):
         blocks.band_plan(500e-12, 9, [100, 100])
+    with pytest.raises(measure.MeasureError):
+        blocks.band_plan(500e-12, 9, [100], average=1)
 
 
-def test_band_delays_take_the_last_two_edges_of_each_code():
-    edges = blocks.band_plan(500e-12, 9, [100, 118])
-    delays = [(0.0, d * 1e-12) for d in (520, 512, 510, 511, 505, 501, 499, 500)]
-    rows = blocks.band_delays(edges, delays)
-    assert rows[0][0] == 100 and rows[0][1] == pytest.approx(510.5e-12, abs=0.01e-12)
+def test_band_delays_take_the_last_edges_of_each_code():
+    edges = blocks.band_plan(500e-12, 9, [100, 118], settle=1e-9, average=2)
+    delays = [(0.0, d * 1e-12) for d in (530, 520, 512, 510, 505, 501, 499, 500)]
+    rows = blocks.band_delays(edges, delays, average=2)
+    assert rows[0][0] == 100 and rows[0][1] == pytest.approx(511.0e-12, abs=0.01e-12)
     assert rows[1][0] == 118 and rows[1][1] == pytest.approx(499.5e-12, abs=0.01e-12)
     with pytest.raises(measure.MeasureError):
-        blocks.band_delays(edges, delays[:-1])
+        blocks.band_delays(edges, delays[:-1], average=2)
+
+
+def test_band_levels_average_the_last_periods_of_each_code():
+    edges = blocks.band_plan(500e-12, 9, [100, 118], settle=1e-9, average=2)
+    time = np.arange(0.0, 4.5e-9, 10e-12)
+    # the node steps from 0.30 to 0.40 V halfway through the second code's settle
+    node = np.where(time < edges[4].time + 250e-12, 0.30, 0.40)
+    node = node + np.where(time < edges[2].time, 0.05, 0.0)
+    levels = blocks.band_levels({"time": time, "vsn": node}, edges, ["vsn"], 500e-12, average=2)
+    assert levels[100]["vsn"] == pytest.approx(0.30, abs=1e-9)
+    assert levels[118]["vsn"] == pytest.approx(0.40, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        blocks.band_levels({"time": time[:150], "vsn": node[:150]}, edges, ["vsn"], 500e-12, average=2)
 
 
 class SlopedLine:

@@ -34,17 +34,16 @@ module ledvern_cosim (
     // Start-up of the two-run benches
     // Built with START_STATE, START_BAND and START_DAC defined, the logic runs
     // its reset, register handover, bias settle and code change on a 100 GHz
-    // clock of the bench's own while the input clock is still stopped, and
-    // that clock stops once the logic has entered that state with that band
-    // and DAC code. The deserializer's clk4 takes over at its next falling
-    // edge, so the logic sees no extra rising edge. Until clk4 takes over,
-    // the analog deck sees the start codes and the detector held in reset, so
-    // its operating point is already the one of the start codes, and the
-    // detector leaves reset on a clk4 edge with the input clock running, as in
-    // the product. Released before the input clock ran, it integrated the
-    // down pulse that the line's settling edge on tap 8 had left set in the
-    // PFD, and read early for its first 16 cycles. Otherwise the logic runs on
-    // clk4 from the start.
+    // clock of the bench's own, and that clock stops once the logic has
+    // entered that state with that band and DAC code. The deserializer's
+    // clk4 takes over at its next falling edge, so the logic sees no extra
+    // rising edge. Until clk4 takes over, the analog deck sees the start
+    // codes and the detector held in reset, so the detector leaves reset on a
+    // clk4 edge with the input clock running, as in the product. Released
+    // before the input clock ran, it integrated the down pulse that the
+    // line's settling edge on tap 8 had left set in the PFD, and read early
+    // for its first 16 cycles. Otherwise the logic runs on clk4 from the
+    // start.
 `ifdef START_STATE
     localparam int StartState = `START_STATE;
     localparam int StartBand  = `START_BAND;
