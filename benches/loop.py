@@ -611,10 +611,11 @@ def full_loop(run, period, fit, params, preset, max_step, max_cycles):
 
 def detector_release(time, det_rst, vdd):
     """Time at which the detector leaves reset: the first fall of det_rst, by RELEASE_BY."""
-    falls = measure.crossings(time, det_rst, vdd / 2, rising=False)
-    if not falls.size or falls[0] > RELEASE_BY:
-        raise measure.MeasureError(f"the detector did not leave reset by {RELEASE_BY * 1e9:.1f} ns")
-    return float(falls[0])
+    try:
+        return measure.first_fall(time, det_rst, vdd / 2, RELEASE_BY)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"the detector did not leave reset by {RELEASE_BY * 1e9:.1f} ns: "
+                                   f"{error}") from error
 
 
 def report_settling(data, run, period, fit, preset, final, prefix=""):

@@ -107,6 +107,16 @@ def crossings(time, value, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def first_fall(time, value, level, by):
+    """Time of the first falling crossing of level, which must come by the time `by`."""
+    falls = crossings(time, value, level, rising=False)
+    if not falls.size:
+        raise MeasureError("the signal never falls")
+    if falls[0] > by:
+        raise MeasureError(f"the signal first falls at {falls[0]:.4e} s, after {by:.4e} s")
+    return float(falls[0])
+
+
 def edge_rate(time, value, low, high, rising=True):
     """Mean 20-80 transition time of the edges in one direction, from the rail levels."""
     span = high - low

@@ -501,3 +501,15 @@ def test_window_means_fail_on_garbled_input():
         measure.window_means([0, 1e-9, 2e-9], [1, np.nan, 3], 0.0, 1e-9)
     with pytest.raises(measure.MeasureError):
         measure.window_means([0, 1e-9], [1, 2], 0.0, 4e-9)
+
+
+def test_first_fall_reads_the_first_falling_edge():
+    time = np.linspace(0.0, 5e-9, 5001)
+    # high from 0.5 ns, falls through half at 2.0 ns, rises at 3.0 ns and falls at 4.0 ns
+    value = np.interp(time, [0, 0.49e-9, 0.51e-9, 1.99e-9, 2.01e-9, 2.99e-9, 3.01e-9, 3.99e-9, 4.01e-9, 5e-9],
+                      [0, 0, 0.7, 0.7, 0, 0, 0.7, 0.7, 0, 0])
+    assert measure.first_fall(time, value, 0.35, 4.5e-9) == pytest.approx(2.0e-9, abs=0.05e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.first_fall(time, value, 0.35, 1.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.first_fall(time, np.full_like(time, 0.7), 0.35, 4.5e-9)
