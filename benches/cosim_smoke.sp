@@ -38,7 +38,8 @@ alogic [clk4 rst_n stby dsm3 dsm2 dsm1 dsm0 s2 s4 s6 pclk we addr2 addr1 addr0
 + pia_es1 pia_es0 pia_os1 pia_os0 pia_w3 pia_w2 pia_w1 pia_w0
 + pib_es1 pib_es0 pib_os1 pib_os0 pib_w3 pib_w2 pib_w1 pib_w0
 + tail_en ph_en pia_en pib_en det_rst lock calfail rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0] logic
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/ledvern_cosim_vcd.vvp"]
+* d_cosim delays its outputs by 1 ns unless told; 20 ps stands for the logic's clock to output
+.model logic d_cosim delay=20p simulation="ivlng" sim_args=["$ROOT/build/logic/ledvern_cosim_vcd.vvp"]
 
 * Bridges out of the logic
 aout [band3 band2 band1 band0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0

@@ -69,7 +69,7 @@ Vrb srb 0 dc 0
 Xr 0 vdrv sr rst INVx2_ASAP7_75t_R
 Xrb 0 vdrv srb rstb INVx2_ASAP7_75t_R
 
-Xdet vdd 0 t0 t8 t4 t6 clk_cmp vbn vbp rst dout doutb ldv_detector
+Xdet vdd 0 t0 t8 t4 t6 clk_cmp vbn vbp vdd rst dout doutb ldv_detector
 
 * deserializer and the logic inputs on its outputs
 * An INVx1 input is the same 3-fin gate pair as the D pin of the kit DFFHQNx1. The flop

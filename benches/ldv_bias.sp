@@ -82,7 +82,7 @@ Xph7 vss vdds ph7_s ph7 INVx2_ASAP7_75t_R
 * line at band 8, code 128
 Vlin lin_s 0 pulse({vdd} 0 {2n} 15p 15p {tper/2-15p} {tper})
 Xlin vss vdds lin_s line_in INVx2_ASAP7_75t_R
-Xline vdds vss line_in vbns zero zero zero zero zero zero zero one zero zero zero one
+Xline vdds vss line_in vbns one zero zero zero zero zero zero zero one zero zero zero one
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 ldv_line
 
 * detector at dT = 0, comparator clocked half a period after tap 0
@@ -90,13 +90,13 @@ Vcmp cmp_s 0 pulse({vdd} 0 {2n+tper/2} 15p 15p {tper/2-15p} {tper})
 Xcmp vss vdds cmp_s clk_cmp INVx2_ASAP7_75t_R
 Vrst rst_s 0 pwl(0 0 1n {vdd} 3n {vdd} 3.015n 0)
 Xrst vss vdds rst_s det_rst INVx1_ASAP7_75t_R
-Xdet vdds vss ph0 ph0 ph4 ph6 clk_cmp vbns vbps det_rst dout doutb ldv_detector
+Xdet vdds vss ph0 ph0 ph4 ph6 clk_cmp vbns vbps one det_rst dout doutb ldv_detector
 
 * interpolators at weight 3 of 4 and their output buffers
 Xpia vdds vss ph0 ph2 ph4 ph6 ph1 ph3 ph5 ph7 zero zero zero zero one one one zero
-+ vbns pia_raw ldv_pi
++ vbns one pia_raw ldv_pi
 Xpib vdds vss ph0 ph2 ph4 ph6 ph1 ph3 ph5 ph7 one zero one zero zero one one one
-+ vbns pib_raw ldv_pi
++ vbns one pib_raw ldv_pi
 Xoba vdds vss pia_raw one pia ldv_outbuf
 Xobb vdds vss pib_raw one pib ldv_outbuf
 

@@ -5,8 +5,11 @@ Charge pump into the integrators, gain and offset
 .option klu
 
 * set the supplies
+* The pump has a supply of its own, so that its current can be read.
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
+Vcp vdd_cp 0 {vdd}
+Vtail tail_en 0 {vdd}
 
 * bias from the reference
 Iref vdd iref 10u
@@ -28,8 +31,8 @@ Xc 0 vdrv sc clk_cmp INVx2_ASAP7_75t_R
 Xr 0 vdrv sr rst INVx2_ASAP7_75t_R
 
 * load the pump with both integrator inputs and the comparator
-Xcp vdd 0 up upb dn dnb vbn vbp rst v1p v1n ldv_cp
-Xint vdd 0 v1p v1n vbn vbp rst v2p v2n ldv_int2
+Xcp vdd_cp 0 up upb dn dnb vbn vbp tail_en rst v1p v1n ldv_cp
+Xint vdd 0 v1p v1n vbn vbp tail_en rst v2p v2n ldv_int2
 Xcmp vdd 0 v1p v1n v2p v2n clk_cmp dout doutb ldv_cmp
 
 * load dout with the DTC select flop and the deserializer
@@ -109,5 +112,30 @@ if cm < 0.25 | cm > 0.45
   let ok = 0
 end
 echo "checks_passed = $&ok"
+
+* switch the tails off with the reset held, as in standby
+* Each operating point opens a plot of its own, so the first current is kept in a variable.
+op
+let quiescent = -i(vcp)*1e6
+set quiescent_text = "$&quiescent"
+let vbn_on = v(vbn)
+set vbn_text = "$&vbn_on"
+alter vtail dc=0
+op
+let quiescent_ua = $quiescent_text
+let vbn_shift_mv = (v(vbn) - $vbn_text)*1000
+let standby_ua = -i(vcp)*1e6
+if quiescent_ua le 0
+  echo "FAIL: no pump supply current read with tail_en high"
+else
+  let standby_pct = 100*standby_ua/quiescent_ua
+  echo "quiescent_ua = $&quiescent_ua"
+  echo "standby_ua = $&standby_ua"
+  echo "standby_pct = $&standby_pct"
+  echo "vbn_shift_mv = $&vbn_shift_mv"
+  if standby_pct ge 2
+    echo "FAIL: pump current with tail_en low is $&standby_pct% of its current with tail_en high"
+  end
+end
 .endc
 .end

@@ -8,11 +8,15 @@ ldv_dac testbench
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Iref vdd iref 10u
+Vbias vdd_bias 0 {vdd}
+Vdac vdd_dac 0 {vdd}
+Iref vdd_bias iref 10u
 
 * bias, code 0 first
-* Each source holds the complement of its bit.
-Xbias vdd vss iref vbn vbp ldv_bias
+* Each source holds the complement of its bit. The bias and the DAC have supplies of their
+* own, so that the DAC's current and the line's can be read apart.
+Xbias vdd_bias vss iref vbn vbp ldv_bias
+Vtail tail_en 0 {vdd}
 Vd0 d0_b 0 {vdd}
 Vd1 d1_b 0 {vdd}
 Vd2 d2_b 0 {vdd}
@@ -29,7 +33,7 @@ Xd4 vss vdd d4_b d4 INVx1_ASAP7_75t_R
 Xd5 vss vdd d5_b d5 INVx1_ASAP7_75t_R
 Xd6 vss vdd d6_b d6 INVx1_ASAP7_75t_R
 Xd7 vss vdd d7_b d7 INVx1_ASAP7_75t_R
-Xdac vdd vss vbn d0 d1 d2 d3 d4 d5 d6 d7 vsn vsp ldv_dac
+Xdac vdd_dac vss vbn tail_en d0 d1 d2 d3 d4 d5 d6 d7 vsn vsp ldv_dac
 
 * band 8
 Vb0 b0_b 0 {vdd}
@@ -46,16 +50,16 @@ Vclk src 0 pulse(0 {vdd} 100p 15p 15p 235p 500p)
 Xdrv vss vdd src clk INVx2_ASAP7_75t_R
 
 * line stages and the dummy on tap 8
-Xs0 vdd vss clk tap0 vsn vsp b0 b1 b2 b3 ldv_stage
-Xs1 vdd vss tap0 tap1 vsn vsp b0 b1 b2 b3 ldv_stage
-Xs2 vdd vss tap1 tap2 vsn vsp b0 b1 b2 b3 ldv_stage
-Xs3 vdd vss tap2 tap3 vsn vsp b0 b1 b2 b3 ldv_stage
-Xs4 vdd vss tap3 tap4 vsn vsp b0 b1 b2 b3 ldv_stage
-Xs5 vdd vss tap4 tap5 vsn vsp b0 b1 b2 b3 ldv_stage
-Xs6 vdd vss tap5 tap6 vsn vsp b0 b1 b2 b3 ldv_stage
-Xs7 vdd vss tap6 tap7 vsn vsp b0 b1 b2 b3 ldv_stage
-Xs8 vdd vss tap7 tap8 vsn vsp b0 b1 b2 b3 ldv_stage
-Xdummy vdd vss tap8 dummy_out vsn vsp b0 b1 b2 b3 ldv_stage
+Xs0 vdd vss clk tap0 vsn vsp tail_en b0 b1 b2 b3 ldv_stage
+Xs1 vdd vss tap0 tap1 vsn vsp tail_en b0 b1 b2 b3 ldv_stage
+Xs2 vdd vss tap1 tap2 vsn vsp tail_en b0 b1 b2 b3 ldv_stage
+Xs3 vdd vss tap2 tap3 vsn vsp tail_en b0 b1 b2 b3 ldv_stage
+Xs4 vdd vss tap3 tap4 vsn vsp tail_en b0 b1 b2 b3 ldv_stage
+Xs5 vdd vss tap4 tap5 vsn vsp tail_en b0 b1 b2 b3 ldv_stage
+Xs6 vdd vss tap5 tap6 vsn vsp tail_en b0 b1 b2 b3 ldv_stage
+Xs7 vdd vss tap6 tap7 vsn vsp tail_en b0 b1 b2 b3 ldv_stage
+Xs8 vdd vss tap7 tap8 vsn vsp tail_en b0 b1 b2 b3 ldv_stage
+Xdummy vdd vss tap8 dummy_out vsn vsp tail_en b0 b1 b2 b3 ldv_stage
 
 * tap buffers
 Xt0 vdd vss tap0 o0 a0 ldv_tapbuf
@@ -238,6 +242,39 @@ else
   end
   if range_pct < 15 or range_pct > 40
     echo "FAIL: DAC range outside 15 to 40% of the stage delay"
+  end
+end
+
+* switch the tails off at code 255
+* The operating point is the stopped line of standby, every tap held at vdd by its stage.
+* Each operating point opens a plot of its own, so the first current is kept in a variable.
+op
+let quiescent = -i(vdac)*1e6
+set quiescent_text = "$&quiescent"
+let vbn_on = v(vbn)
+set vbn_text = "$&vbn_on"
+alter vtail dc=0
+op
+let quiescent_ua = $quiescent_text
+let vbn_shift_mv = (v(vbn) - $vbn_text)*1000
+let standby_ua = -i(vdac)*1e6
+let line_standby_ua = -i(vdd)*1e6
+let vsn_standby_v = v(vsn)
+let vsp_standby_v = v(vsp)
+if quiescent_ua le 0
+  echo "FAIL: no DAC supply current read with tail_en high"
+else
+  let standby_pct = 100*standby_ua/quiescent_ua
+  echo "quiescent_ua = $&quiescent_ua"
+  echo "standby_ua = $&standby_ua"
+  echo "standby_pct = $&standby_pct"
+  echo "vbn_shift_mv = $&vbn_shift_mv"
+  echo "line_standby_ua = $&line_standby_ua"
+  if standby_pct ge 2
+    echo "FAIL: DAC current with tail_en low is $&standby_pct% of its current with tail_en high"
+  end
+  if vsn_standby_v gt 0.05*v(vdd) or vsp_standby_v lt 0.95*v(vdd)
+    echo "FAIL: the stage bias is not parked at the rails with tail_en low"
   end
 end
 .endc

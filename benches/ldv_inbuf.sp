@@ -22,12 +22,12 @@ Vcode_low code_low_b 0 {vdd}
 Vcode_high code_high_b 0 0
 Xcode_low vss vdd code_low_b code_low INVx1_ASAP7_75t_R
 Xcode_high vss vdd code_high_b code_high INVx1_ASAP7_75t_R
-Xdac vdd vss vbn code_low code_low code_low code_low code_low code_low code_low code_high
+Xdac vdd vss vbn vdd code_low code_low code_low code_low code_low code_low code_low code_high
 + vsn vsp ldv_dac
 
 * stage 0 into stage 1 and tap buffer 0
-Xstage0 vdd vss out tap0 vsn vsp code_low code_low code_low code_high ldv_stage
-Xstage1 vdd vss tap0 tap1 vsn vsp code_low code_low code_low code_high ldv_stage
+Xstage0 vdd vss out tap0 vsn vsp vdd code_low code_low code_low code_high ldv_stage
+Xstage1 vdd vss tap0 tap1 vsn vsp vdd code_low code_low code_low code_high ldv_stage
 Xtb0 vdd vss tap0 out0 aux0 ldv_tapbuf
 
 * comparator and deserializer clocks

@@ -41,7 +41,7 @@ Xr 0 vdrv sr rst INVx2_ASAP7_75t_R
 
 * load the PFD with the pump
 Xpfd vdd 0 x0 x8 arm up upb dn dnb ldv_pfd
-Xcp vdd 0 up upb dn dnb vbn vbp rst v1p v1n ldv_cp
+Xcp vdd 0 up upb dn dnb vbn vbp vdd rst v1p v1n ldv_cp
 
 .tran 0.5p {tstop} 0 2p
 

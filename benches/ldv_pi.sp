@@ -6,6 +6,7 @@ ldv_pi testbench: 32 interpolated phases at 2 GHz
 * Supplies
 Vdd vdd 0 {vdd}
 Vpi vdd_pi 0 {vdd}
+Vtail tail_en 0 {vdd}
 Iref vdd iref 10u
 
 * Bias from the real bias leaf
@@ -21,6 +22,7 @@ Cw_iref iref 0 {0.15e-15*wire_scale}
 .ic v(xbias.n1)={n1_start} v(xbias.n3)={n3_start} v(xbias.p5)={p5_start}
 .ic v(xbias.p7)={p7_start} v(xbias.n9)={n9_start}
 .ic v(xpi.sum_p)={sum_start} v(xpi.sum_n)={sum_start} v(xpi.conv_tail)={tail_start}
+.ic v(xpi.vbn_gated)={vbn_start}
 
 * Taps 62.5 ps apart through tap buffers
 * Each tap buffer out also drives the second interpolator and an output buffer clock.
@@ -93,7 +95,7 @@ Xw3 vdd 0 w3_b w3 code_driver
 Xen vdd 0 en_b en code_driver
 
 * Interpolator into its output buffer and 5 fF
-Xpi vdd_pi 0 tap0 tap2 tap4 tap6 tap1 tap3 tap5 tap7 es0 es1 os0 os1 w0 w1 w2 w3 vbn pi_out ldv_pi
+Xpi vdd_pi 0 tap0 tap2 tap4 tap6 tap1 tap3 tap5 tap7 es0 es1 os0 os1 w0 w1 w2 w3 vbn tail_en pi_out ldv_pi
 Xout vdd 0 pi_out en pia ldv_outbuf
 Cpia pia 0 5f
 
@@ -321,6 +323,36 @@ if edge_rise gt 0
 end
 if step_min le 0
   echo "FAIL: phases are not monotonic (smallest step $&step_min_ps ps)"
+end
+
+* Switch the tails off at the last code
+* The operating point holds the taps still, as the stopped line does in standby. Each
+* operating point opens a plot of its own, so the first current is kept in a variable.
+op
+let quiescent = -i(vpi)*1e6
+set quiescent_text = "$&quiescent"
+let vbn_on = v(vbn)
+set vbn_text = "$&vbn_on"
+alter vtail dc=0
+op
+let quiescent_ua = $quiescent_text
+let vbn_shift_mv = (v(vbn) - $vbn_text)*1000
+let standby_ua = -i(vpi)*1e6
+let out_standby_v = v(pi_out)
+if quiescent_ua le 0
+  echo "FAIL: no interpolator supply current read with tail_en high"
+else
+  let standby_pct = 100*standby_ua/quiescent_ua
+  echo "quiescent_ua = $&quiescent_ua"
+  echo "standby_ua = $&standby_ua"
+  echo "standby_pct = $&standby_pct"
+  echo "vbn_shift_mv = $&vbn_shift_mv"
+  if standby_pct ge 2
+    echo "FAIL: interpolator current with tail_en low is $&standby_pct% of its current with tail_en high"
+  end
+  if out_standby_v lt 0.9*vsup
+    echo "FAIL: the interpolator output is not held high with tail_en low"
+  end
 end
 .endc
 .end

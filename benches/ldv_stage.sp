@@ -11,6 +11,10 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref vdd iref 10u
 
+* stage 1 has a supply of its own, so that its current can be read
+Vstage vdd_stage 0 {vdd}
+Vtail tail_en 0 {vdd}
+
 * bias and DAC at code 128
 * Each source holds the complement of its bit.
 Xbias vdd vss iref vbn vbp ldv_bias
@@ -30,7 +34,7 @@ Xd4 vss vdd d4_b d4 INVx1_ASAP7_75t_R
 Xd5 vss vdd d5_b d5 INVx1_ASAP7_75t_R
 Xd6 vss vdd d6_b d6 INVx1_ASAP7_75t_R
 Xd7 vss vdd d7_b d7 INVx1_ASAP7_75t_R
-Xdac vdd vss vbn d0 d1 d2 d3 d4 d5 d6 d7 vsn vsp ldv_dac
+Xdac vdd vss vbn tail_en d0 d1 d2 d3 d4 d5 d6 d7 vsn vsp ldv_dac
 
 * band word, band 0 first
 Vb0 b0_b 0 {vdd}
@@ -47,9 +51,9 @@ Vclk src 0 pulse(0 {vdd} 100p 15p 15p 235p 500p)
 Xdrv vss vdd src clk INVx2_ASAP7_75t_R
 
 * three stages with their tap loads
-Xs0 vdd vss clk tap0 vsn vsp b0 b1 b2 b3 ldv_stage
-Xs1 vdd vss tap0 tap1 vsn vsp b0 b1 b2 b3 ldv_stage
-Xs2 vdd vss tap1 tap2 vsn vsp b0 b1 b2 b3 ldv_stage
+Xs0 vdd vss clk tap0 vsn vsp tail_en b0 b1 b2 b3 ldv_stage
+Xs1 vdd_stage vss tap0 tap1 vsn vsp tail_en b0 b1 b2 b3 ldv_stage
+Xs2 vdd vss tap1 tap2 vsn vsp tail_en b0 b1 b2 b3 ldv_stage
 Xt0 vdd vss tap0 o0 a0 ldv_tapbuf
 Xt1 vdd vss tap1 o1 a1 ldv_tapbuf
 Xt2 vdd vss tap2 o2 a2 ldv_tapbuf
@@ -152,6 +156,12 @@ if r15 le 0 or f15 le 0
 end
 let band15_rise_ps = r15*1e12
 let band15_fall_ps = f15*1e12
+
+* take stage 1's mean current over one clock period
+let istage = 0
+meas tran istage avg i(vstage) from=0.6n to=1.1n
+let running = -istage*1e6
+set running_text = "$&running"
 let vsn_v = const.vsn_v
 let vsp_v = const.vsp_v
 let band0_rise_ps = const.band0_rise_ps
@@ -179,6 +189,28 @@ else
   let skew15 = abs(band15_rise_ps - band15_fall_ps)/band15_rise_ps
   if skew0 > 0.15 or skew15 > 0.15
     echo "FAIL: rising and falling delays differ by over 15%"
+  end
+end
+
+* switch the tails off at band 15
+* The DAC parks the stage bias, so the operating point is the stopped line of standby.
+alter vtail dc=0
+op
+let running_ua = $running_text
+let standby_ua = -i(vstage)*1e6
+let tap_standby_v = v(tap1)
+if running_ua le 0
+  echo "FAIL: no stage supply current read while the clock runs"
+else
+  let standby_pct = 100*standby_ua/running_ua
+  echo "running_ua = $&running_ua"
+  echo "standby_ua = $&standby_ua"
+  echo "standby_pct = $&standby_pct"
+  if standby_pct ge 2
+    echo "FAIL: stage current with tail_en low is $&standby_pct% of its current while running"
+  end
+  if tap_standby_v lt 0.95*v(vdd)
+    echo "FAIL: the stage does not hold its tap at vdd with tail_en low"
   end
 end
 .endc

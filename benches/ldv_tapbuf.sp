@@ -19,7 +19,7 @@ Vcode_low code_low_b 0 {vdd}
 Vcode_high code_high_b 0 0
 Xcode_low vss vdd code_low_b code_low INVx1_ASAP7_75t_R
 Xcode_high vss vdd code_high_b code_high INVx1_ASAP7_75t_R
-Xdac vdd vss vbn code_low code_low code_low code_low code_low code_low code_low code_high
+Xdac vdd vss vbn vdd code_low code_low code_low code_low code_low code_low code_low code_high
 + vsn vsp ldv_dac
 
 * tap clock at the corner's lock rate
@@ -28,12 +28,12 @@ Vclk clksrc 0 pulse(0 {vdd} 0 15p 15p {tper/2-15p} {tper})
 Xclk vss vdd clksrc clk INVx2_ASAP7_75t_R
 
 * light and heavy lines
-Xl0 vdd vss clk tapl0 vsn vsp code_low code_low code_low code_high ldv_stage
-Xl1 vdd vss tapl0 tapl vsn vsp code_low code_low code_low code_high ldv_stage
-Xl2 vdd vss tapl tapl2 vsn vsp code_low code_low code_low code_high ldv_stage
-Xh0 vdd vss clk taph0 vsn vsp code_low code_low code_low code_high ldv_stage
-Xh1 vdd vss taph0 taph vsn vsp code_low code_low code_low code_high ldv_stage
-Xh2 vdd vss taph taph2 vsn vsp code_low code_low code_low code_high ldv_stage
+Xl0 vdd vss clk tapl0 vsn vsp vdd code_low code_low code_low code_high ldv_stage
+Xl1 vdd vss tapl0 tapl vsn vsp vdd code_low code_low code_low code_high ldv_stage
+Xl2 vdd vss tapl tapl2 vsn vsp vdd code_low code_low code_low code_high ldv_stage
+Xh0 vdd vss clk taph0 vsn vsp vdd code_low code_low code_low code_high ldv_stage
+Xh1 vdd vss taph0 taph vsn vsp vdd code_low code_low code_low code_high ldv_stage
+Xh2 vdd vss taph taph2 vsn vsp vdd code_low code_low code_low code_high ldv_stage
 Xbufl0 vdd vss tapl0 outl0 auxl0 ldv_tapbuf
 Xbufh0 vdd vss taph0 outh0 auxh0 ldv_tapbuf
 Col0 outl0 vss 0.7f
@@ -53,9 +53,9 @@ Ven en_b 0 0
 Xen vss vdd en_b en INVx1_ASAP7_75t_R
 Xobl vdd vss outl en phl ldv_outbuf
 Xobh vdd vss outh en phh ldv_outbuf
-Xpia vdd vss outl vss vss vss outh vss vss vss vss vss vss vss vss vss vdd vdd vbn pia
+Xpia vdd vss outl vss vss vss outh vss vss vss vss vss vss vss vss vss vdd vdd vbn vdd pia
 + ldv_pi
-Xpib vdd vss vss outl vss vss vss outh vss vss vss vss vss vss vss vss vdd vdd vbn pib
+Xpib vdd vss vss outl vss vss vss outh vss vss vss vss vss vss vss vss vdd vdd vbn vdd pib
 + ldv_pi
 Cphl phl vss 5f
 Cphh phh vss 5f

@@ -46,7 +46,7 @@ Xr 0 vdrv sr rst INVx2_ASAP7_75t_R
 * load the DTC with the PFD and pump
 Xdtc vdd 0 t0 t8 bit t6 vbn vbp x0 x8 ldv_vdtc
 Xpfd vdd 0 x0 x8 t4 up upb dn dnb ldv_pfd
-Xcp vdd 0 up upb dn dnb vbn vbp rst v1p v1n ldv_cp
+Xcp vdd 0 up upb dn dnb vbn vbp vdd rst v1p v1n ldv_cp
 
 .tran 0.5p {tstop} 0 2p
 

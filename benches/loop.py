@@ -83,7 +83,7 @@ TOP_LOGIC = ([f"b{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(8)]
              + [f"pia_w{bit}" for bit in range(4)]
              + [f"pib_es{bit}" for bit in range(2)] + [f"pib_os{bit}" for bit in range(2)]
              + [f"pib_w{bit}" for bit in range(4)]
-             + ["ph_en", "pia_en", "pib_en", "det_rst", "rst_n"]
+             + ["ph_en", "pia_en", "pib_en", "det_rst", "tail_en", "rst_n"]
              + [f"dsm{bit}" for bit in range(4)] + ["clk4", "s2", "s4", "s6"])
 OUTPUTS = [f"ph{index}" for index in range(8)] + ["pia", "pib", "dummy_out"]
 CODE_NODES = blocks.CODE_NODES
@@ -139,7 +139,9 @@ def logic_lines(vdd, vvp):
     return [
         f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p)",
         f".model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        # d_cosim's own output delay of 1 ns put half a clk4 cycle into the loop; 20 ps stands
+        # for the logic's clock to output
+        f'.model logic d_cosim delay=20p simulation="ivlng" sim_args=["{vvp}"]',
         "abridge_in [" + " ".join(LOGIC_INPUTS) + "] [" + " ".join(f"l_{name}" for name in LOGIC_INPUTS) + "] to_logic",
         "alogic [" + " ".join(f"l_{name}" for name in LOGIC_INPUTS) + "] ["
         + " ".join(f"l_{name}" for name in LOGIC_OUTPUTS) + "] logic",
@@ -233,7 +235,7 @@ def feedback_lines(run):
         f".include {run.hier / 'ldv_detector.sp'}",
         "xbias vdd 0 iref vbn vbp ldv_bias",
         "xinbuf vdd 0 clk_in line_in clk_cmp ldv_inbuf",
-        "xdet vdd 0 aux0 aux8 aux4 aux6 clk_cmp vbn vbp det_rst dout doutb ldv_detector",
+        "xdet vdd 0 aux0 aux8 aux4 aux6 clk_cmp vbn vbp vdd det_rst dout doutb ldv_detector",
         "xdes vdd 0 clk_cmp dout rst_n dsm0 dsm1 dsm2 dsm3 clk4 ldv_des4",
     ]
 
@@ -415,9 +417,12 @@ def start_voltages(fit, code, prefix=""):
     values = {node: float(np.interp(code, codes, [fit["bias"][key][node] for key in sorted(fit["bias"], key=int)]))
               for node in ("vbn", "vbp", "iref", "xline.vsn", "xline.vsp")}
     nodes = ["vbn", "vbp"] + (["xline.vsn", "xline.vsp"] if prefix else [])
+    # Each leaf with a tail_en takes vbn through a pass gate, so its gated node starts at vbn too
+    gated = ["xdet.xcp", "xdet.xint"] + (["xline.xdac", "xpia", "xpib"] if prefix else [])
     # The supplies start at their level too, or the bias decoupling to vdd kicks vbp and vsp
     return (f".ic v(vdd)={fit['vdd']:.4f} v(vbench)={fit['vdd']:.4f} "
             + " ".join(f"v({prefix}{node})={values[node]:.5f}" for node in nodes)
+            + " " + " ".join(f"v({prefix}{cell}.vbn_gated)={values['vbn']:.5f}" for cell in gated)
             + f" v(iref)={values['iref']:.5f}")
 
 
@@ -624,10 +629,10 @@ def report_settling(data, run, period, fit, preset, final, prefix=""):
     time = data["time"]
     # ngspice echoes the final time to five digits
     measure.check_final_time(time, final, rel=1e-4)
+    release = detector_release(time, data["det_rst"], vdd)
     bands = {band_of(data, index, vdd) for index in np.nonzero(time > CLOCK_START)[0]}
     if bands != {fit["band"]}:
         raise measure.MeasureError(f"the settling run left the fitted band: {sorted(bands)}")
-    release = detector_release(time, data["det_rst"], vdd)
     lock_edges = measure.crossings(time, data["lock"], vdd / 2, rising=True)
     locked = False
     if lock_edges.size:

@@ -1,24 +1,40 @@
 * Differential charge pump
-.subckt ldv_cp vdd vss up upb dn dnb vbn vbp rst v1p v1n
+.subckt ldv_cp vdd vss up upb dn dnb vbn vbp tail_en rst v1p v1n
+
+* gate the bias in standby
+* The common-mode tail takes vbn through a pass gate, and vcp is pulled to vdd, so the pump
+* sources are off too. The pump sinks stay on vbn and its decoupling, because their gates take
+* the kick of every pulse. They carry no current in standby even with an up or dn pulse held,
+* because the reset then ties the integrator nodes to vref, which is held at vss.
+N30 tail_off tail_en vdd vdd pmos_rvt l=20n nfin=1 $ unit, static control of the switch gates
+N31 tail_off tail_en vss vss nmos_rvt l=20n nfin=1 $ matches N30
+N32 vbn tail_en vbn_gated vss nmos_slvt l=20n nfin=8 $ slvt and eight fins, so the tail gates see vbn through a low resistance
+N33 vbn tail_off vbn_gated vdd pmos_slvt l=20n nfin=2 $ keeps the pass gate on where the NMOS side is weak
+N34 vbn_gated tail_off vss vss nmos_rvt l=20n nfin=1 $ one fin, only holds the gated bias at ground
 
 * make a common-mode reference near vdd/2
+* The divider has no tail to gate, so a switch opens it at the top in standby and vref is held
+* at vss. With the reset held the integrator nodes follow vref, so nothing is left floating.
 N1 vref vref rp vdd pmos_rvt l=20n nfin=2 $ diode stacks of equal strength, about 1.5 uA
-N2 rp vref vdd vdd pmos_rvt l=20n nfin=2 $ stacked with N1
+N2 rp vref rs vdd pmos_rvt l=20n nfin=2 $ stacked with N1
+N35 rs tail_off vdd vdd pmos_rvt l=20n nfin=8 $ eight fins, so its drop at 1.5 uA moves vref by under a millivolt
 N3 vref vref rn vss nmos_rvt l=20n nfin=2 $ same fins as the PMOS diodes, so vref sits near vdd/2
 N4 rn vref vss vss nmos_rvt l=20n nfin=2 $ stacked with N3
+N36 vref tail_off vss vss nmos_rvt l=20n nfin=1 $ one fin, only holds vref at vss in standby
 
 * sense the common mode
 * The pair steers 5 uA. Its vref half feeds the diode that sets vcp, so a high common mode raises
 * vcp and cuts the pump sources until they match the vbn sinks. The sources take vcp rather than
 * vbp, which is left unconnected here.
-N5 ct vbn ctm vss nmos_rvt l=20n nfin=4 $ two-unit tail
-N6 ctm vbn vss vss nmos_rvt l=20n nfin=4 $ stacked with N5 for flicker
+N5 ct vbn_gated ctm vss nmos_rvt l=20n nfin=4 $ two-unit tail
+N6 ctm vbn_gated vss vss nmos_rvt l=20n nfin=4 $ stacked with N5 for flicker
 N7 vdd v1p ct vss nmos_lvt l=20n nfin=1 $ lvt for headroom at a 0.35 V input
 N8 vdd v1n ct vss nmos_lvt l=20n nfin=1 $ matches N7
 N9 vcp vref ct vss nmos_lvt l=20n nfin=2 $ the two one-fin sense devices in parallel, so balance sits at vref
 N10 vcp vcp cpm vdd pmos_rvt l=20n nfin=2 $ unit diode, 2.5 uA in balance
 N11 cpm vcp vdd vdd pmos_rvt l=20n nfin=2 $ stacked with N10
 Ccm vcp vss {5e-15*cap_scale} $ slows the common-mode loop well below the pulse rate
+N37 vcp tail_en vdd vdd pmos_rvt l=20n nfin=1 $ one fin, holds the pump sources off in standby
 
 * source into v1p and sink from v1n on up
 N12 su1 vcp vdd vdd pmos_rvt l=20n nfin=8 $ four units, 10 uA
@@ -52,6 +68,9 @@ N29 v1n rstb vref vdd pmos_rvt l=20n nfin=2 $ same as N26
 
 * add wire loads
 Cw_vref vref vss {0.15e-15*wire_scale}
+Cw_rs rs vss {0.15e-15*wire_scale}
+Cw_tail_off tail_off vss {0.15e-15*wire_scale}
+Cw_vbn_gated vbn_gated vss {0.15e-15*wire_scale}
 Cw_rp rp vss {0.15e-15*wire_scale}
 Cw_rn rn vss {0.15e-15*wire_scale}
 Cw_ct ct vss {0.15e-15*wire_scale}

@@ -1,15 +1,30 @@
 * Ledvern fine current DAC
-.subckt ldv_dac vdd vss vbn d0 d1 d2 d3 d4 d5 d6 d7 vsn vsp
+.subckt ldv_dac vdd vss vbn tail_en d0 d1 d2 d3 d4 d5 d6 d7 vsn vsp
+
+* gate the bias in standby
+* The DAC takes vbn through a pass gate, so tail_en low stops every current it sets while
+* ldv_bias keeps running. A series switch in the base stack would cost the replica headroom.
+N41 tail_off tail_en vdd vdd pmos_rvt l=20n nfin=1 $ unit, static control of three switch gates
+N42 tail_off tail_en vss vss nmos_rvt l=20n nfin=1 $ matches N41
+N43 vbn tail_en vbn_gated vss nmos_slvt l=20n nfin=8 $ slvt and eight fins, so the tail gates see vbn through a low resistance
+N44 vbn tail_off vbn_gated vdd pmos_slvt l=20n nfin=2 $ keeps the pass gate on where the NMOS side is weak
+N45 vbn_gated tail_off vss vss nmos_rvt l=20n nfin=1 $ one fin, only holds the gated bias at ground
+
+* park the stage bias in standby
+* Both replica diodes lose their current, so their nodes are clamped to the rails and every
+* starving stack of the line is hard off rather than leaking at a floating gate.
+N46 vsp tail_en vdd vdd pmos_rvt l=20n nfin=1 $ one fin, only holds vsp at vdd in standby
+N47 vsn tail_off vss vss nmos_rvt l=20n nfin=1 $ one fin, only holds vsn at vss in standby
 
 * base current, 18 units of vbn
-N1 vsp vbn bx vss nmos_rvt l=20n nfin=36 $ 45 uA, sets the slowest delay of each band
-N2 bx vbn vss vss nmos_rvt l=20n nfin=36 $ stacked with N1 for flicker
+N1 vsp vbn_gated bx vss nmos_rvt l=20n nfin=36 $ 45 uA, sets the slowest delay of each band
+N2 bx vbn_gated vss vss nmos_rvt l=20n nfin=36 $ stacked with N1 for flicker
 
 * LSB bias, one unit divided by 24
 * The binary cells run at vbl, where a two-fin stack carries 2.5 uA / 24, so the
 * whole DAC stays monotonic without cells below one fin.
-N3 pl vbn lx vss nmos_rvt l=20n nfin=2 $ one vbn unit, 2.5 uA
-N4 lx vbn vss vss nmos_rvt l=20n nfin=2 $ stacked with N3
+N3 pl vbn_gated lx vss nmos_rvt l=20n nfin=2 $ one vbn unit, 2.5 uA
+N4 lx vbn_gated vss vss nmos_rvt l=20n nfin=2 $ stacked with N3
 N5 plx pl vdd vdd pmos_rvt l=20n nfin=2 $ diode for the LSB mirror, one unit
 N6 pl pl plx vdd pmos_rvt l=20n nfin=2 $ stacked with N5
 N7 pmx pl vdd vdd pmos_rvt l=20n nfin=2 $ mirrors the unit to vbl
@@ -62,6 +77,8 @@ Cdp vsp vdd {100e-15*cap_scale}
 
 * wire load
 Cw_bx bx vss {0.15e-15*wire_scale}
+Cw_tail_off tail_off vss {0.15e-15*wire_scale}
+Cw_vbn_gated vbn_gated vss {0.15e-15*wire_scale}
 Cw_lx lx vss {0.15e-15*wire_scale}
 Cw_pl pl vss {0.15e-15*wire_scale}
 Cw_plx plx vss {0.15e-15*wire_scale}

@@ -1,5 +1,13 @@
 * Ledvern current-mode phase interpolator
-.subckt ldv_pi vdd vss e0 e2 e4 e6 o1 o3 o5 o7 es0 es1 os0 os1 w0 w1 w2 w3 vbn out
+.subckt ldv_pi vdd vss e0 e2 e4 e6 o1 o3 o5 o7 es0 es1 os0 os1 w0 w1 w2 w3 vbn tail_en out
+
+* Gate the bias in standby
+* Every tail takes vbn through a pass gate, so tail_en low stops all of them while ldv_bias runs on.
+N155 tail_off tail_en vss vss nmos_rvt l=20n nfin=1 $ static control logic, one fin
+N156 tail_off tail_en vdd vdd pmos_rvt l=20n nfin=1 $ static control logic, one fin
+N157 vbn tail_en vbn_gated vss nmos_slvt l=20n nfin=8 $ slvt and eight fins, so the tail gates see vbn through a low resistance
+N158 vbn tail_off vbn_gated vdd pmos_slvt l=20n nfin=2 $ keeps the pass gate on where the NMOS side is weak
+N159 vbn_gated tail_off vss vss nmos_rvt l=20n nfin=1 $ one fin, only holds the gated bias at ground
 
 * Decode even select
 * Static code logic, so every gate uses one fin.
@@ -127,14 +135,14 @@ N108 w3_b w3 vdd vdd pmos_rvt l=20n nfin=1 $ static code logic, one fin
 
 * Unit tail currents
 * Each unit is two vbn stacks (5 uA), so 20 uA in all. Four fins a device keep the unit current mismatch down.
-N111 tail0 vbn tail_mid0 vss nmos_rvt l=20n nfin=4 $ 5 uA unit, four fins for matching
-N112 tail_mid0 vbn vss vss nmos_rvt l=20n nfin=4 $ 5 uA unit, four fins for matching
-N113 tail1 vbn tail_mid1 vss nmos_rvt l=20n nfin=4 $ 5 uA unit, four fins for matching
-N114 tail_mid1 vbn vss vss nmos_rvt l=20n nfin=4 $ 5 uA unit, four fins for matching
-N115 tail2 vbn tail_mid2 vss nmos_rvt l=20n nfin=4 $ 5 uA unit, four fins for matching
-N116 tail_mid2 vbn vss vss nmos_rvt l=20n nfin=4 $ 5 uA unit, four fins for matching
-N117 tail3 vbn tail_mid3 vss nmos_rvt l=20n nfin=4 $ 5 uA unit, four fins for matching
-N118 tail_mid3 vbn vss vss nmos_rvt l=20n nfin=4 $ 5 uA unit, four fins for matching
+N111 tail0 vbn_gated tail_mid0 vss nmos_rvt l=20n nfin=4 $ 5 uA unit, four fins for matching
+N112 tail_mid0 vbn_gated vss vss nmos_rvt l=20n nfin=4 $ 5 uA unit, four fins for matching
+N113 tail1 vbn_gated tail_mid1 vss nmos_rvt l=20n nfin=4 $ 5 uA unit, four fins for matching
+N114 tail_mid1 vbn_gated vss vss nmos_rvt l=20n nfin=4 $ 5 uA unit, four fins for matching
+N115 tail2 vbn_gated tail_mid2 vss nmos_rvt l=20n nfin=4 $ 5 uA unit, four fins for matching
+N116 tail_mid2 vbn_gated vss vss nmos_rvt l=20n nfin=4 $ 5 uA unit, four fins for matching
+N117 tail3 vbn_gated tail_mid3 vss nmos_rvt l=20n nfin=4 $ 5 uA unit, four fins for matching
+N118 tail_mid3 vbn_gated vss vss nmos_rvt l=20n nfin=4 $ 5 uA unit, four fins for matching
 
 * Steer units to odd or even pair
 * Two fins keep the switch drop at 5 uA small against the tail headroom.
@@ -164,8 +172,8 @@ C2 sum_n vss {22e-15*cap_scale}
 
 * Convert to CMOS
 * Mirror-load amplifier with a 10 uA tail (four vbn stacks) and an NMOS mirror, so conv_out swings nearly rail to rail from the small summing swing.
-N141 conv_tail vbn conv_mid vss nmos_rvt l=20n nfin=8 $ 10 uA tail, four vbn units
-N142 conv_mid vbn vss vss nmos_rvt l=20n nfin=8 $ 10 uA tail, four vbn units
+N141 conv_tail vbn_gated conv_mid vss nmos_rvt l=20n nfin=8 $ 10 uA tail, four vbn units
+N142 conv_mid vbn_gated vss vss nmos_rvt l=20n nfin=8 $ 10 uA tail, four vbn units
 N143 conv_p sum_p conv_tail vss nmos_rvt l=20n nfin=2 $ mirror amplifier, two fins at 5 uA
 N144 conv_n sum_n conv_tail vss nmos_rvt l=20n nfin=2 $ mirror amplifier, two fins at 5 uA
 N145 conv_p conv_p vdd vdd pmos_rvt l=20n nfin=2 $ mirror amplifier, two fins at 5 uA
@@ -174,6 +182,9 @@ N147 conv_out conv_p vdd vdd pmos_rvt l=20n nfin=2 $ mirror amplifier, two fins 
 N148 conv_mirror conv_n vdd vdd pmos_rvt l=20n nfin=2 $ mirror amplifier, two fins at 5 uA
 N149 conv_mirror conv_mirror vss vss nmos_rvt l=20n nfin=2 $ mirror amplifier, two fins at 5 uA
 N150 conv_out conv_mirror vss vss nmos_rvt l=20n nfin=2 $ mirror amplifier, two fins at 5 uA
+* With the tails off both devices on conv_out leak, so it is pulled high to keep the output
+* inverters out of a crowbar.
+N160 conv_out tail_en vdd vdd pmos_rvt l=20n nfin=1 $ one fin, only holds conv_out in standby
 
 * Output inverters
 * The second stage has two fins for the clock input of ldv_outbuf.
@@ -250,6 +261,8 @@ Cw_odd_source odd_source vss {0.15e-15*wire_scale}
 Cw_sum_p sum_p vss {0.15e-15*wire_scale}
 Cw_sum_n sum_n vss {0.15e-15*wire_scale}
 Cw_conv_mid conv_mid vss {0.15e-15*wire_scale}
+Cw_tail_off tail_off vss {0.15e-15*wire_scale}
+Cw_vbn_gated vbn_gated vss {0.15e-15*wire_scale}
 Cw_conv_tail conv_tail vss {0.15e-15*wire_scale}
 Cw_conv_p conv_p vss {0.15e-15*wire_scale}
 Cw_conv_n conv_n vss {0.15e-15*wire_scale}

@@ -1,5 +1,5 @@
 * Ledvern delay stage
-.subckt ldv_stage vdd vss in out vsn vsp b0 b1 b2 b3
+.subckt ldv_stage vdd vss in out vsn vsp tail_en b0 b1 b2 b3
 
 * first inverter, starved on both edges
 * Stacks carry the replica current 1:1 and have 32 fins so that they stay saturated at ss with the DAC at full scale.
@@ -18,10 +18,21 @@ N10 out mid ns2 vss nmos_slvt l=20n nfin=8 $ matches N9
 N11 ns2 vsn nl2 vss nmos_rvt l=20n nfin=64 $ twice the replica current for the tap load
 N12 nl2 vsn vss vss nmos_rvt l=20n nfin=64 $ stacked with N11 for flicker
 
+* hold both nodes in standby
+* With tail_en low the DAC turns every starving stack off, so an edge stopped in flight would
+* leave its nodes mid-rail for as long as leakage takes, with the tap buffer in a crowbar. mid
+* is held low and out high, the states of a settled inverter, so no clamp fights a stage device.
+N33 tail_off tail_en vdd vdd pmos_rvt l=20n nfin=1 $ static control of the mid clamp, one fin
+N34 tail_off tail_en vss vss nmos_rvt l=20n nfin=1 $ static control of the mid clamp, one fin
+N35 mid tail_off vss vss nmos_rvt l=20n nfin=1 $ one fin, the least load on mid that holds it at vss
+N36 out tail_en vdd vdd pmos_rvt l=20n nfin=1 $ one fin, the least load on the tap that holds it at vdd
+
 * fixed node loads
 * These set the line power near 0.25 mW with the DAC, which the thermal jitter budget needs.
-Cmid mid vss {1.5e-15*cap_scale}
-Cout out vss {3e-15*cap_scale}
+* Each is 1.5 or 3 fF less the 0.011 fF that its standby clamp drain adds, a figure fitted
+* with the stage testbench at tt, so that the clamps leave the stage delay where it was.
+Cmid mid vss {1.489e-15*cap_scale}
+Cout out vss {2.989e-15*cap_scale}
 
 * band capacitor bank, weights 1 2 4 8
 * A transmission gate passes the full swing, so rising and falling edges see the
@@ -56,6 +67,7 @@ Ck3 k3 vss {2.48e-15*cap_scale}
 
 * wire load
 Cw_mid mid vss {0.15e-15*wire_scale}
+Cw_tail_off tail_off vss {0.15e-15*wire_scale}
 Cw_out out vss {0.15e-15*wire_scale}
 Cw_pu1 pu1 vss {0.15e-15*wire_scale}
 Cw_ps1 ps1 vss {0.15e-15*wire_scale}

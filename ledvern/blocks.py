@@ -162,7 +162,7 @@ def line_deck_body(hier, vdd, edges, stop, high, temperatures=(), max_step=MAX_S
         "xdrive 0 vbench src clk_in INVx2_ASAP7_75t_R",
         "xinbuf vdd 0 clk_in line_in clk_cmp ldv_inbuf",
         f".include {hier / 'ldv_line.sp'}",
-        "xline vdd 0 line_in vbn " + " ".join(CODE_NODES) + " " + " ".join(TAPS) + " ldv_line",
+        "xline vdd 0 line_in vbn vdd " + " ".join(CODE_NODES) + " " + " ".join(TAPS) + " ldv_line",
     ]
     for index in range(9):
         lines.append(f"xtb{index} vdd 0 tap{index} out{index} aux{index} ldv_tapbuf")
@@ -356,7 +356,7 @@ def detector_deck_body(hier, vdd, period, differences, reset_cycles=3, first=100
         "vrb srb 0 0",
         "xrb 0 vbench srb rstb INVx2_ASAP7_75t_R",
         f".include {hier / 'ldv_detector.sp'}",
-        "xdet vdd 0 t0 t8 t4 t6 clk_cmp vbn vbp rst dout doutb ldv_detector",
+        "xdet vdd 0 t0 t8 t4 t6 clk_cmp vbn vbp vdd rst dout doutb ldv_detector",
         "* deserializer with kit inverter inputs standing in for the logic's flops",
         "xdes vdd 0 clk_cmp dout rstb dsm0 dsm1 dsm2 dsm3 clk4 ldv_des4",
     ]

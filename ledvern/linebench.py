@@ -28,7 +28,7 @@ def deck_body(run, settings_list, loads=None):
         "vsrc src 0 pulse({vdd} 0 100p 15p 15p 385p 1.6n)",
         "xdrive 0 vdd src clk_in INVx2_ASAP7_75t_R",
         "xinbuf vdd 0 clk_in line_in clk_cmp ldv_inbuf",
-        "xline vdd 0 line_in vbn " + " ".join(f"d{bit}" for bit in range(8)) + " "
+        "xline vdd 0 line_in vbn vdd " + " ".join(f"d{bit}" for bit in range(8)) + " "
         + " ".join(f"b{bit}" for bit in range(4)) + " " + " ".join(TAPS) + " ldv_line",
         f".include {run.hier / 'ldv_line.sp'}",
     ]
@@ -107,7 +107,7 @@ def out_loads(run):
     ]
     # interpolators select tap 0 (even input e0) with weight 4 on the even side
     for name in ("a", "b"):
-        lines.append(f"xpi{name} vdd 0 load e2 e4 e6 o1 o3 o5 o7 0 0 0 0 0 0 0 0 vbn pi{name} ldv_pi")
+        lines.append(f"xpi{name} vdd 0 load e2 e4 e6 o1 o3 o5 o7 0 0 0 0 0 0 0 0 vbn vdd pi{name} ldv_pi")
     for node in ("e2", "e4", "e6", "o1", "o3", "o5", "o7"):
         lines.append(f"v{node} {node} 0 0")
     lines += [

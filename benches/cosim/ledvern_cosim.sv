@@ -85,12 +85,15 @@ module ledvern_cosim (
     logic [3:0] band_out;
     logic [7:0] dac_out;
     logic       det_rst_out;
+    logic       tail_en_out;
 
+    // The analog deck runs from the start, so its tails stay on through the fast start-up
     assign band_out    = fast_done ? band : 4'(StartBand);
     assign dac_out     = fast_done ? dac : 8'(StartDac);
     assign det_rst_out = on_clk4 ? det_rst : 1'b1;
+    assign tail_en_out = (StartState < 0 || fast_done) ? tail_en : 1'b1;
     assign bus_codes = {band_out, dac_out, pia_es, pia_os, pia_w, pib_es, pib_os, pib_w};
-    assign bus_flags = {tail_en, ph_en, pia_en, pib_en, det_rst_out, lock, calfail, reg_rdata};
+    assign bus_flags = {tail_en_out, ph_en, pia_en, pib_en, det_rst_out, lock, calfail, reg_rdata};
 
 `ifdef DUMP_VCD
     // Dump the logic for the power estimate (+vcd=FILE names the file)

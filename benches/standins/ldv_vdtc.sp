@@ -1,6 +1,6 @@
 * Vernier DTC stand-in
 * The select is latched on lclk. The RC constants of 33 and 20 ps give a step near 4 ps after the thresholds.
-.subckt ldv_vdtc vdd vss t0 t8 bit lclk x0 x8
+.subckt ldv_vdtc vdd vss t0 t8 bit lclk vbn vbp x0 x8
 .model tobit adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model tolevel dac_bridge(out_low=0 out_high={vdd} t_rise=5p t_fall=5p)
 .model flop d_dff(clk_delay=5p set_delay=5p reset_delay=5p rise_delay=1p fall_delay=1p)

@@ -3,14 +3,15 @@
 + b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7
 + pia_es0 pia_es1 pia_os0 pia_os1 pia_w0 pia_w1 pia_w2 pia_w3
 + pib_es0 pib_es1 pib_os0 pib_os1 pib_w0 pib_w1 pib_w2 pib_w3
-+ ph_en pia_en pib_en det_rst rstb dsm0 dsm1 dsm2 dsm3 clk4 s2 s4 s6
++ ph_en pia_en pib_en det_rst tail_en rstb dsm0 dsm1 dsm2 dsm3 clk4 s2 s4 s6
 
 * bias and input
+* ldv_bias has no tail_en and stays on in standby, so a wake needs no bias settle.
 xbias vdd vss iref vbn vbp ldv_bias
 xinbuf vdd vss clk_in line_in clk_cmp ldv_inbuf
 
 * line with stage 0, eight stages, dummy stage and DAC
-xline vdd vss line_in vbn d0 d1 d2 d3 d4 d5 d6 d7 b0 b1 b2 b3
+xline vdd vss line_in vbn tail_en d0 d1 d2 d3 d4 d5 d6 d7 b0 b1 b2 b3
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 ldv_line
 
 * tap buffers, one per tap
@@ -41,14 +42,14 @@ xs4 vdd vss aux1 aux4 s4 ldv_sampler
 xs6 vdd vss aux1 aux6 s6 ldv_sampler
 
 * Vernier delta-sigma detector and deserializer
-xdet vdd vss aux0 aux8 aux4 aux6 clk_cmp vbn vbp det_rst dout doutb ldv_detector
+xdet vdd vss aux0 aux8 aux4 aux6 clk_cmp vbn vbp tail_en det_rst dout doutb ldv_detector
 xdes vdd vss clk_cmp dout rstb dsm0 dsm1 dsm2 dsm3 clk4 ldv_des4
 
 * interpolators
 xpia vdd vss out0 out2 out4 out6 out1 out3 out5 out7 pia_es0 pia_es1 pia_os0 pia_os1
-+ pia_w0 pia_w1 pia_w2 pia_w3 vbn pia_raw ldv_pi
++ pia_w0 pia_w1 pia_w2 pia_w3 vbn tail_en pia_raw ldv_pi
 xpib vdd vss out0 out2 out4 out6 out1 out3 out5 out7 pib_es0 pib_es1 pib_os0 pib_os1
-+ pib_w0 pib_w1 pib_w2 pib_w3 vbn pib_raw ldv_pi
++ pib_w0 pib_w1 pib_w2 pib_w3 vbn tail_en pib_raw ldv_pi
 xoba vdd vss pia_raw pia_en pia ldv_outbuf
 xobb vdd vss pib_raw pib_en pib ldv_outbuf
 .ends ledvern_top
