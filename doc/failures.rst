@@ -293,16 +293,31 @@ tracking gear's remainder reaches a whole code only about once in 11 updates,
 longer than the 64-cycle hold. Both figures are well inside the 5 ps row, but the
 figure is set by the code acquisition ends on, not by the tracking gear.
 
-Band search restarts in the whole transistor deck (open)
--------------------------------------------------------
+Band search restarts in the whole transistor deck
+-------------------------------------------------
 
 In the whole transistor loop at ss (2.4 GHz, commit e65534f) the logic went back
 to the band search six times in 169 ns and never locked, and the transistor
 cycles at ss fell back to the search the same way. At ff (commit 569f317) the
-whole loop went back to the search at 11 ns and had not locked after 252 ns. The sampler pattern read slow
-near lock in the whole deck, which the settling run, with its behavioural line,
-does not show. The first whole loop at ss (commit f7a7f9a, started in the
-tracking gear) locked. The cause is not found.
+whole loop went back to the search at 11 ns and had not locked after 252 ns, and
+at ss again with commit f7d0b47 (search at 8.9 ns, no lock in 169 ns). In a
+transistor case at ss with the sampler outputs saved (commit ec4658d) the
+samplers read the lock pattern 0, 0, 1 in every cycle, but the logic had entered
+acquisition with its pattern synchronizers holding a long line: on the bench's
+fast start-up clock they had taken the samplers' outputs from the simulator's
+initial state. The first clk4 edge then started the search. The co-simulation
+wrapper now presents the lock pattern to the logic until clk4 takes over, as it
+presents the start codes to the analog deck.
+
+Logic outputs a nanosecond late
+-------------------------------
+
+Every output of the logic reached the analog deck 1.0 ns after the clk4 edge
+that set it (settling run at tt, commit 1addf8d), which is d_cosim's default
+output delay. It put half a clk4 period of extra delay into the loop, where the
+settling run overshot the model by a DAC step, and it held the DAC codes, band
+and detector reset at zero for the first nanosecond of every run. The bench now
+gives d_cosim a delay of 20 ps, for the logic's clock to output.
 
 Doubled wire loads at ss (open)
 -------------------------------

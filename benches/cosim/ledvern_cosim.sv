@@ -69,9 +69,15 @@ module ledvern_cosim (
 
     assign clk4_logic = on_clk4 ? bus_in[22] : fast_clock;
 
+    // Present the lock pattern of the samplers until clk4 takes over. The samplers start
+    // from the simulator's initial state, and the logic's synchronizers took that on the
+    // fast clock as a long line and started a band search at the first clk4 edge.
+    logic [2:0] samplers;
+    assign samplers = on_clk4 ? bus_in[15:13] : 3'b001;
+
     ledvern_logic dut (
         .clk4(clk4_logic), .rst_n(bus_in[21]), .stby(bus_in[20]), .dsm(bus_in[19:16]),
-        .s2(bus_in[15]), .s4(bus_in[14]), .s6(bus_in[13]),
+        .s2(samplers[2]), .s4(samplers[1]), .s6(samplers[0]),
         .pclk(bus_in[12]), .reg_we(bus_in[11]), .reg_addr(bus_in[10:8]),
         .reg_wdata(bus_in[7:0]),
         .band(band), .dac(dac),
