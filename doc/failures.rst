@@ -301,7 +301,7 @@ to the band search six times in 169 ns and never locked, and the transistor
 cycles at ss fell back to the search the same way. At ff (commit 569f317) the
 whole loop went back to the search at 11 ns and had not locked after 252 ns, and
 at ss again with commit f7d0b47 (search at 8.9 ns, no lock in 169 ns). In a
-transistor case at ss with the sampler outputs saved (commit ec4658d) the
+transistor case at ss with the sampler outputs saved (a deck that the loop bench wrote at ss on the sources of commit ec4658d) the
 samplers read the lock pattern 0, 0, 1 in every cycle, but the logic had entered
 acquisition with its pattern synchronizers holding a long line: on the bench's
 fast start-up clock they had taken the samplers' outputs from the simulator's
@@ -313,7 +313,7 @@ Logic outputs a nanosecond late
 -------------------------------
 
 Every output of the logic reached the analog deck 1.0 ns after the clk4 edge
-that set it (settling run at tt, commit 1addf8d), which is d_cosim's default
+that set it (settling run at tt, commit bdbc888), which is d_cosim's default
 output delay. It put half a clk4 period of extra delay into the loop, where the
 settling run overshot the model by a DAC step, and it held the DAC codes, band
 and detector reset at zero for the first nanosecond of every run. The bench now
