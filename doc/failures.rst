@@ -300,14 +300,15 @@ In the whole transistor loop at ss (2.4 GHz, commit e65534f) the logic went back
 to the band search six times in 169 ns and never locked, and the transistor
 cycles at ss fell back to the search the same way. At ff (commit 569f317) the
 whole loop went back to the search at 11 ns and had not locked after 252 ns, and
-at ss again with commit f7d0b47 (search at 8.9 ns, no lock in 169 ns). In a
-transistor case at ss with the sampler outputs saved (a deck that the loop bench wrote at ss on the sources of commit ec4658d) the
-samplers read the lock pattern 0, 0, 1 in every cycle, but the logic had entered
-acquisition with its pattern synchronizers holding a long line: on the bench's
-fast start-up clock they had taken the samplers' outputs from the simulator's
-initial state. The first clk4 edge then started the search. The co-simulation
-wrapper now presents the lock pattern to the logic until clk4 takes over, as it
-presents the start codes to the analog deck.
+at ss again with commit f7d0b47 (search at 8.9 ns, no lock in 169 ns). A
+transistor case at ss was run again with the sampler outputs saved (a deck that
+the loop bench wrote on the sources of commit ec4658d). The samplers read the
+lock pattern 0, 0, 1 in every cycle, but the logic had entered acquisition with
+its pattern synchronizers holding a long line, which they had taken on the
+bench's fast start-up clock from the samplers' initial state. The first clk4
+edge then started the search. The co-simulation wrapper now presents the lock
+pattern to the logic until clk4 takes over, as it presents the start codes to
+the analog deck.
 
 Logic outputs a nanosecond late
 -------------------------------
