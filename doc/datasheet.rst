@@ -165,6 +165,44 @@ the codes were never settled, and a control word written during standby
 takes effect on waking. clk_in must run for 16 input cycles after stby rises,
 so that clk4 takes the standby state before it stops.
 
+In standby the logic lowers tail_en within three clk4 cycles of stby. The DAC,
+the charge pump, the second integrator and both interpolators then take no
+current from their bias, and every stage of the line holds its tap high, so the
+line stops wherever its edges were. ldv_bias stays on, together with the input
+buffer, the comparator clock and the deserializer, so clk4 keeps running while
+clk_in does, and the detector's integrators are held in reset. tail_en rises
+again at the start of the four-cycle wake count. The bias needs no settling, and
+the line's delay comes within 1% of its settled value 4.4 ns after tail_en rises
+(tt, a run of the line alone), inside the wake count from 1.6 to 2.4 GHz. The
+leaf testbenches at tt give these supply currents:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tail_en high
+     - tail_en low
+   * - DAC (code 255)
+     - 141 uA
+     - 0.006 uA
+   * - one line stage (2 GHz, band 15)
+     - 24.9 uA
+     - 0.0005 uA
+   * - charge pump
+     - 5.7 uA
+     - 0.0002 uA
+   * - second integrator
+     - 9.6 uA
+     - 0.0002 uA
+   * - interpolator
+     - 38.4 uA
+     - 0.001 uA
+
+Standby currents were simulated at tt only. The second integrator's reference
+takes 8.6 ns after a wake to come within 1 mV of its level, so at 2.4 GHz it is
+still 5.6 mV low when the wake count ends; the reset holds the integrator's
+difference at zero meanwhile, so only its common mode is affected.
+
 Registers
 ---------
 
