@@ -103,13 +103,17 @@ SIGNOFF OPEN, over the 45 minutes aimed at.
 The settling run keeps the feedback path on transistors (input buffer, bias,
 the tap buffers of taps 0, 1, 2, 4, 6 and 8, samplers, detector and
 deserializer) with the logic through d_cosim, and a behavioural line fitted to
-the transistor line the same bench measures: D near the lock code at the
-loop's period, the DAC's lag and kick behind a code step, and the tap edges. It
-starts in the acquisition gear at least twice tau_v late and runs until lock
-has been held for 64 input cycles. The transistor cycles then run the whole
-transistor deck from the settled code plus and minus tau_v/2, and each must
-count its ones on the right side of half and move the DAC the right way. The
-records of long runs are in `doc/runs.rst`.
+the transistor line the same bench measures: D at three codes of the lock band,
+run at the loop's period without a break so that the DAC replica sits at its
+level under switching, the DAC's lag and kick behind a code step, and the tap
+edges. The behavioural line is run alone first and its polynomial corrected until
+it realizes the measured D within 0.05 ps. The input clock runs from the start,
+and the run starts in the acquisition gear at least twice tau_v late when the
+detector leaves reset on a clk4 edge. It runs until lock has been held for 64
+input cycles. The transistor cycles run the whole transistor deck from the code
+where the settling run locked plus and minus tau_v/2, beside the settling run's
+hold, and each must count its ones on the right side of half and move the DAC
+the right way. The records of long runs are in `doc/runs.rst`.
 
 ## Documents
 
