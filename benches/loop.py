@@ -320,7 +320,7 @@ def line_fit(run, params, line, band, lock_code, period, levels):
     own run at the loop's period (levels).
     """
     vdd = run.params["vdd"]
-    saved = TAPS + ["xline.vsn", "xline.vsp", "vbn", "vbp", "iref"]
+    saved = blocks.LINE_SAVED
     data = measure.read_wrdata(run.folder / "line_run.txt", saved)
     edges = [edge for edge in blocks.line_plan(period) if edge.role in ("before", "step")]
     measure.check_count(edges, 4, "line edges at the loop's period")
@@ -414,11 +414,11 @@ def start_voltages(fit, code, prefix=""):
     that starts with uic needs no bias settle and no operating point.
     """
     codes = sorted(int(key) for key in fit["bias"])
-    values = {node: float(np.interp(code, codes, [fit["bias"][key][node] for key in sorted(fit["bias"], key=int)]))
-              for node in ("vbn", "vbp", "iref", "xline.vsn", "xline.vsp")}
-    nodes = ["vbn", "vbp"] + (["xline.vsn", "xline.vsp"] if prefix else [])
+    values = {node: float(np.interp(code, codes, [fit["bias"][key][node] for key in codes]))
+              for node in blocks.LEVEL_NODES}
+    nodes = ["vbn", "vbp"] + (["xline.vsn", "xline.vsp"] + list(blocks.DAC_NODES) if prefix else [])
     # Each leaf with a tail_en takes vbn through a pass gate, so its gated node starts at vbn too
-    gated = ["xdet.xcp", "xdet.xint"] + (["xline.xdac", "xpia", "xpib"] if prefix else [])
+    gated = ["xdet.xcp", "xdet.xint"] + (["xpia", "xpib"] if prefix else [])
     # The supplies start at their level too, or the bias decoupling to vdd kicks vbp and vsp
     return (f".ic v(vdd)={fit['vdd']:.4f} v(vbench)={fit['vdd']:.4f} "
             + " ".join(f"v({prefix}{node})={values[node]:.5f}" for node in nodes)
@@ -662,12 +662,17 @@ def report_settling(data, run, period, fit, preset, final, prefix=""):
                                   nodes=(prefix + "tap8", prefix + "tap0"), least=HOLD_CYCLES - 2)
     hold_codes = [code for edge, code in zip(times, codes) if start <= edge <= stop]
     settled_code = int(round(float(np.mean(hold_codes))))
-    settle = measure.settle_time(times, errors, release, 1e-12)
+    try:
+        settle = measure.settle_time(times, errors, release, 1e-12)
+    except measure.MeasureError as error:
+        settle = None
+        print(f"settling run: no settling time within 1 ps ({error}), so settle_ns is not printed")
     print(f"static_phase_error_ps = {abs(error) * 1e12:.3f}")
     print(f"settling run: static phase error {error * 1e12:+.3f} ps at the tap buffers, "
           f"{raw * 1e12:+.3f} ps at the tap nodes (tap 8 late is positive), "
           f"mean over the {HOLD_CYCLES}-cycle hold")
-    print(f"settle_ns = {settle * 1e9:.2f}")
+    if settle is not None:
+        print(f"settle_ns = {settle * 1e9:.2f}")
     print(f"settling run: lock {(t_lock - release) * 1e9:.1f} ns after the detector left reset "
           f"({(release - CLOCK_START) * 1e9:.2f} ns after the input clock started), from DAC "
           f"{preset}; DAC {settled_code} over the hold "

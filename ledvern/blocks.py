@@ -35,6 +35,31 @@ SETTLE = 2e-9
 BAND_SETTLE = 5e-9
 BAND_AVERAGE = 4
 BIAS_NODES = ("vbn", "vbp", "iref", "xline.vsn", "xline.vsp")
+
+
+def internal_nodes(cell):
+    """Nodes inside a leaf of ip/ that are not its ports or rails."""
+    ports, nodes = None, set()
+    for line in (spice.ROOT / "ip" / f"{cell}.sp").read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            ports = set(words[2:])
+        elif words[0][0] in "Nn":
+            nodes.update(words[1:5])
+        elif words[0][0] in "Cc":
+            nodes.update(words[1:3])
+    if ports is None:
+        raise measure.MeasureError(f"{cell} holds no subcircuit")
+    return sorted(node for node in nodes if node not in ports and node not in ("0", "vss", "vdd"))
+
+
+# The DAC's own nodes, whose levels a transistor deck that starts with uic needs, because
+# its LSB mirrors charge slowly from zero and held D over 100 ps long for several cycles
+DAC_NODES = tuple(f"xline.xdac.{node}" for node in internal_nodes("ldv_dac"))
+LEVEL_NODES = BIAS_NODES + DAC_NODES
+LINE_SAVED = TAPS + ["xline.vsn", "xline.vsp", "vbn", "vbp", "iref"] + list(DAC_NODES)
 # The step's edges span about 3.5 ns, which can show no slower lag
 LONGEST_LAG = 2e-9
 BANK_BANDS = (0, 1, 2, 4, 15)
@@ -176,7 +201,7 @@ def line_deck_body(hier, vdd, edges, stop, high, temperatures=(), max_step=MAX_S
         lines.append(f"v{name} n{name} 0 pwl({pwl_text(steps_pwl(levels[1:], levels[0][1]))})")
         lines.append(f"x{name} 0 vbench n{name} {name} INVx2_ASAP7_75t_R")
 
-    saved = TAPS + ["xline.vsn", "xline.vsp", "vbn", "vbp", "iref"]
+    saved = LINE_SAVED
     lines += [".options method=trap", ".control", "set num_threads=1",
               f"tran 1p {stop:.6e} 0 {max_step:.3e}",
               "wrdata line_run.txt " + " ".join(f"v({name})" for name in saved),
@@ -712,7 +737,7 @@ def measure_band(run, period, band, codes, name="band"):
     data = measure.read_wrdata(run.folder / f"{name}_run.txt", saved)
     measure.check_final_time(data["time"], stop, rel=1e-6)
     rows = band_delays(edges, edge_delays(data, vdd / 2, edges))
-    levels = band_levels(data, edges, BIAS_NODES, period)
+    levels = band_levels(data, edges, LEVEL_NODES, period)
     for code, delay in rows:
         print(f"  band {band} dac {code:3d} at the loop's period: D = {delay * 1e12:7.2f} ps", flush=True)
     return [(band, code, delay) for code, delay in rows], levels
