@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Closed loop in two runs, with the logic through d_cosim
 
-The bench first makes every measurement of the blocks bench at the corner and runs
-the model on them (the same code, so the loop prints the blocks figures too).
+The bench first makes every measurement of the blocks bench at the corner, with the
+same code; the model's own figures (cold lock, relock, harmonic locks, gear
+bandwidths) are the blocks bench's, and this bench leaves them out.
 
 The settling run keeps the feedback path on transistors (input buffer, bias, tap
 buffers 0, 1, 2, 4, 6 and 8, samplers, detector and deserializer) with the logic
@@ -506,8 +507,8 @@ def main():
         return 1
 
     # measure the blocks and run the model, as the blocks bench
-    params, dtc, failures = blocks_bench.measure_and_model(run)
-    print(f"block measurements and model took {run.minutes():.1f} minutes", flush=True)
+    params, dtc, failures = blocks_bench.measure_and_model(run, skip_model=True)
+    print(f"block measurements took {run.minutes():.1f} minutes", flush=True)
     if args.stop_after == "blocks":
         return 1 if failures else 0
 
