@@ -71,6 +71,40 @@ cycles, and compares the model with it on the same phase step (the figure of
        again at band 14, DAC 80, without lock by the end. The bench's report
        stopped on the band check, so these figures were read from its record.
        No model comparison.
+   * - ss
+     - f7d0b47, rebuilt model, 5.2 ps step
+     - not locked in 400 cycles (169 ns)
+     - 
+     - 
+     - 71
+     - Back to the band search at 8.9 ns, then bands 4, 2, 3 and 2 again by
+       149 ns, with no lock by the end. The logic's sampler synchronizers had
+       taken a long line from the samplers' initial state on the fast start-up
+       clock (doc/failures.rst, "Band search restarts in the whole transistor
+       deck"), and d_cosim still delayed every logic output by 1 ns. No model
+       comparison.
+   * - ff
+     - f7d0b47 and d3aac76, rebuilt model
+     - stopped by hand
+     - 
+     - 
+     - 
+     - Both runs were stopped before the end, the first once the faults of
+       the start-up above were found, the second to free the machine.
+   * - ss
+     - eb05998, rebuilt model, 5.2 ps step
+     - locked, 42.5 ns after the detector left reset
+     - -0.15 ps at the tap buffers, -0.22 ps at the tap nodes
+     - 28.3 ns to within 1 ps
+     - 36 for the deck, 41 in all
+     - Started in the acquisition gear from DAC 137 at band 3, input clock
+       from the start, detector released 1.17 ns after it, held at DAC 160.
+       The DAC's own nodes started from zero, so D was about 30 ps long for the
+       first cycles and the run's first four cycles average 34 ps rather than
+       the preset's 8.9 ps; the model, started from the preset, locks after
+       35.0 ns, and the trajectory figure is 25.3%, most of it from the first
+       window (run +16.9 ps, model +8.3 ps). The loop bench now starts the
+       DAC's nodes at their levels under switching.
    * - ff
      - bf22ace, kit build, 3 ps step
      - not run to lock
