@@ -96,7 +96,7 @@ cycles, and compares the model with it on the same phase step (the figure of
      - locked, 42.5 ns after the detector left reset
      - -0.15 ps at the tap buffers, -0.22 ps at the tap nodes
      - 28.3 ns to within 1 ps
-     - 36 for the deck, 41 in all
+     - 36 for the deck, 49 in all
      - Started in the acquisition gear from DAC 137 at band 3, input clock
        from the start, detector released 1.17 ns after it, held at DAC 160.
        The DAC's own nodes started from zero, so D was about 30 ps long for the
