@@ -30,17 +30,18 @@ ones, on which the acquisition gear moves a quarter or half a code by band, and 
 acquisition run starts its counts at half a code, so the first update still needs
 two fresh words. The deserializer's first word still holds the bits of the
 detector reset, so the cases count 16 decisions from the detector's release rather
-than ten. To save time they start beside the settling run's hold, at the code where
+than ten. The detector leaves reset only once the whole line has run CASE_SETTLE at
+the case's code, because it settles from its start over a few ns. To save time they start beside the settling run's hold, at the code where
 it locked, and count only if the settling run holds that code over its hold;
 otherwise they run again at the code it held.
 
 In both runs the logic's reset, register handover and code change run on a fast
 clock of the bench's own (see the co-simulation wrapper) while the analog deck sees
-the start codes and the detector held in reset. The input clock runs from the start
-and the bias and DAC replica nodes start at the levels that the band's run at the
-loop's period measured at that code, so the line is in its switching steady state
-when the detector leaves reset on a clk4 edge. Every record is read from that
-release.
+the start codes and the detector held in reset. The input clock runs from the start,
+and the bias and the DAC's nodes are held at the levels that the band's run at the
+loop's period measured at that code until HOLD_END, so the line is near its switching
+steady state when the detector leaves reset on a clk4 edge. Every record is read
+from that release.
 
 loop.model_error_pct compares the phase-domain model with the settling run on the
 same phase step. The model starts from the same band and preset code in the same
@@ -52,6 +53,7 @@ acquisition gear's dither. The figure is 100 * max |e_model - e_run| / |e_0| ove
 the windows both records hold, where e_0 is the settling run's mean error over its
 first four cycles from that point.
 """
+import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 import sys
@@ -96,6 +98,14 @@ WRITES_START = 0.4e-9
 PCLK_PERIOD = 50e-12
 # pclk cycles after the last write, for its handover to the clk4 side
 PCLK_HANDOVER = 20
+# Bias and DAC levels are held by switches until HOLD_END (see start_voltages); the DAC's
+# binary cell nodes are left out, because their levels follow the code's bits
+HOLD_END = 0.25e-9
+HELD_DAC_NODES = tuple(node for node in blocks.DAC_NODES
+                       if not re.fullmatch(r"xline\.xdac\.[cx]\d", node))
+# The transistor cases wait for the whole line to settle from its start before the
+# detector leaves reset
+CASE_SETTLE = 5e-9
 # The input clock runs from the start, so the line and its DAC replica are switching when
 # the detector leaves reset on the first clk4 edge after the logic's start-up on its fast
 # clock (over by about 1.5 ns), which comes by RELEASE_BY
@@ -122,12 +132,16 @@ CONTROL = {STATE_TRACK: 0xC7, STATE_ACQUIRE: 0xC3}
 PRESET_TAU = 2.0
 
 
-def build_logic(folder, name, start_state, band, code):
-    """The logic and its co-simulation wrapper, built to start in start_state at band and code."""
+def build_logic(folder, name, start_state, band, code, start_wait=1):
+    """The logic and its co-simulation wrapper, built to start in start_state at band and code.
+
+    clk4 takes over from the fast start-up clock on its start_wait-th falling edge.
+    """
     sources = [spice.ROOT / "benches" / "cosim" / "ledvern_cosim.sv"] + sorted((spice.ROOT / "rtl").glob("*.sv"))
     vvp = folder / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-DDUMP_VCD", f"-DSTART_STATE={start_state}",
-               f"-DSTART_BAND={band}", f"-DSTART_DAC={code}", f'-DVCD_FILE="{name}.vcd"',
+               f"-DSTART_BAND={band}", f"-DSTART_DAC={code}", f"-DSTART_WAIT={start_wait}",
+               f'-DVCD_FILE="{name}.vcd"',
                "-o", str(vvp)] + [str(path) for path in sources]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
@@ -409,22 +423,32 @@ def calibrate_fit(run, fit, period, codes, rounds=1):
 
 
 def start_voltages(fit, code, prefix=""):
-    """.ic line with the bias and, for a transistor line, the DAC's replica nodes at a code.
+    """Start of the bias and, for a transistor line, the DAC's nodes at a code.
 
-    The values are the line fit's operating points, interpolated over its codes, so that a run
-    that starts with uic needs no bias settle and no operating point.
+    The levels are those that the band's run at the loop's period measured, interpolated
+    over its codes. Each node is tied to its level through a switch until HOLD_END, and
+    also given it in .ic, so that a run that starts with uic needs no bias settle and no
+    operating point. An .ic alone left the devices' own charge at zero, and the DAC's
+    replica then pulled D over 100 ps long for the first cycles.
     """
     codes = sorted(int(key) for key in fit["bias"])
     values = {node: float(np.interp(code, codes, [fit["bias"][key][node] for key in codes]))
               for node in blocks.LEVEL_NODES}
-    nodes = ["vbn", "vbp"] + (["xline.vsn", "xline.vsp"] + list(blocks.DAC_NODES) if prefix else [])
+    held = ["vbn", "vbp"] + (["xline.vsn", "xline.vsp"] + list(HELD_DAC_NODES) if prefix else [])
     # Each leaf with a tail_en takes vbn through a pass gate, so its gated node starts at vbn too
     gated = ["xdet.xcp", "xdet.xint"] + (["xpia", "xpib"] if prefix else [])
+    levels = {f"{prefix}{node}": values[node] for node in held}
+    levels.update({f"{prefix}{cell}.vbn_gated": values["vbn"] for cell in gated})
+    levels["iref"] = values["iref"]
     # The supplies start at their level too, or the bias decoupling to vdd kicks vbp and vsp
-    return (f".ic v(vdd)={fit['vdd']:.4f} v(vbench)={fit['vdd']:.4f} "
-            + " ".join(f"v({prefix}{node})={values[node]:.5f}" for node in nodes)
-            + " " + " ".join(f"v({prefix}{cell}.vbn_gated)={values['vbn']:.5f}" for cell in gated)
-            + f" v(iref)={values['iref']:.5f}")
+    lines = [f".ic v(vdd)={fit['vdd']:.4f} v(vbench)={fit['vdd']:.4f} "
+             + " ".join(f"v({node})={value:.5f}" for node, value in levels.items()),
+             f"vhold hold 0 pwl(0 1 {HOLD_END - 10e-12:.4e} 1 {HOLD_END:.4e} 0)",
+             ".model holdswitch sw(vt=0.5 vh=0.1 ron=10 roff=1e12)"]
+    for index, (node, value) in enumerate(levels.items()):
+        lines += [f"vlevel{index} level{index} 0 {value:.5f}",
+                  f"shold{index} {node} level{index} hold 0 holdswitch"]
+    return "\n".join(lines)
 
 
 def settling_deck(run, name, period, fit, loads, preset, stop, max_step, hold):
@@ -442,7 +466,8 @@ def settling_deck(run, name, period, fit, loads, preset, stop, max_step, hold):
     return "\n".join(lines) + "\n"
 
 
-def transistor_deck(run, name, period, fit, code, stop, max_step, saved, state=STATE_ACQUIRE, hold=None):
+def transistor_deck(run, name, period, fit, code, stop, max_step, saved, state=STATE_ACQUIRE, hold=None,
+                    start_wait=1):
     band = fit["band"]
     vdd = run.params["vdd"]
     lines = stimulus_lines(vdd, period, band, code, state, stop)
@@ -455,7 +480,7 @@ def transistor_deck(run, name, period, fit, code, stop, max_step, saved, state=S
     ]
     for output in OUTPUTS:
         lines.append(f"cload_{output} {output} 0 5f")
-    lines += logic_lines(vdd, build_logic(run.folder, name, state, band, code))
+    lines += logic_lines(vdd, build_logic(run.folder, name, state, band, code, start_wait))
     lines += control_lines(stop, max_step, saved, hold, f"{name}.txt")
     return "\n".join(lines) + "\n"
 
@@ -615,12 +640,12 @@ def full_loop(run, period, fit, params, preset, max_step, max_cycles):
     return 0
 
 
-def detector_release(time, det_rst, vdd):
-    """Time at which the detector leaves reset: the first fall of det_rst, by RELEASE_BY."""
+def detector_release(time, det_rst, vdd, by=RELEASE_BY):
+    """Time at which the detector leaves reset: the first fall of det_rst, by `by`."""
     try:
-        return measure.first_fall(time, det_rst, vdd / 2, RELEASE_BY)
+        return measure.first_fall(time, det_rst, vdd / 2, by)
     except measure.MeasureError as error:
-        raise measure.MeasureError(f"the detector did not leave reset by {RELEASE_BY * 1e9:.1f} ns: "
+        raise measure.MeasureError(f"the detector did not leave reset by {by * 1e9:.1f} ns: "
                                    f"{error}") from error
 
 
@@ -691,7 +716,9 @@ def transistor_cycles(run, period, fit, centre, tau_v, max_step):
     notes = []
     vdd = run.params["vdd"]
     offset = max(1, int(round(tau_v / 2 / fit["gain_s"])))
-    stop = RELEASE_BY + (TRANSISTOR_CYCLES + 1) * period
+    start_wait = int(np.ceil(CASE_SETTLE / (4 * period))) + 1
+    release_by = RELEASE_BY + (start_wait - 1) * 4 * period
+    stop = release_by + (TRANSISTOR_CYCLES + 1) * period
     saved = (["xtop.aux0", "xtop.aux8", "xtop.dout", "clk4", "lock", "det_rst"] + CODE_NODES
              + ["xtop.clk_cmp"])
     # build both cases, then run them side by side, one thread each
@@ -702,7 +729,7 @@ def transistor_cycles(run, period, fit, centre, tau_v, max_step):
         if not 0 <= code <= 255:
             raise measure.MeasureError(f"DAC {code} of the transistor case lies outside the DAC")
         name = f"cycles_{'late' if sign > 0 else 'early'}_{centre}"
-        body = transistor_deck(run, name, period, fit, code, stop, max_step, saved)
+        body = transistor_deck(run, name, period, fit, code, stop, max_step, saved, start_wait=start_wait)
         decks.append((sign, code, name, run.deck(name, body, "Transistor cycles",
                                                  kit_cells=["INVx2_ASAP7_75t_R"])))
     def attempt(case):
@@ -713,7 +740,8 @@ def transistor_cycles(run, period, fit, centre, tau_v, max_step):
         except spice.SimError as error:
             notes.append(f"transistor cycles, {case[2]}: {str(error)[-160:]}; run again at "
                          f"{0.8 * max_step * 1e12:.2f} ps")
-            body = transistor_deck(run, case[2], period, fit, case[1], stop, 0.8 * max_step, saved)
+            body = transistor_deck(run, case[2], period, fit, case[1], stop, 0.8 * max_step, saved,
+                                   start_wait=start_wait)
             return run_spice(run.deck(case[2], body, "Transistor cycles, second try",
                                       kit_cells=["INVx2_ASAP7_75t_R"]))
 
@@ -724,7 +752,7 @@ def transistor_cycles(run, period, fit, centre, tau_v, max_step):
         data = measure.read_wrdata(run.folder / f"{name}.txt", saved + ["ivdd"])
         measure.check_final_time(data["time"], stop, rel=1e-3)
         time = data["time"]
-        release = detector_release(time, data["det_rst"], vdd)
+        release = detector_release(time, data["det_rst"], vdd, release_by)
         clock_edges = measure.crossings(time, data["xtop.clk_cmp"], vdd / 2, rising=True)
         clock_edges = clock_edges[clock_edges > release]
         # the decision of each cycle is read just before the next comparator clock

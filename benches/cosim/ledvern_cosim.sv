@@ -53,6 +53,14 @@ module ledvern_cosim (
     localparam int StartBand  = -1;
     localparam int StartDac   = -1;
 `endif
+    // clk4 takes over on this falling edge after the start-up, so the analog deck can
+    // settle at the start codes first
+`ifdef START_WAIT
+    localparam int StartWait  = `START_WAIT;
+`else
+    localparam int StartWait  = 1;
+`endif
+    int waited = 0;
     logic fast_clock = 1'b0;
     logic fast_done  = 1'b0;
     logic on_clk4    = (StartState < 0);
@@ -65,7 +73,11 @@ module ledvern_cosim (
         if (dut.state == 3'(StartState) && dut.band == 4'(StartBand) && dut.dac == 8'(StartDac))
             fast_done = 1'b1;
 
-    always @(negedge bus_in[22]) if (fast_done) on_clk4 <= 1'b1;
+    always @(negedge bus_in[22])
+        if (fast_done) begin
+            if (waited + 1 >= StartWait) on_clk4 <= 1'b1;
+            waited <= waited + 1;
+        end
 
     assign clk4_logic = on_clk4 ? bus_in[22] : fast_clock;
 
