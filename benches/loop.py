@@ -690,9 +690,9 @@ def report_settling(data, run, period, fit, preset, final, prefix=""):
     settled_code = int(round(float(np.mean(hold_codes))))
     try:
         settle = measure.settle_time(times, errors, release, 1e-12)
-    except measure.MeasureError as error:
+    except measure.MeasureError as failure:
         settle = None
-        print(f"settling run: no settling time within 1 ps ({error}), so settle_ns is not printed")
+        print(f"settling run: no settling time within 1 ps ({failure}), so settle_ns is not printed")
     print(f"static_phase_error_ps = {abs(error) * 1e12:.3f}")
     print(f"settling run: static phase error {error * 1e12:+.3f} ps at the tap buffers, "
           f"{raw * 1e12:+.3f} ps at the tap nodes (tap 8 late is positive), "

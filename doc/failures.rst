@@ -283,15 +283,16 @@ stopped at 2.30 ns. Each stop came just after a breakpoint of pclk, which the
 bench kept running until the input clock started. pclk now stops 20 cycles after
 the last write, once the writes have been handed over to the clk4 side.
 
-Static phase error carries the last acquisition code (open)
------------------------------------------------------------
+Static phase error carries the last acquisition code
+----------------------------------------------------
 
 Halving the settling run's maximum step at tt moved its static phase error from
-+0.14 to -0.46 ps, over the 0.5 ps allowed for a step check. The two runs left
-acquisition 2 DAC codes apart and held there: at an error of 0.5 ps the
-tracking gear's remainder reaches a whole code only about once in 11 updates,
-longer than the 64-cycle hold. Both figures are well inside the 5 ps row, but the
-figure is set by the code acquisition ends on, not by the tracking gear.
++0.14 to -0.46 ps, over the 0.5 ps allowed for a step check (commit 67a00e5). The
+two runs left acquisition 2 DAC codes apart and held there: at an error of 0.5 ps
+the tracking gear's remainder reaches a whole code only about once in 11
+updates, longer than the 64-cycle hold. With the detector released on a clk4
+edge and the logic's outputs on time, the check at commit ed86d21 moved the
+figure by 0.13 ps (-0.18 to -0.31 ps), both runs holding DAC 108 (doc/runs.rst).
 
 Band search restarts in the whole transistor deck
 -------------------------------------------------

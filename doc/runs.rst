@@ -119,66 +119,81 @@ Two-run loop bench
 ------------------
 
 ``python3 benches/loop.py --corner <corner>`` with the rebuilt model, at the
-sources of commit 67a00e5 (the transistor cases still counted the last DAC code
-rather than the first update; the bench now reads the first update and fails a
-case whose band moved). The machine ran eight to ten simulations at once.
+sources of commit ed86d21 (before the transistor cases held the bias and DAC
+levels through their start). The machine ran nine to twelve simulations at once,
+so the minutes are longer than in CI.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 46 46
+   :widths: 16 28 28 28
 
    * - Figure
      - tt, 2 GHz
      - ss, 2.4 GHz
-   * - Blocks measurements and model
-     - 6.6 min
-     - 5.8 min
+     - ff, 1.6 GHz
    * - Lock band at the loop's period
-     - band 8, D = T at DAC 102.1 (0.58 ps a code), three passes
-     - band 2, D = T at DAC 77.9 (0.67 ps a code), three passes
+     - band 8, D = T at DAC 107.8 (0.73 ps a code)
+     - band 3, D = T at DAC 160.0 (0.37 ps a code)
+     - band 14, D = T at DAC 120.1 (1.02 ps a code)
    * - Settling run
-     - 191 cycles in 24.5 min (7.7 s a cycle); preset DAC 91, 8.3 ps late;
-       lock 63.3 ns after the input clock and held 64 cycles at DAC 105
-     - 223 cycles in 26.4 min (7.1 s a cycle); preset DAC 67, 8.6 ps late;
-       lock 66.3 ns after the input clock and held 64 cycles at DAC 86 to 87
-   * - Static phase error (settling run, mean over the hold)
-     - +0.14 ps at the tap buffers, +0.13 ps at the tap nodes
-     - -1.40 ps at the tap buffers, -1.49 ps at the tap nodes
+     - 137 cycles in 19.1 min (8.4 s a cycle); preset DAC 97, 8.1 ps late;
+       lock 35.0 ns after the detector left reset, held at DAC 108
+     - 153 cycles in 19.5 min (7.7 s a cycle); preset DAC 137, 8.9 ps late;
+       lock 35.8 ns after release, held at DAC 161
+     - 113 cycles in 18.7 min (10.0 s a cycle); preset DAC 113, 7.6 ps late;
+       lock 28.8 ns after release, held at DAC 119 to 120
+   * - Static phase error (mean over the hold, at the tap buffers)
+     - -0.18 ps
+     - -0.16 ps
+     - +0.90 ps (read from the run's record after the bench stopped on its
+       settling time, which then failed a run whose error never stayed within
+       1 ps; the bench now prints no settle_ns in that case)
    * - Model comparison
-     - 156%: the settling run first moves the DAC 8 codes the wrong way (the
-       error grows from +10 to +19 ps over 12 ns) while the model moves at once;
-       the model locks after 40 ns
-     - 149%, the same first 12 ns; the model locks after 30 ns
-   * - Transistor cycles
-     - the late case stopped with a time step too small at 2.30 ns (the bench
-       now runs such a case again at 80% of the step)
-     - 12 ones in 16 decisions in both cases, and the logic went back to the
-       band search (DAC 128): the whole transistor line sits more than tau_v/2
-       from the behavioural line at the settled code
-   * - Power (ss)
+     - 9.5%
+     - 9.0%
+     - not run
+   * - Transistor cycles (late, early by tau_v/2)
+     - DAC 105: 16 ones, pass; DAC 111: 16 ones, fail
+     - DAC 155: 16 ones, pass; DAC 167: 15 ones, fail
+     - not run
+   * - Power
+     - 0.44 mW of transistors plus 0.17 mW of logic estimate
+     - 0.43 mW plus 0.18 mW (not the power row's corner)
      - 
-     - 0.38 mW transistors plus 0.21 mW logic estimate (not the power row's
-       corner)
    * - Whole bench
+     - 29.3 min
+     - 31.7 min
      - 
-     - 39.7 min
 
-The wrong first moves of the settling run are open. The logic takes the
-detector's first words as early for 16 to 20 cycles from the preset; the model
-of the detector starts from cleared integrators and does not.
+In both failed cases the whole transistor deck started with D over 100 ps long,
+because the devices' own charge at the DAC's replica was zero under the .ic, and
+the detector, released 1.4 ns after the input clock, wound up on it. The bench
+now holds the bias and DAC levels through switches until 0.25 ns and releases the
+detector of a case only after 5 ns. A case deck at tt with the levels held
+settled from -11.5 ps to within 1.3 ps of its steady error in 2 ns (the early
+case's deck of the run above, cut at 4.5 ns), against +117 ps and 3.5 ns with
+the .ic alone.
+
+Earlier forms of the bench, at the sources of commit 67a00e5 (the detector left
+reset before the input clock ran, logic outputs came 1 ns late), took 40 minutes
+an operating point: the settling runs at tt and ss locked after first moving
+the DAC 8 codes the wrong way, the model comparison gave 156% and 149%, and both
+transistor cases at ss fell back to the band search (doc/failures.rst).
 
 Maximum step halved
 -------------------
 
 The tt settling run was repeated with the maximum step halved
 (``python3 benches/loop.py --corner tt --max-step-scale 0.5 --stop-after
-settling``, same sources and preset). It locked 61.3 ns after the input clock
-(63.3 ns at the full step) and held at DAC 107 (105 at the full step). The static
-phase error was -0.46 ps at the tap buffers against +0.14 ps, a move of 0.60 ps,
-over the 0.5 ps the check asks. The two runs left acquisition 2 codes apart, and
-in the tracking gear an error of 0.5 ps moves the DAC about once in 11 updates,
-longer than the 64-cycle hold, so the figure carries the code where acquisition
-ended. The halved run took 29.1 minutes for 187 cycles (9.4 s a cycle).
+settling``, commit ed86d21, same preset). It locked 27.0 ns after the detector
+left reset (35.0 ns at the full step) and held at DAC 108 to 109 (108 at the
+full step). The static phase error was -0.31 ps at the tap buffers against
+-0.18 ps, a move of 0.13 ps, inside the 0.5 ps asked. The halved run took 20.7
+minutes for 121 cycles (10.3 s a cycle, on the same loaded machine).
+
+An earlier check at commit 67a00e5 moved the static phase error by 0.60 ps
+(+0.14 to -0.46 ps): the two runs left acquisition 2 codes apart, and that
+form of the bench read the detector early at its start.
 
 Largest maximum step of the detector deck
 -----------------------------------------
