@@ -231,6 +231,18 @@ the transistor cycles. The hold of 64 cycles and the tracking gear's 32-bit
 refill set most of the settling cycles, and the detector and deserializer set
 most of the cost of a point.
 
+A fourth attempt cut the bench to 27 to 32 minutes on a machine running nine to
+twelve simulations (commit ed86d21). The block measurements run side by side
+(3.6 rather than 6.4 minutes alone), the three candidate lock bands are measured
+side by side, the detector no longer starts wound up and the logic's outputs
+come on time, so the settling run locks about 70 cycles after the detector's
+release and ends after 113 to 153 cycles, two reversals before tracking cut the
+acquisition, and the transistor cycles run beside the settling run's hold. On a
+12.5 ns cut of the settling deck, a 12 ps maximum step took 30% more Newton
+iterations than 6 ps and a looser Newton clamp saved 3%, so the cost of a cycle
+stays near 7 s alone. The bench is at its 25-minute limit, which sign-off
+enforces.
+
 Line delay at the loop's period differs from single edges
 ---------------------------------------------------------
 
