@@ -238,7 +238,7 @@ side by side, the detector no longer starts wound up and the logic's outputs
 come on time, so the settling run locks about 70 cycles after the detector's
 release and ends after 113 to 153 cycles, two reversals before tracking cut the
 acquisition, and the transistor cycles run beside the settling run's hold. On a
-12.5 ns cut of the settling deck, a 12 ps maximum step took 30% more Newton
+12.5 ns cut of the settling deck, a 12 ps maximum step took 37% more Newton
 iterations than 6 ps and a looser Newton clamp saved 3%, so the cost of a cycle
 stays near 7 s alone. The bench is at its 25-minute limit, which sign-off
 enforces.
