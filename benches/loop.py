@@ -533,7 +533,6 @@ def main():
 
     # measure the blocks and run the model, as the blocks bench
     params, dtc, failures = blocks_bench.measure_and_model(run, skip_model=True)
-    print(f"block measurements took {run.minutes():.1f} minutes", flush=True)
     if args.stop_after == "blocks":
         return 1 if failures else 0
 
