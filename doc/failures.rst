@@ -333,6 +333,18 @@ settling run overshot the model by a DAC step, and it held the DAC codes, band
 and detector reset at zero for the first nanosecond of every run. The bench now
 gives d_cosim a delay of 20 ps, for the logic's clock to output.
 
+Preset read back late in the logic bench (open)
+-----------------------------------------------
+
+With the model parameters regenerated at commit c8eda1e, the logic bench's case
+writes_per_bit_delay failed: three presets of band 8, DAC 64 read back as band 8,
+DAC 20 once the logic had left the band change. A trace of that case alone showed
+the logic still tracking at band 10, DAC 162, twelve clk4 cycles after the control
+write of the first preset, and the band change to 8/64 arriving during the writes
+of the next one, so the check read the codes of a loop that had been acquiring
+for a while. The same RTL passed the case on the parameters of commit da86ad5.
+The cause is not found; the case stays in as a listed miss.
+
 Doubled wire loads at ss (open)
 -------------------------------
 
