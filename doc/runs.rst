@@ -105,6 +105,16 @@ cycles, and compares the model with it on the same phase step (the figure of
        35.0 ns, and the trajectory figure is 25.3%, most of it from the first
        window (run +16.9 ps, model +8.3 ps). The loop bench now starts the
        DAC's nodes at their levels under switching.
+   * - ss
+     - cb2eb28, rebuilt model, 5.2 ps step
+     - locked, 40.8 ns after the detector left reset
+     - +0.28 ps at the tap buffers, +0.15 ps at the tap nodes
+     - 30.4 ns to within 1 ps
+     - 30 for the deck, 42 in all
+     - Same start as the run above (DAC 137, band 3), with the bias and DAC
+       nodes started by .ic alone, so the first four cycles average 49 ps and
+       the first window reads +18.1 ps against the model's +8.3 ps; held at
+       DAC 159. The trajectory figure is 19.9%.
    * - ff
      - bf22ace, kit build, 3 ps step
      - not run to lock
