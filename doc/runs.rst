@@ -116,6 +116,13 @@ cycles, and compares the model with it on the same phase step (the figure of
        the first window reads +18.1 ps against the model's +8.3 ps; held at
        DAC 159. The trajectory figure is 19.9%.
    * - ff
+     - cb2eb28, rebuilt model
+     - stopped by hand
+     - 
+     - 
+     - 
+     - Stopped 46 minutes into the deck to free the machine for CI.
+   * - ff
      - bf22ace, kit build, 3 ps step
      - not run to lock
      - 
@@ -174,6 +181,41 @@ so the minutes are longer than in CI.
      - 29.3 min
      - 31.7 min
      - 
+
+At commit 4dcc954, with the cases started from held levels and released after 5
+ns, the bench locked at tt and ss (same machine, nine or more simulations at
+once):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Figure
+     - tt, 2 GHz
+     - ss, 2.4 GHz
+   * - Settling run
+     - 129 cycles in 15.0 min (7.0 s a cycle); lock 31.0 ns after release,
+       held at DAC 107
+     - 149 cycles in 15.5 min (6.2 s a cycle); lock 34.2 ns after release,
+       held at DAC 160
+   * - Static phase error at the tap buffers
+     - +0.57 ps
+     - +0.19 ps
+   * - Model comparison
+     - 17.6%
+     - 10.0%
+   * - Transistor cycles
+     - DAC 104: 12 ones, DAC up, pass; DAC 110: 6 ones, DAC down, pass
+     - DAC 154: 11 ones, DAC up, pass; DAC 166: 4 ones, DAC down, pass
+   * - locked
+     - 1
+     - 1
+   * - Power
+     - 0.45 mW of transistors plus 0.18 mW of logic estimate
+     - 0.44 mW plus 0.20 mW
+   * - Whole bench
+     - 22.9 min
+     - 26.2 min
 
 In both failed cases the whole transistor deck started with D over 100 ps long,
 because the devices' own charge at the DAC's replica was zero under the .ic, and
