@@ -240,8 +240,11 @@ release and ends after 113 to 153 cycles, two reversals before tracking cut the
 acquisition, and the transistor cycles run beside the settling run's hold. On a
 12.5 ns cut of the settling deck, a 12 ps maximum step took 37% more Newton
 iterations than 6 ps and a looser Newton clamp saved 3%, so the cost of a cycle
-stays near 7 s alone. The bench is at its 25-minute limit, which sign-off
-enforces.
+stays near 7 s alone. In CI (commit 0dd8dc2) the bench reached its 25-minute
+limit at every corner: sign-off's eight jobs at once stretched the block
+measurements to 4 to 6 minutes and the lock band to about 6, the tt settling run
+then took 13.4 minutes for 129 cycles and printed its static phase error at 24
+minutes, and the transistor cycles beside its hold were still running.
 
 Line delay at the loop's period differs from single edges
 ---------------------------------------------------------
