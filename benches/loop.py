@@ -31,9 +31,10 @@ acquisition run starts its counts at half a code, so the first update still need
 two fresh words. The deserializer's first word still holds the bits of the
 detector reset, so the cases count 16 decisions from the detector's release rather
 than ten. The detector leaves reset only once the whole line has run CASE_SETTLE at
-the case's code, because it settles from its start over a few ns. To save time they start beside the settling run's hold, at the code where
-it locked, and count only if the settling run holds that code over its hold;
-otherwise they run again at the code it held.
+the case's code, because it settles from its start over a few ns. To save time the
+cases start beside the settling run's hold, at the code where it locked, and count
+only if the settling run holds that code over its hold; otherwise they run again at
+the code it held.
 
 In both runs the logic's reset, register handover and code change run on a fast
 clock of the bench's own (see the co-simulation wrapper) while the analog deck sees
@@ -453,7 +454,7 @@ def start_voltages(fit, code, prefix=""):
 
 def settling_deck(run, name, period, fit, loads, preset, stop, max_step, hold):
     vdd = run.params["vdd"]
-    model = dict(fit, d_start_s=sum(c * preset ** k for k, c in enumerate(fit["d_coefficients"])))
+    model = dict(fit, d_start_s=fit_delay(fit, preset))
     lines = stimulus_lines(vdd, period, fit["band"], preset, STATE_ACQUIRE, stop, SETTLING_GEAR)
     lines += feedback_lines(run)
     lines.append(behavioural.line_subckt(model, vdd, taps=FEEDBACK_TAPS).rstrip())

@@ -55,11 +55,11 @@ def internal_nodes(cell):
     return sorted(node for node in nodes if node not in ports and node not in ("0", "vss", "vdd"))
 
 
-# The DAC's own nodes, whose levels a transistor deck that starts with uic needs, because
-# its LSB mirrors charge slowly from zero and held D over 100 ps long for several cycles
+# The DAC's own nodes, recorded so that a transistor deck started with uic can be held at
+# their levels; from zero, the DAC held D over 100 ps long for several cycles
 DAC_NODES = tuple(f"xline.xdac.{node}" for node in internal_nodes("ldv_dac"))
 LEVEL_NODES = BIAS_NODES + DAC_NODES
-LINE_SAVED = TAPS + ["xline.vsn", "xline.vsp", "vbn", "vbp", "iref"] + list(DAC_NODES)
+LINE_SAVED = TAPS + list(LEVEL_NODES)
 # The step's edges span about 3.5 ns, which can show no slower lag
 LONGEST_LAG = 2e-9
 BANK_BANDS = (0, 1, 2, 4, 15)
@@ -897,10 +897,13 @@ def measure_params(run, source=None):
     period = 1e-6 / run.params["lock_mhz"]
     # Three independent simulations side by side, one ngspice thread each: the line, the
     # DTC and then the detector (whose plan steps in tau_v), and the samplers
+    def dtc_then_detector():
+        tau = measure_dtc(run)
+        return tau, measure_detector(run, period, tau)
+
     with ThreadPoolExecutor(max_workers=3) as pool:
         line_job = pool.submit(measure_line, run, period)
-        detector_job = pool.submit(lambda: (lambda tau: (tau, measure_detector(run, period, tau)))(
-            measure_dtc(run)))
+        detector_job = pool.submit(dtc_then_detector)
         sampler_job = pool.submit(measure_samplers, run, period)
         line = line_job.result()
         dtc, detector = detector_job.result()
