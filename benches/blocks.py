@@ -35,9 +35,10 @@ def main():
     return 1 if failures else 0
 
 
-def measure_and_model(run, params_out=None, skip_model=False):
+def measure_and_model(run, params_out=None, skip_model=False, line_ready=None):
     """The block measurements at the run's corner and the model's figures; returns
-    (parameters, DTC step, failures). The loop bench calls this first."""
+    (parameters, DTC step, failures). The loop bench calls this first, with line_ready
+    to start its band runs beside the detector deck."""
     vdd = run.params["vdd"]
     print(f"blocks bench at {run.settings['name']} ({vdd} V, {run.settings['temp']} C, "
           f"wire_scale {run.params.get('wire_scale', 1.0)})", flush=True)
@@ -46,7 +47,7 @@ def measure_and_model(run, params_out=None, skip_model=False):
     source = {"bench": "blocks", "corner": run.settings["name"],
               "params": json.dumps(run.params, sort_keys=True), "commit": commit(),
               "command": f"python3 scripts/model_params.py {run.settings['name']}"}
-    params, dtc = blocks.measure_params(run, source)
+    params, dtc = blocks.measure_params(run, source, line_ready)
     measured = run.minutes()
     save(params, run.folder / "model_params.json")
     if params_out:

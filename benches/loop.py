@@ -31,10 +31,14 @@ acquisition run starts its counts at half a code, so the first update still need
 two fresh words. The deserializer's first word still holds the bits of the
 detector reset, so the cases count 16 decisions from the detector's release rather
 than ten. The detector leaves reset only once the whole line has run CASE_SETTLE at
-the case's code, because it settles from its start over a few ns. To save time the
+the case's code, because from its held start it takes about 3 ns to come within 0.1 ps
+of its steady delay, and each case ends CASE_SPAN cycles after its sixteenth decision
+cycle. Each case prints its mean tap 8 error over its first four cycles. To save time the
 cases start beside the settling run's hold, at the code where it locked, and count
-only if the settling run holds that code over its hold; otherwise they run again at
-the code it held.
+only if the settling run's mean code over its hold lies within CENTRE_SHARE of their
+offset from it, so that each case lies at least three quarters of its offset from
+that mean (the DAC dithers by a code over the hold); otherwise they run again at the
+code it held.
 
 In both runs the logic's reset, register handover and code change run on a fast
 clock of the bench's own (see the co-simulation wrapper) while the analog deck sees
@@ -104,9 +108,10 @@ PCLK_HANDOVER = 20
 HOLD_END = 0.25e-9
 HELD_DAC_NODES = tuple(node for node in blocks.DAC_NODES
                        if not re.fullmatch(r"xline\.xdac\.[cx]\d", node))
-# The transistor cases wait for the whole line to settle from its start before the
-# detector leaves reset
-CASE_SETTLE = 5e-9
+# The transistor cases wait for the whole line to settle from its held start before the
+# detector leaves reset, and end CASE_SPAN cycles after it leaves
+CASE_SETTLE = 2e-9
+CASE_SPAN = 1.5
 # The input clock runs from the start, so the line and its DAC replica are switching when
 # the detector leaves reset on the first clk4 edge after the logic's start-up on its fast
 # clock (over by about 1.5 ns), which comes by RELEASE_BY
@@ -125,6 +130,9 @@ STEPS_PER_CYCLE = 80
 MAX_CYCLES = 400
 HOLD_CYCLES = 64
 TRANSISTOR_CYCLES = 16
+# The cases begun at the code where the settling run locked stand when the run's mean
+# code over the hold lies within this share of their offset from it
+CENTRE_SHARE = 0.25
 LOCK_COUNT = 1
 # Gear word of the settling run: two sign reversals before tracking instead of the
 # reset value's four, with the reset's acquisition step and tracking gain
@@ -192,7 +200,9 @@ def stimulus_lines(vdd, period, band, code, start_state, stop_time, gear=None):
     return lines
 
 
-def control_lines(stop_time, max_step, saved, hold, output):
+def control_lines(stop_time, max_step, saved, hold, output, after_release=None):
+    """Transient, save and write lines. hold = (level, span) runs on for span once lock
+    rises; after_release = (level, span) ends the run span after det_rst falls."""
     lines = [
         ".options method=trap",
         ".control",
@@ -201,7 +211,25 @@ def control_lines(stop_time, max_step, saved, hold, output):
     ]
     if hold is not None:
         lines.append(f"stop when v(lock) > {hold[0]:.4f}")
+    if after_release is not None:
+        lines.append(f"stop when v(det_rst) > {after_release[0]:.4f}")
     lines.append(f"tran 1p {stop_time:.6e} 0 {max_step:.3e} uic")
+    if after_release is not None:
+        # det_rst rises as the logic leaves reset; the run ends span after it falls
+        running = f"if time[length(time)-1] < {stop_time * 0.999:.6e}"
+        lines += [
+            running,
+            "  delete all",
+            f"  stop when v(det_rst) < {after_release[0]:.4f}",
+            "  resume",
+            "  " + running,
+            f"    let case_end = time[length(time)-1] + {after_release[1]:.6e}",
+            "    delete all",
+            "    stop when time > $&case_end",
+            "    resume",
+            "  end",
+            "end",
+        ]
     if hold is not None:
         stem = output.rsplit(".", 1)[0]
         code = " + ".join(f"{1 << bit}*(v(d{bit})[last] gt {hold[0]:.4f})" for bit in range(8))
@@ -274,21 +302,22 @@ def choose_band(line, period, tau_v, bands=None):
     return best
 
 
-def local_line(run, params, period, band, lock_code, preset, passes=3):
+def local_line(run, points, tau_v, period, band, lock_code, preset, passes=3):
     """Measure the band near lock at the loop's period until the codes bracket lock and preset.
 
     D at the loop's period differs from the single edges of the blocks measurements by a
     few percent, so each measured band's rows are replaced by the local ones. The first
     pass measures the chosen band and both neighbours side by side, and later passes move
-    the codes or the band until they bracket lock and preset. Returns the parameters,
-    line, band, lock code, preset and the band's bias and DAC replica levels at each code.
+    the codes or the band until they bracket lock and preset. Returns the measured bands'
+    rows, the band, lock code, preset and the band's bias and DAC replica levels at each
+    code.
     """
-    single = Line(params)
+    single = Line.from_points(points)
     plans = {}
     for candidate in (band - 1, band, band + 1):
         if 0 <= candidate <= 15:
             found = (lock_code, preset) if candidate == band else \
-                blocks.lock_and_preset(single, candidate, period, PRESET_TAU * params.tau_v)
+                blocks.lock_and_preset(single, candidate, period, PRESET_TAU * tau_v)
             plans[candidate] = blocks.band_codes(found)
     with ThreadPoolExecutor(max_workers=len(plans)) as pool:
         jobs = {candidate: pool.submit(blocks.measure_band, run, period, candidate, codes,
@@ -299,11 +328,11 @@ def local_line(run, params, period, band, lock_code, preset, passes=3):
     levels = {candidate: found for candidate, (_, found) in results.items()}
 
     for attempt in range(passes + 1):
-        rows = [row for row in params.line_points if row[0] not in measured]
-        params = params.replace(line_points=rows + [row for local in measured.values() for row in local])
-        line = Line(params)
+        rows = [row for row in points if row[0] not in measured]
+        rows += [row for local in measured.values() for row in local]
+        line = Line.from_points(rows)
         # the measured band whose lock lies nearest mid code, as in the band choice
-        found = {candidate: blocks.lock_and_preset(line, candidate, period, PRESET_TAU * params.tau_v)
+        found = {candidate: blocks.lock_and_preset(line, candidate, period, PRESET_TAU * tau_v)
                  for candidate in measured}
         holding = sorted((abs(value[0] - 128), candidate) for candidate, value in found.items()
                          if isinstance(value, tuple))
@@ -314,14 +343,15 @@ def local_line(run, params, period, band, lock_code, preset, passes=3):
             if codes[0] <= preset + 4 and codes[0] <= lock_code <= codes[-1]:
                 print(f"  band {band}: the measured codes bracket lock ({lock_code:.1f}) and preset "
                       f"({preset})", flush=True)
-                return params, line, band, lock_code, preset, levels[band]
+                return [row for local in measured.values() for row in local], band, lock_code, preset, \
+                    levels[band]
         elif found[band] in ("lower", "higher"):
             # move to the band that the measured one points at
             band += -1 if found[band] == "lower" else 1
         if attempt == passes or not 0 <= band <= 15:
             break
         # measure that band again, at the codes its local line gives
-        target = blocks.lock_and_preset(line, band, period, PRESET_TAU * params.tau_v)
+        target = blocks.lock_and_preset(line, band, period, PRESET_TAU * tau_v)
         measured[band], levels[band] = blocks.measure_band(run, period, band, blocks.band_codes(target),
                                                            f"band{band}_{attempt}")
     raise measure.MeasureError(f"the band measurement did not bracket lock in {passes + 1} passes")
@@ -337,8 +367,8 @@ def line_fit(run, params, line, band, lock_code, period, levels):
     """
     vdd = run.params["vdd"]
     saved = blocks.LINE_SAVED
-    data = measure.read_wrdata(run.folder / "line_run.txt", saved)
-    edges = [edge for edge in blocks.line_plan(period) if edge.role in ("before", "step")]
+    data = measure.read_wrdata(run.folder / blocks.line_output("step"), saved)
+    edges = [edge for edge in blocks.line_plan(period, part="step") if edge.role in ("before", "step")]
     measure.check_count(edges, 4, "line edges at the loop's period")
     window = (data["time"] > edges[0].time) & (data["time"] < edges[-1].time + period)
     time = data["time"][window]
@@ -364,7 +394,7 @@ def behavioural_delays(run, fit, period, codes, name):
     stop = CALIBRATION_START + CALIBRATION_CYCLES * period
 
     def one(code):
-        model = dict(fit, d_start_s=fit_delay(fit, code), release_s=0.0)
+        model = dict(fit, d_start_s=fit_delay(fit, code))
         lines = [
             "vdd vdd 0 {vdd}",
             f"vin in 0 pulse(0 {{vdd}} {CALIBRATION_START:.6e} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})",
@@ -468,7 +498,7 @@ def settling_deck(run, name, period, fit, loads, preset, stop, max_step, hold):
 
 
 def transistor_deck(run, name, period, fit, code, stop, max_step, saved, state=STATE_ACQUIRE, hold=None,
-                    start_wait=1):
+                    start_wait=1, after_release=None):
     band = fit["band"]
     vdd = run.params["vdd"]
     lines = stimulus_lines(vdd, period, band, code, state, stop)
@@ -482,7 +512,7 @@ def transistor_deck(run, name, period, fit, code, stop, max_step, saved, state=S
     for output in OUTPUTS:
         lines.append(f"cload_{output} {output} 0 5f")
     lines += logic_lines(vdd, build_logic(run.folder, name, state, band, code, start_wait))
-    lines += control_lines(stop, max_step, saved, hold, f"{name}.txt")
+    lines += control_lines(stop, max_step, saved, hold, f"{name}.txt", after_release)
     return "\n".join(lines) + "\n"
 
 
@@ -532,14 +562,23 @@ def main():
               f"{run.params['wire_scale']}, so static_phase_error_ps and power_mw are not measured here")
         return 1
 
-    # measure the blocks and run the model, as the blocks bench
-    params, dtc, failures = blocks_bench.measure_and_model(run, skip_model=True)
+    # Measure the blocks as the blocks bench. Once the line and the DTC step are in, the
+    # band and preset are picked on the measured line and that band is measured near lock,
+    # beside the detector deck.
+    local = {}
+
+    def measure_lock_band(points, tau_v):
+        band, lock_code, preset = choose_band(Line.from_points(points), period, tau_v)
+        local["found"] = local_line(run, points, tau_v, period, band, lock_code, preset)
+
+    ready = None if args.stop_after == "blocks" else measure_lock_band
+    params, dtc, failures = blocks_bench.measure_and_model(run, skip_model=True, line_ready=ready)
     if args.stop_after == "blocks":
         return 1 if failures else 0
-
-    # pick the band and preset on the measured line, then measure that band near lock
-    band, lock_code, preset = choose_band(Line(params), period, params.tau_v)
-    params, line, band, lock_code, preset, levels = local_line(run, params, period, band, lock_code, preset)
+    rows, band, lock_code, preset, levels = local["found"]
+    measured = {row[0] for row in rows}
+    params = params.replace(line_points=[row for row in params.line_points if row[0] not in measured] + rows)
+    line = Line(params)
     fit = line_fit(run, params, line, band, lock_code, period, levels)
     fit["d_start_s"] = line.delay(band, float(preset))
     fit, _ = calibrate_fit(run, fit, period, sorted(code for row_band, code, _ in params.line_points
@@ -600,15 +639,16 @@ def main():
         if cases is None:
             cases, notes = transistor_cycles(run, period, fit, centre, params.tau_v, max_step)
         notes.insert(0, f"transistor cycles: at DAC {centre}, because the settling run held no code")
-    elif cases is None or settled["code"] != centre:
+    elif cases is None or abs(settled["mean_code"] - centre) > CENTRE_SHARE * case_offset(params.tau_v, fit):
         if cases is not None:
-            print(f"transistor cycles: the settling run held DAC {settled['code']} over its hold, not "
-                  f"DAC {centre} where the cases began, so they run again at DAC {settled['code']}",
-                  flush=True)
+            print(f"transistor cycles: the settling run held DAC {settled['mean_code']:.1f} on average "
+                  f"over its hold, more than {CENTRE_SHARE:.2f} of the cases' offset from DAC {centre} "
+                  f"where they began, so they run again at DAC {settled['code']}", flush=True)
         cases, notes = transistor_cycles(run, period, fit, settled["code"], params.tau_v, max_step)
     else:
         notes.insert(0, f"transistor cycles: run beside the settling run's hold at DAC {centre}, "
-                        "the code that it held")
+                        f"within {CENTRE_SHARE:.2f} of the cases' offset of its mean over the hold "
+                        f"(DAC {settled['mean_code']:.1f})")
     for note in notes:
         print(note, flush=True)
     report_power(run, period, cases, settled)
@@ -703,8 +743,14 @@ def report_settling(data, run, period, fit, preset, final, prefix=""):
           f"({(release - CLOCK_START) * 1e9:.2f} ns after the input clock started), from DAC "
           f"{preset}; DAC {settled_code} over the hold "
           f"({min(hold_codes)} to {max(hold_codes)})", flush=True)
-    result.update(error=error, t_lock=t_lock, code=settled_code, hold=(start, stop))
+    result.update(error=error, t_lock=t_lock, code=settled_code, mean_code=float(np.mean(hold_codes)),
+                  hold=(start, stop))
     return result
+
+
+def case_offset(tau_v, fit):
+    """DAC codes between a transistor case and its centre: tau_v/2 of line delay, at least one."""
+    return max(1, int(round(tau_v / 2 / fit["gain_s"])))
 
 
 def transistor_cycles(run, period, fit, centre, tau_v, max_step):
@@ -715,10 +761,12 @@ def transistor_cycles(run, period, fit, centre, tau_v, max_step):
     """
     notes = []
     vdd = run.params["vdd"]
-    offset = max(1, int(round(tau_v / 2 / fit["gain_s"])))
-    start_wait = int(np.ceil(CASE_SETTLE / (4 * period))) + 1
+    offset = case_offset(tau_v, fit)
+    # clk4 cycles that cover CASE_SETTLE, kept clear of rounding at an exact multiple
+    start_wait = int(np.ceil(CASE_SETTLE / (4 * period) - 1e-6)) + 1
     release_by = RELEASE_BY + (start_wait - 1) * 4 * period
-    stop = release_by + (TRANSISTOR_CYCLES + 1) * period
+    span = (TRANSISTOR_CYCLES + CASE_SPAN) * period
+    stop = release_by + span
     saved = (["xtop.aux0", "xtop.aux8", "xtop.dout", "clk4", "lock", "det_rst"] + CODE_NODES
              + ["xtop.clk_cmp"])
     # build both cases, then run them side by side, one thread each
@@ -729,7 +777,8 @@ def transistor_cycles(run, period, fit, centre, tau_v, max_step):
         if not 0 <= code <= 255:
             raise measure.MeasureError(f"DAC {code} of the transistor case lies outside the DAC")
         name = f"cycles_{'late' if sign > 0 else 'early'}_{centre}"
-        body = transistor_deck(run, name, period, fit, code, stop, max_step, saved, start_wait=start_wait)
+        body = transistor_deck(run, name, period, fit, code, stop, max_step, saved, start_wait=start_wait,
+                               after_release=(vdd / 2, span))
         decks.append((sign, code, name, run.deck(name, body, "Transistor cycles",
                                                  kit_cells=["INVx2_ASAP7_75t_R"])))
     def attempt(case):
@@ -741,7 +790,7 @@ def transistor_cycles(run, period, fit, centre, tau_v, max_step):
             notes.append(f"transistor cycles, {case[2]}: {str(error)[-160:]}; run again at "
                          f"{0.8 * max_step * 1e12:.2f} ps")
             body = transistor_deck(run, case[2], period, fit, case[1], stop, 0.8 * max_step, saved,
-                                   start_wait=start_wait)
+                                   start_wait=start_wait, after_release=(vdd / 2, span))
             return run_spice(run.deck(case[2], body, "Transistor cycles, second try",
                                       kit_cells=["INVx2_ASAP7_75t_R"]))
 
@@ -750,9 +799,13 @@ def transistor_cycles(run, period, fit, centre, tau_v, max_step):
     cases = []
     for (sign, code, name, _), (final, minutes) in zip(decks, results):
         data = measure.read_wrdata(run.folder / f"{name}.txt", saved + ["ivdd"])
-        measure.check_final_time(data["time"], stop, rel=1e-3)
         time = data["time"]
         release = detector_release(time, data["det_rst"], vdd, release_by)
+        # the run ends span after the release, to within a time step
+        measure.check_final_time(time, release + span, rel=2e-3)
+        _, errors = measure.phase_errors(data, vdd / 2, period, release, release + 4.5 * period,
+                                         nodes=("xtop.aux8", "xtop.aux0"))
+        measure.check_count(errors, 4, "tap 8 edges in the case's first four cycles")
         clock_edges = measure.crossings(time, data["xtop.clk_cmp"], vdd / 2, rising=True)
         clock_edges = clock_edges[clock_edges > release]
         # the decision of each cycle is read just before the next comparator clock
@@ -774,7 +827,8 @@ def transistor_cycles(run, period, fit, centre, tau_v, max_step):
         right_move = moved * sign > 0
         passed = right_count and right_move
         label = "late by tau_v/2" if sign > 0 else "early by tau_v/2"
-        notes.append(f"transistor cycles, {label} (DAC {code}): {ones} ones in {TRANSISTOR_CYCLES} "
+        notes.append(f"transistor cycles, {label} (DAC {code}): tap 8 error {np.mean(errors[:4]) * 1e12:+.2f} ps "
+                     f"over the first four cycles, {ones} ones in {TRANSISTOR_CYCLES} "
                      f"decisions, DAC {code} to {final_code}; {'pass' if passed else 'FAIL'} "
                      f"({minutes:.1f} min)")
         cases.append({"sign": sign, "code": code, "ones": ones, "moved": moved, "passed": passed,
@@ -785,10 +839,10 @@ def transistor_cycles(run, period, fit, centre, tau_v, max_step):
 def model_comparison(params, period, band, preset, settled, tracking=False,
                      lock_count=LOCK_COUNT, label="settling run", gear=SETTLING_GEAR):
     """loop.model_error_pct of the model against a run from the same preset (see the docstring)."""
-    # both records start where the detector leaves reset; the codes do not move before it
-    kept = settled["times"] >= settled["release"]
-    run_times = settled["times"][kept] - settled["release"]
-    run_errors = np.asarray(settled["errors"])[kept]
+    # both records start where the detector leaves reset, as the run's errors already do;
+    # the codes do not move before it
+    run_times = np.asarray(settled["times"]) - settled["release"]
+    run_errors = np.asarray(settled["errors"])
     times, errors, lock_cycle = modelcompare.model_errors(params, period, band, preset, run_times[-1],
                                                           tracking, lock_count, gear)
     error_pct, (run_centres, run_means, model_centres, model_means, step) = \

@@ -336,17 +336,20 @@ settling run overshot the model by a DAC step, and it held the DAC codes, band
 and detector reset at zero for the first nanosecond of every run. The bench now
 gives d_cosim a delay of 20 ps, for the logic's clock to output.
 
-Preset read back late in the logic bench (open)
------------------------------------------------
+Preset read back late in the logic bench
+----------------------------------------
 
 With the model parameters regenerated at commit c8eda1e, the logic bench's case
-writes_per_bit_delay failed: three presets of band 8, DAC 64 read back as band 8,
-DAC 20 once the logic had left the band change. A trace of that case alone showed
-the logic still tracking at band 10, DAC 162, twelve clk4 cycles after the control
-write of the first preset, and the band change to 8/64 arriving during the writes
-of the next one, so the check read the codes of a loop that had been acquiring
-for a while. The same RTL passed the case on the parameters of commit da86ad5.
-The cause is not found; the case stays in as a listed miss.
+writes_per_bit_delay read three presets of band 8, DAC 64 back as band 8, DAC 20.
+A trace of that case alone, with the state and codes printed every clk4 cycle,
+showed that after the preset of band 7, DAC 63 the acquisition gear ran the DAC
+down to 0 and the logic stepped the band by itself to band 8, DAC 20, while the
+next preset's control word still waited behind the band and DAC words for its
+handover. The bench's preset waited for any band change, so it took the loop's
+own and read its codes. The RTL was right. The bench now waits for the clk4 load
+of the preset's own control word and then for the band change it starts, and a
+wait that runs out fails the case. The whole logic bench then passed its 73
+cases, and with the lock window forced open it failed two.
 
 Doubled wire loads at ss (open)
 -------------------------------

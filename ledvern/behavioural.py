@@ -25,8 +25,7 @@ def line_subckt(fit, vdd, name="ldv_line_model", taps=range(9)):
     fit holds the band, D in seconds as a polynomial in the DAC code (lowest power
     first), the first-order lag of D behind a code step, and the 20 to 80% rise and
     fall times of tap 0 and tap 8. An optional kick is the share of a code step that
-    D takes at once, the rest following through the lag (0 when absent). An optional
-    release_s holds the lagged part of D at its start value until that time. Each stage
+    D takes at once, the rest following through the lag (0 when absent). Each stage
     is a ramp of RAMP_SWING volts at a current that takes D/8, so the stage delay is
     D/8 from input crossing to output crossing. Edge times are interpolated from tap
     0 to tap 8. Only the listed taps are ports and the others stay inside,
@@ -57,16 +56,8 @@ def line_subckt(fit, vdd, name="ldv_line_model", taps=range(9)):
         "* lag of D behind a code step",
         f"clag lagged 0 {fit['lag_s'] / 1e3:.6e} ic={start_ns:.6f}",
         f"bdelay delay 0 v = {kick:.6f}*v(target) + {1.0 - kick:.6f}*v(lagged)",
+        "rlag target lagged 1k",
     ]
-    # Hold D at its start until release_s, while the logic is still loading the codes
-    release = float(fit.get("release_s", 0.0))
-    if release > 0:
-        lines += [
-            f"vrelease release 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} 1)",
-            "blag 0 lagged i = (v(target) - v(lagged))/1e3*v(release)",
-        ]
-    else:
-        lines.append("rlag target lagged 1k")
     # The floor keeps the expressions finite while the operating point is searched
     delay = "max(v(delay), 0.05)"
     current = f"{RAMP_CAP * RAMP_SWING * 8:.6e}/({delay}*1e-9)"

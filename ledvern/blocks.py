@@ -63,6 +63,7 @@ LINE_SAVED = TAPS + list(LEVEL_NODES)
 # The step's edges span about 3.5 ns, which can show no slower lag
 LONGEST_LAG = 2e-9
 BANK_BANDS = (0, 1, 2, 4, 15)
+LINE_RUNS = ("bank", "step", "ends")
 MID_CODE = 128
 STEP_CODES = 16
 END_CODES = (0, 255)
@@ -123,30 +124,38 @@ def clock_pwl(rises, high, vdd, edge=EDGE, inverted=True):
 
 # Line
 
-def line_plan(period, start=0.3e-9):
-    """Input edges of the line run, with the band, code and supply each travels under.
+def line_plan(period, start=0.3e-9, part="bank"):
+    """Input edges of one line run, with the band, code and supply each travels under.
 
-    Each bank point is one edge alone in the line, read at mid code. At band 8 the
-    input then runs at the loop's period, so the DAC bias sees the edges it sees in
-    the loop, for a code step of STEP_CODES, which gives the DAC gain and its lag,
-    and a supply step of SUPPLY_STEP. Each DAC end is set SETTLE before it is read
-    at bands 0, 8 and 15.
+    The line is read in three runs side by side. In the bank run each point is one edge
+    alone in the line, read at mid code. In the step run the input runs at the loop's
+    period at band 8, so the DAC bias sees the edges it sees in the loop, for a code
+    step of STEP_CODES, which gives the DAC gain and its lag, and a supply step of
+    SUPPLY_STEP. The ends run reads both DAC ends at bands 0, 8 and 15, each end set
+    SETTLE before it is read.
     """
+    if part not in LINE_RUNS:
+        raise ValueError(f"unknown line run {part}")
     step = MID_CODE + STEP_CODES
     low, high = END_CODES
 
     def point(band, code, role, lead=CHANGE_LEAD):
         return [(band, code, 1.0, role, SLOW_GAP + lead - CHANGE_LEAD, lead)]
 
-    groups = [point(band, MID_CODE, "bank") for band in BANK_BANDS]
-    groups += [
-        [(8, MID_CODE, 1.0, "before", SLOW_GAP if index == 0 else period, CHANGE_LEAD)
-         for index in range(BEFORE_EDGES)],
-        [(8, step, 1.0, "step", period, CHANGE_LEAD)] * STEP_EDGES,
-        [(8, step, 1.0 - SUPPLY_STEP, "supply", period, CHANGE_LEAD)] * SUPPLY_EDGES,
-        point(0, low, "end", SETTLE), point(8, low, "end"), point(15, low, "end"),
-        point(15, high, "end", SETTLE), point(8, high, "end"), point(0, high, "end"),
-    ]
+    if part == "bank":
+        groups = [point(band, MID_CODE, "bank") for band in BANK_BANDS + (8,)]
+    elif part == "step":
+        groups = [
+            [(8, MID_CODE, 1.0, "before", SLOW_GAP if index == 0 else period, CHANGE_LEAD)
+             for index in range(BEFORE_EDGES)],
+            [(8, step, 1.0, "step", period, CHANGE_LEAD)] * STEP_EDGES,
+            [(8, step, 1.0 - SUPPLY_STEP, "supply", period, CHANGE_LEAD)] * SUPPLY_EDGES,
+        ]
+    else:
+        groups = [
+            point(0, low, "end", SETTLE), point(8, low, "end"), point(15, low, "end"),
+            point(15, high, "end", SETTLE), point(8, high, "end"), point(0, high, "end"),
+        ]
     edges = []
     time = start
     for group in groups:
@@ -165,7 +174,8 @@ def clean_edges(edges, delays):
             for edge, (start, delay) in zip(edges, delays)]
 
 
-def line_deck_body(hier, vdd, edges, stop, high, temperatures=(), max_step=MAX_STEP):
+def line_deck_body(hier, vdd, edges, stop, high, temperatures=(), max_step=MAX_STEP,
+                   output="line_run.txt"):
     """Open line from ldv_inbuf with its tap buffers, codes and supply following the plan.
 
     The input is high for `high` after each rising edge (half the loop's period).
@@ -204,7 +214,7 @@ def line_deck_body(hier, vdd, edges, stop, high, temperatures=(), max_step=MAX_S
     saved = LINE_SAVED
     lines += [".options method=trap", ".control", "set num_threads=1",
               f"tran 1p {stop:.6e} 0 {max_step:.3e}",
-              "wrdata line_run.txt " + " ".join(f"v({name})" for name in saved),
+              f"wrdata {output} " + " ".join(f"v({name})" for name in saved),
               "let final_time = time[length(time)-1]",
               'echo "final_time = $&final_time"']
     first_stop = edges[0].time + 1.2e-9
@@ -682,14 +692,15 @@ def band_delays(edges, delays, average=BAND_AVERAGE):
 
 
 def band_levels(data, edges, nodes, period, average=BAND_AVERAGE):
-    """{code: {node: mean}} of each node over the last `average` periods of each code."""
+    """{code: {node: time-weighted mean}} of each node over the last `average` periods of each code."""
     time = data["time"]
     levels = {}
     for role in dict.fromkeys(edge.role for edge in edges):
         times = [edge.time for edge in edges if edge.role == role]
-        window = (time >= times[-average]) & (time < times[-1] + period)
+        start, stop = times[-average], times[-1] + period
+        window = (time >= start) & (time < stop)
         measure.check_count(int(np.sum(window)), 2 * average, f"points over {role}")
-        levels[int(role[4:])] = {node: float(np.mean(data[node][window])) for node in nodes}
+        levels[int(role[4:])] = {node: measure.time_average(time, data[node], start, stop) for node in nodes}
     return levels
 
 
@@ -729,9 +740,8 @@ def measure_band(run, period, band, codes, name="band"):
     vdd = run.params["vdd"]
     edges = band_plan(period, band, codes)
     stop = edges[-1].time + SLOW_GAP
-    body, saved = line_deck_body(run.hier, vdd, edges, stop, period / 2)
-    deck = run.deck(name, body.replace("line_run.txt", f"{name}_run.txt"), "Line at the lock band",
-                    kit_cells=["INVx2_ASAP7_75t_R"])
+    body, saved = line_deck_body(run.hier, vdd, edges, stop, period / 2, output=f"{name}_run.txt")
+    deck = run.deck(name, body, "Line at the lock band", kit_cells=["INVx2_ASAP7_75t_R"])
     log = spice.run(deck)
     finals(log, 1, [stop], name)
     data = measure.read_wrdata(run.folder / f"{name}_run.txt", saved)
@@ -743,42 +753,75 @@ def measure_band(run, period, band, codes, name="band"):
     return [(band, code, delay) for code, delay in rows], levels
 
 
-def measure_line(run, period):
-    """D at the planned band and code points, the code step, and both sensitivities."""
+def line_output(part):
+    """File that a line run writes its saved nodes to."""
+    return f"line_{part}_run.txt"
+
+
+def line_run(run, period, part, temperatures=()):
+    """One line run of the plan: its edges, their (start, D) and whether each is clean."""
     vdd = run.params["vdd"]
-    edges = line_plan(period)
-    stop = edges[-1].time + SLOW_GAP
-    temperature = run.settings["temp"] + TEMPERATURE_STEP
-    body, saved = line_deck_body(run.hier, vdd, edges, stop, period / 2, [temperature])
-    deck = run.deck("line", body, "Line points, code step and supply step",
-                    kit_cells=["INVx2_ASAP7_75t_R"])
     started = clock.time()
+    edges = line_plan(period, part=part)
+    stop = edges[-1].time + SLOW_GAP
+    body, saved = line_deck_body(run.hier, vdd, edges, stop, period / 2, temperatures,
+                                 output=line_output(part))
+    deck = run.deck(f"line_{part}", body, f"Line points, {part} run", kit_cells=["INVx2_ASAP7_75t_R"])
     log = spice.run(deck)
-    finals(log, 2, [stop, edges[0].time + 1.2e-9], "line")
-    data = measure.read_wrdata(run.folder / "line_run.txt", saved)
+    finals(log, 1 + len(temperatures), [stop] + [edges[0].time + 1.2e-9] * len(temperatures), f"line {part}")
+    data = measure.read_wrdata(run.folder / line_output(part), saved)
     measure.check_final_time(data["time"], stop, rel=1e-6)
     delays = edge_delays(data, vdd / 2, edges)
     check_gaps(edges, delays)
-    for edge, (start, delay), good in zip(edges, delays, clean_edges(edges, delays)):
-        print(f"  line edge at {edge.time * 1e9:6.2f} ns: band {edge.band:2d} dac {edge.code:3d} "
-              f"supply {edge.supply:.2f}: D = {delay * 1e12:7.2f} ps ({edge.role}"
-              f"{'' if good else ', crossed a change'})", flush=True)
-
     clean = clean_edges(edges, delays)
+    for edge, (_, delay), good in zip(edges, delays, clean):
+        print(f"  line edge at {edge.time * 1e9:6.2f} ns of the {part} run: band {edge.band:2d} "
+              f"dac {edge.code:3d} supply {edge.supply:.2f}: D = {delay * 1e12:7.2f} ps ({edge.role}"
+              f"{'' if good else ', crossed a change'})", flush=True)
+    print(f"  line {part} run took {(clock.time() - started) / 60:.1f} min", flush=True)
+    return [(edge, start, delay) for edge, (start, delay), good in zip(edges, delays, clean) if good], delays
 
-    def role(name):
-        return [(edge, start, delay) for edge, (start, delay), good in zip(edges, delays, clean)
-                if edge.role == name and good]
+
+def measure_line_points(run, period):
+    """D of every band at codes 0, MID_CODE and 255, and the temperature sensitivity.
+
+    The bank run and the ends run go side by side, one ngspice thread each.
+    """
+    vdd = run.params["vdd"]
+    temperature = run.settings["temp"] + TEMPERATURE_STEP
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        bank_job = pool.submit(line_run, run, period, "bank", [temperature])
+        ends_job = pool.submit(line_run, run, period, "ends")
+        (bank, bank_delays), (ends, _) = bank_job.result(), ends_job.result()
 
     # Bank points at mid code and both DAC ends, each an edge alone in the line
-    points = {(edge.band, edge.code): delay for edge, _, delay in role("bank") + role("end")}
-    alone, *periodic = role("before")
-    points[(8, MID_CODE)] = alone[2]
-    measure.check_count(periodic, 2, "edges at the loop's period before the code step")
-    before = float(np.mean([delay for _, _, delay in periodic]))
+    points = {(edge.band, edge.code): delay for edge, _, delay in bank + ends}
     rows = bank_points(points)
     print(f"  bank: band 15 less the sum of its bits' rises {bank_superposition(points) * 1e12:+.2f} ps "
           f"at dac {MID_CODE}", flush=True)
+
+    # Temperature step on the first edge, from its own operating point
+    first = line_plan(period, part="bank")[:1]
+    hot = measure.read_wrdata(run.folder / "line_temp0.txt", TAPS)
+    hot_delay = edge_delays(hot, vdd / 2, first)[0][1]
+    heat = relative_change(bank_delays[0][1], hot_delay, TEMPERATURE_STEP)
+    print(f"  D changes by {heat * 1e6:+.0f} ppm a kelvin ({(hot_delay - bank_delays[0][1]) * 1e12:+.2f} ps "
+          f"over {TEMPERATURE_STEP:.0f} K at band 0)", flush=True)
+    return dict(rows=rows, points=points, heat=heat)
+
+
+def measure_line_step(run, period):
+    """The DAC gain, kick and lag from a code step at the loop's period, and the supply sensitivity."""
+    vdd = run.params["vdd"]
+    kept, _ = line_run(run, period, "step")
+    edges = line_plan(period, part="step")
+
+    def role(name):
+        return [(edge, start, delay) for edge, start, delay in kept if edge.role == name]
+
+    alone, *periodic = role("before")
+    measure.check_count(periodic, 2, "edges at the loop's period before the code step")
+    before = float(np.mean([delay for _, _, delay in periodic]))
 
     # Code step at band 8, leaving out the first edge, which crosses the line while the
     # DAC's fast part still moves
@@ -786,11 +829,10 @@ def measure_line(run, period):
     measure.check_count(stepped, 5, "step edges clear of the supply step")
     step_time = next(edge.time - edge.lead for edge in edges if edge.role == "step")
     final, kick, lag = fit_step([start + delay / 2 - step_time for _, start, delay in stepped[1:]],
-                                       [delay for _, _, delay in stepped[1:]], before)
+                                [delay for _, _, delay in stepped[1:]], before)
     gain = (before - final) / STEP_CODES
     if gain <= 0:
         raise measure.MeasureError(f"D rose with the code ({gain * 1e12:.3f} ps a code)")
-    rows.append((8, MID_CODE + STEP_CODES, final - before + alone[2]))
     print(f"  code step {MID_CODE} to {MID_CODE + STEP_CODES} at band 8: "
           f"{gain * 1e12:.3f} ps a code, kick {kick:.3f}, lag {lag * 1e12:.1f} ps", flush=True)
 
@@ -800,16 +842,9 @@ def measure_line(run, period):
     measure.check_count(lowered, 2, "edges after the supply step")
     lowered = float(np.mean([delay for _, _, delay in lowered[-2:]]))
     supply = relative_change(settled, lowered, -SUPPLY_STEP * vdd)
-
-    # Temperature step on the first edge, from its own operating point
-    hot = measure.read_wrdata(run.folder / "line_temp0.txt", TAPS)
-    hot_delay = edge_delays(hot, vdd / 2, edges[:1])[0][1]
-    heat = relative_change(delays[0][1], hot_delay, TEMPERATURE_STEP)
     print(f"  D changes by {supply * 100:+.1f}% a volt of supply ({(lowered - settled) * 1e12:+.2f} ps at "
-          f"band 8) and {heat * 1e6:+.0f} ppm a kelvin ({(hot_delay - delays[0][1]) * 1e12:+.2f} ps "
-          f"over {TEMPERATURE_STEP:.0f} K at band 0)", flush=True)
-    print(f"  line run took {(clock.time() - started) / 60:.1f} min", flush=True)
-    return dict(rows=rows, gain=gain, kick=kick, lag=lag, supply=supply, heat=heat)
+          f"band 8)", flush=True)
+    return dict(change=final - before, gain=gain, kick=kick, lag=lag, supply=supply)
 
 
 def measure_dtc(run):
@@ -892,30 +927,39 @@ def measure_samplers(run, period):
     return 0.5 * (rise + fall)
 
 
-def measure_params(run, source=None):
-    """Every block measurement at the run's corner, as model parameters, and the DTC step."""
-    period = 1e-6 / run.params["lock_mhz"]
-    # Three independent simulations side by side, one ngspice thread each: the line, the
-    # DTC and then the detector (whose plan steps in tau_v), and the samplers
-    def dtc_then_detector():
-        tau = measure_dtc(run)
-        return tau, measure_detector(run, period, tau)
+def measure_params(run, source=None, line_ready=None):
+    """Every block measurement at the run's corner, as model parameters, and the DTC step.
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        line_job = pool.submit(measure_line, run, period)
-        detector_job = pool.submit(dtc_then_detector)
+    line_ready(rows, tau_v), when given, is called with the line's (band, code, D) rows
+    at codes 0, MID_CODE and 255 once they and the DTC step are in, while the code step,
+    the detector and the samplers still run, so that a caller can start work that needs
+    only those.
+    """
+    period = 1e-6 / run.params["lock_mhz"]
+    # The line's runs, the DTC and then the detector (whose plan steps in tau_v), and the
+    # samplers side by side, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        points_job = pool.submit(measure_line_points, run, period)
+        step_job = pool.submit(measure_line_step, run, period)
         sampler_job = pool.submit(measure_samplers, run, period)
-        line = line_job.result()
-        dtc, detector = detector_job.result()
+        dtc = measure_dtc(run)
+        detector_job = pool.submit(measure_detector, run, period, dtc)
+        points = points_job.result()
+        if line_ready is not None:
+            line_ready(points["rows"], dtc)
+        step = step_job.result()
+        detector = detector_job.result()
         sampler = sampler_job.result()
+    # the settled D of the code step, from the bank run's edge alone at band 8 mid code
+    rows = points["rows"] + [(8, MID_CODE + STEP_CODES, points["points"][(8, MID_CODE)] + step["change"])]
     # tau_v is the DTC deck's step. The detector deck reads five bits a point, which fixes
     # its offset and weights but scatters its own slope from 4.0 to 6.4 ps between runs.
     print(f"  tau_v {dtc * 1e12:.3f} ps from the DTC deck (the detector deck's slope gives "
           f"{detector.tau * 1e12:.3f} ps)", flush=True)
     params = BlockParams(
         corner=run.settings["name"], vdd=run.params["vdd"], temperature=float(run.settings["temp"]),
-        line_points=line["rows"], dac_gain=line["gain"], dac_lag=line["lag"], dac_kick=line["kick"],
-        supply_sensitivity=line["supply"], temperature_sensitivity=line["heat"], tau_v=dtc,
+        line_points=rows, dac_gain=step["gain"], dac_lag=step["lag"], dac_kick=step["kick"],
+        supply_sensitivity=step["supply"], temperature_sensitivity=points["heat"], tau_v=dtc,
         detector_offset=detector.offset, integrator_saturation=list(detector.saturation),
         detector_weights=list(detector.weights), sampler_offset=sampler,
         input_frequency=list(INPUT_FREQUENCY), source=source)

@@ -198,6 +198,16 @@ def tap_phase_error(data, level, period, start, stop, nodes=BUFFER_TAPS, least=1
     return float(np.mean(errors))
 
 
+def time_average(time, value, start, stop):
+    """Time-weighted mean of a waveform over [start, stop], which must lie inside it."""
+    time, value = _arrays(time, value)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("averaging window lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
 def average_power(time, current, volts, start, stop):
     """Mean power that a supply delivers over [start, stop].
 
@@ -209,10 +219,7 @@ def average_power(time, current, volts, start, stop):
         raise MeasureError("supply voltage must be positive")
     if not (time[0] <= start < stop <= time[-1]):
         raise MeasureError("power window lies outside the waveform")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    energy = volts * np.trapezoid(np.interp(grid, time, current), grid)
-    power = float(energy / (stop - start))
+    power = volts * time_average(time, current, start, stop)
     if power <= 0:
         raise MeasureError(f"supply power {power:.4e} W is at or below zero")
     return power

@@ -1,5 +1,6 @@
 """Delay line"""
 import math
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -33,6 +34,11 @@ class Line:
             self.fits[int(band)] = fit.convert()
         self.coefficients = {band: tuple(float(c) for c in fit.coef) for band, fit in self.fits.items()}
         self.bands = tuple(sorted(self.fits))
+
+    @classmethod
+    def from_points(cls, points):
+        """D lookups on measured (band, code, D) rows alone, with no lag or sensitivities."""
+        return cls(SimpleNamespace(line_points=list(points)))
 
     def _fit(self, band):
         try:

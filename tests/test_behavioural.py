@@ -60,9 +60,6 @@ def test_bad_fit_fails(change):
         behavioural.line_subckt(FIT, 0.7, taps=[0, 4])
 
 
-def test_release_holds_the_lag_until_its_time():
-    held = behavioural.line_subckt(dict(FIT, release_s=2e-9), 0.7)
-    assert "vrelease release 0 pwl(0 0 2.000000e-09 0" in held
-    assert "rlag" not in held
-    free = behavioural.line_subckt(FIT, 0.7)
-    assert "rlag target lagged 1k" in free and "vrelease" not in free
+def test_lag_is_a_plain_rc():
+    text = behavioural.line_subckt(FIT, 0.7)
+    assert "rlag target lagged 1k" in text and "release" not in text

@@ -52,19 +52,27 @@ def test_clock_pwl_inverted_for_a_kit_inverter():
 # Line plan and edges
 
 def test_line_plan_covers_what_the_bank_rule_needs():
-    edges = blocks.line_plan(417 * PS)
-    times = [edge.time for edge in edges]
-    assert np.all(np.diff(times) >= 417 * PS - 1e-15)
+    runs = {part: blocks.line_plan(417 * PS, part=part) for part in blocks.LINE_RUNS}
+    for part in runs.values():
+        times = [edge.time for edge in part]
+        assert times[0] == pytest.approx(0.3e-9, abs=1e-15)
+        assert np.all(np.diff(times) >= 417 * PS - 1e-15)
+    assert {edge.role for edge in runs["bank"]} == {"bank"}
+    assert {edge.role for edge in runs["ends"]} == {"end"}
+    assert {edge.role for edge in runs["step"]} == {"before", "step", "supply"}
+    edges = runs["bank"] + runs["step"] + runs["ends"]
     read = {(edge.band, edge.code) for edge in edges if edge.role in ("bank", "end", "before")}
     assert {(band, 128) for band in (0, 1, 2, 4, 8, 15)} <= read
     assert {(band, code) for band in (0, 8, 15) for code in (0, 255)} <= read
     # a band change lands a slow gap after the last edge, and a DAC end waits to settle
-    for before, edge in zip(edges, edges[1:]):
+    for before, edge in [pair for part in runs.values() for pair in zip(part, part[1:])]:
         if edge.band != before.band:
             assert edge.time - edge.lead - before.time >= blocks.SLOW_GAP - blocks.CHANGE_LEAD - 1e-15
         if edge.code != before.code and edge.role == "end":
             assert edge.lead == blocks.SETTLE
     assert [edge.supply for edge in edges if edge.role == "supply"] == [0.98] * blocks.SUPPLY_EDGES
+    with pytest.raises(ValueError):
+        blocks.line_plan(417 * PS, part="both")
     # the code step runs at the loop's period at band 8
     periodic = [edge for edge in edges if edge.role in ("before", "step", "supply")]
     assert {edge.band for edge in periodic} == {8}
@@ -403,10 +411,18 @@ def test_band_levels_average_the_last_periods_of_each_code():
     time = np.arange(0.0, 4.5e-9, 10e-12)
     # the node steps from 0.30 to 0.40 V halfway through the second code's settle
     node = np.where(time < edges[4].time + 250e-12, 0.30, 0.40)
-    node = node + np.where(time < edges[2].time, 0.05, 0.0)
+    node = node + np.where(time < edges[2].time - 20e-12, 0.05, 0.0)
     levels = blocks.band_levels({"time": time, "vsn": node}, edges, ["vsn"], 500e-12, average=2)
     assert levels[100]["vsn"] == pytest.approx(0.30, abs=1e-9)
     assert levels[118]["vsn"] == pytest.approx(0.40, abs=1e-9)
+    # the mean is weighted by time: points crowded on a 0.50 V spike late in the first
+    # code's window add only their span
+    spike = edges[3].time + 300e-12
+    crowded = np.sort(np.concatenate((time, spike + np.arange(1, 41) * 0.1e-12)))
+    level = np.interp(crowded, time, node)
+    level[(crowded > spike) & (crowded < spike + 4.05e-12)] = 0.50
+    levels = blocks.band_levels({"time": crowded, "vsn": level}, edges, ["vsn"], 500e-12, average=2)
+    assert levels[100]["vsn"] == pytest.approx(0.30, abs=0.002)
     with pytest.raises(measure.MeasureError):
         blocks.band_levels({"time": time[:150], "vsn": node[:150]}, edges, ["vsn"], 500e-12, average=2)
 

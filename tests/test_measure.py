@@ -513,3 +513,15 @@ def test_first_fall_reads_the_first_falling_edge():
         measure.first_fall(time, value, 0.35, 1.5e-9)
     with pytest.raises(measure.MeasureError):
         measure.first_fall(time, np.full_like(time, 0.7), 0.35, 4.5e-9)
+
+
+def test_time_average_weights_by_time():
+    # dense samples at 1.0 V over the first 0.1 ns, sparse at 0.0 V over the last 0.9 ns
+    time = np.concatenate((np.linspace(0.0, 0.1e-9, 50), [0.1001e-9, 1.0e-9]))
+    value = np.concatenate((np.ones(50), [0.0, 0.0]))
+    assert measure.time_average(time, value, 0.0, 1.0e-9) == pytest.approx(0.10005, abs=1e-4)
+    assert measure.time_average(time, value, 0.5e-9, 1.0e-9) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.time_average(time, value, 0.0, 1.1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.time_average(time[::-1], value, 0.0, 1.0e-9)

@@ -94,6 +94,15 @@ def test_line_linear_band():
     assert model.codes_for(3, 550 * PS) == pytest.approx(100.0, abs=1e-6)
 
 
+def test_line_from_points_alone():
+    points = [(3, 0, 600 * PS), (3, 255, 600 * PS - 255 * 0.5 * PS), (4, 0, 700 * PS), (4, 255, 500 * PS)]
+    model = Line.from_points(points)
+    assert model.delay(3, 100.0) / PS == pytest.approx(550.0, abs=1e-6)
+    assert model.delay(4, 255.0) / PS == pytest.approx(500.0, abs=1e-6)
+    with pytest.raises(line.LineError):
+        Line.from_points([(3, 0, 600 * PS)])
+
+
 def test_line_quadratic_band():
     model = Line(plausible())
     code = 40.0

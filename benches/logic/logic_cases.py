@@ -87,6 +87,10 @@ def acquisition_model_response(registers, dac_gain, tau_v, period, params, ratio
     return sum(values) / len(values)
 
 
+class PresetError(RuntimeError):
+    pass
+
+
 class Bench:
     """The RTL with the model's line, detector, deserializer and samplers around it."""
 
@@ -290,11 +294,29 @@ class Bench:
             words[name] = (words[name] & ~(1 << bit)) | level << bit
             getattr(dut, name).value = words[name]
 
+    async def control_loaded(self, word, limit):
+        """Cycles until the clk4 side loads this control word, or None after limit cycles."""
+        for count in range(limit):
+            await self.cycles(1)
+            if self.read("restart") and int(self.dut.registers.config_word[7].value) == word:
+                return count
+        return None
+
     async def preset(self, band, code, start_tracking=0):
+        """Write a preset and return on the first cycle of the band change it starts."""
         await self.write(0, band)
         await self.write(1, code)
-        await self.write(7, self.control(preset=1, start_tracking=start_tracking))
-        await self.until(lambda: self.state == CHANGE, 100)
+
+        # Wait for the control word's own load, because the loop enters the band
+        # change by itself whenever acquisition runs the DAC off an end
+        control = self.control(preset=1, start_tracking=start_tracking)
+        loaded = cocotb.start_soon(self.control_loaded(control, 100))
+        await self.write(7, control)
+        if await loaded is None:
+            raise PresetError(f"preset {band}/{code}: control word not loaded on clk4 in 100 cycles")
+        if await self.until(lambda: self.state == CHANGE, 100) is None:
+            raise PresetError(f"preset {band}/{code}: no band change within 100 cycles of its load "
+                              f"(state {self.state})")
 
     async def lock_at(self, limit):
         """Cycles to lock, or None on calfail or after limit cycles."""
@@ -557,11 +579,12 @@ async def zero_error_cases(bench, results, monitors):
         await bench.reset(2.0e9, corner)
         band, code = bench.zero_error_codes()
         await bench.preset(band, code)
-        await bench.until(lambda: bench.state != CHANGE, 20)
+        left = await bench.until(lambda: bench.state != CHANGE, 20)
         start = bench.error
         cycles = await bench.lock_at(600)
-        results.check(f"preset_zero_error_{corner}", cycles is not None,
-                      f"band {band} DAC {code}, start error {start / PS:.2f} ps, lock after {cycles} cycles")
+        results.check(f"preset_zero_error_{corner}", left is not None and cycles is not None,
+                      f"band {band} DAC {code}, band change left after {left} cycles, "
+                      f"start error {start / PS:.2f} ps, lock after {cycles} cycles")
 
 
 async def relock_cases(bench, results, monitors):
@@ -822,8 +845,9 @@ async def write_word_case(bench, results, monitors):
     for count in range(8):
         band, code = (8, 64) if count % 2 == 0 else (7, 63)
         await bench.preset(band, code)
-        await bench.until(lambda: bench.state != CHANGE, 20)
-        if (bench.band, bench.dac) != (band, code) and len(torn) < 10:
+        if await bench.until(lambda: bench.state != CHANGE, 20) is None:
+            torn.append(f"preset {band}/{code} still in the band change after 20 cycles")
+        elif (bench.band, bench.dac) != (band, code) and len(torn) < 10:
             torn.append(f"preset {band}/{code} reached the outputs as {bench.band}/{bench.dac}")
     if len(seen) < 4:
         torn.append(f"only {sorted(seen)} seen on the clk4 side")
