@@ -26,7 +26,7 @@ The transistor cycles are the whole transistor deck alone, started in the
 acquisition gear at the settled code offset by +tau_v/2 and by -tau_v/2 of line
 delay. Each case must show a count of ones on the right side of half and a DAC
 update of the right sign. At tau_v/2 the detector gives words of one or three
-ones, on which the acquisition gear moves a quarter or half a code by band, and each
+ones, on which the acquisition gear moves a quarter code, and each
 acquisition run starts its counts at half a code, so the first update still needs
 two fresh words. The deserializer's first word still holds the bits of the
 detector reset, so the cases count 16 decisions from the detector's release rather

@@ -113,7 +113,7 @@ gears.
      - low, low
    * - acquisition (4)
      - band change, or leaving standby with kept codes
-     - DAC moves by the acquisition step on a word of no or four ones, and by a quarter code (bands 8 to 15) or half a code (bands 0 to 7) on a word of one or three ones
+     - DAC moves by the acquisition step on a word of no or four ones, and by a quarter code on a word of one or three ones
      - high
      - low
      - high
@@ -272,12 +272,13 @@ code (1.6 GHz) and tau_v = 3 ps, and 0.07 at 0.46 ps a code (2.4 GHz) and
 tau_v = 5 ps.
 
 The acquisition gear moves a quarter code on a word of one or three ones in
-bands 8 to 15 and half a code in bands 0 to 7. It counts quarter codes for each
+every band. It counts quarter codes for each
 direction and moves one code when the count reaches four. A balanced word or a
 word of the other sign clears the count, except in the first two words after a
 detector reset, and each acquisition run starts both counts at half a code. This
 keeps the gear's bandwidth under a tenth of the clk4 rate at every corner. Half
-a code everywhere put it at 0.23 at ff, where bands 8 to 15 reach 1.25 ps a code.
+a code put it at 0.23 at ff in bands 8 to 15 (1.25 ps a code) and at 0.12 in
+bands 0 to 7 (1.1 ps a code).
 
 A word of no or four ones moves the DAC by the acquisition step, which sets
 how fast the loop slews during cold lock and relock. The acquisition step is

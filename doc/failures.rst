@@ -142,6 +142,29 @@ now the larger. Each acquisition run starts its counts at half a code, so the
 first update from a start at tau_v/2 still comes with the second fresh word and
 the transistor cycles of the loop bench keep their 16 input cycles.
 
+Line points read off the operating point
+----------------------------------------
+
+When the blocks measurements were split into three line runs side by side, the
+first edge of the run that opens at band 8, DAC 128 came out 514.6 ps against
+481.7 ps for the same point after the line had switched and rested (tt), and in
+the old single run the first edge, band 0 at DAC 128, read 314.1 ps against 290.0
+ps after a warm-up. Every stage of that first edge was about 4 ps slow and the
+DAC's vsn dipped 12 mV under it, while every node voltage after a 1.2 ns rest
+matched the operating point within 1 mV, so the cause is not a slow node and
+is not found. The wrong point had bent the bank's interpolation: band 15 less
+the sum of its bits' rises read +69.8 ps, and -1.0 ps once each line run opened
+with six edges at its first point's band and code and a rest (blocks bench, tt).
+The temperature sensitivity, read on the first edge, fell from -386 to -98 ppm a
+kelvin at tt. With the bands 0 to 7 now read at 1.1 ps a code at ff, the half
+code that the acquisition gear moved there put its bandwidth at 0.12 of its
+update rate, over the tenth allowed (blocks bench, ff, model), so a word of one
+or three ones now moves a quarter code in every band (0.062 at ff). Relock at ff
+then took 56.3 ns, from band 9 near DAC 8 after a 10 C rise, which needs a band
+step. The line bench still reads each band and DAC end as one edge from the
+operating point; its D at tt was 10 to 14% longer than the blocks bench's
+warmed points (CI run of commit 0dd8dc2).
+
 Relock stepped the band inside the lock window
 ----------------------------------------------
 

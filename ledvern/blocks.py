@@ -27,6 +27,8 @@ CHANGE_LEAD = 40e-12
 # Edges at the loop's period before and after the code step and the supply step,
 # and the wait before a DAC end is read
 BEFORE_EDGES = 4
+# Edges at the loop's period that open each line run
+WARM_EDGES = 6
 STEP_EDGES = 8
 SUPPLY_EDGES = 4
 SETTLE = 2e-9
@@ -132,7 +134,9 @@ def line_plan(period, start=0.3e-9, part="bank"):
     period at band 8, so the DAC bias sees the edges it sees in the loop, for a code
     step of STEP_CODES, which gives the DAC gain and its lag, and a supply step of
     SUPPLY_STEP. The ends run reads both DAC ends at bands 0, 8 and 15, each end set
-    SETTLE before it is read.
+    SETTLE before it is read. Each run opens with WARM_EDGES edges at its first point's
+    band and code and a rest, because a first edge read straight off the operating
+    point came out 31 ps long at band 8 (tt).
     """
     if part not in LINE_RUNS:
         raise ValueError(f"unknown line run {part}")
@@ -142,10 +146,16 @@ def line_plan(period, start=0.3e-9, part="bank"):
     def point(band, code, role, lead=CHANGE_LEAD):
         return [(band, code, 1.0, role, SLOW_GAP + lead - CHANGE_LEAD, lead)]
 
+    # Each run first switches at its first point's band and code, then rests, so that no
+    # point is read straight off the operating point
+    def warm(band, code):
+        return [(band, code, 1.0, "warm", period, CHANGE_LEAD)] * WARM_EDGES
+
     if part == "bank":
-        groups = [point(band, MID_CODE, "bank") for band in BANK_BANDS + (8,)]
+        groups = [warm(BANK_BANDS[0], MID_CODE)] + [point(band, MID_CODE, "bank") for band in BANK_BANDS + (8,)]
     elif part == "step":
         groups = [
+            warm(8, MID_CODE),
             [(8, MID_CODE, 1.0, "before", SLOW_GAP if index == 0 else period, CHANGE_LEAD)
              for index in range(BEFORE_EDGES)],
             [(8, step, 1.0, "step", period, CHANGE_LEAD)] * STEP_EDGES,
@@ -153,7 +163,8 @@ def line_plan(period, start=0.3e-9, part="bank"):
         ]
     else:
         groups = [
-            point(0, low, "end", SETTLE), point(8, low, "end"), point(15, low, "end"),
+            warm(0, low),
+            point(0, low, "end"), point(8, low, "end"), point(15, low, "end"),
             point(15, high, "end", SETTLE), point(8, high, "end"), point(0, high, "end"),
         ]
     edges = []
@@ -174,14 +185,20 @@ def clean_edges(edges, delays):
             for edge, (start, delay) in zip(edges, delays)]
 
 
+def temperature_stop(edges):
+    """End of a temperature run: the first edge past the warm-up has crossed the line."""
+    first = next(edge for edge in edges if edge.role != "warm")
+    return first.time + SLOW_GAP
+
+
 def line_deck_body(hier, vdd, edges, stop, high, temperatures=(), max_step=MAX_STEP,
                    output="line_run.txt"):
     """Open line from ldv_inbuf with its tap buffers, codes and supply following the plan.
 
     The input is high for `high` after each rising edge (half the loop's period).
     Each change of band, code or supply lands its edge's lead before the first edge
-    that travels under it. Every listed temperature repeats the first edge alone from its
-    own operating point, for the temperature sensitivity.
+    that travels under it. Every listed temperature repeats the run from its own operating
+    point up to the first edge past the warm-up, for the temperature sensitivity.
     """
     rises = [edge.time for edge in edges]
     supply = steps_pwl([(e.time - e.lead - 50e-12, vdd * e.supply) for e in edges], vdd, 50e-12)
@@ -217,7 +234,7 @@ def line_deck_body(hier, vdd, edges, stop, high, temperatures=(), max_step=MAX_S
               f"wrdata {output} " + " ".join(f"v({name})" for name in saved),
               "let final_time = time[length(time)-1]",
               'echo "final_time = $&final_time"']
-    first_stop = edges[0].time + 1.2e-9
+    first_stop = temperature_stop(edges)
     for index, temperature in enumerate(temperatures):
         lines += ["destroy all", f"option temp={temperature}",
                   f"tran 1p {first_stop:.6e} 0 {max_step:.3e}",
@@ -768,7 +785,7 @@ def line_run(run, period, part, temperatures=()):
                                  output=line_output(part))
     deck = run.deck(f"line_{part}", body, f"Line points, {part} run", kit_cells=["INVx2_ASAP7_75t_R"])
     log = spice.run(deck)
-    finals(log, 1 + len(temperatures), [stop] + [edges[0].time + 1.2e-9] * len(temperatures), f"line {part}")
+    finals(log, 1 + len(temperatures), [stop] + [temperature_stop(edges)] * len(temperatures), f"line {part}")
     data = measure.read_wrdata(run.folder / line_output(part), saved)
     measure.check_final_time(data["time"], stop, rel=1e-6)
     delays = edge_delays(data, vdd / 2, edges)
@@ -800,13 +817,15 @@ def measure_line_points(run, period):
     print(f"  bank: band 15 less the sum of its bits' rises {bank_superposition(points) * 1e12:+.2f} ps "
           f"at dac {MID_CODE}", flush=True)
 
-    # Temperature step on the first edge, from its own operating point
-    first = line_plan(period, part="bank")[:1]
+    # Temperature step on the first bank point, the warm-up run again at the higher temperature
+    plan = line_plan(period, part="bank")
+    first = plan[:WARM_EDGES + 1]
     hot = measure.read_wrdata(run.folder / "line_temp0.txt", TAPS)
-    hot_delay = edge_delays(hot, vdd / 2, first)[0][1]
-    heat = relative_change(bank_delays[0][1], hot_delay, TEMPERATURE_STEP)
-    print(f"  D changes by {heat * 1e6:+.0f} ppm a kelvin ({(hot_delay - bank_delays[0][1]) * 1e12:+.2f} ps "
-          f"over {TEMPERATURE_STEP:.0f} K at band 0)", flush=True)
+    hot_delay = edge_delays(hot, vdd / 2, first)[-1][1]
+    cold_delay = bank_delays[WARM_EDGES][1]
+    heat = relative_change(cold_delay, hot_delay, TEMPERATURE_STEP)
+    print(f"  D changes by {heat * 1e6:+.0f} ppm a kelvin ({(hot_delay - cold_delay) * 1e12:+.2f} ps "
+          f"over {TEMPERATURE_STEP:.0f} K at band {plan[WARM_EDGES].band})", flush=True)
     return dict(rows=rows, points=points, heat=heat)
 
 

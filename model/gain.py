@@ -14,7 +14,7 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
-from .logic import QUARTERS_LOW_BANDS, acquisition_fraction, acquisition_step, tracking_codes_per_count
+from .logic import ACQUISITION_QUARTERS, acquisition_fraction, acquisition_step, tracking_codes_per_count
 
 HALF_POWER = 1.0 / math.sqrt(2.0)
 
@@ -45,15 +45,14 @@ def gear(name, registers=None, band=None):
 
     The codes a count are the logic's own reading of the gear register: the
     tracking gear moves error * gain / 1024 codes (the remainder is carried),
-    and the acquisition gear moves a quarter or half a code on a word of one
-    or three ones, by band (the larger where no band is given). Its step on a
-    word of no or four ones is acquisition_step.
+    and the acquisition gear moves a quarter code on a word of one or three
+    ones. Its step on a word of no or four ones is acquisition_step.
     """
     if name == "acquisition":
         # Bang-bang on a word, linearized with its describing-function gain at the
         # detector's own dither (see dither_gain): one count away from two ones
         # moves the DAC by the band's fraction of a code on average.
-        fraction = QUARTERS_LOW_BANDS / 4 if band is None else acquisition_fraction(band)
+        fraction = ACQUISITION_QUARTERS / 4 if band is None else acquisition_fraction(band)
         return np.ones(4), 4, fraction
     if name == "tracking":
         codes = tracking_codes_per_count(registers)

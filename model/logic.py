@@ -41,9 +41,7 @@ def acquisition_step(registers=None):
 
 
 # Quarter codes that an acquisition word of one or three ones is worth
-QUARTERS_LOW_BANDS = 2
-QUARTERS_HIGH_BANDS = 1
-HIGH_BANDS = 8
+ACQUISITION_QUARTERS = 1
 
 # Quarter codes that both counts hold when an acquisition run starts
 ENTRY_QUARTERS = 2
@@ -52,12 +50,13 @@ ENTRY_QUARTERS = 2
 def acquisition_quarters(band):
     """Quarter codes of an acquisition word of one or three ones in a band.
 
-    Bands 8 to 15 hold the longest delays, where a DAC code moves D most, so a
-    word there is worth a quarter code and elsewhere half a code.
+    A word is worth a quarter code in every band. Half a code in bands 0 to 7
+    put the acquisition gear's bandwidth at 0.12 of its update rate at ff, where
+    a code there moves D by 1.1 ps.
     """
     if not 0 <= band <= 15:
         raise ValueError(f"band {band} is not 0 to 15")
-    return QUARTERS_HIGH_BANDS if band >= HIGH_BANDS else QUARTERS_LOW_BANDS
+    return ACQUISITION_QUARTERS
 
 
 def acquisition_fraction(band):

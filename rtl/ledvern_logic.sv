@@ -232,8 +232,7 @@ module ledvern_logic (
 
     assign acq_step = 8'd1 << acq_step_log2;
 
-    // Bands 8 to 15 hold the longest delays, where a code moves D most
-    assign word_quarters = band_q[3] ? 3'd1 : 3'd2;
+    assign word_quarters = 3'd1;
     assign correction_sum = 12'(error) * $signed({1'b0, track_gain})
                             + $signed({2'b00, residue});
     assign correction_residue = correction_sum[9:0];
@@ -422,10 +421,11 @@ module ledvern_logic (
                             word_down = 1'b0;
                         end
 
-                        // A word of one or three ones is worth a quarter or half a
-                        // code, counted in quarters for each direction. Half a code
-                        // everywhere put the gear's bandwidth at 0.23 of the clk4
-                        // rate at 1.25 ps a code (bands 8 to 15 at ff).
+                        // A word of one or three ones is worth a quarter code,
+                        // counted in quarters for each direction. Half a code put
+                        // the gear's bandwidth at 0.23 of the clk4 rate at 1.25 ps
+                        // a code (bands 8 to 15 at ff) and at 0.12 at 1.1 ps a code
+                        // (bands 0 to 7 at ff).
                         up_total   = 3'(quarters_up) + word_quarters;
                         down_total = 3'(quarters_down) + word_quarters;
                         move_size  = fine_word ? 8'd1 : acq_step;

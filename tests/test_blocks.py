@@ -57,9 +57,17 @@ def test_line_plan_covers_what_the_bank_rule_needs():
         times = [edge.time for edge in part]
         assert times[0] == pytest.approx(0.3e-9, abs=1e-15)
         assert np.all(np.diff(times) >= 417 * PS - 1e-15)
-    assert {edge.role for edge in runs["bank"]} == {"bank"}
-    assert {edge.role for edge in runs["ends"]} == {"end"}
-    assert {edge.role for edge in runs["step"]} == {"before", "step", "supply"}
+    assert {edge.role for edge in runs["bank"]} == {"warm", "bank"}
+    assert {edge.role for edge in runs["ends"]} == {"warm", "end"}
+    assert {edge.role for edge in runs["step"]} == {"warm", "before", "step", "supply"}
+    # each run opens with its warm-up at its first point's band and code, then a rest
+    for part in runs.values():
+        warm, first = part[:blocks.WARM_EDGES], part[blocks.WARM_EDGES]
+        assert [edge.role for edge in warm] == ["warm"] * blocks.WARM_EDGES
+        assert all((edge.band, edge.code) == (first.band, first.code) for edge in warm)
+        assert first.time - warm[-1].time >= blocks.SLOW_GAP - 1e-15
+    assert blocks.temperature_stop(runs["bank"]) == pytest.approx(runs["bank"][blocks.WARM_EDGES].time
+                                                                  + blocks.SLOW_GAP, abs=1e-15)
     edges = runs["bank"] + runs["step"] + runs["ends"]
     read = {(edge.band, edge.code) for edge in edges if edge.role in ("bank", "end", "before")}
     assert {(band, 128) for band in (0, 1, 2, 4, 8, 15)} <= read

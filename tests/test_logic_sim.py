@@ -154,21 +154,21 @@ def test_fault_patch_applies_to_the_rtl(tmp_path):
         bench.rtl_sources(tmp_path, "no_such_fault")
 
 
-def test_acquisition_model_response_takes_the_band_fraction(tmp_path):
+def test_acquisition_model_response_takes_the_quarter_code(tmp_path):
     _, cases = bench_modules()
     params_files(tmp_path)
     params = cases.corner_params(tmp_path)["tt"]
     registers = {5: cases.gear_word(reversals=0)}
     tau_v = 4e-12
 
-    # Half a code in band 7 at 1.0 ps a code is well under -3 dB at a tenth of the word rate
+    # A quarter code in band 7 at 1.0 ps a code is well under -3 dB at a tenth of the word rate
     fast = cases.acquisition_model_response(registers, 1.0e-12, tau_v, 500e-12, params, 0.1, tau_v / 4, 7)
     slow = cases.acquisition_model_response(registers, 1.0e-12, tau_v, 500e-12, params, 0.01, tau_v / 4, 7)
     print(f"band 7: |H| {fast:.3f} at 0.1, {slow:.3f} at 0.01")
     assert fast < cases.HALF_POWER < slow
 
-    # A quarter code in band 12 follows less at the same gain
-    quarter = cases.acquisition_model_response(registers, 1.0e-12, tau_v, 500e-12, params, 0.04, tau_v / 4, 12)
-    half = cases.acquisition_model_response(registers, 1.0e-12, tau_v, 500e-12, params, 0.04, tau_v / 4, 7)
-    print(f"|H| at 0.04: {quarter:.3f} in band 12, {half:.3f} in band 7")
-    assert quarter < half
+    # Bands 7 and 12 move the same quarter code, so they follow alike at the same gain
+    upper = cases.acquisition_model_response(registers, 1.0e-12, tau_v, 500e-12, params, 0.04, tau_v / 4, 12)
+    lower = cases.acquisition_model_response(registers, 1.0e-12, tau_v, 500e-12, params, 0.04, tau_v / 4, 7)
+    print(f"|H| at 0.04: {upper:.3f} in band 12, {lower:.3f} in band 7")
+    assert upper == pytest.approx(lower, abs=1e-9)

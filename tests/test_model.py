@@ -300,13 +300,13 @@ def test_bandwidth_delay_and_lag_widen():
 
 
 def test_gear_reads_the_register_as_the_logic_does():
-    # tracking moves error * gain / 1024 codes, gain in bits [2:0]; acquisition half a code
+    # tracking moves error * gain / 1024 codes, gain in bits [2:0]; acquisition a quarter code
     # on one or three ones whatever its step of 1 << bits [4:3] on no or four ones
     assert gain.gear("tracking")[2] == pytest.approx(6 / 1024, abs=1e-15)
     assert gain.gear("tracking", {5: 0x8B})[2] == pytest.approx(3 / 1024, abs=1e-15)
-    assert gain.gear("acquisition")[2] == 0.5
-    assert gain.gear("acquisition", {5: 0x98})[2] == 0.5
-    assert gain.gear("acquisition", band=7)[2] == 0.5
+    assert gain.gear("acquisition")[2] == 0.25
+    assert gain.gear("acquisition", {5: 0x98})[2] == 0.25
+    assert gain.gear("acquisition", band=7)[2] == 0.25
     assert gain.gear("acquisition", {5: 0x98}, band=8)[2] == 0.25
     assert gain.gear("tracking")[1] == 16 and gain.gear("acquisition")[1] == 4
 
@@ -525,37 +525,35 @@ def test_figure_helpers():
     # Bands restrict the largest gain; the measured step counts in every group
     assert figures.largest_dac_gain(model_params, model, (3, 4)) / PS == pytest.approx(0.5, abs=1e-9)
     assert figures.largest_dac_gain(higher, model, (3, 4)) / PS == pytest.approx(0.9, abs=1e-9)
-    assert figures.acquisition_groups(model) == [tuple(range(8, 16)), tuple(range(8))]
+    assert figures.acquisition_groups(model) == [tuple(range(16))]
     assert figures.gear_settings({5: 0b001_00_110}) == (pytest.approx(6 / 1024, abs=1e-15), 1)
     with pytest.raises(figures.FigureError):
         figures.band_step_codes(Line(plausible(line_points=points[:2] + points[6:8])))
 
 
 def gear_gain_line(lower, upper):
-    """Line with 0.5 ps a code everywhere but the given gains in bands 0 to 7 and 8 to 15."""
+    """Line with the given gains in bands 0 to 7 and 8 to 15."""
     return [(band, code, (420 + 14 * band) * PS - (lower if band < 8 else upper) * PS * (code - 128))
             for band in range(16) for code in (0, 255)]
 
 
 @needs_logic
-def test_gear_gains_take_each_group_at_its_largest_gain():
+def test_gear_gains_take_each_gear_at_its_largest_gain():
     # Input range 1.6 to 2.4 GHz covers every band of this line somewhere
     for lower, upper in ((0.9, 0.6), (0.6, 0.9)):
         model_params = plausible(line_points=gear_gain_line(lower, upper), dac_gain=0.3 * PS)
         gains = figures.gear_gains(model_params)
-        (high_bands, quarter, high_gain, high_k), (low_bands, half, low_gain, low_k) = gains["acquisition"]
-        assert (high_bands[0], quarter, low_bands[-1], half) == (8, 0.25, 7, 0.5)
-        assert high_gain / PS == pytest.approx(upper, abs=1e-6)
-        assert low_gain / PS == pytest.approx(lower, abs=1e-6)
-        assert low_k == pytest.approx(4 * 0.5 * lower / (2 * 4.0), abs=1e-6)
-        assert high_k == pytest.approx(4 * 0.25 * upper / (2 * 4.0), abs=1e-6)
+        [(bands, quarter, acquisition_gain, acquisition_k)] = gains["acquisition"]
+        largest = max(lower, upper)
+        assert (bands, quarter) == (tuple(range(16)), 0.25)
+        assert acquisition_gain / PS == pytest.approx(largest, abs=1e-6)
+        assert acquisition_k == pytest.approx(4 * 0.25 * largest / (2 * 4.0), abs=1e-6)
 
         # Tracking: 256 counts of 6 / 1024 codes at the largest gain, and a 2-code saturated step
-        largest = max(lower, upper)
         assert gains["tracking"][1] == pytest.approx(256 * 6 / 1024 * largest / 8.0, abs=1e-6)
         assert gains["saturated_step"] / PS == pytest.approx(2 * largest, abs=1e-6)
     lines = figures.gear_gain_lines(model_params)
-    assert len(lines) == 4 and "K = 0.150 at 0.600 ps" in lines[1] and "1.80 ps" in lines[3]
+    assert len(lines) == 3 and "K = 0.113 at 0.900 ps" in lines[0] and "1.80 ps" in lines[2]
 
 
 @needs_logic
@@ -702,22 +700,23 @@ def test_bang_bang_response_garbled():
         gain.bang_bang_response(0.1, 0.7 * PS, 4 * PS, 500 * PS, 0.0, 1, 0.5 * PS, words=10)
 
 
-def test_acquisition_gear_bandwidth_takes_the_half_code():
+def test_acquisition_gear_bandwidth_takes_the_quarter_code():
     # 1.0 ps a code and tau_v 3.8 ps: 2 codes on every unbalanced word would be near 0.26
     ratio, k = gain.gear_bandwidth("acquisition", 1.0 * PS, 3.8 * PS, 625 * PS, 0.0)
-    assert k == pytest.approx(4 * 0.5 * 1.0 / (2 * 3.8), abs=1e-12)
-    expected = gain.bang_bang_bandwidth(1.0 * PS, 3.8 * PS, 625 * PS, 0.0, 0.5, saturated_codes=2)[0]
+    assert k == pytest.approx(4 * 0.25 * 1.0 / (2 * 3.8), abs=1e-12)
+    expected = gain.bang_bang_bandwidth(1.0 * PS, 3.8 * PS, 625 * PS, 0.0, 0.25, saturated_codes=2)[0]
     assert ratio == pytest.approx(expected, abs=1e-12)
     assert ratio < 0.1
 
 
-def test_acquisition_gear_bandwidth_takes_a_quarter_code_in_the_upper_bands():
-    # 1.25 ps a code and tau_v 3.55 ps: half a code is over a tenth, a quarter under it
-    half, k_half = gain.gear_bandwidth("acquisition", 1.25 * PS, 3.55 * PS, 625 * PS, 0.0, band=7)
-    quarter, k_quarter = gain.gear_bandwidth("acquisition", 1.25 * PS, 3.55 * PS, 625 * PS, 0.0, band=12)
-    assert k_half == pytest.approx(2 * k_quarter, abs=1e-12)
-    assert k_quarter == pytest.approx(4 * 0.25 * 1.25 / (2 * 3.55), abs=1e-12)
-    assert quarter < 0.1 < half
+def test_acquisition_gear_bandwidth_is_a_quarter_code_in_every_band():
+    # 1.25 ps a code and tau_v 3.55 ps: half a code would be over a tenth, a quarter is under it
+    low, k_low = gain.gear_bandwidth("acquisition", 1.25 * PS, 3.55 * PS, 625 * PS, 0.0, band=7)
+    high, k_high = gain.gear_bandwidth("acquisition", 1.25 * PS, 3.55 * PS, 625 * PS, 0.0, band=12)
+    assert k_low == pytest.approx(k_high, abs=1e-12)
+    assert k_high == pytest.approx(4 * 0.25 * 1.25 / (2 * 3.55), abs=1e-12)
+    half = gain.bang_bang_bandwidth(1.25 * PS, 3.55 * PS, 625 * PS, 0.0, 0.5, saturated_codes=2)[0]
+    assert high == pytest.approx(low, abs=1e-12) and high < 0.1 < half
 
 
 def test_bang_bang_half_code_with_a_full_saturated_step():

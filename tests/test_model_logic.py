@@ -274,37 +274,32 @@ def moves(logic, ones, s6=1):
     return found
 
 
-def test_acquisition_word_is_worth_a_quarter_code_in_the_upper_bands():
-    assert [logic_model.acquisition_quarters(band) for band in (0, 7, 8, 15)] == [2, 2, 1, 1]
+def test_acquisition_word_is_worth_a_quarter_code_in_every_band():
+    assert [logic_model.acquisition_quarters(band) for band in (0, 7, 8, 15)] == [1, 1, 1, 1]
     assert logic_model.acquisition_fraction(9) == 0.25
     with pytest.raises(ValueError):
         logic_model.acquisition_quarters(16)
 
 
 def test_acquisition_moves_a_fraction_of_a_code_on_one_or_three_ones():
-    # Half a code in bands 0 to 7, so the second word of three ones moves one code
-    assert moves(held_acquisition(band=7), [3, 3, 3, 3]) == [0, 1, 0, 1]
-    assert moves(held_acquisition(band=7), [1, 1, 1, 1]) == [0, -1, 0, -1]
-
-    # A quarter code in bands 8 to 15
-    assert moves(held_acquisition(band=8), [3] * 8) == [0, 0, 0, 1, 0, 0, 0, 1]
-    assert moves(held_acquisition(band=15), [1] * 4) == [0, 0, 0, -1]
+    # A quarter code in every band, so the fourth word of three ones moves one code
+    for band in (0, 7, 8, 15):
+        assert moves(held_acquisition(band=band), [3] * 8) == [0, 0, 0, 1, 0, 0, 0, 1]
+        assert moves(held_acquisition(band=band), [1] * 4) == [0, 0, 0, -1]
 
     # A balanced word or a reversal clears the remainder
-    assert moves(held_acquisition(band=7), [3, 2, 3, 1, 3, 3]) == [0, 0, 0, 0, 0, 1]
-    assert moves(held_acquisition(band=8), [3, 3, 3, 2, 3, 3, 3, 3]) == [0] * 7 + [1]
-    assert moves(held_acquisition(band=7), [1, 3, 1, 3]) == [0, 0, 0, 0]
+    assert moves(held_acquisition(band=7), [3, 3, 3, 2, 3, 3, 3, 3]) == [0] * 7 + [1]
+    assert moves(held_acquisition(band=7), [1, 3, 1, 3, 1, 3]) == [0] * 6
 
     # No or four ones take the gear's step and keep the remainder of that direction
-    assert moves(held_acquisition(band=7), [3, 4, 3, 0, 1]) == [0, 2, 1, -2, 0]
-    assert moves(held_acquisition(band=8), [3, 3, 3, 4, 3]) == [0, 0, 0, 2, 1]
-    assert moves(held_acquisition({5: 0x16}, band=7), [4, 0, 1, 1]) == [4, -4, 0, -1]
+    assert moves(held_acquisition(band=7), [3, 3, 3, 4, 3]) == [0, 0, 0, 2, 1]
+    assert moves(held_acquisition({5: 0x16}, band=7), [4, 0, 1, 1, 1, 1]) == [4, -4, 0, 0, 0, -1]
 
 
 def test_acquisition_run_starts_at_half_a_code():
     # The two words filled during the detector reset keep the counts
     assert moves(entered_acquisition(band=8), [2, 2, 1, 1, 1, 1, 1, 1]) == [0, 0, 0, -1, 0, 0, 0, -1]
-    assert moves(entered_acquisition(band=7), [2, 2, 3, 3, 3]) == [0, 0, 1, 0, 1]
+    assert moves(entered_acquisition(band=7), [2, 2, 3, 3, 3]) == [0, 0, 0, 1, 0]
 
     # A fresh balanced word clears them
     assert moves(entered_acquisition(band=8), [2, 2, 2, 3, 3, 3, 3]) == [0, 0, 0, 0, 0, 0, 1]
@@ -361,7 +356,7 @@ def test_tracking_holds_a_dac_end_inside_the_window():
 def test_short_pattern_defers_to_the_detector():
     # In acquisition, words of three ones move up under a short-line pattern
     logic = held_acquisition(band=7)
-    assert sum(moves(logic, [3] * 8, s6=0)) == 4
+    assert sum(moves(logic, [3] * 8, s6=0)) == 2
     assert logic.state == logic_model.ACQUIRE
 
     # In tracking, balanced words keep the gear under a short-line pattern

@@ -714,8 +714,8 @@ async def response_cases(bench, results, monitors):
     1/sqrt(2) at a tenth of the update rate puts the bandwidth below it.
     The tracking gear is compared with its linearized loop. The acquisition
     gear is compared with the bang-bang run behind the model's bandwidth
-    figure, which carries the band's quarter or half code on every word of
-    one or three ones.
+    figure, which carries a quarter code on every word of one or three
+    ones.
     The logic clears that remainder on a balanced word, so near zero error it
     moves less than the model, and only a gain above the model's fails.
     """
