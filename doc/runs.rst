@@ -123,6 +123,21 @@ cycles, and compares the model with it on the same phase step (the figure of
      - 
      - Stopped 46 minutes into the deck to free the machine for CI.
    * - ff
+     - 744d0f7, rebuilt model, 6 ps step
+     - locked, 56.3 ns after the detector left reset
+     - -0.04 ps at the tap buffers, -0.22 ps at the tap nodes
+     - 39.4 ns to within 1 ps
+     - 52 for the deck, 63 in all
+     - Started in the acquisition gear from DAC 113 at band 14, 7.6 ps late
+       on the band's line at the loop's period, with the bias and DAC nodes
+       held at their levels under switching until 0.25 ns; held at DAC 121.
+       The run overshot to -2.2 ps at 15 ns and stayed within 0.4 ps from
+       25 ns. The model, started from the same preset in the same gear, rang
+       between +4.3 and -3.5 ps from 25 to 55 ns and locked after 92.5 ns,
+       so the trajectory figure is 49.0%, with the parameters that the bench
+       measured in the same run (the lock band's D from its runs at the loop's
+       period).
+   * - ff
      - bf22ace, kit build, 3 ps step
      - not run to lock
      - 
