@@ -27,8 +27,8 @@ acquisition gear at the settled code offset by +tau_v/2 and by -tau_v/2 of line
 delay. Each case must show a count of ones on the right side of half and a DAC
 update of the right sign. At tau_v/2 the detector gives words of one or three
 ones, on which the acquisition gear moves a quarter code, and each
-acquisition run starts its counts at half a code, so the first update still needs
-two fresh words. The deserializer's first word still holds the bits of the
+acquisition run starts its counts at three quarters of a code, so the first fresh
+word of one or three ones moves the DAC. The deserializer's first word still holds the bits of the
 detector reset, so the cases count 16 decisions from the detector's release rather
 than ten. The detector leaves reset only once the whole line has run CASE_SETTLE at
 the case's code, because from its held start it takes about 3 ns to come within 0.1 ps

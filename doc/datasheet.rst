@@ -272,13 +272,13 @@ code (1.6 GHz) and tau_v = 3 ps, and 0.07 at 0.46 ps a code (2.4 GHz) and
 tau_v = 5 ps.
 
 The acquisition gear moves a quarter code on a word of one or three ones in
-every band. It counts quarter codes for each
+every band, which keeps its bandwidth under a tenth of the clk4 rate at every
+corner. Half a code put it at 0.23 at ff in bands 8 to 15 (1.25 ps a code) and at
+0.12 in bands 0 to 7 (1.1 ps a code). The gear counts quarter codes for each
 direction and moves one code when the count reaches four. A balanced word or a
 word of the other sign clears the count, except in the first two words after a
-detector reset, and each acquisition run starts both counts at half a code. This
-keeps the gear's bandwidth under a tenth of the clk4 rate at every corner. Half
-a code put it at 0.23 at ff in bands 8 to 15 (1.25 ps a code) and at 0.12 in
-bands 0 to 7 (1.1 ps a code).
+detector reset, and each acquisition run starts both counts at three quarters of
+a code, so the first such word after a wake or a band change moves the DAC.
 
 A word of no or four ones moves the DAC by the acquisition step, which sets
 how fast the loop slews during cold lock and relock. The acquisition step is

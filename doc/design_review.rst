@@ -250,9 +250,9 @@ Findings of the review of the first loop
      - serious
      - Transistor cycles in the acquisition gear at plus and minus tau_v/2;
        static phase error averaged over the settling run's hold.
-     - ``loop`` bench. The cases run 16 input cycles, because an acquisition
-       run starts its quarter-code counts at half a code and so needs two fresh
-       words for its first update.
+     - ``loop`` bench. The cases run 16 input cycles, because the
+       deserializer's first word after the detector's release still holds the
+       bits of the reset.
    * - DR25
      - Model and behavioural line fitted to the same static data cannot show
        a DAC gain or lag error.

@@ -165,6 +165,14 @@ step. The line bench still reads each band and DAC end as one edge from the
 operating point; its D at tt was 10 to 14% longer than the blocks bench's
 warmed points (CI run of commit 0dd8dc2).
 
+With a quarter code in bands 0 to 7, the late transistor case at ss (tap 8 error
++1.14 ps over its first four cycles, 10 ones in 16) made no DAC update in its 16
+cycles, because each acquisition run started its counts at half a code and the
+case's words of three ones alternated with balanced ones (loop bench, ss, commit
+09efa9d). Each run now starts its counts at three quarters of a code, so the
+first fresh word of one or three ones moves the DAC, as half a code did in bands
+0 to 7 before.
+
 Relock stepped the band inside the lock window
 ----------------------------------------------
 

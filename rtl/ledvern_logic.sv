@@ -587,10 +587,10 @@ module ledvern_logic (
             state_d          = ST_ACQUIRE;
             last_direction_d = '0;
             reversal_count_d = '0;
-            // Start at half a code, so the first move after a wake or a band
-            // change comes as soon as with half-code steps
-            quarters_up_d    = 2'd2;
-            quarters_down_d  = 2'd2;
+            // Start at three quarters of a code, so the first word of one or
+            // three ones after a wake or a band change moves the DAC
+            quarters_up_d    = 2'd3;
+            quarters_down_d  = 2'd3;
             codes_valid_d    = 1'b1;
         end
         if (do_change) begin

@@ -296,10 +296,11 @@ def test_acquisition_moves_a_fraction_of_a_code_on_one_or_three_ones():
     assert moves(held_acquisition({5: 0x16}, band=7), [4, 0, 1, 1, 1, 1]) == [4, -4, 0, 0, 0, -1]
 
 
-def test_acquisition_run_starts_at_half_a_code():
-    # The two words filled during the detector reset keep the counts
-    assert moves(entered_acquisition(band=8), [2, 2, 1, 1, 1, 1, 1, 1]) == [0, 0, 0, -1, 0, 0, 0, -1]
-    assert moves(entered_acquisition(band=7), [2, 2, 3, 3, 3]) == [0, 0, 0, 1, 0]
+def test_acquisition_run_starts_at_three_quarters_of_a_code():
+    # The two words filled during the detector reset keep the counts, and the first
+    # fresh word of one or three ones moves the DAC
+    assert moves(entered_acquisition(band=8), [2, 2, 1, 1, 1, 1, 1, 1]) == [0, 0, -1, 0, 0, 0, -1, 0]
+    assert moves(entered_acquisition(band=7), [2, 2, 3, 3, 3]) == [0, 0, 1, 0, 0]
 
     # A fresh balanced word clears them
     assert moves(entered_acquisition(band=8), [2, 2, 2, 3, 3, 3, 3]) == [0, 0, 0, 0, 0, 0, 1]
