@@ -142,6 +142,32 @@ now the larger. Each acquisition run starts its counts at half a code, so the
 first update from a start at tau_v/2 still comes with the second fresh word and
 the transistor cycles of the loop bench keep their 16 input cycles.
 
+Transistor case at ff off the fitted line (open)
+------------------------------------------------
+
+At ff the settling run locked and held DAC 119 to 120 with +0.52 ps, but the
+early transistor case, started 2 codes above DAC 119, read a tap 8 error of
+-0.18 ps over its first four cycles where the fitted line gives about -1.4 ps,
+and held 7 ones in 16 with no DAC update; the late case read +2.96 ps and passed
+(loop bench, ff, commit 69d0764). The whole transistor deck therefore reads
+about 1.2 ps later than the behavioural line at the same code, and the whole
+transistor loop at ff locked at DAC 121 (commit 744d0f7), where the settling
+runs hold 119 to 120. The fitted line carries the output buffers and
+interpolators as fixed 0.67 fF loads measured at tt, which is one candidate for
+the difference; it has not been run down.
+
+Model rings at ff (open)
+------------------------
+
+At ff the model, started from the settling run's preset, swings between -2.7
+and +3.2 ps from 15 to 35 ns and holds no lock in the span, where the settling
+run settles inside 2 ps (54.6%, loop bench, ff, commit 69d0764), and it rang the
+same way against the whole transistor loop (49.0%, commit 744d0f7). At tt and ss
+it stays within 10 to 13%. The model takes the DTC deck's step of 3.55 ps as
+tau_v at ff, while the detector deck's own slope reads 6.4 ps in every ff run, so
+the model's detector gain may be nearly twice the circuit's there; that has not
+been tried.
+
 Line points read off the operating point
 ----------------------------------------
 
@@ -276,6 +302,19 @@ limit at every corner: sign-off's eight jobs at once stretched the block
 measurements to 4 to 6 minutes and the lock band to about 6, the tt settling run
 then took 13.4 minutes for 129 cycles and printed its static phase error at 24
 minutes, and the transistor cycles beside its hold were still running.
+
+A fifth attempt took the bench to 18 to 19 minutes with up to four other
+simulations running (tt at commit 4188643, ss at 69d0764, doc/runs.rst). The
+line is read in three runs side by side, the lock band is measured beside the
+detector deck as soon as the line's points and the DTC step are in, and the
+transistor cases leave reset after 2 ns of settling rather than 5 and end 17.5
+cycles after their release, so they finish inside the settling run's 64-cycle
+hold. A case begun at the code where the settling run locked now stands when
+the run's mean code over the hold lies within a quarter of the cases' offset,
+where before a one-code difference ran both cases again after the hold. On a
+4 ns cut of the settling deck, keeping ngspice's truncation tolerance at 7 for
+the d_cosim devices (xtrtol) saved 28% of the time but moved the tap 8 edges by
+up to 4.3 ps, so the step control stays as it is.
 
 Line delay at the loop's period differs from single edges
 ---------------------------------------------------------

@@ -232,6 +232,65 @@ once):
      - 22.9 min
      - 26.2 min
 
+With the line read in three runs side by side, the lock band measured beside
+the detector deck and the transistor cases released after 2 ns of settling and
+ended 17.5 cycles after their release, the bench ran on a machine with up to
+four other simulations:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Figure
+     - tt, commit 4188643
+     - ss, commit 09efa9d
+     - ss, commit 69d0764
+   * - Block measurements and lock band
+     - 4.2 min
+     - 4.4 min (no second band pass)
+     - 4.4 min
+   * - Settling run
+     - 121 cycles in 13.1 min (6.5 s a cycle); lock 27.0 ns after release,
+       held at DAC 108 to 109
+     - 145 cycles in 14.4 min (6.0 s a cycle); lock 32.5 ns after release,
+       held at DAC 162 to 163
+     - 157 cycles in 13.5 min (5.2 s a cycle); lock 37.5 ns after release,
+       held at DAC 161
+   * - Static phase error at the tap buffers
+     - -0.38 ps
+     - -0.58 ps
+     - -0.04 ps
+   * - Model comparison
+     - 10.0%
+     - 13.2%
+     - 8.9%
+   * - Transistor cycles (tap 8 error over the first four cycles)
+     - DAC 106: +1.95 ps, 11 ones, DAC up, pass; DAC 112: -2.18 ps, 4 ones,
+       DAC down, pass (5.8 min each)
+     - DAC 157: +1.14 ps, 10 ones, no DAC update, FAIL; DAC 169: -3.07 ps,
+       3 ones, DAC down, pass
+     - DAC 155: +1.91 ps, 10 ones, DAC up, pass; DAC 167: -2.39 ps, 4 ones,
+       DAC down, pass (4.5 min each)
+   * - locked
+     - 1
+     - 0
+     - 1
+   * - Power
+     - 0.45 mW of transistors plus 0.17 mW of logic estimate
+     - 0.44 mW plus 0.21 mW
+     - 0.44 mW plus 0.20 mW
+   * - Whole bench
+     - 17.9 min
+     - 19.2 min
+     - 18.4 min
+
+The tt run's code step came from a line run that opened straight off the
+operating point (0.885 ps a code and a kick of 1.35, against 0.518 and 1.70 once
+the runs opened with a warm-up at commit 7a2be1a). The ss run at 09efa9d had a
+quarter-code acquisition step in every band with the counts started at half a
+code, and its late case made no update (doc/failures.rst, "Line points read off
+the operating point").
+
 In both failed cases the whole transistor deck started with D over 100 ps long,
 because the devices' own charge at the DAC's replica was zero under the .ic, and
 the detector, released 1.4 ns after the input clock, wound up on it. The bench
