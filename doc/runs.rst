@@ -239,16 +239,18 @@ four other simulations:
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 28 28 28
+   :widths: 16 21 21 21 21
 
    * - Figure
      - tt, commit 4188643
      - ss, commit 09efa9d
      - ss, commit 69d0764
+     - ff, commit 69d0764
    * - Block measurements and lock band
      - 4.2 min
      - 4.4 min (no second band pass)
      - 4.4 min
+     - 4.9 min
    * - Settling run
      - 121 cycles in 13.1 min (6.5 s a cycle); lock 27.0 ns after release,
        held at DAC 108 to 109
@@ -256,14 +258,18 @@ four other simulations:
        held at DAC 162 to 163
      - 157 cycles in 13.5 min (5.2 s a cycle); lock 37.5 ns after release,
        held at DAC 161
+     - 121 cycles in 12.2 min (6.1 s a cycle); lock 33.8 ns after release,
+       held at DAC 119 to 120
    * - Static phase error at the tap buffers
      - -0.38 ps
      - -0.58 ps
      - -0.04 ps
+     - +0.52 ps
    * - Model comparison
      - 10.0%
      - 13.2%
      - 8.9%
+     - 54.6% (the model rings, doc/failures.rst)
    * - Transistor cycles (tap 8 error over the first four cycles)
      - DAC 106: +1.95 ps, 11 ones, DAC up, pass; DAC 112: -2.18 ps, 4 ones,
        DAC down, pass (5.8 min each)
@@ -271,17 +277,22 @@ four other simulations:
        3 ones, DAC down, pass
      - DAC 155: +1.91 ps, 10 ones, DAC up, pass; DAC 167: -2.39 ps, 4 ones,
        DAC down, pass (4.5 min each)
+     - DAC 117: +2.96 ps, 12 ones, DAC up, pass; DAC 121: -0.18 ps, 7 ones,
+       no DAC update, FAIL (6.7 min each)
    * - locked
      - 1
      - 0
      - 1
+     - 0
    * - Power
      - 0.45 mW of transistors plus 0.17 mW of logic estimate
      - 0.44 mW plus 0.21 mW
      - 0.44 mW plus 0.20 mW
+     - 0.47 mW plus 0.14 mW (not the power row's corner)
    * - Whole bench
      - 17.9 min
      - 19.2 min
+     - 18.4 min
      - 18.4 min
 
 The tt run's code step came from a line run that opened straight off the
