@@ -29,7 +29,7 @@ def main():
     parser.add_argument("--params-out", help="also write the model parameters here")
     parser.add_argument("--skip-model", action="store_true", help="stop after the block measurements")
     args = parser.parse_args()
-    run = bench.Run(args, "blocks", CELLS)
+    run = bench.Run(args, "blocks", CELLS, yields=True)
     _, _, failures = measure_and_model(run, args.params_out, args.skip_model)
     print(f"blocks bench took {run.minutes():.1f} minutes")
     return 1 if failures else 0

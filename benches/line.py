@@ -14,7 +14,7 @@ CELLS = ["ldv_bias", "ldv_inbuf", "ldv_stage", "ldv_dac", "ldv_tapbuf", "ldv_out
 
 def main():
     args = bench.arguments(__doc__).parse_args()
-    run = bench.Run(args, "line", CELLS)
+    run = bench.Run(args, "line", CELLS, yields=True)
     vdd = run.params["vdd"]
     points = [(band, code) for band in BANDS for code in DAC_ENDS] + [NOMINAL]
     print(f"line bench at {run.settings['name']}: {len(points)} operating points", flush=True)

@@ -307,26 +307,13 @@ def local_line(run, points, tau_v, period, band, lock_code, preset, passes=3):
 
     D at the loop's period differs from the single edges of the blocks measurements by a
     few percent, so each measured band's rows are replaced by the local ones. The first
-    pass measures the chosen band and both neighbours side by side, and later passes move
-    the codes or the band until they bracket lock and preset. Returns the measured bands'
-    rows, the band, lock code, preset and the band's bias and DAC replica levels at each
-    code.
+    pass measures the chosen band alone, and later passes move the codes or the band
+    until they bracket lock and preset. Returns the measured bands' rows, the band, lock
+    code, preset and the band's bias and DAC replica levels at each code.
     """
-    single = Line.from_points(points)
-    plans = {}
-    for candidate in (band - 1, band, band + 1):
-        if 0 <= candidate <= 15:
-            found = (lock_code, preset) if candidate == band else \
-                blocks.lock_and_preset(single, candidate, period, PRESET_TAU * tau_v)
-            plans[candidate] = blocks.band_codes(found)
-    with ThreadPoolExecutor(max_workers=len(plans)) as pool:
-        jobs = {candidate: pool.submit(blocks.measure_band, run, period, candidate, codes,
-                                       f"band{candidate}")
-                for candidate, codes in plans.items()}
-        results = {candidate: job.result() for candidate, job in jobs.items()}
-    measured = {candidate: rows for candidate, (rows, _) in results.items()}
-    levels = {candidate: found for candidate, (_, found) in results.items()}
-
+    measured, levels = {}, {}
+    measured[band], levels[band] = blocks.measure_band(run, period, band, blocks.band_codes((lock_code, preset)),
+                                                       f"band{band}")
     for attempt in range(passes + 1):
         rows = [row for row in points if row[0] not in measured]
         rows += [row for local in measured.values() for row in local]

@@ -21,11 +21,24 @@ def arguments(description):
     return parser
 
 
-class Run:
-    """Corner, run folder, header and leaf netlist of one bench run."""
+# Scheduling priority of the benches that sign-off runs beside the loop bench. The loop
+# bench's chain of runs is the longest, and at equal priority sign-off's parallel jobs
+# stretched it past its time limit, so the shorter benches yield their cores to it.
+YIELDING_NICENESS = 5
 
-    def __init__(self, args, name, cells=spice.LEAVES):
+
+class Run:
+    """Corner, run folder, header and leaf netlist of one bench run.
+
+    A bench that yields lowers its own scheduling priority (and so that of every
+    simulation it starts) by YIELDING_NICENESS.
+    """
+
+    def __init__(self, args, name, cells=spice.LEAVES, yields=False):
         self.started = time.time()
+        if yields:
+            niceness = os.nice(YIELDING_NICENESS)
+            print(f"{name} bench runs at niceness {niceness}, below the loop bench", flush=True)
         if os.environ.get("SIGNOFF_DIR"):
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.settings = spice.corner_from_env()
