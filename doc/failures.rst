@@ -316,6 +316,31 @@ where before a one-code difference ran both cases again after the hold. On a
 the d_cosim devices (xtrtol) saved 28% of the time but moved the tap 8 edges by
 up to 4.3 ps, so the step control stays as it is.
 
+In CI (commit c5a79c9) that form did worse: the three line runs, the samplers
+and the DTC of each of the three loop benches and two blocks benches, with the
+three line benches, put about 28 simulations on the 8 cores at the start (load
+average 16). The line benches took 10 to 11 minutes (6.6 before), the loop
+benches reached their settling runs 12 to 14 minutes in, and all three reached
+the 25-minute limit during them; the logic bench, started 9 minutes in, reached
+its own 10-minute limit. The line and blocks benches now run at niceness 5, so
+that the loop benches, whose chain of runs is the longest, keep their cores,
+and the loop bench measures only the chosen lock band in its first band pass
+(its neighbours had not been needed in any run since the bank's points were
+warmed).
+
+In CI at commit a9f4708 the loop benches reached their settling runs 7 to 8
+minutes in rather than 12 to 14, and the logic bench finished in 6.2 minutes,
+but the settling runs then shared the cores with their own transistor cases and
+the yielding benches (17 to 19 simulations), took 9 to 11 minutes to lock and
+were still in their 64-cycle holds at the 25-minute limit, at every corner. The
+benches' CPU time adds up to about 190 core-minutes, 24 minutes of the whole
+machine, so no ordering fits every bench inside its limit. The settling deck is
+where time can still come from: on its 4 ns cut it takes 592 time points a
+nanosecond, against 188 for the whole transistor deck of the cases, because the
+behavioural line's stages switch on tanh terms 20 mV (input) and 10 mV (rail
+clamp) wide. Softer terms, with the calibration run that already trims the
+line's D, are the next attempt; they have not been tried.
+
 Line delay at the loop's period differs from single edges
 ---------------------------------------------------------
 
