@@ -302,6 +302,12 @@ quarter-code acquisition step in every band with the counts started at half a
 code, and its late case made no update (doc/failures.rst, "Line points read off
 the operating point").
 
+From commit a9f4708 the bench's first band pass measures the chosen band alone.
+At tt that pass now takes band 9 (D = T at DAC 154.3), where the three-band pass
+took band 8; in CI (commits a9f4708 and eb54b9c) the tt settling run locked there
+at DAC 155, but the bench reached its time limit during the hold, and that form
+has not been run to its end at tt outside sign-off.
+
 In both failed cases the whole transistor deck started with D over 100 ps long,
 because the devices' own charge at the DAC's replica was zero under the .ic, and
 the detector, released 1.4 ns after the input clock, wound up on it. The bench

@@ -38,24 +38,24 @@ with their reasons in `signoff/pending`, which CI prints.
 
 | Row of the specification | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| lowest frequency covered | at most 1600 MHz | 1105 MHz | 1068 MHz | 1119 MHz | schematic, `line` bench in CI, commit 0dd8dc2 |
+| lowest frequency covered | at most 1600 MHz | 1105 MHz | 1068 MHz | 1119 MHz | schematic, `line` bench in CI, commit eb54b9c |
 | highest frequency covered | at least 2400 MHz | 3481 MHz | 3023 MHz | 3670 MHz | as above |
 | least band overlap | at least 20% | 74.8% | 67.8% | 78.3% | as above |
 | the same three at doubled wire loads (stretch) | | 1042 / 3376 MHz, 69.7% | 1006 / 2916 MHz, 62.3% | 1056 / 3582 MHz, 73.4% | as above |
-| cold lock, worst input | at most 1500 ns | 470 ns | 480 ns | 556 ns | model fitted by the `blocks` bench in CI, commit 0dd8dc2 |
-| relock from standby | at most 100 ns | 11.4 ns | 34.3 ns | 10.8 ns | as above |
+| cold lock, worst input | at most 1500 ns | 463 ns | 463 ns | 532 ns | model fitted by the `blocks` bench in CI, commit eb54b9c |
+| relock from standby | at most 100 ns | 12.4 ns | 42.5 ns | 56.3 ns (over the 50 ns stretch goal) | as above |
 | harmonic locks from presets | none | 0 | 0 | 0 | as above |
-| loop bandwidth over the update rate | at most 0.1 | 0.044 | 0.029 | 0.065 | as above |
+| loop bandwidth over the update rate | at most 0.1 | 0.043 | 0.026 | 0.063 | as above |
 | Vernier step (stretch, 3 to 5 ps) | | 3.98 ps | 4.30 ps | 3.55 ps | schematic, DTC deck of the `blocks` bench, as above |
-| logic bench failures | none | 1 (listed miss `writes_per_bit_delay`) | | | `logic` bench in CI, commit 0dd8dc2, on the model parameters of commit c8eda1e |
+| logic bench failures | none | 0 of 73 cases | | | `logic` bench in CI, commit eb54b9c, on the model parameters of commit 7a2be1a |
 | calibration failure cases | at least 1 | 6 | | | as above |
 | unknown logic outputs after reset | none | 0 | | | as above |
 | harmonic locks in the logic bench | none | 0 | | | as above |
-| closed loop locks (two runs) | locked | locked | locked | settling run locked | schematic, `loop` bench outside sign-off, commit 4dcc954 (ff: ed86d21), see `doc/runs.rst`; in CI the bench reached its 25-minute limit at every corner (tt after its settling run) |
-| static phase error of tap 8 | at most 5 ps | +0.57 ps | +0.19 ps | +0.90 ps | schematic, settling runs of the same runs, mean over the 64-cycle hold; CI's tt run printed 0.574 ps before its limit |
-| model against the settling run | at most 20% | 17.6% | 10.0% | | model and schematic, the same runs |
-| power at 2 GHz | at most 2 mW | 0.45 mW transistors plus 0.18 mW logic estimate | | | schematic, transistor cycles of the tt run |
-| whole transistor loop | locked | | locked, -0.15 ps (commit eb05998) and +0.28 ps (commit cb2eb28) | | `make loop-full`, see `doc/runs.rst` |
+| closed loop locks (two runs) | locked | locked | locked | settling run locked, early transistor case failed | schematic, `loop` bench outside sign-off, commits 4188643 (tt) and 69d0764 (ss, ff), see `doc/runs.rst`; in CI the bench reached its 25-minute limit at every corner during the settling run's hold |
+| static phase error of tap 8 | at most 5 ps | -0.38 ps | -0.04 ps | +0.52 ps | schematic, settling runs of the same runs, mean over the 64-cycle hold |
+| model against the settling run | at most 20% | 10.0% | 8.9% | 54.6% | model and schematic, the same runs |
+| power at 2 GHz | at most 2 mW | 0.45 mW transistors plus 0.17 mW logic estimate | | | schematic, transistor cycles of the tt run |
+| whole transistor loop | locked | | locked, -0.15 ps (commit eb05998) and +0.28 ps (commit cb2eb28) | locked, -0.04 ps (commit 744d0f7) | `make loop-full`, see `doc/runs.rst` |
 
 Rows with no figure here (jitter, interpolated spacing, interpolator glitches,
 mismatch, the logic's flow) are not built yet and are listed in
@@ -85,11 +85,14 @@ make test     # installs the Python packages, builds the logic, runs the tests a
 
 CI (`.ci/run`) installs what it uses, builds the model, runs `make test`, then
 `signoff run signoff/ledvern.toml` whole, prints `signoff/pending` and each
-bench's minutes. On a clean clone of commit 0dd8dc2 it took 36 minutes on this
-8-core machine (11 for `make test`, 25 for sign-off, held by the loop bench's
-25-minute limit) and ended SIGNOFF OPEN. The loop bench reached that limit at
-every corner: at tt its settling run had locked and printed its static phase
-error, and its transistor cycles were still running.
+bench's minutes. The line and blocks benches lower their own scheduling
+priority, so that under sign-off's parallel jobs the loop bench, whose chain of
+runs is the longest, keeps its cores. On a clean clone of commit eb54b9c it took
+CI_MINUTES minutes on this 8-core machine (MAKE_MINUTES for `make test`,
+SIGNOFF_MINUTES for sign-off) and ended SIGNOFF_VERDICT. The loop bench reached its
+25-minute limit at every corner while its settling runs held lock, because the
+benches' work fills the machine for about 24 minutes; the figures of the loop
+rows above come from runs outside sign-off.
 
 ## Benches
 
