@@ -341,6 +341,11 @@ behavioural line's stages switch on tanh terms 20 mV (input) and 10 mV (rail
 clamp) wide. Softer terms, with the calibration run that already trims the
 line's D, are the next attempt; they have not been tried.
 
+The next CI run, at commit eb54b9c with the same benches, reached the settling
+runs 5.5 to 7 minutes in, and the loop bench finished in 22.0, 22.5 and 23.5
+minutes at tt, ss and ff, so the same sources land on either side of the limit
+from one run to the next.
+
 Line delay at the loop's period differs from single edges
 ---------------------------------------------------------
 

@@ -303,10 +303,56 @@ code, and its late case made no update (doc/failures.rst, "Line points read off
 the operating point").
 
 From commit a9f4708 the bench's first band pass measures the chosen band alone.
-At tt that pass now takes band 9 (D = T at DAC 154.3), where the three-band pass
-took band 8; in CI (commits a9f4708 and eb54b9c) the tt settling run locked there
-at DAC 155, but the bench reached its time limit during the hold, and that form
-has not been run to its end at tt outside sign-off.
+At tt that pass now takes band 9 (D = T at DAC 154.3, 0.643 ps a code), where the
+three-band pass took band 8. In CI at commit eb54b9c the bench ran to its end at
+every corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Figure
+     - tt, band 9
+     - ss, band 3
+     - ff, band 14
+   * - Settling run
+     - 133 cycles in 15.1 min (6.8 s a cycle); lock 33.0 ns after release,
+       held at DAC 155
+     - 157 cycles in 16.1 min (6.2 s a cycle); lock 37.5 ns after release,
+       held at DAC 161
+     - 121 cycles in 15.4 min (7.7 s a cycle); lock 33.8 ns after release,
+       held at DAC 119 to 120
+   * - Static phase error at the tap buffers
+     - -0.54 ps
+     - -0.04 ps
+     - +0.52 ps
+   * - Model comparison
+     - 11.6%
+     - 8.9%
+     - 54.6%
+   * - Transistor cycles
+     - DAC 152: +2.08 ps, 11 ones, DAC up, pass; DAC 158: -1.60 ps, 6 ones,
+       DAC down, pass
+     - DAC 155: +1.91 ps, 10 ones, DAC up, pass; DAC 167: -2.39 ps, 4 ones,
+       DAC down, pass
+     - DAC 117: +2.96 ps, 12 ones, DAC up, pass; DAC 121: -0.18 ps, 7 ones,
+       no DAC update, FAIL
+   * - locked
+     - 1
+     - 1
+     - 0
+   * - Power
+     - 0.46 mW of transistors plus 0.18 mW of logic estimate
+     - 0.44 mW plus 0.20 mW
+     - 0.47 mW plus 0.14 mW
+   * - Whole bench
+     - 22.0 min
+     - 22.5 min
+     - 23.5 min
+
+In the CI run of commit a9f4708, with the same benches, the settling runs locked
+at the same codes, but all three benches reached the 25-minute limit during the
+hold.
 
 In both failed cases the whole transistor deck started with D over 100 ps long,
 because the devices' own charge at the DAC's replica was zero under the .ic, and

@@ -51,10 +51,10 @@ with their reasons in `signoff/pending`, which CI prints.
 | calibration failure cases | at least 1 | 6 | | | as above |
 | unknown logic outputs after reset | none | 0 | | | as above |
 | harmonic locks in the logic bench | none | 0 | | | as above |
-| closed loop locks (two runs) | locked | locked | locked | settling run locked, early transistor case failed | schematic, `loop` bench outside sign-off, commits 4188643 (tt) and 69d0764 (ss, ff), see `doc/runs.rst`; in CI the bench reached its 25-minute limit at every corner during the settling run's hold |
-| static phase error of tap 8 | at most 5 ps | -0.38 ps | -0.04 ps | +0.52 ps | schematic, settling runs of the same runs, mean over the 64-cycle hold |
-| model against the settling run | at most 20% | 10.0% | 8.9% | 54.6% | model and schematic, the same runs |
-| power at 2 GHz | at most 2 mW | 0.45 mW transistors plus 0.17 mW logic estimate | | | schematic, transistor cycles of the tt run |
+| closed loop locks (two runs) | locked | locked | locked | settling run locked, early transistor case failed | schematic, `loop` bench in CI, commit eb54b9c, see `doc/runs.rst` |
+| static phase error of tap 8 | at most 5 ps | -0.54 ps | -0.04 ps | +0.52 ps | schematic, settling runs of the same CI run, mean over the 64-cycle hold |
+| model against the settling run | at most 20% | 11.6% | 8.9% | 54.6% | model and schematic, the same runs |
+| power at 2 GHz | at most 2 mW | 0.46 mW transistors plus 0.18 mW logic estimate | | | schematic, transistor cycles of the tt run |
 | whole transistor loop | locked | | locked, -0.15 ps (commit eb05998) and +0.28 ps (commit cb2eb28) | locked, -0.04 ps (commit 744d0f7) | `make loop-full`, see `doc/runs.rst` |
 
 Rows with no figure here (jitter, interpolated spacing, interpolator glitches,
@@ -88,11 +88,13 @@ CI (`.ci/run`) installs what it uses, builds the model, runs `make test`, then
 bench's minutes. The line and blocks benches lower their own scheduling
 priority, so that under sign-off's parallel jobs the loop bench, whose chain of
 runs is the longest, keeps its cores. On a clean clone of commit eb54b9c it took
-CI_MINUTES minutes on this 8-core machine (MAKE_MINUTES for `make test`,
-SIGNOFF_MINUTES for sign-off) and ended SIGNOFF_VERDICT. The loop bench reached its
-25-minute limit at every corner while its settling runs held lock, because the
-benches' work fills the machine for about 24 minutes; the figures of the loop
-rows above come from runs outside sign-off.
+34 minutes on this 8-core machine (11 for `make test`, 23 for sign-off). The loop
+bench finished in 22.0, 22.5 and 23.5 minutes at tt, ss and ff, close to its
+25-minute limit, because the benches' work fills the machine for about 24
+minutes; in the run before it, at commit a9f4708 with the same benches, it
+reached the limit at every corner. That run ended SIGNOFF FAIL only because the
+pending list still held the three loop rows that it met; they were removed at
+commit 3a0177c.
 
 ## Benches
 
