@@ -193,9 +193,10 @@ Findings of the review of the first loop
        target run once a corner.
      - ``loop`` bench at tt, ss and ff (lock_typical, lock_corners,
        static_phase). ``.ci/run`` prints each bench's minutes. Whole loops in
-       the run record. The bench takes 27 to 32 minutes an operating point on
-       a loaded machine, at its 25-minute limit (design failure "Loop bench
-       over its time limit").
+       the run record. The bench takes 18 to 19 minutes an operating point
+       with a few other simulations running, and 22 to 24 minutes in CI, where
+       one run of the same sources reached its 25-minute limit (design failure
+       "Loop bench over its time limit").
    * - DR17
      - At -40 C transients stopped with a time step too small at vbn or
        iref, and every larger deck failed at steps of 4 ps or more.
