@@ -26,11 +26,11 @@ The transistor cycles are the whole transistor deck alone, started in the
 acquisition gear at the settled code offset by +tau_v/2 and by -tau_v/2 of line
 delay. Each case must show a count of ones on the right side of half and a DAC
 update of the right sign. At tau_v/2 the detector gives words of one or three
-ones, on which the acquisition gear moves a quarter code, and each
-acquisition run starts its counts at three quarters of a code, so the first fresh
-word of one or three ones moves the DAC. The deserializer's first word still holds the bits of the
-detector reset, so the cases count 16 decisions from the detector's release rather
-than ten. The detector leaves reset only once the whole line has run CASE_SETTLE at
+ones, on which the acquisition gear moves a quarter code, and each acquisition
+run starts its counts at three quarters of a code, so the first fresh word of one
+or three ones moves the DAC. The deserializer's first word still holds the bits
+of the detector reset, so the cases count 16 decisions from the detector's
+release rather than ten. The detector leaves reset only once the whole line has run CASE_SETTLE at
 the case's code, because from its held start it takes about 3 ns to come within 0.1 ps
 of its steady delay, and each case ends CASE_SPAN cycles after its sixteenth decision
 cycle. Each case prints its mean tap 8 error over its first four cycles. To save time the

@@ -185,10 +185,14 @@ def clean_edges(edges, delays):
             for edge, (start, delay) in zip(edges, delays)]
 
 
+def first_point(edges):
+    """Index of a run's first edge past its warm-up."""
+    return next(index for index, edge in enumerate(edges) if edge.role != "warm")
+
+
 def temperature_stop(edges):
     """End of a temperature run: the first edge past the warm-up has crossed the line."""
-    first = next(edge for edge in edges if edge.role != "warm")
-    return first.time + SLOW_GAP
+    return edges[first_point(edges)].time + SLOW_GAP
 
 
 def line_deck_body(hier, vdd, edges, stop, high, temperatures=(), max_step=MAX_STEP,
@@ -819,13 +823,13 @@ def measure_line_points(run, period):
 
     # Temperature step on the first bank point, the warm-up run again at the higher temperature
     plan = line_plan(period, part="bank")
-    first = plan[:WARM_EDGES + 1]
+    first = first_point(plan)
     hot = measure.read_wrdata(run.folder / "line_temp0.txt", TAPS)
-    hot_delay = edge_delays(hot, vdd / 2, first)[-1][1]
-    cold_delay = bank_delays[WARM_EDGES][1]
+    hot_delay = edge_delays(hot, vdd / 2, plan[:first + 1])[-1][1]
+    cold_delay = bank_delays[first][1]
     heat = relative_change(cold_delay, hot_delay, TEMPERATURE_STEP)
     print(f"  D changes by {heat * 1e6:+.0f} ppm a kelvin ({(hot_delay - cold_delay) * 1e12:+.2f} ps "
-          f"over {TEMPERATURE_STEP:.0f} K at band {plan[WARM_EDGES].band})", flush=True)
+          f"over {TEMPERATURE_STEP:.0f} K at band {plan[first].band})", flush=True)
     return dict(rows=rows, points=points, heat=heat)
 
 

@@ -164,9 +164,9 @@ class Logic:
     long-line sampler pattern) and by a fraction of a code on a word of one or
     three ones (acquisition_quarters): a count of quarter codes is kept for
     each direction, the DAC moves one code when it reaches four, and a reversal
-    or a balanced word clears it. Both counts start a run at three quarters of a code, and
-    the two words that the deserializer filled during a detector reset do not
-    clear them. A short-line pattern defers to the detector,
+    or a balanced word clears it. Both counts start a run at three quarters of
+    a code, and the two words that the deserializer filled during a detector
+    reset do not clear them. A short-line pattern defers to the detector,
     which reads the same sign from 0 to 2T. A move in the detector's linear
     range (a word of one or three ones, or a tracking update inside the lock
     window) never passes a DAC end: the acquisition gear reads such a word as
