@@ -2,8 +2,10 @@
 """Closed loop in two runs, with the logic through d_cosim
 
 The bench first makes every measurement of the blocks bench at the corner, with the
-same code; the model's own figures (cold lock, relock, harmonic locks, gear
-bandwidths) are the blocks bench's, and this bench leaves them out.
+same code, and takes each from the blocks bench's run beside it when that run made it
+first with the same cells and code (ledvern.shared); the model's own figures (cold
+lock, relock, harmonic locks, gear bandwidths) are the blocks bench's, and this bench
+leaves them out.
 
 The settling run keeps the feedback path on transistors (input buffer, bias, tap
 buffers 0, 1, 2, 4, 6 and 8, samplers, detector and deserializer) with the logic
@@ -112,6 +114,9 @@ HELD_DAC_NODES = tuple(node for node in blocks.DAC_NODES
 # detector leaves reset, and end CASE_SPAN cycles after it leaves
 CASE_SETTLE = 2e-9
 CASE_SPAN = 1.5
+# The cases run beside the settling run's hold at a slightly lower priority, so that on a
+# full machine the settling run, whose hold the bench waits for, keeps its core
+CASE_NICENESS = 2
 # The input clock runs from the start, so the line and its DAC replica are switching when
 # the detector leaves reset on the first clk4 edge after the logic's start-up on its fast
 # clock (over by about 1.5 ns), which comes by RELEASE_BY
@@ -503,10 +508,10 @@ def transistor_deck(run, name, period, fit, code, stop, max_step, saved, state=S
     return "\n".join(lines) + "\n"
 
 
-def run_spice(deck):
+def run_spice(deck, niceness=0):
     """Run a written deck; returns its final time and minutes."""
     started = clock.time()
-    log = spice.run(deck)
+    log = spice.run(deck, niceness=niceness)
     minutes = (clock.time() - started) / 60
     final = spice.figures(log).get("final_time")
     if final is None:
@@ -772,14 +777,14 @@ def transistor_cycles(run, period, fit, centre, tau_v, max_step):
         # A bridge output can stop the start-up on a time step too small; the case is then
         # run once more at 80% of the step, and the log says so
         try:
-            return run_spice(case[3])
+            return run_spice(case[3], CASE_NICENESS)
         except spice.SimError as error:
             notes.append(f"transistor cycles, {case[2]}: {str(error)[-160:]}; run again at "
                          f"{0.8 * max_step * 1e12:.2f} ps")
             body = transistor_deck(run, case[2], period, fit, case[1], stop, 0.8 * max_step, saved,
                                    start_wait=start_wait, after_release=(vdd / 2, span))
             return run_spice(run.deck(case[2], body, "Transistor cycles, second try",
-                                      kit_cells=["INVx2_ASAP7_75t_R"]))
+                                      kit_cells=["INVx2_ASAP7_75t_R"]), CASE_NICENESS)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(attempt, decks))

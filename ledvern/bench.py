@@ -23,8 +23,9 @@ def arguments(description):
 
 # Scheduling priority of the benches that sign-off runs beside the loop bench. The loop
 # bench's chain of runs is the longest, and at equal priority sign-off's parallel jobs
-# stretched it past its time limit, so the shorter benches yield their cores to it.
-YIELDING_NICENESS = 5
+# stretched it past its time limit, so the shorter benches yield their cores to it. At
+# niceness 5 the loop bench still reached its limit in one CI run of two (commit 3a0177c).
+YIELDING_NICENESS = 10
 
 
 class Run:
@@ -36,9 +37,9 @@ class Run:
 
     def __init__(self, args, name, cells=spice.LEAVES, yields=False):
         self.started = time.time()
+        self.name = name
         if yields:
-            niceness = os.nice(YIELDING_NICENESS)
-            print(f"{name} bench runs at niceness {niceness}, below the loop bench", flush=True)
+            self.yield_cores()
         if os.environ.get("SIGNOFF_DIR"):
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.settings = spice.corner_from_env()
@@ -70,6 +71,11 @@ class Run:
         self.hier = Path(args.hier).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         spice.spiceinit(self.folder)
+
+    def yield_cores(self, when=""):
+        """Lower this process's priority, and that of every simulation it starts after."""
+        niceness = os.nice(YIELDING_NICENESS)
+        print(f"{self.name} bench runs at niceness {niceness}{when}, below the loop bench", flush=True)
 
     @property
     def params(self):

@@ -153,15 +153,19 @@ ERROR_PATTERNS = re.compile(
     re.I | re.M)
 
 
-def run(deck, log=None, timeout=None):
-    """Run ngspice in batch in the deck's folder, return the log text; raise on any error."""
+def run(deck, log=None, timeout=None, niceness=0):
+    """Run ngspice in batch in the deck's folder, return the log text; raise on any error.
+
+    niceness lowers the simulation's priority below the calling process's by that much.
+    """
     deck = Path(deck)
     log = Path(log) if log else deck.with_suffix(".log")
     env = dict(os.environ)
     env["OMP_NUM_THREADS"] = "1"
+    lower = (lambda: os.nice(niceness)) if niceness else None
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env,
-                                capture_output=True, text=True, timeout=timeout)
+                                capture_output=True, text=True, timeout=timeout, preexec_fn=lower)
     except subprocess.TimeoutExpired as exc:
         raise SimError(f"{deck}: ngspice timed out after {timeout} s") from exc
     text = result.stdout + result.stderr
