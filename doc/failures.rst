@@ -154,7 +154,56 @@ about 1.2 ps later than the behavioural line at the same code, and the whole
 transistor loop at ff locked at DAC 121 (commit 744d0f7), where the settling
 runs hold 119 to 120. The fitted line carries the output buffers and
 interpolators as fixed 0.67 fF loads measured at tt, which is one candidate for
-the difference; it has not been run down.
+the difference.
+
+The case deck of that run at DAC 121, cut at 8 ns with the tap nodes and the
+bias saved, gives D = 624.74 to 624.85 ps from 3.8 to 7 ns, and the chord of the
+band run between its codes 114 and 130 gives 624.80 ps there; vbn and vbp hold
+their band-run levels to 0.1 mV. So the transistor line in the whole deck, with
+its real output buffers and interpolators, has the band run's D, and the load is
+not the cause. The band run measured codes 104, 114 and 130, picked on edges
+alone, which run 0.7% short of D at the loop's period at band 8, so lock (120.2)
+fell 6 codes above the middle code, and the quadratic through the three codes
+gives 624.28 ps at DAC 121, 0.5 ps short of the chord and the whole deck. The
+settling run locks where that quadratic gives D = T. The lock band and its codes
+were then picked on the line points scaled by the ratio of D at the loop's
+period to D of an edge alone, both at band 8 and mid code (1.00089 at tt,
+0.99059 at ss, 1.00615 at ff), so that the middle code would fall on lock. At ff
+that gave codes 107, 118 and 134 and lock at 120.1, the same within 0.1 code,
+and the early case at DAC 121 again read -0.18 ps, 6 ones and no update; at ss
+it moved the codes the wrong way (band 3 is built from the bank's bits, whose
+sum runs long where band 8 runs short), so a second band run was needed. The
+scaling was taken out again.
+
+Both band runs at ff disagree by 0.45 ps at DAC 118 (627.14 ps measured, 627.59
+ps on the earlier run's chord), so the band run's D carries a few tenths of a
+picosecond of its own. The case deck at DAC 121 reads -0.2 to -0.3 ps at the
+tap nodes and -0.03 ps at the tap buffers, so the buffers add +0.17 ps there,
+against -0.08 to +0.01 ps in the settling runs at ff; the settling runs at ff
+hold +0.5 to +0.76 ps at the buffers over their hold, where the whole transistor
+loop held -0.04 ps. At tt too the cases lean the same way (late case +3.00 ps,
+early case -0.93 ps, both passing), so the whole transistor deck runs about 1 ps
+later than the settling run at the code where the settling run locks.
+
+A third attempt calibrated the behavioural line at the detector's inputs: the
+band run also saved aux 0 and aux 8, the calibration run put tap buffers 0 and 8
+on transistors behind the behavioural line, and the residual became the line's
+D plus its buffers' offset less the measured D plus the transistor line's
+offset. The transistor line's offsets came out at -1.04, +0.12 and -0.64 ps at
+tt and -0.09, -1.34 and +2.19 ps at ff, against +0.04 to +0.11 ps behind the
+behavioural line, so the calibration tilted the polynomial by up to 1.4 ps. Each
+code's last tap 8 edge pairs with the next code's first tap 0 edge, which the
+code change moves, and whether that pair falls inside the window differs
+between the tap nodes and the buffers, 20 ps later. Even read cleanly, the whole
+transistor deck's +0.17 ps against the settling runs' -0.08 to +0.01 ps is too
+small for the 1 to 1.4 ps, so the attempt was taken out rather than mended.
+
+What is left is the band run's own scatter (0.45 ps at DAC 118 between two runs,
+0.5 to 0.65 ps between the quadratic and the whole deck at DAC 121) and the
+settling run's mean error over its hold (+0.5 to +0.76 ps at ff, where the whole
+transistor loop held -0.04 ps). A longer settle of each band code than 5 ns
+(the bias bench's vbn settles to 10 mV in 8.1 ns) is the next thing to try; it
+adds to the loop bench's chain, which is already near its limit.
 
 Model rings at ff (open)
 ------------------------
@@ -165,8 +214,21 @@ run settles inside 2 ps (54.6%, loop bench, ff, commit 69d0764), and it rang the
 same way against the whole transistor loop (49.0%, commit 744d0f7). At tt and ss
 it stays within 10 to 13%. The model takes the DTC deck's step of 3.55 ps as
 tau_v at ff, while the detector deck's own slope reads 6.4 ps in every ff run, so
-the model's detector gain may be nearly twice the circuit's there; that has not
-been tried.
+the model's detector gain may be nearly twice the circuit's there.
+
+Two attempts were run on the model alone against the ff settling run of the CI
+run of commit d8c188c (57.99% there), with its parameters and band rows. With
+tau_v at 1.3 times the DTC step (4.62 ps) the figure stays at 57.7%; at 1.6 and
+1.8 times (5.68 and 6.39 ps) it falls to 34.0%, the model then holding -0.7 ps
+from 15 ns where the run holds -0.6 to -0.9 ps, and the whole difference is in
+the first 16-cycle window (run +3.53 ps, model +5.82 ps). There the run's DAC
+first moves 2 input cycles after the detector's release and the model's 4
+cycles later: the run's release falls inside a clk4 cycle and its first word
+after it reads four ones, while the model's held detector alternates its bits.
+Aligning the two records at their first DAC update as well gives 25.1% at 6.39
+ps and 59.8% at the DTC step. Neither is taken into the bench: the detector
+deck's slope scatters from 4.0 to 6.4 ps between runs at five bits a point, and
+the alignment alone does not bring the figure under 20%.
 
 Line points read off the operating point
 ----------------------------------------
@@ -344,7 +406,47 @@ line's D, are the next attempt; they have not been tried.
 The next CI run, at commit eb54b9c with the same benches, reached the settling
 runs 5.5 to 7 minutes in, and the loop bench finished in 22.0, 22.5 and 23.5
 minutes at tt, ss and ff, so the same sources land on either side of the limit
-from one run to the next.
+from one run to the next. The CI run of commit 3a0177c (same benches) reached
+the limit at all three corners. Its minutes table showed 18.4 to 20.6 minutes
+for them, because the table took a run's end from the last write of its output;
+it now marks a run without its closing line as one that did not end.
+
+A sixth attempt cuts the work beside the loop bench rather than the loop
+bench's own chain. The blocks bench made the same block measurements as the
+loop bench at each corner, so about 27 core-minutes of CI were made twice. The
+two benches now share them (ledvern.shared): whichever reaches a measurement
+first makes it under a file lock, and the other takes its result and files. At
+tt, with the blocks bench started beside the loop bench and no other load, the
+blocks bench took 3.5 minutes and the loop bench 20.2 (commit d8c188c's sources;
+settling run 141 cycles in 14.6 minutes, 6.23 s a cycle, lock 37 ns after the
+detector's release where the run at commit 4188643 locked after 27 ns in band
+8). The line bench alone takes 4.0 minutes of CPU and the blocks bench at
+doubled wire loads 7.8, so the shorter benches now run at niceness 10, and the
+loop bench's transistor cases at niceness 2 beside its own settling run. The
+behavioural line's threshold and clamp terms were widened to 50 mV, which cut
+the time points of the 4 ns cut of the settling deck by 9% and its time by 12%.
+
+In CI at commit d8c188c the loop bench then finished in 19.9, 18.5 and 20.9
+minutes at tt, ss and ff, and the whole CI run in 29 minutes (8 for make test,
+20 for sign-off), SIGNOFF OPEN. But with the wider terms the ss settling run
+held DAC 163 to 164 with -0.73 ps, 3 codes from where the measured band gives
+D = T (160.4), and its late transistor case read +0.68 ps and 8 ones, a fail;
+at ff the run held 120 to 121 with -0.54 ps and its late case failed the same
+way. At commit eb54b9c, with the 20 mV and 10 mV terms, the ss run held 161 with
+-0.04 ps and both cases passed. The calibration run still trimmed D at the
+measured codes to within 0.05 ps, so the wider terms moved the loop's
+equilibrium through something the calibration does not see; the cause was not
+run down, and the terms are back at 20 mV and 10 mV. With them the ss run held
+DAC 160 with +0.23 ps and both cases passed again (loop bench alone beside the
+tt and ff runs, 24.2 minutes).
+
+Looser step control was tried on the same 4 ns cut against a run at a quarter of
+the maximum step. Over the last four cycles, aux 8 less aux 0 reads 8.8 to
+9.1 ps in that run and 8.3 to 9.3 ps at the bench's settings. A reltol of 2e-3
+cut the Newton iterations by 13% but read 9.3 to 10.0 ps, 0.7 ps late on
+average. Keeping trtol at 2 for the d_cosim devices (xtrtol) cut 12% and read
+7.7 to 9.9 ps. Both are left out, because the loop settles to a fraction of a
+picosecond.
 
 Line delay at the loop's period differs from single edges
 ---------------------------------------------------------

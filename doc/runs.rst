@@ -354,6 +354,86 @@ In the CI run of commit a9f4708, with the same benches, the settling runs locked
 at the same codes, but all three benches reached the 25-minute limit during the
 hold.
 
+In the CI run of commit 3a0177c, with the same benches, all three loop benches
+reached the 25-minute limit. From commit d8c188c the blocks and loop benches
+share their block measurements at each corner, the shorter benches run at
+niceness 10, and (at d8c188c only) the behavioural line's threshold and clamp
+terms were 50 mV wide. Its CI run ended SIGNOFF OPEN in 29 minutes (8 for make
+test, 20 for sign-off):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Figure
+     - tt, band 9
+     - ss, band 3
+     - ff, band 14
+   * - Settling run
+     - 141 cycles in 14.7 min (6.25 s a cycle), held at DAC 155
+     - 145 cycles in 13.3 min (5.53 s a cycle), held at DAC 163 to 164
+     - 117 cycles in 13.4 min (6.88 s a cycle), held at DAC 120 to 121
+   * - Static phase error at the tap buffers
+     - -0.21 ps
+     - -0.73 ps
+     - -0.54 ps
+   * - Model comparison
+     - 11.2%
+     - 12.5%
+     - 58.0%
+   * - Transistor cycles (late, early)
+     - pass, pass
+     - DAC 158: +0.68 ps, 8 ones, FAIL; DAC 170: -3.51 ps, 3 ones, pass
+     - DAC 119: +0.53 ps, 8 ones, FAIL; DAC 123: -2.44 ps, 5 ones, pass
+   * - locked
+     - 1
+     - 0
+     - 0
+   * - Whole bench
+     - 19.9 min
+     - 18.5 min
+     - 20.9 min
+
+The widened terms moved the ss and ff equilibria (doc/failures.rst, "Loop bench
+over its time limit"), so they were narrowed again. At the sources of commit
+d8c188c with the 20 mV and 10 mV terms and the lock band picked on scaled points
+(an attempt since taken out; neither change was committed in that form),
+``python3 benches/loop.py --corner <corner>`` run outside CI, three at once with
+no blocks bench beside them, gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Settling run
+     - 133 cycles in 15.9 min (7.18 s a cycle), held at DAC 154
+     - 149 cycles in 15.9 min (6.41 s a cycle), held at DAC 160
+     - 113 cycles in 15.4 min (8.18 s a cycle), held at DAC 119
+   * - Static phase error at the tap buffers
+     - +0.11 ps
+     - +0.23 ps
+     - +0.76 ps
+   * - Model comparison
+     - 15.6%
+     - 9.8%
+     - 53.6%
+   * - Transistor cycles (late, early)
+     - +3.00 ps, 12 ones, pass; -0.93 ps, 6 ones, pass
+     - +2.20 ps, 11 ones, pass; -2.10 ps, 4 ones, pass
+     - +2.96 ps, 10 ones, pass; -0.18 ps, 6 ones, no update, FAIL
+   * - locked
+     - 1
+     - 1
+     - 0
+   * - Whole bench
+     - 21.9 min
+     - 24.2 min (a second band run)
+     - 22.7 min
+
 In both failed cases the whole transistor deck started with D over 100 ps long,
 because the devices' own charge at the DAC's replica was zero under the .ic, and
 the detector, released 1.4 ns after the input clock, wound up on it. The bench

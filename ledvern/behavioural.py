@@ -6,11 +6,11 @@ from .measure import MeasureError
 # Ramp of each behavioural stage, normalized to 0..1 V on 1 pF
 RAMP_CAP = 1e-12
 RAMP_SWING = 0.5
-# Width of the input threshold and of the rail clamp, in volts. At 20 mV and 10 mV a
-# 4 ns cut of the settling run took 2369 time points; at 50 mV each, 2165 and 12% less
-# time. The calibration run trims the line's D to the measured points at either width.
-THRESHOLD_WIDTH = 0.05
-CLAMP_WIDTH = 0.05
+# Width of the input threshold and of the rail clamp, in volts. At 50 mV each a 4 ns cut
+# of the settling run took 9% fewer time points, but the settling runs at ss and ff then
+# held codes 1 to 3 away from where the measured line gives D = T (doc/failures.rst)
+THRESHOLD_WIDTH = 0.02
+CLAMP_WIDTH = 0.01
 # tanh(x) goes from -0.6 to 0.6 over 2 atanh(0.6) = 1.386 of x
 TANH_20_80 = 2 * math.atanh(0.6)
 

@@ -11,11 +11,11 @@ bench_minutes = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench_minutes)
 
 
-def make_run(folder, bench, point, start, stop):
+def make_run(folder, bench, point, start, stop, output="x = 1\nx bench took 1.0 minutes\n"):
     run = folder / bench / point
     run.mkdir(parents=True)
     (run / "command.log.cmd").write_text("python3 benches/x.py\n")
-    (run / "command.log").write_text("x = 1\n")
+    (run / "command.log").write_text(output)
     os.utime(run / "command.log.cmd", (start, start))
     os.utime(run / "command.log", (stop, stop))
 
@@ -24,7 +24,19 @@ def test_minutes_of_each_run(tmp_path):
     make_run(tmp_path, "loop", "tt", 1000.0, 1000.0 + 12 * 60)
     make_run(tmp_path, "line", "ss", 2000.0, 2000.0 + 3 * 60)
     runs = bench_minutes.run_minutes(tmp_path)
-    assert runs == [("line", "ss", pytest.approx(3.0)), ("loop", "tt", pytest.approx(12.0))]
+    assert runs == [("line", "ss", pytest.approx(3.0), True), ("loop", "tt", pytest.approx(12.0), True)]
+
+
+def test_run_stopped_at_its_limit_is_marked(tmp_path, capsys):
+    make_run(tmp_path, "loop", "tt", 1000.0, 1000.0 + 18 * 60, "settling run locked at DAC 155\n")
+    make_run(tmp_path, "loop", "ss", 1000.0, 1000.0 + 2 * 60, "x = 1\nFAIL: not run here\n")
+    make_run(tmp_path, "loop", "ff", 1000.0, 1000.0 + 19 * 60, "loop bench took 19.0 minutes\n")
+    ended = {point: done for _, point, _, done in bench_minutes.run_minutes(tmp_path)}
+    assert ended == {"tt": False, "ss": True, "ff": True}
+    assert bench_minutes.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert out.count("did not end") == 1 and "tt" in out.split("did not end")[0].splitlines()[-1]
+    assert "at least" in out
 
 
 def test_missing_output_fails(tmp_path):

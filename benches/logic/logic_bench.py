@@ -109,6 +109,7 @@ def main():
         sys.exit(f"FAIL: case groups that never reported: {', '.join(missing)}")
     if args.corners != "tt,ss,ff":
         sys.exit(f"FAIL: corners {args.corners} only, so the figures stand for no sign-off")
+    print(f"logic bench took {(time.monotonic() - start) / 60:.1f} minutes")
 
 
 if __name__ == "__main__":
