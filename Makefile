@@ -12,7 +12,7 @@ VVP := build/logic/ledvern_cosim.vvp build/logic/ledvern_cosim_vcd.vvp
 MODEL := build/model/bsimcmg.osdi
 export LEDVERN_OSDI := $(CURDIR)/$(MODEL)
 
-.PHONY: all deps model logic detector loop loop-full line test unit leaves signoff plots $(LEAF_BENCHES) clean
+.PHONY: all deps model logic detector loop loop-full line crossings test unit leaves signoff plots $(LEAF_BENCHES) clean
 
 all: loop
 
@@ -57,6 +57,10 @@ $(LEAF_BENCHES): bench-%: logic $(MODEL)
 	$(PYTHON) -m ledvern.spice benches/$*.sp --corner $(CORNER)
 
 leaves: $(LEAF_BENCHES)
+
+# Every leaf bench at the five crossings of the specification's ranges, outside CI
+crossings: logic $(MODEL)
+	$(PYTHON) scripts/crossings.py --jobs 8
 
 # The detector with its real neighbours takes 30 to 40 minutes, so it runs outside CI
 detector: logic $(MODEL)

@@ -230,6 +230,17 @@ ps and 59.8% at the DTC step. Neither is taken into the bench: the detector
 deck's slope scatters from 4.0 to 6.4 ps between runs at five bits a point, and
 the alignment alone does not bring the figure under 20%.
 
+A third attempt varied one measured parameter at a time on the model alone
+against the ff settling run made outside CI with the 20 mV terms (53.6% there;
+doc/runs.rst): the DAC kick at 0, 1.0 and 1.3 (84.4%, 55.8%, 54.7% against the
+measured 1.58), the DAC lag at 0.5 and 2 ns (54.9%, 58.9% against 0.96 ns), the
+second integrator's comparator weight at 0.1 and 0.5 (41.8%, 65.3% against
+0.268) and the detector offset at zero (59.1%). Over tau_v at 1, 1.4 and 1.8
+times the DTC step with that weight at 0.05 to 0.268, the least was 23.1%
+(1.4 times, weight 0.1). No single measured parameter accounts for the ringing,
+and the first 16-cycle window, where the run's first word after its release
+reads four ones, stays the largest part.
+
 Line points read off the operating point
 ----------------------------------------
 

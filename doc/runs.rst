@@ -434,6 +434,18 @@ no blocks bench beside them, gave:
      - 24.2 min (a second band run)
      - 22.7 min
 
+In CI at commit 13576e3, with the terms back at 20 mV and 10 mV and the
+measurements shared, CI took 34 minutes (12 for make test, 22 for sign-off),
+SIGNOFF OPEN. The settling runs took 133, 157 and 121 cycles in 14.0, 15.1 and
+14.3 minutes (6.34, 5.78 and 7.11 s a cycle) and the loop bench 20.4, 21.1 and
+22.5 minutes at tt, ss and ff. Every loop figure came out as at commit eb54b9c:
+static phase error -0.54, -0.04 and +0.52 ps, model comparison 11.6%, 8.9% and
+54.6%, both transistor cases passing at tt and ss, and at ff the late case
+passing (+2.96 ps, 12 ones) and the early case at DAC 121 failing (-0.18 ps, 7
+ones, no update); power 0.46 mW of transistors plus 0.18 mW of logic estimate at
+tt. The line bench took 5.5 to 7.1 minutes, the blocks bench 0.8 to 4.9 and the
+logic bench 4.9.
+
 In both failed cases the whole transistor deck started with D over 100 ps long,
 because the devices' own charge at the DAC's replica was zero under the .ic, and
 the detector, released 1.4 ns after the input clock, wound up on it. The bench
@@ -448,6 +460,120 @@ reset before the input clock ran, logic outputs came 1 ns late), took 40 minutes
 an operating point: the settling runs at tt and ss locked after first moving
 the DAC 8 codes the wrong way, the model comparison gave 156% and 149%, and both
 transistor cases at ss fell back to the band search (doc/failures.rst).
+
+Crossings
+---------
+
+``make crossings`` (``python3 scripts/crossings.py --jobs 8``) runs every leaf
+bench once at each crossing of the specification's ranges, eight at a time, one
+ngspice thread each, with the rebuilt model. The crossings are ss_cold (ss
+models, 0.665 V, -40 C, capacitors x1.1), ff_hot_low (ff models, 0.665 V,
+125 C, x0.9), ff_hot (ff, 0.735 V, 125 C, x0.9), ss_hot_cap_low (ss, 0.665 V,
+125 C, x0.9) and ff_cold_cap_high (ff, 0.735 V, -40 C, x1.1). Run with the leaf
+benches and cells of commit 13576e3, 27 minutes in all; 67 of 70 runs passed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 16 16
+
+   * - Leaf bench
+     - ss_cold
+     - ff_hot_low
+     - ff_hot
+     - ss_hot_cap_low
+     - ff_cold_cap_high
+   * - ldv_bias
+     - pass (7.8 min)
+     - pass (6.7 min)
+     - pass (7.0 min)
+     - pass (7.0 min)
+     - pass (7.3 min)
+   * - ldv_inbuf
+     - pass (2.1 min)
+     - pass (2.5 min)
+     - pass (2.3 min)
+     - pass (1.9 min)
+     - pass (2.4 min)
+   * - ldv_stage
+     - pass (0.8 min)
+     - pass (0.6 min)
+     - pass (0.5 min)
+     - pass (0.5 min)
+     - pass (0.6 min)
+   * - ldv_dac
+     - pass (1.9 min)
+     - pass (1.3 min)
+     - pass (1.3 min)
+     - pass (1.4 min)
+     - pass (1.7 min)
+   * - ldv_tapbuf
+     - pass (1.9 min)
+     - pass (2.5 min)
+     - pass (2.6 min)
+     - pass (2.0 min)
+     - pass (2.3 min)
+   * - ldv_outbuf
+     - pass (0.6 min)
+     - pass (0.5 min)
+     - pass (0.3 min)
+     - pass (0.6 min)
+     - pass (0.5 min)
+   * - ldv_vdtc
+     - FAIL (0.2 min)
+     - pass (0.3 min)
+     - pass (0.3 min)
+     - pass (0.3 min)
+     - pass (0.3 min)
+   * - ldv_pfd
+     - pass (0.2 min)
+     - pass (0.2 min)
+     - pass (0.1 min)
+     - pass (0.1 min)
+     - pass (0.1 min)
+   * - ldv_cp
+     - FAIL (3.4 min)
+     - pass (1.3 min)
+     - pass (1.3 min)
+     - pass (1.2 min)
+     - pass (1.5 min)
+   * - ldv_int2
+     - FAIL (2.5 min)
+     - pass (0.6 min)
+     - pass (0.7 min)
+     - pass (0.8 min)
+     - pass (1.0 min)
+   * - ldv_cmp
+     - pass (0.9 min)
+     - pass (0.6 min)
+     - pass (0.6 min)
+     - pass (0.6 min)
+     - pass (0.5 min)
+   * - ldv_des4
+     - pass (4.1 min)
+     - pass (3.6 min)
+     - pass (3.9 min)
+     - pass (3.8 min)
+     - pass (3.7 min)
+   * - ldv_sampler
+     - pass (1.9 min)
+     - pass (1.9 min)
+     - pass (1.9 min)
+     - pass (1.9 min)
+     - pass (1.9 min)
+   * - ldv_pi
+     - pass (8.7 min)
+     - pass (8.0 min)
+     - pass (8.1 min)
+     - pass (7.8 min)
+     - pass (8.6 min)
+
+The three failures are all at ss_cold, the slow models at the low supply and
+-40 C. ldv_vdtc's deck saw no edge at x0 or x8 in any cycle, so the starved DTC
+elements did not switch; ldv_bias there gives vbn 0.397 V and vbp 0.251 V, which
+leaves 0.41 V of source-gate drive on the PMOS side at 0.665 V. ldv_cp and
+ldv_int2 stopped at their operating points (time step too small in the
+transient operating point), and both take their bias from the same generator.
+None of the three is mended yet; the failure is listed in signoff/pending.
 
 Maximum step halved
 -------------------

@@ -77,6 +77,10 @@ TEMPERATURE_STEP = 10.0
 # The step-clamped model build allows 6 ps; edges still set their own steps
 MAX_STEP = 6e-12
 DETECTOR_STEP = 3e-12
+# The detector and sampler decks feed only the model, so in the loop bench they are off
+# the chain that leads to the settling run; they run at this much lower priority, so that
+# on a full machine the line, DTC and band runs keep their cores
+OFF_CHAIN_NICENESS = 5
 CODE_NODES = [f"d{bit}" for bit in range(8)] + [f"b{bit}" for bit in range(4)]
 
 
@@ -901,7 +905,7 @@ def measure_detector(run, period, tau):
     differences = detector_plan(tau)
     body, saved, stop, tap0 = detector_deck_body(run.hier, vdd, period, differences)
     deck = run.deck("detector", body, "Detector against dT", kit_cells=["INVx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
-    log = spice.run(deck)
+    log = spice.run(deck, niceness=OFF_CHAIN_NICENESS)
     finals(log, 1, [stop], "detector")
     data = measure.read_wrdata(run.folder / "detector_run.txt", saved)
     measure.check_final_time(data["time"], stop, rel=1e-6)
@@ -938,7 +942,7 @@ def measure_samplers(run, period):
     body, saved, stop, clocks = sampler_deck_body(vdd, period, skews)
     deck = run.deck("samplers", body, "Samplers against the tap 1 clock",
                     kit_cells=["INVx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
-    log = spice.run(deck)
+    log = spice.run(deck, niceness=OFF_CHAIN_NICENESS)
     finals(log, 1, [stop], "sampler")
     data = measure.read_wrdata(run.folder / "sampler_run.txt", saved)
     measure.check_final_time(data["time"], stop, rel=1e-6)

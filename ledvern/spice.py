@@ -198,6 +198,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out")
     parser.add_argument("--param", action="append", default=[], help="name=value")
+    parser.add_argument("--temp", type=float, help="temperature in C over the corner's")
     parser.add_argument("--kit-cell", action="append", default=[])
     args = parser.parse_args(argv)
 
@@ -205,6 +206,8 @@ def main(argv=None):
     for item in args.param:
         key, _, value = item.partition("=")
         settings["params"][key] = float(value)
+    if args.temp is not None:
+        settings["temp"] = args.temp
     name = Path(args.deck).stem
     out = (Path(args.out) if args.out else ROOT / "build" / "bench" / name / args.corner).resolve()
     deck = prepare(Path(args.deck).read_text(), out, settings, kit_cells=args.kit_cell)

@@ -38,23 +38,23 @@ with their reasons in `signoff/pending`, which CI prints.
 
 | Row of the specification | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| lowest frequency covered | at most 1600 MHz | 1105 MHz | 1068 MHz | 1119 MHz | schematic, `line` bench in CI, commit eb54b9c |
+| lowest frequency covered | at most 1600 MHz | 1105 MHz | 1068 MHz | 1119 MHz | schematic, `line` bench in CI, commit 13576e3 |
 | highest frequency covered | at least 2400 MHz | 3481 MHz | 3023 MHz | 3670 MHz | as above |
 | least band overlap | at least 20% | 74.8% | 67.8% | 78.3% | as above |
 | the same three at doubled wire loads (stretch) | | 1042 / 3376 MHz, 69.7% | 1006 / 2916 MHz, 62.3% | 1056 / 3582 MHz, 73.4% | as above |
-| cold lock, worst input | at most 1500 ns | 463 ns | 463 ns | 532 ns | model fitted by the `blocks` bench in CI, commit eb54b9c |
+| cold lock, worst input | at most 1500 ns | 463 ns | 463 ns | 532 ns | model fitted by the `blocks` bench in CI, commit 13576e3 |
 | relock from standby | at most 100 ns | 12.4 ns | 42.5 ns | 56.3 ns (over the 50 ns stretch goal) | as above |
 | harmonic locks from presets | none | 0 | 0 | 0 | as above |
 | loop bandwidth over the update rate | at most 0.1 | 0.043 | 0.026 | 0.063 | as above |
 | Vernier step (stretch, 3 to 5 ps) | | 3.98 ps | 4.30 ps | 3.55 ps | schematic, DTC deck of the `blocks` bench, as above |
-| logic bench failures | none | 0 of 73 cases | | | `logic` bench in CI, commit eb54b9c, on the model parameters of commit 7a2be1a |
+| logic bench failures | none | 0 of 73 cases | | | `logic` bench in CI, commit 13576e3, on the model parameters of commit 7a2be1a |
 | calibration failure cases | at least 1 | 6 | | | as above |
 | unknown logic outputs after reset | none | 0 | | | as above |
 | harmonic locks in the logic bench | none | 0 | | | as above |
-| closed loop locks (two runs) | locked | locked | locked | settling run locked, early transistor case failed | schematic, `loop` bench in CI, commit eb54b9c, see `doc/runs.rst` |
+| closed loop locks (two runs) | locked | locked | locked | settling run locked, early transistor case failed | schematic, `loop` bench in CI, commit 13576e3, see `doc/runs.rst` |
 | static phase error of tap 8 | at most 5 ps | -0.54 ps | -0.04 ps | +0.52 ps | schematic, settling runs of the same CI run, mean over the 64-cycle hold |
 | model against the settling run | at most 20% | 11.6% | 8.9% | 54.6% | model and schematic, the same runs |
-| power at 2 GHz | at most 2 mW | 0.46 mW transistors plus 0.18 mW logic estimate | | | schematic, transistor cycles of the tt run |
+| power at 2 GHz | at most 2 mW | 0.46 mW transistors plus 0.18 mW logic estimate (0.63 mW) | | | schematic, transistor cycles of the tt run |
 | whole transistor loop | locked | | locked, -0.15 ps (commit eb05998) and +0.28 ps (commit cb2eb28) | locked, -0.04 ps (commit 744d0f7) | `make loop-full`, see `doc/runs.rst` |
 
 Rows with no figure here (jitter, interpolated spacing, interpolator glitches,
@@ -85,16 +85,15 @@ make test     # installs the Python packages, builds the logic, runs the tests a
 
 CI (`.ci/run`) installs what it uses, builds the model, runs `make test`, then
 `signoff run signoff/ledvern.toml` whole, prints `signoff/pending` and each
-bench's minutes. The line and blocks benches lower their own scheduling
-priority, so that under sign-off's parallel jobs the loop bench, whose chain of
-runs is the longest, keeps its cores. On a clean clone of commit eb54b9c it took
-34 minutes on this 8-core machine (11 for `make test`, 23 for sign-off). The loop
-bench finished in 22.0, 22.5 and 23.5 minutes at tt, ss and ff, close to its
-25-minute limit, because the benches' work fills the machine for about 24
-minutes; in the run before it, at commit a9f4708 with the same benches, it
-reached the limit at every corner. That run ended SIGNOFF FAIL only because the
-pending list still held the three loop rows that it met; they were removed at
-commit 3a0177c.
+bench's minutes; a run that did not end (one stopped at its time limit) is marked
+so. The blocks and loop benches make the same block measurements at a corner and
+share them: whichever reaches one first makes it, and the other takes its result
+(`ledvern/shared.py`). The line bench and the blocks bench's model lower their
+scheduling priority, and so do the loop bench's detector and sampler decks and
+its transistor cases, so that the loop bench's chain of runs, the longest, keeps
+its cores. On a clean clone of commit 13576e3 CI took 34 minutes on this 8-core
+machine (12 for `make test`, 22 for sign-off), SIGNOFF OPEN; the loop bench
+took 20.4, 21.1 and 22.5 minutes at tt, ss and ff against its 25-minute limit.
 
 ## Benches
 
