@@ -571,3 +571,16 @@ With every wire load doubled at ss, the line bench stopped on a point whose tap 
 edge came after the run's 1.25 ns end, and the blocks bench's detector fit found
 no two positive comparator weights (sign-off run of commit 59cb524). Both feed
 stretch rows only.
+
+DTC, pump and integrator at ss cold (open)
+------------------------------------------
+
+At the crossing of the ss models with the low supply (0.665 V) and -40 C, the
+DTC leaf bench saw no edge at x0 or x8 in any cycle, and the pump and integrator
+leaf benches stopped at their transient operating points with a time step too
+small (make crossings with the leaf benches and cells of commit 13576e3,
+doc/runs.rst). Every other leaf passed there, and every leaf passed at the four
+other crossings. ldv_bias at that crossing gives vbp = 0.251 V, so the starved
+PMOS devices of the DTC elements and the pump have 0.41 V of source-gate drive,
+near their threshold at ss and -40 C; that is the likely cause, and it has not
+been run down. No fix has been made.

@@ -446,6 +446,15 @@ ones, no update); power 0.46 mW of transistors plus 0.18 mW of logic estimate at
 tt. The line bench took 5.5 to 7.1 minutes, the blocks bench 0.8 to 4.9 and the
 logic bench 4.9.
 
+In CI at commit 5450a3b, with the loop bench's detector and sampler decks at
+niceness 5, CI took 33 minutes (11 for make test, 22 for sign-off), SIGNOFF
+OPEN, with every figure as at 13576e3. The settling runs began 4.8 to 5.7
+minutes into the loop bench and locked 13.3 to 14.5 minutes in, and the loop
+bench took 20.2, 21.2 and 22.3 minutes at tt, ss and ff. The blocks bench at
+doubled wire loads gave cold lock 477.5 and 460.2 ns, relock 12.20 and 11.49 ns,
+bandwidth ratio 0.0422 and 0.0624 and Vernier step 3.902 and 3.487 ps at tt and
+ff, and failed its detector fit at ss.
+
 In both failed cases the whole transistor deck started with D over 100 ps long,
 because the devices' own charge at the DAC's replica was zero under the .ic, and
 the detector, released 1.4 ns after the input clock, wound up on it. The bench

@@ -36,25 +36,30 @@ run that made it; the full list of CI's figures is `build/signoff/ledvern/spec/t
 after `signoff run`. Rows that are not built, and rows not yet met, are listed
 with their reasons in `signoff/pending`, which CI prints.
 
+Each cell gives the figure at wire_scale 1, then at wire_scale 2 (every wire
+load doubled, the stand-in for layout), each with its margin to the limit as a
+share of the limit (negative where the limit is missed). "n/m" marks a figure
+that was not measured. All figures come from the CI run of commit 5450a3b
+unless the source column says otherwise.
+
 | Row of the specification | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| lowest frequency covered | at most 1600 MHz | 1105 MHz | 1068 MHz | 1119 MHz | schematic, `line` bench in CI, commit 13576e3 |
-| highest frequency covered | at least 2400 MHz | 3481 MHz | 3023 MHz | 3670 MHz | as above |
-| least band overlap | at least 20% | 74.8% | 67.8% | 78.3% | as above |
-| the same three at doubled wire loads (stretch) | | 1042 / 3376 MHz, 69.7% | 1006 / 2916 MHz, 62.3% | 1056 / 3582 MHz, 73.4% | as above |
-| cold lock, worst input | at most 1500 ns | 463 ns | 463 ns | 532 ns | model fitted by the `blocks` bench in CI, commit 13576e3 |
-| relock from standby | at most 100 ns | 12.4 ns | 42.5 ns | 56.3 ns (over the 50 ns stretch goal) | as above |
-| harmonic locks from presets | none | 0 | 0 | 0 | as above |
-| loop bandwidth over the update rate | at most 0.1 | 0.043 | 0.026 | 0.063 | as above |
-| Vernier step (stretch, 3 to 5 ps) | | 3.98 ps | 4.30 ps | 3.55 ps | schematic, DTC deck of the `blocks` bench, as above |
-| logic bench failures | none | 0 of 73 cases | | | `logic` bench in CI, commit 13576e3, on the model parameters of commit 7a2be1a |
+| lowest frequency covered | at most 1600 MHz | 1105 MHz (31%); 1042 MHz (35%) | 1068 MHz (33%); 1006 MHz (37%) | 1119 MHz (30%); 1056 MHz (34%) | schematic, `line` bench |
+| highest frequency covered | at least 2400 MHz | 3481 MHz (45%); 3376 MHz (41%) | 3023 MHz (26%); 2916 MHz (22%) | 3670 MHz (53%); 3582 MHz (49%) | as above |
+| least band overlap | at least 20% | 74.8% (274%); 69.7% (249%) | 67.8% (239%); 62.3% (212%) | 78.3% (292%); 73.4% (267%) | as above |
+| cold lock, worst input | at most 1500 ns | 463 ns (69%); 478 ns (68%) | 463 ns (69%); n/m | 532 ns (65%); 460 ns (69%) | model fitted by the `blocks` bench; at wire_scale 2 read from the tt and ff runs' logs, because sign-off takes a wire_scale 2 row only when all three corners give it and the ss run fails its detector fit (`blocks_ss_wire2x` in `signoff/pending`) |
+| relock from standby | at most 100 ns | 12.4 ns (88%); 12.2 ns (88%) | 42.5 ns (58%); n/m | 56.3 ns (44%, over the 50 ns stretch goal); 11.5 ns (89%) | as above |
+| harmonic locks from presets | none | 0; 0 | 0; n/m | 0; 0 | as above |
+| loop bandwidth over the update rate | at most 0.1 | 0.043 (57%); 0.042 (58%) | 0.026 (74%); n/m | 0.063 (38%); 0.062 (38%) | as above |
+| Vernier step (stretch, 3 to 5 ps) | 3 to 5 ps | 3.98 ps (33%); 3.90 ps (30%) | 4.30 ps (14%); n/m | 3.55 ps (18%); 3.49 ps (16%) | schematic, DTC deck of the `blocks` bench |
+| closed loop locks (two runs) | locked | locked; n/m | locked; n/m | settling run locked, early transistor case failed (missed); n/m | schematic, `loop` bench, see `doc/runs.rst`; the bench does not run the closed loop at wire_scale 2 (`loop_wire2x`) |
+| static phase error of tap 8 | at most 5 ps | -0.54 ps (89%); n/m | -0.04 ps (99%); n/m | +0.52 ps (90%); n/m | schematic, settling runs, mean over the 64-cycle hold |
+| model against the settling run | at most 20% | 11.6% (42%) | 8.9% (55%) | 54.6% (-173%, missed) | model and schematic, the same runs |
+| power at 2 GHz | at most 2 mW | 0.63 mW (68%): 0.46 mW transistors plus 0.18 mW logic estimate; n/m | | | schematic, transistor cycles of the tt run |
+| logic bench failures | none | 0 of 73 cases | | | `logic` bench, on the model parameters of commit 7a2be1a |
 | calibration failure cases | at least 1 | 6 | | | as above |
 | unknown logic outputs after reset | none | 0 | | | as above |
 | harmonic locks in the logic bench | none | 0 | | | as above |
-| closed loop locks (two runs) | locked | locked | locked | settling run locked, early transistor case failed | schematic, `loop` bench in CI, commit 13576e3, see `doc/runs.rst` |
-| static phase error of tap 8 | at most 5 ps | -0.54 ps | -0.04 ps | +0.52 ps | schematic, settling runs of the same CI run, mean over the 64-cycle hold |
-| model against the settling run | at most 20% | 11.6% | 8.9% | 54.6% | model and schematic, the same runs |
-| power at 2 GHz | at most 2 mW | 0.46 mW transistors plus 0.18 mW logic estimate (0.63 mW) | | | schematic, transistor cycles of the tt run |
 | whole transistor loop | locked | | locked, -0.15 ps (commit eb05998) and +0.28 ps (commit cb2eb28) | locked, -0.04 ps (commit 744d0f7) | `make loop-full`, see `doc/runs.rst` |
 
 Rows with no figure here (jitter, interpolated spacing, interpolator glitches,
@@ -92,8 +97,9 @@ share them: whichever reaches one first makes it, and the other takes its result
 scheduling priority, and so do the loop bench's detector and sampler decks and
 its transistor cases, so that the loop bench's chain of runs, the longest, keeps
 its cores. On a clean clone of commit 13576e3 CI took 34 minutes on this 8-core
-machine (12 for `make test`, 22 for sign-off), SIGNOFF OPEN; the loop bench
-took 20.4, 21.1 and 22.5 minutes at tt, ss and ff against its 25-minute limit.
+machine (12 for `make test`, 22 for sign-off), SIGNOFF OPEN, and on one of
+commit 5450a3b 33 minutes (11 and 22); the loop bench took 20.2, 21.2 and 22.3
+minutes at tt, ss and ff there, against its 25-minute limit.
 
 ## Benches
 
