@@ -285,6 +285,7 @@ Findings of the review of the first loop
      - Only the feedback path on transistors, per-cycle cost printed, budget
        per operating point.
      - ``loop`` bench prints its seconds a cycle; ``.ci/run`` prints each
-       bench's minutes. The block measurements run side by side, the
-       transistor cycles run beside the settling run's hold, and the loop
-       bench stops at once at doubled wire loads.
+       bench's minutes. The block measurements run side by side and are
+       shared with the blocks bench at the same corner (``ledvern/shared.py``,
+       ``tests/test_shared.py``), the transistor cycles run beside the settling
+       run's hold, and the loop bench stops at once at doubled wire loads.
