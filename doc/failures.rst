@@ -582,5 +582,12 @@ small (make crossings with the leaf benches and cells of commit 13576e3,
 doc/runs.rst). Every other leaf passed there, and every leaf passed at the four
 other crossings. ldv_bias at that crossing gives vbp = 0.251 V, so the starved
 PMOS devices of the DTC elements and the pump have 0.41 V of source-gate drive,
-near their threshold at ss and -40 C; that is the likely cause, and it has not
-been run down. No fix has been made.
+near their threshold at ss and -40 C. Run alone with the ss models and
+capacitors at x1.1 (``python3 -m ledvern.spice benches/<leaf>.sp --corner ss
+--param vdd=... --param cap_scale=1.1 --temp ...``, commit 9259f82), the DTC
+passes at -40 C with 0.70 V (step 4.79 ps) and 0.735 V (4.77 ps), and at 0.665 V
+with 0 C (4.72 ps) and 25 C (4.63 ps), so its failure needs the low supply and
+the cold together: the stacked current sources run out of headroom. The pump and
+the integrator also stop at -40 C with 0.70 V, and pass at 0.665 V and 0 C, so
+theirs comes with the cold alone, at the transient operating point, like the
+cold vbn node of DR17. No fix has been made.
