@@ -146,6 +146,18 @@ cycles, and compares the model with it on the same phase step (the figure of
      - Stopped with a time step too small about 11 ns in, the fault traced
        to the kit's model build (doc/failures.rst, "Time step too small at
        -40 C").
+   * - tt
+     - 9259f82, rebuilt model, 6 ps step
+     - locked, 37.0 ns after the detector left reset
+     - +0.29 ps at the tap buffers, +0.24 ps at the tap nodes
+     - 24.0 ns to within 1 ps
+     - 28 for the deck, 33 in all
+     - Started in the acquisition gear from DAC 142 at band 9, 7.3 ps late on
+       the band's line at the loop's period, with the bias and DAC nodes held
+       until 0.25 ns; held at DAC 154, where the settling runs in CI hold 155.
+       The model, from the same preset in the same gear, locks after 38.0 ns
+       and holds -1.11 ps from 20 to 44 ns where the run holds +0.11 to
+       +0.29 ps, so the trajectory figure is 19.2%.
 
 Two-run loop bench
 ------------------
