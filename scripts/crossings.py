@@ -17,8 +17,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["ldv_bias", "ldv_inbuf", "ldv_stage", "ldv_dac", "ldv_tapbuf", "ldv_outbuf", "ldv_vdtc",
-          "ldv_pfd", "ldv_cp", "ldv_int2", "ldv_cmp", "ldv_des4", "ldv_sampler", "ldv_pi"]
+sys.path.insert(0, str(ROOT))
+
+from ledvern.spice import LEAVES  # noqa: E402  (each leaf has its bench, benches/<leaf>.sp)
 # (name, process corner, vdd, temperature, capacitor scale)
 CROSSINGS = [
     ("ss_cold", "ss", 0.665, -40.0, 1.1),
