@@ -28,23 +28,17 @@ def main():
     parser.add_argument("--params-out", help="also write the model parameters here")
     parser.add_argument("--skip-model", action="store_true", help="stop after the block measurements")
     args = parser.parse_args()
-    # At one wire load the loop bench takes this bench's block measurements (or makes them
-    # for it), so they run at the loop bench's priority and the model after them yields
-    run = bench.Run(args, "blocks", CELLS)
-    shares = run.params.get("wire_scale", 1.0) == 1.0
-    if not shares:
-        run.yield_cores()
-    _, _, failures = measure_and_model(run, args.params_out, args.skip_model,
-                                       after_measuring=run.yield_cores if shares else None)
+    # The loop bench's chain of runs is the longest of the sign-off, so this bench yields
+    run = bench.Run(args, "blocks", CELLS, yields=True)
+    _, _, failures = measure_and_model(run, args.params_out, args.skip_model)
     print(f"blocks bench took {run.minutes():.1f} minutes")
     return 1 if failures else 0
 
 
-def measure_and_model(run, params_out=None, skip_model=False, line_ready=None, after_measuring=None):
+def measure_and_model(run, params_out=None, skip_model=False, line_ready=None):
     """The block measurements at the run's corner and the model's figures; returns
     (parameters, DTC step, failures). The loop bench calls this first, with line_ready
-    to start its band runs beside the detector deck. after_measuring(when) is called once
-    the measurements are in."""
+    to start its band runs beside the detector deck."""
     vdd = run.params["vdd"]
     print(f"blocks bench at {run.settings['name']} ({vdd} V, {run.settings['temp']} C, "
           f"wire_scale {run.params.get('wire_scale', 1.0)})", flush=True)
@@ -59,8 +53,6 @@ def measure_and_model(run, params_out=None, skip_model=False, line_ready=None, a
     if params_out:
         save(params, params_out)
     print(f"block measurements took {measured:.1f} minutes", flush=True)
-    if after_measuring is not None:
-        after_measuring(" from here")
     if skip_model:
         return params, dtc, []
 

@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 """Closed loop in two runs, with the logic through d_cosim
 
-The bench first makes every measurement of the blocks bench at the corner, with the
-same code, and takes each from the blocks bench's run beside it when that run made it
-first with the same cells and code (ledvern.shared); the model's own figures (cold
-lock, relock, harmonic locks, gear bandwidths) are the blocks bench's, and this bench
-leaves them out.
+The bench first makes every measurement of the blocks bench at the corner itself,
+with the same code; the model's own figures (cold lock, relock, harmonic locks, gear
+bandwidths) are the blocks bench's, and this bench leaves them out.
 
 The settling run keeps the feedback path on transistors (input buffer, bias, tap
 buffers 0, 1, 2, 4, 6 and 8, samplers, detector and deserializer) with the logic

@@ -8,7 +8,7 @@ import numpy as np
 from model.detector import Detector
 from model.params import BlockParams
 
-from . import linefit, measure, shared, spice
+from . import linefit, measure, spice
 from .linebench import TAPS
 
 EDGE = 15e-12
@@ -966,31 +966,15 @@ def measure_params(run, source=None, line_ready=None):
     only those.
     """
     period = 1e-6 / run.params["lock_mhz"]
-    key = shared.run_key(run, CELLS)
 
-    def made(name, compute, files, describe, *args):
-        return shared.measured(run, key, name, lambda: compute(run, *args), files, describe)
-
-    # The line's runs, the DTC and then the detector (whose plan steps in tau_v), and the
-    # samplers side by side, one ngspice thread each; each is taken from a run of the same
-    # key that made it first (ledvern.shared)
+    # Run the line's runs, the DTC and then the detector (whose plan steps in tau_v), and
+    # the samplers side by side, one ngspice thread each
     with ThreadPoolExecutor(max_workers=4) as pool:
-        points_job = pool.submit(
-            made, "line points", measure_line_points,
-            [line_output("bank"), line_output("ends"), "line_temp0.txt"],
-            lambda found: f"{len(found['rows'])} points, {found['heat'] * 1e6:+.0f} ppm a kelvin", period)
-        step_job = pool.submit(
-            made, "line step", measure_line_step, [line_output("step")],
-            lambda found: (f"{found['gain'] / PS:.3f} ps a code, kick {found['kick']:.3f}, "
-                           f"lag {found['lag'] / PS:.1f} ps, {found['supply'] * 100:+.1f}% a volt"), period)
-        sampler_job = pool.submit(
-            made, "samplers", measure_samplers, ["sampler_run.txt"],
-            lambda lead: f"mean lead {lead / PS:+.2f} ps", period)
-        dtc = made("DTC", measure_dtc, ["dtc"], lambda step: f"step {step / PS:.3f} ps")
-        detector_job = pool.submit(
-            made, "detector", measure_detector, ["detector_run.txt"],
-            lambda fit: (f"step {fit.tau / PS:.3f} ps, offset {fit.offset / PS:+.3f} ps, "
-                         f"weights 1 and {fit.weights[1]:.3f}"), period, dtc)
+        points_job = pool.submit(measure_line_points, run, period)
+        step_job = pool.submit(measure_line_step, run, period)
+        sampler_job = pool.submit(measure_samplers, run, period)
+        dtc = measure_dtc(run)
+        detector_job = pool.submit(measure_detector, run, period, dtc)
         points = points_job.result()
         if line_ready is not None:
             line_ready(points["rows"], dtc)
