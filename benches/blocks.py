@@ -30,15 +30,16 @@ def main():
     args = parser.parse_args()
     # The loop bench's chain of runs is the longest of the sign-off, so this bench yields
     run = bench.Run(args, "blocks", CELLS, yields=True)
-    _, _, failures = measure_and_model(run, args.params_out, args.skip_model)
+    _, _, _, failures = measure_and_model(run, args.params_out, args.skip_model)
     print(f"blocks bench took {run.minutes():.1f} minutes")
     return 1 if failures else 0
 
 
 def measure_and_model(run, params_out=None, skip_model=False, line_ready=None):
     """The block measurements at the run's corner and the model's figures; returns
-    (parameters, DTC step, failures). The loop bench calls this first, with line_ready
-    to start its band runs beside the detector deck."""
+    (parameters, DTC step, tap loads, failures), the loads in farads on the out nodes
+    of tap buffers 0 to 8. The loop bench calls this first, with line_ready to start
+    its band runs beside the detector decks."""
     vdd = run.params["vdd"]
     print(f"blocks bench at {run.settings['name']} ({vdd} V, {run.settings['temp']} C, "
           f"wire_scale {run.params.get('wire_scale', 1.0)})", flush=True)
@@ -47,14 +48,14 @@ def measure_and_model(run, params_out=None, skip_model=False, line_ready=None):
     source = {"bench": "blocks", "corner": run.settings["name"],
               "params": json.dumps(run.params, sort_keys=True), "commit": commit(),
               "command": f"python3 scripts/model_params.py {run.settings['name']}"}
-    params, dtc = blocks.measure_params(run, source, line_ready)
+    params, dtc, loads = blocks.measure_params(run, source, line_ready)
     measured = run.minutes()
     save(params, run.folder / "model_params.json")
     if params_out:
         save(params, params_out)
     print(f"block measurements took {measured:.1f} minutes", flush=True)
     if skip_model:
-        return params, dtc, []
+        return params, dtc, loads, []
 
     # Run the model at the corner
     values, failures = {}, []
@@ -79,12 +80,12 @@ def measure_and_model(run, params_out=None, skip_model=False, line_ready=None):
                "bandwidth_ratio": "{:.4f}"}
     for name, value in values.items():
         print(f"{name} = " + formats[name].format(value))
-    print(f"vernier_step_ps = {dtc / PS:.3f}")
+    print(f"vernier_step_ps = {figures.vernier_step_ps(params):.3f}")
     print("every figure comes from the model fitted at this corner, except vernier_step_ps, "
           "the DTC step measured on transistors")
     for failure in failures:
         print(f"FAIL: {failure}")
-    return params, dtc, failures
+    return params, dtc, loads, failures
 
 
 if __name__ == "__main__":

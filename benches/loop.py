@@ -562,7 +562,7 @@ def main():
         local["found"] = local_line(run, points, tau_v, period, band, lock_code, preset)
 
     ready = None if args.stop_after == "blocks" else measure_lock_band
-    params, dtc, failures = blocks_bench.measure_and_model(run, skip_model=True, line_ready=ready)
+    params, dtc, loads, failures = blocks_bench.measure_and_model(run, skip_model=True, line_ready=ready)
     if args.stop_after == "blocks":
         return 1 if failures else 0
     rows, band, lock_code, preset, levels = local["found"]
@@ -584,7 +584,7 @@ def main():
     # it holds then; they count only if that is the code it holds over the hold, and run
     # again at that code otherwise
     stop = CLOCK_START + args.max_cycles * period
-    body = settling_deck(run, "settling", period, fit, blocks.OUT_LOADS, preset, stop, max_step,
+    body = settling_deck(run, "settling", period, fit, loads, preset, stop, max_step,
                          (vdd / 2, HOLD_CYCLES * period))
     lock_file = run.folder / "settling_lock.txt"
     lock_file.unlink(missing_ok=True)

@@ -9,18 +9,18 @@ from model.detector import Detector
 from model.params import BlockParams
 
 from . import linefit, measure, spice
-from .linebench import TAPS
+from .linebench import TAPS, out_loads
 
 EDGE = 15e-12
 PS = 1e-12
 INPUT_FREQUENCY = (1.6e9, 2.4e9)
 # Leaf cells of the block measurements
-CELLS = ["ldv_bias", "ldv_inbuf", "ldv_stage", "ldv_dac", "ldv_tapbuf", "ldv_vdtc", "ldv_pfd",
-         "ldv_cp", "ldv_int2", "ldv_cmp", "ldv_des4", "ldv_sampler"]
+CELLS = ["ldv_bias", "ldv_inbuf", "ldv_stage", "ldv_dac", "ldv_tapbuf", "ldv_outbuf", "ldv_vdtc",
+         "ldv_pfd", "ldv_cp", "ldv_int2", "ldv_cmp", "ldv_des4", "ldv_sampler", "ldv_pi"]
 # Input capacitance of the output buffer and both interpolator inputs on each tap
-# buffer's out node (taps 0 to 7) and of the dummy buffer on tap 8, as the line
-# bench's charge measurement gives them at tt. They are fixed here, because that
-# run alone would take much of this bench's time.
+# buffer's out node (taps 0 to 7) and of the dummy buffer on tap 8, as the charge
+# measurement gives them at tt. Only the line decks still take these; the detector and
+# sampler decks take the loads measured at the run's corner and wire load.
 OUT_LOADS = [0.67e-15] * 8 + [0.45e-15]
 # Over the longest D, so a band changes only once every edge has left tap 8
 SLOW_GAP = 1.2e-9
@@ -65,8 +65,6 @@ def internal_nodes(cell):
 DAC_NODES = tuple(f"xline.xdac.{node}" for node in internal_nodes("ldv_dac"))
 LEVEL_NODES = BIAS_NODES + DAC_NODES
 LINE_SAVED = TAPS + list(LEVEL_NODES)
-# The step's edges span about 3.5 ns, which can show no slower lag
-LONGEST_LAG = 2e-9
 BANK_BANDS = (0, 1, 2, 4, 15)
 LINE_RUNS = ("bank", "step", "ends")
 MID_CODE = 128
@@ -82,6 +80,20 @@ DETECTOR_STEP = 3e-12
 # on a full machine the line, DTC and band runs keep their cores
 OFF_CHAIN_NICENESS = 5
 CODE_NODES = [f"d{bit}" for bit in range(8)] + [f"b{bit}" for bit in range(4)]
+# Linear deck: shares of the DTC step, each held for some cycles. The detector's own
+# step reads 1.0 to 1.8 times the DTC step, so every share lies inside its linear range.
+LINEAR_SHARES = (0.0, 0.25, -0.25, 0.5, -0.5, 0.75, -0.75)
+LINEAR_CYCLES = 4
+# Saturation deck at the linear deck's step. Integrator 2 reaches its rail 12 to 18
+# cycles into a segment at tt and ff, and the first opposite bit came 13 to 16 cycles
+# into the recovery after 40 cycles at 2 tau_v.
+SATURATED_CYCLES = 20
+RECOVERY_CYCLES = 16
+# Clip levels are searched over 2^(1/8) steps, up to a factor of 4 either way, and the
+# model's first opposite bit may miss the circuit's by this many cycles a segment
+CLIP_GRID = 2 ** (1 / 8)
+CLIP_STEPS = 16
+CLIP_MISS = 1
 
 
 @dataclass
@@ -289,7 +301,8 @@ def fit_step(times, delays, before, floor=0.3e-12):
     so kick is the share of the step taken at once (over 1 when it overshoots) and lag
     the time constant of the rest. times are the middle of each edge's travel. Where
     no sample after the first strays from the last two by more than floor, or 5% of
-    the step, D has followed at once: kick 1 and lag 0.
+    the step, D has followed at once: kick 1 and lag 0. The lag is searched from the
+    first sample's time to the last's, and a lag at either end of that fails.
     """
     times = np.asarray(times, dtype=float)
     delays = np.asarray(delays, dtype=float)
@@ -306,15 +319,23 @@ def fit_step(times, delays, before, floor=0.3e-12):
 
     # Search the lag, with the final value and the tail linear at each. A lag shorter
     # than the first sample would extrapolate a kick of several steps back to the code
-    # change that no edge shows (ff overshoots by 20% and settles within two cycles).
-    best = None
-    for lag in np.geomspace(times.min(), LONGEST_LAG, 400):
+    # change that no edge shows (ff overshoots by 20% and settles within two cycles),
+    # and the edges cannot show one longer than their own span.
+    lags = np.geomspace(times.min(), times.max(), 400)
+    fits = []
+    for lag in lags:
         basis = np.column_stack((np.ones_like(times), np.exp(-times / lag)))
         solution, *_ = np.linalg.lstsq(basis, delays, rcond=None)
-        residual = float(np.sum((basis @ solution - delays) ** 2))
-        if best is None or residual < best[0]:
-            best = (residual, lag, solution)
-    _, lag, (final, tail) = best
+        fits.append((float(np.sum((basis @ solution - delays) ** 2)), solution))
+    best = int(np.argmin([residual for residual, _ in fits]))
+    lag = float(lags[best])
+    final, tail = fits[best][1]
+
+    # A lag at either end of the search was not found, only cut off there
+    if best in (0, lags.size - 1):
+        end = "shortest" if best == 0 else "longest"
+        raise measure.MeasureError(f"the code step's lag sits at the {end} of its search ({lag * 1e12:.0f} ps, "
+                                   f"searched {lags[0] * 1e12:.0f} to {lags[-1] * 1e12:.0f} ps)")
     kick = 1.0 - tail / (before - final)
     if -0.05 < kick < 0.0:
         kick = 0.0
@@ -376,12 +397,49 @@ def relative_change(before, after, change):
 
 # Detector
 
-def detector_plan(tau):
-    """dT of every cycle after the reset: inside the linear range, then saturated."""
-    return [0.0] * 5 + [tau / 2] * 5 + [-tau / 2] * 5 + [2 * tau] * 3 + [-2 * tau] * 4
+def linear_plan(step):
+    """dT of every cycle of the linear deck: each of LINEAR_SHARES of the DTC step in turn."""
+    return [share * step for share in LINEAR_SHARES for _ in range(LINEAR_CYCLES)]
 
 
-def detector_deck_body(hier, vdd, period, differences, reset_cycles=3, first=100e-12):
+def saturation_plan(tau):
+    """dT of every cycle of the saturation deck, at the detector's own step tau.
+
+    Each saturated segment at 2 tau is followed by tau / 2 of the other sign, long
+    enough for the first opposite bit and some recovery after it.
+    """
+    return ([2 * tau] * SATURATED_CYCLES + [-tau / 2] * RECOVERY_CYCLES
+            + [-2 * tau] * SATURATED_CYCLES + [tau / 2] * RECOVERY_CYCLES)
+
+
+def saturated_segments(differences, tau):
+    """(start, stop, recovery stop, sign) of every run of equal dT beyond tau.
+
+    Each such run must be followed by a run of equal dT of the other sign inside
+    the linear range, its recovery.
+    """
+    runs = []
+    start = 0
+    for index in range(1, len(differences) + 1):
+        if index == len(differences) or differences[index] != differences[start]:
+            runs.append((start, index, differences[start]))
+            start = index
+    segments = []
+    for position, (start, stop, difference) in enumerate(runs):
+        if abs(difference) <= tau:
+            continue
+        following = runs[position + 1] if position + 1 < len(runs) else None
+        if following is None or not (0 < -following[2] * np.sign(difference) < tau):
+            raise measure.MeasureError(f"the segment at dT {difference / PS:+.2f} ps has no recovery "
+                                       f"of the other sign inside the linear range after it")
+        segments.append((start, stop, following[1], 1 if difference > 0 else -1))
+    if not segments:
+        raise measure.MeasureError("no dT beyond the detector's step")
+    return segments
+
+
+def detector_deck_body(hier, vdd, period, differences, loads, reset_cycles=3, first=100e-12,
+                       output="detector_run.txt"):
     """Detector from its tap buffers, clk_cmp from ldv_inbuf, tap 8 late by dT each cycle."""
     cycles = reset_cycles + len(differences)
     latency = period / 8 + 12e-12
@@ -410,7 +468,7 @@ def detector_deck_body(hier, vdd, period, differences, reset_cycles=3, first=100
     for tap in (0, 8, 4, 6):
         lines += [f"x{tap} 0 vbench s{tap} tap{tap} INVx2_ASAP7_75t_R",
                   f"xtb{tap} vdd 0 tap{tap} out{tap} t{tap} ldv_tapbuf",
-                  f"cout{tap} out{tap} 0 {OUT_LOADS[tap]:.4e}"]
+                  f"cout{tap} out{tap} 0 {loads[tap]:.4e}"]
     release = first + (reset_cycles - 0.4) * period
     lines += [
         "* release the detector reset mid-cycle",
@@ -435,7 +493,7 @@ def detector_deck_body(hier, vdd, period, differences, reset_cycles=3, first=100
         ".control", "set num_threads=1",
         # The PFD pulses of a few ps need the short step, whatever the model build allows
         f"tran 0.5p {stop:.6e} 0 {DETECTOR_STEP:.3e}",
-        "wrdata detector_run.txt " + " ".join(f"v({name})" for name in saved),
+        f"wrdata {output} " + " ".join(f"v({name})" for name in saved),
         "let final_time = time[length(time)-1]",
         'echo "final_time = $&final_time"',
         "quit", ".endc", ".end",
@@ -471,17 +529,24 @@ def detector_samples(data, level, period, tap0_edges):
 
 @dataclass
 class DetectorFit:
+    """The linear deck's regression: step, offset and integrator gains, with the step's
+    standard error, and the comparator's weight ratio and clip levels once fitted."""
     tau: float
     offset: float
     gain1: float
     gain2: float
-    saturation: tuple
+    tau_error: float = 0.0
     ratio: float = 1.0
+    saturation: tuple = None
 
     @property
     def weights(self):
         """Comparator weights of the two integrators in the model's units."""
         return (1.0, self.ratio * self.gain2)
+
+    def referred(self, v1, v2):
+        """Integrator states in the model's units, seconds of integrated time difference."""
+        return np.asarray(v1) / self.gain1, np.asarray(v2) / (self.gain1 * self.gain2)
 
 
 def comparator_ratio(v1, v2, bits, misses=0.1):
@@ -489,7 +554,8 @@ def comparator_ratio(v1, v2, bits, misses=0.1):
 
     Each bit is taken as the sign of v1 + r v2. The answer is the middle of the range
     of r that reads every bit right, or the value that misreads fewest where no r
-    reads them all; more than a share `misses` of misread bits fails.
+    reads them all; more than a share `misses` of misread bits fails, and so does a
+    range that reaches zero or has no top.
     """
     v1, v2, bits = (np.asarray(a, dtype=float) for a in (v1, v2, bits))
     if not (v1.size == v2.size == bits.size) or v1.size < 4:
@@ -504,21 +570,20 @@ def comparator_ratio(v1, v2, bits, misses=0.1):
     good = [r for r, count in zip(middles, wrong) if count == fewest]
     first = candidates[middles.index(good[0])]
     last = candidates[middles.index(good[-1]) + 1]
+    if first == 0.0:
+        raise measure.MeasureError("the bits set no lower limit on the weight of integrator 2")
     if last == candidates[-1]:
         raise measure.MeasureError("the bits set no upper limit on the weight of integrator 2")
     return 0.5 * (first + last), fewest
 
 
 def fit_detector(differences, v1, v2, bits, linear):
-    """Step, offset, integrator gains and clip levels from the integrator states.
+    """Step, offset and integrator gains from the integrator states of a linear run.
 
     In cycle n the pump adds gain1 (dT[n] + offset - tau (2 bit[n-1] - 1)) to
     integrator 1, and integrator 2 adds gain2 times integrator 1. Only the cycles
     flagged in linear (inside the linear range, integrators off their rails) enter
-    the fits. The clip levels are the largest integrator states over the run,
-    referred to the input: seconds of integrated time difference, as the model
-    counts them. The run may not reach the rails, so they are lower limits. The
-    comparator's weight of integrator 2 comes from the bits (comparator_ratio).
+    the fits. The step's standard error comes from the residuals of its regression.
     """
     differences = np.asarray(differences, dtype=float)
     v1, v2, bits = (np.asarray(a, dtype=float) for a in (v1, v2, bits))
@@ -547,15 +612,105 @@ def fit_detector(differences, v1, v2, bits, linear):
     if tau <= 0:
         raise measure.MeasureError(f"the fed-back bit moves integrator 1 the wrong way (step {tau * 1e12:.2f} ps)")
 
+    # Standard error of the step from the regression's covariance
+    spread = 0.0
+    if len(rows) > 3:
+        residual = increments - basis @ np.array([gain1, swing, shift])
+        covariance = float(residual @ residual) / (len(rows) - 3) * np.linalg.inv(basis.T @ basis)
+        variance = (tau ** 2 * covariance[0, 0] + covariance[1, 1] + 2 * tau * covariance[0, 1]) / gain1 ** 2
+        spread = float(np.sqrt(max(variance, 0.0)))
+
     # Second integrator against the first
     basis2 = np.column_stack((v1[rows], np.ones(len(rows))))
     (gain2, _), *_ = np.linalg.lstsq(basis2, v2[rows] - v2[[n - 1 for n in rows]], rcond=None)
     if gain2 == 0:
         raise measure.MeasureError("integrator 2 does not follow integrator 1")
-    saturation = (float(np.abs(v1).max() / abs(gain1)), float(np.abs(v2).max() / abs(gain1 * gain2)))
-    polarity = 1.0 if gain1 > 0 else -1.0
-    ratio, _ = comparator_ratio(polarity * v1, polarity * v2, bits)
-    return DetectorFit(float(tau), float(shift / gain1), float(gain1), float(gain2), saturation, ratio)
+    return DetectorFit(float(tau), float(shift / gain1), float(gain1), float(gain2), spread)
+
+
+def opposite_cycles(bits, segments):
+    """Cycles into each segment's recovery up to its first bit against the segment's sign
+    (1 for the first cycle), or None where the recovery holds none."""
+    found = []
+    for _, stop, recovery, sign in segments:
+        held = 1 if sign > 0 else 0
+        later = [n for n in range(stop, recovery) if bits[n] != held]
+        found.append(later[0] - stop + 1 if later else None)
+    return found
+
+
+def model_states(detector, differences):
+    """Bits and both integrator states of a model detector, one each a cycle."""
+    detector.reset()
+    bits, first, second = [], [], []
+    for difference in differences:
+        bits.append(detector.step(difference))
+        first.append(detector.first)
+        second.append(detector.second)
+    return np.array(bits), np.array(first), np.array(second)
+
+
+def fit_clips(differences, bits, tau, offset, weights, references, steps=CLIP_STEPS):
+    """Clip levels of the model's two integrators, fitted to the cycles to the first
+    opposite bit after each saturated segment.
+
+    The model, with the fitted step, offset and weights, is run on the same dT for
+    each pair of levels on a grid of CLIP_GRID a step either way of the references
+    (the measured integrator states at the segments' ends, in the model's units), and
+    scores the sum over segments of its distance in cycles from the measured first
+    opposite bit. A recovery with no opposite bit counts as one cycle past its end.
+    Among equal scores the pair nearest the references on the grid is taken, and of
+    those the lower. Returns the levels and, per segment, the measured and model
+    cycles. A best pair on the grid's edge fails, and so does one that misses a
+    segment's cycle by more than CLIP_MISS or whose model integrator takes its
+    largest state of a saturated segment at the segment's last cycle, since it had
+    not clipped there.
+    """
+    differences = np.asarray(differences, dtype=float)
+    bits = np.asarray(bits)
+    if differences.ndim != 1 or bits.shape != differences.shape:
+        raise measure.MeasureError("one bit is needed for each dT")
+    if not np.all(np.isfinite(differences)) or not np.all((bits == 0) | (bits == 1)):
+        raise measure.MeasureError("dT must be finite and bits 0 or 1")
+    if len(references) != 2 or not all(np.isfinite(level) and level > 0 for level in references):
+        raise measure.MeasureError("the references must be two positive levels")
+    segments = saturated_segments(list(differences), tau)
+    measured = opposite_cycles(bits, segments)
+    for (start, stop, recovery, sign), cycles in zip(segments, measured):
+        if cycles is None:
+            raise measure.MeasureError(f"no opposite bit in the {recovery - stop} cycles after the "
+                                       f"{'+' if sign > 0 else '-'}2 tau_v segment")
+
+    # Score every pair of levels on the grid
+    shifts = range(-steps, steps + 1)
+    scored = []
+    for shift1 in shifts:
+        for shift2 in shifts:
+            levels = (references[0] * CLIP_GRID ** shift1, references[1] * CLIP_GRID ** shift2)
+            model = Detector(tau, offset, levels, weights)
+            found = opposite_cycles(model.run(differences), segments)
+            score = sum(abs((cycles if cycles is not None else recovery - stop + 1) - wanted)
+                        for cycles, wanted, (_, stop, recovery, _) in zip(found, measured, segments))
+            scored.append((score, shift1 ** 2 + shift2 ** 2, shift1 + shift2, shift1, shift2, levels, found))
+    score, _, _, shift1, shift2, levels, found = min(scored, key=lambda item: item[:5])
+    if steps in (abs(shift1), abs(shift2)):
+        raise measure.MeasureError(f"the clip levels sit at the edge of their search "
+                                   f"({levels[0] / PS:.1f} and {levels[1] / PS:.1f} ps)")
+    for cycles, wanted, (_, stop, recovery, sign) in zip(found, measured, segments):
+        if cycles is None or abs(cycles - wanted) > CLIP_MISS:
+            raise measure.MeasureError(f"no clip levels give the first opposite bit after the "
+                                       f"{'+' if sign > 0 else '-'}2 tau_v segment within {CLIP_MISS} cycle "
+                                       f"of cycle {wanted} (model {cycles if cycles is not None else 'none'})")
+
+    # Each integrator of the fitted model must clip inside every saturated segment
+    _, first, second = model_states(Detector(tau, offset, levels, weights), differences)
+    for start, stop, _, sign in segments:
+        for number, states in ((1, first), (2, second)):
+            if start + int(np.argmax(sign * states[start:stop])) == stop - 1:
+                raise measure.MeasureError(f"integrator {number} of the fitted model takes its largest "
+                                           f"state at the end of the {'+' if sign > 0 else '-'}2 tau_v "
+                                           f"segment, so it had not clipped")
+    return levels, list(zip(measured, found))
 
 
 def segment_densities(differences, bits):
@@ -585,10 +740,12 @@ def sampler_skews():
     return [s * 1e-12 for s in range(-21, 10, 3)]
 
 
-def sampler_deck_body(vdd, period, skews):
+def sampler_deck_body(vdd, period, skews, loads):
     """Three samplers on one tap 1 buffer; data rising and falling by skew before the clock.
 
-    The third sampler reads a steady low tap and only loads the clock, as in the IP.
+    The third sampler reads a steady low tap and only loads the clock, as in the IP. The
+    clock buffer stands for tap 1 and the data buffers for taps 2, 4 and 6, each with
+    that tap's load on its out node.
     """
     first = period + 100e-12
     clocks = [first + k * period for k in range(len(skews) + 1)]
@@ -603,10 +760,10 @@ def sampler_deck_body(vdd, period, skews):
         f"vf sf 0 pwl({pwl_text(clock_pwl(falls, high, vdd))})",
         "vq sq 0 {vdd}",
     ]
-    for name in ("c", "r", "f", "q"):
+    for name, tap in (("c", 1), ("r", 2), ("f", 4), ("q", 6)):
         lines += [f"x{name} 0 vbench s{name} tap_{name} INVx2_ASAP7_75t_R",
                   f"xtb{name} vdd 0 tap_{name} out_{name} aux_{name} ldv_tapbuf",
-                  f"cout{name} out_{name} 0 {OUT_LOADS[0]:.4e}"]
+                  f"cout{name} out_{name} 0 {loads[tap]:.4e}"]
     lines += [
         "xsr vdd 0 aux_c aux_r qr ldv_sampler",
         "xsf vdd 0 aux_c aux_f qf ldv_sampler",
@@ -898,48 +1055,90 @@ def measure_dtc(run):
     return step
 
 
-def measure_detector(run, period, tau):
-    """Step, offset and clip levels of the detector from its integrators, and its bit density."""
+def detector_run(run, period, differences, loads, name, title):
+    """Integrator states and bits of one detector deck, one each a cycle."""
     vdd = run.params["vdd"]
-    started = clock.time()
-    differences = detector_plan(tau)
-    body, saved, stop, tap0 = detector_deck_body(run.hier, vdd, period, differences)
-    deck = run.deck("detector", body, "Detector against dT", kit_cells=["INVx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
+    output = f"{name}_run.txt"
+    body, saved, stop, tap0 = detector_deck_body(run.hier, vdd, period, differences, loads, output=output)
+    deck = run.deck(name, body, title, kit_cells=["INVx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
     log = spice.run(deck, niceness=OFF_CHAIN_NICENESS)
-    finals(log, 1, [stop], "detector")
-    data = measure.read_wrdata(run.folder / "detector_run.txt", saved)
+    finals(log, 1, [stop], name.replace("_", " "))
+    data = measure.read_wrdata(run.folder / output, saved)
     measure.check_final_time(data["time"], stop, rel=1e-6)
-    v1, v2, bits = detector_samples(data, vdd / 2, period, tap0)
-    linear = np.abs(np.asarray(differences)) < tau
-    fit = fit_detector(differences, v1, v2, bits, linear)
+    return detector_samples(data, vdd / 2, period, tap0)
 
-    # Bit density against dT, beside the model's at the fitted figures
+
+def measure_detector(run, period, step, loads):
+    """Step, offset, comparator weights and clip levels of the detector in two decks.
+
+    The linear deck steps dT through shares of the DTC step and gives the detector's
+    own step tau_v, its offset and the comparator's weights. The saturation deck then
+    runs at 2 tau_v and back at tau_v / 2 of the other sign, and the clip levels are
+    fitted to its cycles to the first opposite bit (fit_clips).
+    """
+    started = clock.time()
+
+    # Regress step and offset on the linear deck
+    linear = linear_plan(step)
+    v1, v2, bits = detector_run(run, period, linear, loads, "detector_linear", "Detector inside its linear range")
+    fit = fit_detector(linear, v1, v2, bits, [True] * len(linear))
+    widest = max(abs(value) for value in linear)
+    if widest >= fit.tau:
+        raise measure.MeasureError(f"the linear deck reaches {widest / PS:.2f} ps, outside the "
+                                   f"detector's step of {fit.tau / PS:.2f} ps")
+
+    # Weigh the integrators on the linear deck's decisions. The comparator's second input
+    # pair compresses at the saturation deck's states (0.4 V on integrator 2 at tt), so
+    # there the fitted clip of integrator 2 takes up the compression.
+    polarity = 1.0 if fit.gain1 > 0 else -1.0
+    fit.ratio, _ = comparator_ratio(polarity * v1, polarity * v2, bits)
+    print(f"  detector linear deck: step {fit.tau / PS:.3f} ps (standard error {fit.tau_error / PS:.3f} ps), "
+          f"offset {fit.offset / PS:+.3f} ps, comparator weights 1 and {fit.weights[1]:.3f} "
+          f"({(clock.time() - started) / 60:.1f} min)", flush=True)
+
+    # Saturate both ways at the fitted step
+    saturated = saturation_plan(fit.tau)
+    s1, s2, saturated_bits = detector_run(run, period, saturated, loads, "detector_saturation",
+                                          "Detector saturated and back")
+    print(f"  detector saturation deck done at {(clock.time() - started) / 60:.1f} min", flush=True)
+    segments = saturated_segments(saturated, fit.tau)
+    for start, stop, _, sign in segments:
+        if list(saturated_bits[stop - 2:stop]) != [int(sign > 0)] * 2:
+            raise measure.MeasureError(f"the detector is not saturated at the end of the "
+                                       f"{'+' if sign > 0 else '-'}2 tau_v segment")
+
+    # Fit the clips about the states the circuit reached at the segments' ends
+    first, second = fit.referred(s1, s2)
+    ends = [stop - 1 for _, stop, _, _ in segments]
+    references = (float(np.mean(np.abs(first[ends]))), float(np.mean(np.abs(second[ends]))))
+    for start, stop, _, sign in segments:
+        last, before = sign * first[stop - 1], sign * first[stop - 2]
+        print(f"  {'+' if sign > 0 else '-'}2 tau_v segment of {stop - start} cycles: integrator 1 at "
+              f"{last / PS:.1f} ps (rising {(last - before) / PS:+.2f} ps in the last cycle), integrator 2 at "
+              f"{sign * second[stop - 1] / PS:.1f} ps", flush=True)
+    fit.saturation, cycles = fit_clips(saturated, saturated_bits, fit.tau, fit.offset, fit.weights, references)
+    for (_, _, _, sign), (wanted, found) in zip(segments, cycles):
+        print(f"  first opposite bit after the {'+' if sign > 0 else '-'}2 tau_v segment: cycle {wanted} "
+              f"(model {found if found is not None else 'none'})", flush=True)
+
+    # Bit density against dT in the linear deck, beside the model's at the fitted figures
     model = Detector(fit.tau, fit.offset, fit.saturation, fit.weights)
-    predicted = model.run(differences)
-    measured = segment_densities(differences, bits)
-    expected = segment_densities(differences, predicted)
-    for (difference, density, count), (_, wanted, _) in zip(measured, expected):
+    for (difference, density, count), (_, wanted, _) in zip(segment_densities(linear, bits),
+                                                            segment_densities(linear, model.run(linear))):
         print(f"  detector at dT {difference / PS:+6.2f} ps: {density:.3f} ones over {count} bits "
               f"(model {wanted:.3f})", flush=True)
-    # The last two bits of each saturated run must agree with the sign of dT
-    for index, difference in enumerate(differences):
-        following = differences[index + 1] if index + 1 < len(differences) else None
-        if abs(difference) > fit.tau and following != difference:
-            if list(bits[index - 1:index + 1]) != [int(difference > 0)] * 2:
-                raise measure.MeasureError(f"the detector is not saturated at dT {difference / PS:+.2f} ps")
-    print(f"  detector: step {fit.tau / PS:.3f} ps, offset {fit.offset / PS:+.3f} ps, "
-          f"clip levels at least {fit.saturation[0] / PS:.1f} and {fit.saturation[1] / PS:.1f} ps, "
-          f"comparator weights 1 and {fit.weights[1]:.3f} "
-          f"({(clock.time() - started) / 60:.1f} min)", flush=True)
+    print(f"  detector: step {fit.tau / PS:.3f} ps, offset {fit.offset / PS:+.3f} ps, clip levels "
+          f"{fit.saturation[0] / PS:.1f} and {fit.saturation[1] / PS:.1f} ps, comparator weights 1 and "
+          f"{fit.weights[1]:.3f} ({(clock.time() - started) / 60:.1f} min)", flush=True)
     return fit
 
 
-def measure_samplers(run, period):
+def measure_samplers(run, period, loads):
     """Lead that a rising or falling tap needs on tap 1 to be read as its new level."""
     vdd = run.params["vdd"]
     started = clock.time()
     skews = sampler_skews()
-    body, saved, stop, clocks = sampler_deck_body(vdd, period, skews)
+    body, saved, stop, clocks = sampler_deck_body(vdd, period, skews, loads)
     deck = run.deck("samplers", body, "Samplers against the tap 1 clock",
                     kit_cells=["INVx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
     log = spice.run(deck, niceness=OFF_CHAIN_NICENESS)
@@ -957,24 +1156,36 @@ def measure_samplers(run, period):
     return 0.5 * (rise + fall)
 
 
-def measure_params(run, source=None, line_ready=None):
-    """Every block measurement at the run's corner, as model parameters, and the DTC step.
+def measure_loads(run):
+    """Load on each tap buffer's out node at the run's corner and wire load, taps 0 to 8."""
+    started = clock.time()
+    loads = out_loads(run)
+    measure.check_count(loads, 9, "tap loads")
+    print(f"  tap loads measured in {(clock.time() - started) / 60:.1f} min", flush=True)
+    return loads
 
-    line_ready(rows, tau_v), when given, is called with the line's (band, code, D) rows
-    at codes 0, MID_CODE and 255 once they and the DTC step are in, while the code step,
+
+def measure_params(run, source=None, line_ready=None):
+    """Every block measurement at the run's corner, as model parameters, the DTC step,
+    and the loads on the tap buffers' out nodes (farads, taps 0 to 8).
+
+    line_ready(rows, step), when given, is called with the line's (band, code, D) rows
+    at codes 0, MID_CODE and 255 and the DTC step once they are in, while the code step,
     the detector and the samplers still run, so that a caller can start work that needs
-    only those.
+    only those. The detector's own step tau_v comes later, from the detector decks.
     """
     period = 1e-6 / run.params["lock_mhz"]
 
-    # Run the line's runs, the DTC and then the detector (whose plan steps in tau_v), and
-    # the samplers side by side, one ngspice thread each
+    # Run the line's runs, the loads, the DTC and then the detector (whose decks step in
+    # the DTC step and then in its own), and the samplers side by side, one ngspice
+    # thread each
     with ThreadPoolExecutor(max_workers=4) as pool:
         points_job = pool.submit(measure_line_points, run, period)
         step_job = pool.submit(measure_line_step, run, period)
-        sampler_job = pool.submit(measure_samplers, run, period)
+        loads = measure_loads(run)
+        sampler_job = pool.submit(measure_samplers, run, period, loads)
         dtc = measure_dtc(run)
-        detector_job = pool.submit(measure_detector, run, period, dtc)
+        detector_job = pool.submit(measure_detector, run, period, dtc, loads)
         points = points_job.result()
         if line_ready is not None:
             line_ready(points["rows"], dtc)
@@ -983,15 +1194,14 @@ def measure_params(run, source=None, line_ready=None):
         sampler = sampler_job.result()
     # the settled D of the code step, from the bank run's edge alone at band 8 mid code
     rows = points["rows"] + [(8, MID_CODE + STEP_CODES, points["points"][(8, MID_CODE)] + step["change"])]
-    # tau_v is the DTC deck's step. The detector deck reads five bits a point, which fixes
-    # its offset and weights but scatters its own slope from 4.0 to 6.4 ps between runs.
-    print(f"  tau_v {dtc * 1e12:.3f} ps from the DTC deck (the detector deck's slope gives "
-          f"{detector.tau * 1e12:.3f} ps)", flush=True)
+    print(f"  tau_v from the detector deck {detector.tau / PS:.3f} ps (standard error "
+          f"{detector.tau_error / PS:.3f} ps)", flush=True)
+    print(f"  vernier step from the DTC deck {dtc / PS:.3f} ps", flush=True)
     params = BlockParams(
         corner=run.settings["name"], vdd=run.params["vdd"], temperature=float(run.settings["temp"]),
         line_points=rows, dac_gain=step["gain"], dac_lag=step["lag"], dac_kick=step["kick"],
-        supply_sensitivity=step["supply"], temperature_sensitivity=points["heat"], tau_v=dtc,
-        detector_offset=detector.offset, integrator_saturation=list(detector.saturation),
+        supply_sensitivity=step["supply"], temperature_sensitivity=points["heat"], tau_v=detector.tau,
+        vernier_step=dtc, detector_offset=detector.offset, integrator_saturation=list(detector.saturation),
         detector_weights=list(detector.weights), sampler_offset=sampler,
         input_frequency=list(INPUT_FREQUENCY), source=source)
-    return params, dtc
+    return params, dtc, loads

@@ -62,12 +62,15 @@ def evaluate(coefficients, code):
 
 
 def code_for_delay(coefficients, delay, low, high):
-    """Real-valued code in [low, high] where the polynomial gives `delay`."""
+    """Real-valued code strictly inside (low, high) where the polynomial gives `delay`.
+
+    A delay at either end of the range fails, as one beyond it does.
+    """
     grid = np.linspace(low, high, 4 * int(high - low) + 1)
     values = np.polynomial.polynomial.polyval(grid, coefficients)
     if np.any(np.diff(values) >= 0):
         raise measure.MeasureError("D does not fall with the code over the fitted range")
-    if not values[-1] <= delay <= values[0]:
+    if not values[-1] < delay < values[0]:
         raise measure.MeasureError(
             f"{delay * 1e12:.1f} ps lies outside {values[-1] * 1e12:.1f} to {values[0] * 1e12:.1f} ps")
     return float(np.interp(delay, values[::-1], grid[::-1]))

@@ -17,6 +17,7 @@ PRESET_CODES = (0, MID_CODE, CODES - 1)
 COARSE_INPUTS = 33
 SUPPLY_STEP = 0.02
 TEMPERATURE_STEP = 10.0
+BAND_STEP_FIELD = (4, 124)
 
 
 class FigureError(RuntimeError):
@@ -34,7 +35,10 @@ def worst(values, what):
 
 
 def band_step_codes(line):
-    """DAC codes of one band step at mid code, rounded to the control field's units of 4."""
+    """DAC codes of one band step at mid code, rounded to the control field's units of 4.
+
+    A step outside the field's range of 4 to 124 codes fails.
+    """
     steps = []
     for band in line.bands:
         if band + 1 in line.fits:
@@ -42,7 +46,11 @@ def band_step_codes(line):
             steps.append(rise / line.dac_gain(band, float(MID_CODE)))
     if not steps:
         raise FigureError("two adjacent measured bands are needed for the band step")
-    return int(np.clip(4 * round(float(np.median(steps)) / 4), 4, 124))
+    step = 4 * round(float(np.median(steps)) / 4)
+    if not BAND_STEP_FIELD[0] <= step <= BAND_STEP_FIELD[1]:
+        raise FigureError(f"a band step of {float(np.median(steps)):.1f} codes lies outside the field's "
+                          f"{BAND_STEP_FIELD[0]} to {BAND_STEP_FIELD[1]}")
+    return int(step)
 
 
 def input_periods(params):
@@ -221,8 +229,8 @@ def bandwidth_ratio(params, registers=None, line=None):
 
 
 def vernier_step_ps(params, registers=None, line=None):
-    """The DTC step tau_v in ps, as measured."""
-    return params.tau_v / PS
+    """The DTC deck's step tau_a - tau_b in ps, as measured."""
+    return params.vernier_step / PS
 
 
 FIGURES = {

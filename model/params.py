@@ -22,6 +22,9 @@ class BlockParams:
     constant dac_lag; a kick of 0 is a plain first-order lag. supply_sensitivity
     and temperature_sensitivity are relative changes of D per volt and per
     kelvin.
+    tau_v is the step that the detector shows in its loop, from the detector
+    deck's regression, and vernier_step the DTC deck's step tau_a - tau_b,
+    which serves the vernier_step row alone.
     detector_offset is input-referred, and integrator_saturation gives the
     clip levels of integrators 1 and 2 in seconds of integrated time
     difference, and detector_weights the comparator's weights of the two.
@@ -39,6 +42,7 @@ class BlockParams:
     supply_sensitivity: float
     temperature_sensitivity: float
     tau_v: float
+    vernier_step: float
     detector_offset: float
     integrator_saturation: list
     sampler_offset: float
@@ -62,13 +66,13 @@ class BlockParams:
             "vdd": self.vdd, "temperature": self.temperature, "dac_gain": self.dac_gain,
             "dac_lag": self.dac_lag, "supply_sensitivity": self.supply_sensitivity,
             "temperature_sensitivity": self.temperature_sensitivity, "tau_v": self.tau_v,
-            "detector_offset": self.detector_offset, "sampler_offset": self.sampler_offset,
-            "dac_kick": self.dac_kick,
+            "vernier_step": self.vernier_step, "detector_offset": self.detector_offset,
+            "sampler_offset": self.sampler_offset, "dac_kick": self.dac_kick,
         }
         for name, value in numbers.items():
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ParamsError(f"{name} must be a finite number, not {value!r}")
-        for name in ("vdd", "dac_gain", "tau_v"):
+        for name in ("vdd", "dac_gain", "tau_v", "vernier_step"):
             if numbers[name] <= 0:
                 raise ParamsError(f"{name} must be positive")
         if self.dac_lag < 0:

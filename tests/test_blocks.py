@@ -135,7 +135,17 @@ def test_fit_step_without_a_lag_fails():
     # D swings back and forth around its end value, which no lag gives
     times = np.array([0.3, 0.7, 1.1, 1.5, 1.9, 2.3]) * 1e-9
     delays = np.array([500, 530, 500, 530, 515, 515]) * PS
-    with pytest.raises(measure.MeasureError, match="fits no lag"):
+    with pytest.raises(measure.MeasureError, match="fits no lag|sits at the"):
+        blocks.fit_step(times, delays, 520 * PS)
+
+
+@pytest.mark.parametrize("lag", [120 * PS, 8e-9])
+def test_fit_step_lag_at_an_end_of_its_search_fails(lag):
+    # samples from 0.3 to 2.3 ns pin neither a 120 ps lag nor an 8 ns one
+    times = np.array([0.3, 0.8, 1.3, 1.8, 2.3]) * 1e-9
+    delays = 510 * PS + 10 * PS * np.exp(-times / lag)
+    end = "shortest" if lag < 0.3e-9 else "longest"
+    with pytest.raises(measure.MeasureError, match=f"sits at the {end}"):
         blocks.fit_step(times, delays, 520 * PS)
 
 
@@ -229,15 +239,16 @@ def test_relative_change():
 
 # Detector
 
-def ideal_integrators(differences, tau, offset, gain1=-2e10, gain2=0.3):
+def ideal_integrators(differences, tau, offset, gain1=-2e10, gain2=0.3, noise=0.0, seed=0):
     """Integrator states at each comparator clock of an ideal detector with these figures."""
     model = Detector(tau, offset)
+    rng = np.random.default_rng(seed)
     v1 = v2 = 0.0
     states1, states2, bits = [], [], []
     last = 0
     for difference in differences:
         pulse = difference + offset - tau * (2 * last - 1)
-        v1 += gain1 * pulse
+        v1 += gain1 * pulse + noise * rng.normal()
         v2 += gain2 * v1
         bit = model.step(difference)
         states1.append(v1)
@@ -247,16 +258,68 @@ def ideal_integrators(differences, tau, offset, gain1=-2e10, gain2=0.3):
     return np.array(states1), np.array(states2), np.array(bits)
 
 
+def test_linear_plan_spans_both_signs_inside_the_step():
+    plan = blocks.linear_plan(4 * PS)
+    assert len(plan) == len(blocks.LINEAR_SHARES) * blocks.LINEAR_CYCLES
+    values = sorted(set(np.round(np.array(plan) / PS, 9)))
+    assert values == [-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0]
+    # each share is held for its cycles in a row
+    assert plan[:blocks.LINEAR_CYCLES] == [0.0] * blocks.LINEAR_CYCLES
+
+
+def test_saturation_plan_segments():
+    tau = 5 * PS
+    plan = blocks.saturation_plan(tau)
+    segments = blocks.saturated_segments(plan, tau)
+    saturated, recovery = blocks.SATURATED_CYCLES, blocks.RECOVERY_CYCLES
+    assert saturated >= 12
+    assert segments == [(0, saturated, saturated + recovery, 1),
+                        (saturated + recovery, 2 * saturated + recovery, 2 * (saturated + recovery), -1)]
+    assert plan[0] == 2 * tau and plan[saturated] == -tau / 2
+    assert plan[saturated + recovery] == -2 * tau and plan[-1] == tau / 2
+
+
+def test_saturated_segments_need_a_recovery_of_the_other_sign():
+    tau = 4 * PS
+    with pytest.raises(measure.MeasureError, match="recovery"):
+        blocks.saturated_segments([2 * tau] * 12, tau)
+    with pytest.raises(measure.MeasureError, match="recovery"):
+        blocks.saturated_segments([2 * tau] * 12 + [tau / 2] * 8, tau)
+    with pytest.raises(measure.MeasureError, match="recovery"):
+        blocks.saturated_segments([-2 * tau] * 12 + [2 * tau] * 8, tau)
+    with pytest.raises(measure.MeasureError, match="beyond"):
+        blocks.saturated_segments([tau / 2] * 12, tau)
+
+
 @pytest.mark.parametrize("offset", [0.0, 0.7 * PS, -1.3 * PS])
 def test_fit_detector_known_answer(offset):
     tau = 4 * PS
-    differences = blocks.detector_plan(tau)[:18]
+    differences = blocks.linear_plan(3.5 * PS)
     v1, v2, bits = ideal_integrators(differences, tau, offset)
     fit = blocks.fit_detector(differences, v1, v2, bits, [True] * len(differences))
     assert fit.tau / PS == pytest.approx(4.0, abs=0.01)
     assert fit.offset / PS == pytest.approx(offset / PS, abs=0.01)
+    assert fit.gain1 == pytest.approx(-2e10, rel=1e-6)
     assert fit.gain2 == pytest.approx(0.3, abs=1e-6)
-    assert fit.saturation[0] == pytest.approx(np.abs(v1).max() / 2e10, rel=1e-9)
+    assert fit.tau_error / PS < 1e-6
+    first, second = fit.referred(v1, v2)
+    assert first[3] == pytest.approx(v1[3] / -2e10, rel=1e-9)
+    assert second[3] == pytest.approx(v2[3] / (-2e10 * 0.3), rel=1e-9)
+
+
+def test_fit_detector_standard_error_covers_the_scatter():
+    tau = 4 * PS
+    differences = blocks.linear_plan(3.5 * PS)
+    found = []
+    for seed in range(40):
+        # 0.3 ps of pump noise a cycle
+        v1, v2, bits = ideal_integrators(differences, tau, 0.2 * PS, noise=2e10 * 0.3 * PS, seed=seed)
+        fit = blocks.fit_detector(differences, v1, v2, bits, [True] * len(differences))
+        found.append((fit.tau, fit.tau_error))
+    taus, errors = np.array(found).T
+    # the stated error is the scatter of the step within a factor of 1.5
+    assert 1 / 1.5 < np.std(taus) / np.mean(errors) < 1.5
+    assert abs(np.mean(taus) - tau) < 3 * np.mean(errors) / np.sqrt(len(taus)) + 0.01 * PS
 
 
 def test_fit_detector_weights_from_a_long_run():
@@ -265,12 +328,13 @@ def test_fit_detector_weights_from_a_long_run():
     differences = list(np.random.default_rng(5).uniform(-0.6, 0.6, 300) * tau)
     v1, v2, bits = ideal_integrators(differences, tau, 0.3 * PS)
     fit = blocks.fit_detector(differences, v1, v2, bits, [True] * len(differences))
+    fit.ratio, _ = blocks.comparator_ratio(-v1, -v2, bits)
     assert fit.weights[1] == pytest.approx(1.0, abs=0.1)
 
 
 def test_fit_detector_wrong_bit_sense_fails():
     tau = 4 * PS
-    differences = blocks.detector_plan(tau)[:18]
+    differences = blocks.linear_plan(3.5 * PS)
     v1, v2, bits = ideal_integrators(differences, tau, 0.0)
     with pytest.raises(measure.MeasureError, match="wrong way"):
         blocks.fit_detector(differences, v1, v2, 1 - bits, [True] * len(differences))
@@ -284,6 +348,104 @@ def test_fit_detector_garbled_fails():
         blocks.fit_detector(differences, [0.0] * 10, [0.0] * 10, [2] * 10, [True] * 10)
     with pytest.raises(measure.MeasureError, match="linear cycles"):
         blocks.fit_detector(differences, [0.0] * 10, [0.0] * 10, [0] * 10, [False] * 10)
+
+
+def test_opposite_cycles():
+    segments = [(0, 3, 6, 1), (6, 9, 12, -1)]
+    bits = [1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0]
+    assert blocks.opposite_cycles(bits, segments) == [3, None]
+    bits = [1, 1, 1, 0, 1, 1, 0, 0, 0, 0, 1, 0]
+    assert blocks.opposite_cycles(bits, segments) == [1, 2]
+
+
+# A synthetic detector with known clips, run on the saturation deck's dT
+SYNTHETIC = dict(tau=4 * PS, offset=0.3 * PS, weights=(1.0, 0.2))
+
+
+def synthetic_run(levels, tau=SYNTHETIC["tau"], offset=SYNTHETIC["offset"], weights=SYNTHETIC["weights"]):
+    """dT, bits and the states at the segments' ends, as the bench reads them."""
+    differences = blocks.saturation_plan(tau)
+    bits, first, second = blocks.model_states(Detector(tau, offset, levels, weights), differences)
+    ends = [stop - 1 for _, stop, _, _ in blocks.saturated_segments(differences, tau)]
+    references = (float(np.mean(np.abs(first[ends]))), float(np.mean(np.abs(second[ends]))))
+    return differences, bits, references
+
+
+@pytest.mark.parametrize("levels", [(5 * 4 * PS, 40 * 4 * PS), (3 * 4 * PS, 30 * 4 * PS), (8 * 4 * PS, 25 * 4 * PS)])
+def test_fit_clips_gives_back_known_clips(levels):
+    differences, bits, references = synthetic_run(levels)
+    assert references == pytest.approx(levels, rel=1e-9)
+    found, cycles = blocks.fit_clips(differences, bits, references=references, **SYNTHETIC)
+    assert found == pytest.approx(levels, rel=1e-9)
+    assert all(wanted == model for wanted, model in cycles)
+    # a model run apart from the fit, with the levels as returned, recovers in the same cycles
+    segments = blocks.saturated_segments(differences, SYNTHETIC["tau"])
+    again = blocks.opposite_cycles(Detector(SYNTHETIC["tau"], SYNTHETIC["offset"], found,
+                                            SYNTHETIC["weights"]).run(differences), segments)
+    assert again == blocks.opposite_cycles(bits, segments)
+
+
+def test_fit_clips_from_off_references_still_match_the_cycles():
+    levels = (5 * 4 * PS, 40 * 4 * PS)
+    differences, bits, _ = synthetic_run(levels)
+    segments = blocks.saturated_segments(differences, SYNTHETIC["tau"])
+    wanted = blocks.opposite_cycles(bits, segments)
+    # references a third high and a quarter low: the nearest equal fit still recovers alike
+    found, cycles = blocks.fit_clips(differences, bits, references=(levels[0] * 1.33, levels[1] * 0.75),
+                                     **SYNTHETIC)
+    assert [model for _, model in cycles] == wanted
+    assert blocks.opposite_cycles(Detector(SYNTHETIC["tau"], SYNTHETIC["offset"], found,
+                                           SYNTHETIC["weights"]).run(differences), segments) == wanted
+    # swapped levels recover in other cycles, so the order of the two matters
+    swapped = Detector(SYNTHETIC["tau"], SYNTHETIC["offset"], found[::-1], SYNTHETIC["weights"])
+    assert blocks.opposite_cycles(swapped.run(differences), segments) != wanted
+
+
+@pytest.mark.parametrize("first, weight", [(3, 0.02), (5, 0.05), (8, 0.02)])
+def test_fit_clips_segment_still_rising_fails(first, weight):
+    # integrator 2 never reaches its clip inside a segment, so the states at the
+    # segments' ends are no limit
+    levels = (first * 4 * PS, 1e5 * 4 * PS)
+    settings = dict(SYNTHETIC, weights=(1.0, weight))
+    differences, bits, references = synthetic_run(levels, weights=settings["weights"])
+    with pytest.raises(measure.MeasureError, match="integrator 2 .* had not clipped"):
+        blocks.fit_clips(differences, bits, references=references, **settings)
+
+
+def test_fit_clips_at_the_edge_of_the_search_fails():
+    levels = (5 * 4 * PS, 40 * 4 * PS)
+    differences, bits, _ = synthetic_run(levels)
+    # references four times high leave no equal fit inside the grid but at its lower edge
+    with pytest.raises(measure.MeasureError, match="edge of their search"):
+        blocks.fit_clips(differences, bits, references=(levels[0] * 4, levels[1] * 4), **SYNTHETIC)
+
+
+def test_fit_clips_that_miss_the_cycle_fail():
+    levels = (5 * 4 * PS, 40 * 4 * PS)
+    differences, bits, references = synthetic_run(levels)
+    # on a narrow grid four times high every pair recovers too late
+    with pytest.raises(measure.MeasureError, match="within 1 cycle of cycle 8"):
+        blocks.fit_clips(differences, bits, references=(levels[0] * 4, levels[1] * 4), steps=4, **SYNTHETIC)
+
+
+def test_fit_clips_garbled_or_short_input_fails():
+    levels = (5 * 4 * PS, 40 * 4 * PS)
+    differences, bits, references = synthetic_run(levels)
+    with pytest.raises(measure.MeasureError):
+        blocks.fit_clips(differences[:-1], bits, references=references, **SYNTHETIC)
+    with pytest.raises(measure.MeasureError):
+        blocks.fit_clips(differences, np.where(bits == 1, 2, 0), references=references, **SYNTHETIC)
+    with pytest.raises(measure.MeasureError, match="references"):
+        blocks.fit_clips(differences, bits, references=(0.0, references[1]), **SYNTHETIC)
+    # cut before the second recovery
+    cut = 2 * blocks.SATURATED_CYCLES + blocks.RECOVERY_CYCLES
+    with pytest.raises(measure.MeasureError, match="recovery"):
+        blocks.fit_clips(differences[:cut], bits[:cut], references=references, **SYNTHETIC)
+    # a circuit that never gives an opposite bit after the first segment
+    stuck = bits.copy()
+    stuck[blocks.SATURATED_CYCLES:blocks.SATURATED_CYCLES + blocks.RECOVERY_CYCLES] = 1
+    with pytest.raises(measure.MeasureError, match="no opposite bit"):
+        blocks.fit_clips(differences, stuck, references=references, **SYNTHETIC)
 
 
 def test_segment_densities():
@@ -357,11 +519,19 @@ def test_decks_name_every_saved_node(tmp_path):
     body, saved = blocks.line_deck_body(hier, 0.7, blocks.line_plan(500 * PS), 32e-9, 250 * PS, [35.0])
     assert "option temp=35.0" in body and "ldv_line" in body
     assert all(f"v({name})" in body for name in saved)
-    body, saved, stop, tap0 = blocks.detector_deck_body(hier, 0.7, 500 * PS, [0.0, 2 * PS])
+    loads = [(0.5 + 0.01 * tap) * 1e-15 for tap in range(9)]
+    body, saved, stop, tap0 = blocks.detector_deck_body(hier, 0.7, 500 * PS, [0.0, 2 * PS], loads,
+                                                        output="linear_run.txt")
     assert len(tap0) == 2 and stop > tap0[-1] + 500 * PS
     assert all(f"v({name})" in body for name in saved)
-    body, saved, stop, clocks = blocks.sampler_deck_body(0.7, 500 * PS, blocks.sampler_skews())
+    assert "wrdata linear_run.txt" in body
+    # each tap buffer carries its own tap's load
+    for tap in (0, 4, 6, 8):
+        assert f"cout{tap} out{tap} 0 {loads[tap]:.4e}" in body
+    body, saved, stop, clocks = blocks.sampler_deck_body(0.7, 500 * PS, blocks.sampler_skews(), loads)
     assert len(clocks) == len(blocks.sampler_skews())
+    for name, tap in (("c", 1), ("r", 2), ("f", 4), ("q", 6)):
+        assert f"cout{name} out_{name} 0 {loads[tap]:.4e}" in body
     assert math.isclose(stop, clocks[-1] + 650 * PS, abs_tol=1e-15)
 
 
@@ -386,6 +556,9 @@ def test_comparator_ratio_fails_on_noise_or_no_limit():
     # every bit follows v2 alone, so no upper limit
     with pytest.raises(measure.MeasureError, match="upper limit"):
         blocks.comparator_ratio([1e-3, -1e-3, 1e-3, -1e-3], [1.0, 1.0, -1.0, -1.0], [1, 1, 0, 0])
+    # every bit follows v1 alone, so no lower limit
+    with pytest.raises(measure.MeasureError, match="lower limit"):
+        blocks.comparator_ratio([1.0, -1.0, 1.0, -1.0], [1e-3, 1e-3, -1e-3, -1e-3], [1, 0, 1, 0])
     with pytest.raises(measure.MeasureError):
         blocks.comparator_ratio([0.0] * 3, [0.0] * 3, [0] * 3)
 

@@ -134,7 +134,8 @@ def generated_decks():
         linebench.out_loads(run)
     yield "output load deck", run.body
     yield "blocks line deck", blocks.line_deck_body(run.hier, 0.7, blocks.line_plan(500e-12), 32e-9, 250e-12)[0]
-    yield "detector deck", blocks.detector_deck_body(run.hier, 0.7, 500e-12, [0.0, 2e-12])[0]
+    yield "detector deck", blocks.detector_deck_body(run.hier, 0.7, 500e-12, [0.0, 2e-12], [0.6e-15] * 9)[0]
+    yield "sampler deck", blocks.sampler_deck_body(0.7, 500e-12, blocks.sampler_skews(), [0.6e-15] * 9)[0]
     sys.path.insert(0, str(spice.ROOT / "benches"))
     loop = importlib.import_module("loop")
     yield "settling run", "\n".join(loop.feedback_lines(run))

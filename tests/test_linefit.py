@@ -59,6 +59,10 @@ def test_fit_polynomial_and_code_for_delay():
     assert code == pytest.approx(50.0, abs=0.01)
     with pytest.raises(measure.MeasureError, match="outside"):
         linefit.code_for_delay(coefficients, 700 * PS, 0, 255)
+    # D exactly at either end of the searched codes is at a bound
+    for end in (0, 255):
+        with pytest.raises(measure.MeasureError, match="outside"):
+            linefit.code_for_delay(coefficients, linefit.evaluate(coefficients, end), 0, 255)
     with pytest.raises(measure.MeasureError, match="distinct"):
         linefit.fit_polynomial(points[:2])
     rising = [(code, value * -1 + 1e-9) for code, value in points]

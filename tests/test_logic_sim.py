@@ -48,7 +48,8 @@ def params_files(folder, corners=("tt", "ss", "ff"), tau_v=(4.0, 5.0, 3.0), dac_
                   for band in range(16) for code in (0, 128, 255)]
         save(BlockParams(corner=corner, vdd=0.7, temperature=25.0, line_points=points,
                          dac_gain=step * 1e-12, dac_lag=0.2e-9, supply_sensitivity=-1.2,
-                         temperature_sensitivity=1e-3, tau_v=tau * 1e-12, detector_offset=0.0,
+                         temperature_sensitivity=1e-3, tau_v=tau * 1e-12, vernier_step=0.8 * tau * 1e-12,
+                         detector_offset=0.0,
                          integrator_saturation=[4 * tau * 1e-12, 16 * tau * 1e-12],
                          sampler_offset=0.0, input_frequency=[1.6e9, 2.4e9]),
              folder / f"model_params_{corner}.json")

@@ -20,6 +20,8 @@ needs_logic = pytest.mark.skipif(LOGIC is not None, reason=LOGIC or "")
 
 PS = 1e-12
 TAU_V = 4 * PS
+# the DTC deck's step, unlike the detector's own
+VERNIER_STEP = 3 * PS
 
 
 def plausible_points(gain_scale=1.0, curve=2e-17):
@@ -36,8 +38,8 @@ def plausible_points(gain_scale=1.0, curve=2e-17):
 def plausible(**changes):
     values = dict(corner="tt", vdd=0.7, temperature=25.0, line_points=plausible_points(),
                   dac_gain=0.6 * PS, dac_lag=1e-9, supply_sensitivity=-1.2,
-                  temperature_sensitivity=1.0e-3, tau_v=TAU_V, detector_offset=0.0,
-                  integrator_saturation=[4 * TAU_V, 16 * TAU_V], sampler_offset=0.0,
+                  temperature_sensitivity=1.0e-3, tau_v=TAU_V, vernier_step=VERNIER_STEP,
+                  detector_offset=0.0, integrator_saturation=[4 * TAU_V, 16 * TAU_V], sampler_offset=0.0,
                   input_frequency=[1.6e9, 2.4e9])
     values.update(changes)
     return params.BlockParams(**values)
@@ -50,6 +52,16 @@ def test_params_round_trip(tmp_path):
     path = tmp_path / "tt.json"
     params.save(original, path)
     assert params.load(path) == original
+
+
+def test_params_without_the_dtc_step_fail(tmp_path):
+    # files written before the DTC step had its own field do not load
+    data = plausible().to_dict()
+    del data["vernier_step"]
+    path = tmp_path / "old.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(params.ParamsError, match="vernier_step"):
+        params.load(path)
 
 
 @pytest.mark.parametrize("change", ["drop", "add"])
@@ -75,6 +87,7 @@ def test_params_garbled_or_absent(tmp_path):
 
 
 @pytest.mark.parametrize("change", [dict(tau_v=-4e-12), dict(dac_gain=float("nan")),
+                                    dict(vernier_step=0.0), dict(vernier_step=float("inf")),
                                     dict(line_points=[(0, 0, 500e-12)]),
                                     dict(line_points=[(16, 0, 5e-10), (16, 255, 4e-10)]),
                                     dict(input_frequency=[2.4e9, 1.6e9]),
@@ -590,7 +603,8 @@ def test_figure_sweeps():
 def test_figures_end_to_end():
     values = figures.all_figures(plausible(), report=lambda name, value, seconds: print(
         f"{name} = {value} ({seconds:.1f} s)"))
-    assert values["vernier_step_ps"] == pytest.approx(4.0, abs=1e-9)
+    # the row reads the DTC deck's step, not tau_v
+    assert values["vernier_step_ps"] == pytest.approx(3.0, abs=1e-9)
     assert values["cold_lock_ns"] < 1500
     assert values["relock_ns"] < 100
     assert values["harmonic_locks"] == 0
@@ -608,7 +622,7 @@ def test_figures_report_what_failed(monkeypatch):
     with pytest.raises(figures.FigureError, match="bandwidth_ratio"):
         figures.all_figures(plausible(), report=lambda name, value, seconds: reported.update(
             {name: value}))
-    assert reported == {"bandwidth_ratio": None, "vernier_step_ps": pytest.approx(4.0, abs=1e-9)}
+    assert reported == {"bandwidth_ratio": None, "vernier_step_ps": pytest.approx(3.0, abs=1e-9)}
 
 
 def test_unstable_gear_raises():
