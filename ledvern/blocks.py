@@ -301,8 +301,9 @@ def fit_step(times, delays, before, floor=0.3e-12):
     so kick is the share of the step taken at once (over 1 when it overshoots) and lag
     the time constant of the rest. times are the middle of each edge's travel. Where
     no sample after the first strays from the last two by more than floor, or 5% of
-    the step, D has followed at once: kick 1 and lag 0. The lag is searched from the
-    first sample's time to the last's, and a lag at either end of that fails.
+    the step, D has followed at once: kick 1 and lag 0. The lag is searched from a
+    quarter of the first sample's time to the last sample's, and a lag at either end
+    of that fails.
     """
     times = np.asarray(times, dtype=float)
     delays = np.asarray(delays, dtype=float)
@@ -317,11 +318,12 @@ def fit_step(times, delays, before, floor=0.3e-12):
     if np.abs(delays - settled).max() <= max(floor, 0.05 * abs(size)):
         return settled, 1.0, 0.0
 
-    # Search the lag, with the final value and the tail linear at each. A lag shorter
-    # than the first sample would extrapolate a kick of several steps back to the code
-    # change that no edge shows (ff overshoots by 20% and settles within two cycles),
-    # and the edges cannot show one longer than their own span.
-    lags = np.geomspace(times.min(), times.max(), 400)
+    # Search the lag, with the final value and the tail linear at each. A lag under a
+    # quarter of the first sample's time leaves 2% of its tail there, which no edge can
+    # show, and the edges cannot show one longer than their own span. The kick limit
+    # below stops a short lag that extrapolates a kick of several steps back to the
+    # code change.
+    lags = np.geomspace(times.min() / 4, times.max(), 400)
     fits = []
     for lag in lags:
         basis = np.column_stack((np.ones_like(times), np.exp(-times / lag)))

@@ -13,6 +13,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="run the blocks bench at each corner and keep "
                                                  "its model parameters in tests/cases")
     parser.add_argument("corners", nargs="+", choices=["tt", "ss", "ff"])
+    parser.add_argument("--out", help="folder for each corner's run folder (default the bench's own)")
     args = parser.parse_args(argv)
     failed = []
     for corner in args.corners:
@@ -22,6 +23,8 @@ def main(argv=None):
         # Measure the blocks without the model runs
         command = [sys.executable, str(ROOT / "benches" / "blocks.py"), "--corner", corner,
                    "--skip-model", "--params-out", str(target)]
+        if args.out:
+            command += ["--out", str(Path(args.out) / corner)]
         result = subprocess.run(command, cwd=ROOT)
         if result.returncode != 0:
             print(f"FAIL: the blocks bench failed at {corner}, so {target.name} was left as it was",

@@ -139,11 +139,22 @@ def test_fit_step_without_a_lag_fails():
         blocks.fit_step(times, delays, 520 * PS)
 
 
-@pytest.mark.parametrize("lag", [120 * PS, 8e-9])
-def test_fit_step_lag_at_an_end_of_its_search_fails(lag):
-    # samples from 0.3 to 2.3 ns pin neither a 120 ps lag nor an 8 ns one
+def test_fit_step_lag_under_the_first_sample():
+    # an overshoot of 0.8 step that recovers with a 250 ps lag, under the first
+    # sample's 300 ps, as the code step does at tt
     times = np.array([0.3, 0.8, 1.3, 1.8, 2.3]) * 1e-9
-    delays = 510 * PS + 10 * PS * np.exp(-times / lag)
+    delays = 510 * PS + 10 * PS * (1 - 1.8) * np.exp(-times / (250 * PS))
+    final, kick, lag = blocks.fit_step(times, delays, 520 * PS)
+    assert lag / PS == pytest.approx(250.0, abs=5.0)
+    assert kick == pytest.approx(1.8, abs=0.02)
+    assert final / PS == pytest.approx(510.0, abs=0.01)
+
+
+@pytest.mark.parametrize("lag", [40 * PS, 8e-9])
+def test_fit_step_lag_at_an_end_of_its_search_fails(lag):
+    # samples from 0.3 to 2.3 ns pin neither a 40 ps lag nor an 8 ns one
+    times = np.array([0.3, 0.8, 1.3, 1.8, 2.3]) * 1e-9
+    delays = 510 * PS + 10 * PS * np.exp(-times / lag) * (1e4 if lag < 0.1e-9 else 1.0)
     end = "shortest" if lag < 0.3e-9 else "longest"
     with pytest.raises(measure.MeasureError, match=f"sits at the {end}"):
         blocks.fit_step(times, delays, 520 * PS)
