@@ -83,12 +83,14 @@ CODE_NODES = [f"d{bit}" for bit in range(8)] + [f"b{bit}" for bit in range(4)]
 # Linear deck: shares of the DTC step, each held for some cycles. The detector's own
 # step reads 1.0 to 1.8 times the DTC step, so every share lies inside its linear range.
 LINEAR_SHARES = (0.0, 0.25, -0.25, 0.5, -0.5, 0.75, -0.75)
-LINEAR_CYCLES = 4
-# Saturation deck at the linear deck's step. Integrator 2 reaches its rail 12 to 18
-# cycles into a segment at tt and ff, and the first opposite bit came 13 to 16 cycles
-# into the recovery after 40 cycles at 2 tau_v.
-SATURATED_CYCLES = 20
-RECOVERY_CYCLES = 16
+LINEAR_CYCLES = 6
+# Saturation deck at the linear deck's step. Integrator 2 reaches its rail 8 to 15
+# cycles into a segment at tt and ff. Integrator 1 leaks rather than clips: 20 cycles
+# in, it still rises by a third of its first step each cycle, so its clip level is the
+# model's own. The first opposite bit came 13 to 16 cycles into the recovery after 20
+# saturated cycles.
+SATURATED_CYCLES = 16
+RECOVERY_CYCLES = 20
 # Clip levels are searched over 2^(1/8) steps, up to a factor of 4 either way, and the
 # model's first opposite bit may miss the circuit's by this many cycles a segment
 CLIP_GRID = 2 ** (1 / 8)
@@ -584,8 +586,9 @@ def fit_detector(differences, v1, v2, bits, linear):
 
     In cycle n the pump adds gain1 (dT[n] + offset - tau (2 bit[n-1] - 1)) to
     integrator 1, and integrator 2 adds gain2 times integrator 1. Only the cycles
-    flagged in linear (inside the linear range, integrators off their rails) enter
-    the fits. The step's standard error comes from the residuals of its regression.
+    flagged in linear (inside the linear range, integrators off their rails) whose
+    dT equals the cycle before's enter the fits. The step's standard error comes
+    from the residuals of its regression.
     """
     differences = np.asarray(differences, dtype=float)
     v1, v2, bits = (np.asarray(a, dtype=float) for a in (v1, v2, bits))
@@ -598,8 +601,10 @@ def fit_detector(differences, v1, v2, bits, linear):
     if not np.all((bits == 0) | (bits == 1)):
         raise measure.MeasureError("bits must be 0 or 1")
 
-    # Pump step against dT and the last bit
-    rows = [n for n in range(1, size) if linear[n] and linear[n - 1]]
+    # Pump step against dT and the last bit. The cycle after a step of dT moved integrator
+    # 1 by up to twice the steady share of that step at ff, while in the loop dT moves by
+    # at most a DAC step an update, so that cycle is left out.
+    rows = [n for n in range(1, size) if linear[n] and linear[n - 1] and differences[n] == differences[n - 1]]
     if len(rows) < 6:
         raise measure.MeasureError(f"{len(rows)} linear cycles, six or more are needed")
     signs = 2 * bits - 1
@@ -1158,6 +1163,21 @@ def measure_samplers(run, period, loads):
     return 0.5 * (rise + fall)
 
 
+def finished(jobs):
+    """{name: result} of every job once all are done. Each failure is printed, and then
+    all of them are raised together."""
+    results, errors = {}, []
+    for name, job in jobs.items():
+        try:
+            results[name] = job.result()
+        except (measure.MeasureError, spice.SimError) as error:
+            print(f"  {name} failed: {error}", flush=True)
+            errors.append(f"{name}: {error}")
+    if errors:
+        raise measure.MeasureError("; ".join(errors))
+    return results
+
+
 def measure_loads(run):
     """Load on each tap buffer's out node at the run's corner and wire load, taps 0 to 8."""
     started = clock.time()
@@ -1182,18 +1202,17 @@ def measure_params(run, source=None, line_ready=None):
     # the DTC step and then in its own), and the samplers side by side, one ngspice
     # thread each
     with ThreadPoolExecutor(max_workers=4) as pool:
-        points_job = pool.submit(measure_line_points, run, period)
-        step_job = pool.submit(measure_line_step, run, period)
+        jobs = {"line points": pool.submit(measure_line_points, run, period),
+                "code step": pool.submit(measure_line_step, run, period)}
         loads = measure_loads(run)
-        sampler_job = pool.submit(measure_samplers, run, period, loads)
+        jobs["samplers"] = pool.submit(measure_samplers, run, period, loads)
         dtc = measure_dtc(run)
-        detector_job = pool.submit(measure_detector, run, period, dtc, loads)
-        points = points_job.result()
-        if line_ready is not None:
-            line_ready(points["rows"], dtc)
-        step = step_job.result()
-        detector = detector_job.result()
-        sampler = sampler_job.result()
+        jobs["detector"] = pool.submit(measure_detector, run, period, dtc, loads)
+        if line_ready is not None and jobs["line points"].exception() is None:
+            line_ready(jobs["line points"].result()["rows"], dtc)
+        results = finished(jobs)
+    points, step = results["line points"], results["code step"]
+    sampler, detector = results["samplers"], results["detector"]
     # the settled D of the code step, from the bank run's edge alone at band 8 mid code
     rows = points["rows"] + [(8, MID_CODE + STEP_CODES, points["points"][(8, MID_CODE)] + step["change"])]
     print(f"  tau_v from the detector deck {detector.tau / PS:.3f} ps (standard error "

@@ -318,6 +318,18 @@ def test_fit_detector_known_answer(offset):
     assert second[3] == pytest.approx(v2[3] / (-2e10 * 0.3), rel=1e-9)
 
 
+def test_fit_detector_leaves_out_the_cycle_after_a_step_of_dt():
+    # the first cycle at each new dT carries as much again of the step, as at ff
+    tau = 8 * PS
+    differences = blocks.linear_plan(3.5 * PS)
+    v1, v2, bits = ideal_integrators(differences, tau, 0.1 * PS)
+    extra = np.diff(np.concatenate(([0.0], differences))) * -2e10
+    v1 = v1 + np.cumsum(extra)
+    fit = blocks.fit_detector(differences, v1, v2, bits, [True] * len(differences))
+    assert fit.tau / PS == pytest.approx(8.0, abs=0.01)
+    assert fit.offset / PS == pytest.approx(0.1, abs=0.01)
+
+
 def test_fit_detector_standard_error_covers_the_scatter():
     tau = 4 * PS
     differences = blocks.linear_plan(3.5 * PS)
@@ -336,7 +348,7 @@ def test_fit_detector_standard_error_covers_the_scatter():
 def test_fit_detector_weights_from_a_long_run():
     # the ideal detector weighs both integrators alike, which a long run pins down
     tau = 4 * PS
-    differences = list(np.random.default_rng(5).uniform(-0.6, 0.6, 300) * tau)
+    differences = list(np.repeat(np.random.default_rng(5).uniform(-0.6, 0.6, 100) * tau, 3))
     v1, v2, bits = ideal_integrators(differences, tau, 0.3 * PS)
     fit = blocks.fit_detector(differences, v1, v2, bits, [True] * len(differences))
     fit.ratio, _ = blocks.comparator_ratio(-v1, -v2, bits)
@@ -434,9 +446,10 @@ def test_fit_clips_at_the_edge_of_the_search_fails():
 def test_fit_clips_that_miss_the_cycle_fail():
     levels = (5 * 4 * PS, 40 * 4 * PS)
     differences, bits, references = synthetic_run(levels)
-    # on a narrow grid four times high every pair recovers too late
-    with pytest.raises(measure.MeasureError, match="within 1 cycle of cycle 8"):
-        blocks.fit_clips(differences, bits, references=(levels[0] * 4, levels[1] * 4), steps=4, **SYNTHETIC)
+    wanted = blocks.opposite_cycles(bits, blocks.saturated_segments(differences, SYNTHETIC["tau"]))[0]
+    # on a narrow grid eight times high every pair recovers too late, the same late
+    with pytest.raises(measure.MeasureError, match=f"within 1 cycle of cycle {wanted} "):
+        blocks.fit_clips(differences, bits, references=(levels[0] * 8, levels[1] * 8), steps=4, **SYNTHETIC)
 
 
 def test_fit_clips_garbled_or_short_input_fails():
