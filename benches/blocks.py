@@ -31,7 +31,7 @@ def main():
     # The loop bench's chain of runs is the longest of the sign-off, so this bench yields
     run = bench.Run(args, "blocks", CELLS, yields=True)
     _, _, failures = measure_and_model(run, args.params_out, args.skip_model)
-    print(f"blocks bench took {run.minutes():.1f} minutes")
+    print(run.closing_line())
     return 1 if failures else 0
 
 

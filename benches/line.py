@@ -59,7 +59,7 @@ def main():
     print(f"tap0_rise_ps = {rate0 * 1e12:.2f}")
     print(f"tap8_rise_ps = {rate8 * 1e12:.2f}")
     print(f"dac_step_ps = {step * 1e12:.3f}")
-    print(f"line bench took {run.minutes():.1f} minutes")
+    print(run.closing_line())
     return 0
 
 

@@ -645,7 +645,7 @@ def main():
     locked = int(settled["locked"] and all(case["passed"] for case in cases))
     print(f"locked = {locked}")
     print("locked is 1 only when the settling run held lock and both transistor cases passed")
-    print(f"loop bench took {run.minutes():.1f} minutes")
+    print(run.closing_line())
     return 1 if failures else 0
 
 

@@ -325,6 +325,22 @@ an edge one period behind another. The DAC bias is kicked by every line edge.
 The blocks bench reads each band and DAC end on an edge alone and the DAC step
 at the loop's period.
 
+Clock pulse lost in the line at ss_cold
+---------------------------------------
+
+At ss_cold (ss models, 0.665 V, -40 C) the blocks measurements stopped on a missing
+point, band 15 at DAC 0 (loop bench, ss_cold, commit d3e22d4). The ends run holds the
+input high for half a 2.4 GHz period, and at that band and code each stage passed the
+rising edge about 116 ps after its input and the falling edge about 100 ps after, so
+the 208 ps pulse shrank stage by stage and never reached tap 8. The line bench, which
+sends one rising edge, gives 1013 ps there. An edge alone in a line run is now held
+high for 0.4 ns, and the gap after it is 1.6 ns rather than 1.2 ns so that both edges
+leave the line before the next change. With it every line point at ss_cold was read
+(blocks bench, ss_cold). Edges at the loop's period keep half a period high. The
+loop's band search at 2.4 GHz runs towards the short bands and does not reach band 15,
+but a 2.4 GHz clock does not pass band 15 at DAC 0 at ss_cold, and the model takes
+every edge to arrive.
+
 Settling run started with kicked bias nodes
 -------------------------------------------
 

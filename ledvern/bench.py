@@ -1,6 +1,7 @@
 """Set-up shared by the command benches"""
 import argparse
 import os
+import resource
 import time
 from pathlib import Path
 
@@ -96,3 +97,16 @@ class Run:
 
     def minutes(self):
         return (time.time() - self.started) / 60.0
+
+    def closing_line(self):
+        """The bench's last line: its minutes and the CPU minutes of it and its simulations."""
+        return f"{self.name} bench took {self.minutes():.1f} minutes, {core_minutes():.1f} core-minutes"
+
+
+def core_minutes():
+    """User and system CPU minutes of this process and every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60.0

@@ -22,8 +22,12 @@ CELLS = ["ldv_bias", "ldv_inbuf", "ldv_stage", "ldv_dac", "ldv_tapbuf", "ldv_vdt
 # bench's charge measurement gives them at tt. They are fixed here, because that
 # run alone would take much of this bench's time.
 OUT_LOADS = [0.67e-15] * 8 + [0.45e-15]
-# Over the longest D, so a band changes only once every edge has left tap 8
-SLOW_GAP = 1.2e-9
+# Over the longest D with the input held high for ALONE_HIGH, so a band changes only once
+# both edges have left tap 8 (band 15 at DAC 0 is about 1.0 ns at ss_cold)
+SLOW_GAP = 1.6e-9
+# An edge alone in the line is held high this long. At ss_cold, band 15 and DAC 0, each stage
+# shortens a high pulse by about 30 ps, and half a 2.4 GHz period died before tap 8.
+ALONE_HIGH = 0.4e-9
 # Tap 0 follows its input edge through ldv_inbuf and stage 0 within this time
 TAP0_WINDOW = 0.3e-9
 CHANGE_LEAD = 40e-12
@@ -117,13 +121,15 @@ def steps_pwl(changes, initial, edge=EDGE):
 
 
 def clock_pwl(rises, high, vdd, edge=EDGE, inverted=True):
-    """PWL of a clock source with rising edges at `rises`, each held high for `high`.
+    """PWL of a clock source with rising edges at `rises`, each held high for `high`
+    (one time for every edge, or one for each).
 
     The source feeds a kit inverter, so by default it falls where the clock should rise.
     """
     top, bottom = (0.0, vdd) if inverted else (vdd, 0.0)
+    highs = np.broadcast_to(np.asarray(high, dtype=float), (len(rises),))
     points = [(0.0, bottom)]
-    for rise in rises:
+    for rise, high in zip(rises, highs):
         if rise - edge / 2 <= points[-1][0]:
             raise measure.MeasureError("clock edges overlap")
         points += [(rise - edge / 2, bottom), (rise + edge / 2, top),
@@ -206,12 +212,15 @@ def line_deck_body(hier, vdd, edges, stop, high, temperatures=(), max_step=MAX_S
                    output="line_run.txt"):
     """Open line from ldv_inbuf with its tap buffers, codes and supply following the plan.
 
-    The input is high for `high` after each rising edge (half the loop's period).
+    The input is high for `high` after each rising edge (half the loop's period), or
+    ALONE_HIGH where the next edge comes twice that or more later.
     Each change of band, code or supply lands its edge's lead before the first edge
     that travels under it. Every listed temperature repeats the run from its own operating
     point up to the first edge past the warm-up, for the temperature sensitivity.
     """
     rises = [edge.time for edge in edges]
+    highs = [high if later - rise < 2 * ALONE_HIGH else ALONE_HIGH
+             for rise, later in zip(rises, rises[1:] + [np.inf])]
     supply = steps_pwl([(e.time - e.lead - 50e-12, vdd * e.supply) for e in edges], vdd, 50e-12)
     lines = [
         f"vdd vdd 0 pwl({pwl_text(supply)})",
@@ -221,7 +230,7 @@ def line_deck_body(hier, vdd, edges, stop, high, temperatures=(), max_step=MAX_S
         "ciref iref 0 50f",
         "xbias vdd 0 iref vbn vbp ldv_bias",
         "* input through a kit inverter from a source with 15 ps edges",
-        f"vsrc src 0 pwl({pwl_text(clock_pwl(rises, high, vdd))})",
+        f"vsrc src 0 pwl({pwl_text(clock_pwl(rises, highs, vdd))})",
         "xdrive 0 vbench src clk_in INVx2_ASAP7_75t_R",
         "xinbuf vdd 0 clk_in line_in clk_cmp ldv_inbuf",
         f".include {hier / 'ldv_line.sp'}",

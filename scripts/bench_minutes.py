@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 
-END_LINE = re.compile(r"^\w+ bench took [0-9.]+ minutes$")
+END_LINE = re.compile(r"^\w+ bench took [0-9.]+ minutes(?:, ([0-9.]+) core-minutes)?$")
 
 
 def ended(text):
@@ -16,12 +16,23 @@ def ended(text):
     return bool(lines) and (any(END_LINE.match(line) for line in lines) or lines[-1].startswith("FAIL"))
 
 
+def core_minutes(text):
+    """CPU minutes that a bench's closing line gives for it and its simulations, or None."""
+    for line in reversed(text.splitlines()):
+        match = END_LINE.match(line.strip())
+        if match and match.group(1) is not None:
+            return float(match.group(1))
+    return None
+
+
 def run_minutes(folder):
-    """(bench, operating point, minutes, ended) of each run folder under a sign-off's spec folder.
+    """(bench, operating point, minutes, ended, core-minutes) of each run folder under a
+    sign-off's spec folder.
 
     A run starts when its command line is written (command.log.cmd). Its output
     (command.log) was last written when it ended, or, for a run that did not end
     (ended is False), when it last printed, so that its minutes are a lower bound.
+    Core-minutes are those of the bench's closing line, None where it printed none.
     """
     folder = Path(folder)
     if not folder.is_dir():
@@ -32,8 +43,9 @@ def run_minutes(folder):
         if not output.is_file():
             raise FileNotFoundError(f"{output} is missing")
         minutes = (output.stat().st_mtime - command.stat().st_mtime) / 60
-        runs.append((command.parent.parent.name, command.parent.name, minutes,
-                     ended(output.read_text(errors="replace"))))
+        text = output.read_text(errors="replace")
+        runs.append((command.parent.parent.name, command.parent.name, minutes, ended(text),
+                     core_minutes(text)))
     if not runs:
         raise FileNotFoundError(f"no bench run under {folder}")
     return runs
@@ -48,12 +60,18 @@ def main(argv=None):
     except FileNotFoundError as error:
         print(f"FAIL: {error}")
         return 1
-    for bench, point, minutes, finished in runs:
+    print(f"{'bench':8s} {'operating point':24s} {'minutes':>7s} {'core-minutes':>12s}")
+    for bench, point, minutes, finished, cpu in runs:
         note = "" if finished else "  did not end: last output, the run went on to its time limit"
-        print(f"{bench:8s} {point:24s} {minutes:6.1f} min{note}")
+        cores = f"{cpu:12.1f}" if cpu is not None else f"{'n/a':>12s}"
+        print(f"{bench:8s} {point:24s} {minutes:7.1f} {cores}{note}")
     total = sum(run[2] for run in runs)
     bound = "" if all(run[3] for run in runs) else " at least"
-    print(f"{'all':8s} {'core-minutes':24s} {total:6.1f} min{bound}")
+    print(f"{'all':8s} {'bench-minutes':24s} {total:7.1f}{bound}")
+    known = [run[4] for run in runs if run[4] is not None]
+    missing = len(runs) - len(known)
+    print(f"{'all':8s} {'core-minutes':24s} {sum(known):7.1f}"
+          + (f" at least ({missing} runs printed no core-minutes)" if missing else ""))
     return 0
 
 

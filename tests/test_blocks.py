@@ -49,6 +49,32 @@ def test_clock_pwl_inverted_for_a_kit_inverter():
         blocks.clock_pwl([1e-9, 1.005e-9], 0.25e-9, 0.7)
 
 
+def test_clock_pwl_holds_each_edge_its_own_time():
+    points = blocks.clock_pwl([1e-9, 3e-9], [0.4e-9, 0.2e-9], 0.7)
+    # the clock falls (the source rises) high after each rise
+    assert points[3][0] == pytest.approx(1.4e-9 - 7.5 * PS, abs=1e-18)
+    assert points[7][0] == pytest.approx(3.2e-9 - 7.5 * PS, abs=1e-18)
+    # a high time that runs into the next rise fails
+    with pytest.raises(measure.MeasureError):
+        blocks.clock_pwl([1e-9, 1.3e-9], [0.4e-9, 0.2e-9], 0.7)
+
+
+def test_line_deck_holds_edges_alone_longer():
+    edges = blocks.line_plan(1 / 2.4e9, part="ends")
+    body, _ = blocks.line_deck_body(Path("hier"), 0.665, edges, edges[-1].time + blocks.SLOW_GAP, 0.5 / 2.4e9)
+    source = next(line for line in body.splitlines() if line.startswith("vsrc"))
+    values = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()]
+    points = list(zip(values[::2], values[1::2]))
+    # warm-up edges at the loop's period, then every end point alone for ALONE_HIGH
+    rises = [time for (time, level), (_, before) in zip(points[1:], points) if level == 0.0 and before == 0.665]
+    falls = [time for (time, level), (_, before) in zip(points[1:], points) if level == 0.665 and before == 0.0]
+    highs = [fall - rise for rise, fall in zip(rises, falls)]
+    assert highs[0] == pytest.approx(0.5 / 2.4e9, abs=1 * PS)
+    assert highs[-1] == pytest.approx(blocks.ALONE_HIGH, abs=1 * PS)
+    # the last warm-up edge is followed by the first point, so it stands alone too
+    assert sum(abs(high - blocks.ALONE_HIGH) < PS for high in highs) == 7
+
+
 # Line plan and edges
 
 def test_line_plan_covers_what_the_bank_rule_needs():

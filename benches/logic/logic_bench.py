@@ -52,6 +52,7 @@ def main():
     sys.path.insert(0, str(HERE))
     os.environ["LOGIC_BENCH_CORNERS"] = args.corners
     from logic_cases import CASES, corner_params
+    from ledvern.bench import core_minutes
     from model.params import ParamsError
     try:
         corners = corner_params(args.params)
@@ -109,7 +110,8 @@ def main():
         sys.exit(f"FAIL: case groups that never reported: {', '.join(missing)}")
     if args.corners != "tt,ss,ff":
         sys.exit(f"FAIL: corners {args.corners} only, so the figures stand for no sign-off")
-    print(f"logic bench took {(time.monotonic() - start) / 60:.1f} minutes")
+    print(f"logic bench took {(time.monotonic() - start) / 60:.1f} minutes, "
+          f"{core_minutes():.1f} core-minutes")
 
 
 if __name__ == "__main__":
