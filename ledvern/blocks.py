@@ -89,10 +89,10 @@ CODE_NODES = [f"d{bit}" for bit in range(8)] + [f"b{bit}" for bit in range(4)]
 LINEAR_SHARES = (0.0, 0.25, -0.25, 0.5, -0.5, 0.75, -0.75)
 LINEAR_CYCLES = 6
 # Saturation deck at the linear deck's step. Integrator 2 reaches its rail 8 to 15
-# cycles into a segment at tt and ff. Integrator 1 leaks rather than clips: 20 cycles
-# in, it still rises by a third of its first step each cycle, so its clip level is the
-# model's own. The first opposite bit came 13 to 16 cycles into the recovery after 20
-# saturated cycles.
+# cycles into a segment at tt and ff. Integrator 1 leaks rather than clips: 40 cycles
+# in, it still rose by a third of its first step each cycle at tt and ff, so its clip
+# level is the model's own. The first opposite bit came 13 to 16 cycles into the
+# recovery at tt and ff.
 SATURATED_CYCLES = 16
 RECOVERY_CYCLES = 20
 # Clip levels are searched over 2^(1/8) steps, up to a factor of 4 either way, and the

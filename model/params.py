@@ -119,8 +119,15 @@ class BlockParams:
 
     @classmethod
     def from_dict(cls, data):
+        """Parameters from a JSON object.
+
+        A file written before vernier_step had its own key took tau_v from the DTC
+        deck, so its tau_v is read as vernier_step as well.
+        """
         if not isinstance(data, dict):
             raise ParamsError("parameters must be a JSON object")
+        if "vernier_step" not in data and "tau_v" in data:
+            data = dict(data, vernier_step=data["tau_v"])
         names = {field.name for field in dataclasses.fields(cls)}
         optional = {field.name for field in dataclasses.fields(cls)
                     if field.default is not dataclasses.MISSING}

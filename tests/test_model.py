@@ -54,13 +54,18 @@ def test_params_round_trip(tmp_path):
     assert params.load(path) == original
 
 
-def test_params_without_the_dtc_step_fail(tmp_path):
-    # files written before the DTC step had its own field do not load
+def test_params_without_the_dtc_step_read_it_from_tau_v(tmp_path):
+    # files written before the DTC step had its own key held it as tau_v
     data = plausible().to_dict()
     del data["vernier_step"]
     path = tmp_path / "old.json"
     path.write_text(json.dumps(data))
-    with pytest.raises(params.ParamsError, match="vernier_step"):
+    loaded = params.load(path)
+    assert loaded.vernier_step == loaded.tau_v == TAU_V
+    # a file that lacks both still fails on tau_v
+    del data["tau_v"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(params.ParamsError, match="tau_v"):
         params.load(path)
 
 
