@@ -36,7 +36,9 @@ CHANGE_LEAD = 40e-12
 BEFORE_EDGES = 4
 # Edges at the loop's period that open each line run
 WARM_EDGES = 6
-STEP_EDGES = 8
+# After 8 edges (2.9 ns) the code step at ss still rose, and its lag sat at the longest
+# those edges could show
+STEP_EDGES = 20
 SUPPLY_EDGES = 4
 SETTLE = 2e-9
 # A band at the loop's period: time for the DAC replica to settle under switching after
@@ -100,6 +102,8 @@ RECOVERY_CYCLES = 20
 CLIP_GRID = 2 ** (1 / 8)
 CLIP_STEPS = 16
 CLIP_MISS = 1
+# Comparator weight ratios searched, 1% apart
+RATIO_GRID = np.geomspace(1e-3, 1e3, 1390)
 
 
 @dataclass
@@ -562,32 +566,39 @@ class DetectorFit:
         return np.asarray(v1) / self.gain1, np.asarray(v2) / (self.gain1 * self.gain2)
 
 
-def comparator_ratio(v1, v2, bits, misses=0.1):
+def comparator_ratio(v1, v2, bits, misses=0.1, grid=RATIO_GRID):
     """Weight r of integrator 2 against integrator 1 that the comparator's bits follow.
 
-    Each bit is taken as the sign of v1 + r v2. The answer is the middle of the range
-    of r that reads every bit right, or the value that misreads fewest where no r
-    reads them all; more than a share `misses` of misread bits fails, and so does a
-    range that reaches zero or has no top.
+    Each bit is taken as the sign of v1 + r v2 + c, where c is the comparator's own
+    offset. At each r of the grid the c that misreads fewest bits is found, and the
+    answer is the geometric middle of the r that misread fewest; more than a share
+    `misses` of misread bits fails, and so does a span of r that reaches either end of
+    the grid. Returns r, the count of misread bits and the span of r that misread as
+    few.
     """
     v1, v2, bits = (np.asarray(a, dtype=float) for a in (v1, v2, bits))
     if not (v1.size == v2.size == bits.size) or v1.size < 4:
         raise measure.MeasureError("one bit and two integrator states are needed each cycle")
-    bounds = sorted({0.0} | {float(-a / b) for a, b in zip(v1, v2) if b != 0 and -a / b > 0})
-    candidates = bounds + [2 * bounds[-1] + 1.0]
-    middles = [0.5 * (low + high) for low, high in zip(candidates, candidates[1:])]
-    wrong = [int(np.sum((v1 + r * v2 > 0) != (bits == 1))) for r in middles]
-    fewest = min(wrong)
+    if not np.all((bits == 0) | (bits == 1)):
+        raise measure.MeasureError("bits must be 0 or 1")
+
+    # Fewest misread bits at each r, over every threshold between the sorted sums
+    wrong = []
+    for ratio in grid:
+        ordered = bits[np.argsort(v1 + ratio * v2, kind="stable")]
+        ones_below = np.concatenate(([0.0], np.cumsum(ordered)))
+        zeros_above = np.sum(1 - ordered) - np.concatenate(([0.0], np.cumsum(1 - ordered)))
+        wrong.append(int((ones_below + zeros_above).min()))
+    wrong = np.array(wrong)
+    fewest = int(wrong.min())
     if fewest > misses * bits.size:
         raise measure.MeasureError(f"no weight reads the comparator's bits: {fewest} of {bits.size} misread")
-    good = [r for r, count in zip(middles, wrong) if count == fewest]
-    first = candidates[middles.index(good[0])]
-    last = candidates[middles.index(good[-1]) + 1]
-    if first == 0.0:
+    good = np.nonzero(wrong == fewest)[0]
+    if good[0] == 0:
         raise measure.MeasureError("the bits set no lower limit on the weight of integrator 2")
-    if last == candidates[-1]:
+    if good[-1] == grid.size - 1:
         raise measure.MeasureError("the bits set no upper limit on the weight of integrator 2")
-    return 0.5 * (first + last), fewest
+    return float(np.sqrt(grid[good[0]] * grid[good[-1]])), fewest, (float(grid[good[0]]), float(grid[good[-1]]))
 
 
 def fit_detector(differences, v1, v2, bits, linear):
@@ -1107,10 +1118,11 @@ def measure_detector(run, period, step, loads):
     # pair compresses at the saturation deck's states (0.4 V on integrator 2 at tt), so
     # there the fitted clip of integrator 2 takes up the compression.
     polarity = 1.0 if fit.gain1 > 0 else -1.0
-    fit.ratio, _ = comparator_ratio(polarity * v1, polarity * v2, bits)
+    fit.ratio, _, span = comparator_ratio(polarity * v1, polarity * v2, bits)
     print(f"  detector linear deck: step {fit.tau / PS:.3f} ps (standard error {fit.tau_error / PS:.3f} ps), "
-          f"offset {fit.offset / PS:+.3f} ps, comparator weights 1 and {fit.weights[1]:.3f} "
-          f"({(clock.time() - started) / 60:.1f} min)", flush=True)
+          f"offset {fit.offset / PS:+.3f} ps, comparator weights 1 and {fit.weights[1]:.3f} (the bits allow "
+          f"{span[0] * fit.gain2:.3f} to {span[1] * fit.gain2:.3f}) ({(clock.time() - started) / 60:.1f} min)",
+          flush=True)
 
     # Saturate both ways at the fitted step
     saturated = saturation_plan(fit.tau)

@@ -377,7 +377,7 @@ def test_fit_detector_weights_from_a_long_run():
     differences = list(np.repeat(np.random.default_rng(5).uniform(-0.6, 0.6, 100) * tau, 3))
     v1, v2, bits = ideal_integrators(differences, tau, 0.3 * PS)
     fit = blocks.fit_detector(differences, v1, v2, bits, [True] * len(differences))
-    fit.ratio, _ = blocks.comparator_ratio(-v1, -v2, bits)
+    fit.ratio, _, _ = blocks.comparator_ratio(-v1, -v2, bits)
     assert fit.weights[1] == pytest.approx(1.0, abs=0.1)
 
 
@@ -590,11 +590,26 @@ def test_comparator_ratio_known_answer():
     v1 = rng.normal(0, 5e-3, 60)
     v2 = rng.normal(0, 20e-3, 60)
     bits = (v1 + 0.4 * v2 > 0).astype(int)
-    ratio, misses = blocks.comparator_ratio(v1, v2, bits)
+    ratio, misses, _ = blocks.comparator_ratio(v1, v2, bits)
     assert misses == 0
     assert ratio == pytest.approx(0.4, abs=0.05)
     # a factor of 2 either way misreads bits
     assert np.sum((v1 + 0.8 * v2 > 0) != bits) > 0 and np.sum((v1 + 0.2 * v2 > 0) != bits) > 0
+
+
+@pytest.mark.parametrize("offset", [3e-3, -3e-3])
+def test_comparator_ratio_with_an_offset(offset):
+    # the comparator's own offset of 3 mV either way leaves the weight where it was
+    rng = np.random.default_rng(6)
+    v1 = rng.normal(0, 5e-3, 400)
+    v2 = rng.normal(0, 20e-3, 400)
+    bits = (v1 + 0.4 * v2 + offset > 0).astype(int)
+    ratio, misses, (low, high) = blocks.comparator_ratio(v1, v2, bits)
+    assert low < 0.4 < high
+    assert misses == 0
+    assert ratio == pytest.approx(0.4, abs=0.05)
+    with pytest.raises(measure.MeasureError, match="0 or 1"):
+        blocks.comparator_ratio(v1, v2, bits * 2)
 
 
 def test_comparator_ratio_fails_on_noise_or_no_limit():
