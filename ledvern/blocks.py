@@ -93,9 +93,10 @@ LINEAR_CYCLES = 6
 # Saturation deck at the linear deck's step. Integrator 2 reaches its rail 8 to 15
 # cycles into a segment at tt and ff. Integrator 1 leaks rather than clips: 40 cycles
 # in, it still rose by a third of its first step each cycle at tt and ff, so its clip
-# level is the model's own. The first opposite bit came 13 to 16 cycles into the
-# recovery at tt and ff.
-SATURATED_CYCLES = 16
+# level is the model's own. After 16 cycles at ss it stood above the model's unclipped
+# ramp, which left that level open. The first opposite bit came 13 to 16 cycles into
+# the recovery at tt and ff.
+SATURATED_CYCLES = 24
 RECOVERY_CYCLES = 20
 # Clip levels are searched over 2^(1/8) steps, up to a factor of 4 either way, and the
 # model's first opposite bit may miss the circuit's by this many cycles a segment
