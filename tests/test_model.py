@@ -630,6 +630,17 @@ def test_figures_report_what_failed(monkeypatch):
     assert reported == {"bandwidth_ratio": None, "vernier_step_ps": pytest.approx(3.0, abs=1e-9)}
 
 
+@needs_logic
+@pytest.mark.parametrize("band_rise", [100.0, 0.5])
+def test_band_step_outside_its_field_fails(band_rise):
+    # at 0.5 ps a code, a band step of 200 codes or of one lies outside the field's 4 to 124
+    points = [(band, code, (420 + band_rise * band - 0.5 * (code - 128)) * PS)
+              for band in range(16) for code in (0, 128, 255)]
+    with pytest.raises(figures.FigureError, match="outside the field"):
+        figures.band_step_codes(Line(plausible(line_points=points)))
+    assert 4 <= figures.band_step_codes(Line(plausible())) <= 124
+
+
 def test_unstable_gear_raises():
     # tau_v of 0.1 ps makes the tracking gear's linearized loop unstable
     with pytest.raises(gain.GainError, match="not settled"):
