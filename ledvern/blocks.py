@@ -94,8 +94,8 @@ LINEAR_CYCLES = 6
 # cycles into a segment at tt and ff. Integrator 1 leaks rather than clips: 40 cycles
 # in, it still rose by a third of its first step each cycle at tt and ff, so its clip
 # level is the model's own. After 16 cycles at ss it stood above the model's unclipped
-# ramp, which left that level open. The first opposite bit came 13 to 16 cycles into
-# the recovery at tt and ff.
+# ramp, which left that level open. The first opposite bit came 14 to 18 cycles into
+# the recovery at tt, ss and ff.
 SATURATED_CYCLES = 24
 RECOVERY_CYCLES = 20
 # Clip levels are searched over 2^(1/8) steps, up to a factor of 4 either way, and the
@@ -1114,16 +1114,17 @@ def measure_detector(run, period, step, loads):
     if widest >= fit.tau:
         raise measure.MeasureError(f"the linear deck reaches {widest / PS:.2f} ps, outside the "
                                    f"detector's step of {fit.tau / PS:.2f} ps")
+    print(f"  detector linear deck: step {fit.tau / PS:.3f} ps (standard error {fit.tau_error / PS:.3f} ps), "
+          f"offset {fit.offset / PS:+.3f} ps, integrator 2 gain {fit.gain2:.3f} a cycle "
+          f"({(clock.time() - started) / 60:.1f} min)", flush=True)
 
     # Weigh the integrators on the linear deck's decisions. The comparator's second input
     # pair compresses at the saturation deck's states (0.4 V on integrator 2 at tt), so
     # there the fitted clip of integrator 2 takes up the compression.
     polarity = 1.0 if fit.gain1 > 0 else -1.0
     fit.ratio, _, span = comparator_ratio(polarity * v1, polarity * v2, bits)
-    print(f"  detector linear deck: step {fit.tau / PS:.3f} ps (standard error {fit.tau_error / PS:.3f} ps), "
-          f"offset {fit.offset / PS:+.3f} ps, comparator weights 1 and {fit.weights[1]:.3f} (the bits allow "
-          f"{span[0] * fit.gain2:.3f} to {span[1] * fit.gain2:.3f}) ({(clock.time() - started) / 60:.1f} min)",
-          flush=True)
+    print(f"  comparator weights 1 and {fit.weights[1]:.3f} (the bits allow {span[0] * fit.gain2:.3f} to "
+          f"{span[1] * fit.gain2:.3f})", flush=True)
 
     # Saturate both ways at the fitted step
     saturated = saturation_plan(fit.tau)
