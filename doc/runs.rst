@@ -687,3 +687,120 @@ against dT at 45% and 55% input duty, clk_cmp through ``ldv_inbuf``:
 
 The run at ff and -40 C with the kit build stopped with a time step too small
 in 4 of 14 transients. With 32 bits a point the slope is good to about 7%.
+
+Detector decks
+--------------
+
+The blocks bench measures the detector in two decks, both at the run's corner
+with the tap loads it measures itself. The linear deck holds dT at 0, plus and
+minus 0.25, 0.5 and 0.75 of the DTC step for six cycles each, and tau_v, the
+offset and the comparator weights come from it. The saturation deck then runs
+24 cycles at +2 tau_v, 20 at -tau_v / 2, 24 at -2 tau_v and 20 at +tau_v / 2,
+and the model's clip levels are fitted to its cycles to the first opposite
+bit. ``python3 benches/blocks.py --corner <corner>`` at commit 035e3a8 gave
+the tt, ff and ss_cold columns, and ``python3 scripts/model_params.py ss`` at
+commit b72aa0c (the same measurement code) the ss column, whose model figures
+come from ``python3 -m model.figures`` on the parameters it wrote. Every
+figure is schematic unless it says model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss_cold
+   * - tau_v from the detector deck
+     - 4.054 ps (standard error 0.062)
+     - 4.482 ps (0.075)
+     - 6.809 ps (0.395)
+     - 5.372 ps (0.202)
+   * - Vernier step from the DTC deck
+     - 3.983 ps
+     - 4.300 ps
+     - 3.551 ps
+     - 4.867 ps
+   * - Detector offset
+     - +0.024 ps
+     - +0.052 ps
+     - +0.072 ps
+     - -0.001 ps
+   * - Comparator weight of integrator 2 (span the bits allow)
+     - 0.240 (0.190 to 0.303)
+     - 0.149 (0.111 to 0.200)
+     - 0.254 (0.220 to 0.293)
+     - no upper limit
+   * - Integrator 1 at the end of the +2 and -2 tau_v segments
+     - 73.7 and 81.6 ps, still rising 1.9 and 1.8 ps a cycle
+     - 93.8 and 105.3 ps, rising 2.4 and 1.5 ps a cycle
+     - 296.5 and 282.5 ps, rising 5.0 and 5.6 ps a cycle
+     - not run
+   * - First opposite bit after the +2 and -2 tau_v segments, circuit (model)
+     - 14 (15), 15 (15)
+     - 17 (18), 18 (18)
+     - 18 (18), 17 (17)
+     - not run
+   * - Clip levels of the model's integrators 1 and 2
+     - 46.2 and 349.4 ps
+     - 59.2 and 651.5 ps
+     - 111.6 and 455.0 ps
+     - not fitted
+   * - Tap loads, taps 0 to 7 and tap 8
+     - 0.67 and 0.45 fF
+     - 0.60 and 0.39 fF
+     - 0.77 and 0.52 fF
+     - 0.59 and 0.40 fF
+   * - Code step (lag, kick)
+     - 644.5 ps, 1.911
+     - 1986.9 ps, 1.177
+     - fails (kick 3.47 at a lag of 392 ps)
+     - 725.5 ps, 1.576
+   * - Detector decks
+     - 4.1 min
+     - 3.4 min
+     - 4.4 min
+     - 1.1 min, failed
+   * - Whole bench
+     - 4.4 min
+     - 3.7 min
+     - 4.7 min, failed
+     - 1.3 min, failed
+   * - Model cold lock, relock
+     - 562.5 ns, 12.42 ns
+     - 578.8 ns, 19.96 ns
+     - not run
+     - not run
+   * - Model harmonic locks, bandwidth ratio
+     - 0, 0.0428
+     - 0, 0.0251
+     - not run
+     - not run
+
+The detector decks alone at tt, with the loads and the DTC step before them,
+took 3.84 minutes on a machine shared with other runs (load average near 5).
+
+Integrator 1 leaks rather than clips. In a 40-cycle segment at twice the DTC
+step it still rose by a third of its first step in the last cycle at tt and ff,
+so its clip level is a figure of the model, not a rail of the circuit.
+Integrator 2 reaches its rail 11 to 18 cycles into a 24-cycle segment at tt and
+ff (its rise falls under a tenth of its largest), and not within it at ss.
+
+At ff the detector's own step is 1.9 times the DTC step. The first cycle after
+each change of dT in the linear deck moves integrator 1 by about twice the
+steady share of the change, so the regression leaves those cycles out. A run
+with four cycles a share (commit 10e9af7) gave 7.18 ps with those cycles and
+8.95 ps without at ff, and 4.09 ps both ways at tt.
+
+At ff the code step's edges take 1.158, 1.214, 1.044 and 1.008 of the step,
+and the rest decays with a lag of 392 ps. A single exponential from the code
+change needs a kick of 3.47 to follow them, past the model's limit of 3, so the
+bench fails there. The lag that earlier runs gave at ff (0.96 ns) was the
+shortest of their search, as the ss lag of 2.000 ns was the longest.
+
+At ss_cold the linear deck's bits follow integrator 2 alone, whose gain is
+0.092 a cycle (0.419 at tt), so they set no upper limit on its weight and the
+bench fails before the saturation deck. An earlier run of the same deck at
+commit f5a5560, with 16 saturated cycles, read no opposite bit in the 20 cycles
+after the +2 tau_v segment.

@@ -90,12 +90,12 @@ CODE_NODES = [f"d{bit}" for bit in range(8)] + [f"b{bit}" for bit in range(4)]
 # step reads 1.0 to 1.8 times the DTC step, so every share lies inside its linear range.
 LINEAR_SHARES = (0.0, 0.25, -0.25, 0.5, -0.5, 0.75, -0.75)
 LINEAR_CYCLES = 6
-# Saturation deck at the linear deck's step. Integrator 2 reaches its rail 8 to 15
-# cycles into a segment at tt and ff. Integrator 1 leaks rather than clips: 40 cycles
-# in, it still rose by a third of its first step each cycle at tt and ff, so its clip
-# level is the model's own. After 16 cycles at ss it stood above the model's unclipped
-# ramp, which left that level open. The first opposite bit came 14 to 18 cycles into
-# the recovery at tt, ss and ff.
+# Saturation deck at the linear deck's step. Integrator 2 reaches its rail 11 to 18
+# cycles into a segment at tt and ff, later at ss. Integrator 1 leaks rather than
+# clips: 40 cycles in, it still rose by a third of its first step each cycle at tt
+# and ff, so its clip level is the model's own. After 16 cycles at ss it stood above
+# the model's unclipped ramp, which left that level open. The first opposite bit came
+# 14 to 18 cycles into the recovery at tt, ss and ff.
 SATURATED_CYCLES = 24
 RECOVERY_CYCLES = 20
 # Clip levels are searched over 2^(1/8) steps, up to a factor of 4 either way, and the
