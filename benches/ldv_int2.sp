@@ -2,6 +2,7 @@ Second integrator between the pump and the comparator, gain and sign
 * kit cells: INVx2_ASAP7_75t_R INVx1_ASAP7_75t_R
 
 .param per=500p wu=40p wd=40p tstop=3.4n
+.param tfirst=100p trel=1n toff=1
 .option klu
 
 * set the supplies
@@ -9,7 +10,7 @@ Second integrator between the pump and the comparator, gain and sign
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 Vint vdd_int 0 {vdd}
-Vtail tail_en 0 {vdd}
+Vtail tail_en 0 pwl(0 {vdd} {toff} {vdd} {toff+15p} 0)
 
 * bias from the reference
 Iref vdd iref 10u
@@ -17,12 +18,12 @@ Ciref iref 0 50f
 Xbias vdd 0 iref vbn vbp ldv_bias
 
 * drive the pump with pulses of widths wu and wd, so v1 steps once a cycle
-Vu su 0 pulse({vdd} 0 100p 15p 15p {wu-15p} {per})
-Vub sub 0 pulse(0 {vdd} 100p 15p 15p {wu-15p} {per})
-Vd sd 0 pulse({vdd} 0 100p 15p 15p {wd-15p} {per})
-Vdb sdb 0 pulse(0 {vdd} 100p 15p 15p {wd-15p} {per})
-Vc sc 0 pulse({vdd} 0 {100p+per/2} 15p 15p {per/2-15p} {per})
-Vr sr 0 pwl(0 0 1n 0 1.015n {vdd})
+Vu su 0 pulse({vdd} 0 {tfirst} 15p 15p {wu-15p} {per})
+Vub sub 0 pulse(0 {vdd} {tfirst} 15p 15p {wu-15p} {per})
+Vd sd 0 pulse({vdd} 0 {tfirst} 15p 15p {wd-15p} {per})
+Vdb sdb 0 pulse(0 {vdd} {tfirst} 15p 15p {wd-15p} {per})
+Vc sc 0 pulse({vdd} 0 {tfirst+per/2} 15p 15p {per/2-15p} {per})
+Vr sr 0 pwl(0 0 {trel} 0 {trel+15p} {vdd})
 Xu 0 vdrv su up INVx2_ASAP7_75t_R
 Xub 0 vdrv sub upb INVx2_ASAP7_75t_R
 Xd 0 vdrv sd dn INVx2_ASAP7_75t_R
@@ -129,18 +130,26 @@ if rmax > 5
 end
 echo "checks_passed = $&ok"
 
-* switch the tails off with the reset held, as in standby
-* Each operating point opens a plot of its own, so the first current is kept in a variable.
-op
-let quiescent = -i(vint)*1e6
-set quiescent_text = "$&quiescent"
-let vbn_on = v(vbn)
-set vbn_text = "$&vbn_on"
-alter vtail dc=0
-op
-let quiescent_ua = $quiescent_text
-let vbn_shift_mv = (v(vbn) - $vbn_text)*1000
-let standby_ua = -i(vint)*1e6
+* hold the integrators idle in reset, then switch the tails off as in standby
+* The supply current is read from a transient, because at -40 C the operating point
+* needs ngspice's transient fallback, whose currents are off by nanoamps.
+alterparam tfirst = 1
+alterparam trel = 1
+alterparam toff = 3n
+reset
+tran 1p 8n 0 10p
+let last = time[length(time)-1]
+if abs(last - 8e-9) > 1e-12
+  echo "FAIL: standby transient stopped at $&last s"
+end
+let supply_ua = -i(vint)*1e6
+meas tran running_early avg supply_ua from=1n to=2n
+meas tran quiescent_ua avg supply_ua from=2n to=3n
+meas tran standby_early avg supply_ua from=6n to=7n
+meas tran standby_ua avg supply_ua from=7n to=8n
+meas tran vbn_on avg v(vbn) from=2n to=3n
+meas tran vbn_off avg v(vbn) from=7n to=8n
+let vbn_shift_mv = (vbn_off - vbn_on)*1000
 if quiescent_ua le 0
   echo "FAIL: no integrator supply current read with tail_en high"
 else
@@ -149,6 +158,15 @@ else
   echo "standby_ua = $&standby_ua"
   echo "standby_pct = $&standby_pct"
   echo "vbn_shift_mv = $&vbn_shift_mv"
+  if abs(running_early - quiescent_ua) gt 0.01*quiescent_ua
+    echo "FAIL: integrator current with tail_en high moved by over 1% between the last two nanoseconds"
+  end
+  if abs(standby_early - standby_ua) gt 0.002*quiescent_ua
+    echo "FAIL: integrator current with tail_en low still settling over the last two nanoseconds"
+  end
+  if standby_ua lt -0.002*quiescent_ua
+    echo "FAIL: integrator current with tail_en low reads negative"
+  end
   if standby_pct ge 2
     echo "FAIL: integrator current with tail_en low is $&standby_pct% of its current with tail_en high"
   end
