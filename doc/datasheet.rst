@@ -190,10 +190,10 @@ leaf testbenches at tt give these supply currents:
      - 0.0005 uA
    * - charge pump
      - 5.7 uA
-     - 0.0002 uA
+     - under 0.0001 uA
    * - second integrator
      - 9.6 uA
-     - 0.0002 uA
+     - 0.001 uA
    * - interpolator
      - 38.4 uA
      - 0.001 uA

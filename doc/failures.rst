@@ -572,22 +572,84 @@ edge came after the run's 1.25 ns end, and the blocks bench's detector fit found
 no two positive comparator weights (sign-off run of commit 59cb524). Both feed
 stretch rows only.
 
-DTC, pump and integrator at ss cold (open)
-------------------------------------------
+Pump and integrator standby at ss cold
+--------------------------------------
 
-At the crossing of the ss models with the low supply (0.665 V) and -40 C, the
-DTC leaf bench saw no edge at x0 or x8 in any cycle, and the pump and integrator
-leaf benches stopped at their transient operating points with a time step too
-small (make crossings with the leaf benches and cells of commit 13576e3,
-doc/runs.rst). Every other leaf passed there, and every leaf passed at the four
-other crossings. ldv_bias at that crossing gives vbp = 0.251 V, so the starved
-PMOS devices of the DTC elements and the pump have 0.41 V of source-gate drive,
-near their threshold at ss and -40 C. Run alone with the ss models and
-capacitors at x1.1 (``python3 -m ledvern.spice benches/<leaf>.sp --corner ss
---param vdd=... --param cap_scale=1.1 --temp ...``, commit 9259f82), the DTC
-passes at -40 C with 0.70 V (step 4.79 ps) and 0.735 V (4.77 ps), and at 0.665 V
-with 0 C (4.72 ps) and 25 C (4.63 ps), so its failure needs the low supply and
-the cold together: the stacked current sources run out of headroom. The pump and
-the integrator also stop at -40 C with 0.70 V, and pass at 0.665 V and 0 C, so
-theirs comes with the cold alone, at the transient operating point, like the
-cold vbn node of DR17. No fix has been made.
+The first crossing run (leaf benches and cells of commit 13576e3) failed
+ldv_vdtc, ldv_cp and ldv_int2 at ss_cold (ss models, 0.665 V, -40 C, capacitors
+x1.1), and this note put all three down to the starved current sources running
+out of headroom. That cause does not hold. Run again at that corner with the
+same leaf cells (``python3 -m ledvern.spice benches/<leaf>.sp --corner
+ss_cold``, commit d3e22d4, rebuilt model), ldv_vdtc passes with a Vernier step
+of 4.87 ps, and the gain transients of ldv_cp (three runs) and ldv_int2 (two
+runs) all pass. The DTC failure of the first run was not reproduced.
+
+What failed in both benches was the standby reading after the transients, an
+operating point with tail_en low and the reset held. At -40 C ngspice reaches
+neither that point nor the one with tail_en high by Newton iteration, gmin
+stepping or source stepping, and falls back to its transient operating point.
+With tail_en high the fallback finished. With tail_en low it stopped with the
+time step too small at node vbp, after singular matrix warnings at xf4.n_a_3.
+That node sits on the input net of the INVx1 that loads clk4, but it does not
+join only capacitors, because a gate resistor of the extracted cell ties it to
+the input. The name only marks where the factorization gave up once the iterates
+had run to NaN. Taking the five INVx1 loads out let the fallback finish, but
+with the kit's own model build the same operating point fails without them as
+well, and the warnings then name deserializer, bias and device-internal nodes.
+At tt and ss (125 C) dynamic gmin stepping converges. At ff (-40 C) the standby
+point also needs the fallback.
+
+Note that the fallback's result is not a converged DC solution. Its node
+voltages were up to about 0.1 mV off the rails they are tied to, and the supply
+currents that follow are off by nanoamps. With various loads taken out of the
+pump bench, the pump's standby current came out between -0.0065 and +0.010 uA,
+where the transient reading below gives 0.0003 uA.
+
+Both benches now read the supply current from a transient instead. After the
+gain runs, the block is held idle in reset with the pump pulses and the
+comparator clock stopped, tail_en falls at 3 ns, and the supply current is
+averaged from 2 to 3 ns (tail_en high) and from 7 to 8 ns (tail_en low). The
+bench fails if the transient ends early, if the running current moves by over 1%
+between its last two nanosecond windows, if the standby current moves by over
+0.2% of the running current between its two windows, if the standby current is
+below -0.2% of the running current, or if it reaches 2% of the running current.
+The loads, the figures and the 2% limit are unchanged. The transistor-level
+benches give these supply currents with the rebuilt model (commit a35beb8):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pump high (uA)
+     - pump low (uA)
+     - integrator high (uA)
+     - integrator low (uA)
+   * - tt
+     - 5.706
+     - -0.00003
+     - 9.557
+     - 0.0010
+   * - ss
+     - 5.646
+     - 0.0113
+     - 9.377
+     - 0.0122
+   * - ff
+     - 6.223
+     - 0.0003
+     - 10.271
+     - 0.0007
+   * - ss_cold
+     - 3.485
+     - 0.0003
+     - 3.614
+     - 0.0009
+
+The largest standby share is 0.20% (pump at ss). At ss_cold the kit's model
+build gives the same readings to within 0.00002 uA (3.485 and 0.0003 uA for the
+pump, 3.614 and 0.0009 uA for the integrator). The pump's reading at tt, -26 pA,
+lies well above the negative-reading limit there (-11 nA). ldv_dac, ldv_stage
+and ldv_pi still read their standby currents from an operating point, and at
+ss_cold that point also comes from the fallback. ldv_dac reads -0.031 uA there
+against 126.6 uA (commit d3e22d4), so their standby readings at -40 C are only
+good to some tens of nanoamps, far inside their 2% limits.

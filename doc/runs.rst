@@ -490,7 +490,8 @@ bench once at each crossing of the specification's ranges, eight at a time, one
 ngspice thread each, with the rebuilt model. The crossings are ss_cold (ss
 models, 0.665 V, -40 C, capacitors x1.1), ff_hot_low (ff models, 0.665 V,
 125 C, x0.9), ff_hot (ff, 0.735 V, 125 C, x0.9), ss_hot_cap_low (ss, 0.665 V,
-125 C, x0.9) and ff_cold_cap_high (ff, 0.735 V, -40 C, x1.1). Run with the leaf
+125 C, x0.9) and ff_cold_cap_high (ff, 0.735 V, -40 C, x1.1). The first record
+below is superseded by the rerun at the end of this section. Run with the leaf
 benches and cells of commit 13576e3, 27 minutes in all; 67 of 70 runs passed:
 
 .. list-table::
@@ -595,6 +596,114 @@ leaves 0.41 V of source-gate drive on the PMOS side at 0.665 V. ldv_cp and
 ldv_int2 stopped at their operating points (time step too small in the
 transient operating point), and both take their bias from the same generator.
 None of the three is mended yet; the failure is listed in signoff/pending.
+
+That cause did not hold when the same leaf cells were run again (see "Pump and
+integrator standby at ss cold" in Design failures).
+
+The crossings were run again after the pump and integrator benches moved their
+standby reading to a transient (``python3 scripts/crossings.py --jobs 3 --out
+<run folder>``, commit a35beb8, rebuilt model, three at a time). The run took
+19.3 minutes, and all 70 runs passed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 16 16
+
+   * - Leaf bench
+     - ss_cold
+     - ff_hot_low
+     - ff_hot
+     - ss_hot_cap_low
+     - ff_cold_cap_high
+   * - ldv_bias
+     - pass (2.5 min)
+     - pass (2.3 min)
+     - pass (2.7 min)
+     - pass (2.6 min)
+     - pass (2.8 min)
+   * - ldv_inbuf
+     - pass (0.5 min)
+     - pass (0.8 min)
+     - pass (0.7 min)
+     - pass (0.6 min)
+     - pass (0.8 min)
+   * - ldv_stage
+     - pass (0.2 min)
+     - pass (0.2 min)
+     - pass (0.1 min)
+     - pass (0.2 min)
+     - pass (0.2 min)
+   * - ldv_dac
+     - pass (0.6 min)
+     - pass (0.4 min)
+     - pass (0.4 min)
+     - pass (0.4 min)
+     - pass (0.5 min)
+   * - ldv_tapbuf
+     - pass (0.5 min)
+     - pass (0.9 min)
+     - pass (1.0 min)
+     - pass (0.7 min)
+     - pass (0.9 min)
+   * - ldv_outbuf
+     - pass (0.2 min)
+     - pass (0.2 min)
+     - pass (0.2 min)
+     - pass (0.2 min)
+     - pass (0.2 min)
+   * - ldv_vdtc
+     - pass (0.1 min)
+     - pass (0.1 min)
+     - pass (0.1 min)
+     - pass (0.1 min)
+     - pass (0.1 min)
+   * - ldv_pfd
+     - pass (0.1 min)
+     - pass (0.0 min)
+     - pass (0.1 min)
+     - pass (0.0 min)
+     - pass (0.1 min)
+   * - ldv_cp
+     - pass (0.8 min)
+     - pass (0.4 min)
+     - pass (0.5 min)
+     - pass (0.5 min)
+     - pass (0.4 min)
+   * - ldv_int2
+     - pass (0.5 min)
+     - pass (0.3 min)
+     - pass (0.3 min)
+     - pass (0.3 min)
+     - pass (0.3 min)
+   * - ldv_cmp
+     - pass (0.3 min)
+     - pass (0.2 min)
+     - pass (0.3 min)
+     - pass (0.2 min)
+     - pass (0.2 min)
+   * - ldv_des4
+     - pass (1.2 min)
+     - pass (1.2 min)
+     - pass (1.6 min)
+     - pass (1.2 min)
+     - pass (1.2 min)
+   * - ldv_sampler
+     - pass (0.6 min)
+     - pass (0.5 min)
+     - pass (0.8 min)
+     - pass (0.6 min)
+     - pass (0.6 min)
+   * - ldv_pi
+     - pass (2.8 min)
+     - pass (2.6 min)
+     - pass (2.9 min)
+     - pass (2.4 min)
+     - pass (2.9 min)
+
+At ss_cold ldv_vdtc gives a Vernier step of 4.87 ps. The pump's standby current
+is 0.0003 uA against 3.485 uA with tail_en high, and the second integrator's is
+0.0009 uA against 3.614 uA. The largest standby share over the five crossings is
+0.28% (pump at ff_hot_low, 0.0210 uA against 7.434 uA).
 
 Maximum step halved
 -------------------
