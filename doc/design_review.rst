@@ -285,7 +285,127 @@ Findings of the review of the first loop
      - Only the feedback path on transistors, per-cycle cost printed, budget
        per operating point.
      - ``loop`` bench prints its seconds a cycle; ``.ci/run`` prints each
-       bench's minutes. The block measurements run side by side and are
-       shared with the blocks bench at the same corner (``ledvern/shared.py``,
-       ``tests/test_shared.py``), the transistor cycles run beside the settling
-       run's hold, and the loop bench stops at once at doubled wire loads.
+       bench's minutes and core-minutes. The block measurements run side by
+       side, the transistor cycles run beside the settling run's hold, and the
+       loop bench stops at once at doubled wire loads.
+
+Findings of the review after the logic, model and corners
+---------------------------------------------------------
+
+This review added the corner ss_cold (ss models, 0.665 V, -40 C, capacitors
++10%, lock at 2.4 GHz) to every row without its own corner list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR30
+     - The blocks and loop benches shared their block measurements through a
+       cache keyed on the text of the model's set-up but not on the model
+       binary, so after a model rebuild a run printed the model's parameters
+       with no simulation of the blocks.
+     - fatal
+     - The cache is removed. Each bench measures its own blocks.
+     - ``.ci/run`` prints each bench's minutes and core-minutes at each
+       operating point.
+   * - DR31
+     - The model's integrator clip levels were the largest states of a
+       22-cycle detector deck, not limits. At ff the model's first opposite
+       bit after saturation came 9 cycles late and the model rang from 15 to
+       45 ns (model_agreement 41 to 55%).
+     - serious
+     - Long saturated segments at plus and minus 2 tau_v, each followed by
+       tau_v/2 of the other sign. The clip levels are fitted to the measured
+       cycles to the first opposite bit, and a fit whose integrator is still
+       rising at the end of a segment fails.
+     - ``blocks`` and ``loop`` benches at every corner (model_agreement);
+       ``tests/test_blocks.py``.
+   * - DR32
+     - tau_v of the model, the transistor cases and the lock window was the
+       DTC deck's step (3.55 ps at ff), while the detector in its loop reads
+       1.2 to 1.8 times more.
+     - serious
+     - tau_v comes from the detector deck's regression. The DTC deck's step
+       serves the vernier_step row only.
+     - ``blocks`` bench prints both at every corner; model_agreement.
+   * - DR33
+     - The transistor cases were centred on the behavioural line's zero,
+       which sat 1.0 to 1.4 ps from the transistor line's, so the early case
+       at ff read -0.18 ps with no update.
+     - serious
+     - A short hold case on the whole transistor deck at the settled code
+       gives the transistor zero and a second static phase figure. The cases
+       start tau_v/2 either side of that zero, with the line's error bound in
+       the log.
+     - lock_corners and static_phase at every corner (``loop`` bench).
+   * - DR34
+     - model_error_pct could not fail a wrong model: doubled detector gain,
+       tripled DAC lag and a 1 ps offset all gave under 20% at tt.
+     - serious
+     - A small step of D inside the linear range after lock, compared word by
+       word on the DAC codes and aligned at the first update. The large step
+       from the presets stays as a second comparison.
+     - model_agreement at every corner; ``tests/test_modelcompare.py`` runs the
+       wrong models.
+   * - DR35
+     - The DAC lag at ss sat at the top of its search unflagged, the output
+       loads were tt's at every corner, the behavioural edges came from band 8
+       and the behavioural line drew nothing from vbn.
+     - serious
+     - Every fit fails at a bound of its search. Loads and edge rates are
+       taken at the corner, wire load and lock band, and the settling run
+       keeps the transistor DAC on vbn.
+     - ``blocks`` and ``loop`` benches at every corner; ``tests/test_blocks.py``.
+   * - DR36
+     - Relock at ff from retained codes at a DAC end took 107 to 122 ns
+       (model), because a word of no ones soon after a wake at DAC 0 stepped
+       the band inside the detector's linear range.
+     - serious
+     - Relock from every code within 16 of each DAC end. After a wake a DAC
+       end steps the band only on an error confirmed outside the linear range.
+     - Not yet covered: the relock figure still starts from codes 8 and 247,
+       and the logic is unchanged.
+   * - DR37
+     - ldv_dac steps backwards under threshold mismatch (7 to 106 codes over 8
+       seeds at ss_cold, worst DNL -16.7 LSB).
+     - serious
+     - A segmented DAC with thermometer-coded unit cells in moderate inversion
+       and a matched reference.
+     - Not yet covered: the DAC is unchanged and has no mismatch bench.
+   * - DR38
+     - Tap buffers 0 and 8 have a one-fin inverter in the path to the
+       detector. With the DTC's unswapped stages their offset is 5.97 ps worst
+       over 8 seeds at ss, and tau_v spreads from 2.44 to 5.29 ps.
+     - serious
+     - No device under 8 fins in the detector branches of taps 0 and 8, and a
+       DTC sized for tau_v of 3 to 5 ps over the seeds.
+     - Not yet covered: the tap buffers and DTC are unchanged, and the
+       static_phase_mismatch row is pending.
+   * - DR39
+     - The model build with Newton limiting makes ldv_stage's delays 0.6 to
+       1.0% longer than the kit's build at tt.
+     - serious
+     - Remove the difference to within 0.1% on every leaf bench at tt, or
+       sign off on the kit's build and mend the -40 C convergence in the
+       decks.
+     - Not yet covered: every bench still loads the rebuilt model.
+   * - DR40
+     - The recorded cause of the ss_cold crossing failure did not hold. The
+       pump and integrator benches failed at their standby operating point at
+       -40 C, which ngspice reaches only through its transient fallback.
+     - serious
+     - Standby current read from a transient held in standby, with settling
+       and sign checks, and the crossings run again.
+     - Leaf benches at tt, ss, ff and ss_cold; ``tests/test_standby_read.py``;
+       the crossing record in ``doc/runs.rst`` (70 of 70 runs passed).
+   * - DR41
+     - ldv_pfd has no reset delay element, and no bench applies input
+       differences of 1 to 3 ps, so a dead zone is unmeasured.
+     - minor
+     - A sweep of small input differences at ff and ss_cold, or a reset delay.
+     - Not yet covered: the ``ldv_pfd`` bench has no such sweep.
