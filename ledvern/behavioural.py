@@ -1,6 +1,7 @@
 """Behavioural line and loads of the settling run"""
 import math
 
+from .blocks import LARGEST_KICK
 from .measure import MeasureError
 
 # Ramp of each behavioural stage, normalized to 0..1 V on 1 pF
@@ -48,8 +49,8 @@ def line_subckt(fit, vdd, name="ldv_line_model", taps=range(9)):
         target_ns = f"(({value * 1e9:.9e}) + v(code)*{target_ns})"
     start_ns = fit["d_start_s"] * 1e9
     kick = float(fit.get("kick", 0.0))
-    if not 0.0 <= kick <= 3.0:
-        raise MeasureError(f"kick {kick} lies outside 0 to 3")
+    if not 0.0 <= kick <= LARGEST_KICK:
+        raise MeasureError(f"kick {kick} lies outside 0 to {LARGEST_KICK:g}")
     lines = [
         f".subckt {name} " + " ".join(ports),
         "* DAC code and D target, in ns as volts",

@@ -78,6 +78,9 @@ STEP_CODES = 16
 END_CODES = (0, 255)
 SUPPLY_STEP = 0.02
 TEMPERATURE_STEP = 10.0
+# At ff D overshoots for about a cycle after a code step and then decays with about
+# 0.4 ns, which the lag's exponential from the code change reads as a kick of 3.5
+LARGEST_KICK = 5.0
 # The step-clamped model build allows 6 ps; edges still set their own steps
 MAX_STEP = 6e-12
 DETECTOR_STEP = 3e-12
@@ -357,7 +360,7 @@ def fit_step(times, delays, before, floor=0.3e-12):
     kick = 1.0 - tail / (before - final)
     if -0.05 < kick < 0.0:
         kick = 0.0
-    if not 0.0 <= kick <= 3.0:
+    if not 0.0 <= kick <= LARGEST_KICK:
         raise measure.MeasureError(f"the code step fits no lag (kick {kick:.2f})")
     return float(final), float(kick), float(lag)
 

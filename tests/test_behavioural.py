@@ -52,7 +52,7 @@ def test_taps_and_stages():
 
 
 @pytest.mark.parametrize("change", [dict(d_coefficients=[]), dict(lag_s=0.0), dict(kick=-0.1),
-                                    dict(kick=3.5)])
+                                    dict(kick=5.5)])
 def test_bad_fit_fails(change):
     with pytest.raises(measure.MeasureError):
         behavioural.line_subckt(dict(FIT, **change), 0.7)

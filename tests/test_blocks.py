@@ -176,6 +176,20 @@ def test_fit_step_lag_under_the_first_sample():
     assert final / PS == pytest.approx(510.0, abs=0.01)
 
 
+@pytest.mark.parametrize("kick, fits", [(3.5, True), (6.0, False)])
+def test_fit_step_overshoot_a_cycle_after_the_change(kick, fits):
+    # the ff form: the first kept edge a cycle after the change and a 400 ps decay
+    times = np.array([0.96, 1.59, 2.21, 2.84, 3.46, 4.09]) * 1e-9
+    delays = 452 * PS + 11 * PS * (1 - kick) * np.exp(-times / (400 * PS))
+    if not fits:
+        with pytest.raises(measure.MeasureError, match="fits no lag"):
+            blocks.fit_step(times, delays, 463 * PS)
+        return
+    final, got_kick, lag = blocks.fit_step(times, delays, 463 * PS)
+    assert got_kick == pytest.approx(kick, abs=0.05)
+    assert lag / PS == pytest.approx(400.0, abs=10.0)
+
+
 @pytest.mark.parametrize("lag", [40 * PS, 8e-9])
 def test_fit_step_lag_at_an_end_of_its_search_fails(lag):
     # samples from 0.3 to 2.3 ns pin neither a 40 ps lag nor an 8 ns one
