@@ -1,7 +1,8 @@
 """Behavioural line and loads of the settling run"""
 import math
 
-from .blocks import LARGEST_KICK
+from model.params import LARGEST_KICK
+
 from .measure import MeasureError
 
 # Ramp of each behavioural stage, normalized to 0..1 V on 1 pF

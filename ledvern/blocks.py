@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model.detector import Detector
-from model.params import BlockParams
+from model.params import LARGEST_KICK, BlockParams
 
 from . import linefit, measure, spice
 from .linebench import TAPS, out_loads
@@ -78,9 +78,6 @@ STEP_CODES = 16
 END_CODES = (0, 255)
 SUPPLY_STEP = 0.02
 TEMPERATURE_STEP = 10.0
-# At ff D overshoots for about a cycle after a code step and then decays with about
-# 0.4 ns, which the lag's exponential from the code change reads as a kick of 3.5
-LARGEST_KICK = 5.0
 # The step-clamped model build allows 6 ps; edges still set their own steps
 MAX_STEP = 6e-12
 DETECTOR_STEP = 3e-12

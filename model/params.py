@@ -5,6 +5,10 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+# At ff D overshoots for about a cycle after a code step and then decays with about
+# 0.4 ns, which the lag's exponential from the code change reads as a kick of 3.5
+LARGEST_KICK = 5.0
+
 
 class ParamsError(ValueError):
     pass
@@ -77,8 +81,8 @@ class BlockParams:
                 raise ParamsError(f"{name} must be positive")
         if self.dac_lag < 0:
             raise ParamsError("dac_lag must not be negative")
-        if not 0 <= self.dac_kick <= 3:
-            raise ParamsError("dac_kick must lie between 0 and 3")
+        if not 0 <= self.dac_kick <= LARGEST_KICK:
+            raise ParamsError(f"dac_kick must lie between 0 and {LARGEST_KICK:g}")
         if len(self.detector_weights) != 2 or not all(
                 isinstance(v, (int, float)) and math.isfinite(v) and v > 0
                 for v in self.detector_weights):
