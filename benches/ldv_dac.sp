@@ -6,6 +6,8 @@ ldv_dac testbench
 * The tap buffer outputs carry 0.7 fF on out, the charge that an output buffer clock
 * and two interpolator inputs draw on an edge at tt, and 1 fF on aux.
 
+.param tfirst=100p toff=1
+
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vbias vdd_bias 0 {vdd}
@@ -16,7 +18,7 @@ Iref vdd_bias iref 10u
 * Each source holds the complement of its bit. The bias and the DAC have supplies of their
 * own, so that the DAC's current and the line's can be read apart.
 Xbias vdd_bias vss iref vbn vbp ldv_bias
-Vtail tail_en 0 {vdd}
+Vtail tail_en 0 pwl(0 {vdd} {toff} {vdd} {toff+15p} 0)
 Vd0 d0_b 0 {vdd}
 Vd1 d1_b 0 {vdd}
 Vd2 d2_b 0 {vdd}
@@ -46,7 +48,7 @@ Xb2 vss vdd b2_b b2 INVx1_ASAP7_75t_R
 Xb3 vss vdd b3_b b3 INVx1_ASAP7_75t_R
 
 * 2 GHz clock through a kit inverter
-Vclk src 0 pulse(0 {vdd} 100p 15p 15p 235p 500p)
+Vclk src 0 pulse(0 {vdd} {tfirst} 15p 15p 235p 500p)
 Xdrv vss vdd src clk INVx2_ASAP7_75t_R
 
 * line stages and the dummy on tap 8
@@ -245,22 +247,41 @@ else
   end
 end
 
-* switch the tails off at code 255
-* The operating point is the stopped line of standby, every tap held at vdd by its stage.
-* Each operating point opens a plot of its own, so the first current is kept in a variable.
-op
-let quiescent = -i(vdac)*1e6
-set quiescent_text = "$&quiescent"
-let vbn_on = v(vbn)
-set vbn_text = "$&vbn_on"
-alter vtail dc=0
-op
-let quiescent_ua = $quiescent_text
-let vbn_shift_mv = (v(vbn) - $vbn_text)*1000
-let standby_ua = -i(vdac)*1e6
-let line_standby_ua = -i(vdd)*1e6
-let vsn_standby_v = v(vsn)
-let vsp_standby_v = v(vsp)
+* hold the line still at code 255, then switch the tails off as in standby
+* The supply currents are read from a transient, because at -40 C the operating point
+* needs ngspice's transient fallback, whose currents are off by nanoamps. The reset
+* returns the code sources to code 0, so code 255 is set again.
+* Standby is held for 20 ns, because nothing clamps vbl with tail_en low. It leaks down
+* through its own diode, and until then the binary cells draw a falling current from vsp.
+alterparam tfirst = 1
+alterparam toff = 3n
+reset
+alter vd0 dc=0
+alter vd1 dc=0
+alter vd2 dc=0
+alter vd3 dc=0
+alter vd4 dc=0
+alter vd5 dc=0
+alter vd6 dc=0
+alter vd7 dc=0
+tran 1p 23n 0 10p
+let last = time[length(time)-1]
+if abs(last - 23e-9) > 1e-12
+  echo "FAIL: standby transient stopped at $&last s"
+end
+let supply_ua = -i(vdac)*1e6
+let line_ua = -i(vdd)*1e6
+meas tran running_early avg supply_ua from=1n to=2n
+meas tran quiescent_ua avg supply_ua from=2n to=3n
+meas tran standby_early avg supply_ua from=21n to=22n
+meas tran standby_ua avg supply_ua from=22n to=23n
+meas tran line_standby_ua avg line_ua from=22n to=23n
+meas tran vbn_on avg v(vbn) from=2n to=3n
+meas tran vbn_off avg v(vbn) from=22n to=23n
+meas tran vsn_standby_v avg v(vsn) from=22n to=23n
+meas tran vsp_standby_v avg v(vsp) from=22n to=23n
+meas tran supply_v avg v(vdd) from=22n to=23n
+let vbn_shift_mv = (vbn_off - vbn_on)*1000
 if quiescent_ua le 0
   echo "FAIL: no DAC supply current read with tail_en high"
 else
@@ -270,10 +291,19 @@ else
   echo "standby_pct = $&standby_pct"
   echo "vbn_shift_mv = $&vbn_shift_mv"
   echo "line_standby_ua = $&line_standby_ua"
+  if abs(running_early - quiescent_ua) gt 0.01*quiescent_ua
+    echo "FAIL: DAC current with tail_en high moved by over 1% between the last two nanoseconds"
+  end
+  if abs(standby_early - standby_ua) gt 0.002*quiescent_ua
+    echo "FAIL: DAC current with tail_en low still settling over the last two nanoseconds"
+  end
+  if standby_ua lt -0.002*quiescent_ua
+    echo "FAIL: DAC current with tail_en low reads negative"
+  end
   if standby_pct ge 2
     echo "FAIL: DAC current with tail_en low is $&standby_pct% of its current with tail_en high"
   end
-  if vsn_standby_v gt 0.05*v(vdd) or vsp_standby_v lt 0.95*v(vdd)
+  if vsn_standby_v gt 0.05*supply_v or vsp_standby_v lt 0.95*supply_v
     echo "FAIL: the stage bias is not parked at the rails with tail_en low"
   end
 end

@@ -4,9 +4,10 @@ ldv_pi testbench: 32 interpolated phases at 2 GHz
 .option method=trap noinit
 
 * Supplies
+.param tfirst=0 toff=1
 Vdd vdd 0 {vdd}
 Vpi vdd_pi 0 {vdd}
-Vtail tail_en 0 {vdd}
+Vtail tail_en 0 pwl(0 {vdd} {toff} {vdd} {toff+15p} 0)
 Iref vdd iref 10u
 
 * Bias from the real bias leaf
@@ -28,14 +29,14 @@ Cw_iref iref 0 {0.15e-15*wire_scale}
 * Each tap buffer out also drives the second interpolator and an output buffer clock.
 * They are 0.6 fF here, the charge that the two pins draw on an edge at tt, because
 * eight more output buffers and a second interpolator would triple the run time.
-Vtap0 tap0_s 0 pulse({vdd} 0 0p 15p 15p 235p 500p)
-Vtap1 tap1_s 0 pulse({vdd} 0 62.5p 15p 15p 235p 500p)
-Vtap2 tap2_s 0 pulse({vdd} 0 125p 15p 15p 235p 500p)
-Vtap3 tap3_s 0 pulse({vdd} 0 187.5p 15p 15p 235p 500p)
-Vtap4 tap4_s 0 pulse({vdd} 0 250p 15p 15p 235p 500p)
-Vtap5 tap5_s 0 pulse({vdd} 0 312.5p 15p 15p 235p 500p)
-Vtap6 tap6_s 0 pulse({vdd} 0 375p 15p 15p 235p 500p)
-Vtap7 tap7_s 0 pulse({vdd} 0 437.5p 15p 15p 235p 500p)
+Vtap0 tap0_s 0 pulse({vdd} 0 {tfirst} 15p 15p 235p 500p)
+Vtap1 tap1_s 0 pulse({vdd} 0 {tfirst+62.5p} 15p 15p 235p 500p)
+Vtap2 tap2_s 0 pulse({vdd} 0 {tfirst+125p} 15p 15p 235p 500p)
+Vtap3 tap3_s 0 pulse({vdd} 0 {tfirst+187.5p} 15p 15p 235p 500p)
+Vtap4 tap4_s 0 pulse({vdd} 0 {tfirst+250p} 15p 15p 235p 500p)
+Vtap5 tap5_s 0 pulse({vdd} 0 {tfirst+312.5p} 15p 15p 235p 500p)
+Vtap6 tap6_s 0 pulse({vdd} 0 {tfirst+375p} 15p 15p 235p 500p)
+Vtap7 tap7_s 0 pulse({vdd} 0 {tfirst+437.5p} 15p 15p 235p 500p)
 Xline0 0 vdd tap0_s line0 INVx1_ASAP7_75t_R
 Xline1 0 vdd tap1_s line1 INVx1_ASAP7_75t_R
 Xline2 0 vdd tap2_s line2 INVx1_ASAP7_75t_R
@@ -325,20 +326,29 @@ if step_min le 0
   echo "FAIL: phases are not monotonic (smallest step $&step_min_ps ps)"
 end
 
-* Switch the tails off at the last code
-* The operating point holds the taps still, as the stopped line does in standby. Each
-* operating point opens a plot of its own, so the first current is kept in a variable.
-op
-let quiescent = -i(vpi)*1e6
-set quiescent_text = "$&quiescent"
-let vbn_on = v(vbn)
-set vbn_text = "$&vbn_on"
-alter vtail dc=0
-op
-let quiescent_ua = $quiescent_text
-let vbn_shift_mv = (v(vbn) - $vbn_text)*1000
-let standby_ua = -i(vpi)*1e6
-let out_standby_v = v(pi_out)
+* Hold the taps still, then switch the tails off as in standby
+* The supply current is read from a transient, because at -40 C the operating point
+* needs ngspice's transient fallback, whose currents are off by nanoamps. The reset
+* returns the code sources to code 0, where the four tail units draw the same total.
+* Standby is held for 20 ns, because the supply current falls slowly once the tails are off.
+alterparam tfirst = 1
+alterparam toff = 3n
+reset
+tran 1p 23n 0 10p
+let last = time[length(time)-1]
+if abs(last - 23e-9) > 1e-12
+  echo "FAIL: standby transient stopped at $&last s"
+end
+let supply_ua = -i(vpi)*1e6
+meas tran running_early avg supply_ua from=1n to=2n
+meas tran quiescent_ua avg supply_ua from=2n to=3n
+meas tran standby_early avg supply_ua from=21n to=22n
+meas tran standby_ua avg supply_ua from=22n to=23n
+meas tran vbn_on avg v(vbn) from=2n to=3n
+meas tran vbn_off avg v(vbn) from=22n to=23n
+meas tran out_standby_v avg v(pi_out) from=22n to=23n
+meas tran supply_v avg v(vdd) from=22n to=23n
+let vbn_shift_mv = (vbn_off - vbn_on)*1000
 if quiescent_ua le 0
   echo "FAIL: no interpolator supply current read with tail_en high"
 else
@@ -347,10 +357,19 @@ else
   echo "standby_ua = $&standby_ua"
   echo "standby_pct = $&standby_pct"
   echo "vbn_shift_mv = $&vbn_shift_mv"
+  if abs(running_early - quiescent_ua) gt 0.01*quiescent_ua
+    echo "FAIL: interpolator current with tail_en high moved by over 1% between the last two nanoseconds"
+  end
+  if abs(standby_early - standby_ua) gt 0.002*quiescent_ua
+    echo "FAIL: interpolator current with tail_en low still settling over the last two nanoseconds"
+  end
+  if standby_ua lt -0.002*quiescent_ua
+    echo "FAIL: interpolator current with tail_en low reads negative"
+  end
   if standby_pct ge 2
     echo "FAIL: interpolator current with tail_en low is $&standby_pct% of its current with tail_en high"
   end
-  if out_standby_v lt 0.9*vsup
+  if out_standby_v lt 0.9*supply_v
     echo "FAIL: the interpolator output is not held high with tail_en low"
   end
 end

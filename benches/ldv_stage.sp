@@ -7,13 +7,15 @@ ldv_stage testbench
 * and two interpolator inputs draw on an edge at tt, and 1 fF on aux. Stage 1 sees
 * them only through the tap buffer input.
 
+.param tfirst=100p toff=1
+
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref vdd iref 10u
 
 * stage 1 has a supply of its own, so that its current can be read
 Vstage vdd_stage 0 {vdd}
-Vtail tail_en 0 {vdd}
+Vtail tail_en 0 pwl(0 {vdd} {toff} {vdd} {toff+15p} 0)
 
 * bias and DAC at code 128
 * Each source holds the complement of its bit.
@@ -47,7 +49,7 @@ Xb2 vss vdd b2_b b2 INVx1_ASAP7_75t_R
 Xb3 vss vdd b3_b b3 INVx1_ASAP7_75t_R
 
 * 2 GHz clock through a kit inverter
-Vclk src 0 pulse(0 {vdd} 100p 15p 15p 235p 500p)
+Vclk src 0 pulse(0 {vdd} {tfirst} 15p 15p 235p 500p)
 Xdrv vss vdd src clk INVx2_ASAP7_75t_R
 
 * three stages with their tap loads
@@ -157,11 +159,6 @@ end
 let band15_rise_ps = r15*1e12
 let band15_fall_ps = f15*1e12
 
-* take stage 1's mean current over one clock period
-let istage = 0
-meas tran istage avg i(vstage) from=0.6n to=1.1n
-let running = -istage*1e6
-set running_text = "$&running"
 let vsn_v = const.vsn_v
 let vsp_v = const.vsp_v
 let band0_rise_ps = const.band0_rise_ps
@@ -192,13 +189,35 @@ else
   end
 end
 
-* switch the tails off at band 15
-* The DAC parks the stage bias, so the operating point is the stopped line of standby.
-alter vtail dc=0
-op
+* average stage 1 over two clock periods, then switch the tails off as in standby
+* The standby current is read from a transient, because at -40 C the operating point
+* needs ngspice's transient fallback, whose currents are off by nanoamps. The reset
+* returns the band sources to band 0, so band 15 is set again.
+* Standby is held for 20 ns, as in the DAC bench, because vsp settles slowly to vdd.
+let supply_ua = -i(vstage)*1e6
+meas tran running_early avg supply_ua from=0.6n to=1.1n
+meas tran running_ua avg supply_ua from=1.1n to=1.6n
+set running_early_text = "$&running_early"
+set running_text = "$&running_ua"
+alterparam tfirst = 1
+alterparam toff = 3n
+reset
+alter vb0 dc=0
+alter vb1 dc=0
+alter vb2 dc=0
+alter vb3 dc=0
+tran 1p 23n 0 10p
+let last = time[length(time)-1]
+if abs(last - 23e-9) > 1e-12
+  echo "FAIL: standby transient stopped at $&last s"
+end
+let running_early = $running_early_text
 let running_ua = $running_text
-let standby_ua = -i(vstage)*1e6
-let tap_standby_v = v(tap1)
+let supply_ua = -i(vstage)*1e6
+meas tran standby_early avg supply_ua from=21n to=22n
+meas tran standby_ua avg supply_ua from=22n to=23n
+meas tran tap_standby_v avg v(tap1) from=22n to=23n
+meas tran supply_v avg v(vdd) from=22n to=23n
 if running_ua le 0
   echo "FAIL: no stage supply current read while the clock runs"
 else
@@ -206,10 +225,19 @@ else
   echo "running_ua = $&running_ua"
   echo "standby_ua = $&standby_ua"
   echo "standby_pct = $&standby_pct"
+  if abs(running_early - running_ua) gt 0.01*running_ua
+    echo "FAIL: stage current while running moved by over 1% between the last two clock periods"
+  end
+  if abs(standby_early - standby_ua) gt 0.002*running_ua
+    echo "FAIL: stage current with tail_en low still settling over the last two nanoseconds"
+  end
+  if standby_ua lt -0.002*running_ua
+    echo "FAIL: stage current with tail_en low reads negative"
+  end
   if standby_pct ge 2
     echo "FAIL: stage current with tail_en low is $&standby_pct% of its current while running"
   end
-  if tap_standby_v lt 0.95*v(vdd)
+  if tap_standby_v lt 0.95*supply_v
     echo "FAIL: the stage does not hold its tap at vdd with tail_en low"
   end
 end
