@@ -7,7 +7,7 @@ ldv_stage testbench
 * and two interpolator inputs draw on an edge at tt, and 1 fF on aux. Stage 1 sees
 * them only through the tap buffer input.
 
-.param tfirst=100p toff=1
+.param hold_low=0 toff=1
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -49,7 +49,7 @@ Xb2 vss vdd b2_b b2 INVx1_ASAP7_75t_R
 Xb3 vss vdd b3_b b3 INVx1_ASAP7_75t_R
 
 * 2 GHz clock through a kit inverter
-Vclk src 0 pulse(0 {vdd} {tfirst} 15p 15p 235p 500p)
+Vclk src 0 pulse({hold_low*vdd} {vdd} 100p 15p 15p 235p 500p)
 Xdrv vss vdd src clk INVx2_ASAP7_75t_R
 
 * three stages with their tap loads
@@ -189,17 +189,18 @@ else
   end
 end
 
-* average stage 1 over two clock periods, then switch the tails off as in standby
+* average stage 1, hold the line low, then switch the tails off as in standby
 * The standby current is read from a transient, because at -40 C the operating point
 * needs ngspice's transient fallback, whose currents are off by nanoamps. The reset
 * returns the band sources to band 0, so band 15 is set again.
+* The line is held low, so the stages must pull their taps to vdd once tail_en falls.
 * Standby is held for 20 ns, as in the DAC bench, because vsp settles slowly to vdd.
 let supply_ua = -i(vstage)*1e6
 meas tran running_early avg supply_ua from=0.6n to=1.1n
 meas tran running_ua avg supply_ua from=1.1n to=1.6n
 set running_early_text = "$&running_early"
 set running_text = "$&running_ua"
-alterparam tfirst = 1
+alterparam hold_low = 1
 alterparam toff = 3n
 reset
 alter vb0 dc=0

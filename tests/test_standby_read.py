@@ -64,7 +64,7 @@ def standin(bench, running=RUNNING, standby=STANDBY, drift=0.0, running_drift=0.
     shift = standby_end(block) - 8
     lines = [
         "Stand-in load for the standby read",
-        ".param vdd=0.7 tfirst=100p trel=0.5n toff=1",
+        ".param vdd=0.7 tfirst=100p trel=0.5n toff=1 hold_low=0",
         "Vdd vdd 0 {vdd}",
         f"Bline vdd 0 i={LINE}",
         f"{supply} vdd_block 0 {{vdd}}",
