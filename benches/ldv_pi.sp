@@ -326,14 +326,17 @@ if step_min le 0
   echo "FAIL: phases are not monotonic (smallest step $&step_min_ps ps)"
 end
 
-* Hold the taps still, then switch the tails off as in standby
+* Hold the taps still at the last code, then switch the tails off as in standby
 * The supply current is read from a transient, because at -40 C the operating point
 * needs ngspice's transient fallback, whose currents are off by nanoamps. The reset
-* returns the code sources to code 0, where the four tail units draw the same total.
+* returns the code sources to code 0, so the last code (k 7, w 3) is set again.
 * Standby is held for 20 ns, because the supply current falls slowly once the tails are off.
 alterparam tfirst = 1
 alterparam toff = 3n
 reset
+alter vos0 dc=0
+alter vos1 dc=0
+alter vw0 dc=0
 tran 1p 23n 0 10p
 let last = time[length(time)-1]
 if abs(last - 23e-9) > 1e-12

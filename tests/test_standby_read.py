@@ -166,9 +166,11 @@ def test_node_not_held_fails(tmp_path, bench, node):
 @pytest.mark.parametrize("bench, names", [
     ("ldv_dac", {f"vd{bit}" for bit in range(8)}),
     ("ldv_stage", {f"vb{bit}" for bit in range(4)}),
+    ("ldv_pi", {"vos0", "vos1", "vw0"}),
 ])
 def test_code_set_again_after_reset(bench, names):
-    # code 255 for the DAC and band 15 for the stage, every bit source at 0 V
+    # code 255 for the DAC, band 15 for the stage and odd select 3 with one weight unit
+    # for the interpolator, each set bit's source at 0 V
     block = standby_block(bench)
     after = block[block.index("\nreset"):block.index("\ntran ")]
     assert set(re.findall(r"^alter (\w+) dc=0$", after, re.M)) == names
