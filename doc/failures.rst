@@ -664,8 +664,74 @@ benches give these supply currents with the rebuilt model (commit a35beb8):
 The largest standby share is 0.20% (pump at ss). At ss_cold the kit's model
 build gives the same readings to within 0.00002 uA (3.485 and 0.0003 uA for the
 pump, 3.614 and 0.0009 uA for the integrator). The pump's reading at tt, -26 pA,
-lies well above the negative-reading limit there (-11 nA). ldv_dac, ldv_stage
-and ldv_pi still read their standby currents from an operating point, and at
-ss_cold that point also comes from the fallback. ldv_dac reads -0.031 uA there
-against 126.6 uA (commit d3e22d4), so their standby readings at -40 C are only
-good to some tens of nanoamps, far inside their 2% limits.
+lies well above the negative-reading limit there (-11 nA). Before commit
+0ca8c4f, ldv_dac, ldv_stage and ldv_pi read their standby currents from an
+operating point, which at ff and ss_cold also came from the fallback. ldv_dac
+read -0.031 uA at ss_cold against 126.6 uA (commit d3e22d4).
+
+The DAC, stage and interpolator benches now read their standby current the same
+way, with the same five checks, but they hold standby for 20 ns and average from
+21 to 22 ns and from 22 to 23 ns. The DAC needs the longer hold because nothing
+clamps its LSB bias vbl with tail_en low. vbl leaks down through its own diode,
+and until it has, the binary cells (all on at code 255) draw a falling current
+from vsp. With the pump bench's 8 ns transient the DAC bench failed at tt, with
+3.35 uA (2.4%) still falling by 1.5 uA a nanosecond and vsp at 0.651 V. Run on
+to 40 ns in a copy of the bench (tt, cells of commit 1cf882c), the DAC still
+draws 0.30 uA 37 ns after tail_en falls, against 0.006 uA at the operating
+point, so the DAC figures below are upper bounds. The DAC reads at code 255 and
+the interpolator at the last code of its sweep, as before. The stage takes its
+running current from the band 15 run, now from 1.1 to 1.6 ns, and checks it
+against the period before. Its clock now stops with the line low, so the stages
+must pull their taps to vdd when tail_en falls. With the line stopped high every
+tap was at vdd already, and a copy of the bench of commit 0ca8c4f with tail_en
+tied high passed at tt. The benches give these supply currents with the rebuilt
+model (``python3 -m ledvern.spice benches/<leaf>.sp --corner <corner>``, ldv_dac
+at commit 0ca8c4f, ldv_stage at 36c383e, ldv_pi at 8fb6862):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DAC high (uA)
+     - DAC low (uA)
+     - stage running (uA)
+     - stage low (uA)
+     - interpolator high (uA)
+     - interpolator low (uA)
+   * - tt
+     - 140.827
+     - 0.5740
+     - 24.868
+     - 0.0004
+     - 38.326
+     - 0.0078
+   * - ss
+     - 138.472
+     - 0.7616
+     - 25.031
+     - 0.0269
+     - 36.986
+     - 0.0359
+   * - ff
+     - 144.419
+     - 0.4723
+     - 26.997
+     - -0.0002
+     - 39.582
+     - 0.0062
+   * - ss_cold
+     - 126.360
+     - 0.4070
+     - 21.298
+     - -0.0002
+     - 35.101
+     - 0.0046
+
+The largest standby share is 0.55% (DAC at ss). At ff and ss_cold the operating
+points of the old benches gave 0.113 and 0.071 uA for the stage (commits 1cf882c
+and a35beb8), where the transient gives -0.0002 uA. The DAC's current with
+tail_en high reads 0.16% under its operating point at tt (141.05 uA, commit
+1cf882c). With the rebuilt model the first steps of the transient move vsp up to
+27 mV off the operating point within 10 ps (the same copy, tt), and the current
+has not quite recovered by 3 ns. With the kit's model build the same transient
+holds the operating point over its first 0.14 ns.
