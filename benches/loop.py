@@ -9,38 +9,48 @@ The settling run keeps the feedback path on transistors (input buffer, bias, tap
 buffers 0, 1, 2, 4, 6 and 8, samplers, detector and deserializer) with the logic
 through d_cosim. The line is behavioural, fitted to the transistor line measured
 above: D at the band's measured codes, the lag and kick of D behind the code step,
-and the tap 0 and tap 8 edges at the loop's period. Taps 3, 5 and 7 and the output
-buffers and interpolators only load the line and the tap buffers, so the fitted
-line holds their load and the tap buffer outputs carry its measured charge. The run
-starts in the acquisition gear from a preset code PRESET_TAU tau_v late, with a
-lock count of one written to the lock register (its reset value is 16) and two sign
-reversals before tracking written to the gear register (its reset value holds four).
-Before it, the behavioural line alone is run at the measured codes, and its
-polynomial is corrected so that the line realizes the measured D. It runs
-until lock has been held for 64 cycles; the static phase error is the mean over
-that hold. At doubled wire loads the bench stops before it simulates anything and
-exits non-zero, because the closed loop there feeds only stretch rows and CI holds
-the two runs at one wire load; the blocks bench measures the blocks there.
+and the tap 0 and tap 8 edges at the lock band's code nearest lock, from that band's
+own run at the loop's period. Taps 3, 5 and 7 and the output buffers and
+interpolators only load the line and the tap buffers, so the fitted line holds their
+load and the tap buffer outputs carry its measured charge. The behavioural line
+draws nothing from vbn, so the transistor DAC sits beside it with the logic's code
+bits, its replicas loaded by the gates of the line's ten stages, and vbn carries its
+load and its kick on every code change as in the whole deck. The run starts in the
+acquisition gear from a preset code PRESET_TAU tau_v late, with a lock count of one
+written to the lock register (its reset value is 16) and two sign reversals before
+tracking written to the gear register (its reset value holds four). Before it, the
+behavioural line alone is run at the measured codes, and its polynomial is corrected
+so that the line realizes the measured D. Once lock has been held for 64 cycles, a
+timer in the deck moves D by STEP_TAU tau_v (the small step, inside the detector's
+linear range), and the run goes on for STEP_WORDS clk4 words. At doubled wire loads
+the bench stops before it simulates anything and exits non-zero, because the closed
+loop there feeds only stretch rows and CI holds the two runs at one wire load; the
+blocks bench measures the blocks there.
 
-The transistor cycles are the whole transistor deck alone, started in the
-acquisition gear at the settled code offset by +tau_v/2 and by -tau_v/2 of line
-delay. Each case must show a count of ones on the right side of half and a DAC
-update of the right sign. At tau_v/2 the detector gives words of one or three
-ones, on which the acquisition gear moves a quarter code, and each acquisition
-run starts its counts at three quarters of a code, so the first fresh word of one
-or three ones moves the DAC. The deserializer's first word still holds the bits
-of the detector reset, so the cases count 16 decisions from the detector's
-release rather than ten. The detector leaves reset only once the whole line has run CASE_SETTLE at
-the case's code, because from its held start it takes about 3 ns to come within 0.1 ps
-of its steady delay, and each case ends CASE_SPAN cycles after its sixteenth decision
-cycle. Each case prints its mean tap 8 error over its first four cycles. To save time the
-cases start beside the settling run's hold, at the code where it locked, and count
-only if the settling run's mean code over its hold lies within CENTRE_SHARE of their
-offset from it, so that each case lies at least three quarters of its offset from
-that mean (the DAC dithers by a code over the hold); otherwise they run again at the
-code it held.
+The whole transistor deck runs three short cases. The hold case starts in the
+tracking gear at the code where the settling run locked, beside its hold, and its
+mean tap 8 error at the tap buffers over HOLD_CASE_CYCLES is the transistor line's
+zero at that code. The static phase error is the larger in magnitude of that mean
+and the settling run's mean over its hold. The late and early cases then start in
+the acquisition gear at +tau_v/2 and -tau_v/2 of line delay from that zero, in DAC
+codes from the line's gain at the lock code, rounded; the log states each case's
+expected error and its bound (the rounding and the fit's own error). Each case must
+show a count of ones on the right side of half and a DAC update of the right sign.
+At tau_v/2 the detector gives words of one or three ones, on which the acquisition
+gear moves a quarter code, and each acquisition run starts its counts at three
+quarters of a code, so the first fresh word of one or three ones moves the DAC. The
+deserializer's first word still holds the bits of the detector reset, so the cases
+count 16 decisions from the detector's release rather than ten. In every case the
+detector leaves reset only once the whole line has run CASE_SETTLE at the case's
+code, because from its held start it takes about 3 ns to come within 0.1 ps of its
+steady delay, and each case ends CASE_SPAN cycles after its last counted cycle. The
+late and early cases print their mean tap 8 error over their first four cycles. The
+cases stand if the settling run's mean code over its hold lies within
+HOLD_CASE_SHARE of the hold case's code; otherwise all three run again at the code it
+held. locked is 1 only when the settling run held lock, the hold case ran to its end
+and both cases passed.
 
-In both runs the logic's reset, register handover and code change run on a fast
+In every run the logic's reset, register handover and code change run on a fast
 clock of the bench's own (see the co-simulation wrapper) while the analog deck sees
 the start codes and the detector held in reset. The input clock runs from the start,
 and the bias and the DAC's nodes are held at the levels that the band's run at the
@@ -48,15 +58,27 @@ loop's period measured at that code until HOLD_END, so the line is near its swit
 steady state when the detector leaves reset on a clk4 edge. Every record is read
 from that release.
 
-loop.model_error_pct compares the phase-domain model with the settling run on the
-same phase step. The model starts from the same band and preset code in the same
-gear, with the parameters measured above (line points, DAC gain, lag and kick,
-detector, samplers). The tap 8 error of each, one value an input cycle from the
-cycle where its detector leaves reset (the codes hold their preset until then), is
-averaged over windows of 16 cycles (one tracking update), which removes the
-acquisition gear's dither. The figure is 100 * max |e_model - e_run| / |e_0| over
-the windows both records hold, where e_0 is the settling run's mean error over its
-first four cycles from that point.
+loop.model_error_pct is the larger of two comparisons of the phase-domain model with
+the settling run, both with the parameters measured above (line points, DAC gain,
+lag and kick, detector, samplers), the same band and preset code and the same gear
+and lock registers.
+
+The large step is the recovery from the preset. The tap 8 error of each, one value
+an input cycle from the cycle where its detector leaves reset (the codes hold their
+preset until then), is averaged over windows of 16 cycles (one tracking update),
+which removes the acquisition gear's dither. Its figure is
+100 * max |e_model - e_run| / |e_0| over the windows both records hold, where e_0 is
+the settling run's mean error over its first four cycles from that point.
+
+The small step is compared word by word on the DAC codes. The model runs to lock,
+holds it for the same 16 words and takes the same step of D (LineState.move). The
+code of each clk4 word after the step is read in both, and the two records are
+aligned at their first tracking update after the step; the run's updates are found
+from its first code change, because the tracking gear moves the DAC only on an
+update, one every four words. Its figure is 100 * max |c_model - c_run| / s over
+COMPARED_WORDS words from that update, where c are the codes as they stand (a held
+code that differs counts) and s is the step's size in codes, tau_v/2 over the line's
+gain at the lock code. Both code sequences are printed side by side.
 """
 import re
 import subprocess
@@ -96,7 +118,7 @@ TOP_LOGIC = ([f"b{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(8)]
 OUTPUTS = [f"ph{index}" for index in range(8)] + ["pia", "pib", "dummy_out"]
 CODE_NODES = blocks.CODE_NODES
 SAVED = (["aux0", "aux8", "tap0", "tap8", "lock", "clk4", "det_rst", "dsm0", "dsm1", "dsm2",
-          "dsm3", "s2", "s4", "s6"] + CODE_NODES)
+          "dsm3", "s2", "s4", "s6", "shift"] + CODE_NODES)
 
 RESET_END = 0.2e-9
 WRITES_START = 0.4e-9
@@ -130,12 +152,20 @@ CALIBRATION_SKIP = 3
 # their D by several ps; alone, the line is cheap to run at a fine step
 CALIBRATION_STEP = 0.5e-12
 STEPS_PER_CYCLE = 80
-MAX_CYCLES = 400
+MAX_CYCLES = 520
 HOLD_CYCLES = 64
 TRANSISTOR_CYCLES = 16
-# The cases begun at the code where the settling run locked stand when the run's mean
-# code over the hold lies within this share of their offset from it
-CENTRE_SHARE = 0.25
+# The hold case is the whole deck at the code where the settling run locked; it stands
+# when the run's mean code over its hold lies within half a code of that code
+HOLD_CASE_CYCLES = 20
+HOLD_CASE_SHARE = 0.5
+# Small step of D after the hold, in tau_v (line early), and the words the run goes on
+# for after it; the model comparison needs COMPARED_WORDS from the first update, which
+# falls within the first four words
+STEP_TAU = -0.5
+STEP_WORDS = 24
+# The step of D rises over about 40 ps (tanh width in ns)
+STEP_WIDTH_NS = 0.02
 LOCK_COUNT = 1
 # Gear word of the settling run: two sign reversals before tracking instead of the
 # reset value's four, with the reset's acquisition step and tracking gain
@@ -312,11 +342,13 @@ def local_line(run, points, tau_v, period, band, lock_code, preset, passes=3):
     few percent, so each measured band's rows are replaced by the local ones. The first
     pass measures the chosen band alone, and later passes move the codes or the band
     until they bracket lock and preset. Returns the measured bands' rows, the band, lock
-    code, preset and the band's bias and DAC replica levels at each code.
+    code, preset, the band's bias and DAC replica levels at each code and the name of
+    the band's run.
     """
-    measured, levels = {}, {}
+    measured, levels, names = {}, {}, {}
+    names[band] = f"band{band}"
     measured[band], levels[band] = blocks.measure_band(run, period, band, blocks.band_codes((lock_code, preset)),
-                                                       f"band{band}")
+                                                       names[band])
     for attempt in range(passes + 1):
         rows = [row for row in points if row[0] not in measured]
         rows += [row for local in measured.values() for row in local]
@@ -334,7 +366,7 @@ def local_line(run, points, tau_v, period, band, lock_code, preset, passes=3):
                 print(f"  band {band}: the measured codes bracket lock ({lock_code:.1f}) and preset "
                       f"({preset})", flush=True)
                 return [row for local in measured.values() for row in local], band, lock_code, preset, \
-                    levels[band]
+                    levels[band], names[band]
         elif found[band] in ("lower", "higher"):
             # move to the band that the measured one points at
             band += -1 if found[band] == "lower" else 1
@@ -342,34 +374,47 @@ def local_line(run, points, tau_v, period, band, lock_code, preset, passes=3):
             break
         # measure that band again, at the codes its local line gives
         target = blocks.lock_and_preset(line, band, period, PRESET_TAU * tau_v)
+        names[band] = f"band{band}_{attempt}"
         measured[band], levels[band] = blocks.measure_band(run, period, band, blocks.band_codes(target),
-                                                           f"band{band}_{attempt}")
+                                                           names[band])
     raise measure.MeasureError(f"the band measurement did not bracket lock in {passes + 1} passes")
 
 
-def line_fit(run, params, line, band, lock_code, period, levels):
+def line_fit(run, params, line, band, lock_code, period, levels, band_run):
     """The behavioural line's fit: the model's D at the band, DAC lag and kick, edges and bias.
 
     Everything comes from the measurements of this run: D from the line points, the lag
-    and kick from the code step, the tap edges from the line run at band 8 with the input
-    at the loop's period, and the bias and DAC replica levels at each code from the band's
-    own run at the loop's period (levels).
+    and kick from the code step, and from the lock band's own run at the loop's period
+    (band_run), the tap edges at its code nearest lock and the bias and DAC replica levels
+    at each code (levels). The DAC lag must lie inside the code step fit's search.
     """
     vdd = run.params["vdd"]
-    saved = blocks.LINE_SAVED
-    data = measure.read_wrdata(run.folder / blocks.line_output("step"), saved)
-    edges = [edge for edge in blocks.line_plan(period, part="step") if edge.role in ("before", "step")]
-    measure.check_count(edges, 4, "line edges at the loop's period")
-    window = (data["time"] > edges[0].time) & (data["time"] < edges[-1].time + period)
+    if not params.dac_lag < blocks.LONGEST_LAG * (1 - 1e-6):
+        raise measure.MeasureError(f"the DAC lag {params.dac_lag * 1e9:.3f} ns lies at the top of the "
+                                   f"code step fit's search ({blocks.LONGEST_LAG * 1e9:.3f} ns)")
+    codes = sorted(code for row_band, code, _ in params.line_points if row_band == band)
+    nearest = min(codes, key=lambda code: abs(code - lock_code))
+    edges = [edge for edge in blocks.band_plan(period, band, codes) if edge.code == nearest]
+    edges = edges[-blocks.BAND_AVERAGE:]
+    measure.check_count(edges, blocks.BAND_AVERAGE, f"band {band} edges at DAC {nearest}")
+    data = measure.read_wrdata(run.folder / f"{band_run}_run.txt", blocks.LINE_SAVED)
+    window = (data["time"] >= edges[0].time) & (data["time"] < edges[-1].time + period)
     time = data["time"][window]
     rates = {}
     for tap in ("tap0", "tap8"):
         for rising, name in ((True, "rise"), (False, "fall")):
             rates[f"{name}{tap[3:]}_s"] = measure.edge_rate(time, data[tap][window], 0.0, vdd, rising)
+    print(f"  band {band} DAC {nearest}: tap 0 rise {rates['rise0_s'] * 1e12:.2f} ps, fall "
+          f"{rates['fall0_s'] * 1e12:.2f} ps; tap 8 rise {rates['rise8_s'] * 1e12:.2f} ps, fall "
+          f"{rates['fall8_s'] * 1e12:.2f} ps (20 to 80%)", flush=True)
     coefficients = list(line.coefficients[band])
     gain = line.delay(band, lock_code - 0.5) - line.delay(band, lock_code + 0.5)
-    return {"band": band, "vdd": vdd, "d_coefficients": coefficients, "lag_s": params.dac_lag,
-            "kick": params.dac_kick, "lock_code": lock_code, "gain_s": gain,
+    residual = max(abs(line.delay(band, float(code)) - delay)
+                   for row_band, code, delay in params.line_points if row_band == band)
+    return {"band": band, "vdd": vdd, "d_coefficients": coefficients, "line_coefficients": list(coefficients),
+            "lag_s": params.dac_lag, "kick": params.dac_kick, "lock_code": lock_code, "gain_s": gain,
+            "tau_v": params.tau_v,
+            "fit_residual_s": residual,
             "bias": {int(code): dict(found) for code, found in levels.items()}, **rates}
 
 
@@ -443,11 +488,12 @@ def calibrate_fit(run, fit, period, codes, rounds=1):
         fit = dict(fit, d_coefficients=coefficients)
 
 
-def start_voltages(fit, code, prefix=""):
+def start_voltages(fit, code, prefix="", line=False):
     """Start of the bias and, for a transistor line, the DAC's nodes at a code.
 
     The levels are those that the band's run at the loop's period measured, interpolated
-    over its codes. Each node is tied to its level through a switch until HOLD_END, and
+    over its codes (line asks for the DAC's nodes without a prefix, as in the settling
+    run). Each node is tied to its level through a switch until HOLD_END, and
     also given it in .ic, so that a run that starts with uic needs no bias settle and no
     operating point. An .ic alone left the devices' own charge at zero, and the DAC's
     replica then pulled D over 100 ps long for the first cycles.
@@ -455,7 +501,7 @@ def start_voltages(fit, code, prefix=""):
     codes = sorted(int(key) for key in fit["bias"])
     values = {node: float(np.interp(code, codes, [fit["bias"][key][node] for key in codes]))
               for node in blocks.LEVEL_NODES}
-    held = ["vbn", "vbp"] + (["xline.vsn", "xline.vsp"] + list(HELD_DAC_NODES) if prefix else [])
+    held = ["vbn", "vbp"] + (["xline.vsn", "xline.vsp"] + list(HELD_DAC_NODES) if prefix or line else [])
     # Each leaf with a tail_en takes vbn through a pass gate, so its gated node starts at vbn too
     gated = ["xdet.xcp", "xdet.xint"] + (["xpia", "xpib"] if prefix else [])
     levels = {f"{prefix}{node}": values[node] for node in held}
@@ -472,18 +518,36 @@ def start_voltages(fit, code, prefix=""):
     return "\n".join(lines)
 
 
+def step_lines(vdd, hold, step):
+    """Timer that moves the behavioural line's D by step once lock has been held for hold.
+
+    The timer counts 1 V a ns while lock is high and clears while it is low, and latches
+    once it passes the hold, so that the step stays if lock falls after it.
+    """
+    hold_ns, step_ns = hold * 1e9, step * 1e9
+    return [
+        f"btimer 0 timer i = ((v(lock) > {vdd / 2:.4f}) || (v(timer) > {hold_ns:.4f})) ? 1e-3 : -1e-2*v(timer)",
+        "ctimer timer 0 1p ic=0",
+        f"bshift shift 0 v = {step_ns:.6f}*(1 + tanh((v(timer) - {hold_ns:.4f})/{STEP_WIDTH_NS}))/2",
+    ]
+
+
 def settling_deck(run, name, period, fit, loads, preset, stop, max_step, hold):
+    """The settling run: it goes on STEP_WORDS clk4 words past its hold (level, span), over
+    which the behavioural line's D steps by STEP_TAU tau_v at the end of the hold."""
     vdd = run.params["vdd"]
     model = dict(fit, d_start_s=fit_delay(fit, preset))
     lines = stimulus_lines(vdd, period, fit["band"], preset, STATE_ACQUIRE, stop, SETTLING_GEAR)
     lines += feedback_lines(run)
-    lines.append(behavioural.line_subckt(model, vdd, taps=FEEDBACK_TAPS).rstrip())
+    lines.append(behavioural.line_subckt(model, vdd, taps=FEEDBACK_TAPS, dac=True, shift=True).rstrip())
+    # the DAC's gates follow the detector's, on from the start
     lines.append("xline vdd line_in " + " ".join(CODE_NODES) + " "
-                 + " ".join(f"tap{index}" for index in FEEDBACK_TAPS) + " ldv_line_model")
-    lines.append(start_voltages(fit, preset))
+                 + " ".join(f"tap{index}" for index in FEEDBACK_TAPS) + " vbn vdd shift ldv_line_model")
+    lines += step_lines(vdd, hold[1], STEP_TAU * fit["tau_v"])
+    lines.append(start_voltages(fit, preset, line=True))
     lines += tap_buffer_lines(loads, FEEDBACK_TAPS)
     lines += logic_lines(vdd, build_logic(run.folder, name, STATE_ACQUIRE, fit["band"], preset))
-    lines += control_lines(stop, max_step, SAVED, hold, f"{name}.txt")
+    lines += control_lines(stop, max_step, SAVED, (hold[0], hold[1] + 4 * STEP_WORDS * period), f"{name}.txt")
     return "\n".join(lines) + "\n"
 
 
@@ -565,11 +629,11 @@ def main():
     params, dtc, failures = blocks_bench.measure_and_model(run, skip_model=True, line_ready=ready)
     if args.stop_after == "blocks":
         return 1 if failures else 0
-    rows, band, lock_code, preset, levels = local["found"]
+    rows, band, lock_code, preset, levels, band_run = local["found"]
     measured = {row[0] for row in rows}
     params = params.replace(line_points=[row for row in params.line_points if row[0] not in measured] + rows)
     line = Line(params)
-    fit = line_fit(run, params, line, band, lock_code, period, levels)
+    fit = line_fit(run, params, line, band, lock_code, period, levels, band_run)
     fit["d_start_s"] = line.delay(band, float(preset))
     fit, _ = calibrate_fit(run, fit, period, sorted(code for row_band, code, _ in params.line_points
                                                     if row_band == band))
@@ -580,9 +644,9 @@ def main():
     if args.full:
         return full_loop(run, period, fit, params, preset, max_step, args.max_cycles)
 
-    # The transistor cycles start beside the settling run once it has locked, at the code
-    # it holds then; they count only if that is the code it holds over the hold, and run
-    # again at that code otherwise
+    # The hold case starts beside the settling run once it has locked, at the code it holds
+    # then, and the late and early cases follow it; they stand if the run's mean code over
+    # its hold lies within HOLD_CASE_SHARE of that code, and run again at that mean otherwise
     stop = CLOCK_START + args.max_cycles * period
     body = settling_deck(run, "settling", period, fit, blocks.OUT_LOADS, preset, stop, max_step,
                          (vdd / 2, HOLD_CYCLES * period))
@@ -597,10 +661,10 @@ def main():
             found = spice.figures(lock_file.read_text())
             if "lock_code" in found:
                 centre = int(round(found["lock_code"]))
-                print(f"settling run locked at DAC {centre}; the transistor cycles start beside its hold",
+                print(f"settling run locked at DAC {centre}; the hold case starts beside its hold",
                       flush=True)
-                early_cases = background.submit(transistor_cycles, run, period, fit, centre,
-                                                params.tau_v, max_step)
+                early_cases = background.submit(hold_and_cases, run, period, fit, centre, params.tau_v,
+                                                max_step)
         if finished:
             break
         clock.sleep(5)
@@ -612,39 +676,62 @@ def main():
     data = measure.read_wrdata(run.folder / "settling.txt", SAVED + ["ivdd"])
     settled = report_settling(data, run, period, fit, preset, final)
     if settled["locked"]:
-        error_pct = model_comparison(params, period, band, preset, settled)
-        print(f"model_error_pct = {error_pct:.2f}")
-        print("model_error_pct compares the model with the settling run on the same phase step")
+        try:
+            error_pct = model_comparison(params, period, band, preset, settled)
+            words = step_words(data, run, period, settled, STEP_TAU * params.tau_v)
+            step_pct = small_step_comparison(params, period, band, preset, fit, words)
+            print(f"model: large step {error_pct:.2f}%, small step {step_pct:.2f}%")
+            print(f"model_error_pct = {max(error_pct, step_pct):.2f}")
+            print("model_error_pct is the larger of the large step from the presets and the small "
+                  "step after the hold")
+        except measure.MeasureError as error:
+            print(f"FAIL: no model comparison: {error}", flush=True)
+            failures.append("model comparison")
     else:
         print("FAIL: no model comparison, because the settling run did not hold lock")
     if args.stop_after == "settling":
         background.shutdown()
-        return 0
+        if settled["locked"]:
+            print(f"settling run: static phase error {abs(settled['error']) * 1e12:.3f} ps over its hold; "
+                  "static_phase_error_ps also needs the hold case, which was not run")
+        return 1 if failures else 0
 
-    # transistor cycles at the settled code plus and minus tau_v/2
-    cases, notes = early_cases.result() if early_cases is not None else (None, [])
+    # hold case at the settled code, then the cases at plus and minus tau_v/2 from its zero
+    hold, cases, notes = early_cases.result() if early_cases is not None else (None, None, [])
     background.shutdown()
     if not settled["locked"]:
         centre = int(round(lock_code)) if centre is None else centre
         if cases is None:
-            cases, notes = transistor_cycles(run, period, fit, centre, params.tau_v, max_step)
-        notes.insert(0, f"transistor cycles: at DAC {centre}, because the settling run held no code")
-    elif cases is None or abs(settled["mean_code"] - centre) > CENTRE_SHARE * case_offset(params.tau_v, fit):
+            hold, cases, notes = hold_and_cases(run, period, fit, centre, params.tau_v, max_step)
+        notes.insert(0, f"hold case and transistor cycles: at DAC {centre}, because the settling run "
+                        "held no code")
+    elif cases is None or abs(settled["mean_code"] - centre) > HOLD_CASE_SHARE:
         if cases is not None:
-            print(f"transistor cycles: the settling run held DAC {settled['mean_code']:.1f} on average "
-                  f"over its hold, more than {CENTRE_SHARE:.2f} of the cases' offset from DAC {centre} "
-                  f"where they began, so they run again at DAC {settled['code']}", flush=True)
-        cases, notes = transistor_cycles(run, period, fit, settled["code"], params.tau_v, max_step)
+            print(f"hold case: the settling run held DAC {settled['mean_code']:.1f} on average over its "
+                  f"hold, more than {HOLD_CASE_SHARE} code from DAC {centre} where the hold case ran, so "
+                  f"it and the cases run again at DAC {settled['code']}", flush=True)
+        hold, cases, notes = hold_and_cases(run, period, fit, settled["code"], params.tau_v, max_step)
     else:
-        notes.insert(0, f"transistor cycles: run beside the settling run's hold at DAC {centre}, "
-                        f"within {CENTRE_SHARE:.2f} of the cases' offset of its mean over the hold "
+        notes.insert(0, f"hold case and transistor cycles: run beside the settling run's hold from DAC "
+                        f"{centre}, within {HOLD_CASE_SHARE} code of its mean over the hold "
                         f"(DAC {settled['mean_code']:.1f})")
     for note in notes:
         print(note, flush=True)
+    if settled["locked"]:
+        worse = max((settled["error"], hold["error"]), key=abs)
+        print(f"static phase error: settling run {settled['error'] * 1e12:+.3f} ps over its hold, hold case "
+              f"{hold['error'] * 1e12:+.3f} ps at DAC {hold['code']} (the transistor line's zero)")
+        print(f"static_phase_error_ps = {abs(worse) * 1e12:.3f}")
+        print("static_phase_error_ps is the larger of the settling run's mean over its hold and the hold case's mean")
+    else:
+        print("FAIL: no static phase error, because the settling run did not hold lock")
     report_power(run, period, cases, settled)
-    locked = int(settled["locked"] and all(case["passed"] for case in cases))
+    locked = int(settled["locked"] and hold is not None and all(case["passed"] for case in cases))
     print(f"locked = {locked}")
-    print("locked is 1 only when the settling run held lock and both transistor cases passed")
+    print("locked is 1 only when the settling run held lock, the hold case ran to its end and both "
+          "transistor cases passed")
+    print(f"minutes: settling run {minutes:.1f}, hold case {hold['minutes']:.1f}, late case "
+          f"{cases[0]['minutes']:.1f}, early case {cases[1]['minutes']:.1f}")
     print(f"loop bench took {run.minutes():.1f} minutes")
     return 1 if failures else 0
 
@@ -659,7 +746,7 @@ def full_loop(run, period, fit, params, preset, max_step, max_cycles):
     final, minutes = run_deck(run, "full", body, "Whole transistor loop")
     print(f"whole transistor loop took {minutes:.1f} min", flush=True)
     data = measure.read_wrdata(run.folder / "full.txt", saved + ["ivdd"])
-    settled = report_settling(data, run, period, fit, preset, final, prefix="xtop.")
+    settled = report_settling(data, run, period, fit, preset, final, prefix="xtop.", figure=True)
     if settled["locked"]:
         error_pct = model_comparison(params, period, fit["band"], preset, settled,
                                      label="whole transistor loop", gear=None)
@@ -679,8 +766,11 @@ def detector_release(time, det_rst, vdd, by=RELEASE_BY):
                                    f"{error}") from error
 
 
-def report_settling(data, run, period, fit, preset, final, prefix=""):
-    """Lock, static phase error and settling of a run from preset codes (prefix names the tap nodes' instance)."""
+def report_settling(data, run, period, fit, preset, final, prefix="", figure=False):
+    """Lock, static phase error and settling of a run from preset codes (prefix names the tap nodes' instance).
+
+    figure prints the mean error over the hold as static_phase_error_ps.
+    """
     vdd = run.params["vdd"]
     time = data["time"]
     # ngspice echoes the final time to five digits
@@ -723,7 +813,8 @@ def report_settling(data, run, period, fit, preset, final, prefix=""):
     except measure.MeasureError as failure:
         settle = None
         print(f"settling run: no settling time within 1 ps ({failure}), so settle_ns is not printed")
-    print(f"static_phase_error_ps = {abs(error) * 1e12:.3f}")
+    if figure:
+        print(f"static_phase_error_ps = {abs(error) * 1e12:.3f}")
     print(f"settling run: static phase error {error * 1e12:+.3f} ps at the tap buffers, "
           f"{raw * 1e12:+.3f} ps at the tap nodes (tap 8 late is positive), "
           f"mean over the {HOLD_CYCLES}-cycle hold")
@@ -738,23 +829,103 @@ def report_settling(data, run, period, fit, preset, final, prefix=""):
     return result
 
 
-def case_offset(tau_v, fit):
-    """DAC codes between a transistor case and its centre: tau_v/2 of line delay, at least one."""
-    return max(1, int(round(tau_v / 2 / fit["gain_s"])))
+def case_start(period):
+    """clk4 words before the logic hands over, and the time by which the detector leaves reset."""
+    # clk4 cycles that cover CASE_SETTLE, kept clear of rounding at an exact multiple
+    start_wait = int(np.ceil(CASE_SETTLE / (4 * period) - 1e-6)) + 1
+    return start_wait, RELEASE_BY + (start_wait - 1) * 4 * period
 
 
-def transistor_cycles(run, period, fit, centre, tau_v, max_step):
-    """Whole transistor deck at the code centre offset by plus and minus tau_v/2.
+def hold_case(run, period, fit, centre, max_step):
+    """Whole transistor deck in the tracking gear at the code where the settling run locked.
+
+    The mean tap 8 error at the tap buffers over HOLD_CASE_CYCLES from the detector's
+    release is the transistor line's zero at that code. The tracking gear makes its first
+    update 32 cycles after the release, so the code holds over the mean. Returns the case
+    and its report line.
+    """
+    vdd = run.params["vdd"]
+    start_wait, release_by = case_start(period)
+    span = (HOLD_CASE_CYCLES + CASE_SPAN) * period
+    saved = ["xtop.aux0", "xtop.aux8", "xtop.tap0", "xtop.tap8", "lock", "det_rst"] + CODE_NODES
+    name = f"hold_{centre}"
+    body = transistor_deck(run, name, period, fit, centre, release_by + span, max_step, saved, STATE_TRACK,
+                           start_wait=start_wait, after_release=(vdd / 2, span))
+    final, minutes = run_spice(run.deck(name, body, "Hold case", kit_cells=["INVx2_ASAP7_75t_R"]),
+                               CASE_NICENESS)
+    data = measure.read_wrdata(run.folder / f"{name}.txt", saved + ["ivdd"])
+    time = data["time"]
+    measure.check_final_time(time, final, rel=1e-4)
+    release = detector_release(time, data["det_rst"], vdd, release_by)
+    measure.check_final_time(time, release + span, rel=2e-3)
+    stop = release + HOLD_CASE_CYCLES * period
+    window = np.nonzero(time > release)[0]
+    codes = {code_of(data, index, vdd) for index in window}
+    bands = {band_of(data, index, vdd) for index in window}
+    if codes != {centre} or bands != {fit["band"]}:
+        raise measure.MeasureError(f"the hold case left DAC {centre} of band {fit['band']}: DAC "
+                                   f"{sorted(codes)}, band {sorted(bands)}")
+    error = measure.tap_phase_error(data, vdd / 2, period, release, stop, nodes=("xtop.aux8", "xtop.aux0"),
+                                    least=HOLD_CASE_CYCLES - 2)
+    raw = measure.tap_phase_error(data, vdd / 2, period, release, stop, nodes=("xtop.tap8", "xtop.tap0"),
+                                  least=HOLD_CASE_CYCLES - 2)
+    note = (f"hold case (whole transistor deck, tracking gear, DAC {centre}): tap 8 error {error * 1e12:+.3f} ps "
+            f"at the tap buffers, {raw * 1e12:+.3f} ps at the tap nodes, mean over {HOLD_CASE_CYCLES} cycles "
+            f"from the detector's release ({minutes:.1f} min)")
+    return {"code": centre, "error": error, "minutes": minutes}, note
+
+
+def case_codes(fit, centre, zero, tau_v):
+    """DAC codes of the late and early cases, tau_v/2 either side of the zero at centre.
+
+    The offsets come from the line's gain at the lock code, rounded to whole codes. Returns
+    {sign: code} and the report lines with each case's expected error and its bound: the
+    rounding, and the fit's own error (its residual at the measured codes and the bend of
+    its polynomial away from the gain over the offset).
+    """
+    gain = fit["gain_s"]
+    polynomial = np.polynomial.Polynomial(fit["line_coefficients"])
+    codes, notes = {}, []
+    for sign in (+1, -1):
+        # tap 8 late (D above T) wants more DAC current, so ones above half and the DAC up
+        wanted = (tau_v / 2 - sign * zero) / gain
+        offset = int(round(wanted))
+        if offset < 1:
+            raise measure.MeasureError(f"the {'late' if sign > 0 else 'early'} case lies {wanted:.2f} codes "
+                                       f"from DAC {centre}, which rounds to no offset")
+        code = centre - sign * offset
+        if not 0 <= code <= 255:
+            raise measure.MeasureError(f"DAC {code} of the transistor case lies outside the DAC")
+        codes[sign] = code
+        expected = zero + float(polynomial(code) - polynomial(centre))
+        rounding = abs(offset - wanted) * gain
+        bend = abs(float(polynomial(code) - polynomial(centre)) - sign * offset * gain)
+        bound = rounding + bend + 2 * fit["fit_residual_s"]
+        notes.append(f"{'late' if sign > 0 else 'early'} case at DAC {code}: {sign * offset:+d} codes of "
+                     f"{gain * 1e12:.3f} ps for {sign * tau_v / 2 * 1e12:+.2f} ps from the zero, expected "
+                     f"{expected * 1e12:+.2f} ps, within {bound * 1e12:.2f} ps on the line (rounding "
+                     f"{rounding * 1e12:.2f} ps, the fit's bend {bend * 1e12:.2f} ps and twice its residual "
+                     f"{fit['fit_residual_s'] * 1e12:.2f} ps)")
+    return codes, notes
+
+
+def hold_and_cases(run, period, fit, centre, tau_v, max_step):
+    """The hold case at centre, then the late and early cases from its zero, side by side."""
+    hold, note = hold_case(run, period, fit, centre, max_step)
+    codes, notes = case_codes(fit, centre, hold["error"], tau_v)
+    cases, case_notes = transistor_cycles(run, period, fit, codes, max_step)
+    return hold, cases, [note] + notes + case_notes
+
+
+def transistor_cycles(run, period, fit, codes, max_step):
+    """Whole transistor deck at the late (+1) and early (-1) case codes of {sign: code}.
 
     Returns the cases and the lines of their report, which the caller prints, because the
     cases may run beside the settling run.
     """
     notes = []
     vdd = run.params["vdd"]
-    offset = case_offset(tau_v, fit)
-    # clk4 cycles that cover CASE_SETTLE, kept clear of rounding at an exact multiple
-    start_wait = int(np.ceil(CASE_SETTLE / (4 * period) - 1e-6)) + 1
-    release_by = RELEASE_BY + (start_wait - 1) * 4 * period
+    start_wait, release_by = case_start(period)
     span = (TRANSISTOR_CYCLES + CASE_SPAN) * period
     stop = release_by + span
     saved = (["xtop.aux0", "xtop.aux8", "xtop.dout", "clk4", "lock", "det_rst"] + CODE_NODES
@@ -762,11 +933,8 @@ def transistor_cycles(run, period, fit, centre, tau_v, max_step):
     # build both cases, then run them side by side, one thread each
     decks = []
     for sign in (+1, -1):
-        # tap 8 late (D above T) wants more DAC current, so ones above half and the DAC up
-        code = centre - sign * offset
-        if not 0 <= code <= 255:
-            raise measure.MeasureError(f"DAC {code} of the transistor case lies outside the DAC")
-        name = f"cycles_{'late' if sign > 0 else 'early'}_{centre}"
+        code = codes[sign]
+        name = f"cycles_{'late' if sign > 0 else 'early'}_{code}"
         body = transistor_deck(run, name, period, fit, code, stop, max_step, saved, start_wait=start_wait,
                                after_release=(vdd / 2, span))
         decks.append((sign, code, name, run.deck(name, body, "Transistor cycles",
@@ -824,6 +992,53 @@ def transistor_cycles(run, period, fit, centre, tau_v, max_step):
         cases.append({"sign": sign, "code": code, "ones": ones, "moved": moved, "passed": passed,
                       "data": data, "minutes": minutes, "release": release})
     return cases, notes
+
+
+def step_words(data, run, period, settled, step):
+    """DAC codes of the settling run at every clk4 word, and around the small step.
+
+    The code of a word is read half a word after its clk4 edge, once the logic's outputs
+    have settled, as the model's code after its step. Writes dac_words.csv and returns
+    the code at the step and the codes of the STEP_WORDS words whose edges follow it.
+    """
+    vdd = run.params["vdd"]
+    time = data["time"]
+    step_time = settled["t_lock"] + HOLD_CYCLES * period
+    # the timer's step of D must land where the hold ends
+    shifts = measure.crossings(time, data["shift"], 0.5 * step * 1e9, rising=step > 0)
+    if not shifts.size or abs(shifts[0] - step_time) > period / 4:
+        raise measure.MeasureError(f"the step of D came at {shifts[:1] * 1e9} ns, not at the end of the "
+                                   f"hold ({step_time * 1e9:.3f} ns)")
+    edges = measure.crossings(time, data["clk4"], vdd / 2, rising=True)
+    edges = edges[(edges > settled["release"]) & (edges + 2 * period <= time[-1])]
+    codes = [code_of(data, int(np.searchsorted(time, edge + 2 * period)), vdd) for edge in edges]
+    with open(run.folder / "dac_words.csv", "w") as table:
+        table.write("clk4_edge_ns,dac_code,after_step\n")
+        for edge, code in zip(edges, codes):
+            table.write(f"{edge * 1e9:.4f},{code},{int(edge > step_time)}\n")
+    after = [code for edge, code in zip(edges, codes) if edge > step_time][:STEP_WORDS]
+    measure.check_count(after, STEP_WORDS, "clk4 words after the small step")
+    before = code_of(data, int(np.searchsorted(time, step_time)), vdd)
+    return {"before": before, "codes": after, "time": step_time}
+
+
+def small_step_comparison(params, period, band, preset, fit, words):
+    """The model against the settling run on the small step, word by word (see the docstring)."""
+    step = STEP_TAU * params.tau_v
+    step_codes = abs(step) / fit["gain_s"]
+    before, codes, update = modelcompare.model_step_codes(
+        params, period, band, preset, step, 2 * STEP_WORDS, HOLD_CYCLES // 4, LOCK_COUNT, SETTLING_GEAR)
+    figure, run_words, model_words = modelcompare.step_codes_error_pct(
+        words["before"], words["codes"], codes, update, step_codes)
+    run_update = modelcompare.run_first_update(words["before"], words["codes"])
+    print(f"small step: D {step * 1e12:+.2f} ps ({step_codes:.2f} codes at {fit['gain_s'] * 1e12:.3f} ps a code) "
+          f"at {words['time'] * 1e9:.2f} ns; settling run from DAC {words['before']}, first update "
+          f"{run_update + 1} words after it; model from DAC {before}, first update {update + 1} words after it",
+          flush=True)
+    print("  word  run  model")
+    for index, (ours, theirs) in enumerate(zip(run_words, model_words)):
+        print(f"  {index:4d}  {ours:3d}  {theirs:5d}")
+    return figure
 
 
 def model_comparison(params, period, band, preset, settled, tracking=False,

@@ -21,7 +21,20 @@ def code_expression(bits, vdd):
                       for index, bit in enumerate(bits))
 
 
-def line_subckt(fit, vdd, name="ldv_line_model", taps=range(9)):
+def dac_lines():
+    """The transistor DAC on vbn, its replicas loaded by the gates of the line's ten stages."""
+    return [
+        "* transistor DAC, so that vbn carries its load and its kick on a code change",
+        "xdac vdd 0 vbn tail_en d0 d1 d2 d3 d4 d5 d6 d7 vsn vsp ldv_dac",
+        "* starving stack gates of stages 0 to 8 and the dummy, with drain and source at the rail",
+        "Nvsp1 vdd vsp vdd vdd pmos_rvt l=20n nfin=640 $ ten stages' N1 and N2, 32 fins each",
+        "Nvsp2 vdd vsp vdd vdd pmos_rvt l=20n nfin=1280 $ ten stages' N7 and N8, 64 fins each",
+        "Nvsn1 0 vsn 0 0 nmos_rvt l=20n nfin=640 $ ten stages' N5 and N6, 32 fins each",
+        "Nvsn2 0 vsn 0 0 nmos_rvt l=20n nfin=1280 $ ten stages' N11 and N12, 64 fins each",
+    ]
+
+
+def line_subckt(fit, vdd, name="ldv_line_model", taps=range(9), dac=False, shift=False):
     """Subcircuit of a line whose delay D (tap 0 to tap 8) follows the fit.
 
     fit holds the band, D in seconds as a polynomial in the DAC code (lowest power
@@ -33,6 +46,10 @@ def line_subckt(fit, vdd, name="ldv_line_model", taps=range(9)):
     0 to tap 8. Only the listed taps are ports and the others stay inside,
     because one ramp that stood for two stages would not finish within half a
     period at the top of the range.
+
+    With dac, the subcircuit also takes vbn and tail_en and holds the transistor DAC
+    (dac_lines), which D does not follow. With shift, a port of that name adds its
+    voltage, in ns, to D at once.
     """
     taps = sorted(set(taps))
     if not taps or taps[0] != 0 or taps[-1] != 8:
@@ -41,7 +58,8 @@ def line_subckt(fit, vdd, name="ldv_line_model", taps=range(9)):
     if not coefficients or fit["lag_s"] <= 0:
         raise MeasureError("the line fit holds no delay polynomial or no positive lag")
     ports = (["vdd", "in"] + [f"d{bit}" for bit in range(8)] + [f"b{bit}" for bit in range(4)]
-             + [f"tap{index}" for index in taps])
+             + [f"tap{index}" for index in taps] + (["vbn", "tail_en"] if dac else [])
+             + (["shift"] if shift else []))
     # Horner form, because 0^0 gives nan in a B-source
     target_ns = f"({coefficients[-1] * 1e9:.9e})"
     for value in reversed(coefficients[:-1]):
@@ -57,9 +75,12 @@ def line_subckt(fit, vdd, name="ldv_line_model", taps=range(9)):
         f"btarget target 0 v = {target_ns}",
         "* lag of D behind a code step",
         f"clag lagged 0 {fit['lag_s'] / 1e3:.6e} ic={start_ns:.6f}",
-        f"bdelay delay 0 v = {kick:.6f}*v(target) + {1.0 - kick:.6f}*v(lagged)",
+        f"bdelay delay 0 v = {kick:.6f}*v(target) + {1.0 - kick:.6f}*v(lagged)"
+        + (" + v(shift)" if shift else ""),
         "rlag target lagged 1k",
     ]
+    if dac:
+        lines += dac_lines()
     # The floor keeps the expressions finite while the operating point is searched
     delay = "max(v(delay), 0.05)"
     current = f"{RAMP_CAP * RAMP_SWING * 8:.6e}/({delay}*1e-9)"
