@@ -41,7 +41,7 @@ build/logic/ledvern_cosim_vcd.vvp: benches/cosim/ledvern_cosim.sv $(RTL)
 # Run the closed loop at a corner and draw the lock transient
 loop: deps logic $(MODEL)
 	$(PYTHON) benches/loop.py --corner $(CORNER)
-	$(PYTHON) scripts/plot_lock.py build/loop/$(CORNER) doc/plots/lock_transient.png "loop bench at $(CORNER)"
+	$(PYTHON) scripts/plot_lock.py build/loop/$(CORNER) doc/plots/lock_transient.png
 
 # Run the whole transistor loop at a corner, outside CI
 loop-full: deps logic $(MODEL)

@@ -547,7 +547,9 @@ def settling_deck(run, name, period, fit, loads, preset, stop, max_step, hold):
     lines.append(start_voltages(fit, preset, line=True))
     lines += tap_buffer_lines(loads, FEEDBACK_TAPS)
     lines += logic_lines(vdd, build_logic(run.folder, name, STATE_ACQUIRE, fit["band"], preset))
-    lines += control_lines(stop, max_step, SAVED, (hold[0], hold[1] + 4 * STEP_WORDS * period), f"{name}.txt")
+    # one word more, because each word's code is read half a word after its clk4 edge
+    lines += control_lines(stop, max_step, SAVED, (hold[0], hold[1] + 4 * (STEP_WORDS + 1) * period),
+                           f"{name}.txt")
     return "\n".join(lines) + "\n"
 
 
@@ -809,7 +811,9 @@ def report_settling(data, run, period, fit, preset, final, prefix="", figure=Fal
     hold_codes = [code for edge, code in zip(times, codes) if start <= edge <= stop]
     settled_code = int(round(float(np.mean(hold_codes))))
     try:
-        settle = measure.settle_time(times, errors, release, 1e-12)
+        # the settling ends where the small step begins
+        before = np.asarray(times) <= stop
+        settle = measure.settle_time(np.asarray(times)[before], np.asarray(errors)[before], release, 1e-12)
     except measure.MeasureError as failure:
         settle = None
         print(f"settling run: no settling time within 1 ps ({failure}), so settle_ns is not printed")

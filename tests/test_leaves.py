@@ -138,6 +138,8 @@ def generated_decks():
     sys.path.insert(0, str(spice.ROOT / "benches"))
     loop = importlib.import_module("loop")
     yield "settling run", "\n".join(loop.feedback_lines(run))
+    from ledvern import behavioural
+    yield "settling line's DAC", "\n".join(behavioural.dac_lines())
     yield "transistor deck", "xtop vdd 0 clk_in iref " + " ".join(loop.OUTPUTS + loop.TOP_LOGIC) + " ledvern_top"
 
 
