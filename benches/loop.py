@@ -67,8 +67,9 @@ The large step is the recovery from the preset. The tap 8 error of each, one val
 an input cycle from the cycle where its detector leaves reset (the codes hold their
 preset until then), is averaged over windows of 16 cycles (one tracking update),
 which removes the acquisition gear's dither. Its figure is
-100 * max |e_model - e_run| / |e_0| over the windows both records hold, where e_0 is
-the settling run's mean error over its first four cycles from that point.
+100 * max |e_model - e_run| / |e_0| over the windows both records hold up to the
+small step, where e_0 is the settling run's mean error over its first four cycles
+from that point.
 
 The small step is compared word by word on the DAC codes. The model runs to lock,
 holds it for the same 16 words and takes the same step of D (LineState.move). The
@@ -624,8 +625,10 @@ def main():
     local = {}
 
     def measure_lock_band(points, tau_v):
+        started = clock.time()
         band, lock_code, preset = choose_band(Line.from_points(points), period, tau_v)
         local["found"] = local_line(run, points, tau_v, period, band, lock_code, preset)
+        print(f"  lock band runs took {(clock.time() - started) / 60:.1f} min", flush=True)
 
     ready = None if args.stop_after == "blocks" else measure_lock_band
     params, dtc, failures = blocks_bench.measure_and_model(run, skip_model=True, line_ready=ready)
@@ -637,8 +640,10 @@ def main():
     line = Line(params)
     fit = line_fit(run, params, line, band, lock_code, period, levels, band_run)
     fit["d_start_s"] = line.delay(band, float(preset))
+    started = clock.time()
     fit, _ = calibrate_fit(run, fit, period, sorted(code for row_band, code, _ in params.line_points
                                                     if row_band == band))
+    print(f"  behavioural line runs took {(clock.time() - started) / 60:.1f} min", flush=True)
     print(f"band {band}: D = T at DAC {lock_code:.1f}, {fit['gain_s'] * 1e12:.3f} ps a code there; "
           f"preset DAC {preset}, {(fit['d_start_s'] - period) * 1e12:.1f} ps late "
           f"({PRESET_TAU} tau_v asked); DAC lag {params.dac_lag * 1e9:.2f} ns, kick {params.dac_kick:.2f}",
@@ -679,7 +684,8 @@ def main():
     settled = report_settling(data, run, period, fit, preset, final)
     if settled["locked"]:
         try:
-            error_pct = model_comparison(params, period, band, preset, settled)
+            error_pct = model_comparison(params, period, band, preset, settled,
+                                         end=settled["t_lock"] + HOLD_CYCLES * period)
             words = step_words(data, run, period, settled, STEP_TAU * params.tau_v)
             step_pct = small_step_comparison(params, period, band, preset, fit, words)
             print(f"model: large step {error_pct:.2f}%, small step {step_pct:.2f}%")
@@ -1046,12 +1052,16 @@ def small_step_comparison(params, period, band, preset, fit, words):
 
 
 def model_comparison(params, period, band, preset, settled, tracking=False,
-                     lock_count=LOCK_COUNT, label="settling run", gear=SETTLING_GEAR):
-    """loop.model_error_pct of the model against a run from the same preset (see the docstring)."""
+                     lock_count=LOCK_COUNT, label="settling run", gear=SETTLING_GEAR, end=None):
+    """The large step's figure of the model against a run from the same preset (see the docstring).
+
+    end, when given, is where the run's record of the large step ends (the small step's start).
+    """
     # both records start where the detector leaves reset, as the run's errors already do;
     # the codes do not move before it
-    run_times = np.asarray(settled["times"]) - settled["release"]
-    run_errors = np.asarray(settled["errors"])
+    kept = np.ones(len(settled["times"]), dtype=bool) if end is None else np.asarray(settled["times"]) <= end
+    run_times = np.asarray(settled["times"])[kept] - settled["release"]
+    run_errors = np.asarray(settled["errors"])[kept]
     times, errors, lock_cycle = modelcompare.model_errors(params, period, band, preset, run_times[-1],
                                                           tracking, lock_count, gear)
     error_pct, (run_centres, run_means, model_centres, model_means, step) = \
