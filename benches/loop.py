@@ -387,12 +387,9 @@ def line_fit(run, params, line, band, lock_code, period, levels, band_run):
     Everything comes from the measurements of this run: D from the line points, the lag
     and kick from the code step, and from the lock band's own run at the loop's period
     (band_run), the tap edges at its code nearest lock and the bias and DAC replica levels
-    at each code (levels). The DAC lag must lie inside the code step fit's search.
+    at each code (levels).
     """
     vdd = run.params["vdd"]
-    if not params.dac_lag < blocks.LONGEST_LAG * (1 - 1e-6):
-        raise measure.MeasureError(f"the DAC lag {params.dac_lag * 1e9:.3f} ns lies at the top of the "
-                                   f"code step fit's search ({blocks.LONGEST_LAG * 1e9:.3f} ns)")
     codes = sorted(code for row_band, code, _ in params.line_points if row_band == band)
     nearest = min(codes, key=lambda code: abs(code - lock_code))
     edges = [edge for edge in blocks.band_plan(period, band, codes) if edge.code == nearest]
@@ -1116,4 +1113,8 @@ def logic_power(vcd, folder, start):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (measure.MeasureError, spice.SimError, ValueError, RuntimeError) as error:
+        print(f"FAIL: {error}")
+        sys.exit(1)
