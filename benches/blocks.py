@@ -35,11 +35,12 @@ def main():
     return 1 if failures else 0
 
 
-def measure_and_model(run, params_out=None, skip_model=False, line_ready=None):
+def measure_and_model(run, params_out=None, skip_model=False, line_ready=None, unfitted_detector=False):
     """The block measurements at the run's corner and the model's figures; returns
     (parameters, DTC step, tap loads, failures), the loads in farads on the out nodes
     of tap buffers 0 to 8. The loop bench calls this first, with line_ready to start
-    its band runs beside the detector decks."""
+    its band runs beside the detector decks, and with unfitted_detector, which returns
+    blocks.LineParams and the model's failure where the detector does not fit the model."""
     vdd = run.params["vdd"]
     print(f"blocks bench at {run.settings['name']} ({vdd} V, {run.settings['temp']} C, "
           f"wire_scale {run.params.get('wire_scale', 1.0)})", flush=True)
@@ -48,8 +49,12 @@ def measure_and_model(run, params_out=None, skip_model=False, line_ready=None):
     source = {"bench": "blocks", "corner": run.settings["name"],
               "params": json.dumps(run.params, sort_keys=True), "commit": commit(),
               "command": f"python3 scripts/model_params.py {run.settings['name']}"}
-    params, dtc, loads = blocks.measure_params(run, source, line_ready)
+    params, dtc, loads = blocks.measure_params(run, source, line_ready, unfitted_detector)
     measured = run.minutes()
+    if isinstance(params, blocks.LineParams):
+        # the loop bench's runs need only the line and tau_v; no parameter file is written
+        print(f"block measurements took {measured:.1f} minutes", flush=True)
+        return params, dtc, loads, [params.model_failure]
     save(params, run.folder / "model_params.json")
     if params_out:
         save(params, params_out)

@@ -628,7 +628,10 @@ def main():
         print(f"  lock band runs took {(clock.time() - started) / 60:.1f} min", flush=True)
 
     ready = None if args.stop_after == "blocks" else measure_lock_band
-    params, dtc, loads, failures = blocks_bench.measure_and_model(run, skip_model=True, line_ready=ready)
+    params, dtc, loads, failures = blocks_bench.measure_and_model(run, skip_model=True, line_ready=ready,
+                                                                  unfitted_detector=True)
+    # A detector that the model cannot fit still leaves the line, tau_v and the transistor runs
+    model_ready = not isinstance(params, blocks.LineParams)
     if args.stop_after == "blocks":
         return 1 if failures else 0
     rows, band, lock_code, preset, levels, band_run = local["found"]
@@ -646,7 +649,7 @@ def main():
           f"({PRESET_TAU} tau_v asked); DAC lag {params.dac_lag * 1e9:.2f} ns, kick {params.dac_kick:.2f}",
           flush=True)
     if args.full:
-        return full_loop(run, period, fit, params, preset, max_step, args.max_cycles)
+        return full_loop(run, period, fit, params if model_ready else None, preset, max_step, args.max_cycles)
 
     # The hold case starts beside the settling run once it has locked, at the code it holds
     # then, and the late and early cases follow it; they stand if the run's mean code over
@@ -679,7 +682,9 @@ def main():
     print(f"settling_seconds_per_cycle = {minutes * 60 / cycles:.3f}")
     data = measure.read_wrdata(run.folder / "settling.txt", SAVED + ["ivdd"])
     settled = report_settling(data, run, period, fit, preset, final)
-    if settled["locked"]:
+    if not model_ready:
+        print(f"FAIL: no model comparison, because the model's {params.model_failure}", flush=True)
+    elif settled["locked"]:
         try:
             error_pct = model_comparison(params, period, band, preset, settled,
                                          end=settled["t_lock"] + HOLD_CYCLES * period)
@@ -694,6 +699,7 @@ def main():
             failures.append("model comparison")
     else:
         print("FAIL: no model comparison, because the settling run did not hold lock")
+        failures.append("model comparison")
     if args.stop_after == "settling":
         background.shutdown()
         if settled["locked"]:
@@ -730,6 +736,7 @@ def main():
         print("static_phase_error_ps is the larger of the settling run's mean over its hold and the hold case's mean")
     else:
         print("FAIL: no static phase error, because the settling run did not hold lock")
+        failures.append("static phase error")
     report_power(run, period, cases, settled)
     locked = int(settled["locked"] and hold is not None and all(case["passed"] for case in cases))
     print(f"locked = {locked}")
@@ -752,14 +759,18 @@ def full_loop(run, period, fit, params, preset, max_step, max_cycles):
     print(f"whole transistor loop took {minutes:.1f} min", flush=True)
     data = measure.read_wrdata(run.folder / "full.txt", saved + ["ivdd"])
     settled = report_settling(data, run, period, fit, preset, final, prefix="xtop.", figure=True)
-    if settled["locked"]:
+    complete = True
+    if params is None:
+        print("FAIL: no model comparison, because the model's detector does not fit the detector decks")
+        complete = False
+    elif settled["locked"]:
         error_pct = model_comparison(params, period, fit["band"], preset, settled,
                                      label="whole transistor loop", gear=None)
         print(f"model_error_pct = {error_pct:.2f}")
         print("model_error_pct here compares the model with the whole transistor loop")
     print(f"locked = {int(settled['locked'])}")
     print("locked is the whole transistor loop's, from the preset codes")
-    return 0
+    return 0 if complete else 1
 
 
 def detector_release(time, det_rst, vdd, by=RELEASE_BY):

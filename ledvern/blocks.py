@@ -1,6 +1,7 @@
 """Block measurements for the phase-domain model"""
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
+import dataclasses
 from dataclasses import dataclass
 
 import numpy as np
@@ -105,6 +106,34 @@ CLIP_STEPS = 16
 CLIP_MISS = 1
 # Comparator weight ratios searched, 1% apart
 RATIO_GRID = np.geomspace(1e-3, 1e3, 1390)
+
+
+class DetectorModelError(measure.MeasureError):
+    """The detector's regression stands, but its comparator weights or clip levels do not
+    fit the model; fit holds the regression."""
+
+    def __init__(self, message, fit):
+        super().__init__(message)
+        self.fit = fit
+
+
+@dataclass
+class LineParams:
+    """The measured figures that the line and the transistor runs need, kept where the
+    detector's regression stands but the model's detector does not fit."""
+    corner: str
+    line_points: list
+    dac_gain: float
+    dac_lag: float
+    dac_kick: float
+    supply_sensitivity: float
+    temperature_sensitivity: float
+    tau_v: float
+    vernier_step: float
+    model_failure: str
+
+    def replace(self, **changes):
+        return dataclasses.replace(self, **changes)
 
 
 @dataclass
@@ -1118,6 +1147,17 @@ def measure_detector(run, period, step, loads):
           f"offset {fit.offset / PS:+.3f} ps, integrator 2 gain {fit.gain2:.3f} a cycle "
           f"({(clock.time() - started) / 60:.1f} min)", flush=True)
 
+    try:
+        return fit_detector_model(run, period, loads, fit, v1, v2, bits, linear, started)
+    except DetectorModelError:
+        raise
+    except measure.MeasureError as error:
+        raise DetectorModelError(str(error), fit) from error
+
+
+def fit_detector_model(run, period, loads, fit, v1, v2, bits, linear, started):
+    """Comparator weights on the linear deck's decisions, then the saturation deck and the
+    clip levels fitted to it; returns the completed fit."""
     # Weigh the integrators on the linear deck's decisions. The comparator's second input
     # pair compresses at the saturation deck's states (0.4 V on integrator 2 at tt), so
     # there the fitted clip of integrator 2 takes up the compression.
@@ -1210,9 +1250,13 @@ def measure_loads(run):
     return loads
 
 
-def measure_params(run, source=None, line_ready=None):
+def measure_params(run, source=None, line_ready=None, unfitted_detector=False):
     """Every block measurement at the run's corner, as model parameters, the DTC step,
     and the loads on the tap buffers' out nodes (farads, taps 0 to 8).
+
+    With unfitted_detector, a detector whose regression stands but whose comparator
+    weights or clip levels do not fit the model gives LineParams in place of the model
+    parameters, for the runs that need only the line and tau_v.
 
     line_ready(rows, step), when given, is called with the line's (band, code, D) rows
     at codes 0, MID_CODE and 255 and the DTC step once they are in, while the code step,
@@ -1233,11 +1277,24 @@ def measure_params(run, source=None, line_ready=None):
         jobs["detector"] = pool.submit(measure_detector, run, period, dtc, loads)
         if line_ready is not None and jobs["line points"].exception() is None:
             line_ready(jobs["line points"].result()["rows"], dtc)
+        unfitted = None
+        if unfitted_detector and isinstance(jobs["detector"].exception(), DetectorModelError):
+            unfitted = jobs.pop("detector").exception()
+            print(f"  detector failed: {unfitted}", flush=True)
         results = finished(jobs)
     points, step = results["line points"], results["code step"]
-    sampler, detector = results["samplers"], results["detector"]
     # the settled D of the code step, from the bank run's edge alone at band 8 mid code
     rows = points["rows"] + [(8, MID_CODE + STEP_CODES, points["points"][(8, MID_CODE)] + step["change"])]
+    if unfitted is not None:
+        print(f"  tau_v from the detector deck {unfitted.fit.tau / PS:.3f} ps (standard error "
+              f"{unfitted.fit.tau_error / PS:.3f} ps); the model's detector does not fit", flush=True)
+        print(f"  vernier step from the DTC deck {dtc / PS:.3f} ps", flush=True)
+        line = LineParams(
+            corner=run.settings["name"], line_points=rows, dac_gain=step["gain"], dac_lag=step["lag"],
+            dac_kick=step["kick"], supply_sensitivity=step["supply"], temperature_sensitivity=points["heat"],
+            tau_v=unfitted.fit.tau, vernier_step=dtc, model_failure=f"detector: {unfitted}")
+        return line, dtc, loads
+    sampler, detector = results["samplers"], results["detector"]
     print(f"  tau_v from the detector deck {detector.tau / PS:.3f} ps (standard error "
           f"{detector.tau_error / PS:.3f} ps)", flush=True)
     print(f"  vernier step from the DTC deck {dtc / PS:.3f} ps", flush=True)

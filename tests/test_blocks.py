@@ -716,3 +716,16 @@ def test_band_codes_bracket_preset_and_lock():
     # near the DAC's end the codes still span three distinct values
     assert blocks.band_codes((250.0, 246)) == [242, 250, 255]
     assert len(set(blocks.band_codes((254.6, 253)))) == 3
+
+
+def test_line_params_serve_the_line_without_the_detector():
+    from model.line import Line
+    rows = [(8, 0, 620 * PS), (8, 128, 560 * PS), (8, 255, 500 * PS)]
+    line = blocks.LineParams("ss_cold", rows, 0.47 * PS, 700 * PS, 1.5, -0.8, 1e-4, 5.4 * PS, 4.9 * PS,
+                             "detector: the bits set no upper limit on the weight of integrator 2")
+    moved = line.replace(line_points=rows[:2])
+    assert moved.line_points == rows[:2] and line.line_points == rows
+    assert Line(line).delay(8, 128.0) == pytest.approx(560 * PS, abs=1e-15)
+    assert Line(line).lag_weight(500 * PS) == pytest.approx(1 - math.exp(-500 / 700))
+    error = blocks.DetectorModelError("no fit", fit="regression")
+    assert isinstance(error, measure.MeasureError) and error.fit == "regression"
