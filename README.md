@@ -90,16 +90,12 @@ make test     # installs the Python packages, builds the logic, runs the tests a
 
 CI (`.ci/run`) installs what it uses, builds the model, runs `make test`, then
 `signoff run signoff/ledvern.toml` whole, prints `signoff/pending` and each
-bench's minutes; a run that did not end (one stopped at its time limit) is marked
-so. The blocks and loop benches make the same block measurements at a corner and
-share them: whichever reaches one first makes it, and the other takes its result
-(`ledvern/shared.py`). The line bench and the blocks bench's model lower their
-scheduling priority, and so do the loop bench's detector and sampler decks and
-its transistor cases, so that the loop bench's chain of runs, the longest, keeps
-its cores. On a clean clone of commit 13576e3 CI took 34 minutes on this 8-core
-machine (12 for `make test`, 22 for sign-off), SIGNOFF OPEN, and on one of
-commit 5450a3b 33 minutes (11 and 22); the loop bench took 20.2, 21.2 and 22.3
-minutes at tt, ss and ff there, against its 25-minute limit.
+bench's minutes and core-minutes at each operating point, and its own total of
+core-minutes; a run that did not end (one stopped at its time limit) is marked
+so. Every bench makes its own block measurements, and no bench reads another's
+results. The line and blocks benches lower their scheduling priority, and so do
+the loop bench's transistor cases, so that the loop bench's chain of runs, the
+longest, keeps its cores.
 
 ## Benches
 
