@@ -482,6 +482,94 @@ an operating point: the settling runs at tt and ss locked after first moving
 the DAC 8 codes the wrong way, the model comparison gave 156% and 149%, and both
 transistor cases at ss fell back to the band search (doc/failures.rst).
 
+Loop bench with the hold case and the small step
+------------------------------------------------
+
+``python3 benches/loop.py --corner <corner> --out <folder>`` at the sources of
+commit 93fb113 (tt at 02e9f4d and 93fb113 with the same figures but the large
+step), one bench at a time on an otherwise quiet machine. The settling run
+carries the transistor DAC on vbn and takes the small step of -tau_v/2 after its
+hold; the hold case, the late case and the early case are the whole transistor
+deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - tt, 2 GHz
+     - ff, 1.6 GHz
+     - ss, 2.4 GHz
+   * - Lock band
+     - band 9, D = T at DAC 154.3 (0.643 ps a code)
+     - band 14, D = T at DAC 120.2 (0.959 ps a code)
+     - stopped: the DAC lag of the code step fit is 2.000 ns, the top of its
+       search
+   * - Settling run
+     - 237 cycles in 8.9 min (2.25 s a cycle); lock 35.0 ns after the
+       detector's release, DAC 155 over the hold
+     - 205 cycles in 10.4 min (3.05 s a cycle); lock 23.8 ns after the
+       release, DAC 119 to 120 over the hold
+     -
+   * - Static phase error: settling run's hold, hold case
+     - -0.390 ps, -0.295 ps at DAC 155 (0.390 ps)
+     - +0.811 ps, +0.423 ps at DAC 119 (0.811 ps)
+     -
+   * - Late case
+     - DAC 151, +3.00 ps (expected +2.30 within 0.30 ps), 12 ones, up 2, pass
+     - DAC 118, +2.51 ps (expected +1.41 within 0.42 ps), 11 ones, up 2, pass
+     -
+   * - Early case
+     - DAC 158, -1.60 ps (expected -2.20 within 0.26 ps), 6 ones, down 3, pass
+     - DAC 121, -0.18 ps (expected -1.50 within 0.29 ps), 6 ones, no update,
+       FAIL
+     -
+   * - Model: large step, small step
+     - 9.72%, 32.27%
+     - 59.62%, 54.01%
+     -
+   * - locked
+     - 1
+     - 0
+     - not measured
+   * - Minutes: settling, hold, late, early, bench
+     - 8.9, 2.6, 2.1, 2.2, 10.8
+     - 10.4, 4.0, 3.4, 3.6, 12.4
+     - 1.6 for the block measurements, then the stop
+
+At tt the small step misses by one code in 3.1. The run's first update after the
+step moves the DAC and the model's third one does, because the tracking gear's
+residue stood at 50 of 1024 in the run (read from the run's logic waveform) and
+at 750 in the model, which entered tracking 7 ns earlier. The model given the
+run's residue at the step reproduces all 16 words (0%).
+
+At ff the hold cases of the whole deck at DAC 117, 119, 120 and 122 read +2.07,
++0.42, +0.22 and -0.36 ps at the tap buffers and +4.04, +1.91, +0.85 and -1.27 ps
+at the tap nodes (diagnostic runs of ``hold_case`` on the ff run's band levels).
+The tap nodes follow the line's gain (1.06 ps a code), while the tap buffers give
+0.46 of it over those codes, so the early case two codes above the zero reads
+-0.18 ps and the detector gives half its words balanced.
+
+At ss the bench stops at the fitted DAC lag. After the code step from DAC 128
+to 144 at band 8, D overshoots to 531.52 ps and is still rising at 532.19 ps
+2.5 ns later, and the four edges before the step scatter from 536.71 to 541.34 ps,
+so the one-lag fit runs to its bound. In a copy of the sources that carried on past
+that check (not committed), the settling run locked 30.8 ns after the release and
+held DAC 162 with -0.408 ps, the hold case read -0.915 ps (static phase error
+0.915 ps), the late case at DAC 153 read +2.49 ps with 11 ones and the early case
+at DAC 165 -1.83 ps with 4 ones, both passing, and the model gave 8.94% on the
+large step and 33.26% on the small step, where it held DAC 160 against the run's
+162 (9.9 min).
+
+ss_cold stopped in the block measurements, because at band 15 and DAC 0 the
+half-period input pulse does not reach tap 8 (taps 0 to 7 pass it, and it narrows
+from 228 to 97 ps on the way). In a copy of the sources that extrapolated that
+bank point and carried on past the detector deck's saturation check (not
+committed), the detector read 0.33 ones at dT = +9.73 ps and 1.00 at -9.73 ps;
+the settling run then locked at DAC 152 to 153 with -1.129 ps, the hold case
+read -1.708 ps, the late case at DAC 143 passed and the early case at DAC 154
+moved up one code on the first word after its release and failed (18.8 min).
+
 Crossings
 ---------
 
