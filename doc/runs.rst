@@ -548,7 +548,15 @@ At ff the hold cases of the whole deck at DAC 117, 119, 120 and 122 read +2.07,
 at the tap nodes (diagnostic runs of ``hold_case`` on the ff run's band levels).
 The tap nodes follow the line's gain (1.06 ps a code), while the tap buffers give
 0.46 of it over those codes, so the early case two codes above the zero reads
--0.18 ps and the detector gives half its words balanced.
+-0.18 ps and the detector gives half its words balanced. With tap 8 late (DAC 117)
+buffer 0's rising delay is 24.87 ps and buffer 8's 22.91 ps, with tap 8 early
+(DAC 122) 23.38 and 24.30 ps, so the buffer of the earlier edge slows and the
+other speeds up. The same decks at DAC 117 and 122 with ph_en, pia_en and pib_en
+held low (output buffers and interpolators off, a copy of the decks) read +4.10 and
+-1.17 ps at the tap nodes and +5.24 and -0.07 ps at the tap buffers, a constant
++1.13 and +1.10 ps between them, so the pull comes from the output buffers and
+interpolators switching. The settling run has neither, which is why its hold at ff
+reads +0.81 ps where the whole deck's zero lies near DAC 121.
 
 At ss the bench stops at the fitted DAC lag. After the code step from DAC 128
 to 144 at band 8, D overshoots to 531.52 ps and is still rising at 532.19 ps
