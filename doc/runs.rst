@@ -555,8 +555,7 @@ other speeds up. The same decks at DAC 117 and 122 with ph_en, pia_en and pib_en
 held low (output buffers and interpolators off, a copy of the decks) read +4.10 and
 -1.17 ps at the tap nodes and +5.24 and -0.07 ps at the tap buffers, a constant
 +1.13 and +1.10 ps between them, so the pull comes from the output buffers and
-interpolators switching. The settling run has neither, which is why its hold at ff
-reads +0.81 ps where the whole deck's zero lies near DAC 121.
+interpolators switching. The settling run has neither of them on the tap buffers.
 
 At ss the bench stops at the fitted DAC lag. After the code step from DAC 128
 to 144 at band 8, D overshoots to 531.52 ps and is still rising at 532.19 ps
