@@ -697,6 +697,7 @@ def main():
             failures.append("model comparison")
     else:
         print("FAIL: no model comparison, because the settling run did not hold lock")
+        failures.append("settling run")
     if args.stop_after == "settling":
         background.shutdown()
         if settled["locked"]:

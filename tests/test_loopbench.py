@@ -103,3 +103,13 @@ def test_step_timer_counts_the_hold():
     lines = loop.step_lines(VDD, 32e-9, -2 * PS)
     assert "(v(timer) > 32.0000)" in lines[0] and "v(lock) > 0.3500" in lines[0]
     assert lines[2].startswith("bshift shift 0 v = -0.002000*")
+
+
+def test_line_fit_fails_at_the_lag_search_bound():
+    from ledvern import blocks
+
+    class Params:
+        dac_lag = blocks.LONGEST_LAG
+
+    with pytest.raises(measure.MeasureError, match="top of the code step fit's search"):
+        loop.line_fit(FakeRun("unused"), Params(), None, 8, 128.0, PERIOD, {}, "band8")
