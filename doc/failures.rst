@@ -325,6 +325,43 @@ an edge one period behind another. The DAC bias is kicked by every line edge.
 The blocks bench reads each band and DAC end on an edge alone and the DAC step
 at the loop's period.
 
+Code step overshoot at ff
+-------------------------
+
+With the code step's lag searched over the span its edges can show, the ff step
+(band 8, 128 to 144) took 1.158, 1.214, 1.044 and 1.008 of its size on the edges
+after it and then decayed with 392 ps (blocks bench, ff, commit 035e3a8). A
+single exponential from the code change reads that as a kick of 3.47, past the
+limit of 3 that the fit, the behavioural line and the model's parameters held,
+so the blocks bench failed at ff. The lag of 0.96 ns that earlier runs gave there
+was the shortest of their search. The overshoot is real, so the largest kick is
+now 5 in all three (commit a845d6a), and the ff parameters were written again.
+
+Detector at ss_cold follows its second integrator alone (open)
+--------------------------------------------------------------
+
+At ss_cold the linear detector deck's decisions follow integrator 2 alone, whose
+gain is 0.092 a cycle against 0.419 at tt, so they set no upper limit on its
+comparator weight (blocks bench, ss_cold, commit 035e3a8). The model's detector
+cannot be fitted, so the blocks bench fails there and the loop bench runs its
+line, settling run and transistor cases without a model comparison. The fix
+belongs in the second integrator and the comparator at the slow cold corner.
+
+Tap buffers 0 and 8 pulled together at ff (open)
+------------------------------------------------
+
+At ff the early transistor case, two codes above the hold case's code, read
+-0.18 ps where the hold case's zero (+0.42 ps at DAC 119) and the line's gain
+give -1.50 ps, and made no DAC update in its 16 cycles (loop bench, ff, commit
+93fb113). Over DAC 117 to 122 the whole deck's tap nodes read +4.04 to -1.27 ps
+and the tap buffers' outputs to the detector +2.07 to -0.36 ps, so the buffers
+pass about 0.46 of the line's error near lock. In copies of the case deck with
+ph_en, pia_en and pib_en held low the buffers' difference is a constant +1.1 ps,
+so the switching of the output buffers and interpolators on the tap buffers'
+out nodes pulls the detector's edges together. The settling run has neither.
+The fix belongs in tap buffers 0 and 8, whose path to the detector must not see
+their out loads.
+
 Clock pulse lost in the line at ss_cold
 ---------------------------------------
 

@@ -1008,3 +1008,10 @@ At ss_cold the linear deck's bits follow integrator 2 alone, whose gain is
 bench fails before the saturation deck. An earlier run of the same deck at
 commit f5a5560, with 16 saturated cycles, read no opposite bit in the 20 cycles
 after the +2 tau_v segment.
+
+With the largest kick that the fit, the behavioural line and the model's
+parameters take raised to 5 (commit a845d6a), the ff code step fits with a kick
+of 3.471 and a lag of 392.4 ps, and ``python3 scripts/model_params.py ff`` at
+commit a845d6a wrote the ff parameters (4.9 minutes, 7.0 core-minutes). The
+model on them gives a cold lock of 525 ns, a relock of 12.25 ns, no harmonic
+lock and a bandwidth ratio of 0.026 (``python3 -m model.figures``, model).
