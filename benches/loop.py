@@ -40,7 +40,12 @@ At tau_v/2 the detector gives words of one or three ones, on which the acquisiti
 gear moves a quarter code, and each acquisition run starts its counts at three
 quarters of a code, so the first fresh word of one or three ones moves the DAC. The
 deserializer's first word still holds the bits of the detector reset, so the cases
-count 16 decisions from the detector's release rather than ten. In every case the
+count 16 decisions from the detector's release rather than ten. For the same reason
+a case's update is taken only from a word whose four decisions all follow the
+release: the first DAC move on such a word, from the code before that word. The
+logic's word at a clk4 edge holds the decisions up to the comparator clock before the
+last one ahead of that edge (DESERIALIZER_LAG), and the words in the case's logic
+waveform must match the decisions read at the detector's output. In every case the
 detector leaves reset only once the whole line has run CASE_SETTLE at the case's
 code, because from its held start it takes about 3 ns to come within 0.1 ps of its
 steady delay, and each case ends CASE_SPAN cycles after its last counted cycle. The
@@ -71,15 +76,26 @@ which removes the acquisition gear's dither. Its figure is
 small step, where e_0 is the settling run's mean error over its first four cycles
 from that point.
 
-The small step is compared word by word on the DAC codes. The model runs to lock,
-holds it for the same 16 words and takes the same step of D (LineState.move). The
-code of each clk4 word after the step is read in both, and the two records are
-aligned at their first tracking update after the step; the run's updates are found
-from its first code change, because the tracking gear moves the DAC only on an
-update, one every four words. Its figure is 100 * max |c_model - c_run| / s over
+The small step is compared word by word on the DAC codes, with the model started from
+the settling run's own logic state at the step. Where the tracking gear's residue
+happens to stand decides on which update the first code moves, so a model that
+reached the step by itself would measure that accident rather than the loop's
+response. The state is read from the run's logic waveform (settling.vcd) just before
+each clk4 edge (modelcompare.LogicState lists what is taken and why the rest does
+not act in the tracking gear). The model's line and detector run from the detector's
+release with the run's logic state put into the model's logic before every edge, so
+they see the run's codes and detector resets. After the last edge before the step the
+model's logic holds the run's state, its deserializer holds the word that the run's
+logic took on the next edge, D moves by STEP_TAU tau_v (LineState.move), and the
+model runs on by itself. The code of each clk4 word after the step is read in both
+and must agree with the logic waveform for the run, and the records are aligned at
+their first tracking update after the step, which for the run comes from its
+waveform's tracking phase. Its figure is 100 * max |c_model - c_run| / s over
 COMPARED_WORDS words from that update, where c are the codes as they stand (a held
 code that differs counts) and s is the step's size in codes, tau_v/2 over the line's
-gain at the lock code. Both code sequences are printed side by side.
+gain at the lock code. A waveform that lacks a signal that the state needs, or ends
+before the first word after the step is known, fails the comparison. Both code
+sequences are printed side by side.
 """
 import re
 import subprocess
@@ -95,9 +111,10 @@ import numpy as np
 
 import blocks as blocks_bench
 from ledvern import behavioural, bench, blocks, linefit, measure, modelcompare, spice, stimulus
+from ledvern import vcd as vcd_reader
 from ledvern.linebench import TAPS
 from model.line import Line
-from model.logic import ACQUIRE as STATE_ACQUIRE, TRACK as STATE_TRACK
+from model.logic import ACQUIRE as STATE_ACQUIRE, GAIN_SCALE, TRACK as STATE_TRACK
 
 LOGIC_INPUTS = (["clk4", "rst_n", "stby"] + [f"dsm{bit}" for bit in (3, 2, 1, 0)]
                 + ["s2", "s4", "s6", "pclk", "reg_we"] + [f"reg_addr{bit}" for bit in (2, 1, 0)]
@@ -156,6 +173,9 @@ STEPS_PER_CYCLE = 80
 MAX_CYCLES = 520
 HOLD_CYCLES = 64
 TRANSISTOR_CYCLES = 16
+# Comparator clocks just ahead of a clk4 edge whose decisions the word taken on that edge
+# does not hold yet (ldv_des4); each case checks its logic's words against the decisions
+DESERIALIZER_LAG = 1
 # The hold case is the whole deck at the code where the settling run locked; it stands
 # when the run's mean code over its hold lies within half a code of that code
 HOLD_CASE_CYCLES = 20
@@ -689,7 +709,8 @@ def main():
             error_pct = model_comparison(params, period, band, preset, settled,
                                          end=settled["t_lock"] + HOLD_CYCLES * period)
             words = step_words(data, run, period, settled, STEP_TAU * params.tau_v)
-            step_pct = small_step_comparison(params, period, band, preset, fit, words)
+            step_pct = small_step_comparison(params, period, fit, words, run.folder / "settling.vcd",
+                                             settled["release"])
             print(f"model: large step {error_pct:.2f}%, small step {step_pct:.2f}%")
             print(f"model_error_pct = {max(error_pct, step_pct):.2f}")
             print("model_error_pct is the larger of the large step from the presets and the small "
@@ -974,42 +995,111 @@ def transistor_cycles(run, period, fit, codes, max_step):
         results = list(pool.map(attempt, decks))
     cases = []
     for (sign, code, name, _), (final, minutes) in zip(decks, results):
-        data = measure.read_wrdata(run.folder / f"{name}.txt", saved + ["ivdd"])
-        time = data["time"]
-        release = detector_release(time, data["det_rst"], vdd, release_by)
-        # the run ends span after the release, to within a time step
-        measure.check_final_time(time, release + span, rel=2e-3)
-        _, errors = measure.phase_errors(data, vdd / 2, period, release, release + 4.5 * period,
-                                         nodes=("xtop.aux8", "xtop.aux0"))
-        measure.check_count(errors, 4, "tap 8 edges in the case's first four cycles")
-        clock_edges = measure.crossings(time, data["xtop.clk_cmp"], vdd / 2, rising=True)
-        clock_edges = clock_edges[clock_edges > release]
-        # the decision of each cycle is read just before the next comparator clock
-        samples = clock_edges[1:] - 10e-12
-        bits = [int(np.interp(moment, time, data["xtop.dout"]) > vdd / 2) for moment in samples]
-        bits = bits[:TRANSISTOR_CYCLES]
-        measure.check_count(bits, TRANSISTOR_CYCLES, "comparator decisions after the detector's release")
-        ones = sum(bits)
-        # the first DAC update after the detector leaves reset, in the band the case began in
-        final_code = code_of(data, len(time) - 1, vdd)
-        bands = {band_of(data, index, vdd) for index in np.nonzero(time > release)[0]}
-        later = [code_of(data, index, vdd) for index in np.nonzero(time > release)[0]]
-        changed = [value for value in later if value != code]
-        moved = (changed[0] - code) if changed and bands == {fit["band"]} else 0
-        if bands != {fit["band"]}:
-            notes.append(f"transistor cycles, {name}: the band left {fit['band']} ({sorted(bands)}), "
-                         "so the case has no DAC update")
-        right_count = ones > TRANSISTOR_CYCLES / 2 if sign > 0 else ones < TRANSISTOR_CYCLES / 2
-        right_move = moved * sign > 0
-        passed = right_count and right_move
-        label = "late by tau_v/2" if sign > 0 else "early by tau_v/2"
-        notes.append(f"transistor cycles, {label} (DAC {code}): tap 8 error {np.mean(errors[:4]) * 1e12:+.2f} ps "
-                     f"over the first four cycles, {ones} ones in {TRANSISTOR_CYCLES} "
-                     f"decisions, DAC {code} to {final_code}; {'pass' if passed else 'FAIL'} "
-                     f"({minutes:.1f} min)")
-        cases.append({"sign": sign, "code": code, "ones": ones, "moved": moved, "passed": passed,
-                      "data": data, "minutes": minutes, "release": release})
+        case, case_notes = case_result(run, period, fit, sign, code, name, saved, release_by, span, minutes)
+        cases.append(case)
+        notes += case_notes
     return cases, notes
+
+
+def case_result(run, period, fit, sign, code, name, saved, release_by, span, minutes):
+    """A transistor case from its saved nodes and logic waveform, and the lines of its report."""
+    notes = []
+    vdd = run.params["vdd"]
+    data = measure.read_wrdata(run.folder / f"{name}.txt", saved + ["ivdd"])
+    time = data["time"]
+    release = detector_release(time, data["det_rst"], vdd, release_by)
+    # the run ends span after the release, to within a time step
+    measure.check_final_time(time, release + span, rel=2e-3)
+    _, errors = measure.phase_errors(data, vdd / 2, period, release, release + 4.5 * period,
+                                     nodes=("xtop.aux8", "xtop.aux0"))
+    measure.check_count(errors, 4, "tap 8 edges in the case's first four cycles")
+    clock_edges = measure.crossings(time, data["xtop.clk_cmp"], vdd / 2, rising=True)
+    clock_edges = clock_edges[clock_edges > release]
+    # the decision of each cycle is read just before the next comparator clock
+    samples = clock_edges[1:] - 10e-12
+    bits = [int(np.interp(moment, time, data["xtop.dout"]) > vdd / 2) for moment in samples]
+    bits = bits[:TRANSISTOR_CYCLES]
+    measure.check_count(bits, TRANSISTOR_CYCLES, "comparator decisions after the detector's release")
+    ones = sum(bits)
+
+    # the first DAC update on a word of decisions after the release, in the band the case began in
+    final_code = code_of(data, len(time) - 1, vdd)
+    bands = {band_of(data, index, vdd) for index in np.nonzero(time > release)[0]}
+    moved, word = case_update(data, vdd, period, release, code, run.folder / f"{name}.vcd")
+    if bands != {fit["band"]}:
+        moved = 0
+        notes.append(f"transistor cycles, {name}: the band left {fit['band']} ({sorted(bands)}), "
+                     "so the case has no DAC update")
+    elif word["skipped"]:
+        notes.append(f"transistor cycles, {name}: the word at {(word['skipped'][0] - release) * 1e9:.2f} ns after "
+                     f"the release moved the DAC by {word['skipped'][1]:+d} with decisions from before the "
+                     "release, so it is left out")
+    right_count = ones > TRANSISTOR_CYCLES / 2 if sign > 0 else ones < TRANSISTOR_CYCLES / 2
+    right_move = moved * sign > 0
+    passed = right_count and right_move
+    label = "late by tau_v/2" if sign > 0 else "early by tau_v/2"
+    update = (f"update {moved:+d} on the word {(word['edge'] - release) * 1e9:.2f} ns after the release"
+              if moved else "no update")
+    notes.append(f"transistor cycles, {label} (DAC {code}): tap 8 error {np.mean(errors[:4]) * 1e12:+.2f} ps "
+                 f"over the first four cycles, {ones} ones in {TRANSISTOR_CYCLES} "
+                 f"decisions, {update}, DAC {code} to {final_code}; {'pass' if passed else 'FAIL'} "
+                 f"({minutes:.1f} min)")
+    case = {"sign": sign, "code": code, "ones": ones, "moved": moved, "passed": passed,
+            "data": data, "minutes": minutes, "release": release}
+    return case, notes
+
+
+def case_update(data, vdd, period, release, code, vcd):
+    """A transistor case's first DAC update on a word whose decisions all follow the release.
+
+    Returns the update in codes (0 without one) and a record of the word that made it,
+    with any earlier move on a word that held decisions from before the release.
+    """
+    time = data["time"]
+    clocks = measure.crossings(time, data["xtop.clk_cmp"], vdd / 2, rising=True)
+    edges = measure.crossings(time, data["clk4"], vdd / 2, rising=True)
+    # a word's code is read half a word after its clk4 edge, once the logic's outputs have settled
+    edges = edges[(edges > release) & (edges + 2 * period <= time[-1])]
+    traces, end = vcd_reader.read(vcd, ["ledvern_cosim.dut.clk4", "ledvern_cosim.dut.history"])
+    logic_edges = traces["ledvern_cosim.dut.clk4"].rising()
+    logic_edges = logic_edges[logic_edges + period <= end]
+    history = traces["ledvern_cosim.dut.history"]
+    before, skipped = code, None
+    for edge in edges:
+        after = code_of(data, int(np.searchsorted(time, edge + 2 * period)), vdd)
+        ahead = clocks[clocks < edge]
+        decided = ahead[len(ahead) - 4 - DESERIALIZER_LAG:len(ahead) - DESERIALIZER_LAG]
+        clean = len(ahead) >= 4 + DESERIALIZER_LAG and decided[0] > release
+        if clean:
+            check_word(time, data["xtop.dout"], vdd, clocks, decided, logic_edges, history, edge, period)
+        if after != before:
+            if clean:
+                return after - before, {"edge": edge, "skipped": skipped}
+            skipped = skipped or (edge, after - before)
+        before = after
+    return 0, {"edge": None, "skipped": skipped}
+
+
+def check_word(time, dout, vdd, clocks, decided, logic_edges, history, edge, period):
+    """The word that the logic took at a clk4 edge must hold the decisions at the given comparator clocks."""
+    # each decision is read just before the next comparator clock
+    bits = []
+    for clock in decided:
+        following = clocks[clocks > clock]
+        if not following.size:
+            raise measure.MeasureError(f"no comparator clock after the decision at {clock * 1e9:.3f} ns")
+        bits.append(int(np.interp(following[0] - 10e-12, time, dout) > vdd / 2))
+    nearest = logic_edges[np.argmin(np.abs(logic_edges - edge))] if logic_edges.size else None
+    if nearest is None or abs(nearest - edge) > period / 4:
+        raise measure.MeasureError(f"the case's logic waveform has no clk4 edge at {edge * 1e9:.3f} ns")
+    previous, taken = history.before(nearest), history.before(nearest + period)
+    if (previous << 4 | taken & 15) & 0xFFFFFFFF != taken:
+        raise measure.MeasureError(f"the logic's history at {edge * 1e9:.3f} ns does not follow from the one before")
+    # the history holds a word newest decision first
+    word = [taken >> (3 - index) & 1 for index in range(4)]
+    if word != bits:
+        raise measure.MeasureError(f"the logic took {word} at {edge * 1e9:.3f} ns, but the detector decided {bits} "
+                                   f"at the comparator clocks the deserializer hands it from")
 
 
 def step_words(data, run, period, settled, step):
@@ -1017,7 +1107,8 @@ def step_words(data, run, period, settled, step):
 
     The code of a word is read half a word after its clk4 edge, once the logic's outputs
     have settled, as the model's code after its step. Writes dac_words.csv and returns
-    the code at the step and the codes of the STEP_WORDS words whose edges follow it.
+    the time of the step, the last clk4 edge before it and the code of its word, and the
+    codes of the STEP_WORDS words whose edges follow it.
     """
     vdd = run.params["vdd"]
     time = data["time"]
@@ -1036,23 +1127,29 @@ def step_words(data, run, period, settled, step):
             table.write(f"{edge * 1e9:.4f},{code},{int(edge > step_time)}\n")
     after = [code for edge, code in zip(edges, codes) if edge > step_time][:STEP_WORDS]
     measure.check_count(after, STEP_WORDS, "clk4 words after the small step")
-    before = code_of(data, int(np.searchsorted(time, step_time)), vdd)
-    return {"before": before, "codes": after, "time": step_time}
+    # the step lands a few tens of ps after a clk4 edge, before the code of that edge has settled
+    held = [(edge, code) for edge, code in zip(edges, codes) if edge <= step_time]
+    if not held:
+        raise measure.MeasureError("no clk4 word between the detector's release and the small step")
+    return {"before": held[-1][1], "edge": held[-1][0], "codes": after, "time": step_time}
 
 
-def small_step_comparison(params, period, band, preset, fit, words):
+def small_step_comparison(params, period, fit, words, vcd, release):
     """The model against the settling run on the small step, word by word (see the docstring)."""
     step = STEP_TAU * params.tau_v
     step_codes = abs(step) / fit["gain_s"]
-    before, codes, update = modelcompare.model_step_codes(
-        params, period, band, preset, step, 2 * STEP_WORDS, HOLD_CYCLES // 4, LOCK_COUNT, SETTLING_GEAR)
-    figure, run_words, model_words = modelcompare.step_codes_error_pct(
-        words["before"], words["codes"], codes, update, step_codes)
-    run_update = modelcompare.run_first_update(words["before"], words["codes"])
+    edges, states, at_step = modelcompare.step_states(vcd, release, words["time"])
+    if abs(edges[at_step - 1] - words["edge"]) > period / 4:
+        raise measure.MeasureError(f"the logic's last clk4 edge before the step is at "
+                                   f"{edges[at_step - 1] * 1e9:.3f} ns, the deck's at {words['edge'] * 1e9:.3f} ns")
+    figure, run_words, model_words, run_update, model_update = modelcompare.small_step_error_pct(
+        params, period, states, at_step, words["before"], words["codes"], step, step_codes, 2 * STEP_WORDS)
+    state = states[at_step]
     print(f"small step: D {step * 1e12:+.2f} ps ({step_codes:.2f} codes at {fit['gain_s'] * 1e12:.3f} ps a code) "
-          f"at {words['time'] * 1e9:.2f} ns; settling run from DAC {words['before']}, first update "
-          f"{run_update + 1} words after it; model from DAC {before}, first update {update + 1} words after it",
-          flush=True)
+          f"at {words['time'] * 1e9:.2f} ns; the model starts from the settling run's logic after its clk4 edge "
+          f"at {words['edge'] * 1e9:.3f} ns (DAC {state.dac}, residue {state.flops['residue']} of "
+          f"{GAIN_SCALE}, tracking phase {state.track_phase}); first update {run_update + 1} words "
+          f"after the step in the run, {model_update + 1} in the model", flush=True)
     print("  word  run  model")
     for index, (ours, theirs) in enumerate(zip(run_words, model_words)):
         print(f"  {index:4d}  {ours:3d}  {theirs:5d}")
@@ -1070,10 +1167,9 @@ def model_comparison(params, period, band, preset, settled, tracking=False,
     kept = np.ones(len(settled["times"]), dtype=bool) if end is None else np.asarray(settled["times"]) <= end
     run_times = np.asarray(settled["times"])[kept] - settled["release"]
     run_errors = np.asarray(settled["errors"])[kept]
-    times, errors, lock_cycle = modelcompare.model_errors(params, period, band, preset, run_times[-1],
-                                                          tracking, lock_count, gear)
-    error_pct, (run_centres, run_means, model_centres, model_means, step) = \
-        modelcompare.model_error_pct(run_times, run_errors, times, errors, period)
+    error_pct, (run_centres, run_means, model_centres, model_means, step), lock_cycle = \
+        modelcompare.large_step_error_pct(params, period, band, preset, run_times, run_errors, tracking,
+                                          lock_count, gear)
     print(f"model: aligned with the {label} where its detector left reset", flush=True)
     print(f"model: step {step * 1e12:+.2f} ps from DAC {preset}; lock after "
           + (f"{lock_cycle * period * 1e9:.1f} ns" if lock_cycle else "no lock in the span")

@@ -39,3 +39,10 @@ class Deserializer:
         """Take the four bits of one clk4 cycle and return the word the logic sees."""
         self.words.append(pack(bits))
         return self.words.popleft()
+
+    def hold(self, word):
+        """Put a dsm word in place of the one that the logic reads on the next clk4 edge."""
+        if not self.words:
+            raise DeserializerError("a deserializer without latency holds no word")
+        unpack(word)
+        self.words[0] = word

@@ -274,6 +274,27 @@ class Logic:
         if address != ADDRESS_STATUS:
             self.pending[address] = value & 0xFF
 
+    def load(self, flops, registers=None):
+        """Set flops to values read from a run and update the outputs.
+
+        flops maps attribute names (state, residue, history ...) to values, and
+        s2, s4 and s6 to a synchronizer's (meta, q). registers maps addresses to
+        words, as loaded.
+        """
+        for name, value in flops.items():
+            if name in ("s2", "s4", "s6"):
+                synchronizer = getattr(self, name)
+                synchronizer.meta, synchronizer.q = (int(bit) for bit in value)
+            elif not hasattr(self, name) or callable(getattr(self, name)):
+                raise ValueError(f"the logic has no flop {name}")
+            else:
+                setattr(self, name, int(value))
+        for address, value in (registers or {}).items():
+            if not 0 <= address <= 7 or address == ADDRESS_STATUS:
+                raise ValueError(f"no writable register at address {address}")
+            self.config[address] = value & 0xFF
+        self._outputs()
+
     def standby_pulse(self):
         """A stby pulse that falls again before the next clk4 edge."""
         self.stby_flag = 1

@@ -36,16 +36,18 @@ class Loop:
     Each step runs four input cycles at the logic's band and DAC, with D
     lagging the DAC, then gives the logic the deserializer's word and the
     sampler pattern. phase_noise, if given, holds one added time error in
-    seconds for each input cycle, added to dT at the detector.
+    seconds for each input cycle, added to dT at the detector. logic, if
+    given, is a Logic to start from in place of one built from registers,
+    and the line starts settled at its band and DAC.
     """
 
-    def __init__(self, params, period, registers=None, phase_noise=None, line=None):
+    def __init__(self, params, period, registers=None, phase_noise=None, line=None, logic=None):
         if not period > 0:
             raise LoopError("the input period must be positive")
         self.params = params
         self.period = float(period)
         self.line = line or Line(params)
-        self.logic = Logic(registers)
+        self.logic = Logic(registers) if logic is None else logic
         self.detector = Detector.from_params(params)
         self.deserializer = Deserializer()
         self.line_state = LineState(self.line, self.logic.band, self.logic.dac, self.period)

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from ledvern import behavioural, measure, spice
+from vcd_writer import write_vcd
 
 sys.path.insert(0, str(spice.ROOT / "benches"))
 loop = importlib.import_module("loop")
@@ -67,7 +68,7 @@ def test_step_words_known_answer(tmp_path):
     settled = {"t_lock": lock, "release": 1e-9}
     words = loop.step_words(data, FakeRun(tmp_path), PERIOD, settled, -2 * PS)
     print(f"code {words['before']} at the step, then {words['codes']}")
-    assert words["before"] == 100
+    assert words["before"] == 100 and first - 4 * PERIOD <= words["edge"] <= step_at
     assert words["codes"][:8] == [100, 100, 99, 99, 99, 99, 98, 98]
     assert len(words["codes"]) == loop.STEP_WORDS
     assert (tmp_path / "dac_words.csv").read_text().startswith("clk4_edge_ns,dac_code,after_step")
@@ -103,3 +104,77 @@ def test_step_timer_counts_the_hold():
     lines = loop.step_lines(VDD, 32e-9, -2 * PS)
     assert "(v(timer) > 32.0000)" in lines[0] and "v(lock) > 0.3500" in lines[0]
     assert lines[2].startswith("bshift shift 0 v = -0.002000*")
+
+
+# A transistor case's update
+
+RELEASE = 5e-9
+
+
+def case_record(folder, decisions, moves, start_code=154, garble=False):
+    """A transistor case's saved nodes and logic VCD around the detector's release, timed as the tt cases.
+
+    decisions maps a comparator clock index (0 is the first after the release) to its bit, and
+    moves maps a clk4 edge index (0 is the first after the release) to the code after it.
+    """
+    time = np.arange(0.0, RELEASE + 17.5 * PERIOD, 1 * PS)
+    clocks = RELEASE + 178 * PS + np.arange(-8, 20) * PERIOD
+    clk4_edges = RELEASE + 967 * PS + np.arange(-2, 4) * 4 * PERIOD
+    clk_cmp = np.where(((time - clocks[0]) % PERIOD) < PERIOD / 2, VDD, 0.0)
+    clk4 = np.where(((time - clk4_edges[0]) % (4 * PERIOD)) < 2 * PERIOD, VDD, 0.0)
+    bits = {index - 8: decisions.get(index - 8, 0) for index in range(len(clocks))}
+    dout = np.zeros(time.size)
+    for index, clock in enumerate(clocks):
+        dout[time >= clock + 100 * PS] = VDD * bits[index - 8]
+    code = np.full(time.size, start_code)
+    for edge_index, value in moves.items():
+        code[time >= clk4_edges[edge_index + 2] + 30 * PS] = value
+    data = {"time": time, "clk4": clk4, "xtop.clk_cmp": clk_cmp, "xtop.dout": dout}
+    for bit in range(8):
+        data[f"d{bit}"] = np.where(code >> bit & 1, VDD, 0.0)
+
+    # the logic takes the decisions up to the clock before the last one ahead of its edge
+    history, points = 0, [(0.0, 0)]
+    for edge in clk4_edges:
+        ahead = [index - 8 for index, clock in enumerate(clocks) if clock < edge]
+        taken = [bits[index] for index in ahead[-5:-1]]
+        if garble and edge > RELEASE + 2e-9:
+            taken[0] ^= 1
+        history = (history << 4 | sum(bit << (3 - place) for place, bit in enumerate(taken))) & 0xFFFFFFFF
+        points.append((edge, history))
+    clk4_points = [(0.0, 0)] + [point for edge in clk4_edges for point in ((edge, 1), (edge + 2 * PERIOD, 0))]
+    write_vcd(folder / "case.vcd", {"ledvern_cosim.dut.clk4": (1, clk4_points),
+                                    "ledvern_cosim.dut.history": (32, points)}, end=time[-1])
+    return data
+
+
+def test_case_update_leaves_out_the_word_across_the_release(tmp_path):
+    # the first word after the release holds three reset decisions and moves the DAC up a
+    # code; the next, all after the release, moves it down two
+    data = case_record(tmp_path, {-3: 1, -2: 0, -1: 1, 0: 1}, {0: 155, 1: 153})
+    moved, word = loop.case_update(data, VDD, PERIOD, RELEASE, 154, tmp_path / "case.vcd")
+    print(f"update {moved:+d} at {word['edge'] * 1e9:.3f} ns, left out {word['skipped']}")
+    assert moved == -2
+    assert word["edge"] == pytest.approx(RELEASE + 967 * PS + 4 * PERIOD, abs=2 * PS)
+    assert word["skipped"][1] == +1
+
+
+def test_case_with_only_the_word_across_the_release_has_no_update(tmp_path):
+    data = case_record(tmp_path, {-3: 1, -2: 0, -1: 1, 0: 1}, {0: 155})
+    moved, word = loop.case_update(data, VDD, PERIOD, RELEASE, 154, tmp_path / "case.vcd")
+    assert moved == 0 and word["edge"] is None and word["skipped"][1] == +1
+
+
+def test_case_update_on_a_clean_word_counts_from_the_code_before_it(tmp_path):
+    # no move across the release; the first clean word moves up one and the next one more
+    data = case_record(tmp_path, {}, {1: 155, 2: 156})
+    moved, word = loop.case_update(data, VDD, PERIOD, RELEASE, 154, tmp_path / "case.vcd")
+    assert moved == +1 and word["skipped"] is None
+
+
+def test_case_update_fails_where_the_logic_took_other_decisions(tmp_path):
+    data = case_record(tmp_path, {0: 1, 2: 1, 5: 1}, {1: 153}, garble=True)
+    with pytest.raises(measure.MeasureError, match="detector decided"):
+        loop.case_update(data, VDD, PERIOD, RELEASE, 154, tmp_path / "case.vcd")
+    with pytest.raises(measure.MeasureError, match="no VCD"):
+        loop.case_update(data, VDD, PERIOD, RELEASE, 154, tmp_path / "none.vcd")
