@@ -94,11 +94,16 @@ LINEAR_CYCLES = 6
 # Saturation deck at the linear deck's step. Integrator 2 reaches its rail 11 to 18
 # cycles into a segment at tt and ff, later at ss. Integrator 1 leaks rather than
 # clips: 40 cycles in, it still rose by a third of its first step each cycle at tt
-# and ff, so its clip level is the model's own. After 16 cycles at ss it stood above
-# the model's unclipped ramp, which left that level open. The first opposite bit came
+# and ff, so the model gives it a leak and no clip level. The first opposite bit came
 # 14 to 18 cycles into the recovery at tt, ss and ff.
 SATURATED_CYCLES = 24
 RECOVERY_CYCLES = 20
+# Ramp deck: in the loop dT falls through tau_v to zero while the DAC slews and the
+# bits stay saturated, so each side is held at 2 tau_v and then falls to tau_v / 2 of
+# the other sign over RAMP_CYCLES
+RAMP_HELD_CYCLES = 12
+RAMP_CYCLES = 20
+RAMP_RECOVERY_CYCLES = 12
 # Clip levels are searched over 2^(1/8) steps, up to a factor of 4 either way, and the
 # model's first opposite bit may miss the circuit's by this many cycles a segment
 CLIP_GRID = 2 ** (1 / 8)
@@ -459,11 +464,24 @@ def saturation_plan(tau):
             + [-2 * tau] * SATURATED_CYCLES + [tau / 2] * RECOVERY_CYCLES)
 
 
+def ramp_plan(tau):
+    """dT of every cycle of the ramp deck: 2 tau, then a straight fall to tau / 2 of the
+    other sign and a hold there, first late and then early."""
+    plan = []
+    for sign in (1, -1):
+        fall = np.linspace(2 * tau, -tau / 2, RAMP_CYCLES + 2)[1:-1]
+        plan += ([sign * 2 * tau] * RAMP_HELD_CYCLES + [float(sign * value) for value in fall]
+                 + [-sign * tau / 2] * RAMP_RECOVERY_CYCLES)
+    return plan
+
+
 def saturated_segments(differences, tau):
     """(start, stop, recovery stop, sign) of every run of equal dT beyond tau.
 
-    Each such run must be followed by a run of equal dT of the other sign inside
-    the linear range, its recovery.
+    Each such run must be followed by a run of two or more cycles of equal dT of the
+    other sign inside the linear range, its recovery. Single cycles between the two
+    that move dT steadily from the run's value toward the recovery's form a ramp,
+    which belongs to the recovery.
     """
     runs = []
     start = 0
@@ -472,14 +490,27 @@ def saturated_segments(differences, tau):
             runs.append((start, index, differences[start]))
             start = index
     segments = []
-    for position, (start, stop, difference) in enumerate(runs):
+    position = 0
+    while position < len(runs):
+        start, stop, difference = runs[position]
         if abs(difference) <= tau:
+            position += 1
             continue
-        following = runs[position + 1] if position + 1 < len(runs) else None
-        if following is None or not (0 < -following[2] * np.sign(difference) < tau):
+        sign = 1 if difference > 0 else -1
+
+        # Walk down the ramp, if any, to the recovery
+        following, last = position + 1, difference
+        while (following < len(runs) and runs[following][1] - runs[following][0] == 1
+               and sign * (last - runs[following][2]) > 0):
+            last = runs[following][2]
+            following += 1
+        recovery = runs[following] if following < len(runs) else None
+        if (recovery is None or recovery[1] - recovery[0] < 2 or not 0 < -sign * recovery[2] < tau
+                or sign * (last - recovery[2]) <= 0):
             raise measure.MeasureError(f"the segment at dT {difference / PS:+.2f} ps has no recovery "
                                        f"of the other sign inside the linear range after it")
-        segments.append((start, stop, following[1], 1 if difference > 0 else -1))
+        segments.append((start, stop, recovery[1], sign))
+        position = following + 1
     if not segments:
         raise measure.MeasureError("no dT beyond the detector's step")
     return segments
@@ -577,12 +608,15 @@ def detector_samples(data, level, period, tap0_edges):
 @dataclass
 class DetectorFit:
     """The linear deck's regression: step, offset and integrator gains, with the step's
-    standard error, and the comparator's weight ratio and clip levels once fitted."""
+    standard error, and the comparator's weight ratio, integrator 1's leak (with its
+    standard error) and the clip levels once fitted."""
     tau: float
     offset: float
     gain1: float
     gain2: float
     tau_error: float = 0.0
+    leak: float = 0.0
+    leak_error: float = 0.0
     ratio: float = 1.0
     saturation: tuple = None
 
@@ -594,6 +628,9 @@ class DetectorFit:
     def referred(self, v1, v2):
         """Integrator states in the model's units, seconds of integrated time difference."""
         return np.asarray(v1) / self.gain1, np.asarray(v2) / (self.gain1 * self.gain2)
+
+    def model(self):
+        return Detector(self.tau, self.offset, self.saturation, self.weights, self.leak)
 
 
 def comparator_ratio(v1, v2, bits, misses=0.1, grid=RATIO_GRID):
@@ -685,6 +722,52 @@ def fit_detector(differences, v1, v2, bits, linear):
     return DetectorFit(float(tau), float(shift / gain1), float(gain1), float(gain2), spread)
 
 
+def fit_leak(v1, bits, segments):
+    """Share of its state that integrator 1 loses each cycle, and its standard error,
+    from the held cycles of saturated segments.
+
+    In a segment held at one dT whose bits stay at its sign, the pump adds the same
+    step each cycle, so integrator 1's increments fall on a line against its last
+    state whose slope is minus the leak. The segments share the slope and each has its
+    own step. The first cycle of a segment and every cycle after an opposite bit are
+    left out.
+    """
+    v1, bits = np.asarray(v1, dtype=float), np.asarray(bits)
+    if v1.ndim != 1 or bits.shape != v1.shape or not np.all(np.isfinite(v1)):
+        raise measure.MeasureError("one finite integrator 1 state is needed for each bit")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise measure.MeasureError("bits must be 0 or 1")
+    if not segments or any(stop > v1.size for _, stop, _, _ in segments):
+        raise measure.MeasureError("the segments do not lie inside the states")
+
+    # One step column a segment, then the last state
+    rows, columns = [], []
+    for index, (start, stop, _, sign) in enumerate(segments):
+        held = [n for n in range(start + 1, stop) if bits[n - 1] == int(sign > 0)]
+        if len(held) < 4:
+            raise measure.MeasureError(f"{len(held)} held cycles in the {'+' if sign > 0 else '-'}2 tau_v "
+                                       f"segment, four or more are needed")
+        rows += held
+        columns += [index] * len(held)
+    steps = np.zeros((len(rows), len(segments)))
+    steps[np.arange(len(rows)), columns] = 1.0
+    before = [n - 1 for n in rows]
+    basis = np.column_stack((steps, v1[before]))
+    if np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise measure.MeasureError("integrator 1 does not move enough in the held cycles to give its leak")
+    increments = v1[rows] - v1[before]
+    coefficients, *_ = np.linalg.lstsq(basis, increments, rcond=None)
+    leak = -float(coefficients[-1])
+    spread = 0.0
+    if len(rows) > basis.shape[1]:
+        residual = increments - basis @ coefficients
+        covariance = float(residual @ residual) / (len(rows) - basis.shape[1]) * np.linalg.inv(basis.T @ basis)
+        spread = float(np.sqrt(max(covariance[-1, -1], 0.0)))
+    if not 0 < leak < 1:
+        raise measure.MeasureError(f"integrator 1 keeps {1 - leak:.4f} of its state a cycle, which is no leak")
+    return leak, spread
+
+
 def opposite_cycles(bits, segments):
     """Cycles into each segment's recovery up to its first bit against the segment's sign
     (1 for the first cycle), or None where the recovery holds none."""
@@ -707,67 +790,79 @@ def model_states(detector, differences):
     return np.array(bits), np.array(first), np.array(second)
 
 
-def fit_clips(differences, bits, tau, offset, weights, references, steps=CLIP_STEPS):
-    """Clip levels of the model's two integrators, fitted to the cycles to the first
-    opposite bit after each saturated segment.
+def fit_clips(decks, tau, offset, weights, leak, reference, steps=CLIP_STEPS):
+    """Clip level of the model's integrator 2, fitted to the cycles to the first opposite
+    bit after every saturated segment of every deck. Integrator 1 leaks and is not clipped.
 
-    The model, with the fitted step, offset and weights, is run on the same dT for
-    each pair of levels on a grid of CLIP_GRID a step either way of the references
-    (the measured integrator states at the segments' ends, in the model's units), and
-    scores the sum over segments of its distance in cycles from the measured first
-    opposite bit. A recovery with no opposite bit counts as one cycle past its end.
-    Among equal scores the pair nearest the references on the grid is taken, and of
-    those the lower. Returns the levels and, per segment, the measured and model
-    cycles. A best pair on the grid's edge fails, and so does one that misses a
-    segment's cycle by more than CLIP_MISS or whose model integrator takes its
-    largest state of a saturated segment at the segment's last cycle, since it had
-    not clipped there.
+    decks holds the (name, dT, bits) of each deck. The model, with the fitted step, offset,
+    leak and weights, is run on each deck's dT for each level on a grid of CLIP_GRID a
+    step either way of the reference (the measured state of integrator 2 at the ends of
+    saturated segments, in the model's units), and scores the sum over the segments of
+    its distance in cycles from the measured first opposite bit. A recovery with no
+    opposite bit counts as one cycle past its end. Among equal scores the level nearest
+    the reference on the grid is taken, and of two the lower. Returns the levels of
+    both integrators (None for integrator 1) and, per segment, its deck, its sign and
+    the measured and model cycles. A best level on the grid's edge fails, and so does one that misses a
+    segment's cycle by more than CLIP_MISS or whose integrator 2 takes its largest state
+    of a saturated segment at the segment's last cycle, since it had not clipped there.
     """
-    differences = np.asarray(differences, dtype=float)
-    bits = np.asarray(bits)
-    if differences.ndim != 1 or bits.shape != differences.shape:
-        raise measure.MeasureError("one bit is needed for each dT")
-    if not np.all(np.isfinite(differences)) or not np.all((bits == 0) | (bits == 1)):
-        raise measure.MeasureError("dT must be finite and bits 0 or 1")
-    if len(references) != 2 or not all(np.isfinite(level) and level > 0 for level in references):
-        raise measure.MeasureError("the references must be two positive levels")
-    segments = saturated_segments(list(differences), tau)
-    measured = opposite_cycles(bits, segments)
-    for (start, stop, recovery, sign), cycles in zip(segments, measured):
-        if cycles is None:
-            raise measure.MeasureError(f"no opposite bit in the {recovery - stop} cycles after the "
-                                       f"{'+' if sign > 0 else '-'}2 tau_v segment")
+    if not decks:
+        raise measure.MeasureError("no saturation deck")
+    if not (np.isfinite(reference) and reference > 0):
+        raise measure.MeasureError("the reference must be a positive level")
+    checked, wanted, names = [], [], []
+    for name, differences, bits in decks:
+        differences = np.asarray(differences, dtype=float)
+        bits = np.asarray(bits)
+        if differences.ndim != 1 or bits.shape != differences.shape:
+            raise measure.MeasureError("one bit is needed for each dT")
+        if not np.all(np.isfinite(differences)) or not np.all((bits == 0) | (bits == 1)):
+            raise measure.MeasureError("dT must be finite and bits 0 or 1")
+        segments = saturated_segments(list(differences), tau)
+        measured = opposite_cycles(bits, segments)
+        for (start, stop, recovery, sign), cycles in zip(segments, measured):
+            if cycles is None:
+                raise measure.MeasureError(f"no opposite bit in the {recovery - stop} cycles after the "
+                                           f"{segment_name(name, sign)}")
+        checked.append((differences, segments))
+        wanted += measured
+        names += [segment_name(name, sign) for _, _, _, sign in segments]
+    every = [segment for _, segments in checked for segment in segments]
 
-    # Score every pair of levels on the grid
-    shifts = range(-steps, steps + 1)
+    # Score every level on the grid
     scored = []
-    for shift1 in shifts:
-        for shift2 in shifts:
-            levels = (references[0] * CLIP_GRID ** shift1, references[1] * CLIP_GRID ** shift2)
-            model = Detector(tau, offset, levels, weights)
-            found = opposite_cycles(model.run(differences), segments)
-            score = sum(abs((cycles if cycles is not None else recovery - stop + 1) - wanted)
-                        for cycles, wanted, (_, stop, recovery, _) in zip(found, measured, segments))
-            scored.append((score, shift1 ** 2 + shift2 ** 2, shift1 + shift2, shift1, shift2, levels, found))
-    score, _, _, shift1, shift2, levels, found = min(scored, key=lambda item: item[:5])
-    if steps in (abs(shift1), abs(shift2)):
-        raise measure.MeasureError(f"the clip levels sit at the edge of their search "
-                                   f"({levels[0] / PS:.1f} and {levels[1] / PS:.1f} ps)")
-    for cycles, wanted, (_, stop, recovery, sign) in zip(found, measured, segments):
-        if cycles is None or abs(cycles - wanted) > CLIP_MISS:
-            raise measure.MeasureError(f"no clip levels give the first opposite bit after the "
-                                       f"{'+' if sign > 0 else '-'}2 tau_v segment within {CLIP_MISS} cycle "
-                                       f"of cycle {wanted} (model {cycles if cycles is not None else 'none'})")
+    for shift in range(-steps, steps + 1):
+        levels = (None, reference * CLIP_GRID ** shift)
+        found = []
+        for differences, segments in checked:
+            found += opposite_cycles(Detector(tau, offset, levels, weights, leak).run(differences), segments)
+        score = sum(abs((cycles if cycles is not None else recovery - stop + 1) - measured)
+                    for cycles, measured, (_, stop, recovery, _) in zip(found, wanted, every))
+        scored.append((score, abs(shift), shift, levels, found))
+    score, _, shift, levels, found = min(scored, key=lambda item: item[:3])
+    if abs(shift) == steps:
+        raise measure.MeasureError(f"the clip level of integrator 2 sits at the edge of its search "
+                                   f"({levels[1] / PS:.1f} ps)")
+    for cycles, measured, name in zip(found, wanted, names):
+        if cycles is None or abs(cycles - measured) > CLIP_MISS:
+            raise measure.MeasureError(f"no clip level gives the first opposite bit after the "
+                                       f"{name} within {CLIP_MISS} cycle "
+                                       f"of cycle {measured} (model {cycles if cycles is not None else 'none'})")
 
-    # Each integrator of the fitted model must clip inside every saturated segment
-    _, first, second = model_states(Detector(tau, offset, levels, weights), differences)
-    for start, stop, _, sign in segments:
-        for number, states in ((1, first), (2, second)):
-            if start + int(np.argmax(sign * states[start:stop])) == stop - 1:
-                raise measure.MeasureError(f"integrator {number} of the fitted model takes its largest "
-                                           f"state at the end of the {'+' if sign > 0 else '-'}2 tau_v "
-                                           f"segment, so it had not clipped")
-    return levels, list(zip(measured, found))
+    # Integrator 2 of the fitted model must clip inside every held segment
+    for (name, _, _), (differences, segments) in zip(decks, checked):
+        _, _, second = model_states(Detector(tau, offset, levels, weights, leak), differences)
+        for start, stop, recovery, sign in segments:
+            if differences[stop] != differences[recovery - 1]:
+                continue
+            if start + int(np.argmax(sign * second[start:stop])) == stop - 1:
+                raise measure.MeasureError(f"integrator 2 of the fitted model takes its largest state at the "
+                                           f"end of the {segment_name(name, sign)}, so it had not clipped")
+    return levels, list(zip(names, wanted, found))
+
+
+def segment_name(deck, sign):
+    return f"{'+' if sign > 0 else '-'}2 tau_v segment of the {deck} deck"
 
 
 def segment_densities(differences, bits):
@@ -1126,12 +1221,14 @@ def detector_run(run, period, differences, loads, name, title):
 
 
 def measure_detector(run, period, step, loads):
-    """Step, offset, comparator weights and clip levels of the detector in two decks.
+    """Step, offset, leak, comparator weights and clip level of the detector in three decks.
 
     The linear deck steps dT through shares of the DTC step and gives the detector's
     own step tau_v, its offset and the comparator's weights. The saturation deck then
-    runs at 2 tau_v and back at tau_v / 2 of the other sign, and the clip levels are
-    fitted to its cycles to the first opposite bit (fit_clips).
+    runs at 2 tau_v and back at tau_v / 2 of the other sign, and gives integrator 1's
+    leak (fit_leak), and the ramp deck beside it falls from 2 tau_v to there. The clip
+    level of integrator 2 is fitted to the cycles to the first opposite bit of both
+    (fit_clips).
     """
     started = clock.time()
 
@@ -1156,8 +1253,8 @@ def measure_detector(run, period, step, loads):
 
 
 def fit_detector_model(run, period, loads, fit, v1, v2, bits, linear, started):
-    """Comparator weights on the linear deck's decisions, then the saturation deck and the
-    clip levels fitted to it; returns the completed fit."""
+    """Comparator weights on the linear deck's decisions, then the saturation and ramp
+    decks and the clip level fitted to both; returns the completed fit."""
     # Weigh the integrators on the linear deck's decisions. The comparator's second input
     # pair compresses at the saturation deck's states (0.4 V on integrator 2 at tt), so
     # there the fitted clip of integrator 2 takes up the compression.
@@ -1166,40 +1263,47 @@ def fit_detector_model(run, period, loads, fit, v1, v2, bits, linear, started):
     print(f"  comparator weights 1 and {fit.weights[1]:.3f} (the bits allow {span[0] * fit.gain2:.3f} to "
           f"{span[1] * fit.gain2:.3f})", flush=True)
 
-    # Saturate both ways at the fitted step
-    saturated = saturation_plan(fit.tau)
-    s1, s2, saturated_bits = detector_run(run, period, saturated, loads, "detector_saturation",
-                                          "Detector saturated and back")
-    print(f"  detector saturation deck done at {(clock.time() - started) / 60:.1f} min", flush=True)
-    segments = saturated_segments(saturated, fit.tau)
-    for start, stop, _, sign in segments:
-        if list(saturated_bits[stop - 2:stop]) != [int(sign > 0)] * 2:
-            raise measure.MeasureError(f"the detector is not saturated at the end of the "
-                                       f"{'+' if sign > 0 else '-'}2 tau_v segment")
+    # Saturate both ways at the fitted step, held and ramped, one deck each side by side
+    plans = {"saturation": saturation_plan(fit.tau), "ramp": ramp_plan(fit.tau)}
+    titles = {"saturation": "Detector saturated and back", "ramp": "Detector saturated and ramped back"}
+    with ThreadPoolExecutor(max_workers=len(plans)) as pool:
+        jobs = {name: pool.submit(detector_run, run, period, plan, loads, f"detector_{name}", titles[name])
+                for name, plan in plans.items()}
+        results = {name: job.result() for name, job in jobs.items()}
+    print(f"  detector saturation and ramp decks done at {(clock.time() - started) / 60:.1f} min", flush=True)
+    for name, plan in plans.items():
+        for start, stop, _, sign in saturated_segments(plan, fit.tau):
+            if list(results[name][2][stop - 2:stop]) != [int(sign > 0)] * 2:
+                raise measure.MeasureError(f"the detector is not saturated at the end of the "
+                                           f"{segment_name(name, sign)}")
 
-    # Fit the clips about the states the circuit reached at the segments' ends
-    first, second = fit.referred(s1, s2)
+    # Regress the leak on the held cycles, and fit the clip about the state integrator 2
+    # reached at the saturation deck's segment ends
+    segments = saturated_segments(plans["saturation"], fit.tau)
+    fit.leak, fit.leak_error = fit_leak(results["saturation"][0], results["saturation"][2], segments)
+    print(f"  integrator 1 leak {fit.leak:.4f} a cycle (standard error {fit.leak_error:.4f})", flush=True)
+    first, second = fit.referred(*results["saturation"][:2])
     ends = [stop - 1 for _, stop, _, _ in segments]
-    references = (float(np.mean(np.abs(first[ends]))), float(np.mean(np.abs(second[ends]))))
+    reference = float(np.mean(np.abs(second[ends])))
     for start, stop, _, sign in segments:
         last, before = sign * first[stop - 1], sign * first[stop - 2]
         print(f"  {'+' if sign > 0 else '-'}2 tau_v segment of {stop - start} cycles: integrator 1 at "
               f"{last / PS:.1f} ps (rising {(last - before) / PS:+.2f} ps in the last cycle), integrator 2 at "
               f"{sign * second[stop - 1] / PS:.1f} ps", flush=True)
-    fit.saturation, cycles = fit_clips(saturated, saturated_bits, fit.tau, fit.offset, fit.weights, references)
-    for (_, _, _, sign), (wanted, found) in zip(segments, cycles):
-        print(f"  first opposite bit after the {'+' if sign > 0 else '-'}2 tau_v segment: cycle {wanted} "
+    decks = [(name, plan, results[name][2]) for name, plan in plans.items()]
+    fit.saturation, cycles = fit_clips(decks, fit.tau, fit.offset, fit.weights, fit.leak, reference)
+    for name, wanted, found in cycles:
+        print(f"  first opposite bit after the {name}: cycle {wanted} "
               f"(model {found if found is not None else 'none'})", flush=True)
 
     # Bit density against dT in the linear deck, beside the model's at the fitted figures
-    model = Detector(fit.tau, fit.offset, fit.saturation, fit.weights)
-    for (difference, density, count), (_, wanted, _) in zip(segment_densities(linear, bits),
-                                                            segment_densities(linear, model.run(linear))):
+    for (difference, density, count), (_, expected, _) in zip(segment_densities(linear, bits),
+                                                              segment_densities(linear, fit.model().run(linear))):
         print(f"  detector at dT {difference / PS:+6.2f} ps: {density:.3f} ones over {count} bits "
-              f"(model {wanted:.3f})", flush=True)
-    print(f"  detector: step {fit.tau / PS:.3f} ps, offset {fit.offset / PS:+.3f} ps, clip levels "
-          f"{fit.saturation[0] / PS:.1f} and {fit.saturation[1] / PS:.1f} ps, comparator weights 1 and "
-          f"{fit.weights[1]:.3f} ({(clock.time() - started) / 60:.1f} min)", flush=True)
+              f"(model {expected:.3f})", flush=True)
+    print(f"  detector: step {fit.tau / PS:.3f} ps, offset {fit.offset / PS:+.3f} ps, integrator 1 leak "
+          f"{fit.leak:.4f} a cycle, integrator 2 clip level {fit.saturation[1] / PS:.1f} ps, comparator "
+          f"weights 1 and {fit.weights[1]:.3f} ({(clock.time() - started) / 60:.1f} min)", flush=True)
     return fit
 
 
@@ -1267,7 +1371,8 @@ def measure_params(run, source=None, line_ready=None, unfitted_detector=False):
 
     # Run the line's runs, the loads, the DTC and then the detector (whose decks step in
     # the DTC step and then in its own), and the samplers side by side, one ngspice
-    # thread each
+    # thread each; after its linear deck the detector runs its saturation and ramp decks
+    # side by side
     with ThreadPoolExecutor(max_workers=4) as pool:
         jobs = {"line points": pool.submit(measure_line_points, run, period),
                 "code step": pool.submit(measure_line_step, run, period)}
@@ -1303,6 +1408,6 @@ def measure_params(run, source=None, line_ready=None, unfitted_detector=False):
         line_points=rows, dac_gain=step["gain"], dac_lag=step["lag"], dac_kick=step["kick"],
         supply_sensitivity=step["supply"], temperature_sensitivity=points["heat"], tau_v=detector.tau,
         vernier_step=dtc, detector_offset=detector.offset, integrator_saturation=list(detector.saturation),
-        detector_weights=list(detector.weights), sampler_offset=sampler,
+        integrator_leak=detector.leak, detector_weights=list(detector.weights), sampler_offset=sampler,
         input_frequency=list(INPUT_FREQUENCY), source=source)
     return params, dtc, loads

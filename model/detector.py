@@ -34,17 +34,23 @@ class Detector:
     A bit of 1 makes the DTC subtract tau_v from the next time difference and
     a 0 adds it, so the density of ones is (1 + dT / tau_v) / 2 in the linear
     range: 1 comes more often when tap 8 is late. Integrator states are in
-    seconds of integrated time difference.
+    seconds of integrated time difference. Integrator 1 loses the share leak of
+    its state each cycle, and a saturation level of None (or infinity) leaves
+    that integrator unclipped.
     """
 
-    def __init__(self, tau_v, offset=0.0, saturation=(np.inf, np.inf), weights=WEIGHTS):
+    def __init__(self, tau_v, offset=0.0, saturation=(np.inf, np.inf), weights=WEIGHTS, leak=0.0):
         if not tau_v > 0:
             raise DetectorError("tau_v must be positive")
+        saturation = [np.inf if level is None else level for level in saturation]
         if len(saturation) != 2 or not all(level > 0 for level in saturation):
             raise DetectorError("saturation must be two positive levels")
+        if not 0 <= leak < 1:
+            raise DetectorError("the leak must lie from 0 up to 1")
         self.tau_v = float(tau_v)
         self.offset = float(offset)
         self.saturation = tuple(float(level) for level in saturation)
+        self.leak = float(leak)
         if len(weights) != 2 or not all(w > 0 for w in weights):
             raise DetectorError("weights must be two positive numbers")
         self.weights = tuple(float(w) for w in weights)
@@ -53,7 +59,7 @@ class Detector:
     @classmethod
     def from_params(cls, params):
         return cls(params.tau_v, params.detector_offset, params.integrator_saturation,
-                   getattr(params, "detector_weights", WEIGHTS))
+                   getattr(params, "detector_weights", WEIGHTS), getattr(params, "integrator_leak", 0.0))
 
     def reset(self):
         self.first = 0.0
@@ -74,7 +80,7 @@ class Detector:
 
         # Integrate and clip
         limit1, limit2 = self.saturation
-        self.first = min(max(self.first + pulse, -limit1), limit1)
+        self.first = min(max((1 - self.leak) * self.first + pulse, -limit1), limit1)
         self.second = min(max(self.second + self.first, -limit2), limit2)
 
         # Compare the weighted sum

@@ -31,7 +31,9 @@ class BlockParams:
     which serves the vernier_step row alone.
     detector_offset is input-referred, and integrator_saturation gives the
     clip levels of integrators 1 and 2 in seconds of integrated time
-    difference, and detector_weights the comparator's weights of the two.
+    difference (None for an integrator that does not clip), integrator_leak the
+    share of its state that integrator 1 loses each cycle, and
+    detector_weights the comparator's weights of the two.
     sampler_offset is the time by which a tap sampled high must lead the rising
     edge of tap 1 beyond its ideal crossing. source names the run that measured
     the figures and the command that makes them again.
@@ -53,6 +55,7 @@ class BlockParams:
     input_frequency: list
     dac_kick: float = 0.0
     detector_weights: list = (1.0, 1.0)
+    integrator_leak: float = 0.0
     source: dict = None
 
     def __post_init__(self):
@@ -72,6 +75,7 @@ class BlockParams:
             "temperature_sensitivity": self.temperature_sensitivity, "tau_v": self.tau_v,
             "vernier_step": self.vernier_step, "detector_offset": self.detector_offset,
             "sampler_offset": self.sampler_offset, "dac_kick": self.dac_kick,
+            "integrator_leak": self.integrator_leak,
         }
         for name, value in numbers.items():
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -81,6 +85,8 @@ class BlockParams:
                 raise ParamsError(f"{name} must be positive")
         if self.dac_lag < 0:
             raise ParamsError("dac_lag must not be negative")
+        if not 0 <= self.integrator_leak < 1:
+            raise ParamsError("integrator_leak must lie from 0 up to 1")
         if not 0 <= self.dac_kick <= LARGEST_KICK:
             raise ParamsError(f"dac_kick must lie between 0 and {LARGEST_KICK:g}")
         if len(self.detector_weights) != 2 or not all(
@@ -106,9 +112,9 @@ class BlockParams:
 
         # Check the pairs
         if len(self.integrator_saturation) != 2 or not all(
-                isinstance(v, (int, float)) and math.isfinite(v) and v > 0
+                v is None or (isinstance(v, (int, float)) and math.isfinite(v) and v > 0)
                 for v in self.integrator_saturation):
-            raise ParamsError("integrator_saturation must be two positive levels")
+            raise ParamsError("integrator_saturation must be two positive levels or None")
         if len(self.input_frequency) != 2 or not all(
                 isinstance(v, (int, float)) and math.isfinite(v) and v > 0
                 for v in self.input_frequency):

@@ -330,6 +330,22 @@ def test_saturation_plan_segments():
     assert plan[saturated + recovery] == -2 * tau and plan[-1] == tau / 2
 
 
+def test_ramp_plan_falls_through_zero_to_the_recovery():
+    tau = 5 * PS
+    plan = blocks.ramp_plan(tau)
+    held, ramp, recovery = blocks.RAMP_HELD_CYCLES, blocks.RAMP_CYCLES, blocks.RAMP_RECOVERY_CYCLES
+    side = held + ramp + recovery
+    assert held >= 12 and len(plan) == 2 * side
+    assert blocks.saturated_segments(plan, tau) == [(0, held, side, 1), (side, side + held, 2 * side, -1)]
+    for sign, first in ((1, 0), (-1, side)):
+        values = np.array(plan[first:first + side]) * sign
+        assert np.all(values[:held] == 2 * tau) and np.all(values[held + ramp:] == -tau / 2)
+        # a straight fall, every ramp cycle strictly between its ends
+        falling = values[held - 1:held + ramp + 1]
+        assert np.allclose(np.diff(falling), -2.5 * tau / (ramp + 1), rtol=1e-9)
+        assert np.sum(values[held:held + ramp] > 0) > ramp / 2
+
+
 def test_saturated_segments_need_a_recovery_of_the_other_sign():
     tau = 4 * PS
     with pytest.raises(measure.MeasureError, match="recovery"):
@@ -340,6 +356,24 @@ def test_saturated_segments_need_a_recovery_of_the_other_sign():
         blocks.saturated_segments([-2 * tau] * 12 + [2 * tau] * 8, tau)
     with pytest.raises(measure.MeasureError, match="beyond"):
         blocks.saturated_segments([tau / 2] * 12, tau)
+
+
+def test_saturated_segments_across_a_ramp():
+    tau = 4 * PS
+    ramp = [1.5 * tau, tau, 0.0, -0.25 * tau]
+    differences = [2 * tau] * 12 + ramp + [-tau / 2] * 8 + [0.0] * 3
+    assert blocks.saturated_segments(differences, tau) == [(0, 12, 24, 1)]
+    mirrored = [-value for value in differences]
+    assert blocks.saturated_segments(mirrored, tau) == [(0, 12, 24, -1)]
+    # a ramp that turns back, ends beyond the linear range, or stays on its own side
+    for bad in ([1.5 * tau, 0.0, 0.5 * tau, -0.25 * tau], [1.5 * tau, 0.0, -1.5 * tau],
+                [1.5 * tau, tau, 0.75 * tau]):
+        end = -tau / 2 if bad[-1] != 0.75 * tau else tau / 2
+        with pytest.raises(measure.MeasureError, match="recovery"):
+            blocks.saturated_segments([2 * tau] * 12 + bad + [end] * 8, tau)
+    # a ramp with no recovery after it
+    with pytest.raises(measure.MeasureError, match="recovery"):
+        blocks.saturated_segments([2 * tau] * 12 + ramp, tau)
 
 
 @pytest.mark.parametrize("offset", [0.0, 0.7 * PS, -1.3 * PS])
@@ -421,95 +455,199 @@ def test_opposite_cycles():
     assert blocks.opposite_cycles(bits, segments) == [1, 2]
 
 
-# A synthetic detector with known clips, run on the saturation deck's dT
-SYNTHETIC = dict(tau=4 * PS, offset=0.3 * PS, weights=(1.0, 0.2))
+# A synthetic detector with a known leak and clip, run on the saturation and ramp decks' dT
+SYNTHETIC = dict(tau=4 * PS, offset=0.3 * PS, weights=(1.0, 0.2), leak=0.03)
 
 
-def synthetic_run(levels, tau=SYNTHETIC["tau"], offset=SYNTHETIC["offset"], weights=SYNTHETIC["weights"]):
-    """dT, bits and the states at the segments' ends, as the bench reads them."""
-    differences = blocks.saturation_plan(tau)
-    bits, first, second = blocks.model_states(Detector(tau, offset, levels, weights), differences)
-    ends = [stop - 1 for _, stop, _, _ in blocks.saturated_segments(differences, tau)]
-    references = (float(np.mean(np.abs(first[ends]))), float(np.mean(np.abs(second[ends]))))
-    return differences, bits, references
+def synthetic_run(level, tau=SYNTHETIC["tau"], offset=SYNTHETIC["offset"], weights=SYNTHETIC["weights"],
+                  leak=SYNTHETIC["leak"]):
+    """Decks as fit_clips takes them and the reference, as the bench reads them."""
+    decks, reference = [], None
+    for name, plan in (("saturation", blocks.saturation_plan(tau)), ("ramp", blocks.ramp_plan(tau))):
+        bits, _, second = blocks.model_states(Detector(tau, offset, (None, level), weights, leak), plan)
+        decks.append((name, plan, bits))
+        if reference is None:
+            ends = [stop - 1 for _, stop, _, _ in blocks.saturated_segments(plan, tau)]
+            reference = float(np.mean(np.abs(second[ends])))
+    return decks, reference
 
 
-@pytest.mark.parametrize("levels", [(5 * 4 * PS, 40 * 4 * PS), (3 * 4 * PS, 30 * 4 * PS), (8 * 4 * PS, 25 * 4 * PS)])
-def test_fit_clips_gives_back_known_clips(levels):
-    differences, bits, references = synthetic_run(levels)
-    assert references == pytest.approx(levels, rel=1e-9)
-    found, cycles = blocks.fit_clips(differences, bits, references=references, **SYNTHETIC)
-    assert found == pytest.approx(levels, rel=1e-9)
-    assert all(wanted == model for wanted, model in cycles)
-    # a model run apart from the fit, with the levels as returned, recovers in the same cycles
-    segments = blocks.saturated_segments(differences, SYNTHETIC["tau"])
-    again = blocks.opposite_cycles(Detector(SYNTHETIC["tau"], SYNTHETIC["offset"], found,
-                                            SYNTHETIC["weights"]).run(differences), segments)
-    assert again == blocks.opposite_cycles(bits, segments)
+def deck_cycles(decks, level, tau=SYNTHETIC["tau"], offset=SYNTHETIC["offset"], weights=SYNTHETIC["weights"],
+                leak=SYNTHETIC["leak"]):
+    """First opposite bits of a model apart from the fit, deck by deck, and of the decks' own bits."""
+    found, wanted = [], []
+    for _, plan, bits in decks:
+        segments = blocks.saturated_segments(plan, tau)
+        found += blocks.opposite_cycles(Detector(tau, offset, (None, level), weights, leak).run(plan), segments)
+        wanted += blocks.opposite_cycles(bits, segments)
+    return found, wanted
 
 
-def test_fit_clips_from_off_references_still_match_the_cycles():
-    levels = (5 * 4 * PS, 40 * 4 * PS)
-    differences, bits, _ = synthetic_run(levels)
-    segments = blocks.saturated_segments(differences, SYNTHETIC["tau"])
-    wanted = blocks.opposite_cycles(bits, segments)
-    # references a third high and a quarter low: the nearest equal fit still recovers alike
-    found, cycles = blocks.fit_clips(differences, bits, references=(levels[0] * 1.33, levels[1] * 0.75),
-                                     **SYNTHETIC)
-    assert [model for _, model in cycles] == wanted
-    assert blocks.opposite_cycles(Detector(SYNTHETIC["tau"], SYNTHETIC["offset"], found,
-                                           SYNTHETIC["weights"]).run(differences), segments) == wanted
-    # swapped levels recover in other cycles, so the order of the two matters
-    swapped = Detector(SYNTHETIC["tau"], SYNTHETIC["offset"], found[::-1], SYNTHETIC["weights"])
-    assert blocks.opposite_cycles(swapped.run(differences), segments) != wanted
+@pytest.mark.parametrize("level", [60 * PS, 160 * PS, 240 * PS])
+def test_fit_clips_gives_back_a_known_clip(level):
+    decks, reference = synthetic_run(level)
+    assert reference == pytest.approx(level, rel=1e-9)
+    found, cycles = blocks.fit_clips(decks, reference=reference, **SYNTHETIC)
+    assert found[0] is None and found[1] == pytest.approx(level, rel=1e-9)
+    assert len(cycles) == 4 and all(wanted == model for _, wanted, model in cycles)
+    assert [name for name, _, _ in cycles] == [
+        "+2 tau_v segment of the saturation deck", "-2 tau_v segment of the saturation deck",
+        "+2 tau_v segment of the ramp deck", "-2 tau_v segment of the ramp deck"]
+    # a model run apart from the fit, with the level as returned, recovers in the same cycles
+    model, wanted = deck_cycles(decks, found[1])
+    assert model == wanted
 
 
-@pytest.mark.parametrize("first, weight", [(3, 0.02), (5, 0.05), (8, 0.02)])
-def test_fit_clips_segment_still_rising_fails(first, weight):
+def test_fit_clips_from_an_off_reference_still_match_the_cycles():
+    level = 160 * PS
+    decks, _ = synthetic_run(level)
+    found, cycles = blocks.fit_clips(decks, reference=level * 1.33, **SYNTHETIC)
+    model, wanted = deck_cycles(decks, found[1])
+    assert model == [model for _, _, model in cycles]
+    assert all(abs(a - b) <= blocks.CLIP_MISS for a, b in zip(model, wanted))
+    # the same level without the leak, or with twice the leak, recovers in other cycles
+    for leak in (0.0, 2 * SYNTHETIC["leak"]):
+        assert deck_cycles(decks, found[1], leak=leak)[0] != wanted
+
+
+def test_fit_clips_miss_a_detector_with_another_leak():
+    # bits of a detector that leaks three times as fast: no level of the fit's leak gives them
+    decks, reference = synthetic_run(160 * PS, leak=0.1)
+    with pytest.raises(measure.MeasureError, match="within 1 cycle"):
+        blocks.fit_clips(decks, reference=reference, **SYNTHETIC)
+    # nor does a model whose integrator 1 neither leaks nor clips
+    decks, reference = synthetic_run(160 * PS)
+    with pytest.raises(measure.MeasureError, match="within 1 cycle"):
+        blocks.fit_clips(decks, reference=reference, **dict(SYNTHETIC, leak=0.0))
+
+
+@pytest.mark.parametrize("weight", [0.01, 0.03])
+def test_fit_clips_segment_still_rising_fails(weight):
     # integrator 2 never reaches its clip inside a segment, so the states at the
     # segments' ends are no limit
-    levels = (first * 4 * PS, 1e5 * 4 * PS)
     settings = dict(SYNTHETIC, weights=(1.0, weight))
-    differences, bits, references = synthetic_run(levels, weights=settings["weights"])
+    decks, reference = synthetic_run(1e5 * 4 * PS, weights=settings["weights"])
     with pytest.raises(measure.MeasureError, match="integrator 2 .* had not clipped"):
-        blocks.fit_clips(differences, bits, references=references, **settings)
+        blocks.fit_clips(decks, reference=reference, **settings)
 
 
 def test_fit_clips_at_the_edge_of_the_search_fails():
-    levels = (5 * 4 * PS, 40 * 4 * PS)
-    differences, bits, _ = synthetic_run(levels)
-    # references four times high leave no equal fit inside the grid but at its lower edge
-    with pytest.raises(measure.MeasureError, match="edge of their search"):
-        blocks.fit_clips(differences, bits, references=(levels[0] * 4, levels[1] * 4), **SYNTHETIC)
+    level = 160 * PS
+    decks, _ = synthetic_run(level)
+    # a reference four times high leaves no equal fit inside the grid but at its lower edge
+    with pytest.raises(measure.MeasureError, match="edge of its search"):
+        blocks.fit_clips(decks, reference=level * 4, **SYNTHETIC)
+    # and a quarter as high, none but at its upper edge
+    with pytest.raises(measure.MeasureError, match="edge of its search"):
+        blocks.fit_clips(decks, reference=level / 4, **SYNTHETIC)
 
 
 def test_fit_clips_that_miss_the_cycle_fail():
-    levels = (5 * 4 * PS, 40 * 4 * PS)
-    differences, bits, references = synthetic_run(levels)
-    wanted = blocks.opposite_cycles(bits, blocks.saturated_segments(differences, SYNTHETIC["tau"]))[0]
-    # on a narrow grid eight times high every pair recovers too late, the same late
+    level = 160 * PS
+    decks, reference = synthetic_run(level)
+    wanted = blocks.opposite_cycles(decks[0][2], blocks.saturated_segments(decks[0][1], SYNTHETIC["tau"]))[0]
+    # on a narrow grid eight times high every level recovers too late, the same late
     with pytest.raises(measure.MeasureError, match=f"within 1 cycle of cycle {wanted} "):
-        blocks.fit_clips(differences, bits, references=(levels[0] * 8, levels[1] * 8), steps=4, **SYNTHETIC)
+        blocks.fit_clips(decks, reference=level * 8, steps=4, **SYNTHETIC)
 
 
 def test_fit_clips_garbled_or_short_input_fails():
-    levels = (5 * 4 * PS, 40 * 4 * PS)
-    differences, bits, references = synthetic_run(levels)
+    decks, reference = synthetic_run(160 * PS)
+    (name, plan, bits), ramp = decks
+    with pytest.raises(measure.MeasureError, match="no saturation deck"):
+        blocks.fit_clips([], reference=reference, **SYNTHETIC)
     with pytest.raises(measure.MeasureError):
-        blocks.fit_clips(differences[:-1], bits, references=references, **SYNTHETIC)
+        blocks.fit_clips([(name, plan[:-1], bits), ramp], reference=reference, **SYNTHETIC)
     with pytest.raises(measure.MeasureError):
-        blocks.fit_clips(differences, np.where(bits == 1, 2, 0), references=references, **SYNTHETIC)
-    with pytest.raises(measure.MeasureError, match="references"):
-        blocks.fit_clips(differences, bits, references=(0.0, references[1]), **SYNTHETIC)
-    # cut before the second recovery
+        blocks.fit_clips([(name, plan, np.where(bits == 1, 2, 0)), ramp], reference=reference, **SYNTHETIC)
+    with pytest.raises(measure.MeasureError):
+        blocks.fit_clips([(name, plan[:-1] + [float("nan")], bits), ramp], reference=reference, **SYNTHETIC)
+    for bad in (0.0, -reference, float("nan")):
+        with pytest.raises(measure.MeasureError, match="reference"):
+            blocks.fit_clips(decks, reference=bad, **SYNTHETIC)
+    # cut before the second recovery of either deck
     cut = 2 * blocks.SATURATED_CYCLES + blocks.RECOVERY_CYCLES
     with pytest.raises(measure.MeasureError, match="recovery"):
-        blocks.fit_clips(differences[:cut], bits[:cut], references=references, **SYNTHETIC)
-    # a circuit that never gives an opposite bit after the first segment
-    stuck = bits.copy()
-    stuck[blocks.SATURATED_CYCLES:blocks.SATURATED_CYCLES + blocks.RECOVERY_CYCLES] = 1
-    with pytest.raises(measure.MeasureError, match="no opposite bit"):
-        blocks.fit_clips(differences, stuck, references=references, **SYNTHETIC)
+        blocks.fit_clips([(name, plan[:cut], bits[:cut]), ramp], reference=reference, **SYNTHETIC)
+    cut = len(ramp[1]) - blocks.RAMP_RECOVERY_CYCLES
+    with pytest.raises(measure.MeasureError, match="recovery"):
+        blocks.fit_clips([decks[0], ("ramp", ramp[1][:cut], ramp[2][:cut])], reference=reference, **SYNTHETIC)
+    # a circuit that never gives an opposite bit after the first segment of the ramp deck
+    stuck = ramp[2].copy()
+    stuck[blocks.RAMP_HELD_CYCLES:len(stuck) // 2] = 1
+    with pytest.raises(measure.MeasureError, match="no opposite bit .* ramp deck"):
+        blocks.fit_clips([decks[0], ("ramp", ramp[1], stuck)], reference=reference, **SYNTHETIC)
+
+
+@pytest.mark.parametrize("leak", [0.03, 0.06])
+def test_fit_leak_gives_back_a_known_leak(leak):
+    tau = SYNTHETIC["tau"]
+    plan = blocks.saturation_plan(tau)
+    segments = blocks.saturated_segments(plan, tau)
+    bits, first, _ = blocks.model_states(Detector(tau, SYNTHETIC["offset"], (None, 160 * PS),
+                                                  SYNTHETIC["weights"], leak), plan)
+    # in volts of either sign, as the deck reads them
+    for gain in (-2e10, 7e9):
+        found, spread = blocks.fit_leak(gain * first, bits, segments)
+        assert found == pytest.approx(leak, rel=1e-9)
+        assert spread < 1e-9
+
+
+def test_fit_leak_takes_each_segment_its_own_step():
+    # unequal steps of +5 and -2 ps a cycle, the same leak of 0.04
+    leak, states, bits = 0.04, [], []
+    state = 0.0
+    for step, bit in ((5 * PS, 1),) * 24 + ((-2 * PS, 0),) * 24:
+        state = (1 - leak) * state + step
+        states.append(state)
+        bits.append(bit)
+    segments = [(0, 24, 30, 1), (24, 48, 54, -1)]
+    found, _ = blocks.fit_leak(np.array(states), np.array(bits), segments)
+    assert found == pytest.approx(leak, rel=1e-9)
+    # one shared step cannot follow both, so the steps must come apart
+    shared = np.column_stack((np.ones(46), np.array(states)[[n - 1 for n in list(range(1, 24)) + list(range(25, 48))]]))
+    increments = np.diff(states)[[n - 1 for n in list(range(1, 24)) + list(range(25, 48))]]
+    assert -np.linalg.lstsq(shared, increments, rcond=None)[0][1] != pytest.approx(leak, rel=0.1)
+
+
+def test_fit_leak_leaves_out_cycles_after_an_opposite_bit():
+    leak = 0.03
+    states, bits, state = [], [], 0.0
+    for n in range(24):
+        # an opposite bit at cycle 10 makes the next cycle's step larger by 2 tau_v
+        step = 4 * PS + (8 * PS if n == 11 else 0.0)
+        state = (1 - leak) * state + step
+        states.append(state)
+        bits.append(0 if n == 10 else 1)
+    found, _ = blocks.fit_leak(np.array(states), np.array(bits), [(0, 24, 30, 1)])
+    assert found == pytest.approx(leak, rel=1e-9)
+
+
+def test_fit_leak_growth_or_garbled_input_fails():
+    segments = [(0, 24, 30, 1)]
+    growing = [0.0]
+    for _ in range(23):
+        growing.append(1.02 * growing[-1] + 4 * PS)
+    with pytest.raises(measure.MeasureError, match="no leak"):
+        blocks.fit_leak(np.array(growing), np.ones(24, dtype=int), segments)
+    steady = [4 * PS * (n + 1) for n in range(24)]
+    with pytest.raises(measure.MeasureError, match="no leak"):
+        blocks.fit_leak(np.array(steady), np.ones(24, dtype=int), segments)
+    with pytest.raises(measure.MeasureError):
+        blocks.fit_leak(np.array(growing[:-1]), np.ones(24, dtype=int), segments)
+    with pytest.raises(measure.MeasureError):
+        blocks.fit_leak(np.array(growing[:-1] + [float("nan")]), np.ones(24, dtype=int), segments)
+    with pytest.raises(measure.MeasureError):
+        blocks.fit_leak(np.array(growing), np.full(24, 2), segments)
+    with pytest.raises(measure.MeasureError, match="inside the states"):
+        blocks.fit_leak(np.array(growing), np.ones(24, dtype=int), [(0, 30, 36, 1)])
+    with pytest.raises(measure.MeasureError, match="inside the states"):
+        blocks.fit_leak(np.array(growing), np.ones(24, dtype=int), [])
+    # bits that stay at the segment's sign for three cycles hold too few
+    scattered = np.zeros(24, dtype=int)
+    scattered[[3, 9, 15]] = 1
+    with pytest.raises(measure.MeasureError, match="held cycles"):
+        blocks.fit_leak(np.array(growing), scattered, segments)
 
 
 def test_segment_densities():

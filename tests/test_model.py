@@ -54,6 +54,16 @@ def test_params_round_trip(tmp_path):
     assert params.load(path) == original
 
 
+def test_params_leak_and_unclipped_integrator_round_trip(tmp_path):
+    original = plausible(integrator_saturation=[None, 16 * TAU_V], integrator_leak=0.03)
+    path = tmp_path / "tt.json"
+    params.save(original, path)
+    again = params.load(path)
+    assert again == original
+    unit = Detector.from_params(again)
+    assert unit.leak == 0.03 and unit.saturation == (np.inf, 16 * TAU_V)
+
+
 def test_params_without_the_dtc_step_read_it_from_tau_v(tmp_path):
     # files written before the DTC step had its own key held it as tau_v
     data = plausible().to_dict()
@@ -96,7 +106,11 @@ def test_params_garbled_or_absent(tmp_path):
                                     dict(line_points=[(0, 0, 500e-12)]),
                                     dict(line_points=[(16, 0, 5e-10), (16, 255, 4e-10)]),
                                     dict(input_frequency=[2.4e9, 1.6e9]),
-                                    dict(integrator_saturation=[1e-11])])
+                                    dict(integrator_saturation=[1e-11]),
+                                    dict(integrator_saturation=[1e-11, None, 1e-10]),
+                                    dict(integrator_saturation=[1e-11, -1e-10]),
+                                    dict(integrator_leak=-0.01), dict(integrator_leak=1.0),
+                                    dict(integrator_leak=float("nan"))])
 def test_params_bad_value(change):
     with pytest.raises(params.ParamsError):
         plausible(**change)
@@ -207,6 +221,44 @@ def test_paired_difference():
     assert detector.paired_difference(1503 * PS, period) / PS == pytest.approx(3.0, abs=1e-6)
     with pytest.raises(detector.DetectorError):
         detector.paired_difference(0.0, period)
+
+
+def test_detector_leak_known_answer():
+    # held saturated, integrator 1 keeps 0.9 of its state and adds the same pulse each
+    # cycle, so it follows pulse (1 - 0.9^n) / 0.1 toward ten pulses
+    unit = Detector(TAU_V, 0.0, (None, 16 * TAU_V), leak=0.1)
+    pulse = 2 * TAU_V - TAU_V
+    firsts = []
+    for _ in range(40):
+        assert unit.step(2 * TAU_V) == 1
+        firsts.append(unit.first)
+    # the first cycle's pulse follows the reset's bit of 0, which adds tau_v
+    expected = [3 * TAU_V]
+    for _ in range(39):
+        expected.append(0.9 * expected[-1] + pulse)
+    assert np.array(firsts) / PS == pytest.approx(np.array(expected) / PS, rel=1e-12)
+    assert firsts[-1] / PS == pytest.approx(10 * pulse / PS, rel=0.02)
+    assert unit.second == pytest.approx(16 * TAU_V)
+
+
+def test_detector_leak_holds_a_level_either_way():
+    # without a leak integrator 1 rises by a pulse each cycle and never turns; with a
+    # leak of 0.05 it settles at a pulse of tau_v over the leak, on either side
+    plain = Detector(TAU_V, 0.0, (None, None))
+    leaky = Detector(TAU_V, 0.0, (None, None), leak=0.05)
+    plain.run(np.full(100, 2 * TAU_V))
+    # the first pulse follows the reset bit of 0 and adds 3 tau_v
+    assert plain.first / PS == pytest.approx(102 * TAU_V / PS, rel=1e-9)
+    leaky.run(np.full(400, 2 * TAU_V))
+    assert leaky.first / PS == pytest.approx(20 * TAU_V / PS, rel=1e-3)
+    leaky.run(np.full(400, -2 * TAU_V))
+    assert leaky.first / PS == pytest.approx(-20 * TAU_V / PS, rel=1e-3)
+
+
+@pytest.mark.parametrize("leak", [-0.01, 1.0, 1.5])
+def test_detector_leak_out_of_range(leak):
+    with pytest.raises(detector.DetectorError):
+        Detector(TAU_V, leak=leak)
 
 
 def test_detector_garbled():

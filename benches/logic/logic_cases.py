@@ -618,7 +618,8 @@ def worst_gain_params(corners):
     tau_v = corners[smallest].tau_v
     detector = corners[smallest]
     worst = corners[largest].replace(tau_v=tau_v, detector_offset=detector.detector_offset,
-                                     integrator_saturation=detector.integrator_saturation)
+                                     integrator_saturation=detector.integrator_saturation,
+                                     integrator_leak=detector.integrator_leak)
     return worst, steps[largest], tau_v, f"DAC step of {largest}, tau_v of {smallest}"
 
 
