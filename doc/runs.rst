@@ -895,101 +895,119 @@ in 4 of 14 transients. With 32 bits a point the slope is good to about 7%.
 Detector decks
 --------------
 
-The blocks bench measures the detector in two decks, both at the run's corner
-with the tap loads it measures itself. The linear deck holds dT at 0, plus and
-minus 0.25, 0.5 and 0.75 of the DTC step for six cycles each, and tau_v, the
-offset and the comparator weights come from it. The saturation deck then runs
-24 cycles at +2 tau_v, 20 at -tau_v / 2, 24 at -2 tau_v and 20 at +tau_v / 2,
-and the model's clip levels are fitted to its cycles to the first opposite
-bit. ``python3 benches/blocks.py --corner <corner>`` at commit 035e3a8 gave
-the tt, ff and ss_cold columns, and ``python3 scripts/model_params.py ss`` at
-commit b72aa0c (the same measurement code) the ss column, whose model figures
-come from ``python3 -m model.figures`` on the parameters it wrote. Every
-figure is schematic unless it says model.
+The blocks bench measures the detector in three decks, each at the run's
+corner with the tap loads it measures itself. The linear deck holds dT at 0
+and at plus and minus 0.25, 0.5 and 0.75 of the DTC step for six cycles each,
+and tau_v, the offset and the comparator weights come from it. Two decks then
+run side by side at that tau_v. The saturation deck holds 24 cycles at
++2 tau_v, 20 at -tau_v / 2, 24 at -2 tau_v and 20 at +tau_v / 2. The ramp deck
+holds 12 cycles at +2 tau_v, lets dT fall in a straight line through zero over
+20 cycles to -tau_v / 2 and holds that for 12 cycles, and then does the same
+from -2 tau_v. The ramp stands for the loop's own approach from a preset, where
+the DAC slews and dT falls through tau_v to zero while the bits stay saturated.
+
+In the model, integrator 1 leaks and has no clip level, and integrator 2
+clips. The leak is regressed on the held cycles of the saturation deck, where
+each increment of integrator 1 falls on a line against its last state (one step
+for each segment and one slope for both). The clip level of integrator 2 is
+searched in steps of 2^(1/8) up to a factor of 4 either side of integrator 2's
+state at the ends of the saturation deck's segments. Each level is scored by the
+sum, over the four segments of both decks, of the model's distance in cycles
+from the circuit's first opposite bit. The fit fails where the best level lies
+on the edge of the search, where it misses any segment by more than one cycle,
+and where integrator 2 of the fitted model takes its largest state of a
+saturation deck segment at that segment's last cycle.
+
+``python3 benches/blocks.py --corner <corner>`` at commit 95739cb gave the
+table, one corner at a time on three cores of a shared machine. Every figure is
+schematic unless it says model.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 34 22 22 22
 
    * - Figure
      - tt
      - ss
      - ff
-     - ss_cold
    * - tau_v from the detector deck
      - 4.054 ps (standard error 0.062)
      - 4.482 ps (0.075)
      - 6.809 ps (0.395)
-     - 5.372 ps (0.202)
    * - Vernier step from the DTC deck
      - 3.983 ps
      - 4.300 ps
      - 3.551 ps
-     - 4.867 ps
    * - Detector offset
      - +0.024 ps
      - +0.052 ps
      - +0.072 ps
-     - -0.001 ps
    * - Comparator weight of integrator 2 (span the bits allow)
      - 0.240 (0.190 to 0.303)
      - 0.149 (0.111 to 0.200)
      - 0.254 (0.220 to 0.293)
-     - no upper limit
+   * - Integrator 1 leak a cycle (standard error)
+     - 0.0304 (0.0002)
+     - 0.0356 (0.0010)
+     - 0.0474 (0.0008)
    * - Integrator 1 at the end of the +2 and -2 tau_v segments
      - 73.7 and 81.6 ps, still rising 1.9 and 1.8 ps a cycle
      - 93.8 and 105.3 ps, rising 2.4 and 1.5 ps a cycle
      - 296.5 and 282.5 ps, rising 5.0 and 5.6 ps a cycle
-     - not run
-   * - First opposite bit after the +2 and -2 tau_v segments, circuit (model)
+   * - First opposite bit after the +2 and -2 tau_v segments of the saturation deck, circuit (model)
      - 14 (15), 15 (15)
-     - 17 (18), 18 (18)
-     - 18 (18), 17 (17)
-     - not run
-   * - Clip levels of the model's integrators 1 and 2
-     - 46.2 and 349.4 ps
-     - 59.2 and 651.5 ps
-     - 111.6 and 455.0 ps
-     - not fitted
+     - 17 (17), 18 (18)
+     - 18 (18), 17 (18)
+   * - The same for the ramp deck, counted from the end of the hold
+     - 25 (25), 26 (25)
+     - 28 (28), 28 (28)
+     - 30 (28), 29 (29)
+   * - Clip level of integrator 2
+     - 174.7 ps
+     - 460.7 ps
+     - fails (702.1 ps at the best score, 2 cycles early on the +2 tau_v ramp)
    * - Tap loads, taps 0 to 7 and tap 8
      - 0.67 and 0.45 fF
      - 0.60 and 0.39 fF
      - 0.77 and 0.52 fF
-     - 0.59 and 0.40 fF
    * - Code step (lag, kick)
      - 644.5 ps, 1.911
      - 1986.9 ps, 1.177
-     - fails (kick 3.47 at a lag of 392 ps)
-     - 725.5 ps, 1.576
+     - 392.4 ps, 3.471
    * - Detector decks
      - 4.1 min
      - 3.4 min
-     - 4.4 min
-     - 1.1 min, failed
+     - 5.1 min, failed
    * - Whole bench
-     - 4.4 min
-     - 3.7 min
-     - 4.7 min, failed
-     - 1.3 min, failed
+     - 4.7 min, 8.9 core-minutes
+     - 4.1 min, 7.7 core-minutes
+     - 5.4 min, failed
    * - Model cold lock, relock
-     - 562.5 ns, 12.42 ns
-     - 578.8 ns, 19.96 ns
-     - not run
+     - 520.0 ns, 12.42 ns
+     - 470.0 ns, 19.96 ns
      - not run
    * - Model harmonic locks, bandwidth ratio
      - 0, 0.0428
      - 0, 0.0251
      - not run
-     - not run
 
-The detector decks alone at tt, with the loads and the DTC step before them,
-took 3.84 minutes on a machine shared with other runs (load average near 5).
+Integrator 1 leaks rather than clips. Its increments in a held segment fall on
+a line against its state, with a slope of 0.030 a cycle at tt, 0.036 at ss and
+0.047 at ff, so after 24 cycles at 2 tau_v it still rises. Integrator 2 reaches
+its rail 11 to 18 cycles into a 24-cycle segment at tt and ff, and not within it
+at ss. In the saturation deck the first opposite bit comes when integrator 2 is
+still at half its rail (268 ps at tt, against 24 ps on integrator 1), because
+the comparator's second input pair compresses. The clip level of integrator 2
+takes up that compression, so it lies well under the states that the circuit
+reaches.
 
-Integrator 1 leaks rather than clips. In a 40-cycle segment at twice the DTC
-step it still rose by a third of its first step in the last cycle at tt and ff,
-so its clip level is a figure of the model, not a rail of the circuit.
-Integrator 2 reaches its rail 11 to 18 cycles into a 24-cycle segment at tt and
-ff (its rise falls under a tenth of its largest), and not within it at ss.
+At ff the pump adds 20.3 ps a cycle (in the model's units) in the +2 tau_v
+segment and 18.6 ps in the -2 tau_v segment, 3.0 and 2.7 times the step that
+the linear deck's regression gives for that dT. The model has the
+linear deck's step and offset (+0.072 ps), so its recovery is symmetric, while
+the circuit's is one cycle later after the +2 tau_v segments of both decks.
+With an offset of 0.3 to 0.6 ps the model would fit, but the linear deck gives
+none of that size, so the bench fails at ff.
 
 At ff the detector's own step is 1.9 times the DTC step. The first cycle after
 each change of dT in the linear deck moves integrator 1 by about twice the
@@ -997,21 +1015,63 @@ steady share of the change, so the regression leaves those cycles out. A run
 with four cycles a share (commit 10e9af7) gave 7.18 ps with those cycles and
 8.95 ps without at ff, and 4.09 ps both ways at tt.
 
-At ff the code step's edges take 1.158, 1.214, 1.044 and 1.008 of the step,
-and the rest decays with a lag of 392 ps. A single exponential from the code
-change needs a kick of 3.47 to follow them, past the model's limit of 3, so the
-bench fails there. The lag that earlier runs gave at ff (0.96 ns) was the
-shortest of their search, as the ss lag of 2.000 ns was the longest.
-
 At ss_cold the linear deck's bits follow integrator 2 alone, whose gain is
 0.092 a cycle (0.419 at tt), so they set no upper limit on its weight and the
-bench fails before the saturation deck. An earlier run of the same deck at
-commit f5a5560, with 16 saturated cycles, read no opposite bit in the 20 cycles
-after the +2 tau_v segment.
+bench fails before the saturation deck (commit 035e3a8; the linear deck and the
+weight fit are unchanged since and were not run again there). An earlier run of
+the same deck at commit f5a5560, with 16 saturated cycles, read no opposite bit
+in the 20 cycles after the +2 tau_v segment.
 
-With the largest kick that the fit, the behavioural line and the model's
-parameters take raised to 5 (commit a845d6a), the ff code step fits with a kick
-of 3.471 and a lag of 392.4 ps, and ``python3 scripts/model_params.py ff`` at
-commit a845d6a wrote the ff parameters (4.9 minutes, 7.0 core-minutes). The
-model on them gives a cold lock of 525 ns, a relock of 12.25 ns, no harmonic
-lock and a bandwidth ratio of 0.026 (``python3 -m model.figures``, model).
+Model against the settling runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each corner's fitted detector was put into a copy of the parameters of that
+corner's loop bench run, with its lock band points, and the model's large step
+was computed with ``ledvern.modelcompare`` against the run's settling record up
+to the end of its hold, as the loop bench does. The settling runs are those of
+the loop bench at tt (commit 737770c) and at ss and ff (commit 18d195b). The
+figures are the model's against the schematic runs (limit 20%).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Detector in the model
+     - tt
+     - ss
+     - ff
+   * - Clips on both integrators, fitted to the saturation deck (the loop bench's own figure)
+     - 40.95%
+     - 18.39%
+     - 38.57%
+   * - Leak on integrator 1 and clip on integrator 2, fitted to both decks (this bench)
+     - 16.16%
+     - 9.28%
+     - 38.58% at the best level, whose fit fails
+   * - Small step, either detector (recomputed)
+     - 30.98%
+     - 15.57%
+     - 26.85%
+
+At tt the model now turns at DAC 160 where the run turns at DAC 158 (162 with
+the earlier clips), and locks at 38.0 ns against the run's 33.0 ns. It then
+comes back to DAC 152 and holds 152 to 153 where the run holds 154, and that
+difference is the +1.56 ps that sets the figure. Clip levels of integrator 2 from
+134.7 to 207.7 ps give 8.17 to 16.16%, and a leak of 0.025 to 0.04 gives 8.34 to
+16.16%.
+
+The ff figure does not come from the detector's recovery. From 20 to 70 ns the
+ff settling run holds DAC 150 to 151 with its error jumping between about 0.5
+and 5 ps from one cycle to the next (mean +1.84 ps over its hold), where the
+model holds -0.29 ps. The model's detector forms tried here, with a leak from 0
+to 0.08, a clip level of integrator 2 from 100 to 1400 ps and a clip of 10 to
+80 ps on integrator 2's weighted share at the comparator, gave 26.2% at best.
+
+Two other forms were fitted to the same decks and did not hold. With clips on
+both integrators and no leak (the earlier form) fitted to both decks, the best
+pair misses the ramp deck by 2 to 3 cycles at tt and ss and lies on the edge of
+its search at ff (44.21%, 18.36% and 38.57%). A leak regressed from the linear
+deck, as a fourth term beside dT, the last bit and the offset, is 0.0453
+(standard error 0.0122) at tt, -0.0248 (0.0196) at ss and 0.0146 (0.0291) at
+ff. Its states stay within 12 mV, which sets the leak too loosely: at tt it
+moves tau_v to 3.894 ps and gives 20.29%, and at ss and ff it fails.
