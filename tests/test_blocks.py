@@ -604,10 +604,12 @@ def test_fit_leak_takes_each_segment_its_own_step():
     segments = [(0, 24, 30, 1), (24, 48, 54, -1)]
     found, _ = blocks.fit_leak(np.array(states), np.array(bits), segments)
     assert found == pytest.approx(leak, rel=1e-9)
-    # one shared step cannot follow both, so the steps must come apart
-    shared = np.column_stack((np.ones(46), np.array(states)[[n - 1 for n in list(range(1, 24)) + list(range(25, 48))]]))
-    increments = np.diff(states)[[n - 1 for n in list(range(1, 24)) + list(range(25, 48))]]
-    assert -np.linalg.lstsq(shared, increments, rcond=None)[0][1] != pytest.approx(leak, rel=0.1)
+    # one step shared by both segments would read another slope
+    rows = list(range(1, 24)) + list(range(25, 48))
+    states = np.array(states)
+    shared = np.column_stack((np.ones(len(rows)), states[[n - 1 for n in rows]]))
+    slope = np.linalg.lstsq(shared, states[rows] - states[[n - 1 for n in rows]], rcond=None)[0][1]
+    assert -slope != pytest.approx(leak, rel=0.1)
 
 
 def test_fit_leak_leaves_out_cycles_after_an_opposite_bit():
