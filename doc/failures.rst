@@ -362,6 +362,40 @@ out nodes pulls the detector's edges together. The settling run has neither.
 The fix belongs in tap buffers 0 and 8, whose path to the detector must not see
 their out loads.
 
+Detector model fitted to a held saturation rang in the loop
+-----------------------------------------------------------
+
+With both integrators clipped and the clips fitted to the first opposite bit
+after 24 cycles held at plus and minus 2 tau_v, the model followed the
+saturation deck to 2 bits in 88 at tt (clips 46.2 and 349.4 ps), but from the
+settling run's preset it slewed to DAC 162 where the transistor detector turned
+at 158, and rang between -3.0 and +3.1 ps. The large step gave 40.95% at tt and
+38.57% at ff (loop bench, commit 737770c and 18d195b). The circuit's integrator
+1 leaks rather than clips, so a held saturation and the loop's slew, where dT
+falls through tau_v to zero with the bits still saturated, leave it in different
+states, and one hard clip cannot stand for both. Integrator 1 now leaks with a
+rate regressed on the saturation deck's held cycles (0.030, 0.036 and 0.047 a
+cycle at tt, ss and ff), integrator 2 alone clips, and its clip is fitted to a
+ramp deck shaped like the loop's slew together with the saturation deck. The
+large step against the same settling runs then gave 16.16% at tt and 9.28% at
+ss (recomputed on the runs' files, commit 95739cb). A leak regressed on the
+linear deck was tried first and failed, because that deck's integrator states
+stay within 12 mV.
+
+Detector fit at ff misses the ramp by two cycles (open)
+-------------------------------------------------------
+
+At ff the clip fit puts the first opposite bit after the +2 tau_v ramp at cycle
+28 where the circuit gives 30, outside the one cycle allowed, so the blocks bench
+fails there and the loop bench runs without a model comparison (blocks bench,
+ff, commit 95739cb). The pump's saturated steps are +20.3 and -18.6 ps a cycle,
+3.0 and 2.7 times the linear deck's step, and the circuit recovers a cycle later
+after the positive segments in both decks, while the model is symmetric apart
+from its +0.07 ps offset. A large-signal pump step of each sign, regressed from
+the saturated segments, is the next thing to try. The ff settling run also holds
++1.84 ps with cycle-to-cycle jumps of 4 to 5 ps over its hold, which no detector
+of this family follows to within 26% (doc/runs.rst).
+
 Clock pulse lost in the line at ss_cold
 ---------------------------------------
 

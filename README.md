@@ -104,26 +104,43 @@ longest, keeps its cores.
 | `make bench-ldv_stage` (one per leaf, also `bench-cosim_smoke`) | a plain ngspice deck at `CORNER` (default tt) that shows one leaf working between its real neighbours |
 | `make detector CORNER=ss` | the detector between its real neighbours, clk_cmp through the input buffer at 45% and 55% duty (30 to 40 minutes, outside CI) |
 | `make line CORNER=ss` | the band tuning curves at the DAC's ends, with `doc/plots/tuning_ss.png` |
-| `python3 benches/blocks.py --corner ss` | the line, DTC, detector and sampler measurements, and the model's cold lock, relock, harmonic presets and gear bandwidths |
-| `make loop CORNER=tt` | the blocks measurements, then the settling run and the transistor cycles, and the model's comparison |
+| `python3 benches/blocks.py --corner ss` | the line, tap loads, DTC, detector (linear, saturation and ramp decks) and sampler measurements, and the model's cold lock, relock, harmonic presets and gear bandwidths |
+| `make loop CORNER=tt` | the blocks measurements, then the settling run with its small step, the hold case and the two transistor cases, and the model's comparison |
 | `make loop-full CORNER=ss` | the whole transistor loop from the preset codes until lock is held (one to two hours, outside CI) |
 | `python3 benches/logic/logic_bench.py` | the logic in Icarus under cocotb, closed around the model |
 | `make signoff` | the whole sign-off configuration |
 
 The settling run keeps the feedback path on transistors (input buffer, bias,
 the tap buffers of taps 0, 1, 2, 4, 6 and 8, samplers, detector and
-deserializer) with the logic through d_cosim, and a behavioural line fitted to
-the transistor line the same bench measures: D at three codes of the lock band,
-run at the loop's period without a break so that the DAC replica sits at its
-level under switching, the DAC's lag and kick behind a code step, and the tap
-edges. The behavioural line is run alone first and its polynomial corrected until
-it realizes the measured D within 0.05 ps. The input clock runs from the start,
-and the run starts in the acquisition gear at least twice tau_v late when the
-detector leaves reset on a clk4 edge. It runs until lock has been held for 64
-input cycles. The transistor cycles run the whole transistor deck from the code
-where the settling run locked plus and minus tau_v/2, beside the settling run's
-hold, and each must count its ones on the right side of half and move the DAC
-the right way. The records of long runs are in `doc/runs.rst`.
+deserializer) with the logic through d_cosim, the transistor DAC on vbn, and a
+behavioural line fitted to the transistor line the same bench measures: D at
+three codes of the lock band, run at the loop's period without a break so that
+the DAC replica sits at its level under switching, the DAC's lag and kick behind
+a code step, and the tap edges of the lock band's own run. The behavioural line
+is run alone first and its polynomial corrected until it realizes the measured D
+within 0.05 ps. The input clock runs from the start, and the run starts in the
+acquisition gear twice tau_v late when the detector leaves reset on a clk4 edge.
+Once lock has been held for 64 input cycles, D steps by -tau_v/2 and the run goes
+on for 24 clk4 words.
+
+tau_v is the detector's own step, regressed on the blocks bench's linear
+detector deck. The DTC deck's step serves the Vernier step row alone. The model's
+detector has a leaking first integrator and a clipped second one, fitted to the
+saturation and ramp decks.
+
+The whole transistor deck then runs three short cases beside the settling run's
+hold. The hold case, at the code where the settling run locked, gives the
+transistor line's zero and a second static phase figure, and the static phase
+error is the worse of the two. The late and early cases start tau_v/2 either side
+of that zero, and each must count its ones on the right side of half and move
+the DAC the right way on a word whose decisions all follow the detector's
+release.
+
+model_error_pct is the larger of two comparisons with the model: the recovery
+from the preset, on 16-cycle means of the tap 8 error, and the small step, code
+by code on the DAC from the first tracking update after it, with the model
+started from the settling run's own logic state read from its VCD. The records of
+long runs are in `doc/runs.rst`.
 
 ## Documents
 
