@@ -319,12 +319,16 @@ This review added the corner ss_cold (ss models, 0.665 V, -40 C, capacitors
        bit after saturation came 9 cycles late and the model rang from 15 to
        45 ns (model_agreement 41 to 55%).
      - serious
-     - Long saturated segments at plus and minus 2 tau_v, each followed by
-       tau_v/2 of the other sign. The clip levels are fitted to the measured
-       cycles to the first opposite bit, and a fit whose integrator is still
-       rising at the end of a segment fails.
+     - Segments of 24 cycles at plus and minus 2 tau_v, each followed by
+       tau_v/2 of the other sign, and a ramp deck shaped like the loop's slew.
+       Integrator 1 leaks at a rate regressed on the held cycles, and
+       integrator 2's clip is fitted to the cycles to the first opposite bit
+       of every segment. A fit at an edge of its search, a miss of over one
+       cycle, or a clip not reached within a held segment fails.
      - ``blocks`` and ``loop`` benches at every corner (model_agreement);
-       ``tests/test_blocks.py``.
+       ``tests/test_blocks.py``, ``tests/test_model.py``. Open at ff, where
+       the fit misses the ramp by two cycles, and at ss_cold, where the
+       comparator's weight of integrator 2 has no upper limit (pending).
    * - DR32
      - tau_v of the model, the transistor cases and the lock window was the
        DTC deck's step (3.55 ps at ff), while the detector in its loop reads
@@ -332,7 +336,8 @@ This review added the corner ss_cold (ss models, 0.665 V, -40 C, capacitors
      - serious
      - tau_v comes from the detector deck's regression. The DTC deck's step
        serves the vernier_step row only.
-     - ``blocks`` bench prints both at every corner; model_agreement.
+     - ``blocks`` bench prints both at every corner (4.05 and 3.98 ps at tt,
+       6.81 and 3.55 ps at ff); ``tests/test_model.py``; model_agreement.
    * - DR33
      - The transistor cases were centred on the behavioural line's zero,
        which sat 1.0 to 1.4 ps from the transistor line's, so the early case
@@ -342,7 +347,9 @@ This review added the corner ss_cold (ss models, 0.665 V, -40 C, capacitors
        gives the transistor zero and a second static phase figure. The cases
        start tau_v/2 either side of that zero, with the line's error bound in
        the log.
-     - lock_corners and static_phase at every corner (``loop`` bench).
+     - lock_corners and static_phase at every corner (``loop`` bench); the
+       cases take their update only from words after the detector's release
+       (``tests/test_loopbench.py``).
    * - DR34
      - model_error_pct could not fail a wrong model: doubled detector gain,
        tripled DAC lag and a 1 ps offset all gave under 20% at tt.
@@ -350,8 +357,11 @@ This review added the corner ss_cold (ss models, 0.665 V, -40 C, capacitors
      - A small step of D inside the linear range after lock, compared word by
        word on the DAC codes and aligned at the first update. The large step
        from the presets stays as a second comparison.
-     - model_agreement at every corner; ``tests/test_modelcompare.py`` runs the
-       wrong models.
+     - model_agreement at every corner. The small step starts the model from
+       the settling run's own logic state, read from its VCD.
+       ``tests/test_modelcompare.py`` runs the wrong models on the reported
+       figure. Open: a 1 ps offset at ss and a tripled DAC lag at tt and ss
+       stay under 20% (listed misses, pending).
    * - DR35
      - The DAC lag at ss sat at the top of its search unflagged, the output
        loads were tt's at every corner, the behavioural edges came from band 8

@@ -396,6 +396,19 @@ the saturated segments, is the next thing to try. The ff settling run also holds
 +1.84 ps with cycle-to-cycle jumps of 4 to 5 ps over its hold, which no detector
 of this family follows to within 26% (doc/runs.rst).
 
+Tracking response at a tenth of the update rate (open)
+------------------------------------------------------
+
+On the tt parameters with the leaking first integrator (leak 0.030 a cycle,
+integrator 2 clipped at 174.7 ps), the logic bench's tracking_response_0.1 case
+measured a closed-loop gain of 0.011 at a tenth of the tracking gear's update
+rate, where the linearized loop gives 0.226 (K 0.129), and failed; at a fiftieth
+it measured 0.773 against 0.776 (logic bench, commit 5169812). The same case
+passed on the clip-only parameters. The detector model alone still reads a
+constant dT in its linear range to 0.001 of tau_v with the leak, so the loss is
+in the loop's response to a fast modulation of tau_v / 4. The cause has not been
+run down.
+
 Clock pulse lost in the line at ss_cold
 ---------------------------------------
 

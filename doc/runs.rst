@@ -1075,3 +1075,95 @@ deck, as a fourth term beside dT, the last bit and the offset, is 0.0453
 (standard error 0.0122) at tt, -0.0248 (0.0196) at ss and 0.0146 (0.0291) at
 ff. Its states stay within 12 mV, which sets the leak too loosely: at tt it
 moves tau_v to 3.894 ps and gives 20.29%, and at ss and ff it fails.
+
+Loop bench on the leaking detector model
+----------------------------------------
+
+``python3 benches/loop.py --corner <corner> --out <folder>`` at commit b428d5b,
+the four corners side by side on this 8-core machine, with a blocks bench and
+the logic bench beside them for part of the time. Every figure is schematic
+except the model's comparison. At ff and ss_cold the model's detector does not
+fit the blocks bench's decks, so the bench makes no model comparison there and
+exits non-zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure
+     - tt, 2.0 GHz
+     - ss, 2.4 GHz
+     - ff, 1.6 GHz
+     - ss_cold, 2.4 GHz
+   * - tau_v from the detector deck, Vernier step from the DTC deck
+     - 4.054, 3.983 ps
+     - 4.482, 4.300 ps
+     - 6.809, 3.551 ps
+     - 5.372, 4.867 ps
+   * - Lock band, D = T at, gain there
+     - band 9, DAC 154.5, 0.628 ps
+     - band 3, DAC 160.4, 0.349 ps
+     - band 15, DAC 152.7, 0.914 ps
+     - band 3, DAC 149.8, 0.436 ps
+   * - Settling run: lock after release, code over the hold
+     - 33.0 ns, DAC 154
+     - 30.8 ns, DAC 162
+     - 31.3 ns, DAC 150 to 151
+     - 67.5 ns, DAC 150
+   * - Settling run's mean over its hold (tap buffers)
+     - +0.305 ps
+     - -0.359 ps
+     - +1.837 ps
+     - +0.089 ps
+   * - Hold case's mean over 20 cycles (tap buffers)
+     - +0.255 ps at DAC 154
+     - -0.915 ps at DAC 162
+     - +0.366 ps at DAC 151
+     - -0.703 ps at DAC 150
+   * - static_phase_error_ps
+     - 0.305
+     - 0.915
+     - 1.837
+     - 0.703
+   * - Late case: code, error over four cycles, ones in 16, update
+     - DAC 151, +3.00 ps, 12, +2
+     - DAC 153, +2.49 ps, 11, +1
+     - DAC 148, +4.35 ps, 16, +2
+     - DAC 142, +3.10 ps, 13, +2
+   * - Early case: code, error over four cycles, ones in 16, update
+     - DAC 158, -1.60 ps, 6, -2
+     - DAC 166, -2.10 ps, 4, -1
+     - DAC 155, -1.76 ps, 5, -2
+     - DAC 155, -3.17 ps, 4, -2
+   * - locked
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Model: large step, small step
+     - 16.10%, 0.00%
+     - 9.27%, 0.00%
+     - not made
+     - not made
+   * - Power: transistors plus logic estimate
+     - 0.458 + 0.176 mW
+     - 0.436 + 0.202 mW
+     - 0.481 + 0.130 mW
+     - 0.399 + 0.208 mW
+   * - Minutes: settling run, hold case, late and early cases
+     - 9.7, 3.4, 2.4, 2.4
+     - 9.7, 3.0, 2.5, 2.4
+     - 12.1, 4.0, 3.1, 3.1
+     - 13.0, 3.7, 2.5, 2.6
+   * - Bench minutes, core-minutes
+     - 14.9, 27.1
+     - 15.1, 26.8
+     - 26.2, 46.7
+     - 14.8, 24.7
+
+At ss_cold the late and early cases each saw a first DAC move of the wrong sign
+on the word 0.80 ns after the detector's release, whose decisions still came
+from before it; the cases now take their update only from words whose decisions
+all follow the release. The ff settling run holds +1.84 ps with cycle-to-cycle
+jumps of 4 to 5 ps over its hold, where the hold case on the whole deck reads
++0.37 ps at the same code.

@@ -36,42 +36,48 @@ run that made it; the full list of CI's figures is `build/signoff/ledvern/spec/t
 after `signoff run`. Rows that are not built, and rows not yet met, are listed
 with their reasons in `signoff/pending`, which CI prints.
 
-Each cell gives the figure at wire_scale 1, then at wire_scale 2 (every wire
-load doubled, the stand-in for layout), each with its margin to the limit as a
+Each cell gives the figure at wire_scale 1 with its margin to the limit as a
 share of the limit (negative where the limit is missed). "n/m" marks a figure
-that was not measured. All figures come from the CI run of commit 5450a3b
-unless the source column says otherwise.
+that was not measured. The loop rows come from `loop` bench runs at commit
+b428d5b and the model rows from `blocks` bench runs at commit 95739cb (the same
+measurement code), both outside CI and recorded in `doc/runs.rst`. The line rows
+at tt, ss and ff come from the CI run of commit 5450a3b and at ss_cold from a
+`line` bench run at commit d3e22d4.
 
-| Row of the specification | Limit | tt | ss | ff | Source and run |
-|---|---|---|---|---|---|
-| lowest frequency covered | at most 1600 MHz | 1105 MHz (31%); 1042 MHz (35%) | 1068 MHz (33%); 1006 MHz (37%) | 1119 MHz (30%); 1056 MHz (34%) | schematic, `line` bench |
-| highest frequency covered | at least 2400 MHz | 3481 MHz (45%); 3376 MHz (41%) | 3023 MHz (26%); 2916 MHz (22%) | 3670 MHz (53%); 3582 MHz (49%) | as above |
-| least band overlap | at least 20% | 74.8% (274%); 69.7% (249%) | 67.8% (239%); 62.3% (212%) | 78.3% (292%); 73.4% (267%) | as above |
-| cold lock, worst input | at most 1500 ns | 463 ns (69%); 478 ns (68%) | 463 ns (69%); n/m | 532 ns (65%); 460 ns (69%) | model fitted by the `blocks` bench; at wire_scale 2 read from the tt and ff runs' logs, because sign-off takes a wire_scale 2 row only when all three corners give it and the ss run fails its detector fit (`blocks_ss_wire2x` in `signoff/pending`) |
-| relock from standby | at most 100 ns | 12.4 ns (88%); 12.2 ns (88%) | 42.5 ns (58%); n/m | 56.3 ns (44%, over the 50 ns stretch goal); 11.5 ns (89%) | as above |
-| harmonic locks from presets | none | 0; 0 | 0; n/m | 0; 0 | as above |
-| loop bandwidth over the update rate | at most 0.1 | 0.043 (57%); 0.042 (58%) | 0.026 (74%); n/m | 0.063 (38%); 0.062 (38%) | as above |
-| Vernier step (stretch, 3 to 5 ps) | 3 to 5 ps | 3.98 ps (33%); 3.90 ps (30%) | 4.30 ps (14%); n/m | 3.55 ps (18%); 3.49 ps (16%) | schematic, DTC deck of the `blocks` bench |
-| closed loop locks (two runs) | locked | locked; n/m | locked; n/m | settling run locked, early transistor case failed (missed); n/m | schematic, `loop` bench, see `doc/runs.rst`; the bench does not run the closed loop at wire_scale 2 (`loop_wire2x`) |
-| static phase error of tap 8 | at most 5 ps | -0.54 ps (89%); n/m | -0.04 ps (99%); n/m | +0.52 ps (90%); n/m | schematic, settling runs, mean over the 64-cycle hold |
-| model against the settling run | at most 20% | 11.6% (42%) | 8.9% (55%) | 54.6% (-173%, missed) | model and schematic, the same runs |
-| power at 2 GHz | at most 2 mW | 0.63 mW (68%): 0.46 mW transistors plus 0.18 mW logic estimate; n/m | | | schematic, transistor cycles of the tt run |
-| logic bench failures | none | 0 of 73 cases | | | `logic` bench, on the model parameters of commit 7a2be1a |
-| calibration failure cases | at least 1 | 6 | | | as above |
-| unknown logic outputs after reset | none | 0 | | | as above |
-| harmonic locks in the logic bench | none | 0 | | | as above |
-| whole transistor loop | locked | locked, +0.29 ps (commit 9259f82) | locked, -0.15 ps (commit eb05998) and +0.28 ps (commit cb2eb28) | locked, -0.04 ps (commit 744d0f7) | `make loop-full`, see `doc/runs.rst` |
+| Row of the specification | Limit | tt | ss | ff | ss_cold | Source |
+|---|---|---|---|---|---|---|
+| lowest frequency covered | at most 1600 MHz | 1105 MHz (31%) | 1068 MHz (33%) | 1119 MHz (30%) | 987 MHz (38%) | schematic, `line` bench |
+| highest frequency covered | at least 2400 MHz | 3481 MHz (45%) | 3023 MHz (26%) | 3670 MHz (53%) | 3011 MHz (25%) | as above |
+| least band overlap | at least 20% | 74.8% (274%) | 67.8% (239%) | 78.3% (292%) | 73.3% (267%) | as above |
+| cold lock, worst input | at most 1500 ns | 520 ns (65%) | 470 ns (69%) | n/m | n/m | model fitted by the `blocks` bench; at ff and ss_cold the detector's fit fails (`signoff/pending`) |
+| relock from standby | at most 100 ns | 12.4 ns (88%) | 20.0 ns (80%) | n/m | n/m | as above |
+| harmonic locks from presets | none | 0 | 0 | n/m | n/m | as above |
+| tau_v in the detector's loop | | 4.05 ps | 4.48 ps | 6.81 ps | 5.37 ps | schematic, linear detector deck of the `blocks` bench |
+| Vernier step (stretch, 3 to 5 ps) | 3 to 5 ps | 3.98 ps (33%) | 4.30 ps (14%) | 3.55 ps (18%) | 4.87 ps (3%) | schematic, DTC deck of the `blocks` bench |
+| closed loop locks (two runs) | locked | locked | locked | locked | locked | schematic, `loop` bench: settling run, hold case and both transistor cases |
+| static phase error of tap 8 | at most 5 ps | 0.31 ps (94%) | 0.92 ps (82%) | 1.84 ps (63%) | 0.70 ps (86%) | schematic, the worse of the settling run's hold and the hold case |
+| model against the settling run | at most 20% | 16.1% (20%) | 9.3% (54%) | n/m | n/m | model and schematic, the same runs; at ff and ss_cold the detector's fit fails |
+| power at 2 GHz | at most 2 mW | 0.63 mW (68%): 0.46 mW transistors plus 0.18 mW logic estimate | | | | schematic, transistor cases of the tt run |
+| logic bench failures | none | 1 of 73 cases (missed: tracking_response_0.1, `signoff/pending`) | | | | `logic` bench at commit 5169812, on the model parameters of commits 6ef1427 (ff) and b428d5b (tt, ss) |
+| calibration failure cases | at least 1 | 6 | | | | as above |
+| unknown logic outputs after reset | none | 0 | | | | as above |
+| harmonic locks in the logic bench | none | 0 | | | | as above |
+| whole transistor loop | locked | locked, +0.29 ps (commit 9259f82) | locked, -0.15 ps (commit eb05998) and +0.28 ps (commit cb2eb28) | locked, -0.04 ps (commit 744d0f7) | n/m | `make loop-full`, see `doc/runs.rst` |
+
+The loop bench runs the closed loop at wire_scale 1 only (`loop_wire2x` in
+`signoff/pending`). The figures at wire_scale 2 of the CI run of commit 5450a3b
+are in `doc/runs.rst`.
 
 Rows with no figure here (jitter, interpolated spacing, interpolator glitches,
 mismatch, the logic's flow) are not built yet and are listed in
 `signoff/pending`.
 
-Every simulation loads the kit's BSIM-CMG rebuilt with Newton limiting
-(`scripts/clamped_model.py`, `make model`). The kit's compiled model has none,
-so a fast edge at -40 C sends a Newton iterate to hundreds of volts and ngspice
-stops with a time step too small. The limiting changes only the iterates, never
-a converged solution; sign-off's own set-up names the kit's build, and the
-command benches load the rebuilt one in its place.
+Every simulation of the command benches loads the kit's BSIM-CMG rebuilt with
+Newton limiting (`scripts/clamped_model.py`, `make model`). The kit's compiled
+model has none, so a fast edge at -40 C sends a Newton iterate to hundreds of
+volts and ngspice stops with a time step too small. Note that the rebuilt model
+is not neutral: it makes ldv_stage's delays 0.6 to 1.0% longer than the kit's
+build at tt (design review, DR39), and the cause has not been found.
 
 ## Getting started
 
