@@ -1167,3 +1167,79 @@ from before it; the cases now take their update only from words whose decisions
 all follow the release. The ff settling run holds +1.84 ps with cycle-to-cycle
 jumps of 4 to 5 ps over its hold, where the hold case on the whole deck reads
 +0.37 ps at the same code.
+
+CI run of commit 69ee265
+------------------------
+
+``bash .ci/run`` on a clean clone with an empty HOME, on this 8-core machine:
+exit 0, SIGNOFF OPEN, 32 minutes and 226.0 core-minutes (4 minutes and 12.9
+core-minutes for ``make test``, 27 minutes for sign-off). The loop figures at tt,
+ss, ff and ss_cold equal those of the runs at commit b428d5b above, and so do the
+blocks figures at tt and ss. Bench minutes at each operating point, with the
+core-minutes of each bench's closing line (n/a where a bench stopped on a failed
+fit before it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - tt, wire x2
+     - ss, wire x2
+     - ff, wire x2
+     - ss_cold, wire x2
+   * - line
+     - 4.2 (1.4)
+     - 4.3 (1.4)
+     - 4.3 (1.5)
+     - 4.8 (1.5)
+     - 6.6 (1.4)
+     - 2.6 (1.3)
+     - 2.5 (1.3)
+     - 2.4 (1.4)
+   * - blocks
+     - 19.2 (10.9)
+     - 17.9 (8.9)
+     - 20.2 (n/a, detector fit)
+     - 4.5 (n/a, detector fit)
+     - 7.2 (9.5)
+     - 7.0 (n/a, samplers)
+     - 7.7 (11.2)
+     - 5.3 (n/a, samplers and detector)
+   * - loop
+     - 18.1 (29.1)
+     - 16.5 (27.0)
+     - 27.9 (44.8)
+     - 17.0 (26.0)
+     - 0.0 (stops by design)
+     - 0.0
+     - 0.0
+     - 0.0
+   * - logic (no corner)
+     - 2.2 (2.1)
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+
+Figures of the run, all schematic except the model rows:
+
+- Line: lowest frequency 1105.1, 1067.5, 1118.9 and 986.9 MHz, highest 3481.3,
+  3022.8, 3670.1 and 3011.0 MHz, least overlap 74.77, 67.83, 78.34 and 73.34% at
+  tt, ss, ff and ss_cold.
+- Blocks (model): cold lock 520.0 and 470.0 ns, relock 12.42 and 19.96 ns, no
+  harmonic lock, bandwidth ratio 0.0428 and 0.0251 at tt and ss; the detector's
+  fit fails at ff and ss_cold. tau_v from the detector deck 4.054, 4.482, 6.809
+  and 5.372 ps, Vernier step from the DTC deck 3.983, 4.300, 3.551 and 4.867 ps.
+- Loop: locked at every corner; static phase error 0.305, 0.915, 1.837 and
+  0.703 ps; model against the settling run 16.10% (large step) and 0.00% (small
+  step) at tt, 9.27% and 0.00% at ss, not made at ff and ss_cold; power 0.634 mW
+  at tt.
+- Logic bench: 1 failure in 73 cases (tracking_response_0.1), 6 calibration
+  failure cases, no unknown output after reset, no harmonic lock.

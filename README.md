@@ -38,11 +38,9 @@ with their reasons in `signoff/pending`, which CI prints.
 
 Each cell gives the figure at wire_scale 1 with its margin to the limit as a
 share of the limit (negative where the limit is missed). "n/m" marks a figure
-that was not measured. The loop rows come from `loop` bench runs at commit
-b428d5b and the model rows from `blocks` bench runs at commit 95739cb (the same
-measurement code), both outside CI and recorded in `doc/runs.rst`. The line rows
-at tt, ss and ff come from the CI run of commit 5450a3b and at ss_cold from a
-`line` bench run at commit d3e22d4.
+that was not measured. Every figure comes from the CI run of commit 69ee265
+(`doc/runs.rst`), whose loop and blocks figures equal those of the runs outside
+CI at commit b428d5b.
 
 | Row of the specification | Limit | tt | ss | ff | ss_cold | Source |
 |---|---|---|---|---|---|---|
@@ -58,15 +56,19 @@ at tt, ss and ff come from the CI run of commit 5450a3b and at ss_cold from a
 | static phase error of tap 8 | at most 5 ps | 0.31 ps (94%) | 0.92 ps (82%) | 1.84 ps (63%) | 0.70 ps (86%) | schematic, the worse of the settling run's hold and the hold case |
 | model against the settling run | at most 20% | 16.1% (20%) | 9.3% (54%) | n/m | n/m | model and schematic, the same runs; at ff and ss_cold the detector's fit fails |
 | power at 2 GHz | at most 2 mW | 0.63 mW (68%): 0.46 mW transistors plus 0.18 mW logic estimate | | | | schematic, transistor cases of the tt run |
-| logic bench failures | none | 1 of 73 cases (missed: tracking_response_0.1, `signoff/pending`) | | | | `logic` bench at commit 5169812, on the model parameters of commits 6ef1427 (ff) and b428d5b (tt, ss) |
+| logic bench failures | none | 1 of 73 cases (missed: tracking_response_0.1, `signoff/pending`) | | | | `logic` bench, on the model parameters of commits 6ef1427 (ff) and b428d5b (tt, ss) |
 | calibration failure cases | at least 1 | 6 | | | | as above |
 | unknown logic outputs after reset | none | 0 | | | | as above |
 | harmonic locks in the logic bench | none | 0 | | | | as above |
 | whole transistor loop | locked | locked, +0.29 ps (commit 9259f82) | locked, -0.15 ps (commit eb05998) and +0.28 ps (commit cb2eb28) | locked, -0.04 ps (commit 744d0f7) | n/m | `make loop-full`, see `doc/runs.rst` |
 
-The loop bench runs the closed loop at wire_scale 1 only (`loop_wire2x` in
-`signoff/pending`). The figures at wire_scale 2 of the CI run of commit 5450a3b
-are in `doc/runs.rst`.
+At wire_scale 2 (every wire load doubled, the stand-in for layout) the same CI
+run gives 1042, 1006, 1056 and 932 MHz for the lowest frequency, 3376, 2916,
+3582 and 2918 MHz for the highest and 69.7, 62.3, 73.4 and 68.3% of band overlap
+at tt, ss, ff and ss_cold, and a cold lock of 502.5 and 533.6 ns and relock of
+12.2 ns at tt and ff (model). The blocks bench fails at ss and ss_cold there
+(`blocks_ss_wire2x`), and the loop bench runs the closed loop at wire_scale 1
+only (`loop_wire2x`).
 
 Rows with no figure here (jitter, interpolated spacing, interpolator glitches,
 mismatch, the logic's flow) are not built yet and are listed in
@@ -101,7 +103,9 @@ core-minutes; a run that did not end (one stopped at its time limit) is marked
 so. Every bench makes its own block measurements, and no bench reads another's
 results. The line and blocks benches lower their scheduling priority, and so do
 the loop bench's transistor cases, so that the loop bench's chain of runs, the
-longest, keeps its cores.
+longest, keeps its cores. On a clean clone of commit 69ee265 CI took 32 minutes
+and 226 core-minutes on this 8-core machine (4 for `make test`, 27 for
+sign-off) and ended SIGNOFF OPEN.
 
 ## Benches
 
