@@ -50,15 +50,13 @@ def measure_and_model(run, params_out=None, skip_model=False, line_ready=None, u
               "params": json.dumps(run.params, sort_keys=True), "commit": commit(),
               "command": f"python3 scripts/model_params.py {run.settings['name']}"}
     params, dtc, loads = blocks.measure_params(run, source, line_ready, unfitted_detector)
-    measured = run.minutes()
+    print(f"block measurements took {run.minutes():.1f} minutes", flush=True)
     if isinstance(params, blocks.LineParams):
         # the loop bench's runs need only the line and tau_v; no parameter file is written
-        print(f"block measurements took {measured:.1f} minutes", flush=True)
         return params, dtc, loads, [params.model_failure]
     save(params, run.folder / "model_params.json")
     if params_out:
         save(params, params_out)
-    print(f"block measurements took {measured:.1f} minutes", flush=True)
     if skip_model:
         return params, dtc, loads, []
 

@@ -1390,19 +1390,18 @@ def measure_params(run, source=None, line_ready=None, unfitted_detector=False):
     points, step = results["line points"], results["code step"]
     # the settled D of the code step, from the bank run's edge alone at band 8 mid code
     rows = points["rows"] + [(8, MID_CODE + STEP_CODES, points["points"][(8, MID_CODE)] + step["change"])]
+    regression = unfitted.fit if unfitted is not None else results["detector"]
+    print(f"  tau_v from the detector deck {regression.tau / PS:.3f} ps (standard error "
+          f"{regression.tau_error / PS:.3f} ps)" + ("; the model's detector does not fit" if unfitted else ""),
+          flush=True)
+    print(f"  vernier step from the DTC deck {dtc / PS:.3f} ps", flush=True)
     if unfitted is not None:
-        print(f"  tau_v from the detector deck {unfitted.fit.tau / PS:.3f} ps (standard error "
-              f"{unfitted.fit.tau_error / PS:.3f} ps); the model's detector does not fit", flush=True)
-        print(f"  vernier step from the DTC deck {dtc / PS:.3f} ps", flush=True)
         line = LineParams(
             corner=run.settings["name"], line_points=rows, dac_gain=step["gain"], dac_lag=step["lag"],
             dac_kick=step["kick"], supply_sensitivity=step["supply"], temperature_sensitivity=points["heat"],
             tau_v=unfitted.fit.tau, vernier_step=dtc, model_failure=f"detector: {unfitted}")
         return line, dtc, loads
     sampler, detector = results["samplers"], results["detector"]
-    print(f"  tau_v from the detector deck {detector.tau / PS:.3f} ps (standard error "
-          f"{detector.tau_error / PS:.3f} ps)", flush=True)
-    print(f"  vernier step from the DTC deck {dtc / PS:.3f} ps", flush=True)
     params = BlockParams(
         corner=run.settings["name"], vdd=run.params["vdd"], temperature=float(run.settings["temp"]),
         line_points=rows, dac_gain=step["gain"], dac_lag=step["lag"], dac_kick=step["kick"],
