@@ -1,7 +1,7 @@
 PFD into the charge pump, pulse widths, arming and transfer near zero
 * kit cells: INVx2_ASAP7_75t_R
 
-.param per=500p tstop=9.1n tmax=1p
+.param per=500p tstop=9.1n
 .option klu
 
 * start the PFD cleared
@@ -68,7 +68,9 @@ Xr 0 vdrv sr rst INVx2_ASAP7_75t_R
 Xpfd vdd 0 x0 x8 arm up upb dn dnb ldv_pfd
 Xcp vdd 0 up upb dn dnb vbn vbp vdd rst v1p v1n ldv_cp
 
-.tran 0.5p {tstop} 0 {tmax}
+* A 2 ps maximum step read the sweep's departure from a line 0.08 ps high at tt, so the
+* step is 1 ps.
+.tran 0.5p {tstop} 0 1p
 
 .control
 run

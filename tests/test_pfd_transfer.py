@@ -40,9 +40,9 @@ def standin(gain=2.0, offset=0.0, flat=0.0, up_width=30.0, dn_width=30.0, bumps=
 
     The faults planted through the arguments are deliberate test faults: flat is the half
     width of a dead zone in ps, bumps moves single points by ps, short maps
-    (signal, point) to the share of the supply that pulse reaches, drop removes the dn
-    pulse of the listed points, stuck holds up high past the window at the listed points
-    and swap_inputs exchanges x0 and x8.
+    (signal, point) to the share of the supply that pulse reaches, drop removes the
+    (signal, point) edges or pulses it lists, stuck holds up high past the window at the
+    listed points and swap_inputs exchanges x0 and x8.
     """
     bumps = bumps or {}
     short = short or {}
@@ -52,17 +52,20 @@ def standin(gain=2.0, offset=0.0, flat=0.0, up_width=30.0, dn_width=30.0, bumps=
     for k, dt in enumerate(POINTS):
         start = FIRST + k * PERIOD
         first, second = (start + dt, start) if swap_inputs else (start, start + dt)
-        edges0.append((first, first + 250, VDD))
-        edges8.append((second, second + 250, VDD))
+        if ("x0", k) not in drop:
+            edges0.append((first, first + 250, VDD))
+        if ("x8", k) not in drop:
+            edges8.append((second, second + 250, VDD))
 
         # end both pulses after the later edge, each at least its own width
         later = max(start, start + dt) + LATENCY
         up_fall = later + up_width
         dn_fall = later + dn_width
         up_fall = start + 300 if k in stuck else up_fall
-        up.append((start + LATENCY, up_fall, VDD * short.get(("up", k), 1.0)))
-        upb.append((start + LATENCY, up_fall, VDD * (1 - short.get(("upb", k), 1.0))))
-        if k not in drop:
+        if ("up", k) not in drop:
+            up.append((start + LATENCY, up_fall, VDD * short.get(("up", k), 1.0)))
+            upb.append((start + LATENCY, up_fall, VDD * (1 - short.get(("upb", k), 1.0))))
+        if ("dn", k) not in drop:
             dn.append((start + dt + LATENCY, dn_fall, VDD * short.get(("dn", k), 1.0)))
             dnb.append((start + dt + LATENCY, dn_fall, VDD * (1 - short.get(("dnb", k), 1.0))))
 
@@ -192,10 +195,10 @@ def test_short_swing_in_both_orders(tmp_path, signal, order):
     assert found["min_swing_pct"] == pytest.approx(80.0, abs=0.05)
 
 
-@pytest.mark.parametrize("fault", ["drop", "stuck"])
-def test_missing_pulse_fails(tmp_path, fault):
-    print(f"point 4 with its dn pulse {'dropped' if fault == 'drop' else 'past the window'}")
-    text = standin(drop=[4]) if fault == "drop" else standin(stuck=[4])
+@pytest.mark.parametrize("fault", ["x0", "x8", "up", "dn", "stuck"])
+def test_missing_edge_or_pulse_fails(tmp_path, fault):
+    print(f"point 4 with {'up held past the window' if fault == 'stuck' else 'no ' + fault}")
+    text = standin(stuck=[4]) if fault == "stuck" else standin(drop=[(fault, 4)])
     found, log = failed_run(tmp_path, text, "no full up and down pulse at sweep point 4")
     assert "read 10 of 11 sweep points" in log
     assert found["sweep_points"] == 10
