@@ -68,8 +68,8 @@ Xr 0 vdrv sr rst INVx2_ASAP7_75t_R
 Xpfd vdd 0 x0 x8 arm up upb dn dnb ldv_pfd
 Xcp vdd 0 up upb dn dnb vbn vbp vdd rst v1p v1n ldv_cp
 
-* A 2 ps maximum step read the sweep's departure from a line 0.08 ps high at tt, so the
-* step is 1 ps.
+* A 2 ps maximum step added 0.08 ps of interpolation error to the sweep's departure from a
+* line at tt, so the step is 1 ps.
 .tran 0.5p {tstop} 0 1p
 
 .control
@@ -88,6 +88,7 @@ end
 * Each edge is looked for in its own cycle, and a value outside it means the measure failed.
 let widths = vector(3)
 let ends = vector(3)
+let cycles = 0
 let k = 0
 while k < 3
   let t1 = 1050e-12 + k*500e-12
@@ -101,57 +102,76 @@ while k < 3
   meas tran dr when v(dn)=$&vh rise=1 from=$&t1 to=$&t2
   meas tran df when v(dn)=$&vh fall=1 from=$&t1 to=$&t2
   if ur < t1 | uf < ur | dr < t1 | df < dr
-    echo "FAIL: no full up and down pulse in cycle $&k"
+    let cycle = k + 2
+    echo "FAIL: no full up and down pulse in cycle $&cycle"
     let ok = 0
-  end
-  let widths[k] = (uf - ur - df + dr)*1e12
-  let ends[k] = uf
-  if k = 1
-    let minpulse = (uf - ur)*1e12
+  else
+    let widths[k] = (uf - ur - df + dr)*1e12
+    let ends[k] = uf
+    if k = 1
+      let minpulse = (uf - ur)*1e12
+    end
+    let cycles = cycles + 1
   end
   let k = k + 1
 end
-let diff1 = widths[0]
-let diff2 = widths[1]
-let diff3 = widths[2]
-let pulse_end = (ends[1] - 1600e-12)*1e12
-echo "width_diff_plus10_ps = $&diff1"
-echo "width_diff_zero_ps = $&diff2"
-echo "width_diff_minus10_ps = $&diff3"
-echo "min_pulse_ps = $&minpulse"
-echo "pulse_end_after_input_ps = $&pulse_end"
+
+* check the widths
+if cycles = 3
+  let diff1 = widths[0]
+  let diff2 = widths[1]
+  let diff3 = widths[2]
+  let pulse_end = (ends[1] - 1600e-12)*1e12
+  echo "width_diff_plus10_ps = $&diff1"
+  echo "width_diff_zero_ps = $&diff2"
+  echo "width_diff_minus10_ps = $&diff3"
+  echo "min_pulse_ps = $&minpulse"
+  echo "pulse_end_after_input_ps = $&pulse_end"
+  if abs(diff1 - 10) > 1 | abs(diff3 + 10) > 1 | abs(diff2) > 1
+    echo "FAIL: width difference does not follow the edge difference"
+    let ok = 0
+  end
+  if minpulse < 15 | minpulse > 60
+    echo "FAIL: shortest pulse outside 15 to 60 ps"
+    let ok = 0
+  end
+end
 
 * expect one up pulse only in cycle 5
-let upmax = 0
+* Look for a second pulse only once the first has fallen to a tenth of the supply, because
+* at ss_cold with doubled wire loads the first is still high at 2.73 ns.
+let vlow = v(vdd)[0]/10
 let u4r = 0
 let d4r = 0
-meas tran upmax max v(up) from=2730p to=2950p
+let u4low = 0
+let x0extra = 0
+let upmax = v(vdd)[0]
 meas tran u4r when v(up)=$&vh rise=1 from=2550p to=3050p
 meas tran d4r when v(dn)=$&vh rise=1 from=2550p to=3050p
+meas tran u4low when v(up)=$&vlow fall=1 from=2550p to=3050p
+meas tran x0extra when v(x0)=$&vh rise=2 from=2550p to=3050p
 if u4r < 2550e-12 | d4r < 2550e-12
   echo "FAIL: no up and down edge in cycle 5"
   let ok = 0
+else
+  let pair = (d4r - u4r)*1e12
+  echo "extra_edge_pair_ps = $&pair"
+  if abs(pair - 20) > 2
+    echo "FAIL: cycle 5 pulses not paired with the first edges"
+    let ok = 0
+  end
 end
-let pair = (d4r - u4r)*1e12
-echo "extra_edge_pair_ps = $&pair"
+if u4low < u4r | x0extra < 2550e-12 | u4low > x0extra
+  echo "FAIL: the first up pulse of cycle 5 did not end before the extra x0 edge"
+  let ok = 0
+else
+  meas tran upmax max v(up) from=$&u4low to=2950p
+  if upmax > vh
+    echo "FAIL: extra x0 edge before arm made an up pulse"
+    let ok = 0
+  end
+end
 
-* check the results
-if abs(diff1 - 10) > 1 | abs(diff3 + 10) > 1 | abs(diff2) > 1
-  echo "FAIL: width difference does not follow the edge difference"
-  let ok = 0
-end
-if minpulse < 15 | minpulse > 60
-  echo "FAIL: shortest pulse outside 15 to 60 ps"
-  let ok = 0
-end
-if upmax > vh
-  echo "FAIL: extra x0 edge before arm made an up pulse"
-  let ok = 0
-end
-if abs(pair - 20) > 2
-  echo "FAIL: cycle 5 pulses not paired with the first edges"
-  let ok = 0
-end
 * sweep small differences through zero
 * Each point reads the pump's differential level 100 ps before its edges and 200 ps after
 * them, and its edges and pulses only between the two.

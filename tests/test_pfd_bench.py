@@ -1,4 +1,4 @@
-"""PFD transfer sweep of the ldv_pfd bench"""
+"""PFD bench measurements"""
 import numpy as np
 import pytest
 
@@ -216,3 +216,124 @@ def test_missing_node_fails(tmp_path, node):
     print(f"stand-in without {node}")
     with pytest.raises(spice.SimError):
         run(tmp_path, standin(missing_node=node))
+
+
+def extra_edge_block():
+    text = (spice.ROOT / "benches" / "ldv_pfd.sp").read_text()
+    start = text.index("* expect one up pulse only in cycle 5")
+    return text[start:text.index("* sweep small differences through zero")]
+
+
+def extra_edge_standin(up_end=2700, dn_start=2640, extra=False, drop_dn=False, missing_node=None):
+    """Stand-in for cycle 5, where x0 rises at 2.6 and 2.75 ns and arm only at 2.85 ns.
+
+    extra puts a deliberate test fault on up, a second pulse after the extra x0 edge.
+    """
+    up = [(2620, up_end, VDD)] + ([(2775, 2805, VDD)] if extra else [])
+    dn = [] if drop_dn else [(dn_start, up_end, VDD)]
+    lines = [
+        "Stand-in PFD for the extra x0 edge",
+        f"Vdd vdd 0 {VDD}",
+        f"Vx0 x0 0 {pwl([(2607, 2707, VDD), (2757, 2857, VDD)], 0)}",
+        f"Vup up 0 {pwl(up, 0)}",
+        f"Vdn dn 0 {pwl(dn, 0)}",
+    ]
+    if missing_node:
+        lines = [line for line in lines if f" {missing_node} 0 " not in line]
+    lines += [".tran 1p 3.1n 0 5p", ".control", "run", "let ok = 1", "let vh = v(vdd)[0]/2",
+              extra_edge_block(), 'echo "checks_passed = $&ok"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("up_end", [2700, 2745], ids=["early", "late"])
+def test_one_pulse_after_the_extra_edge(tmp_path, up_end):
+    print(f"cycle 5 with its pulses ending at {up_end} ps")
+    found = spice.figures(run(tmp_path, extra_edge_standin(up_end=up_end)))
+    assert found["extra_edge_pair_ps"] == pytest.approx(20.0, abs=0.05)
+    assert found["checks_passed"] == 1
+
+
+def test_second_pulse_fails(tmp_path):
+    print("second up pulse after the extra x0 edge")
+    failed_run(tmp_path, extra_edge_standin(extra=True), "made an up pulse")
+
+
+def test_pulse_over_the_extra_edge_fails(tmp_path):
+    print("first up pulse still high at the extra x0 edge")
+    failed_run(tmp_path, extra_edge_standin(up_end=2800), "did not end before the extra x0 edge")
+
+
+def test_unpaired_pulses_fail(tmp_path):
+    print("dn 25 ps after up")
+    found, _ = failed_run(tmp_path, extra_edge_standin(dn_start=2645), "not paired")
+    assert found["extra_edge_pair_ps"] == pytest.approx(25.0, abs=0.05)
+
+
+def test_missing_dn_pulse_fails(tmp_path):
+    print("no dn pulse in cycle 5")
+    found, _ = failed_run(tmp_path, extra_edge_standin(drop_dn=True), "no up and down edge")
+    assert "extra_edge_pair_ps" not in found
+
+
+@pytest.mark.parametrize("node", ["x0", "up"])
+def test_extra_edge_without_node_fails(tmp_path, node):
+    print(f"cycle 5 stand-in without {node}")
+    with pytest.raises(spice.SimError):
+        run(tmp_path, extra_edge_standin(missing_node=node))
+
+
+def width_block():
+    text = (spice.ROOT / "benches" / "ldv_pfd.sp").read_text()
+    start = text.index("* measure pulse widths in cycles 2 to 4")
+    return text[start:text.index("* expect one up pulse only in cycle 5")]
+
+
+def width_standin(width=35.0, stretch=0.0, drop_dn=()):
+    """Stand-in for cycles 2 to 4, x8 10 ps after x0, with it and 10 ps before it.
+
+    stretch widens the dn pulse of cycle 2 and drop_dn removes the dn pulses of the listed
+    cycles, both deliberate test faults.
+    """
+    up, dn = [], []
+    for k, dt in enumerate([10, 0, -10]):
+        start = 1100 + k * PERIOD
+        fall = max(start, start + dt) + LATENCY + width
+        up.append((start + LATENCY, fall, VDD))
+        if k not in drop_dn:
+            dn.append((start + dt + LATENCY, fall + (stretch if k == 0 else 0), VDD))
+    lines = ["Stand-in PFD for the pulse widths", f"Vdd vdd 0 {VDD}",
+             f"Vup up 0 {pwl(up, 0)}", f"Vdn dn 0 {pwl(dn, 0)}",
+             ".tran 1p 2.6n 0 5p", ".control", "run", "let ok = 1", "let vh = v(vdd)[0]/2",
+             width_block(), 'echo "checks_passed = $&ok"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+WIDTH_FIGURES = ["width_diff_plus10_ps", "width_diff_zero_ps", "width_diff_minus10_ps",
+                 "min_pulse_ps", "pulse_end_after_input_ps"]
+
+
+def test_known_widths(tmp_path):
+    print("pulse widths of 35 ps plus the edge difference")
+    found = spice.figures(run(tmp_path, width_standin()))
+    got = [found[name] for name in WIDTH_FIGURES]
+    assert got == pytest.approx([10.0, 0.0, -10.0, 35.0, 55.0], abs=0.05)
+    assert found["checks_passed"] == 1
+
+
+def test_width_difference_off_fails(tmp_path):
+    print("dn pulse of cycle 2 2 ps too long")
+    found, _ = failed_run(tmp_path, width_standin(stretch=2.0), "does not follow")
+    assert found["width_diff_plus10_ps"] == pytest.approx(8.0, abs=0.05)
+
+
+def test_long_shortest_pulse_fails(tmp_path):
+    print("shortest pulse of 70 ps")
+    found, _ = failed_run(tmp_path, width_standin(width=70.0), "outside 15 to 60 ps")
+    assert found["min_pulse_ps"] == pytest.approx(70.0, abs=0.05)
+
+
+@pytest.mark.parametrize("cycle", [0, 1, 2])
+def test_missing_width_pulse_fails(tmp_path, cycle):
+    print(f"no dn pulse in cycle {cycle + 2}")
+    found, _ = failed_run(tmp_path, width_standin(drop_dn=[cycle]), rf"pulse in cycle {cycle + 2}\b")
+    assert not set(WIDTH_FIGURES) & set(found)
