@@ -12,7 +12,7 @@ VVP := build/logic/ledvern_cosim.vvp build/logic/ledvern_cosim_vcd.vvp
 MODEL := build/model/bsimcmg.osdi
 export LEDVERN_OSDI := $(CURDIR)/$(MODEL)
 
-.PHONY: all deps model logic detector loop loop-full line crossings test unit leaves signoff plots $(LEAF_BENCHES) clean
+.PHONY: all deps model logic detector loop loop-full line crossings test unit leaves pfd-sweep signoff plots $(LEAF_BENCHES) clean
 
 all: loop
 
@@ -58,6 +58,11 @@ $(LEAF_BENCHES): bench-%: logic $(MODEL)
 
 leaves: $(LEAF_BENCHES)
 
+# Sweep the PFD's transfer near zero at the corners where a dead zone would show first
+pfd-sweep: $(MODEL)
+	$(PYTHON) -m ledvern.spice benches/ldv_pfd.sp --corner ff --out build/pfd-sweep/ff
+	$(PYTHON) -m ledvern.spice benches/ldv_pfd.sp --corner ss_cold --out build/pfd-sweep/ss_cold
+
 # Every leaf bench at the five crossings of the specification's ranges, outside CI
 crossings: logic $(MODEL)
 	$(PYTHON) scripts/crossings.py --jobs 8
@@ -72,7 +77,7 @@ unit:
 # Run everything that CI tests
 test: deps logic $(MODEL)
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) --no-print-directory -j8 leaves
+	$(MAKE) --no-print-directory -j8 leaves pfd-sweep
 
 signoff: logic $(MODEL)
 	signoff run signoff/ledvern.toml

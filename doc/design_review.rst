@@ -418,4 +418,10 @@ This review added the corner ss_cold (ss models, 0.665 V, -40 C, capacitors
        differences of 1 to 3 ps, so a dead zone is unmeasured.
      - minor
      - A sweep of small input differences at ff and ss_cold, or a reset delay.
-     - Not yet covered: the ``ldv_pfd`` bench has no such sweep.
+     - ``ldv_pfd`` bench, with x8 swept against x0 at 0, 0.5, 1, 2, 3 and 10 ps
+       either way and the pump integrating, at tt, ss, ff and ss_cold (commit
+       fa55b6c). The slope within 1 ps of zero is 0.975 to 1.010 of the 10 ps
+       gain, the points within 3 ps depart from a line by at most 0.052 ps, and
+       the shortest pulse (23.6 ps at ff) reaches full swing, so the reset loop
+       needs no added delay. ``tests/test_pfd_bench.py``; ``make pfd-sweep``
+       in CI.

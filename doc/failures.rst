@@ -819,3 +819,11 @@ tail_en high reads 0.16% under its operating point at tt (141.05 uA, commit
 27 mV off the operating point within 10 ps (the same copy, tt), and the current
 has not quite recovered by 3 ns. With the kit's model build the same transient
 holds the operating point over its first 0.14 ns.
+
+PFD bench's extra-edge window over its own pulse
+------------------------------------------------
+
+At ss_cold with doubled wire loads the PFD bench reported an up pulse from the x0 edge that
+comes before arm, although there was none. Its window opened at a fixed 2.73 ns, and the
+cycle's own up pulse fell through mid-supply only at 2.742 ns. The window now opens when that
+pulse has fallen to a tenth of the supply, which must happen before the extra x0 edge.

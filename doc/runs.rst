@@ -1243,3 +1243,59 @@ Figures of the run, all schematic except the model rows:
   at tt.
 - Logic bench: 1 failure in 73 cases (tracking_response_0.1), 6 calibration
   failure cases, no unknown output after reset, no harmonic lock.
+
+PFD transfer near zero
+----------------------
+
+``make pfd-sweep`` (or ``python3 -m ledvern.spice benches/ldv_pfd.sp --corner <corner>``)
+drives ``ldv_pfd`` into ``ldv_cp`` with x8 at 0, 0.5, 1, 2, 3 and 10 ps either side of
+x0, one point a cycle, and reads the pump's step on v1p - v1n. The gain comes from the
+10 ps points, the slope near zero from the five points within 1 ps, and the departure
+from a line through the nine points within 3 ps. The figures below come from the
+schematic at commit fa55b6c with the rebuilt model and a 1 ps maximum step. Halving the
+step moved the slope ratio by at most 0.016 and the departure by at most 0.028 ps (ff and
+ss_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain
+     - Slope near zero
+     - Ratio
+     - Departure
+     - Shortest up / dn pulse
+     - Minutes
+   * - tt
+     - 1.920 mV/ps
+     - 1.872 mV/ps
+     - 0.975
+     - 0.027 ps
+     - 32.48 / 31.23 ps
+     - 0.25
+   * - ss
+     - 1.756 mV/ps
+     - 1.717 mV/ps
+     - 0.978
+     - 0.017 ps
+     - 44.40 / 42.84 ps
+     - 0.28
+   * - ff
+     - 2.121 mV/ps
+     - 2.100 mV/ps
+     - 0.990
+     - 0.052 ps
+     - 24.51 / 23.63 ps
+     - 0.25
+   * - ss_cold
+     - 1.646 mV/ps
+     - 1.663 mV/ps
+     - 1.010
+     - 0.018 ps
+     - 39.14 / 37.48 ps
+     - 0.29
+
+Every pulse on up, upb, dn and dnb reaches its rail (101.6 to 103.0% with the drivers'
+overshoot), so the reset loop, whose delay sets the shortest pulse, needs no added delay
+element. With doubled wire loads the ratio is 0.989 at ff and 1.018 at ss_cold, and the
+shortest pulse is 28.12 and 46.10 ps.

@@ -112,6 +112,7 @@ sign-off) and ended SIGNOFF OPEN.
 | Target | What it runs |
 |---|---|
 | `make bench-ldv_stage` (one per leaf, also `bench-cosim_smoke`) | a plain ngspice deck at `CORNER` (default tt) that shows one leaf working between its real neighbours |
+| `make pfd-sweep` | the PFD and pump at ff and ss_cold with x8 swept from -10 to +10 ps around x0, printing the transfer's slope near zero, its departure from a line and the shortest pulses (under a minute, in CI) |
 | `make detector CORNER=ss` | the detector between its real neighbours, clk_cmp through the input buffer at 45% and 55% duty (30 to 40 minutes, outside CI) |
 | `make line CORNER=ss` | the band tuning curves at the DAC's ends, with `doc/plots/tuning_ss.png` |
 | `python3 benches/blocks.py --corner ss` | the line, tap loads, DTC, detector (linear, saturation and ramp decks) and sampler measurements, and the model's cold lock, relock, harmonic presets and gear bandwidths |
