@@ -71,6 +71,10 @@ def measure_and_model(run, params_out=None, skip_model=False, line_ready=None, u
                     print(f"  {gear} gear at {1e-6 / gear_period:.0f} MHz: bandwidth {ratio:.3f} "
                           f"of its update rate", flush=True)
                 values[name] = figures.worst(ratios.values(), "bandwidth ratio")
+            elif name == "relock_ns":
+                case = figures.relock_worst(params)
+                print(f"  relock worst case: {case.text()}", flush=True)
+                values[name] = case.time / 1e-9
             else:
                 values[name] = figures.FIGURES[name](params)
         except (ValueError, RuntimeError) as error:

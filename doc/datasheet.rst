@@ -115,7 +115,7 @@ gears.
      - band change, or leaving standby with kept codes
      - DAC moves by the acquisition step on a word of no or four ones, and by a quarter code on a word of one or three ones
      - high
-     - low
+     - high for one cycle after a move that reaches a DAC end, which clears the integrators
      - high
      - low, low
    * - tracking (5)
@@ -255,13 +255,22 @@ The band step field sets how far the DAC moves back when it reaches an end and
 the band steps by one, so that a locked code near an end keeps its place. Every
 write of control must restate it.
 
-At a DAC end only a coarse decision steps the band: a word of no or four ones, a
-saturated tracking update, or a tracking update outside the lock window. An
-acquisition word of one or three ones that points past the end counts as
-balanced, and a tracking update inside the window holds the DAC. A loop whose
-lock point lies just past an end therefore locks there with less than tau_v/2 of
-error, rather than taking the band step, which is set at mid code and can land
-10 ps or more away at an end.
+At a DAC end only a confirmed error steps the band. In acquisition a word that
+points past the end counts as balanced, unless it has no or four ones, the last
+16 detector bits agree, and none of them came in the first three words after the
+integrators were last cleared. In the model a run of 16 needs an error of about
+0.85 tau_v or more at tt, ss and ff, while inside the lock window the longest
+run is 5 bits, enough for a word of no or four ones in the integrators' start-up
+after a wake. A move of the acquisition gear that reaches an end clears the
+integrators, because on the way in they wind up and keep the old sign for
+several cycles. In tracking a saturated update steps the band. While lock is
+low, so does an update outside the lock window whose carried correction passes
+the end, because the loop cannot lock there. An update inside the window holds
+the DAC, and so does every unsaturated update once lock is high, since lock,
+once set, is kept for errors inside the linear range. A loop whose lock point
+lies just past an end therefore locks there with less than tau_v/2 of error,
+rather than taking the band step, which is set at mid code and can land 10 ps or
+more away at an end.
 
 The tracking gear moves the DAC by the decimated error times the gain over
 1024, and carries the remainder to the next update. One sinc2 count is

@@ -2,6 +2,7 @@
 import argparse
 import sys
 import time
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -12,7 +13,8 @@ from .params import load
 
 PS = 1e-12
 MID_CODE = 128
-END_CODES = (8, CODES - 1 - 8)
+END_SPAN = 16
+RELOCK_CODES = tuple(range(END_SPAN + 1)) + (MID_CODE,) + tuple(range(CODES - 1 - END_SPAN, CODES))
 PRESET_CODES = (0, MID_CODE, CODES - 1)
 COARSE_INPUTS = 33
 SUPPLY_STEP = 0.02
@@ -92,32 +94,72 @@ def cold_lock_ns(params, registers=None, coarse_count=COARSE_INPUTS, line=None):
 
 
 def relock_cases(params, line):
-    """(period, band, code) locked near each DAC end for the lowest, middle and highest input."""
-    shortest, longest = input_periods(params)[0], input_periods(params)[2]
+    """(period, band, code) locked at each of RELOCK_CODES for the lowest, middle and highest input.
+
+    For each input and code the period is D at that code in the band nearest
+    the input among those whose D there lies inside the input range. A band
+    and code that two inputs share is run once.
+    """
+    shortest, _, longest = input_periods(params)
     cases = []
     for target in input_periods(params):
-        for code in END_CODES:
-            band = nearest_band(line, target, code)
-            period = line.delay(band, float(code))
-            if shortest <= period <= longest:
-                cases.append((period, band, code))
+        for code in RELOCK_CODES:
+            reach = [band for band in line.bands if shortest <= line.delay(band, float(code)) <= longest]
+            if not reach:
+                continue
+            band = min(reach, key=lambda band: abs(line.delay(band, float(code)) - target))
+            case = (line.delay(band, float(code)), band, code)
+            if case not in cases:
+                cases.append(case)
     if not cases:
-        raise FigureError("no band reaches the input range near a DAC end")
+        raise FigureError("no band reaches the input range at a relock code")
     return cases
 
 
-def relock_ns(params, registers=None, line=None):
-    """Worst relock time after a 2% supply or 10 C step, in ns, from codes near both DAC ends."""
+def relock_shifts(params):
+    """(name, loop.relock arguments) of the 2% supply and 10 C steps, each either way."""
+    shifts = [(f"supply {sign * 100 * SUPPLY_STEP:+.0f}%",
+               dict(supply_change=sign * SUPPLY_STEP * params.vdd)) for sign in (1, -1)]
+    shifts += [(f"{sign * TEMPERATURE_STEP:+.0f} C", dict(temperature_change=sign * TEMPERATURE_STEP))
+               for sign in (1, -1)]
+    return shifts
+
+
+@dataclass
+class RelockCase:
+    time: float
+    period: float
+    band: int
+    code: int
+    shift: str
+    retained_band: int
+    retained_dac: int
+    final_band: int
+    final_dac: int
+
+    def text(self):
+        return (f"{self.time / 1e-9:.2f} ns from band {self.band}, DAC {self.code} (retained "
+                f"{self.retained_band}/{self.retained_dac}) at {1e-6 / self.period:.1f} MHz after a "
+                f"{self.shift} step, ending at band {self.final_band}, DAC {self.final_dac}")
+
+
+def relock_worst(params, registers=None, line=None):
+    """The longest relock over relock_cases and relock_shifts."""
     line = line or Line(params)
     step = band_step_codes(line)
-    shifts = [dict(supply_change=sign * SUPPLY_STEP * params.vdd) for sign in (1, -1)]
-    shifts += [dict(temperature_change=sign * TEMPERATURE_STEP) for sign in (1, -1)]
-    times = []
+    runs = []
     for period, band, code in relock_cases(params, line):
-        for shift in shifts:
-            times.append(loop.relock(params, period, band, code, band_step=step,
-                                     registers=registers, **shift).time)
-    return worst(times, "relock") / 1e-9
+        for name, shift in relock_shifts(params):
+            result = loop.relock(params, period, band, code, band_step=step, registers=registers, **shift)
+            runs.append(RelockCase(result.time, period, band, code, name, result.retained_band,
+                                   result.retained_dac, result.band, result.dac))
+    longest = worst([run.time for run in runs], "relock")
+    return next(run for run in runs if run.time == longest)
+
+
+def relock_ns(params, registers=None, line=None):
+    """Worst relock time of relock_worst in ns."""
+    return relock_worst(params, registers, line).time / 1e-9
 
 
 def harmonic_locks(params, registers=None, line=None):
@@ -242,12 +284,13 @@ FIGURES = {
 }
 
 
-def all_figures(params, registers=None, report=None):
+def all_figures(params, registers=None, report=None, note=None):
     """Every model figure at the corner.
 
     report(name, value, seconds) is called as each figure is done, with value
-    None where it could not be computed. Every figure is tried, and a
-    FigureError naming the failures is raised at the end if any failed.
+    None where it could not be computed. note(name, text), if given, takes the
+    relock figure's worst case. Every figure is tried, and a FigureError naming
+    the failures is raised at the end if any failed.
     """
     line = Line(params)
     values = {}
@@ -255,7 +298,12 @@ def all_figures(params, registers=None, report=None):
     for name, function in FIGURES.items():
         start = time.perf_counter()
         try:
-            values[name] = function(params, registers=registers, line=line)
+            if function is relock_ns and note:
+                case = relock_worst(params, registers, line)
+                values[name] = case.time / 1e-9
+                note(name, case.text())
+            else:
+                values[name] = function(params, registers=registers, line=line)
         except (ValueError, RuntimeError) as error:
             failures[name] = f"{type(error).__name__}: {error}"
         if report:
@@ -281,8 +329,11 @@ def main(argv=None):
             print(f"{name} = {value:.6g}", flush=True)
             print(f"  {name} took {seconds:.1f} s", file=sys.stderr, flush=True)
 
+    def note(name, text):
+        print(f"  {name} worst case: {text}", file=sys.stderr, flush=True)
+
     try:
-        all_figures(params, report=report)
+        all_figures(params, report=report, note=note)
     except FigureError as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 1

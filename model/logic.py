@@ -171,6 +171,18 @@ class Logic:
     range (a word of one or three ones, or a tracking update inside the lock
     window) never passes a DAC end: the acquisition gear reads such a word as
     balanced, and the tracking gear drops the move.
+
+    A word of no or four ones that points past a DAC end steps the band only
+    when the last 16 detector bits agree and none of them came in the first
+    three words after the detector reset (saturated_run, the test of a
+    saturated tracking update), and otherwise reads as balanced too. A move
+    of the acquisition gear that reaches an end clears the integrators, so
+    that such a run holds only bits decided there. A run of 16 needs an error
+    of about 0.85 tau_v or more, while the integrators' start-up after a wake
+    gives words of no ones for errors inside the lock window. A tracking
+    update steps the band at an end when it is saturated, or while lock is low
+    when its carried correction passes the end with the error outside the
+    window.
     """
 
     def __init__(self, registers=None):
@@ -374,6 +386,7 @@ class Logic:
         newest_one = history_now & 1
         recent = history_now & 0xFFFF
         recent_saturated = recent in (0, 0xFFFF)
+        saturated_run = recent_saturated and not self.det_rst and self.fill >= FILL_CYCLES // 2 + 2
         error = sinc_out - DAC_MID
         in_window = abs(error) < 64
         correction_sum = error * self.track_gain + self.residue
@@ -492,8 +505,9 @@ class Logic:
                 word_up = pattern_slow or (detector and ones > 2)
                 word_down = detector and ones < 2
 
-                # Read a fine word past a DAC end as balanced
-                if fine_word and ((word_up and dac == 255) or (word_down and dac == 0)):
+                # Read a word past a DAC end as balanced unless 16 fresh bits agree
+                past_end = (word_up and dac == 255) or (word_down and dac == 0)
+                if detector and past_end and (fine_word or not saturated_run):
                     word_up = word_down = False
 
                 # Count quarter codes for each direction
@@ -507,6 +521,10 @@ class Logic:
                     n["quarters_up"] = up_total & 3
                 if fine_word and word_down:
                     n["quarters_down"] = down_total & 3
+
+                # Clear the integrators on a move that reaches a DAC end
+                if (move_up and dac + move_size >= 255) or (move_down and dac <= move_size):
+                    flush = True
 
                 # Clear the remainders on a reversal or a fresh balanced word
                 fresh = self.fill >= 2
@@ -539,8 +557,7 @@ class Logic:
                 do_acquire = True
             else:
                 n["track_phase"] = (self.track_phase + 1) & 3
-                if (self.track_phase == 3 and self.fill >= FILL_CYCLES // 2 + 2
-                        and recent_saturated):
+                if self.track_phase == 3 and saturated_run:
                     # Step off a saturated word and clear the integrators
                     flush = True
                     n.update(lock_progress=0, saturated_before=1, residue=RESIDUE_HALF)
@@ -565,8 +582,9 @@ class Logic:
                     move_up = correction_sum >= GAIN_SCALE
                     move_down = correction_sum < 0
 
-                    # Hold at a DAC end while the error is inside the window
-                    if in_window and ((move_up and dac == 255) or (move_down and dac == 0)):
+                    # Hold at a DAC end while the error is inside the window, or once locked
+                    at_end = (move_up and dac == 255) or (move_down and dac == 0)
+                    if at_end and (in_window or self.lock_q):
                         move_up = move_down = False
 
         # Move the DAC, or step the band at a DAC end

@@ -178,6 +178,8 @@ class Relock:
     band: int
     dac: int
     error: float
+    retained_band: int = None
+    retained_dac: int = None
 
 
 def relock(params, period, band, code, drift=0.0, supply_change=0.0, temperature_change=0.0,
@@ -188,8 +190,10 @@ def relock(params, period, band, code, drift=0.0, supply_change=0.0, temperature
     The loop locks from preset codes, enters standby, and D is moved by the
     drift and by the supply (V) and temperature (K) changes while the line is
     stopped. A cycle counts as settled only with the outputs enabled and the
-    error inside the tolerance, and the run ends once hold_cycles clk4 cycles
-    in a row have settled.
+    error inside the tolerance. The run ends once the last hold_cycles clk4
+    cycles have all settled with the lock flag high, because a loop that sits
+    inside the tolerance without lock can still step the band later. The
+    result keeps the band and DAC code that standby retained.
     """
     loop = Loop(params, period, preset_registers(band, code, True, band_step, registers))
     _run_to_lock(loop, max_cycles)
@@ -199,6 +203,7 @@ def relock(params, period, band, code, drift=0.0, supply_change=0.0, temperature
         loop.step(stby=1)
     if loop.logic.state != STANDBY:
         raise LoopError(f"the logic did not reach standby in {standby_cycles} clk4 cycles")
+    retained = (loop.logic.band, loop.logic.dac)
     loop.line_state.move(drift, supply_change, temperature_change)
 
     # Wake and time the settling
@@ -207,7 +212,7 @@ def relock(params, period, band, code, drift=0.0, supply_change=0.0, temperature
     count = 0
     while settled_cycles < hold_cycles:
         if count >= max_cycles:
-            raise LoopError(f"the error did not stay within {tolerance * 1e12:.1f} ps "
+            raise LoopError(f"the error did not stay within {tolerance * 1e12:.1f} ps with lock high "
                             f"within {max_cycles} clk4 cycles of leaving standby")
         loop.step(stby=0)
         enabled = loop.logic.ph_en and not loop.stopped
@@ -215,10 +220,12 @@ def relock(params, period, band, code, drift=0.0, supply_change=0.0, temperature
         if outside:
             last_out = count * BITS + outside[-1]
             settled_cycles = 0
-        else:
+        elif loop.logic.lock:
             settled_cycles += 1
+        else:
+            settled_cycles = 0
         count += 1
-    return Relock((last_out + 1) * period, loop.logic.band, loop.logic.dac, loop.error)
+    return Relock((last_out + 1) * period, loop.logic.band, loop.logic.dac, loop.error, *retained)
 
 
 @dataclass

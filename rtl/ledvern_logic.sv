@@ -130,6 +130,7 @@ module ledvern_logic (
     logic [31:0] history_now;
     logic [8:0]  sinc_out;
     logic        recent_saturated;
+    logic        saturated_run;
     logic        newest_one;
     logic [8:0]  error_size;
     logic        error_negative;
@@ -220,6 +221,7 @@ module ledvern_logic (
     logic       word_up;
     logic       word_down;
     logic       fine_word;
+    logic       past_end;
     logic [2:0] word_quarters;
     logic [2:0] up_total;
     logic [2:0] down_total;
@@ -231,6 +233,12 @@ module ledvern_logic (
     logic [3:0] final_band;
 
     assign acq_step = 8'd1 << acq_step_log2;
+
+    // Last 16 bits on one side, all decided after the detector reset. The two
+    // extra cycles cover the deserializer, whose first words after a reset
+    // still hold bits decided during it. While det_rst is high fill has not
+    // emptied yet, so no run counts.
+    assign saturated_run = recent_saturated && !det_rst_q && fill >= 4'(FILL_CYCLES / 2 + 2);
 
     assign word_quarters = 3'd1;
     assign correction_sum = 12'(error) * $signed({1'b0, track_gain})
@@ -279,6 +287,7 @@ module ledvern_logic (
         word_up    = 1'b0;
         word_down  = 1'b0;
         fine_word  = 1'b0;
+        past_end   = 1'b0;
         up_total   = 3'd0;
         down_total = 3'd0;
         move_size  = 8'd0;
@@ -413,10 +422,12 @@ module ledvern_logic (
                         word_up   = pattern_slow || ones > 3'd2;
                         word_down = !pattern_slow && ones < 3'd2;
 
-                        // Read a fine word that points past a DAC end as balanced, so
-                        // an error inside the linear range never steps the band
-                        if (fine_word && ((word_up && dac_q == 8'd255)
-                                          || (word_down && dac_q == 8'd0))) begin
+                        // Read a word that points past a DAC end as balanced unless the
+                        // last 16 fresh bits agree. Such a run needs an error near the
+                        // edge of the linear range, while the integrators' start-up
+                        // after a wake gives words of no ones inside the lock window.
+                        past_end = (word_up && dac_q == 8'd255) || (word_down && dac_q == 8'd0);
+                        if (!pattern_slow && past_end && (fine_word || !saturated_run)) begin
                             word_up   = 1'b0;
                             word_down = 1'b0;
                         end
@@ -433,6 +444,13 @@ module ledvern_logic (
                         move_down  = word_down && (!fine_word || down_total[2]);
                         if (fine_word && word_up)   quarters_up_d   = up_total[1:0];
                         if (fine_word && word_down) quarters_down_d = down_total[1:0];
+
+                        // Clear the integrators on a move that reaches a DAC end. They
+                        // wind up on the way in and keep the old sign for several
+                        // cycles, which would read as a run that confirms the end.
+                        if ((move_up && 9'(dac_q) + 9'(move_size) >= 9'd255)
+                                || (move_down && dac_q <= move_size))
+                            flush = 1'b1;
 
                         // Clear the remainders on a reversal or a fresh balanced word
                         if (!word_up && (word_down || fill >= 4'd2))   quarters_up_d   = 2'd0;
@@ -470,11 +488,8 @@ module ledvern_logic (
                         track_phase_d = track_phase + 2'd1;
                         // A saturated decimation word is taken as soon as 16
                         // fresh bits are in, so that a large error is stepped off
-                        // without waiting for the full sinc2 window. The two extra
-                        // cycles cover the deserializer, whose first words after
-                        // a detector reset still hold bits decided during it.
-                        if (track_phase == 2'd3 && fill >= 4'(FILL_CYCLES / 2 + 2)
-                                && recent_saturated) begin
+                        // without waiting for the full sinc2 window
+                        if (track_phase == 2'd3 && saturated_run) begin
                             // Clear the integrators after a saturated update. They
                             // wind up against their rails, and the unwinding would
                             // keep the old sign long after the error has crossed zero.
@@ -512,9 +527,12 @@ module ledvern_logic (
                             move_up   = correction_sum > 12'sd1023;
                             move_down = correction_sum < 12'sd0;
 
-                            // Hold at a DAC end while the error is inside the window
-                            if (in_window && ((move_up && dac_q == 8'd255)
-                                              || (move_down && dac_q == 8'd0))) begin
+                            // Hold at a DAC end while the error is inside the window,
+                            // and at any error once locked. Lock stays high for any
+                            // unsaturated error, so only a saturated update steps the
+                            // band of a locked loop.
+                            if ((in_window || lock_q) && ((move_up && dac_q == 8'd255)
+                                                          || (move_down && dac_q == 8'd0))) begin
                                 move_up   = 1'b0;
                                 move_down = 1'b0;
                             end

@@ -536,6 +536,30 @@ def test_relock_near_dac_end_steps_band():
     result = loop.relock(model_params, period, 6, 8, band_step=24, supply_change=0.014)
     assert result.band == 7
     assert result.time < 100e-9
+    assert (result.retained_band, result.retained_dac) == (6, 8)
+
+
+@needs_logic
+def test_relock_ends_only_with_lock_held(monkeypatch):
+    class LockLostOnWake(Logic):
+        """Deliberate test bug: the lock flag never rises again once standby is entered."""
+
+        slept = False
+
+        def _outputs(self):
+            super()._outputs()
+            self.slept = self.slept or self.state == loop.STANDBY
+            if self.slept:
+                self.lock = 0
+
+    model_params = plausible()
+    period = Line(model_params).delay(6, 120.0)
+    assert loop.relock(model_params, period, 6, 120, band_step=24).time < 100e-9
+
+    # The error settles inside the tolerance, but without lock the run never ends
+    monkeypatch.setattr(loop, "Logic", LockLostOnWake)
+    with pytest.raises(loop.LoopError, match="lock high"):
+        loop.relock(model_params, period, 6, 120, band_step=24, max_cycles=600)
 
 
 @needs_logic
@@ -641,11 +665,22 @@ def test_figure_sweeps():
     assert np.diff(periods[33:]) / PS == pytest.approx(np.ones(28), abs=1e-6)
     assert periods[33] / PS == pytest.approx(504.0, abs=1e-6)
 
+    # Every code within 16 of each DAC end and mid code, each at the three inputs
     cases = figures.relock_cases(model_params, model)
-    assert len(cases) == 6
-    assert {code for _, _, code in cases} == {8, 247}
+    assert figures.RELOCK_CODES == tuple(range(17)) + (128,) + tuple(range(239, 256))
+    assert {code for _, _, code in cases} == set(figures.RELOCK_CODES)
+    assert len(cases) == len(set(cases)) == 3 * 35
+    shortest, middle, longest = figures.input_periods(model_params)
     for period, band, code in cases:
         assert model.delay(band, float(code)) == pytest.approx(period, abs=1e-18)
+        assert shortest <= period <= longest
+    assert (model.delay(6, 128.0), 6, 128) in cases
+
+    # No band reaches 2.4 GHz at DAC 0 or 1.6 GHz at DAC 255, so the nearest that lies
+    # inside the range stands in: band 0 at 484 ps and band 15 at 535 ps
+    assert (model.delay(0, 0.0), 0, 0) in cases
+    assert (model.delay(15, 255.0), 15, 255) in cases
+    assert model.delay(0, 0.0) / PS == pytest.approx(484.3, abs=0.1)
 
     ratios = figures.bandwidth_ratios(model_params)
     assert len(ratios) == 6
@@ -654,6 +689,51 @@ def test_figure_sweeps():
     # an input range that no band reaches
     with pytest.raises(figures.FigureError):
         figures.relock_cases(plausible(input_frequency=[5e9, 6e9]), model)
+
+
+@needs_logic
+def test_relock_shifts_are_two_percent_and_ten_kelvin_either_way():
+    shifts = dict(figures.relock_shifts(plausible(vdd=0.7)))
+    assert list(shifts) == ["supply +2%", "supply -2%", "+10 C", "-10 C"]
+    assert shifts["supply +2%"]["supply_change"] == pytest.approx(0.014, abs=1e-12)
+    assert shifts["supply -2%"]["supply_change"] == pytest.approx(-0.014, abs=1e-12)
+    assert shifts["+10 C"] == {"temperature_change": 10.0}
+    assert shifts["-10 C"] == {"temperature_change": -10.0}
+
+
+def fake_relock(slowest):
+    """loop.relock stand-in: 20 ns, and 90 ns for the case slowest = (code, supply change sign)."""
+    def relock(params, period, band, code, supply_change=0.0, temperature_change=0.0, **_):
+        sign = (supply_change > 0) - (supply_change < 0)
+        time = 90e-9 if (code, sign) == slowest else 20e-9 + code * 1e-12
+        return loop.Relock(time, band + 1, 3, 0.0, band, code + 1)
+    return relock
+
+
+@needs_logic
+@pytest.mark.parametrize("slowest", [(0, 1), (255, -1)])
+def test_relock_worst_picks_the_slowest_case_in_either_order(monkeypatch, slowest):
+    monkeypatch.setattr(loop, "relock", fake_relock(slowest))
+    model_params = plausible()
+    case = figures.relock_worst(model_params)
+    assert case.time == pytest.approx(90e-9, abs=1e-18)
+    assert figures.relock_ns(model_params) == pytest.approx(90.0, abs=1e-9)
+    assert case.code == slowest[0]
+    assert case.shift == ("supply +2%" if slowest[1] > 0 else "supply -2%")
+    assert (case.retained_band, case.retained_dac) == (case.band, case.code + 1)
+    assert case.final_band == case.band + 1
+    assert case.period == pytest.approx(Line(model_params).delay(case.band, float(case.code)), abs=1e-18)
+    assert case.text().startswith(f"90.00 ns from band {case.band}, DAC {case.code} (retained "
+                                  f"{case.band}/{case.code + 1}) at ")
+
+
+@needs_logic
+def test_relock_worst_fails_on_a_non_finite_time(monkeypatch):
+    def broken(params, period, band, code, **_):
+        return loop.Relock(float("nan") if code == 128 else 20e-9, band, code, 0.0, band, code)
+    monkeypatch.setattr(loop, "relock", broken)
+    with pytest.raises(figures.FigureError, match="non-finite"):
+        figures.relock_ns(plausible())
 
 
 @needs_logic

@@ -307,10 +307,11 @@ def test_acquisition_run_starts_at_three_quarters_of_a_code():
 
 
 def test_fine_words_never_step_the_band_at_a_dac_end():
-    # A word of three ones at the top holds, a word of four ones steps the band
+    # A word of three ones at the top holds, and four words of four ones step the band
     logic = held_acquisition(band=7, code=255)
     assert moves(logic, [3, 3, 3, 3]) == [0, 0, 0, 0]
     assert logic.band == 7 and logic.state == logic_model.ACQUIRE
+    assert moves(logic, [4, 4, 4]) == [0, 0, 0] and logic.state == logic_model.ACQUIRE
     logic.step(WORDS[4], 0, 0, 1)
     assert logic.state == logic_model.CHANGE
 
@@ -318,6 +319,7 @@ def test_fine_words_never_step_the_band_at_a_dac_end():
     logic = held_acquisition(band=7, code=0)
     assert moves(logic, [1, 1, 1, 1]) == [0, 0, 0, 0]
     assert logic.state == logic_model.ACQUIRE
+    assert moves(logic, [0, 0, 0]) == [0, 0, 0] and logic.state == logic_model.ACQUIRE
     logic.step(WORDS[0], 0, 0, 1)
     assert logic.state == logic_model.CHANGE
 
@@ -328,6 +330,123 @@ def test_fine_words_never_step_the_band_at_a_dac_end():
         if logic.state == logic_model.TRACK:
             break
     assert logic.state == logic_model.TRACK and logic.band == 7 and logic.dac == 255
+
+
+def test_saturated_words_step_the_band_at_a_dac_end_only_in_a_run():
+    # Sixteen bits on one side step the band: four words of no ones at the bottom
+    logic = held_acquisition(band=7, code=0)
+    assert moves(logic, [0, 0, 0]) == [0, 0, 0]
+    logic.step(WORDS[0], 0, 0, 1)
+    assert logic.state == logic_model.CHANGE and logic.change_band == 8
+
+    # A word of one one breaks the run, and the count starts again
+    logic = held_acquisition(band=7, code=0)
+    assert moves(logic, [0, 0, 0, 1, 0, 0, 0]) == [0] * 7
+    assert logic.state == logic_model.ACQUIRE and logic.band == 7
+    logic.step(WORDS[0], 0, 0, 1)
+    assert logic.state == logic_model.CHANGE and logic.change_band == 8
+
+    # At the top, four ones; words of no ones there move the DAC down at once
+    logic = held_acquisition(band=7, code=255)
+    assert moves(logic, [4, 4, 4, 0]) == [0, 0, 0, -2]
+    logic = held_acquisition(band=7, code=255)
+    assert moves(logic, [4, 4, 4]) == [0, 0, 0]
+    logic.step(WORDS[4], 0, 0, 1)
+    assert logic.state == logic_model.CHANGE and logic.change_band == 6
+
+    # With the reset gear the words read as balanced hand the loop over to tracking
+    # first, and its saturated update steps the band
+    logic = entered_acquisition({5: 0x8E}, band=7, code=0)
+    states = []
+    for _ in range(10):
+        logic.step(WORDS[0], 0, 0, 1)
+        states.append(logic.state)
+    assert states == [logic_model.ACQUIRE] * 5 + [logic_model.TRACK] * 4 + [logic_model.CHANGE]
+    assert logic.change_band == 8
+
+
+def test_move_onto_a_dac_end_clears_the_integrators():
+    # Two codes from the bottom a word of no ones reaches the end and sets det_rst for a cycle
+    logic = held_acquisition(band=7, code=2)
+    logic.step(WORDS[0], 0, 0, 1)
+    assert logic.dac == 0 and logic.det_rst == 1
+    logic.step(WORDS[2], 0, 0, 1)
+    assert logic.det_rst == 0 and logic.fill == 0
+
+    # Three codes from it the move stops short and the integrators keep running
+    logic = held_acquisition(band=7, code=3)
+    logic.step(WORDS[0], 0, 0, 1)
+    assert logic.dac == 1 and logic.det_rst == 0
+
+    # The run that walked it in does not count until seven words after the clear
+    logic = held_acquisition(band=7, code=2)
+    states = []
+    for _ in range(9):
+        logic.step(WORDS[0], 0, 0, 1)
+        states.append(logic.state)
+    assert states == [logic_model.ACQUIRE] * 8 + [logic_model.CHANGE]
+
+    # A fine word that moves the DAC onto the top clears them too
+    logic = held_acquisition(band=7, code=254)
+    assert moves(logic, [3, 3, 3]) == [0, 0, 0] and logic.det_rst == 0
+    logic.step(WORDS[3], 0, 0, 1)
+    assert logic.dac == 255 and logic.det_rst == 1
+
+
+def woken(band, code, words_in_standby=2, gear=0x8E):
+    """The model locked at a band and code in tracking, put in standby, on its first edge awake."""
+    logic = logic_model.Logic({0: band, 1: code, 4: 4, 5: gear, 7: 0xC7})
+    for _ in range(80):
+        logic.step(WORDS[2], 0, 0, 1)
+    assert logic.lock and (logic.band, logic.dac) == (band, code)
+    for _ in range(8):
+        logic.step(WORDS[words_in_standby], 0, 0, 1, stby=1)
+    assert logic.state == logic_model.STANDBY
+    for _ in range(20):
+        logic.step(WORDS[2], 0, 0, 1)
+        if logic.state == logic_model.ACQUIRE:
+            return logic
+    raise AssertionError("no wake into acquisition")
+
+
+def test_wake_at_a_dac_end_holds_the_band_on_start_up_words():
+    # Words of no ones between words of one one, as the integrators give soon after
+    # a wake for an error inside the lock window, never step the band
+    for band, code, sparse, saturated in ((7, 0, 1, 0), (7, 255, 3, 4)):
+        logic = woken(band, code)
+        for index in range(40):
+            logic.step(WORDS[saturated if index % 2 == 0 else sparse], 0, 0, 1)
+            assert logic.band == band and logic.dac == code
+            assert logic.state in (logic_model.ACQUIRE, logic_model.TRACK)
+            if logic.state == logic_model.TRACK:
+                break
+        assert logic.state == logic_model.TRACK
+
+
+def test_wake_at_a_dac_end_steps_the_band_on_sixteen_fresh_bits():
+    # Every word from the wake on is saturated. A run counts only once none of its
+    # four words is among the first three after the detector reset, so with the
+    # acquisition gear held the seventh word steps the band and none before it.
+    for band, code, word, step in ((7, 0, 0, 8), (7, 255, 4, 6)):
+        logic = woken(band, code, gear=0x0E)
+        states = []
+        for _ in range(8):
+            logic.step(WORDS[word], 0, 0, 1)
+            states.append(logic.state)
+        assert states[:6] == [logic_model.ACQUIRE] * 6
+        assert states[6] == logic_model.CHANGE and logic.change_band == step
+        assert logic.dac == code
+
+    # With the reset gear four of them read as balanced and hand the loop to
+    # tracking, whose saturated update on the tenth word steps the band
+    for band, code, word, step in ((7, 0, 0, 8), (7, 255, 4, 6)):
+        logic = woken(band, code)
+        states = []
+        for _ in range(10):
+            logic.step(WORDS[word], 0, 0, 1)
+            states.append(logic.state)
+        assert states == [logic_model.ACQUIRE] * 5 + [logic_model.TRACK] * 4 + [logic_model.CHANGE]
+        assert logic.change_band == step and logic.dac == code
 
 
 def tracking_at_top(words):
@@ -352,6 +471,29 @@ def test_tracking_holds_a_dac_end_inside_the_window():
     logic, _ = tracking_at_top([WORDS[3]])
     assert logic.state == logic_model.CHANGE and logic.band == 7
     assert logic.change_band == 6
+
+
+def test_locked_loop_steps_the_band_at_a_dac_end_only_on_a_saturated_update(tmp_path):
+    # Lock at the top inside the window, then put the error at +64 counts, outside
+    # the window but unsaturated, and last saturate it
+    registers = {0: 7, 1: 255, 4: 4, 7: 0xC7}
+    words = [WORDS[count] | 1 << 6 for count in [3, 2] * 60 + [3] * 200 + [4] * 12]
+    logic = logic_model.Logic(registers)
+    expected = []
+    for word in words:
+        logic.step(word & 15, 0, 0, 1)
+        expected.append(tuple(getattr(logic, name) for name in COMPARED))
+    print(f"replaying {len(words)} words in Icarus")
+    found = mismatches(expected, replay(tmp_path, words, registers))
+    assert not found, "\n".join(found[:20])
+
+    # Locked before the words of three ones, held through them, and stepped by the run
+    states = [row[COMPARED.index("state")] for row in expected]
+    bands = [row[COMPARED.index("band")] for row in expected]
+    locks = [row[COMPARED.index("lock")] for row in expected]
+    assert locks[119] == 1
+    assert set(bands[120:320]) == {7} and set(locks[120:320]) == {1}
+    assert states.index(logic_model.CHANGE, 120) > 320 and bands[-1] == 6
 
 
 def test_short_pattern_defers_to_the_detector():
@@ -406,3 +548,43 @@ def test_acquisition_rules_match_rtl(tmp_path, name):
     assert not found, "\n".join(found[:20])
     codes = {row[COMPARED.index("dac")] for row in expected}
     assert len(codes) > 3
+
+
+def wake_script(code, after):
+    """Lock at band 7 and a DAC code in tracking, standby, a wake and then the given words."""
+    return ({0: 7, 1: code, 4: 4, 7: 0xC7},
+            [(2, 1, 0)] * 80 + [(2, 1, 1)] * 8 + [(2, 1, 0)] * 5 + [(count, 1, 0) for count in after])
+
+
+# Scripted words with the cycle of the band change that each must give, or None
+WAKE_SCRIPTS = {
+    "bottom, start-up words": (wake_script(0, [0, 0, 1, 2, 0, 1, 2] + [2, 1] * 30), None),
+    "bottom, saturated": (wake_script(0, [0] * 12), 93 + 10),
+    "top, start-up words": (wake_script(255, [4, 4, 3, 2, 4, 3, 2] + [2, 3] * 30), None),
+    "walk into the top": (({0: 7, 1: 245, 5: 0x0E, 7: 0xC3}, [(2, 1, 0)] * 30 + [(4, 1, 0)] * 20),
+                          34 + 8),
+    "top, broken run": (({0: 7, 1: 255, 5: 0x0E, 7: 0xC3},
+                         [(2, 1, 0)] * 40 + [(4, 1, 0)] * 3 + [(3, 1, 0)] + [(4, 1, 0)] * 3
+                         + [(2, 1, 0)] + [(4, 1, 0)] * 6 + [(2, 1, 0)] * 10), 40 + 3 + 1 + 3 + 1 + 3),
+}
+
+
+@pytest.mark.parametrize("name", WAKE_SCRIPTS)
+def test_dac_end_confirmation_matches_rtl(tmp_path, name):
+    (registers, sequence), change_at = WAKE_SCRIPTS[name]
+    logic = logic_model.Logic(registers)
+    words, expected = [], []
+    for count, s6, stby in sequence:
+        logic.step(WORDS[count], 0, 0, s6, stby)
+        words.append(WORDS[count] | s6 << 6 | stby << 7)
+        expected.append(tuple(getattr(logic, name) for name in COMPARED))
+    print(f"replaying {len(words)} scripted words ({name}) in Icarus")
+    found = mismatches(expected, replay(tmp_path, words, registers))
+    assert not found, "\n".join(found[:20])
+
+    # The band holds at the end until the run, or for good with lock at the end
+    states = [row[COMPARED.index("state")] for row in expected]
+    first_change = states.index(logic_model.CHANGE, 30) if logic_model.CHANGE in states[30:] else None
+    assert first_change == change_at
+    if change_at is None:
+        assert logic.band == 7 and logic.dac == registers[1] and logic.lock

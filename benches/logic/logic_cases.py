@@ -610,6 +610,64 @@ async def relock_cases(bench, results, monitors):
     results.check("step_20ps_locked", passed, f"lock dropped after {lost}, back after {cycles} cycles")
 
 
+def end_band(bench, code):
+    """Band whose D at a DAC code lies inside the input range, nearest its middle."""
+    low, high = bench.params.input_frequency
+    reach = [band for band in bench.line.bands
+             if 1 / high <= bench.line.delay(band, float(code)) <= 1 / low]
+    if not reach:
+        raise RuntimeError(f"no band reaches the input range at DAC {code} at {bench.corner}")
+    return min(reach, key=lambda band: abs(bench.line.delay(band, float(code)) - 2 / (low + high)))
+
+
+async def dac_end_relock_cases(bench, results, monitors):
+    """Wakes at each DAC end with the lock point a tenth of tau_v past it.
+
+    A drift of 0.34 tau_v further past the end leaves 0.44 tau_v of error, inside
+    the lock window, where the integrators' start-up after the wake still gives
+    words of no or four ones. The loop must lock there again with the band
+    held. A drift of three tau_v, beyond the linear range, must step the band
+    once towards the lock point and lock in the new band.
+    """
+    for corner in CORNERS:
+        for code, outward in ((0, -1), (255, 1)):
+            for size, drift in (("small", 0.34), ("beyond", 3.0)):
+                case = f"wake_dac{code}_{size}_drift_{corner}"
+                bench.configure(2.0e9, corner)
+                band = end_band(bench, code)
+                period = bench.line.delay(band, float(code)) - outward * 0.1 * bench.tau_v
+                await bench.reset(1 / period, corner)
+                await bench.preset(band, code, start_tracking=1)
+                locked = await bench.lock_at(600)
+                if locked is None or (bench.band, bench.dac) != (band, code):
+                    results.check(case, False, f"no lock at band {band}, DAC {code} before standby "
+                                               f"(band {bench.band}, DAC {bench.dac}, lock after {locked})")
+                    continue
+                bench.stby = 1
+                await bench.cycles(20)
+                bench.drift += outward * drift * bench.tau_v
+                bench.stby = 0
+
+                # Watch the band from the wake to a lock held for HOLD_CYCLES
+                bands = set()
+                held = 0
+                cycles = 0
+                while cycles < 800 and held < HOLD_CYCLES and not bench.calfail:
+                    await bench.cycles(1)
+                    cycles += 1
+                    bands.add(bench.band)
+                    held = held + 1 if bench.lock else 0
+                wanted = band if size == "small" else band - outward
+                relocked = held >= HOLD_CYCLES and abs(bench.error) < bench.tau_v / 2
+                passed = relocked and bands == ({band} if size == "small" else {band, wanted})
+                if size == "small":
+                    passed = passed and bench.dac == code
+                results.check(case, passed,
+                              f"band {band} DAC {code}, drift {outward * drift:+.2f} tau_v; bands seen "
+                              f"{sorted(bands)}, lock held {held} cycles after {cycles}, band {bench.band} "
+                              f"DAC {bench.dac}, error {bench.error / PS:.2f} ps")
+
+
 def worst_gain_params(corners):
     """The corner with the largest DAC step, given the smallest tau_v of any corner."""
     steps = {name: largest_dac_gain(params, Line(params)) for name, params in corners.items()}
@@ -1021,8 +1079,9 @@ async def monitor_cases(bench, results, monitors):
 
 
 CASES = [reset_case, mirror_case, cold_lock_cases, out_of_range_cases, zero_error_cases,
-         relock_cases, gain_cases, response_cases, window_case, write_word_case,
-         writes_in_every_state, standby_in_every_state, harmonic_cases, monitor_cases]
+         relock_cases, dac_end_relock_cases, gain_cases, response_cases, window_case,
+         write_word_case, writes_in_every_state, standby_in_every_state, harmonic_cases,
+         monitor_cases]
 
 
 @cocotb.test()
