@@ -115,7 +115,7 @@ gears.
      - band change, or leaving standby with kept codes
      - DAC moves by the acquisition step on a word of no or four ones, and by a quarter code on a word of one or three ones
      - high
-     - high for one cycle after a move that reaches a DAC end, which clears the integrators
+     - high for one cycle after a move that reaches a DAC end, which clears the integrators, and after a wake or a band step from a DAC end also on every third cycle of a slew
      - high
      - low, low
    * - tracking (5)
@@ -263,14 +263,33 @@ integrators were last cleared. In the model a run of 16 needs an error of about
 run is 5 bits, enough for a word of no or four ones in the integrators' start-up
 after a wake. A move of the acquisition gear that reaches an end clears the
 integrators, because on the way in they wind up and keep the old sign for
-several cycles. In tracking a saturated update steps the band. While lock is
-low, so does an update outside the lock window whose carried correction passes
-the end, because the loop cannot lock there. An update inside the window holds
-the DAC, and so does every unsaturated update once lock is high, since lock,
-once set, is kept for errors inside the linear range. A loop whose lock point
-lies just past an end therefore locks there with less than tau_v/2 of error,
-rather than taking the band step, which is set at mid code and can land 10 ps or
-more away at an end.
+several cycles.
+
+In tracking a saturated update steps the band. While lock is low, an update
+whose error points past the end steps it too when the error lies outside the
+lock window, because the loop cannot lock there. It also steps it when the
+error lies beyond 60 counts (15/16 of the window) and fewer than four updates
+in a row have come inside the window. Near the window's edge the sinc2 count
+varies by up to 4 counts from update to update, so lock would come and go for
+many updates before an update outside the window stepped the band, and the step
+would come too late for the relock time. Any other update holds the DAC at the
+end, and so does every unsaturated update once lock is high, since lock, once
+set, is kept for errors inside the linear range. In the model at tt, ss and ff
+a loop whose lock point lies up to 0.45 tau_v past the top end therefore locks
+there, and one 0.46 tau_v or more past it steps the band. Holding the end is
+preferred because the band step is set at mid code and can land 10 ps or more
+away at an end.
+
+After a wake, and after a band step from a DAC end, the acquisition gear also
+clears the integrators after a move on a word of no or four ones, as long as a
+bit of that word was decided since the last reset. The next word, decided
+before the reset, moves the DAC as usual, and the word that the deserializer
+filled during the reset repeats the move before it. The DAC therefore keeps
+the acquisition step on every cycle of a slew, while the integrators clear on
+every third cycle. Left to run, they wind up during a slew and keep the old sign
+for about four cycles after the error has crossed zero, which gave 5 to 7 ps of
+overshoot after a band step at ss. The clearing ends when the loop enters
+tracking or the band search, so the cold start and a preset are not affected.
 
 The tracking gear moves the DAC by the decimated error times the gain over
 1024, and carries the remainder to the next update. One sinc2 count is

@@ -27,6 +27,11 @@ RESET_WORDS = {0: 0x08, 1: 0x80, 2: 0x00, 3: 0x00, 4: 0x10, 5: 0x8E, 6: 0x00, 7:
 GAIN_SCALE = 1024
 RESIDUE_HALF = GAIN_SCALE // 2
 
+# A tracking update at a DAC end leaves it on an error beyond 60 counts (15/16 of the
+# lock window) while fewer than 4 updates in a row have come inside the window
+EDGE_COUNTS = 60
+EDGE_UPDATES = 4
+
 
 def tracking_codes_per_count(registers=None):
     """DAC codes a sinc2 count (tau_v / 128) of the tracking gear."""
@@ -179,10 +184,22 @@ class Logic:
     of the acquisition gear that reaches an end clears the integrators, so
     that such a run holds only bits decided there. A run of 16 needs an error
     of about 0.85 tau_v or more, while the integrators' start-up after a wake
-    gives words of no ones for errors inside the lock window. A tracking
-    update steps the band at an end when it is saturated, or while lock is low
-    when its carried correction passes the end with the error outside the
-    window.
+    gives words of no ones for errors inside the lock window.
+
+    In the acquisition run that follows a wake or a band step from a DAC end,
+    a move on a word of no or four ones also clears the integrators, unless
+    det_rst is already high or no bit of the word was decided since the last
+    reset. The word that the deserializer filled during the reset repeats
+    the move before it (coast), so the slew keeps its step every cycle while
+    the integrators never hold more than two words of one sign. Entering
+    tracking or the band search, or a restart, ends this.
+
+    A tracking update steps the band at an end when it is saturated. While
+    lock is low, an unsaturated update whose error points past the end steps
+    it when the error lies outside the lock window, or beyond EDGE_COUNTS
+    (15/16 of the window) while lock_progress is under EDGE_UPDATES. The loop
+    otherwise holds the end, and once lock is high only a saturated update
+    leaves it.
     """
 
     def __init__(self, registers=None):
@@ -232,6 +249,8 @@ class Logic:
         self.trial_end = 0
         self.history = 0
         self.fill = 0
+        self.slewing = 0
+        self.clear_slew = 0
 
         self.interp_a = Interpolator()
         self.interp_b = Interpolator()
@@ -404,7 +423,7 @@ class Logic:
             quarters_up=self.quarters_up, quarters_down=self.quarters_down,
             track_phase=self.track_phase, lock_progress=self.lock_progress,
             saturated_before=self.saturated_before, residue=self.residue,
-            trial_end=self.trial_end)
+            trial_end=self.trial_end, slewing=0, clear_slew=self.clear_slew)
         flag_clear = False
         do_start = do_search = do_change = do_acquire = do_track = False
         do_fail = do_standby = flush = move_up = move_down = False
@@ -432,6 +451,7 @@ class Logic:
                         n["state"] = IDLE
                     elif self.codes_valid and not n["restart_pending"]:
                         do_acquire = True
+                        n["clear_slew"] = 1
                     else:
                         do_start = True
         elif self.stby_flag_sync.q:
@@ -505,6 +525,14 @@ class Logic:
                 word_up = pattern_slow or (detector and ones > 2)
                 word_down = detector and ones < 2
 
+                # Repeat a saturated move on the word that a detector reset filled
+                coast = (detector and self.slewing and self.fill == 0 and not self.det_rst
+                         and self.last_direction in (1, 2))
+                if coast:
+                    fine_word = False
+                    word_up = self.last_direction == 1
+                    word_down = self.last_direction == 2
+
                 # Read a word past a DAC end as balanced unless 16 fresh bits agree
                 past_end = (word_up and dac == 255) or (word_down and dac == 0)
                 if detector and past_end and (fine_word or not saturated_run):
@@ -525,6 +553,14 @@ class Logic:
                 # Clear the integrators on a move that reaches a DAC end
                 if (move_up and dac + move_size >= 255) or (move_down and dac <= move_size):
                     flush = True
+
+                # After a wake or a band step from a DAC end clear them after a saturated
+                # move too, so that they never wind up
+                saturated_move = detector and not fine_word and (move_up or move_down)
+                if (self.clear_slew and saturated_move and not coast and not self.det_rst
+                        and self.fill >= 1):
+                    flush = True
+                n["slewing"] = int(saturated_move)
 
                 # Clear the remainders on a reversal or a fresh balanced word
                 fresh = self.fill >= 2
@@ -582,10 +618,14 @@ class Logic:
                     move_up = correction_sum >= GAIN_SCALE
                     move_down = correction_sum < 0
 
-                    # Hold at a DAC end while the error is inside the window, or once locked
-                    at_end = (move_up and dac == 255) or (move_down and dac == 0)
-                    if at_end and (in_window or self.lock_q):
-                        move_up = move_down = False
+                    # Leave a DAC end only while lock is low, on an error past it outside
+                    # the window or at the window's edge early in a lock count
+                    outward = (error > 0 and dac == 255) or (error < 0 and dac == 0)
+                    if outward:
+                        edge = abs(error) > EDGE_COUNTS and self.lock_progress < EDGE_UPDATES
+                        leave = not self.lock_q and (not in_window or edge)
+                        move_up = leave and error > 0
+                        move_down = leave and error < 0
 
         # Move the DAC, or step the band at a DAC end
         if move_up:
@@ -595,7 +635,7 @@ class Logic:
                 else:
                     do_change = True
                     n.update(change_band=band - 1, change_dac=255 - self.band_step,
-                             change_next=ACQUIRE)
+                             change_next=ACQUIRE, clear_slew=1)
             else:
                 n["dac"] = 255 if 255 - dac < move_size else dac + move_size
         if move_down:
@@ -605,13 +645,13 @@ class Logic:
                 else:
                     do_change = True
                     n.update(change_band=band + 1, change_dac=self.band_step,
-                             change_next=ACQUIRE)
+                             change_next=ACQUIRE, clear_slew=1)
             else:
                 n["dac"] = 0 if dac < move_size else dac - move_size
 
         # Start from the control fields
         if do_start:
-            n.update(restart_pending=0, calfail=0, codes_valid=0)
+            n.update(restart_pending=0, calfail=0, codes_valid=0, clear_slew=0)
             if self.preset:
                 do_change = True
                 if not self.go:
@@ -629,7 +669,7 @@ class Logic:
         # Apply the transition, later ones take priority
         if do_track:
             n.update(state=TRACK, track_phase=0, lock_progress=0, saturated_before=0,
-                     residue=RESIDUE_HALF, codes_valid=1)
+                     residue=RESIDUE_HALF, codes_valid=1, clear_slew=0)
         if do_acquire:
             n.update(state=ACQUIRE, last_direction=0, reversal_count=0,
                      quarters_up=ENTRY_QUARTERS, quarters_down=ENTRY_QUARTERS,
@@ -638,7 +678,8 @@ class Logic:
             n.update(state=CHANGE, count=0)
         if do_search:
             n.update(state=SEARCH, count=0, band=band, dac=dac, trial_bit=3,
-                     trial_nearest=0, trial_end=0, trial_phase=TRIAL_ENTER, codes_valid=0)
+                     trial_nearest=0, trial_end=0, trial_phase=TRIAL_ENTER, codes_valid=0,
+                     clear_slew=0)
         if do_fail:
             n.update(state=FAIL, calfail=1)
         if do_standby:
@@ -659,6 +700,6 @@ class Logic:
         n["tail_en_q"] = int(not (self.stby.q and n["state"] in (STANDBY, SETTLE, FAIL)))
 
         for name in ("calfail", "codes_valid", "restart_pending", "trial_nearest",
-                     "trial_end", "saturated_before", "lock_q"):
+                     "trial_end", "saturated_before", "lock_q", "clear_slew"):
             n[name] = int(n[name])
         return n, flag_clear

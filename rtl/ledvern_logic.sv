@@ -59,6 +59,11 @@ module ledvern_logic (
 
     localparam logic [7:0] DAC_MID = 8'd128;
 
+    // A tracking update at a DAC end leaves it on an error beyond 60 counts (15/16 of
+    // the lock window) while fewer than 4 updates in a row have come inside the window
+    localparam logic [8:0] EDGE_COUNTS  = 9'd60;
+    localparam logic [7:0] EDGE_UPDATES = 8'd4;
+
     // ------------------------------------------------------------------
     // Resets, synchronizers and registers
 
@@ -206,6 +211,8 @@ module ledvern_logic (
     logic       saturated_before, saturated_before_d;
     logic [9:0] residue,          residue_d;
     logic       trial_end,        trial_end_d;
+    logic       slewing,          slewing_d;
+    logic       clear_slew,       clear_slew_d;
     logic [3:0] fill;
 
     logic       do_start;
@@ -222,6 +229,10 @@ module ledvern_logic (
     logic       word_down;
     logic       fine_word;
     logic       past_end;
+    logic       coast;
+    logic       saturated_move;
+    logic       outward_end;
+    logic       leave_end;
     logic [2:0] word_quarters;
     logic [2:0] up_total;
     logic [2:0] down_total;
@@ -272,6 +283,8 @@ module ledvern_logic (
         saturated_before_d = saturated_before;
         residue_d          = residue;
         trial_end_d        = trial_end;
+        slewing_d          = 1'b0;
+        clear_slew_d       = clear_slew;
         stby_flag_clear    = 1'b0;
 
         do_start   = 1'b0;
@@ -288,6 +301,10 @@ module ledvern_logic (
         word_down  = 1'b0;
         fine_word  = 1'b0;
         past_end   = 1'b0;
+        coast      = 1'b0;
+        saturated_move = 1'b0;
+        outward_end    = 1'b0;
+        leave_end      = 1'b0;
         up_total   = 3'd0;
         down_total = 3'd0;
         move_size  = 8'd0;
@@ -313,7 +330,10 @@ module ledvern_logic (
                 count_d         = count + 5'd1;
                 if (count == 5'(WAKE_CYCLES - 1)) begin
                     if (!go)                                   state_d    = ST_IDLE;
-                    else if (codes_valid && !restart_pending_d) do_acquire = 1'b1;
+                    else if (codes_valid && !restart_pending_d) begin
+                        do_acquire   = 1'b1;
+                        clear_slew_d = 1'b1;
+                    end
                     else                                       do_start   = 1'b1;
                 end
             end
@@ -422,6 +442,16 @@ module ledvern_logic (
                         word_up   = pattern_slow || ones > 3'd2;
                         word_down = !pattern_slow && ones < 3'd2;
 
+                        // Repeat a saturated move on the word that the deserializer
+                        // filled while the integrators were being cleared
+                        coast = !pattern_slow && slewing && fill == 4'd0 && !det_rst_q
+                                && (last_direction == 2'b01 || last_direction == 2'b10);
+                        if (coast) begin
+                            fine_word = 1'b0;
+                            word_up   = last_direction == 2'b01;
+                            word_down = last_direction == 2'b10;
+                        end
+
                         // Read a word that points past a DAC end as balanced unless the
                         // last 16 fresh bits agree. Such a run needs an error near the
                         // edge of the linear range, while the integrators' start-up
@@ -451,6 +481,15 @@ module ledvern_logic (
                         if ((move_up && 9'(dac_q) + 9'(move_size) >= 9'd255)
                                 || (move_down && dac_q <= move_size))
                             flush = 1'b1;
+
+                        // After a wake or a band step from a DAC end, clear them after a
+                        // move on a fresh saturated word too, every third cycle of a slew.
+                        // Left to run through a slew they keep the old sign for about four
+                        // cycles after the error has crossed zero, 5 to 7 ps of overshoot.
+                        saturated_move = !pattern_slow && !fine_word && (move_up || move_down);
+                        if (clear_slew && saturated_move && !coast && !det_rst_q && fill >= 4'd1)
+                            flush = 1'b1;
+                        slewing_d = saturated_move;
 
                         // Clear the remainders on a reversal or a fresh balanced word
                         if (!word_up && (word_down || fill >= 4'd2))   quarters_up_d   = 2'd0;
@@ -527,14 +566,18 @@ module ledvern_logic (
                             move_up   = correction_sum > 12'sd1023;
                             move_down = correction_sum < 12'sd0;
 
-                            // Hold at a DAC end while the error is inside the window,
-                            // and at any error once locked. Lock stays high for any
-                            // unsaturated error, so only a saturated update steps the
-                            // band of a locked loop.
-                            if ((in_window || lock_q) && ((move_up && dac_q == 8'd255)
-                                                          || (move_down && dac_q == 8'd0))) begin
-                                move_up   = 1'b0;
-                                move_down = 1'b0;
+                            // Leave a DAC end only while lock is low. An error at the
+                            // window's edge, where lock would come and go, leaves it in
+                            // the first updates of a lock count rather than after lock
+                            // has failed. Lock stays high for any unsaturated error, so
+                            // only a saturated update steps the band of a locked loop.
+                            outward_end = (!error_negative && error != 10'sd0 && dac_q == 8'd255)
+                                          || (error_negative && dac_q == 8'd0);
+                            if (outward_end) begin
+                                leave_end = !lock_q && (!in_window || (error_size > EDGE_COUNTS
+                                                        && lock_progress < EDGE_UPDATES));
+                                move_up   = leave_end && !error_negative;
+                                move_down = leave_end && error_negative;
                             end
                         end
                     end
@@ -554,6 +597,7 @@ module ledvern_logic (
                     change_band_d = band_q - 4'd1;
                     change_dac_d  = 8'd255 - band_step;
                     change_next_d = ST_ACQUIRE;
+                    clear_slew_d  = 1'b1;
                 end
             end else begin
                 dac_d = (8'd255 - dac_q < move_size) ? 8'd255 : dac_q + move_size;
@@ -568,6 +612,7 @@ module ledvern_logic (
                     change_band_d = band_q + 4'd1;
                     change_dac_d  = band_step;
                     change_next_d = ST_ACQUIRE;
+                    clear_slew_d  = 1'b1;
                 end
             end else begin
                 dac_d = (dac_q < move_size) ? 8'd0 : dac_q - move_size;
@@ -579,6 +624,7 @@ module ledvern_logic (
             restart_pending_d = 1'b0;
             calfail_d         = 1'b0;
             codes_valid_d     = 1'b0;
+            clear_slew_d      = 1'b0;
             if (preset) begin
                 do_change     = 1'b1;
                 change_band_d = band_preset;
@@ -600,6 +646,7 @@ module ledvern_logic (
             saturated_before_d = 1'b0;
             residue_d          = 10'd512;
             codes_valid_d      = 1'b1;
+            clear_slew_d       = 1'b0;
         end
         if (do_acquire) begin
             state_d          = ST_ACQUIRE;
@@ -625,6 +672,7 @@ module ledvern_logic (
             trial_end_d     = 1'b0;
             trial_phase_d   = TRIAL_ENTER;
             codes_valid_d   = 1'b0;
+            clear_slew_d    = 1'b0;
         end
         if (do_fail) begin
             state_d   = ST_FAIL;
@@ -682,6 +730,8 @@ module ledvern_logic (
             saturated_before <= 1'b0;
             residue          <= 10'd512;
             trial_end        <= 1'b0;
+            slewing          <= 1'b0;
+            clear_slew       <= 1'b0;
         end else begin
             state            <= state_d;
             count            <= count_d;
@@ -711,6 +761,8 @@ module ledvern_logic (
             saturated_before <= saturated_before_d;
             residue          <= residue_d;
             trial_end        <= trial_end_d;
+            slewing          <= slewing_d;
+            clear_slew       <= clear_slew_d;
         end
     end
 

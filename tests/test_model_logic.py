@@ -496,6 +496,129 @@ def test_locked_loop_steps_the_band_at_a_dac_end_only_on_a_saturated_update(tmp_
     assert states.index(logic_model.CHANGE, 120) > 320 and bands[-1] == 6
 
 
+def density_words(density, count):
+    """dsm words of a first-order modulator at a density of ones (bit 0 the oldest)."""
+    total = 0.5
+    words = []
+    for _ in range(count):
+        word = 0
+        for bit in range(4):
+            total += density
+            if total >= 1.0:
+                word |= 1 << bit
+                total -= 1.0
+        words.append(word)
+    return words
+
+
+def tracking_at_end(code, words):
+    """The model preset in tracking at band 7 and a DAC end with the reset lock count of 16.
+
+    Returns the logic after the words or after its first band change from tracking, the
+    sinc2 error read at each update, and the cycles of the first lock and of that change.
+    """
+    logic = logic_model.Logic({0: 7, 1: code, 7: 0xC7})
+    errors, locked, changed = [], None, None
+    tracked = False
+    for cycle, word in enumerate(words):
+        updating = (logic.state == logic_model.TRACK and logic.track_phase == 3
+                    and logic.fill == logic_model.FILL_CYCLES)
+        logic.step(word, 0, 0, 1)
+        if updating:
+            errors.append(logic_model.sinc2(logic.history) - logic_model.DAC_MID)
+        if logic.lock and locked is None:
+            locked = cycle
+        tracked = tracked or logic.state == logic_model.TRACK
+        if tracked and logic.state == logic_model.CHANGE:
+            changed = cycle
+            break
+    return logic, errors, locked, changed
+
+
+def test_dac_end_steps_the_band_at_the_window_edge_early_in_a_lock_count():
+    # A density of 0.742 reads 61 counts, past 15/16 of the window of 64, so the
+    # first update steps the band, away from the end the error points past
+    for code, density, band in ((255, 0.742, 6), (0, 0.258, 8)):
+        logic, errors, locked, changed = tracking_at_end(code, density_words(density, 200))
+        assert [abs(error) for error in errors] == [61]
+        assert locked is None and changed == 33 and logic.change_band == band
+
+    # At 0.733 it reads 58 to 60, so the end holds and the loop locks there
+    for code, density in ((255, 0.733), (0, 0.267)):
+        logic, errors, locked, changed = tracking_at_end(code, density_words(density, 200))
+        assert {abs(error) for error in errors} == {58, 59, 60}
+        assert changed is None and locked == 93
+        assert logic.lock and (logic.band, logic.dac) == (7, code)
+
+    # After four updates inside 15/16 of the window, reads of 61 to 63 hold the end too
+    for code, inside, edge in ((255, 0.72, 0.742), (0, 0.28, 0.258)):
+        logic, errors, locked, changed = tracking_at_end(
+            code, density_words(inside, 48) + density_words(edge, 200))
+        assert max(abs(error) for error in errors[:4]) <= 60
+        assert {abs(error) for error in errors[6:16]} == {61, 62, 63}
+        assert changed is None and locked == 93 and (logic.band, logic.dac) == (7, code)
+
+
+def slew(logic, count, word=WORDS[0]):
+    """DAC move and det_rst after each of count words."""
+    rows = []
+    for _ in range(count):
+        before = logic.dac
+        logic.step(word, 0, 0, 1)
+        rows.append((logic.dac - before, logic.det_rst))
+    return rows
+
+
+def test_slew_after_a_wake_clears_the_integrators_every_third_cycle():
+    # A move on a fresh saturated word clears them, the next word was decided before
+    # the clear and moves again, and the word filled during it repeats the move
+    for gear in (0x8E, 0x0E):
+        logic = woken(7, 128, gear=gear)
+        rows = slew(logic, 12)
+        assert [move for move, _ in rows] == [-2] * 12
+        assert [reset for _, reset in rows] == [0, 1, 0] * 4
+
+    # With the gear held the run keeps clearing them, and tracking ends it
+    for _ in range(8):
+        logic.step(WORDS[2], 0, 0, 1)
+    assert logic.state == logic_model.ACQUIRE and logic.clear_slew
+    logic = woken(7, 128)
+    slew(logic, 6)
+    for _ in range(8):
+        logic.step(WORDS[2], 0, 0, 1)
+    assert logic.state == logic_model.TRACK and not logic.clear_slew
+
+    # The same words from a preset run the integrators through
+    rows = slew(held_acquisition(band=7, code=128), 12)
+    assert rows == [(-2, 0)] * 12
+
+    # The move onto the bottom clears them and the word filled then stays at the end
+    logic = woken(7, 9)
+    rows = slew(logic, 8)
+    assert [move for move, _ in rows] == [-2, -2, -2, -2, -1, 0, 0, 0]
+    assert [reset for _, reset in rows] == [0, 1, 0, 0, 1, 0, 0, 0]
+    assert logic.dac == 0 and logic.band == 7 and logic.state == logic_model.ACQUIRE
+
+
+def test_slew_after_a_band_step_from_a_dac_end_clears_the_integrators():
+    # Walk into the bottom with the gear held, confirm the end and step to band 8
+    logic = held_acquisition(band=7, code=2)
+    for _ in range(20):
+        logic.step(WORDS[0], 0, 0, 1)
+        if logic.state == logic_model.CHANGE:
+            break
+    assert logic.state == logic_model.CHANGE and logic.change_band == 8 and logic.clear_slew
+    while logic.state != logic_model.ACQUIRE:
+        logic.step(WORDS[2], 0, 0, 1)
+    assert (logic.band, logic.dac) == (8, logic.band_step)
+
+    # The word filled during the change moves without a clear, since no bit of it was
+    # decided after the reset, and from the first fresh word on every third cycle clears
+    rows = slew(logic, 14, WORDS[4])
+    assert [move for move, _ in rows] == [2] * 14
+    assert [reset for _, reset in rows] == [0] + [1, 0, 0] * 4 + [1]
+
+
 def test_short_pattern_defers_to_the_detector():
     # In acquisition, words of three ones move up under a short-line pattern
     logic = held_acquisition(band=7)
@@ -588,3 +711,69 @@ def test_dac_end_confirmation_matches_rtl(tmp_path, name):
     assert first_change == change_at
     if change_at is None:
         assert logic.band == 7 and logic.dac == registers[1] and logic.lock
+
+
+def replayed(tmp_path, registers, sequence, name):
+    """The model's outputs on (dsm, s6, stby) words, checked against the RTL's."""
+    logic = logic_model.Logic(registers)
+    words, expected = [], []
+    for dsm, s6, stby in sequence:
+        logic.step(dsm, 0, 0, s6, stby)
+        words.append(dsm | s6 << 6 | stby << 7)
+        expected.append(tuple(getattr(logic, name) for name in COMPARED))
+    print(f"replaying {len(words)} scripted words ({name}) in Icarus")
+    found = mismatches(expected, replay(tmp_path, words, registers))
+    assert not found, "\n".join(found[:20])
+    return expected
+
+
+def column(rows, name):
+    return [row[COMPARED.index(name)] for row in rows]
+
+
+def raw_wake_script(code, after):
+    """wake_script with the words after the wake given as dsm words."""
+    registers, sequence = wake_script(code, [])
+    words = [(WORDS[count], s6, stby) for count, s6, stby in sequence]
+    return registers, words + [(word, 1, 0) for word in after]
+
+
+# Scripted words with the det_rst pattern or the band change that each must give
+SLEW_SCRIPTS = {
+    "wake, slew": raw_wake_script(128, [WORDS[0]] * 12 + [WORDS[2]] * 20),
+    "wake, slew onto the bottom": raw_wake_script(9, [WORDS[0]] * 30),
+    "preset, slew": ({0: 7, 1: 128, 5: 0x0E, 7: 0xC3},
+                     [(WORDS[2], 1, 0)] * 30 + [(WORDS[0], 1, 0)] * 12),
+    "band step, slew": ({0: 7, 1: 2, 5: 0x0E, 7: 0xC3},
+                        [(WORDS[2], 1, 0)] * 30 + [(WORDS[0], 1, 0)] * 9 + [(WORDS[2], 1, 0)] * 6
+                        + [(WORDS[4], 1, 0)] * 14),
+    "top edge": ({0: 7, 1: 255, 7: 0xC7}, [(word, 1, 0) for word in density_words(0.742, 60)]),
+    "bottom edge": ({0: 7, 1: 0, 7: 0xC7}, [(word, 1, 0) for word in density_words(0.258, 60)]),
+    "top edge after four updates": ({0: 7, 1: 255, 7: 0xC7},
+                                    [(word, 1, 0) for word in density_words(0.72, 48)
+                                     + density_words(0.742, 80)]),
+}
+
+
+@pytest.mark.parametrize("name", SLEW_SCRIPTS)
+def test_slew_clearing_and_window_edge_match_rtl(tmp_path, name):
+    registers, sequence = SLEW_SCRIPTS[name]
+    rows = replayed(tmp_path, registers, sequence, name)
+    states, resets, bands = column(rows, "state"), column(rows, "det_rst"), column(rows, "band")
+    # The wake comes on word 93, the first band change after the preset's on word 30 or later
+    if name == "wake, slew":
+        assert states[93] == logic_model.ACQUIRE
+        assert resets[94:106] == [0, 1, 0] * 4 and column(rows, "dac")[104] == 128 - 2 * 11
+    elif name == "wake, slew onto the bottom":
+        assert column(rows, "dac")[98] == 0 and resets[94:100] == [0, 1, 0, 0, 1, 0]
+        assert set(bands[93:]) == {7, 8}
+    elif name == "preset, slew":
+        assert set(resets[30:]) == {0} and column(rows, "dac")[-1] == 128 - 2 * 12
+    elif name == "band step, slew":
+        start = states.index(logic_model.ACQUIRE, states.index(logic_model.CHANGE, 30))
+        assert bands[start] == 8 and resets[start + 2:start + 14] == [1, 0, 0] * 4
+    elif name in ("top edge", "bottom edge"):
+        assert states.index(logic_model.CHANGE, 30) == 33 and bands[-1] == (6 if "top" in name else 8)
+    else:
+        assert set(bands[30:]) == {7} and logic_model.CHANGE not in states[30:]
+        assert column(rows, "lock")[-1] == 1

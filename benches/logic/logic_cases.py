@@ -27,6 +27,8 @@ SEED = 20261220
 CORNERS = tuple(os.environ.get("LOGIC_BENCH_CORNERS", "tt,ss,ff").split(","))
 PCLK_PS = 7349
 HOLD_CYCLES = 64
+# A wake at a DAC end with the error at the lock window's edge steps the band by then, if at all
+EDGE_STEP_CYCLES = 40
 HALF_POWER = 1 / math.sqrt(2)
 
 IDLE, SETTLE, SEARCH, CHANGE, ACQUIRE, TRACK, STANDBY, FAIL = range(8)
@@ -626,12 +628,16 @@ async def dac_end_relock_cases(bench, results, monitors):
     A drift of 0.34 tau_v further past the end leaves 0.44 tau_v of error, inside
     the lock window, where the integrators' start-up after the wake still gives
     words of no or four ones. The loop must lock there again with the band
-    held. A drift of three tau_v, beyond the linear range, must step the band
-    once towards the lock point and lock in the new band.
+    held. A drift of 0.38 tau_v leaves 0.48 tau_v, at the window's edge, where
+    lock can come and go: the loop must either lock there with the band held, or
+    step the band once towards the lock point within EDGE_STEP_CYCLES of the wake
+    and lock in the new band, because a later step misses the relock time. A
+    drift of three tau_v, beyond the linear range, must step the band once
+    towards the lock point and lock in the new band.
     """
     for corner in CORNERS:
         for code, outward in ((0, -1), (255, 1)):
-            for size, drift in (("small", 0.34), ("beyond", 3.0)):
+            for size, drift in (("small", 0.34), ("edge", 0.38), ("beyond", 3.0)):
                 case = f"wake_dac{code}_{size}_drift_{corner}"
                 bench.configure(2.0e9, corner)
                 band = end_band(bench, code)
@@ -652,20 +658,27 @@ async def dac_end_relock_cases(bench, results, monitors):
                 bands = set()
                 held = 0
                 cycles = 0
+                stepped = None
                 while cycles < 800 and held < HOLD_CYCLES and not bench.calfail:
                     await bench.cycles(1)
                     cycles += 1
                     bands.add(bench.band)
+                    if stepped is None and bench.band != band:
+                        stepped = cycles
                     held = held + 1 if bench.lock else 0
                 wanted = band if size == "small" else band - outward
                 relocked = held >= HOLD_CYCLES and abs(bench.error) < bench.tau_v / 2
                 passed = relocked and bands == ({band} if size == "small" else {band, wanted})
                 if size == "small":
                     passed = passed and bench.dac == code
+                if size == "edge":
+                    early = stepped is not None and stepped <= EDGE_STEP_CYCLES
+                    passed = relocked and (bands == {band} or (bands == {band, wanted} and early))
                 results.check(case, passed,
                               f"band {band} DAC {code}, drift {outward * drift:+.2f} tau_v; bands seen "
-                              f"{sorted(bands)}, lock held {held} cycles after {cycles}, band {bench.band} "
-                              f"DAC {bench.dac}, error {bench.error / PS:.2f} ps")
+                              f"{sorted(bands)}, band stepped after {stepped} cycles, lock held {held} "
+                              f"cycles after {cycles}, band {bench.band} DAC {bench.dac}, error "
+                              f"{bench.error / PS:.2f} ps")
 
 
 def worst_gain_params(corners):
