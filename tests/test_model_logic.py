@@ -307,10 +307,11 @@ def test_acquisition_run_starts_at_three_quarters_of_a_code():
 
 
 def test_fine_words_never_step_the_band_at_a_dac_end():
-    # A word of three ones at the top holds, a word of four ones steps the band
+    # A word of three ones at the top holds, and four words of four ones step the band
     logic = held_acquisition(band=7, code=255)
     assert moves(logic, [3, 3, 3, 3]) == [0, 0, 0, 0]
     assert logic.band == 7 and logic.state == logic_model.ACQUIRE
+    assert moves(logic, [4, 4, 4]) == [0, 0, 0] and logic.state == logic_model.ACQUIRE
     logic.step(WORDS[4], 0, 0, 1)
     assert logic.state == logic_model.CHANGE
 
@@ -318,6 +319,7 @@ def test_fine_words_never_step_the_band_at_a_dac_end():
     logic = held_acquisition(band=7, code=0)
     assert moves(logic, [1, 1, 1, 1]) == [0, 0, 0, 0]
     assert logic.state == logic_model.ACQUIRE
+    assert moves(logic, [0, 0, 0]) == [0, 0, 0] and logic.state == logic_model.ACQUIRE
     logic.step(WORDS[0], 0, 0, 1)
     assert logic.state == logic_model.CHANGE
 
@@ -328,6 +330,123 @@ def test_fine_words_never_step_the_band_at_a_dac_end():
         if logic.state == logic_model.TRACK:
             break
     assert logic.state == logic_model.TRACK and logic.band == 7 and logic.dac == 255
+
+
+def test_saturated_words_step_the_band_at_a_dac_end_only_in_a_run():
+    # Sixteen bits on one side step the band: four words of no ones at the bottom
+    logic = held_acquisition(band=7, code=0)
+    assert moves(logic, [0, 0, 0]) == [0, 0, 0]
+    logic.step(WORDS[0], 0, 0, 1)
+    assert logic.state == logic_model.CHANGE and logic.change_band == 8
+
+    # A word of one one breaks the run, and the count starts again
+    logic = held_acquisition(band=7, code=0)
+    assert moves(logic, [0, 0, 0, 1, 0, 0, 0]) == [0] * 7
+    assert logic.state == logic_model.ACQUIRE and logic.band == 7
+    logic.step(WORDS[0], 0, 0, 1)
+    assert logic.state == logic_model.CHANGE and logic.change_band == 8
+
+    # At the top, four ones; words of no ones there move the DAC down at once
+    logic = held_acquisition(band=7, code=255)
+    assert moves(logic, [4, 4, 4, 0]) == [0, 0, 0, -2]
+    logic = held_acquisition(band=7, code=255)
+    assert moves(logic, [4, 4, 4]) == [0, 0, 0]
+    logic.step(WORDS[4], 0, 0, 1)
+    assert logic.state == logic_model.CHANGE and logic.change_band == 6
+
+    # With the reset gear the words read as balanced hand the loop over to tracking
+    # first, and its saturated update steps the band
+    logic = entered_acquisition({5: 0x8E}, band=7, code=0)
+    states = []
+    for _ in range(10):
+        logic.step(WORDS[0], 0, 0, 1)
+        states.append(logic.state)
+    assert states == [logic_model.ACQUIRE] * 5 + [logic_model.TRACK] * 4 + [logic_model.CHANGE]
+    assert logic.change_band == 8
+
+
+def test_move_onto_a_dac_end_clears_the_integrators():
+    # Two codes from the bottom a word of no ones reaches the end and sets det_rst for a cycle
+    logic = held_acquisition(band=7, code=2)
+    logic.step(WORDS[0], 0, 0, 1)
+    assert logic.dac == 0 and logic.det_rst == 1
+    logic.step(WORDS[2], 0, 0, 1)
+    assert logic.det_rst == 0 and logic.fill == 0
+
+    # Three codes from it the move stops short and the integrators keep running
+    logic = held_acquisition(band=7, code=3)
+    logic.step(WORDS[0], 0, 0, 1)
+    assert logic.dac == 1 and logic.det_rst == 0
+
+    # The run that walked it in does not count until seven words after the clear
+    logic = held_acquisition(band=7, code=2)
+    states = []
+    for _ in range(9):
+        logic.step(WORDS[0], 0, 0, 1)
+        states.append(logic.state)
+    assert states == [logic_model.ACQUIRE] * 8 + [logic_model.CHANGE]
+
+    # A fine word that moves the DAC onto the top clears them too
+    logic = held_acquisition(band=7, code=254)
+    assert moves(logic, [3, 3, 3]) == [0, 0, 0] and logic.det_rst == 0
+    logic.step(WORDS[3], 0, 0, 1)
+    assert logic.dac == 255 and logic.det_rst == 1
+
+
+def woken(band, code, words_in_standby=2, gear=0x8E):
+    """The model locked at a band and code in tracking, put in standby, on its first edge awake."""
+    logic = logic_model.Logic({0: band, 1: code, 4: 4, 5: gear, 7: 0xC7})
+    for _ in range(80):
+        logic.step(WORDS[2], 0, 0, 1)
+    assert logic.lock and (logic.band, logic.dac) == (band, code)
+    for _ in range(8):
+        logic.step(WORDS[words_in_standby], 0, 0, 1, stby=1)
+    assert logic.state == logic_model.STANDBY
+    for _ in range(20):
+        logic.step(WORDS[2], 0, 0, 1)
+        if logic.state == logic_model.ACQUIRE:
+            return logic
+    raise AssertionError("no wake into acquisition")
+
+
+def test_wake_at_a_dac_end_holds_the_band_on_start_up_words():
+    # Words of no ones between words of one one, as the integrators give soon after
+    # a wake for an error inside the lock window, never step the band
+    for band, code, sparse, saturated in ((7, 0, 1, 0), (7, 255, 3, 4)):
+        logic = woken(band, code)
+        for index in range(40):
+            logic.step(WORDS[saturated if index % 2 == 0 else sparse], 0, 0, 1)
+            assert logic.band == band and logic.dac == code
+            assert logic.state in (logic_model.ACQUIRE, logic_model.TRACK)
+            if logic.state == logic_model.TRACK:
+                break
+        assert logic.state == logic_model.TRACK
+
+
+def test_wake_at_a_dac_end_steps_the_band_on_sixteen_fresh_bits():
+    # Every word from the wake on is saturated. A run counts only once none of its
+    # four words is among the first three after the detector reset, so with the
+    # acquisition gear held the seventh word steps the band and none before it.
+    for band, code, word, step in ((7, 0, 0, 8), (7, 255, 4, 6)):
+        logic = woken(band, code, gear=0x0E)
+        states = []
+        for _ in range(8):
+            logic.step(WORDS[word], 0, 0, 1)
+            states.append(logic.state)
+        assert states[:6] == [logic_model.ACQUIRE] * 6
+        assert states[6] == logic_model.CHANGE and logic.change_band == step
+        assert logic.dac == code
+
+    # With the reset gear four of them read as balanced and hand the loop to
+    # tracking, whose saturated update on the tenth word steps the band
+    for band, code, word, step in ((7, 0, 0, 8), (7, 255, 4, 6)):
+        logic = woken(band, code)
+        states = []
+        for _ in range(10):
+            logic.step(WORDS[word], 0, 0, 1)
+            states.append(logic.state)
+        assert states == [logic_model.ACQUIRE] * 5 + [logic_model.TRACK] * 4 + [logic_model.CHANGE]
+        assert logic.change_band == step and logic.dac == code
 
 
 def tracking_at_top(words):
@@ -352,6 +471,152 @@ def test_tracking_holds_a_dac_end_inside_the_window():
     logic, _ = tracking_at_top([WORDS[3]])
     assert logic.state == logic_model.CHANGE and logic.band == 7
     assert logic.change_band == 6
+
+
+def test_locked_loop_steps_the_band_at_a_dac_end_only_on_a_saturated_update(tmp_path):
+    # Lock at the top inside the window, then put the error at +64 counts, outside
+    # the window but unsaturated, and last saturate it
+    registers = {0: 7, 1: 255, 4: 4, 7: 0xC7}
+    words = [WORDS[count] | 1 << 6 for count in [3, 2] * 60 + [3] * 200 + [4] * 12]
+    logic = logic_model.Logic(registers)
+    expected = []
+    for word in words:
+        logic.step(word & 15, 0, 0, 1)
+        expected.append(tuple(getattr(logic, name) for name in COMPARED))
+    print(f"replaying {len(words)} words in Icarus")
+    found = mismatches(expected, replay(tmp_path, words, registers))
+    assert not found, "\n".join(found[:20])
+
+    # Locked before the words of three ones, held through them, and stepped by the run
+    states = [row[COMPARED.index("state")] for row in expected]
+    bands = [row[COMPARED.index("band")] for row in expected]
+    locks = [row[COMPARED.index("lock")] for row in expected]
+    assert locks[119] == 1
+    assert set(bands[120:320]) == {7} and set(locks[120:320]) == {1}
+    assert states.index(logic_model.CHANGE, 120) > 320 and bands[-1] == 6
+
+
+def density_words(density, count):
+    """dsm words of a first-order modulator at a density of ones (bit 0 the oldest)."""
+    total = 0.5
+    words = []
+    for _ in range(count):
+        word = 0
+        for bit in range(4):
+            total += density
+            if total >= 1.0:
+                word |= 1 << bit
+                total -= 1.0
+        words.append(word)
+    return words
+
+
+def tracking_at_end(code, words):
+    """The model preset in tracking at band 7 and a DAC end with the reset lock count of 16.
+
+    Returns the logic after the words or after its first band change from tracking, the
+    sinc2 error read at each update, and the cycles of the first lock and of that change.
+    """
+    logic = logic_model.Logic({0: 7, 1: code, 7: 0xC7})
+    errors, locked, changed = [], None, None
+    tracked = False
+    for cycle, word in enumerate(words):
+        updating = (logic.state == logic_model.TRACK and logic.track_phase == 3
+                    and logic.fill == logic_model.FILL_CYCLES)
+        logic.step(word, 0, 0, 1)
+        if updating:
+            errors.append(logic_model.sinc2(logic.history) - logic_model.DAC_MID)
+        if logic.lock and locked is None:
+            locked = cycle
+        tracked = tracked or logic.state == logic_model.TRACK
+        if tracked and logic.state == logic_model.CHANGE:
+            changed = cycle
+            break
+    return logic, errors, locked, changed
+
+
+def test_dac_end_steps_the_band_at_the_window_edge_early_in_a_lock_count():
+    # A density of 0.742 reads 61 counts, past 15/16 of the window of 64, so the
+    # first update steps the band, away from the end the error points past
+    for code, density, band in ((255, 0.742, 6), (0, 0.258, 8)):
+        logic, errors, locked, changed = tracking_at_end(code, density_words(density, 200))
+        assert [abs(error) for error in errors] == [61]
+        assert locked is None and changed == 33 and logic.change_band == band
+
+    # At 0.733 it reads 58 to 60, so the end holds and the loop locks there
+    for code, density in ((255, 0.733), (0, 0.267)):
+        logic, errors, locked, changed = tracking_at_end(code, density_words(density, 200))
+        assert {abs(error) for error in errors} == {58, 59, 60}
+        assert changed is None and locked == 93
+        assert logic.lock and (logic.band, logic.dac) == (7, code)
+
+    # After four updates inside 15/16 of the window, reads of 61 to 63 hold the end too
+    for code, inside, edge in ((255, 0.72, 0.742), (0, 0.28, 0.258)):
+        logic, errors, locked, changed = tracking_at_end(
+            code, density_words(inside, 48) + density_words(edge, 200))
+        assert max(abs(error) for error in errors[:4]) <= 60
+        assert {abs(error) for error in errors[6:16]} == {61, 62, 63}
+        assert changed is None and locked == 93 and (logic.band, logic.dac) == (7, code)
+
+
+def slew(logic, count, word=WORDS[0]):
+    """DAC move and det_rst after each of count words."""
+    rows = []
+    for _ in range(count):
+        before = logic.dac
+        logic.step(word, 0, 0, 1)
+        rows.append((logic.dac - before, logic.det_rst))
+    return rows
+
+
+def test_slew_after_a_wake_clears_the_integrators_every_third_cycle():
+    # A move on a fresh saturated word clears them, the next word was decided before
+    # the clear and moves again, and the word filled during it repeats the move
+    for gear in (0x8E, 0x0E):
+        logic = woken(7, 128, gear=gear)
+        rows = slew(logic, 12)
+        assert [move for move, _ in rows] == [-2] * 12
+        assert [reset for _, reset in rows] == [0, 1, 0] * 4
+
+    # With the gear held the run keeps clearing them, and tracking ends it
+    for _ in range(8):
+        logic.step(WORDS[2], 0, 0, 1)
+    assert logic.state == logic_model.ACQUIRE and logic.clear_slew
+    logic = woken(7, 128)
+    slew(logic, 6)
+    for _ in range(8):
+        logic.step(WORDS[2], 0, 0, 1)
+    assert logic.state == logic_model.TRACK and not logic.clear_slew
+
+    # The same words from a preset run the integrators through
+    rows = slew(held_acquisition(band=7, code=128), 12)
+    assert rows == [(-2, 0)] * 12
+
+    # The move onto the bottom clears them and the word filled then stays at the end
+    logic = woken(7, 9)
+    rows = slew(logic, 8)
+    assert [move for move, _ in rows] == [-2, -2, -2, -2, -1, 0, 0, 0]
+    assert [reset for _, reset in rows] == [0, 1, 0, 0, 1, 0, 0, 0]
+    assert logic.dac == 0 and logic.band == 7 and logic.state == logic_model.ACQUIRE
+
+
+def test_slew_after_a_band_step_from_a_dac_end_clears_the_integrators():
+    # Walk into the bottom with the gear held, confirm the end and step to band 8
+    logic = held_acquisition(band=7, code=2)
+    for _ in range(20):
+        logic.step(WORDS[0], 0, 0, 1)
+        if logic.state == logic_model.CHANGE:
+            break
+    assert logic.state == logic_model.CHANGE and logic.change_band == 8 and logic.clear_slew
+    while logic.state != logic_model.ACQUIRE:
+        logic.step(WORDS[2], 0, 0, 1)
+    assert (logic.band, logic.dac) == (8, logic.band_step)
+
+    # The word filled during the change moves without a clear, since no bit of it was
+    # decided after the reset, and from the first fresh word on every third cycle clears
+    rows = slew(logic, 14, WORDS[4])
+    assert [move for move, _ in rows] == [2] * 14
+    assert [reset for _, reset in rows] == [0] + [1, 0, 0] * 4 + [1]
 
 
 def test_short_pattern_defers_to_the_detector():
@@ -406,3 +671,109 @@ def test_acquisition_rules_match_rtl(tmp_path, name):
     assert not found, "\n".join(found[:20])
     codes = {row[COMPARED.index("dac")] for row in expected}
     assert len(codes) > 3
+
+
+def wake_script(code, after):
+    """Lock at band 7 and a DAC code in tracking, standby, a wake and then the given words."""
+    return ({0: 7, 1: code, 4: 4, 7: 0xC7},
+            [(2, 1, 0)] * 80 + [(2, 1, 1)] * 8 + [(2, 1, 0)] * 5 + [(count, 1, 0) for count in after])
+
+
+# Scripted words with the cycle of the band change that each must give, or None
+WAKE_SCRIPTS = {
+    "bottom, start-up words": (wake_script(0, [0, 0, 1, 2, 0, 1, 2] + [2, 1] * 30), None),
+    "bottom, saturated": (wake_script(0, [0] * 12), 93 + 10),
+    "top, start-up words": (wake_script(255, [4, 4, 3, 2, 4, 3, 2] + [2, 3] * 30), None),
+    "walk into the top": (({0: 7, 1: 245, 5: 0x0E, 7: 0xC3}, [(2, 1, 0)] * 30 + [(4, 1, 0)] * 20),
+                          34 + 8),
+    "top, broken run": (({0: 7, 1: 255, 5: 0x0E, 7: 0xC3},
+                         [(2, 1, 0)] * 40 + [(4, 1, 0)] * 3 + [(3, 1, 0)] + [(4, 1, 0)] * 3
+                         + [(2, 1, 0)] + [(4, 1, 0)] * 6 + [(2, 1, 0)] * 10), 40 + 3 + 1 + 3 + 1 + 3),
+}
+
+
+@pytest.mark.parametrize("name", WAKE_SCRIPTS)
+def test_dac_end_confirmation_matches_rtl(tmp_path, name):
+    (registers, sequence), change_at = WAKE_SCRIPTS[name]
+    logic = logic_model.Logic(registers)
+    words, expected = [], []
+    for count, s6, stby in sequence:
+        logic.step(WORDS[count], 0, 0, s6, stby)
+        words.append(WORDS[count] | s6 << 6 | stby << 7)
+        expected.append(tuple(getattr(logic, name) for name in COMPARED))
+    print(f"replaying {len(words)} scripted words ({name}) in Icarus")
+    found = mismatches(expected, replay(tmp_path, words, registers))
+    assert not found, "\n".join(found[:20])
+
+    # The band holds at the end until the run, or for good with lock at the end
+    states = [row[COMPARED.index("state")] for row in expected]
+    first_change = states.index(logic_model.CHANGE, 30) if logic_model.CHANGE in states[30:] else None
+    assert first_change == change_at
+    if change_at is None:
+        assert logic.band == 7 and logic.dac == registers[1] and logic.lock
+
+
+def replayed(tmp_path, registers, sequence, name):
+    """The model's outputs on (dsm, s6, stby) words, checked against the RTL's."""
+    logic = logic_model.Logic(registers)
+    words, expected = [], []
+    for dsm, s6, stby in sequence:
+        logic.step(dsm, 0, 0, s6, stby)
+        words.append(dsm | s6 << 6 | stby << 7)
+        expected.append(tuple(getattr(logic, name) for name in COMPARED))
+    print(f"replaying {len(words)} scripted words ({name}) in Icarus")
+    found = mismatches(expected, replay(tmp_path, words, registers))
+    assert not found, "\n".join(found[:20])
+    return expected
+
+
+def column(rows, name):
+    return [row[COMPARED.index(name)] for row in rows]
+
+
+def raw_wake_script(code, after):
+    """wake_script with the words after the wake given as dsm words."""
+    registers, sequence = wake_script(code, [])
+    words = [(WORDS[count], s6, stby) for count, s6, stby in sequence]
+    return registers, words + [(word, 1, 0) for word in after]
+
+
+# Scripted words with the det_rst pattern or the band change that each must give
+SLEW_SCRIPTS = {
+    "wake, slew": raw_wake_script(128, [WORDS[0]] * 12 + [WORDS[2]] * 20),
+    "wake, slew onto the bottom": raw_wake_script(9, [WORDS[0]] * 30),
+    "preset, slew": ({0: 7, 1: 128, 5: 0x0E, 7: 0xC3},
+                     [(WORDS[2], 1, 0)] * 30 + [(WORDS[0], 1, 0)] * 12),
+    "band step, slew": ({0: 7, 1: 2, 5: 0x0E, 7: 0xC3},
+                        [(WORDS[2], 1, 0)] * 30 + [(WORDS[0], 1, 0)] * 9 + [(WORDS[2], 1, 0)] * 6
+                        + [(WORDS[4], 1, 0)] * 14),
+    "top edge": ({0: 7, 1: 255, 7: 0xC7}, [(word, 1, 0) for word in density_words(0.742, 60)]),
+    "bottom edge": ({0: 7, 1: 0, 7: 0xC7}, [(word, 1, 0) for word in density_words(0.258, 60)]),
+    "top edge after four updates": ({0: 7, 1: 255, 7: 0xC7},
+                                    [(word, 1, 0) for word in density_words(0.72, 48)
+                                     + density_words(0.742, 80)]),
+}
+
+
+@pytest.mark.parametrize("name", SLEW_SCRIPTS)
+def test_slew_clearing_and_window_edge_match_rtl(tmp_path, name):
+    registers, sequence = SLEW_SCRIPTS[name]
+    rows = replayed(tmp_path, registers, sequence, name)
+    states, resets, bands = column(rows, "state"), column(rows, "det_rst"), column(rows, "band")
+    # The wake comes on word 93, the first band change after the preset's on word 30 or later
+    if name == "wake, slew":
+        assert states[93] == logic_model.ACQUIRE
+        assert resets[94:106] == [0, 1, 0] * 4 and column(rows, "dac")[104] == 128 - 2 * 11
+    elif name == "wake, slew onto the bottom":
+        assert column(rows, "dac")[98] == 0 and resets[94:100] == [0, 1, 0, 0, 1, 0]
+        assert set(bands[93:]) == {7, 8}
+    elif name == "preset, slew":
+        assert set(resets[30:]) == {0} and column(rows, "dac")[-1] == 128 - 2 * 12
+    elif name == "band step, slew":
+        start = states.index(logic_model.ACQUIRE, states.index(logic_model.CHANGE, 30))
+        assert bands[start] == 8 and resets[start + 2:start + 14] == [1, 0, 0] * 4
+    elif name in ("top edge", "bottom edge"):
+        assert states.index(logic_model.CHANGE, 30) == 33 and bands[-1] == (6 if "top" in name else 8)
+    else:
+        assert set(bands[30:]) == {7} and logic_model.CHANGE not in states[30:]
+        assert column(rows, "lock")[-1] == 1
