@@ -378,8 +378,12 @@ This review added the corner ss_cold (ss models, 0.665 V, -40 C, capacitors
      - serious
      - Relock from every code within 16 of each DAC end. After a wake a DAC
        end steps the band only on an error confirmed outside the linear range.
-     - Not yet covered: the relock figure still starts from codes 8 and 247,
-       and the logic is unchanged.
+     - The relock row, from codes 0 to 16, 128 and 239 to 255 at the lowest,
+       middle and highest input after a 2% supply and a 10 C step either way,
+       ending only with lock held inside 5 ps for 64 cycles (``blocks`` bench,
+       model). Replay tests of the DAC-end rules against the RTL
+       (``tests/test_model_logic.py``); logic bench cases
+       ``wake_dac0/255_small/edge/beyond_drift`` at tt, ss and ff.
    * - DR37
      - ldv_dac steps backwards under threshold mismatch (7 to 106 codes over 8
        seeds at ss_cold, worst DNL -16.7 LSB).

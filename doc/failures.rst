@@ -827,3 +827,50 @@ At ss_cold with doubled wire loads the PFD bench reported an up pulse from the x
 comes before arm, although there was none. Its window opened at a fixed 2.73 ns, and the
 cycle's own up pulse fell through mid-supply only at 2.742 ns. The window now opens when that
 pulse has fallen to a tenth of the supply, which must happen before the extra x0 edge.
+
+Relock figure ended before a late band step
+-------------------------------------------
+
+The relock runs ended after 64 cycles inside 5 ps whether or not lock was high. At tt,
+band 15 at DAC 253 after a 2% supply fall read 11.39 ns, and the band stepped later, which
+took 344.11 ns (model, commit c3f3d47). A run now ends only once lock has been held inside
+the tolerance for 64 cycles.
+
+Band step on a wound-up run at a DAC end
+----------------------------------------
+
+With the acquisition gear confirming an end on 16 equal bits, a wake 3 tau_v past the top
+at tt stepped from band 12 to 11 and, on reaching band 11's top with -0.23 ps of error, on to
+band 10, because the 16 ones had been decided on the way in (logic bench,
+wake_dac255_beyond_drift_tt). A move that reaches an end now clears the integrators, and no
+run counts while det_rst is high.
+
+Locked loop stepped the band at the window edge
+-----------------------------------------------
+
+Locked at DAC 255 with 1.95 ps of error against a 2.03 ps window at tt, one update of 64
+counts with a carried code stepped the band. A locked loop now holds an end on every
+unsaturated update.
+
+Relock at the lock window's edge and after a band step
+------------------------------------------------------
+
+At ss from band 13, DAC 243 after a 2% supply drop the loop sat at DAC 255 with 2.13 ps of
+error. The sinc2 count read 57 to 64, so lock never held for 16 updates, and the band
+stepped on the first reading of 64, 58 cycles after the wake (200.88 ns, model, commit
+c3f3d47). From band 7, DAC 0 to 4 after a 2% rise, the band step landed about 18 ps away,
+and the integrators, wound up during the slew, kept the old sign about four cycles past
+zero, giving 5 to 7 ps of overshoot (102.6 to 123.2 ns). Three rules were tried on the
+committed parameters (model):
+
+- Clearing the integrators in every acquisition slew, with the edge rule below, gave 61.53,
+  89.55 and 12.44 ns at tt, ss and ff, but it changed the settling run of a preset, so the
+  small step of the model comparison at ss moved no code and seven tests failed.
+- The edge rule alone left 123.17 ns at ss.
+- The edge rule with clearing only after a wake or a band step from an end gives 61.53,
+  89.55 and 12.44 ns with cold lock unchanged (commit 2c2d2f5). This rule is kept.
+
+While lock is low, a DAC end now steps the band on an error beyond 15/16 of the window in
+the first four updates of a lock count. The acquisition slew after a wake or a band step
+from an end clears the integrators on every third cycle, and the word filled during the
+clear repeats the last move, so the slew keeps its 2 codes a cycle.
