@@ -1299,3 +1299,24 @@ Every pulse on up, upb, dn and dnb reaches its rail (101.6 to 103.0% with the dr
 overshoot), so the reset loop, whose delay sets the shortest pulse, needs no added delay
 element. With doubled wire loads the ratio is 0.989 at ff and 1.018 at ss_cold, and the
 shortest pulse is 28.12 and 46.10 ps.
+
+Relock from the DAC ends
+------------------------
+
+``python3 -m model.figures tests/cases/model_params_<corner>.json`` at commit 2c2d2f5 runs
+the relock figure from codes 0 to 16, 128 and 239 to 255 at the lowest, middle and highest
+input, each after a 2% supply and a 10 C step either way (105 starts and 420 runs a
+corner, about 18 s). On the committed parameters (model) relock takes 61.53, 89.55 and
+12.44 ns at tt, ss and ff. The worst cases start from band 15 at DAC 253 (1755.3 MHz,
+supply -2%, ending at band 14, DAC 211), band 13 at DAC 243 (1652.7 MHz, supply -2%,
+ending at band 12, DAC 192) and band 9 at DAC 0 (1607.2 MHz, supply +2%). Cold lock stays
+at 520.0, 470.0 and 525.0 ns, with no harmonic lock. The same figure over the logic of
+commit bbc5042 gives 211.93, 101.22 and 12.44 ns.
+
+A wider sweep outside the figure, with the lock point 0 to 1.98 tau_v past codes 0, 4, 251
+and 255 (1.5 minutes a corner), gave at most 87.2 ns at tt and 89.9 ns at ss. At ff, band 7
+at DAC 0 with 10.3 to 13.5 ps past it took 124.2 to 126.5 ns over two band steps, because
+the step from band 7 to 8 lands 27.9 ps away. That drift is beyond a 2% step at ff.
+
+The logic bench at commit 2c2d2f5 (2.2 minutes) fails 1 case in 91, the known
+tracking_response_0.1 (|H| 0.011 against 0.226). Its 18 wake cases from DAC 0 and 255 pass.
