@@ -1,24 +1,22 @@
 #!/usr/bin/env python3
-"""Build the kit's BSIM-CMG with a Newton step clamp, outside the repository
-
-The kit's compiled BSIM-CMG has no Newton limiting. This script copies the kit's
-Verilog-A into a build folder, adds a 0.3 V clamp ($limit) on the per-iteration
-change of V(gi,si) and V(di,si), and compiles it with openvaf. Limiting changes
-only the Newton iterates, never a converged solution. Point LEDVERN_OSDI at the
-result to run a bench with it; sign-off keeps the kit's build.
-"""
+"""Kit BSIM-CMG rebuilt with a Newton step clamp"""
 import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+# The clamp passes the first load of a transient through unlimited. ngspice's OSDI loader
+# keeps that load's charges as the charges at time zero, and the clamp's old value there
+# is a stale state slot (zero), so a clamped first load put a charge step on every node.
 CLAMP = """
     analog function real stepclamp;
         input vnew, vold, vstep;
         real vnew, vold, vstep;
         begin
-            if (vnew > vold + vstep)
+            if (analysis("ic"))
+                stepclamp = vnew;
+            else if (vnew > vold + vstep)
                 stepclamp = vold + vstep;
             else if (vnew < vold - vstep)
                 stepclamp = vold - vstep;
