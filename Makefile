@@ -8,9 +8,8 @@ LEAF_BENCHES := $(addprefix bench-,$(LEAVES)) bench-cosim_smoke
 RTL := rtl/ledvern_sync.sv rtl/ledvern_reset_sync.sv rtl/ledvern_regs.sv rtl/ledvern_interp.sv \
        rtl/ledvern_logic.sv
 VVP := build/logic/ledvern_cosim.vvp build/logic/ledvern_cosim_vcd.vvp
-# The kit's BSIM-CMG rebuilt with Newton limiting; every simulation loads it
+# The kit's BSIM-CMG rebuilt with Newton limiting, named in [spice] of the sign-off configuration
 MODEL := build/model/bsimcmg.osdi
-export LEDVERN_OSDI := $(CURDIR)/$(MODEL)
 
 .PHONY: all deps model logic detector loop loop-full line crossings test unit leaves signoff plots $(LEAF_BENCHES) clean
 

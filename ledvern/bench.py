@@ -71,7 +71,8 @@ class Run:
             self.netlist.write_text("\n".join(parts))
         self.hier = Path(args.hier).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
-        spice.spiceinit(self.folder)
+        model = spice.spiceinit(self.folder)
+        print(f"{name} bench runs in {self.folder} on {model}", flush=True)
 
     def yield_cores(self, when=""):
         """Lower this process's priority, and that of every simulation it starts after."""

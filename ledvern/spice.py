@@ -8,7 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ledvern.limits.toml"
-OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
+CONFIG = ROOT / "signoff" / "ledvern.toml"
+KIT_OSDI = "asap7/models/osdi/bsimcmg.osdi"
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 KIT_CELLS = "asap7/netlist/asap7sc7p5t_28_R.sp"
 
@@ -107,12 +108,45 @@ def kit_cell(name):
     return "\n".join(out) + "\n"
 
 
+def model_build(config=CONFIG, environ=None, root=ROOT):
+    """The compiled BSIM-CMG named by the sign-off configuration's [spice] osdi key.
+
+    A relative name is taken from the project's root, as sign-off takes it. Outside
+    sign-off, LEDVERN_OSDI can name another build to compare with.
+    """
+    environ = os.environ if environ is None else environ
+    override = environ.get("LEDVERN_OSDI")
+    if override and not environ.get("SIGNOFF_DIR"):
+        path = Path(override)
+    else:
+        try:
+            with open(config, "rb") as handle:
+                table = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as exc:
+            raise SimError(f"cannot read the model build from {config}: {exc}") from exc
+        names = table.get("spice", {}).get("osdi")
+        if names is None:
+            path = pdk_root() / KIT_OSDI
+        else:
+            if isinstance(names, str):
+                names = [names]
+            if len(names) != 1:
+                raise SimError(f"{config} names {len(names)} model builds in [spice] osdi, not one")
+            name = names[0].replace("$PDK_ROOT", str(pdk_root()))
+            if "$" in name or "*" in name:
+                raise SimError(f"{config}: cannot resolve the model build {names[0]}")
+            path = Path(name)
+            if not path.is_absolute():
+                path = Path(root) / path
+    if not path.is_file():
+        raise SimError(f"the model build {path} is missing (make model)")
+    return path.resolve()
+
+
 def spiceinit(folder):
-    # LEDVERN_OSDI names a model build with Newton limiting (scripts/clamped_model.py)
-    model = Path(os.environ.get("LEDVERN_OSDI") or pdk_root() / "asap7/models/osdi/bsimcmg.osdi")
-    if not model.is_file():
-        raise SimError(f"the model build {model} is missing (make model)")
+    model = model_build()
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {model}\n")
+    return model
 
 
 def prepare(deck_text, folder, settings=None, header_path=None, netlist_path=None,
@@ -211,7 +245,7 @@ def main(argv=None):
     name = Path(args.deck).stem
     out = (Path(args.out) if args.out else ROOT / "build" / "bench" / name / args.corner).resolve()
     deck = prepare(Path(args.deck).read_text(), out, settings, kit_cells=args.kit_cell)
-    print(f"running {args.deck} at {args.corner} in {out}", flush=True)
+    print(f"running {args.deck} at {args.corner} in {out} on {model_build()}", flush=True)
     try:
         text = run(deck)
     except SimError as exc:
