@@ -61,7 +61,7 @@ def main():
                             capture_output=True, text=True)
     if result.returncode != 0 or not (target / "bsimcmg.osdi").is_file():
         raise SystemExit(f"FAIL: openvaf: {result.stderr[-400:]}")
-    print(f"LEDVERN_OSDI={target / 'bsimcmg.osdi'}")
+    print(f"built {target / 'bsimcmg.osdi'}")
     return 0
 
 
