@@ -407,7 +407,11 @@ This review added the corner ss_cold (ss models, 0.665 V, -40 C, capacitors
      - Remove the difference to within 0.1% on every leaf bench at tt, or
        sign off on the kit's build and mend the -40 C convergence in the
        decks.
-     - Not yet covered: every bench still loads the rebuilt model.
+     - Leaf benches at tt on the kit's build and on the corrected build, with
+       ``ldv_bias`` on both at a 2 ps step (runs record, "Model build against
+       the kit's", commit 325b2a8). ``tests/test_model_build.py`` fails a build
+       that clamps the first load of a transient. Leaf, line and blocks benches
+       at ff and ss_cold on the corrected build (commit 3ffe569).
    * - DR40
      - The recorded cause of the ss_cold crossing failure did not hold. The
        pump and integrator benches failed at their standby operating point at

@@ -116,14 +116,33 @@ iref", and the ``ldv_pi`` operating point failed. The named node is only the
 first unknown of the matrix. The cause is the kit's compiled BSIM-CMG, whose
 Verilog-A has no Newton limiting: across a fast edge a Newton update overshoots
 to hundreds of volts, the gate tunnelling current reaches 1e36 A, and ngspice
-never recovers. Eight devices of ``ldv_inbuf`` driven by an ideal pulse show it
-at ff with a 4 ps step. Solver options (KLU, gear, itl4, rshunt, cshunt, the
-tolerances) do not help. ``scripts/clamped_model.py`` rebuilds the kit's
-Verilog-A with a 0.3 V per-iteration clamp on Vgs and Vds, which changes only
-the Newton iterates. With it the detector deck runs at 8 ps at ff and tt, where
-the kit's build stops at 4 ps (ff) and 6 ps (tt), and ``ldv_pi`` and the line
-decks find their operating points at ff. Every simulation of the project loads
-that build.
+never recovers. Solver options (KLU, gear, itl4, rshunt, cshunt, the tolerances)
+do not help. On the kit's build the ``ldv_bias`` bench also stops at tt, 3.85 ns
+into its start-up, and ``ldv_bias``, ``ldv_stage`` and ``ldv_pi`` fail at ff and
+ss_cold (leaf benches, commits 325b2a8 and 3ffe569).
+
+``scripts/clamped_model.py`` rebuilds the kit's Verilog-A with a $limit on
+V(gi,si) and V(di,si) that keeps each Newton iterate within 0.3 V of the last.
+Its first form made the ``ldv_stage`` delays 0.6 to 1.0% longer than the kit's
+build at tt (band 0 rise 36.20 against 35.97 ps) at any step and tolerance
+(design review, DR39). The clamp acted on the first load of each transient as
+well. ngspice's OSDI loader keeps the charges of that load as the charges at
+time zero, and the clamp's old value there is a state slot that still holds
+zero, so every device with more than 0.3 V on its gate or drain was charged as
+if it had 0.3 V. In the stage bench vsn fell by 7 mV and vsp rose by 11 mV
+within 10 ps and took about 1 ns to recover, inside the window where the delays
+are read. A clamp of 100 V, and a clamp on Vds alone, gave the kit's delays to
+every printed digit, and a clamp on Vgs alone gave the whole difference.
+
+The clamp now passes the value through when analysis("ic") is true, which
+ngspice sets for that first load alone. The rebuilt model then gives the kit's
+figures on every leaf bench at tt within 0.1%, apart from standby currents of a
+few nanoamperes and figures near zero (runs record, "Model build against the
+kit's"). ``tests/test_model_build.py`` holds a gate at the supply through 1 Mohm
+and fails a build whose first load is clamped. The loader also hands the clamp a
+stale old value at the first iteration of every time point. That changes only
+the iterates, and in a trace of ``ldv_stage`` no time point ended on a clamped
+load. Every figure recorded before commit 325b2a8 was made on the first form.
 
 Acquisition gear over a tenth of its update rate
 ------------------------------------------------

@@ -1320,3 +1320,317 @@ the step from band 7 to 8 lands 27.9 ps away. That drift is beyond a 2% step at 
 
 The logic bench at commit 2c2d2f5 (2.2 minutes) fails 1 case in 91, the known
 tracking_response_0.1 (|H| 0.011 against 0.226). Its 18 wake cases from DAC 0 and 255 pass.
+
+Model build against the kit's
+-----------------------------
+
+Every leaf bench was run at tt on the kit's compiled BSIM-CMG and on the build that
+``make model`` makes at commit 325b2a8, whose clamp leaves the first load of a transient
+unlimited (``python3 -m ledvern.spice benches/<leaf>.sp --corner tt`` with ``LEDVERN_OSDI``
+naming each build, schematic, cells of commit bbc5042). The ``ldv_bias`` bench stops on the
+kit's build 3.85 ns into its start-up, so both builds were run on a copy of its deck with the
+start-up's maximum step at 2 ps, and its rows come from that copy. The kit's runs took 10.3
+bench-minutes and the corrected build's 12.7.
+
+Fourteen of the 282 figures differ by more than 0.1%. The loaded bias means of ``ldv_bias``
+agree to every digit, but its shifts subtract the DC sweep's point at 10 uA, where the kit's
+solution stopped 160 uV (vbn) and 200 uV (vbp) away inside ngspice's default tolerance. At
+reltol 1e-6 both builds give 0.366851 and 0.321266 V there. The standby currents are read
+after 23 ns of standby. The kit's standby operating point fails gmin stepping and is found by
+source stepping, up to 90 uV away on the DAC's slow nodes. With gminsteps=0 both builds take
+source stepping, and ``ldv_stage`` then gives 0.39700 and 0.39711 nA, while the kit's own line
+standby current in ``ldv_dac`` moves from 2.542 to 2.883 nA with that option alone. The rest
+are figures near zero: the DTC path mismatch is 1 fs apart (-0.056525 and -0.0565 ps at reltol
+1e-5), and the pump's offset 0.05 fs apart.
+
+At ff and ss_cold the corrected build passed every leaf bench (14.6 and 23.9 bench-minutes,
+commit 3ffe569) and the line bench (1.1 and 1.3 minutes), while the kit's build failed
+``ldv_bias``, ``ldv_stage`` and ``ldv_pi`` at both corners and ``ldv_pfd`` at ff. The blocks
+bench ran every deck at both corners and stopped on the detector's model fit.
+
+===========  ===========================  ============  ===============  ==============
+Leaf         Figure                       Kit build     Corrected build  Difference (%)
+===========  ===========================  ============  ===============  ==============
+ldv_bias     n_unit_vds150m_ua_iref8      1.84388       1.84388          0
+             n_unit_vddv_ua_iref8         2.11167       2.11167          0
+             n_4unit_vds150m_ua_iref8     7.37551       7.37551          0
+             n_4unit_vddv_ua_iref8        8.44669       8.44669          0
+             p_unit_vds150m_ua_iref8      1.80811       1.80811          0
+             p_unit_vddv_ua_iref8         2.17675       2.17675          0
+             p_4unit_vds150m_ua_iref8     7.23245       7.23245          0
+             p_4unit_vddv_ua_iref8        8.70699       8.70699          0
+             n_unit_vds150m_ua_iref10     2.27069       2.26971          -0.043
+             n_unit_vddv_ua_iref10        2.59666       2.59564          -0.039
+             n_4unit_vds150m_ua_iref10    9.08275       9.07886          -0.043
+             n_4unit_vddv_ua_iref10       10.3866       10.3825          -0.039
+             p_unit_vds150m_ua_iref10     2.23087       2.22964          -0.055
+             p_unit_vddv_ua_iref10        2.68565       2.68491          -0.028
+             p_4unit_vds150m_ua_iref10    8.92348       8.91857          -0.055
+             p_4unit_vddv_ua_iref10       10.7426       10.7396          -0.028
+             n_unit_vds150m_ua_iref12     2.68809       2.68809          0
+             n_unit_vddv_ua_iref12        3.07187       3.07187          0
+             n_4unit_vds150m_ua_iref12    10.7524       10.7524          0
+             n_4unit_vddv_ua_iref12       12.2875       12.2875          0
+             p_unit_vds150m_ua_iref12     2.64171       2.6417           <0.001
+             p_unit_vddv_ua_iref12        3.18756       3.18756          0
+             p_4unit_vds150m_ua_iref12    10.5668       10.5668          0
+             p_4unit_vddv_ua_iref12       12.7502       12.7502          0
+             vbn_v                        0.367012      0.366852         -0.044
+             vbp_v                        0.321066      0.321266         +0.062
+             power_uw                     34.5229       34.5169          -0.017
+             vbn_loaded_v                 0.366851      0.366851         0
+             vbp_loaded_v                 0.321266      0.321266         0
+             vbn_ripple_mv                0.957694      0.957797         +0.011
+             vbp_ripple_mv                1.12308       1.12308          0
+             vbn_shift_mv                 -0.160754     -0.000350936     +99.782
+             vbp_shift_mv                 0.200747      0.000210895      -99.895
+             vbn_settle_10mv_ns           8.145         8.145            0
+             vbp_settle_10mv_ns           4.7275        4.7275           0
+ldv_inbuf    tp1                          1.26308e-09   1.26308e-09      0
+             tp2                          1.76308e-09   1.76308e-09      0
+             clock_mhz                    2000          2000             0
+             out_delay_rise_ps            10.0905       10.0905          0
+             out_delay_fall_ps            10.4352       10.4352          0
+             clk_cmp_delay_ps             23.6934       23.6934          0
+             out_r                        1.27317e-09   1.27317e-09      0
+             out_f                        1.523e-09     1.523e-09        0
+             in_r                         1.26308e-09   1.26308e-09      0
+             in_f                         1.51256e-09   1.51256e-09      0
+             cmp_r                        1.03625e-09   1.03625e-09      0
+             cmp_f                        1.28689e-09   1.28689e-09      0
+             duty_clk_in_pct              49.8962       49.8962          0
+             duty_out_pct                 49.965        49.965           0
+             duty_clk_cmp_pct             50.1268       50.1268          0
+             r20                          1.27124e-09   1.27124e-09      0
+             r80                          1.27537e-09   1.27537e-09      0
+             f80                          1.02112e-09   1.02112e-09      0
+             f20                          1.02481e-09   1.02481e-09      0
+             c20                          1.03178e-09   1.03178e-09      0
+             c80                          1.04417e-09   1.04417e-09      0
+             g80                          1.28263e-09   1.28263e-09      0
+             g20                          1.29201e-09   1.29201e-09      0
+             out_rise_20_80_ps            4.129         4.129            0
+             out_fall_80_20_ps            3.695         3.695            0
+             clk_cmp_rise_20_80_ps        12.387        12.387           0
+             clk_cmp_fall_80_20_ps        9.382         9.382            0
+             power_uw                     4.21098       4.21098          0
+ldv_stage    vsn_v                        0.385329      0.385329         0
+             vsp_v                        0.296712      0.296712         0
+             band0_rise_ps                35.971        35.971           0
+             band0_fall_ps                35.1517       35.1517          0
+             band15_rise_ps               83.9004       83.9004          0
+             band15_fall_ps               78.2142       78.2142          0
+             running_ua                   24.8405       24.8405          0
+             standby_ua                   0.000397708   0.000382316      -3.870
+             standby_pct                  0.00160105    0.00153908       -3.871
+ldv_dac      vsn_c0_v                     0.371432      0.371432         0
+             vsn_c128_v                   0.385328      0.385328         0
+             vsn_c255_v                   0.397231      0.397231         0
+             vsp_c0_v                     0.315208      0.315208         0
+             vsp_c128_v                   0.296712      0.296712         0
+             vsp_c255_v                   0.280736      0.280736         0
+             delay_c0_ps                  73.5988       73.5988          0
+             delay_c128_ps                59.6773       59.6773          0
+             delay_c255_ps                51.8662       51.8662          0
+             range_pct                    29.5285       29.5285          0
+             quiescent_ua                 141.052       141.052          0
+             standby_ua                   0.573985      0.57398          -0.001
+             standby_pct                  0.406933      0.406929         -0.001
+             vbn_shift_mv                 -0.0215       -0.0215          0
+             line_standby_ua              0.00254235    0.00245833       -3.305
+ldv_tapbuf   tp1                          8.83396e-10   8.83418e-10      +0.002
+             tp2                          1.38353e-09   1.38355e-09      +0.001
+             clock_mhz                    1999.45       1999.47          +0.001
+             out_delay_rise_ps            17.8149       17.8155          +0.003
+             out_delay_fall_ps            18.135        18.1359          +0.005
+             aux_shift_rise_ps            -1e-05        0                +100.000
+             aux_shift_fall_ps            0             0                0
+             aux_delay_heavy_ps           32.0608       32.061           +0.001
+             r20                          1.39851e-09   1.39852e-09      +0.001
+             r80                          1.40464e-09   1.40466e-09      +0.001
+             f80                          1.14098e-09   1.14099e-09      +0.001
+             f20                          1.1465e-09    1.14652e-09      +0.002
+             a20                          1.41288e-09   1.41289e-09      +0.001
+             a80                          1.42004e-09   1.42005e-09      +0.001
+             t20                          1.37206e-09   1.37207e-09      +0.001
+             t80                          1.39465e-09   1.39467e-09      +0.001
+             out_rise_20_80_ps            6.137         6.137            0
+             out_fall_80_20_ps            5.527         5.527            0
+             aux_rise_20_80_ps            7.159         7.159            0
+             tap_rise_20_80_ps            22.592        22.595           +0.013
+             power_heavy_uw               4.29553       4.29558          +0.001
+             power_light_uw               3.06291       3.06291          0
+ldv_outbuf   pulses                       9             9                0
+             trise                        9.0061e-09    9.0061e-09       0
+             tfall                        9.21555e-09   9.21555e-09      0
+             min_width_ps                 208.904       208.904          0
+             max_width_ps                 209.453       209.453          0
+             min_width_per_t              0.501369      0.501369         0
+             tclk                         2.73346e-09   2.73346e-09      0
+             tout                         2.75634e-09   2.75634e-09      0
+             tr20                         2.75016e-09   2.75016e-09      0
+             tr80                         2.76405e-09   2.76405e-09      0
+             tf80                         2.95898e-09   2.95898e-09      0
+             tf20                         2.97298e-09   2.97298e-09      0
+             clk_to_out_ps                22.881        22.881           0
+             rise_20_80_ps                13.896        13.896           0
+             fall_80_20_ps                13.998        13.998           0
+             power_enabled_2ghz_uw        7.50493       7.50493          0
+             power_gated_2ghz_uw          1.44591       1.44591          0
+ldv_vdtc     e0                           2.18231e-09   2.18231e-09      0
+             e8                           2.18027e-09   2.18027e-09      0
+             t0e                          6.35347e-10   6.35347e-10      0
+             r1                           6.7458e-10    6.74581e-10      <0.001
+             r2                           6.83861e-10   6.83862e-10      <0.001
+             skew_bit_low_ps              5.9128        5.9137           +0.015
+             skew_bit_high_ps             -2.033        -2.032           +0.049
+             vernier_step_ps              3.9729        3.97285          -0.001
+             path_mismatch_ps             -0.0601       -0.05915         +1.581
+             latency_ps                   42.963        42.9631          <0.001
+             x0_rise_ps                   9.2815        9.2816           +0.001
+             checks_passed                1             1                0
+ldv_pfd      ur                           2.1491e-09    2.1491e-09       0
+             uf                           2.18156e-09   2.18156e-09      0
+             dr                           2.13925e-09   2.13925e-09      0
+             df                           2.18226e-09   2.18226e-09      0
+             width_diff_plus10_ps         10.672        10.682           +0.094
+             width_diff_zero_ps           0.019         0.019            0
+             width_diff_minus10_ps        -10.55        -10.55           0
+             min_pulse_ps                 34.096        34.096           0
+             pulse_end_after_input_ps     83.172        83.176           +0.005
+             u4r                          2.64875e-09   2.64875e-09      0
+             d4r                          2.66913e-09   2.66913e-09      0
+             extra_edge_pair_ps           20.388        20.388           0
+             checks_passed                1             1                0
+ldv_cp       dap                          0.329529      0.32953          <0.001
+             dan                          0.347189      0.347191         +0.001
+             dbp                          0.267431      0.26743          <0.001
+             dbn                          0.378422      0.378423         <0.001
+             ca                           0.267431      0.26743          <0.001
+             cb                           0.378422      0.378423         <0.001
+             step_up10_mv                 15.6515       15.6518          +0.002
+             step_equal_mv                -0.000283333  -0.0002          +29.412
+             step_down10_mv               -15.5551      -15.5554         -0.002
+             gain_mv_per_ps               1.56033       1.56036          +0.002
+             offset_ps                    -0.000181585  -0.000128176     +29.413
+             v1_common_mode               0.33709       0.337089         <0.001
+             checks_passed                1             1                0
+             quiescent_ua                 5.71149       5.71149          0
+             standby_ua                   -2.62604e-05  -2.60844e-05     +0.670
+             standby_pct                  -0.000459781  -0.0004567       +0.670
+             vbn_shift_mv                 -0.0433       -0.0433          0
+ldv_int2     ap                           0.329473      0.329474         <0.001
+             an                           0.353996      0.353998         +0.001
+             bp                           0.321359      0.321359         0
+             bn                           0.359313      0.359314         <0.001
+             r0p                          0.33977       0.339769         <0.001
+             r0n                          0.3401        0.340099         <0.001
+             v1_step_up3_mv               4.86907       4.8691           +0.001
+             v1_step_down3_mv             -4.8381       -4.8381          0
+             gain_per_cycle_pos           0.606224      0.606221         <0.001
+             gain_per_cycle_neg           0.60469       0.604689         <0.001
+             reset_residue_mv             0.3297        0.3297           0
+             checks_passed                1             1                0
+             quiescent_ua                 9.56643       9.56643          0
+             standby_ua                   0.000972888   0.00097302       +0.014
+             standby_pct                  0.0101698     0.0101712        +0.014
+             vbn_shift_mv                 -0.0433       -0.0433          0
+ldv_cmp      bit                          1.79672e-07   1.79688e-07      +0.009
+             flip_cycle                   16            16               0
+             weight_ratio                 2.0625        2.0625           0
+             tclk                         8.36553e-09   8.36553e-09      0
+             tout                         8.42495e-09   8.42495e-09      0
+             clk_to_dout_ps               59.425        59.426           +0.002
+             checks_passed                1             1                0
+ldv_des4     c4_rise1                     1.02799e-09   1.02799e-09      0
+             f2400_clk4_first_ps          161.325       161.325          0
+             c4_first                     3.028e-09     3.028e-09        0
+             c4_last                      5.028e-09     5.028e-09        0
+             c4_fall                      4.02444e-09   4.02444e-09      0
+             f2400_clk4_ratio             4.00013       4.00013          0
+             f2400_clk4_duty_pct          49.7864       49.7864          0
+             f2400_power_uw               3.79338       3.7934           +0.001
+             tk                           1.12157e-08   1.12157e-08      0
+             bit                          0.699891      0.699891         0
+             f2400_stable_before_t4       0.364199      0.364199         0
+             f2400_stable_after_t4        0.371303      0.371303         0
+             f2400_pattern_offset         1             1                0
+             f1600_clk4_first_ps          202.991       202.991          0
+             f1600_clk4_ratio             4.00008       4.00008          0
+             f1600_clk4_duty_pct          49.8576       49.8576          0
+             f1600_power_uw               2.54483       2.54484          <0.001
+             f1600_stable_before_t4       0.3666        0.3666           0
+             f1600_stable_after_t4        0.372536      0.372536         0
+             f1600_pattern_offset         1             1                0
+             f2000_clk4_first_ps          177.991       177.991          0
+             f2000_clk4_ratio             3.99999       3.99999          0
+             f2000_clk4_duty_pct          49.8221       49.822           <0.001
+             f2000_power_uw               3.1912        3.1912           0
+             checks_passed                1             1                0
+ldv_sampler  te1                          7.3393e-10    7.3393e-10       0
+             te2                          1.23393e-09   1.23393e-09      0
+             tca                          1.23395e-09   1.23395e-09      0
+             tc                           1.23393e-09   1.23393e-09      0
+             t3                           1.22382e-09   1.22382e-09      0
+             t4                           1.22332e-09   1.22332e-09      0
+             t5                           1.23382e-09   1.23382e-09      0
+             f2400_d_rise_before_clk_ps   10.129        10.129           0
+             f2400_d_fall_before_clk_ps   10.609        10.609           0
+             f2400_d_mid_before_clk_ps    0.105         0.105            0
+             tc1                          2.33953e-10   2.33952e-10      <0.001
+             tq1                          2.62037e-10   2.62036e-10      <0.001
+             tq3                          2.62062e-10   2.6206e-10       -0.001
+             f2400_clk_to_q_ps            28.0849       28.0834          -0.005
+             f2400_clk_to_q_near_edge_ps  28.1092       28.1078          -0.005
+             tc2                          7.33949e-10   7.33949e-10      0
+             te                           2.73393e-09   2.73393e-09      0
+             q5v                          0.698697      0.698697         0
+             f2400_mid_edge_off_rail_mv   1.3097        1.3099           +0.015
+             tp0                          7.3393e-10    7.3393e-10       0
+             tp1                          2.73393e-09   2.73393e-09      0
+             f2400_power_each_uw          1.2472        1.24724          +0.003
+             f2000_d_rise_before_clk_ps   10.129        10.129           0
+             f2000_d_fall_before_clk_ps   10.609        10.609           0
+             f2000_d_mid_before_clk_ps    0.105         0.105            0
+             f2000_clk_to_q_ps            28.0848       28.0834          -0.005
+             f2000_clk_to_q_near_edge_ps  28.1092       28.1078          -0.005
+             f2000_mid_edge_off_rail_mv   1.3082        1.3084           +0.015
+             f2000_power_each_uw          1.0473        1.04733          +0.003
+             checks_passed                1             1                0
+ldv_pi       vbn_v                        0.366851      0.366851         0
+             tref                         1.02682e-09   1.02682e-09      0
+             tout                         1.7226e-09    1.7226e-09       0
+             tcell                        1.69955e-09   1.69955e-09      0
+             tap_lo                       1.02411e-09   1.02411e-09      0
+             tap_hi                       1.03022e-09   1.03022e-09      0
+             spacing_err_ps               2.218         2.218            0
+             spacing_err_cell_ps          2.517         2.516            -0.040
+             step_min_ps                  13.765        13.765           0
+             step_max_ps                  17.843        17.843           0
+             latency_ps                   209.696       209.696          0
+             power_uw                     30.365        30.365           0
+             tap_edge_ps                  6.112         6.112            0
+             quiescent_ua                 38.3503       38.3503          0
+             standby_ua                   0.00777105    0.00780329       +0.415
+             standby_pct                  0.0202633     0.0203474        +0.415
+             vbn_shift_mv                 -0.0216       -0.0215          +0.463
+cosim_smoke  band_preset                  5             5                0
+             dac_preset                   200           200              0
+             lock_preset                  1             1                0
+             enable_preset                1             1                0
+             tail_preset                  1             1                0
+             dac_ones                     244           244              0
+             lock_ones                    0             0                0
+             status_word                  64            64               0
+             band_end                     4             4                0
+             calfail_end                  0             0                0
+             band_preset_code             5             5                0
+             dac_preset_code              200           200              0
+             lock_before_ones             1             1                0
+             enable_before_ones           1             1                0
+             tail_enable_before_ones      1             1                0
+             dac_after_ones_code          244           244              0
+             dac_rise_codes               44            44               0
+             lock_after_ones              0             0                0
+             band_after_dac_end           4             4                0
+===========  ===========================  ============  ===============  ==============

@@ -74,12 +74,18 @@ Rows with no figure here (jitter, interpolated spacing, interpolator glitches,
 mismatch, the logic's flow) are not built yet and are listed in
 `signoff/pending`.
 
-Every simulation of the command benches loads the kit's BSIM-CMG rebuilt with
-Newton limiting (`scripts/clamped_model.py`, `make model`). The kit's compiled
-model has none, so a fast edge at -40 C sends a Newton iterate to hundreds of
-volts and ngspice stops with a time step too small. Note that the rebuilt model
-is not neutral: it makes ldv_stage's delays 0.6 to 1.0% longer than the kit's
-build at tt (design review, DR39), and the cause has not been found.
+Every simulation loads the kit's BSIM-CMG rebuilt with a Newton step clamp. `make model`
+builds it into `build/model` with `scripts/clamped_model.py`, and the sign-off configuration
+names it in its `[spice]` table. The benches take the build from there, so a bench you run by
+hand loads the same file as sign-off. To compare with another build, set `LEDVERN_OSDI` to it
+outside sign-off. Sign-off ignores that variable.
+
+The kit's own build has no Newton limiting. Transients on it stop with a time step too small
+at -40 C, and the bias leaf's start-up stops even at tt. The clamp keeps each Newton iterate of
+Vgs and Vds within 0.3 V of the last one. It is left out at the first load of each transient,
+because ngspice keeps that load's charges as the charges at time zero. On every leaf bench at
+tt the rebuilt model gives the kit's figures within 0.1%, apart from standby currents of a few
+nanoamperes and figures near zero (`doc/runs.rst`, "Model build against the kit's").
 
 ## Getting started
 
