@@ -28,9 +28,9 @@ N36 vref tail_off vss vss nmos_rvt l=20n nfin=1 $ one fin, only holds vref at vs
 * vbp, which is left unconnected here.
 N5 ct vbn_gated ctm vss nmos_rvt l=20n nfin=4 $ two-unit tail
 N6 ctm vbn_gated vss vss nmos_rvt l=20n nfin=4 $ stacked with N5 for flicker
-N7 vdd v1p ct vss nmos_lvt l=20n nfin=1 $ lvt for headroom at a 0.35 V input
-N8 vdd v1n ct vss nmos_lvt l=20n nfin=1 $ matches N7
-N9 vcp vref ct vss nmos_lvt l=20n nfin=2 $ the two one-fin sense devices in parallel, so balance sits at vref
+N7 vdd v1p ct vss nmos_slvt l=20n nfin=1 $ slvt, so the tail keeps about 90 mV at ss_cold (lvt left it 30 mV, and v1 stayed about 0.1 V under vref)
+N8 vdd v1n ct vss nmos_slvt l=20n nfin=1 $ matches N7
+N9 vcp vref ct vss nmos_slvt l=20n nfin=2 $ the two one-fin sense devices in parallel, so balance sits at vref
 N10 vcp vcp cpm vdd pmos_rvt l=20n nfin=2 $ unit diode, 2.5 uA in balance
 N11 cpm vcp vdd vdd pmos_rvt l=20n nfin=2 $ stacked with N10
 Ccm vcp vss {5e-15*cap_scale} $ slows the common-mode loop well below the pulse rate

@@ -22,16 +22,16 @@ N32 vref tail_off vss vss nmos_rvt l=20n nfin=1 $ one fin, only holds vref at vs
 * v1p drives the v2n side, so a positive v1 raises v2p - v2n.
 N5 gt vbn_gated gtm vss nmos_rvt l=20n nfin=4 $ two-unit tail, 5 uA
 N6 gtm vbn_gated vss vss nmos_rvt l=20n nfin=4 $ stacked with N5 for flicker
-N7 v2n v1p gt vss nmos_lvt l=20n nfin=2 $ lvt for headroom at a 0.35 V input
-N8 v2p v1n gt vss nmos_lvt l=20n nfin=2 $ matches N7
+N7 v2n v1p gt vss nmos_slvt l=20n nfin=2 $ slvt, so the tail keeps about 90 mV at ss_cold (lvt left it 5 to 15 mV and the gain fell to 0.09)
+N8 v2p v1n gt vss nmos_slvt l=20n nfin=2 $ matches N7
 N9 lp1 vcp vdd vdd pmos_rvt l=20n nfin=2 $ unit loads, half the tail each
 N10 v2p vcp lp1 vdd pmos_rvt l=20n nfin=2 $ stacked with N9
 N11 ln1 vcp vdd vdd pmos_rvt l=20n nfin=2 $ same as N9
 N12 v2n vcp ln1 vdd pmos_rvt l=20n nfin=2 $ stacked with N11
 
 * integrate on the second capacitors
-* gm over 40 fF integrates v1 with a gain near 0.64 a cycle at 2 GHz tt, which puts the
-* second-order loop coefficient a2 k / a1 near 0.32.
+* gm over 40 fF integrates v1 with a gain near 0.65 a cycle at 2 GHz tt (0.45 at ss and 0.62
+* at ss_cold), which puts the second-order loop coefficient a2 k / a1 near 0.32.
 C2p v2p vss {40e-15*cap_scale}
 C2n v2n vss {40e-15*cap_scale}
 
@@ -40,9 +40,9 @@ C2n v2n vss {40e-15*cap_scale}
 * In standby vcp is pulled to vdd, so the loads cannot feed the integrator nodes.
 N13 ct vbn_gated ctm vss nmos_rvt l=20n nfin=4 $ two-unit tail
 N14 ctm vbn_gated vss vss nmos_rvt l=20n nfin=4 $ stacked with N13 for flicker
-N15 vdd v2p ct vss nmos_lvt l=20n nfin=1 $ unit sense, light load on v2p
-N16 vdd v2n ct vss nmos_lvt l=20n nfin=1 $ matches N15
-N17 vcp vref ct vss nmos_lvt l=20n nfin=2 $ the two one-fin sense devices in parallel, so balance sits at vref
+N15 vdd v2p ct vss nmos_slvt l=20n nfin=1 $ unit sense, light load on v2p, slvt for the tail's headroom as N7
+N16 vdd v2n ct vss nmos_slvt l=20n nfin=1 $ matches N15
+N17 vcp vref ct vss nmos_slvt l=20n nfin=2 $ the two one-fin sense devices in parallel, so balance sits at vref
 N18 vcp vcp cpm vdd pmos_rvt l=20n nfin=2 $ unit diode mirrored by the loads
 N19 cpm vcp vdd vdd pmos_rvt l=20n nfin=2 $ stacked with N18
 N33 vcp tail_en vdd vdd pmos_rvt l=20n nfin=1 $ one fin, holds the loads off in standby
