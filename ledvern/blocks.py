@@ -609,7 +609,7 @@ def detector_samples(data, level, period, tap0_edges):
 class DetectorFit:
     """The linear deck's regression: step, offset and integrator gains, with the step's
     standard error, and the comparator's weight ratio, integrator 1's leak (with its
-    standard error) and the clip levels once fitted."""
+    standard error), the pump's large-signal gains and the clip levels once fitted."""
     tau: float
     offset: float
     gain1: float
@@ -618,6 +618,7 @@ class DetectorFit:
     leak: float = 0.0
     leak_error: float = 0.0
     ratio: float = 1.0
+    pump_gains: tuple = (1.0, 1.0)
     saturation: tuple = None
 
     @property
@@ -630,7 +631,7 @@ class DetectorFit:
         return np.asarray(v1) / self.gain1, np.asarray(v2) / (self.gain1 * self.gain2)
 
     def model(self):
-        return Detector(self.tau, self.offset, self.saturation, self.weights, self.leak)
+        return Detector(self.tau, self.offset, self.saturation, self.weights, self.leak, self.pump_gains)
 
 
 def comparator_ratio(v1, v2, bits, misses=0.1, grid=RATIO_GRID):
@@ -722,15 +723,15 @@ def fit_detector(differences, v1, v2, bits, linear):
     return DetectorFit(float(tau), float(shift / gain1), float(gain1), float(gain2), spread)
 
 
-def fit_leak(v1, bits, segments):
-    """Share of its state that integrator 1 loses each cycle, and its standard error,
-    from the held cycles of saturated segments.
+def held_regression(v1, bits, segments):
+    """Regression of integrator 1's increments in the held cycles of saturated segments.
 
     In a segment held at one dT whose bits stay at its sign, the pump adds the same
-    step each cycle, so integrator 1's increments fall on a line against its last
-    state whose slope is minus the leak. The segments share the slope and each has its
-    own step. The first cycle of a segment and every cycle after an opposite bit are
-    left out.
+    step each cycle, so the increments fall on a line against the last state whose
+    slope is minus the leak. The segments share the slope and each has its own step.
+    The first cycle of a segment and every cycle after an opposite bit are left out.
+    Returns the step of each segment and the slope, in the units of v1, and the
+    slope's standard error.
     """
     v1, bits = np.asarray(v1, dtype=float), np.asarray(bits)
     if v1.ndim != 1 or bits.shape != v1.shape or not np.all(np.isfinite(v1)):
@@ -757,15 +758,47 @@ def fit_leak(v1, bits, segments):
         raise measure.MeasureError("integrator 1 does not move enough in the held cycles to give its leak")
     increments = v1[rows] - v1[before]
     coefficients, *_ = np.linalg.lstsq(basis, increments, rcond=None)
-    leak = -float(coefficients[-1])
     spread = 0.0
     if len(rows) > basis.shape[1]:
         residual = increments - basis @ coefficients
         covariance = float(residual @ residual) / (len(rows) - basis.shape[1]) * np.linalg.inv(basis.T @ basis)
         spread = float(np.sqrt(max(covariance[-1, -1], 0.0)))
+    return coefficients[:-1], float(coefficients[-1]), spread
+
+
+def fit_leak(v1, bits, segments):
+    """Share of its state that integrator 1 loses each cycle, and its standard error,
+    from the held cycles of saturated segments (held_regression)."""
+    _, slope, spread = held_regression(v1, bits, segments)
+    leak = -slope
     if not 0 < leak < 1:
         raise measure.MeasureError(f"integrator 1 keeps {1 - leak:.4f} of its state a cycle, which is no leak")
     return leak, spread
+
+
+def fit_pump_gains(v1, bits, segments):
+    """Large-signal gains of a positive and a negative pump pulse, from the held steps of
+    the saturated segments of each sign (held_regression).
+
+    The held steps reach up to 3 times the linear deck's pulse for the same dT (at ff),
+    and the clip level of integrator 2 takes up that excess for both signs. Only the
+    ratio of the two signs' steps is kept, so the gains have a mean of 1. Returns the
+    (positive, negative) gains and the held step of each sign in the units of v1.
+    """
+    steps, _, _ = held_regression(v1, bits, segments)
+    signs = np.array([sign for _, _, _, sign in segments])
+    if not (np.any(signs > 0) and np.any(signs < 0)):
+        raise measure.MeasureError("the pump's gains need held segments of both signs")
+    polarity = np.sign(np.mean(steps * signs))
+    if polarity == 0 or np.any(polarity * steps * signs <= 0):
+        raise measure.MeasureError("a held segment's step runs against its sign")
+    positive = float(np.mean(np.abs(steps[signs > 0])))
+    negative = float(np.mean(np.abs(steps[signs < 0])))
+    if not 0.5 < positive / negative < 2:
+        raise measure.MeasureError(f"held steps of {positive:.3g} and {negative:.3g} a cycle differ by more "
+                                   f"than a factor of 2 with sign")
+    mean = (positive + negative) / 2
+    return (positive / mean, negative / mean), (positive, negative)
 
 
 def opposite_cycles(bits, segments):
@@ -790,12 +823,12 @@ def model_states(detector, differences):
     return np.array(bits), np.array(first), np.array(second)
 
 
-def fit_clips(decks, tau, offset, weights, leak, reference, steps=CLIP_STEPS):
+def fit_clips(decks, tau, offset, weights, leak, reference, steps=CLIP_STEPS, pump_gains=(1.0, 1.0)):
     """Clip level of the model's integrator 2, fitted to the cycles to the first opposite
     bit after every saturated segment of every deck. Integrator 1 leaks and is not clipped.
 
     decks holds the (name, dT, bits) of each deck. The model, with the fitted step, offset,
-    leak and weights, is run on each deck's dT for each level on a grid of CLIP_GRID a
+    leak, weights and pump gains, is run on each deck's dT for each level on a grid of CLIP_GRID a
     step either way of the reference (the measured state of integrator 2 at the ends of
     saturated segments, in the model's units), and scores the sum over the segments of
     its distance in cycles from the measured first opposite bit. A recovery with no
@@ -835,7 +868,8 @@ def fit_clips(decks, tau, offset, weights, leak, reference, steps=CLIP_STEPS):
         levels = (None, reference * CLIP_GRID ** shift)
         found = []
         for differences, segments in checked:
-            found += opposite_cycles(Detector(tau, offset, levels, weights, leak).run(differences), segments)
+            found += opposite_cycles(Detector(tau, offset, levels, weights, leak, pump_gains).run(differences),
+                                    segments)
         score = sum(abs((cycles if cycles is not None else recovery - stop + 1) - measured)
                     for cycles, measured, (_, stop, recovery, _) in zip(found, wanted, every))
         scored.append((score, abs(shift), shift, levels, found))
@@ -851,7 +885,7 @@ def fit_clips(decks, tau, offset, weights, leak, reference, steps=CLIP_STEPS):
 
     # Integrator 2 of the fitted model must clip inside every held segment
     for (name, _, _), (differences, segments) in zip(decks, checked):
-        _, _, second = model_states(Detector(tau, offset, levels, weights, leak), differences)
+        _, _, second = model_states(Detector(tau, offset, levels, weights, leak, pump_gains), differences)
         for start, stop, recovery, sign in segments:
             if differences[stop] != differences[recovery - 1]:
                 continue
@@ -1277,11 +1311,14 @@ def fit_detector_model(run, period, loads, fit, v1, v2, bits, linear, started):
                 raise measure.MeasureError(f"the detector is not saturated at the end of the "
                                            f"{segment_name(name, sign)}")
 
-    # Regress the leak on the held cycles, and fit the clip about the state integrator 2
+    # Regress the leak and the pump gains on the held cycles, and fit the clip about the state integrator 2
     # reached at the saturation deck's segment ends
     segments = saturated_segments(plans["saturation"], fit.tau)
     fit.leak, fit.leak_error = fit_leak(results["saturation"][0], results["saturation"][2], segments)
     print(f"  integrator 1 leak {fit.leak:.4f} a cycle (standard error {fit.leak_error:.4f})", flush=True)
+    fit.pump_gains, held = fit_pump_gains(results["saturation"][0], results["saturation"][2], segments)
+    print(f"  held steps +{held[0] / abs(fit.gain1) / PS:.2f} and -{held[1] / abs(fit.gain1) / PS:.2f} ps a cycle, "
+          f"pump gains {fit.pump_gains[0]:.4f} and {fit.pump_gains[1]:.4f} while the bits hold", flush=True)
     first, second = fit.referred(*results["saturation"][:2])
     ends = [stop - 1 for _, stop, _, _ in segments]
     reference = float(np.mean(np.abs(second[ends])))
@@ -1291,7 +1328,8 @@ def fit_detector_model(run, period, loads, fit, v1, v2, bits, linear, started):
               f"{last / PS:.1f} ps (rising {(last - before) / PS:+.2f} ps in the last cycle), integrator 2 at "
               f"{sign * second[stop - 1] / PS:.1f} ps", flush=True)
     decks = [(name, plan, results[name][2]) for name, plan in plans.items()]
-    fit.saturation, cycles = fit_clips(decks, fit.tau, fit.offset, fit.weights, fit.leak, reference)
+    fit.saturation, cycles = fit_clips(decks, fit.tau, fit.offset, fit.weights, fit.leak, reference,
+                                       pump_gains=fit.pump_gains)
     for name, wanted, found in cycles:
         print(f"  first opposite bit after the {name}: cycle {wanted} "
               f"(model {found if found is not None else 'none'})", flush=True)
@@ -1302,8 +1340,9 @@ def fit_detector_model(run, period, loads, fit, v1, v2, bits, linear, started):
         print(f"  detector at dT {difference / PS:+6.2f} ps: {density:.3f} ones over {count} bits "
               f"(model {expected:.3f})", flush=True)
     print(f"  detector: step {fit.tau / PS:.3f} ps, offset {fit.offset / PS:+.3f} ps, integrator 1 leak "
-          f"{fit.leak:.4f} a cycle, integrator 2 clip level {fit.saturation[1] / PS:.1f} ps, comparator "
-          f"weights 1 and {fit.weights[1]:.3f} ({(clock.time() - started) / 60:.1f} min)", flush=True)
+          f"{fit.leak:.4f} a cycle, pump gains {fit.pump_gains[0]:.4f} and {fit.pump_gains[1]:.4f}, integrator 2 "
+          f"clip level {fit.saturation[1] / PS:.1f} ps, comparator weights 1 and {fit.weights[1]:.3f} "
+          f"({(clock.time() - started) / 60:.1f} min)", flush=True)
     return fit
 
 
@@ -1407,6 +1446,7 @@ def measure_params(run, source=None, line_ready=None, unfitted_detector=False):
         line_points=rows, dac_gain=step["gain"], dac_lag=step["lag"], dac_kick=step["kick"],
         supply_sensitivity=step["supply"], temperature_sensitivity=points["heat"], tau_v=detector.tau,
         vernier_step=dtc, detector_offset=detector.offset, integrator_saturation=list(detector.saturation),
-        integrator_leak=detector.leak, detector_weights=list(detector.weights), sampler_offset=sampler,
+        integrator_leak=detector.leak, detector_weights=list(detector.weights),
+        pump_gains=list(detector.pump_gains), sampler_offset=sampler,
         input_frequency=list(INPUT_FREQUENCY), source=source)
     return params, dtc, loads

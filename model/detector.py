@@ -36,10 +36,14 @@ class Detector:
     range: 1 comes more often when tap 8 is late. Integrator states are in
     seconds of integrated time difference. Integrator 1 loses the share leak of
     its state each cycle, and a saturation level of None (or infinity) leaves
-    that integrator unclipped.
+    that integrator unclipped. In a cycle whose last two bits are equal, the
+    DTC does not swap and the pump's pulse takes the large-signal gain of its
+    own sign, pump_gains[0] for a positive pulse and pump_gains[1] for a
+    negative one.
     """
 
-    def __init__(self, tau_v, offset=0.0, saturation=(np.inf, np.inf), weights=WEIGHTS, leak=0.0):
+    def __init__(self, tau_v, offset=0.0, saturation=(np.inf, np.inf), weights=WEIGHTS, leak=0.0,
+                 pump_gains=(1.0, 1.0)):
         if not tau_v > 0:
             raise DetectorError("tau_v must be positive")
         saturation = [np.inf if level is None else level for level in saturation]
@@ -54,17 +58,22 @@ class Detector:
         if len(weights) != 2 or not all(w > 0 for w in weights):
             raise DetectorError("weights must be two positive numbers")
         self.weights = tuple(float(w) for w in weights)
+        if len(pump_gains) != 2 or not all(np.isfinite(g) and g > 0 for g in pump_gains):
+            raise DetectorError("pump_gains must be two positive gains")
+        self.pump_gains = tuple(float(g) for g in pump_gains)
         self.reset()
 
     @classmethod
     def from_params(cls, params):
         return cls(params.tau_v, params.detector_offset, params.integrator_saturation,
-                   getattr(params, "detector_weights", WEIGHTS), getattr(params, "integrator_leak", 0.0))
+                   getattr(params, "detector_weights", WEIGHTS), getattr(params, "integrator_leak", 0.0),
+                   getattr(params, "pump_gains", (1.0, 1.0)))
 
     def reset(self):
         self.first = 0.0
         self.second = 0.0
         self.bit = 0
+        self.previous = None
 
     def step(self, time_difference, reset=False):
         """Bit decided in one input cycle for dT in seconds (tap 8 after the next tap 0)."""
@@ -72,11 +81,16 @@ class Detector:
             # Alternate the bits while held, since a comparator on a zero sum favours neither side
             self.first = 0.0
             self.second = 0.0
+            self.previous = self.bit
             self.bit ^= 1
             return self.bit
 
         # Swap the DTC paths on the last bit
         pulse = time_difference + self.offset - self.tau_v * (2 * self.bit - 1)
+
+        # Take the large-signal gain while the bits hold
+        if self.bit == self.previous:
+            pulse *= self.pump_gains[0] if pulse > 0 else self.pump_gains[1]
 
         # Integrate and clip
         limit1, limit2 = self.saturation
@@ -85,6 +99,7 @@ class Detector:
 
         # Compare the weighted sum
         total = self.weights[0] * self.first + self.weights[1] * self.second
+        self.previous = self.bit
         self.bit = 1 if total > 0 else 0
         return self.bit
 

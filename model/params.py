@@ -32,8 +32,10 @@ class BlockParams:
     detector_offset is input-referred, and integrator_saturation gives the
     clip levels of integrators 1 and 2 in seconds of integrated time
     difference (None for an integrator that does not clip), integrator_leak the
-    share of its state that integrator 1 loses each cycle, and
-    detector_weights the comparator's weights of the two.
+    share of its state that integrator 1 loses each cycle,
+    detector_weights the comparator's weights of the two, and pump_gains the
+    large-signal gains of a positive and a negative pump pulse while the bits
+    hold (1 and 1 for a symmetric pump).
     sampler_offset is the time by which a tap sampled high must lead the rising
     edge of tap 1 beyond its ideal crossing. source names the run that measured
     the figures and the command that makes them again.
@@ -56,6 +58,7 @@ class BlockParams:
     dac_kick: float = 0.0
     detector_weights: list = (1.0, 1.0)
     integrator_leak: float = 0.0
+    pump_gains: list = (1.0, 1.0)
     source: dict = None
 
     def __post_init__(self):
@@ -63,6 +66,7 @@ class BlockParams:
         self.integrator_saturation = list(self.integrator_saturation)
         self.input_frequency = list(self.input_frequency)
         self.detector_weights = list(self.detector_weights)
+        self.pump_gains = list(self.pump_gains)
         self.check()
 
     def check(self):
@@ -93,6 +97,10 @@ class BlockParams:
                 isinstance(v, (int, float)) and math.isfinite(v) and v > 0
                 for v in self.detector_weights):
             raise ParamsError("detector_weights must be two positive weights")
+        if len(self.pump_gains) != 2 or not all(
+                isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) and v > 0
+                for v in self.pump_gains):
+            raise ParamsError("pump_gains must be two positive gains")
         if self.source is not None and not isinstance(self.source, dict):
             raise ParamsError("source must be a table of strings")
 

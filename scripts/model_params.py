@@ -12,7 +12,7 @@ CASES = ROOT / "tests" / "cases"
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run the blocks bench at each corner and keep "
                                                  "its model parameters in tests/cases")
-    parser.add_argument("corners", nargs="+", choices=["tt", "ss", "ff"])
+    parser.add_argument("corners", nargs="+", choices=["tt", "ss", "ff", "ss_cold"])
     parser.add_argument("--out", help="folder for each corner's run folder (default the bench's own)")
     args = parser.parse_args(argv)
     failed = []

@@ -460,11 +460,11 @@ SYNTHETIC = dict(tau=4 * PS, offset=0.3 * PS, weights=(1.0, 0.2), leak=0.03)
 
 
 def synthetic_run(level, tau=SYNTHETIC["tau"], offset=SYNTHETIC["offset"], weights=SYNTHETIC["weights"],
-                  leak=SYNTHETIC["leak"]):
+                  leak=SYNTHETIC["leak"], pump_gains=(1.0, 1.0)):
     """Decks as fit_clips takes them and the reference, as the bench reads them."""
     decks, reference = [], None
     for name, plan in (("saturation", blocks.saturation_plan(tau)), ("ramp", blocks.ramp_plan(tau))):
-        bits, _, second = blocks.model_states(Detector(tau, offset, (None, level), weights, leak), plan)
+        bits, _, second = blocks.model_states(Detector(tau, offset, (None, level), weights, leak, pump_gains), plan)
         decks.append((name, plan, bits))
         if reference is None:
             ends = [stop - 1 for _, stop, _, _ in blocks.saturated_segments(plan, tau)]
@@ -496,6 +496,21 @@ def test_fit_clips_gives_back_a_known_clip(level):
     # a model run apart from the fit, with the level as returned, recovers in the same cycles
     model, wanted = deck_cycles(decks, found[1])
     assert model == wanted
+
+
+@pytest.mark.parametrize("gains", [(1.1, 0.9), (0.9, 1.1)])
+@pytest.mark.parametrize("level", [60 * PS, 160 * PS])
+def test_fit_clips_with_pump_gains_gives_back_a_known_clip(level, gains):
+    decks, reference = synthetic_run(level, pump_gains=gains)
+    found, cycles = blocks.fit_clips(decks, reference=reference, pump_gains=gains, **SYNTHETIC)
+    assert found[1] == pytest.approx(level, rel=1e-9)
+    assert all(wanted == model for _, wanted, model in cycles)
+    # a model with a symmetric pump recovers too late or too early on one side
+    with pytest.raises(measure.MeasureError, match="within 1 cycle"):
+        blocks.fit_clips(decks, reference=reference, **SYNTHETIC)
+    # and so does one whose gains are the other way round
+    with pytest.raises(measure.MeasureError, match="within 1 cycle"):
+        blocks.fit_clips(decks, reference=reference, pump_gains=gains[::-1], **SYNTHETIC)
 
 
 def test_fit_clips_from_an_off_reference_still_match_the_cycles():
@@ -650,6 +665,54 @@ def test_fit_leak_growth_or_garbled_input_fails():
     scattered[[3, 9, 15]] = 1
     with pytest.raises(measure.MeasureError, match="held cycles"):
         blocks.fit_leak(np.array(growing), scattered, segments)
+
+
+def held_states(up, down, leak=0.04, cycles=24):
+    """Integrator 1 states and bits of a held +2 tau_v and a held -2 tau_v segment,
+    each with its own step a cycle, and the segments as saturated_segments gives them."""
+    states, bits, state = [], [], 0.0
+    for step, bit in ((up, 1),) * cycles + ((-down, 0),) * cycles:
+        state = (1 - leak) * state + step
+        states.append(state)
+        bits.append(bit)
+    return np.array(states), np.array(bits), [(0, cycles, cycles + 6, 1), (cycles, 2 * cycles, 2 * cycles + 6, -1)]
+
+
+@pytest.mark.parametrize("up, down", [(5.2 * PS, 4.8 * PS), (4.8 * PS, 5.2 * PS)])
+def test_fit_pump_gains_known_answer(up, down):
+    states, bits, segments = held_states(up, down)
+    # in volts of either sign, as the deck reads them
+    for gain in (2e9, -7e9):
+        gains, steps = blocks.fit_pump_gains(gain * states, bits, segments)
+        assert gains[0] == pytest.approx(up / 5e-12, rel=1e-9)
+        assert gains[1] == pytest.approx(down / 5e-12, rel=1e-9)
+        assert steps[0] / abs(gain) / PS == pytest.approx(up / PS, rel=1e-9)
+        assert steps[1] / abs(gain) / PS == pytest.approx(down / PS, rel=1e-9)
+
+
+def test_fit_pump_gains_symmetric_pump_gives_one():
+    states, bits, segments = held_states(5 * PS, 5 * PS)
+    gains, _ = blocks.fit_pump_gains(states, bits, segments)
+    assert gains == pytest.approx((1.0, 1.0), rel=1e-6)
+
+
+def test_fit_pump_gains_bad_segments_fail():
+    states, bits, segments = held_states(5 * PS, 5 * PS)
+    with pytest.raises(measure.MeasureError, match="both signs"):
+        blocks.fit_pump_gains(states, bits, segments[:1])
+    # a step that runs against its segment's sign
+    states, bits, segments = held_states(5 * PS, -5 * PS)
+    with pytest.raises(measure.MeasureError, match="against its sign"):
+        blocks.fit_pump_gains(states, bits, segments)
+    # steps that differ by more than a factor of 2
+    states, bits, segments = held_states(5 * PS, 2 * PS)
+    with pytest.raises(measure.MeasureError, match="factor of 2"):
+        blocks.fit_pump_gains(states, bits, segments)
+    states, bits, segments = held_states(5 * PS, 5 * PS)
+    with pytest.raises(measure.MeasureError):
+        blocks.fit_pump_gains(states[:-1], bits, segments)
+    with pytest.raises(measure.MeasureError):
+        blocks.fit_pump_gains(np.where(np.arange(states.size) == 30, np.nan, states), bits, segments)
 
 
 def test_segment_densities():

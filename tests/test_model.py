@@ -64,6 +64,20 @@ def test_params_leak_and_unclipped_integrator_round_trip(tmp_path):
     assert unit.leak == 0.03 and unit.saturation == (np.inf, 16 * TAU_V)
 
 
+def test_params_pump_gains_round_trip_and_default(tmp_path):
+    original = plausible(integrator_saturation=[None, 16 * TAU_V], integrator_leak=0.03, pump_gains=[1.04, 0.96])
+    path = tmp_path / "ff.json"
+    params.save(original, path)
+    again = params.load(path)
+    assert again == original
+    assert Detector.from_params(again).pump_gains == (1.04, 0.96)
+    # a file written before the gains had a key reads a symmetric pump
+    data = original.to_dict()
+    del data["pump_gains"]
+    path.write_text(json.dumps(data))
+    assert Detector.from_params(params.load(path)).pump_gains == (1.0, 1.0)
+
+
 def test_params_without_the_dtc_step_read_it_from_tau_v(tmp_path):
     # files written before the DTC step had its own key held it as tau_v
     data = plausible().to_dict()
@@ -110,7 +124,9 @@ def test_params_garbled_or_absent(tmp_path):
                                     dict(integrator_saturation=[1e-11, None, 1e-10]),
                                     dict(integrator_saturation=[1e-11, -1e-10]),
                                     dict(integrator_leak=-0.01), dict(integrator_leak=1.0),
-                                    dict(integrator_leak=float("nan"))])
+                                    dict(integrator_leak=float("nan")),
+                                    dict(pump_gains=[1.0]), dict(pump_gains=[1.0, 0.0]),
+                                    dict(pump_gains=[1.0, float("nan")]), dict(pump_gains=[True, 1.0])])
 def test_params_bad_value(change):
     with pytest.raises(params.ParamsError):
         plausible(**change)
@@ -253,6 +269,35 @@ def test_detector_leak_holds_a_level_either_way():
     assert leaky.first / PS == pytest.approx(20 * TAU_V / PS, rel=1e-3)
     leaky.run(np.full(400, -2 * TAU_V))
     assert leaky.first / PS == pytest.approx(-20 * TAU_V / PS, rel=1e-3)
+
+
+@pytest.mark.parametrize("gains", [(1.2, 0.7), (0.7, 1.2)])
+def test_detector_pump_gains_known_answer(gains):
+    # the gains scale a pulse by its sign only in a cycle whose last two bits are equal
+    unit = Detector(TAU_V, 0.0, (None, None), pump_gains=gains)
+    up, down = gains
+    steps = [(2 * TAU_V, 3 * TAU_V), (2 * TAU_V, TAU_V), (2 * TAU_V, up * TAU_V), (-2 * TAU_V, -down * 3 * TAU_V)]
+    expected = 0.0
+    for difference, pulse in steps:
+        unit.step(difference)
+        expected += pulse
+        assert unit.first / PS == pytest.approx(expected / PS, rel=1e-12)
+
+
+def test_detector_pump_gains_of_one_change_nothing():
+    plan = np.concatenate((np.full(30, 2 * TAU_V), np.full(30, -0.5 * TAU_V), np.full(60, 0.3 * TAU_V)))
+    plain = Detector(TAU_V, 0.1 * PS, (None, 16 * TAU_V), leak=0.03).run(plan)
+    unit = Detector(TAU_V, 0.1 * PS, (None, 16 * TAU_V), leak=0.03, pump_gains=(1.0, 1.0)).run(plan)
+    assert np.array_equal(plain, unit)
+    # unequal gains recover from the same saturation in another cycle
+    uneven = Detector(TAU_V, 0.1 * PS, (None, 16 * TAU_V), leak=0.03, pump_gains=(1.3, 0.7)).run(plan)
+    assert np.nonzero(uneven[30:] == 0)[0][0] != np.nonzero(plain[30:] == 0)[0][0]
+
+
+@pytest.mark.parametrize("gains", [(1.0, 0.0), (-1.0, 1.0), (1.0,), (1.0, float("nan")), (1.0, float("inf"))])
+def test_detector_pump_gains_garbled(gains):
+    with pytest.raises(detector.DetectorError):
+        Detector(TAU_V, pump_gains=gains)
 
 
 @pytest.mark.parametrize("leak", [-0.01, 1.0, 1.5])

@@ -619,7 +619,8 @@ def worst_gain_params(corners):
     detector = corners[smallest]
     worst = corners[largest].replace(tau_v=tau_v, detector_offset=detector.detector_offset,
                                      integrator_saturation=detector.integrator_saturation,
-                                     integrator_leak=detector.integrator_leak)
+                                     integrator_leak=detector.integrator_leak,
+                                     detector_weights=detector.detector_weights, pump_gains=detector.pump_gains)
     return worst, steps[largest], tau_v, f"DAC step of {largest}, tau_v of {smallest}"
 
 
