@@ -181,11 +181,9 @@ def wrong_model(params, name):
 
 # Wrong models that model_error_pct does not catch, with their figures
 MISSES = {
-    ("ss", "DAC lag tripled"): "ss: model_error_pct 9.0% (large step 9.0%, small step 0.0%); the tripled lag "
-                               "moves a code of the large step only",
-    ("tt", "DAC lag tripled"): "tt: model_error_pct 10.9% (large step 10.9%, small step 0.0%); the tripled lag "
-                               "moves a code of the large step only",
-    ("ss", "1 ps detector offset"): "ss: model_error_pct 18.3% (large step 18.3%, small step 17.0%); a code of "
+    ("ss", "DAC lag tripled"): "ss: model_error_pct 17.0% (large step 8.1%, small step 17.0%); the tripled lag "
+                               "moves one code of the small step, which is 17% there",
+    ("ss", "1 ps detector offset"): "ss: model_error_pct 17.0% (large step 14.3%, small step 17.0%); a code of "
                                     "the small step is 17% there",
 }
 
