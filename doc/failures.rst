@@ -356,15 +356,20 @@ so the blocks bench failed at ff. The lag of 0.96 ns that earlier runs gave ther
 was the shortest of their search. The overshoot is real, so the largest kick is
 now 5 in all three (commit a845d6a), and the ff parameters were written again.
 
-Detector at ss_cold follows its second integrator alone (open)
---------------------------------------------------------------
+Detector at ss_cold follows its second integrator alone
+-------------------------------------------------------
 
-At ss_cold the linear detector deck's decisions follow integrator 2 alone, whose
-gain is 0.092 a cycle against 0.419 at tt, so they set no upper limit on its
-comparator weight (blocks bench, ss_cold, commit 035e3a8). The model's detector
-cannot be fitted, so the blocks bench fails there and the loop bench runs its
-line, settling run and transistor cases without a model comparison. The fix
-belongs in the second integrator and the comparator at the slow cold corner.
+At ss_cold the linear detector deck's decisions followed integrator 2 alone, whose
+gain was 0.092 a cycle against 0.419 at tt, so they set no upper limit on its
+comparator weight (blocks bench, ss_cold, commit 035e3a8). The second integrator's
+input pair, both common-mode sense pairs and the pump's sense pair were lvt devices
+with gates near vdd/2 over two-device tails. An lvt device there needs 0.300 V at
+1.25 uA a fin, so the second integrator's tail kept 4 to 14 mV and the pump's sense
+tail 33 mV. v1 stayed 0.07 to 0.14 V under vref. These eight devices are now slvt,
+which keeps about 90 mV on both tails. Integrator 2 then reads 0.424 a cycle in the
+linear deck (0.624 on the ldv_int2 bench), and the blocks bench fits at ss_cold
+(commit b3a5bef). Making only the second integrator slvt gave 0.292 with a
+comparator weight of 2.45, because v1 stayed low.
 
 Tap buffers 0 and 8 pulled together at ff (open)
 ------------------------------------------------
@@ -401,8 +406,8 @@ ss (recomputed on the runs' files, commit 95739cb). A leak regressed on the
 linear deck was tried first and failed, because that deck's integrator states
 stay within 12 mV.
 
-Detector fit at ff misses the ramp by two cycles (open)
--------------------------------------------------------
+Detector fit at ff misses the ramp by two cycles
+------------------------------------------------
 
 At ff the clip fit puts the first opposite bit after the +2 tau_v ramp at cycle
 28 where the circuit gives 30, outside the one cycle allowed, so the blocks bench
@@ -414,6 +419,17 @@ from its +0.07 ps offset. A large-signal pump step of each sign, regressed from
 the saturated segments, is the next thing to try. The ff settling run also holds
 +1.84 ps with cycle-to-cycle jumps of 4 to 5 ps over its hold, which no detector
 of this family follows to within 26% (doc/runs.rst).
+
+The PFD's pulse differences in the held segments are symmetric to about 1%
+(+10.75 to +10.97 and -10.63 to -11.10 ps), so the sign difference arises after
+them, and its cause in the pump was not found. The model now scales the pump's
+pulse by a gain of its own sign in every cycle whose last two bits are equal. The
+gains keep the ratio of the saturation deck's held steps, with their mean at 1
+(1.0417 and 0.9583 at ff). Scaling beyond abs(dT) > tau_v, or by integrator 1's
+state, or the dT part while held, each missed a segment by two cycles. Scaling
+always fitted, but moved the linear-range offset by about 0.28 ps against the
+deck's +0.066 ps. The fit now passes at every corner (blocks bench, commit
+b3a5bef).
 
 Tracking response at a tenth of the update rate (open)
 ------------------------------------------------------
@@ -893,3 +909,13 @@ While lock is low, a DAC end now steps the band on an error beyond 15/16 of the 
 the first four updates of a lock count. The acquisition slew after a wake or a band step
 from an end clears the integrators on every third cycle, and the word filled during the
 clear repeats the last move, so the slew keeps its 2 codes a cycle.
+
+Small step at ff not followed in the loop bench (open)
+------------------------------------------------------
+
+At ff the settling run locked at DAC 152 and held +0.377 ps, but after the -3.41 ps
+step the tap-buffer error read only -0.5 to -1.3 ps. Its DAC moved to 151 on the
+20th word, so the bench made no model comparison and exited non-zero (loop bench,
+ff, commit 72f4c4c). The cause has not been found. A -3.41 ps step read as -1.3 ps is
+about the fraction that tap buffers 0 and 8 passed at ff near lock (Tap buffers 0
+and 8 pulled together at ff), but that link was not checked.

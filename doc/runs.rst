@@ -1634,3 +1634,93 @@ cosim_smoke  band_preset                  5             5                0
              lock_after_ones              0             0                0
              band_after_dac_end           4             4                0
 ===========  ===========================  ============  ===============  ==============
+
+Detector at every corner
+------------------------
+
+The second integrator and the pump's sense pairs moved to slvt (commit f37d4c0), and the
+model's pump took a gain of each sign while the bits hold (commit b3a5bef). The blocks bench
+(``python3 benches/blocks.py --corner <corner>``, commit b3a5bef, on the first form of the
+rebuilt model, two cores of a loaded machine) then fitted the detector at every corner.
+Figures are schematic except the model rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - tt
+     - ss
+     - ff
+     - ss_cold
+   * - tau_v (standard error)
+     - 4.089 (0.060) ps
+     - 4.479 (0.071) ps
+     - 6.819 (0.391) ps
+     - 5.115 (0.149) ps
+   * - DTC step
+     - 3.983 ps
+     - 4.300 ps
+     - 3.551 ps
+     - 4.867 ps
+   * - Integrator 2 gain a cycle
+     - 0.492
+     - 0.278
+     - 0.535
+     - 0.424
+   * - Leak a cycle
+     - 0.0288
+     - 0.0344
+     - 0.0471
+     - 0.0326
+   * - Held steps
+     - +4.11 / -4.29 ps
+     - +5.50 / -5.33 ps
+     - +20.18 / -18.56 ps
+     - +6.33 / -6.01 ps
+   * - Pump gains
+     - 0.980 / 1.020
+     - 1.016 / 0.984
+     - 1.042 / 0.958
+     - 1.026 / 0.974
+   * - Clip of integrator 2
+     - 109.4 ps
+     - 259.2 ps
+     - 695.0 ps
+     - 216.1 ps
+   * - Cold lock (model)
+     - 512.5 ns
+     - 457.8 ns
+     - 480.0 ns
+     - 530.0 ns
+   * - Relock from codes 8 and 247 (model)
+     - 12.42 ns
+     - 42.42 ns
+     - 12.25 ns
+     - 16.29 ns
+   * - Harmonic locks, bandwidth ratio (model)
+     - 0, 0.0423
+     - 0, 0.0251
+     - 0, 0.0262
+     - 0, 0.0257
+   * - Minutes (core-minutes)
+     - 6.8 (11.4)
+     - 6.0 (9.9)
+     - 8.3 (14.3)
+     - 6.0 (10.6)
+
+On these parameters (``tests/cases/model_params_*.json``, written by
+``scripts/model_params.py tt ss ff ss_cold`` at commit b3a5bef in 23.0 minutes) and the
+relock rule of commit 2c2d2f5, ``python3 -m model.figures`` gives relock from every code
+within 16 of each DAC end and mid code of 59.25, 89.55, 12.44 and 72.89 ns at tt, ss, ff
+and ss_cold (model, merge of the two, about 15 s a corner).
+
+The ldv_int2 bench's gain a cycle went from 0.606, 0.406, 0.868 and 0.418 to 0.653, 0.448,
+0.903 and 0.624 at tt, ss, ff and ss_cold, and its quiescent current at ss_cold from 3.61 to
+8.24 uA. The ldv_cp bench's v1 common mode at ss_cold went from 0.299 to 0.324 V.
+
+The loop bench at ff (commit 72f4c4c, one core, 46.3 minutes, 44.2 core-minutes) locked at
+DAC 152 with +0.377 ps over the settling run's hold, +0.134 ps in the hold case, both
+transistor cases passing and 0.620 mW, and exited 1 because the DAC did not move within 19
+words of the small step. The logic bench at that commit failed 1 case in 73
+(tracking_response_0.1, |H| 0.056 against 0.224 linearized, and 0.011 with the pump gains
+set to 1).
