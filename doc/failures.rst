@@ -443,6 +443,9 @@ passed on the clip-only parameters. The detector model alone still reads a
 constant dT in its linear range to 0.001 of tau_v with the leak, so the loss is
 in the loop's response to a fast modulation of tau_v / 4. The cause has not been
 run down.
+On the parameters with the pump gain of each sign (commit b3a5bef) it measures
+0.056 against 0.224 (K 0.128), and 0.011 with the gains set to 1 (logic bench,
+commit 72f4c4c and its merge with the relock rule of commit 2c2d2f5).
 
 Clock pulse lost in the line at ss_cold
 ---------------------------------------
