@@ -15,10 +15,15 @@ FIGURES = ["transfer_gain_mv_per_ps", "slope_near_zero_mv_per_ps", "slope_ratio_
            "min_swing_pct"]
 
 
-def sweep_block():
+def deck_block(first, after):
+    """The bench's control lines from the comment first up to the line after."""
     text = (spice.ROOT / "benches" / "ldv_pfd.sp").read_text()
-    start = text.index("* sweep small differences through zero")
-    return text[start:text.index(".endc")]
+    start = text.index(first)
+    return text[start:text.index(after)]
+
+
+def sweep_block():
+    return deck_block("* sweep small differences through zero", ".endc")
 
 
 def pwl(pulses, base):
@@ -219,9 +224,7 @@ def test_missing_node_fails(tmp_path, node):
 
 
 def extra_edge_block():
-    text = (spice.ROOT / "benches" / "ldv_pfd.sp").read_text()
-    start = text.index("* expect one up pulse only in cycle 5")
-    return text[start:text.index("* sweep small differences through zero")]
+    return deck_block("* expect one up pulse only in cycle 5", "* sweep small differences through zero")
 
 
 def extra_edge_standin(up_end=2700, dn_start=2640, extra=False, drop_dn=False, missing_node=None):
@@ -283,9 +286,7 @@ def test_extra_edge_without_node_fails(tmp_path, node):
 
 
 def width_block():
-    text = (spice.ROOT / "benches" / "ldv_pfd.sp").read_text()
-    start = text.index("* measure pulse widths in cycles 2 to 4")
-    return text[start:text.index("* expect one up pulse only in cycle 5")]
+    return deck_block("* measure pulse widths in cycles 2 to 4", "* expect one up pulse only in cycle 5")
 
 
 def width_standin(width=35.0, stretch=0.0, drop_dn=()):
