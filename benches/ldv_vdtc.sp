@@ -4,9 +4,12 @@ Vernier DTC into the PFD, step and path match
 .param per=500p dt=2p tstop=2.7n
 .option klu
 
-* start the PFD and the select flop cleared
-* Without this hint the ff operating point can wander into the reset loop and fail.
+* start the PFD and the select flop cleared, the pump's nodes near mid-supply
+* Without the first hints the ff operating point can wander into the reset loop and fail.
+* Without the pump's, its -40 C operating point fails at ff, where gmin and source stepping
+* both fail from the rails.
 .nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.en)=0 v(xdtc.m1)=0 v(xdtc.sq)=0
+.nodeset v(xcp.vref)=0.35 v(xcp.v1p)=0.35 v(xcp.v1n)=0.35
 
 * set the supplies
 Vdd vdd 0 {vdd}
