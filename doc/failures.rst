@@ -922,3 +922,15 @@ step the tap-buffer error read only -0.5 to -1.3 ps. Its DAC moved to 151 on the
 ff, commit 72f4c4c). The cause has not been found. A -3.41 ps step read as -1.3 ps is
 about the fraction that tap buffers 0 and 8 passed at ff near lock (Tap buffers 0
 and 8 pulled together at ff), but that link was not checked.
+
+Pump operating point at -40 C in the DTC deck at ff
+---------------------------------------------------
+
+After the pump's sense pair moved to slvt, the blocks bench at ff stopped in its DTC
+deck with no x0 or x8 edge (blocks bench, ff, commit 044762b). The deck's transient
+operating point had failed at -40 C, where dynamic and true gmin stepping and source
+stepping all failed and every node of the bias and the pump came out as nan. It was
+not the model build, because the build without the transient pass-through failed
+alike, and without the pump the point converged. The deck now starts vref, v1p and
+v1n of the pump at 0.35 V with a .nodeset, and the bench at ff completed with cold
+lock 480.0 ns, relock 12.44 ns and no harmonic lock (model, commit 5c9eb88).

@@ -1724,3 +1724,14 @@ transistor cases passing and 0.620 mW, and exited 1 because the DAC did not move
 words of the small step. The logic bench at that commit failed 1 case in 73
 (tracking_response_0.1, |H| 0.056 against 0.224 linearized, and 0.011 with the pump gains
 set to 1).
+
+Blocks bench at ff with the pump started near mid-supply
+--------------------------------------------------------
+
+``python3 benches/blocks.py --corner ff`` at commit 5c9eb88 on the corrected model build
+(one core, 5.0 minutes, 10.2 core-minutes) measured tau_v 6.818 ps (standard error
+0.391 ps), a DTC step of 3.550 ps and a code step of 0.684 ps a code at band 8, and its
+model gave cold lock 480.0 ns, relock 12.44 ns, no harmonic lock and a bandwidth ratio of
+0.0262, with the tracking gear's linearized K at 0.136 (model). The same bench at commit
+044762b had stopped in its DTC deck (Design failures, "Pump operating point at -40 C in
+the DTC deck at ff").
