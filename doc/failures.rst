@@ -447,6 +447,18 @@ On the parameters with the pump gain of each sign (commit b3a5bef) it measures
 0.056 against 0.224 (K 0.128), and 0.011 with the gains set to 1 (logic bench,
 commit 72f4c4c and its merge with the relock rule of commit 2c2d2f5).
 
+The case was run again with the modulation at other amplitudes on a scratch copy
+(logic bench, response cases only, commit 5c9eb88, tt parameters of commit b3a5bef).
+At a tenth of the update rate it measured 0.071, 0.053, 0.041, 0.047 and 0.277 at
+0.15, 0.25, 0.30, 0.35 and 0.5 tau_v, against 0.224 to 0.225 linearized. At tau_v / 4
+the DAC stayed at code 145 in 460 of the 490 samples and stepped to 144 in the rest,
+where one code is 0.73 ps of D at that band. The linearized loop asks for a swing of
+0.31 code there, which the tracking gear's one-code moves and its carried remainder
+follow only on the occasional update, so the case reads the DAC's quantization rather
+than the loop's linear transfer. The case is unchanged and still fails, as a listed
+miss. A case at an amplitude where the quantization does not rule is not added in its
+place.
+
 Clock pulse lost in the line at ss_cold
 ---------------------------------------
 
