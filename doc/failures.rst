@@ -934,6 +934,9 @@ step the tap-buffer error read only -0.5 to -1.3 ps. Its DAC moved to 151 on the
 ff, commit 72f4c4c). The cause has not been found. A -3.41 ps step read as -1.3 ps is
 about the fraction that tap buffers 0 and 8 passed at ff near lock (Tap buffers 0
 and 8 pulled together at ff), but that link was not checked.
+On the corrected model build the run locked at DAC 152 again, held +0.399 ps, and
+the DAC again did not move from 152 within 19 words of the step (loop bench, ff,
+commit 5c9eb88).
 
 Pump operating point at -40 C in the DTC deck at ff
 ---------------------------------------------------

@@ -1735,3 +1735,37 @@ model gave cold lock 480.0 ns, relock 12.44 ns, no harmonic lock and a bandwidth
 0.0262, with the tracking gear's linearized K at 0.136 (model). The same bench at commit
 044762b had stopped in its DTC deck (Design failures, "Pump operating point at -40 C in
 the DTC deck at ff").
+
+Loop bench at ss_cold and ff on the corrected model build
+---------------------------------------------------------
+
+``python3 benches/loop.py --corner <corner>`` at commit 5c9eb88, one core each, side by
+side with two other benches. Figures are schematic except the model comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - ss_cold
+     - ff
+   * - Settling run
+     - locked at 35.8 ns from DAC 128, DAC 151 to 152 over the hold
+     - locked at 26.3 ns from DAC 145, DAC 152 over the hold
+   * - Static phase error, settling run and hold case
+     - -0.650 and -1.709 ps
+     - +0.399 and +0.212 ps
+   * - Transistor cases, late and early by tau_v / 2
+     - pass, pass
+     - pass, pass
+   * - Model comparison
+     - 14.90% (large step), 0.00% (small step)
+     - none: the DAC did not move from 152 in 19 words after the small step
+   * - Power, analog and logic
+     - 0.404 and 0.195 mW
+     - 0.482 and 0.137 mW
+   * - Minutes (core-minutes)
+     - 12.7 (24.6)
+     - 13.9 (29.8)
+   * - Exit
+     - 0
+     - 1
