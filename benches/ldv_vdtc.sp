@@ -9,7 +9,7 @@ Vernier DTC into the PFD, step and path match
 * Without the pump's, its -40 C operating point fails at ff, where gmin and source stepping
 * both fail from the rails.
 .nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.en)=0 v(xdtc.m1)=0 v(xdtc.sq)=0
-.nodeset v(xcp.vref)=0.35 v(xcp.v1p)=0.35 v(xcp.v1n)=0.35
+.nodeset v(xcp.vref)=0.35 v(v1p)=0.35 v(v1n)=0.35
 
 * set the supplies
 Vdd vdd 0 {vdd}
