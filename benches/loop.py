@@ -160,8 +160,12 @@ CASE_NICENESS = 2
 # clock (over by about 1.5 ns), which comes by RELEASE_BY
 CLOCK_START = 0.3e-9
 RELEASE_BY = 4.5e-9
-# About 80 points a cycle at most, and no more than the step-clamped model build allows
-MAX_STEP = 6e-12
+# The detector's edges come from OSDI devices whose charges are far under chgtol, so the
+# step never shrinks at an edge and the maximum step sets their timing. At 6 ps the DTC
+# deck read a 3 ps difference of its tap buffers' inputs as 1.8 ps at ff, and at 3 ps
+# within 0.25 ps at ff and 0.06 ps at tt. The detector deck's step (ledvern.blocks) needs
+# 2 ps or less, so the settling run takes 2 ps too
+MAX_STEP = 2e-12
 # The behavioural line alone: cycles a code, the first ones left out while the lag settles
 CALIBRATION_START = 0.2e-9
 CALIBRATION_CYCLES = 10
@@ -927,16 +931,19 @@ def case_codes(fit, centre, zero, tau_v):
     codes, notes = {}, []
     for sign in (+1, -1):
         # tap 8 late (D above T) wants more DAC current, so ones above half and the DAC up
+        # A zero near tau_v/2 leaves a case under one code away; it then takes one code, and
+        # fails only where that puts its error outside the detector's linear range
         wanted = (tau_v / 2 - sign * zero) / gain
-        offset = int(round(wanted))
-        if offset < 1:
-            raise measure.MeasureError(f"the {'late' if sign > 0 else 'early'} case lies {wanted:.2f} codes "
-                                       f"from DAC {centre}, which rounds to no offset")
+        offset = max(1, int(round(wanted)))
         code = centre - sign * offset
         if not 0 <= code <= 255:
             raise measure.MeasureError(f"DAC {code} of the transistor case lies outside the DAC")
         codes[sign] = code
         expected = zero + float(polynomial(code) - polynomial(centre))
+        if abs(expected) >= tau_v:
+            raise measure.MeasureError(f"the {'late' if sign > 0 else 'early'} case at DAC {code} expects "
+                                       f"{expected * 1e12:+.2f} ps, outside the detector's step of "
+                                       f"{tau_v * 1e12:.2f} ps")
         rounding = abs(offset - wanted) * gain
         bend = abs(float(polynomial(code) - polynomial(centre)) - sign * offset * gain)
         bound = rounding + bend + 2 * fit["fit_residual_s"]

@@ -13,7 +13,9 @@ STOP = 1.6e-9
 # simulated time of a short band and keeps the whole tap 8 edge for its rate
 STOP_AFTER = 0.2e-9
 STOP_LEVEL = 0.95
-# The step-clamped model build allows 6 ps; edges still set their own steps
+# The step-clamped model build allows 6 ps. The devices' charges are far under chgtol, so an
+# edge does not shorten the step, but D spans hundreds of ps: at 3 ps the ff code step moved
+# by 2% and its kick by 6%
 MAX_STEP = 6e-12
 
 

@@ -31,9 +31,19 @@ def test_case_codes_state_the_rounding():
     assert "rounding 0.40 ps" in notes[0] and "bend 0.00 ps" in notes[0]
 
 
-def test_case_codes_fail_at_no_offset():
-    with pytest.raises(measure.MeasureError, match="rounds to no offset"):
-        loop.case_codes(FIT, 100, 2.2 * PS, 4 * PS)
+def test_case_codes_take_one_code_near_the_zero():
+    # the late case wants -0.2 codes from a zero of +2.2 ps, so it takes one code to +3.2 ps
+    codes, notes = loop.case_codes(FIT, 100, 2.2 * PS, 4 * PS)
+    assert codes == {+1: 99, -1: 104}
+    assert "expected +3.20 ps" in notes[0] and "rounding 1.20 ps" in notes[0]
+    assert "expected -1.80 ps" in notes[1]
+
+
+def test_case_codes_fail_outside_the_linear_range():
+    with pytest.raises(measure.MeasureError, match="outside the detector's step"):
+        loop.case_codes(FIT, 100, 3.5 * PS, 4 * PS)
+    with pytest.raises(measure.MeasureError, match="outside the detector's step"):
+        loop.case_codes(FIT, 100, -3.5 * PS, 4 * PS)
     with pytest.raises(measure.MeasureError, match="outside the DAC"):
         loop.case_codes(FIT, 254, 0.0, 4 * PS)
 
