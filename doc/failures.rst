@@ -949,3 +949,21 @@ not the model build, because the build without the transient pass-through failed
 alike, and without the pump the point converged. The deck now starts vref, v1p and
 v1n of the pump at 0.35 V with a .nodeset, and the bench at ff completed with cold
 lock 480.0 ns, relock 12.44 ns and no harmonic lock (model, commit 5c9eb88).
+
+Detector edges and pulses at a coarse time step
+-----------------------------------------------
+
+The settling run at ff read the -3.41 ps small step as -0.5 ps at the tap buffers'
+outputs while the tap nodes moved by -3.3 ps (loop bench, ff, commit 5c9eb88). The
+DTC deck, run at ff with its tap inputs 0.5 and -3 ps apart, read the tap buffers'
+outputs 0.49 and -3.01 ps apart at a 1 ps maximum step, 0.41 and -2.70 ps at 2 ps,
+0.25 and -2.92 ps at 3 ps, and 0.02 and -1.77 ps at 6 ps, the settling run's step.
+At tt 6 ps read 0.19 and -2.15 ps against 0.49 and -3.01 ps. The trtol setting
+changed nothing and a chgtol of 1e-19 C restored the 1 ps figures, so the devices'
+charges are far under the default chgtol and an edge never shortens the step. The
+blocks bench's detector deck at 3 ps read tau_v 6.82 ps at ff, and at 2, 1.5 and
+1 ps 3.70, 3.73 and 3.75 ps (blocks bench, ff, commits 5c9eb88 and 1ecc624 on
+scratch copies), so the fitted ff detector had half the circuit's gain. The detector
+decks now run at 1.5 ps and the loop bench at 2 ps. With the settling run at 3 ps
+the ff run followed the small step within four words, while the model fitted at
+3 ps moved one code eight words later (53.65%).
