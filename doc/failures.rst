@@ -260,6 +260,11 @@ times the DTC step with that weight at 0.05 to 0.268, the least was 23.1%
 and the first 16-cycle window, where the run's first word after its release
 reads four ones, stays the largest part.
 
+Every run above had the settling run at a 6 ps step and the detector deck at 3 ps,
+both of which misread the detector's edges at ff (Detector edges and pulses at a
+coarse time step). At 1.5 ps the ff detector deck reads tau_v 3.73 ps, close to the
+DTC step of 3.55 ps, and no longer twice it.
+
 Line points read off the operating point
 ----------------------------------------
 
