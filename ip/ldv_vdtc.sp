@@ -27,63 +27,65 @@ N16 s3 sq vss vss nmos_rvt l=20n nfin=1 $ unit feedback, the pass gate overrides
 N17 s3 lclkb s1 vss nmos_rvt l=20n nfin=1 $ unit feedback pass gate
 N18 s3 lclk s1 vdd pmos_rvt l=20n nfin=1 $ unit feedback pass gate
 
-* drive q and sb, eight gates each
-N19 sb sq vdd vdd pmos_rvt l=20n nfin=2 $ two fins settle eight switch gates well before the next edges
-N20 sb sq vss vss nmos_rvt l=20n nfin=2 $ matches N19
-N21 q sb vdd vdd pmos_rvt l=20n nfin=2 $ same as the sb driver, so q and sb switch together
-N22 q sb vss vss nmos_rvt l=20n nfin=2 $ same as the sb driver, so q and sb switch together
+* drive q and sb, eight switches each
+N19 sb sq vdd vdd pmos_rvt l=20n nfin=8 $ 8 fins settle 64 fins of switch gates well before the next edges
+N20 sb sq vss vss nmos_rvt l=20n nfin=8 $ matches N19
+N21 q sb vdd vdd pmos_rvt l=20n nfin=8 $ same as the sb driver, so q and sb switch together
+N22 q sb vss vss nmos_rvt l=20n nfin=8 $ same as the sb driver, so q and sb switch together
 
 * buffer t0 and t8 with equal loads
-N23 i0 t0 vdd vdd pmos_rvt l=20n nfin=2 $ light load on the tap buffer, drives two transmission gates
-N24 i0 t0 vss vss nmos_rvt l=20n nfin=2 $ matches N23
-N25 i8 t8 vdd vdd pmos_rvt l=20n nfin=2 $ same as the t0 buffer, so both taps see one load
-N26 i8 t8 vss vss nmos_rvt l=20n nfin=2 $ same as the t0 buffer, so both taps see one load
+* These stages and the steering gates stay in one path whatever the select, so their
+* threshold mismatch is an offset of the detector. No device of theirs is under 8 fins.
+N23 i0 t0 vdd vdd pmos_rvt l=20n nfin=8 $ 8 fins for matching, trip point sigma 6 mV
+N24 i0 t0 vss vss nmos_rvt l=20n nfin=16 $ times the falling i0 edge, so the larger share of the fins
+N25 i8 t8 vdd vdd pmos_rvt l=20n nfin=8 $ same as the t0 buffer, so both taps see one load
+N26 i8 t8 vss vss nmos_rvt l=20n nfin=16 $ same as the t0 buffer, so both taps see one load
 
 * steer t0 into the long element when q is high, else t8
 * Transmission gates rather than tristate inverters, because the idle tristate stack leaves a
 * node with no DC path that stops the ff operating point.
-N27 i0 q ma vss nmos_rvt l=20n nfin=2 $ two fins pass a sharp edge into the element switch
-N28 i0 sb ma vdd pmos_rvt l=20n nfin=2 $ matches N27
-N29 i8 sb ma vss nmos_rvt l=20n nfin=2 $ same as N27, both paths alike
-N30 i8 q ma vdd pmos_rvt l=20n nfin=2 $ same as N27, both paths alike
+N27 i0 q ma vss nmos_rvt l=20n nfin=8 $ 8 fins for matching, and a sharp edge into the element switch
+N28 i0 sb ma vdd pmos_rvt l=20n nfin=8 $ matches N27
+N29 i8 sb ma vss nmos_rvt l=20n nfin=8 $ same as N27, both paths alike
+N30 i8 q ma vdd pmos_rvt l=20n nfin=8 $ same as N27, both paths alike
 
 * steer t8 into the short element when q is high, else t0
-N31 i8 q mb vss nmos_rvt l=20n nfin=2 $ same as N27, both paths alike
-N32 i8 sb mb vdd pmos_rvt l=20n nfin=2 $ same as N27, both paths alike
-N33 i0 sb mb vss nmos_rvt l=20n nfin=2 $ same as N27, both paths alike
-N34 i0 q mb vdd pmos_rvt l=20n nfin=2 $ same as N27, both paths alike
+N31 i8 q mb vss nmos_rvt l=20n nfin=8 $ same as N27, both paths alike
+N32 i8 sb mb vdd pmos_rvt l=20n nfin=8 $ same as N27, both paths alike
+N33 i0 sb mb vss nmos_rvt l=20n nfin=8 $ same as N27, both paths alike
+N34 i0 q mb vdd pmos_rvt l=20n nfin=8 $ same as N27, both paths alike
 
 * delay each edge in identical starved inverters
 * The ramp on ea and eb is set by a bias current, not by gate strength, so the step
 * tau_v = Cva Vm / I tracks the capacitor and the supply rather than the gate delay.
-N35 pa1 vbp vdd vdd pmos_rvt l=20n nfin=16 $ eight units, 20 uA, stacked for flicker
-N36 pa2 vbp pa1 vdd pmos_rvt l=20n nfin=16 $ stacked with N35 for flicker
-N37 ea ma pa2 vdd pmos_rvt l=20n nfin=4 $ switch well above 20 uA at ss, so the stack sets the ramp
+N35 pa1 vbp vdd vdd pmos_rvt l=20n nfin=64 $ 32 units, 80 uA, so the ramp's share of the element delay is small
+N36 pa2 vbp pa1 vdd pmos_rvt l=20n nfin=64 $ stacked with N35 for flicker
+N37 ea ma pa2 vdd pmos_rvt l=20n nfin=24 $ switch well above 80 uA at ss, so the stack sets the ramp
 N38 ea ma na2 vss nmos_rvt l=20n nfin=4 $ same as N37, the stack sets the falling ramp too
 N39 na2 vbn na1 vss nmos_rvt l=20n nfin=16 $ starves the falling edge alike, so both edges leave early
 N40 na1 vbn vss vss nmos_rvt l=20n nfin=16 $ stacked with N39 for flicker
-N41 pb1 vbp vdd vdd pmos_rvt l=20n nfin=16 $ same stack as the long element, so the paths differ by Cva alone
-N42 pb2 vbp pb1 vdd pmos_rvt l=20n nfin=16 $ stacked with N41 for flicker
-N43 eb mb pb2 vdd pmos_rvt l=20n nfin=4 $ same as N37
+N41 pb1 vbp vdd vdd pmos_rvt l=20n nfin=64 $ same stack as the long element, so the paths differ by Cva alone
+N42 pb2 vbp pb1 vdd pmos_rvt l=20n nfin=64 $ stacked with N41 for flicker
+N43 eb mb pb2 vdd pmos_rvt l=20n nfin=24 $ same as N37
 N44 eb mb nb2 vss nmos_rvt l=20n nfin=4 $ same as N38
 N45 nb2 vbn nb1 vss nmos_rvt l=20n nfin=16 $ same as N39
 N46 nb1 vbn vss vss nmos_rvt l=20n nfin=16 $ stacked with N45 for flicker
 
 * add the Vernier step
 * The long element differs from the short one by this capacitor alone.
-Cva ea vss {0.155e-15*cap_scale}
+Cva ea vss {0.62e-15*cap_scale}
 
 * return the long element to x0 when q is high
-N47 ea q n0 vss nmos_rvt l=20n nfin=2 $ same gates as the input side, so q and sb see equal loads
-N48 ea sb n0 vdd pmos_rvt l=20n nfin=2 $ matches N47
-N49 eb sb n0 vss nmos_rvt l=20n nfin=2 $ same as N47, both paths alike
-N50 eb q n0 vdd pmos_rvt l=20n nfin=2 $ same as N47, both paths alike
+N47 ea q n0 vss nmos_rvt l=20n nfin=8 $ 8 fins, since each return gate times one element's ramp in one state
+N48 ea sb n0 vdd pmos_rvt l=20n nfin=8 $ matches N47
+N49 eb sb n0 vss nmos_rvt l=20n nfin=8 $ same as N47, both paths alike
+N50 eb q n0 vdd pmos_rvt l=20n nfin=8 $ same as N47, both paths alike
 
 * return the short element to x8 when q is high
-N51 eb q n8 vss nmos_rvt l=20n nfin=2 $ same as N47, both paths alike
-N52 eb sb n8 vdd pmos_rvt l=20n nfin=2 $ same as N47, both paths alike
-N53 ea sb n8 vss nmos_rvt l=20n nfin=2 $ same as N47, both paths alike
-N54 ea q n8 vdd pmos_rvt l=20n nfin=2 $ same as N47, both paths alike
+N51 eb q n8 vss nmos_rvt l=20n nfin=8 $ same as N47, both paths alike
+N52 eb sb n8 vdd pmos_rvt l=20n nfin=8 $ same as N47, both paths alike
+N53 ea sb n8 vss nmos_rvt l=20n nfin=8 $ same as N47, both paths alike
+N54 ea q n8 vdd pmos_rvt l=20n nfin=8 $ same as N47, both paths alike
 
 * restore the edges and drive the PFD clocks
 N55 o0 n0 vdd vdd pmos_rvt l=20n nfin=2 $ squares the starved ramp

@@ -187,10 +187,11 @@ ERROR_PATTERNS = re.compile(
     re.I | re.M)
 
 
-def run(deck, log=None, timeout=None, niceness=0):
+def run(deck, log=None, timeout=None, niceness=0, judge=True):
     """Run ngspice in batch in the deck's folder, return the log text; raise on any error.
 
     niceness lowers the simulation's priority below the calling process's by that much.
+    With judge False a line of the deck's own that starts with FAIL is left to the caller.
     """
     deck = Path(deck)
     log = Path(log) if log else deck.with_suffix(".log")
@@ -205,7 +206,8 @@ def run(deck, log=None, timeout=None, niceness=0):
     text = result.stdout + result.stderr
     log.write_text(text)
     bad = [line for line in text.splitlines() if (ERROR_PATTERNS.search(line)
-           and "warning" not in line.lower()) or line.startswith("FAIL")]
+           and "warning" not in line.lower() and not line.startswith("FAIL"))
+           or (judge and line.startswith("FAIL"))]
     if result.returncode != 0 or bad:
         raise SimError(f"{deck}: ngspice failed (exit {result.returncode}): "
                        + "; ".join(bad[:5]))
