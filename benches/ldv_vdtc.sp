@@ -3,6 +3,9 @@ Vernier DTC into the PFD, step and path match
 
 .param per=500p dt=2p tstop=2.7n
 .option klu
+* Add a 100 pS shunt on every node, because with threshold mismatch the -40 C operating
+* point with kit cells can fail without it. On 1 fF that is a 10 us time constant.
+.option rshunt=1e10
 
 * start the PFD and the select flop cleared, the pump's nodes near mid-supply
 * Without the first hints the ff operating point can wander into the reset loop and fail.

@@ -58,34 +58,34 @@ N34 i0 q mb vdd pmos_rvt l=20n nfin=8 $ same as N27, both paths alike
 * delay each edge in identical starved inverters
 * The ramp on ea and eb is set by a bias current, not by gate strength, so the step
 * tau_v = Cva Vm / I tracks the capacitor and the supply rather than the gate delay.
-N35 pa1 vbp vdd vdd pmos_rvt l=20n nfin=64 $ 32 units, 80 uA, so the ramp's share of the element delay is small
-N36 pa2 vbp pa1 vdd pmos_rvt l=20n nfin=64 $ stacked with N35 for flicker
-N37 ea ma pa2 vdd pmos_rvt l=20n nfin=24 $ switch well above 80 uA at ss, so the stack sets the ramp
+N35 pa1 vbp vdd vdd pmos_rvt l=20n nfin=128 $ 64 units, 160 uA, so the ramp's share of the element delay is small
+N36 pa2 vbp pa1 vdd pmos_rvt l=20n nfin=128 $ stacked with N35 for flicker
+N37 ea ma pa2 vdd pmos_slvt l=20n nfin=32 $ switch well above 160 uA at ss, so the stack sets the ramp
 N38 ea ma na2 vss nmos_rvt l=20n nfin=4 $ same as N37, the stack sets the falling ramp too
 N39 na2 vbn na1 vss nmos_rvt l=20n nfin=16 $ starves the falling edge alike, so both edges leave early
 N40 na1 vbn vss vss nmos_rvt l=20n nfin=16 $ stacked with N39 for flicker
-N41 pb1 vbp vdd vdd pmos_rvt l=20n nfin=64 $ same stack as the long element, so the paths differ by Cva alone
-N42 pb2 vbp pb1 vdd pmos_rvt l=20n nfin=64 $ stacked with N41 for flicker
-N43 eb mb pb2 vdd pmos_rvt l=20n nfin=24 $ same as N37
+N41 pb1 vbp vdd vdd pmos_rvt l=20n nfin=128 $ same stack as the long element, so the paths differ by Cva alone
+N42 pb2 vbp pb1 vdd pmos_rvt l=20n nfin=128 $ stacked with N41 for flicker
+N43 eb mb pb2 vdd pmos_slvt l=20n nfin=32 $ same as N37
 N44 eb mb nb2 vss nmos_rvt l=20n nfin=4 $ same as N38
 N45 nb2 vbn nb1 vss nmos_rvt l=20n nfin=16 $ same as N39
 N46 nb1 vbn vss vss nmos_rvt l=20n nfin=16 $ stacked with N45 for flicker
 
 * add the Vernier step
 * The long element differs from the short one by this capacitor alone.
-Cva ea vss {0.62e-15*cap_scale}
+Cva ea vss {1.2e-15*cap_scale}
 
 * return the long element to x0 when q is high
-N47 ea q n0 vss nmos_rvt l=20n nfin=8 $ 8 fins, since each return gate times one element's ramp in one state
-N48 ea sb n0 vdd pmos_rvt l=20n nfin=8 $ matches N47
-N49 eb sb n0 vss nmos_rvt l=20n nfin=8 $ same as N47, both paths alike
-N50 eb q n0 vdd pmos_rvt l=20n nfin=8 $ same as N47, both paths alike
+N47 ea q n0 vss nmos_slvt l=20n nfin=8 $ 8 fins, since each return gate times one element's ramp in one state
+N48 ea sb n0 vdd pmos_slvt l=20n nfin=8 $ matches N47
+N49 eb sb n0 vss nmos_slvt l=20n nfin=8 $ same as N47, both paths alike
+N50 eb q n0 vdd pmos_slvt l=20n nfin=8 $ same as N47, both paths alike
 
 * return the short element to x8 when q is high
-N51 eb q n8 vss nmos_rvt l=20n nfin=8 $ same as N47, both paths alike
-N52 eb sb n8 vdd pmos_rvt l=20n nfin=8 $ same as N47, both paths alike
-N53 ea sb n8 vss nmos_rvt l=20n nfin=8 $ same as N47, both paths alike
-N54 ea q n8 vdd pmos_rvt l=20n nfin=8 $ same as N47, both paths alike
+N51 eb q n8 vss nmos_slvt l=20n nfin=8 $ same as N47, both paths alike
+N52 eb sb n8 vdd pmos_slvt l=20n nfin=8 $ same as N47, both paths alike
+N53 ea sb n8 vss nmos_slvt l=20n nfin=8 $ same as N47, both paths alike
+N54 ea q n8 vdd pmos_slvt l=20n nfin=8 $ same as N47, both paths alike
 
 * restore the edges and drive the PFD clocks
 N55 o0 n0 vdd vdd pmos_rvt l=20n nfin=2 $ squares the starved ramp
