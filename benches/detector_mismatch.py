@@ -240,11 +240,11 @@ def main():
         return 1
 
     # Summarize the seeds
-    print(f"tapbuf.offset_worst_ps = {detpath.worst(offsets) / PS:.4f}")
-    print(f"tapbuf.offset_rms_ps = {detpath.rms(offsets) / PS:.4f}")
-    print(f"dtc.tau_v_min_ps = {min(steps) / PS:.4f}")
-    print(f"dtc.tau_v_max_ps = {max(steps) / PS:.4f}")
-    print(f"dtc.tau_v_spread_ps = {detpath.spread(steps) / PS:.4f}")
+    print(f"tapbuf_offset_worst_ps = {detpath.worst(offsets) / PS:.4f}")
+    print(f"tapbuf_offset_rms_ps = {detpath.rms(offsets) / PS:.4f}")
+    print(f"dtc_tau_v_min_ps = {min(steps) / PS:.4f}")
+    print(f"dtc_tau_v_max_ps = {max(steps) / PS:.4f}")
+    print(f"dtc_tau_v_spread_ps = {detpath.spread(steps) / PS:.4f}")
     outside = [value for value in steps if not TAU_LOW <= value <= TAU_HIGH]
     if outside:
         print(f"note: {len(outside)} seeds put the DTC step outside 3 to 5 ps")

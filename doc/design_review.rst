@@ -396,10 +396,15 @@ This review added the corner ss_cold (ss models, 0.665 V, -40 C, capacitors
        detector. With the DTC's unswapped stages their offset is 5.97 ps worst
        over 8 seeds at ss, and tau_v spreads from 2.44 to 5.29 ps.
      - serious
-     - No device under 8 fins in the detector branches of taps 0 and 8, and a
-       DTC sized for tau_v of 3 to 5 ps over the seeds.
-     - Not yet covered: the tap buffers and DTC are unchanged, and the
-       static_phase_mismatch row is pending.
+     - Every tap buffer takes aux straight from the tap through stages of 8
+       fins or more. The DTC's input inverters, steering and return gates have
+       8 to 16 fins, and its elements are starved at 160 uA.
+     - ``detector_mismatch`` bench at ss and ss_cold, seeds 1 to 10 (commit
+       3b90827): the path offset is 1.38 and 1.10 ps at the worst seed, and
+       tau_v stays within 3.42 to 4.27 and 3.89 to 4.92 ps
+       (vernier_step_mismatch_min and _max, detector_path_offset as a stretch
+       row). ``tests/test_detpath.py``. The static_phase_mismatch row of the
+       closed loop is still pending.
    * - DR39
      - The model build with Newton limiting makes ldv_stage's delays 0.6 to
        1.0% longer than the kit's build at tt.

@@ -922,3 +922,28 @@ step the tap-buffer error read only -0.5 to -1.3 ps. Its DAC moved to 151 on the
 ff, commit 72f4c4c). The cause has not been found. A -3.41 ps step read as -1.3 ps is
 about the fraction that tap buffers 0 and 8 passed at ff near lock (Tap buffers 0
 and 8 pulled together at ff), but that link was not checked.
+
+One-fin inverter in the detector path
+-------------------------------------
+
+Tap buffers 0 and 8 were the generic cell, whose aux chain of one-, two- and four-fin
+inverters behind node x clocks the detector, and the DTC's input inverters and steering
+gates had two fins. No select swaps these stages, so their threshold mismatch is an
+offset of the detector. Over 8 seeds at ss the tap buffers alone gave 2.2 ps rms (worst
+3.38 ps), with the DTC's unswapped stages 3.3 ps rms (worst 5.97 ps), and the DTC step
+spread from 2.44 to 5.29 ps. Steps of 10 mV on one threshold at a time showed two causes.
+The first gate that sees the slow tap edge turns its threshold into time at about 0.07 ps
+a mV at ss, so its NMOS alone moved the path by 0.62 ps (one sigma) even at 8 fins. The
+DTC step followed the current of the elements' starving stacks, which sit near weak
+inversion at ss_cold and moved tau_v by 1.4 ps for 10 mV on one device of a 64-fin stack.
+
+aux now leaves the tap through two stages of its own (a 24-fin NMOS into the tap edge and
+a 16-fin PMOS onto aux, no device under 8 fins), so it no longer shares node x with the
+out loads. Every tap takes the same cell, so the line sees one load on every tap. The DTC's
+input inverters, steering gates and return gates have 8 to 16 fins, and each element is
+starved at 160 uA by 128-fin stacks, with 1.2 fF between the elements and slvt switches and
+return gates. Over seeds 1 to 10 the path offset is now 0.85 ps rms (1.38 ps worst) at ss
+and 0.72 ps rms (1.10 ps worst) at ss_cold, and tau_v stays within 3.42 to 4.27 ps and 3.89
+to 4.92 ps (``detector_mismatch`` bench, commit 3b90827). The tap load has grown from 4 to
+36 fins of gate, so the tap edge at ss takes 38.9 ps from 20 to 80% against 30.1 ps
+(``ldv_tapbuf`` bench).

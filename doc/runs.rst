@@ -1724,3 +1724,103 @@ transistor cases passing and 0.620 mW, and exited 1 because the DAC did not move
 words of the small step. The logic bench at that commit failed 1 case in 73
 (tracking_response_0.1, |H| 0.056 against 0.224 linearized, and 0.011 with the pump gains
 set to 1).
+
+Detector path under mismatch
+----------------------------
+
+``python3 benches/detector_mismatch.py --corner <corner>`` drives tap 0 and tap 8 through
+line stages from one edge pair 3 ps apart, into tap buffers 0 and 8 and the DTC with its
+PFD, and reads the delay from each tap node to the element input that its path reaches.
+The offset is the tap 8 path's delay less the tap 0 path's, averaged over both select
+states, so the loop settles with tap 8 early by that much. The bench also runs the DTC
+deck and reads tau_v from its x0 and x8 edges. Both decks run once for each of seeds 1 to
+10, with threshold mismatch on every device of ``ldv_tapbuf`` and ``ldv_vdtc``. The figures
+below come from the schematic at the sources of commit 3b90827, two seeds at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Path offset, worst seed
+     - Path offset, rms
+     - tau_v, least to greatest
+     - tau_v spread (rms)
+     - Minutes (core-minutes)
+   * - ss
+     - +1.378 ps (seed 10)
+     - 0.853 ps
+     - 3.424 to 4.273 ps
+     - 0.215 ps
+     - 2.9 (5.6)
+   * - ss_cold
+     - -1.096 ps (seed 2)
+     - 0.725 ps
+     - 3.894 to 4.924 ps
+     - 0.281 ps
+     - 3.1 (6.0)
+
+Seeds 1 to 10 at ss gave +1.199, -1.176, -1.053, +0.544, -0.386, -0.070, +0.292, +0.536,
++0.786 and +1.378 ps of path offset, and at ss_cold +0.970, -1.096, -1.017, +0.463,
+-0.370, -0.151, +0.292, +0.227, +0.618 and +1.087 ps. With the path deck's maximum step
+halved to 0.5 ps, seed 10 at ss read +1.386 ps. ``signoff sim signoff/ledvern.toml
+detector_mismatch --corner ss`` gave the same figures in 3.0 minutes (5.9 core-minutes).
+
+Before the change (the generic tap buffer with its one-fin aux stage, a DTC with two-fin
+input stages and 20 uA elements, commit 452e482 for the mismatch bench's first form) the
+path offset at ss was 2.0 ps worst and 1.24 ps rms with 8-fin aux stages, and tau_v at
+ss_cold reached 6.06 ps with 80 uA elements. The failure note "One-fin inverter in the
+detector path" gives the causes.
+
+The leaf benches at the same sources (``python3 -m ledvern.spice benches/ldv_vdtc.sp`` and
+``benches/ldv_tapbuf.sp``, no mismatch, under a minute each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DTC step (before)
+     - DTC path mismatch
+     - DTC latency
+     - Tap edge, 20 to 80%
+     - aux delay, sampler load
+     - Tap buffer power
+   * - tt
+     - 3.637 ps (3.983)
+     - -0.096 ps
+     - 21.5 ps
+     - 30.6 ps
+     - 8.7 ps
+     - 5.40 uW
+   * - ss
+     - 3.914 ps (4.289)
+     - +0.008 ps
+     - 26.2 ps
+     - 38.9 ps (30.1 before)
+     - 10.7 ps
+     - 5.71 uW (4.31 before)
+   * - ff
+     - 3.134 ps (3.551)
+     - +0.009 ps
+     - 18.5 ps
+     - 28.6 ps
+     - 7.0 ps
+     - 5.30 uW
+   * - ss_cold
+     - 4.376 ps (4.867)
+     - -0.057 ps
+     - 24.2 ps
+     - 31.9 ps
+     - 12.2 ps
+     - 5.03 uW
+
+Every leaf check passed, and aux moves out by at most 0.034 ps. The nominal step is 9 to
+12% below its earlier value at every corner, because the ss_cold seeds leave no room
+above it.
+
+With these tap loads ``python3 benches/blocks.py --corner ss`` (4.0 minutes, 8.2
+core-minutes) fitted the detector model with a step of 4.111 ps (4.482 before) and gave
+474.9 ns of cold lock, 88.58 ns of relock, no harmonic lock, a bandwidth ratio of 0.0261
+and a DTC step of 3.914 ps (model, DTC step from the schematic). ``python3 benches/line.py
+--corner tt`` (1.0 minute) gave 1136.9 to 3474.5 MHz (1105.1 to 3481.3 before), a least
+band overlap of 77.69% (74.77%), D from 287.8 to 879.6 ps, and tap 0 and tap 8 edges of
+30.88 and 31.19 ps.

@@ -122,6 +122,7 @@ sign-off) and ended SIGNOFF OPEN.
 | `make detector CORNER=ss` | the detector between its real neighbours, clk_cmp through the input buffer at 45% and 55% duty (30 to 40 minutes, outside CI) |
 | `make line CORNER=ss` | the band tuning curves at the DAC's ends, with `doc/plots/tuning_ss.png` |
 | `python3 benches/blocks.py --corner ss` | the line, tap loads, DTC, detector (linear, saturation and ramp decks) and sampler measurements, and the model's cold lock, relock, harmonic presets and gear bandwidths |
+| `python3 benches/detector_mismatch.py --corner ss` | tap buffers 0 and 8 with the DTC's unswapped stages, and the DTC deck, over seeds 1 to 10 of threshold mismatch, printing the path offset (worst and rms) and the spread of tau_v (about 3 minutes on two cores) |
 | `make loop CORNER=tt` | the blocks measurements, then the settling run with its small step, the hold case and the two transistor cases, and the model's comparison |
 | `make loop-full CORNER=ss` | the whole transistor loop from the preset codes until lock is held (one to two hours, outside CI) |
 | `python3 benches/logic/logic_bench.py` | the logic in Icarus under cocotb, closed around the model |
