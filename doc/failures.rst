@@ -947,3 +947,14 @@ and 0.72 ps rms (1.10 ps worst) at ss_cold, and tau_v stays within 3.42 to 4.27 
 to 4.92 ps (``detector_mismatch`` bench, commit 3b90827). The tap load has grown from 4 to
 36 fins of gate, so the tap edge at ss takes 38.9 ps from 20 to 80% against 30.1 ps
 (``ldv_tapbuf`` bench).
+
+DTC step at ff under mismatch (open)
+------------------------------------
+
+With the elements at 160 uA, seeds 4 and 8 put the DTC step at 2.884 and 2.750 ps at ff,
+while the highest seed at ss_cold reads 4.924 ps (``detector_mismatch`` bench, commits
+2787bc5 and 3b90827, the same circuits). The nominal step is 3.134 ps at ff and 4.376 ps at ss_cold, a ratio of 1.40, of
+which the 10% capacitor spread either way gives 1.22. With a mismatch spread near 0.3 ps
+rms at both corners no value of the Vernier capacitor keeps every seed within 3 to 5 ps
+at all four corners. Either the spread or the step's dependence on the corner must fall
+further.

@@ -1735,7 +1735,8 @@ The offset is the tap 8 path's delay less the tap 0 path's, averaged over both s
 states, so the loop settles with tap 8 early by that much. The bench also runs the DTC
 deck and reads tau_v from its x0 and x8 edges. Both decks run once for each of seeds 1 to
 10, with threshold mismatch on every device of ``ldv_tapbuf`` and ``ldv_vdtc``. The figures
-below come from the schematic at the sources of commit 3b90827, two seeds at a time.
+below come from the schematic, two seeds at a time, at ss and ss_cold at the sources of
+commit 3b90827 and at tt and ff at commit 2787bc5, whose circuits are the same.
 
 .. list-table::
    :header-rows: 1
@@ -1758,18 +1759,33 @@ below come from the schematic at the sources of commit 3b90827, two seeds at a t
      - 3.894 to 4.924 ps
      - 0.281 ps
      - 3.1 (6.0)
+   * - tt
+     - +0.992 ps (seed 10)
+     - 0.604 ps
+     - 3.239 to 4.193 ps
+     - 0.253 ps
+     - 3.0 (6.0)
+   * - ff
+     - -0.771 ps
+     - 0.497 ps
+     - 2.750 to 3.910 ps (two seeds under 3 ps)
+     - 0.323 ps
+     - 3.5 (6.9)
 
+The rows hold tau_v at ss and ss_cold. At ff seeds 4 and 8 put it at 2.884 and 2.750 ps,
+below the 3 ps that the architecture asks at every corner (open, ``signoff/pending``).
 Seeds 1 to 10 at ss gave +1.199, -1.176, -1.053, +0.544, -0.386, -0.070, +0.292, +0.536,
 +0.786 and +1.378 ps of path offset, and at ss_cold +0.970, -1.096, -1.017, +0.463,
 -0.370, -0.151, +0.292, +0.227, +0.618 and +1.087 ps. With the path deck's maximum step
 halved to 0.5 ps, seed 10 at ss read +1.386 ps. ``signoff sim signoff/ledvern.toml
 detector_mismatch --corner ss`` gave the same figures in 3.0 minutes (5.9 core-minutes).
 
-Before the change (the generic tap buffer with its one-fin aux stage, a DTC with two-fin
-input stages and 20 uA elements, commit 452e482 for the mismatch bench's first form) the
-path offset at ss was 2.0 ps worst and 1.24 ps rms with 8-fin aux stages, and tau_v at
-ss_cold reached 6.06 ps with 80 uA elements. The failure note "One-fin inverter in the
-detector path" gives the causes.
+Two earlier forms of the change fell short. With aux stages of 8 fins on both sides and
+80 uA elements (not committed) the path offset at ss was -2.000 ps at the worst seed and
+1.24 ps rms, and tau_v reached 5.71 ps. With the present tap buffers and 80 uA elements
+(commit 452e482) tau_v at ss_cold reached 6.06 ps (seeds 3 and 6), with the path offset
+1.09 ps at the worst seed. The failure note "One-fin inverter in the detector path" gives
+the causes.
 
 The leaf benches at the same sources (``python3 -m ledvern.spice benches/ldv_vdtc.sp`` and
 ``benches/ldv_tapbuf.sp``, no mismatch, under a minute each):
