@@ -58,9 +58,9 @@ N34 i0 q mb vdd pmos_rvt l=20n nfin=8 $ same as N27, both paths alike
 * delay each edge in identical starved inverters
 * The ramp on ea and eb is set by a bias current, not by gate strength, so the step
 * tau_v = Cva Vm / I tracks the capacitor and the supply rather than the gate delay.
-N35 pa1 vbp vdd vdd pmos_rvt l=20n nfin=128 $ 64 units, 160 uA, so the ramp's share of the element delay is small
+N35 pa1 vbp vdd vdd pmos_rvt l=20n nfin=128 $ 64 units, 160 uA with 1.2 fF of Cva, so stack mismatch moves tau_v little
 N36 pa2 vbp pa1 vdd pmos_rvt l=20n nfin=128 $ stacked with N35 for flicker
-N37 ea ma pa2 vdd pmos_slvt l=20n nfin=32 $ switch well above 160 uA at ss, so the stack sets the ramp
+N37 ea ma pa2 vdd pmos_slvt l=20n nfin=32 $ slvt switch well above 160 uA at ss, so its threshold barely moves the ramp
 N38 ea ma na2 vss nmos_rvt l=20n nfin=4 $ same as N37, the stack sets the falling ramp too
 N39 na2 vbn na1 vss nmos_rvt l=20n nfin=16 $ starves the falling edge alike, so both edges leave early
 N40 na1 vbn vss vss nmos_rvt l=20n nfin=16 $ stacked with N39 for flicker
@@ -76,7 +76,7 @@ N46 nb1 vbn vss vss nmos_rvt l=20n nfin=16 $ stacked with N45 for flicker
 Cva ea vss {1.2e-15*cap_scale}
 
 * return the long element to x0 when q is high
-N47 ea q n0 vss nmos_slvt l=20n nfin=8 $ 8 fins, since each return gate times one element's ramp in one state
+N47 ea q n0 vss nmos_slvt l=20n nfin=8 $ slvt and 8 fins, since each return gate passes one element's ramp in one state
 N48 ea sb n0 vdd pmos_slvt l=20n nfin=8 $ matches N47
 N49 eb sb n0 vss nmos_slvt l=20n nfin=8 $ same as N47, both paths alike
 N50 eb q n0 vdd pmos_slvt l=20n nfin=8 $ same as N47, both paths alike
