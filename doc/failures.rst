@@ -948,6 +948,11 @@ to 4.92 ps (``detector_mismatch`` bench, commit 3b90827). The tap load has grown
 36 fins of gate, so the tap edge at ss takes 38.9 ps from 20 to 80% against 30.1 ps
 (``ldv_tapbuf`` bench).
 
+The restoring inverters after the elements (two fins) are not swapped either, and are
+not resized. In the DTC deck of the same seeds, which reads x0 and x8, the unswapped
+offset reaches +2.07 ps at ss (seed 4), where the path to the element inputs reads
++0.54 ps. Until the chop is built they stay an open part of the detector's offset.
+
 DTC step at ff under mismatch (open)
 ------------------------------------
 

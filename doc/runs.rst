@@ -1772,7 +1772,12 @@ commit 3b90827 and at tt and ff at commit 2787bc5, whose circuits are the same.
      - 0.323 ps
      - 3.5 (6.9)
 
-The rows hold tau_v at ss and ss_cold. At ff seeds 4 and 8 put it at 2.884 and 2.750 ps,
+The DTC deck of the same seeds also prints its path mismatch, from its sources through
+tap buffers driven by kit inverters and the whole DTC to x0 and x8. That figure takes in
+the two-fin restoring inverters after the elements, which no select swaps either, and
+reads 0.93 ps rms and +2.07 ps at the worst seed (seed 4) at ss, and 0.96 ps rms and
++1.94 ps at ss_cold, where the path to the element inputs reads +0.54 and +0.46 ps for
+seed 4. The rows hold tau_v at ss and ss_cold. At ff seeds 4 and 8 put it at 2.884 and 2.750 ps,
 below the 3 ps that the architecture asks at every corner (open, ``signoff/pending``).
 Seeds 1 to 10 at ss gave +1.199, -1.176, -1.053, +0.544, -0.386, -0.070, +0.292, +0.536,
 +0.786 and +1.378 ps of path offset, and at ss_cold +0.970, -1.096, -1.017, +0.463,
