@@ -39,10 +39,10 @@ def main():
           f"to {figures['worst_code'] + 1}")
     print(f"nominal: mean step {figures['nominal_step'] * 1e9:.2f} nA, worst DNL "
           f"{figures['nominal_worst_dnl_lsb']:+.3f} LSB")
-    print(f"dac.backward_steps = {figures['backward_steps']}")
-    print(f"dac.worst_dnl_lsb = {figures['worst_dnl_lsb']:.3f}")
-    print(f"dac.gain_spread_pct = {figures['gain_spread_pct']:.2f}")
-    print(f"dac.largest_gain_ratio = {figures['largest_gain_ratio']:.3f}")
+    print(f"backward_steps = {figures['backward_steps']}")
+    print(f"worst_dnl_lsb = {figures['worst_dnl_lsb']:.3f}")
+    print(f"gain_spread_pct = {figures['gain_spread_pct']:.2f}")
+    print(f"largest_gain_ratio = {figures['largest_gain_ratio']:.3f}")
     print(run.closing_line())
     return 0
 
