@@ -390,7 +390,14 @@ This review added the corner ss_cold (ss models, 0.665 V, -40 C, capacitors
      - serious
      - A segmented DAC with thermometer-coded unit cells in moderate inversion
        and a matched reference.
-     - Not yet covered: the DAC is unchanged and has no mismatch bench.
+     - ``dac`` bench at ss and ss_cold: every code at DC, nominal and over ten
+       seeds of threshold mismatch on the bias and the DAC, with the backward
+       steps, worst DNL, gain spread and largest gain ratio; rows
+       dac_backward_steps and dac_worst_dnl. The blocks bench takes the gain
+       ratio into the loop-gain rule of DR19 and DR20. Open: one backward
+       step at ss_cold (seed 4, pending). The units are in weak inversion,
+       since at 1.7 uA a unit reaches moderate inversion only with a few fins
+       a device.
    * - DR38
      - Tap buffers 0 and 8 have a one-fin inverter in the path to the
        detector. With the DTC's unswapped stages their offset is 5.97 ps worst

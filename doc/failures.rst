@@ -922,3 +922,43 @@ step the tap-buffer error read only -0.5 to -1.3 ps. Its DAC moved to 151 on the
 ff, commit 72f4c4c). The cause has not been found. A -3.41 ps step read as -1.3 ps is
 about the fraction that tap buffers 0 and 8 passed at ff near lock (Tap buffers 0
 and 8 pulled together at ff), but that link was not checked.
+
+Binary DAC stepping back under mismatch
+---------------------------------------
+
+The first ldv_dac summed binary cells of 2 to 256 fins in weak inversion, about 0.1 uA
+an LSB. With threshold mismatch on every device at ss_cold, 7 to 106 codes of each of 8
+seeds stepped back, the worst DNL was -16.7 LSB at code 63 to 64, and the LSB spread
+from 44 to 117 nA. At a binary carry one large cell replaces all the smaller ones, and
+cells of a few fins at a gm/I near 50 /V differ from their share by several LSB.
+
+The DAC is now segmented. d4 to d7 switch fifteen equal units of 16 LSBs through a
+thermometer decoder in the cell, d0 to d3 switch binary cells, and every cell is biased
+from a reference diode built from six units. A carry now sets one unit against the four
+binary cells, and the binary cells carry about 3% less than their share, which gives
+each carry about 0.6 LSB of margin. Over ten seeds the DAC bench finds no backward step
+at ss (worst DNL -0.555 LSB) and one at ss_cold (seed 4, code 127 to 128, DNL -1.16
+LSB), where unit 8 is about 3.5 sigma weak. That row stays open.
+
+DAC sweep read off the solver's tolerance
+-----------------------------------------
+
+The first DC sweeps of the DAC bench at ss_cold fell back to a transient operating point
+at most codes and read up to 19 backward steps with no mismatch at all. The nodes
+between an off switch and its cell carry femtoamps at -40 C, so Newton did not converge
+from the previous code. A 100 pS shunt on every node removed every fallback. The sweep
+then still stepped one seed back by 0.7 LSB at codes 1 to 2, because at the default
+reltol of 1e-3 the solver's error on the 60 uA replica current is comparable with an
+LSB. The sweep runs at reltol 1e-5, and at 2e-6 no DNL moves by more than 0.002 LSB.
+
+Floating series nodes of the segmented DAC at -40 C
+---------------------------------------------------
+
+With the segmented DAC the line bench at ss_cold stopped: at several band and code
+points the operating point failed gmin and source stepping, and the transient fallback
+then failed too (trouble at aux1, xline.xstage3.k3 and xline.xdummy.ns1). The nodes
+between two series devices of the decoders and of the unit switches are cut off from
+every driven node at the codes that turn both devices off, and at -40 C only femtoamps
+of leakage define them. A one-fin tie from each such node to a driven node, on exactly
+when the series path is off, leaves the logic as it was, and the operating point of the
+same line point converges by gmin stepping again, as with the binary DAC.

@@ -59,6 +59,9 @@ N61 r5 vbl vss vss nmos_rvt l=20n nfin=768 $ stacked with N60
 * upper code is j or more. Every bit changes on one clk4 edge and every switch gate is at
 * most two gate delays from a bit, so a wrong unit conducts for a few tens of ps. That moves
 * at most 0.05 fC, 0.5 mV on the 100 fF of vsp, less than one LSB held over a clk4 cycle.
+* Every node between two series devices has a one-fin tie to a driven node for the codes
+* that turn both off. Without them the -40 C operating point of the line failed gmin and
+* source stepping.
 * u1 = d4 or d5
 N62 u1_p d4 vdd vdd pmos_rvt l=20n nfin=1 $ series pull-up of the NOR, static, one fin
 N63 u1_b d5 u1_p vdd pmos_rvt l=20n nfin=1 $ stacked with the device above
@@ -66,6 +69,7 @@ N64 u1_b d4 vss vss nmos_rvt l=20n nfin=1 $ pull-down of the NOR, one fin
 N65 u1_b d5 vss vss nmos_rvt l=20n nfin=1 $ matches the device above
 N66 u1 u1_b vdd vdd pmos_rvt l=20n nfin=1 $ inverter, drives at most seven switch gates
 N67 u1 u1_b vss vss nmos_rvt l=20n nfin=1 $ matches the device above
+N175 u1_p d4 u1_b vss nmos_rvt l=20n nfin=1 $ ties the inner node to the output while d4 holds it off
 * u3 = d4 and d5
 N68 u3_b d4 vdd vdd pmos_rvt l=20n nfin=1 $ pull-up of the NAND, static, one fin
 N69 u3_b d5 vdd vdd pmos_rvt l=20n nfin=1 $ matches the device above
@@ -73,6 +77,7 @@ N70 u3_b d4 u3_n vss nmos_rvt l=20n nfin=1 $ series pull-down of the NAND, one f
 N71 u3_n d5 vss vss nmos_rvt l=20n nfin=1 $ stacked with the device above
 N72 u3 u3_b vdd vdd pmos_rvt l=20n nfin=1 $ inverter, drives at most seven switch gates
 N73 u3 u3_b vss vss nmos_rvt l=20n nfin=1 $ matches the device above
+N176 u3_n d4 u3_b vdd pmos_rvt l=20n nfin=1 $ ties the inner node to the output while d4 holds it off
 * v1 = d6 or d7
 N74 v1_p d6 vdd vdd pmos_rvt l=20n nfin=1 $ series pull-up of the NOR, static, one fin
 N75 v1_b d7 v1_p vdd pmos_rvt l=20n nfin=1 $ stacked with the device above
@@ -80,6 +85,7 @@ N76 v1_b d6 vss vss nmos_rvt l=20n nfin=1 $ pull-down of the NOR, one fin
 N77 v1_b d7 vss vss nmos_rvt l=20n nfin=1 $ matches the device above
 N78 v1 v1_b vdd vdd pmos_rvt l=20n nfin=1 $ inverter, drives at most seven switch gates
 N79 v1 v1_b vss vss nmos_rvt l=20n nfin=1 $ matches the device above
+N177 v1_p d6 v1_b vss nmos_rvt l=20n nfin=1 $ ties the inner node to the output while d6 holds it off
 * v3 = d6 and d7
 N80 v3_b d6 vdd vdd pmos_rvt l=20n nfin=1 $ pull-up of the NAND, static, one fin
 N81 v3_b d7 vdd vdd pmos_rvt l=20n nfin=1 $ matches the device above
@@ -87,6 +93,10 @@ N82 v3_b d6 v3_n vss nmos_rvt l=20n nfin=1 $ series pull-down of the NAND, one f
 N83 v3_n d7 vss vss nmos_rvt l=20n nfin=1 $ stacked with the device above
 N84 v3 v3_b vdd vdd pmos_rvt l=20n nfin=1 $ inverter, drives at most seven switch gates
 N85 v3 v3_b vss vss nmos_rvt l=20n nfin=1 $ matches the device above
+N178 v3_n d6 v3_b vdd pmos_rvt l=20n nfin=1 $ ties the inner node to the output while d6 holds it off
+* d7 inverted, for the ties of units 9 to 11
+N179 d7_b d7 vdd vdd pmos_rvt l=20n nfin=1 $ static, one fin
+N180 d7_b d7 vss vss nmos_rvt l=20n nfin=1 $ matches the device above
 
 * thermometer units, switched into the PMOS replica
 * A unit carries 1.7 uA, so a stack reaches moderate inversion only with a few fins a
@@ -116,18 +126,21 @@ N100 m4 vbl vss vss nmos_rvt l=20n nfin=768 $ stacked with N99
 N101 vsp d7 t5 vss nmos_rvt l=20n nfin=2 $ upper pair 2 and above
 N102 vsp v1 s5 vss nmos_rvt l=20n nfin=2 $ or upper pair 1 and above
 N103 s5 u1 t5 vss nmos_rvt l=20n nfin=2 $ and lower pair 1 and above
+N181 s5 v1_b t5 vss nmos_rvt l=20n nfin=1 $ ties s5 to the cell while the upper switch is off
 N104 t5 vbl m5 vss nmos_rvt l=20n nfin=768 $ unit cell, 16 LSBs
 N105 m5 vbl vss vss nmos_rvt l=20n nfin=768 $ stacked with N104
 * unit 6
 N106 vsp d7 t6 vss nmos_rvt l=20n nfin=2 $ upper pair 2 and above
 N107 vsp v1 s6 vss nmos_rvt l=20n nfin=2 $ or upper pair 1 and above
 N108 s6 d5 t6 vss nmos_rvt l=20n nfin=2 $ and lower pair 2 and above
+N182 s6 v1_b t6 vss nmos_rvt l=20n nfin=1 $ ties s6 to the cell while the upper switch is off
 N109 t6 vbl m6 vss nmos_rvt l=20n nfin=768 $ unit cell, 16 LSBs
 N110 m6 vbl vss vss nmos_rvt l=20n nfin=768 $ stacked with N109
 * unit 7
 N111 vsp d7 t7 vss nmos_rvt l=20n nfin=2 $ upper pair 2 and above
 N112 vsp v1 s7 vss nmos_rvt l=20n nfin=2 $ or upper pair 1 and above
 N113 s7 u3 t7 vss nmos_rvt l=20n nfin=2 $ and lower pair 3 and above
+N183 s7 v1_b t7 vss nmos_rvt l=20n nfin=1 $ ties s7 to the cell while the upper switch is off
 N114 t7 vbl m7 vss nmos_rvt l=20n nfin=768 $ unit cell, 16 LSBs
 N115 m7 vbl vss vss nmos_rvt l=20n nfin=768 $ stacked with N114
 * unit 8
@@ -138,18 +151,21 @@ N118 m8 vbl vss vss nmos_rvt l=20n nfin=768 $ stacked with N117
 N119 vsp v3 t9 vss nmos_rvt l=20n nfin=2 $ upper pair 3 and above
 N120 vsp d7 s9 vss nmos_rvt l=20n nfin=2 $ or upper pair 2 and above
 N121 s9 u1 t9 vss nmos_rvt l=20n nfin=2 $ and lower pair 1 and above
+N184 s9 d7_b t9 vss nmos_rvt l=20n nfin=1 $ ties s9 to the cell while the upper switch is off
 N122 t9 vbl m9 vss nmos_rvt l=20n nfin=768 $ unit cell, 16 LSBs
 N123 m9 vbl vss vss nmos_rvt l=20n nfin=768 $ stacked with N122
 * unit 10
 N124 vsp v3 t10 vss nmos_rvt l=20n nfin=2 $ upper pair 3 and above
 N125 vsp d7 s10 vss nmos_rvt l=20n nfin=2 $ or upper pair 2 and above
 N126 s10 d5 t10 vss nmos_rvt l=20n nfin=2 $ and lower pair 2 and above
+N185 s10 d7_b t10 vss nmos_rvt l=20n nfin=1 $ ties s10 to the cell while the upper switch is off
 N127 t10 vbl m10 vss nmos_rvt l=20n nfin=768 $ unit cell, 16 LSBs
 N128 m10 vbl vss vss nmos_rvt l=20n nfin=768 $ stacked with N127
 * unit 11
 N129 vsp v3 t11 vss nmos_rvt l=20n nfin=2 $ upper pair 3 and above
 N130 vsp d7 s11 vss nmos_rvt l=20n nfin=2 $ or upper pair 2 and above
 N131 s11 u3 t11 vss nmos_rvt l=20n nfin=2 $ and lower pair 3 and above
+N186 s11 d7_b t11 vss nmos_rvt l=20n nfin=1 $ ties s11 to the cell while the upper switch is off
 N132 t11 vbl m11 vss nmos_rvt l=20n nfin=768 $ unit cell, 16 LSBs
 N133 m11 vbl vss vss nmos_rvt l=20n nfin=768 $ stacked with N132
 * unit 12
@@ -159,16 +175,19 @@ N136 m12 vbl vss vss nmos_rvt l=20n nfin=768 $ stacked with N135
 * unit 13
 N137 vsp v3 s13 vss nmos_rvt l=20n nfin=2 $ upper pair 3
 N138 s13 u1 t13 vss nmos_rvt l=20n nfin=2 $ and lower pair 1 and above
+N187 s13 v3_b t13 vss nmos_rvt l=20n nfin=1 $ ties s13 to the cell while the upper switch is off
 N139 t13 vbl m13 vss nmos_rvt l=20n nfin=768 $ unit cell, 16 LSBs
 N140 m13 vbl vss vss nmos_rvt l=20n nfin=768 $ stacked with N139
 * unit 14
 N141 vsp v3 s14 vss nmos_rvt l=20n nfin=2 $ upper pair 3
 N142 s14 d5 t14 vss nmos_rvt l=20n nfin=2 $ and lower pair 2 and above
+N188 s14 v3_b t14 vss nmos_rvt l=20n nfin=1 $ ties s14 to the cell while the upper switch is off
 N143 t14 vbl m14 vss nmos_rvt l=20n nfin=768 $ unit cell, 16 LSBs
 N144 m14 vbl vss vss nmos_rvt l=20n nfin=768 $ stacked with N143
 * unit 15
 N145 vsp v3 s15 vss nmos_rvt l=20n nfin=2 $ upper pair 3
 N146 s15 u3 t15 vss nmos_rvt l=20n nfin=2 $ and lower pair 3 and above
+N189 s15 v3_b t15 vss nmos_rvt l=20n nfin=1 $ ties s15 to the cell while the upper switch is off
 N147 t15 vbl m15 vss nmos_rvt l=20n nfin=768 $ unit cell, 16 LSBs
 N148 m15 vbl vss vss nmos_rvt l=20n nfin=768 $ stacked with N147
 
@@ -306,6 +325,7 @@ Cw_z3 z3 vss {0.15e-15*wire_scale}
 Cw_rpx rpx vss {0.15e-15*wire_scale}
 Cw_mpx mpx vss {0.15e-15*wire_scale}
 Cw_rnx rnx vss {0.15e-15*wire_scale}
+Cw_d7_b d7_b vss {0.15e-15*wire_scale}
 Cw_vsp vsp vss {0.15e-15*wire_scale}
 Cw_vsn vsn vss {0.15e-15*wire_scale}
 .ends ldv_dac

@@ -121,7 +121,8 @@ sign-off) and ended SIGNOFF OPEN.
 | `make pfd-sweep` | the PFD and pump at ff and ss_cold with x8 swept from -10 to +10 ps around x0, printing the transfer's slope near zero, its departure from a line and the shortest pulses (under a minute, in CI) |
 | `make detector CORNER=ss` | the detector between its real neighbours, clk_cmp through the input buffer at 45% and 55% duty (30 to 40 minutes, outside CI) |
 | `make line CORNER=ss` | the band tuning curves at the DAC's ends, with `doc/plots/tuning_ss.png` |
-| `python3 benches/blocks.py --corner ss` | the line, tap loads, DTC, detector (linear, saturation and ramp decks) and sampler measurements, and the model's cold lock, relock, harmonic presets and gear bandwidths |
+| `python3 benches/dac.py --corner ss_cold` | the bias and the DAC at DC over all 256 codes, nominal and over ten seeds of threshold mismatch, printing backward steps, worst DNL, gain spread and the largest gain over 8 codes (about 2 minutes) |
+| `python3 benches/blocks.py --corner ss` | the line, tap loads, DTC, detector (linear, saturation and ramp decks) and sampler measurements, the DAC's gain ratio under mismatch, and the model's cold lock, relock, harmonic presets and gear bandwidths |
 | `make loop CORNER=tt` | the blocks measurements, then the settling run with its small step, the hold case and the two transistor cases, and the model's comparison |
 | `make loop-full CORNER=ss` | the whole transistor loop from the preset codes until lock is held (one to two hours, outside CI) |
 | `python3 benches/logic/logic_bench.py` | the logic in Icarus under cocotb, closed around the model |
