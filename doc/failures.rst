@@ -937,7 +937,7 @@ thermometer decoder in the cell, d0 to d3 switch binary cells, and every cell is
 from a reference diode built from six units. A carry now sets one unit against the four
 binary cells, and the binary cells carry about 3% less than their share, which gives
 each carry about 0.6 LSB of margin. Over ten seeds the DAC bench finds no backward step
-at ss (worst DNL -0.555 LSB) and one at ss_cold (seed 4, code 127 to 128, DNL -1.16
+at ss (worst DNL -0.520 LSB) and one at ss_cold (seed 4, code 127 to 128, DNL -1.158
 LSB), where unit 8 is about 3.5 sigma weak. That row stays open.
 
 DAC sweep read off the solver's tolerance

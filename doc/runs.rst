@@ -1724,3 +1724,92 @@ transistor cases passing and 0.620 mW, and exited 1 because the DAC did not move
 words of the small step. The logic bench at that commit failed 1 case in 73
 (tracking_response_0.1, |H| 0.056 against 0.224 linearized, and 0.011 with the pump gains
 set to 1).
+
+Segmented DAC
+-------------
+
+``python3 benches/dac.py --corner <corner>`` sweeps ``ldv_bias`` and ``ldv_dac`` over all
+256 codes at DC and reads the current of the PMOS replica diode (the device with its drain
+and gate on vsp), first without mismatch and then over seeds 1 to 10 of threshold
+mismatch on every device of both cells. The figures below come from the schematic at
+commit 6e09970 (one core each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Backward steps
+     - Worst DNL
+     - Gain spread
+     - Largest gain ratio
+     - Nominal mean step
+     - Minutes
+   * - tt
+     - 0
+     - -0.688 LSB (seed 4, code 127 to 128)
+     - 55.94%
+     - 1.390
+     - 103.65 nA
+     - 2.0
+   * - ss
+     - 0
+     - -0.520 LSB (seed 4, code 127 to 128)
+     - 38.81%
+     - 1.281
+     - 109.10 nA
+     - 1.4
+   * - ss_cold
+     - 1
+     - -1.158 LSB (seed 4, code 127 to 128)
+     - 65.85%
+     - 1.432
+     - 89.85 nA
+     - 2.0
+
+The nominal DAC has no backward step at either corner. Its DNL is -0.03 to -0.04 LSB on
+the binary steps and about +0.6 LSB at each carry into a unit. The one backward step at
+ss_cold is unit 8 of seed 4 against the binary cells, so dac_backward_steps and
+dac_worst_dnl stay pending there. ``signoff sim signoff/ledvern.toml dac --corner ss_cold``
+at commit db9cd9d, before the series ties, gave the same figures (1 and -1.16 LSB) in 2.1
+minutes (2.1 core-minutes).
+
+Taken against each seed's own current at code 0, which is what sets the line's step a
+code, the gain spreads by 50.0% at ss and 87.1% at ss_cold (same runs, from
+``dac_curves.csv``), more than the absolute figures above. The spread therefore comes from
+the DAC's reference mirror rather than from vbn, which feeds the base current too. The binary DAC
+it replaces gave the same ends with no mismatch (commit 5c9eb88): 43.42 to 69.23 uA at tt,
+43.14 to 68.75 uA at ss and 40.35 to 62.79 uA at ss_cold. The segmented DAC gives 43.14 to
+70.96 uA at ss and 40.34 to 63.26 uA at ss_cold, so its span is 8.7% wider at ss and 2%
+wider at ss_cold.
+
+On the leaf bench (``python3 -m ledvern.spice benches/ldv_dac.sp --corner <corner>``,
+commit e91e5eb, about 3 minutes) the segmented DAC gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stage delay at codes 0, 128, 255
+     - Range
+     - Quiescent current
+     - Standby current
+   * - tt
+     - 73.60, 59.43, 51.55 ps
+     - 29.96%
+     - 156.46 uA
+     - 0.787 uA (0.50%)
+   * - ss_cold
+     - 81.89, 67.77, 59.02 ps
+     - 27.92%
+     - 140.67 uA
+     - 0.572 uA (0.41%)
+
+At ss_cold the binary DAC gave 81.89, 68.01 and 59.26 ps, a range of 27.64% and 126.61 uA.
+The segmented DAC draws 14 uA more, mostly its 10 uA reference and the mirror's copy.
+
+``python3 benches/line.py --corner ss_cold`` at commit 6e09970 (1.3 minutes) gives the band
+ends with the segmented DAC: 1078.5 MHz for the lowest frequency (row at most 1600), 3400.0
+MHz for the highest (at least 2400), a least band overlap of 72.44% (at least 20), D from
+294.12 to 927.22 ps, 0.724 ps a code at band 8 and tap edges of 24.59 and 24.89 ps. The
+same bench stopped at commit db9cd9d, before the series ties, on operating points that
+failed (Floating series nodes of the segmented DAC at -40 C, in the failure notes).
