@@ -962,3 +962,22 @@ every driven node at the codes that turn both devices off, and at -40 C only fem
 of leakage define them. A one-fin tie from each such node to a driven node, on exactly
 when the series path is off, leaves the logic as it was, and the operating point of the
 same line point converges by gmin stepping again, as with the binary DAC.
+
+Slow settling of the segmented DAC after a code change (open)
+-------------------------------------------------------------
+
+On the blocks bench at tt (commit 6e09970) the code step from 128 to 144 has a lag of
+1736.8 ps and a kick of 3.19, against 644.5 ps and 1.91 with the binary DAC (committed
+parameters, commit b3a5bef). The blocks bench's line runs also read band 14 and 15 at DAC
+255 as 448.8 and 461.6 ps, against 543.1 and 568.8 ps before, while the line bench at
+ss_cold, which reads every point straight off its operating point, gives the binary
+DAC's band ends within 0.5%. The model then takes 1.662 ps a code as the largest DAC
+gain, and with the gain ratio of 1.390 under mismatch the tracking gear's K is 0.417,
+the saturated step 4.62 ps against tau_v of 4.15 ps, and the acquisition gear
+limit-cycles, so bandwidth_ratio fails.
+
+The probable cause, not yet checked, is the charge on the nodes inside each unit's
+768-fin stack. They sit near ground while the unit is off, and a unit that turns on draws
+their charge from vsp at 1.7 uA, which takes about as long as the measured lag. Steering
+each unit's current to vdd while it is off would keep those nodes charged, at about
+27 uA more supply current.

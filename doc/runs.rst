@@ -1813,3 +1813,18 @@ MHz for the highest (at least 2400), a least band overlap of 72.44% (at least 20
 294.12 to 927.22 ps, 0.724 ps a code at band 8 and tap edges of 24.59 and 24.89 ps. The
 same bench stopped at commit db9cd9d, before the series ties, on operating points that
 failed (Floating series nodes of the segmented DAC at -40 C, in the failure notes).
+
+``python3 benches/blocks.py --corner tt`` at commit 6e09970 (6.0 minutes, 11.5
+core-minutes, two cores) measures the DAC's gain ratio itself, 1.390 over seeds 1 to 10
+with no backward step, and prints the gear gains with it: K = 0.278 for the acquisition
+gear and 0.417 for the tracking gear at 2.310 ps a code (1.662 ps a code times 1.390),
+and a saturated tracking step of 4.62 ps against tau_v of 4.15 ps. The bench exited 1
+because the model's acquisition gear limit-cycles (Slow settling of the segmented DAC
+after a code change, in the failure notes). Cold lock was 537.5 ns, relock 96.00 ns and
+no preset ended in a harmonic lock (model). The code step from 128 to 144 at band 8 read
+0.559 ps a code with a kick of 3.19 and a lag of 1736.8 ps.
+
+``python3 benches/line.py --corner ss_cold`` on the same commit with the binary DAC put
+back (1.3 minutes) gives 1078.5 MHz, 3387.3 MHz and 71.92%, and D at DAC 255 of 295.2 ps
+in band 0 and 657.8 ps in band 15, against 294.1 and 654.7 ps with the segmented DAC.
+
