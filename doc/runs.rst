@@ -1783,7 +1783,7 @@ it replaces gave the same ends with no mismatch (commit 5c9eb88): 43.42 to 69.23
 wider at ss_cold.
 
 On the leaf bench (``python3 -m ledvern.spice benches/ldv_dac.sp --corner <corner>``,
-commit e91e5eb, about 3 minutes) the segmented DAC gives:
+commit 5636ae2, about 3 minutes) the segmented DAC gives:
 
 .. list-table::
    :header-rows: 1
@@ -1799,8 +1799,8 @@ commit e91e5eb, about 3 minutes) the segmented DAC gives:
      - 156.46 uA
      - 0.787 uA (0.50%)
    * - ss_cold
-     - 81.89, 67.77, 59.02 ps
-     - 27.92%
+     - 81.89, 67.75, 59.02 ps
+     - 27.93%
      - 140.67 uA
      - 0.572 uA (0.41%)
 
