@@ -1755,6 +1755,15 @@ deck and reads tau_v from its x0 and x8 edges. Both decks run once for each of s
 below come from the schematic, two seeds at a time, at ss and ss_cold at the sources of
 commit 3b90827 and at tt and ff at commit 2787bc5, whose circuits are the same.
 
+Segmented DAC
+-------------
+
+``python3 benches/dac.py --corner <corner>`` sweeps ``ldv_bias`` and ``ldv_dac`` over all
+256 codes at DC and reads the current of the PMOS replica diode (the device with its drain
+and gate on vsp), first without mismatch and then over seeds 1 to 10 of threshold
+mismatch on every device of both cells. The figures below come from the schematic at
+commit 6e09970 (one core each).
+
 .. list-table::
    :header-rows: 1
 
@@ -1837,6 +1846,54 @@ the causes.
 The leaf benches at the same sources (``python3 -m ledvern.spice benches/ldv_vdtc.sp`` and
 ``benches/ldv_tapbuf.sp``, no mismatch, under a minute each):
 
+   * - Corner
+     - Backward steps
+     - Worst DNL
+     - Gain spread
+     - Largest gain ratio
+     - Nominal mean step
+     - Minutes
+   * - tt
+     - 0
+     - -0.688 LSB (seed 4, code 127 to 128)
+     - 55.94%
+     - 1.390
+     - 103.65 nA
+     - 2.0
+   * - ss
+     - 0
+     - -0.520 LSB (seed 4, code 127 to 128)
+     - 38.81%
+     - 1.281
+     - 109.10 nA
+     - 1.4
+   * - ss_cold
+     - 1
+     - -1.158 LSB (seed 4, code 127 to 128)
+     - 65.85%
+     - 1.432
+     - 89.85 nA
+     - 2.0
+
+The nominal DAC has no backward step at either corner. Its DNL is -0.03 to -0.04 LSB on
+the binary steps and about +0.6 LSB at each carry into a unit. The one backward step at
+ss_cold is unit 8 of seed 4 against the binary cells, so dac_backward_steps and
+dac_worst_dnl stay pending there. ``signoff sim signoff/ledvern.toml dac --corner ss_cold``
+at commit db9cd9d, before the series ties, gave the same figures (1 and -1.16 LSB) in 2.1
+minutes (2.1 core-minutes).
+
+Taken against each seed's own current at code 0, which is what sets the line's step a
+code, the gain spreads by 50.0% at ss and 87.1% at ss_cold (same runs, from
+``dac_curves.csv``), more than the absolute figures above. The spread therefore comes from
+the DAC's reference mirror rather than from vbn, which feeds the base current too. The binary DAC
+it replaces gave the same ends with no mismatch (commit 5c9eb88): 43.42 to 69.23 uA at tt,
+43.14 to 68.75 uA at ss and 40.35 to 62.79 uA at ss_cold. The segmented DAC gives 43.14 to
+70.96 uA at ss and 40.34 to 63.26 uA at ss_cold, so its span is 8.7% wider at ss and 2%
+wider at ss_cold.
+
+On the leaf bench (``python3 -m ledvern.spice benches/ldv_dac.sp --corner <corner>``,
+commit 5636ae2, about 3 minutes) the segmented DAC gives:
+
 .. list-table::
    :header-rows: 1
 
@@ -1887,3 +1944,43 @@ and a DTC step of 3.914 ps (model, DTC step from the schematic). ``python3 bench
 --corner tt`` (1.0 minute) gave 1136.9 to 3474.5 MHz (1105.1 to 3481.3 before), a least
 band overlap of 77.69% (74.77%), D from 287.8 to 879.6 ps, and tap 0 and tap 8 edges of
 30.88 and 31.19 ps.
+
+     - Stage delay at codes 0, 128, 255
+     - Range
+     - Quiescent current
+     - Standby current
+   * - tt
+     - 73.60, 59.43, 51.55 ps
+     - 29.96%
+     - 156.46 uA
+     - 0.787 uA (0.50%)
+   * - ss_cold
+     - 81.89, 67.75, 59.02 ps
+     - 27.93%
+     - 140.67 uA
+     - 0.572 uA (0.41%)
+
+At ss_cold the binary DAC gave 81.89, 68.01 and 59.26 ps, a range of 27.64% and 126.61 uA.
+The segmented DAC draws 14 uA more, mostly its 10 uA reference and the mirror's copy.
+
+``python3 benches/line.py --corner ss_cold`` at commit 6e09970 (1.3 minutes) gives the band
+ends with the segmented DAC: 1078.5 MHz for the lowest frequency (row at most 1600), 3400.0
+MHz for the highest (at least 2400), a least band overlap of 72.44% (at least 20), D from
+294.12 to 927.22 ps, 0.724 ps a code at band 8 and tap edges of 24.59 and 24.89 ps. The
+same bench stopped at commit db9cd9d, before the series ties, on operating points that
+failed (Floating series nodes of the segmented DAC at -40 C, in the failure notes).
+
+``python3 benches/blocks.py --corner tt`` at commit 6e09970 (6.0 minutes, 11.5
+core-minutes, two cores) measures the DAC's gain ratio itself, 1.390 over seeds 1 to 10
+with no backward step, and prints the gear gains with it: K = 0.278 for the acquisition
+gear and 0.417 for the tracking gear at 2.310 ps a code (1.662 ps a code times 1.390),
+and a saturated tracking step of 4.62 ps against tau_v of 4.15 ps. The bench exited 1
+because the model's acquisition gear limit-cycles (Slow settling of the segmented DAC
+after a code change, in the failure notes). Cold lock was 537.5 ns, relock 96.00 ns and
+no preset ended in a harmonic lock (model). The code step from 128 to 144 at band 8 read
+0.559 ps a code with a kick of 3.19 and a lag of 1736.8 ps.
+
+``python3 benches/line.py --corner ss_cold`` on the same commit with the binary DAC put
+back (1.3 minutes) gives 1078.5 MHz, 3387.3 MHz and 71.92%, and D at DAC 255 of 295.2 ps
+in band 0 and 657.8 ps in band 15, against 294.1 and 654.7 ps with the segmented DAC.
+
