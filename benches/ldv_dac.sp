@@ -251,8 +251,8 @@ end
 * The supply currents are read from a transient, because at -40 C the operating point
 * needs ngspice's transient fallback, whose currents are off by nanoamps. The reset
 * returns the code sources to code 0, so code 255 is set again.
-* Standby is held for 20 ns, so that every node the clamps hold has settled before the
-* standby current is read.
+* Standby is held for 20 ns, because nothing clamps vbl with tail_en low. It leaks down
+* through its own diode, and until then the binary cells draw a falling current from vsp.
 alterparam tfirst = 1
 alterparam toff = 3n
 reset

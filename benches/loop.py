@@ -144,10 +144,10 @@ PCLK_PERIOD = 50e-12
 # pclk cycles after the last write, for its handover to the clk4 side
 PCLK_HANDOVER = 20
 # Bias and DAC levels are held by switches until HOLD_END (see start_voltages); the DAC's
-# cell, switch and decoder nodes are left out, because their levels follow the code's bits
+# binary cell nodes are left out, because their levels follow the code's bits
 HOLD_END = 0.25e-9
 HELD_DAC_NODES = tuple(node for node in blocks.DAC_NODES
-                       if not re.fullmatch(r"xline\.xdac\.([cxyzmts]\d+|[uv][13](_[bpn])?)", node))
+                       if not re.fullmatch(r"xline\.xdac\.[cx]\d", node))
 # The transistor cases wait for the whole line to settle from its held start before the
 # detector leaves reset, and end CASE_SPAN cycles after it leaves
 CASE_SETTLE = 2e-9

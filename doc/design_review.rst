@@ -393,11 +393,13 @@ This review added the corner ss_cold (ss models, 0.665 V, -40 C, capacitors
      - ``dac`` bench at ss and ss_cold: every code at DC, nominal and over ten
        seeds of threshold mismatch on the bias and the DAC, with the backward
        steps, worst DNL, gain spread and largest gain ratio; rows
-       dac_backward_steps and dac_worst_dnl. The blocks bench takes the gain
-       ratio into the loop-gain rule of DR19 and DR20. Open: one backward
-       step at ss_cold (seed 4, pending). The units are in weak inversion,
-       since at 1.7 uA a unit reaches moderate inversion only with a few fins
-       a device.
+       dac_backward_steps and dac_worst_dnl, both pending, because the
+       product still has the binary DAC (157 and 192 backward steps at tt and
+       ss_cold). A segmented DAC (commits e91e5eb to c1b5f07) had none at ss
+       and one at ss_cold, but lagged a code step by 1.76 ns against 0.64 ns
+       and broke the loop bench's transistor case at tt, so it was not taken
+       (Design failures). The loop-gain rule does not take the gain ratio yet:
+       with it the acquisition gear limit-cycles at tt with either DAC.
    * - DR38
      - Tap buffers 0 and 8 have a one-fin inverter in the path to the
        detector. With the DTC's unswapped stages their offset is 5.97 ps worst

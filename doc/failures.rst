@@ -1023,13 +1023,20 @@ seeds stepped back, the worst DNL was -16.7 LSB at code 63 to 64, and the LSB sp
 from 44 to 117 nA. At a binary carry one large cell replaces all the smaller ones, and
 cells of a few fins at a gm/I near 50 /V differ from their share by several LSB.
 
-The DAC is now segmented. d4 to d7 switch fifteen equal units of 16 LSBs through a
-thermometer decoder in the cell, d0 to d3 switch binary cells, and every cell is biased
-from a reference diode built from six units. A carry now sets one unit against the four
-binary cells, and the binary cells carry about 3% less than their share, which gives
-each carry about 0.6 LSB of margin. Over ten seeds the DAC bench finds no backward step
-at ss (worst DNL -0.520 LSB) and one at ss_cold (seed 4, code 127 to 128, DNL -1.158
-LSB), where unit 8 is about 3.5 sigma weak. That row stays open.
+A segmented DAC was built (commits e91e5eb to c1b5f07). d4 to d7 switched fifteen equal
+units of 16 LSBs through a thermometer decoder in the cell, d0 to d3 switched binary
+cells, and every cell was biased from a reference diode built from six units. A carry
+then set one unit against the four binary cells, which carried about 3% less than their
+share, so each carry had about 0.6 LSB of margin. Over ten seeds the DAC bench found no
+backward step at ss (worst DNL -0.520 LSB) and one at ss_cold (seed 4, code 127 to 128,
+DNL -1.158 LSB), where unit 8 is about 3.5 sigma weak.
+
+That DAC lags a code step by 1.76 ns at tt (below), and in the loop bench at tt (merge
+commit b2350e6) its late transistor case read -2.89 ps where +tau_v/2 was set, so the
+loop did not count as locked. The binary DAC therefore stays in the product until the
+segmented one settles as fast. On it the DAC bench finds 157 backward steps at tt and
+192 at ss_cold over the ten seeds, with worst DNL of -13.3 and -16.8 LSB (DAC bench,
+commit 5c9eb88's DAC with the bench of commit 59543b8).
 
 DAC sweep read off the solver's tolerance
 -----------------------------------------
@@ -1072,3 +1079,8 @@ The probable cause, not yet checked, is the charge on the nodes inside each unit
 their charge from vsp at 1.7 uA, which takes about as long as the measured lag. Steering
 each unit's current to vdd while it is off would keep those nodes charged, at about
 27 uA more supply current.
+In the loop bench at tt (merge commit b2350e6) the settling run locked at DAC 152 with
+0.75 ps, but the late transistor case, started at DAC 148 from held bias levels, read
+-2.89 ps and stepped down, so locked was 0. The cases hold the DAC's bias nodes at their
+levels until 0.25 ns and leave the units' inner nodes to settle; whether they settle
+before the detector's release at this lag was not checked.

@@ -9,7 +9,7 @@ import numpy as np
 from model.detector import Detector
 from model.params import LARGEST_KICK, BlockParams
 
-from . import dacsweep, linefit, measure, spice
+from . import linefit, measure, spice
 from .linebench import TAPS, out_loads
 
 EDGE = 15e-12
@@ -1397,19 +1397,6 @@ def measure_loads(run):
     return loads
 
 
-def measure_dac_ratio(run):
-    """Largest slope of the DAC over GAIN_WINDOW codes in any mismatch seed, over the
-    nominal DAC's mean slope, from the DAC's own sweeps at the run's corner."""
-    started = clock.time()
-    nominal, seeds = dacsweep.sweep_all(run.folder, run.header, run.netlist, run.params["vdd"],
-                                        report=lambda text: print(f"  DAC {text}", flush=True))
-    figures = dacsweep.summary(nominal, seeds)
-    print(f"  DAC gain ratio {figures['largest_gain_ratio']:.3f} over seeds "
-          f"{dacsweep.SEEDS[0]} to {dacsweep.SEEDS[-1]}, {figures['backward_steps']} backward steps, "
-          f"measured in {(clock.time() - started) / 60:.1f} min", flush=True)
-    return figures["largest_gain_ratio"]
-
-
 def measure_params(run, source=None, line_ready=None, unfitted_detector=False):
     """Every block measurement at the run's corner, as model parameters, the DTC step,
     and the loads on the tap buffers' out nodes (farads, taps 0 to 8).
@@ -1426,7 +1413,7 @@ def measure_params(run, source=None, line_ready=None, unfitted_detector=False):
     period = 1e-6 / run.params["lock_mhz"]
 
     # Run the line's runs, the loads, the DTC and then the detector (whose decks step in
-    # the DTC step and then in its own), the samplers and the DAC's sweeps side by side, one ngspice
+    # the DTC step and then in its own), and the samplers side by side, one ngspice
     # thread each; after its linear deck the detector runs its saturation and ramp decks
     # side by side
     with ThreadPoolExecutor(max_workers=4) as pool:
@@ -1436,7 +1423,6 @@ def measure_params(run, source=None, line_ready=None, unfitted_detector=False):
         jobs["samplers"] = pool.submit(measure_samplers, run, period, loads)
         dtc = measure_dtc(run)
         jobs["detector"] = pool.submit(measure_detector, run, period, dtc, loads)
-        jobs["DAC gain ratio"] = pool.submit(measure_dac_ratio, run)
         if line_ready is not None and jobs["line points"].exception() is None:
             line_ready(jobs["line points"].result()["rows"], dtc)
         unfitted = None
@@ -1466,5 +1452,5 @@ def measure_params(run, source=None, line_ready=None, unfitted_detector=False):
         vernier_step=dtc, detector_offset=detector.offset, integrator_saturation=list(detector.saturation),
         integrator_leak=detector.leak, detector_weights=list(detector.weights),
         pump_gains=list(detector.pump_gains), sampler_offset=sampler,
-        input_frequency=list(INPUT_FREQUENCY), dac_gain_ratio=results["DAC gain ratio"], source=source)
+        input_frequency=list(INPUT_FREQUENCY), source=source)
     return params, dtc, loads

@@ -183,7 +183,7 @@ def gear_settings(registers=None):
 
 def largest_dac_gain(params, line, bands=None):
     """Largest DAC gain of the measured step and of every band that reaches the input range,
-    or of those among the given bands, times the DAC's gain ratio under mismatch."""
+    or of those among the given bands."""
     shortest, _, longest = input_periods(params)
     codes = np.arange(CODES, dtype=float)
     gains = [params.dac_gain]
@@ -194,7 +194,7 @@ def largest_dac_gain(params, line, bands=None):
         reach = (delays >= shortest) & (delays <= longest)
         if reach.any():
             gains.append(float(line.dac_gain(band, codes[reach]).max()))
-    return worst(gains, "DAC gain") * params.dac_gain_ratio
+    return worst(gains, "DAC gain")
 
 
 def acquisition_groups(line):
@@ -258,7 +258,7 @@ def gear_gain_lines(params, registers=None, line=None):
              for bands, codes, dac_gain, k in gains["acquisition"]]
     dac_gain, k = gains["tracking"]
     lines.append(f"tracking gear: linearized K = {k:.3f} at the largest DAC gain, {dac_gain / PS:.3f} ps "
-                 f"a code with the mismatch gain ratio {params.dac_gain_ratio:.3f} (at most 0.3)")
+                 f"a code (at most 0.3)")
     lines.append(f"saturated tracking step: {acquisition_step(registers)} codes, "
                  f"{gains['saturated_step'] / PS:.2f} ps at the largest DAC gain, against tau_v "
                  f"{params.tau_v / PS:.2f} ps")

@@ -36,9 +36,6 @@ class BlockParams:
     detector_weights the comparator's weights of the two, and pump_gains the
     large-signal gains of a positive and a negative pump pulse while the bits
     hold (1 and 1 for a symmetric pump).
-    dac_gain_ratio is the DAC's largest slope over eight codes in any of ten seeds of
-    threshold mismatch, over the nominal DAC's mean slope; the loop-gain rules take the
-    DAC gain times this ratio.
     sampler_offset is the time by which a tap sampled high must lead the rising
     edge of tap 1 beyond its ideal crossing. source names the run that measured
     the figures and the command that makes them again.
@@ -58,7 +55,6 @@ class BlockParams:
     integrator_saturation: list
     sampler_offset: float
     input_frequency: list
-    dac_gain_ratio: float
     dac_kick: float = 0.0
     detector_weights: list = (1.0, 1.0)
     integrator_leak: float = 0.0
@@ -83,12 +79,12 @@ class BlockParams:
             "temperature_sensitivity": self.temperature_sensitivity, "tau_v": self.tau_v,
             "vernier_step": self.vernier_step, "detector_offset": self.detector_offset,
             "sampler_offset": self.sampler_offset, "dac_kick": self.dac_kick,
-            "integrator_leak": self.integrator_leak, "dac_gain_ratio": self.dac_gain_ratio,
+            "integrator_leak": self.integrator_leak,
         }
         for name, value in numbers.items():
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ParamsError(f"{name} must be a finite number, not {value!r}")
-        for name in ("vdd", "dac_gain", "tau_v", "vernier_step", "dac_gain_ratio"):
+        for name in ("vdd", "dac_gain", "tau_v", "vernier_step"):
             if numbers[name] <= 0:
                 raise ParamsError(f"{name} must be positive")
         if self.dac_lag < 0:

@@ -51,7 +51,7 @@ def params_files(folder, corners=("tt", "ss", "ff"), tau_v=(4.0, 5.0, 3.0), dac_
                          temperature_sensitivity=1e-3, tau_v=tau * 1e-12, vernier_step=0.8 * tau * 1e-12,
                          detector_offset=0.0,
                          integrator_saturation=[4 * tau * 1e-12, 16 * tau * 1e-12],
-                         sampler_offset=0.0, input_frequency=[1.6e9, 2.4e9], dac_gain_ratio=1.0),
+                         sampler_offset=0.0, input_frequency=[1.6e9, 2.4e9]),
              folder / f"model_params_{corner}.json")
 
 

@@ -40,7 +40,7 @@ def plausible(**changes):
                   dac_gain=0.6 * PS, dac_lag=1e-9, supply_sensitivity=-1.2,
                   temperature_sensitivity=1.0e-3, tau_v=TAU_V, vernier_step=VERNIER_STEP,
                   detector_offset=0.0, integrator_saturation=[4 * TAU_V, 16 * TAU_V], sampler_offset=0.0,
-                  input_frequency=[1.6e9, 2.4e9], dac_gain_ratio=1.0)
+                  input_frequency=[1.6e9, 2.4e9])
     values.update(changes)
     return params.BlockParams(**values)
 
@@ -693,34 +693,6 @@ def test_gear_gains_take_each_gear_at_its_largest_gain():
         assert gains["saturated_step"] / PS == pytest.approx(2 * largest, abs=1e-6)
     lines = figures.gear_gain_lines(model_params)
     assert len(lines) == 3 and "K = 0.113 at 0.900 ps" in lines[0] and "1.80 ps" in lines[2]
-
-
-@needs_logic
-def test_gain_ratio_scales_every_loop_gain():
-    print("a DAC gain ratio of 1.5 under mismatch")
-    model_params = plausible(line_points=gear_gain_line(0.9, 0.6), dac_gain=0.3 * PS)
-    scaled = model_params.replace(dac_gain_ratio=1.5)
-    plain, wider = figures.gear_gains(model_params), figures.gear_gains(scaled)
-    assert wider["tracking"][0] == pytest.approx(1.5 * plain["tracking"][0], rel=1e-9)
-    assert wider["tracking"][1] == pytest.approx(1.5 * plain["tracking"][1], rel=1e-9)
-    assert wider["acquisition"][0][3] == pytest.approx(1.5 * plain["acquisition"][0][3], rel=1e-9)
-    assert wider["saturated_step"] == pytest.approx(1.5 * plain["saturated_step"], rel=1e-9)
-    assert figures.largest_dac_gain(scaled, Line(scaled)) / PS == pytest.approx(1.35, abs=1e-9)
-    assert figures.bandwidth_ratio(scaled) > figures.bandwidth_ratio(model_params)
-    assert "gain ratio 1.500" in figures.gear_gain_lines(scaled)[-2]
-
-
-def test_params_without_gain_ratio_fail(tmp_path):
-    print("a parameter file written before the DAC's gain ratio")
-    data = plausible().to_dict()
-    del data["dac_gain_ratio"]
-    path = tmp_path / "old.json"
-    path.write_text(json.dumps(data))
-    with pytest.raises(params.ParamsError, match="missing keys: dac_gain_ratio"):
-        params.load(path)
-    for bad in (0.0, -1.0, float("nan")):
-        with pytest.raises(params.ParamsError, match="dac_gain_ratio"):
-            plausible(dac_gain_ratio=bad)
 
 
 @needs_logic

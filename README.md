@@ -87,6 +87,12 @@ because ngspice keeps that load's charges as the charges at time zero. On every 
 tt the rebuilt model gives the kit's figures within 0.1%, apart from standby currents of a few
 nanoamperes and figures near zero (`doc/runs.rst`, "Model build against the kit's").
 
+The devices' charges are far below ngspice's default chgtol, so the time step never
+shrinks at an edge and the maximum step sets the timing of every edge. At 3 ps the ff
+detector deck read twice its step, and at 6 ps the settling run read a 3 ps step at the
+detector's inputs as 0.5 ps. The detector decks therefore run at 1.5 ps and the loop
+bench at 2 ps (Design failures, "Detector edges and pulses at a coarse time step").
+
 ## Getting started
 
 You need the machine's ASAP7 kit under `$PDK_ROOT`, ngspice with OSDI, Icarus
@@ -122,7 +128,7 @@ sign-off) and ended SIGNOFF OPEN.
 | `make detector CORNER=ss` | the detector between its real neighbours, clk_cmp through the input buffer at 45% and 55% duty (30 to 40 minutes, outside CI) |
 | `make line CORNER=ss` | the band tuning curves at the DAC's ends, with `doc/plots/tuning_ss.png` |
 | `python3 benches/dac.py --corner ss_cold` | the bias and the DAC at DC over all 256 codes, nominal and over ten seeds of threshold mismatch, printing backward steps, worst DNL, gain spread and the largest gain over 8 codes (about 2 minutes) |
-| `python3 benches/blocks.py --corner ss` | the line, tap loads, DTC, detector (linear, saturation and ramp decks) and sampler measurements, the DAC's gain ratio under mismatch, and the model's cold lock, relock, harmonic presets and gear bandwidths |
+| `python3 benches/blocks.py --corner ss` | the line, tap loads, DTC, detector (linear, saturation and ramp decks) and sampler measurements, and the model's cold lock, relock, harmonic presets and gear bandwidths |
 | `python3 benches/detector_mismatch.py --corner ss` | tap buffers 0 and 8 with the DTC's unswapped stages, and the DTC deck, over seeds 1 to 10 of threshold mismatch, printing the path offset (worst and rms) and the spread of tau_v (about 3 minutes on two cores) |
 | `make loop CORNER=tt` | the blocks measurements, then the settling run with its small step, the hold case and the two transistor cases, and the model's comparison |
 | `make loop-full CORNER=ss` | the whole transistor loop from the preset codes until lock is held (one to two hours, outside CI) |
