@@ -391,6 +391,12 @@ out nodes pulls the detector's edges together. The settling run has neither.
 The fix belongs in tap buffers 0 and 8, whose path to the detector must not see
 their out loads.
 
+That run was at a 6 ps step, which misreads the detector's edges (Detector edges and
+pulses at a coarse time step). At 2 ps, before the tap buffers changed, the ff hold
+case read +0.134 ps at the tap buffers' outputs and +0.042 ps at the tap nodes, and
+both transistor cases passed (loop bench, ff, commit 1ecc624). Every tap buffer now
+takes aux straight from its tap, off the node that drives its out load.
+
 Detector model fitted to a held saturation rang in the loop
 -----------------------------------------------------------
 
@@ -1084,3 +1090,17 @@ In the loop bench at tt (merge commit b2350e6) the settling run locked at DAC 15
 -2.89 ps and stepped down, so locked was 0. The cases hold the DAC's bias nodes at their
 levels until 0.25 ns and leave the units' inner nodes to settle; whether they settle
 before the detector's release at this lag was not checked.
+
+Integrator 2 does not clip in the ss saturation deck (open)
+-----------------------------------------------------------
+
+With the detector decks at 1.5 ps and the DTC sized for matching, the blocks bench at ss
+fitted a detector step of 3.927 ps with integrator 2's gain at 0.269 a cycle, and the
+fit of integrator 2's clip then failed: the fitted model's integrator 2 takes its
+largest state at the last cycle of the -2 tau_v segment of the saturation deck, so no
+clip was seen to fit (blocks bench, ss, commit 0cd0e89). At 3 ps the same corner had
+fitted, with a gain of 0.278 on the earlier DTC. The fit keeps this check, because a
+clip level taken where the integrator never clipped would be a guess, so the model rows
+at ss stay open until the saturation deck holds its segments long enough for
+integrator 2 to clip at that gain, or the model takes an unclipped integrator 2 where
+the deck shows none.
