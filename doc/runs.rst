@@ -1984,3 +1984,60 @@ no preset ended in a harmonic lock (model). The code step from 128 to 144 at ban
 back (1.3 minutes) gives 1078.5 MHz, 3387.3 MHz and 71.92%, and D at DAC 255 of 295.2 ps
 in band 0 and 657.8 ps in band 15, against 294.1 and 654.7 ps with the segmented DAC.
 
+
+Benches at the steps that resolve the detector
+----------------------------------------------
+
+After the detector decks moved to 1.5 ps and the loop bench to 2 ps, with the tap buffers
+and DTC sized for matching and the binary DAC, the blocks and loop benches were run at
+commit 0cd0e89 (the loop at ss_cold and ff at commit c7ddb51, the same circuits), side by
+side on a loaded machine. Model rows are model figures, the rest schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - tt
+     - ss
+     - ff
+     - ss_cold
+   * - tau_v, detector linear deck
+     - 3.779 ps
+     - 3.927 ps
+     - 3.393 ps
+     - 4.474 ps
+   * - Tracking gear K at the largest DAC gain
+     - 0.209
+     - no fit
+     - 0.280
+     - 0.150
+   * - Cold lock, relock (model)
+     - 512.1, 87.03 ns
+     - no fit
+     - 543.4, 34.93 ns
+     - 507.5, 73.68 ns
+   * - Bandwidth ratio (model)
+     - 0.0460
+     - no fit
+     - 0.0711
+     - 0.0296
+   * - Loop: locked, static phase error
+     - 1, 1.846 ps
+     - 1, 1.955 ps (exit 1, no model comparison)
+     - settling run locked
+     - 1, 2.411 ps
+   * - Model comparison
+     - 32.54%
+     - none
+     - 57.35%
+     - 17.48%
+   * - Blocks, loop minutes
+     - 11.2, 29.9
+     - stopped, 19.9
+     - 12.3, stopped after the comparison
+     - 10.4, 18.5
+
+At ss the detector fit stops because integrator 2 does not clip in the saturation deck
+(Design failures). The DAC bench on the binary DAC (0.5 to 0.7 minutes a corner) found 157,
+92 and 192 backward steps over seeds 1 to 10 at tt, ss and ss_cold, with largest gain
+ratios of 2.274, 1.857 and 2.545.
