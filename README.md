@@ -38,37 +38,40 @@ with their reasons in `signoff/pending`, which CI prints.
 
 Each cell gives the figure at wire_scale 1 with its margin to the limit as a
 share of the limit (negative where the limit is missed). "n/m" marks a figure
-that was not measured. Every figure comes from the CI run of commit 69ee265
-(`doc/runs.rst`), whose loop and blocks figures equal those of the runs outside
-CI at commit b428d5b.
+that was not measured. The figures come from the CI run of commit 5b9b469, except
+the model rows at tt and ff, whose blocks bench stopped at its time-out in that run
+and which come from the blocks bench at commit 0cd0e89 (the same circuits), and the
+static phase error at ss, from the loop bench at commit 0cd0e89 (`doc/runs.rst`).
 
 | Row of the specification | Limit | tt | ss | ff | ss_cold | Source |
 |---|---|---|---|---|---|---|
-| lowest frequency covered | at most 1600 MHz | 1105 MHz (31%) | 1068 MHz (33%) | 1119 MHz (30%) | 987 MHz (38%) | schematic, `line` bench |
-| highest frequency covered | at least 2400 MHz | 3481 MHz (45%) | 3023 MHz (26%) | 3670 MHz (53%) | 3011 MHz (25%) | as above |
-| least band overlap | at least 20% | 74.8% (274%) | 67.8% (239%) | 78.3% (292%) | 73.3% (267%) | as above |
-| cold lock, worst input | at most 1500 ns | 520 ns (65%) | 470 ns (69%) | n/m | n/m | model fitted by the `blocks` bench; at ff and ss_cold the detector's fit fails (`signoff/pending`) |
-| relock from standby | at most 100 ns | 12.4 ns (88%) | 20.0 ns (80%) | n/m | n/m | as above |
-| harmonic locks from presets | none | 0 | 0 | n/m | n/m | as above |
-| tau_v in the detector's loop | | 4.05 ps | 4.48 ps | 6.81 ps | 5.37 ps | schematic, linear detector deck of the `blocks` bench |
-| Vernier step (stretch, 3 to 5 ps) | 3 to 5 ps | 3.98 ps (33%) | 4.30 ps (14%) | 3.55 ps (18%) | 4.87 ps (3%) | schematic, DTC deck of the `blocks` bench |
-| closed loop locks (two runs) | locked | locked | locked | locked | locked | schematic, `loop` bench: settling run, hold case and both transistor cases |
-| static phase error of tap 8 | at most 5 ps | 0.31 ps (94%) | 0.92 ps (82%) | 1.84 ps (63%) | 0.70 ps (86%) | schematic, the worse of the settling run's hold and the hold case |
-| model against the settling run | at most 20% | 16.1% (20%) | 9.3% (54%) | n/m | n/m | model and schematic, the same runs; at ff and ss_cold the detector's fit fails |
-| power at 2 GHz | at most 2 mW | 0.63 mW (68%): 0.46 mW transistors plus 0.18 mW logic estimate | | | | schematic, transistor cases of the tt run |
-| logic bench failures | none | 1 of 73 cases (missed: tracking_response_0.1, `signoff/pending`) | | | | `logic` bench, on the model parameters of commits 6ef1427 (ff) and b428d5b (tt, ss) |
+| lowest frequency covered | at most 1600 MHz | 1137 MHz (29%) | 1061 MHz (34%) | 1150 MHz (28%) | 1030 MHz (36%) | schematic, `line` bench |
+| highest frequency covered | at least 2400 MHz | 3475 MHz (45%) | 2813 MHz (17%) | 3799 MHz (58%) | 3061 MHz (28%) | as above |
+| least band overlap | at least 20% | 77.7% (288%) | 67.9% (240%) | 81.7% (309%) | 73.5% (267%) | as above |
+| cold lock, worst input | at most 1500 ns | 512 ns (66%) | n/m | 543 ns (64%) | 508 ns (66%) | model fitted by the `blocks` bench; at ss the detector's fit fails (`signoff/pending`) |
+| relock from standby, codes at both DAC ends and mid code | at most 100 ns | 87.0 ns (13%) | n/m | 34.9 ns (65%) | 73.7 ns (26%) | as above |
+| harmonic locks from presets | none | 0 | n/m | 0 | 0 | as above |
+| bandwidth over update rate | at most 0.1 | 0.046 (54%) | n/m | 0.071 (29%) | 0.030 (70%) | as above |
+| tau_v in the detector's loop | | 3.78 ps | 3.93 ps | 3.39 ps | 4.47 ps | schematic, linear detector deck of the `blocks` bench at 1.5 ps |
+| Vernier step (stretch) | 3 to 5 ps | 3.64 ps (21%) | 3.91 ps (22%) | 3.13 ps (4%) | 4.38 ps (12%) | schematic, DTC leaf bench |
+| Vernier step over ten mismatch seeds | 3 to 5 ps | | 3.42 to 4.27 ps (14%) | | 3.89 to 4.92 ps (2%) | schematic, `detector_mismatch` bench |
+| detector path offset over ten seeds (stretch) | within 1.5 ps | | +1.38 ps (8%), 0.85 ps rms | | -1.10 ps (27%), 0.73 ps rms | as above |
+| DAC backward steps over ten seeds | none | | 92 | | 192 | schematic, `dac` bench on the binary DAC (`signoff/pending`) |
+| DAC worst DNL over ten seeds | at least -1 LSB | | -10.2 LSB | | -16.8 LSB | as above |
+| closed loop locks (two runs) | locked | locked | locked, but the bench exits 1 for want of a model comparison | locked | locked | schematic, `loop` bench: settling run, hold case and both transistor cases |
+| static phase error of tap 8 | at most 5 ps | 1.85 ps (63%) | 1.96 ps (61%) | 0.76 ps (85%) | 2.41 ps (52%) | schematic, the worse of the settling run's hold and the hold case |
+| model against the settling run | at most 20% | 32.5% (-63%) | n/m | 57.4% (-187%) | 17.5% (13%) | model and schematic, the same runs |
+| power at 2 GHz | at most 2 mW | 0.66 mW (67%) | | | | schematic, transistor cases of the tt run, with a Liberty estimate of the logic |
+| logic bench failures | none | 1 of 91 cases (missed: tracking_response_0.1, `signoff/pending`) | | | | `logic` bench, on the model parameters of commit b3a5bef |
 | calibration failure cases | at least 1 | 6 | | | | as above |
 | unknown logic outputs after reset | none | 0 | | | | as above |
 | harmonic locks in the logic bench | none | 0 | | | | as above |
-| whole transistor loop | locked | locked, +0.29 ps (commit 9259f82) | locked, -0.15 ps (commit eb05998) and +0.28 ps (commit cb2eb28) | locked, -0.04 ps (commit 744d0f7) | n/m | `make loop-full`, see `doc/runs.rst` |
 
 At wire_scale 2 (every wire load doubled, the stand-in for layout) the same CI
-run gives 1042, 1006, 1056 and 932 MHz for the lowest frequency, 3376, 2916,
-3582 and 2918 MHz for the highest and 69.7, 62.3, 73.4 and 68.3% of band overlap
-at tt, ss, ff and ss_cold, and a cold lock of 502.5 and 533.6 ns and relock of
-12.2 ns at tt and ff (model). The blocks bench fails at ss and ss_cold there
-(`blocks_ss_wire2x`), and the loop bench runs the closed loop at wire_scale 1
-only (`loop_wire2x`).
+run gives 1069, 1000, 1080 and 970 MHz for the lowest frequency, 3367, 2720,
+3699 and 2963 MHz for the highest and 73.3, 62.1, 77.4 and 68.6% of band overlap
+at tt, ss, ff and ss_cold. The blocks bench's model rows and the loop bench are
+not measured there (`blocks_ss_wire2x`, `loop_wire2x`).
 
 Rows with no figure here (jitter, interpolated spacing, interpolator glitches,
 mismatch, the logic's flow) are not built yet and are listed in
@@ -115,9 +118,10 @@ core-minutes; a run that did not end (one stopped at its time limit) is marked
 so. Every bench makes its own block measurements, and no bench reads another's
 results. The line and blocks benches lower their scheduling priority, and so do
 the loop bench's transistor cases, so that the loop bench's chain of runs, the
-longest, keeps its cores. On a clean clone of commit 69ee265 CI took 32 minutes
-and 226 core-minutes on this 8-core machine (4 for `make test`, 27 for
-sign-off) and ended SIGNOFF OPEN.
+longest, keeps its cores. On a clean clone of commit 5b9b469 CI took 43 minutes
+and 306 core-minutes on this 8-core machine (3 for `make test`, 40 for
+sign-off) and ended SIGNOFF OPEN, with the blocks bench stopped at its time-out at tt
+and ff; the time-outs were then raised.
 
 ## Benches
 
