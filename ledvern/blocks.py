@@ -10,7 +10,7 @@ from model.detector import Detector
 from model.params import LARGEST_KICK, BlockParams
 
 from . import linefit, measure, spice
-from .linebench import TAPS, out_loads
+from .linebench import MAX_STEP, TAPS, out_loads
 
 EDGE = 15e-12
 PS = 1e-12
@@ -79,10 +79,6 @@ STEP_CODES = 16
 END_CODES = (0, 255)
 SUPPLY_STEP = 0.02
 TEMPERATURE_STEP = 10.0
-# The step-clamped model build allows 6 ps. The devices' charges are far under chgtol, so an
-# edge does not shorten the step, but D spans hundreds of ps: at 3 ps the ff code step moved
-# by 2% and its kick by 6%
-MAX_STEP = 6e-12
 # At 3 ps the ff detector deck read a step of 6.8 ps where 2, 1.5 and 1 ps read 3.70,
 # 3.73 and 3.75 ps, with the same DTC; the PFD pulses need the short step
 DETECTOR_STEP = 1.5e-12
