@@ -22,19 +22,24 @@ tracking written to the gear register (its reset value holds four). Before it, t
 behavioural line alone is run at the measured codes, and its polynomial is corrected
 so that the line realizes the measured D. Once lock has been held for 64 cycles, a
 timer in the deck moves D by STEP_TAU tau_v (the small step, inside the detector's
-linear range), and the run goes on for STEP_WORDS clk4 words. At doubled wire loads
-the bench stops before it simulates anything and exits non-zero, because the closed
-loop there feeds only stretch rows and CI holds the two runs at one wire load; the
-blocks bench measures the blocks there.
+linear range), and the run goes on for STEP_WORDS clk4 words.
 
-The whole transistor deck runs three short cases. The hold case starts in the
-tracking gear at the code where the settling run locked, beside its hold, and its
-mean tap 8 error at the tap buffers over HOLD_CASE_CYCLES is the transistor line's
-zero at that code. The static phase error is the larger in magnitude of that mean
-and the settling run's mean over its hold. The late and early cases then start in
-the acquisition gear at +tau_v/2 and -tau_v/2 of line delay from that zero, in DAC
-codes from the line's gain at the lock code, rounded; the log states each case's
-expected error and its bound (the rounding and the fit's own error). Each case must
+Beside the settling run the whole transistor deck runs hold cases and then two short
+cases. A hold case starts in the tracking gear at a held code, and its mean tap 8
+error at the tap buffers over HOLD_CASE_CYCLES, once the line has run HOLD_SETTLE
+after the detector's release, is the transistor line's error at that code. The first
+hold starts at the code where the settling run locks. At each of CHECKPOINTS the
+settling run writes its codes so far, and a hold starts at either of the two codes
+held longest by then that has not run; the log names each hold and why it ran. The
+hold figure is the errors at the two codes that the hold visited most, weighted by
+the hold's share of time at each (one code where it visited one), and the static
+phase error is the larger in magnitude of that figure and the settling run's mean
+over its hold. The transistor line's zero is interpolated between those two holds,
+or found from the one nearer zero and the line's gain where they lie on one side.
+The late and early cases then start in the acquisition gear at +tau_v/2 and -tau_v/2
+of line delay from that zero, in DAC codes from the line's gain at the lock code,
+rounded; the log states each case's expected error and its bound (the rounding and
+the fit's own error). Each case must
 show a count of ones on the right side of half and a DAC update of the right sign.
 At tau_v/2 the detector gives words of one or three ones, on which the acquisition
 gear moves a quarter code, and each acquisition run starts its counts at three
@@ -49,11 +54,29 @@ waveform must match the decisions read at the detector's output. In every case t
 detector leaves reset only once the whole line has run CASE_SETTLE at the case's
 code, because from its held start it takes about 3 ns to come within 0.1 ps of its
 steady delay, and each case ends CASE_SPAN cycles after its last counted cycle. The
-late and early cases print their mean tap 8 error over their first four cycles. The
-cases stand if the settling run's mean code over its hold lies within
-HOLD_CASE_SHARE of the hold case's code; otherwise all three run again at the code it
-held. locked is 1 only when the settling run held lock, the hold case ran to its end
-and both cases passed.
+late and early cases print their mean tap 8 error over their first four cycles.
+locked is 1 only when the settling run held lock, its hold cases ran to their end and
+both cases passed.
+
+At ss (MISMATCH_CORNERS) the bench also runs the detector path deck of tap buffers 0
+and 8 with the DTC's unswapped stages (ledvern.detpath) at the lock band and code,
+once for each of MISMATCH_SEEDS with threshold mismatch on those cells, one seed at a
+time beside the settling run. A path offset is positive where tap 8's path is the
+slower, which settles the loop with tap 8 early by that much, so each seed's static
+phase error is the loop's signed error less its offset. static_phase_mismatch_ps is
+the largest of these in magnitude over the seeds and over both of the loop's figures.
+
+A figure of the model that cannot be made (a detector that the model does not fit, a
+comparison that cannot be run) is named in the log with FAIL and left out, so only
+model_error_pct goes missing and the bench still exits 0; it exits non-zero when a
+simulation fails or a transistor figure cannot be read.
+
+At doubled wire loads no row reads lock or the model, so the bench runs another form
+(doubled_wire): the line's points pick the lock band, which is measured at the loop's
+period, the whole deck is held in the tracking gear at the two codes that bracket
+D = T there, and static_phase_error_ps is the tap 8 error interpolated to where the
+detector's ones density is one half. power_mw then comes from those hold cases, with
+the logic's estimate from their own waveforms.
 
 In every run the logic's reset, register handover and code change run on a fast
 clock of the bench's own (see the co-simulation wrapper) while the analog deck sees
@@ -110,7 +133,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np
 
 import blocks as blocks_bench
-from ledvern import behavioural, bench, blocks, linefit, measure, modelcompare, spice, stimulus
+from ledvern import (behavioural, bench, blocks, detpath, linefit, measure, modelcompare, spice, staticphase,
+                     stimulus)
 from ledvern import vcd as vcd_reader
 from ledvern.linebench import TAPS
 from model.line import Line
@@ -138,6 +162,7 @@ CODE_NODES = blocks.CODE_NODES
 SAVED = (["aux0", "aux8", "tap0", "tap8", "lock", "clk4", "det_rst", "dsm0", "dsm1", "dsm2",
           "dsm3", "s2", "s4", "s6", "shift"] + CODE_NODES)
 
+PS = 1e-12
 RESET_END = 0.2e-9
 WRITES_START = 0.4e-9
 PCLK_PERIOD = 50e-12
@@ -180,10 +205,23 @@ TRANSISTOR_CYCLES = 16
 # Comparator clocks just ahead of a clk4 edge whose decisions the word taken on that edge
 # does not hold yet (ldv_des4); each case checks its logic's words against the decisions
 DESERIALIZER_LAG = 1
-# The hold case is the whole deck at the code where the settling run locked; it stands
-# when the run's mean code over its hold lies within half a code of that code
-HOLD_CASE_CYCLES = 20
-HOLD_CASE_SHARE = 0.5
+# Hold cases are the whole deck in the tracking gear at a held code. From its held start
+# the line is still 0.2 ps from its steady D when the detector leaves reset (tt), and
+# within 0.02 ps 2.5 ns later, so each hold's mean is taken after HOLD_SETTLE; from there
+# its cycles differ by under 0.01 ps. The tracking gear's first update comes 32 cycles
+# after the release.
+HOLD_SETTLE = 2.5e-9
+HOLD_CASE_CYCLES = 6
+# At doubled wire loads the hold cases also give the detector's ones density, so they
+# count more decisions
+WIRE_HOLD_CYCLES = 20
+WIRE_EXTRA_HOLDS = 2
+# Shares of the settling run's hold at which it writes its codes so far, so that the hold
+# cases can start beside it
+CHECKPOINTS = (0.5, 1.0)
+# Corners whose loop bench adds the path offsets of MISMATCH_SEEDS to its static phase error
+MISMATCH_CORNERS = ("ss",)
+MISMATCH_SEEDS = tuple(range(1, 11))
 # Small step of D after the hold, in tau_v (line early), and the words the run goes on
 # for after it; the model comparison needs COMPARED_WORDS from the first update, which
 # falls within the first four words
@@ -258,9 +296,11 @@ def stimulus_lines(vdd, period, band, code, start_state, stop_time, gear=None):
     return lines
 
 
-def control_lines(stop_time, max_step, saved, hold, output, after_release=None):
+def control_lines(stop_time, max_step, saved, hold, output, after_release=None, checkpoints=(), names=()):
     """Transient, save and write lines. hold = (level, span) runs on for span once lock
-    rises; after_release = (level, span) ends the run span after det_rst falls."""
+    rises; after_release = (level, span) ends the run span after det_rst falls. At each
+    of the checkpoints, a span after lock rises, the run writes the named nodes so far
+    to STEM_holdN.txt and then STEM_holdN_done.txt, and goes on."""
     lines = [
         ".options method=trap",
         ".control",
@@ -297,12 +337,30 @@ def control_lines(stop_time, max_step, saved, hold, output, after_release=None):
             "  let last = length(time) - 1",
             f"  let code_now = {code}",
             f'  echo "lock_code = $&code_now" > {stem}_lock.txt',
-            f"  let hold_end = stopped + {hold[1]:.6e}",
-            "  delete all",
-            "  stop when time > $&hold_end",
-            "  resume",
-            "end",
         ]
+        # each checkpoint and the hold's end resume only while the run has time left
+        indent = "  "
+        for index, span in enumerate(checkpoints):
+            lines += [
+                f"{indent}let check_end = stopped + {span:.6e}",
+                f"{indent}delete all",
+                f"{indent}stop when time > $&check_end",
+                f"{indent}resume",
+                f"{indent}if time[length(time)-1] < {stop_time * 0.999:.6e}",
+                f"{indent}  wrdata {stem}_hold{index}.txt " + " ".join(f"v({name})" for name in names),
+                f'{indent}  echo "hold_written = 1" > {stem}_hold{index}_done.txt',
+            ]
+            indent += "  "
+        lines += [
+            f"{indent}let hold_end = stopped + {hold[1]:.6e}",
+            f"{indent}delete all",
+            f"{indent}stop when time > $&hold_end",
+            f"{indent}resume",
+        ]
+        for _ in checkpoints:
+            indent = indent[:-2]
+            lines.append(f"{indent}end")
+        lines.append("end")
     lines += [
         f"wrdata {output} " + " ".join(f"v({name})" for name in saved) + " i(vdd)",
         "let final_time = time[length(time)-1]",
@@ -571,7 +629,8 @@ def settling_deck(run, name, period, fit, loads, preset, stop, max_step, hold):
     lines += logic_lines(vdd, build_logic(run.folder, name, STATE_ACQUIRE, fit["band"], preset))
     # one word more, because each word's code is read half a word after its clk4 edge
     lines += control_lines(stop, max_step, SAVED, (hold[0], hold[1] + 4 * (STEP_WORDS + 1) * period),
-                           f"{name}.txt")
+                           f"{name}.txt", checkpoints=[span * hold[1] for span in CHECKPOINTS],
+                           names=CODE_NODES[:8] + ["lock"])
     return "\n".join(lines) + "\n"
 
 
@@ -624,6 +683,8 @@ def main():
     parser.add_argument("--full", action="store_true",
                         help="run the whole transistor deck from the preset instead of the two runs")
     parser.add_argument("--stop-after", choices=["blocks", "settling"], default=None)
+    parser.add_argument("--mismatch", action="store_true",
+                        help="add the path offsets of the mismatch seeds at any corner")
     args = parser.parse_args()
     run = bench.Run(args, "loop")
     vdd = run.params["vdd"]
@@ -633,12 +694,7 @@ def main():
           f"maximum step {max_step * 1e12:.2f} ps", flush=True)
 
     if run.params.get("wire_scale", 1.0) != 1.0 and not args.full and args.stop_after != "blocks":
-        # The closed loop at doubled wire loads feeds only stretch rows, and the CI budget
-        # holds the two runs at one wire load, so it stops before any simulation and says so
-        # (the blocks bench measures the blocks at this wire load)
-        print(f"FAIL: the settling run and the transistor cycles are not run at wire_scale "
-              f"{run.params['wire_scale']}, so static_phase_error_ps and power_mw are not measured here")
-        return 1
+        return doubled_wire(run, period, max_step)
 
     # Measure the blocks as the blocks bench. Once the line and the DTC step are in, the
     # band and preset are picked on the measured line and that band is measured near lock,
@@ -654,7 +710,9 @@ def main():
     ready = None if args.stop_after == "blocks" else measure_lock_band
     params, dtc, loads, failures = blocks_bench.measure_and_model(run, skip_model=True, line_ready=ready,
                                                                   unfitted_detector=True)
-    # A detector that the model cannot fit still leaves the line, tau_v and the transistor runs
+    # A model figure that cannot be made fails only its own row: failures lists those and
+    # leaves the exit code alone, which broken sets
+    broken = []
     model_ready = not isinstance(params, blocks.LineParams)
     if args.stop_after == "blocks":
         return 1 if failures else 0
@@ -675,27 +733,25 @@ def main():
     if args.full:
         return full_loop(run, period, fit, params if model_ready else None, preset, max_step, args.max_cycles)
 
-    # The hold case starts beside the settling run once it has locked, at the code it holds
-    # then, and the late and early cases follow it; they stand if the run's mean code over
-    # its hold lies within HOLD_CASE_SHARE of that code, and run again at that mean otherwise
+    # Run the settling run, and beside it the mismatch decks, one at a time, and the hold
+    # cases from the moment it locks
     stop = CLOCK_START + args.max_cycles * period
     body = settling_deck(run, "settling", period, fit, loads, preset, stop, max_step,
                          (vdd / 2, HOLD_CYCLES * period))
-    lock_file = run.folder / "settling_lock.txt"
-    lock_file.unlink(missing_ok=True)
+    leftovers = ["settling_lock.txt"] + [f"settling_hold{index}_done.txt" for index, _ in enumerate(CHECKPOINTS)]
+    for leftover in leftovers:
+        (run.folder / leftover).unlink(missing_ok=True)
     background = ThreadPoolExecutor(max_workers=2)
     settling_job = background.submit(run_deck, run, "settling", body, "Settling run")
-    early_cases, centre = None, None
+    mismatch = (run.settings["name"] in MISMATCH_CORNERS or args.mismatch) and args.stop_after != "settling"
+    mismatch_job = (background.submit(mismatch_offsets, run, period, band, int(round(lock_code)))
+                    if mismatch else None)
+    beside = None if args.stop_after == "settling" else BesideSettling(run, period, fit, params.tau_v,
+                                                                       max_step, lock_code)
     while True:
         finished = settling_job.done()
-        if early_cases is None and args.stop_after != "settling" and lock_file.is_file():
-            found = spice.figures(lock_file.read_text())
-            if "lock_code" in found:
-                centre = int(round(found["lock_code"]))
-                print(f"settling run locked at DAC {centre}; the hold case starts beside its hold",
-                      flush=True)
-                early_cases = background.submit(hold_and_cases, run, period, fit, centre, params.tau_v,
-                                                max_step)
+        if beside is not None:
+            beside.poll()
         if finished:
             break
         clock.sleep(5)
@@ -729,48 +785,275 @@ def main():
         background.shutdown()
         if settled["locked"]:
             print(f"settling run: static phase error {abs(settled['error']) * 1e12:.3f} ps over its hold; "
-                  "static_phase_error_ps also needs the hold case, which was not run")
-        return 1 if failures else 0
+                  "static_phase_error_ps also needs the hold cases, which were not run")
+        return 1 if broken or not settled["locked"] else 0
 
-    # hold case at the settled code, then the cases at plus and minus tau_v/2 from its zero
-    hold, cases, notes = early_cases.result() if early_cases is not None else (None, None, [])
-    background.shutdown()
-    if not settled["locked"]:
-        centre = int(round(lock_code)) if centre is None else centre
-        if cases is None:
-            hold, cases, notes = hold_and_cases(run, period, fit, centre, params.tau_v, max_step)
-        notes.insert(0, f"hold case and transistor cycles: at DAC {centre}, because the settling run "
-                        "held no code")
-    elif cases is None or abs(settled["mean_code"] - centre) > HOLD_CASE_SHARE:
-        if cases is not None:
-            print(f"hold case: the settling run held DAC {settled['mean_code']:.1f} on average over its "
-                  f"hold, more than {HOLD_CASE_SHARE} code from DAC {centre} where the hold case ran, so "
-                  f"it and the cases run again at DAC {settled['code']}", flush=True)
-        hold, cases, notes = hold_and_cases(run, period, fit, settled["code"], params.tau_v, max_step)
-    else:
-        notes.insert(0, f"hold case and transistor cycles: run beside the settling run's hold from DAC "
-                        f"{centre}, within {HOLD_CASE_SHARE} code of its mean over the hold "
-                        f"(DAC {settled['mean_code']:.1f})")
-    for note in notes:
-        print(note, flush=True)
+    # Hold cases at the two codes the hold visited most, then the cases from their zero
     if settled["locked"]:
-        worse = max((settled["error"], hold["error"]), key=abs)
-        print(f"static phase error: settling run {settled['error'] * 1e12:+.3f} ps over its hold, hold case "
-              f"{hold['error'] * 1e12:+.3f} ps at DAC {hold['code']} (the transistor line's zero)")
-        print(f"static_phase_error_ps = {abs(worse) * 1e12:.3f}")
-        print("static_phase_error_ps is the larger of the settling run's mean over its hold and the hold case's mean")
+        beside.choose(settled["shares"], "over the settling run's hold")
+    else:
+        beside.choose_unlocked()
+    holds, cases = beside.finish()
+    for note in beside.notes:
+        print(note, flush=True)
+    offsets = mismatch_job.result() if mismatch_job is not None else None
+    background.shutdown()
+    if settled["locked"]:
+        errors = report_static_phase(settled, holds, beside.chosen)
+        if offsets is not None:
+            report_mismatch(errors, offsets)
     else:
         print("FAIL: no static phase error, because the settling run did not hold lock")
-        failures.append("static phase error")
+        broken.append("static phase error")
+        if offsets is not None:
+            print("FAIL: no static phase error with mismatch, because the settling run did not hold lock")
     report_power(run, period, cases, settled)
-    locked = int(settled["locked"] and hold is not None and all(case["passed"] for case in cases))
+    locked = int(settled["locked"] and all(case["passed"] for case in cases))
     print(f"locked = {locked}")
-    print("locked is 1 only when the settling run held lock, the hold case ran to its end and both "
+    print("locked is 1 only when the settling run held lock, its hold cases ran to their end and both "
           "transistor cases passed")
-    print(f"minutes: settling run {minutes:.1f}, hold case {hold['minutes']:.1f}, late case "
-          f"{cases[0]['minutes']:.1f}, early case {cases[1]['minutes']:.1f}")
+    print(f"minutes: settling run {minutes:.1f}, hold cases "
+          + ", ".join(f"{holds[code]['minutes']:.1f} (DAC {code})" for code in sorted(holds))
+          + f", late case {cases[0]['minutes']:.1f}, early case {cases[1]['minutes']:.1f}")
+    for failure in failures:
+        print(f"model figure left out: {failure}")
     print(run.closing_line())
-    return 1 if failures else 0
+    return 1 if broken else 0
+
+
+class BesideSettling:
+    """Hold cases, and the late and early cases from their zero, on the whole deck beside
+    the settling run.
+
+    A hold starts at the code where the settling run locks. At each of its CHECKPOINTS
+    the run writes its codes so far, and a hold starts at either of the two codes held
+    longest by then that has not run. Once the hold has ended, the late and early cases
+    start when the holds at its two codes (or its one) are in.
+    """
+
+    def __init__(self, run, period, fit, tau_v, max_step, lock_code):
+        self.run, self.period, self.fit, self.tau_v, self.max_step = run, period, fit, tau_v, max_step
+        self.lock_code = lock_code
+        self.pool = ThreadPoolExecutor(max_workers=3)
+        self.holds, self.notes, self.read = {}, [], set()
+        self.chosen, self.cases, self.case_codes = None, None, None
+
+    def hold(self, code, why):
+        if code not in self.holds:
+            self.holds[code] = self.pool.submit(hold_case, self.run, self.period, self.fit, code, self.max_step)
+            self.notes.append(f"hold case at DAC {code} started {why}")
+
+    def poll(self):
+        """Start the holds and cases whose inputs have come in."""
+        folder = self.run.folder
+        if not self.holds and (folder / "settling_lock.txt").is_file():
+            found = spice.figures((folder / "settling_lock.txt").read_text())
+            if "lock_code" in found:
+                code = int(round(found["lock_code"]))
+                print(f"settling run locked at DAC {code}; a hold case starts there beside its hold", flush=True)
+                self.hold(code, "when the settling run locked there")
+        for index, share in enumerate(CHECKPOINTS):
+            if index in self.read or not (folder / f"settling_hold{index}_done.txt").is_file():
+                continue
+            self.read.add(index)
+            data = measure.read_wrdata(folder / f"settling_hold{index}.txt", CODE_NODES[:8] + ["lock"])
+            shares = hold_shares(data, self.run.params["vdd"], self.period, share)
+            when = "when the hold ended" if share == 1.0 else f"{share:.0%} into the hold"
+            if share == 1.0:
+                self.choose(shares, when)
+            else:
+                for code in staticphase.two_codes(shares):
+                    if code is not None:
+                        self.hold(code, f"{when}, which had visited it")
+        self.start_cases()
+
+    def choose(self, shares, when):
+        """Take the two codes held longest (or the one), and start a hold at any that has not run."""
+        chosen = tuple(sorted(code for code in staticphase.two_codes(shares) if code is not None))
+        if chosen != self.chosen:
+            text = ", ".join(f"DAC {code} {share:.3f}" for code, share in sorted(shares.items()))
+            self.notes.append(f"hold {when}: shares {text}; the static phase takes the hold cases at DAC "
+                              + " and ".join(str(code) for code in chosen))
+            self.chosen = chosen
+        for code in chosen:
+            self.hold(code, f"{when}, which had visited it")
+        self.start_cases()
+
+    def choose_unlocked(self):
+        """Two codes either side of the measured line's lock code, for a run that held no lock."""
+        low = int(np.floor(self.lock_code))
+        self.notes.append(f"hold cases at DAC {low} and {low + 1}, around the measured line's lock code "
+                          f"{self.lock_code:.1f}, because the settling run held no lock")
+        self.chosen = (low, low + 1)
+        for code in self.chosen:
+            self.hold(code, "around the measured line's lock code")
+        self.start_cases()
+
+    def start_cases(self):
+        if self.chosen is None or self.cases is not None:
+            return
+        jobs = [self.holds[code] for code in self.chosen]
+        if not all(job.done() for job in jobs) or any(job.exception() is not None for job in jobs):
+            return
+        errors = {code: self.holds[code].result()[0]["error"] for code in self.chosen}
+        zero = staticphase.zero_code(errors, self.fit["gain_s"])
+        self.case_codes, notes = case_codes(self.fit, zero, self.tau_v)
+        how = "between the hold cases" if len(errors) > 1 else "from the hold case and the line's gain"
+        self.notes.append(f"transistor line's zero at DAC {zero:.2f}, {how} at DAC "
+                          + " and ".join(f"{code} ({error * 1e12:+.3f} ps)" for code, error in errors.items()))
+        self.notes += notes
+        self.cases = self.pool.submit(transistor_cycles, self.run, self.period, self.fit, self.case_codes,
+                                      self.max_step)
+
+    def finish(self):
+        """Wait for every run; returns the holds {code: case} and the late and early cases."""
+        holds = {}
+        for code, job in sorted(self.holds.items()):
+            holds[code], note = job.result()
+            self.notes.append(note)
+        self.start_cases()
+        cases, notes = self.cases.result()
+        self.notes += notes
+        self.pool.shutdown()
+        return holds, cases
+
+
+def hold_shares(data, vdd, period, share=1.0):
+    """Share of time at each DAC code over the settling run's hold, from its first lock for
+    that share of HOLD_CYCLES."""
+    time = data["time"]
+    rises = measure.crossings(time, data["lock"], vdd / 2, rising=True)
+    if not rises.size:
+        raise measure.MeasureError("the settling run's record holds no lock")
+    codes = np.zeros(time.size, dtype=int)
+    for bit in range(8):
+        codes += (data[f"d{bit}"] > vdd / 2).astype(int) << bit
+    # a record written at a checkpoint ends within a time step of it
+    stop = rises[0] + share * HOLD_CYCLES * period
+    if stop > time[-1] and share < 1.0:
+        stop = time[-1]
+    return staticphase.code_shares(time, codes, rises[0], stop)
+
+
+def report_static_phase(settled, holds, chosen):
+    """Print the static phase figures; returns the loop's two signed figures."""
+    shares = settled["shares"]
+    errors = {code: holds[code]["error"] for code in chosen}
+    weighted, covered = staticphase.weighted_error(errors, shares)
+    for code in chosen:
+        print(f"hold case at DAC {code}: tap 8 error {errors[code] * 1e12:+.3f} ps, share of the hold "
+              f"{shares.get(code, 0.0):.3f}")
+    print(f"hold cases weighted by their share of the hold: {weighted * 1e12:+.3f} ps "
+          f"(their codes cover {covered:.3f} of the hold)")
+    worse = max((settled["error"], weighted), key=abs)
+    print(f"static phase error: settling run {settled['error'] * 1e12:+.3f} ps over its hold, hold cases "
+          f"{weighted * 1e12:+.3f} ps weighted")
+    print(f"static_phase_error_ps = {abs(worse) * 1e12:.3f}")
+    print("static_phase_error_ps is the larger of the settling run's mean over its hold and the hold "
+          "cases' errors weighted by the hold's share of time at each")
+    return settled["error"], weighted
+
+
+def mismatch_offsets(run, period, band, code):
+    """Path offset of every mismatch seed on the path deck at the lock band and code, one
+    seed at a time; returns {seed: offset}."""
+    text = run.netlist.read_text()
+    offsets = {}
+    for seed in MISMATCH_SEEDS:
+        offset, skew = detpath.seed_path(run, text, seed, period, run.folder / f"mismatch_seed{seed}", band,
+                                         code, CASE_NICENESS)
+        if abs(skew - detpath.SKEW) > 0.5 * PS:
+            raise measure.MeasureError(f"mismatch seed {seed}: the taps are {skew / PS:.3f} ps apart, "
+                                       f"not {detpath.SKEW / PS:g} ps")
+        offsets[seed] = offset
+    return offsets
+
+
+def report_mismatch(errors, offsets):
+    """Print each seed's static phase error with its path offset, and the worst."""
+    worst, sums = staticphase.mismatch_worst(errors, offsets)
+    for seed, offset in offsets.items():
+        print(f"mismatch seed {seed:2d}: path offset {offset / PS:+.3f} ps, static phase error "
+              f"{sums[seed] / PS:+.3f} ps")
+    print(f"static_phase_mismatch_ps = {abs(worst) / PS:.3f}")
+    print("static_phase_mismatch_ps is the worst over the seeds of the loop's static phase error, "
+          "either figure, less the seed's path offset, which is positive where tap 8's path is the slower "
+          "and so settles tap 8 early")
+
+
+def doubled_wire(run, period, max_step):
+    """Static phase error, and power, at doubled wire loads from hold cases either side of D = T.
+
+    No row at doubled wire loads reads lock or the model, so this form leaves out the
+    detector decks, the model and the settling run. The line's own points pick the lock
+    band, which is then measured at the loop's period; the whole deck is held at the two
+    codes that bracket D = T there, and the tap 8 error is interpolated to where the
+    detector's ones density is one half. Where the two densities lie on one side of a half,
+    up to WIRE_EXTRA_HOLDS more codes are held toward it.
+    """
+    vdd = run.params["vdd"]
+    print(f"doubled-wire form at wire_scale {run.params['wire_scale']:g}: line points, the lock band at the "
+          "loop's period and whole-deck hold cases either side of D = T; the detector decks, the model and "
+          "the settling run are not run", flush=True)
+    started = clock.time()
+    points = blocks.measure_line_points(run, period, temperature=False)
+    band, lock_code, preset = choose_band(Line.from_points(points["rows"]), period, 0.0)
+    _, band, lock_code, _, levels, _ = local_line(run, points["rows"], 0.0, period, band, lock_code, preset)
+    fit = {"band": band, "vdd": vdd, "bias": {int(code): dict(found) for code, found in levels.items()}}
+    low = int(np.floor(lock_code))
+    print(f"  line runs took {(clock.time() - started) / 60:.1f} min", flush=True)
+    print(f"band {band}: D = T at DAC {lock_code:.2f} at the loop's period; hold cases at DAC {low} and "
+          f"{low + 1}", flush=True)
+
+    # Hold the whole deck at both codes, side by side
+    holds = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {code: pool.submit(hold_case, run, period, fit, code, max_step, WIRE_HOLD_CYCLES)
+                for code in (low, low + 1)}
+        for code, job in jobs.items():
+            holds[code], note = job.result()
+            print(note, flush=True)
+
+    # Move outward while both densities lie on one side of a half; ones above half mean
+    # tap 8 late, which a higher code corrects
+    for _ in range(WIRE_EXTRA_HOLDS):
+        found = [(code, hold["error"], hold["density"]) for code, hold in sorted(holds.items())]
+        if staticphase.bracketed(found):
+            break
+        code = max(holds) + 1 if min(density for _, _, density in found) > 0.5 else min(holds) - 1
+        if not 0 <= code <= 255:
+            break
+        print(f"the ones densities {', '.join(f'{density:.3f}' for _, _, density in found)} lie on one side "
+              f"of a half, so DAC {code} is held too", flush=True)
+        holds[code], note = hold_case(run, period, fit, code, max_step, WIRE_HOLD_CYCLES)
+        print(note, flush=True)
+    found = [(code, hold["error"], hold["density"]) for code, hold in sorted(holds.items())]
+    error, pair = staticphase.half_density_error(found)
+    how = "between" if staticphase.bracketed([pair[0], pair[1]]) else "beyond"
+    print(f"static phase error at doubled wire loads: {error * 1e12:+.3f} ps at a ones density of one half, "
+          f"{how} DAC {pair[0][0]} ({pair[0][1] * 1e12:+.3f} ps, {pair[0][2]:.3f}) and DAC {pair[1][0]} "
+          f"({pair[1][1] * 1e12:+.3f} ps, {pair[1][2]:.3f})")
+    print(f"static_phase_error_ps = {abs(error) * 1e12:.3f}")
+    print("static_phase_error_ps here is the tap 8 error at the tap buffers of the whole deck held at two "
+          "codes, interpolated to where the detector's ones density is one half (doubled-wire form)")
+
+    # Power over the hold cases, with the logic's estimate from their own waveforms
+    analog, logic = [], []
+    for code, hold in sorted(holds.items()):
+        time = hold["data"]["time"]
+        analog.append(measure.supply_power(time, hold["data"]["ivdd"], vdd, hold["release"] + 2 * period,
+                                           time[-1]))
+        logic.append(logic_power(run.folder / f"hold_{code}.vcd", run.folder / f"logic_power_{code}",
+                                 hold["release"]))
+    print(f"power_analog_mw = {np.mean(analog) * 1e3:.4f}")
+    print("power_analog_mw is the whole transistor deck's mean supply power over the hold cases")
+    print(f"power_logic_mw = {np.mean(logic):.4f}")
+    print("power_logic_mw is a Liberty estimate of the synthesised logic at the hold cases' activity")
+    print(f"power_mw = {np.mean(analog) * 1e3 + np.mean(logic):.4f}")
+    print(f"minutes: hold cases " + ", ".join(f"{hold['minutes']:.1f} (DAC {code})"
+                                             for code, hold in sorted(holds.items())))
+    print(run.closing_line())
+    return 0
 
 
 def full_loop(run, period, fit, params, preset, max_step, max_cycles):
@@ -868,7 +1151,7 @@ def report_settling(data, run, period, fit, preset, final, prefix="", figure=Fal
           f"{preset}; DAC {settled_code} over the hold "
           f"({min(hold_codes)} to {max(hold_codes)})", flush=True)
     result.update(error=error, t_lock=t_lock, code=settled_code, mean_code=float(np.mean(hold_codes)),
-                  hold=(start, stop))
+                  hold=(start, stop), shares=hold_shares(data, vdd, period))
     return result
 
 
@@ -879,20 +1162,23 @@ def case_start(period):
     return start_wait, RELEASE_BY + (start_wait - 1) * 4 * period
 
 
-def hold_case(run, period, fit, centre, max_step):
-    """Whole transistor deck in the tracking gear at the code where the settling run locked.
+def hold_case(run, period, fit, code, max_step, cycles=HOLD_CASE_CYCLES):
+    """Whole transistor deck in the tracking gear, held at a DAC code.
 
-    The mean tap 8 error at the tap buffers over HOLD_CASE_CYCLES from the detector's
-    release is the transistor line's zero at that code. The tracking gear makes its first
-    update 32 cycles after the release, so the code holds over the mean. Returns the case
+    The mean tap 8 error at the tap buffers over `cycles` cycles from HOLD_SETTLE after
+    the detector's release is the transistor line's error at that code, and the
+    detector's decisions over the same cycles give its ones density. Returns the case
     and its report line.
     """
     vdd = run.params["vdd"]
     start_wait, release_by = case_start(period)
-    span = (HOLD_CASE_CYCLES + CASE_SPAN) * period
-    saved = ["xtop.aux0", "xtop.aux8", "xtop.tap0", "xtop.tap8", "lock", "det_rst"] + CODE_NODES
-    name = f"hold_{centre}"
-    body = transistor_deck(run, name, period, fit, centre, release_by + span, max_step, saved, STATE_TRACK,
+    span = HOLD_SETTLE + (cycles + CASE_SPAN) * period
+    if HOLD_SETTLE + (cycles + CASE_SPAN) * period >= 32 * period:
+        raise measure.MeasureError(f"a hold of {cycles} cycles runs into the tracking gear's first update")
+    saved = (["xtop.aux0", "xtop.aux8", "xtop.tap0", "xtop.tap8", "xtop.dout", "xtop.clk_cmp", "lock",
+              "det_rst"] + CODE_NODES)
+    name = f"hold_{code}"
+    body = transistor_deck(run, name, period, fit, code, release_by + span, max_step, saved, STATE_TRACK,
                            start_wait=start_wait, after_release=(vdd / 2, span))
     final, minutes = run_spice(run.deck(name, body, "Hold case", kit_cells=["INVx2_ASAP7_75t_R"]),
                                CASE_NICENESS)
@@ -901,66 +1187,81 @@ def hold_case(run, period, fit, centre, max_step):
     measure.check_final_time(time, final, rel=1e-4)
     release = detector_release(time, data["det_rst"], vdd, release_by)
     measure.check_final_time(time, release + span, rel=2e-3)
-    stop = release + HOLD_CASE_CYCLES * period
     window = np.nonzero(time > release)[0]
     codes = {code_of(data, index, vdd) for index in window}
     bands = {band_of(data, index, vdd) for index in window}
-    if codes != {centre} or bands != {fit["band"]}:
-        raise measure.MeasureError(f"the hold case left DAC {centre} of band {fit['band']}: DAC "
+    if codes != {code} or bands != {fit["band"]}:
+        raise measure.MeasureError(f"the hold case left DAC {code} of band {fit['band']}: DAC "
                                    f"{sorted(codes)}, band {sorted(bands)}")
-    error = measure.tap_phase_error(data, vdd / 2, period, release, stop, nodes=("xtop.aux8", "xtop.aux0"),
-                                    least=HOLD_CASE_CYCLES - 2)
-    raw = measure.tap_phase_error(data, vdd / 2, period, release, stop, nodes=("xtop.tap8", "xtop.tap0"),
-                                  least=HOLD_CASE_CYCLES - 2)
-    note = (f"hold case (whole transistor deck, tracking gear, DAC {centre}): tap 8 error {error * 1e12:+.3f} ps "
-            f"at the tap buffers, {raw * 1e12:+.3f} ps at the tap nodes, mean over {HOLD_CASE_CYCLES} cycles "
-            f"from the detector's release ({minutes:.1f} min)")
-    return {"code": centre, "error": error, "minutes": minutes}, note
+
+    # Average the tap 8 error and count the decisions once the line has settled
+    start = release + HOLD_SETTLE
+    stop = start + cycles * period
+    error = measure.tap_phase_error(data, vdd / 2, period, start, stop, nodes=("xtop.aux8", "xtop.aux0"),
+                                    least=cycles - 1)
+    raw = measure.tap_phase_error(data, vdd / 2, period, start, stop, nodes=("xtop.tap8", "xtop.tap0"),
+                                  least=cycles - 1)
+    clocks, bits = decisions(data, vdd, start)
+    bits = bits[clocks < stop]
+    measure.check_count(bits, cycles - 1, "comparator decisions over the hold")
+    density = float(np.mean(bits))
+    note = (f"hold case (whole transistor deck, tracking gear, DAC {code}): tap 8 error {error * 1e12:+.3f} ps "
+            f"at the tap buffers, {raw * 1e12:+.3f} ps at the tap nodes, mean over {cycles} cycles from "
+            f"{HOLD_SETTLE * 1e9:.1f} ns after the detector's release; ones density {density:.3f} over "
+            f"{bits.size} decisions ({minutes:.1f} min)")
+    return {"code": code, "error": error, "raw": raw, "density": density, "decisions": int(bits.size),
+            "minutes": minutes, "data": data, "release": release}, note
 
 
-def case_codes(fit, centre, zero, tau_v):
-    """DAC codes of the late and early cases, tau_v/2 either side of the zero at centre.
+def decisions(data, vdd, after):
+    """Comparator clocks after `after` and the detector's decision at each, read just before
+    the next clock (the last clock, with none after it, is left out)."""
+    time = data["time"]
+    clocks = measure.crossings(time, data["xtop.clk_cmp"], vdd / 2, rising=True)
+    clocks = clocks[clocks > after]
+    bits = np.array([int(np.interp(moment - 10e-12, time, data["xtop.dout"]) > vdd / 2)
+                     for moment in clocks[1:]], dtype=int)
+    return clocks[:-1], bits
 
-    The offsets come from the line's gain at the lock code, rounded to whole codes. Returns
-    {sign: code} and the report lines with each case's expected error and its bound: the
-    rounding, and the fit's own error (its residual at the measured codes and the bend of
-    its polynomial away from the gain over the offset).
+
+def case_codes(fit, zero, tau_v):
+    """DAC codes of the late and early cases, tau_v/2 either side of the transistor line's
+    zero, a fractional code.
+
+    The offsets come from the line's gain at the lock code, and each case is rounded to
+    a whole code on its own side of the zero. Returns {sign: code} and the report lines
+    with each case's expected error and its bound: the rounding, and the fit's own error
+    (its residual at the measured codes and the bend of its polynomial away from the gain
+    over the offset).
     """
     gain = fit["gain_s"]
     polynomial = np.polynomial.Polynomial(fit["line_coefficients"])
     codes, notes = {}, []
     for sign in (+1, -1):
         # tap 8 late (D above T) wants more DAC current, so ones above half and the DAC up
-        # A zero near tau_v/2 leaves a case under one code away; it then takes one code, and
-        # fails only where that puts its error outside the detector's linear range
-        wanted = (tau_v / 2 - sign * zero) / gain
-        offset = max(1, int(round(wanted)))
-        code = centre - sign * offset
+        wanted = zero - sign * tau_v / 2 / gain
+        code = int(np.floor(wanted + 0.5))
+        # A zero within half a code of tau_v/2 from the case can round the case onto the far
+        # side; it then takes the nearest code on its own side
+        if sign * (zero - code) <= 0:
+            code = int(np.ceil(zero)) - 1 if sign > 0 else int(np.floor(zero)) + 1
         if not 0 <= code <= 255:
             raise measure.MeasureError(f"DAC {code} of the transistor case lies outside the DAC")
         codes[sign] = code
-        expected = zero + float(polynomial(code) - polynomial(centre))
+        expected = float(polynomial(code) - polynomial(zero))
         if abs(expected) >= tau_v:
             raise measure.MeasureError(f"the {'late' if sign > 0 else 'early'} case at DAC {code} expects "
                                        f"{expected * 1e12:+.2f} ps, outside the detector's step of "
                                        f"{tau_v * 1e12:.2f} ps")
-        rounding = abs(offset - wanted) * gain
-        bend = abs(float(polynomial(code) - polynomial(centre)) - sign * offset * gain)
+        rounding = abs(code - wanted) * gain
+        bend = abs(expected - (zero - code) * gain)
         bound = rounding + bend + 2 * fit["fit_residual_s"]
-        notes.append(f"{'late' if sign > 0 else 'early'} case at DAC {code}: {sign * offset:+d} codes of "
-                     f"{gain * 1e12:.3f} ps for {sign * tau_v / 2 * 1e12:+.2f} ps from the zero, expected "
-                     f"{expected * 1e12:+.2f} ps, within {bound * 1e12:.2f} ps on the line (rounding "
-                     f"{rounding * 1e12:.2f} ps, the fit's bend {bend * 1e12:.2f} ps and twice its residual "
-                     f"{fit['fit_residual_s'] * 1e12:.2f} ps)")
+        notes.append(f"{'late' if sign > 0 else 'early'} case at DAC {code}: {code - zero:+.2f} codes of "
+                     f"{gain * 1e12:.3f} ps from the zero at DAC {zero:.2f}, for {sign * tau_v / 2 * 1e12:+.2f} "
+                     f"ps, expected {expected * 1e12:+.2f} ps, within {bound * 1e12:.2f} ps on the line "
+                     f"(rounding {rounding * 1e12:.2f} ps, the fit's bend {bend * 1e12:.2f} ps and twice its "
+                     f"residual {fit['fit_residual_s'] * 1e12:.2f} ps)")
     return codes, notes
-
-
-def hold_and_cases(run, period, fit, centre, tau_v, max_step):
-    """The hold case at centre, then the late and early cases from its zero, side by side."""
-    hold, note = hold_case(run, period, fit, centre, max_step)
-    codes, notes = case_codes(fit, centre, hold["error"], tau_v)
-    cases, case_notes = transistor_cycles(run, period, fit, codes, max_step)
-    return hold, cases, [note] + notes + case_notes
 
 
 def transistor_cycles(run, period, fit, codes, max_step):
@@ -1020,12 +1321,8 @@ def case_result(run, period, fit, sign, code, name, saved, release_by, span, min
     _, errors = measure.phase_errors(data, vdd / 2, period, release, release + 4.5 * period,
                                      nodes=("xtop.aux8", "xtop.aux0"))
     measure.check_count(errors, 4, "tap 8 edges in the case's first four cycles")
-    clock_edges = measure.crossings(time, data["xtop.clk_cmp"], vdd / 2, rising=True)
-    clock_edges = clock_edges[clock_edges > release]
-    # the decision of each cycle is read just before the next comparator clock
-    samples = clock_edges[1:] - 10e-12
-    bits = [int(np.interp(moment, time, data["xtop.dout"]) > vdd / 2) for moment in samples]
-    bits = bits[:TRANSISTOR_CYCLES]
+    _, bits = decisions(data, vdd, release)
+    bits = [int(bit) for bit in bits[:TRANSISTOR_CYCLES]]
     measure.check_count(bits, TRANSISTOR_CYCLES, "comparator decisions after the detector's release")
     ones = sum(bits)
 

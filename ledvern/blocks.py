@@ -1153,15 +1153,16 @@ def line_run(run, period, part, temperatures=()):
     return [(edge, start, delay) for edge, (start, delay), good in zip(edges, delays, clean) if good], delays
 
 
-def measure_line_points(run, period):
-    """D of every band at codes 0, MID_CODE and 255, and the temperature sensitivity.
+def measure_line_points(run, period, temperature=True):
+    """D of every band at codes 0, MID_CODE and 255, and the temperature sensitivity unless
+    temperature is False.
 
     The bank run and the ends run go side by side, one ngspice thread each.
     """
     vdd = run.params["vdd"]
-    temperature = run.settings["temp"] + TEMPERATURE_STEP
+    hotter = [run.settings["temp"] + TEMPERATURE_STEP] if temperature else []
     with ThreadPoolExecutor(max_workers=2) as pool:
-        bank_job = pool.submit(line_run, run, period, "bank", [temperature])
+        bank_job = pool.submit(line_run, run, period, "bank", hotter)
         ends_job = pool.submit(line_run, run, period, "ends")
         (bank, bank_delays), (ends, _) = bank_job.result(), ends_job.result()
 
@@ -1170,6 +1171,8 @@ def measure_line_points(run, period):
     rows = bank_points(points)
     print(f"  bank: band 15 less the sum of its bits' rises {bank_superposition(points) * 1e12:+.2f} ps "
           f"at dac {MID_CODE}", flush=True)
+    if not temperature:
+        return dict(rows=rows, points=points)
 
     # Temperature step on the first bank point, the warm-up run again at the higher temperature
     plan = line_plan(period, part="bank")

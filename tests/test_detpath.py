@@ -178,12 +178,27 @@ def test_bench_names_ten_fixed_seeds_and_both_paths():
     print("checking the bench's seeds and its decks")
     bench = load_bench()
     assert bench.SEEDS == list(range(1, 11))
-    assert set(bench.MISMATCHED) == {"ldv_tapbuf", "ldv_vdtc"}
-    deck = bench.path_deck(1 / 2.4e9)
+    assert set(detpath.MISMATCHED) == {"ldv_tapbuf", "ldv_vdtc"}
+    deck = detpath.path_deck(1 / 2.4e9)
     assert "Xtb0 vdd 0 tap0 out0 t0 ldv_tapbuf" in deck
     assert "Xtb8 vdd 0 tap8 out8 t8 ldv_tapbuf" in deck
     assert "wrdata path_edges.txt" in deck
     assert bench.dtc_deck().count("wrdata dtc_edges.txt") == 1
     # the select is read in both states over the cycles read
-    read = bench.BITS[bench.FIRST_READ - 1:-1]
+    read = detpath.BITS[detpath.FIRST_READ - 1:-1]
     assert read.count(0) >= 3 and read.count(1) >= 3
+
+
+def test_path_deck_takes_the_band_and_code():
+    print("building the path deck at band 8, DAC 128 and at band 7, DAC 157")
+    plain = detpath.path_deck(500 * PS)
+    assert "Xdac vdd 0 vbn vdd " + "code_low " * 7 + "code_high\n+ vsn vsp ldv_dac" in plain
+    assert plain.count("vsn vsp vdd code_low code_low code_low code_high ldv_stage") == 4
+    # 157 is 1001 1101 and band 7 is 0111, both LSB first on the ports
+    other = detpath.path_deck(500 * PS, band=7, code=157)
+    dac = ["code_high", "code_low", "code_high", "code_high", "code_high", "code_low", "code_low", "code_high"]
+    assert "Xdac vdd 0 vbn vdd " + " ".join(dac) + "\n" in other
+    assert other.count("vsn vsp vdd code_high code_high code_high code_low ldv_stage") == 4
+    for band, code in ((16, 128), (8, 256), (-1, 0)):
+        with pytest.raises(measure.MeasureError):
+            detpath.path_deck(500 * PS, band, code)

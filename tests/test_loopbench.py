@@ -17,35 +17,170 @@ VDD = 0.7
 FIT = {"gain_s": 1 * PS, "line_coefficients": [600 * PS, -1 * PS], "fit_residual_s": 0.0}
 
 
-@pytest.mark.parametrize("zero, late, early", [(+1 * PS, 99, 103), (-1 * PS, 97, 101), (0.0, 98, 102)])
+@pytest.mark.parametrize("zero, late, early", [(101.0, 99, 103), (99.0, 97, 101), (100.0, 98, 102)])
 def test_case_codes_from_the_zero(zero, late, early):
-    print(f"zero {zero / PS:+.1f} ps at DAC 100: late case at DAC {late}, early at DAC {early}")
-    codes, notes = loop.case_codes(FIT, 100, zero, 4 * PS)
+    print(f"zero at DAC {zero}: late case at DAC {late}, early at DAC {early}")
+    codes, notes = loop.case_codes(FIT, zero, 4 * PS)
     assert codes == {+1: late, -1: early}
     assert len(notes) == 2 and "expected +2.00 ps" in notes[0] and "expected -2.00 ps" in notes[1]
 
 
 def test_case_codes_state_the_rounding():
-    # 1.6 codes round to 2, 0.4 ps off on a straight line
-    _, notes = loop.case_codes(FIT, 100, 0.4 * PS, 4 * PS)
+    # 98.4 rounds to 98, 0.4 ps off on a straight line
+    _, notes = loop.case_codes(FIT, 100.4, 4 * PS)
     assert "rounding 0.40 ps" in notes[0] and "bend 0.00 ps" in notes[0]
+    assert "expected +2.40 ps" in notes[0] and "expected -1.60 ps" in notes[1]
 
 
-def test_case_codes_take_one_code_near_the_zero():
-    # the late case wants -0.2 codes from a zero of +2.2 ps, so it takes one code to +3.2 ps
-    codes, notes = loop.case_codes(FIT, 100, 2.2 * PS, 4 * PS)
-    assert codes == {+1: 99, -1: 104}
-    assert "expected +3.20 ps" in notes[0] and "rounding 1.20 ps" in notes[0]
-    assert "expected -1.80 ps" in notes[1]
+def test_case_codes_keep_each_case_on_its_own_side():
+    # at 5 ps a code tau_v/2 is 0.4 codes, so both cases would round onto the zero
+    fit = dict(FIT, gain_s=5 * PS, line_coefficients=[600 * PS, -5 * PS])
+    codes, notes = loop.case_codes(fit, 100.2, 12 * PS)
+    assert codes == {+1: 99, -1: 101}
+    assert "expected +6.00 ps" in notes[0] and "expected -4.00 ps" in notes[1]
 
 
 def test_case_codes_fail_outside_the_linear_range():
+    fit = dict(FIT, gain_s=5 * PS, line_coefficients=[600 * PS, -5 * PS])
     with pytest.raises(measure.MeasureError, match="outside the detector's step"):
-        loop.case_codes(FIT, 100, 3.5 * PS, 4 * PS)
-    with pytest.raises(measure.MeasureError, match="outside the detector's step"):
-        loop.case_codes(FIT, 100, -3.5 * PS, 4 * PS)
+        loop.case_codes(fit, 100.0, 4 * PS)
     with pytest.raises(measure.MeasureError, match="outside the DAC"):
-        loop.case_codes(FIT, 254, 0.0, 4 * PS)
+        loop.case_codes(FIT, 254.0, 4 * PS)
+    with pytest.raises(measure.MeasureError, match="outside the DAC"):
+        loop.case_codes(FIT, 1.0, 4 * PS)
+
+
+# Hold cases beside the settling run
+
+def code_bits(time, codes):
+    return {f"d{bit}": np.where(np.asarray(codes) >> bit & 1, VDD, 0.0) for bit in range(8)}
+
+
+def test_hold_shares_from_the_first_lock():
+    # lock rises at 10 ns and the hold spans 64 cycles (32 ns): DAC 160 until 34 ns, then 161
+    time = np.arange(0.0, 60e-9, 2 * PS)
+    codes = np.where(time < 34e-9, 160, 161)
+    codes[time < 5e-9] = 150
+    data = {"time": time, "lock": np.where(time >= 10e-9, VDD, 0.0), **code_bits(time, codes)}
+    shares = loop.hold_shares(data, VDD, PERIOD)
+    print(f"shares {shares}")
+    assert shares[160] == pytest.approx(0.75, abs=1e-3) and shares[161] == pytest.approx(0.25, abs=1e-3)
+    assert 150 not in shares
+    with pytest.raises(measure.MeasureError, match="no lock"):
+        loop.hold_shares(dict(data, lock=np.zeros(time.size)), VDD, PERIOD)
+
+
+def test_settling_deck_writes_its_codes_at_each_checkpoint():
+    lines = loop.control_lines(100e-9, 2e-12, ["lock", "d0"], (0.35, 40e-9), "settling.txt",
+                               checkpoints=[16e-9, 32e-9], names=["d0", "d1", "lock"])
+    text = "\n".join(lines)
+    print(text)
+    assert "let check_end = stopped + 1.600000e-08" in text and "let check_end = stopped + 3.200000e-08" in text
+    assert "wrdata settling_hold0.txt v(d0) v(d1) v(lock)" in text
+    assert 'echo "hold_written = 1" > settling_hold1_done.txt' in text
+    # the hold's own stop still counts from the lock, after the checkpoints
+    assert "let hold_end = stopped + 4.000000e-08" in text
+    assert text.index("hold_written") < text.index("hold_end")
+    # every if has its end
+    opened = sum(line.strip().startswith("if ") for line in lines)
+    assert opened == sum(line.strip() == "end" for line in lines)
+    plain = "\n".join(loop.control_lines(100e-9, 2e-12, ["lock"], (0.35, 40e-9), "settling.txt"))
+    assert "check_end" not in plain and "hold_end" in plain
+
+
+class Recorder:
+    """Stands in for the whole-deck runs: each hold returns an error from a straight line."""
+
+    def __init__(self, zero=160.4, gain=0.6 * PS):
+        self.zero, self.gain = zero, gain
+        self.holds, self.cases = [], []
+
+    def hold_case(self, run, period, fit, code, max_step, cycles=None):
+        self.holds.append(code)
+        return {"code": code, "error": (self.zero - code) * self.gain, "minutes": 0.0}, f"hold {code}"
+
+    def transistor_cycles(self, run, period, fit, codes, max_step):
+        self.cases.append(dict(codes))
+        return [{"passed": True}, {"passed": True}], ["cases"]
+
+
+def beside_run(tmp_path, monkeypatch, lock_code=161.3):
+    recorder = Recorder()
+    monkeypatch.setattr(loop, "hold_case", recorder.hold_case)
+    monkeypatch.setattr(loop, "transistor_cycles", recorder.transistor_cycles)
+    fit = dict(FIT, gain_s=0.6 * PS, line_coefficients=[700 * PS, -0.6 * PS])
+    run = FakeRun(tmp_path)
+    return recorder, loop.BesideSettling(run, PERIOD, fit, 4 * PS, 2 * PS, lock_code)
+
+
+def hold_record(folder, index, codes_by_time, lock_at=10e-9, span=32e-9):
+    """A settling run's record written at a checkpoint: lock at lock_at, codes changing at given times."""
+    time = np.arange(0.0, lock_at + span + 4 * PS, 2 * PS)
+    codes = np.zeros(time.size, dtype=int)
+    for moment, code in codes_by_time:
+        codes[time >= moment] = code
+    bits = code_bits(time, codes)
+    bits["lock"] = np.where(time >= lock_at, VDD, 0.0)
+    columns = []
+    for name in loop.CODE_NODES[:8] + ["lock"]:
+        columns += [time, bits[name]]
+    np.savetxt(folder / f"settling_hold{index}.txt", np.array(columns).T)
+    (folder / f"settling_hold{index}_done.txt").write_text("hold_written = 1\n")
+
+
+def settle_beside(beside):
+    for _ in range(100):
+        beside.poll()
+        if beside.cases is not None:
+            break
+    return beside.finish()
+
+
+def test_beside_settling_starts_at_the_lock_code(tmp_path, monkeypatch):
+    recorder, beside = beside_run(tmp_path, monkeypatch)
+    beside.poll()
+    assert beside.holds == {}
+    (tmp_path / "settling_lock.txt").write_text("lock_code = 160\n")
+    beside.poll()
+    assert sorted(beside.holds) == [160]
+    # halfway through the hold the run has visited 161 too, which starts then
+    hold_record(tmp_path, 0, [(0.0, 160), (20e-9, 161)], span=16e-9)
+    beside.poll()
+    assert sorted(beside.holds) == [160, 161] and beside.cases is None
+    hold_record(tmp_path, 1, [(0.0, 160), (20e-9, 161)])
+    holds, cases = settle_beside(beside)
+    print("\n".join(beside.notes))
+    assert beside.chosen == (160, 161) and sorted(holds) == [160, 161] and recorder.holds.count(160) == 1
+    # the zero lies at 160.4 between the holds, so the cases sit 3.33 codes either side
+    assert recorder.cases == [{+1: 157, -1: 164}]
+
+
+def test_beside_settling_runs_a_code_the_hold_visited(tmp_path, monkeypatch):
+    recorder, beside = beside_run(tmp_path, monkeypatch, lock_code=160.2)
+    (tmp_path / "settling_lock.txt").write_text("lock_code = 161\n")
+    beside.poll()
+    # the hold visits 161 and then 162 only after its middle, so 162 starts when it ends
+    hold_record(tmp_path, 0, [(0.0, 161)], span=16e-9)
+    beside.poll()
+    assert sorted(beside.holds) == [161]
+    hold_record(tmp_path, 1, [(0.0, 161), (20e-9, 162)])
+    holds, _ = settle_beside(beside)
+    print("\n".join(beside.notes))
+    assert beside.chosen == (161, 162) and sorted(holds) == [161, 162]
+    assert any("DAC 162 started when the hold ended" in note for note in beside.notes)
+
+
+def test_beside_settling_takes_one_code_with_the_gain(tmp_path, monkeypatch):
+    recorder, beside = beside_run(tmp_path, monkeypatch, lock_code=159.6)
+    (tmp_path / "settling_lock.txt").write_text("lock_code = 160\n")
+    beside.poll()
+    beside.choose({160: 1.0}, "over the settling run's hold")
+    holds, _ = beside.finish()
+    print("\n".join(beside.notes))
+    assert beside.chosen == (160,) and sorted(holds) == [160]
+    # +0.24 ps at DAC 160 and 0.6 ps a code put the zero at 160.4
+    assert recorder.cases == [{+1: 157, -1: 164}]
+    assert any("from the hold case and the line's gain" in note for note in beside.notes)
 
 
 def settling_record(step_at, moves, step=-2 * PS, words=40, lock_at=10e-9):
@@ -188,3 +323,23 @@ def test_case_update_fails_where_the_logic_took_other_decisions(tmp_path):
         loop.case_update(data, VDD, PERIOD, RELEASE, 154, tmp_path / "case.vcd")
     with pytest.raises(measure.MeasureError, match="no VCD"):
         loop.case_update(data, VDD, PERIOD, RELEASE, 154, tmp_path / "none.vcd")
+
+
+def test_decisions_read_before_the_next_clock():
+    # comparator clocks every period from 1 ns; dout settles 100 ps after each, 1 0 1 1 0 ...
+    time = np.arange(0.0, 6e-9, 1 * PS)
+    clocks = 1e-9 + np.arange(9) * PERIOD
+    wanted = [1, 0, 1, 1, 0, 0, 1, 0, 1]
+    running = (time >= clocks[0]) & (time < clocks[-1] + PERIOD / 2)
+    clk_cmp = np.where(((time - clocks[0]) % PERIOD < PERIOD / 2) & running, VDD, 0.0)
+    dout = np.zeros(time.size)
+    for clock, bit in zip(clocks, wanted):
+        dout[time >= clock + 100 * PS] = VDD * bit
+    data = {"time": time, "xtop.clk_cmp": clk_cmp, "xtop.dout": dout}
+    found, bits = loop.decisions(data, VDD, 1.2e-9)
+    print(f"clocks {found * 1e9} ns, bits {list(bits)}")
+    # the clock at 1 ns lies before the start, and the last clock has none after it
+    assert list(bits) == wanted[1:-1]
+    assert found[0] == pytest.approx(clocks[1], abs=2 * PS) and found.size == len(wanted) - 2
+    found, bits = loop.decisions(data, VDD, 0.0)
+    assert list(bits) == wanted[:-1]
