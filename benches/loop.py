@@ -214,7 +214,7 @@ HOLD_SETTLE = 2.5e-9
 HOLD_CASE_CYCLES = 6
 # At doubled wire loads the hold cases also give the detector's ones density, so they
 # count more decisions
-WIRE_HOLD_CYCLES = 20
+WIRE_HOLD_CYCLES = 12
 WIRE_EXTRA_HOLDS = 2
 # Shares of the settling run's hold at which it writes its codes so far, so that the hold
 # cases can start beside it
@@ -989,7 +989,8 @@ def doubled_wire(run, period, max_step):
     band, which is then measured at the loop's period; the whole deck is held at the two
     codes that bracket D = T there, and the tap 8 error is interpolated to where the
     detector's ones density is one half. Where the two densities lie on one side of a half,
-    up to WIRE_EXTRA_HOLDS more codes are held toward it.
+    the codes either side of the transistor line's zero that those holds give are held
+    too, up to WIRE_EXTRA_HOLDS more in all.
     """
     vdd = run.params["vdd"]
     print(f"doubled-wire form at wire_scale {run.params['wire_scale']:g}: line points, the lock band at the "
@@ -998,7 +999,8 @@ def doubled_wire(run, period, max_step):
     started = clock.time()
     points = blocks.measure_line_points(run, period, temperature=False)
     band, lock_code, preset = choose_band(Line.from_points(points["rows"]), period, 0.0)
-    _, band, lock_code, _, levels, _ = local_line(run, points["rows"], 0.0, period, band, lock_code, preset)
+    rows, band, lock_code, _, levels, _ = local_line(run, points["rows"], 0.0, period, band, lock_code, preset)
+    line = Line.from_points([row for row in points["rows"] if row[0] != band] + rows)
     fit = {"band": band, "vdd": vdd, "bias": {int(code): dict(found) for code, found in levels.items()}}
     low = int(np.floor(lock_code))
     print(f"  line runs took {(clock.time() - started) / 60:.1f} min", flush=True)
@@ -1014,19 +1016,36 @@ def doubled_wire(run, period, max_step):
             holds[code], note = job.result()
             print(note, flush=True)
 
-    # Move outward while both densities lie on one side of a half; ones above half mean
-    # tap 8 late, which a higher code corrects
-    for _ in range(WIRE_EXTRA_HOLDS):
+    # Where both densities lie on one side of a half, hold the codes either side of the
+    # transistor line's zero, which the tap 8 errors give far more finely than the
+    # densities; past those, step outward (ones above half mean tap 8 late, which a
+    # higher code corrects)
+    extra = 0
+    while extra < WIRE_EXTRA_HOLDS:
         found = [(code, hold["error"], hold["density"]) for code, hold in sorted(holds.items())]
         if staticphase.bracketed(found):
             break
-        code = max(holds) + 1 if min(density for _, _, density in found) > 0.5 else min(holds) - 1
-        if not 0 <= code <= 255:
+        errors = {code: hold["error"] for code, hold in holds.items()}
+        nearest = int(round(min(holds, key=lambda code: abs(errors[code]))))
+        gain = line.delay(band, nearest - 0.5) - line.delay(band, nearest + 0.5)
+        zero = staticphase.zero_code(errors, gain)
+        codes = [code for code in (int(np.floor(zero)), int(np.floor(zero)) + 1) if code not in holds]
+        if not codes:
+            codes = [max(holds) + 1 if min(density for _, _, density in found) > 0.5 else min(holds) - 1]
+        codes = [code for code in codes if 0 <= code <= 255][:WIRE_EXTRA_HOLDS - extra]
+        if not codes:
             break
         print(f"the ones densities {', '.join(f'{density:.3f}' for _, _, density in found)} lie on one side "
-              f"of a half, so DAC {code} is held too", flush=True)
-        holds[code], note = hold_case(run, period, fit, code, max_step, WIRE_HOLD_CYCLES)
-        print(note, flush=True)
+              f"of a half and the tap 8 error passes zero at DAC {zero:.2f}, so DAC "
+              f"{' and '.join(str(code) for code in codes)} {'is' if len(codes) == 1 else 'are'} held too",
+              flush=True)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = {code: pool.submit(hold_case, run, period, fit, code, max_step, WIRE_HOLD_CYCLES)
+                    for code in codes}
+            for code, job in jobs.items():
+                holds[code], note = job.result()
+                print(note, flush=True)
+        extra += len(codes)
     found = [(code, hold["error"], hold["density"]) for code, hold in sorted(holds.items())]
     error, pair = staticphase.half_density_error(found)
     how = "between" if staticphase.bracketed([pair[0], pair[1]]) else "beyond"

@@ -1401,8 +1401,9 @@ def measure_params(run, source=None, line_ready=None, unfitted_detector=False):
     and the loads on the tap buffers' out nodes (farads, taps 0 to 8).
 
     With unfitted_detector, a detector whose regression stands but whose comparator
-    weights or clip levels do not fit the model gives LineParams in place of the model
-    parameters, for the runs that need only the line and tau_v.
+    weights or clip levels do not fit the model, or samplers that give no threshold,
+    give LineParams in place of the model parameters, for the runs that need only the
+    line and tau_v.
 
     line_ready(rows, step), when given, is called with the line's (band, code, D) rows
     at codes 0, MID_CODE and 255 and the DTC step once they are in, while the code step,
@@ -1424,10 +1425,17 @@ def measure_params(run, source=None, line_ready=None, unfitted_detector=False):
         jobs["detector"] = pool.submit(measure_detector, run, period, dtc, loads)
         if line_ready is not None and jobs["line points"].exception() is None:
             line_ready(jobs["line points"].result()["rows"], dtc)
-        unfitted = None
+        unfitted, model_failures = None, []
         if unfitted_detector and isinstance(jobs["detector"].exception(), DetectorModelError):
             unfitted = jobs.pop("detector").exception()
             print(f"  detector failed: {unfitted}", flush=True)
+            model_failures.append(f"detector: {unfitted}")
+        # the samplers feed the model alone, so a threshold they cannot give fails only the model
+        failed = jobs["samplers"].exception()
+        if unfitted_detector and isinstance(failed, measure.MeasureError):
+            jobs.pop("samplers")
+            print(f"  samplers failed: {failed}", flush=True)
+            model_failures.append(f"samplers: {failed}")
         results = finished(jobs)
     points, step = results["line points"], results["code step"]
     # the settled D of the code step, from the bank run's edge alone at band 8 mid code
@@ -1437,11 +1445,11 @@ def measure_params(run, source=None, line_ready=None, unfitted_detector=False):
           f"{regression.tau_error / PS:.3f} ps)" + ("; the model's detector does not fit" if unfitted else ""),
           flush=True)
     print(f"  vernier step from the DTC deck {dtc / PS:.3f} ps", flush=True)
-    if unfitted is not None:
+    if model_failures:
         line = LineParams(
             corner=run.settings["name"], line_points=rows, dac_gain=step["gain"], dac_lag=step["lag"],
             dac_kick=step["kick"], supply_sensitivity=step["supply"], temperature_sensitivity=points["heat"],
-            tau_v=unfitted.fit.tau, vernier_step=dtc, model_failure=f"detector: {unfitted}")
+            tau_v=regression.tau, vernier_step=dtc, model_failure="; ".join(model_failures))
         return line, dtc, loads
     sampler, detector = results["samplers"], results["detector"]
     params = BlockParams(

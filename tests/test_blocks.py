@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ledvern import blocks, measure
+from ledvern import blocks, measure, spice
 from ledvern.linebench import TAPS
 from model.detector import Detector
 
@@ -932,3 +932,62 @@ def test_line_params_serve_the_line_without_the_detector():
     assert Line(line).lag_weight(500 * PS) == pytest.approx(1 - math.exp(-500 / 700))
     error = blocks.DetectorModelError("no fit", fit="regression")
     assert isinstance(error, measure.MeasureError) and error.fit == "regression"
+
+
+class FakeRegression:
+    tau = 3.9 * PS
+    tau_error = 0.02 * PS
+
+
+def fake_blocks(monkeypatch, samplers_error=None, detector_error=None):
+    """measure_params with every simulation replaced by a known answer or a failure."""
+    rows = [(8, 0, 620 * PS), (8, 128, 560 * PS), (8, 255, 500 * PS)]
+    monkeypatch.setattr(blocks, "measure_line_points", lambda run, period: dict(
+        rows=rows, points={(8, 128): 560 * PS}, heat=30e-6))
+    monkeypatch.setattr(blocks, "measure_line_step", lambda run, period: dict(
+        change=-8 * PS, gain=0.5 * PS, kick=1.5, lag=600 * PS, supply=-0.3))
+    monkeypatch.setattr(blocks, "measure_loads", lambda run: [0.67e-15] * 8 + [0.45e-15])
+    monkeypatch.setattr(blocks, "measure_dtc", lambda run: 3.6 * PS)
+
+    def samplers(run, period, loads):
+        if samplers_error is not None:
+            raise samplers_error
+        return -4.6 * PS
+
+    def detector(run, period, step, loads):
+        if detector_error is not None:
+            raise detector_error
+        return FakeRegression()
+
+    monkeypatch.setattr(blocks, "measure_samplers", samplers)
+    monkeypatch.setattr(blocks, "measure_detector", detector)
+
+    class Run:
+        params = {"lock_mhz": 2400, "vdd": 0.665}
+        settings = {"name": "ss", "temp": 125}
+    return Run()
+
+
+def test_model_inputs_that_fail_leave_the_line_for_the_loop(monkeypatch):
+    print("samplers with no threshold and a detector the model does not fit")
+    run = fake_blocks(monkeypatch, samplers_error=measure.MeasureError("the sampler deck reads 0 at every lead"),
+                      detector_error=blocks.DetectorModelError("no clip to fit", FakeRegression()))
+    line, dtc, loads = blocks.measure_params(run, unfitted_detector=True)
+    assert isinstance(line, blocks.LineParams)
+    assert line.tau_v == pytest.approx(3.9 * PS) and line.dac_lag == pytest.approx(600 * PS)
+    assert "detector: no clip to fit" in line.model_failure and "samplers: the sampler deck" in line.model_failure
+    # the samplers alone take the model away too, with the detector's own step
+    run = fake_blocks(monkeypatch, samplers_error=measure.MeasureError("no threshold"))
+    line, _, _ = blocks.measure_params(run, unfitted_detector=True)
+    assert isinstance(line, blocks.LineParams) and line.model_failure == "samplers: no threshold"
+    assert line.tau_v == pytest.approx(3.9 * PS)
+
+
+def test_model_inputs_that_fail_stop_the_blocks_bench(monkeypatch):
+    print("the blocks bench, and any simulation that fails, still stop")
+    run = fake_blocks(monkeypatch, samplers_error=measure.MeasureError("no threshold"))
+    with pytest.raises(measure.MeasureError, match="samplers"):
+        blocks.measure_params(run)
+    run = fake_blocks(monkeypatch, samplers_error=spice.SimError("the sampler deck stopped"))
+    with pytest.raises(measure.MeasureError, match="sampler deck stopped"):
+        blocks.measure_params(run, unfitted_detector=True)
