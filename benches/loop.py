@@ -73,8 +73,9 @@ simulation fails or a transistor figure cannot be read.
 
 At doubled wire loads no row reads lock or the model, so the bench runs another form
 (doubled_wire): the line's points pick the lock band, which is measured at the loop's
-period, the whole deck is held in the tracking gear at the two codes that bracket
-D = T there, and static_phase_error_ps is the tap 8 error interpolated to where the
+period, the whole deck is held in the tracking gear at the code below D = T there and
+then at the codes either side of the transistor line's zero that its tap 8 error
+gives, and static_phase_error_ps is the tap 8 error interpolated to where the
 detector's ones density is one half. power_mw then comes from those hold cases, with
 the logic's estimate from their own waveforms.
 
@@ -215,7 +216,7 @@ HOLD_CASE_CYCLES = 6
 # At doubled wire loads the hold cases also give the detector's ones density, so they
 # count more decisions
 WIRE_HOLD_CYCLES = 12
-WIRE_EXTRA_HOLDS = 2
+WIRE_MOST_HOLDS = 4
 # Shares of the settling run's hold at which it writes its codes so far, so that the hold
 # cases can start beside it
 CHECKPOINTS = (0.5, 1.0)
@@ -987,10 +988,10 @@ def doubled_wire(run, period, max_step):
     No row at doubled wire loads reads lock or the model, so this form leaves out the
     detector decks, the model and the settling run. The line's own points pick the lock
     band, which is then measured at the loop's period; the whole deck is held at the two
-    codes that bracket D = T there, and the tap 8 error is interpolated to where the
-    detector's ones density is one half. Where the two densities lie on one side of a half,
-    the codes either side of the transistor line's zero that those holds give are held
-    too, up to WIRE_EXTRA_HOLDS more in all.
+    codes either side of the transistor line's zero, and the tap 8 error is interpolated
+    to where the detector's ones density is one half. The first hold is at the code
+    below the measured band's lock code, and its error gives the zero; at most
+    WIRE_MOST_HOLDS codes are held.
     """
     vdd = run.params["vdd"]
     print(f"doubled-wire form at wire_scale {run.params['wire_scale']:g}: line points, the lock band at the "
@@ -1002,50 +1003,41 @@ def doubled_wire(run, period, max_step):
     rows, band, lock_code, _, levels, _ = local_line(run, points["rows"], 0.0, period, band, lock_code, preset)
     line = Line.from_points([row for row in points["rows"] if row[0] != band] + rows)
     fit = {"band": band, "vdd": vdd, "bias": {int(code): dict(found) for code, found in levels.items()}}
-    low = int(np.floor(lock_code))
+    first = int(np.floor(lock_code))
     print(f"  line runs took {(clock.time() - started) / 60:.1f} min", flush=True)
-    print(f"band {band}: D = T at DAC {lock_code:.2f} at the loop's period; hold cases at DAC {low} and "
-          f"{low + 1}", flush=True)
+    print(f"band {band}: D = T at DAC {lock_code:.2f} at the loop's period; the first hold case at DAC {first}",
+          flush=True)
 
-    # Hold the whole deck at both codes, side by side
+    # Hold the code below the measured lock code first. Its tap 8 error places the
+    # transistor line's zero far more finely than a ones density does, and that zero sat
+    # one to four codes from the measured band's, so the codes either side of it are held
+    # next, until two densities lie either side of a half (ones above half mean tap 8
+    # late, which a higher code corrects)
     holds = {}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {code: pool.submit(hold_case, run, period, fit, code, max_step, WIRE_HOLD_CYCLES)
-                for code in (low, low + 1)}
-        for code, job in jobs.items():
-            holds[code], note = job.result()
-            print(note, flush=True)
-
-    # Where both densities lie on one side of a half, hold the codes either side of the
-    # transistor line's zero, which the tap 8 errors give far more finely than the
-    # densities; past those, step outward (ones above half mean tap 8 late, which a
-    # higher code corrects)
-    extra = 0
-    while extra < WIRE_EXTRA_HOLDS:
-        found = [(code, hold["error"], hold["density"]) for code, hold in sorted(holds.items())]
-        if staticphase.bracketed(found):
-            break
-        errors = {code: hold["error"] for code, hold in holds.items()}
-        nearest = int(round(min(holds, key=lambda code: abs(errors[code]))))
-        gain = line.delay(band, nearest - 0.5) - line.delay(band, nearest + 0.5)
-        zero = staticphase.zero_code(errors, gain)
-        codes = [code for code in (int(np.floor(zero)), int(np.floor(zero)) + 1) if code not in holds]
-        if not codes:
-            codes = [max(holds) + 1 if min(density for _, _, density in found) > 0.5 else min(holds) - 1]
-        codes = [code for code in codes if 0 <= code <= 255][:WIRE_EXTRA_HOLDS - extra]
-        if not codes:
-            break
-        print(f"the ones densities {', '.join(f'{density:.3f}' for _, _, density in found)} lie on one side "
-              f"of a half and the tap 8 error passes zero at DAC {zero:.2f}, so DAC "
-              f"{' and '.join(str(code) for code in codes)} {'is' if len(codes) == 1 else 'are'} held too",
-              flush=True)
+    codes = [first]
+    while codes:
         with ThreadPoolExecutor(max_workers=2) as pool:
             jobs = {code: pool.submit(hold_case, run, period, fit, code, max_step, WIRE_HOLD_CYCLES)
                     for code in codes}
             for code, job in jobs.items():
                 holds[code], note = job.result()
                 print(note, flush=True)
-        extra += len(codes)
+        found = [(code, hold["error"], hold["density"]) for code, hold in sorted(holds.items())]
+        if len(holds) >= 2 and staticphase.bracketed(found):
+            break
+        errors = {code: hold["error"] for code, hold in holds.items()}
+        nearest = min(holds, key=lambda code: abs(errors[code]))
+        gain = line.delay(band, nearest - 0.5) - line.delay(band, nearest + 0.5)
+        zero = staticphase.zero_code(errors, gain)
+        codes = [code for code in (int(np.floor(zero)), int(np.floor(zero)) + 1) if code not in holds]
+        if not codes:
+            codes = [max(holds) + 1 if min(density for _, _, density in found) > 0.5 else min(holds) - 1]
+        codes = [code for code in codes if 0 <= code <= 255][:WIRE_MOST_HOLDS - len(holds)]
+        if codes:
+            print(f"the tap 8 error passes zero at DAC {zero:.2f} and the ones densities "
+                  f"{', '.join(f'{density:.3f}' for _, _, density in found)} do not yet lie either side of a "
+                  f"half, so DAC {' and '.join(str(code) for code in codes)} "
+                  f"{'is' if len(codes) == 1 else 'are'} held next", flush=True)
     found = [(code, hold["error"], hold["density"]) for code, hold in sorted(holds.items())]
     error, pair = staticphase.half_density_error(found)
     how = "between" if staticphase.bracketed([pair[0], pair[1]]) else "beyond"

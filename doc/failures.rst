@@ -1104,3 +1104,48 @@ clip level taken where the integrator never clipped would be a guess, so the mod
 at ss stay open until the saturation deck holds its segments long enough for
 integrator 2 to clip at that gain, or the model takes an unclipped integrator 2 where
 the deck shows none.
+
+Loop bench exits 1 for want of a model figure
+---------------------------------------------
+
+At ss the model's detector has no clip to fit (Integrator 2 does not clip in the ss
+saturation deck), and the loop bench then exited 1, although its settling run had
+locked with 1.955 ps and both transistor cases had passed (loop bench, ss, commit
+0cd0e89). Sign-off takes no figure from a bench that exits non-zero, so lock_corners
+and static_phase went unmeasured there along with model_agreement. The bench now names
+a model figure that it cannot make in its log with FAIL and leaves it out, prints the
+rest and exits 0, so only model_agreement fails at that corner. Samplers that give no
+threshold feed the model alone and are taken the same way. A simulation that fails or a
+transistor figure that cannot be read still ends the bench with exit code 1. At ss the
+bench now prints locked, static_phase_error_ps, static_phase_mismatch_ps and power_mw
+without a model (loop bench, ss, commit 4b14466).
+
+Hold case run again after the settling run
+------------------------------------------
+
+At tt the settling run locked at DAC 160 and the hold case started there beside its
+hold, but the run then held DAC 159 for three quarters of its hold (mean 159.2), so the
+hold case and both transistor cases ran a second time after the settling run had ended
+(loop bench, tt, commit f47e2d8). The six whole-deck runs took about half of the
+bench's 60.0 core-minutes and 10 of its 31.7 minutes, and the static phase error was
+still the error at one code, -1.846 ps at DAC 159 against -2.423 ps at DAC 160. The
+settling run now writes its codes halfway through its hold and at its end, a hold case
+starts at each of the two codes held longest as soon as that record shows it, and the
+static phase error takes both holds weighted by their shares of the hold (-1.972 ps at
+tt on the same run). The holds average 6 cycles from 2.5 ns after the detector's
+release, where the line has settled to within 0.02 ps of its steady delay. Over the
+first 20 cycles the earlier hold read 0.017 to 0.023 ps further from that delay.
+
+Loop bench stopped at doubled wire loads
+----------------------------------------
+
+At wire_scale 2 the loop bench printed a failure and exited 1 before any simulation,
+because the two-run form would have doubled its cost for rows that read neither lock
+nor the model, so static_phase_wire2x and power_wire2x had no figure. The bench now
+runs a form of its own there. It measures the line's points and the lock band at the
+loop's period, holds the whole deck in the tracking gear at the two codes that bracket
+D = T, and interpolates the tap 8 error to where the detector's ones density is one
+half. Where both densities lie on one side of a half it holds the codes either side of
+the zero that the holds' tap 8 errors give. The transistor line's zero sat about one
+code below the measured band's lock code at tt and four codes below at ss, so this
+step is often needed.

@@ -343,3 +343,86 @@ def test_decisions_read_before_the_next_clock():
     assert found[0] == pytest.approx(clocks[1], abs=2 * PS) and found.size == len(wanted) - 2
     found, bits = loop.decisions(data, VDD, 0.0)
     assert list(bits) == wanted[:-1]
+
+
+# Doubled-wire form
+
+class SlopedLine:
+    """D = 600 ps less 0.5 ps a code, in every band."""
+
+    @classmethod
+    def from_points(cls, rows):
+        return cls()
+
+    def delay(self, band, code):
+        return 600 * PS - 0.5 * PS * code
+
+
+class WireRun:
+    params = {"vdd": VDD, "wire_scale": 2.0}
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def closing_line(self):
+        return "loop bench took 0.0 minutes, 0.0 core-minutes"
+
+
+def doubled_wire_run(tmp_path, monkeypatch, zero, offset=0.0, tau=4 * PS, lock_code=149.4):
+    """The doubled-wire form on a transistor line whose tap 8 error passes zero at `zero` and
+    a detector whose ones density is one half at `offset` of tap 8 error."""
+    held = []
+
+    def hold_case(run, period, fit, code, max_step, cycles=None):
+        held.append(code)
+        error = (zero - code) * 0.5 * PS
+        density = min(1.0, max(0.0, 0.5 + (error - offset) / (2 * tau)))
+        time = np.linspace(0.0, 10e-9, 11)
+        data = {"time": time, "ivdd": np.full(time.size, -0.7e-3)}
+        return {"code": code, "error": error, "density": density, "minutes": 0.0, "data": data,
+                "release": 1e-9}, f"hold {code}"
+
+    monkeypatch.setattr(loop.blocks, "measure_line_points", lambda run, period, temperature=True: {"rows": []})
+    monkeypatch.setattr(loop, "choose_band", lambda line, period, tau_v: (6, lock_code, int(lock_code)))
+    monkeypatch.setattr(loop, "local_line", lambda run, rows, tau_v, period, band, lock, preset:
+                        ([], band, lock_code, preset, {149: {}}, "band6"))
+    monkeypatch.setattr(loop, "Line", SlopedLine)
+    monkeypatch.setattr(loop, "hold_case", hold_case)
+    monkeypatch.setattr(loop, "logic_power", lambda vcd, folder, start: 0.15)
+    code = loop.doubled_wire(WireRun(tmp_path), PERIOD, 2 * PS)
+    return code, held
+
+
+def figure(text, name):
+    return float(text.split(f"{name} = ")[1].split()[0])
+
+
+def test_doubled_wire_holds_either_side_of_the_zero(tmp_path, monkeypatch, capsys):
+    # the zero at DAC 147.3 lies two codes below the measured lock code, so after DAC 149
+    # the form holds 147 and 148, which bracket a half
+    code, held = doubled_wire_run(tmp_path, monkeypatch, zero=147.3)
+    text = capsys.readouterr().out
+    print(text)
+    assert code == 0 and held == [149, 147, 148]
+    # with no detector offset the half-density error is zero on a straight line
+    assert figure(text, "static_phase_error_ps") == pytest.approx(0.0, abs=0.001)
+    assert figure(text, "power_analog_mw") == pytest.approx(0.49, abs=1e-4)
+    assert figure(text, "power_mw") == pytest.approx(0.64, abs=1e-4)
+
+
+def test_doubled_wire_reads_the_detector_offset(tmp_path, monkeypatch, capsys):
+    # a detector that reads half at +0.4 ps of tap 8 error, with the zero just above DAC 149
+    code, held = doubled_wire_run(tmp_path, monkeypatch, zero=149.9, offset=0.4 * PS)
+    text = capsys.readouterr().out
+    assert code == 0 and held[:2] == [149, 150]
+    assert figure(text, "static_phase_error_ps") == pytest.approx(0.4, abs=0.001)
+    code, held = doubled_wire_run(tmp_path, monkeypatch, zero=149.9, offset=-0.4 * PS)
+    text = capsys.readouterr().out
+    assert figure(text, "static_phase_error_ps") == pytest.approx(0.4, abs=0.001)
+    assert "-0.400 ps at a ones density of one half" in text
+
+
+def test_doubled_wire_fails_without_a_second_hold(tmp_path, monkeypatch):
+    # at DAC 255 the zero lies beyond the DAC, so one hold is all there is
+    with pytest.raises(measure.MeasureError):
+        doubled_wire_run(tmp_path, monkeypatch, zero=258.0, lock_code=255.2)
