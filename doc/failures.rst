@@ -1143,9 +1143,34 @@ At wire_scale 2 the loop bench printed a failure and exited 1 before any simulat
 because the two-run form would have doubled its cost for rows that read neither lock
 nor the model, so static_phase_wire2x and power_wire2x had no figure. The bench now
 runs a form of its own there. It measures the line's points and the lock band at the
-loop's period, holds the whole deck in the tracking gear at the two codes that bracket
-D = T, and interpolates the tap 8 error to where the detector's ones density is one
-half. Where both densities lie on one side of a half it holds the codes either side of
-the zero that the holds' tap 8 errors give. The transistor line's zero sat about one
-code below the measured band's lock code at tt and four codes below at ss, so this
-step is often needed.
+loop's period, holds the whole deck in the tracking gear at the code below D = T, and
+then at the codes either side of the zero that this hold's tap 8 error gives, and
+interpolates the tap 8 error to where the detector's ones density is one half. The
+transistor line's zero sat 1.4 codes below the measured band's lock code at tt and 2.4
+codes below it at ss, so two codes taken either side of D = T on the measured band held
+ones densities on one side of a half at both corners (0.400 and 0.300 at tt, 0.417 and
+0.333 at ss), and a third and fourth hold were needed.
+
+Loop bench core-minutes over the budget (open)
+----------------------------------------------
+
+CI's budget needs the loop bench about a third cheaper at every corner before the
+interpolator, jitter and flow benches join. With the hold cases at two codes beside the
+settling run, the bench took 45.5 core-minutes at tt against 60.0 for the form before
+it on the same machine (24% less), and 38.8 at ss with the ten mismatch path decks
+against 41.6 in the landed CI without them (Recorded runs, "Loop bench with hold cases
+at two codes"). The saving comes from the whole-deck runs: the earlier form ran its hold
+case and both transistor cases a second time at tt (six whole-deck runs of about 5
+core-minutes each), and its hold averaged 20 cycles from the detector's release where
+the new holds average 6 after the line has settled. What is left at tt is about 15
+core-minutes of block measurements, 10 of them the detector's linear, saturation and
+ramp decks at 1.5 ps, about 14 in the settling run's 221 cycles, and about 18 in the
+four whole-deck runs. The settling run's cycles are set by its preset of 2 tau_v, its
+64-cycle hold and the words after its small step (24, and at least 32 for the model's
+comparison), and the whole deck costs about three times the settling deck a nanosecond,
+most of a case being the 3.6 ns start before the detector's release and the line's
+settling after it. Looser truncation error control for the co-simulation (xtrtol of 7)
+cut the settling deck's Newton iterations by 21% on an 8 ns cut but moved every tap edge
+by 0.5 to 0.9 ps and the tap 8 error by 0.3 to 0.5 ps, and bias nodes held through the
+first 2.5 ns of a hold case settled later after their release, not sooner. Neither is
+used.

@@ -2041,3 +2041,115 @@ At ss the detector fit stops because integrator 2 does not clip in the saturatio
 (Design failures). The DAC bench on the binary DAC (0.5 to 0.7 minutes a corner) found 157,
 92 and 192 backward steps over seeds 1 to 10 at tt, ss and ss_cold, with largest gain
 ratios of 2.274, 1.857 and 2.545.
+
+Loop bench with hold cases at two codes
+---------------------------------------
+
+``taskset -c 0-2 python3 benches/loop.py --corner <corner> --out <folder>``, with
+``--param wire_scale=2`` for the doubled-wire form, one bench at a time on three cores
+while other simulations ran on the machine. The form before it ran at tt from commit
+f47e2d8 on all eight cores. The tt run took the sources of commit 4b14466 with holds of
+8 cycles (the commit holds 6, which read the same holds within 0.002 ps), the ss run
+took commit 4b14466, and the doubled-wire runs took commit 6a0afad. Figures are schematic
+except the model's.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - tt, form before
+     - tt
+     - ss
+     - tt, wire_scale 2
+     - ss, wire_scale 2
+   * - Lock band
+     - band 7, D = T at DAC 157.4 (0.641 ps a code)
+     - the same
+     - band 1, D = T at DAC 135.9 (0.329 ps a code)
+     - band 6, D = T at DAC 149.41
+     - band 0, D = T at DAC 82.95
+   * - Settling run
+     - 221 cycles in 13.9 min; lock 27.0 ns after the release; DAC 159 to 160 over the hold
+     - the same run in 13.6 min
+     - 249 cycles in 10.7 min; lock 34.2 ns after the release; DAC 137 to 138 over the hold
+     - not run
+     - not run
+   * - Settling run's mean over its hold
+     - -0.969 ps
+     - -0.969 ps
+     - -0.448 ps
+     -
+     -
+   * - Hold cases, tap 8 error (share of the hold or ones density)
+     - DAC 160 -2.423 ps, then DAC 159 -1.846 ps after the settling run, 20 cycles from the
+       release
+     - DAC 159 -1.829 ps (0.750), DAC 160 -2.400 ps (0.250); weighted -1.972 ps
+     - DAC 137 -1.621 ps (0.250), DAC 138 -1.946 ps (0.750); weighted -1.864 ps
+     - DAC 149 -0.579 ps (0.417), DAC 148 -0.006 ps (0.500)
+     - DAC 82 -0.611 ps (0.417), DAC 80 +0.173 ps (0.500), DAC 81 -0.218 ps (0.500)
+   * - static_phase_error_ps
+     - 1.846
+     - 1.972
+     - 1.864
+     - 0.006
+     - 0.022
+   * - Late case, early case
+     - DAC 153 +2.04 ps, 11 ones, up 2; DAC 160 -2.52 ps, 5 ones, down 2; both pass, each
+       run twice
+     - DAC 153 +2.04 ps, 11 ones, up 2; DAC 159 -1.91 ps, 5 ones, down 2; both pass
+     - DAC 126 +2.26 ps, 12 ones, up 2; DAC 138 -2.00 ps, 4 ones, down 1; both pass
+     - not run
+     - not run
+   * - static_phase_mismatch_ps
+     -
+     -
+     - 3.130 (seed 10, path offset +1.266 ps)
+     -
+     -
+   * - model_error_pct
+     - 32.54
+     - 32.54
+     - left out: the model's detector does not fit
+     -
+     -
+   * - power_mw
+     - 0.6585
+     - 0.6588
+     - 0.6626
+     - 0.6754, over the hold cases
+     - 0.6790, over the hold cases
+   * - locked
+     - 1
+     - 1
+     - 1, exit 0
+     -
+     -
+   * - Minutes, core-minutes
+     - 31.7, 60.0
+     - 21.9, 45.5
+     - 18.4, 38.8
+     - 10.3, 10.7
+     - 8.8, 13.0
+
+The settling run and the block measurements at tt are the same in both forms, to every
+printed digit. The hold at DAC 159, averaged over 6 cycles from 2.5 ns after the
+release, reads 0.017 ps from the same code's 20 cycles from the release, and the static
+phase error moves from 1.846 to 1.972 ps because it now weighs in DAC 160. At tt the
+first hold started when the settling run locked and the second halfway through its hold,
+so the late and early cases ran beside its small step and ended 1.3 minutes after it; at
+ss the second started when the hold ended, and the cases ended 2.6 minutes after the
+settling run. At ss the ten path decks ran one after another before the settling run
+locked, 26 s each, and the path offsets at band 1 and DAC 136 (worst +1.266 ps, seed 10)
+follow those of the detector mismatch bench at band 8 and DAC 128 (worst +1.38 ps).
+
+From the wall minutes of each run, the tt run's core-minutes split into about 15 for the
+block measurements (10 in the detector decks), 1.7 for the lock band, 14 for the
+settling run, 9 for the two hold cases and 9 for the late and early cases. The earlier
+doubled-wire runs of commit 4b14466 and e217adc held both codes either side of the
+measured lock code first and took 18.0 core-minutes at tt (holds of 20 cycles at DAC
+148, 149 and 150, 0.006 ps) and 17.7 at ss (four holds of 12 cycles, 0.022 ps).
+
+The detector mismatch bench, whose path deck the loop bench now shares from
+``ledvern.detpath``, ran at ss at commit 1cb4a43 on the same three cores in 3.9 minutes and
+7.7 core-minutes, with the figures recorded before it (worst path offset +1.378 ps,
+0.853 ps rms, DTC step 3.424 to 4.273 ps).
