@@ -119,6 +119,12 @@ class LineState:
         self.code = min(max(seen, 0.0), CODES - 1.0)
         return self.delay()
 
+    def settle(self, band, code):
+        """Take a band and code with the DAC settled, as a stopped line does in standby."""
+        self.band = int(band)
+        self.lagged = float(code)
+        self.code = min(max(float(code), 0.0), CODES - 1.0)
+
     def move(self, drift=0.0, supply_change=0.0, temperature_change=0.0):
         """Shift D by a drift (s), a supply change (V) and a temperature change (K), as in standby."""
         self.drift += drift

@@ -19,6 +19,8 @@ WAKE_CYCLES = 4
 FILL_CYCLES = 8
 
 DAC_MID = 128
+# Standby moves a DAC code this close to an end to the neighbouring band
+END_SPAN = 16
 ADDRESS_CONTROL = 7
 ADDRESS_STATUS = 6
 HANDOVER_EDGES = 3
@@ -67,6 +69,24 @@ def acquisition_quarters(band):
 def acquisition_fraction(band):
     """Mean DAC codes of an acquisition word of one or three ones in a band."""
     return acquisition_quarters(band) / 4
+
+
+def recentred_codes(band, dac, band_step):
+    """(band, DAC code) that standby moves a code within END_SPAN of a DAC end to.
+
+    A code at END_SPAN or less from the top moves to the band below at the code
+    band_step lower, and one near the bottom to the band above at the code
+    band_step higher, where the band step register puts the code of equal delay.
+    The end bands have no neighbour on that side and keep their codes, and so
+    does every code further from the ends.
+    """
+    if not 0 <= band <= 15 or not 0 <= dac <= 255 or not 0 <= band_step <= 124:
+        raise ValueError(f"band {band}, DAC {dac} or band step {band_step} out of range")
+    if dac >= 255 - END_SPAN and band != 0:
+        return band - 1, dac - band_step
+    if dac <= END_SPAN and band != 15:
+        return band + 1, dac + band_step
+    return band, dac
 
 
 def sinc2(bits):
@@ -194,6 +214,11 @@ class Logic:
     the integrators never hold more than two words of one sign. Entering
     tracking or the band search, or a restart, ends this.
 
+    Once standby has stopped the line (tail_en low with stby held) and the
+    codes are valid, the logic moves them once to recentred_codes, so a wake
+    after a supply or temperature drift has room on both sides of the lock
+    code. A stby pulse that never stops the line leaves them where they were.
+
     A tracking update steps the band at an end when it is saturated. While
     lock is low, an unsaturated update whose error points past the end steps
     it when the error lies outside the lock window, or beyond EDGE_COUNTS
@@ -251,6 +276,7 @@ class Logic:
         self.fill = 0
         self.slewing = 0
         self.clear_slew = 0
+        self.recentred = 0
 
         self.interp_a = Interpolator()
         self.interp_b = Interpolator()
@@ -423,7 +449,8 @@ class Logic:
             quarters_up=self.quarters_up, quarters_down=self.quarters_down,
             track_phase=self.track_phase, lock_progress=self.lock_progress,
             saturated_before=self.saturated_before, residue=self.residue,
-            trial_end=self.trial_end, slewing=0, clear_slew=self.clear_slew)
+            trial_end=self.trial_end, slewing=0, clear_slew=self.clear_slew,
+            recentred=self.recentred)
         flag_clear = False
         do_start = do_search = do_change = do_acquire = do_track = False
         do_fail = do_standby = flush = move_up = move_down = False
@@ -443,6 +470,11 @@ class Logic:
         elif state == STANDBY:
             if self.stby.q:
                 n["count"] = 0
+
+                # Recentre a code near a DAC end once the tails are off
+                if not self.tail_en_q and not self.recentred and self.codes_valid:
+                    n["recentred"] = 1
+                    n["band"], n["dac"] = recentred_codes(band, dac, self.band_step)
             else:
                 flag_clear = True
                 n["count"] = (count + 1) & 31
@@ -683,7 +715,7 @@ class Logic:
         if do_fail:
             n.update(state=FAIL, calfail=1)
         if do_standby:
-            n.update(state=STANDBY, count=0)
+            n.update(state=STANDBY, count=0, recentred=0)
 
         # Lock lives only inside one tracking run
         if n["state"] != TRACK or state != TRACK:
@@ -700,6 +732,6 @@ class Logic:
         n["tail_en_q"] = int(not (self.stby.q and n["state"] in (STANDBY, SETTLE, FAIL)))
 
         for name in ("calfail", "codes_valid", "restart_pending", "trial_nearest",
-                     "trial_end", "saturated_before", "lock_q", "clear_slew"):
+                     "trial_end", "saturated_before", "lock_q", "clear_slew", "recentred"):
             n[name] = int(n[name])
         return n, flag_clear

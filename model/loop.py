@@ -84,6 +84,10 @@ class Loop:
         stopped = self.stopped
         hold = bool(logic.det_rst) or stopped
 
+        # Let a stopped line's DAC settle at the codes, which standby can move
+        if stopped:
+            self.line_state.settle(logic.band, logic.dac)
+
         # Run four input cycles
         bits = []
         errors = []

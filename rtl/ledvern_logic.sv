@@ -59,6 +59,9 @@ module ledvern_logic (
 
     localparam logic [7:0] DAC_MID = 8'd128;
 
+    // Standby moves a DAC code this close to an end to the neighbouring band
+    localparam logic [7:0] END_SPAN = 8'd16;
+
     // A tracking update at a DAC end leaves it on an error beyond 60 counts (15/16 of
     // the lock window) while fewer than 4 updates in a row have come inside the window
     localparam logic [8:0] EDGE_COUNTS  = 9'd60;
@@ -213,6 +216,7 @@ module ledvern_logic (
     logic       trial_end,        trial_end_d;
     logic       slewing,          slewing_d;
     logic       clear_slew,       clear_slew_d;
+    logic       recentred,        recentred_d;
     logic [3:0] fill;
 
     logic       do_start;
@@ -285,6 +289,7 @@ module ledvern_logic (
         trial_end_d        = trial_end;
         slewing_d          = 1'b0;
         clear_slew_d       = clear_slew;
+        recentred_d        = recentred;
         stby_flag_clear    = 1'b0;
 
         do_start   = 1'b0;
@@ -325,6 +330,21 @@ module ledvern_logic (
         end else if (state == ST_STANDBY) begin
             if (stby_sync) begin
                 count_d = '0;
+
+                // Move a code within END_SPAN of a DAC end to the neighbouring band at
+                // the code of equal delay, once, after the tails are off. A supply or
+                // temperature drift then finds room either way at the wake, rather than
+                // a band step with the outputs gated and a slew from a code far off.
+                if (!tail_en_q && !recentred && codes_valid) begin
+                    recentred_d = 1'b1;
+                    if (dac_q >= 8'd255 - END_SPAN && band_q != 4'd0) begin
+                        band_d = band_q - 4'd1;
+                        dac_d  = dac_q - band_step;
+                    end else if (dac_q <= END_SPAN && band_q != 4'd15) begin
+                        band_d = band_q + 4'd1;
+                        dac_d  = dac_q + band_step;
+                    end
+                end
             end else begin
                 stby_flag_clear = 1'b1;
                 count_d         = count + 5'd1;
@@ -679,8 +699,9 @@ module ledvern_logic (
             calfail_d = 1'b1;
         end
         if (do_standby) begin
-            state_d = ST_STANDBY;
-            count_d = '0;
+            state_d     = ST_STANDBY;
+            count_d     = '0;
+            recentred_d = 1'b0;
         end
 
         // Lock lives only inside one tracking run
@@ -732,6 +753,7 @@ module ledvern_logic (
             trial_end        <= 1'b0;
             slewing          <= 1'b0;
             clear_slew       <= 1'b0;
+            recentred        <= 1'b0;
         end else begin
             state            <= state_d;
             count            <= count_d;
@@ -763,6 +785,7 @@ module ledvern_logic (
             trial_end        <= trial_end_d;
             slewing          <= slewing_d;
             clear_slew       <= clear_slew_d;
+            recentred        <= recentred_d;
         end
     end
 

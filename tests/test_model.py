@@ -575,13 +575,41 @@ def test_relock_after_supply_step():
 
 
 @needs_logic
-def test_relock_near_dac_end_steps_band():
+def test_relock_near_dac_end_wakes_in_the_neighbouring_band():
+    # DAC 8 and 250 lie within 16 codes of an end, so standby moves them one band
+    # step of 24 codes inwards in the neighbouring band, and the wake needs no band step
+    model_params = plausible()
+    model = Line(model_params)
+    for band, code, retained in ((6, 8, (7, 32)), (6, 250, (5, 226))):
+        for change in (0.014, -0.014):
+            result = loop.relock(model_params, model.delay(band, float(code)), band, code, band_step=24,
+                                 supply_change=change)
+            print(f"band {band}, DAC {code}, supply {change:+.3f} V: retained "
+                  f"{result.retained_band}/{result.retained_dac}, {result.time / 1e-9:.1f} ns, "
+                  f"ending at {result.band}/{result.dac}")
+            assert (result.retained_band, result.retained_dac) == retained
+            assert result.band == retained[0]
+            assert result.time < 100e-9
+
+    # DAC 17, and the end bands at their outer ends, keep their codes
+    for band, code in ((6, 17), (15, 3), (0, 252)):
+        result = loop.relock(model_params, model.delay(band, float(code)), band, code, band_step=24)
+        assert (result.retained_band, result.retained_dac) == (band, code)
+
+
+@needs_logic
+def test_stopped_line_settles_at_the_recentred_codes():
     model_params = plausible()
     period = Line(model_params).delay(6, 8.0)
-    result = loop.relock(model_params, period, 6, 8, band_step=24, supply_change=0.014)
-    assert result.band == 7
-    assert result.time < 100e-9
-    assert (result.retained_band, result.retained_dac) == (6, 8)
+    run = loop.Loop(model_params, period, loop.preset_registers(6, 8, True, 24))
+    for _ in range(200):
+        run.step()
+    assert run.logic.lock and (run.logic.band, run.logic.dac) == (6, 8)
+    for _ in range(8):
+        run.step(stby=1)
+    state = run.line_state
+    assert (run.logic.band, run.logic.dac) == (7, 32)
+    assert (state.band, state.lagged, state.code) == (7, 32.0, 32.0)
 
 
 @needs_logic

@@ -393,14 +393,23 @@ def test_move_onto_a_dac_end_clears_the_integrators():
     assert logic.dac == 255 and logic.det_rst == 1
 
 
-def woken(band, code, words_in_standby=2, gear=0x8E):
-    """The model locked at a band and code in tracking, put in standby, on its first edge awake."""
+def woken(band, code, words_in_standby=2, gear=0x8E, pulse=False):
+    """The model locked at a band and code in tracking, put in standby, on its first edge awake.
+
+    With pulse, standby is a stby pulse between two edges, which never stops the
+    line, so a code near a DAC end stays where it was.
+    """
     logic = logic_model.Logic({0: band, 1: code, 4: 4, 5: gear, 7: 0xC7})
     for _ in range(80):
         logic.step(WORDS[2], 0, 0, 1)
     assert logic.lock and (logic.band, logic.dac) == (band, code)
-    for _ in range(8):
-        logic.step(WORDS[words_in_standby], 0, 0, 1, stby=1)
+    if pulse:
+        logic.standby_pulse()
+        for _ in range(3):
+            logic.step(WORDS[words_in_standby], 0, 0, 1)
+    else:
+        for _ in range(8):
+            logic.step(WORDS[words_in_standby], 0, 0, 1, stby=1)
     assert logic.state == logic_model.STANDBY
     for _ in range(20):
         logic.step(WORDS[2], 0, 0, 1)
@@ -411,9 +420,10 @@ def woken(band, code, words_in_standby=2, gear=0x8E):
 
 def test_wake_at_a_dac_end_holds_the_band_on_start_up_words():
     # Words of no ones between words of one one, as the integrators give soon after
-    # a wake for an error inside the lock window, never step the band
+    # a wake for an error inside the lock window, never step the band. A stby pulse
+    # keeps the codes at the end.
     for band, code, sparse, saturated in ((7, 0, 1, 0), (7, 255, 3, 4)):
-        logic = woken(band, code)
+        logic = woken(band, code, pulse=True)
         for index in range(40):
             logic.step(WORDS[saturated if index % 2 == 0 else sparse], 0, 0, 1)
             assert logic.band == band and logic.dac == code
@@ -428,7 +438,7 @@ def test_wake_at_a_dac_end_steps_the_band_on_sixteen_fresh_bits():
     # four words is among the first three after the detector reset, so with the
     # acquisition gear held the seventh word steps the band and none before it.
     for band, code, word, step in ((7, 0, 0, 8), (7, 255, 4, 6)):
-        logic = woken(band, code, gear=0x0E)
+        logic = woken(band, code, gear=0x0E, pulse=True)
         states = []
         for _ in range(8):
             logic.step(WORDS[word], 0, 0, 1)
@@ -440,13 +450,140 @@ def test_wake_at_a_dac_end_steps_the_band_on_sixteen_fresh_bits():
     # With the reset gear four of them read as balanced and hand the loop to
     # tracking, whose saturated update on the tenth word steps the band
     for band, code, word, step in ((7, 0, 0, 8), (7, 255, 4, 6)):
-        logic = woken(band, code)
+        logic = woken(band, code, pulse=True)
         states = []
         for _ in range(10):
             logic.step(WORDS[word], 0, 0, 1)
             states.append(logic.state)
         assert states == [logic_model.ACQUIRE] * 5 + [logic_model.TRACK] * 4 + [logic_model.CHANGE]
         assert logic.change_band == step and logic.dac == code
+
+
+def test_recentred_codes_known_answers():
+    # Within 16 codes of the top the band below takes the code one band step lower
+    assert logic_model.recentred_codes(7, 255, 44) == (6, 211)
+    assert logic_model.recentred_codes(7, 252, 44) == (6, 208)
+    assert logic_model.recentred_codes(7, 239, 44) == (6, 195)
+    assert logic_model.recentred_codes(7, 238, 44) == (7, 238)
+
+    # Within 16 of the bottom the band above takes the code one band step higher
+    assert logic_model.recentred_codes(7, 0, 44) == (8, 44)
+    assert logic_model.recentred_codes(7, 3, 44) == (8, 47)
+    assert logic_model.recentred_codes(7, 16, 44) == (8, 60)
+    assert logic_model.recentred_codes(7, 17, 44) == (7, 17)
+    assert logic_model.recentred_codes(7, 128, 44) == (7, 128)
+
+    # The end bands have no neighbour past the end, so they keep their codes
+    assert logic_model.recentred_codes(0, 252, 44) == (0, 252)
+    assert logic_model.recentred_codes(15, 3, 44) == (15, 3)
+    assert logic_model.recentred_codes(0, 3, 44) == (1, 47)
+    assert logic_model.recentred_codes(15, 252, 44) == (14, 208)
+
+    # Fields out of range fail
+    for band, dac, step in ((16, 3, 44), (7, 256, 44), (7, -1, 44), (7, 3, 128)):
+        with pytest.raises(ValueError):
+            logic_model.recentred_codes(band, dac, step)
+
+
+def standby_codes(band, code, control=0xC7, held=40, pulse=False):
+    """Lock at a band and code, enter standby and wake; the codes and outputs of each edge.
+
+    Returns rows of (band, dac, state, tail_en, ph_en) from the first standby
+    word, and the logic on its first edge in acquisition.
+    """
+    logic = logic_model.Logic({0: band, 1: code, 4: 4, 7: control})
+    for _ in range(80):
+        logic.step(WORDS[2], 0, 0, 1)
+    assert logic.lock and (logic.band, logic.dac) == (band, code)
+    rows = []
+    if pulse:
+        logic.standby_pulse()
+    for index in range(held + 20):
+        logic.step(WORDS[2], 0, 0, 1, stby=int(index < held and not pulse))
+        rows.append((logic.band, logic.dac, logic.state, logic.tail_en, logic.ph_en))
+        if logic.state == logic_model.ACQUIRE:
+            return rows, logic
+    raise AssertionError("no wake into acquisition")
+
+
+def test_standby_recentres_a_code_near_a_dac_end_with_the_line_stopped():
+    # Band step 96 (control 0xC7): DAC 3 goes to band 8 at 99, DAC 252 to band 6 at 156
+    for band, code, moved in ((7, 3, (8, 99)), (7, 252, (6, 156))):
+        rows, logic = standby_codes(band, code)
+        change = next(index for index, row in enumerate(rows) if row[:2] != (band, code))
+        print(f"band {band} DAC {code}: moved to {rows[change][:2]} on standby edge {change}")
+
+        # Gated, then stopped, then moved, and held until the wake
+        assert change == 3
+        assert rows[change - 1][2:] == (logic_model.STANDBY, 0, 0)
+        assert rows[change][:2] == moved and rows[change][2:] == (logic_model.STANDBY, 0, 0)
+        assert {row[:2] for row in rows[change:]} == {moved}
+        assert (logic.band, logic.dac) == moved and logic.clear_slew
+
+    # A stby that falls on the edge that takes standby, as when clk_in stops there and
+    # stby falls before it returns, still moves the codes before the tails come back.
+    # One that falls an edge earlier lets the tails off for one cycle and keeps them.
+    for held, moved in ((3, (8, 99)), (2, (8, 99)), (1, (7, 3))):
+        rows, logic = standby_codes(7, 3, held=held)
+        assert rows[2][2:4] == (logic_model.STANDBY, 0)
+        assert rows[3][:2] == moved and (logic.band, logic.dac) == moved
+        if moved != (7, 3):
+            assert rows[3][3] == 0
+
+    # Codes outside the span, end bands and a stby pulse keep their codes
+    for band, code, pulse in ((7, 17, False), (7, 238, False), (15, 3, False), (0, 252, False),
+                              (7, 3, True), (7, 252, True)):
+        rows, logic = standby_codes(band, code, pulse=pulse)
+        assert {row[:2] for row in rows} == {(band, code)}
+        assert (logic.band, logic.dac) == (band, code)
+
+
+def test_standby_recentres_once():
+    # With a band step of 8 codes DAC 3 moves to 11 in band 8, still inside the span,
+    # and stays there through a long standby and a second stby during the wake count
+    control = 2 << 3 | 0b111
+    rows, logic = standby_codes(7, 3, control=control, held=60)
+    assert {row[:2] for row in rows[4:]} == {(8, 11)}
+    logic = logic_model.Logic({0: 7, 1: 3, 4: 4, 7: control})
+    for _ in range(80):
+        logic.step(WORDS[2], 0, 0, 1)
+    seen = set()
+    for level in [1] * 10 + [0] * 2 + [1] * 20 + [0] * 10:
+        logic.step(WORDS[2], 0, 0, 1, stby=level)
+        seen.add((logic.band, logic.dac))
+    assert seen == {(7, 3), (8, 11)} and (logic.band, logic.dac) == (8, 11)
+
+
+@pytest.mark.parametrize("band, code, moved", [(7, 3, (8, 99)), (7, 252, (6, 156)),
+                                               (15, 3, (15, 3)), (0, 252, (0, 252))])
+def test_standby_recentring_matches_rtl(tmp_path, band, code, moved):
+    # Standby at DAC 3 and 252, the wake on word 93, then balanced words to lock
+    registers, sequence = raw_wake_script(code, [WORDS[2]] * 60, band=band)
+    rows = replayed(tmp_path, registers, sequence, f"standby at band {band}, DAC {code}")
+    bands, codes = column(rows, "band"), column(rows, "dac")
+    tails, enables = column(rows, "tail_en"), column(rows, "ph_en")
+    assert (bands[79], codes[79]) == (band, code)
+    for index in range(80, len(rows)):
+        if (bands[index], codes[index]) != (bands[index - 1], codes[index - 1]):
+            assert tails[index - 1] == 0 and enables[index - 1] == 0 and tails[index] == 0
+    assert column(rows, "state")[93] == logic_model.ACQUIRE
+    assert (bands[93], codes[93]) == moved
+    assert set(zip(bands[93:], codes[93:])) == {moved} and column(rows, "lock")[-1] == 1
+
+
+@pytest.mark.parametrize("held, moved", [(1, (7, 3)), (2, (8, 99))])
+def test_short_standby_matches_rtl(tmp_path, held, moved):
+    # stby held for one or two words at DAC 3: only the longer one keeps the line
+    # stopped long enough for the move, which comes with the tails still off
+    sequence = ([(WORDS[2], 1, 0)] * 80 + [(WORDS[2], 1, 1)] * held
+                + [(WORDS[2], 1, 0)] * 40)
+    rows = replayed(tmp_path, {0: 7, 1: 3, 4: 4, 7: 0xC7}, sequence, f"stby for {held} words")
+    codes = list(zip(column(rows, "band"), column(rows, "dac")))
+    tails = column(rows, "tail_en")
+    assert codes[79] == (7, 3) and codes[-1] == moved and set(codes[80:]) == {(7, 3), moved}
+    if moved != (7, 3):
+        change = codes.index(moved)
+        assert tails[change - 1] == tails[change] == 0
 
 
 def tracking_at_top(words):
@@ -593,7 +730,7 @@ def test_slew_after_a_wake_clears_the_integrators_every_third_cycle():
     assert rows == [(-2, 0)] * 12
 
     # The move onto the bottom clears them and the word filled then stays at the end
-    logic = woken(7, 9)
+    logic = woken(7, 9, pulse=True)
     rows = slew(logic, 8)
     assert [move for move, _ in rows] == [-2, -2, -2, -2, -1, 0, 0, 0]
     assert [reset for _, reset in rows] == [0, 1, 0, 0, 1, 0, 0, 0]
@@ -673,17 +810,35 @@ def test_acquisition_rules_match_rtl(tmp_path, name):
     assert len(codes) > 3
 
 
-def wake_script(code, after):
-    """Lock at band 7 and a DAC code in tracking, standby, a wake and then the given words."""
-    return ({0: 7, 1: code, 4: 4, 7: 0xC7},
-            [(2, 1, 0)] * 80 + [(2, 1, 1)] * 8 + [(2, 1, 0)] * 5 + [(count, 1, 0) for count in after])
+# A stby column value for a stby pulse between two edges
+PULSE = 2
+
+
+def wake_script(code, after, pulse=False, band=7):
+    """Lock at a band and DAC code in tracking, standby, a wake on word 93 and then the given words.
+
+    Standby is stby held for 8 words, or with pulse a stby pulse, which never
+    stops the line and so keeps a code near a DAC end where it was.
+    """
+    standby = [(2, 1, 0)] * 7 + [(2, 1, PULSE)] if pulse else [(2, 1, 1)] * 8
+    return ({0: band, 1: code, 4: 4, 7: 0xC7},
+            [(2, 1, 0)] * 80 + standby + [(2, 1, 0)] * 5 + [(count, 1, 0) for count in after])
+
+
+def scripted(logic, dsm, s6, stby):
+    """Step the model on one scripted word and return the replay's stimulus word."""
+    if stby == PULSE:
+        logic.standby_pulse()
+    level = int(stby == 1)
+    logic.step(dsm, 0, 0, s6, level)
+    return dsm | s6 << 6 | level << 7 | int(stby == PULSE) << 20
 
 
 # Scripted words with the cycle of the band change that each must give, or None
 WAKE_SCRIPTS = {
-    "bottom, start-up words": (wake_script(0, [0, 0, 1, 2, 0, 1, 2] + [2, 1] * 30), None),
-    "bottom, saturated": (wake_script(0, [0] * 12), 93 + 10),
-    "top, start-up words": (wake_script(255, [4, 4, 3, 2, 4, 3, 2] + [2, 3] * 30), None),
+    "bottom, start-up words": (wake_script(0, [0, 0, 1, 2, 0, 1, 2] + [2, 1] * 30, pulse=True), None),
+    "bottom, saturated": (wake_script(0, [0] * 12, pulse=True), 93 + 10),
+    "top, start-up words": (wake_script(255, [4, 4, 3, 2, 4, 3, 2] + [2, 3] * 30, pulse=True), None),
     "walk into the top": (({0: 7, 1: 245, 5: 0x0E, 7: 0xC3}, [(2, 1, 0)] * 30 + [(4, 1, 0)] * 20),
                           34 + 8),
     "top, broken run": (({0: 7, 1: 255, 5: 0x0E, 7: 0xC3},
@@ -698,8 +853,7 @@ def test_dac_end_confirmation_matches_rtl(tmp_path, name):
     logic = logic_model.Logic(registers)
     words, expected = [], []
     for count, s6, stby in sequence:
-        logic.step(WORDS[count], 0, 0, s6, stby)
-        words.append(WORDS[count] | s6 << 6 | stby << 7)
+        words.append(scripted(logic, WORDS[count], s6, stby))
         expected.append(tuple(getattr(logic, name) for name in COMPARED))
     print(f"replaying {len(words)} scripted words ({name}) in Icarus")
     found = mismatches(expected, replay(tmp_path, words, registers))
@@ -718,8 +872,7 @@ def replayed(tmp_path, registers, sequence, name):
     logic = logic_model.Logic(registers)
     words, expected = [], []
     for dsm, s6, stby in sequence:
-        logic.step(dsm, 0, 0, s6, stby)
-        words.append(dsm | s6 << 6 | stby << 7)
+        words.append(scripted(logic, dsm, s6, stby))
         expected.append(tuple(getattr(logic, name) for name in COMPARED))
     print(f"replaying {len(words)} scripted words ({name}) in Icarus")
     found = mismatches(expected, replay(tmp_path, words, registers))
@@ -731,9 +884,9 @@ def column(rows, name):
     return [row[COMPARED.index(name)] for row in rows]
 
 
-def raw_wake_script(code, after):
+def raw_wake_script(code, after, pulse=False, band=7):
     """wake_script with the words after the wake given as dsm words."""
-    registers, sequence = wake_script(code, [])
+    registers, sequence = wake_script(code, [], pulse, band)
     words = [(WORDS[count], s6, stby) for count, s6, stby in sequence]
     return registers, words + [(word, 1, 0) for word in after]
 
@@ -741,7 +894,7 @@ def raw_wake_script(code, after):
 # Scripted words with the det_rst pattern or the band change that each must give
 SLEW_SCRIPTS = {
     "wake, slew": raw_wake_script(128, [WORDS[0]] * 12 + [WORDS[2]] * 20),
-    "wake, slew onto the bottom": raw_wake_script(9, [WORDS[0]] * 30),
+    "wake, slew onto the bottom": raw_wake_script(9, [WORDS[0]] * 30, pulse=True),
     "preset, slew": ({0: 7, 1: 128, 5: 0x0E, 7: 0xC3},
                      [(WORDS[2], 1, 0)] * 30 + [(WORDS[0], 1, 0)] * 12),
     "band step, slew": ({0: 7, 1: 2, 5: 0x0E, 7: 0xC3},
