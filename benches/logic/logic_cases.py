@@ -16,7 +16,7 @@ from model import gain as loop_gain
 from model import logic as logic_model
 from model.deserializer import Deserializer
 from model.detector import Detector, paired_difference
-from model.figures import band_step_codes, largest_dac_gain
+from model.figures import band_step_codes, largest_dac_gain, relock_shifts
 from model.line import Line, LineState
 from model.params import load
 from model.samplers import pattern
@@ -319,6 +319,16 @@ class Bench:
         if await self.until(lambda: self.state == CHANGE, 100) is None:
             raise PresetError(f"preset {band}/{code}: no band change within 100 cycles of its load "
                               f"(state {self.state})")
+
+    async def standby_pulse(self):
+        """A stby pulse between two clk4 edges, over before the logic can stop the line."""
+        await RisingEdge(self.dut.clk4)
+        self.sync_stby = False
+        await Timer(round(self.period / PS), "ps")
+        self.dut.stby.value = 1
+        await Timer(100, "ps")
+        self.dut.stby.value = 0
+        self.sync_stby = True
 
     async def lock_at(self, limit):
         """Cycles to lock, or None on calfail or after limit cycles."""
@@ -625,6 +635,9 @@ def end_band(bench, code):
 async def dac_end_relock_cases(bench, results, monitors):
     """Wakes at each DAC end with the lock point a tenth of tau_v past it.
 
+    Standby is a stby pulse, which never stops the line, so the codes stay at
+    the end rather than move to the neighbouring band.
+
     A drift of 0.34 tau_v further past the end leaves 0.44 tau_v of error, inside
     the lock window, where the integrators' start-up after the wake still gives
     words of no or four ones. The loop must lock there again with the band
@@ -649,10 +662,8 @@ async def dac_end_relock_cases(bench, results, monitors):
                     results.check(case, False, f"no lock at band {band}, DAC {code} before standby "
                                                f"(band {bench.band}, DAC {bench.dac}, lock after {locked})")
                     continue
-                bench.stby = 1
-                await bench.cycles(20)
+                await bench.standby_pulse()
                 bench.drift += outward * drift * bench.tau_v
-                bench.stby = 0
 
                 # Watch the band from the wake to a lock held for HOLD_CYCLES
                 bands = set()
@@ -679,6 +690,88 @@ async def dac_end_relock_cases(bench, results, monitors):
                               f"{sorted(bands)}, band stepped after {stepped} cycles, lock held {held} "
                               f"cycles after {cycles}, band {bench.band} DAC {bench.dac}, error "
                               f"{bench.error / PS:.2f} ps")
+
+
+async def recentred_relock_cases(bench, results, monitors):
+    """Standby at DAC 3 and 252, a supply or temperature change each way, and the wake.
+
+    The loop locks at the code in the band nearest the middle input. Once the
+    line has stopped, the logic must move to the neighbouring band at the code
+    one band step (the register's) inwards, with tail_en and ph_en low, and then
+    the line's D moves by a 2% supply or 10 C change. After the wake the loop
+    must lock in that band without a band step and hold lock for HOLD_CYCLES.
+    The detail gives the difference in D that the move made, and the time from
+    stby falling to the last input cycle with the outputs gated or the error
+    over 5 ps.
+    """
+    for corner in CORNERS:
+        for code in (3, 252):
+            for name, shift in relock_shifts(bench.corners[corner]):
+                case = f"recentred_dac{code}_{name.replace(' ', '_')}_{corner}"
+                bench.configure(2.0e9, corner)
+                band = end_band(bench, code)
+                await bench.reset(1 / bench.line.delay(band, float(code)), corner)
+                await bench.preset(band, code, start_tracking=1)
+                locked = await bench.lock_at(600)
+                if locked is None:
+                    results.check(case, False, f"no lock at band {band}, DAC {code} before standby")
+                    continue
+
+                # Watch the codes from stby to the wake count
+                bench.stby = 1
+                before = (bench.band, bench.dac)
+                entry = None
+                moves = []
+                for _ in range(20):
+                    stopped = not bench.read("tail_en") and not bench.read("ph_en")
+                    await bench.cycles(1)
+                    now = (bench.band, bench.dac)
+                    if now != before and entry is not None:
+                        moves.append((before, now, stopped))
+                    if entry is None and bench.state == STANDBY:
+                        entry = now
+                    before = now
+                bench.line_state.move(**shift)
+                bench.stby = 0
+
+                # Watch the band from the wake to a lock held for HOLD_CYCLES
+                start = bench.input_cycle
+                bands = set()
+                held = cycles = 0
+                last_outside = start
+                while cycles < 800 and held < HOLD_CYCLES and not bench.calfail:
+                    await bench.cycles(1)
+                    cycles += 1
+                    bands.add(bench.band)
+                    if not bench.read("ph_en") or abs(bench.error) > 5 * PS:
+                        last_outside = bench.input_cycle
+                    held = held + 1 if bench.lock else 0
+
+                # One move while stopped to the register's code of equal delay, then no band step
+                problems = []
+                if entry is None:
+                    problems.append("no standby")
+                    entry = (band, code)
+                wanted = logic_model.recentred_codes(*entry, bench.band_step)
+                if wanted == entry:
+                    problems.append(f"standby entered at {entry}, which has no move")
+                if [move[1] for move in moves] != [wanted]:
+                    problems.append(f"moves {[move[1] for move in moves]} in standby from {entry}, "
+                                    f"not one to {wanted}")
+                if not all(move[2] for move in moves):
+                    problems.append("codes moved before the line had stopped")
+                if bands != {wanted[0]}:
+                    problems.append(f"bands {sorted(bands)} after the wake")
+                if held < HOLD_CYCLES or abs(bench.error) >= bench.tau_v / 2 or bench.calfail:
+                    problems.append("no relock")
+                shift_ps = (bench.line.delay(wanted[0], float(wanted[1]))
+                            - bench.line.delay(entry[0], float(entry[1]))) / PS
+                moved = f"{entry[0]}/{entry[1]} to {wanted[0]}/{wanted[1]} ({shift_ps:+.1f} ps of D)"
+                relock_ns = (last_outside - start) * bench.period / 1e-9
+                results.check(case, not problems,
+                              f"{moved}; lock held {held} cycles after {cycles}, within 5 ps "
+                              f"{relock_ns:.1f} ns after stby fell, band {bench.band} DAC {bench.dac}, "
+                              f"error {bench.error / PS:.2f} ps; " + "; ".join(problems))
 
 
 def worst_gain_params(corners):
@@ -1093,8 +1186,8 @@ async def monitor_cases(bench, results, monitors):
 
 
 CASES = [reset_case, mirror_case, cold_lock_cases, out_of_range_cases, zero_error_cases,
-         relock_cases, dac_end_relock_cases, gain_cases, response_cases, window_case,
-         write_word_case, writes_in_every_state, standby_in_every_state, harmonic_cases,
+         relock_cases, dac_end_relock_cases, recentred_relock_cases, gain_cases, response_cases,
+         window_case, write_word_case, writes_in_every_state, standby_in_every_state, harmonic_cases,
          monitor_cases]
 
 
