@@ -141,7 +141,7 @@ gears.
      - low, low
    * - standby (6)
      - stby high
-     - held
+     - held, except that a code within 16 of a DAC end moves once to the neighbouring band while the line is stopped
      - low at once
      - high
      - low within three clk4 cycles of stby, high again for the four-cycle wake count after stby falls
@@ -173,7 +173,28 @@ buffer, the comparator clock and the deserializer, so clk4 keeps running while
 clk_in does, and the detector's integrators are held in reset. tail_en rises
 again at the start of the four-cycle wake count. The bias needs no settling, and
 the line's delay comes within 1% of its settled value 4.4 ns after tail_en rises
-(tt, a run of the line alone), inside the wake count from 1.6 to 2.4 GHz. The
+(tt, a run of the line alone), inside the wake count from 1.6 to 2.4 GHz.
+
+A code kept near a DAC end is moved before the wake. On the clk4 edge after
+tail_en falls, if stby is still seen high and the codes come from acquisition or
+tracking, a DAC code of 239 to 255 moves to the band below at the code one band
+step lower, and a code of 0 to 16 moves to the band above at the code one band
+step higher. The band step is the control register's field, the same that a
+band step at a DAC end uses, so the new code gives about the same delay. A wake
+after a supply or temperature change then finds room on both sides of the lock
+code, and the loop relocks in that band without a band step. Band 0 at the top
+and band 15 at the bottom have no neighbour and keep their codes. The move is
+made once in each standby. If clk_in stops right after the logic takes standby,
+the move comes on the first clk4 edge after clk_in returns, before tail_en rises.
+A stby too short for the logic to see it high on the edge after tail_en falls
+leaves the codes where they were, because the line has hardly stopped.
+
+The field holds one step for every band pair, taken at mid code, while the
+delay between bands varies along the DAC, so the moved code is not exactly at
+equal delay. Over the cases of the relock figure below the move shifts D by
+-9.7 to +11.2 ps at tt, -13.4 to +9.8 ps at ss, -10.7 to -2.1 ps at ff and -13.5
+to +8.8 ps at ss_cold (model, committed parameters), and the acquisition gear
+takes that up after the wake together with the drift. The
 leaf testbenches at tt give these supply currents:
 
 .. list-table::
@@ -202,6 +223,51 @@ Standby currents were simulated at tt only. The second integrator's reference
 takes 8.6 ns after a wake to come within 1 mV of its level, so at 2.4 GHz it is
 still 5.6 mV low when the wake count ends; the reset holds the integrator's
 difference at zero meanwhile, so only its common mode is affected.
+
+Relock
+------
+
+Relock is timed in the model from the fall of stby to the last input cycle with
+the outputs gated or D - T beyond 5 ps, and counts only once lock has then been
+held for 64 clk4 cycles. The figure locks the model at every DAC code within 16
+of each end and at mid code, at the lowest, middle and highest input, enters
+standby, and changes the supply by 2% or the temperature by 10 C either way
+while the line is stopped. The table gives the longest relock at each corner.
+The specification asks for 100 ns, and 50 ns as a stretch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Relock
+     - Longest case
+     - Without the standby move
+   * - tt
+     - 27.45 ns
+     - band 9, DAC 5 at 1602.6 MHz, moved to band 10, DAC 41, supply +2%
+     - 59.25 ns
+   * - ss
+     - 43.46 ns
+     - band 13, DAC 248 at 1656.7 MHz, moved to band 12, DAC 204, supply +2%
+     - 89.55 ns
+   * - ff
+     - 27.38 ns
+     - band 9, DAC 0 at 1607.2 MHz, moved to band 10, DAC 32, supply +2%
+     - 12.44 ns
+   * - ss_cold
+     - 39.95 ns
+     - band 7, DAC 10 at 1601.9 MHz, moved to band 8, DAC 50, supply +2%
+     - 72.89 ns
+
+These are model figures from the committed parameters, which the blocks bench
+made at commit b3a5bef at every corner (``scripts/model_params.py``), run by
+``python3 -m model.figures`` with the logic of commit 99e8727. The last column
+is the same run with the logic of commit f47e2d8. Sign-off takes the figure from
+the blocks bench's own fit at each corner, so its figures differ from these.
+
+At ff the longest relock is longer with the move than without it. The moved
+code gives D 10.7 ps shorter than band 9 at DAC 0, where the code of equal delay
+is 23, and the loop then slews to DAC 21.
 
 Registers
 ---------
@@ -252,10 +318,13 @@ runs again.
      - 0xC1
 
 The band step field sets how far the DAC moves back when it reaches an end and
-the band steps by one, so that a locked code near an end keeps its place. Every
+the band steps by one, so that a locked code near an end keeps its place, and
+how far standby moves a code near an end into the neighbouring band. Every
 write of control must restate it.
 
-At a DAC end only a confirmed error steps the band. In acquisition a word that
+Since standby moves a code near an end, a wake at a DAC end comes only in an
+end band, or after a stby too short to move the codes. At a DAC end only a
+confirmed error steps the band. In acquisition a word that
 points past the end counts as balanced, unless it has no or four ones, the last
 16 detector bits agree, and none of them came in the first three words after the
 integrators were last cleared. In the model a run of 16 needs an error of about

@@ -1104,3 +1104,20 @@ clip level taken where the integrator never clipped would be a guess, so the mod
 at ss stay open until the saturation deck holds its segments long enough for
 integrator 2 to clip at that gain, or the model takes an unclipped integrator 2 where
 the deck shows none.
+
+Band step after a wake near a DAC end
+-------------------------------------
+
+The relock figure from every code within 16 of each DAC end took 59.25, 89.55, 12.44 and
+72.89 ns at tt, ss, ff and ss_cold on the committed parameters (model, logic of commit
+f47e2d8), over the 50 ns stretch at three corners. At ss, from band 13 at DAC 243 after a
+2% supply fall, the loop ran into DAC 255 and stepped to band 12. The band step gated the
+outputs for 6 clk4 cycles and put the DAC at 211, while the lock code was 192, and the
+acquisition gear then slewed there at 2 codes a cycle. Standby now moves a code within 16
+of an end to the neighbouring band at the code one band step (the control register's)
+inwards, once the tails are off, so the wake finds room on both sides and needs no band
+step. The figure is now 27.45, 43.46, 27.38 and 39.95 ns (model, logic of commit
+99e8727). It rose at ff, where the worst case moves from band 9 at DAC 0 to band 10 at
+DAC 32. D is 10.7 ps shorter there, because the field holds one step for every band pair,
+taken at mid code, and the code of equal delay is 23. After a 2% supply rise the loop
+slews from 32 to 21.

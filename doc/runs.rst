@@ -2041,3 +2041,51 @@ At ss the detector fit stops because integrator 2 does not clip in the saturatio
 (Design failures). The DAC bench on the binary DAC (0.5 to 0.7 minutes a corner) found 157,
 92 and 192 backward steps over seeds 1 to 10 at tt, ss and ss_cold, with largest gain
 ratios of 2.274, 1.857 and 2.545.
+
+Relock with the standby move
+----------------------------
+
+``python3 -m model.figures tests/cases/model_params_<corner>.json`` at commit 99e8727
+(18 to 21 s a corner, one core) gives these model figures on the committed parameters,
+which the blocks bench made at commit b3a5bef. The same command with the logic of commit
+f47e2d8, before standby moved a code near a DAC end, gives the last row. Cold lock,
+harmonic locks and the bandwidth ratio are the same at both commits.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - tt
+     - ss
+     - ff
+     - ss_cold
+   * - Relock (model)
+     - 27.45 ns
+     - 43.46 ns
+     - 27.38 ns
+     - 39.95 ns
+   * - Cold lock (model)
+     - 512.5 ns
+     - 457.8 ns
+     - 480.0 ns
+     - 530.0 ns
+   * - Relock at commit f47e2d8 (model)
+     - 59.25 ns
+     - 89.55 ns
+     - 12.44 ns
+     - 72.89 ns
+
+Every worst case follows a 2% supply rise from a code near an end: band 9 at DAC 5 (tt),
+band 13 at DAC 248 (ss), band 9 at DAC 0 (ff) and band 7 at DAC 10 (ss_cold), moved to
+DAC 41, 204, 32 and 50 in the neighbouring band. Over the figure's moved cases the move
+changes D by -13.5 to +11.2 ps, because the band step field is one median step for every
+band pair.
+
+``python3 benches/logic/logic_bench.py`` at commit a712b05 took 2.68 minutes and 2.7
+core-minutes and fails 1 case in 115, the listed tracking_response_0.1 (|H| 0.053 against
+0.224). Its 24 cases at DAC 3 and 252 (tt, ss, ff, supply and temperature either way) each
+move once to the neighbouring band with tail_en and ph_en low and relock without a band
+step, within 5 ps 10.0 to 34.9 ns after stby falls. At commit f47e2d8 the same bench took
+2.42 minutes and failed the same case in 91 (|H| 0.056). The tracking case is unchanged.
+It draws its register-write timings from the bench's seeded generator after the cases
+before it, which changed.
