@@ -8,7 +8,7 @@ import numpy as np
 
 from . import gain, loop
 from .line import CODES, Line, LineError
-from .logic import acquisition_fraction, acquisition_step, tracking_codes_per_count
+from .logic import acquisition_fraction, acquisition_step, recentred_codes, tracking_codes_per_count
 from .params import load
 
 PS = 1e-12
@@ -114,6 +114,23 @@ def relock_cases(params, line):
     if not cases:
         raise FigureError("no band reaches the input range at a relock code")
     return cases
+
+
+def standby_moves(line, cases, band_step):
+    """(band, code, moved band, moved code, change of D in s) of each case that standby moves.
+
+    cases are (period, band, code) as relock_cases gives them. The move takes a
+    code within 16 of a DAC end to the neighbouring band at the code one band
+    step inwards, which lies at equal delay only where the bands are spaced by
+    exactly that step.
+    """
+    moves = []
+    for _, band, code in cases:
+        moved_band, moved_code = recentred_codes(band, code, band_step)
+        if (moved_band, moved_code) != (band, code):
+            change = line.delay(moved_band, float(moved_code)) - line.delay(band, float(code))
+            moves.append((band, code, moved_band, moved_code, change))
+    return moves
 
 
 def relock_shifts(params):
@@ -321,6 +338,17 @@ def main(argv=None):
     print(f"model figures at {params.corner}", file=sys.stderr, flush=True)
     for text in gear_gain_lines(params):
         print(f"  {text}", file=sys.stderr, flush=True)
+
+    # Show how far off equal delay the standby move lands
+    try:
+        line = Line(params)
+        step = band_step_codes(line)
+        changes = [move[4] for move in standby_moves(line, relock_cases(params, line), step)]
+        if changes:
+            print(f"  standby move over {len(changes)} relock cases (band step {step} codes): D changes by "
+                  f"{min(changes) / PS:+.1f} to {max(changes) / PS:+.1f} ps", file=sys.stderr, flush=True)
+    except (ValueError, RuntimeError) as error:
+        print(f"  standby move not shown: {error}", file=sys.stderr, flush=True)
 
     def report(name, value, seconds):
         if value is None:

@@ -765,6 +765,23 @@ def test_figure_sweeps():
 
 
 @needs_logic
+def test_standby_moves_known_answers():
+    # Bands 14 ps apart at 0.5 ps a code: a step of 28 codes lands at equal delay,
+    # and 32 codes lands 2 ps off, short after a move down a band and long after one up
+    points = [(band, code, (420 + 14 * band - 0.5 * (code - 128)) * PS)
+              for band in range(16) for code in (0, 255)]
+    model = Line(plausible(line_points=points))
+    cases = [(0.0, 7, 252), (0.0, 7, 3), (0.0, 7, 128), (0.0, 7, 238), (0.0, 0, 252), (0.0, 15, 3)]
+    moves = figures.standby_moves(model, cases, 28)
+    assert [move[:4] for move in moves] == [(7, 252, 6, 224), (7, 3, 8, 31)]
+    assert [move[4] / PS for move in moves] == pytest.approx([0.0, 0.0], abs=1e-6)
+    moves = figures.standby_moves(model, cases, 32)
+    assert [move[:4] for move in moves] == [(7, 252, 6, 220), (7, 3, 8, 35)]
+    assert [move[4] / PS for move in moves] == pytest.approx([2.0, -2.0], abs=1e-6)
+    assert figures.standby_moves(model, cases[2:], 28) == []
+
+
+@needs_logic
 def test_relock_shifts_are_two_percent_and_ten_kelvin_either_way():
     shifts = dict(figures.relock_shifts(plausible(vdd=0.7)))
     assert list(shifts) == ["supply +2%", "supply -2%", "+10 C", "-10 C"]
