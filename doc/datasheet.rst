@@ -173,28 +173,7 @@ buffer, the comparator clock and the deserializer, so clk4 keeps running while
 clk_in does, and the detector's integrators are held in reset. tail_en rises
 again at the start of the four-cycle wake count. The bias needs no settling, and
 the line's delay comes within 1% of its settled value 4.4 ns after tail_en rises
-(tt, a run of the line alone), inside the wake count from 1.6 to 2.4 GHz.
-
-A code kept near a DAC end is moved before the wake. On the clk4 edge after
-tail_en falls, if stby is still seen high and the codes come from acquisition or
-tracking, a DAC code of 239 to 255 moves to the band below at the code one band
-step lower, and a code of 0 to 16 moves to the band above at the code one band
-step higher. The band step is the control register's field, the same that a
-band step at a DAC end uses, so the new code gives about the same delay. A wake
-after a supply or temperature change then finds room on both sides of the lock
-code, and the loop relocks in that band without a band step. Band 0 at the top
-and band 15 at the bottom have no neighbour and keep their codes. The move is
-made once in each standby. If clk_in stops right after the logic takes standby,
-the move comes on the first clk4 edge after clk_in returns, before tail_en rises.
-A stby too short for the logic to see it high on the edge after tail_en falls
-leaves the codes where they were, because the line has hardly stopped.
-
-The field holds one step for every band pair, taken at mid code, while the
-delay between bands varies along the DAC, so the moved code is not exactly at
-equal delay. Over the cases of the relock figure below the move shifts D by
--9.7 to +11.2 ps at tt, -13.4 to +9.8 ps at ss, -10.7 to -2.1 ps at ff and -13.5
-to +8.8 ps at ss_cold (model, committed parameters), and the acquisition gear
-takes that up after the wake together with the drift. The
+(tt, a run of the line alone), inside the wake count from 1.6 to 2.4 GHz. The
 leaf testbenches at tt give these supply currents:
 
 .. list-table::
@@ -223,6 +202,27 @@ Standby currents were simulated at tt only. The second integrator's reference
 takes 8.6 ns after a wake to come within 1 mV of its level, so at 2.4 GHz it is
 still 5.6 mV low when the wake count ends; the reset holds the integrator's
 difference at zero meanwhile, so only its common mode is affected.
+
+A code kept near a DAC end is moved before the wake. On the clk4 edge after
+tail_en falls, if stby is still seen high and the codes come from acquisition or
+tracking, a DAC code of 239 to 255 moves to the band below at the code one band
+step lower, and a code of 0 to 16 moves to the band above at the code one band
+step higher. The band step is the control register's field, the same that a
+band step at a DAC end uses, so the new code gives about the same delay. A wake
+after a supply or temperature change then finds room on both sides of the lock
+code, and the loop relocks in that band without a band step. Band 0 at the top
+and band 15 at the bottom have no neighbour and keep their codes. The move is
+made once in each standby. If clk_in stops right after the logic takes standby,
+the move comes on the first clk4 edge after clk_in returns, before tail_en rises.
+A stby too short for the logic to see it high on the edge after tail_en falls
+leaves the codes where they were, because the line has hardly stopped.
+
+The field holds one step for every band pair, taken at mid code, while the
+delay between bands varies along the DAC, so the moved code is not exactly at
+equal delay. Over the cases of the relock figure below the move shifts D by
+-9.7 to +11.2 ps at tt, -13.4 to +9.8 ps at ss, -10.7 to -2.1 ps at ff and -13.5
+to +8.8 ps at ss_cold (model, the relock figure's run below), and the acquisition
+gear takes that up after the wake together with the drift.
 
 Relock
 ------
@@ -261,7 +261,7 @@ The specification asks for 100 ns, and 50 ns as a stretch.
 
 These are model figures from the committed parameters, which the blocks bench
 made at commit b3a5bef at every corner (``scripts/model_params.py``), run by
-``python3 -m model.figures`` with the logic of commit 99e8727. The last column
+``python3 -m model.figures`` at commit efcc115. The last column
 is the same run with the logic of commit f47e2d8. Sign-off takes the figure from
 the blocks bench's own fit at each corner, so its figures differ from these.
 

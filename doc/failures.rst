@@ -1116,8 +1116,7 @@ outputs for 6 clk4 cycles and put the DAC at 211, while the lock code was 192, a
 acquisition gear then slewed there at 2 codes a cycle. Standby now moves a code within 16
 of an end to the neighbouring band at the code one band step (the control register's)
 inwards, once the tails are off, so the wake finds room on both sides and needs no band
-step. The figure is now 27.45, 43.46, 27.38 and 39.95 ns (model, logic of commit
-99e8727). It rose at ff, where the worst case moves from band 9 at DAC 0 to band 10 at
+step. The figure is now 27.45, 43.46, 27.38 and 39.95 ns (model, commit efcc115). It rose at ff, where the worst case moves from band 9 at DAC 0 to band 10 at
 DAC 32. D is 10.7 ps shorter there, because the field holds one step for every band pair,
 taken at mid code, and the code of equal delay is 23. After a 2% supply rise the loop
 slews from 32 to 21.

@@ -2045,8 +2045,8 @@ ratios of 2.274, 1.857 and 2.545.
 Relock with the standby move
 ----------------------------
 
-``python3 -m model.figures tests/cases/model_params_<corner>.json`` at commit 99e8727
-(18 to 21 s a corner, one core) gives these model figures on the committed parameters,
+``python3 -m model.figures tests/cases/model_params_<corner>.json`` at commit efcc115
+(16 to 22 s a corner, one core) gives these model figures on the committed parameters,
 which the blocks bench made at commit b3a5bef. The same command with the logic of commit
 f47e2d8, before standby moved a code near a DAC end, gives the last row. Cold lock,
 harmonic locks and the bandwidth ratio are the same at both commits.
@@ -2077,9 +2077,11 @@ harmonic locks and the bandwidth ratio are the same at both commits.
 
 Every worst case follows a 2% supply rise from a code near an end: band 9 at DAC 5 (tt),
 band 13 at DAC 248 (ss), band 9 at DAC 0 (ff) and band 7 at DAC 10 (ss_cold), moved to
-DAC 41, 204, 32 and 50 in the neighbouring band. Over the figure's moved cases the move
-changes D by -13.5 to +11.2 ps, because the band step field is one median step for every
-band pair.
+DAC 41, 204, 32 and 50 in the neighbouring band. The same runs print how far the move
+lands from equal delay over the 102 cases it moves at each corner: D changes by -9.7 to
++11.2 ps at tt, -13.4 to +9.8 ps at ss, -10.7 to -2.1 ps at ff and -13.5 to +8.8 ps at
+ss_cold, because the band step field is one median step (36, 44, 32 and 40 codes) for
+every band pair.
 
 ``python3 benches/logic/logic_bench.py`` at commit a712b05 took 2.68 minutes and 2.7
 core-minutes and fails 1 case in 115, the listed tracking_response_0.1 (|H| 0.053 against
