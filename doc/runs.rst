@@ -1319,7 +1319,7 @@ at DAC 0 with 10.3 to 13.5 ps past it took 124.2 to 126.5 ns over two band steps
 the step from band 7 to 8 lands 27.9 ps away. That drift is beyond a 2% step at ff.
 
 The logic bench at commit 2c2d2f5 (2.2 minutes) fails 1 case in 91, the known
-tracking_response_0.1 (|H| 0.011 against 0.226). Its 18 wake cases from DAC 0 and 255 pass.
+tracking_response_0.1 (the gain magnitude 0.011 against 0.226). Its 18 wake cases from DAC 0 and 255 pass.
 
 Model build against the kit's
 -----------------------------
@@ -1722,7 +1722,7 @@ The loop bench at ff (commit 72f4c4c, one core, 46.3 minutes, 44.2 core-minutes)
 DAC 152 with +0.377 ps over the settling run's hold, +0.134 ps in the hold case, both
 transistor cases passing and 0.620 mW, and exited 1 because the DAC did not move within 19
 words of the small step. The logic bench at that commit failed 1 case in 73
-(tracking_response_0.1, |H| 0.056 against 0.224 linearized, and 0.011 with the pump gains
+(tracking_response_0.1, gain magnitude 0.056 against 0.224 linearized, and 0.011 with the pump gains
 set to 1).
 
 Blocks bench at ff with the pump started near mid-supply
@@ -1741,28 +1741,6 @@ Loop bench at ss_cold and ff on the corrected model build
 
 ``python3 benches/loop.py --corner <corner>`` at commit 5c9eb88, one core each, side by
 side with two other benches. Figures are schematic except the model comparison.
-
-Detector path under mismatch
-----------------------------
-
-``python3 benches/detector_mismatch.py --corner <corner>`` drives tap 0 and tap 8 through
-line stages from one edge pair 3 ps apart, into tap buffers 0 and 8 and the DTC with its
-PFD, and reads the delay from each tap node to the element input that its path reaches.
-The offset is the tap 8 path's delay less the tap 0 path's, averaged over both select
-states, so the loop settles with tap 8 early by that much. The bench also runs the DTC
-deck and reads tau_v from its x0 and x8 edges. Both decks run once for each of seeds 1 to
-10, with threshold mismatch on every device of ``ldv_tapbuf`` and ``ldv_vdtc``. The figures
-below come from the schematic, two seeds at a time, at ss and ss_cold at the sources of
-commit 3b90827 and at tt and ff at commit 2787bc5, whose circuits are the same.
-
-Segmented DAC
--------------
-
-``python3 benches/dac.py --corner <corner>`` sweeps ``ldv_bias`` and ``ldv_dac`` over all
-256 codes at DC and reads the current of the PMOS replica diode (the device with its drain
-and gate on vsp), first without mismatch and then over seeds 1 to 10 of threshold
-mismatch on every device of both cells. The figures below come from the schematic at
-commit 6e09970 (one core each).
 
 .. list-table::
    :header-rows: 1
@@ -1791,6 +1769,22 @@ commit 6e09970 (one core each).
    * - Exit
      - 0
      - 1
+
+Detector path under mismatch
+----------------------------
+
+``python3 benches/detector_mismatch.py --corner <corner>`` drives tap 0 and tap 8 through
+line stages from one edge pair 3 ps apart, into tap buffers 0 and 8 and the DTC with its
+PFD, and reads the delay from each tap node to the element input that its path reaches.
+The offset is the tap 8 path's delay less the tap 0 path's, averaged over both select
+states, so the loop settles with tap 8 early by that much. The bench also runs the DTC
+deck and reads tau_v from its x0 and x8 edges. Both decks run once for each of seeds 1 to
+10, with threshold mismatch on every device of ``ldv_tapbuf`` and ``ldv_vdtc``. The figures
+below come from the schematic, two seeds at a time, at ss and ss_cold at the sources of
+commit 3b90827 and at tt and ff at commit 2787bc5, whose circuits are the same.
+
+.. list-table::
+   :header-rows: 1
 
    * - Corner
      - Path offset, worst seed
@@ -1846,6 +1840,69 @@ the causes.
 The leaf benches at the same sources (``python3 -m ledvern.spice benches/ldv_vdtc.sp`` and
 ``benches/ldv_tapbuf.sp``, no mismatch, under a minute each):
 
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DTC step (before)
+     - DTC path mismatch
+     - DTC latency
+     - Tap edge, 20 to 80%
+     - aux delay, sampler load
+     - Tap buffer power
+   * - tt
+     - 3.637 ps (3.983)
+     - -0.096 ps
+     - 21.5 ps
+     - 30.6 ps
+     - 8.7 ps
+     - 5.40 uW
+   * - ss
+     - 3.914 ps (4.289)
+     - +0.008 ps
+     - 26.2 ps
+     - 38.9 ps (30.1 before)
+     - 10.7 ps
+     - 5.71 uW (4.31 before)
+   * - ff
+     - 3.134 ps (3.551)
+     - +0.009 ps
+     - 18.5 ps
+     - 28.6 ps
+     - 7.0 ps
+     - 5.30 uW
+   * - ss_cold
+     - 4.376 ps (4.867)
+     - -0.057 ps
+     - 24.2 ps
+     - 31.9 ps
+     - 12.2 ps
+     - 5.03 uW
+
+Every leaf check passed, and aux moves out by at most 0.034 ps. The nominal step is 9 to
+12% below its earlier value at every corner, because the ss_cold seeds leave no room
+above it.
+
+With these tap loads ``python3 benches/blocks.py --corner ss`` (4.0 minutes, 8.2
+core-minutes) fitted the detector model with a step of 4.111 ps (4.482 before) and gave
+474.9 ns of cold lock, 88.58 ns of relock, no harmonic lock, a bandwidth ratio of 0.0261
+and a DTC step of 3.914 ps (model, DTC step from the schematic). ``python3 benches/line.py
+--corner tt`` (1.0 minute) gave 1136.9 to 3474.5 MHz (1105.1 to 3481.3 before), a least
+band overlap of 77.69% (74.77%), D from 287.8 to 879.6 ps, and tap 0 and tap 8 edges of
+30.88 and 31.19 ps.
+
+Segmented DAC
+-------------
+
+``python3 benches/dac.py --corner <corner>`` sweeps ``ldv_bias`` and ``ldv_dac`` over all
+256 codes at DC and reads the current of the PMOS replica diode (the device with its drain
+and gate on vsp), first without mismatch and then over seeds 1 to 10 of threshold
+mismatch on every device of both cells. The figures below come from the schematic at
+commit 6e09970 (one core each).
+
+.. list-table::
+   :header-rows: 1
+
    * - Corner
      - Backward steps
      - Worst DNL
@@ -1898,53 +1955,6 @@ commit 5636ae2, about 3 minutes) the segmented DAC gives:
    :header-rows: 1
 
    * - Corner
-     - DTC step (before)
-     - DTC path mismatch
-     - DTC latency
-     - Tap edge, 20 to 80%
-     - aux delay, sampler load
-     - Tap buffer power
-   * - tt
-     - 3.637 ps (3.983)
-     - -0.096 ps
-     - 21.5 ps
-     - 30.6 ps
-     - 8.7 ps
-     - 5.40 uW
-   * - ss
-     - 3.914 ps (4.289)
-     - +0.008 ps
-     - 26.2 ps
-     - 38.9 ps (30.1 before)
-     - 10.7 ps
-     - 5.71 uW (4.31 before)
-   * - ff
-     - 3.134 ps (3.551)
-     - +0.009 ps
-     - 18.5 ps
-     - 28.6 ps
-     - 7.0 ps
-     - 5.30 uW
-   * - ss_cold
-     - 4.376 ps (4.867)
-     - -0.057 ps
-     - 24.2 ps
-     - 31.9 ps
-     - 12.2 ps
-     - 5.03 uW
-
-Every leaf check passed, and aux moves out by at most 0.034 ps. The nominal step is 9 to
-12% below its earlier value at every corner, because the ss_cold seeds leave no room
-above it.
-
-With these tap loads ``python3 benches/blocks.py --corner ss`` (4.0 minutes, 8.2
-core-minutes) fitted the detector model with a step of 4.111 ps (4.482 before) and gave
-474.9 ns of cold lock, 88.58 ns of relock, no harmonic lock, a bandwidth ratio of 0.0261
-and a DTC step of 3.914 ps (model, DTC step from the schematic). ``python3 benches/line.py
---corner tt`` (1.0 minute) gave 1136.9 to 3474.5 MHz (1105.1 to 3481.3 before), a least
-band overlap of 77.69% (74.77%), D from 287.8 to 879.6 ps, and tap 0 and tap 8 edges of
-30.88 and 31.19 ps.
-
      - Stage delay at codes 0, 128, 255
      - Range
      - Quiescent current
@@ -2084,10 +2094,10 @@ ss_cold, because the band step field is one median step (36, 44, 32 and 40 codes
 every band pair.
 
 ``python3 benches/logic/logic_bench.py`` at commit a712b05 took 2.68 minutes and 2.7
-core-minutes and fails 1 case in 115, the listed tracking_response_0.1 (|H| 0.053 against
+core-minutes and fails 1 case in 115, the listed tracking_response_0.1 (the gain magnitude 0.053 against
 0.224). Its 24 cases at DAC 3 and 252 (tt, ss, ff, supply and temperature either way) each
 move once to the neighbouring band with tail_en and ph_en low and relock without a band
 step, within 5 ps 10.0 to 34.9 ns after stby falls. At commit f47e2d8 the same bench took
-2.42 minutes and failed the same case in 91 (|H| 0.056). The tracking case is unchanged.
+2.42 minutes and failed the same case in 91 (the gain magnitude 0.056). The tracking case is unchanged.
 It draws its register-write timings from the bench's seeded generator after the cases
 before it, which changed.
