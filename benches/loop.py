@@ -63,10 +63,12 @@ loop's period measured at that code until HOLD_END, so the line is near its swit
 steady state when the detector leaves reset on a clk4 edge. Every record is read
 from that release.
 
-loop.model_error_pct is the larger of two comparisons of the phase-domain model with
-the settling run, both with the parameters measured above (line points, DAC gain,
-lag and kick, detector, samplers), the same band and preset code and the same gear
-and lock registers.
+loop.model_error_pct is the largest of four comparisons of the phase-domain model
+with the settling run: the large step, and the filter state, settling time and
+overshoot of the small step. All use the parameters measured above (line points, DAC
+gain, lag and kick, detector, samplers), the same band and preset code and the same
+gear and lock registers. Each part is printed, so you can see which one sets the
+figure.
 
 The large step is the recovery from the preset. The tap 8 error of each, one value
 an input cycle from the cycle where its detector leaves reset (the codes hold their
@@ -76,26 +78,46 @@ which removes the acquisition gear's dither. Its figure is
 small step, where e_0 is the settling run's mean error over its first four cycles
 from that point.
 
-The small step is compared word by word on the DAC codes, with the model started from
-the settling run's own logic state at the step. Where the tracking gear's residue
-happens to stand decides on which update the first code moves, so a model that
-reached the step by itself would measure that accident rather than the loop's
-response. The state is read from the run's logic waveform (settling.vcd) just before
-each clk4 edge (modelcompare.LogicState lists what is taken and why the rest does
-not act in the tracking gear). The model's line and detector run from the detector's
-release with the run's logic state put into the model's logic before every edge, so
-they see the run's codes and detector resets. After the last edge before the step the
-model's logic holds the run's state, its deserializer holds the word that the run's
-logic took on the next edge, D moves by STEP_TAU tau_v (LineState.move), and the
-model runs on by itself. The code of each clk4 word after the step is read in both
-and must agree with the logic waveform for the run, and the records are aligned at
-their first tracking update after the step, which for the run comes from its
-waveform's tracking phase. Its figure is 100 * max |c_model - c_run| / s over
-COMPARED_WORDS words from that update, where c are the codes as they stand (a held
-code that differs counts) and s is the step's size in codes, tau_v/2 over the line's
-gain at the lock code. A waveform that lacks a signal that the state needs, or ends
-before the first word after the step is known, fails the comparison. Both code
-sequences are printed side by side.
+The small step moves D by STEP_TAU tau_v. Half of tau_v stays inside the detector's
+linear range with the loop up to a code from lock when it lands (a code is about 0.3
+tau_v at ff), where a whole tau_v would reach a saturated word and a saturated DAC
+step. The step compares the tracking gear's whole state in codes,
+s = code + (residue - 512) / 1024, which the DAC code rounds, because a step of a few
+codes made one whole code worth 17 to 57% of it. The model starts from the settling
+run's own logic state at the step, since where the residue stands decides on which
+update the first code moves. The state is read from the run's logic waveform
+(settling.vcd) just before each clk4 edge (modelcompare.LogicState lists what is
+taken and why the rest does not act in the tracking gear). The model's line and
+detector run from the detector's release with the run's logic state put into the
+model's logic before every edge, so they see the run's codes and detector resets.
+After E0, the last clk4 edge before the step, the model's logic holds the run's
+state, its deserializer holds the word that the run's logic took on the next edge, D
+moves by the step (LineState.move), and the model runs on by itself. Both records
+hold s after E0 and after each of modelcompare.STATE_WORDS (48) words from it. Over
+these the run must stay in the tracking gear, and its codes must agree with the
+deck's DAC bits.
+
+The step's size d in codes is the step of D over the line's gain at the lock code,
+signed as the codes must move. The parts of the small step are defined as follows.
+
+- State: 100 * max |s_model - s_run| / |d| over the words.
+- Settling time: the time, in words from E0, from which s stays within 0.2 |d| of its
+  final state, the mean of s over the record's last 8 words (two tracking updates).
+  It is interpolated linearly between the words where s moves, so it is not a whole
+  number of updates. The part is 100 * |t_model - t_run| / t_run.
+- Overshoot: the furthest s goes past its final state in the direction of d, in
+  percent of |d|. The part is |o_model - o_run| in points of the step, because the
+  overshoot of a damped loop is near zero and its ratio means nothing.
+
+Each record's final state is its own, because the hold after lock is 16 words and the
+large step's tail still moves s when the small step lands, so d alone does not say
+where s ends. At the slow corners the tracking gear needs more than 48 words to
+settle (on the ss parameters that the tests keep, the model covers about 0.7 of the step in
+them), so there the
+settling time is the time to the state reached within the span. The comparison fails
+when the run's state never leaves the band or ends outside it, when the model's ends
+outside it, and when the waveform lacks a signal that the state needs or ends before
+the last compared word. Both records are printed side by side.
 """
 import re
 import subprocess
@@ -185,10 +207,10 @@ DESERIALIZER_LAG = 1
 HOLD_CASE_CYCLES = 20
 HOLD_CASE_SHARE = 0.5
 # Small step of D after the hold, in tau_v (line early), and the words the run goes on
-# for after it; the model comparison needs COMPARED_WORDS from the first update, which
-# falls within the first four words
+# for after it. The run goes one word past the compared words, because the logic's state
+# after a word is read just before the next clk4 edge.
 STEP_TAU = -0.5
-STEP_WORDS = 24
+STEP_WORDS = modelcompare.STATE_WORDS + 1
 # The step of D rises over about 40 ps (tanh width in ns)
 STEP_WIDTH_NS = 0.02
 LOCK_COUNT = 1
@@ -713,12 +735,13 @@ def main():
             error_pct = model_comparison(params, period, band, preset, settled,
                                          end=settled["t_lock"] + HOLD_CYCLES * period)
             words = step_words(data, run, period, settled, STEP_TAU * params.tau_v)
-            step_pct = small_step_comparison(params, period, fit, words, run.folder / "settling.vcd",
-                                             settled["release"])
-            print(f"model: large step {error_pct:.2f}%, small step {step_pct:.2f}%")
-            print(f"model_error_pct = {max(error_pct, step_pct):.2f}")
-            print("model_error_pct is the larger of the large step from the presets and the small "
-                  "step after the hold")
+            small = small_step_comparison(params, period, fit, words, run.folder / "settling.vcd",
+                                          settled["release"])
+            print(f"model: large step {error_pct:.2f}%; small step state {small.state_pct:.2f}%, settling time "
+                  f"{small.settling_pct:.2f}%, overshoot {small.overshoot_pct:.2f}%")
+            print(f"model_error_pct = {max(error_pct, small.figure):.2f}")
+            print("model_error_pct is the largest of the large step from the presets and the small step's "
+                  "filter state, settling time and overshoot after the hold")
         except measure.MeasureError as error:
             print(f"FAIL: no model comparison: {error}", flush=True)
             failures.append("model comparison")
@@ -1142,25 +1165,36 @@ def step_words(data, run, period, settled, step):
 
 
 def small_step_comparison(params, period, fit, words, vcd, release):
-    """The model against the settling run on the small step, word by word (see the docstring)."""
+    """The model against the settling run on the small step's filter state (see the docstring).
+
+    Returns the modelcompare.SmallStep.
+    """
     step = STEP_TAU * params.tau_v
-    step_codes = abs(step) / fit["gain_s"]
+    step_codes = step / fit["gain_s"]
     edges, states, at_step = modelcompare.step_states(vcd, release, words["time"])
     if abs(edges[at_step - 1] - words["edge"]) > period / 4:
         raise measure.MeasureError(f"the logic's last clk4 edge before the step is at "
                                    f"{edges[at_step - 1] * 1e9:.3f} ns, the deck's at {words['edge'] * 1e9:.3f} ns")
-    figure, run_words, model_words, run_update, model_update = modelcompare.small_step_error_pct(
-        params, period, states, at_step, words["before"], words["codes"], step, step_codes, 2 * STEP_WORDS)
     state = states[at_step]
-    print(f"small step: D {step * 1e12:+.2f} ps ({step_codes:.2f} codes at {fit['gain_s'] * 1e12:.3f} ps a code) "
+    print(f"small step: D {step * 1e12:+.2f} ps ({step_codes:+.2f} codes at {fit['gain_s'] * 1e12:.3f} ps a code) "
           f"at {words['time'] * 1e9:.2f} ns; the model starts from the settling run's logic after its clk4 edge "
           f"at {words['edge'] * 1e9:.3f} ns (DAC {state.dac}, residue {state.flops['residue']} of "
-          f"{GAIN_SCALE}, tracking phase {state.track_phase}); first update {run_update + 1} words "
-          f"after the step in the run, {model_update + 1} in the model", flush=True)
-    print("  word  run  model")
-    for index, (ours, theirs) in enumerate(zip(run_words, model_words)):
-        print(f"  {index:4d}  {ours:3d}  {theirs:5d}")
-    return figure
+          f"{GAIN_SCALE}, tracking phase {state.track_phase})", flush=True)
+    small = modelcompare.small_step_error_pct(params, period, states, at_step, [words["before"]] + words["codes"],
+                                              step, step_codes)
+
+    # Print both records and each part
+    print("  word  run state  model state  (codes)")
+    for index, (ours, theirs) in enumerate(zip(small.run, small.model)):
+        print(f"  {index:4d}  {ours:9.3f}  {theirs:11.3f}")
+    band = modelcompare.SETTLING_BAND * abs(step_codes)
+    for name, response in (("run", small.run_response), ("model", small.model_response)):
+        print(f"  {name}: final state {response.final:.3f}, within {band:.3f} codes of it from word "
+              f"{response.settling_words:.2f} ({response.settling_words * 4 * period * 1e9:.1f} ns), overshoot "
+              f"{response.overshoot_pct:.1f}% of the step")
+    print(f"small step: state {small.state_pct:.2f}%, settling time {small.settling_pct:.2f}%, overshoot "
+          f"{small.overshoot_pct:.2f} points of the step", flush=True)
+    return small
 
 
 def model_comparison(params, period, band, preset, settled, tracking=False,

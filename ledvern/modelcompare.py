@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model.compare import step_error_pct
-from model.logic import ACQUIRE, TRACK, Logic
+from model.logic import ACQUIRE, GAIN_SCALE, RESIDUE_HALF, TRACK, Logic
 from model.loop import Loop, preset_registers
 
 from . import vcd
@@ -70,10 +70,14 @@ def large_step_error_pct(params, period, band, preset, run_times, run_errors, tr
     return figure, means, lock_cycle
 
 
-# Words compared from the first tracking update after the small step (four updates)
-COMPARED_WORDS = 16
+# Small step: words compared from the last clk4 edge before it, the words that give each
+# record's final state (two tracking updates), and the settling band as a share of the step
+STATE_WORDS = 48
+FINAL_WORDS = 8
+SETTLING_BAND = 0.2
 # clk4 words from one tracking update to the next
 UPDATE_WORDS = 4
+
 
 # The logic's flops that the model's Logic carries from word to word, by their names in
 # ledvern_logic, and its register fields
@@ -135,6 +139,10 @@ class LogicState:
     def dac(self):
         return self.flops["dac"]
 
+    @property
+    def filter_state(self):
+        return filter_state(self.dac, self.flops["residue"])
+
 
 def logic_signals():
     """Names in the co-simulation's VCD of every signal that LogicState reads, and of clk4."""
@@ -195,16 +203,8 @@ def updates_next(logic):
     return logic.state == TRACK and logic.track_phase == UPDATE_WORDS - 1
 
 
-def first_update(states):
-    """Index of the first word after states[0] that ends in a tracking update."""
-    for index, state in enumerate(states):
-        if updates_next(state):
-            return index
-    raise MeasureError(f"the run made no tracking update in {len(states)} words after the step")
-
-
 def model_step_from_run(params, period, states, step, words):
-    """DAC codes of the model after a D step, started from the run's own logic.
+    """The model's logic after a D step, started from the run's own logic.
 
     states holds the run's logic in force at its detector's release and after each clk4
     edge from there to E1, the first edge after the step (the last two are after E0,
@@ -213,8 +213,7 @@ def model_step_from_run(params, period, states, step, words):
     they see the run's codes and detector resets. After E0 the model's logic holds the
     run's state, its deserializer holds the word that the run's logic took at E1 (its
     bits were decided before the step), D moves by step (LineState.move), and the model
-    runs on by itself. Returns the code after each of `words` words and the index of the
-    first word that ended in a tracking update.
+    runs on by itself. Returns the model's logic after each of `words` words.
     """
     if len(states) < 3:
         raise MeasureError("the run's logic is needed at its release, at the step and one edge later")
@@ -235,68 +234,160 @@ def model_step_from_run(params, period, states, step, words):
     at_step.put(loop.logic)
     loop.deserializer.hold(word)
     loop.line_state.move(drift=step)
-    codes, update = [], None
-    for index in range(words):
-        updating = updates_next(loop.logic)
+    after = []
+    for _ in range(words):
         loop.step()
-        codes.append(loop.logic.dac)
-        if update is None and updating:
-            update = index
-    if update is None:
-        raise MeasureError(f"the model made no tracking update in {words} words after the step")
-    return codes, update
+        after.append(LogicState.of(loop.logic))
+    return after
 
 
-def first_change(before, codes):
-    """Index of the first word whose code differs from the code at the step."""
-    for index, code in enumerate(codes):
-        if code != before:
-            return index
-    raise MeasureError(f"the DAC did not move from {before} in {len(codes)} words after the step")
+def filter_state(dac, residue):
+    """The tracking gear's whole state in codes, which the DAC code rounds.
 
-
-def step_codes_error_pct(run_before, run_codes, run_update, model_codes, model_update, step_codes,
-                         compared=COMPARED_WORDS):
-    """100 max |c_model - c_run| / step_codes over `compared` words from the first update.
-
-    Each record is the DAC code after every clk4 word from the step on, and each is aligned
-    at its own first tracking update after the step. The codes are compared as they stand,
-    so a held code that differs counts as well as a late or early move. The run's DAC must
-    move from run_before within the compared words. step_codes is the size of the step of
-    D in DAC codes at the lock code. Returns the figure and both aligned sequences.
+    The residue carries the part of a code that the updates have not yet moved, and it
+    starts each tracking run at RESIDUE_HALF, so the state is the code there.
     """
-    for name, codes in (("run", run_codes), ("model", model_codes)):
-        if any(isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 255
-               for code in codes):
-            raise MeasureError(f"the {name} record holds a value that is not a DAC code")
-    if not (np.isfinite(step_codes) and step_codes > 0):
-        raise MeasureError("the step's size in codes must be a positive number")
-    run_words = list(run_codes[run_update:run_update + compared])
-    model_words = list(model_codes[model_update:model_update + compared])
-    for name, words in (("run", run_words), ("model", model_words)):
-        if len(words) < compared:
-            raise MeasureError(f"the {name} record holds {len(words)} words from its first update "
-                               f"after the step, fewer than {compared}")
-    first_change(run_before, run_codes[:run_update + compared])
-    difference = np.abs(np.array(run_words) - np.array(model_words))
-    return float(100.0 * difference.max() / step_codes), run_words, model_words
+    return dac + (residue - RESIDUE_HALF) / GAIN_SCALE
 
 
-def small_step_error_pct(params, period, states, at_step, run_before, run_codes, step, step_codes, words):
+def sample_words(states):
+    """Words of a record where its filter state may move: the step's word, every word after
+    a tracking update and every word where the state changed."""
+    samples = [0]
+    for index in range(1, len(states)):
+        if updates_next(states[index - 1]) or states[index].filter_state != states[index - 1].filter_state:
+            samples.append(index)
+    return samples
+
+
+@dataclass
+class Response:
+    """One record's response to the small step, with its settling time in words from the last
+    clk4 edge before the step, or None where its state ends outside the band."""
+    final: float
+    settling_words: float
+    overshoot_pct: float
+
+
+def step_response(values, samples, step_codes):
+    """Final state, settling time and overshoot of one filter state record (see SmallStep).
+
+    values is the state in codes after each word from the last edge before the step (word 0),
+    samples the words where it may move (sample_words) and step_codes the step's signed size.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.size < FINAL_WORDS + 1:
+        raise MeasureError(f"a record of {values.size} words is too short for a final state over {FINAL_WORDS}")
+    final = float(values[-FINAL_WORDS:].mean())
+    samples = np.asarray(samples)
+    band = SETTLING_BAND * abs(step_codes)
+    distance = np.abs(values[samples] - final)
+    outside = np.flatnonzero(distance > band)
+
+    # Interpolate the last entry into the band between the samples around it
+    if not outside.size:
+        settling = 0.0
+    elif outside[-1] == samples.size - 1:
+        settling = None
+    else:
+        last = outside[-1]
+        near, far = distance[last + 1], distance[last]
+        settling = float(samples[last] + (samples[last + 1] - samples[last]) * (far - band) / (far - near))
+    overshoot = max(0.0, float(np.max((values - final) * np.sign(step_codes))))
+    return Response(final, settling, 100.0 * overshoot / abs(step_codes))
+
+
+@dataclass
+class SmallStep:
+    """The small step of a model against a run on the tracking gear's filter state.
+
+    Both records hold the state in codes after each word from the last clk4 edge before
+    the step. state_pct is 100 max |s_model - s_run| / |step_codes| over them. Each
+    record's final state is its mean over the last FINAL_WORDS words, its settling time
+    the word from which its state stays within SETTLING_BAND of the step from that final
+    state (interpolated between the words where the state moves), and its overshoot the
+    furthest its state goes past the final state in the step's direction, in percent of
+    the step. settling_pct is their settling times' difference in percent of the run's,
+    and overshoot_pct their overshoots' difference in percent of the step, since an
+    overshoot near zero gives no ratio. figure is the largest of the three.
+    """
+    run: list
+    model: list
+    step_codes: float
+    state_pct: float
+    run_response: Response
+    model_response: Response
+    settling_pct: float
+    overshoot_pct: float
+
+    @property
+    def figure(self):
+        return max(self.state_pct, self.settling_pct, self.overshoot_pct)
+
+
+def compare_states(run, run_samples, model, model_samples, step_codes, words=STATE_WORDS):
+    """SmallStep of two filter state records over `words` words from the last edge before the step.
+
+    run and model are the states in codes after each word from word 0, and *_samples the
+    words of each where the state may move. step_codes is the step's size in codes, signed
+    as the codes must move. Both states must end within the band, and the run's must
+    have left it, so that each settling time is a measurement.
+    """
+    if not (np.isfinite(step_codes) and step_codes != 0):
+        raise MeasureError("the step's size in codes must be a non-zero number")
+    records = []
+    for name, values, samples in (("run", run, run_samples), ("model", model, model_samples)):
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1 or values.size < words + 1:
+            raise MeasureError(f"the {name} record holds {values.size} words from the step, "
+                               f"fewer than {words + 1}")
+        if not np.all(np.isfinite(values)) or np.any(values < -0.5) or np.any(values > 255.5):
+            raise MeasureError(f"the {name} record holds a value that is not a filter state in codes")
+        samples = [index for index in samples if index <= words]
+        if not samples or samples[0] != 0 or list(samples) != sorted(set(samples)):
+            raise MeasureError(f"the {name} record's sample words must start at the step and increase")
+        records.append((values[:words + 1], samples))
+    (run, run_samples), (model, model_samples) = records
+
+    run_response = step_response(run, run_samples, step_codes)
+    model_response = step_response(model, model_samples, step_codes)
+    for name, response in (("run", run_response), ("model", model_response)):
+        if response.settling_words is None:
+            raise MeasureError(f"the {name}'s filter state is not within {SETTLING_BAND:.0%} of the step from its "
+                               f"final state at the end of {words} words, so it gives no settling time")
+    if run_response.settling_words <= 0:
+        raise MeasureError(f"the run's filter state stayed within {SETTLING_BAND:.0%} of the step from its final "
+                           "state, so the step moved it too little to give a settling time")
+    state_pct = float(100.0 * np.max(np.abs(model - run)) / abs(step_codes))
+    settling_pct = 100.0 * abs(model_response.settling_words - run_response.settling_words) \
+        / run_response.settling_words
+    overshoot_pct = abs(model_response.overshoot_pct - run_response.overshoot_pct)
+    return SmallStep(list(run), list(model), float(step_codes), state_pct, run_response, model_response,
+                     settling_pct, overshoot_pct)
+
+
+def small_step_error_pct(params, period, states, at_step, run_codes, step, step_codes, words=STATE_WORDS):
     """The small step of the model against a run, from the run's logic at the step.
 
     states are the run's logic states (run_logic_states) and states[at_step] the one after
-    E0, the last edge before the step. run_before is the run's code on the word from E0
-    and run_codes its code after each word from the step on; they must agree with the
-    states' codes. Returns the figure, both aligned sequences and both first updates.
+    E0, the last edge before the step. run_codes is the run's DAC code after E0 and after
+    each word from the step on, read from the analog deck; they must agree with the states.
+    The run must stay in the tracking gear over the compared words. step is the step of D
+    and step_codes its size in codes, signed as the codes must move. Returns a SmallStep.
     """
-    after = states[at_step:]
-    for index, code in enumerate([run_before] + list(run_codes[:len(after) - 1])):
-        if after[index].dac != code:
+    after = states[at_step:at_step + words + 1]
+    if len(after) < words + 1:
+        raise MeasureError(f"the run's logic holds {len(after) - 1} words after the step, fewer than {words}")
+    if len(run_codes) < len(after):
+        raise MeasureError(f"the run's deck gives {len(run_codes)} codes from the edge before the step, "
+                           f"fewer than {len(after)}")
+    for index, (state, code) in enumerate(zip(after, run_codes)):
+        if state.dac != code:
             raise MeasureError(f"the run's DAC code {code} on word {index} from the edge before the step "
-                               f"is not its logic's {after[index].dac}")
-    codes, model_update = model_step_from_run(params, period, states[:at_step + 2], step, words)
-    run_update = first_update(after)
-    figure, run_words, model_words = step_codes_error_pct(run_before, run_codes, run_update, codes,
-                                                          model_update, step_codes)
-    return figure, run_words, model_words, run_update, model_update
+                               f"is not its logic's {state.dac}")
+        if state.state != TRACK:
+            raise MeasureError(f"the run's logic left the tracking gear (state {state.state}) on word {index} "
+                               "from the edge before the step")
+    model = [states[at_step]] + model_step_from_run(params, period, states[:at_step + 2], step, words)
+    return compare_states([state.filter_state for state in after], sample_words(after),
+                          [state.filter_state for state in model], sample_words(model), step_codes, words)

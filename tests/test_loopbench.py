@@ -48,7 +48,7 @@ def test_case_codes_fail_outside_the_linear_range():
         loop.case_codes(FIT, 254, 0.0, 4 * PS)
 
 
-def settling_record(step_at, moves, step=-2 * PS, words=40, lock_at=10e-9):
+def settling_record(step_at, moves, step=-2 * PS, words=loop.STEP_WORDS, lock_at=10e-9):
     """A settling run's saved nodes: clk4 every four periods, the DAC moving at given clk4 edges."""
     time = np.arange(0.0, lock_at + (words + 24) * 4 * PERIOD, 5 * PS)
     clk4 = np.where((time % (4 * PERIOD)) < 2 * PERIOD, VDD, 0.0)

@@ -9,7 +9,7 @@ import pytest
 
 from ledvern import modelcompare
 from ledvern.measure import MeasureError
-from model.logic import TRACK
+from model.logic import ACQUIRE
 from model.loop import Loop, preset_registers
 from test_model import plausible, plausible_points
 from vcd_writer import logic_vcd, write_vcd
@@ -71,14 +71,15 @@ def test_short_or_garbled_run_fails():
         modelcompare.model_error_pct(times[::-1], np.ones(64) * PS, times, np.ones(64) * PS, PERIOD)
 
 
-# Small step after the hold, word by word on the DAC codes
+# Small step after the hold, on the tracking gear's filter state
 
 CASES = Path(__file__).resolve().parent / "cases"
+CORNERS = ("tt", "ss", "ff", "ss_cold")
 LOCK_COUNT = 1
 GEAR = 0x4E
 HOLD_WORDS = 16
 HOLD_CYCLES = 4 * HOLD_WORDS
-WORDS = 48
+WORDS = modelcompare.STATE_WORDS
 # The run's logic waveform: clk4 edges from FIRST_EDGE, the detector's release before the first
 # and the step a few tens of ps after the edge at the end of the hold, as in the settling run
 FIRST_EDGE = 1e-9
@@ -87,7 +88,7 @@ STEP_DELAY = 30 * PS
 
 
 def corner_setup(corner):
-    """Committed parameters of a corner, its lock period, band, preset and the step in codes."""
+    """Committed parameters of a corner, its lock period, band, preset, the step and its signed size in codes."""
     from model.line import Line
     from model.params import load
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -97,12 +98,13 @@ def corner_setup(corner):
     period = 1e-6 / json.loads(json.loads(path.read_text())["source"]["params"])["lock_mhz"]
     line = Line(params)
     band, lock_code, preset = loop.choose_band(line, period, params.tau_v)
+    # D falls as the code rises, so the codes follow a step of D with its own sign
     gain = line.delay(band, lock_code - 0.5) - line.delay(band, lock_code + 0.5)
     step = loop.STEP_TAU * params.tau_v
-    return params, period, band, preset, step, abs(step) / gain
+    return params, period, band, preset, step, step / gain
 
 
-def reference_run(params, period, band, preset, step, words=WORDS, max_words=600):
+def reference_run(params, period, band, preset, step, words=WORDS + 2, max_words=600):
     """The model's logic after every clk4 edge from the preset through lock, the hold and the small step.
 
     Returns the states (the first before any edge) and the index of the one at the step.
@@ -130,9 +132,8 @@ def small_step_from_vcd(folder, params, period, states, at_step, step, step_code
     step_time = FIRST_EDGE + (at_step - 1) * word + STEP_DELAY
     _, read, index = modelcompare.step_states(folder / "settling.vcd", RELEASE, step_time)
     assert index == at_step and read == states[:len(read)]
-    run_codes = [state.dac for state in states[at_step + 1:]][:24]
-    return modelcompare.small_step_error_pct(params, period, read, index, states[at_step].dac, run_codes,
-                                             step, step_codes, WORDS)
+    run_codes = [state.dac for state in states[at_step:]]
+    return modelcompare.small_step_error_pct(params, period, read, index, run_codes, step, step_codes)
 
 
 def large_step_pct(params, model_params, period, band, preset):
@@ -145,27 +146,31 @@ def large_step_pct(params, model_params, period, band, preset):
                                              False, LOCK_COUNT, GEAR)[0]
 
 
-def reported_pct(folder, params, model_params, corner_values):
-    """model_error_pct of model_params against params standing as the run: the larger of both steps."""
+def reported(folder, params, model_params, corner_values):
+    """model_error_pct of model_params against params standing as the run, with its large and small steps."""
     period, band, preset, step, step_codes = corner_values
     states, at_step = reference_run(params, period, band, preset, step)
-    small, run_words, model_words, _, _ = small_step_from_vcd(folder, model_params, period, states, at_step,
-                                                               step, step_codes)
+    small = small_step_from_vcd(folder, model_params, period, states, at_step, step, step_codes)
     large = large_step_pct(params, model_params, period, band, preset)
-    return max(large, small), large, small, run_words, model_words
+    return max(large, small.figure), large, small
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def parts(figure, large, small):
+    return (f"model_error_pct {figure:.1f}% (large step {large:.1f}%; small step state {small.state_pct:.1f}%, "
+            f"settling time {small.settling_pct:.1f}%, overshoot {small.overshoot_pct:.1f} points)")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 def test_right_model_against_itself_is_zero(corner, tmp_path):
     params, period, band, preset, step, step_codes = corner_setup(corner)
-    states, at_step = reference_run(params, period, band, preset, step)
-    codes = [state.dac for state in states[at_step:]]
-    print(f"{corner}: band {band}, preset {preset}, step {step * 1e12:+.2f} ps = {step_codes:.2f} codes, "
-          f"from DAC {codes[0]}: {codes[1:25]}")
-    figure, large, small, _, _ = reported_pct(tmp_path, params, params, (period, band, preset, step, step_codes))
-    assert figure == large == small == 0.0
-    # the step moves the DAC down, inside the tracking gear
-    assert min(codes) < codes[0] and all(state.state == TRACK for state in states[at_step:at_step + 24])
+    figure, large, small = reported(tmp_path, params, params, (period, band, preset, step, step_codes))
+    moved = small.run[-1] - small.run[0]
+    print(f"{corner}: band {band}, preset {preset}, step {step * 1e12:+.2f} ps = {step_codes:+.2f} codes; the state "
+          f"moves {moved:+.2f} codes in {WORDS} words, settles after {small.run_response.settling_words:.1f} words "
+          f"with {small.run_response.overshoot_pct:.1f}% overshoot; {parts(figure, large, small)}")
+    assert figure == large == small.figure == 0.0
+    # the state moves the step's way by a third of the step at least
+    assert moved * np.sign(step_codes) > 0.3 * abs(step_codes)
 
 
 def wrong_model(params, name):
@@ -179,12 +184,16 @@ def wrong_model(params, name):
     raise ValueError(name)
 
 
+WRONG_MODELS = ("detector gain doubled", "1 ps detector offset", "DAC lag tripled")
+
 # Wrong models that model_error_pct does not catch, with their figures
 MISSES = {
-    ("ss", "DAC lag tripled"): "ss: model_error_pct 17.0% (large step 8.1%, small step 17.0%); the tripled lag "
-                               "moves one code of the small step, which is 17% there",
-    ("ss", "1 ps detector offset"): "ss: model_error_pct 17.0% (large step 14.3%, small step 17.0%); a code of "
-                                    "the small step is 17% there",
+    ("ss", "DAC lag tripled"): "ss: model_error_pct 8.1% (large step 8.1%; small step state 0.7%, settling time "
+                               "0.4%, overshoot 0.0 points); the tracking gear moves a code every few updates, so "
+                               "a lag of 6.0 ns in place of 2.0 ns moves its state by under 1% of the step",
+    ("ss_cold", "DAC lag tripled"): "ss_cold: model_error_pct 6.1% (large step 6.1%; small step state 1.6%, "
+                                    "settling time 0.4%, overshoot 0.2 points); a lag of 2.2 ns in place of 0.7 ns "
+                                    "moves the tracking gear's state by under 2% of the step",
 }
 
 
@@ -194,84 +203,120 @@ def listed(corner, name):
     return pytest.param(corner, name)
 
 
-@pytest.mark.parametrize("corner, name", [listed(corner, name) for name in ("detector gain doubled",
-                                                                            "1 ps detector offset")
-                                          for corner in ("tt", "ss", "ff")])
+@pytest.mark.parametrize("corner, name", [listed(corner, name) for name in WRONG_MODELS for corner in CORNERS])
 def test_reported_figure_fails_a_wrong_model(corner, name, tmp_path):
     # Deliberate test model: the right model stands as the run, and the wrong one gets its logic at the step
     params, period, band, preset, step, step_codes = corner_setup(corner)
-    figure, large, small, run_words, model_words = reported_pct(
-        tmp_path, params, wrong_model(params, name), (period, band, preset, step, step_codes))
-    print(f"{corner}, {name}: model_error_pct {figure:.1f}% (large step {large:.1f}%, small step {small:.1f}%)"
-          f"\n  run   {run_words}\n  model {model_words}")
+    figure, large, small = reported(tmp_path, params, wrong_model(params, name),
+                                    (period, band, preset, step, step_codes))
+    print(f"{corner}, {name}: {parts(figure, large, small)}")
     assert figure > 20.0
 
 
-def dac_codes_from_preset(params, period, band, preset, words=WORDS):
-    """DAC code after every clk4 word from the preset, in the settling run's gear."""
-    loop = Loop(params, period, preset_registers(band, preset, False, registers={4: LOCK_COUNT, 5: GEAR}))
-    codes = []
-    for _ in range(words):
-        loop.step()
-        codes.append(loop.logic.dac)
-    return codes
+# A run and a model with updates on words 1, 5, 9 ... and the codes falling by a 4-code step
+STEP_CODES = -4.0
+UPDATES = list(range(1, WORDS + 1, 4))
 
 
-@pytest.mark.parametrize("corner, name", [listed(corner, "DAC lag tripled") for corner in ("tt", "ss", "ff")])
-def test_dac_lag_tripled(corner, name, tmp_path):
-    # Deliberate test model: the DAC lag tripled; where it moves any DAC code of either step,
-    # model_error_pct must exceed 20%
-    params, period, band, preset, step, step_codes = corner_setup(corner)
-    wrong = wrong_model(params, name)
-    figure, large, small, run_words, model_words = reported_pct(tmp_path, params, wrong,
-                                                                (period, band, preset, step, step_codes))
-    small_moves = run_words != model_words
-    large_moves = dac_codes_from_preset(params, period, band, preset) != dac_codes_from_preset(wrong, period, band,
-                                                                                               preset)
-    print(f"{corner}: a tripled DAC lag moves {'a' if small_moves else 'no'} code of the small step and "
-          f"{'a' if large_moves else 'no'} code of the large step; model_error_pct {figure:.1f}% (large step "
-          f"{large:.1f}%, small step {small:.1f}%)")
-    if small_moves or large_moves:
-        assert figure > 20.0
-    else:
-        assert small == 0.0
+def record(moves):
+    """Filter state after each word from 100.0, moved to each given value on the given update word."""
+    values = np.full(WORDS + 1, 100.0)
+    for word, value in moves.items():
+        values[word:] = value
+    return values
 
 
-def test_small_step_known_answer_and_both_orders():
-    # updates fall on words 1, 5, 9 ... in both records
-    run = [100, 99, 99, 99, 99, 98, 98, 98, 98, 97] + [97] * 10
-    model = [100, 99, 99, 99, 99, 99, 99, 99, 99, 97] + [97] * 10
-    figure, run_words, model_words = modelcompare.step_codes_error_pct(100, run, 1, model, 1, 2.0, compared=16)
-    assert figure == pytest.approx(50.0)
-    assert run_words[:5] == [99, 99, 99, 99, 98] and model_words[4] == 99
-    swapped, _, _ = modelcompare.step_codes_error_pct(100, model, 1, run, 1, 2.0, compared=16)
-    assert swapped == pytest.approx(50.0)
-    # two codes apart is twice the figure
-    further = [100, 99, 99, 99, 99, 98, 98, 98, 98, 95] + [95] * 10
-    assert modelcompare.step_codes_error_pct(100, run, 1, further, 1, 2.0, compared=16)[0] == pytest.approx(100.0)
+RUN = record({1: 99.0, 5: 98.0, 9: 97.0, 13: 96.0})
+# faster, with half a code of overshoot
+MODEL = record({1: 99.0, 5: 97.0, 9: 95.5, 13: 96.0})
 
 
-def test_small_step_aligns_each_record_at_its_own_update():
-    # the same response one update later reads one code apart when both are aligned at word 2,
-    # and agrees when the model is aligned at its own update on word 6
-    run = [120] * 6 + [121] * 14
-    model = [120] * 10 + [121] * 10
-    assert modelcompare.step_codes_error_pct(120, run, 2, model, 2, 4.0, compared=12)[0] == pytest.approx(25.0)
-    assert modelcompare.step_codes_error_pct(120, run, 2, model, 6, 4.0, compared=12)[0] == 0.0
+SAMPLES = [0] + UPDATES
 
 
-@pytest.mark.parametrize("run, model, step_codes", [
-    ([100] * 20, [99] * 20, 2.0),                      # the run never moves
-    ([100, 99] + [99] * 4, [99] * 20, 2.0),            # too short after the first update
-    ([100, 99.5] + [99] * 18, [99] * 20, 2.0),         # not a code
-    ([100, 300] + [99] * 18, [99] * 20, 2.0),          # outside the DAC
-    ([100, 99] + [99] * 18, [99] * 5, 2.0),            # model too short
-    ([100, 99] + [99] * 18, [99] * 20, 0.0),           # no step
-    ([100, 99] + [99] * 18, [99] * 20, float("nan")),
+def test_step_response_known_answer():
+    # final 96; band 0.8 code; the run last stands 1 code off on word 9 and 0 on word 13
+    response = modelcompare.step_response(RUN, SAMPLES, STEP_CODES)
+    assert response.final == 96.0 and response.overshoot_pct == 0.0
+    assert abs(response.settling_words - (9 + 4 * (1 - 0.8) / 1)) < 1e-9
+    # the model leaves 1 code on word 5, stands 0.5 past the final state on word 9
+    response = modelcompare.step_response(MODEL, SAMPLES, STEP_CODES)
+    assert abs(response.settling_words - (5 + 4 * (1 - 0.8) / 0.5)) < 1e-9
+    assert abs(response.overshoot_pct - 12.5) < 1e-9
+    # with the step's sign swapped the start counts as overshoot
+    assert modelcompare.step_response(RUN, SAMPLES, -STEP_CODES).overshoot_pct == 100.0
+
+
+def test_small_step_known_answer_in_both_orders():
+    small = modelcompare.compare_states(RUN, SAMPLES, MODEL, SAMPLES, STEP_CODES)
+    assert abs(small.state_pct - 37.5) < 1e-9
+    assert abs(small.settling_pct - 100 * (9.8 - 6.6) / 9.8) < 1e-9
+    assert abs(small.overshoot_pct - 12.5) < 1e-9
+    assert small.figure == small.state_pct
+    # swapped, the settling time is taken relative to the other record
+    swapped = modelcompare.compare_states(MODEL, SAMPLES, RUN, SAMPLES, STEP_CODES)
+    assert abs(swapped.state_pct - 37.5) < 1e-9 and abs(swapped.overshoot_pct - 12.5) < 1e-9
+    assert abs(swapped.settling_pct - 100 * (9.8 - 6.6) / 6.6) < 1e-9
+    assert swapped.figure == swapped.settling_pct
+    # a step twice the size halves the state's part
+    assert abs(modelcompare.compare_states(RUN, SAMPLES, MODEL, SAMPLES, 2 * STEP_CODES).state_pct
+               - 18.75) < 1e-9
+
+
+def test_small_step_figure_is_the_largest_part():
+    # two codes apart on word 9, with a code of overshoot: the state sets the figure
+    deep = record({1: 99.0, 5: 98.0, 9: 95.0, 13: 96.0})
+    small = modelcompare.compare_states(RUN, SAMPLES, deep, SAMPLES, STEP_CODES)
+    assert abs(small.overshoot_pct - 25.0) < 1e-9 and abs(small.state_pct - 50.0) < 1e-9
+    assert small.settling_pct == 0.0 and small.figure == small.state_pct
+    # the largest state difference is found on whichever word it falls, in either order
+    for first, second in ((RUN, deep), (deep, RUN)):
+        assert abs(modelcompare.compare_states(first, SAMPLES, second, SAMPLES, STEP_CODES).state_pct - 50.0) < 1e-9
+    # a model that lingers 0.9 code off on word 13: the settling time sets the figure
+    slow = record({1: 99.0, 5: 98.0, 9: 97.0, 13: 96.9, 17: 96.5, 21: 96.0})
+    small = modelcompare.compare_states(RUN, SAMPLES, slow, SAMPLES, STEP_CODES)
+    assert abs(small.model_response.settling_words - (13 + 4 * 0.1 / 0.4)) < 1e-9
+    assert abs(small.state_pct - 22.5) < 1e-9 and small.overshoot_pct == 0.0
+    assert abs(small.settling_pct - 100 * (14.0 - 9.8) / 9.8) < 1e-9 and small.figure == small.settling_pct
+
+
+def test_settling_is_interpolated_between_updates():
+    # entering the band from 0.9 code rather than 1 code off settles 0.36 word earlier, not a whole update
+    nearer = record({1: 99.0, 5: 98.0, 9: 96.9, 13: 96.0})
+    response = modelcompare.step_response(nearer, SAMPLES, STEP_CODES)
+    assert abs(response.settling_words - (9 + 4 * 0.1 / 0.9)) < 1e-9
+
+
+@pytest.mark.parametrize("run, model, step_codes, message", [
+    (RUN[:WORDS], MODEL, STEP_CODES, "fewer than"),                      # run too short
+    (RUN, MODEL[:20], STEP_CODES, "fewer than"),                         # model too short
+    (np.where(np.arange(WORDS + 1) == 7, np.nan, RUN), MODEL, STEP_CODES, "not a filter state"),
+    (RUN + 200.0, MODEL, STEP_CODES, "not a filter state"),              # outside the DAC
+    (RUN, MODEL, 0.0, "non-zero"),                                       # no step
+    (RUN, MODEL, float("nan"), "non-zero"),
+    (np.full(WORDS + 1, 100.0), MODEL, STEP_CODES, "too little"),        # the run never moves
+    (record({1: 99.0, 45: 95.0}), MODEL, STEP_CODES, "run's filter state is not within"),  # still moving at the end
+    (RUN, record({1: 99.0, 45: 95.0}), STEP_CODES, "model's filter state is not within"),
 ])
-def test_small_step_garbled_or_short_input_fails(run, model, step_codes):
-    with pytest.raises(MeasureError):
-        modelcompare.step_codes_error_pct(100, run, 0, model, 0, step_codes)
+def test_small_step_garbled_short_or_unsettled_input_fails(run, model, step_codes, message):
+    with pytest.raises(MeasureError, match=message):
+        modelcompare.compare_states(run, SAMPLES, model, SAMPLES, step_codes)
+
+
+def test_sample_words_that_do_not_start_at_the_step_fail():
+    with pytest.raises(MeasureError, match="start at the step"):
+        modelcompare.compare_states(RUN, UPDATES, MODEL, SAMPLES, STEP_CODES)
+    with pytest.raises(MeasureError, match="start at the step"):
+        modelcompare.compare_states(RUN, SAMPLES, MODEL, [0] + UPDATES[::-1], STEP_CODES)
+
+
+def test_filter_state_is_code_and_residue():
+    # the reset residue stands at the code, and a carry moves the state by a 1024th of a code
+    assert modelcompare.filter_state(140, 512) == 140.0
+    assert modelcompare.filter_state(140, 0) == 139.5
+    assert modelcompare.filter_state(139, 1023) == 139.5 - 1 / 1024
+    state = modelcompare.LogicState({"dac": 77, "residue": 768}, {})
+    assert state.filter_state == 77.25
 
 
 # The run's logic state from its VCD
@@ -355,27 +400,46 @@ def test_vcd_that_ends_before_the_step_fails_the_comparison(tmp_path):
     assert index == at_step and len(read) == at_step + 2
 
 
-def test_run_codes_that_disagree_with_the_logic_fail(tmp_path):
+def test_run_codes_that_disagree_with_the_logic_fail():
     params, period, step, step_codes, states, at_step = tt_reference()
-    codes = [state.dac for state in states[at_step + 1:]][:24]
-    codes[5] += 1
+    codes = [state.dac for state in states[at_step:]]
+    codes[6] += 1
     with pytest.raises(MeasureError, match="word 6"):
-        modelcompare.small_step_error_pct(params, period, states, at_step, states[at_step].dac, codes, step,
-                                          step_codes, WORDS)
+        modelcompare.small_step_error_pct(params, period, states, at_step, codes, step, step_codes)
 
 
-def test_the_handed_residue_decides_the_first_move():
-    # the right model given the run's state reproduces it; given a residue half a code away it
-    # moves on another update
+def test_a_run_that_leaves_the_tracking_gear_fails():
     params, period, step, step_codes, states, at_step = tt_reference()
-    run_codes = [state.dac for state in states[at_step + 1:]]
-    codes, update = modelcompare.model_step_from_run(params, period, states[:at_step + 2], step, WORDS)
-    assert codes == run_codes and update == modelcompare.first_update(states[at_step:])
+    states = [modelcompare.LogicState(dict(state.flops), state.registers) for state in states]
+    states[at_step + 30].flops["state"] = ACQUIRE
+    with pytest.raises(MeasureError, match="left the tracking gear .* word 30"):
+        modelcompare.small_step_error_pct(params, period, states, at_step, [state.dac for state in states[at_step:]],
+                                          step, step_codes)
+
+
+def test_a_run_that_ends_before_the_last_compared_word_fails(tmp_path):
+    params, period, step, step_codes, states, at_step = tt_reference()
+    # the dump closes the state after word 40 only
+    logic_vcd(tmp_path / "settling.vcd", states[:at_step + 41], FIRST_EDGE, 4 * period)
+    _, read, index = modelcompare.step_states(tmp_path / "settling.vcd", RELEASE,
+                                              FIRST_EDGE + (at_step - 1) * 4 * period + STEP_DELAY)
+    with pytest.raises(MeasureError, match=f"40 words after the step, fewer than {WORDS}"):
+        modelcompare.small_step_error_pct(params, period, read, index, [state.dac for state in read[index:]],
+                                          step, step_codes)
+
+
+def test_the_handed_residue_decides_the_response():
+    # the right model given the run's state reproduces it; given a residue half a code away it does not
+    params, period, step, step_codes, states, at_step = tt_reference()
+    run_states = [state.filter_state for state in states[at_step + 1:at_step + 1 + WORDS]]
+    model = modelcompare.model_step_from_run(params, period, states[:at_step + 2], step, WORDS)
+    assert [state.filter_state for state in model] == run_states
     shifted = [modelcompare.LogicState(dict(state.flops), state.registers) for state in states[:at_step + 2]]
     shifted[-2].flops["residue"] = (shifted[-2].flops["residue"] + 512) % 1024
-    moved, _ = modelcompare.model_step_from_run(params, period, shifted, step, WORDS)
-    print(f"run    {run_codes[:20]}\nshifted {moved[:20]}")
-    assert moved != run_codes
+    moved = [state.filter_state for state in modelcompare.model_step_from_run(params, period, shifted, step, WORDS)]
+    print(f"run     {[round(value, 3) for value in run_states[:20:4]]}\n"
+          f"shifted {[round(value, 3) for value in moved[:20:4]]}")
+    assert moved != run_states
 
 
 def test_taken_word_from_the_history():
