@@ -105,8 +105,8 @@ signed as the codes must move. The parts of the small step are defined as follow
   final state, the mean of s over the record's last 8 words (two tracking updates).
   It is interpolated linearly between the words where s moves, so it is not a whole
   number of updates. The part is 100 * |t_model - t_run| / t_run.
-- Overshoot: the furthest s goes past its final state in the direction of d, in
-  percent of |d|. The part is |o_model - o_run| in points of the step, because the
+- Overshoot: the furthest s goes past its final state in the direction of d before
+  its last 8 words, in percent of |d|. The part is |o_model - o_run| in points of the step, because the
   overshoot of a damped loop is near zero and its ratio means nothing.
 
 Each record's final state is its own, because the hold after lock is 16 words and the
@@ -738,7 +738,7 @@ def main():
             small = small_step_comparison(params, period, fit, words, run.folder / "settling.vcd",
                                           settled["release"])
             print(f"model: large step {error_pct:.2f}%; small step state {small.state_pct:.2f}%, settling time "
-                  f"{small.settling_pct:.2f}%, overshoot {small.overshoot_pct:.2f}%")
+                  f"{small.settling_pct:.2f}%, overshoot {small.overshoot_pct:.2f} points")
             print(f"model_error_pct = {max(error_pct, small.figure):.2f}")
             print("model_error_pct is the largest of the large step from the presets and the small step's "
                   "filter state, settling time and overshoot after the hold")

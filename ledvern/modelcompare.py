@@ -293,7 +293,8 @@ def step_response(values, samples, step_codes):
         last = outside[-1]
         near, far = distance[last + 1], distance[last]
         settling = float(samples[last] + (samples[last + 1] - samples[last]) * (far - band) / (far - near))
-    overshoot = max(0.0, float(np.max((values - final) * np.sign(step_codes))))
+    # Take the overshoot ahead of the final words, or a record still on its way reads half its last update
+    overshoot = max(0.0, float(np.max((values[:-FINAL_WORDS] - final) * np.sign(step_codes))))
     return Response(final, settling, 100.0 * overshoot / abs(step_codes))
 
 
@@ -306,8 +307,8 @@ class SmallStep:
     record's final state is its mean over the last FINAL_WORDS words, its settling time
     the word from which its state stays within SETTLING_BAND of the step from that final
     state (interpolated between the words where the state moves), and its overshoot the
-    furthest its state goes past the final state in the step's direction, in percent of
-    the step. settling_pct is their settling times' difference in percent of the run's,
+    furthest its state goes past the final state in the step's direction ahead of those
+    last words, in percent of the step. settling_pct is their settling times' difference in percent of the run's,
     and overshoot_pct their overshoots' difference in percent of the step, since an
     overshoot near zero gives no ratio. figure is the largest of the three.
     """

@@ -192,7 +192,7 @@ MISSES = {
                                "0.4%, overshoot 0.0 points); the tracking gear moves a code every few updates, so "
                                "a lag of 6.0 ns in place of 2.0 ns moves its state by under 1% of the step",
     ("ss_cold", "DAC lag tripled"): "ss_cold: model_error_pct 6.1% (large step 6.1%; small step state 1.6%, "
-                                    "settling time 0.4%, overshoot 0.2 points); a lag of 2.2 ns in place of 0.7 ns "
+                                    "settling time 0.4%, overshoot 0.0 points); a lag of 2.2 ns in place of 0.7 ns "
                                     "moves the tracking gear's state by under 2% of the step",
 }
 
@@ -285,6 +285,13 @@ def test_settling_is_interpolated_between_updates():
     nearer = record({1: 99.0, 5: 98.0, 9: 96.9, 13: 96.0})
     response = modelcompare.step_response(nearer, SAMPLES, STEP_CODES)
     assert abs(response.settling_words - (9 + 4 * 0.1 / 0.9)) < 1e-9
+
+
+def test_a_record_still_on_its_way_reads_no_overshoot():
+    # a state falling 0.08 code an update is past the mean of its last two updates by 0.04 code
+    ramp = record({word: 99.0 - 0.08 * index for index, word in enumerate(UPDATES)})
+    response = modelcompare.step_response(ramp, SAMPLES, STEP_CODES)
+    assert ramp[-1] < response.final and response.overshoot_pct == 0.0
 
 
 @pytest.mark.parametrize("run, model, step_codes, message", [
