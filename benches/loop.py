@@ -106,18 +106,19 @@ signed as the codes must move. The parts of the small step are defined as follow
   It is interpolated linearly between the words where s moves, so it is not a whole
   number of updates. The part is 100 * |t_model - t_run| / t_run.
 - Overshoot: the furthest s goes past its final state in the direction of d before
-  its last 8 words, in percent of |d|. The part is |o_model - o_run| in points of the step, because the
-  overshoot of a damped loop is near zero and its ratio means nothing.
+  its last 8 words, in percent of |d|. The part is |o_model - o_run| in points of
+  the step, because the overshoot of a damped loop is near zero and its ratio means
+  nothing.
 
 Each record's final state is its own, because the hold after lock is 16 words and the
 large step's tail still moves s when the small step lands, so d alone does not say
 where s ends. At the slow corners the tracking gear needs more than 48 words to
-settle (on the ss parameters that the tests keep, the model covers about 0.7 of the step in
-them), so there the
-settling time is the time to the state reached within the span. The comparison fails
-when the run's state never leaves the band or ends outside it, when the model's ends
-outside it, and when the waveform lacks a signal that the state needs or ends before
-the last compared word. Both records are printed side by side.
+settle (on the ss parameters kept for the tests, the model covers about 0.7 of the
+step in them), so there the settling time is the time to the state reached within
+the span. The comparison fails when the run's state never leaves the band or ends
+outside it, when the model's ends outside it, and when the waveform lacks a signal
+that the state needs or ends before the last compared word. Both records are printed
+side by side.
 """
 import re
 import subprocess
@@ -207,10 +208,9 @@ DESERIALIZER_LAG = 1
 HOLD_CASE_CYCLES = 20
 HOLD_CASE_SHARE = 0.5
 # Small step of D after the hold, in tau_v (line early), and the words the run goes on
-# for after it. The run goes one word past the compared words, because the logic's state
-# after a word is read just before the next clk4 edge.
+# for after it, which the model comparison reads whole
 STEP_TAU = -0.5
-STEP_WORDS = modelcompare.STATE_WORDS + 1
+STEP_WORDS = modelcompare.STATE_WORDS
 # The step of D rises over about 40 ps (tanh width in ns)
 STEP_WIDTH_NS = 0.02
 LOCK_COUNT = 1

@@ -1117,7 +1117,7 @@ code (17.0%) on the committed parameters. The comparison now reads the tracking 
 whole state, the code plus its residue over 1024, from the run's VCD, over 48 words from
 the last clk4 edge before the step, and adds the settling time and overshoot of that
 state. On the tt settling run of commit f47e2d8, which went on 24 words after the step,
-the first 23 words give 5.57% on the state, 4.87% on the settling time and 0.00 points
+those 24 words give 6.76% on the state, 5.61% on the settling time and 0.00 points
 on the overshoot, read with the bench's functions on that run's folder, while its large
 step's 32.54% still sets model_error_pct. A tripled DAC lag still reads under 20% at ss (8.1%) and ss_cold
 (6.1%) on the committed parameters, because the tracking gear moves a code only every

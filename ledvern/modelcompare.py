@@ -308,9 +308,10 @@ class SmallStep:
     the word from which its state stays within SETTLING_BAND of the step from that final
     state (interpolated between the words where the state moves), and its overshoot the
     furthest its state goes past the final state in the step's direction ahead of those
-    last words, in percent of the step. settling_pct is their settling times' difference in percent of the run's,
-    and overshoot_pct their overshoots' difference in percent of the step, since an
-    overshoot near zero gives no ratio. figure is the largest of the three.
+    last words, in percent of the step. settling_pct is their settling times' difference
+    in percent of the run's, and overshoot_pct their overshoots' difference in percent of
+    the step, since an overshoot near zero gives no ratio. figure is the largest of the
+    three.
     """
     run: list
     model: list
