@@ -1109,16 +1109,17 @@ Small step of the model comparison read on whole DAC codes
 ----------------------------------------------------------
 
 The small step of -tau_v/2 moves the loop by 1.7 to 5.9 codes, and its comparison took
-the largest difference of whole DAC codes over the step. One code was then 17 to 57% of
-the step, so the recorded small-step figures of 32.54% at tt, 57.35% at ff and 17.48% at
-ss_cold were each one code, and no model could pass at ff (loop bench, commits 0cd0e89
-and c7ddb51). A 1 ps detector offset and a tripled DAC lag at ss also read exactly one
-code (17.0%) on the committed parameters. The comparison now reads the tracking gear's
-whole state, the code plus its residue over 1024, from the run's VCD, over 48 words from
-the last clk4 edge before the step, and adds the settling time and overshoot of that
-state. On the tt settling run of commit f47e2d8, which went on 24 words after the step,
-those 24 words give 6.76% on the state, 5.61% on the settling time and 0.00 points
-on the overshoot, read with the bench's functions on that run's folder, while its large
-step's 32.54% still sets model_error_pct. A tripled DAC lag still reads under 20% at ss (8.1%) and ss_cold
-(6.1%) on the committed parameters, because the tracking gear moves a code only every
-few updates and the lag hardly changes its state, so these remain listed misses.
+the largest difference of whole DAC codes over the step, so one code was 17 to 57% of the
+step. On the committed parameters a 1 ps detector offset and a tripled DAC lag at ss each
+read exactly one code (17.0%). The comparison now reads the tracking gear's whole state,
+the code plus its residue over 1024, from the run's VCD, over 48 words from the last clk4
+edge before the step, and adds the settling time and overshoot of that state. The tt
+settling run of commit f47e2d8 went on 24 words after the step. Its log gives 32.54% on
+the large step and 0.00% on the small step read on codes, so the 32.54% recorded at tt
+(loop bench, commit 0cd0e89) equals this run's large step, not a code of its small
+step. Read with the
+new comparison on that run's folder, its 24 words give 6.76% on the state, 5.61% on the
+settling time and 0.00 points on the overshoot. A tripled DAC lag still reads under 20%
+at ss (8.1%) and ss_cold (6.1%) on the committed parameters, because the tracking gear
+moves a code only every few updates and the lag hardly changes its state, so these
+remain listed misses.
