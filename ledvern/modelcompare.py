@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model.compare import step_error_pct
+from model.deserializer import BITS
 from model.logic import ACQUIRE, GAIN_SCALE, RESIDUE_HALF, TRACK, Logic
 from model.loop import Loop, preset_registers
 
@@ -13,13 +14,22 @@ from .measure import MeasureError, window_means
 # One tracking update: averages the acquisition gear's one-code dither out of both records
 WINDOW_CYCLES = 16
 
+# The co-simulation wrapper hands the logic to clk4 on a falling edge, so the settling run's
+# detector leaves reset half a word, two input periods, ahead of the logic's first rising edge
+RELEASE_LEAD_CYCLES = 2
 
-def model_errors(params, period, band, preset, span, tracking=False, lock_count=4, gear=None):
-    """The model's D - T every input cycle from its first clk4 cycle at the preset codes.
 
-    gear is a gear register word, or None for its reset value. Returns (times from that
-    cycle, errors, input cycles to lock or None).
+def model_errors(params, period, band, preset, span, tracking=False, lock_count=4, gear=None,
+                 released=BITS):
+    """The model's D - T every input cycle from the detector's release at the preset codes.
+
+    gear is a gear register word, or None for its reset value. released is the number of
+    input cycles of the model's first clk4 word that follow the release; the detector is held
+    in reset over the ones before. Returns (times from the release, errors, input cycles to
+    lock or None).
     """
+    if not 1 <= released <= BITS:
+        raise MeasureError(f"the release must leave 1 to {BITS} cycles of the first word, not {released}")
     written = {4: lock_count}
     if gear is not None:
         written[5] = gear
@@ -30,7 +40,11 @@ def model_errors(params, period, band, preset, span, tracking=False, lock_count=
         if loop.cycle > 200:
             raise MeasureError("the model did not reach its start gear in 200 clk4 cycles")
         loop.step()
-    errors, lock_cycle = [], None
+
+    # Release the detector inside the first word
+    loop.step(held=BITS - released)
+    errors = loop.errors[BITS - released:]
+    lock_cycle = len(errors) if loop.logic.lock else None
     while len(errors) * period < span:
         loop.step()
         errors += loop.errors
@@ -40,10 +54,25 @@ def model_errors(params, period, band, preset, span, tracking=False, lock_count=
     return times, np.array(errors), lock_cycle
 
 
+def released_cycles(run_times, period):
+    """Input cycles of the run's first clk4 word that follow its detector's release.
+
+    The word takes every tap 8 edge up to half a period past the logic's first rising edge,
+    because an edge arriving that soon was launched before the code moved.
+    """
+    run_times = np.asarray(run_times, dtype=float)
+    if run_times.ndim != 1 or not run_times.size or not np.all(np.isfinite(run_times)) or run_times[0] < 0:
+        raise MeasureError("the run's tap 8 edges must be finite times from its release")
+    count = int(np.count_nonzero(run_times < (RELEASE_LEAD_CYCLES + 0.5) * period))
+    if not 1 <= count <= BITS:
+        raise MeasureError(f"the run holds {count} tap 8 edges before its first update, not 1 to {BITS}")
+    return count
+
+
 def model_error_pct(run_times, run_errors, model_times, model_errors_, period):
     """100 max |e_model - e_run| / |e_0| over 16-cycle window means.
 
-    Both records run from the first cycle at the preset codes. e_0 is the run's
+    Both records run from the detector's release at the preset codes. e_0 is the run's
     mean error over its first four cycles.
     """
     run_errors = np.asarray(run_errors, dtype=float)
@@ -61,11 +90,14 @@ def large_step_error_pct(params, period, band, preset, run_times, run_errors, tr
                          gear=None):
     """The large step: the model from the run's preset codes against the run's errors.
 
-    run_times run from the run's first cycle at the preset codes. Returns the figure, the
-    window means of model_error_pct and the model's input cycles to lock (or None).
+    run_times run from the run's detector release at the preset codes, and the model is
+    released as many cycles ahead of its first clk4 edge (released_cycles). Returns the
+    figure, the window means of model_error_pct and the model's input cycles to lock (or
+    None).
     """
+    released = released_cycles(run_times, period)
     times, errors, lock_cycle = model_errors(params, period, band, preset, run_times[-1], tracking,
-                                             lock_count, gear)
+                                             lock_count, gear, released)
     figure, means = model_error_pct(run_times, run_errors, times, errors, period)
     return figure, means, lock_cycle
 

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .deserializer import BITS, Deserializer
+from .deserializer import BITS, pack, unpack
 from .detector import Detector, paired_difference
 from .line import Line, LineState
 from .logic import STANDBY, TRACK, Logic
@@ -12,9 +12,47 @@ from .samplers import pattern
 SETTLE_TOLERANCE = 5e-12
 RESET_BAND_STEP = 96
 
+# ldv_des4 hands the logic, at each clk4 edge, the four decisions before the newest
+# comparator clock, and the code set on that edge first reaches the tap 8 edge after
+# next. A step here ends with the last tap 8 edge launched before the code moves, so
+# the word taken at its edge holds the last two decisions of the step before and the
+# first two of its own.
+HELD_DECISIONS = 2
+
 
 class LoopError(RuntimeError):
     pass
+
+
+class Handover:
+    """The word that the logic reads on each clk4 edge, from the decisions of each step.
+
+    The newest `held` decisions of a step go into the next word. The ones carried into
+    the first word alternate, as the decisions of a held detector do. hold(word) puts a
+    dsm word in place of the one that the logic reads on the next edge.
+    """
+
+    def __init__(self, held=HELD_DECISIONS):
+        if not 0 <= held < BITS:
+            raise LoopError(f"a word can carry 0 to {BITS - 1} decisions of the step before, not {held}")
+        self.carried = [(held - 1 - index) % 2 for index in range(held)]
+        self.next_word = None
+
+    def push(self, bits):
+        """Take the four decisions of one step and return the word that the logic reads on its edge."""
+        bits = list(bits)
+        if len(bits) != BITS or any(bit not in (0, 1) for bit in bits):
+            raise LoopError(f"a step makes {BITS} decisions of 0 or 1, not {bits!r}")
+        decisions = self.carried + bits
+        word = pack(decisions[:BITS])
+        self.carried = decisions[BITS:]
+        if self.next_word is not None:
+            word, self.next_word = self.next_word, None
+        return word
+
+    def hold(self, word):
+        unpack(word)
+        self.next_word = word
 
 
 def control_word(go=1, preset=0, start_tracking=0, band_step=RESET_BAND_STEP):
@@ -34,7 +72,7 @@ class Loop:
     """Line, detector, deserializer, samplers and logic, stepped once a clk4 cycle.
 
     Each step runs four input cycles at the logic's band and DAC, with D
-    lagging the DAC, then gives the logic the deserializer's word and the
+    lagging the DAC, then gives the logic its word (Handover) and the
     sampler pattern. phase_noise, if given, holds one added time error in
     seconds for each input cycle, added to dT at the detector. logic, if
     given, is a Logic to start from in place of one built from registers,
@@ -49,7 +87,7 @@ class Loop:
         self.line = line or Line(params)
         self.logic = Logic(registers) if logic is None else logic
         self.detector = Detector.from_params(params)
-        self.deserializer = Deserializer()
+        self.deserializer = Handover()
         self.line_state = LineState(self.line, self.logic.band, self.logic.dac, self.period)
         self.phase_noise = None if phase_noise is None else np.asarray(phase_noise, dtype=float)
         self.cycle = 0
@@ -79,7 +117,8 @@ class Loop:
             raise LoopError(f"the phase noise sequence ran out after {self.phase_noise.size} cycles")
         return float(self.phase_noise[self.input_cycle])
 
-    def step(self, stby=0):
+    def step(self, stby=0, held=0):
+        """One clk4 cycle; held keeps the detector in reset over that many of its first input cycles."""
         logic = self.logic
         stopped = self.stopped
         hold = bool(logic.det_rst) or stopped
@@ -91,12 +130,12 @@ class Loop:
         # Run four input cycles
         bits = []
         errors = []
-        for _ in range(BITS):
+        for index in range(BITS):
             if not stopped:
                 self.delay = self.line_state.step(logic.band, logic.dac)
             errors.append(self.delay - self.period)
             difference = paired_difference(self.delay, self.period) + self._noise()
-            bits.append(self.detector.step(difference, reset=hold))
+            bits.append(self.detector.step(difference, reset=hold or index < held))
             self.input_cycle += 1
         self.errors = errors
 

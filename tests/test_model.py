@@ -346,6 +346,82 @@ def test_deserializer_matches_logic():
     assert logic.history & 0xF == 0b1000
 
 
+def word_of(bits):
+    """History nibble of a word given oldest decision first, as the logic keeps it (newest at bit 0)."""
+    return sum(bit << (3 - index) for index, bit in enumerate(bits))
+
+
+@needs_logic
+def test_handover_known_words():
+    # the first word carries the two alternating decisions of the held detector
+    unit = loop.Handover()
+    assert unit.push([1, 1, 1, 1]) == deserializer.pack([1, 0, 1, 1])
+    assert unit.push([0, 0, 0, 0]) == deserializer.pack([1, 1, 0, 0])
+    assert unit.push([1, 0, 0, 1]) == deserializer.pack([0, 0, 1, 0])
+    # a held word stands for one edge, and the step's own decisions still carry on
+    unit.hold(0b0110)
+    assert unit.push([1, 1, 0, 1]) == 0b0110
+    assert unit.push([0, 0, 0, 0]) == deserializer.pack([0, 1, 0, 0])
+    # one carried decision, and none
+    assert loop.Handover(held=1).push([1, 1, 1, 1]) == deserializer.pack([0, 1, 1, 1])
+    assert loop.Handover(held=0).push([1, 0, 0, 0]) == deserializer.pack([1, 0, 0, 0])
+
+
+@needs_logic
+@pytest.mark.parametrize("held, bits, word", [(4, None, None), (-1, None, None), (2, [1, 0, 1], None),
+                                              (2, [1, 0, 2, 0], None), (2, None, 16)])
+def test_handover_garbled(held, bits, word):
+    with pytest.raises((loop.LoopError, deserializer.DeserializerError)):
+        unit = loop.Handover(held)
+        if bits is not None:
+            unit.push(bits)
+        if word is not None:
+            unit.hold(word)
+
+
+class ScriptedDetector:
+    """Stand-in detector that gives a fixed sequence of decisions and records its resets."""
+
+    def __init__(self, bits):
+        self.bits = list(bits)
+        self.resets = []
+
+    def step(self, difference, reset=False):
+        self.resets.append(reset)
+        return self.bits[len(self.resets) - 1]
+
+
+@needs_logic
+def test_loop_hands_the_logic_the_decisions_before_the_newest_two():
+    model_params = plausible()
+    period = Line(model_params).delay(6, 120.0)
+    run = loop.Loop(model_params, period, loop.preset_registers(6, 120, True, 24))
+    while run.logic.state != loop.TRACK:
+        run.step()
+    decisions = [int(value) for value in np.random.default_rng(3).integers(0, 2, 40)]
+    run.detector = ScriptedDetector(decisions)
+    for step in range(10):
+        run.step()
+        # the word on edge k holds the last two decisions of step k - 1 and the first two of step k
+        if step:
+            assert run.logic.history & 15 == word_of(decisions[4 * step - 2:4 * step + 2])
+    assert run.detector.resets == [False] * 40
+
+
+@needs_logic
+@pytest.mark.parametrize("held", [0, 1, 2, 3])
+def test_loop_holds_the_detector_over_the_first_cycles(held):
+    model_params = plausible()
+    period = Line(model_params).delay(6, 120.0)
+    run = loop.Loop(model_params, period, loop.preset_registers(6, 120, True, 24))
+    while run.logic.state != loop.TRACK:
+        run.step()
+    run.detector = ScriptedDetector([0] * 8)
+    run.step(held=held)
+    run.step()
+    assert run.detector.resets == [True] * held + [False] * (8 - held)
+
+
 # Samplers
 
 def test_samplers_follow_the_rule():

@@ -71,6 +71,59 @@ def test_short_or_garbled_run_fails():
         modelcompare.model_error_pct(times[::-1], np.ones(64) * PS, times, np.ones(64) * PS, PERIOD)
 
 
+def test_released_cycles_known_answers():
+    # tap 8 edges a period apart from one period after the release, as in the tt settling run
+    assert modelcompare.released_cycles((np.arange(40) + 1) * PERIOD, PERIOD) == 2
+    # a pair that just follows the release adds a cycle to the first word
+    assert modelcompare.released_cycles((np.arange(40) + 0.02) * PERIOD, PERIOD) == 3
+    assert modelcompare.released_cycles((np.arange(40) + 1.6) * PERIOD, PERIOD) == 1
+
+
+@pytest.mark.parametrize("times", [
+    [],                                            # no edge
+    [np.nan, PERIOD],                              # garbled
+    [-0.1 * PERIOD, PERIOD],                       # before the release
+    list((np.arange(40) + 3) * PERIOD),            # none before the first update
+    list((np.arange(40) + 1) * 0.4 * PERIOD),      # more than a word before it
+])
+def test_released_cycles_garbled_or_impossible_fails(times):
+    with pytest.raises(MeasureError):
+        modelcompare.released_cycles(times, PERIOD)
+
+
+# The first word holds the two decisions carried from the reset and the first two of its
+# step, and a word of three ones moves the DAC a code, so the first move comes on the first
+# edge where one or two of these follow the release, and a word later where none does
+@pytest.mark.parametrize("released, first_move", [(4, 4), (3, 3), (2, 6), (1, 5)])
+def test_first_move_follows_the_release(released, first_move):
+    params = plausible()
+    preset = preset_for(params, 10 * PS)
+    _, errors, _ = modelcompare.model_errors(params, PERIOD, BAND, preset, 40 * PERIOD, released=released)
+    print(f"released {released} cycles ahead of the first edge: " + " ".join(f"{e / PS:.2f}" for e in errors[:8]))
+    assert np.all(np.abs(errors[:first_move] - errors[0]) < 0.05 * PS)
+    assert errors[first_move] < errors[first_move - 1] - 0.2 * PS
+
+
+def test_first_move_of_the_tt_run():
+    # The tt settling run (loop bench, tt, commit f47e2d8) released its detector two cycles
+    # ahead of a clk4 edge, and its D first moved on the seventh tap 8 edge of its record
+    params = plausible()
+    times = (np.arange(40) + 1) * PERIOD
+    released = modelcompare.released_cycles(times, PERIOD)
+    _, errors, _ = modelcompare.model_errors(params, PERIOD, BAND, preset_for(params, 10 * PS), 40 * PERIOD,
+                                             released=released)
+    moved = int(np.argmax(np.diff(errors) < -0.2 * PS)) + 1
+    assert (released, moved) == (2, 6)
+
+
+@pytest.mark.parametrize("released", [0, 5])
+def test_release_outside_the_first_word_fails(released):
+    params = plausible()
+    with pytest.raises(MeasureError, match="release"):
+        modelcompare.model_errors(params, PERIOD, BAND, preset_for(params, 10 * PS), 40 * PERIOD,
+                                  released=released)
+
+
 # Small step after the hold, on the tracking gear's filter state
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -137,9 +190,12 @@ def small_step_from_vcd(folder, params, period, states, at_step, step, step_code
 
 
 def large_step_pct(params, model_params, period, band, preset):
-    """The large step of model_params against params standing as the run, up to the end of its hold."""
+    """The large step of model_params against params standing as the run, up to the end of its hold.
+
+    The run is released as the settling run is, half a word ahead of its first clk4 edge.
+    """
     times, errors, lock_cycle = modelcompare.model_errors(params, period, band, preset, 600 * period, False,
-                                                          LOCK_COUNT, GEAR)
+                                                          LOCK_COUNT, GEAR, modelcompare.RELEASE_LEAD_CYCLES)
     assert lock_cycle is not None, "the reference did not lock"
     kept = times <= (lock_cycle + HOLD_CYCLES) * period
     return modelcompare.large_step_error_pct(model_params, period, band, preset, times[kept], errors[kept],
@@ -188,12 +244,15 @@ WRONG_MODELS = ("detector gain doubled", "1 ps detector offset", "DAC lag triple
 
 # Wrong models that model_error_pct does not catch, with their figures
 MISSES = {
-    ("ss", "DAC lag tripled"): "ss: model_error_pct 8.1% (large step 8.1%; small step state 0.7%, settling time "
-                               "0.4%, overshoot 0.0 points); the tracking gear moves a code every few updates, so "
-                               "a lag of 6.0 ns in place of 2.0 ns moves its state by under 1% of the step",
-    ("ss_cold", "DAC lag tripled"): "ss_cold: model_error_pct 6.1% (large step 6.1%; small step state 1.6%, "
-                                    "settling time 0.4%, overshoot 0.0 points); a lag of 2.2 ns in place of 0.7 ns "
-                                    "moves the tracking gear's state by under 2% of the step",
+    ("tt", "DAC lag tripled"): "tt: model_error_pct 10.0% (large step 10.0%; small step state 1.6%, settling time "
+                               "1.4%, overshoot 0.0 points); with the detector's words handed over as ldv_des4 does, "
+                               "a lag of 1.9 ns in place of 0.64 ns ends the acquisition gear one code away",
+    ("ss", "DAC lag tripled"): "ss: model_error_pct 4.1% (large step 4.1%; small step state 1.1%, settling time "
+                               "2.0%, overshoot 0.0 points); the tracking gear moves a code every few updates, so "
+                               "a lag of 6.0 ns in place of 2.0 ns moves its state by under 2% of the step",
+    ("ss_cold", "DAC lag tripled"): "ss_cold: model_error_pct 7.7% (large step 7.7%; small step state 0.6%, "
+                                    "settling time 1.1%, overshoot 0.0 points); a lag of 2.2 ns in place of 0.7 ns "
+                                    "moves the tracking gear's state by under 1% of the step",
 }
 
 
