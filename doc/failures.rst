@@ -1139,3 +1139,127 @@ settling time and 0.00 points on the overshoot. A tripled DAC lag still reads un
 at ss (8.1%) and ss_cold (6.1%) on the committed parameters, because the tracking gear
 moves a code only every few updates and the lag hardly changes its state, so these
 remain listed misses.
+
+Detector words reached the model's logic two cycles late
+--------------------------------------------------------
+
+The large step of the tt settling run read 32.54% (loop bench, tt, commit f47e2d8). The
+model and the run took the same DAC codes word by word up to DAC 160, where the run's
+acquisition gear handed over to tracking. The model's gear ran on to DAC 162, turned back
+to 156 and locked at 38.0 ns against the run's 27.0 ns.
+
+Each part of the model was run alone on the run's own records. Given the run's DAC code at
+each tap 8 edge, the model's line gives the run's tap 8 error within 0.1 ps over the slew,
+and within 0.10 ps at DAC 160 and 0.26 ps at DAC 159. Given the run's dT, the model's
+detector gives the run's words through the slew and the turn, and the run's share of ones
+over the hold at DAC 159 to within one decision in 48. The fault was in the loop's timing.
+In both transistor cases of that run, every word that the logic took held the decisions
+at the second to fifth comparator clocks before its clk4 edge. In the settling run, the
+code set on an edge first moved the tap 8 edge after next. The model handed the logic,
+on the edge that ends a step, the four decisions of the step before, which put two more
+input cycles into the loop than the circuit has. The settling run also releases its
+detector on the falling clk4 edge where the co-simulation wrapper hands the logic over to
+clk4, half a word before the first rising edge, while the model released it on a rising
+edge.
+
+The model's loop now hands the logic, at each edge, the last two decisions of the step
+before and the first two of its own. The large step now releases the model's detector as
+many input cycles ahead of its first edge as the run's tap 8 edges show. On the files of
+the same run the model then takes the run's codes on every word to the gear change, locks
+at 27.0 ns and gives 15.58% (model of commit 80ba4d1, recomputed on the run's files,
+loop bench not run again). Neither change alone brings the figure under 20%: the word
+timing alone gives 24.08%, and the release alone gives 39.36%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window centre
+     - Run (ps)
+     - Model before (ps)
+     - Model now (ps)
+   * - 4 ns
+     - +5.86
+     - +6.53
+     - +6.03
+   * - 12 ns
+     - +0.66
+     - +1.61
+     - +0.96
+   * - 20 ns
+     - -1.58
+     - -2.28
+     - -0.91
+   * - 28 ns
+     - -1.57
+     - +0.88
+     - -0.39
+   * - 36 ns
+     - -1.06
+     - +0.89
+     - -0.39
+   * - 44 to 60 ns
+     - -0.77
+     - +0.89 to +0.24
+     - -0.39
+
+The 15.58% that remains comes from one decision. The fourth decision of the word on which
+the gear changed was a one in the run and a zero in the model, so the model took a last
+acquisition step of 2 codes (1.18 ps at 28 ns, 15.6% of the step). The tracking gear moved
+the run's code once in the 40 ns before the small step, so it carried those two codes to
+the end of the record. Given the run's own dT, the model's detector gives its first one
+after the turn 11 cycles after the turn, and the circuit 5. The saturation and ramp decks
+end 6 to 7 cycles after their turns, so the fit does not see this. Over the clip levels,
+leaks and comparator weights of the present detector model that keep the decks' first
+opposite bits within a cycle, that one comes 7 or more cycles after the turn. The figure
+moves a code (8.5% of the step at tt) at a time: a detector offset 0.2 ps either way
+gives 24.1% or 32.7%, and a leak 20% lower gives 41.7%.
+
+On the committed parameters, the tripled DAC lag at tt now reads 10.0% against 26.2%
+before, because with the shorter loop delay the lag no longer moves the code where the
+acquisition gear stops. It is now a listed miss, beside ss (4.1%) and ss_cold (7.7%). The
+doubled detector gain and the 1 ps offset still read over 20% at every corner, and so
+does the tripled lag at ff (31.0%).
+
+Wake slew rests on the detector's word timing (open)
+----------------------------------------------------
+
+With the detector's words handed over as ldv_des4 does, the relock figure on the committed
+parameters rose at every corner (model, commit 80ba4d1), and on the parameters of the tt
+loop bench run (commit f47e2d8) from 42.3 to 72.2 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Relock on the committed parameters
+     - tt
+     - ss
+     - ff
+     - ss_cold
+   * - Words one step late, as before
+     - 27.5 ns
+     - 43.5 ns
+     - 27.4 ns
+     - 40.0 ns
+   * - Words as ldv_des4 hands them
+     - 35.3 ns
+     - 83.4 ns
+     - 37.3 ns
+     - 64.9 ns
+   * - Same, with the decision after det_rst rises also lost
+     - 60.1 ns
+     - 96.7 ns
+     - 70.1 ns
+     - 97.4 ns
+
+After a wake the acquisition gear clears the integrators after each saturated move. It
+expects the next word to hold the four decisions made before the clear, so that it moves
+again, and the word after that to hold reset decisions alone, on which it repeats the move
+(the coast). With the new timing the next word holds two decisions from before the clear
+and two from the reset, reads as one or three ones and moves a quarter code, and no coast
+follows. At ss from band 4, DAC 208, the slew falls from 2 codes a word to about 5 codes
+in 6 words. The last row also takes the tap 8 edge that arrives just after the clk4 edge
+that raises det_rst as lost to the reset (14 to 19 ps after the edge in the tt transistor
+cases, where the logic's outputs follow it by 20 ps). It was run on the model alone and
+is not committed. The relock row holds in every row of the table, but its margin rests on
+decisions within 20 ps of a clk4 edge, and no transistor run times a wake or a clear of
+the integrators. The coast rule in the logic has not been changed.
