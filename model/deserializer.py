@@ -1,5 +1,4 @@
-"""1:4 deserializer"""
-from collections import deque
+"""1:4 deserializer words"""
 
 BITS = 4
 
@@ -9,7 +8,12 @@ class DeserializerError(ValueError):
 
 
 def pack(bits):
-    """dsm word from four bits in time order: dsm[0] is the oldest and dsm[3] the newest."""
+    """dsm word from four bits in time order: dsm[0] is the oldest and dsm[3] the newest.
+
+    ldv_des4 hands the logic, at each clk4 edge, the decisions of the 2nd to 5th
+    comparator clocks before that edge, not the four decided since the edge before.
+    model.loop.Handover builds its words that way from the model's steps.
+    """
     bits = list(bits)
     if len(bits) != BITS or any(bit not in (0, 1) for bit in bits):
         raise DeserializerError(f"a word is {BITS} bits of 0 or 1, not {bits!r}")
@@ -21,28 +25,3 @@ def unpack(word):
     if isinstance(word, bool) or not isinstance(word, int) or not 0 <= word < 1 << BITS:
         raise DeserializerError(f"a word is 0 to {(1 << BITS) - 1}, not {word!r}")
     return [(word >> index) & 1 for index in range(BITS)]
-
-
-class Deserializer:
-    """Hands a word to the logic latency clk4 cycles after its last bit was decided.
-
-    The word register is loaded on the same clk4 edge at which the logic
-    samples it, so the logic reads the word of the cycle before (latency 1).
-    """
-
-    def __init__(self, latency=1, fill=0b0101):
-        if latency < 0:
-            raise DeserializerError("latency must not be negative")
-        self.words = deque([fill] * latency)
-
-    def push(self, bits):
-        """Take the four bits of one clk4 cycle and return the word the logic sees."""
-        self.words.append(pack(bits))
-        return self.words.popleft()
-
-    def hold(self, word):
-        """Put a dsm word in place of the one that the logic reads on the next clk4 edge."""
-        if not self.words:
-            raise DeserializerError("a deserializer without latency holds no word")
-        unpack(word)
-        self.words[0] = word

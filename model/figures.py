@@ -333,9 +333,15 @@ def all_figures(params, registers=None, report=None, note=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model figures from a parameter file")
     parser.add_argument("params", help="JSON parameter file")
+    parser.add_argument("--lose-reset-decision", action="store_true",
+                        help="take the decision just after each clk4 edge that raises det_rst as lost "
+                             "to the reset (loop.Handover)")
     args = parser.parse_args(argv)
     params = load(args.params)
-    print(f"model figures at {params.corner}", file=sys.stderr, flush=True)
+    loop.Handover.lose_at_reset = args.lose_reset_decision
+    kept = "lost to" if args.lose_reset_decision else "kept through"
+    print(f"model figures at {params.corner}, the decision after a det_rst edge {kept} the reset",
+          file=sys.stderr, flush=True)
     for text in gear_gain_lines(params):
         print(f"  {text}", file=sys.stderr, flush=True)
 

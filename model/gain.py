@@ -15,8 +15,13 @@ import numpy as np
 from scipy.optimize import brentq
 
 from .logic import ACQUISITION_QUARTERS, acquisition_fraction, acquisition_step, tracking_codes_per_count
+from .loop import HELD_DECISIONS, Handover, LoopError
 
 HALF_POWER = 1.0 / math.sqrt(2.0)
+
+# Input cycles from the newest decision that an update reads to the update, as
+# ldv_des4 hands the words over (model.loop.Handover)
+LATENCY = HELD_DECISIONS
 
 
 class GainError(ValueError):
@@ -123,42 +128,46 @@ MODULATION_RATIOS = (0.01, 0.02, 0.04, 0.06, 0.08, 0.10, 0.12, 0.15, 0.18, 0.22,
 
 
 def bang_bang_response(ratio, dac_gain, tau_v, period, dac_lag, step_codes, amplitude,
-                       words=3000, seed=0, kick=0.0, weights=(1.0, 1.0), latency_words=1,
+                       words=3000, seed=0, kick=0.0, weights=(1.0, 1.0), latency=LATENCY,
                        saturated_codes=None):
     """Closed-loop gain of the acquisition gear to an input phase modulation.
 
     A word of all ones or all zeros moves saturated_codes where given, and every
     other unbalanced word step_codes (a fraction stands for a carried remainder).
-    The wanted delay moves as amplitude sin(2 pi ratio n / 4) over input cycles n,
-    so ratio is the modulation frequency as a share of the word rate. The run
-    starts at a random error inside the linear range, and the first fifth of it is
-    left out. Returns the complex gain from the wanted delay to D.
+    The word read at the end of each four input cycles holds the four decisions
+    that end latency cycles before it (Handover). The wanted delay moves as
+    amplitude sin(2 pi ratio n / 4) over input cycles n, so ratio is the
+    modulation frequency as a share of the word rate. The run starts at a random
+    error inside the linear range, and the first fifth of it is left out. Returns
+    the complex gain from the wanted delay to D.
     """
     from .detector import Detector
 
     if not (0 < ratio < 0.5 and dac_gain > 0 and tau_v > 0 and period > 0 and step_codes > 0
             and amplitude > 0 and words >= 100):
         raise GainError("bad settings for the bang-bang run")
+    try:
+        handover = Handover(latency)
+    except LoopError as error:
+        raise GainError(str(error)) from error
     generator = np.random.default_rng(seed)
     detector = Detector(tau_v, weights=weights)
     lag_weight = 1.0 if dac_lag == 0 else 1.0 - math.exp(-period / dac_lag)
     phase = generator.uniform(0.0, 2.0 * math.pi)
     start = generator.uniform(-0.5, 0.5) * tau_v
     target = lagged = 0.0
-    pending = [2] * latency_words
     cycles = 4 * words
     index = np.arange(cycles)
     wanted = amplitude * np.sin(2.0 * math.pi * ratio * index / 4 + phase)
     delays = np.empty(cycles)
     for word in range(words):
-        ones = 0
+        bits = []
         for bit in range(4):
             n = 4 * word + bit
             lagged += lag_weight * (target - lagged)
             delays[n] = start - dac_gain * (kick * target + (1.0 - kick) * lagged)
-            ones += detector.step(delays[n] - wanted[n])
-        pending.append(ones)
-        seen = pending.pop(0)
+            bits.append(detector.step(delays[n] - wanted[n]))
+        seen = bin(handover.push(bits)).count("1")
         size = saturated_codes if saturated_codes and seen in (0, 4) else step_codes
         # Late by more than half a word's ones asks for more current
         if seen > 2:
@@ -173,7 +182,7 @@ def bang_bang_response(ratio, dac_gain, tau_v, period, dac_lag, step_codes, ampl
 
 
 def bang_bang_bandwidth(dac_gain, tau_v, period, dac_lag, step_codes, kick=0.0, weights=(1.0, 1.0),
-                        amplitude=None, seeds=2, words=3000, saturated_codes=None):
+                        amplitude=None, seeds=2, words=3000, saturated_codes=None, latency=LATENCY):
     """-3 dB frequency of the acquisition gear over its word rate, from bang_bang_response.
 
     The gain is averaged over seeds at each of MODULATION_RATIOS, and the
@@ -184,8 +193,8 @@ def bang_bang_bandwidth(dac_gain, tau_v, period, dac_lag, step_codes, kick=0.0, 
     gains = []
     for ratio in MODULATION_RATIOS:
         values = [abs(bang_bang_response(ratio, dac_gain, tau_v, period, dac_lag, step_codes,
-                                         amplitude, words, seed, kick, weights,
-                                         saturated_codes=saturated_codes)) for seed in range(seeds)]
+                                         amplitude, words, seed, kick, weights, latency,
+                                         saturated_codes)) for seed in range(seeds)]
         gains.append(float(np.mean(values)))
     above = [index for index, value in enumerate(gains) if value >= HALF_POWER]
     if not above:
@@ -251,26 +260,26 @@ def first_order_bandwidth(gain):
     return math.acos(min(cosine, 1.0)) / (2.0 * math.pi)
 
 
-def gear_bandwidth(name, dac_gain, tau_v, period, dac_lag, registers=None, latency_words=1, kick=0.0,
+def gear_bandwidth(name, dac_gain, tau_v, period, dac_lag, registers=None, latency=LATENCY, kick=0.0,
                    detector_weights=(1.0, 1.0), band=None):
     """Bandwidth of a gear over its update rate, and its linearized K.
 
     The acquisition gear is run as the nonlinear gear (bang_bang_bandwidth) with
     the fraction of a code of the band, the tracking gear as its linearized loop.
+    Each update reads decisions that end latency input cycles before it.
     """
     weights, cycles_per_update, codes_per_count = gear(name, registers, band)
     gain = loop_gain(weights.sum(), codes_per_count, dac_gain, tau_v)
     if name == "acquisition":
         ratio, _ = bang_bang_bandwidth(dac_gain, tau_v, period, dac_lag, codes_per_count, kick,
-                                       detector_weights,
+                                       detector_weights, latency=latency,
                                        saturated_codes=acquisition_step(registers))
         return ratio, gain
     lag_weight = 1.0 if dac_lag == 0 else 1.0 - math.exp(-period / dac_lag)
 
     # Lengthen the run for a slow loop
     for updates in (500, 2000, 8000):
-        step = step_response(gain, weights, cycles_per_update, 4 * latency_words, lag_weight, updates,
-                             kick)
+        step = step_response(gain, weights, cycles_per_update, latency, lag_weight, updates, kick)
         try:
             return bandwidth(impulse_response(step)), gain
         except GainError as error:

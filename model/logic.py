@@ -190,8 +190,8 @@ class Logic:
     three ones (acquisition_quarters): a count of quarter codes is kept for
     each direction, the DAC moves one code when it reaches four, and a reversal
     or a balanced word clears it. Both counts start a run at three quarters of
-    a code, and the two words that the deserializer filled during a detector
-    reset do not clear them. A short-line pattern defers to the detector,
+    a code, and neither the word taken while det_rst is high nor the first two
+    words after it clear them. A short-line pattern defers to the detector,
     which reads the same sign from 0 to 2T. A move in the detector's linear
     range (a word of one or three ones, or a tracking update inside the lock
     window) never passes a DAC end: the acquisition gear reads such a word as
@@ -206,13 +206,23 @@ class Logic:
     of about 0.85 tau_v or more, while the integrators' start-up after a wake
     gives words of no ones for errors inside the lock window.
 
+    The acquisition gear skips the word taken while det_rst is high. ldv_des4
+    hands the logic the decisions of the 2nd to 5th comparator clocks before
+    each edge, so that word holds two decisions from before the clear and two
+    from the reset. The newer of the first two comes from the tap 8 edge just
+    after the clk4 edge that raised det_rst, 14 to 19 ps after it at tt, while
+    the reset follows that edge by about 20 ps, so the circuit can keep that
+    decision or lose it to the reset. A skipped word repeats a saturated move
+    made on the word before (coast) and otherwise holds: it moves nothing,
+    counts no reversal and clears no remainder.
+
     In the acquisition run that follows a wake or a band step from a DAC end,
     a move on a word of no or four ones also clears the integrators, unless
-    det_rst is already high or no bit of the word was decided since the last
-    reset. The word that the deserializer filled during the reset repeats
-    the move before it (coast), so the slew keeps its step every cycle while
-    the integrators never hold more than two words of one sign. Entering
-    tracking or the band search, or a restart, ends this.
+    det_rst is already high or the word is the first after a reset. The word
+    taken while det_rst is high and the first word after it, which holds two
+    reset decisions, both repeat the move (coast), so the slew keeps its step
+    every cycle while the integrators never hold more than two words of one
+    sign. Entering tracking or the band search, or a restart, ends this.
 
     Once standby has stopped the line (tail_en low with stby held) and the
     codes are valid, the logic moves them once to recentred_codes, so a wake
@@ -557,13 +567,16 @@ class Logic:
                 word_up = pattern_slow or (detector and ones > 2)
                 word_down = detector and ones < 2
 
-                # Repeat a saturated move on the word that a detector reset filled
-                coast = (detector and self.slewing and self.fill == 0 and not self.det_rst
+                # Skip the word taken with det_rst high, whose decisions straddle the
+                # clear, one of them within 20 ps of the clk4 edge that raised it; a slew
+                # repeats its move on it and on the next, which holds reset decisions
+                skipped = detector and bool(self.det_rst)
+                coast = (detector and self.slewing and (self.det_rst or self.fill == 0)
                          and self.last_direction in (1, 2))
-                if coast:
+                if skipped or coast:
                     fine_word = False
-                    word_up = self.last_direction == 1
-                    word_down = self.last_direction == 2
+                    word_up = coast and self.last_direction == 1
+                    word_down = coast and self.last_direction == 2
 
                 # Read a word past a DAC end as balanced unless 16 fresh bits agree
                 past_end = (word_up and dac == 255) or (word_down and dac == 0)
@@ -595,7 +608,7 @@ class Logic:
                 n["slewing"] = int(saturated_move)
 
                 # Clear the remainders on a reversal or a fresh balanced word
-                fresh = self.fill >= 2
+                fresh = self.fill >= 2 and not self.det_rst
                 if not word_up and (word_down or fresh):
                     n["quarters_up"] = 0
                 if not word_down and (word_up or fresh):
@@ -607,7 +620,7 @@ class Logic:
                     if (self.last_direction != 0 and self.last_direction != direction
                             and self.reversal_count != 7):
                         n["reversal_count"] = self.reversal_count + 1
-                elif self.fill >= 2 and self.reversal_count != 7:
+                elif fresh and self.reversal_count != 7:
                     # A balanced word counts as a reversal
                     n["reversal_count"] = self.reversal_count + 1
                 # A reversal count of zero holds the acquisition gear

@@ -30,13 +30,26 @@ class Handover:
     The newest `held` decisions of a step go into the next word. The ones carried into
     the first word alternate, as the decisions of a held detector do. hold(word) puts a
     dsm word in place of the one that the logic reads on the next edge.
+
+    edge(det_rst, detector) follows each clk4 edge with the det_rst that the logic set
+    on it. With lose_at_reset, the newest decision of the step that the edge ended is
+    taken as lost to a reset that the edge raised. That decision comes from the tap 8
+    edge just after the clk4 edge (14 to 19 ps after it in the tt transistor cases),
+    while det_rst follows the edge by about 20 ps, so the circuit can go either way.
+    The decision is then a reset decision, in the word and in the detector's feedback.
     """
 
-    def __init__(self, held=HELD_DECISIONS):
+    lose_at_reset = False
+
+    def __init__(self, held=HELD_DECISIONS, lose_at_reset=None):
         if not 0 <= held < BITS:
             raise LoopError(f"a word can carry 0 to {BITS - 1} decisions of the step before, not {held}")
         self.carried = [(held - 1 - index) % 2 for index in range(held)]
         self.next_word = None
+        self.previous_bits = None
+        self.det_rst = 1
+        if lose_at_reset is not None:
+            self.lose_at_reset = bool(lose_at_reset)
 
     def push(self, bits):
         """Take the four decisions of one step and return the word that the logic reads on its edge."""
@@ -46,6 +59,7 @@ class Handover:
         decisions = self.carried + bits
         word = pack(decisions[:BITS])
         self.carried = decisions[BITS:]
+        self.previous_bits = bits
         if self.next_word is not None:
             word, self.next_word = self.next_word, None
         return word
@@ -53,6 +67,23 @@ class Handover:
     def hold(self, word):
         unpack(word)
         self.next_word = word
+
+    def edge(self, det_rst, detector):
+        """Follow one clk4 edge, after push, with the det_rst level that the logic set on it."""
+        if det_rst not in (0, 1, False, True):
+            raise LoopError(f"det_rst is 0 or 1, not {det_rst!r}")
+        rising = bool(det_rst) and not self.det_rst
+        self.det_rst = int(det_rst)
+        if not (rising and self.lose_at_reset):
+            return
+        if self.previous_bits is None or not self.carried:
+            raise LoopError("no decision of the step before is left to lose to the reset")
+
+        # Hold the detector from the lost decision on, as its reset steps would
+        detector.bit = self.previous_bits[-2]
+        lost = detector.step(0.0, reset=True)
+        self.carried[-1] = lost
+        self.previous_bits[-1] = lost
 
 
 def control_word(go=1, preset=0, start_tracking=0, band_step=RESET_BAND_STEP):
@@ -145,6 +176,7 @@ class Loop:
 
         # Clock the logic
         logic.step(self.deserializer.push(bits), *self.samples, stby=stby)
+        self.deserializer.edge(logic.det_rst, self.detector)
         self.cycle += 1
 
 

@@ -233,7 +233,9 @@ module ledvern_logic (
     logic       word_down;
     logic       fine_word;
     logic       past_end;
+    logic       skipped;
     logic       coast;
+    logic       fresh_word;
     logic       saturated_move;
     logic       outward_end;
     logic       leave_end;
@@ -306,7 +308,9 @@ module ledvern_logic (
         word_down  = 1'b0;
         fine_word  = 1'b0;
         past_end   = 1'b0;
+        skipped    = 1'b0;
         coast      = 1'b0;
+        fresh_word = 1'b0;
         saturated_move = 1'b0;
         outward_end    = 1'b0;
         leave_end      = 1'b0;
@@ -462,14 +466,21 @@ module ledvern_logic (
                         word_up   = pattern_slow || ones > 3'd2;
                         word_down = !pattern_slow && ones < 3'd2;
 
-                        // Repeat a saturated move on the word that the deserializer
-                        // filled while the integrators were being cleared
-                        coast = !pattern_slow && slewing && fill == 4'd0 && !det_rst_q
-                                && (last_direction == 2'b01 || last_direction == 2'b10);
-                        if (coast) begin
+                        // Skip the word taken while det_rst is high. ldv_des4 hands
+                        // over the decisions of the 2nd to 5th comparator clocks before
+                        // each edge, so that word holds two decisions from before the
+                        // clear and two from the reset, and the newer of the first two
+                        // comes from a tap 8 edge within 20 ps of the clk4 edge that
+                        // raised det_rst, which the reset may or may not catch. A slew
+                        // repeats its saturated move on it and on the word after, which
+                        // holds decisions from the reset (coast); any other run holds.
+                        skipped = !pattern_slow && det_rst_q;
+                        coast   = !pattern_slow && slewing && (det_rst_q || fill == 4'd0)
+                                  && (last_direction == 2'b01 || last_direction == 2'b10);
+                        if (skipped || coast) begin
                             fine_word = 1'b0;
-                            word_up   = last_direction == 2'b01;
-                            word_down = last_direction == 2'b10;
+                            word_up   = coast && last_direction == 2'b01;
+                            word_down = coast && last_direction == 2'b10;
                         end
 
                         // Read a word that points past a DAC end as balanced unless the
@@ -512,19 +523,19 @@ module ledvern_logic (
                         slewing_d = saturated_move;
 
                         // Clear the remainders on a reversal or a fresh balanced word
-                        if (!word_up && (word_down || fill >= 4'd2))   quarters_up_d   = 2'd0;
-                        if (!word_down && (word_up || fill >= 4'd2))   quarters_down_d = 2'd0;
+                        fresh_word = fill >= 4'd2 && !det_rst_q;
+                        if (!word_up && (word_down || fresh_word))   quarters_up_d   = 2'd0;
+                        if (!word_down && (word_up || fresh_word))   quarters_down_d = 2'd0;
 
                         // Count sign reversals. A balanced word counts as one, so a
-                        // loop that starts at zero error still leaves, but not in the
-                        // first two words after a detector reset, which the
-                        // deserializer filled during it.
+                        // loop that starts at zero error still leaves, but not while
+                        // the detector is held in reset or in the first two words after.
                         if (word_up || word_down) begin
                             last_direction_d = {word_down, word_up};
                             if (last_direction != 2'b00 && last_direction != {word_down, word_up}
                                     && reversal_count != 3'd7)
                                 reversal_count_d = reversal_count + 3'd1;
-                        end else if (fill >= 4'd2 && reversal_count != 3'd7) begin
+                        end else if (fresh_word && reversal_count != 3'd7) begin
                             reversal_count_d = reversal_count + 3'd1;
                         end
                         // A reversal count of zero holds the acquisition gear

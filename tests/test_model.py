@@ -330,12 +330,6 @@ def test_deserializer_packing():
         deserializer.unpack(16)
 
 
-def test_deserializer_latency():
-    unit = deserializer.Deserializer(latency=1, fill=5)
-    assert unit.push([1, 1, 0, 0]) == 5
-    assert unit.push([0, 0, 0, 0]) == 3
-
-
 @needs_logic
 def test_deserializer_matches_logic():
     # the logic keeps its newest bit at history bit 0
@@ -365,6 +359,45 @@ def test_handover_known_words():
     # one carried decision, and none
     assert loop.Handover(held=1).push([1, 1, 1, 1]) == deserializer.pack([0, 1, 1, 1])
     assert loop.Handover(held=0).push([1, 0, 0, 0]) == deserializer.pack([1, 0, 0, 0])
+
+
+@needs_logic
+def test_handover_loses_the_newest_decision_to_a_rising_reset():
+    # Kept: a reset raised on an edge leaves the two decisions carried into the next word
+    model = Detector(TAU_V)
+    unit = loop.Handover(lose_at_reset=False)
+    unit.edge(0, model)
+    unit.push([0, 0, 0, 0])
+    unit.edge(1, model)
+    assert unit.push([1, 0, 1, 0]) == deserializer.pack([0, 0, 1, 0])
+
+    # Lost: the newest becomes the reset decision after the one before it, and the
+    # detector's feedback goes on from there
+    model = Detector(TAU_V)
+    unit = loop.Handover(lose_at_reset=True)
+    unit.edge(0, model)
+    bits = [model.step(-5 * TAU_V) for _ in range(4)]
+    assert bits == [0, 0, 0, 0]
+    unit.push(bits)
+    unit.edge(1, model)
+    assert (model.bit, model.previous) == (1, 0)
+    assert unit.push([model.step(0.0, reset=True) for _ in range(4)]) == deserializer.pack([0, 1, 0, 1])
+
+    # Only a rising det_rst loses a decision, and a held one is no rise
+    unit.edge(1, model)
+    assert unit.push([1, 1, 1, 1]) == deserializer.pack([0, 1, 1, 1])
+    unit.edge(0, model)
+    assert unit.push([0, 0, 0, 0]) == deserializer.pack([1, 1, 0, 0])
+
+
+@needs_logic
+def test_handover_edge_rejects_garbled_input():
+    unit = loop.Handover(lose_at_reset=True)
+    with pytest.raises(loop.LoopError):
+        unit.edge(2, Detector(TAU_V))
+    unit.edge(0, Detector(TAU_V))
+    with pytest.raises(loop.LoopError):
+        unit.edge(1, Detector(TAU_V))
 
 
 @needs_logic
@@ -488,6 +521,32 @@ def test_bandwidth_delay_and_lag_widen():
     ratio, k = gain.gear_bandwidth("tracking", 0.1 * PS, TAU_V, 500 * PS, 0.0)
     assert k == pytest.approx(256 * 6 / 1024 * 0.1 / 8, abs=1e-12)
     assert ratio == pytest.approx(gain.first_order_bandwidth(k), rel=0.1)
+
+
+def test_update_reads_decisions_two_input_cycles_old():
+    # A unit step at cycle 0, K 0.2, an update every four cycles over four equal weights.
+    # Two cycles old, the first update reads cycles -2 to 1, half of them after the step,
+    # and moves 0.1; the second reads 2 to 5 at -1, -1, -0.9, -0.9 and moves 0.19 more.
+    assert gain.LATENCY == 2
+    step = gain.step_response(0.2, np.ones(4), 4, gain.LATENCY, updates=3)
+    assert step == pytest.approx([0.0, 0.1, 0.29], abs=1e-12)
+
+    # Four cycles old, as the bandwidth figure had it, the first update reads nothing of the step
+    assert gain.step_response(0.2, np.ones(4), 4, 4, updates=3) == pytest.approx([0.0, 0.0, 0.2], abs=1e-12)
+
+    # The tracking gear's figure takes the same latency
+    ratio, k = gain.gear_bandwidth("tracking", 0.5 * PS, TAU_V, 500 * PS, 0.0)
+    expected = gain.bandwidth(gain.impulse_response(gain.step_response(k, gain.sinc2_weights(), 16, 2,
+                                                                       updates=500)))
+    old = gain.bandwidth(gain.impulse_response(gain.step_response(k, gain.sinc2_weights(), 16, 4,
+                                                                  updates=500)))
+    print(f"tracking bandwidth {ratio:.5f} of the update rate, {old:.5f} four cycles old")
+    assert ratio == pytest.approx(expected, abs=1e-12) and ratio != pytest.approx(old, abs=1e-6)
+
+
+def test_bang_bang_gear_cannot_read_a_whole_word_late():
+    with pytest.raises(gain.GainError):
+        gain.bang_bang_response(0.1, 0.5 * PS, TAU_V, 500 * PS, 0.0, 0.25, TAU_V / 8, latency=4)
 
 
 def test_gear_reads_the_register_as_the_logic_does():
@@ -671,6 +730,28 @@ def test_relock_near_dac_end_wakes_in_the_neighbouring_band():
     for band, code in ((6, 17), (15, 3), (0, 252)):
         result = loop.relock(model_params, model.delay(band, float(code)), band, code, band_step=24)
         assert (result.retained_band, result.retained_dac) == (band, code)
+
+
+@needs_logic
+def test_relock_holds_whether_the_decision_after_a_rising_reset_is_kept_or_lost(monkeypatch):
+    # The two slowest relock cases at tt on the committed parameters, after a 2% supply
+    # rise. While the slew read the words taken around each clear, band 9 at DAC 250
+    # took 35.3 ns with that decision kept and 60.0 ns with it lost.
+    from ledvern.spice import ROOT
+
+    model_params = params.load(ROOT / "tests" / "cases" / "model_params_tt.json")
+    model = Line(model_params)
+    step = figures.band_step_codes(model)
+    for band, code, retained in ((9, 250, (8, 214)), (9, 5, (10, 41))):
+        times = []
+        for lose in (False, True):
+            monkeypatch.setattr(loop.Handover, "lose_at_reset", lose)
+            result = loop.relock(model_params, model.delay(band, float(code)), band, code, band_step=step,
+                                 supply_change=0.02 * model_params.vdd)
+            times.append(result.time / 1e-9)
+            assert (result.retained_band, result.retained_dac) == retained
+        print(f"band {band}, DAC {code}: relock {times[0]:.2f} ns kept, {times[1]:.2f} ns lost")
+        assert times[0] == pytest.approx(times[1], abs=1e-6) and times[0] < 50
 
 
 @needs_logic
@@ -1001,9 +1082,10 @@ def test_dither_gain_compresses_and_rejects():
 
 
 def test_bang_bang_bandwidth_agrees_with_a_stable_linearization():
-    # one code at 0.7 ps and tau_v 4 ps: K = 0.35, well inside the stable range
+    # one code at 0.7 ps and tau_v 4 ps: K = 0.35, well inside the stable range, with the
+    # words read two input cycles old in both
     weights, _, _ = gain.gear("acquisition")
-    steps = gain.step_response(gain.loop_gain(4, 1, 0.7 * PS, 4 * PS), weights, 4, 4, 1.0, 500)
+    steps = gain.step_response(gain.loop_gain(4, 1, 0.7 * PS, 4 * PS), weights, 4, gain.LATENCY, 1.0, 500)
     linear = gain.bandwidth(gain.impulse_response(steps))
     simulated, gains = gain.bang_bang_bandwidth(0.7 * PS, 4 * PS, 500 * PS, 0.0, 1)
     assert simulated == pytest.approx(linear, rel=0.25)
@@ -1014,11 +1096,12 @@ def test_bang_bang_bandwidth_follows_the_step():
     small = gain.bang_bang_bandwidth(0.7 * PS, 4 * PS, 500 * PS, 0.0, 0.5)[0]
     large = gain.bang_bang_bandwidth(0.7 * PS, 4 * PS, 500 * PS, 0.0, 2)[0]
     assert small < 0.1 < large
-    # at the largest gains one code still has a bandwidth, and the reset step of
-    # 2 codes limit-cycles so hard that it has none
-    assert 0.1 < gain.bang_bang_bandwidth(1.0 * PS, 3 * PS, 625 * PS, 0.0, 1)[0] < 0.5
+    # at the largest gains one code still has a bandwidth, the reset step of 2 codes
+    # follows to near half the word rate, and 3 codes limit-cycle so hard that they have none
+    assert 0.1 < gain.bang_bang_bandwidth(1.0 * PS, 3 * PS, 625 * PS, 0.0, 1)[0] < 0.4
+    assert 0.4 < gain.bang_bang_bandwidth(1.0 * PS, 3 * PS, 625 * PS, 0.0, 2)[0] < 0.48
     with pytest.raises(gain.GainError, match="limit-cycles"):
-        gain.bang_bang_bandwidth(1.0 * PS, 3 * PS, 625 * PS, 0.0, 2)
+        gain.bang_bang_bandwidth(1.0 * PS, 3 * PS, 625 * PS, 0.0, 3)
 
 
 def test_bang_bang_response_garbled():

@@ -756,6 +756,67 @@ def test_slew_after_a_band_step_from_a_dac_end_clears_the_integrators():
     assert [reset for _, reset in rows] == [0] + [1, 0, 0] * 4 + [1]
 
 
+def circuit_slew(lose, count=12, error=-20e-12):
+    """A wake at band 7, DAC 128 with words handed over as ldv_des4 does (Handover).
+
+    The detector sees a constant error of error seconds, saturated, so its
+    decisions are all 0 except while det_rst holds it, when they alternate. With
+    lose, the decision just after each edge that raises det_rst is a reset
+    decision. Returns (word in time order, DAC move, det_rst) for each word.
+    """
+    from model.detector import Detector
+    from model.loop import Handover
+
+    logic = woken(7, 128)
+    detector = Detector(4e-12)
+    handover = Handover(lose_at_reset=lose)
+    handover.edge(logic.det_rst, detector)
+    rows = []
+    for _ in range(count):
+        bits = [detector.step(error, reset=bool(logic.det_rst)) for _ in range(4)]
+        word = handover.push(bits)
+        before = logic.dac
+        logic.step(word, 0, 0, 1)
+        handover.edge(logic.det_rst, detector)
+        rows.append(([word >> bit & 1 for bit in range(4)], logic.dac - before, logic.det_rst))
+    return rows
+
+
+def test_slew_repeats_its_move_on_the_words_around_each_clear():
+    # Kept: the word taken with det_rst high holds two decisions from before the
+    # clear and two reset ones (one one), and the word after it two reset and two
+    # fresh ones (one one). Read, each would move a quarter code; in a slew both
+    # repeat the move of the word that set det_rst.
+    kept = circuit_slew(lose=False)
+    assert [word for word, _, _ in kept[1:4]] == [[0, 0, 0, 0], [0, 0, 1, 0], [1, 0, 0, 0]]
+    assert [move for _, move, _ in kept] == [-1] + [-2] * 11
+    assert [reset for _, _, reset in kept] == [0, 1, 0] * 4
+
+    # Lost: the second decision of the det_rst word is a reset decision too, which
+    # makes it balanced, and the word after follows the detector's changed feedback.
+    # The slew is the same.
+    lost = circuit_slew(lose=True)
+    assert [word for word, _, _ in lost[1:4]] == [[0, 0, 0, 0], [0, 1, 0, 1], [0, 1, 0, 0]]
+    assert [row[1:] for row in lost] == [row[1:] for row in kept]
+
+
+def test_word_taken_with_det_rst_high_holds_outside_a_slew():
+    # A fine move onto the top clears the integrators. The word taken with det_rst
+    # high then moves nothing even when saturated, and the word after it is read.
+    logic = held_acquisition(band=7, code=254)
+    assert moves(logic, [3, 3, 3, 3, 0, 0, 0]) == [0, 0, 0, 1, 0, -2, -2]
+
+    # Balanced, the word taken with det_rst high counts no reversal, and neither do
+    # the first two words after it
+    logic = held_acquisition({5: 0xEE}, band=7, code=254)
+    assert moves(logic, [3, 3, 3, 3]) == [0, 0, 0, 1] and logic.det_rst == 1
+    counts = []
+    for _ in range(5):
+        logic.step(WORDS[2], 0, 0, 1)
+        counts.append(logic.reversal_count)
+    assert counts == [2, 2, 2, 3, 4]
+
+
 def test_short_pattern_defers_to_the_detector():
     # In acquisition, words of three ones move up under a short-line pattern
     logic = held_acquisition(band=7)
@@ -930,3 +991,67 @@ def test_slew_clearing_and_window_edge_match_rtl(tmp_path, name):
     else:
         assert set(bands[30:]) == {7} and logic_model.CHANGE not in states[30:]
         assert column(rows, "lock")[-1] == 1
+
+
+class RecordedLogic(logic_model.Logic):
+    """The model logic, keeping each word it takes as a replay stimulus word and its outputs,
+    and the ones of each word it takes in acquisition with det_rst high."""
+
+    def __init__(self, registers):
+        super().__init__(registers)
+        self.words, self.rows, self.skipped = [], [], []
+
+    def step(self, dsm, s2, s4, s6, stby=0):
+        skipped = self.state == logic_model.ACQUIRE and self.det_rst
+        self.skipped.append(bin(dsm).count("1") if skipped else None)
+        super().step(dsm, s2, s4, s6, stby)
+        self.words.append(dsm | s2 << 4 | s4 << 5 | s6 << 6 | int(bool(stby)) << 7)
+        self.rows.append(tuple(getattr(self, name) for name in COMPARED))
+
+
+def model_wake(lose, band=9, code=5, cycles=60):
+    """The model loop on the tt parameters locked at a band and code, in standby over a 2% supply
+    rise, and awake for cycles words. Returns the logic and the cycle of the wake."""
+    from model import loop
+    from model.figures import band_step_codes
+    from model.line import Line
+    from model.params import load
+
+    params = load(ROOT / "tests" / "cases" / "model_params_tt.json")
+    line = Line(params)
+    registers = loop.preset_registers(band, code, True, band_step_codes(line))
+    logic = RecordedLogic(registers)
+    run = loop.Loop(params, line.delay(band, float(code)), registers, logic=logic)
+    run.deserializer = loop.Handover(lose_at_reset=lose)
+    while not logic.lock:
+        assert run.cycle < 1000, "no lock before standby"
+        run.step()
+    for _ in range(8):
+        run.step(stby=1)
+    run.line_state.move(supply_change=0.02 * params.vdd)
+    woke = run.cycle
+    for _ in range(cycles):
+        run.step()
+    return logic, registers, woke
+
+
+@pytest.mark.parametrize("lose", [False, True], ids=["kept", "lost"])
+def test_model_loop_wake_with_clears_matches_rtl(tmp_path, lose):
+    # The worst relock case at tt: standby moves band 9, DAC 5 to band 10, DAC 41, and
+    # the wake slews down with clears of the integrators
+    logic, registers, woke = model_wake(lose)
+    print(f"replaying {len(logic.words)} words of the model loop's wake in Icarus")
+    found = mismatches(logic.rows, replay(tmp_path, logic.words, registers))
+    assert not found, "\n".join(found[:20])
+
+    # At least two clears in acquisition after the wake, and with the decision kept
+    # words of one or three ones taken with det_rst high
+    after = logic.rows[woke:]
+    clears = [index for index, row in enumerate(after)
+              if row[COMPARED.index("state")] == logic_model.ACQUIRE and row[COMPARED.index("det_rst")]]
+    skipped = [ones for ones in logic.skipped[woke:] if ones is not None]
+    print(f"{len(clears)} clears, words of {skipped} ones taken with det_rst high")
+    assert len(clears) >= 2 and len(skipped) == len(clears)
+    assert (logic.band, logic.dac) != (10, 41)
+    if not lose:
+        assert {1, 3} & set(skipped)

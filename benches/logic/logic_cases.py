@@ -14,10 +14,10 @@ from cocotb.triggers import RisingEdge, Timer
 
 from model import gain as loop_gain
 from model import logic as logic_model
-from model.deserializer import Deserializer
 from model.detector import Detector, paired_difference
 from model.figures import band_step_codes, largest_dac_gain, relock_shifts
 from model.line import Line, LineState
+from model.loop import Handover
 from model.params import load
 from model.samplers import pattern
 
@@ -73,7 +73,7 @@ def model_response(name, registers, dac_gain, tau_v, period, params, ratio):
     k = loop_gain.loop_gain(weights.sum(), codes, dac_gain, tau_v)
     lag_weight = 1.0 - math.exp(-period / params.dac_lag) if params.dac_lag > 0 else 1.0
     kick = getattr(params, "dac_kick", 0.0)
-    step = loop_gain.step_response(k, weights, cycles_per_update, 4, lag_weight, 4000,
+    step = loop_gain.step_response(k, weights, cycles_per_update, loop_gain.LATENCY, lag_weight, 4000,
                                    **({"kick": kick} if kick else {}))
     response = loop_gain.frequency_response(loop_gain.impulse_response(step), [ratio])[0]
     return abs(response), k
@@ -130,7 +130,7 @@ class Bench:
             band, dac = 8, 128
         self.line_state = LineState(self.line, band, dac, self.period)
         self.detector = Detector.from_params(self.params)
-        self.deserializer = Deserializer()
+        self.deserializer = Handover()
         self.delay = self.line_state.delay()
         self.samples = self.sample()
         self.error = self.delay - self.period
@@ -215,6 +215,7 @@ class Bench:
             mirror = self.mirror
             dut.clk4.value = 1
             await Timer(1, "ps")
+            self.deserializer.edge(self.read("det_rst"), self.detector)
             if mirror is not None and mirror is self.mirror:
                 mirror.step(word, s2, s4, s6, self.stby)
                 self.check_mirror()
