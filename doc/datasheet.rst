@@ -241,29 +241,30 @@ The specification asks for 100 ns, and 50 ns as a stretch.
    * - Corner
      - Relock
      - Longest case
-     - Without the standby move
    * - tt
-     - 27.45 ns
-     - band 9, DAC 5 at 1602.6 MHz, moved to band 10, DAC 41, supply +2%
-     - 59.25 ns
+     - 33.69 ns
+     - band 9, DAC 5 at 1602.6 MHz, moved to band 10, DAC 41, temperature -10 C
    * - ss
-     - 43.46 ns
-     - band 13, DAC 248 at 1656.7 MHz, moved to band 12, DAC 204, supply +2%
-     - 89.55 ns
+     - 42.51 ns
+     - band 5, DAC 253 at 2352.6 MHz, moved to band 4, DAC 209, supply +2%
    * - ff
-     - 27.38 ns
+     - 24.89 ns
      - band 9, DAC 0 at 1607.2 MHz, moved to band 10, DAC 32, supply +2%
-     - 12.44 ns
    * - ss_cold
      - 39.95 ns
      - band 7, DAC 10 at 1601.9 MHz, moved to band 8, DAC 50, supply +2%
-     - 72.89 ns
 
 These are model figures from the committed parameters, which the blocks bench
 made at commit b3a5bef at every corner (``scripts/model_params.py``), run by
-``python3 -m model.figures`` at commit efcc115. The last column
-is the same run with the logic of commit f47e2d8. Sign-off takes the figure from
-the blocks bench's own fit at each corner, so its figures differ from these.
+``python3 -m model.figures`` at commit 0daac33. The model hands the detector's
+words to the logic as ldv_des4 does. The decision on the tap 8 edge just after
+a clk4 edge that raises det_rst comes about as late as the reset itself, and
+every figure in the table is the same whether the model keeps that decision or
+loses it to the reset (``--lose-reset-decision``). Without the standby move,
+the logic of commit f47e2d8 took 59.25, 89.55, 12.44 and 72.89 ns on the same
+parameters, with the words handed over one step late. Sign-off takes the
+figure from the blocks bench's own fit at each corner, so its figures differ
+from these.
 
 At ff the longest relock is longer with the move than without it. The moved
 code gives D 10.7 ps shorter than band 9 at DAC 0, where the code of equal delay
@@ -351,14 +352,22 @@ away at an end.
 
 After a wake, and after a band step from a DAC end, the acquisition gear also
 clears the integrators after a move on a word of no or four ones, as long as a
-bit of that word was decided since the last reset. The next word, decided
-before the reset, moves the DAC as usual, and the word that the deserializer
-filled during the reset repeats the move before it. The DAC therefore keeps
-the acquisition step on every cycle of a slew, while the integrators clear on
-every third cycle. Left to run, they wind up during a slew and keep the old sign
-for about four cycles after the error has crossed zero, which gave 5 to 7 ps of
-overshoot after a band step at ss. The clearing ends when the loop enters
-tracking or the band search, so the cold start and a preset are not affected.
+bit of that word was decided since the last reset. Left to run, they wind up
+during a slew and keep the old sign for about four cycles after the error has
+crossed zero, which gave 5 to 7 ps of overshoot after a band step at ss. The
+clearing ends when the loop enters tracking or the band search, so the cold
+start and a preset are not affected.
+
+The deserializer hands the logic, at each clk4 edge, the decisions of the 2nd
+to 5th comparator clocks before that edge. The word taken while det_rst is
+high therefore holds two decisions from before the clear and two from the
+reset, and the word after it two from the reset and two from after it. In a
+slew the gear repeats its move on both words rather than read them, so the DAC
+keeps the acquisition step on every cycle while the integrators clear on every
+third. Outside a slew a word taken while det_rst is high moves nothing and
+counts no reversal. One of its decisions comes from the tap 8 edge that follows
+the clk4 edge by 14 to 19 ps at tt, about when the reset takes hold, so the
+logic never relies on it.
 
 The tracking gear moves the DAC by the decimated error times the gain over
 1024, and carries the remainder to the next update. One sinc2 count is
@@ -373,9 +382,10 @@ every band, which keeps its bandwidth under a tenth of the clk4 rate at every
 corner. Half a code put it at 0.23 at ff in bands 8 to 15 (1.25 ps a code) and at
 0.12 in bands 0 to 7 (1.1 ps a code). The gear counts quarter codes for each
 direction and moves one code when the count reaches four. A balanced word or a
-word of the other sign clears the count, except in the first two words after a
-detector reset, and each acquisition run starts both counts at three quarters of
-a code, so the first such word after a wake or a band change moves the DAC.
+word of the other sign clears the count, except a balanced word while the
+detector is held in reset or in the first two words after it, and each
+acquisition run starts both counts at three quarters of a code, so the first
+such word after a wake or a band change moves the DAC.
 
 A word of no or four ones moves the DAC by the acquisition step, which sets
 how fast the loop slews during cold lock and relock. The acquisition step is

@@ -1220,8 +1220,8 @@ acquisition gear stops. It is now a listed miss, beside ss (4.1%) and ss_cold (7
 doubled detector gain and the 1 ps offset still read over 20% at every corner, and so
 does the tripled lag at ff (31.0%).
 
-Wake slew rests on the detector's word timing (open)
-----------------------------------------------------
+Wake slew rests on the detector's word timing
+---------------------------------------------
 
 With the detector's words handed over as ldv_des4 does, the relock figure on the committed
 parameters rose at every corner (model, commit 80ba4d1), and on the parameters of the tt
@@ -1262,4 +1262,54 @@ that raises det_rst as lost to the reset (14 to 19 ps after the edge in the tt t
 cases, where the logic's outputs follow it by 20 ps). It was run on the model alone and
 is not committed. The relock row holds in every row of the table, but its margin rests on
 decisions within 20 ps of a clk4 edge, and no transistor run times a wake or a clear of
-the integrators. The coast rule in the logic has not been changed.
+the integrators.
+
+The acquisition gear now skips the word taken while det_rst is high. In a slew it repeats
+the move on that word and on the first word after the reset, as it already did on the
+latter. Outside a slew it holds on it, with no move, no reversal counted and no remainder
+cleared. The words that a slew reads then hold only decisions made after the last clear,
+and never the one from the tap 8 edge just after a clk4 edge that raises det_rst. The
+model's word handover can take that decision as lost to the reset
+(``python3 -m model.figures --lose-reset-decision``). With the logic of commit 9420a98 it
+gives 60.05, 96.72, 70.06 and 97.38 ns, the last row of the table above. With the logic
+of commit 0daac33 both ways give the same relock at every corner (model, committed
+parameters):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Relock, logic of commit 0daac33
+     - tt
+     - ss
+     - ff
+     - ss_cold
+   * - Decision after det_rst rises kept
+     - 33.69 ns
+     - 42.51 ns
+     - 24.89 ns
+     - 39.95 ns
+   * - Same decision lost
+     - 33.69 ns
+     - 42.51 ns
+     - 24.89 ns
+     - 39.95 ns
+
+The worst cases are band 9 at DAC 5 after a 10 C fall (tt), and band 5 at DAC 253 (ss),
+band 9 at DAC 0 (ff) and band 7 at DAC 10 (ss_cold) after a 2% supply rise. Cold lock
+moves with the lost decision at tt (480.0 to 465.0 ns) and ss_cold (497.3 to 487.5 ns),
+because the detector can then leave each reset with the other feedback bit. The first
+word after det_rst falls is still read at the start of each acquisition run. One of its
+decisions comes from the tap 8 edge just after the clk4 edge that lowered det_rst, which
+the model always takes as a reset decision, and no run has taken it as a fresh one.
+
+Bandwidth figure read the words two cycles late
+-----------------------------------------------
+
+The model's bandwidth figure gave each update of both gears the decisions that ended four
+input cycles before it, one whole word, while ldv_des4 hands over those that end two cycles
+before. Both gears now read the decisions that end two cycles before each update, the
+acquisition gear's run through the model loop's word handover, and the logic bench's
+linearized reference of the tracking gear takes the same latency. On the committed
+parameters the ratio fell from 0.0423, 0.0251, 0.0262 and 0.0257 to 0.0406, 0.0246,
+0.0256 and 0.0251 at tt, ss, ff and ss_cold, each the tracking gear's (model, commits
+9420a98 and 0daac33).

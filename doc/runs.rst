@@ -2101,3 +2101,78 @@ step, within 5 ps 10.0 to 34.9 ns after stby falls. At commit f47e2d8 the same b
 2.42 minutes and failed the same case in 91 (the gain magnitude 0.056). The tracking case is unchanged.
 It draws its register-write timings from the bench's seeded generator after the cases
 before it, which changed.
+
+Wake slew on the circuit's word timing
+--------------------------------------
+
+``python3 -m model.figures tests/cases/model_params_<corner>.json`` gives these model
+figures on the committed parameters (blocks bench, commit b3a5bef), before the change at
+commit 9420a98 and after it at commit 0daac33, each corner in 17 to 18 s on one core.
+Adding ``--lose-reset-decision`` takes the decision on the tap 8 edge just after each clk4
+edge that raises det_rst as lost to the reset. The lost row before the change is the same
+command with the word handover of commit 0daac33 and the logic of commit 9420a98.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - tt
+     - ss
+     - ff
+     - ss_cold
+   * - Relock before, decision kept
+     - 35.32 ns
+     - 83.37 ns
+     - 37.33 ns
+     - 64.92 ns
+   * - Relock before, decision lost
+     - 60.05 ns
+     - 96.72 ns
+     - 70.06 ns
+     - 97.38 ns
+   * - Relock after, decision kept
+     - 33.69 ns
+     - 42.51 ns
+     - 24.89 ns
+     - 39.95 ns
+   * - Relock after, decision lost
+     - 33.69 ns
+     - 42.51 ns
+     - 24.89 ns
+     - 39.95 ns
+   * - Cold lock before, kept
+     - 480.0 ns
+     - 462.7 ns
+     - 472.5 ns
+     - 497.3 ns
+   * - Cold lock after, kept and lost
+     - 480.0 and 465.0 ns
+     - 462.7 and 462.7 ns
+     - 472.5 and 472.5 ns
+     - 497.3 and 487.5 ns
+   * - Harmonic locks, before and after
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Bandwidth ratio before (acquisition, tracking)
+     - 0.0259, 0.0423
+     - 0.0161, 0.0251
+     - 0.0163, 0.0262
+     - 0.0163, 0.0257
+   * - Bandwidth ratio after (acquisition, tracking)
+     - 0.0234, 0.0406
+     - 0.0152, 0.0246
+     - 0.0154, 0.0256
+     - 0.0154, 0.0251
+
+The bandwidth ratio is the larger of the two gears, the tracking gear's at every corner.
+Before the change it read each update's words four input cycles late, and after it two, as
+ldv_des4 hands them over. The rule for the word taken with det_rst high does not enter it.
+
+``python3 benches/logic/logic_bench.py`` fails 1 case in 115 at both commits, the listed
+tracking_response_0.1: the gain magnitude 0.053 against 0.224 linearized at commit 9420a98
+(2.14 minutes, 2.2 core-minutes), and 0.067 against 0.221 at commit 0daac33 (2.35 minutes,
+2.4 core-minutes), where the bench hands the words over as ldv_des4 does and its linearized
+reference reads them two cycles late. Its 24 cases at DAC 3 and 252 relock within 5 ps
+10.0 to 34.9 ns after stby falls before the change, and 10.0 to 32.8 ns after it.
