@@ -7,6 +7,10 @@
 
 * The clock aux, loaded by three sampler clocks, lags a data aux by about this much
 .param lag=3.5p
+* The sixth case falls late after clk, later by drift every cycle. A tap falling 6 to 25 ps
+* after the clock once left the sense stage halfway for the whole evaluation.
+.param late=4p
+.param drift=2p
 
 * Supplies, the drivers and loads on their own rail
 Vdut vdd 0 {vdd}
@@ -14,37 +18,40 @@ Vdrv vdrv 0 {vdd}
 Vss vss 0 0
 
 * Tap 1 clocks, rising at tstart + k*tclk
-* Each clock aux drives three sampler clocks as aux1 does in the IP, so the fifth
-* case shares its clock with a sampler that only loads it.
+* Each clock aux drives three sampler clocks as aux1 does in the IP. The sixth sampler
+* sits on the drivers' rail, so the power is the five others'.
 Vclk clk_src 0 pulse({vdd} 0 {tstart-7.5p} 15p 15p {tclk/2-15p} {tclk})
 Xclka_drv vss vdrv clk_src clka_tap INVx1_ASAP7_75t_R
 Xclkb_drv vss vdrv clk_src clkb_tap INVx1_ASAP7_75t_R
 Xclka_buf vdrv vss clka_tap clka_out clka ldv_tapbuf
 Xclkb_buf vdrv vss clkb_tap clkb_out clkb ldv_tapbuf
 
-* Data taps: high, low, rising and falling skew before clk, and mid-edge
+* Data taps: high, low, rising and falling skew before clk, mid-edge, and falling after clk
 Vd1 d1_src 0 pulse({vdd} 0 {tstart-tclk/4-7.5p} 15p 15p {tclk/2-15p} {tclk})
 Vd2 d2_src 0 pulse(0 {vdd} {tstart-tclk/4-7.5p} 15p 15p {tclk/2-15p} {tclk})
 Vd3 d3_src 0 pulse({vdd} 0 {tstart-skew+lag-7.5p} 15p 15p {tclk/2-15p} {tclk})
 Vd4 d4_src 0 pulse(0 {vdd} {tstart-skew+lag-7.5p} 15p 15p {tclk/2-15p} {tclk})
 Vd5 d5_src 0 pulse({vdd} 0 {tstart+lag-7.5p} 15p 15p {tclk/2-15p} {tclk})
+Vd6 d6_src 0 pulse(0 {vdd} {tstart+lag+late-7.5p} 15p 15p {tclk/2-15p} {tclk+drift})
 Xd1_drv vss vdrv d1_src d1_tap INVx1_ASAP7_75t_R
 Xd2_drv vss vdrv d2_src d2_tap INVx1_ASAP7_75t_R
 Xd3_drv vss vdrv d3_src d3_tap INVx1_ASAP7_75t_R
 Xd4_drv vss vdrv d4_src d4_tap INVx1_ASAP7_75t_R
 Xd5_drv vss vdrv d5_src d5_tap INVx1_ASAP7_75t_R
+Xd6_drv vss vdrv d6_src d6_tap INVx1_ASAP7_75t_R
 Xd1_buf vdrv vss d1_tap d1_out d1 ldv_tapbuf
 Xd2_buf vdrv vss d2_tap d2_out d2 ldv_tapbuf
 Xd3_buf vdrv vss d3_tap d3_out d3 ldv_tapbuf
 Xd4_buf vdrv vss d4_tap d4_out d4 ldv_tapbuf
 Xd5_buf vdrv vss d5_tap d5_out d5 ldv_tapbuf
+Xd6_buf vdrv vss d6_tap d6_out d6 ldv_tapbuf
 
 Xs1 vdd vss clka d1 q1 ldv_sampler
 Xs2 vdd vss clka d2 q2 ldv_sampler
 Xs3 vdd vss clka d3 q3 ldv_sampler
 Xs4 vdd vss clkb d4 q4 ldv_sampler
 Xs5 vdd vss clkb d5 q5 ldv_sampler
-Xs6 vdrv vss clkb vss q6 ldv_sampler
+Xs6 vdrv vss clkb d6 q6 ldv_sampler
 
 * Logic synchronizer inputs, one kit flop on each q
 Xf1 vss vdrv vss q1 f1 DFFHQNx1_ASAP7_75t_R
@@ -52,6 +59,7 @@ Xf2 vss vdrv vss q2 f2 DFFHQNx1_ASAP7_75t_R
 Xf3 vss vdrv vss q3 f3 DFFHQNx1_ASAP7_75t_R
 Xf4 vss vdrv vss q4 f4 DFFHQNx1_ASAP7_75t_R
 Xf5 vss vdrv vss q5 f5 DFFHQNx1_ASAP7_75t_R
+Xf6 vss vdrv vss q6 f6 DFFHQNx1_ASAP7_75t_R
 
 * Wire load on the nets that kit cells drive
 Cw_clka_tap clka_tap vss {0.15e-15*wire_scale}
@@ -61,11 +69,13 @@ Cw_d2_tap d2_tap vss {0.15e-15*wire_scale}
 Cw_d3_tap d3_tap vss {0.15e-15*wire_scale}
 Cw_d4_tap d4_tap vss {0.15e-15*wire_scale}
 Cw_d5_tap d5_tap vss {0.15e-15*wire_scale}
+Cw_d6_tap d6_tap vss {0.15e-15*wire_scale}
 Cw_f1 f1 vss {0.15e-15*wire_scale}
 Cw_f2 f2 vss {0.15e-15*wire_scale}
 Cw_f3 f3 vss {0.15e-15*wire_scale}
 Cw_f4 f4 vss {0.15e-15*wire_scale}
 Cw_f5 f5 vss {0.15e-15*wire_scale}
+Cw_f6 f6 vss {0.15e-15*wire_scale}
 
 * Start every latch on the wrong value
 .ic v(q1)=0 v(xs1.qb)={vdd} v(q2)={vdd} v(xs2.qb)=0 v(q3)=0 v(xs3.qb)={vdd}
@@ -190,21 +200,40 @@ foreach mhz 2400 2000
     let ok = 0
   end
 
-  * Mid-edge input must reach a rail half a cycle after each decision
+  * Mid-edge input must reach a rail half a cycle after each decision, and the mid-edge
+  * and late-falling samplers must have decided before their clock falls
   let worst = 0
   let samples = 0
+  let least_split = 2*vh
   let edge = 2
   while edge <= ncycle
     let te = 0
     let q5v = -1
+    let sd5 = -1
+    let sr5 = -1
+    let sd6 = -1
+    let sr6 = -1
     meas tran te when v(clkb)=$&vh rise=$&edge
     let tlook = te + tclk_s/2
+    let tdecide = te + tclk_s/2 - 20e-12
     meas tran q5v find v(q5) at=$&tlook
-    if te gt 0 and q5v gt -0.5
+    meas tran sd5 find v(xs5.sd) at=$&tdecide
+    meas tran sr5 find v(xs5.sr) at=$&tdecide
+    meas tran sd6 find v(xs6.sd) at=$&tdecide
+    meas tran sr6 find v(xs6.sr) at=$&tdecide
+    if te gt 0 and q5v gt -0.5 and sd5 gt -0.5 and sr5 gt -0.5 and sd6 gt -0.5 and sr6 gt -0.5
       let samples = samples + 1
       let dist = vh - abs(q5v - vh)
       if dist > worst
         let worst = dist
+      end
+      let split = abs(sd5 - sr5)
+      if split < least_split
+        let least_split = split
+      end
+      let split = abs(sd6 - sr6)
+      if split < least_split
+        let least_split = split
       end
     end
     let edge = edge + 1
@@ -218,6 +247,12 @@ foreach mhz 2400 2000
   end
   if worst > 0.1*vh
     echo "FAIL: mid-edge sample unresolved half a cycle later at $mhz MHz"
+    let ok = 0
+  end
+  let least_split_mv = least_split*1e3
+  echo "f{$mhz}_near_edge_split_mv = $&least_split_mv"
+  if least_split < 1.6*vh
+    echo "FAIL: a near-edge sampler undecided when its clock fell at $mhz MHz"
     let ok = 0
   end
 

@@ -4,11 +4,13 @@
 * Sense stage, evaluates while clk is high.
 * The reference side has its gate at vdd and half the fins of the d side,
 * so the decision threshold sits near mid-rail with no static current.
-* Node xd floats while clk is high and d is low, and a cold operating
-* point started in that state can fail to converge.
+* Nshort joins the input drains, so the winning side keeps a path to the tail
+* when d falls during evaluation. Without it a tap falling a few ps after the
+* clock left sd halfway down for the whole evaluation at every corner.
 Ntail tail clk vss vss nmos_rvt l=20n nfin=4 $ fast regeneration
 Nin_d xd d tail vss nmos_rvt l=20n nfin=2 $ small load on the tap buffer
 Nin_r xr vdd tail vss nmos_rvt l=20n nfin=1 $ half of the d side sets the threshold
+Nshort xd vdd xr vss nmos_rvt l=20n nfin=1 $ one fin keeps the winning side's path to the tail, least loss of input gain
 Nlat_nd sd sr xd vss nmos_rvt l=20n nfin=2 $ regeneration gain
 Nlat_nr sr sd xr vss nmos_rvt l=20n nfin=2 $ matches Nlat_nd
 Nlat_pd sd sr vdd vdd pmos_rvt l=20n nfin=1 $ only restores the winning side

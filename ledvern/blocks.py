@@ -917,52 +917,81 @@ def segment_densities(differences, bits):
 
 # Samplers
 
+# The stages that drive the sampler deck's taps sit at band 8 and mid code, as in the step
+# run, so the tap edges lie between those of the fastest and the slowest band
+SAMPLER_BAND = 8
+# A sampler has decided once its two sense nodes stand this share of vdd apart
+RESOLVED_SPLIT = 0.8
+SENSE_NODES = ("sd", "sr")
+
+
 def sampler_skews():
     """Times by which the data tap leads the clock tap in each cycle, in seconds.
 
-    The clock's tap buffer drives three sampler clocks, so its aux output trails a
-    data tap's by several ps and the thresholds sit below zero.
+    The thresholds lay between -7.6 and +1.3 ps at every corner and wire load, so the
+    cases reach 10 ps past them either way.
     """
-    return [s * 1e-12 for s in range(-21, 10, 3)]
+    return [s * 1e-12 for s in range(-18, 13, 3)]
 
 
 def sampler_deck_body(vdd, period, skews, loads):
     """Three samplers on one tap 1 buffer; data rising and falling by skew before the clock.
 
+    Each tap is driven by a line stage whose input is another stage's tap, and drives a
+    next stage, as in the line, all on ldv_bias and ldv_dac at SAMPLER_BAND and MID_CODE.
     The third sampler reads a steady low tap and only loads the clock, as in the IP. The
     clock buffer stands for tap 1 and the data buffers for taps 2, 4 and 6, each with
-    that tap's load on its out node.
+    that tap's load on its out node, and each sampler drives the D input of a kit flop,
+    as it drives the logic's synchronizer. Every tap edge trails its source's by two
+    stages, so the returned clocks are the source's.
     """
+    if not set(SENSE_NODES) <= set(internal_nodes("ldv_sampler")):
+        raise measure.MeasureError(f"ldv_sampler has no sense nodes {SENSE_NODES}")
     first = period + 100e-12
     clocks = [first + k * period for k in range(len(skews) + 1)]
     rises = [clock - skew for clock, skew in zip(clocks, skews)] + [clocks[-1] + period / 4]
     falls = [clock - skew - period / 2 for clock, skew in zip(clocks, skews)] + [clocks[-1] - period / 4]
     high = period / 2
+    code = " ".join("vdd" if MID_CODE >> bit & 1 else "0" for bit in range(8))
+    band = " ".join("vdd" if SAMPLER_BAND >> bit & 1 else "0" for bit in range(4))
     lines = [
         "vdd vdd 0 {vdd}",
         "vbench vbench 0 {vdd}",
+        "iref vbench iref 10u",
+        "* pin capacitance of the reference input",
+        "ciref iref 0 50f",
+        "xbias vdd 0 iref vbn vbp ldv_bias",
+        f"xdac vdd 0 vbn vdd {code} vsn vsp ldv_dac",
         f"vc sc 0 pwl({pwl_text(clock_pwl(clocks, high, vdd))})",
         f"vr sr 0 pwl({pwl_text(clock_pwl(rises, high, vdd))})",
         f"vf sf 0 pwl({pwl_text(clock_pwl(falls, high, vdd))})",
         "vq sq 0 {vdd}",
     ]
+
+    # Give each tap a stage before it, with its own tap buffer, and a stage after it
     for name, tap in (("c", 1), ("r", 2), ("f", 4), ("q", 6)):
-        lines += [f"x{name} 0 vbench s{name} tap_{name} INVx2_ASAP7_75t_R",
+        lines += [f"x{name} 0 vbench s{name} in_{name} INVx2_ASAP7_75t_R",
+                  f"xsp{name} vdd 0 in_{name} prev_{name} vsn vsp vdd {band} ldv_stage",
+                  f"xtbp{name} vdd 0 prev_{name} pout_{name} paux_{name} ldv_tapbuf",
+                  f"cpout{name} pout_{name} 0 {loads[tap - 1]:.4e}",
+                  f"xst{name} vdd 0 prev_{name} tap_{name} vsn vsp vdd {band} ldv_stage",
                   f"xtb{name} vdd 0 tap_{name} out_{name} aux_{name} ldv_tapbuf",
-                  f"cout{name} out_{name} 0 {loads[tap]:.4e}"]
+                  f"cout{name} out_{name} 0 {loads[tap]:.4e}",
+                  f"xsn{name} vdd 0 tap_{name} next_{name} vsn vsp vdd {band} ldv_stage"]
     lines += [
         "xsr vdd 0 aux_c aux_r qr ldv_sampler",
         "xsf vdd 0 aux_c aux_f qf ldv_sampler",
         "xsq vdd 0 aux_c aux_q qq ldv_sampler",
-        "* kit inverter inputs stand in for the logic's synchronizers",
-        "xlr 0 vbench qr lr INVx1_ASAP7_75t_R",
-        "xlf 0 vbench qf lf INVx1_ASAP7_75t_R",
-        "xlq 0 vbench qq lq INVx1_ASAP7_75t_R",
+        "* kit flops stand in for the logic's synchronizers",
+        "xlr 0 vbench 0 qr lr DFFHQNx1_ASAP7_75t_R",
+        "xlf 0 vbench 0 qf lf DFFHQNx1_ASAP7_75t_R",
+        "xlq 0 vbench 0 qq lq DFFHQNx1_ASAP7_75t_R",
         "* start each latch on the wrong value",
         ".ic v(qr)={vdd} v(qf)=0",
     ]
-    stop = clocks[-1] + 0.3 * period
-    saved = ["tap_c", "tap_r", "tap_f", "qr", "qf"]
+    stop = clocks[-1] + period
+    saved = ["tap_c", "tap_r", "tap_f", "aux_c", "qr", "qf"] + [
+        f"{sampler}.{node}" for sampler in ("xsr", "xsf") for node in SENSE_NODES]
     lines += [".options method=trap", ".option rshunt=1e10", ".control", "set num_threads=1",
               f"tran 1p {stop:.6e} 0 2p",
               "wrdata sampler_run.txt " + " ".join(f"v({name})" for name in saved),
@@ -972,33 +1001,80 @@ def sampler_deck_body(vdd, period, skews, loads):
     return "\n".join(lines) + "\n", saved, stop, clocks[:len(skews)]
 
 
-def sampled_levels(data, level, period, clocks, name):
-    """Level of a sampler output read just before each next clock, one a cycle."""
+def check_waveforms(data, names):
+    """Raise where the run's data lacks a waveform."""
+    for name in ("time", *names):
+        if name not in data:
+            raise measure.MeasureError(f"no waveform of {name}")
+
+
+def clock_edges(data, level, name, clocks, period):
+    """Rising edge of the clock tap in the period after each source clock, one each."""
+    check_waveforms(data, [name])
+    rises = measure.crossings(data["time"], data[name], level, rising=True)
+    edges = []
+    for clock in clocks:
+        found = rises[(rises > clock) & (rises < clock + period)]
+        if found.size != 1:
+            raise measure.MeasureError(f"{found.size} clock tap edges in the period after {clock:.4e} s, "
+                                       "one needed")
+        edges.append(float(found[0]))
+    return edges
+
+
+def sampled_levels(data, level, period, edges, name):
+    """Level of a sampler output 0.8 of a period after each clock tap edge, before the
+    next decision."""
+    check_waveforms(data, [name])
     time = data["time"]
     values = []
-    for clock in clocks:
-        moment = clock + 0.8 * period
+    for edge in edges:
+        moment = edge + 0.8 * period
         if moment > time[-1]:
             raise measure.MeasureError("the run ended before the last sample was read")
         values.append(int(np.interp(moment, time, data[name]) > level))
     return values
 
 
-def tap_skews(data, level, clocks, clock_name, data_name, rising):
-    """Measured lead of each data edge on its clock edge, at the tap nodes."""
-    time = data["time"]
-    clock_edges = measure.crossings(time, data[clock_name], level, rising=True)
-    data_edges = measure.crossings(time, data[data_name], level, rising=rising)
+def tap_skews(data, level, edges, data_name, rising):
+    """Lead of the data tap's edge on each clock tap edge, at the tap nodes."""
+    check_waveforms(data, [data_name])
+    data_edges = measure.crossings(data["time"], data[data_name], level, rising=rising)
     leads = []
-    for clock in clocks:
-        near = clock_edges[np.abs(clock_edges - clock) < 100e-12]
+    for edge in edges:
+        near = data_edges[(data_edges < edge + 60e-12) & (data_edges > edge - 200e-12)]
         if near.size != 1:
-            raise measure.MeasureError(f"no single clock tap edge near {clock:.3e} s")
-        earlier = data_edges[(data_edges < near[0] + 60e-12) & (data_edges > near[0] - 200e-12)]
-        if earlier.size != 1:
-            raise measure.MeasureError(f"no single data tap edge near {clock:.3e} s")
-        leads.append(float(near[0] - earlier[0]))
+            raise measure.MeasureError(f"no single data tap edge near the clock tap edge at {edge:.4e} s")
+        leads.append(float(edge - near[0]))
     return leads
+
+
+def resolution_times(data, vdd, edges, period, clock_name, sense):
+    """Time from the sampler clock's rise after each clock tap edge until the two sense
+    nodes stand RESOLVED_SPLIT of vdd apart, which must come before that clock falls."""
+    check_waveforms(data, [clock_name, *sense])
+    time = data["time"]
+    split = np.abs(np.asarray(data[sense[0]]) - np.asarray(data[sense[1]]))
+    rises = measure.crossings(time, data[clock_name], vdd / 2, rising=True)
+    falls = measure.crossings(time, data[clock_name], vdd / 2, rising=False)
+    times = []
+    for edge in edges:
+        start = rises[np.abs(rises - edge) < period / 4]
+        if start.size != 1:
+            raise measure.MeasureError(f"no single sampler clock edge near the clock tap edge at {edge:.4e} s")
+        end = falls[falls > start[0]]
+        if end.size == 0:
+            raise measure.MeasureError(f"the sampler clock did not fall after {start[0]:.4e} s")
+        inside = (time >= start[0]) & (time <= end[0])
+        if not inside.any():
+            raise measure.MeasureError(f"no sample while the sampler clock was high after {start[0]:.4e} s")
+        decided = np.nonzero(inside & (split >= RESOLVED_SPLIT * vdd))[0]
+        if decided.size == 0:
+            raise measure.MeasureError(
+                f"{sense[0]} and {sense[1]} came only {split[inside].max() * 1e3:.0f} mV apart while the "
+                f"sampler clock was high from {start[0]:.4e} s")
+        times.append(float(time[decided[0]] - start[0]))
+    return times
 
 
 def threshold_lead(leads, levels, high_when_leading=True):
@@ -1353,19 +1429,30 @@ def measure_samplers(run, period, loads):
     skews = sampler_skews()
     body, saved, stop, clocks = sampler_deck_body(vdd, period, skews, loads)
     deck = run.deck("samplers", body, "Samplers against the tap 1 clock",
-                    kit_cells=["INVx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
+                    kit_cells=["INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"])
     log = spice.run(deck, niceness=OFF_CHAIN_NICENESS)
     finals(log, 1, [stop], "sampler")
     data = measure.read_wrdata(run.folder / "sampler_run.txt", saved)
     measure.check_final_time(data["time"], stop, rel=1e-6)
-    rising = sampled_levels(data, vdd / 2, period, clocks, "qr")
-    falling = sampled_levels(data, vdd / 2, period, clocks, "qf")
-    rise_leads = tap_skews(data, vdd / 2, clocks, "tap_c", "tap_r", True)
-    fall_leads = tap_skews(data, vdd / 2, clocks, "tap_c", "tap_f", False)
+
+    # Read each case at the tap nodes
+    level = vdd / 2
+    edges = clock_edges(data, level, "tap_c", clocks, period)
+    rise_leads = tap_skews(data, level, edges, "tap_r", True)
+    fall_leads = tap_skews(data, level, edges, "tap_f", False)
+    rising = sampled_levels(data, level, period, edges, "qr")
+    falling = sampled_levels(data, level, period, edges, "qf")
+
+    # Check that every decision resolved while the clock was high
+    slowest = max(max(resolution_times(data, vdd, edges, period, "aux_c",
+                                       [f"{sampler}.{node}" for node in SENSE_NODES]))
+                  for sampler in ("xsr", "xsf"))
+
     rise = threshold_lead(rise_leads, rising, high_when_leading=True)
     fall = threshold_lead(fall_leads, falling, high_when_leading=False)
     print(f"  samplers: a rising tap reads high from {rise / PS:+.2f} ps before tap 1, a falling "
-          f"tap reads low from {fall / PS:+.2f} ps ({(clock.time() - started) / 60:.1f} min)", flush=True)
+          f"tap reads low from {fall / PS:+.2f} ps, every decision within {slowest / PS:.1f} ps of "
+          f"{period / 2 / PS:.1f} ps ({(clock.time() - started) / 60:.1f} min)", flush=True)
     return 0.5 * (rise + fall)
 
 

@@ -761,24 +761,123 @@ def test_threshold_lead_bad_readings_fail(levels):
         blocks.threshold_lead([-6 * PS, -3 * PS, 0.0, 3 * PS, 6 * PS], levels)
 
 
-def test_sampled_levels_and_tap_skews():
-    period = 400 * PS
-    time = np.arange(0.0, 2e-9, 0.5 * PS)
-    clocks = [0.4e-9, 0.8e-9]
+def square(time, rises, high, edge=10 * PS, vdd=0.7):
+    """0 to vdd pulses, each rising at one of rises and high for high, with linear edges."""
+    value = np.zeros_like(time)
+    for rise in rises:
+        value += vdd * (np.clip((time - rise) / edge + 0.5, 0, 1)
+                        - np.clip((time - rise - high) / edge + 0.5, 0, 1))
+    return value
 
-    def square(rises):
-        value = np.zeros_like(time)
-        for rise in rises:
-            value += 0.7 * (np.clip((time - rise) / (10 * PS) + 0.5, 0, 1)
-                            - np.clip((time - rise - period / 2) / (10 * PS) + 0.5, 0, 1))
-        return value
-    data = {"time": time, "tap_c": square(clocks), "tap_r": square([c - 5 * PS for c in clocks]),
-            "qr": np.where(time > 0.5e-9, 0.7, 0.0)}
-    assert blocks.sampled_levels(data, 0.35, period, clocks, "qr") == [1, 1]
-    leads = blocks.tap_skews(data, 0.35, clocks, "tap_c", "tap_r", True)
-    assert np.array(leads) / PS == pytest.approx([5.0, 5.0], abs=0.05)
-    with pytest.raises(measure.MeasureError):
-        blocks.sampled_levels(data, 0.35, period, clocks + [1.9e-9], "qr")
+
+def sampler_waves(period=400 * PS, latency=150 * PS, rise_leads=(5 * PS, -7 * PS), fall_leads=(-4 * PS, 9 * PS)):
+    """Clock tap trailing its source clocks by latency; data taps rising and falling by the leads."""
+    time = np.arange(0.0, 2e-9, 0.5 * PS)
+    sources = [0.3e-9, 0.3e-9 + period]
+    edges = [source + latency for source in sources]
+    data = {"time": time, "tap_c": square(time, edges, period / 2),
+            "tap_r": square(time, [edge - lead for edge, lead in zip(edges, rise_leads)], period / 2),
+            "tap_f": square(time, [edge - lead - period / 2 for edge, lead in zip(edges, fall_leads)], period / 2),
+            "qr": np.where(time > edges[1] + 50 * PS, 0.7, 0.0)}
+    return data, sources, edges, period
+
+
+def test_clock_edges_trail_their_sources():
+    data, sources, edges, period = sampler_waves()
+    found = blocks.clock_edges(data, 0.35, "tap_c", sources, period)
+    assert np.array(found) / PS == pytest.approx(np.array(edges) / PS, abs=0.05)
+
+
+def test_clock_edges_missing_or_doubled_fail():
+    data, sources, edges, period = sampler_waves()
+    # a source clock with no tap edge in the period after it
+    with pytest.raises(measure.MeasureError, match="0 clock tap edges"):
+        blocks.clock_edges(data, 0.35, "tap_c", sources + [1.5e-9], period)
+    # a runt pulse puts a second edge in the first period
+    data["tap_c"] = data["tap_c"] + square(data["time"], [edges[0] + 220 * PS], 20 * PS)
+    with pytest.raises(measure.MeasureError, match="2 clock tap edges"):
+        blocks.clock_edges(data, 0.35, "tap_c", sources, period)
+    del data["tap_c"]
+    with pytest.raises(measure.MeasureError, match="tap_c"):
+        blocks.clock_edges(data, 0.35, "tap_c", sources, period)
+
+
+def test_tap_skews_sign_and_order():
+    data, _, edges, _ = sampler_waves()
+    # a data edge before the clock leads by a positive time, one after it by a negative time
+    rise = blocks.tap_skews(data, 0.35, edges, "tap_r", True)
+    assert np.array(rise) / PS == pytest.approx([5.0, -7.0], abs=0.05)
+    fall = blocks.tap_skews(data, 0.35, edges, "tap_f", False)
+    assert np.array(fall) / PS == pytest.approx([-4.0, 9.0], abs=0.05)
+    # the same leads in the other order stay with their own cycles
+    data, _, edges, _ = sampler_waves(rise_leads=(-7 * PS, 5 * PS), fall_leads=(9 * PS, -4 * PS))
+    assert np.array(blocks.tap_skews(data, 0.35, edges, "tap_r", True)) / PS == pytest.approx([-7.0, 5.0], abs=0.05)
+    assert np.array(blocks.tap_skews(data, 0.35, edges, "tap_f", False)) / PS == pytest.approx([9.0, -4.0], abs=0.05)
+
+
+def test_tap_skews_missing_edge_fails():
+    data, _, edges, _ = sampler_waves()
+    with pytest.raises(measure.MeasureError, match="no single data tap edge"):
+        blocks.tap_skews(data, 0.35, edges + [1.9e-9], "tap_r", True)
+    del data["tap_f"]
+    with pytest.raises(measure.MeasureError, match="tap_f"):
+        blocks.tap_skews(data, 0.35, edges, "tap_f", False)
+
+
+def test_sampled_levels_read_after_each_clock_edge():
+    data, _, edges, period = sampler_waves()
+    # qr rises 50 ps after the second edge, so only the second reads high
+    assert blocks.sampled_levels(data, 0.35, period, edges, "qr") == [0, 1]
+    data["qr"] = 0.7 - data["qr"]
+    assert blocks.sampled_levels(data, 0.35, period, edges, "qr") == [1, 0]
+    with pytest.raises(measure.MeasureError, match="ended before"):
+        blocks.sampled_levels(data, 0.35, period, edges + [1.9e-9], "qr")
+    del data["qr"]
+    with pytest.raises(measure.MeasureError, match="qr"):
+        blocks.sampled_levels(data, 0.35, period, edges, "qr")
+
+
+def sense_waves(settles, period=400 * PS, stuck_at=None):
+    """Sampler clock rising 10 ps after each clock tap edge; sd falling to 0 V over 20 ps
+    from the clock's rise plus each settle time, or stopping at stuck_at volts."""
+    time = np.arange(0.0, 2e-9, 0.5 * PS)
+    edges = [0.3e-9, 0.3e-9 + period]
+    sd = np.full_like(time, 0.7)
+    for edge, settle in zip(edges, settles):
+        start = edge + 10 * PS + settle
+        low = 0.0 if stuck_at is None else stuck_at
+        during = (time >= start) & (time < edge + 10 * PS + period / 2)
+        sd[during] = np.maximum(low, 0.7 - 0.7 * (time[during] - start) / (20 * PS))
+    data = {"time": time, "aux_c": square(time, [edge + 10 * PS for edge in edges], period / 2, edge=2 * PS),
+            "xsr.sd": sd, "xsr.sr": np.full_like(time, 0.7)}
+    return data, edges, period
+
+
+def test_resolution_times_known_answer_both_orders():
+    # sd reaches 0.14 V, 80% of 0.7 V below sr, 16 ps after it starts to fall
+    data, edges, period = sense_waves([30 * PS, 90 * PS])
+    times = blocks.resolution_times(data, 0.7, edges, period, "aux_c", ("xsr.sd", "xsr.sr"))
+    assert np.array(times) / PS == pytest.approx([46.0, 106.0], abs=0.6)
+    data, edges, period = sense_waves([90 * PS, 30 * PS])
+    times = blocks.resolution_times(data, 0.7, edges, period, "aux_c", ("xsr.sd", "xsr.sr"))
+    assert np.array(times) / PS == pytest.approx([106.0, 46.0], abs=0.6)
+
+
+def test_resolution_times_unresolved_or_late_fails():
+    # sense nodes that stop 0.4 V apart, as the sampler did with a tap falling after the clock
+    data, edges, period = sense_waves([30 * PS, 30 * PS], stuck_at=0.3)
+    with pytest.raises(measure.MeasureError, match="came only 400 mV apart"):
+        blocks.resolution_times(data, 0.7, edges, period, "aux_c", ("xsr.sd", "xsr.sr"))
+    # a decision that comes only after the clock has fallen
+    data, edges, period = sense_waves([30 * PS, 195 * PS])
+    with pytest.raises(measure.MeasureError, match="apart"):
+        blocks.resolution_times(data, 0.7, edges, period, "aux_c", ("xsr.sd", "xsr.sr"))
+    data, edges, period = sense_waves([30 * PS, 30 * PS])
+    with pytest.raises(measure.MeasureError, match="no single sampler clock edge"):
+        blocks.resolution_times(data, 0.7, edges + [1.8e-9], period, "aux_c", ("xsr.sd", "xsr.sr"))
+    del data["xsr.sr"]
+    with pytest.raises(measure.MeasureError, match="xsr.sr"):
+        blocks.resolution_times(data, 0.7, edges, period, "aux_c", ("xsr.sd", "xsr.sr"))
 
 
 def test_decks_name_every_saved_node(tmp_path):
@@ -797,9 +896,17 @@ def test_decks_name_every_saved_node(tmp_path):
         assert f"cout{tap} out{tap} 0 {loads[tap]:.4e}" in body
     body, saved, stop, clocks = blocks.sampler_deck_body(0.7, 500 * PS, blocks.sampler_skews(), loads)
     assert len(clocks) == len(blocks.sampler_skews())
+    assert all(f"v({name})" in body for name in saved)
+    # each tap is driven by a line stage, loaded by the next and by its tap buffer's load
     for name, tap in (("c", 1), ("r", 2), ("f", 4), ("q", 6)):
         assert f"cout{name} out_{name} 0 {loads[tap]:.4e}" in body
-    assert math.isclose(stop, clocks[-1] + 650 * PS, abs_tol=1e-15)
+        assert f"cpout{name} pout_{name} 0 {loads[tap - 1]:.4e}" in body
+        assert f"xst{name} vdd 0 prev_{name} tap_{name} vsn vsp vdd 0 0 0 vdd ldv_stage" in body
+        assert f"xsn{name} vdd 0 tap_{name} next_{name} vsn vsp vdd 0 0 0 vdd ldv_stage" in body
+    assert "xdac vdd 0 vbn vdd 0 0 0 0 0 0 0 vdd vsn vsp ldv_dac" in body
+    assert body.count("DFFHQNx1_ASAP7_75t_R") == 3
+    # one period past the last source clock, so the last case is read after two stages
+    assert math.isclose(stop, clocks[-1] + 1000 * PS, abs_tol=1e-15)
 
 
 def test_comparator_ratio_known_answer():
