@@ -1104,3 +1104,49 @@ clip level taken where the integrator never clipped would be a guess, so the mod
 at ss stay open until the saturation deck holds its segments long enough for
 integrator 2 to clip at that gain, or the model takes an unclipped integrator 2 where
 the deck shows none.
+
+Samplers left undecided by a tap falling after the clock
+--------------------------------------------------------
+
+With every wire load doubled, the blocks bench's sampler deck at ss and ss_cold read 0
+at every lead from -21 to +9 ps (CI run of commit 69ee265). Run again on the sources of
+that commit and the present model build at ss with the sampler's nodes saved, the
+falling case read 0 at every lead and the rising case changed at -13.5 ps. The tap
+buffer of that commit took aux from its out trunk through three stages, and aux1, with
+the three sampler clocks on it, trailed tap 1 by 44.6 ps and rose in 11.4 ps (20 to
+80%), so a falling tap had to fall more than 21 ps after tap 1 to be read high, beyond
+the deck's first case (-19 ps at wire_scale 1). The tap buffers of commit 452e482 take
+aux straight from the tap, aux1 then trails tap 1 by 8.6 ps at ss with doubled wire
+loads, and the same deck found both thresholds at ss and ss_cold (commit f47e2d8).
+
+The saved nodes also showed a fault in the sampler itself, at every corner and both wire
+loads. When the data aux fell 6 to 25 ps after the sampler clock rose, Nin_d turned off
+while sd was partly down. xd then floated, so sd lost its path to the tail, and sr could
+discharge only through Nlat_nr, whose gate was the stalled sd. At ss with doubled wire
+loads and a tap falling 12 ps after tap 1, sd stayed at 0.31 V and sr at 0.58 V until
+the clock fell. q kept the value of the case before, and the deck counted that as a
+reading. Two to four of the eleven falling cases were undecided at each corner and wire
+load. The leaf bench's mid-edge case rises with the clock, where the stage does decide,
+so it passed.
+
+A one-fin NMOS with its gate at vdd now joins xd and xr, so the side that leads keeps a
+path to the tail through Nin_r and regenerates to the rails. The pins and their loads
+are unchanged, so the tap buffers, the line bench's tap loads and D see the same load. A
+decision with d low takes about 10 ps longer (52.5 against 42.5 ps at ss with doubled
+wire loads, on the deck's former taps), because xd now discharges with xr. At every
+corner and wire load every case decides within 62 ps of the sampler clock's rise,
+against a high phase of 208 ps at 2.4 GHz (Recorded runs, "Samplers at doubled wire
+loads").
+
+The deck drove its taps from kit inverters, with edges of 6 to 12 ps (20 to 80%) at ss
+with doubled wire loads, where a line stage gives 35 to 40 ps. A slow tap edge delays a
+rising and a falling aux edge by different amounts, and with the mended sampler at ss
+and doubled wire loads the falling threshold moved from -7.5 to -3.7 ps once the taps
+were driven by stages. The deck now drives each tap from a line stage that follows
+another stage, with a next stage on the tap, at band 8 and mid code, loads each sampler
+output with a kit flop as the logic's synchronizer does, reads each case against the
+measured tap 1 edge, and fails when a decision is not made while the sampler clock is
+high. The leaf bench adds a tap that falls 6 to 22 ps after the clock (6 to 14 ps at 2
+GHz), later each cycle, and fails when its sense nodes, or the mid-edge case's, are less
+than 80% of vdd apart as the clock falls. Without the new device the sampler leaves them
+556, 395 and 465 mV apart at tt, ss and ss_cold, while at ff it decides (689 mV).

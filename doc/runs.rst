@@ -2041,3 +2041,133 @@ At ss the detector fit stops because integrator 2 does not clip in the saturatio
 (Design failures). The DAC bench on the binary DAC (0.5 to 0.7 minutes a corner) found 157,
 92 and 192 backward steps over seeds 1 to 10 at tt, ss and ss_cold, with largest gain
 ratios of 2.274, 1.857 and 2.545.
+
+Samplers at doubled wire loads
+------------------------------
+
+``python3 scripts/sampler_leads.py --corner <corner> --param wire_scale=<1 or 2>`` measures
+the tap loads and runs the blocks bench's sampler deck alone, one ngspice run at a time.
+The deck drives taps 1, 2, 4 and 6 from line stages at band 8 and mid code and reads
+eleven cases 3 ps apart. The figures below come from the schematic at the sources of
+commit f8329bb. A threshold is the midpoint between the two measured leads where the
+reading changes, so it is known to about 1.5 ps either way. The slowest decision is the
+longest time, over both samplers and every case, from the sampler clock's rise until its
+sense nodes stand 80% of vdd apart, against the clock's high phase at the corner's lock
+rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, wire load
+     - Rising tap reads high from
+     - Falling tap reads low from
+     - Sampler offset
+     - Slowest decision, high phase
+     - Minutes (core-minutes)
+   * - tt
+     - -4.36 ps
+     - +1.26 ps
+     - -1.55 ps
+     - 37.5 of 250.0 ps
+     - 1.0 (1.0)
+   * - tt, wire x2
+     - -7.23 ps
+     - -1.29 ps
+     - -4.26 ps
+     - 54.3 of 250.0 ps
+     - 1.0 (1.0)
+   * - ss
+     - -4.46 ps
+     - -0.39 ps
+     - -2.43 ps
+     - 45.0 of 208.3 ps
+     - 1.0 (1.0)
+   * - ss, wire x2
+     - -7.43 ps
+     - -3.68 ps
+     - -5.56 ps
+     - 62.0 of 208.3 ps
+     - 1.0 (1.0)
+   * - ff
+     - -4.24 ps
+     - +0.87 ps
+     - -1.68 ps
+     - 28.8 of 312.5 ps
+     - 1.6 (1.6)
+   * - ff, wire x2
+     - -4.23 ps
+     - +1.36 ps
+     - -1.44 ps
+     - 38.9 of 312.5 ps
+     - 1.2 (1.2)
+   * - ss_cold
+     - -4.54 ps
+     - +0.02 ps
+     - -2.26 ps
+     - 38.6 of 208.3 ps
+     - 0.9 (0.9)
+   * - ss_cold, wire x2
+     - -7.56 ps
+     - -2.87 ps
+     - -5.21 ps
+     - 53.1 of 208.3 ps
+     - 0.8 (0.8)
+
+The rising threshold at ff sits near -2.8 ps, where a lead of -2.83 ps read low in one run
+and a lead of -2.77 ps read high in another, so on the earlier set of cases (-21 to +9 ps)
+the same corner gave -1.42 ps. At ss with doubled wire loads and a 1 ps maximum step the
+deck reads the same thresholds, with the slowest decision at 60.6 ps. The committed model
+parameters in tests/cases (from scripts/model_params.py) still hold the offsets measured
+on the former tap buffers and deck, -10.3, -14.8, -7.2 and -11.7 ps at tt, ss, ff and
+ss_cold.
+
+The leaf bench (``make bench-ldv_sampler CORNER=<corner>``, with ``--param wire_scale=2``
+through ``python3 -m ledvern.spice benches/ldv_sampler.sp`` for doubled loads) passes at
+every corner and both wire loads at commit a0d36c9, each run in 0.6 to 0.7 minutes. The
+smallest sense split is the least distance between the sense nodes of the mid-edge and
+late-falling cases 20 ps before their clock falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, wire load
+     - Clock to q at 2.4 GHz
+     - Smallest sense split
+     - Power of one sampler at 2.4 GHz
+   * - tt
+     - 26.5 ps
+     - 700 mV
+     - 1.33 uW
+   * - tt, wire x2
+     - 33.7 ps
+     - 700 mV
+     - 1.98 uW
+   * - ss
+     - 36.9 ps
+     - 665 mV
+     - 1.14 uW
+   * - ss, wire x2
+     - 48.0 ps
+     - 664 mV
+     - 1.75 uW
+   * - ff
+     - 19.7 ps
+     - 735 mV
+     - 1.58 uW
+   * - ff, wire x2
+     - 24.5 ps
+     - 735 mV
+     - 2.29 uW
+   * - ss_cold
+     - 31.7 ps
+     - 665 mV
+     - 1.10 uW
+   * - ss_cold, wire x2
+     - 41.2 ps
+     - 665 mV
+     - 1.68 uW
+
+The line bench at ss (``python3 benches/line.py --corner ss``, commit a0d36c9, 1.1 minutes
+and 1.1 core-minutes) gives 1061.1 and 2812.8 MHz and 67.92% of least band overlap, the
+figures of the CI run of commit 5b9b469. It holds no sampler, and the sampler's pins are
+unchanged.
