@@ -2061,19 +2061,6 @@ which the blocks bench made at commit b3a5bef. The same command with the logic o
 f47e2d8, before standby moved a code near a DAC end, gives the last row. Cold lock,
 harmonic locks and the bandwidth ratio are the same at both commits.
 
-Samplers at doubled wire loads
-------------------------------
-
-``python3 scripts/sampler_leads.py --corner <corner> --param wire_scale=<1 or 2>`` measures
-the tap loads and runs the blocks bench's sampler deck alone, one ngspice run at a time.
-The deck drives taps 1, 2, 4 and 6 from line stages at band 8 and mid code and reads
-eleven cases 3 ps apart. The figures below come from the schematic at the sources of
-commit f8329bb. A threshold is the midpoint between the two measured leads where the
-reading changes, so it is known to about 1.5 ps either way. The slowest decision is the
-longest time, over both samplers and every case, from the sampler clock's rise until its
-sense nodes stand 80% of vdd apart, against the clock's high phase at the corner's lock
-rate.
-
 .. list-table::
    :header-rows: 1
 
@@ -2124,6 +2111,87 @@ commit 9420a98 and after it at commit 0daac33, each corner in 17 to 18 s on one 
 Adding ``--lose-reset-decision`` takes the decision on the tap 8 edge just after each clk4
 edge that raises det_rst as lost to the reset. The lost row before the change is the same
 command with the word handover of commit 0daac33 and the logic of commit 9420a98.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - tt
+     - ss
+     - ff
+     - ss_cold
+   * - Relock before, decision kept
+     - 35.32 ns
+     - 83.37 ns
+     - 37.33 ns
+     - 64.92 ns
+   * - Relock before, decision lost
+     - 60.05 ns
+     - 96.72 ns
+     - 70.06 ns
+     - 97.38 ns
+   * - Relock after, decision kept
+     - 33.69 ns
+     - 42.51 ns
+     - 24.89 ns
+     - 39.95 ns
+   * - Relock after, decision lost
+     - 33.69 ns
+     - 42.51 ns
+     - 24.89 ns
+     - 39.95 ns
+   * - Cold lock before, kept
+     - 480.0 ns
+     - 462.7 ns
+     - 472.5 ns
+     - 497.3 ns
+   * - Cold lock after, kept and lost
+     - 480.0 and 465.0 ns
+     - 462.7 and 462.7 ns
+     - 472.5 and 472.5 ns
+     - 497.3 and 487.5 ns
+   * - Harmonic locks, before and after
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Bandwidth ratio before (acquisition, tracking)
+     - 0.0259, 0.0423
+     - 0.0161, 0.0251
+     - 0.0163, 0.0262
+     - 0.0163, 0.0257
+   * - Bandwidth ratio after (acquisition, tracking)
+     - 0.0234, 0.0406
+     - 0.0152, 0.0246
+     - 0.0154, 0.0256
+     - 0.0154, 0.0251
+
+The bandwidth ratio is the larger of the two gears, the tracking gear's at every corner.
+Before the change it read each update's words four input cycles late, and after it two, as
+ldv_des4 hands them over. The rule for the word taken with det_rst high does not enter it.
+
+``python3 benches/logic/logic_bench.py`` fails 1 case in 115 at both commits, the listed
+tracking_response_0.1: the gain magnitude 0.053 against 0.224 linearized at commit 9420a98
+(2.14 minutes, 2.2 core-minutes), and 0.067 against 0.221 at commit 0daac33 (2.35 minutes,
+2.4 core-minutes), where the bench hands the words over as ldv_des4 does and its linearized
+reference reads them two cycles late. Its 24 cases at DAC 3 and 252 relock within 5 ps
+10.0 to 34.9 ns after stby falls before the change, and 10.0 to 32.8 ns after it.
+
+Samplers at doubled wire loads
+------------------------------
+
+``python3 scripts/sampler_leads.py --corner <corner> --param wire_scale=<1 or 2>`` measures
+the tap loads and runs the blocks bench's sampler deck alone, one ngspice run at a time.
+The deck drives taps 1, 2, 4 and 6 from line stages at band 8 and mid code and reads
+eleven cases 3 ps apart. The figures below come from the schematic at the sources of
+commit f8329bb. A threshold is the midpoint between the two measured leads where the
+reading changes, so it is known to about 1.5 ps either way. The slowest decision is the
+longest time, over both samplers and every case, from the sampler clock's rise until its
+sense nodes stand 80% of vdd apart, against the clock's high phase at the corner's lock
+rate.
+
+.. list-table::
+   :header-rows: 1
 
    * - Corner, wire load
      - Rising tap reads high from
@@ -2196,68 +2264,6 @@ late-falling cases 20 ps before their clock falls.
 
 .. list-table::
    :header-rows: 1
-
-   * -
-     - tt
-     - ss
-     - ff
-     - ss_cold
-   * - Relock before, decision kept
-     - 35.32 ns
-     - 83.37 ns
-     - 37.33 ns
-     - 64.92 ns
-   * - Relock before, decision lost
-     - 60.05 ns
-     - 96.72 ns
-     - 70.06 ns
-     - 97.38 ns
-   * - Relock after, decision kept
-     - 33.69 ns
-     - 42.51 ns
-     - 24.89 ns
-     - 39.95 ns
-   * - Relock after, decision lost
-     - 33.69 ns
-     - 42.51 ns
-     - 24.89 ns
-     - 39.95 ns
-   * - Cold lock before, kept
-     - 480.0 ns
-     - 462.7 ns
-     - 472.5 ns
-     - 497.3 ns
-   * - Cold lock after, kept and lost
-     - 480.0 and 465.0 ns
-     - 462.7 and 462.7 ns
-     - 472.5 and 472.5 ns
-     - 497.3 and 487.5 ns
-   * - Harmonic locks, before and after
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Bandwidth ratio before (acquisition, tracking)
-     - 0.0259, 0.0423
-     - 0.0161, 0.0251
-     - 0.0163, 0.0262
-     - 0.0163, 0.0257
-   * - Bandwidth ratio after (acquisition, tracking)
-     - 0.0234, 0.0406
-     - 0.0152, 0.0246
-     - 0.0154, 0.0256
-     - 0.0154, 0.0251
-
-The bandwidth ratio is the larger of the two gears, the tracking gear's at every corner.
-Before the change it read each update's words four input cycles late, and after it two, as
-ldv_des4 hands them over. The rule for the word taken with det_rst high does not enter it.
-
-``python3 benches/logic/logic_bench.py`` fails 1 case in 115 at both commits, the listed
-tracking_response_0.1: the gain magnitude 0.053 against 0.224 linearized at commit 9420a98
-(2.14 minutes, 2.2 core-minutes), and 0.067 against 0.221 at commit 0daac33 (2.35 minutes,
-2.4 core-minutes), where the bench hands the words over as ldv_des4 does and its linearized
-reference reads them two cycles late. Its 24 cases at DAC 3 and 252 relock within 5 ps
-10.0 to 34.9 ns after stby falls before the change, and 10.0 to 32.8 ns after it.
 
    * - Corner, wire load
      - Clock to q at 2.4 GHz
