@@ -141,7 +141,7 @@ gears.
      - low, low
    * - standby (6)
      - stby high
-     - held
+     - held, except that a code within 16 of a DAC end moves once to the neighbouring band while the line is stopped
      - low at once
      - high
      - low within three clk4 cycles of stby, high again for the four-cycle wake count after stby falls
@@ -203,6 +203,73 @@ takes 8.6 ns after a wake to come within 1 mV of its level, so at 2.4 GHz it is
 still 5.6 mV low when the wake count ends; the reset holds the integrator's
 difference at zero meanwhile, so only its common mode is affected.
 
+A code kept near a DAC end is moved before the wake. On the clk4 edge after
+tail_en falls, if stby is still seen high and the codes come from acquisition or
+tracking, a DAC code of 239 to 255 moves to the band below at the code one band
+step lower, and a code of 0 to 16 moves to the band above at the code one band
+step higher. The band step is the control register's field, the same that a
+band step at a DAC end uses, so the new code gives about the same delay. A wake
+after a supply or temperature change then finds room on both sides of the lock
+code, and the loop relocks in that band without a band step. Band 0 at the top
+and band 15 at the bottom have no neighbour and keep their codes. The move is
+made once in each standby. If clk_in stops right after the logic takes standby,
+the move comes on the first clk4 edge after clk_in returns, before tail_en rises.
+A stby too short for the logic to see it high on the edge after tail_en falls
+leaves the codes where they were, because the line has hardly stopped.
+
+The field holds one step for every band pair, taken at mid code, while the
+delay between bands varies along the DAC, so the moved code is not exactly at
+equal delay. Over the cases of the relock figure below the move shifts D by
+-9.7 to +11.2 ps at tt, -13.4 to +9.8 ps at ss, -10.7 to -2.1 ps at ff and -13.5
+to +8.8 ps at ss_cold (model, the relock figure's run below), and the acquisition
+gear takes that up after the wake together with the drift.
+
+Relock
+------
+
+Relock is timed in the model from the fall of stby to the last input cycle with
+the outputs gated or D - T beyond 5 ps, and counts only once lock has then been
+held for 64 clk4 cycles. The figure locks the model at every DAC code within 16
+of each end and at mid code, at the lowest, middle and highest input, enters
+standby, and changes the supply by 2% or the temperature by 10 C either way
+while the line is stopped. The table gives the longest relock at each corner.
+The specification asks for 100 ns, and 50 ns as a stretch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Relock
+     - Longest case
+   * - tt
+     - 33.69 ns
+     - band 9, DAC 5 at 1602.6 MHz, moved to band 10, DAC 41, temperature -10 C
+   * - ss
+     - 42.51 ns
+     - band 5, DAC 253 at 2352.6 MHz, moved to band 4, DAC 209, supply +2%
+   * - ff
+     - 24.89 ns
+     - band 9, DAC 0 at 1607.2 MHz, moved to band 10, DAC 32, supply +2%
+   * - ss_cold
+     - 39.95 ns
+     - band 7, DAC 10 at 1601.9 MHz, moved to band 8, DAC 50, supply +2%
+
+These are model figures from the committed parameters, which the blocks bench
+made at commit b3a5bef at every corner (``scripts/model_params.py``), run by
+``python3 -m model.figures`` at commit 0daac33. The model hands the detector's
+words to the logic as ldv_des4 does. The decision on the tap 8 edge just after
+a clk4 edge that raises det_rst comes about as late as the reset itself, and
+every figure in the table is the same whether the model keeps that decision or
+loses it to the reset (``--lose-reset-decision``). Without the standby move,
+the logic of commit f47e2d8 took 59.25, 89.55, 12.44 and 72.89 ns on the same
+parameters, with the words handed over one step late. Sign-off takes the
+figure from the blocks bench's own fit at each corner, so its figures differ
+from these.
+
+At ff the longest relock is longer with the move than without it. The moved
+code gives D 10.7 ps shorter than band 9 at DAC 0, where the code of equal delay
+is 23, and the loop then slews to DAC 21.
+
 Registers
 ---------
 
@@ -252,10 +319,13 @@ runs again.
      - 0xC1
 
 The band step field sets how far the DAC moves back when it reaches an end and
-the band steps by one, so that a locked code near an end keeps its place. Every
+the band steps by one, so that a locked code near an end keeps its place, and
+how far standby moves a code near an end into the neighbouring band. Every
 write of control must restate it.
 
-At a DAC end only a confirmed error steps the band. In acquisition a word that
+Since standby moves a code near an end, a wake at a DAC end comes only in an
+end band, or after a stby too short to move the codes. At a DAC end only a
+confirmed error steps the band. In acquisition a word that
 points past the end counts as balanced, unless it has no or four ones, the last
 16 detector bits agree, and none of them came in the first three words after the
 integrators were last cleared. In the model a run of 16 needs an error of about
@@ -282,14 +352,22 @@ away at an end.
 
 After a wake, and after a band step from a DAC end, the acquisition gear also
 clears the integrators after a move on a word of no or four ones, as long as a
-bit of that word was decided since the last reset. The next word, decided
-before the reset, moves the DAC as usual, and the word that the deserializer
-filled during the reset repeats the move before it. The DAC therefore keeps
-the acquisition step on every cycle of a slew, while the integrators clear on
-every third cycle. Left to run, they wind up during a slew and keep the old sign
-for about four cycles after the error has crossed zero, which gave 5 to 7 ps of
-overshoot after a band step at ss. The clearing ends when the loop enters
-tracking or the band search, so the cold start and a preset are not affected.
+bit of that word was decided since the last reset. Left to run, they wind up
+during a slew and keep the old sign for about four cycles after the error has
+crossed zero, which gave 5 to 7 ps of overshoot after a band step at ss. The
+clearing ends when the loop enters tracking or the band search, so the cold
+start and a preset are not affected.
+
+The deserializer hands the logic, at each clk4 edge, the decisions of the 2nd
+to 5th comparator clocks before that edge. The word taken while det_rst is
+high therefore holds two decisions from before the clear and two from the
+reset, and the word after it two from the reset and two from after it. In a
+slew the gear repeats its move on both words rather than read them, so the DAC
+keeps the acquisition step on every cycle while the integrators clear on every
+third. Outside a slew a word taken while det_rst is high moves nothing and
+counts no reversal. One of its decisions comes from the tap 8 edge that follows
+the clk4 edge by 14 to 19 ps at tt, about when the reset takes hold, so the
+logic never relies on it.
 
 The tracking gear moves the DAC by the decimated error times the gain over
 1024, and carries the remainder to the next update. One sinc2 count is
@@ -304,9 +382,10 @@ every band, which keeps its bandwidth under a tenth of the clk4 rate at every
 corner. Half a code put it at 0.23 at ff in bands 8 to 15 (1.25 ps a code) and at
 0.12 in bands 0 to 7 (1.1 ps a code). The gear counts quarter codes for each
 direction and moves one code when the count reaches four. A balanced word or a
-word of the other sign clears the count, except in the first two words after a
-detector reset, and each acquisition run starts both counts at three quarters of
-a code, so the first such word after a wake or a band change moves the DAC.
+word of the other sign clears the count, except a balanced word while the
+detector is held in reset or in the first two words after it, and each
+acquisition run starts both counts at three quarters of a code, so the first
+such word after a wake or a band change moves the DAC.
 
 A word of no or four ones moves the DAC by the acquisition step, which sets
 how fast the loop slews during cold lock and relock. The acquisition step is

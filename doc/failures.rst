@@ -1105,6 +1105,261 @@ at ss stay open until the saturation deck holds its segments long enough for
 integrator 2 to clip at that gain, or the model takes an unclipped integrator 2 where
 the deck shows none.
 
+Band step after a wake near a DAC end
+-------------------------------------
+
+The relock figure from every code within 16 of each DAC end took 59.25, 89.55, 12.44 and
+72.89 ns at tt, ss, ff and ss_cold on the committed parameters (model, logic of commit
+f47e2d8), over the 50 ns stretch at three corners. At ss, from band 13 at DAC 243 after a
+2% supply fall, the loop ran into DAC 255 and stepped to band 12. The band step gated the
+outputs for 6 clk4 cycles and put the DAC at 211, while the lock code was 192, and the
+acquisition gear then slewed there at 2 codes a cycle. Standby now moves a code within 16
+of an end to the neighbouring band at the code one band step (the control register's)
+inwards, once the tails are off, so the wake finds room on both sides and needs no band
+step. The figure is now 27.45, 43.46, 27.38 and 39.95 ns (model, commit efcc115). It rose at ff, where the worst case moves from band 9 at DAC 0 to band 10 at
+DAC 32. D is 10.7 ps shorter there, because the field holds one step for every band pair,
+taken at mid code, and the code of equal delay is 23. After a 2% supply rise the loop
+slews from 32 to 21.
+
+Small step of the model comparison read on whole DAC codes
+----------------------------------------------------------
+
+The small step of -tau_v/2 moves the loop by 1.7 to 5.9 codes, and its comparison took
+the largest difference of whole DAC codes over the step, so one code was 17 to 57% of the
+step. On the committed parameters a 1 ps detector offset and a tripled DAC lag at ss each
+read exactly one code (17.0%). The comparison now reads the tracking gear's whole state,
+the code plus its residue over 1024, from the run's VCD, over 48 words from the last clk4
+edge before the step, and adds the settling time and overshoot of that state. The tt
+settling run of commit f47e2d8 went on 24 words after the step. Its log gives 32.54% on
+the large step and 0.00% on the small step read on codes, so the 32.54% recorded at tt
+(loop bench, commit 0cd0e89) equals this run's large step, not a code of its small
+step. Read with the
+new comparison on that run's folder, its 24 words give 6.76% on the state, 5.61% on the
+settling time and 0.00 points on the overshoot. A tripled DAC lag still reads under 20%
+at ss (8.1%) and ss_cold (6.1%) on the committed parameters, because the tracking gear
+moves a code only every few updates and the lag hardly changes its state, so these
+remain listed misses.
+
+Detector words reached the model's logic two cycles late
+--------------------------------------------------------
+
+The large step of the tt settling run read 32.54% (loop bench, tt, commit f47e2d8). The
+model and the run took the same DAC codes word by word up to DAC 160, where the run's
+acquisition gear handed over to tracking. The model's gear ran on to DAC 162, turned back
+to 156 and locked at 38.0 ns against the run's 27.0 ns.
+
+Each part of the model was run alone on the run's own records. Given the run's DAC code at
+each tap 8 edge, the model's line gives the run's tap 8 error within 0.1 ps over the slew,
+and within 0.10 ps at DAC 160 and 0.26 ps at DAC 159. Given the run's dT, the model's
+detector gives the run's words through the slew and the turn, and the run's share of ones
+over the hold at DAC 159 to within one decision in 48. The fault was in the loop's timing.
+In both transistor cases of that run, every word that the logic took held the decisions
+at the second to fifth comparator clocks before its clk4 edge. In the settling run, the
+code set on an edge first moved the tap 8 edge after next. The model handed the logic,
+on the edge that ends a step, the four decisions of the step before, which put two more
+input cycles into the loop than the circuit has. The settling run also releases its
+detector on the falling clk4 edge where the co-simulation wrapper hands the logic over to
+clk4, half a word before the first rising edge, while the model released it on a rising
+edge.
+
+The model's loop now hands the logic, at each edge, the last two decisions of the step
+before and the first two of its own. The large step now releases the model's detector as
+many input cycles ahead of its first edge as the run's tap 8 edges show. On the files of
+the same run the model then takes the run's codes on every word to the gear change, locks
+at 27.0 ns and gives 15.58% (model of commit 80ba4d1, recomputed on the run's files,
+loop bench not run again). Neither change alone brings the figure under 20%: the word
+timing alone gives 24.08%, and the release alone gives 39.36%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window centre
+     - Run (ps)
+     - Model before (ps)
+     - Model now (ps)
+   * - 4 ns
+     - +5.86
+     - +6.53
+     - +6.03
+   * - 12 ns
+     - +0.66
+     - +1.61
+     - +0.96
+   * - 20 ns
+     - -1.58
+     - -2.28
+     - -0.91
+   * - 28 ns
+     - -1.57
+     - +0.88
+     - -0.39
+   * - 36 ns
+     - -1.06
+     - +0.89
+     - -0.39
+   * - 44 to 60 ns
+     - -0.77
+     - +0.89 to +0.24
+     - -0.39
+
+The 15.58% that remains comes from one decision. The fourth decision of the word on which
+the gear changed was a one in the run and a zero in the model, so the model took a last
+acquisition step of 2 codes (1.18 ps at 28 ns, 15.6% of the step). The tracking gear moved
+the run's code once in the 40 ns before the small step, so it carried those two codes to
+the end of the record. Given the run's own dT, the model's detector gives its first one
+after the turn 11 cycles after the turn, and the circuit 5. The saturation and ramp decks
+end 6 to 7 cycles after their turns, so the fit does not see this. Over the clip levels,
+leaks and comparator weights of the present detector model that keep the decks' first
+opposite bits within a cycle, that one comes 7 or more cycles after the turn. The figure
+moves a code (8.5% of the step at tt) at a time: a detector offset 0.2 ps either way
+gives 24.1% or 32.7%, and a leak 20% lower gives 41.7%.
+
+On the committed parameters, the tripled DAC lag at tt now reads 10.0% against 26.2%
+before, because with the shorter loop delay the lag no longer moves the code where the
+acquisition gear stops. It is now a listed miss, beside ss (4.1%) and ss_cold (7.7%). The
+doubled detector gain and the 1 ps offset still read over 20% at every corner, and so
+does the tripled lag at ff (31.0%).
+
+Wake slew rests on the detector's word timing
+---------------------------------------------
+
+With the detector's words handed over as ldv_des4 does, the relock figure on the committed
+parameters rose at every corner (model, commit 80ba4d1), and on the parameters of the tt
+loop bench run (commit f47e2d8) from 42.3 to 72.2 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Relock on the committed parameters
+     - tt
+     - ss
+     - ff
+     - ss_cold
+   * - Words one step late, as before
+     - 27.5 ns
+     - 43.5 ns
+     - 27.4 ns
+     - 40.0 ns
+   * - Words as ldv_des4 hands them
+     - 35.3 ns
+     - 83.4 ns
+     - 37.3 ns
+     - 64.9 ns
+   * - Same, with the decision after det_rst rises also lost
+     - 60.1 ns
+     - 96.7 ns
+     - 70.1 ns
+     - 97.4 ns
+
+After a wake the acquisition gear clears the integrators after each saturated move. It
+expects the next word to hold the four decisions made before the clear, so that it moves
+again, and the word after that to hold reset decisions alone, on which it repeats the move
+(the coast). With the new timing the next word holds two decisions from before the clear
+and two from the reset, reads as one or three ones and moves a quarter code, and no coast
+follows. At ss from band 4, DAC 208, the slew falls from 2 codes a word to about 5 codes
+in 6 words. The last row also takes the tap 8 edge that arrives just after the clk4 edge
+that raises det_rst as lost to the reset (14 to 19 ps after the edge in the tt transistor
+cases, where the logic's outputs follow it by 20 ps). It was run on the model alone and
+is not committed. The relock row holds in every row of the table, but its margin rests on
+decisions within 20 ps of a clk4 edge, and no transistor run times a wake or a clear of
+the integrators.
+
+The acquisition gear now skips the word taken while det_rst is high. In a slew it repeats
+the move on that word and on the first word after the reset, as it already did on the
+latter. Outside a slew it holds on it, with no move, no reversal counted and no remainder
+cleared. The words that a slew reads then hold only decisions made after the last clear,
+and never the one from the tap 8 edge just after a clk4 edge that raises det_rst. The
+model's word handover can take that decision as lost to the reset
+(``python3 -m model.figures --lose-reset-decision``). With the logic of commit 9420a98 it
+gives 60.05, 96.72, 70.06 and 97.38 ns, the last row of the table above. With the logic
+of commit 0daac33 both ways give the same relock at every corner (model, committed
+parameters):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Relock, logic of commit 0daac33
+     - tt
+     - ss
+     - ff
+     - ss_cold
+   * - Decision after det_rst rises kept
+     - 33.69 ns
+     - 42.51 ns
+     - 24.89 ns
+     - 39.95 ns
+   * - Same decision lost
+     - 33.69 ns
+     - 42.51 ns
+     - 24.89 ns
+     - 39.95 ns
+
+The worst cases are band 9 at DAC 5 after a 10 C fall (tt), and band 5 at DAC 253 (ss),
+band 9 at DAC 0 (ff) and band 7 at DAC 10 (ss_cold) after a 2% supply rise. Cold lock
+moves with the lost decision at tt (480.0 to 465.0 ns) and ss_cold (497.3 to 487.5 ns),
+because the detector can then leave each reset with the other feedback bit. The first
+word after det_rst falls is still read at the start of each acquisition run. One of its
+decisions comes from the tap 8 edge just after the clk4 edge that lowered det_rst, which
+the model always takes as a reset decision, and no run has taken it as a fresh one.
+
+Bandwidth figure read the words two cycles late
+-----------------------------------------------
+
+The model's bandwidth figure gave each update of both gears the decisions that ended four
+input cycles before it, one whole word, while ldv_des4 hands over those that end two cycles
+before. Both gears now read the decisions that end two cycles before each update, the
+acquisition gear's run through the model loop's word handover, and the logic bench's
+linearized reference of the tracking gear takes the same latency. On the committed
+parameters the ratio fell from 0.0423, 0.0251, 0.0262 and 0.0257 to 0.0406, 0.0246,
+0.0256 and 0.0251 at tt, ss, ff and ss_cold, each the tracking gear's (model, commits
+9420a98 and 0daac33).
+
+Samplers left undecided by a tap falling after the clock
+--------------------------------------------------------
+
+With every wire load doubled, the blocks bench's sampler deck at ss and ss_cold read 0
+at every lead from -21 to +9 ps (CI run of commit 69ee265). Run again on the sources of
+that commit and the present model build at ss with the sampler's nodes saved, the
+falling case read 0 at every lead and the rising case changed at -13.5 ps. The tap
+buffer of that commit took aux from its out trunk through three stages, and aux1, with
+the three sampler clocks on it, trailed tap 1 by 44.6 ps and rose in 11.4 ps (20 to
+80%), so a falling tap had to fall more than 21 ps after tap 1 to be read high, beyond
+the deck's first case (-19 ps at wire_scale 1). The tap buffers of commit 452e482 take
+aux straight from the tap, aux1 then trails tap 1 by 8.6 ps at ss with doubled wire
+loads, and the same deck found both thresholds at ss and ss_cold (commit f47e2d8).
+
+The saved nodes also showed a fault in the sampler itself, at every corner and both wire
+loads. When the data aux fell 6 to 25 ps after the sampler clock rose, Nin_d turned off
+while sd was partly down. xd then floated, so sd lost its path to the tail, and sr could
+discharge only through Nlat_nr, whose gate was the stalled sd. At ss with doubled wire
+loads and a tap falling 12 ps after tap 1, sd stayed at 0.31 V and sr at 0.58 V until
+the clock fell. q kept the value of the case before, and the deck counted that as a
+reading. Two to four of the eleven falling cases were undecided at each corner and wire
+load. The leaf bench's mid-edge case rises with the clock, where the stage does decide,
+so it passed.
+
+A one-fin NMOS with its gate at vdd now joins xd and xr, so the side that leads keeps a
+path to the tail through Nin_r and regenerates to the rails. The pins and their loads
+are unchanged, so the tap buffers, the line bench's tap loads and D see the same load. A
+decision with d low takes about 10 ps longer (52.5 against 42.5 ps at ss with doubled
+wire loads, on the deck's former taps), because xd now discharges with xr. At every
+corner and wire load every case decides within 62 ps of the sampler clock's rise,
+against a high phase of 208 ps at 2.4 GHz (Recorded runs, "Samplers at doubled wire
+loads").
+
+The deck drove its taps from kit inverters, with edges of 6 to 12 ps (20 to 80%) at ss
+with doubled wire loads, where a line stage gives 35 to 40 ps. A slow tap edge delays a
+rising and a falling aux edge by different amounts, and with the mended sampler at ss
+and doubled wire loads the falling threshold moved from -7.5 to -3.7 ps once the taps
+were driven by stages. The deck now drives each tap from a line stage that follows
+another stage, with a next stage on the tap, at band 8 and mid code, loads each sampler
+output with a kit flop as the logic's synchronizer does, reads each case against the
+measured tap 1 edge, and fails when a decision is not made while the sampler clock is
+high. The leaf bench adds a tap that falls 6 to 22 ps after the clock (6 to 14 ps at 2
+GHz), later each cycle, and fails when its sense nodes, or the mid-edge case's, are less
+than 80% of vdd apart as the clock falls. Without the new device the sampler leaves them
+556, 395 and 465 mV apart at tt, ss and ss_cold, while at ff it decides (689 mV).
+
 Loop bench exits 1 for want of a model figure
 ---------------------------------------------
 

@@ -1319,7 +1319,7 @@ at DAC 0 with 10.3 to 13.5 ps past it took 124.2 to 126.5 ns over two band steps
 the step from band 7 to 8 lands 27.9 ps away. That drift is beyond a 2% step at ff.
 
 The logic bench at commit 2c2d2f5 (2.2 minutes) fails 1 case in 91, the known
-tracking_response_0.1 (|H| 0.011 against 0.226). Its 18 wake cases from DAC 0 and 255 pass.
+tracking_response_0.1 (the gain magnitude 0.011 against 0.226). Its 18 wake cases from DAC 0 and 255 pass.
 
 Model build against the kit's
 -----------------------------
@@ -1722,7 +1722,7 @@ The loop bench at ff (commit 72f4c4c, one core, 46.3 minutes, 44.2 core-minutes)
 DAC 152 with +0.377 ps over the settling run's hold, +0.134 ps in the hold case, both
 transistor cases passing and 0.620 mW, and exited 1 because the DAC did not move within 19
 words of the small step. The logic bench at that commit failed 1 case in 73
-(tracking_response_0.1, |H| 0.056 against 0.224 linearized, and 0.011 with the pump gains
+(tracking_response_0.1, gain magnitude 0.056 against 0.224 linearized, and 0.011 with the pump gains
 set to 1).
 
 Blocks bench at ff with the pump started near mid-supply
@@ -1741,28 +1741,6 @@ Loop bench at ss_cold and ff on the corrected model build
 
 ``python3 benches/loop.py --corner <corner>`` at commit 5c9eb88, one core each, side by
 side with two other benches. Figures are schematic except the model comparison.
-
-Detector path under mismatch
-----------------------------
-
-``python3 benches/detector_mismatch.py --corner <corner>`` drives tap 0 and tap 8 through
-line stages from one edge pair 3 ps apart, into tap buffers 0 and 8 and the DTC with its
-PFD, and reads the delay from each tap node to the element input that its path reaches.
-The offset is the tap 8 path's delay less the tap 0 path's, averaged over both select
-states, so the loop settles with tap 8 early by that much. The bench also runs the DTC
-deck and reads tau_v from its x0 and x8 edges. Both decks run once for each of seeds 1 to
-10, with threshold mismatch on every device of ``ldv_tapbuf`` and ``ldv_vdtc``. The figures
-below come from the schematic, two seeds at a time, at ss and ss_cold at the sources of
-commit 3b90827 and at tt and ff at commit 2787bc5, whose circuits are the same.
-
-Segmented DAC
--------------
-
-``python3 benches/dac.py --corner <corner>`` sweeps ``ldv_bias`` and ``ldv_dac`` over all
-256 codes at DC and reads the current of the PMOS replica diode (the device with its drain
-and gate on vsp), first without mismatch and then over seeds 1 to 10 of threshold
-mismatch on every device of both cells. The figures below come from the schematic at
-commit 6e09970 (one core each).
 
 .. list-table::
    :header-rows: 1
@@ -1791,6 +1769,22 @@ commit 6e09970 (one core each).
    * - Exit
      - 0
      - 1
+
+Detector path under mismatch
+----------------------------
+
+``python3 benches/detector_mismatch.py --corner <corner>`` drives tap 0 and tap 8 through
+line stages from one edge pair 3 ps apart, into tap buffers 0 and 8 and the DTC with its
+PFD, and reads the delay from each tap node to the element input that its path reaches.
+The offset is the tap 8 path's delay less the tap 0 path's, averaged over both select
+states, so the loop settles with tap 8 early by that much. The bench also runs the DTC
+deck and reads tau_v from its x0 and x8 edges. Both decks run once for each of seeds 1 to
+10, with threshold mismatch on every device of ``ldv_tapbuf`` and ``ldv_vdtc``. The figures
+below come from the schematic, two seeds at a time, at ss and ss_cold at the sources of
+commit 3b90827 and at tt and ff at commit 2787bc5, whose circuits are the same.
+
+.. list-table::
+   :header-rows: 1
 
    * - Corner
      - Path offset, worst seed
@@ -1846,6 +1840,69 @@ the causes.
 The leaf benches at the same sources (``python3 -m ledvern.spice benches/ldv_vdtc.sp`` and
 ``benches/ldv_tapbuf.sp``, no mismatch, under a minute each):
 
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DTC step (before)
+     - DTC path mismatch
+     - DTC latency
+     - Tap edge, 20 to 80%
+     - aux delay, sampler load
+     - Tap buffer power
+   * - tt
+     - 3.637 ps (3.983)
+     - -0.096 ps
+     - 21.5 ps
+     - 30.6 ps
+     - 8.7 ps
+     - 5.40 uW
+   * - ss
+     - 3.914 ps (4.289)
+     - +0.008 ps
+     - 26.2 ps
+     - 38.9 ps (30.1 before)
+     - 10.7 ps
+     - 5.71 uW (4.31 before)
+   * - ff
+     - 3.134 ps (3.551)
+     - +0.009 ps
+     - 18.5 ps
+     - 28.6 ps
+     - 7.0 ps
+     - 5.30 uW
+   * - ss_cold
+     - 4.376 ps (4.867)
+     - -0.057 ps
+     - 24.2 ps
+     - 31.9 ps
+     - 12.2 ps
+     - 5.03 uW
+
+Every leaf check passed, and aux moves out by at most 0.034 ps. The nominal step is 9 to
+12% below its earlier value at every corner, because the ss_cold seeds leave no room
+above it.
+
+With these tap loads ``python3 benches/blocks.py --corner ss`` (4.0 minutes, 8.2
+core-minutes) fitted the detector model with a step of 4.111 ps (4.482 before) and gave
+474.9 ns of cold lock, 88.58 ns of relock, no harmonic lock, a bandwidth ratio of 0.0261
+and a DTC step of 3.914 ps (model, DTC step from the schematic). ``python3 benches/line.py
+--corner tt`` (1.0 minute) gave 1136.9 to 3474.5 MHz (1105.1 to 3481.3 before), a least
+band overlap of 77.69% (74.77%), D from 287.8 to 879.6 ps, and tap 0 and tap 8 edges of
+30.88 and 31.19 ps.
+
+Segmented DAC
+-------------
+
+``python3 benches/dac.py --corner <corner>`` sweeps ``ldv_bias`` and ``ldv_dac`` over all
+256 codes at DC and reads the current of the PMOS replica diode (the device with its drain
+and gate on vsp), first without mismatch and then over seeds 1 to 10 of threshold
+mismatch on every device of both cells. The figures below come from the schematic at
+commit 6e09970 (one core each).
+
+.. list-table::
+   :header-rows: 1
+
    * - Corner
      - Backward steps
      - Worst DNL
@@ -1898,53 +1955,6 @@ commit 5636ae2, about 3 minutes) the segmented DAC gives:
    :header-rows: 1
 
    * - Corner
-     - DTC step (before)
-     - DTC path mismatch
-     - DTC latency
-     - Tap edge, 20 to 80%
-     - aux delay, sampler load
-     - Tap buffer power
-   * - tt
-     - 3.637 ps (3.983)
-     - -0.096 ps
-     - 21.5 ps
-     - 30.6 ps
-     - 8.7 ps
-     - 5.40 uW
-   * - ss
-     - 3.914 ps (4.289)
-     - +0.008 ps
-     - 26.2 ps
-     - 38.9 ps (30.1 before)
-     - 10.7 ps
-     - 5.71 uW (4.31 before)
-   * - ff
-     - 3.134 ps (3.551)
-     - +0.009 ps
-     - 18.5 ps
-     - 28.6 ps
-     - 7.0 ps
-     - 5.30 uW
-   * - ss_cold
-     - 4.376 ps (4.867)
-     - -0.057 ps
-     - 24.2 ps
-     - 31.9 ps
-     - 12.2 ps
-     - 5.03 uW
-
-Every leaf check passed, and aux moves out by at most 0.034 ps. The nominal step is 9 to
-12% below its earlier value at every corner, because the ss_cold seeds leave no room
-above it.
-
-With these tap loads ``python3 benches/blocks.py --corner ss`` (4.0 minutes, 8.2
-core-minutes) fitted the detector model with a step of 4.111 ps (4.482 before) and gave
-474.9 ns of cold lock, 88.58 ns of relock, no harmonic lock, a bandwidth ratio of 0.0261
-and a DTC step of 3.914 ps (model, DTC step from the schematic). ``python3 benches/line.py
---corner tt`` (1.0 minute) gave 1136.9 to 3474.5 MHz (1105.1 to 3481.3 before), a least
-band overlap of 77.69% (74.77%), D from 287.8 to 879.6 ps, and tap 0 and tap 8 edges of
-30.88 and 31.19 ps.
-
      - Stage delay at codes 0, 128, 255
      - Range
      - Quiescent current
@@ -2041,6 +2051,261 @@ At ss the detector fit stops because integrator 2 does not clip in the saturatio
 (Design failures). The DAC bench on the binary DAC (0.5 to 0.7 minutes a corner) found 157,
 92 and 192 backward steps over seeds 1 to 10 at tt, ss and ss_cold, with largest gain
 ratios of 2.274, 1.857 and 2.545.
+
+Relock with the standby move
+----------------------------
+
+``python3 -m model.figures tests/cases/model_params_<corner>.json`` at commit efcc115
+(16 to 22 s a corner, one core) gives these model figures on the committed parameters,
+which the blocks bench made at commit b3a5bef. The same command with the logic of commit
+f47e2d8, before standby moved a code near a DAC end, gives the last row. Cold lock,
+harmonic locks and the bandwidth ratio are the same at both commits.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - tt
+     - ss
+     - ff
+     - ss_cold
+   * - Relock (model)
+     - 27.45 ns
+     - 43.46 ns
+     - 27.38 ns
+     - 39.95 ns
+   * - Cold lock (model)
+     - 512.5 ns
+     - 457.8 ns
+     - 480.0 ns
+     - 530.0 ns
+   * - Relock at commit f47e2d8 (model)
+     - 59.25 ns
+     - 89.55 ns
+     - 12.44 ns
+     - 72.89 ns
+
+Every worst case follows a 2% supply rise from a code near an end: band 9 at DAC 5 (tt),
+band 13 at DAC 248 (ss), band 9 at DAC 0 (ff) and band 7 at DAC 10 (ss_cold), moved to
+DAC 41, 204, 32 and 50 in the neighbouring band. The same runs print how far the move
+lands from equal delay over the 102 cases it moves at each corner: D changes by -9.7 to
++11.2 ps at tt, -13.4 to +9.8 ps at ss, -10.7 to -2.1 ps at ff and -13.5 to +8.8 ps at
+ss_cold, because the band step field is one median step (36, 44, 32 and 40 codes) for
+every band pair.
+
+``python3 benches/logic/logic_bench.py`` at commit a712b05 took 2.68 minutes and 2.7
+core-minutes and fails 1 case in 115, the listed tracking_response_0.1 (the gain magnitude 0.053 against
+0.224). Its 24 cases at DAC 3 and 252 (tt, ss, ff, supply and temperature either way) each
+move once to the neighbouring band with tail_en and ph_en low and relock without a band
+step, within 5 ps 10.0 to 34.9 ns after stby falls. At commit f47e2d8 the same bench took
+2.42 minutes and failed the same case in 91 (the gain magnitude 0.056). The tracking case is unchanged.
+It draws its register-write timings from the bench's seeded generator after the cases
+before it, which changed.
+
+Wake slew on the circuit's word timing
+--------------------------------------
+
+``python3 -m model.figures tests/cases/model_params_<corner>.json`` gives these model
+figures on the committed parameters (blocks bench, commit b3a5bef), before the change at
+commit 9420a98 and after it at commit 0daac33, each corner in 17 to 18 s on one core.
+Adding ``--lose-reset-decision`` takes the decision on the tap 8 edge just after each clk4
+edge that raises det_rst as lost to the reset. The lost row before the change is the same
+command with the word handover of commit 0daac33 and the logic of commit 9420a98.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - tt
+     - ss
+     - ff
+     - ss_cold
+   * - Relock before, decision kept
+     - 35.32 ns
+     - 83.37 ns
+     - 37.33 ns
+     - 64.92 ns
+   * - Relock before, decision lost
+     - 60.05 ns
+     - 96.72 ns
+     - 70.06 ns
+     - 97.38 ns
+   * - Relock after, decision kept
+     - 33.69 ns
+     - 42.51 ns
+     - 24.89 ns
+     - 39.95 ns
+   * - Relock after, decision lost
+     - 33.69 ns
+     - 42.51 ns
+     - 24.89 ns
+     - 39.95 ns
+   * - Cold lock before, kept
+     - 480.0 ns
+     - 462.7 ns
+     - 472.5 ns
+     - 497.3 ns
+   * - Cold lock after, kept and lost
+     - 480.0 and 465.0 ns
+     - 462.7 and 462.7 ns
+     - 472.5 and 472.5 ns
+     - 497.3 and 487.5 ns
+   * - Harmonic locks, before and after
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Bandwidth ratio before (acquisition, tracking)
+     - 0.0259, 0.0423
+     - 0.0161, 0.0251
+     - 0.0163, 0.0262
+     - 0.0163, 0.0257
+   * - Bandwidth ratio after (acquisition, tracking)
+     - 0.0234, 0.0406
+     - 0.0152, 0.0246
+     - 0.0154, 0.0256
+     - 0.0154, 0.0251
+
+The bandwidth ratio is the larger of the two gears, the tracking gear's at every corner.
+Before the change it read each update's words four input cycles late, and after it two, as
+ldv_des4 hands them over. The rule for the word taken with det_rst high does not enter it.
+
+``python3 benches/logic/logic_bench.py`` fails 1 case in 115 at both commits, the listed
+tracking_response_0.1: the gain magnitude 0.053 against 0.224 linearized at commit 9420a98
+(2.14 minutes, 2.2 core-minutes), and 0.067 against 0.221 at commit 0daac33 (2.35 minutes,
+2.4 core-minutes), where the bench hands the words over as ldv_des4 does and its linearized
+reference reads them two cycles late. Its 24 cases at DAC 3 and 252 relock within 5 ps
+10.0 to 34.9 ns after stby falls before the change, and 10.0 to 32.8 ns after it.
+
+Samplers at doubled wire loads
+------------------------------
+
+``python3 scripts/sampler_leads.py --corner <corner> --param wire_scale=<1 or 2>`` measures
+the tap loads and runs the blocks bench's sampler deck alone, one ngspice run at a time.
+The deck drives taps 1, 2, 4 and 6 from line stages at band 8 and mid code and reads
+eleven cases 3 ps apart. The figures below come from the schematic at the sources of
+commit f8329bb. A threshold is the midpoint between the two measured leads where the
+reading changes, so it is known to about 1.5 ps either way. The slowest decision is the
+longest time, over both samplers and every case, from the sampler clock's rise until its
+sense nodes stand 80% of vdd apart, against the clock's high phase at the corner's lock
+rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, wire load
+     - Rising tap reads high from
+     - Falling tap reads low from
+     - Sampler offset
+     - Slowest decision, high phase
+     - Minutes (core-minutes)
+   * - tt
+     - -4.36 ps
+     - +1.26 ps
+     - -1.55 ps
+     - 37.5 of 250.0 ps
+     - 1.0 (1.0)
+   * - tt, wire x2
+     - -7.23 ps
+     - -1.29 ps
+     - -4.26 ps
+     - 54.3 of 250.0 ps
+     - 1.0 (1.0)
+   * - ss
+     - -4.46 ps
+     - -0.39 ps
+     - -2.43 ps
+     - 45.0 of 208.3 ps
+     - 1.0 (1.0)
+   * - ss, wire x2
+     - -7.43 ps
+     - -3.68 ps
+     - -5.56 ps
+     - 62.0 of 208.3 ps
+     - 1.0 (1.0)
+   * - ff
+     - -4.24 ps
+     - +0.87 ps
+     - -1.68 ps
+     - 28.8 of 312.5 ps
+     - 1.6 (1.6)
+   * - ff, wire x2
+     - -4.23 ps
+     - +1.36 ps
+     - -1.44 ps
+     - 38.9 of 312.5 ps
+     - 1.2 (1.2)
+   * - ss_cold
+     - -4.54 ps
+     - +0.02 ps
+     - -2.26 ps
+     - 38.6 of 208.3 ps
+     - 0.9 (0.9)
+   * - ss_cold, wire x2
+     - -7.56 ps
+     - -2.87 ps
+     - -5.21 ps
+     - 53.1 of 208.3 ps
+     - 0.8 (0.8)
+
+The rising threshold at ff sits near -2.8 ps, where a lead of -2.83 ps read low in one run
+and a lead of -2.77 ps read high in another, so on the earlier set of cases (-21 to +9 ps)
+the same corner gave -1.42 ps. At ss with doubled wire loads and a 1 ps maximum step the
+deck reads the same thresholds, with the slowest decision at 60.6 ps. The committed model
+parameters in tests/cases (from scripts/model_params.py) still hold the offsets measured
+on the former tap buffers and deck, -10.3, -14.8, -7.2 and -11.7 ps at tt, ss, ff and
+ss_cold.
+
+The leaf bench (``make bench-ldv_sampler CORNER=<corner>``, with ``--param wire_scale=2``
+through ``python3 -m ledvern.spice benches/ldv_sampler.sp`` for doubled loads) passes at
+every corner and both wire loads at commit a0d36c9, each run in 0.6 to 0.7 minutes. The
+smallest sense split is the least distance between the sense nodes of the mid-edge and
+late-falling cases 20 ps before their clock falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, wire load
+     - Clock to q at 2.4 GHz
+     - Smallest sense split
+     - Power of one sampler at 2.4 GHz
+   * - tt
+     - 26.5 ps
+     - 700 mV
+     - 1.33 uW
+   * - tt, wire x2
+     - 33.7 ps
+     - 700 mV
+     - 1.98 uW
+   * - ss
+     - 36.9 ps
+     - 665 mV
+     - 1.14 uW
+   * - ss, wire x2
+     - 48.0 ps
+     - 664 mV
+     - 1.75 uW
+   * - ff
+     - 19.7 ps
+     - 735 mV
+     - 1.58 uW
+   * - ff, wire x2
+     - 24.5 ps
+     - 735 mV
+     - 2.29 uW
+   * - ss_cold
+     - 31.7 ps
+     - 665 mV
+     - 1.10 uW
+   * - ss_cold, wire x2
+     - 41.2 ps
+     - 665 mV
+     - 1.68 uW
+
+The line bench at ss (``python3 benches/line.py --corner ss``, commit a0d36c9, 1.1 minutes
+and 1.1 core-minutes) gives 1061.1 and 2812.8 MHz and 67.92% of least band overlap, the
+figures of the CI run of commit 5b9b469. It holds no sampler, and the sampler's pins are
+unchanged.
 
 Loop bench with hold cases at two codes
 ---------------------------------------

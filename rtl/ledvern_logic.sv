@@ -59,6 +59,9 @@ module ledvern_logic (
 
     localparam logic [7:0] DAC_MID = 8'd128;
 
+    // Standby moves a DAC code this close to an end to the neighbouring band
+    localparam logic [7:0] END_SPAN = 8'd16;
+
     // A tracking update at a DAC end leaves it on an error beyond 60 counts (15/16 of
     // the lock window) while fewer than 4 updates in a row have come inside the window
     localparam logic [8:0] EDGE_COUNTS  = 9'd60;
@@ -213,6 +216,7 @@ module ledvern_logic (
     logic       trial_end,        trial_end_d;
     logic       slewing,          slewing_d;
     logic       clear_slew,       clear_slew_d;
+    logic       recentred,        recentred_d;
     logic [3:0] fill;
 
     logic       do_start;
@@ -229,7 +233,9 @@ module ledvern_logic (
     logic       word_down;
     logic       fine_word;
     logic       past_end;
+    logic       skipped;
     logic       coast;
+    logic       fresh_word;
     logic       saturated_move;
     logic       outward_end;
     logic       leave_end;
@@ -285,6 +291,7 @@ module ledvern_logic (
         trial_end_d        = trial_end;
         slewing_d          = 1'b0;
         clear_slew_d       = clear_slew;
+        recentred_d        = recentred;
         stby_flag_clear    = 1'b0;
 
         do_start   = 1'b0;
@@ -301,7 +308,9 @@ module ledvern_logic (
         word_down  = 1'b0;
         fine_word  = 1'b0;
         past_end   = 1'b0;
+        skipped    = 1'b0;
         coast      = 1'b0;
+        fresh_word = 1'b0;
         saturated_move = 1'b0;
         outward_end    = 1'b0;
         leave_end      = 1'b0;
@@ -325,6 +334,21 @@ module ledvern_logic (
         end else if (state == ST_STANDBY) begin
             if (stby_sync) begin
                 count_d = '0;
+
+                // Move a code within END_SPAN of a DAC end to the neighbouring band at
+                // the code of equal delay, once, after the tails are off. A supply or
+                // temperature drift then finds room either way at the wake, rather than
+                // a band step with the outputs gated and a slew from a code far off.
+                if (!tail_en_q && !recentred && codes_valid) begin
+                    recentred_d = 1'b1;
+                    if (dac_q >= 8'd255 - END_SPAN && band_q != 4'd0) begin
+                        band_d = band_q - 4'd1;
+                        dac_d  = dac_q - band_step;
+                    end else if (dac_q <= END_SPAN && band_q != 4'd15) begin
+                        band_d = band_q + 4'd1;
+                        dac_d  = dac_q + band_step;
+                    end
+                end
             end else begin
                 stby_flag_clear = 1'b1;
                 count_d         = count + 5'd1;
@@ -442,14 +466,21 @@ module ledvern_logic (
                         word_up   = pattern_slow || ones > 3'd2;
                         word_down = !pattern_slow && ones < 3'd2;
 
-                        // Repeat a saturated move on the word that the deserializer
-                        // filled while the integrators were being cleared
-                        coast = !pattern_slow && slewing && fill == 4'd0 && !det_rst_q
-                                && (last_direction == 2'b01 || last_direction == 2'b10);
-                        if (coast) begin
+                        // Skip the word taken while det_rst is high. ldv_des4 hands
+                        // over the decisions of the 2nd to 5th comparator clocks before
+                        // each edge, so that word holds two decisions from before the
+                        // clear and two from the reset, and the newer of the first two
+                        // comes from a tap 8 edge within 20 ps of the clk4 edge that
+                        // raised det_rst, which the reset may or may not catch. A slew
+                        // repeats its saturated move on it and on the word after, which
+                        // holds decisions from the reset (coast); any other run holds.
+                        skipped = !pattern_slow && det_rst_q;
+                        coast   = !pattern_slow && slewing && (det_rst_q || fill == 4'd0)
+                                  && (last_direction == 2'b01 || last_direction == 2'b10);
+                        if (skipped || coast) begin
                             fine_word = 1'b0;
-                            word_up   = last_direction == 2'b01;
-                            word_down = last_direction == 2'b10;
+                            word_up   = coast && last_direction == 2'b01;
+                            word_down = coast && last_direction == 2'b10;
                         end
 
                         // Read a word that points past a DAC end as balanced unless the
@@ -492,19 +523,19 @@ module ledvern_logic (
                         slewing_d = saturated_move;
 
                         // Clear the remainders on a reversal or a fresh balanced word
-                        if (!word_up && (word_down || fill >= 4'd2))   quarters_up_d   = 2'd0;
-                        if (!word_down && (word_up || fill >= 4'd2))   quarters_down_d = 2'd0;
+                        fresh_word = fill >= 4'd2 && !det_rst_q;
+                        if (!word_up && (word_down || fresh_word))   quarters_up_d   = 2'd0;
+                        if (!word_down && (word_up || fresh_word))   quarters_down_d = 2'd0;
 
                         // Count sign reversals. A balanced word counts as one, so a
-                        // loop that starts at zero error still leaves, but not in the
-                        // first two words after a detector reset, which the
-                        // deserializer filled during it.
+                        // loop that starts at zero error still leaves, but not while
+                        // the detector is held in reset or in the first two words after.
                         if (word_up || word_down) begin
                             last_direction_d = {word_down, word_up};
                             if (last_direction != 2'b00 && last_direction != {word_down, word_up}
                                     && reversal_count != 3'd7)
                                 reversal_count_d = reversal_count + 3'd1;
-                        end else if (fill >= 4'd2 && reversal_count != 3'd7) begin
+                        end else if (fresh_word && reversal_count != 3'd7) begin
                             reversal_count_d = reversal_count + 3'd1;
                         end
                         // A reversal count of zero holds the acquisition gear
@@ -679,8 +710,9 @@ module ledvern_logic (
             calfail_d = 1'b1;
         end
         if (do_standby) begin
-            state_d = ST_STANDBY;
-            count_d = '0;
+            state_d     = ST_STANDBY;
+            count_d     = '0;
+            recentred_d = 1'b0;
         end
 
         // Lock lives only inside one tracking run
@@ -732,6 +764,7 @@ module ledvern_logic (
             trial_end        <= 1'b0;
             slewing          <= 1'b0;
             clear_slew       <= 1'b0;
+            recentred        <= 1'b0;
         end else begin
             state            <= state_d;
             count            <= count_d;
@@ -763,6 +796,7 @@ module ledvern_logic (
             trial_end        <= trial_end_d;
             slewing          <= slewing_d;
             clear_slew       <= clear_slew_d;
+            recentred        <= recentred_d;
         end
     end
 
