@@ -1421,8 +1421,9 @@ the new holds average 6 after the line has settled. What is left at tt is about 
 core-minutes of block measurements, 10 of them the detector's linear, saturation and
 ramp decks at 1.5 ps, about 14 in the settling run's 221 cycles, and about 18 in the
 four whole-deck runs. The settling run's cycles are set by its preset of 2 tau_v, its
-64-cycle hold and the words after its small step (24, and at least 32 for the model's
-comparison), and the whole deck costs about three times the settling deck a nanosecond,
+64-cycle hold and the words after its small step (24 in those runs, 48 for the model's
+comparison since, which took the tt run to 317 cycles and 54.0 core-minutes at commit
+0988f89), and the whole deck costs about three times the settling deck a nanosecond,
 most of a case being the 3.6 ns start before the detector's release and the line's
 settling after it. Looser truncation error control for the co-simulation (xtrtol of 7)
 cut the settling deck's Newton iterations by 21% on an 8 ns cut but moved every tap edge

@@ -2414,6 +2414,13 @@ doubled-wire runs of commit 4b14466 and e217adc held both codes either side of t
 measured lock code first and took 18.0 core-minutes at tt (holds of 20 cycles at DAC
 148, 149 and 150, 0.006 ps) and 17.7 at ss (four holds of 12 cycles, 0.022 ps).
 
+After the merge of the small step's comparison over 48 words (commit 0988f89) the same tt
+run took 317 settling cycles in 19.5 minutes, and the bench 27.4 minutes and 54.0
+core-minutes. It held DAC 159 and 160 with the same shares, read -0.954 ps over its hold
+(the acquisition gear now skips the word taken while det_rst is high), -1.829 and
+-2.401 ps in its hold cases and 1.972 ps of static phase error, passed both cases, and
+gave 15.29% of model_error_pct and 0.6659 mW.
+
 The detector mismatch bench, whose path deck the loop bench now shares from
 ``ledvern.detpath``, ran at ss at commit 1cb4a43 on the same three cores in 3.9 minutes and
 7.7 core-minutes, with the figures recorded before it (worst path offset +1.378 ps,
