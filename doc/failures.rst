@@ -1359,3 +1359,74 @@ high. The leaf bench adds a tap that falls 6 to 22 ps after the clock (6 to 14 p
 GHz), later each cycle, and fails when its sense nodes, or the mid-edge case's, are less
 than 80% of vdd apart as the clock falls. Without the new device the sampler leaves them
 556, 395 and 465 mV apart at tt, ss and ss_cold, while at ff it decides (689 mV).
+
+Loop bench exits 1 for want of a model figure
+---------------------------------------------
+
+At ss the model's detector has no clip to fit (Integrator 2 does not clip in the ss
+saturation deck), and the loop bench then exited 1, although its settling run had
+locked with 1.955 ps and both transistor cases had passed (loop bench, ss, commit
+0cd0e89). Sign-off takes no figure from a bench that exits non-zero, so lock_corners
+and static_phase went unmeasured there along with model_agreement. The bench now names
+a model figure that it cannot make in its log with FAIL and leaves it out, prints the
+rest and exits 0, so only model_agreement fails at that corner. Samplers that give no
+threshold feed the model alone and are taken the same way. A simulation that fails or a
+transistor figure that cannot be read still ends the bench with exit code 1. At ss the
+bench now prints locked, static_phase_error_ps, static_phase_mismatch_ps and power_mw
+without a model (loop bench, ss, commit 4b14466).
+
+Hold case run again after the settling run
+------------------------------------------
+
+At tt the settling run locked at DAC 160 and the hold case started there beside its
+hold, but the run then held DAC 159 for three quarters of its hold (mean 159.2), so the
+hold case and both transistor cases ran a second time after the settling run had ended
+(loop bench, tt, commit f47e2d8). The six whole-deck runs took about half of the
+bench's 60.0 core-minutes and 10 of its 31.7 minutes, and the static phase error was
+still the error at one code, -1.846 ps at DAC 159 against -2.423 ps at DAC 160. The
+settling run now writes its codes halfway through its hold and at its end, a hold case
+starts at each of the two codes held longest as soon as that record shows it, and the
+static phase error takes both holds weighted by their shares of the hold (-1.972 ps at
+tt on the same run). The holds average 6 cycles from 2.5 ns after the detector's
+release, where the line has settled to within 0.02 ps of its steady delay. Over the
+first 20 cycles the earlier hold read 0.017 to 0.023 ps further from that delay.
+
+Loop bench stopped at doubled wire loads
+----------------------------------------
+
+At wire_scale 2 the loop bench printed a failure and exited 1 before any simulation,
+because the two-run form would have doubled its cost for rows that read neither lock
+nor the model, so static_phase_wire2x and power_wire2x had no figure. The bench now
+runs a form of its own there. It measures the line's points and the lock band at the
+loop's period, holds the whole deck in the tracking gear at the code below D = T, and
+then at the codes either side of the zero that this hold's tap 8 error gives, and
+interpolates the tap 8 error to where the detector's ones density is one half. The
+transistor line's zero sat 1.4 codes below the measured band's lock code at tt and 2.4
+codes below it at ss, so two codes taken either side of D = T on the measured band held
+ones densities on one side of a half at both corners (0.400 and 0.300 at tt, 0.417 and
+0.333 at ss), and a third and fourth hold were needed.
+
+Loop bench core-minutes over the budget (open)
+----------------------------------------------
+
+CI's budget needs the loop bench about a third cheaper at every corner before the
+interpolator, jitter and flow benches join. With the hold cases at two codes beside the
+settling run, the bench took 45.5 core-minutes at tt against 60.0 for the form before
+it on the same machine (24% less), and 38.8 at ss with the ten mismatch path decks
+against 41.6 in the landed CI without them (Recorded runs, "Loop bench with hold cases
+at two codes"). The saving comes from the whole-deck runs: the earlier form ran its hold
+case and both transistor cases a second time at tt (six whole-deck runs of about 5
+core-minutes each), and its hold averaged 20 cycles from the detector's release where
+the new holds average 6 after the line has settled. What is left at tt is about 15
+core-minutes of block measurements, 10 of them the detector's linear, saturation and
+ramp decks at 1.5 ps, about 14 in the settling run's 221 cycles, and about 18 in the
+four whole-deck runs. The settling run's cycles are set by its preset of 2 tau_v, its
+64-cycle hold and the words after its small step (24 in those runs, 48 for the model's
+comparison since, which took the tt run to 317 cycles and 54.0 core-minutes at commit
+0988f89), and the whole deck costs about three times the settling deck a nanosecond,
+most of a case being the 3.6 ns start before the detector's release and the line's
+settling after it. Looser truncation error control for the co-simulation (xtrtol of 7)
+cut the settling deck's Newton iterations by 21% on an 8 ns cut but moved every tap edge
+by 0.5 to 0.9 ps and the tap 8 error by 0.3 to 0.5 ps, and bias nodes held through the
+first 2.5 ns of a hold case settled later after their release, not sooner. Neither is
+used.
