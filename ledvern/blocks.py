@@ -91,13 +91,13 @@ CODE_NODES = [f"d{bit}" for bit in range(8)] + [f"b{bit}" for bit in range(4)]
 # step reads 1.0 to 1.8 times the DTC step, so every share lies inside its linear range.
 LINEAR_SHARES = (0.0, 0.25, -0.25, 0.5, -0.5, 0.75, -0.75)
 LINEAR_CYCLES = 6
-# Saturation deck at the linear deck's step. Integrator 2 reaches its rail 11 to 18
-# cycles into a segment at tt and ff, later at ss. Integrator 1 leaks rather than
-# clips: 40 cycles in, it still rose by a third of its first step each cycle at tt
-# and ff, so the model gives it a leak and no clip level. The first opposite bit came
-# 14 to 18 cycles into the recovery at tt, ss and ff.
-SATURATED_CYCLES = 24
-RECOVERY_CYCLES = 20
+# Saturation deck at the linear deck's step. Integrator 1 leaks rather than clips:
+# 40 cycles in, it still rose by a third of its first step each cycle at tt and ff, so
+# the model gives it a leak and no clip level. In 24-cycle segments the model's
+# integrator 2 at ss (gain 0.269 a cycle) had not reached the clip that fitted the bits,
+# so the segments are long enough for it to clip at every corner.
+SATURATED_CYCLES = 64
+RECOVERY_CYCLES = 32
 # Ramp deck: in the loop dT falls through tau_v to zero while the DAC slews and the
 # bits stay saturated, so each side is held at 2 tau_v and then falls to tau_v / 2 of
 # the other sign over RAMP_CYCLES
@@ -833,11 +833,17 @@ def fit_clips(decks, tau, offset, weights, leak, reference, steps=CLIP_STEPS, pu
     saturated segments, in the model's units), and scores the sum over the segments of
     its distance in cycles from the measured first opposite bit. A recovery with no
     opposite bit counts as one cycle past its end. Among equal scores the level nearest
-    the reference on the grid is taken, and of two the lower. Returns the levels of
-    both integrators (None for integrator 1) and, per segment, its deck, its sign and
-    the measured and model cycles. A best level on the grid's edge fails, and so does one that misses a
-    segment's cycle by more than CLIP_MISS or whose integrator 2 takes its largest state
-    of a saturated segment at the segment's last cycle, since it had not clipped there.
+    the reference on the grid is taken, and of two the lower.
+
+    Where integrator 2 of the model at the best level takes its largest state of a held
+    segment at the segment's last cycle, the deck shows no clip, and integrator 2 is
+    taken without one; that model must then give every first opposite bit within
+    CLIP_MISS cycles. Otherwise a best level on the grid's edge fails, and so does one
+    that misses a segment's cycle by more than CLIP_MISS.
+
+    Returns the levels of both integrators (None for an integrator without a clip), per
+    segment its name and the measured and model cycles, and None, or where integrator 2
+    is taken without a clip, the sentence that says why and over what swing.
     """
     if not decks:
         raise measure.MeasureError("no saturation deck")
@@ -857,23 +863,49 @@ def fit_clips(decks, tau, offset, weights, leak, reference, steps=CLIP_STEPS, pu
             if cycles is None:
                 raise measure.MeasureError(f"no opposite bit in the {recovery - stop} cycles after the "
                                            f"{segment_name(name, sign)}")
-        checked.append((differences, segments))
+        checked.append((name, differences, segments))
         wanted += measured
         names += [segment_name(name, sign) for _, _, _, sign in segments]
-    every = [segment for _, segments in checked for segment in segments]
+    every = [segment for _, _, segments in checked for segment in segments]
+
+    def recoveries(levels):
+        found = []
+        for _, differences, segments in checked:
+            found += opposite_cycles(Detector(tau, offset, levels, weights, leak, pump_gains).run(differences),
+                                     segments)
+        return found
 
     # Score every level on the grid
     scored = []
     for shift in range(-steps, steps + 1):
         levels = (None, reference * CLIP_GRID ** shift)
-        found = []
-        for differences, segments in checked:
-            found += opposite_cycles(Detector(tau, offset, levels, weights, leak, pump_gains).run(differences),
-                                    segments)
+        found = recoveries(levels)
         score = sum(abs((cycles if cycles is not None else recovery - stop + 1) - measured)
                     for cycles, measured, (_, stop, recovery, _) in zip(found, wanted, every))
         scored.append((score, abs(shift), shift, levels, found))
     score, _, shift, levels, found = min(scored, key=lambda item: item[:3])
+
+    # Take integrator 2 without a clip where the best level never clips a held segment
+    unclipped = held_without_clip(checked, tau, offset, levels, weights, leak, pump_gains)
+    note = None
+    if unclipped is not None:
+        best = levels[1]
+        levels = (None, None)
+        found = recoveries(levels)
+        for cycles, measured, name in zip(found, wanted, names):
+            if cycles is None or abs(cycles - measured) > CLIP_MISS:
+                raise measure.MeasureError(
+                    f"integrator 2 shows no clip at the end of the {unclipped}, and without a clip it gives "
+                    f"no first opposite bit after the {name} within {CLIP_MISS} cycle of cycle {measured} "
+                    f"(model {cycles if cycles is not None else 'none'})")
+        swing = max(float(np.max(np.abs(model_states(Detector(tau, offset, levels, weights, leak, pump_gains),
+                                                     differences)[2])))
+                    for _, differences, _ in checked)
+        note = (f"integrator 2 of the model at its best clip level ({best / PS:.1f} ps) takes its largest "
+                f"state at the end of the {unclipped}, so the deck shows no clip, and integrator 2 is "
+                f"taken without one; the decks cover it up to {swing / PS:.1f} ps")
+        return levels, list(zip(names, wanted, found)), note
+
     if abs(shift) == steps:
         raise measure.MeasureError(f"the clip level of integrator 2 sits at the edge of its search "
                                    f"({levels[1] / PS:.1f} ps)")
@@ -882,17 +914,21 @@ def fit_clips(decks, tau, offset, weights, leak, reference, steps=CLIP_STEPS, pu
             raise measure.MeasureError(f"no clip level gives the first opposite bit after the "
                                        f"{name} within {CLIP_MISS} cycle "
                                        f"of cycle {measured} (model {cycles if cycles is not None else 'none'})")
+    return levels, list(zip(names, wanted, found)), note
 
-    # Integrator 2 of the fitted model must clip inside every held segment
-    for (name, _, _), (differences, segments) in zip(decks, checked):
+
+def held_without_clip(checked, tau, offset, levels, weights, leak, pump_gains):
+    """Name of the first held segment (one whose recovery holds a single dT) in which
+    integrator 2 of the model takes its largest state at the segment's last cycle, so it
+    had not clipped there, or None."""
+    for name, differences, segments in checked:
         _, _, second = model_states(Detector(tau, offset, levels, weights, leak, pump_gains), differences)
         for start, stop, recovery, sign in segments:
             if differences[stop] != differences[recovery - 1]:
                 continue
             if start + int(np.argmax(sign * second[start:stop])) == stop - 1:
-                raise measure.MeasureError(f"integrator 2 of the fitted model takes its largest state at the "
-                                           f"end of the {segment_name(name, sign)}, so it had not clipped")
-    return levels, list(zip(names, wanted, found))
+                return segment_name(name, sign)
+    return None
 
 
 def segment_name(deck, sign):
@@ -1242,16 +1278,27 @@ def measure_dtc(run):
 
 
 def detector_run(run, period, differences, loads, name, title):
-    """Integrator states and bits of one detector deck, one each a cycle."""
+    """Integrator states and bits of one detector deck, one each a cycle.
+
+    A deck that stops early or cannot be read raises spice.SimError, so that it never
+    passes for a detector that the model does not fit.
+    """
     vdd = run.params["vdd"]
+    started = clock.time()
     output = f"{name}_run.txt"
     body, saved, stop, tap0 = detector_deck_body(run.hier, vdd, period, differences, loads, output=output)
     deck = run.deck(name, body, title, kit_cells=["INVx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
     log = spice.run(deck, niceness=OFF_CHAIN_NICENESS)
-    finals(log, 1, [stop], name.replace("_", " "))
-    data = measure.read_wrdata(run.folder / output, saved)
-    measure.check_final_time(data["time"], stop, rel=1e-6)
-    return detector_samples(data, vdd / 2, period, tap0)
+    try:
+        finals(log, 1, [stop], name.replace("_", " "))
+        data = measure.read_wrdata(run.folder / output, saved)
+        measure.check_final_time(data["time"], stop, rel=1e-6)
+        samples = detector_samples(data, vdd / 2, period, tap0)
+    except measure.MeasureError as error:
+        raise spice.SimError(f"{name.replace('_', ' ')} deck: {error}") from error
+    print(f"  {name.replace('_', ' ')} deck: {len(differences)} cycles in "
+          f"{(clock.time() - started) / 60:.1f} min", flush=True)
+    return samples
 
 
 def measure_detector(run, period, step, loads):
@@ -1261,8 +1308,8 @@ def measure_detector(run, period, step, loads):
     own step tau_v, its offset and the comparator's weights. The saturation deck then
     runs at 2 tau_v and back at tau_v / 2 of the other sign, and gives integrator 1's
     leak (fit_leak), and the ramp deck beside it falls from 2 tau_v to there. The clip
-    level of integrator 2 is fitted to the cycles to the first opposite bit of both
-    (fit_clips).
+    level of integrator 2 is fitted to the cycles to the first opposite bit of both, or
+    integrator 2 is left without a clip where the decks show none (fit_clips).
     """
     started = clock.time()
 
@@ -1328,8 +1375,10 @@ def fit_detector_model(run, period, loads, fit, v1, v2, bits, linear, started):
               f"{last / PS:.1f} ps (rising {(last - before) / PS:+.2f} ps in the last cycle), integrator 2 at "
               f"{sign * second[stop - 1] / PS:.1f} ps", flush=True)
     decks = [(name, plan, results[name][2]) for name, plan in plans.items()]
-    fit.saturation, cycles = fit_clips(decks, fit.tau, fit.offset, fit.weights, fit.leak, reference,
-                                       pump_gains=fit.pump_gains)
+    fit.saturation, cycles, unclipped = fit_clips(decks, fit.tau, fit.offset, fit.weights, fit.leak, reference,
+                                                  pump_gains=fit.pump_gains)
+    if unclipped:
+        print(f"  {unclipped}", flush=True)
     for name, wanted, found in cycles:
         print(f"  first opposite bit after the {name}: cycle {wanted} "
               f"(model {found if found is not None else 'none'})", flush=True)
@@ -1339,9 +1388,11 @@ def fit_detector_model(run, period, loads, fit, v1, v2, bits, linear, started):
                                                               segment_densities(linear, fit.model().run(linear))):
         print(f"  detector at dT {difference / PS:+6.2f} ps: {density:.3f} ones over {count} bits "
               f"(model {expected:.3f})", flush=True)
+    clip = (f"clip level {fit.saturation[1] / PS:.1f} ps" if fit.saturation[1] is not None
+            else "without a clip")
     print(f"  detector: step {fit.tau / PS:.3f} ps, offset {fit.offset / PS:+.3f} ps, integrator 1 leak "
           f"{fit.leak:.4f} a cycle, pump gains {fit.pump_gains[0]:.4f} and {fit.pump_gains[1]:.4f}, integrator 2 "
-          f"clip level {fit.saturation[1] / PS:.1f} ps, comparator weights 1 and {fit.weights[1]:.3f} "
+          f"{clip}, comparator weights 1 and {fit.weights[1]:.3f} "
           f"({(clock.time() - started) / 60:.1f} min)", flush=True)
     return fit
 

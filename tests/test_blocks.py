@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ledvern import blocks, measure
+from ledvern import blocks, measure, spice
 from ledvern.linebench import TAPS
 from model.detector import Detector
 
@@ -323,7 +323,7 @@ def test_saturation_plan_segments():
     plan = blocks.saturation_plan(tau)
     segments = blocks.saturated_segments(plan, tau)
     saturated, recovery = blocks.SATURATED_CYCLES, blocks.RECOVERY_CYCLES
-    assert saturated >= 12
+    assert saturated >= 64 and recovery >= 20
     assert segments == [(0, saturated, saturated + recovery, 1),
                         (saturated + recovery, 2 * saturated + recovery, 2 * (saturated + recovery), -1)]
     assert plan[0] == 2 * tau and plan[saturated] == -tau / 2
@@ -487,8 +487,9 @@ def deck_cycles(decks, level, tau=SYNTHETIC["tau"], offset=SYNTHETIC["offset"], 
 def test_fit_clips_gives_back_a_known_clip(level):
     decks, reference = synthetic_run(level)
     assert reference == pytest.approx(level, rel=1e-9)
-    found, cycles = blocks.fit_clips(decks, reference=reference, **SYNTHETIC)
+    found, cycles, unclipped = blocks.fit_clips(decks, reference=reference, **SYNTHETIC)
     assert found[0] is None and found[1] == pytest.approx(level, rel=1e-9)
+    assert unclipped is None
     assert len(cycles) == 4 and all(wanted == model for _, wanted, model in cycles)
     assert [name for name, _, _ in cycles] == [
         "+2 tau_v segment of the saturation deck", "-2 tau_v segment of the saturation deck",
@@ -502,8 +503,8 @@ def test_fit_clips_gives_back_a_known_clip(level):
 @pytest.mark.parametrize("level", [60 * PS, 160 * PS])
 def test_fit_clips_with_pump_gains_gives_back_a_known_clip(level, gains):
     decks, reference = synthetic_run(level, pump_gains=gains)
-    found, cycles = blocks.fit_clips(decks, reference=reference, pump_gains=gains, **SYNTHETIC)
-    assert found[1] == pytest.approx(level, rel=1e-9)
+    found, cycles, unclipped = blocks.fit_clips(decks, reference=reference, pump_gains=gains, **SYNTHETIC)
+    assert found[1] == pytest.approx(level, rel=1e-9) and unclipped is None
     assert all(wanted == model for _, wanted, model in cycles)
     # a model with a symmetric pump recovers too late or too early on one side
     with pytest.raises(measure.MeasureError, match="within 1 cycle"):
@@ -516,7 +517,7 @@ def test_fit_clips_with_pump_gains_gives_back_a_known_clip(level, gains):
 def test_fit_clips_from_an_off_reference_still_match_the_cycles():
     level = 160 * PS
     decks, _ = synthetic_run(level)
-    found, cycles = blocks.fit_clips(decks, reference=level * 1.33, **SYNTHETIC)
+    found, cycles, _ = blocks.fit_clips(decks, reference=level * 1.33, **SYNTHETIC)
     model, wanted = deck_cycles(decks, found[1])
     assert model == [model for _, _, model in cycles]
     assert all(abs(a - b) <= blocks.CLIP_MISS for a, b in zip(model, wanted))
@@ -536,14 +537,55 @@ def test_fit_clips_miss_a_detector_with_another_leak():
         blocks.fit_clips(decks, reference=reference, **dict(SYNTHETIC, leak=0.0))
 
 
-@pytest.mark.parametrize("weight", [0.01, 0.03])
-def test_fit_clips_segment_still_rising_fails(weight):
-    # integrator 2 never reaches its clip inside a segment, so the states at the
-    # segments' ends are no limit
+def test_fit_clips_find_a_clip_reached_late_in_the_segment():
+    # with a weak integrator 2 the clip comes 43 cycles into the segment
+    settings = dict(SYNTHETIC, weights=(1.0, 0.02))
+    level = 3000 * PS
+    decks, reference = synthetic_run(level, weights=settings["weights"])
+    found, cycles, unclipped = blocks.fit_clips(decks, reference=reference, **settings)
+    assert found == (None, pytest.approx(level, rel=1e-9)) and unclipped is None
+    assert all(wanted == model for _, wanted, model in cycles)
+
+    # in a 24-cycle segment the same detector shows no clip, and the fit says so
+    tau = settings["tau"]
+    short = [2 * tau] * 24 + [-tau / 2] * 20 + [-2 * tau] * 24 + [tau / 2] * 20
+    bits, _, second = blocks.model_states(Detector(tau, settings["offset"], (None, level), settings["weights"],
+                                                   settings["leak"]), short)
+    found, _, unclipped = blocks.fit_clips([("saturation", short, bits)],
+                                           reference=float(np.mean(np.abs(second[[23, 67]]))), **settings)
+    assert found == (None, None) and "shows no clip" in unclipped
+
+
+@pytest.mark.parametrize("weight", [0.001, 0.01])
+def test_fit_clips_without_a_clip_where_the_decks_show_none(weight):
+    # integrator 2 never clips, so the states at the segments' ends are no limit
     settings = dict(SYNTHETIC, weights=(1.0, weight))
-    decks, reference = synthetic_run(1e5 * 4 * PS, weights=settings["weights"])
-    with pytest.raises(measure.MeasureError, match="integrator 2 .* had not clipped"):
-        blocks.fit_clips(decks, reference=reference, **settings)
+    decks, reference = synthetic_run(None, weights=settings["weights"])
+    found, cycles, unclipped = blocks.fit_clips(decks, reference=reference, **settings)
+    assert found == (None, None)
+    assert all(wanted == model for _, wanted, model in cycles)
+    assert "2 tau_v segment of the saturation deck, so the deck shows no clip" in unclipped
+    assert "integrator 2 is taken without one" in unclipped
+
+    # the swing stated is the largest state of integrator 2 over the decks
+    swing = max(np.max(np.abs(blocks.model_states(Detector(settings["tau"], settings["offset"], (None, None),
+                                                           settings["weights"], settings["leak"]), plan)[2]))
+                for _, plan, _ in decks)
+    assert f"up to {swing / PS:.1f} ps" in unclipped
+
+    # a model run apart from the fit, unclipped, recovers in the same cycles
+    model, wanted = deck_cycles(decks, None, weights=settings["weights"])
+    assert model == wanted == [model for _, _, model in cycles]
+
+
+@pytest.mark.parametrize("leak", [0.015, 0.06])
+def test_fit_clips_without_a_clip_that_misses_the_cycle_fails(leak):
+    # a circuit that never clips, fitted with half or twice its leak
+    settings = dict(SYNTHETIC, weights=(1.0, 0.001))
+    decks, reference = synthetic_run(None, weights=settings["weights"])
+    wanted = blocks.opposite_cycles(decks[0][2], blocks.saturated_segments(decks[0][1], SYNTHETIC["tau"]))
+    with pytest.raises(measure.MeasureError, match="within 1 cycle of cycle (" + "|".join(map(str, wanted)) + ") "):
+        blocks.fit_clips(decks, reference=reference, **dict(settings, leak=leak))
 
 
 def test_fit_clips_at_the_edge_of_the_search_fails():
@@ -558,12 +600,12 @@ def test_fit_clips_at_the_edge_of_the_search_fails():
 
 
 def test_fit_clips_that_miss_the_cycle_fail():
+    # a circuit that leaks twice as fast recovers sooner than any level on a narrow grid gives
     level = 160 * PS
-    decks, reference = synthetic_run(level)
+    decks, reference = synthetic_run(level, leak=2 * SYNTHETIC["leak"])
     wanted = blocks.opposite_cycles(decks[0][2], blocks.saturated_segments(decks[0][1], SYNTHETIC["tau"]))[0]
-    # on a narrow grid eight times high every level recovers too late, the same late
-    with pytest.raises(measure.MeasureError, match=f"within 1 cycle of cycle {wanted} "):
-        blocks.fit_clips(decks, reference=level * 8, steps=4, **SYNTHETIC)
+    with pytest.raises(measure.MeasureError, match=f"no clip level .* within 1 cycle of cycle {wanted} "):
+        blocks.fit_clips(decks, reference=reference, steps=4, **SYNTHETIC)
 
 
 def test_fit_clips_garbled_or_short_input_fails():
@@ -932,3 +974,36 @@ def test_line_params_serve_the_line_without_the_detector():
     assert Line(line).lag_weight(500 * PS) == pytest.approx(1 - math.exp(-500 / 700))
     error = blocks.DetectorModelError("no fit", fit="regression")
     assert isinstance(error, measure.MeasureError) and error.fit == "regression"
+
+
+class DeckRun:
+    """Enough of a bench run for detector_run, with no simulator behind it."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.hier = folder
+        self.params = {"vdd": 0.7}
+
+    def deck(self, name, body, title, kit_cells=()):
+        path = self.folder / f"{name}.sp"
+        path.write_text(f"{title}\n{body}")
+        return path
+
+
+@pytest.mark.parametrize("log, written", [("", False), ("final_time = 1e-9\n", False), (None, False),
+                                          (None, True)])
+def test_detector_run_that_stops_or_cannot_be_read_is_a_simulation_failure(monkeypatch, tmp_path, log, written):
+    period = 500 * PS
+    plan = blocks.saturation_plan(4 * PS)
+    _, saved, stop, _ = blocks.detector_deck_body(tmp_path, 0.7, period, plan, [0.6e-15] * 9,
+                                                  output="detector_saturation_run.txt")
+    if log is None:
+        log = f"final_time = {stop:.6e}\n"
+    if written:
+        # the run's file holds its time points up to half its stop time only
+        rows = [" ".join([f"{time:.6e}", "0"] * len(saved)) for time in np.linspace(0, stop / 2, 50)]
+        (tmp_path / "detector_saturation_run.txt").write_text("\n".join(rows) + "\n")
+    monkeypatch.setattr(blocks.spice, "run", lambda deck, niceness=0: log)
+    print(f"log {log.strip() or 'empty'}, output {'cut short' if written else 'missing'}")
+    with pytest.raises(spice.SimError, match="detector saturation deck"):
+        blocks.detector_run(DeckRun(tmp_path), period, plan, [0.6e-15] * 9, "detector_saturation", "Deck")
