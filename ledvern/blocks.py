@@ -95,19 +95,28 @@ LINEAR_CYCLES = 6
 # 40 cycles in, it still rose by a third of its first step each cycle at tt and ff, so
 # the model gives it a leak and no clip level. In 24-cycle segments the model's
 # integrator 2 at ss (gain 0.269 a cycle) had not reached the clip that fitted the bits,
-# so the segments are long enough for it to clip at every corner.
+# so the segments are long enough for it to clip at every corner. The first opposite
+# bit came 17 to 21 cycles into the recovery at every corner and at ss_cold with
+# doubled wire loads.
 SATURATED_CYCLES = 64
 RECOVERY_CYCLES = 32
+# The leak and the pump gains are regressed on the first cycles of each segment only.
+# Later in a 64-cycle segment integrator 1 nears its rail, and a leak regressed over all
+# of it (0.0346 a cycle at ss_cold against 0.0298) left no clip level that met the
+# saturation and ramp decks within a cycle.
+LEAK_CYCLES = 24
 # Ramp deck: in the loop dT falls through tau_v to zero while the DAC slews and the
 # bits stay saturated, so each side is held at 2 tau_v and then falls to tau_v / 2 of
 # the other sign over RAMP_CYCLES
 RAMP_HELD_CYCLES = 12
 RAMP_CYCLES = 20
 RAMP_RECOVERY_CYCLES = 12
-# Clip levels are searched over 2^(1/8) steps, up to a factor of 4 either way, and the
-# model's first opposite bit may miss the circuit's by this many cycles a segment
+# Clip levels are searched over 2^(1/8) steps, up to a factor of 8 either way, and the
+# model's first opposite bit may miss the circuit's by this many cycles a segment. The
+# comparator's second input pair compresses, so the fitted clip lies well under the
+# state integrator 2 reaches in a 64-cycle segment, 4.4 times under it at ss_cold.
 CLIP_GRID = 2 ** (1 / 8)
-CLIP_STEPS = 16
+CLIP_STEPS = 24
 CLIP_MISS = 1
 # Comparator weight ratios searched, 1% apart
 RATIO_GRID = np.geomspace(1e-3, 1e3, 1390)
@@ -1358,12 +1367,14 @@ def fit_detector_model(run, period, loads, fit, v1, v2, bits, linear, started):
                 raise measure.MeasureError(f"the detector is not saturated at the end of the "
                                            f"{segment_name(name, sign)}")
 
-    # Regress the leak and the pump gains on the held cycles, and fit the clip about the state integrator 2
-    # reached at the saturation deck's segment ends
+    # Regress the leak and the pump gains on the first held cycles, and fit the clip about the state
+    # integrator 2 reached at the saturation deck's segment ends
     segments = saturated_segments(plans["saturation"], fit.tau)
-    fit.leak, fit.leak_error = fit_leak(results["saturation"][0], results["saturation"][2], segments)
-    print(f"  integrator 1 leak {fit.leak:.4f} a cycle (standard error {fit.leak_error:.4f})", flush=True)
-    fit.pump_gains, held = fit_pump_gains(results["saturation"][0], results["saturation"][2], segments)
+    early = [(start, min(stop, start + LEAK_CYCLES), recovery, sign) for start, stop, recovery, sign in segments]
+    fit.leak, fit.leak_error = fit_leak(results["saturation"][0], results["saturation"][2], early)
+    print(f"  integrator 1 leak {fit.leak:.4f} a cycle (standard error {fit.leak_error:.4f}) over the first "
+          f"{LEAK_CYCLES} cycles of each segment", flush=True)
+    fit.pump_gains, held = fit_pump_gains(results["saturation"][0], results["saturation"][2], early)
     print(f"  held steps +{held[0] / abs(fit.gain1) / PS:.2f} and -{held[1] / abs(fit.gain1) / PS:.2f} ps a cycle, "
           f"pump gains {fit.pump_gains[0]:.4f} and {fit.pump_gains[1]:.4f} while the bits hold", flush=True)
     first, second = fit.referred(*results["saturation"][:2])

@@ -591,12 +591,17 @@ def test_fit_clips_without_a_clip_that_misses_the_cycle_fails(leak):
 def test_fit_clips_at_the_edge_of_the_search_fails():
     level = 160 * PS
     decks, _ = synthetic_run(level)
-    # a reference four times high leaves no equal fit inside the grid but at its lower edge
+    # a reference eight times high leaves no equal fit inside the grid but at its lower edge
+    assert blocks.CLIP_GRID ** blocks.CLIP_STEPS == pytest.approx(8.0, rel=1e-9)
     with pytest.raises(measure.MeasureError, match="edge of its search"):
-        blocks.fit_clips(decks, reference=level * 4, **SYNTHETIC)
-    # and a quarter as high, none but at its upper edge
+        blocks.fit_clips(decks, reference=level * 8, **SYNTHETIC)
+    # and an eighth as high, none but at its upper edge
     with pytest.raises(measure.MeasureError, match="edge of its search"):
-        blocks.fit_clips(decks, reference=level / 4, **SYNTHETIC)
+        blocks.fit_clips(decks, reference=level / 8, **SYNTHETIC)
+    # seven times high, the level is still found inside the grid
+    found, cycles, _ = blocks.fit_clips(decks, reference=level * 7, **SYNTHETIC)
+    assert 0.8 < found[1] / level < 1.25
+    assert all(abs(wanted - model) <= blocks.CLIP_MISS for _, wanted, model in cycles)
 
 
 def test_fit_clips_that_miss_the_cycle_fail():
