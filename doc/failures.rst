@@ -1091,8 +1091,8 @@ In the loop bench at tt (merge commit b2350e6) the settling run locked at DAC 15
 levels until 0.25 ns and leave the units' inner nodes to settle; whether they settle
 before the detector's release at this lag was not checked.
 
-Integrator 2 does not clip in the ss saturation deck (open)
------------------------------------------------------------
+Integrator 2 does not clip in the ss saturation deck
+----------------------------------------------------
 
 With the detector decks at 1.5 ps and the DTC sized for matching, the blocks bench at ss
 fitted a detector step of 3.927 ps with integrator 2's gain at 0.269 a cycle, and the
@@ -1104,3 +1104,37 @@ clip level taken where the integrator never clipped would be a guess, so the mod
 at ss stay open until the saturation deck holds its segments long enough for
 integrator 2 to clip at that gain, or the model takes an unclipped integrator 2 where
 the deck shows none.
+
+The saturation deck now holds 64 cycles at plus and minus 2 tau_v, each followed by 32
+cycles at tau_v / 2 of the other sign. At ss the model's integrator 2 then reaches its
+clip of 763.5 ps 20 and 23 cycles into the two segments, and the model gives the
+circuit's first opposite bits within a cycle in both decks (blocks bench, ss, commit
+ff01ab1). The leak and the pump gains are still regressed on the first 24 cycles of each
+segment: over all 64, where integrator 1 nears its rail, the leak read 0.0346 a cycle at
+ss_cold against 0.0298, and no clip level then met the ramp deck within a cycle (2
+cycles late after the -2 tau_v ramp, commit 2c85a0f). The fitted clip lies up to 4.4
+times under the state that the circuit's integrator 2 reaches in a 64-cycle segment,
+because the comparator's second pair compresses, so the clip is searched up to a factor
+of 8 either way of that state. Where a held segment still shows no clip, the fit takes
+integrator 2 without one, and says so in the log with the swing that the decks reached;
+that form must still give every first opposite bit within a cycle. No corner has needed
+it so far.
+
+Comparator decision after the select latch at ss_cold with doubled wires (open)
+-------------------------------------------------------------------------------
+
+At ss_cold with wire_scale 2 the linear detector deck regressed a step of 4.179 ps with
+a standard error of 0.753 ps and an offset of -0.574 ps (0.122 ps and -0.025 ps at
+wire_scale 1). In the 4th and the 26th cycle of that deck integrator 1 moved as the bit
+before had asked, not as the bit that dout then held. dout fell 136 ps after the rising
+edge of clk_cmp in the cycles before them, while tap 6, which latches the DTC select,
+rose 127 to 128 ps after that edge, and in the other cycles that changed the bit dout
+moved 94 to 129 ps after it. The select kept the old bit in those two cycles alone. The
+circuit recovers symmetrically (first opposite bits 17 and 17 cycles after the two
+segments of the saturation deck, 24 and 24 in the ramp deck), while with the fitted
+offset the best clip level recovers 3 cycles late after the -2 tau_v segment of the
+saturation deck, so the fit fails and the model rows at ss_cold with doubled wires have
+no figure (blocks bench with --detector-only, ss_cold, wire_scale 2, commit ff01ab1).
+With no offset, a clip of 122 ps would meet all four within a cycle. The comparator and
+its output path need more margin against tap 6 at the slow, cold corner with doubled
+wire loads.

@@ -2041,3 +2041,141 @@ At ss the detector fit stops because integrator 2 does not clip in the saturatio
 (Design failures). The DAC bench on the binary DAC (0.5 to 0.7 minutes a corner) found 157,
 92 and 192 backward steps over seeds 1 to 10 at tt, ss and ss_cold, with largest gain
 ratios of 2.274, 1.857 and 2.545.
+
+
+Saturation deck of 64-cycle segments
+------------------------------------
+
+The saturation deck holds 64 cycles at +2 tau_v, 32 at -tau_v / 2, 64 at -2 tau_v and 32
+at +tau_v / 2 (192 cycles, against 88 before), and the ramp deck is unchanged. The leak
+and the pump gains are regressed on the first 24 cycles of each segment, and the clip of
+integrator 2 is searched up to a factor of 8 either way of the state that integrator 2
+reaches at the segments' ends. ``python3 benches/blocks.py --corner <corner>`` at commit
+ff01ab1, pinned to two cores of a shared machine (``taskset -c 6,7``), gave the table at
+wire_scale 1, and ``python3 benches/blocks.py --detector-only --corner ss_cold --param
+wire_scale=2`` the last column. Model rows are model figures, the rest schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - ss_cold, wire_scale 2
+   * - tau_v (standard error)
+     - 3.779 (0.024) ps
+     - 3.927 (0.034) ps
+     - 3.393 (0.033) ps
+     - 4.474 (0.122) ps
+     - 4.179 (0.753) ps
+   * - Detector offset
+     - -0.051 ps
+     - -0.013 ps
+     - -0.007 ps
+     - -0.025 ps
+     - -0.574 ps
+   * - Integrator 2 gain a cycle, its comparator weight
+     - 0.531, 0.287
+     - 0.269, 0.036
+     - 1.095, 0.571
+     - 0.361, 0.428
+     - 0.474, 0.297
+   * - Leak a cycle over the first 24 cycles
+     - 0.0288
+     - 0.0331
+     - 0.0309
+     - 0.0298
+     - 0.0338
+   * - Held steps
+     - +4.12 / -4.16 ps
+     - +4.23 / -4.31 ps
+     - +3.73 / -3.55 ps
+     - +5.20 / -4.93 ps
+     - +4.56 / -4.39 ps
+   * - Integrator 1 and 2 at the end of the +2 tau_v segment
+     - 118.7, 441.9 ps
+     - 106.9, 832.4 ps
+     - 102.2, 195.9 ps
+     - 138.6, 759.5 ps
+     - 116.5, 581.4 ps
+   * - First opposite bit after the +2 and -2 tau_v segments, circuit (model)
+     - 19 (19), 19 (20)
+     - 18 (18), 18 (19)
+     - 18 (19), 18 (18)
+     - 21 (21), 20 (20)
+     - 17, 17 (no fit)
+   * - The same in the ramp deck, counted from the end of the hold
+     - 25 (25), 25 (25)
+     - 25 (25), 26 (26)
+     - 24 (25), 24 (24)
+     - 26 (26), 26 (26)
+     - 24, 24 (no fit)
+   * - Clip of integrator 2
+     - 120.3 ps
+     - 763.5 ps
+     - 75.6 ps
+     - 173.9 ps
+     - fails, 3 cycles late after the -2 tau_v segment
+   * - Cold lock, relock (model)
+     - 512.1, 87.03 ns
+     - 460.2, 97.87 ns
+     - 543.4, 37.31 ns
+     - 507.5, 73.68 ns
+     - not run
+   * - Harmonic locks, bandwidth ratio (model)
+     - 0, 0.0460
+     - 0, 0.0276
+     - 0, 0.0711
+     - 0, 0.0296
+     - not run
+   * - Saturation and ramp decks
+     - 8.5, 4.1 min
+     - 6.9, 3.3 min
+     - 10.8, 4.5 min
+     - 8.3, 3.9 min
+     - 7.8, 3.6 min
+   * - Whole bench (core-minutes)
+     - 11.9 (17.2) min
+     - 9.6 (13.9) min
+     - 14.5 (20.3) min
+     - 11.5 (16.6) min
+     - 10.0 (13.7) min, detector decks alone
+
+The relock at ss comes from band 11 at DAC 255 after a +10 C step. At tt, ff and ss_cold the
+model's figures are those of the 24-cycle deck at commit 0cd0e89, except relock at ff (37.31
+against 34.93 ns). The ss_cold fit at doubled wire loads fails on the linear deck's offset
+(Design failures, "Comparator decision after the select latch at ss_cold with doubled
+wires").
+
+With segments of 64 cycles and a leak regressed over all of them (``--detector-only``,
+commit 2c85a0f) tt and ff fitted, but ss_cold did not: its leak read 0.0346 a cycle, and
+the best clip level recovered 2 cycles late after the -2 tau_v segment of the ramp deck.
+The same code with 48-cycle recoveries, which was not committed, fitted at ss and read the
+first opposite bit 18 cycles into the recoveries there and 17 at ss_cold with doubled
+wires, so the recoveries were cut to 32 cycles.
+
+On an otherwise idle machine the detector decks alone at ss took the times below, with
+``--detector-only`` at commit ff01ab1 (which also measures the tap loads and the DTC step)
+and, at commit f47e2d8, which has no such option, a short script that calls the same
+functions in the same order. The longer deck adds 3.7 minutes of one core a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - commit f47e2d8, 24-cycle segments
+     - commit ff01ab1, 64-cycle segments
+   * - Linear deck
+     - 1.5 min
+     - 1.4 min
+   * - Saturation deck
+     - 2.9 min, 88 cycles (fit fails)
+     - 6.6 min, 192 cycles
+   * - Ramp deck
+     - 3.0 min
+     - 3.1 min
+   * - Tap loads, DTC and detector (core-minutes)
+     - 4.8 (7.7) min
+     - 8.4 (11.5) min

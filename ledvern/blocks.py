@@ -97,7 +97,8 @@ LINEAR_CYCLES = 6
 # integrator 2 at ss (gain 0.269 a cycle) had not reached the clip that fitted the bits,
 # so the segments are long enough for it to clip at every corner. The first opposite
 # bit came 17 to 21 cycles into the recovery at every corner and at ss_cold with
-# doubled wire loads.
+# doubled wire loads, and the integrators settled about ten cycles after it, before
+# the next segment.
 SATURATED_CYCLES = 64
 RECOVERY_CYCLES = 32
 # The leak and the pump gains are regressed on the first cycles of each segment only.

@@ -20,16 +20,24 @@ def main(argv=None):
         target = CASES / f"model_params_{corner}.json"
         print(f"blocks bench at {corner} for {target.relative_to(ROOT)}", flush=True)
 
-        # Measure the blocks without the model runs
+        # Measure the blocks without the model runs. The bench exits 0 where the detector
+        # does not fit the model and then writes no parameters, so they go to a new file
+        # that replaces the case only once it is there.
+        written = target.with_suffix(".new")
+        written.unlink(missing_ok=True)
         command = [sys.executable, str(ROOT / "benches" / "blocks.py"), "--corner", corner,
-                   "--skip-model", "--params-out", str(target)]
+                   "--skip-model", "--params-out", str(written)]
         if args.out:
             command += ["--out", str(Path(args.out) / corner)]
         result = subprocess.run(command, cwd=ROOT)
-        if result.returncode != 0:
-            print(f"FAIL: the blocks bench failed at {corner}, so {target.name} was left as it was",
+        if result.returncode != 0 or not written.is_file():
+            reason = "failed" if result.returncode != 0 else "wrote no parameters"
+            print(f"FAIL: the blocks bench {reason} at {corner}, so {target.name} was left as it was",
                   flush=True)
+            written.unlink(missing_ok=True)
             failed.append(corner)
+            continue
+        written.replace(target)
     return 1 if failed else 0
 
 

@@ -1,5 +1,6 @@
 """Blocks bench exit rule"""
 import importlib
+import importlib.util
 import sys
 
 import pytest
@@ -157,3 +158,35 @@ def test_detector_only_names_a_fit_that_fails(bench, monkeypatch, capsys):
 
     monkeypatch.setattr(blocks_bench.blocks, "measure_detector", stopped)
     assert blocks_bench.entry() == 1
+
+
+@pytest.mark.parametrize("code, writes, kept", [(0, True, False), (0, False, True), (1, True, True)])
+def test_model_params_script_keeps_the_case_unless_parameters_were_written(monkeypatch, tmp_path, capsys,
+                                                                           code, writes, kept):
+    print(f"bench exits {code}, {'writes' if writes else 'writes no'} parameters: case "
+          f"{'kept' if kept else 'replaced'}")
+    spec = importlib.util.spec_from_file_location("model_params_script", spice.ROOT / "scripts" / "model_params.py")
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    cases = tmp_path / "tests" / "cases"
+    cases.mkdir(parents=True)
+    monkeypatch.setattr(script, "ROOT", tmp_path)
+    monkeypatch.setattr(script, "CASES", cases)
+    case = cases / "model_params_ss.json"
+    case.write_text("old\n")
+
+    class Result:
+        returncode = code
+
+    def bench_run(command, cwd=None):
+        if writes:
+            with open(command[command.index("--params-out") + 1], "w") as file:
+                file.write("new\n")
+        return Result()
+
+    monkeypatch.setattr(script.subprocess, "run", bench_run)
+    assert script.main(["ss"]) == (1 if kept else 0)
+    assert case.read_text() == ("old\n" if kept else "new\n")
+    assert sorted(path.name for path in cases.iterdir()) == ["model_params_ss.json"]
+    if kept:
+        assert "FAIL: the blocks bench" in capsys.readouterr().out
