@@ -319,8 +319,9 @@ This review added the corner ss_cold (ss models, 0.665 V, -40 C, capacitors
        bit after saturation came 9 cycles late and the model rang from 15 to
        45 ns (model_agreement 41 to 55%).
      - serious
-     - Segments of 24 cycles at plus and minus 2 tau_v, each followed by
-       tau_v/2 of the other sign, and a ramp deck shaped like the loop's slew.
+     - Segments at plus and minus 2 tau_v, each followed by tau_v/2 of the
+       other sign, and a ramp deck shaped like the loop's slew. The segments
+       were 24 cycles and are 64 since DR48.
        Integrator 1 leaks at a rate regressed on the held cycles, and
        integrator 2's clip is fitted to the cycles to the first opposite bit
        of every segment. A fit at an edge of its search, a miss of over one
@@ -447,3 +448,90 @@ This review added the corner ss_cold (ss models, 0.665 V, -40 C, capacitors
        the shortest pulse (23.6 ps at ff) reaches full swing, so the reset loop
        needs no added delay. ``tests/test_pfd_bench.py``; ``make pfd-sweep``
        in CI.
+
+Findings of the review after the repairs of the corners
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR42
+     - The small step of the model comparison took the largest difference of
+       whole DAC codes over a step of 1.7 to 5.7 codes, so one code was 17 to
+       57% of the step.
+     - serious
+     - The small step compares the tracking gear's whole state, the code plus
+       its residue over 1024, read from the run's VCD, over 48 words from the
+       step, with its settling time and overshoot. The tt settling run of
+       commit f47e2d8, read on this comparison, showed that the 32.54%
+       recorded at tt came from the large step. The model's logic took the
+       detector's words two input cycles later than ldv_des4 hands them.
+       With the handover as the circuit makes it, the loop bench at tt gave
+       15.29% (commit 0988f89).
+     - model_agreement at every corner (``loop`` bench);
+       ``tests/test_modelcompare.py`` runs the doubled detector gain, the
+       +1 ps offset and the tripled DAC lag on the reported figure at every
+       corner. A tripled lag at tt, ss and ss_cold reads under 20% (listed
+       misses, ``signoff/pending``).
+   * - DR43
+     - The loop bench exited non-zero when the model's detector could not be
+       fitted, so sign-off took none of its transistor figures at ss.
+     - serious
+     - The loop and blocks benches exit non-zero only when a simulation fails
+       or a transistor figure cannot be read. A model figure that cannot be
+       made is left out and named in the log.
+     - lock_corners and static_phase at ss; ``tests/test_blocks_bench.py``
+       and ``tests/test_loopbench.py``.
+   * - DR44
+     - The hold case read the error at one code, up to half a code from the
+       time average of a loop that dithers between two codes.
+     - serious
+     - Hold cases at the two codes that the settling run's hold visits most,
+       their errors weighted by the hold's share at each. The row takes the
+       worse of that and the settling run's own time average.
+     - static_phase at every corner (``loop`` bench);
+       ``tests/test_staticphase.py``.
+   * - DR45
+     - Relock from within 16 codes of a DAC end stepped the band after a
+       small drift, and took 59 to 90 ns at tt, ss and ss_cold.
+     - serious
+     - Entering standby within 16 codes of a DAC end, the logic moves to the
+       neighbouring band at the band step register's code of equal delay while
+       the line is stopped. The acquisition gear also holds on the word taken
+       while det_rst is high, whose decisions straddle a clear of the
+       integrators, so the wake slew no longer rests on a decision within
+       20 ps of a clk4 edge.
+     - relock and relock_stretch at every corner (``blocks`` bench, model);
+       logic bench cases ``recentred_relock`` at DAC 3 and 252;
+       ``tests/test_model_logic.py`` replays a standby entry at both ends and
+       a wake with its clears against the RTL.
+   * - DR46
+     - The binary DAC steps back by up to 17 LSB under mismatch, and no
+       transistor run times a wake from standby.
+     - serious
+     - A segmented DAC in strong inversion and a wake timed on transistors.
+     - Not yet covered: taken up with the jitter estimate, the bias filter
+       and the DAC (``signoff/pending``: dac_backward_steps, dac_worst_dnl,
+       jitter).
+   * - DR47
+     - Bias noise on vsp and vsn is common to every stage, some 1.5 ps at
+       tap 8 at 2.4 GHz at ss by itself.
+     - serious
+     - Filter vsp and vsn, and run the bias and DAC sources at low gm/I.
+     - Not yet covered: taken up with the jitter estimate, the bias filter
+       and the DAC (``signoff/pending``: jitter).
+   * - DR48
+     - At ss integrator 2 never clipped in the 24-cycle saturation segments,
+       so the model rows had no figure there.
+     - serious
+     - Segments of 64 cycles with 32-cycle recoveries. Where a segment still
+       shows no clip, integrator 2 is taken without one over the swing the
+       decks reached, and the log says so. No corner has needed that form.
+     - cold_lock, relock, harmonic_model and loop_bandwidth at ss
+       (``blocks`` bench); ``tests/test_blocks.py``.
