@@ -132,9 +132,9 @@ and ff; the time-outs were then raised.
 | `make detector CORNER=ss` | the detector between its real neighbours, clk_cmp through the input buffer at 45% and 55% duty (30 to 40 minutes, outside CI) |
 | `make line CORNER=ss` | the band tuning curves at the DAC's ends, with `doc/plots/tuning_ss.png` |
 | `python3 benches/dac.py --corner ss_cold` | the bias and the DAC at DC over all 256 codes, nominal and over ten seeds of threshold mismatch, printing backward steps, worst DNL, gain spread and the largest gain over 8 codes (about 2 minutes) |
-| `python3 benches/blocks.py --corner ss` | the line, tap loads, DTC, detector (linear, saturation and ramp decks) and sampler measurements, and the model's cold lock, relock, harmonic presets and gear bandwidths |
+| `python3 benches/blocks.py --corner ss` | the line, tap loads, DTC, detector (linear, saturation and ramp decks) and sampler measurements, and the model's cold lock, relock, harmonic presets and gear bandwidths (`--detector-only` stops after the detector's fit) |
 | `python3 benches/detector_mismatch.py --corner ss` | tap buffers 0 and 8 with the DTC's unswapped stages, and the DTC deck, over seeds 1 to 10 of threshold mismatch, printing the path offset (worst and rms) and the spread of tau_v (about 3 minutes on two cores) |
-| `make loop CORNER=tt` | the blocks measurements, then the settling run with its small step, the hold case and the two transistor cases, and the model's comparison |
+| `make loop CORNER=tt` | the blocks measurements, then the settling run with its small step, the two hold cases and the two transistor cases, and the model's comparison (at ss also the detector path over ten mismatch seeds) |
 | `make loop-full CORNER=ss` | the whole transistor loop from the preset codes until lock is held (one to two hours, outside CI) |
 | `python3 benches/logic/logic_bench.py` | the logic in Icarus under cocotb, closed around the model |
 | `make signoff` | the whole sign-off configuration |
@@ -150,26 +150,46 @@ is run alone first and its polynomial corrected until it realizes the measured D
 within 0.05 ps. The input clock runs from the start, and the run starts in the
 acquisition gear twice tau_v late when the detector leaves reset on a clk4 edge.
 Once lock has been held for 64 input cycles, D steps by -tau_v/2 and the run goes
-on for 24 clk4 words.
+on for 48 clk4 words.
 
 tau_v is the detector's own step, regressed on the blocks bench's linear
 detector deck. The DTC deck's step serves the Vernier step row alone. The model's
-detector has a leaking first integrator and a clipped second one, fitted to the
-saturation and ramp decks.
+detector has a leaking first integrator and a clipped second one, fitted to a
+saturation deck of 64-cycle segments at plus and minus 2 tau_v and to a ramp deck.
+Where no segment shows integrator 2's clip, the model takes it without one and the
+log says so.
 
-The whole transistor deck then runs three short cases beside the settling run's
-hold. The hold case, at the code where the settling run locked, gives the
-transistor line's zero and a second static phase figure, and the static phase
-error is the worse of the two. The late and early cases start tau_v/2 either side
-of that zero, and each must count its ones on the right side of half and move
-the DAC the right way on a word whose decisions all follow the detector's
-release.
+The whole transistor deck then runs four short cases beside the settling run's
+hold. Two hold cases in the tracking gear, at the two codes that the hold visits
+most, give the transistor line's error at each, and their errors weighted by the
+hold's share at each give a second static phase figure. The static phase error is
+the worse of that and the settling run's own mean over its hold. The late and early
+cases start tau_v/2 either side of the zero found between the two hold cases, and
+each must count its ones on the right side of half and move the DAC the right way
+on a word whose decisions all follow the detector's release.
 
-model_error_pct is the larger of two comparisons with the model: the recovery
-from the preset, on 16-cycle means of the tap 8 error, and the small step, code
-by code on the DAC from the first tracking update after it, with the model
-started from the settling run's own logic state read from its VCD. The records of
-long runs are in `doc/runs.rst`.
+At ss the bench also runs the detector path (tap buffers 0 and 8 with the DTC's
+unswapped stages) over seeds 1 to 10 of threshold mismatch beside the settling run,
+and prints static_phase_mismatch_ps, the worst over the seeds of the loop's signed
+static phase error less that seed's path offset (a slower tap 8 path settles tap 8
+early). The chopped detector is not built, because this figure meets the 5 ps row
+with the matched path.
+
+At doubled wire loads no row reads lock or the model, so the bench skips the
+detector decks, the model and the settling run. It measures the line and the lock
+band at the loop's period at that wire load, holds the whole transistor deck in the
+tracking gear at the codes either side of D = T, and interpolates the tap 8 error to
+where the ones density is one half. It says in its log which form it ran, and gives
+the power from the same hold cases.
+
+model_error_pct is the largest of four comparisons with the model: the recovery
+from the preset, on 16-cycle means of the tap 8 error, and three parts of the small
+step. Those are the tracking gear's filter state (the code plus its residue over
+1024) over 48 words from the step, its settling time and its overshoot, with the
+model started from the settling run's own logic state read from its VCD. The
+model's logic takes each word of decisions as ldv_des4 hands it over, the decisions
+at the second to fifth comparator clocks before the clk4 edge. The records of long
+runs are in `doc/runs.rst`.
 
 ## Documents
 
