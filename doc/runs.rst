@@ -2170,6 +2170,15 @@ The bandwidth ratio is the larger of the two gears, the tracking gear's at every
 Before the change it read each update's words four input cycles late, and after it two, as
 ldv_des4 hands them over. The rule for the word taken with det_rst high does not enter it.
 
+At commit 8dfce81, whose logic, model and committed parameters are those of commit
+0daac33, the same command without ``--lose-reset-decision`` gives the same relock (33.69,
+42.51, 24.89 and 39.95 ns), cold lock with the decision kept (480.0, 462.7, 472.5 and 497.3
+ns), harmonic locks (none) and bandwidth ratio, the larger gear's (0.0406, 0.0246, 0.0256
+and 0.0251), in 16 to 17 s a corner on one core each.
+``python3 benches/logic/logic_bench.py`` at commit 8dfce81 took 2.13 minutes and 2.2
+core-minutes and failed the same case in 115 (0.067 against 0.221), with 6 calibration
+failure cases, no harmonic lock and no unknown output after reset.
+
 ``python3 benches/logic/logic_bench.py`` fails 1 case in 115 at both commits, the listed
 tracking_response_0.1: the gain magnitude 0.053 against 0.224 linearized at commit 9420a98
 (2.14 minutes, 2.2 core-minutes), and 0.067 against 0.221 at commit 0daac33 (2.35 minutes,
