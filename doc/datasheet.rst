@@ -264,7 +264,10 @@ loses it to the reset (``--lose-reset-decision``). Without the standby move,
 the logic of commit f47e2d8 took 59.25, 89.55, 12.44 and 72.89 ns on the same
 parameters, with the words handed over one step late. Sign-off takes the
 figure from the blocks bench's own fit at each corner, so its figures differ
-from these.
+from these: in the CI run of commit 6584b93 that fit gives 42.34, 55.43, 84.74
+and 38.08 ns at tt, ss, ff and ss_cold (model), the longest from band 7, DAC 2 at
+1604.9 MHz after a +10 C step. A wake planned on the longer figure at each
+corner covers both fits.
 
 At ff the longest relock is longer with the move than without it. The moved
 code gives D 10.7 ps shorter than band 9 at DAC 0, where the code of equal delay

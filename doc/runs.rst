@@ -2571,3 +2571,97 @@ functions in the same order. The longer deck adds 3.7 minutes of one core a corn
    * - Tap loads, DTC and detector (core-minutes)
      - 4.8 (7.7) min
      - 8.4 (11.5) min
+
+CI run of commit 6584b93
+------------------------
+
+``bash .ci/run`` on a clean clone with an empty HOME, on this 8-core machine, with
+the circuits, logic, model and benches of commit 8dfce81: exit 0, SIGNOFF OPEN, 58
+minutes and 404.5 core-minutes (3 minutes and 11.3 core-minutes for ``make test``, 54
+minutes for sign-off). Bench minutes at each operating point, with the core-minutes of
+each bench's closing line:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - tt, wire x2
+     - ss, wire x2
+     - ff, wire x2
+     - ss_cold, wire x2
+   * - line
+     - 3.1 (1.0)
+     - 3.2 (1.0)
+     - 3.1 (1.0)
+     - 3.2 (1.0)
+     - 1.3 (1.0)
+     - 1.3 (1.0)
+     - 1.3 (1.0)
+     - 1.3 (1.0)
+   * - blocks
+     - 34.5 (17.3)
+     - 31.5 (14.5)
+     - 40.8 (20.1)
+     - 32.1 (15.2)
+     - 15.7 (16.1)
+     - 14.5 (14.0)
+     - 16.6 (19.8)
+     - 11.7 (14.3, detector fit fails)
+   * - loop
+     - 28.9 (46.9)
+     - 28.0 (46.0)
+     - 33.2 (54.4)
+     - 28.6 (43.7)
+     - 9.0 (8.9)
+     - 8.6 (11.8)
+     - 10.9 (15.3)
+     - 9.5 (13.1)
+   * - detector_mismatch
+     -
+     - 2.6 (5.1)
+     -
+     - 2.8 (5.4)
+     -
+     -
+     -
+     -
+   * - dac
+     -
+     - 0.3 (0.3)
+     -
+     - 0.6 (0.6)
+     -
+     -
+     -
+     -
+   * - logic (no corner)
+     - 2.1 (2.1)
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+
+The README's results table gives the run's figures at wire_scale 1. Model figures
+are those of the model that the blocks bench fits in the run; the rest are schematic.
+
+- Relock's worst cases: band 7, DAC 0 at 1606.0 MHz after a 2% supply rise (tt,
+  42.34 ns), band 3, DAC 249 at 2309.3 MHz after a 2% supply rise (ss, 55.43 ns),
+  band 7, DAC 2 at 1604.9 MHz after a +10 C step (ff, 84.74 ns) and band 7, DAC 247 at
+  1995.7 MHz after a 2% supply rise (ss_cold, 38.08 ns). Relock misses the 50 ns
+  stretch at ss and ff.
+- At wire_scale 2: cold lock 487.4, 476.3 and 485.8 ns, relock 39.67, 59.95 and
+  97.97 ns, no harmonic lock and bandwidth ratio 0.0402, 0.0243 and 0.0653 at tt, ss
+  and ff; at ff relock's worst case starts at band 8, DAC 242 at 2286.5 MHz after a
+  -10 C step and ends in band 6. At ss_cold the detector's fit finds no clip level
+  that gives the first opposite bit after the -2 tau_v segment within a cycle of the
+  circuit's (cycle 17, model 20), so the model rows lack that corner. Static phase
+  error of the interpolated form 0.006, 0.023, 0.189 and 0.037 ps, power 0.6768 mW
+  at tt.
+- The static phase stretch (2 ps) is missed at ss_cold, 2.309 ps.

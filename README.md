@@ -37,50 +37,47 @@ after `signoff run`. Rows that are not built, and rows not yet met, are listed
 with their reasons in `signoff/pending`, which CI prints.
 
 Each cell gives the figure at wire_scale 1 with its margin to the limit as a
-share of the limit (negative where the limit is missed). "n/m" marks a figure
-that was not measured. Each row's Source names its runs (`doc/runs.rst`). The
-line, DTC, detector, detector mismatch and DAC rows come from the CI run of commit
-5b9b469. The model rows come from `python3 -m model.figures` on the committed parameters,
-which the blocks bench fitted at commit b3a5bef, with the logic of commit 0daac33,
-which is the product's logic; the datasheet's Relock table comes from the same
-run. A figure made on the logic before commit 99e8727, which moves a code near a
-DAC end into the neighbouring band at standby, and before commit 0daac33, whose
-acquisition gear skips the word taken while det_rst is high, is marked "earlier
-logic" in its Source.
+share of the limit (negative where the limit is missed). Every figure comes from
+the CI run of commit 6584b93, on a clean clone, whose circuits, logic, model and
+benches are those of commit 8dfce81 (`doc/runs.rst`, "CI run of commit 6584b93").
+The model rows come from the model that the blocks bench fits at each corner in
+that run, which is what sign-off judges.
 
 | Row of the specification | Limit | tt | ss | ff | ss_cold | Source |
 |---|---|---|---|---|---|---|
 | lowest frequency covered | at most 1600 MHz | 1137 MHz (29%) | 1061 MHz (34%) | 1150 MHz (28%) | 1030 MHz (36%) | schematic, `line` bench |
 | highest frequency covered | at least 2400 MHz | 3475 MHz (45%) | 2813 MHz (17%) | 3799 MHz (58%) | 3061 MHz (28%) | as above |
 | least band overlap | at least 20% | 77.7% (288%) | 67.9% (240%) | 81.7% (309%) | 73.5% (267%) | as above |
-| cold lock, worst input | at most 1500 ns | 480 ns (68%) | 463 ns (69%) | 473 ns (68%) | 497 ns (67%) | model on the committed parameters, `python3 -m model.figures` at commits 0daac33 and 8dfce81 |
-| relock from standby, codes within 16 of each DAC end and mid code | at most 100 ns | 33.69 ns (66%) | 42.51 ns (57%) | 24.89 ns (75%) | 39.95 ns (60%) | as above, the datasheet's Relock table; sign-off's own fit gives 55.43 ns at ss (`blocks` bench, ss, commit 992aa57's sources) |
+| cold lock, worst input | at most 1500 ns | 502 ns (67%) | 472 ns (69%) | 509 ns (66%) | 473 ns (68%) | model fitted by the `blocks` bench |
+| relock from standby, codes within 16 of each DAC end and mid code | at most 100 ns | 42.34 ns (58%) | 55.43 ns (45%) | 84.74 ns (15%) | 38.08 ns (62%) | as above; the datasheet's Relock table gives 33.69, 42.51, 24.89 and 39.95 ns on the committed parameters, fitted at commit b3a5bef on 24-cycle saturation segments before the samplers moved to line-stage taps (`python3 -m model.figures`, commits 0daac33 and 8dfce81) |
 | harmonic locks from presets | none | 0 | 0 | 0 | 0 | as above |
-| bandwidth over update rate | at most 0.1 | 0.0406 (59%) | 0.0246 (75%) | 0.0256 (74%) | 0.0251 (75%) | as above |
+| bandwidth over update rate | at most 0.1 | 0.0440 (56%) | 0.0269 (73%) | 0.0664 (34%) | 0.0288 (71%) | as above |
 | tau_v in the detector's loop | | 3.78 ps | 3.93 ps | 3.39 ps | 4.47 ps | schematic, linear detector deck of the `blocks` bench at 1.5 ps |
-| Vernier step (stretch) | 3 to 5 ps | 3.64 ps (21%) | 3.91 ps (22%) | 3.13 ps (4%) | 4.38 ps (12%) | schematic, DTC leaf bench |
+| Vernier step (stretch) | 3 to 5 ps | 3.64 ps (21%) | 3.91 ps (22%) | 3.13 ps (4%) | 4.38 ps (12%) | schematic, DTC deck of the `blocks` bench |
 | Vernier step over ten mismatch seeds | 3 to 5 ps | | 3.42 to 4.27 ps (14%) | | 3.89 to 4.92 ps (2%) | schematic, `detector_mismatch` bench |
-| detector path offset over ten seeds (stretch) | within 1.5 ps | | +1.38 ps (8%), 0.85 ps rms | | -1.10 ps (27%), 0.73 ps rms | as above |
+| detector path offset over ten seeds (stretch) | within 1.5 ps | | +1.38 ps (8%), 0.85 ps rms | | -1.10 ps (27%), 0.72 ps rms | as above |
 | DAC backward steps over ten seeds | none | | 92 | | 192 | schematic, `dac` bench on the binary DAC (`signoff/pending`) |
 | DAC worst DNL over ten seeds | at least -1 LSB | | -10.2 LSB | | -16.8 LSB | as above |
-| closed loop locks (two runs) | locked | locked | locked | locked | locked | schematic, `loop` bench: settling run, hold cases and both transistor cases; tt at commit 0988f89; earlier logic at ss (commit 4b14466) and at ff and ss_cold (CI run of commit 5b9b469) |
-| static phase error of tap 8 | at most 5 ps | 1.97 ps (61%) | 1.86 ps (63%) | 0.76 ps (85%) | 2.41 ps (52%) | schematic, upper bound: hold cases at the codes where the behavioural settling run locks, not at the transistor loop's own zero, or that run's own hold where it is worse (`wire1_static_phase_behavioural`); the runs of the row above, earlier logic at ss, ff and ss_cold |
-| model against the settling run | at most 20% | 15.3% (24%) | n/m | 28.4% (-42%) | 12.2% (39%) | model and schematic, `loop` bench at commit 0988f89 (tt) and at commit 992aa57 (ff, ss_cold); ss has not been run with the detector model that fits there (`signoff/pending`) |
-| power at 2 GHz | at most 2 mW | 0.67 mW (67%) | | | | schematic, transistor cases of the tt run at commit 0988f89, with a Liberty estimate of the logic |
-| static phase error with threshold mismatch, ten seeds | at most 5 ps | | 3.13 ps (37%) | | | schematic, `loop` bench at ss with the detector path over seeds 1 to 10, earlier logic (commit 4b14466) |
-| logic bench failures | none | 1 of 115 cases (missed: tracking_response_0.1, `signoff/pending`) | | | | `logic` bench at commit 8dfce81, on the model parameters of commit b3a5bef |
+| closed loop locks (two runs) | locked | locked | locked | locked | locked | schematic, `loop` bench: settling run, hold cases and both transistor cases |
+| static phase error of tap 8 | at most 5 ps | 1.972 ps (61%) | 1.865 ps (63%) | 0.529 ps (89%) | 2.309 ps (54%) | schematic, `loop` bench; upper bound: hold cases at the codes where the behavioural settling run locks, not at the transistor loop's own zero, or that run's own hold where it is worse (`wire1_static_phase_behavioural`) |
+| static phase error with threshold mismatch, ten seeds | at most 5 ps | | 3.13 ps (37%) | | | schematic, `loop` bench at ss with the detector path over seeds 1 to 10 |
+| model against the settling run | at most 20% | 15.3% (24%) | 5.3% (73%) | 28.4% (-42%) | 12.2% (39%) | model and schematic, `loop` bench (`signoff/pending`) |
+| power at 2 GHz | at most 2 mW | 0.67 mW (67%) | | | | schematic, transistor cases of the tt `loop` bench, with a Liberty estimate of the logic |
+| logic bench failures | none | 1 of 115 cases (missed: tracking_response_0.1, `signoff/pending`) | | | | `logic` bench, on the committed model parameters of commit b3a5bef |
 | calibration failure cases | at least 1 | 6 | | | | as above |
 | unknown logic outputs after reset | none | 0 | | | | as above |
 | harmonic locks in the logic bench | none | 0 | | | | as above |
 
-At wire_scale 2 (every wire load doubled, the stand-in for layout) the same CI
-run gives 1069, 1000, 1080 and 970 MHz for the lowest frequency, 3367, 2720,
-3699 and 2963 MHz for the highest and 73.3, 62.1, 77.4 and 68.6% of band overlap
-at tt, ss, ff and ss_cold. There the loop bench holds the whole transistor deck at
-the codes either side of D = T and interpolates the tap 8 error to a ones density
-of one half, which reads 0.006 and 0.022 ps of static phase error at tt and ss
-(schematic, earlier logic, commit 6a0afad). The blocks bench's model rows lack ss
-and ss_cold there (`blocks_ss_wire2x`).
+At wire_scale 2 (every wire load doubled, the stand-in for layout) the same run
+gives 1069, 1000, 1080 and 970 MHz for the lowest frequency, 3367, 2720, 3699 and
+2963 MHz for the highest and 73.3, 62.1, 77.4 and 68.6% of band overlap at tt, ss,
+ff and ss_cold. There the loop bench holds the whole transistor deck at the codes
+either side of D = T and interpolates the tap 8 error to a ones density of one
+half: 0.006, 0.023, 0.189 and 0.037 ps of static phase error, and 0.68 mW at tt.
+The model that the blocks bench fits at that wire load gives cold lock 487, 476 and
+486 ns, and relock 39.67, 59.95 and 97.97 ns, at tt, ss and ff; at ff the relock
+leaves 2% of the 100 ns row. At ss_cold the detector's fit fails, so the model rows
+lack that corner (`blocks_ss_wire2x`).
 
 Rows with no figure here (jitter, interpolated spacing, interpolator glitches, the
 logic's flow) are not built yet and are listed in `signoff/pending`.
@@ -126,10 +123,9 @@ core-minutes; a run that did not end (one stopped at its time limit) is marked
 so. Every bench makes its own block measurements, and no bench reads another's
 results. The line and blocks benches lower their scheduling priority, and so do
 the loop bench's transistor cases, so that the loop bench's chain of runs, the
-longest, keeps its cores. On a clean clone of commit 5b9b469 CI took 43 minutes
-and 306 core-minutes on this 8-core machine (3 for `make test`, 40 for
-sign-off) and ended SIGNOFF OPEN, with the blocks bench stopped at its time-out at tt
-and ff; the time-outs were then raised.
+longest, keeps its cores. On a clean clone of commit 6584b93 CI took 58 minutes
+and 404.5 core-minutes on this 8-core machine (3 for `make test`, 54 for
+sign-off) and ended SIGNOFF OPEN.
 
 ## Benches
 
