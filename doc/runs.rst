@@ -2175,9 +2175,6 @@ At commit 8dfce81, whose logic, model and committed parameters are those of comm
 42.51, 24.89 and 39.95 ns), cold lock with the decision kept (480.0, 462.7, 472.5 and 497.3
 ns), harmonic locks (none) and bandwidth ratio, the larger gear's (0.0406, 0.0246, 0.0256
 and 0.0251), in 16 to 17 s a corner on one core each.
-``python3 benches/logic/logic_bench.py`` at commit 8dfce81 took 2.13 minutes and 2.2
-core-minutes and failed the same case in 115 (0.067 against 0.221), with 6 calibration
-failure cases, no harmonic lock and no unknown output after reset.
 
 ``python3 benches/logic/logic_bench.py`` fails 1 case in 115 at both commits, the listed
 tracking_response_0.1: the gain magnitude 0.053 against 0.224 linearized at commit 9420a98
@@ -2185,6 +2182,9 @@ tracking_response_0.1: the gain magnitude 0.053 against 0.224 linearized at comm
 2.4 core-minutes), where the bench hands the words over as ldv_des4 does and its linearized
 reference reads them two cycles late. Its 24 cases at DAC 3 and 252 relock within 5 ps
 10.0 to 34.9 ns after stby falls before the change, and 10.0 to 32.8 ns after it.
+At commit 8dfce81 the same bench took 2.13 minutes and 2.2 core-minutes and failed the
+same case in 115 (0.067 against 0.221), with 6 calibration failure cases, no harmonic
+lock and no unknown output after reset.
 
 Samplers at doubled wire loads
 ------------------------------
